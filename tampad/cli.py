@@ -1,0 +1,93 @@
+"""tampad: IBIS models of IHP SG13G2 pads, and the checks that prove them.
+
+  tampad ibis  --pad PAD --corner typ --iovdd 2.5 [--vdd 1.2] [--temp 27] -o out/
+  tampad check --ibis out/FILE.ibs --load LOAD.cir [--load ...] [--plots DIR]
+  tampad lint  FILE.ibs [...]
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import check, generate, ibis, kit, loads, measure, ngspice
+
+
+def _ibis(a) -> int:
+    out = Path(a.o)
+    kit.check_name(a.kit)
+    conds = [measure.Conditions(pad=pad, corner=a.corner, iovdd=a.iovdd, vdd=a.vdd,
+                                temp=a.temp) for pad in a.pad]
+    for cond in conds:   # every request is checked before any run starts
+        cond.validate()
+    for cond in conds:
+        path = generate.generate(cond, out)
+        print(f"wrote {path}")
+    return 0
+
+
+def _check(a) -> int:
+    rows = check.run(a.ibis, a.load, plots=Path(a.plots) if a.plots else None,
+                     vdd=a.vdd, with_iv=not a.no_iv)
+    print(check.table(rows))
+    bad = [r for r in rows if not r.ok]
+    print(f"{len(rows) - len(bad)} within tolerance, {len(bad)} out of tolerance")
+    return 1 if bad else 0
+
+
+def _lint(a) -> int:
+    worst = 0
+    for p in a.files:
+        try:
+            probs = ibis.lint(Path(p).read_text(), p)
+        except OSError as e:
+            probs = [e.strerror]
+        for pr in probs:
+            print(f"{p}: {pr}")
+        worst = max(worst, 1 if probs else 0)
+        if not probs:
+            print(f"{p}: ok")
+    return worst
+
+
+def parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="tampad", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("ibis", help="characterise pads and write one IBIS file each")
+    p.add_argument("--pad", action="append", required=True,
+                   help="kit pad cell name (repeat for several)")
+    p.add_argument("--kit", default=kit.KIT_NAME, help="process kit under $PDK_ROOT")
+    p.add_argument("--corner", default="typ", help="typ, min or max")
+    p.add_argument("--iovdd", type=float, default=3.3, help="pad supply, V")
+    p.add_argument("--vdd", type=float, default=1.2, help="core supply, V")
+    p.add_argument("--temp", type=float, default=27.0, help="junction temperature, C")
+    p.add_argument("-o", default="out", help="output folder")
+    p.set_defaults(func=_ibis)
+    p = sub.add_parser("check", help="play an IBIS file back against the transistor pad")
+    p.add_argument("--ibis", required=True)
+    p.add_argument("--load", action="append", required=True,
+                   help="SPICE file defining .subckt load pad iovdd (repeatable)")
+    p.add_argument("--vdd", type=float, default=None,
+                   help="core supply, V, when the file's [Notes] do not state it")
+    p.add_argument("--plots", default=None, help="folder for error histograms")
+    p.add_argument("--no-iv", action="store_true", help="skip the DC I-V check")
+    p.set_defaults(func=_check)
+    p = sub.add_parser("lint", help="parse IBIS files and check lines, names, sizes")
+    p.add_argument("files", nargs="+")
+    p.set_defaults(func=_lint)
+    return ap
+
+
+def main(argv=None) -> int:
+    a = parser().parse_args(argv)
+    try:
+        return a.func(a)
+    except (ValueError, kit.KitError, ngspice.SimulationError) as e:
+        # bad input (pad, kit, supply, IBIS or load file) or a failed run
+        print(f"tampad: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+"""Deck templates (Jinja2 *.cir.j2) rendered into ngspice decks."""
+from __future__ import annotations
+
+from functools import lru_cache
+from pathlib import Path
+
+import jinja2
+
+from . import kit
+from .ngspice import Deck
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+# The kit's Liberty is characterised at 0.02 ns input transition (10-90 %):
+# a 25 ps 0-100 % ramp on c2p.
+C2P_RAMP = 25e-12
+
+
+@lru_cache(maxsize=1)
+def env() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined,
+                              trim_blocks=True, lstrip_blocks=True,
+                              keep_trailing_newline=True)
+
+
+def render(template: str, **ctx) -> str:
+    return env().get_template(template).render(**ctx)
+
+
+def num(x: float) -> str:
+    return f"{x:.9g}"
+
+
+def pwl(points) -> str:
+    pairs = [f"{num(t)} {num(v)}" for t, v in points]
+    if len(pairs) <= 4:
+        return "pwl(" + " ".join(pairs) + ")"
+    lines = [" ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
+    return "pwl(\n+ " + "\n+ ".join(lines) + ")"
+
+
+def edge_pwl(v_from: float, v_to: float, t50: float, ramp: float = C2P_RAMP) -> str:
+    """One edge whose 50 % crossing lies at t50."""
+    return pwl([(0.0, v_from), (t50 - ramp / 2, v_from), (t50 + ramp / 2, v_to)])
+
+
+def pulse_pwl(v_lo: float, v_hi: float, t_rise: float, t_fall: float,
+              ramp: float = C2P_RAMP) -> str:
+    return pwl([(0.0, v_lo), (t_rise - ramp / 2, v_lo), (t_rise + ramp / 2, v_hi),
+                (t_fall - ramp / 2, v_hi), (t_fall + ramp / 2, v_lo)])
+
+
+def transistor(c2p: str, en: float) -> dict:
+    return {"kind": "transistor", "c2p": c2p, "en": num(en)}
+
+
+def playback(model_text: str, subckt: str, c2p: str, ku: str, kd: str) -> dict:
+    return {"kind": "model", "model_text": model_text, "subckt": subckt,
+            "c2p": c2p, "ku": ku, "kd": kd}
+
+
+def deck(template: str, name: str, *, pad: str, corner: str, iovdd: float,
+         vdd: float, temp: float, driver: dict, outputs=(), measures=(),
+         **ctx) -> Deck:
+    text = render(template, title=name, pad=pad, corner=corner,
+                  sections=kit.corner(corner), iovdd=iovdd, vdd=vdd, temp=temp,
+                  driver=driver, **ctx)
+    return Deck(name=name, text=text, outputs=tuple(outputs), measures=tuple(measures))

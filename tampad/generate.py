@@ -1,0 +1,100 @@
+"""Characterise a pad and write its IBIS file: measure -> tables -> file."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import __version__, ibis, kit, measure, tables
+
+
+def file_name(pad: str, corner: str) -> str:
+    return f"{pad.lower()}_{corner}.ibs"
+
+
+NOTES = """\
+Computed by tampad from the kit's transistor netlist (sg13g2_io.spi) and its \
+ngspice device models ({mos}, {res}) with ngspice-45; no number is taken from \
+a datasheet or a shipped library.
+Kit work-around: no pad transient runs with the kit's diodes.lib as shipped \
+(Timestep too small in the gate antenna diode). The runs use a run-time copy \
+of diodes.lib without the transit time tt on the darea and dparea models. DC \
+results do not move; C_comp moves 0.1 % (3.3 V, typ).
+Receiver: the floating local substrate node of the input resistor rppd \
+(sub!) is tied to iovss.
+Core supply vdd = {vdd:.4g} V (not an IBIS rail); the pad supply iovdd is the \
+Voltage Range.
+Pullup and Pulldown tables are the driver-on current minus the driver-off \
+current (c2p_en = 0). The GND Clamp table is the driver-off current that \
+leaves through iovss, the POWER Clamp table the rest; both swept from -VDD to \
+2 VDD.
+Waveforms: time zero is the 50 % point of the c2p edge (25 ps 0-100 % ramp); \
+they include the level shifters' and pre-driver's delay.
+C_comp: small-signal AC admittance at {freq:.3g} Hz of the pad with the driver \
+disabled, biased at VDD/2: C = Im(Y)/(2 pi f).
+Vinl and Vinh: the unity-gain points of the DC transfer pad -> p2c (driver \
+disabled); the receiver's first inverter runs from vdd.
+Package: R_pkg, L_pkg and C_pkg are zero: this is the bare die pad.
+tampad.pad = {pad}
+tampad.corner = {corner}
+tampad.iovdd = {iovdd:.6g}
+tampad.vdd = {vdd:.6g}
+tampad.temp = {temp:.6g}
+tampad.version = {version}
+"""
+
+
+def build(ch: measure.Characterisation) -> ibis.IbisFile:
+    c = ch.cond
+    iv = tables.iv_tables(ch)
+    col = "typ" if c.corner == "typ" else c.corner
+
+    def tab(x, y):
+        order = x.argsort()
+        cols = {k: None for k in ibis.CORNERS}
+        cols[col] = y[order]
+        return ibis.Table(x[order], cols)
+
+    def triple(v):
+        d = {k: None for k in ibis.CORNERS}
+        d[col] = v
+        return d
+
+    m = ibis.Model(name=c.pad, vinl=ch.vinl, vinh=ch.vinh, vmeas=c.iovdd / 2,
+                   c_comp=triple(ch.c_comp), temperature=triple(c.temp),
+                   voltage=triple(c.iovdd))
+    m.pulldown = tab(iv.vout, iv.pulldown)
+    m.pullup = tab(c.iovdd - iv.vout, iv.pullup)
+    m.gnd_clamp = tab(iv.vout, iv.gnd_clamp)
+    m.power_clamp = tab(c.iovdd - iv.vout, iv.power_clamp)
+    m.ramp = {"r": {}, "f": {}}
+    for w in ch.waveforms:
+        t, v = tables.reduce_waveform(w.t, w.v)
+        m.waveforms.append(ibis.Waveform(w.edge, w.r_fixture, w.v_fixture, tab(t, v)))
+        # Ramp: rising into R_load to ground, falling into R_load to VDD.
+        if (w.edge, w.v_fixture) in (("rising", 0.0), ("falling", c.iovdd)):
+            m.ramp[w.edge[0]] = triple(tables.ramp(w.t, w.v))
+    m.r_load = measure.R_FIXTURE
+    sec = kit.corner(c.corner)
+    notes = NOTES.format(mos=sec["mos"], res=sec["res"], vdd=c.vdd, iovdd=c.iovdd,
+                         temp=c.temp, pad=c.pad, corner=c.corner,
+                         freq=measure.CCOMP_FREQ, version=__version__)
+    zero = {"typ": 0.0, "min": None, "max": None}
+    return ibis.IbisFile(
+        file_name=file_name(c.pad, c.corner), component=c.pad,
+        manufacturer="IHP open PDK (sg13g2_io); model by tampad", model=m,
+        pins=[("pad", "pad", c.pad), ("iovdd", "iovdd", "POWER"),
+              ("iovss", "iovss", "GND"), ("vdd", "vdd", "POWER"),
+              ("vss", "vss", "GND")],
+        package={"R_pkg": zero, "L_pkg": zero, "C_pkg": zero}, notes=notes,
+        source=f"tampad {__version__}: ngspice-45 runs of the IHP SG13G2 "
+               f"transistor netlist, {c.corner} corner.")
+
+
+def generate(cond: measure.Conditions, out_dir: Path) -> Path:
+    ch = measure.characterise(cond)
+    text = ibis.write(build(ch))
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / file_name(cond.pad, cond.corner)
+    tmp = path.with_suffix(".ibs.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path

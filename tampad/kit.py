@@ -1,0 +1,253 @@
+"""The process kit: where it lies, what it offers, and the run-time files a deck needs.
+
+Everything is found through $PDK_ROOT; nothing of the kit is copied into the repo.
+Run-time copies (the .spiceinit with one thread, diodes.lib without transit time)
+are written beside each deck, outside the repo.
+"""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+
+
+class KitError(RuntimeError):
+    """The kit is missing or cannot serve the request."""
+
+
+class InputError(ValueError):
+    """A user asked for something the kit or the devices cannot give."""
+
+
+@dataclass(frozen=True)
+class Pad:
+    name: str
+    ports: tuple[str, ...]  # in the order of the kit's .subckt line
+    drive: bool
+    receive: bool
+    enable: bool
+
+
+# Port orders as the kit's sg13g2_io.spi declares them.
+PADS = {
+    "sg13g2_IOPadInOut30mA": Pad("sg13g2_IOPadInOut30mA",
+                                 ("vss", "vdd", "iovss", "iovdd", "p2c", "c2p",
+                                  "c2p_en", "pad"), True, True, True),
+    "sg13g2_IOPadOut30mA": Pad("sg13g2_IOPadOut30mA",
+                               ("vss", "vdd", "iovss", "iovdd", "c2p", "pad"),
+                               True, False, False),
+    "sg13g2_IOPadOut16mA": Pad("sg13g2_IOPadOut16mA",
+                               ("vss", "vdd", "iovss", "iovdd", "c2p", "pad"),
+                               True, False, False),
+    "sg13g2_IOPadOut4mA": Pad("sg13g2_IOPadOut4mA",
+                              ("vss", "vdd", "iovss", "iovdd", "c2p", "pad"),
+                              True, False, False),
+    "sg13g2_IOPadIn": Pad("sg13g2_IOPadIn",
+                          ("vss", "vdd", "iovss", "iovdd", "p2c", "pad"),
+                          False, True, False),
+}
+
+# Pads the IBIS flow characterises today; the others come with later issues.
+CHARACTERISED = ("sg13g2_IOPadInOut30mA",)
+
+# Corner name -> kit library sections (cornerMOShv/cornerMOSlv, cornerRES).
+CORNERS = {
+    "typ": {"mos": "mos_tt", "res": "res_typ"},
+    "min": {"mos": "mos_ss", "res": "res_wcs"},
+    "max": {"mos": "mos_ff", "res": "res_bcs"},
+}
+
+# What the devices stand: the kit's own Liberty spans vdd 1.08-1.65 V and
+# iovdd 3.0-3.6 V; the thick-oxide devices are rated to 3.6 V.  Below iovdd=vdd
+# the level shifter no longer shifts up.  Model cards hold -40..125 C.
+VDD_RANGE = (1.08, 1.65)
+IOVDD_MAX = 3.6
+TEMP_RANGE = (-40.0, 125.0)
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: tampad finds the process kit through it")
+    return Path(root)
+
+
+def check_name(name: str) -> None:
+    if name != KIT_NAME:
+        raise InputError(f"unknown kit '{name}': tampad knows only {KIT_NAME}")
+
+
+def kit_dir(name: str = KIT_NAME) -> Path:
+    check_name(name)
+    d = pdk_root() / name
+    if not (d / "libs.tech" / "ngspice" / "models").is_dir():
+        raise KitError(f"kit {name} is not installed under $PDK_ROOT")
+    return d
+
+
+def kit_available(name: str = KIT_NAME) -> bool:
+    try:
+        kit_dir(name)
+        return True
+    except (KitError, InputError):
+        return False
+
+
+def models_dir() -> Path:
+    return kit_dir() / "libs.tech" / "ngspice" / "models"
+
+
+def io_netlist() -> Path:
+    return kit_dir() / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+
+
+def io_liberty(name: str) -> Path:
+    return kit_dir() / "libs.ref" / "sg13g2_io" / "lib" / name
+
+
+def io_gds() -> Path:
+    return kit_dir() / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"
+
+
+def lvs_runner() -> Path:
+    return kit_dir() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+
+
+def source_path() -> list[Path]:
+    """Folders ngspice searches for .lib/.include, as the kit's .spiceinit sets."""
+    k = kit_dir()
+    return [k / "libs.tech" / "ngspice" / "models",
+            k / "libs.ref" / "sg13g2_stdcell" / "spice",
+            k / "libs.ref" / "sg13g2_io" / "spice"]
+
+
+def osdi_files() -> list[Path]:
+    text = (kit_dir() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    out = []
+    for m in re.finditer(r"^\s*osdi\s+'([^']+)'", text, re.M):
+        p = m.group(1).replace("$PDK_ROOT", str(pdk_root())).replace("$PDK", KIT_NAME)
+        out.append(Path(p))
+    return out
+
+
+def pad(name: str) -> Pad:
+    if name not in PADS:
+        raise InputError(f"unknown pad '{name}'; the kit's pads are: "
+                         + ", ".join(sorted(PADS)))
+    return PADS[name]
+
+
+def characterised_pad(name: str) -> Pad:
+    p = pad(name)
+    if name not in CHARACTERISED:
+        raise InputError(f"pad '{name}' is in the kit but tampad does not characterise "
+                         f"it yet (today: {', '.join(CHARACTERISED)})")
+    return p
+
+
+def corner(name: str) -> dict:
+    if name not in CORNERS:
+        raise InputError(f"unknown corner '{name}'; choose one of {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def check_supplies(iovdd: float, vdd: float, temp: float) -> None:
+    lo, hi = VDD_RANGE
+    if not lo <= vdd <= hi:
+        raise InputError(f"vdd {vdd} V is outside what the core devices stand "
+                         f"({lo}..{hi} V)")
+    if not vdd <= iovdd <= IOVDD_MAX:
+        raise InputError(f"iovdd {iovdd} V is outside what the pad stands "
+                         f"(vdd={vdd}..{IOVDD_MAX} V)")
+    tlo, thi = TEMP_RANGE
+    if not tlo <= temp <= thi:
+        raise InputError(f"temperature {temp} C is outside the model cards' range "
+                         f"({tlo}..{thi} C)")
+
+
+# --- run-time files ----------------------------------------------------------------
+
+def spiceinit_text() -> str:
+    # ngspice ignores OMP_NUM_THREADS; two threads per run slow parallel batches ten-fold.
+    base = (kit_dir() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    return base.rstrip("\n") + "\n\n* tampad: one thread per run\nset num_threads=1\n"
+
+
+_TT = re.compile(r"\s+tt\s*=\s*[0-9.eE+-]+", re.I)
+
+
+def diodes_without_tt() -> str:
+    """diodes.lib with the transit time removed from darea and dparea.
+
+    As shipped, no pad transient runs ('Timestep too small' in the gate antenna
+    diode, or a hang).  Without tt the DC results are unchanged to every printed
+    digit and C_comp moves < 0.6 %.
+    """
+    lines = []
+    for line in (models_dir() / "diodes.lib").read_text().splitlines():
+        if re.match(r"\s*\.model\s+(darea|dparea)\s", line, re.I):
+            line = _TT.sub("", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+RUNTIME_DIODES = "diodes_nott.lib"
+
+
+def write_runtime_files(run_dir: Path) -> None:
+    (run_dir / ".spiceinit").write_text(spiceinit_text())
+    (run_dir / RUNTIME_DIODES).write_text(diodes_without_tt())
+
+
+# --- fingerprint of the kit files a deck pulls in -----------------------------------
+
+_INC = re.compile(r"^\s*\.(?:lib|include|inc)\s+[\"']?([^\s\"']+)[\"']?", re.I | re.M)
+_hash_memo: dict[tuple, str] = {}
+
+
+def _file_hash(p: Path) -> str:
+    st = p.stat()
+    key = (str(p), st.st_mtime_ns, st.st_size)
+    if key not in _hash_memo:
+        _hash_memo[key] = hashlib.sha256(p.read_bytes()).hexdigest()
+    return _hash_memo[key]
+
+
+def _resolve(name: str) -> Path | None:
+    for d in source_path():
+        p = d / name
+        if p.is_file():
+            return p
+    return None
+
+
+def included_files(deck_text: str) -> list[Path]:
+    """Kit files a deck includes, followed through .lib/.include recursively."""
+    seen: dict[str, Path] = {}
+    todo = [m.group(1) for m in _INC.finditer(deck_text)]
+    if RUNTIME_DIODES in todo:
+        todo.append("diodes.lib")  # the run-time copy is made from it
+    while todo:
+        name = todo.pop()
+        p = _resolve(name)
+        if p is None or str(p) in seen:
+            continue
+        seen[str(p)] = p
+        todo.extend(m.group(1) for m in _INC.finditer(p.read_text(errors="replace")))
+    return sorted(seen.values())
+
+
+def fingerprint(deck_text: str) -> str:
+    """Hash of the kit files a deck depends on (models, netlist, OSDI, .spiceinit)."""
+    h = hashlib.sha256()
+    files = included_files(deck_text)
+    if files:
+        files += osdi_files() + [kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"]
+    for p in files:
+        h.update(p.name.encode())
+        h.update(_file_hash(p).encode())
+    return h.hexdigest()

@@ -1,0 +1,114 @@
+"""The kit's own Liberty, read in place, as a reference to compare against.
+
+Only cell_rise/cell_fall of the pad's c2p -> pad arc are read; nothing is
+copied into the project.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import kit
+
+LIBERTY = "sg13g2_io_typ_1p2V_3p3V_25C.lib"
+# The conditions that Liberty was characterised at.
+IOVDD, VDD, TEMP = 3.3, 1.2, 25.0
+
+
+def _block(text: str, start: int) -> tuple[int, int]:
+    """Span of the {...} group that opens at or after start."""
+    i = text.index("{", start)
+    depth = 0
+    for j in range(i, len(text)):
+        if text[j] == "{":
+            depth += 1
+        elif text[j] == "}":
+            depth -= 1
+            if depth == 0:
+                return i + 1, j
+    raise ValueError("unbalanced braces in Liberty")
+
+
+def _find_group(text: str, kind: str, name: str | None = None) -> list[str]:
+    pat = rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)" if name else \
+        rf"\b{kind}\s*\(\s*\)"
+    out = []
+    for m in re.finditer(pat, text):
+        a, b = _block(text, m.end())
+        out.append(text[a:b])
+    return out
+
+
+def _floats(s: str) -> list[float]:
+    return [float(x) for x in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", s)]
+
+
+@dataclass
+class Arc:
+    slew: np.ndarray       # s, index_1
+    load: np.ndarray       # F, index_2
+    rise: np.ndarray       # s, [slew, load]
+    fall: np.ndarray
+
+
+def c2p_arc(cell: str, liberty: str = LIBERTY) -> Arc:
+    text = kit.io_liberty(liberty).read_text()
+    tu = re.search(r"time_unit\s*:\s*\"1(\w+)\"", text).group(1)
+    t_scale = {"ns": 1e-9, "ps": 1e-12}[tu]
+    cu = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", text).group(1)
+    c_scale = {"pf": 1e-12, "ff": 1e-15}[cu.lower()]
+    cells = _find_group(text, "cell", cell)
+    if not cells:
+        raise ValueError(f"{liberty}: no cell {cell}")
+    pins = _find_group(cells[0], "pin", "pad")
+    for timing in _find_group(pins[0], "timing"):
+        if not re.search(r"related_pin\s*:\s*\"c2p\"", timing):
+            continue
+        tabs = {}
+        for kind in ("cell_rise", "cell_fall"):
+            m = re.search(rf"\b{kind}\s*\(\s*\w+\s*\)", timing)
+            a, b = _block(timing, m.end())
+            body = timing[a:b]
+            i1 = _floats(re.search(r"index_1\s*\(([^)]*)\)", body).group(1))
+            i2 = _floats(re.search(r"index_2\s*\(([^)]*)\)", body).group(1))
+            vals = _floats(re.search(r"values\s*\((.*)\)", body, re.S).group(1))
+            tabs[kind] = (np.array(i1), np.array(i2),
+                          np.array(vals).reshape(len(i1), len(i2)))
+        i1, i2, rise = tabs["cell_rise"]
+        return Arc(i1 * t_scale, i2 * c_scale, rise * t_scale,
+                   tabs["cell_fall"][2] * t_scale)
+    raise ValueError(f"{liberty}: {cell} has no c2p -> pad arc")
+
+
+@dataclass
+class Comparison:
+    load: float
+    edge: str
+    model: float
+    liberty: float
+    transistor: float
+
+    @property
+    def rel(self) -> float:
+        return (self.model - self.liberty) / self.liberty
+
+
+def compare(f, slew_index: int = 0) -> list[Comparison]:
+    """The model's c2p -> pad delay into the Liberty's loads, at its smallest slew."""
+    from . import check, loads, ngspice  # the playback bench is the check's
+    cond = check.conditions(f)
+    if (cond.iovdd, cond.vdd, cond.temp) != (IOVDD, VDD, TEMP):
+        raise ValueError(f"{f.file_name} is at {cond.tag}; the kit's Liberty "
+                         f"{LIBERTY} is at iovdd={IOVDD} vdd={VDD} T={TEMP}")
+    arc = c2p_arc(cond.pad)
+    lds = [loads.capacitor(c) for c in arc.load]
+    res = ngspice.run_many([d for ld in lds for d in check.load_decks(f, cond, ld)])
+    out = []
+    for k, c in enumerate(arc.load):
+        tr, mo = res[2 * k], res[2 * k + 1]
+        for edge, m, lib in (("rise", "p0_tdr", arc.rise), ("fall", "p0_tdf", arc.fall)):
+            out.append(Comparison(c, edge, mo.measures[m], lib[slew_index, k],
+                                  tr.measures[m]))
+    return out

@@ -1,0 +1,86 @@
+"""From measured sweeps to IBIS tables: clamp split, driver tables, knot choice.
+
+A table is linear between its points, as every IBIS reader interpolates it;
+points are taken from the measured grid where linear interpolation misses most,
+until the miss is a fraction of the check's tolerance or the count runs out.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .measure import Characterisation
+
+MAX_IV_POINTS = 100
+MAX_WAVE_POINTS = 1000
+# The I-V check allows max(5 %, 50 uA); the tables aim at 40 % of that.
+IV_REL, IV_ABS = 0.05, 50e-6
+IV_AIM = 0.4
+WAVE_AIM = 5e-4          # of the swing
+
+
+@dataclass
+class IVTables:
+    """All four tables share one set of pad voltages (vout, ascending)."""
+    vout: np.ndarray
+    pullup: np.ndarray       # against vout; written against VDD - vout
+    pulldown: np.ndarray
+    power_clamp: np.ndarray  # against vout; written against VDD - vout
+    gnd_clamp: np.ndarray
+
+
+def iv_tolerance(i: np.ndarray) -> np.ndarray:
+    return np.maximum(IV_REL * np.abs(i), IV_ABS)
+
+
+def greedy_knots(x: np.ndarray, ys: list[np.ndarray], tols: list[np.ndarray],
+                 max_points: int, aim: float) -> np.ndarray:
+    """Indices into x: endpoints first, then the worst-missed point, repeatedly."""
+    idx = {0, len(x) - 1}
+    while len(idx) < max_points:
+        k = np.array(sorted(idx))
+        worst, where = 0.0, None
+        for y, tol in zip(ys, tols):
+            miss = np.abs(np.interp(x, x[k], y[k]) - y) / tol
+            j = int(np.argmax(miss))
+            if miss[j] > worst:
+                worst, where = miss[j], j
+        if worst <= aim or where is None:
+            break
+        idx.add(where)
+    return np.array(sorted(idx))
+
+
+def iv_tables(ch: Characterisation) -> IVTables:
+    v = ch.v
+    gnd_clamp = ch.i_off_gnd
+    power_clamp = ch.i_off - ch.i_off_gnd
+    pullup = ch.i_high - ch.i_off
+    pulldown = ch.i_low - ch.i_off
+    states = [ch.i_high, ch.i_low, ch.i_off]
+    k = greedy_knots(v, states, [iv_tolerance(s) for s in states],
+                     MAX_IV_POINTS, IV_AIM)
+    return IVTables(v[k], pullup[k], pulldown[k], power_clamp[k], gnd_clamp[k])
+
+
+def reduce_waveform(t: np.ndarray, v: np.ndarray,
+                    max_points: int = MAX_WAVE_POINTS) -> tuple[np.ndarray, np.ndarray]:
+    swing = max(np.ptp(v), 1e-3)
+    k = greedy_knots(t, [v], [np.full_like(v, swing)], max_points, WAVE_AIM)
+    return t[k], v[k]
+
+
+def ramp(t: np.ndarray, v: np.ndarray) -> tuple[float, float]:
+    """dV and dt of the 20-80 % part of one edge (first crossings)."""
+    v0, v1 = v[0], v[-1]
+    lo, hi = v0 + 0.2 * (v1 - v0), v0 + 0.8 * (v1 - v0)
+    return 0.6 * abs(v1 - v0), _cross(t, v, hi, v1 > v0) - _cross(t, v, lo, v1 > v0)
+
+
+def _cross(t, v, level, rising):
+    s = v - level if rising else level - v
+    j = int(np.argmax(s >= 0))
+    if s[j] < 0 or j == 0:
+        raise ValueError("waveform never crosses its own 20/80 % level")
+    return t[j - 1] + (t[j] - t[j - 1]) * (-s[j - 1]) / (s[j] - s[j - 1])

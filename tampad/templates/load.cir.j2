@@ -1,0 +1,36 @@
+* {{ title }}
+* c2p rises at {{ t_rise }} s and falls at {{ t_fall }} s; the pad drives the load
+* '{{ load_name }}'.  Delay: c2p 50 % to the probe's 50 % of its own swing, first
+* crossing; slew: 20-80 % of that swing.
+{% include "_driver.cir.j2" %}
+* --- load: {{ load_name }}
+{{ load_text }}
+Xload pad iovdd load
+.option reltol=1e-3 abstol=1e-12
+.tran {{ tstep }} {{ tstop }} 0 {{ maxstep }}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+{% for p in probes %}
+* probe {{ p.tag }} = {{ p.node }}
+meas tran {{ p.tag }}_v0 find v({{ p.node }}) at={{ t_rise }}
+meas tran {{ p.tag }}_v1 find v({{ p.node }}) at={{ t_fall }}
+meas tran {{ p.tag }}_v2 find v({{ p.node }}) at={{ tstop }}
+let r20 = {{ p.tag }}_v0 + 0.2 * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
+let r50 = {{ p.tag }}_v0 + 0.5 * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
+let r80 = {{ p.tag }}_v0 + 0.8 * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
+let f20 = {{ p.tag }}_v1 + 0.8 * ({{ p.tag }}_v2 - {{ p.tag }}_v1)
+let f50 = {{ p.tag }}_v1 + 0.5 * ({{ p.tag }}_v2 - {{ p.tag }}_v1)
+let f80 = {{ p.tag }}_v1 + 0.2 * ({{ p.tag }}_v2 - {{ p.tag }}_v1)
+* first crossing in either direction, so a wrong model fails by value
+meas tran {{ p.tag }}_tdr trig v(c2p) val={{ vdd / 2 }} rise=1 targ v({{ p.node }}) val=$&r50 cross=1 td={{ t_rise }}
+meas tran {{ p.tag }}_tdf trig v(c2p) val={{ vdd / 2 }} fall=1 targ v({{ p.node }}) val=$&f50 cross=1 td={{ t_fall }}
+meas tran {{ p.tag }}_tsr trig v({{ p.node }}) val=$&r20 cross=1 td={{ t_rise }} targ v({{ p.node }}) val=$&r80 cross=1 td={{ t_rise }}
+meas tran {{ p.tag }}_tsf trig v({{ p.node }}) val=$&f80 cross=1 td={{ t_fall }} targ v({{ p.node }}) val=$&f20 cross=1 td={{ t_fall }}
+{% endfor %}
+wrdata load.txt {% for p in probes %}v({{ p.node }}) {% endfor %}
+
+quit
+.endc
+.end

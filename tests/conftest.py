@@ -1,0 +1,73 @@
+"""Shared fixtures: models generated once per session from fresh ngspice runs.
+
+The cache lives in a folder of this session, so no result of an earlier run is
+reused.  Without the kit, kit tests stand aside as 'nokit' (and only then).
+"""
+from __future__ import annotations
+
+import os
+import time
+from pathlib import Path
+
+import pytest
+
+from tampad import check, gaps, generate, kit, measure, ngspice, report
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LOADS = sorted((CASES / "loads").glob("*.cir"))
+PAD = "sg13g2_IOPadInOut30mA"
+SUPPLIES = (2.5, 3.3)
+REPORT: dict = {}
+_T0 = time.perf_counter()
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "kit: needs the ihp-sg13g2 kit")
+
+
+@pytest.fixture(scope="session", autouse=True)
+def fresh_cache(tmp_path_factory):
+    os.environ["TAMPAD_CACHE"] = str(tmp_path_factory.mktemp("cache"))
+    yield
+
+
+@pytest.fixture(scope="session")
+def needs_kit():
+    if not kit.kit_available():
+        pytest.skip("nokit: ihp-sg13g2 is not installed under $PDK_ROOT")
+
+
+@pytest.fixture(scope="session")
+def models(needs_kit, tmp_path_factory) -> dict[float, Path]:
+    """IBIS files at both supplies, typ, vdd 1.2 V, 27 C."""
+    out = {}
+    for v in SUPPLIES:
+        d = tmp_path_factory.mktemp(f"ibis_{v}")
+        out[v] = generate.generate(measure.Conditions(PAD, "typ", v, 1.2, 27.0), d)
+    return out
+
+
+@pytest.fixture(scope="session")
+def plots(tmp_path_factory) -> Path:
+    return tmp_path_factory.mktemp("plots")
+
+
+@pytest.fixture(scope="session")
+def playback_rows(models, plots) -> dict[float, list]:
+    return {v: check.run(p, LOADS, plots=plots / f"iovdd{v}") for v, p in models.items()}
+
+
+@pytest.fixture(scope="session")
+def known_gaps() -> dict[str, float]:
+    return gaps.load()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if not REPORT:
+        return
+    REPORT["stats"] = ngspice.STATS
+    REPORT["session_wall"] = time.perf_counter() - _T0
+    REPORT["jobs"] = ngspice.n_jobs()
+    (ROOT / "reports").mkdir(exist_ok=True)
+    (ROOT / "reports" / "spine.md").write_text(report.render(REPORT))

@@ -1,0 +1,72 @@
+"""The runner: failures name their deck, results are cached by deck text."""
+from __future__ import annotations
+
+import pytest
+
+from tampad import measure, ngspice
+
+from conftest import CASES, PAD
+
+GOOD = """* a divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+print v(b)
+quit
+.endc
+.end
+"""
+
+
+def _deck(text, name="t"):
+    return ngspice.Deck(name=name, text=text, measures=("v(b)",) if "v(b)" in text
+                        else ())
+
+
+def test_failed_run_names_the_deck(needs_kit):
+    bad = GOOD.replace("R2 b 0 1k", "X2 b 0 no_such_subckt")
+    with pytest.raises(ngspice.SimulationError, match="deck 'broken divider'"):
+        ngspice.run(_deck(bad, "broken divider"))
+
+
+def test_missing_measure_is_an_error(needs_kit):
+    d = ngspice.Deck("no measure", GOOD, measures=("vout",))
+    with pytest.raises(ngspice.SimulationError, match="vout"):
+        ngspice.run(d)
+
+
+def test_cache_is_keyed_by_deck_text(needs_kit):
+    d = ngspice.Deck("divider", GOOD)
+    a = ngspice.run(d)
+    b = ngspice.run(d)
+    assert not a.cached and b.cached
+    c = ngspice.run(ngspice.Deck("divider", GOOD.replace("R2 b 0 1k", "R2 b 0 2k")))
+    assert not c.cached
+
+
+def test_a_failed_batch_keeps_what_finished(needs_kit):
+    good = ngspice.Deck("divider 3k", GOOD.replace("1k", "3k"))
+    ngspice.run(good)
+    bad = ngspice.Deck("broken", GOOD.replace("R2 b 0 1k", "X2 b 0 nothing"))
+    with pytest.raises(ngspice.SimulationError, match="broken"):
+        ngspice.run_many([good, bad], jobs=2)
+    assert ngspice.run(good).cached
+
+
+def test_wrong_pdk_is_caught_even_though_ngspice_exits_0(needs_kit, monkeypatch):
+    """A model that fails to load must not pass as a run."""
+    cond = measure.Conditions(PAD, iovdd=3.3)
+    d = measure.ccomp_deck(cond)
+    broken = ngspice.Deck(d.name, d.text.replace("cornerMOShv.lib", "cornerMOSxx.lib"),
+                          measures=d.measures)
+    with pytest.raises(ngspice.SimulationError, match="C_comp"):
+        ngspice.run(broken)
+
+
+def test_a_load_with_an_element_error_fails_with_the_deck_named(models):
+    from tampad import check
+    with pytest.raises(ngspice.SimulationError, match="load_bad_element"):
+        check.run(models[3.3], [CASES / "broken" / "load_bad_element.cir"],
+                  with_iv=False)
