@@ -6,6 +6,7 @@ VDD    ?= 1.2
 TEMP   ?= 27
 OUT    ?= out
 STAMP  := .cache/setup.stamp
+.DEFAULT_GOAL := ibis
 
 .PHONY: setup ibis test clean
 

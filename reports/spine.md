@@ -14,6 +14,10 @@ Written by the test run of 2026-12-16, ngspice-45 : Circuit level simulation pro
 | lumped_10p pad delay fall | 2299.4 ps | 2292.5 ps | -0.30 % | 115.0 ps | ok |
 | lumped_10p pad slew rise 20-80 | 1324.9 ps | 1286.7 ps | -2.88 % | 66.2 ps | ok |
 | lumped_10p pad slew fall 20-80 | 1293.4 ps | 1223.7 ps | -5.39 % | 64.7 ps | known gap (recorded 5.39 %) |
+| lumped_1p pad delay rise | 1991.1 ps | 1993.1 ps | +0.10 % | 99.6 ps | ok |
+| lumped_1p pad delay fall | 1550.2 ps | 1411.9 ps | -8.92 % | 77.5 ps | known gap (recorded 8.93 %) |
+| lumped_1p pad slew rise 20-80 | 402.0 ps | 394.5 ps | -1.86 % | 20.1 ps | ok |
+| lumped_1p pad slew fall 20-80 | 596.5 ps | 455.4 ps | -23.66 % | 29.8 ps | known gap (recorded 23.66 %) |
 | thevenin_100 term delay rise | 1531.8 ps | 1536.9 ps | +0.33 % | 76.6 ps | ok |
 | thevenin_100 term delay fall | 1332.3 ps | 1304.1 ps | -2.12 % | 66.6 ps | ok |
 | thevenin_100 term slew rise 20-80 | 1065.3 ps | 1134.2 ps | +6.46 % | 53.3 ps | known gap (recorded 6.47 %) |
@@ -34,6 +38,10 @@ Written by the test run of 2026-12-16, ngspice-45 : Circuit level simulation pro
 | lumped_10p pad delay fall | 2073.1 ps | 2081.7 ps | +0.42 % | 103.7 ps | ok |
 | lumped_10p pad slew rise 20-80 | 1020.0 ps | 998.3 ps | -2.13 % | 51.0 ps | ok |
 | lumped_10p pad slew fall 20-80 | 1071.8 ps | 1015.8 ps | -5.22 % | 53.6 ps | known gap (recorded 5.23 %) |
+| lumped_1p pad delay rise | 1583.7 ps | 1584.9 ps | +0.08 % | 79.2 ps | ok |
+| lumped_1p pad delay fall | 1471.5 ps | 1361.3 ps | -7.49 % | 73.6 ps | known gap (recorded 7.5 %) |
+| lumped_1p pad slew rise 20-80 | 310.8 ps | 315.5 ps | +1.52 % | 15.5 ps | ok |
+| lumped_1p pad slew fall 20-80 | 527.7 ps | 407.8 ps | -22.72 % | 26.4 ps | known gap (recorded 22.72 %) |
 | thevenin_100 term delay rise | 1317.3 ps | 1316.5 ps | -0.06 % | 65.9 ps | ok |
 | thevenin_100 term delay fall | 1325.1 ps | 1294.1 ps | -2.34 % | 66.3 ps | ok |
 | thevenin_100 term slew rise 20-80 | 737.7 ps | 820.9 ps | +11.27 % | 36.9 ps | known gap (recorded 11.27 %) |
@@ -74,4 +82,4 @@ Verdict: Netlists don't match. Unmatched: 89 nets, 51 devices, 77 pins (total 21
 
 ## Cost
 
-ngspice: 66 fresh runs (3 cache hits within the run), 115 CPU s, 116 s summed wall time; test session 48 s wall on 7 workers.
+ngspice: 71 fresh runs (4 cache hits within the run), 132 CPU s, 133 s summed wall time; test session 49 s wall on 7 workers.
