@@ -77,7 +77,8 @@ def n_jobs() -> int:
     env = os.environ.get("TAMPAD_JOBS")
     if env:
         return max(1, int(env))
-    cores = os.cpu_count() or 2
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") \
+        else (os.cpu_count() or 2)
     # leave a core to the person at the machine; CI has it to itself
     return cores if os.environ.get("CI") else max(1, cores - 1)
 
