@@ -1,9 +1,10 @@
 # tampad: `make ibis` writes the IBIS files, `make test` runs every check.
 PYTHON ?= python3
-PADS   ?= sg13g2_IOPadInOut30mA
+PADS   ?= sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
+          sg13g2_IOPadInOut30mA sg13g2_IOPadIn
 IOVDD  ?= 3.3
 VDD    ?= 1.2
-TEMP   ?= 27
+TEMP   ?= 25
 OUT    ?= out
 STAMP  := .cache/setup.stamp
 .DEFAULT_GOAL := ibis

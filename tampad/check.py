@@ -16,6 +16,9 @@ from . import decks, ibis, loads, measure, ngspice, playback, variants
 
 DELAY_REL, DELAY_ABS = 0.05, 2e-12
 IV_REL, IV_ABS = 0.05, 50e-6
+# The driver-off state of a pad without enable, held at its own gate nodes,
+# must match the second bench (its tri-state sibling with c2p_en = 0) this well.
+BENCH_REL, BENCH_ABS = 0.01, 1e-6
 T_RISE = 1e-9
 MAXSTEP = 10e-12
 EDGE_MEASURES = {"tdr": "delay rise", "tdf": "delay fall",
@@ -63,11 +66,30 @@ def conditions(f: ibis.IbisFile, vdd: float | None = None) -> measure.Conditions
                               temp=f.model.temperature["typ"])
 
 
+# Each half of the c2p pattern lasts long enough for the pad to settle into
+# C_SETTLE through its on-resistance near the rail (SETTLE_TAUS time constants,
+# 0.1 % of the swing); heavier or slower loads fail the settling gate by name.
+C_SETTLE = 25e-12
+SETTLE_TAUS = 7.0
+SETTLED = 5e-3          # of the swing the probe may still move: an RC tail
+# this far from its end moves the 80 % point by 1.4 % of the slew; a line ringing
+# into a light load (65 Ohm, 1 ns, 2 pF on the 30 mA pad) moves 0.2 % after 15 ns
+HALF_MIN = 15e-9
+
+
+def on_resistance(m: ibis.Model) -> float:
+    """The weaker of pullup and pulldown, as a resistance within 0.1 V of its rail."""
+    return max(0.1 / abs(np.interp(0.1, t.x, t.typ)) for t in (m.pullup, m.pulldown))
+
+
 def timing(f: ibis.IbisFile) -> tuple[float, float, float]:
     """c2p rises at t_r and falls at t_f; the run stops at t_stop.  The same for
     every [Model] of the file, so the transistor run serves all of them."""
     longest = max(w.table.x[-1] for m in f.models for w in m.waveforms)
-    half = max(15e-9, longest + 3e-9)
+    half = max(HALF_MIN, longest + 3e-9,
+               SETTLE_TAUS * on_resistance(f.model) * C_SETTLE)
+    # a round number of ps keeps the decks' text (and so the cache) stable
+    half = float(np.ceil(half / 1e-12) * 1e-12)
     return T_RISE, T_RISE + half, T_RISE + 2 * half
 
 
@@ -77,7 +99,7 @@ def c2p_pattern(f: ibis.IbisFile, cond: measure.Conditions) -> str:
 
 
 def transistor_driver(f: ibis.IbisFile, cond: measure.Conditions) -> dict:
-    return decks.transistor(c2p_pattern(f, cond), cond.vdd)
+    return decks.transistor(c2p_pattern(f, cond))
 
 
 def model_driver(f: ibis.IbisFile, cond: measure.Conditions,
@@ -93,7 +115,9 @@ def model_driver(f: ibis.IbisFile, cond: measure.Conditions,
 def load_deck(f: ibis.IbisFile, cond: measure.Conditions, load: loads.Load,
               driver: dict, label: str) -> ngspice.Deck:
     t_r, t_f, t_stop = timing(f)
-    names = [f"{p.tag}_{m}" for p in load.probes for m in EDGE_MEASURES]
+    names = [f"{p.tag}_{m}" for p in load.probes
+             for m in (*EDGE_MEASURES, "v0", "v1", "v2", "s1", "s2")]
+    early = 0.05 * (t_f - t_r)
     return decks.deck(
         "load.cir.j2", f"{label} into {load.name}: {cond.tag}", driver=driver,
         load_name=load.name, load_text=load.text, probes=load.probes,
@@ -101,6 +125,8 @@ def load_deck(f: ibis.IbisFile, cond: measure.Conditions, load: loads.Load,
         # the settled level is read a little before the end, which gear
         # integration may land a hair short of
         t_end=decks.num(t_stop - 0.1e-9),
+        t_fall_early=decks.num(t_f - early),
+        t_end_early=decks.num(t_stop - 0.1e-9 - early),
         tstep=decks.num(MAXSTEP), maxstep=decks.num(MAXSTEP),
         outputs=("load.txt",), measures=names, **cond.common)
 
@@ -112,17 +138,43 @@ def check_grid(cond: measure.Conditions) -> tuple[float, float, float]:
     return v0 + s / 2, v1 - s / 2, s
 
 
+# The IBIS tables each DC state proves (driver-on states include the clamps).
+IV_TABLES = {"high": "[Pullup]", "low": "[Pulldown]",
+             "off": "[GND Clamp] [POWER Clamp]"}
+
+
+def iv_states(f: ibis.IbisFile) -> tuple[str, ...]:
+    return tuple(playback.STATES) if f.model.drives else ("off",)
+
+
 def iv_decks(f: ibis.IbisFile, cond: measure.Conditions) -> list[ngspice.Deck]:
+    """Transistor pad, then model, in each of the file's DC states."""
     v0, v1, s = check_grid(cond)
+    sts = iv_states(f)
     out = [measure.iv_deck(cond, st, v0, v1, s, label="I-V check, transistor")
-           for st in measure.STATES]
+           for st in sts]
     sub = playback.subckt(f)
-    for st, (ku, kd) in playback.STATES.items():
+    for st in sts:
+        ku, kd = playback.STATES[st]
         drv = decks.playback(sub, playback.SUBCKT, "0", decks.num(ku), decks.num(kd))
         out.append(decks.deck("iv.cir.j2", f"I-V check, model {st}: {cond.tag}",
                               driver=drv, vstart=decks.num(v0), vstop=decks.num(v1),
                               vstep=decks.num(s), outputs=("iv.txt",), **cond.common))
     return out
+
+
+def check_settled(load: loads.Load, r: ngspice.Result) -> None:
+    """Each edge's probe level must have stopped moving before the next edge,
+    or its 20-80 % points would be taken on a swing it has not finished."""
+    for p in load.probes:
+        m = {k: r.measures[f"{p.tag}_{k}"] for k in ("v0", "v1", "v2", "s1", "s2")}
+        swing = abs(m["v1"] - m["v0"])
+        moved = max(abs(m["v1"] - m["s1"]), abs(m["v2"] - m["s2"]))
+        if swing <= 0 or moved > SETTLED * swing:
+            raise ngspice.SimulationError(
+                f"deck '{r.name}': the probe {p.label} of {load.name} still moves "
+                f"{moved:.3g} V of a {swing:.3g} V swing before the next edge: the "
+                "load is slower than the check's pattern allows")
 
 
 def edge_rows(load: loads.Load, tr: ngspice.Result, mo: ngspice.Result,
@@ -138,15 +190,18 @@ def edge_rows(load: loads.Load, tr: ngspice.Result, mo: ngspice.Result,
     return rows
 
 
-def iv_rows(cond, res: list[ngspice.Result], plots: Path | None) -> list[Row]:
+def iv_rows(cond, res: list[ngspice.Result], plots: Path | None,
+            sts: tuple[str, ...] = tuple(measure.STATES)) -> list[Row]:
     rows = []
-    for k, st in enumerate(measure.STATES):
+    n = len(sts)
+    for k, st in enumerate(sts):
         v = res[k].data["iv.txt"]["v-sweep"]
         it = res[k].data["iv.txt"]["ipad"]
-        im = res[k + 3].data["iv.txt"]["ipad"]
+        im = res[k + n].data["iv.txt"]["ipad"]
         lim = np.maximum(IV_REL * np.abs(it), IV_ABS)
         j = int(np.argmax(np.abs(im - it) / lim))
-        rows.append(Row(f"I-V driver {st}", it[j], im[j], lim[j], "A",
+        what = f"I-V driver {st}" if len(sts) > 1 else "I-V input"
+        rows.append(Row(f"{what} {IV_TABLES[st]}", it[j], im[j], lim[j], "A",
                         f"worst of {len(v)} points, at {v[j]:+.4f} V"))
         if plots:
             _histogram(plots / f"iv_{st}.png", (im - it) / lim,
@@ -187,6 +242,9 @@ def run(ibs: str | Path, load_files: list[str | Path], plots: Path | None = None
     cond = conditions(f, vdd)
     cond.validate()
     lds = [loads.read(p) for p in load_files]
+    if f.model.drives and not lds:
+        raise ibis.IbisError(f"{f.file_name}: a driver is checked on loads; give "
+                             "--load")
     return run_loaded(f, cond, lds, plots, with_iv)
 
 
@@ -244,6 +302,12 @@ def run_loaded(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load]
     """Every load into the transistor pad and into its chosen variant (gated),
     and into the default variant as information.  force= plays every load into
     one variant, whatever the rule says (to prove the rule matters)."""
+    if not f.model.drives:
+        if lds:
+            raise ibis.IbisError(f"{f.file_name}: [Model] {f.model.name} is "
+                                 f"{f.model.model_type}, with no driver to play "
+                                 "into a load")
+        return receiver_rows(f, cond, plots) if with_iv else []
     have = variant_models(f)
     choices = choose(f, cond, lds)
     if force is not None:
@@ -266,10 +330,14 @@ def run_loaded(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load]
     n_load = len(batch)
     if with_iv:
         batch += iv_decks(f, cond)
+        if f.model.receives:
+            batch.append(threshold_deck(cond))
     res = ngspice.run_many(batch)
     rows = []
     for ld, ch, k in plan:
         tr, mo = res[k], res[k + 1]
+        check_settled(ld, tr)
+        check_settled(ld, mo)
         rows += edge_rows(ld, tr, mo, prefix, ch.variant, note=ch.text())
         if ch.variant != default:
             rows += edge_rows(ld, tr, res[k + 2], prefix, default, gated=False,
@@ -278,7 +346,55 @@ def run_loaded(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load]
             _wave_histogram(plots, ld, tr, mo, cond)
     if with_iv:
         rows += iv_rows(cond, res[n_load:], plots)
+        if f.model.receives:
+            rows += threshold_rows(f, res[-1])
     return rows
+
+
+def receiver_rows(f: ibis.IbisFile, cond: measure.Conditions,
+                  plots: Path | None = None) -> list[Row]:
+    """A receiver alone: its DC input current off the grid, and its thresholds."""
+    res = ngspice.run_many(iv_decks(f, cond) + [threshold_deck(cond)])
+    return iv_rows(cond, res[:-1], plots, ("off",)) + threshold_rows(f, res[-1])
+
+
+# --- receiver thresholds, by an independent run -----------------------------------
+
+# The file's Vinl/Vinh come from ngspice's own derivative and crossing on a 2 mV
+# sweep; the check sweeps 4 times finer and finds the unity-gain points in numpy.
+# At 3.3 V typ they lie 10 mV apart, so this also catches Vinl and Vinh swapped.
+VIN_STEP = 0.5e-3
+VIN_ABS = 2e-3
+
+
+def threshold_deck(cond: measure.Conditions) -> ngspice.Deck:
+    return decks.deck("vin_check.cir.j2", f"receiver transfer: {cond.tag}",
+                      driver=decks.transistor("0", False), vstep=decks.num(VIN_STEP),
+                      outputs=("vin.txt",), **cond.common)
+
+
+def unity_gain_points(v: np.ndarray, out: np.ndarray) -> tuple[float, float]:
+    """The first and last input voltages where the gain d(out)/d(in) is 1."""
+    g = np.gradient(out, v) - 1.0
+    up = np.flatnonzero((g[:-1] < 0) & (g[1:] >= 0))
+    down = np.flatnonzero((g[:-1] >= 0) & (g[1:] < 0))
+    if not len(up) or not len(down):
+        raise ngspice.SimulationError("the receiver's transfer never reaches a gain "
+                                      "of 1: no switching threshold")
+
+    def at(j):
+        return float(v[j] + (v[j + 1] - v[j]) * g[j] / (g[j] - g[j + 1]))
+    return at(up[0]), at(down[-1])
+
+
+def threshold_rows(f: ibis.IbisFile, r: ngspice.Result) -> list[Row]:
+    d = r.data["vin.txt"]
+    vinl, vinh = unity_gain_points(d["v-sweep"], d["v(p2c)"])
+    m = f.model
+    return [Row("receiver Vinl", vinl, m.vinl, VIN_ABS, "V",
+                "unity gain, rising"),
+            Row("receiver Vinh", vinh, m.vinh, VIN_ABS, "V",
+                "unity gain, falling")]
 
 
 FIXTURE_REL = 0.005    # a model must replay its own fixtures this closely
@@ -319,7 +435,7 @@ def table(rows: list[Row]) -> str:
         if r.gated and r.variant and r.note and r.note not in said:
             said.add(r.note)
             out.append(f"# {r.note}")
-        scale, u = (1e12, "ps") if r.unit == "s" else (1e3, "mA")
+        scale, u = {"s": (1e12, "ps"), "A": (1e3, "mA"), "V": (1e3, "mV")}[r.unit]
         verdict = ("yes" if r.within else "NO") if r.gated else "(info)"
         note = f"  ({r.note})" if r.note and not r.variant else ""
         out.append(f"{r.what:<40} {r.variant or '-':<8} "

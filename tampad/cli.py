@@ -1,7 +1,7 @@
 """tampad: IBIS models of IHP SG13G2 pads, and the checks that prove them.
 
   tampad ibis  --pad PAD --corner typ --iovdd 2.5 [--vdd 1.2] [--temp 27] -o out/
-  tampad check --ibis out/FILE.ibs --load LOAD.cir [--load ...] [--plots DIR]
+  tampad check --ibis out/FILE.ibs [--load LOAD.cir ...] [--plots DIR]
   tampad lint  FILE.ibs [...]
 """
 from __future__ import annotations
@@ -20,8 +20,7 @@ def _ibis(a) -> int:
                                 temp=a.temp) for pad in a.pad]
     for cond in conds:   # every request is checked before any run starts
         cond.validate()
-    for cond in conds:
-        path = generate.generate(cond, out)
+    for path in generate.generate_many(conds, out):
         print(f"wrote {path}")
     return 0
 
@@ -64,13 +63,15 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--corner", default="typ", help="typ, min or max")
     p.add_argument("--iovdd", type=float, default=3.3, help="pad supply, V")
     p.add_argument("--vdd", type=float, default=1.2, help="core supply, V")
-    p.add_argument("--temp", type=float, default=27.0, help="junction temperature, C")
+    p.add_argument("--temp", type=float, default=25.0,
+                   help="junction temperature, C (25: the kit Liberty's typical)")
     p.add_argument("-o", default="out", help="output folder")
     p.set_defaults(func=_ibis)
     p = sub.add_parser("check", help="play an IBIS file back against the transistor pad")
     p.add_argument("--ibis", required=True)
-    p.add_argument("--load", action="append", required=True,
-                   help="SPICE file defining .subckt load pad iovdd (repeatable)")
+    p.add_argument("--load", action="append", default=[],
+                   help="SPICE file defining .subckt load pad iovdd (repeatable; "
+                        "a driver needs one, an Input model takes none)")
     p.add_argument("--vdd", type=float, default=None,
                    help="core supply, V, when the file's [Notes] do not state it")
     p.add_argument("--plots", default=None, help="folder for error histograms")

@@ -51,8 +51,35 @@ def pulse_pwl(v_lo: float, v_hi: float, t_rise: float, t_fall: float,
                 (t_fall - ramp / 2, v_hi), (t_fall + ramp / 2, v_lo)])
 
 
-def transistor(c2p: str, en: float) -> dict:
-    return {"kind": "transistor", "c2p": c2p, "en": num(en)}
+def transistor(c2p: str, enabled: bool = True, bench: str = "own") -> dict:
+    """The kit's transistor pad.  enabled=False holds both output transistors
+    off the pad's own way (kit.Pad.disable); bench='sibling' builds the Out
+    pads' disabled state the other way, from their tri-state sibling with
+    c2p_en at 0 (the second bench that proves the first)."""
+    return {"kind": "transistor", "c2p": c2p, "enabled": enabled, "bench": bench}
+
+
+def _resolve(driver: dict, pad: str, vdd: float) -> dict:
+    """The pad's cell, its port nodes and how it is held off, for the template."""
+    if driver["kind"] != "transistor":
+        return driver
+    p = kit.pad(pad)
+    enabled = driver["enabled"]
+    if driver["bench"] == "sibling":
+        if not p.sibling:
+            raise ValueError(f"{pad} has no tri-state sibling")
+        if enabled:
+            raise ValueError("the sibling bench serves the disabled state only")
+        p = kit.SIBLINGS[p.sibling]
+    if enabled and not p.drive:
+        raise ValueError(f"{pad} has no driver to enable")
+    out = dict(driver, cell=p.name,
+               nodes=" ".join("0" if n == "vss" else n for n in p.ports),
+               has_c2p="c2p" in p.ports,
+               en=(num(vdd if enabled else 0.0) if p.disable == "c2p_en" else None),
+               hold_gates=(p.disable == "gates" and not enabled),
+               subtie=p.receive)
+    return out
 
 
 def playback(model_text: str, subckt: str, c2p: str, ku: str, kd: str) -> dict:
@@ -65,5 +92,5 @@ def deck(template: str, name: str, *, pad: str, corner: str, iovdd: float,
          **ctx) -> Deck:
     text = render(template, title=name, pad=pad, corner=corner,
                   sections=kit.corner(corner), iovdd=iovdd, vdd=vdd, temp=temp,
-                  driver=driver, **ctx)
+                  driver=_resolve(driver, pad, vdd), **ctx)
     return Deck(name=name, text=text, outputs=tuple(outputs), measures=tuple(measures))

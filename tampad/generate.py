@@ -3,14 +3,14 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import __version__, ibis, kit, measure, tables, variants
+from . import __version__, ibis, kit, measure, ngspice, playback, tables, variants
 
 
 def file_name(pad: str, corner: str) -> str:
     return f"{pad.lower()}_{corner}.ibs"
 
 
-NOTES = """\
+HEAD = """\
 Computed by tampad from the kit's transistor netlist (sg13g2_io.spi) and its \
 ngspice device models ({mos}, {res}) with ngspice-45; no number is taken from \
 a datasheet or a shipped library.
@@ -18,14 +18,30 @@ Kit work-around: no pad transient runs with the kit's diodes.lib as shipped \
 (Timestep too small in the gate antenna diode). The runs use a run-time copy \
 of diodes.lib without the transit time tt on the darea and dparea models. DC \
 results do not move; C_comp moves 0.1 % (3.3 V, typ).
-Receiver: the floating local substrate node of the input resistor rppd \
-(sub!) is tied to iovss.
 Core supply vdd = {vdd:.4g} V (not an IBIS rail); the pad supply iovdd is the \
 Voltage Range.
+"""
+
+RECEIVER = """\
+Receiver: the floating local substrate node of the input resistor rppd \
+(sub!) is tied to iovss.
+Vinl and Vinh: the unity-gain points of the DC transfer pad -> p2c ({off}); \
+the receiver's first inverter runs from vdd.
+"""
+
+DISABLED = {
+    "c2p_en": "c2p_en = 0",
+    "gates": "both output transistors held off at the cell's own gate nodes, "
+             "ngate at 0 V and pgate at iovdd: the pad has no enable and its output "
+             "transistors are also its ESD clamps. A second bench, the tri-state "
+             "sibling {sibling} with c2p_en = 0, gives the same current within 1 % "
+             "or 1 uA at every sweep point",
+    "": "the pad has no driver",
+}
+
+DRIVER = """\
 Pullup and Pulldown tables are the driver-on current minus the driver-off \
-current (c2p_en = 0). The GND Clamp table is the driver-off current that \
-leaves through iovss, the POWER Clamp table the rest; both swept from -VDD to \
-2 VDD.
+current ({off}).
 Waveforms: time zero is the 50 % point of the c2p edge (25 ps 0-100 % ramp); \
 they include the level shifters' and pre-driver's delay.
 Load-class variants: the pad couples back onto its own output gates, so \
@@ -34,10 +50,13 @@ cannot serve every load. Each model below is the same pad with two rising \
 and two falling waveforms from fixtures chosen for one class of load; the \
 model selector lists them, the standard 50 Ohm pair first (the default). \
 {rule}
-C_comp: small-signal AC admittance at {freq:.3g} Hz of the pad with the driver \
-disabled, biased at VDD/2: C = Im(Y)/(2 pi f).
-Vinl and Vinh: the unity-gain points of the DC transfer pad -> p2c (driver \
-disabled); the receiver's first inverter runs from vdd.
+"""
+
+TAIL = """\
+The GND Clamp table is the driver-off current that leaves through iovss, the \
+POWER Clamp table the rest; both swept from -VDD to 2 VDD ({off}).
+C_comp: small-signal AC admittance at {freq:.3g} Hz of the pad ({off}), \
+biased at VDD/2: C = Im(Y)/(2 pi f).
 Package: R_pkg, L_pkg and C_pkg are zero: this is the bare die pad.
 tampad.pad = {pad}
 tampad.corner = {corner}
@@ -48,12 +67,29 @@ tampad.version = {version}
 """
 
 
+def notes(c: measure.Conditions) -> str:
+    pad = kit.pad(c.pad)
+    sec = kit.corner(c.corner)
+    off = DISABLED[pad.disable].format(sibling=pad.sibling)
+    if pad.drive:
+        off = "driver disabled: " + off
+    text = HEAD.format(mos=sec["mos"], res=sec["res"], vdd=c.vdd)
+    if pad.drive:
+        text += DRIVER.format(off=off, rule=variants.RULE_TEXT)
+    if pad.receive:
+        text += RECEIVER.format(off=off)
+    return text + TAIL.format(off=off, freq=measure.CCOMP_FREQ, pad=c.pad,
+                              corner=c.corner, iovdd=c.iovdd, vdd=c.vdd, temp=c.temp,
+                              version=__version__)
+
+
 def build(ch: measure.Characterisation,
           kinds: list[variants.Variant] | None = None) -> ibis.IbisFile:
-    """One [Model] per load-class variant, all with the same I-V tables, C_comp
-    and [Ramp], tied by a [Model Selector] named after the pad (default first)."""
+    """A driver: one [Model] per load-class variant, all with the same I-V
+    tables, C_comp and [Ramp], tied by a [Model Selector] named after the pad
+    (default first).  A receiver alone: one Input [Model]."""
     c = ch.cond
-    kinds = kinds or variants.variants(c.iovdd)
+    pad = kit.pad(c.pad)
     iv = tables.iv_tables(ch)
     col = "typ" if c.corner == "typ" else c.corner
 
@@ -68,6 +104,35 @@ def build(ch: measure.Characterisation,
         d[col] = v
         return d
 
+    def model(name: str) -> ibis.Model:
+        m = ibis.Model(name=name, model_type=pad.model_type, c_comp=triple(ch.c_comp),
+                       temperature=triple(c.temp), voltage=triple(c.iovdd))
+        if pad.receive:
+            m.vinl, m.vinh = ch.vinl, ch.vinh
+        m.gnd_clamp = tab(iv.vout, iv.gnd_clamp)
+        m.power_clamp = tab(c.iovdd - iv.vout, iv.power_clamp)
+        if pad.drive:
+            m.vmeas = c.iovdd / 2
+            m.pulldown = tab(iv.vout, iv.pulldown)
+            m.pullup = tab(c.iovdd - iv.vout, iv.pullup)
+        return m
+
+    text = notes(c)
+    zero = {"typ": 0.0, "min": None, "max": None}
+    common = dict(
+        file_name=file_name(c.pad, c.corner), component=c.pad,
+        manufacturer="IHP open PDK sg13g2_io, model by tampad",
+        package={"R_pkg": zero, "L_pkg": zero, "C_pkg": zero},
+        source=f"tampad {__version__}: ngspice-45 runs of the IHP SG13G2 "
+               f"transistor netlist, {c.corner} corner.")
+    rails = [("iovdd", "iovdd", "POWER"), ("iovss", "iovss", "GND"),
+             ("vdd", "vdd", "POWER"), ("vss", "vss", "GND")]
+    if not pad.drive:
+        m = model(c.pad)
+        return ibis.IbisFile(models=[m], pins=[("pad", "pad", m.name)] + rails,
+                             notes=text, facts=ibis.facts_from_notes(text), **common)
+
+    kinds = kinds or variants.variants(c.iovdd, c.pad)
     waves = {(w.edge, w.fixture): w for w in ch.waveforms}
     ramp = {"r": None, "f": None}
     # Ramp: rising into R_load to ground, falling into R_load to VDD.
@@ -76,51 +141,73 @@ def build(ch: measure.Characterisation,
             w = waves[(e, fx)]
             ramp[e[0]] = triple(tables.ramp(w.t, w.v))
     tables_of = {}   # each waveform reduced once, shared by the variants using it
+
+    def waveform(e: str, fx: measure.Fixture) -> ibis.Waveform:
+        if (e, fx) not in tables_of:
+            w = waves[(e, fx)]
+            tables_of[(e, fx)] = tab(*tables.reduce_waveform(w.t, w.v))
+        return ibis.Waveform(e, fx.r, fx.v, tables_of[(e, fx)], c_fixture=fx.c)
+
     models, entries, facts = [], [], []
     for var in kinds:
-        m = ibis.Model(name=f"{c.pad}_{var.key}", vinl=ch.vinl, vinh=ch.vinh,
-                       vmeas=c.iovdd / 2, c_comp=triple(ch.c_comp),
-                       temperature=triple(c.temp), voltage=triple(c.iovdd))
-        m.pulldown = tab(iv.vout, iv.pulldown)
-        m.pullup = tab(c.iovdd - iv.vout, iv.pullup)
-        m.gnd_clamp = tab(iv.vout, iv.gnd_clamp)
-        m.power_clamp = tab(c.iovdd - iv.vout, iv.power_clamp)
+        m = model(f"{c.pad}_{var.key}")
         m.ramp = dict(ramp)
         m.r_load = measure.R_FIXTURE
-        for e, fx in var.fixtures():
-            w = waves[(e, fx)]
-            if (e, fx) not in tables_of:
-                tables_of[(e, fx)] = tab(*tables.reduce_waveform(w.t, w.v))
-            m.waveforms.append(ibis.Waveform(e, fx.r, fx.v, tables_of[(e, fx)],
-                                             c_fixture=fx.c))
+        for e, pair in (("rising", var.rising), ("falling", var.falling)):
+            ws = [waveform(e, fx) for fx in pair]
+            if not _bounded(c.pad, m, ws, e):
+                # this pad cannot tell the pair's fixtures apart: its Ku/Kd
+                # would amplify every load's difference; the standard pair can
+                ws = [waveform(e, fx) for fx in measure.standard_pair(c)]
+                facts.append(f"tampad.fallback.{var.key}.{e} = std")
+            m.waveforms += ws
         models.append(m)
         entries.append((m.name, var.description))
         facts.append(f"tampad.variant.{var.key} = {m.name}")
-    sec = kit.corner(c.corner)
-    notes = NOTES.format(mos=sec["mos"], res=sec["res"], vdd=c.vdd, iovdd=c.iovdd,
-                         temp=c.temp, pad=c.pad, corner=c.corner,
-                         freq=measure.CCOMP_FREQ, version=__version__,
-                         rule=variants.RULE_TEXT) + "\n".join(facts) + "\n"
-    zero = {"typ": 0.0, "min": None, "max": None}
-    return ibis.IbisFile(
-        file_name=file_name(c.pad, c.corner), component=c.pad,
-        manufacturer="IHP open PDK sg13g2_io, model by tampad", models=models,
-        selector=c.pad, selector_entries=entries,
-        pins=[("pad", "pad", c.pad), ("iovdd", "iovdd", "POWER"),
-              ("iovss", "iovss", "GND"), ("vdd", "vdd", "POWER"),
-              ("vss", "vss", "GND")],
-        package={"R_pkg": zero, "L_pkg": zero, "C_pkg": zero}, notes=notes,
-        facts=ibis.facts_from_notes(notes),
-        source=f"tampad {__version__}: ngspice-45 runs of the IHP SG13G2 "
-               f"transistor netlist, {c.corner} corner.")
+    if any(x.startswith("tampad.fallback.") for x in facts):
+        text += FALLBACK + "\n"
+    text += "\n".join(facts) + "\n"
+    return ibis.IbisFile(models=models, selector=c.pad, selector_entries=entries,
+                         pins=[("pad", "pad", c.pad)] + rails, notes=text,
+                         facts=ibis.facts_from_notes(text), **common)
+
+
+FALLBACK = ("Fallback: each tampad fallback line below names a variant and an "
+            "edge whose own pair of fixtures gives this pad switching "
+            "coefficients outside -0.25..1.25 on that edge (the pad cannot tell the "
+            "two fixtures apart, and the solve would amplify every load's "
+            "difference), so the edge carries the standard 50 Ohm pair instead.")
+
+
+def _bounded(pad: str, m: ibis.Model, ws: list[ibis.Waveform], edge: str) -> bool:
+    """Do the Ku/Kd of this edge's two waveforms stay within playback.K_BOUNDS?"""
+    trial = ibis.Model(**{**vars(m), "waveforms": ws})
+    f = ibis.IbisFile(file_name=pad, component=pad, manufacturer="", model=trial)
+    try:
+        return playback.k_within(playback.switching(f, edge, model=trial))
+    except ibis.IbisError:
+        return False
 
 
 def generate(cond: measure.Conditions, out_dir: Path) -> Path:
-    ch = measure.characterise(cond, variants.fixtures(cond.iovdd))
-    text = ibis.write(build(ch))
+    return generate_many([cond], out_dir)[0]
+
+
+def generate_many(conds: list[measure.Conditions], out_dir: Path) -> list[Path]:
+    """Every characterisation's runs go out as one batch (so the workers stay
+    busy across pads); then each file is built from the cache and written
+    atomically."""
+    fixtures = [variants.fixtures(c.iovdd, c.pad) if kit.pad(c.pad).drive else []
+                for c in conds]
+    batch = [d for c, fx in zip(conds, fixtures) for d in measure.plan(c, fx)[1]]
+    ngspice.run_many(batch)
     out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / file_name(cond.pad, cond.corner)
-    tmp = path.with_suffix(".ibs.tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return path
+    paths = []
+    for c, fx in zip(conds, fixtures):
+        text = ibis.write(build(measure.characterise(c, fx)))
+        path = out_dir / file_name(c.pad, c.corner)
+        tmp = path.with_suffix(".ibs.tmp")
+        tmp.write_text(text)
+        tmp.replace(path)
+        paths.append(path)
+    return paths

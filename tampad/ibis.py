@@ -73,15 +73,21 @@ class Waveform:
     c_fixture: float = 0.0
 
 
+# Model_types tampad writes and reads, and what each one carries (Section 6).
+DRIVER_TYPES = ("i/o", "output", "3-state")
+RECEIVER_TYPES = ("i/o", "input")
+ENABLE_TYPES = ("i/o", "3-state")
+
+
 @dataclass
 class Model:
     name: str
     model_type: str = "I/O"
     polarity: str = "Non-Inverting"
     enable: str = "Active-High"
-    vinl: float = 0.0
-    vinh: float = 0.0
-    vmeas: float = 0.0
+    vinl: float | None = None      # receivers only
+    vinh: float | None = None
+    vmeas: float | None = None     # drivers only
     c_comp: dict = field(default_factory=dict)          # corner -> F
     temperature: dict = field(default_factory=dict)     # corner -> C
     voltage: dict = field(default_factory=dict)         # corner -> V
@@ -92,6 +98,20 @@ class Model:
     ramp: dict = field(default_factory=dict)  # 'r'/'f' -> corner -> (dv, dt)
     r_load: float = 50.0
     waveforms: list[Waveform] = field(default_factory=list)
+
+    @property
+    def drives(self) -> bool:
+        return self.model_type.lower() in DRIVER_TYPES
+
+    @property
+    def receives(self) -> bool:
+        return self.model_type.lower() in RECEIVER_TYPES
+
+    def iv_tables(self) -> dict[str, Table]:
+        """IBIS keyword -> table, the ones this model has, in file order."""
+        out = {"Pulldown": self.pulldown, "Pullup": self.pullup,
+               "GND Clamp": self.gnd_clamp, "POWER Clamp": self.power_clamp}
+        return {k: t for k, t in out.items() if t is not None}
 
 
 @dataclass(init=False)
@@ -258,18 +278,27 @@ def _selector_lines(f: IbisFile) -> list[str]:
 
 
 def _model_lines(m: Model) -> list[str]:
-    L = [f"[Model]         {m.name}", f"Model_type      {m.model_type}",
-         f"Polarity        {m.polarity}", f"Enable          {m.enable}",
-         f"Vinl = {fmt(m.vinl)}", f"Vinh = {fmt(m.vinh)}",
-         f"Vmeas = {fmt(m.vmeas)}",
-         _row("| variable", "typ", "min", "max"),
-         _row("C_comp", *_triple(m.c_comp)), "|",
-         _row("[Temperature Range]", *_triple(m.temperature), widths=[20, 14, 14, 14]),
-         _row("[Voltage Range]", *_triple(m.voltage), widths=[20, 14, 14, 14]), "|"]
-    L += _table("[Pulldown]", "Voltage", m.pulldown) + ["|"]
-    L += _table("[Pullup]", "Voltage", m.pullup) + ["|"]
-    L += _table("[GND Clamp]", "Voltage", m.gnd_clamp) + ["|"]
-    L += _table("[POWER Clamp]", "Voltage", m.power_clamp) + ["|"]
+    """Only what the Model_type carries: Polarity and Vmeas for drivers, Enable
+    for models with an enable, Vinl/Vinh for receivers, [Ramp] and waveforms
+    for drivers."""
+    kind = m.model_type.lower()
+    L = [f"[Model]         {m.name}", f"Model_type      {m.model_type}"]
+    if m.drives:
+        L.append(f"Polarity        {m.polarity}")
+    if kind in ENABLE_TYPES:
+        L.append(f"Enable          {m.enable}")
+    if m.receives:
+        L += [f"Vinl = {fmt(m.vinl)}", f"Vinh = {fmt(m.vinh)}"]
+    if m.drives:
+        L.append(f"Vmeas = {fmt(m.vmeas)}")
+    L += [_row("| variable", "typ", "min", "max"),
+          _row("C_comp", *_triple(m.c_comp)), "|",
+          _row("[Temperature Range]", *_triple(m.temperature), widths=[20, 14, 14, 14]),
+          _row("[Voltage Range]", *_triple(m.voltage), widths=[20, 14, 14, 14]), "|"]
+    for kw, t in m.iv_tables().items():
+        L += _table(f"[{kw}]", "Voltage", t) + ["|"]
+    if not m.drives:
+        return L
     L += ["[Ramp]", _row("| variable", "typ", "min", "max")]
     for e in ("r", "f"):
         cells = []
@@ -490,9 +519,9 @@ def _read_model(scope: dict) -> Model:
     model = Model(name=rest)
     where = f"line {body[0][0]}: [Model] {rest}"
     _read_subparams(model, body)
-    if model.model_type.lower() not in ("i/o", "output", "3-state"):
-        raise IbisError(f"{where}: Model_type {model.model_type}: tampad plays back "
-                        "drivers only")
+    if not (model.drives or model.receives):
+        raise IbisError(f"{where}: Model_type {model.model_type}: tampad reads "
+                        "Input, Output, 3-state and I/O models")
     if not model.c_comp:
         raise IbisError(f"{where} has no C_comp")
     for kw, attr in (("temperature range", "temperature"), ("voltage range", "voltage")):
@@ -500,11 +529,16 @@ def _read_model(scope: dict) -> Model:
             raise IbisError(f"{where}: [{kw.title()}] is missing")
         r, b = scope[kw][0]
         setattr(model, attr, _triple_of(f"[{kw.title()}]", b[0][0], r.split()))
+    need = ("pulldown", "pullup") if model.drives else ()
     for kw, attr in (("pulldown", "pulldown"), ("pullup", "pullup"),
                      ("gnd clamp", "gnd_clamp"), ("power clamp", "power_clamp")):
-        if kw not in scope:
+        if kw in scope:
+            setattr(model, attr, _read_table(kw, scope[kw][0][1]))
+        elif kw in need or kw in ("gnd clamp", "power clamp"):
+            # tampad's playback wants both clamps of every model
             raise IbisError(f"{where}: [{kw.title()}] is missing")
-        setattr(model, attr, _read_table(kw, scope[kw][0][1]))
+    if not model.drives:
+        return model
     if "ramp" not in scope:
         raise IbisError(f"{where}: [Ramp] is missing")
     _read_ramp(model, scope["ramp"][0][1])
@@ -684,9 +718,8 @@ def _reach_problems(f: IbisFile) -> list[str]:
 
 def _size_problems(m: Model) -> list[str]:
     probs = []
-    for kw, attr in (("Pullup", "pullup"), ("Pulldown", "pulldown"),
-                     ("POWER Clamp", "power_clamp"), ("GND Clamp", "gnd_clamp")):
-        n = len(getattr(m, attr).x)
+    for kw, t in m.iv_tables().items():
+        n = len(t.x)
         if n > MAX_IV_POINTS:
             probs.append(f"[Model] {m.name}: [{kw}] has {n} points (> {MAX_IV_POINTS})")
     for w in m.waveforms:
@@ -712,4 +745,8 @@ def lint(text: str, path: str | None = None) -> list[str]:
     probs += _reach_problems(f)
     for m in f.models:
         probs += _size_problems(m)
+        if m.receives and not (m.vinl is not None and m.vinh is not None
+                               and m.vinl <= m.vinh):
+            probs.append(f"[Model] {m.name}: Vinl {m.vinl} and Vinh {m.vinh} are "
+                         "missing or out of order")
     return probs

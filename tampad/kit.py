@@ -30,29 +30,55 @@ class Pad:
     drive: bool
     receive: bool
     enable: bool
+    rating: float = 0.0     # A: the drive strength the cell's name promises
+    # The tri-state cell with the same output stage (clamps, diodes), used as
+    # a second, independent way to hold a pad without enable off.
+    sibling: str = ""
 
+    @property
+    def model_type(self) -> str:
+        """IBIS Model_type."""
+        if self.drive:
+            return "I/O" if self.receive else "Output"
+        return "Input"
+
+    @property
+    def disable(self) -> str:
+        """How the bench holds both output transistors off ('' without any).
+
+        'c2p_en': the cell's own enable at 0.  'gates': the Out pads have no
+        enable and their output transistors are also the ESD clamps; the bench
+        holds the cell's own gate nodes (ngate at 0 V, pgate at iovdd).
+        """
+        if not self.drive:
+            return ""
+        return "c2p_en" if self.enable else "gates"
+
+
+_OUT = ("vss", "vdd", "iovss", "iovdd", "c2p", "pad")
+_TRI = ("vss", "vdd", "iovss", "iovdd", "c2p", "c2p_en", "pad")
+_INOUT = ("vss", "vdd", "iovss", "iovdd", "p2c", "c2p", "c2p_en", "pad")
+_IN = ("vss", "vdd", "iovss", "iovdd", "p2c", "pad")
 
 # Port orders as the kit's sg13g2_io.spi declares them.
 PADS = {
-    "sg13g2_IOPadInOut30mA": Pad("sg13g2_IOPadInOut30mA",
-                                 ("vss", "vdd", "iovss", "iovdd", "p2c", "c2p",
-                                  "c2p_en", "pad"), True, True, True),
-    "sg13g2_IOPadOut30mA": Pad("sg13g2_IOPadOut30mA",
-                               ("vss", "vdd", "iovss", "iovdd", "c2p", "pad"),
-                               True, False, False),
-    "sg13g2_IOPadOut16mA": Pad("sg13g2_IOPadOut16mA",
-                               ("vss", "vdd", "iovss", "iovdd", "c2p", "pad"),
-                               True, False, False),
-    "sg13g2_IOPadOut4mA": Pad("sg13g2_IOPadOut4mA",
-                              ("vss", "vdd", "iovss", "iovdd", "c2p", "pad"),
-                              True, False, False),
-    "sg13g2_IOPadIn": Pad("sg13g2_IOPadIn",
-                          ("vss", "vdd", "iovss", "iovdd", "p2c", "pad"),
-                          False, True, False),
+    "sg13g2_IOPadOut4mA": Pad("sg13g2_IOPadOut4mA", _OUT, True, False, False, 4e-3,
+                              "sg13g2_IOPadTriOut4mA"),
+    "sg13g2_IOPadOut16mA": Pad("sg13g2_IOPadOut16mA", _OUT, True, False, False,
+                               16e-3, "sg13g2_IOPadTriOut16mA"),
+    "sg13g2_IOPadOut30mA": Pad("sg13g2_IOPadOut30mA", _OUT, True, False, False,
+                               30e-3, "sg13g2_IOPadTriOut30mA"),
+    "sg13g2_IOPadInOut30mA": Pad("sg13g2_IOPadInOut30mA", _INOUT, True, True, True,
+                                 30e-3),
+    "sg13g2_IOPadIn": Pad("sg13g2_IOPadIn", _IN, False, True, False),
 }
 
-# Pads the IBIS flow characterises today; the others come with later issues.
-CHARACTERISED = ("sg13g2_IOPadInOut30mA",)
+# The tri-state siblings, for the second disabled-state bench only.
+SIBLINGS = {p.sibling: Pad(p.sibling, _TRI, True, False, True, p.rating)
+            for p in PADS.values() if p.sibling}
+
+# Pads the IBIS flow characterises: the brief's five.
+CHARACTERISED = tuple(PADS)
 
 # Corner name -> kit library sections (cornerMOShv/cornerMOSlv, cornerRES).
 CORNERS = {

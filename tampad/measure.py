@@ -27,7 +27,7 @@ class Conditions:
     corner: str = "typ"
     iovdd: float = 3.3
     vdd: float = 1.2
-    temp: float = 27.0
+    temp: float = 25.0
 
     def validate(self) -> None:
         kit.characterised_pad(self.pad)
@@ -80,25 +80,31 @@ class Waveform:
 class Characterisation:
     cond: Conditions
     v: np.ndarray                  # pad voltage grid of the DC sweeps
-    i_high: np.ndarray             # current into the pad pin, driver high
-    i_low: np.ndarray
+    i_high: np.ndarray | None      # current into the pad pin, driver high
+    i_low: np.ndarray | None       # (None: the pad has no driver)
     i_off: np.ndarray              # driver disabled
     i_off_gnd: np.ndarray          # part of i_off that leaves through iovss
     waveforms: list[Waveform] = field(default_factory=list)
     c_comp: float = 0.0
-    vinl: float = 0.0
-    vinh: float = 0.0
-    vth: float = 0.0
+    vinl: float | None = None      # None: the pad has no receiver
+    vinh: float | None = None
+    vth: float | None = None
 
 
-STATES = {"high": (1, 1), "low": (0, 1), "off": (0, 0)}   # (c2p, c2p_en)
+STATES = {"high": (1, True), "low": (0, True), "off": (0, False)}  # (c2p, enabled)
+
+
+def states(pad: str) -> tuple[str, ...]:
+    """The DC states a pad has: a receiver alone has only 'off'."""
+    return tuple(STATES) if kit.pad(pad).drive else ("off",)
 
 
 def iv_deck(cond: Conditions, state: str, vstart: float, vstop: float,
-            vstep: float, label: str = "iv") -> ngspice.Deck:
-    c2p, en = STATES[state]
-    return decks.deck("iv.cir.j2", f"{label} {state}: {cond.tag}",
-                      driver=decks.transistor(decks.num(c2p * cond.vdd), en * cond.vdd),
+            vstep: float, label: str = "iv", bench: str = "own") -> ngspice.Deck:
+    c2p, on = STATES[state]
+    b = "" if bench == "own" else f" ({bench} bench)"
+    return decks.deck("iv.cir.j2", f"{label} {state}{b}: {cond.tag}",
+                      driver=decks.transistor(decks.num(c2p * cond.vdd), on, bench),
                       vstart=decks.num(vstart), vstop=decks.num(vstop),
                       vstep=decks.num(vstep), outputs=("iv.txt",), **cond.common)
 
@@ -112,7 +118,7 @@ def wave_deck(cond: Conditions, edge: str, fix: Fixture) -> ngspice.Deck:
     lo, hi = (0.0, cond.vdd) if edge == "rising" else (cond.vdd, 0.0)
     c2p = decks.edge_pwl(lo, hi, WAVE_T_EDGE)
     name = f"{edge} waveform, {fix.label()}: {cond.tag}"
-    return decks.deck("wave.cir.j2", name, driver=decks.transistor(c2p, cond.vdd),
+    return decks.deck("wave.cir.j2", name, driver=decks.transistor(c2p),
                       r_fix=decks.num(fix.r), v_fix=decks.num(fix.v),
                       c_fix=decks.num(fix.c),
                       t_edge=decks.num(WAVE_T_EDGE), tstep=decks.num(WAVE_MAXSTEP),
@@ -123,14 +129,18 @@ def wave_deck(cond: Conditions, edge: str, fix: Fixture) -> ngspice.Deck:
 
 def ccomp_deck(cond: Conditions) -> ngspice.Deck:
     return decks.deck("ccomp.cir.j2", f"C_comp: {cond.tag}",
-                      driver=decks.transistor("0", 0.0), vbias=decks.num(cond.iovdd / 2),
+                      driver=decks.transistor("0", False), vbias=decks.num(cond.iovdd / 2),
                       freq=decks.num(CCOMP_FREQ), measures=("ccomp",), **cond.common)
 
 
 def vin_deck(cond: Conditions) -> ngspice.Deck:
     return decks.deck("vin.cir.j2", f"receiver thresholds: {cond.tag}",
-                      driver=decks.transistor("0", 0.0), vstep=decks.num(0.002),
+                      driver=decks.transistor("0", False), vstep=decks.num(0.002),
                       measures=("vinl", "vinh", "vth"), **cond.common)
+
+
+def standard_pair(cond: Conditions) -> tuple[Fixture, Fixture]:
+    return Fixture(R_FIXTURE, 0.0), Fixture(R_FIXTURE, cond.iovdd)
 
 
 def standard_fixtures(cond: Conditions) -> list[tuple[str, Fixture]]:
@@ -151,28 +161,44 @@ def waveform(name: str, edge: str, fix: Fixture, r: ngspice.Result) -> Waveform:
     return Waveform(edge, fix.v, fix.r, t, v, fix.c)
 
 
+def plan(cond: Conditions, fixtures: list[tuple[str, Fixture]] | None = None
+         ) -> tuple[list[tuple[str, Fixture]], list[ngspice.Deck]]:
+    """The runs behind one characterisation: I-V sweeps, one waveform per
+    (edge, fixture) for a driver, C_comp, the thresholds for a receiver."""
+    cond.validate()
+    pad = kit.pad(cond.pad)
+    fixtures = (fixtures or standard_fixtures(cond)) if pad.drive else []
+    v0, v1 = iv_range(cond)
+    batch = [iv_deck(cond, s, v0, v1, IV_STEP) for s in states(cond.pad)]
+    batch += [wave_deck(cond, e, fx) for e, fx in fixtures]
+    batch.append(ccomp_deck(cond))
+    if pad.receive:
+        batch.append(vin_deck(cond))
+    return fixtures, batch
+
+
 def characterise(cond: Conditions,
                  fixtures: list[tuple[str, Fixture]] | None = None) -> Characterisation:
-    """I-V sweeps, C_comp, thresholds, and one waveform per (edge, fixture)."""
-    cond.validate()
-    fixtures = fixtures or standard_fixtures(cond)
-    nw = len(fixtures)
-    v0, v1 = iv_range(cond)
-    batch = [iv_deck(cond, s, v0, v1, IV_STEP) for s in STATES]
-    batch += [wave_deck(cond, e, fx) for e, fx in fixtures]
-    batch += [ccomp_deck(cond), vin_deck(cond)]
-    res = ngspice.run_many(batch)
-    ivs = [r.data["iv.txt"] for r in res[:3]]
-    v = ivs[0]["v-sweep"]
-    ch = Characterisation(cond, v, ivs[0]["ipad"], ivs[1]["ipad"], ivs[2]["ipad"],
-                          ivs[2]["ignd"])
-    for (edge, fx), r, d in zip(fixtures, res[3:3 + nw], batch[3:3 + nw]):
-        ch.waveforms.append(waveform(d.name, edge, fx, r))
-    ch.c_comp = res[3 + nw].measures["ccomp"]
-    ch.vinl, ch.vinh, ch.vth = (res[4 + nw].measures[k] for k in ("vinl", "vinh", "vth"))
+    fixtures, batch = plan(cond, fixtures)
+    res = iter(ngspice.run_many(batch))
+    decks = iter(batch)
+    got = {}
+    for s in states(cond.pad):
+        next(decks)
+        got[s] = next(res).data["iv.txt"]
+    off = got["off"]
+    ch = Characterisation(cond, off["v-sweep"], got.get("high", {}).get("ipad"),
+                          got.get("low", {}).get("ipad"), off["ipad"], off["ignd"])
+    for edge, fx in fixtures:
+        ch.waveforms.append(waveform(next(decks).name, edge, fx, next(res)))
+    cc = next(decks)
+    ch.c_comp = next(res).measures["ccomp"]
     if not 0 < ch.c_comp < 1e-10:
-        raise ngspice.SimulationError(f"deck '{batch[3 + nw].name}': C_comp "
+        raise ngspice.SimulationError(f"deck '{cc.name}': C_comp "
                                       f"{ch.c_comp} F is not a capacitance")
+    if kit.pad(cond.pad).receive:
+        m = next(res).measures
+        ch.vinl, ch.vinh, ch.vth = m["vinl"], m["vinh"], m["vth"]
     return ch
 
 

@@ -56,12 +56,16 @@ def _pwl_expr(arg: str, t: Table, corner: str, scale: float = 1.0) -> str:
 def subckt(f: IbisFile, corner: str = "typ", model=None) -> str:
     m = model or f.model
     c = m.c_comp[corner]
-    return "\n".join([
-        f"* IBIS playback of [Model] {m.name} ({corner}) from {f.file_name}",
-        f".subckt {SUBCKT} pad pwr gnd ku kd",
-        "* pullup and pulldown, scaled by the switching coefficients",
-        "Bpu pad pwr I = v(ku) * " + _pwl_expr("v(pwr)-v(pad)", m.pullup, corner),
-        "Bpd pad gnd I = v(kd) * " + _pwl_expr("v(pad)-v(gnd)", m.pulldown, corner),
+    lines = [f"* IBIS playback of [Model] {m.name} ({corner}) from {f.file_name}",
+             f".subckt {SUBCKT} pad pwr gnd ku kd"]
+    if m.drives:
+        lines += [
+            "* pullup and pulldown, scaled by the switching coefficients",
+            "Bpu pad pwr I = v(ku) * " + _pwl_expr("v(pwr)-v(pad)", m.pullup, corner),
+            "Bpd pad gnd I = v(kd) * " + _pwl_expr("v(pad)-v(gnd)", m.pulldown, corner)]
+    else:
+        lines.append("* a receiver: no driver; ku and kd are held by the bench alone")
+    return "\n".join(lines + [
         "Bpc pad pwr I = " + _pwl_expr("v(pwr)-v(pad)", m.power_clamp, corner),
         "Bgc pad gnd I = " + _pwl_expr("v(pad)-v(gnd)", m.gnd_clamp, corner),
         f"Ccomp pad gnd {decks.num(c)}",

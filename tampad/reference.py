@@ -13,6 +13,9 @@ import numpy as np
 from . import kit
 
 LIBERTY = "sg13g2_io_typ_1p2V_3p3V_25C.lib"
+# The model's delay may differ from the Liberty's by this much, as the median
+# |error| over the Liberty's load points of one pad (issue 6).
+MEDIAN_REL = 0.25
 # The conditions that Liberty was characterised at.
 IOVDD, VDD, TEMP = 3.3, 1.2, 25.0
 

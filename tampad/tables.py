@@ -27,9 +27,9 @@ WAVE_AIM = 1e-4          # of the swing: fine enough for C dV/dt in the Ku/Kd so
 class IVTables:
     """All four tables share one set of pad voltages (vout, ascending)."""
     vout: np.ndarray
-    pullup: np.ndarray       # against vout; written against VDD - vout
-    pulldown: np.ndarray
-    power_clamp: np.ndarray  # against vout; written against VDD - vout
+    pullup: np.ndarray | None    # against vout; written against VDD - vout
+    pulldown: np.ndarray | None  # (None: the pad has no driver)
+    power_clamp: np.ndarray      # against vout; written against VDD - vout
     gnd_clamp: np.ndarray
 
 
@@ -59,11 +59,13 @@ def iv_tables(ch: Characterisation) -> IVTables:
     v = ch.v
     gnd_clamp = ch.i_off_gnd
     power_clamp = ch.i_off - ch.i_off_gnd
-    pullup = ch.i_high - ch.i_off
-    pulldown = ch.i_low - ch.i_off
-    states = [ch.i_high, ch.i_low, ch.i_off]
+    states = [i for i in (ch.i_high, ch.i_low) if i is not None] + [ch.i_off]
     k = greedy_knots(v, states, [iv_tolerance(s) for s in states],
                      MAX_IV_POINTS, IV_AIM)
+    if ch.i_high is None:
+        return IVTables(v[k], None, None, power_clamp[k], gnd_clamp[k])
+    pullup = ch.i_high - ch.i_off
+    pulldown = ch.i_low - ch.i_off
     return IVTables(v[k], pullup[k], pulldown[k], power_clamp[k], gnd_clamp[k])
 
 

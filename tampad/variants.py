@@ -13,7 +13,8 @@ frequency of the pad's edges.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, replace
 
 from . import decks, loads, ngspice
 from .measure import Conditions, Fixture
@@ -35,10 +36,42 @@ class Variant:
                [("falling", f) for f in self.falling]
 
 
-def variants(iovdd: float) -> list[Variant]:
+# Where a pad's own study (studies/fixture_pairs.py --pad, its report
+# reports/fixture_study_<pad>.md) found a pair better by more than a point of
+# worst |error| over the class's loads and supplies than the 30 mA pad's, or
+# the 30 mA pair is no candidate there (Ku/Kd out of bounds at some supply),
+# that pad gets its own pair.  Names as in the study: R in Ohm to g (ground),
+# v (VDD) or m (VDD/2); C1 adds C_fixture = 1 pF.
+PAD_PAIRS = {
+    "sg13g2_IOPadOut16mA": {("light", "rising"): "50v/500g",
+                            ("pulldown", "falling"): "50g/75m",
+                            ("pulldown_weak", "rising"): "500gC1/1000gC1",
+                            ("pulldown_weak", "falling"): "50v/100g"},
+}
+
+
+def fixture_named(name: str, iovdd: float) -> Fixture:
+    """'75m' -> 75 Ohm to VDD/2; '1000gC1' -> 1 kOhm to ground with 1 pF."""
+    m = re.fullmatch(r"([0-9.e+]+)([gvm])(C1)?", name)
+    if not m:
+        raise ValueError(f"fixture name '{name}' is not R[gvm][C1]")
+    v = {"g": 0.0, "v": iovdd, "m": iovdd / 2}[m.group(2)]
+    return Fixture(float(m.group(1)), v, PF if m.group(3) else 0.0)
+
+
+def variants(iovdd: float, pad: str = "") -> list[Variant]:
     """The variants of a file, the default first.  Each pair is among the best of
     the measured fixture pairs for its class whose Ku/Kd stay within
-    playback.K_BOUNDS (reports/fixture_study.md)."""
+    playback.K_BOUNDS (reports/fixture_study.md), but where the pad has its own
+    (PAD_PAIRS)."""
+    own = PAD_PAIRS.get(pad, {})
+    return [replace(var, **{e: tuple(fixture_named(n, iovdd)
+                                     for n in own[(var.key, e)].split("/"))
+                            for e in ("rising", "falling") if (var.key, e) in own})
+            for var in _variants(iovdd)]
+
+
+def _variants(iovdd: float) -> list[Variant]:
     v, mid = iovdd, iovdd / 2
     std = (Fixture(50.0, 0.0), Fixture(50.0, v))
     return [
@@ -68,10 +101,10 @@ def variants(iovdd: float) -> list[Variant]:
     ]
 
 
-def fixtures(iovdd: float) -> list[tuple[str, Fixture]]:
+def fixtures(iovdd: float, pad: str = "") -> list[tuple[str, Fixture]]:
     """Every (edge, fixture) some variant needs, each once, in a fixed order."""
     out: list[tuple[str, Fixture]] = []
-    for var in variants(iovdd):
+    for var in variants(iovdd, pad):
         for ef in var.fixtures():
             if ef not in out:
                 out.append(ef)

@@ -16,8 +16,11 @@ from tampad import check, gaps, generate, kit, measure, ngspice, report
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LOADS = sorted((CASES / "loads").glob("*.cir"))
-PAD = "sg13g2_IOPadInOut30mA"
+PADS = kit.CHARACTERISED
+DRIVERS = tuple(p for p in PADS if kit.pad(p).drive)
+PAD = "sg13g2_IOPadInOut30mA"      # the pad of the single-pad tests
 SUPPLIES = (2.5, 3.3)
+VDD, TEMP = 1.2, 25.0              # the kit Liberty's typical conditions
 REPORT: dict = {}
 _T0 = time.perf_counter()
 
@@ -39,13 +42,21 @@ def needs_kit():
 
 
 @pytest.fixture(scope="session")
-def models(needs_kit, tmp_path_factory) -> dict[float, Path]:
-    """IBIS files at both supplies, typ, vdd 1.2 V, 27 C."""
+def all_models(needs_kit, tmp_path_factory) -> dict[tuple[str, float], Path]:
+    """IBIS files of every pad at both supplies, typ, vdd 1.2 V, 25 C."""
     out = {}
     for v in SUPPLIES:
         d = tmp_path_factory.mktemp(f"ibis_{v}")
-        out[v] = generate.generate(measure.Conditions(PAD, "typ", v, 1.2, 27.0), d)
+        conds = [measure.Conditions(p, "typ", v, VDD, TEMP) for p in PADS]
+        for p, path in zip(PADS, generate.generate_many(conds, d)):
+            out[(p, v)] = path
     return out
+
+
+@pytest.fixture(scope="session")
+def models(all_models) -> dict[float, Path]:
+    """The InOut pad's files, by supply."""
+    return {v: all_models[(PAD, v)] for v in SUPPLIES}
 
 
 @pytest.fixture(scope="session")
@@ -54,8 +65,13 @@ def plots(tmp_path_factory) -> Path:
 
 
 @pytest.fixture(scope="session")
-def playback_rows(models, plots) -> dict[float, list]:
-    return {v: check.run(p, LOADS, plots=plots / f"iovdd{v}") for v, p in models.items()}
+def playback_rows(all_models, plots) -> dict[tuple[str, float], list]:
+    """Every driver on every test load, and every pad's I-V (and thresholds)."""
+    out = {}
+    for (pad, v), p in all_models.items():
+        lds = LOADS if kit.pad(pad).drive else []
+        out[(pad, v)] = check.run(p, lds, plots=plots / f"{pad}_{v}")
+    return out
 
 
 @pytest.fixture(scope="session")

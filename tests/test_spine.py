@@ -1,4 +1,4 @@
-"""The spine: generate, read, peer-read, play back, compare with the kit."""
+"""The spine: generate every pad, read, peer-read, play back, compare with the kit."""
 from __future__ import annotations
 
 import re
@@ -6,93 +6,141 @@ import re
 import numpy as np
 import pytest
 
-from tampad import check, generate, ibis, loads, measure, peer, reference, variants
+from tampad import check, drive, ibis, kit, loads, measure, peer, reference, variants
 
-from conftest import LOADS, PAD, REPORT
+from conftest import DRIVERS, LOADS, PAD, PADS, REPORT, SUPPLIES, TEMP, VDD
 
 E_NUM = re.compile(r"^[-+]?\d\.\d+E[-+]\d{2}$")
+TABLES = ("[Pulldown]", "[Pullup]", "[GND Clamp]", "[POWER Clamp]",
+          "[Rising Waveform]", "[Falling Waveform]")
 
 
-def test_generation_writes_lowercase_file_named_as_file_name(models):
-    for v, p in models.items():
+def test_generation_writes_lowercase_file_named_as_file_name(all_models):
+    assert sorted(all_models) == sorted((p, v) for p in PADS for v in SUPPLIES)
+    for (pad, v), p in all_models.items():
         f = ibis.read(p)
         assert p.name == f.file_name == f.file_name.lower()
         assert f.model.voltage["typ"] == pytest.approx(v)
-        assert f.facts["vdd"] == "1.2" and f.component == PAD
+        assert f.facts["vdd"] == "1.2" and f.component == pad == f.facts["pad"]
+        assert f.model.temperature["typ"] == TEMP
 
 
-def test_file_format(models):
-    for p in models.values():
+def _numbers_are_e_notation(text: str) -> None:
+    in_table = False
+    for line in text.splitlines():
+        if line.startswith("["):
+            in_table = line.split("]")[0] + "]" in TABLES
+            continue
+        if in_table and line and not line.startswith("|") and "=" not in line:
+            assert all(E_NUM.match(t) or t == "NA" for t in line.split()), line
+
+
+def _iv_spans(m: ibis.Model, vdd: float) -> None:
+    for t in m.iv_tables().values():
+        assert 2 <= len(t.x) <= 100
+        assert t.cols["min"] is None and t.cols["max"] is None
+        # clamps and drivers span -VDD .. 2 VDD of the pad voltage
+        assert t.x[0] == pytest.approx(-vdd) and t.x[-1] == pytest.approx(2 * vdd)
+
+
+@pytest.mark.parametrize("pad", PADS)
+def test_file_format(all_models, pad):
+    kind = kit.pad(pad).model_type
+    for v in SUPPLIES:
+        p = all_models[(pad, v)]
         text = p.read_text()
         assert ibis.lint(text, p) == []
         f = ibis.parse(text)
         m = f.model
-        vdd = m.voltage["typ"]
-        assert f.ibis_ver == "7.0" and m.model_type == "I/O"
-        # the variants, the standard 50 Ohm pair first (the selector's default)
-        keys = [v.key for v in variants.variants(vdd)]
-        assert [n for n, _ in f.selector_entries] == [f"{PAD}_{k}" for k in keys]
-        assert [x.name for x in f.models] == [f"{PAD}_{k}" for k in keys]
-        assert f.selector == PAD and ("pad", "pad", PAD) in f.pins
-        assert check.variant_models(f)["std"] is m and keys[0] == "std"
-        assert sorted((w.edge, w.r_fixture, w.v_fixture, w.c_fixture)
-                      for w in m.waveforms) == sorted(
-            [(e, 50.0, vf, 0.0) for e in ("falling", "rising") for vf in (0.0, vdd)])
-        for t in (m.pullup, m.pulldown, m.power_clamp, m.gnd_clamp):
-            assert 2 <= len(t.x) <= 100
-            assert t.cols["min"] is None and t.cols["max"] is None
-            # clamps and drivers span -VDD .. 2 VDD of the pad voltage
-            assert t.x[0] == pytest.approx(-vdd) and t.x[-1] == pytest.approx(2 * vdd)
-        for var, x in zip(variants.variants(vdd), f.models):
-            # every variant: the same pad, only its waveforms differ
-            for kw in ("pullup", "pulldown", "power_clamp", "gnd_clamp"):
-                assert np.array_equal(getattr(x, kw).x, getattr(m, kw).x)
-                assert np.array_equal(getattr(x, kw).typ, getattr(m, kw).typ)
-            assert x.c_comp == m.c_comp and x.ramp == m.ramp
-            assert [(w.edge, w.r_fixture, w.v_fixture, w.c_fixture)
-                    for w in x.waveforms] == [
-                (e, fx.r, pytest.approx(fx.v), fx.c) for e, fx in var.fixtures()]
-            for w in x.waveforms:
-                assert len(w.table.x) <= 1000 and w.table.x[0] == 0.0
+        assert f.ibis_ver == "7.0" and {x.model_type for x in f.models} == {kind}
         assert 0 < m.c_comp["typ"] < 2e-12
-        assert 0 < m.vinl <= m.vinh < vdd
-        assert m.temperature["typ"] == 27.0
-        # every number in a table row is E-notation (or NA)
-        in_table = False
-        for line in text.splitlines():
-            if line.startswith("["):
-                in_table = line.split("]")[0] + "]" in (
-                    "[Pulldown]", "[Pullup]", "[GND Clamp]", "[POWER Clamp]",
-                    "[Rising Waveform]", "[Falling Waveform]")
-                continue
-            if in_table and line and not line.startswith("|") and "=" not in line:
-                assert all(E_NUM.match(t) or t == "NA" for t in line.split()), line
+        _iv_spans(m, v)
+        _numbers_are_e_notation(text)
         assert "diodes.lib" in f.notes and "tt" in f.notes
-        assert variants.RULE_TEXT.split(".")[0] in " ".join(f.notes.split())
+        lines = text.splitlines()
+        # sub-parameters only where the Model_type has them
+        assert any(ln.startswith("Enable") for ln in lines) == (kind == "I/O")
+        assert any(ln.startswith("Vinl") for ln in lines) == (kind != "Output")
+        assert any(ln.startswith("Vmeas") for ln in lines) == (kind != "Input")
+        if m.receives:
+            assert 0 < m.vinl <= m.vinh < v
+        if not m.drives:
+            assert len(f.models) == 1 and not f.selector and ("pad", "pad", m.name) in f.pins
+            assert m.pullup is None and m.pulldown is None and not m.waveforms
+            assert not m.ramp and "[Ramp]" not in text
+            continue
+        _variants(f, pad, v)
 
 
-def test_peer_parser_reports(models):
+def _variants(f: ibis.IbisFile, pad: str, vdd: float) -> None:
+    m = f.model
+    keys = [v.key for v in variants.variants(vdd, pad)]
+    assert [n for n, _ in f.selector_entries] == [f"{pad}_{k}" for k in keys]
+    assert [x.name for x in f.models] == [f"{pad}_{k}" for k in keys]
+    assert f.selector == pad and ("pad", "pad", pad) in f.pins
+    assert check.variant_models(f)["std"] is m and keys[0] == "std"
+    assert sorted((w.edge, w.r_fixture, w.v_fixture, w.c_fixture)
+                  for w in m.waveforms) == sorted(
+        [(e, 50.0, vf, 0.0) for e in ("falling", "rising") for vf in (0.0, vdd)])
+    for var, x in zip(variants.variants(vdd, pad), f.models):
+        # every variant: the same pad, only its waveforms differ
+        for kw in ("pullup", "pulldown", "power_clamp", "gnd_clamp"):
+            assert np.array_equal(getattr(x, kw).x, getattr(m, kw).x)
+            assert np.array_equal(getattr(x, kw).typ, getattr(m, kw).typ)
+        assert x.c_comp == m.c_comp and x.ramp == m.ramp
+        # the variant's own pair, or the standard pair where [Notes] name a
+        # fallback for that edge (generate.FALLBACK)
+        want = []
+        for e, pair in (("rising", var.rising), ("falling", var.falling)):
+            if f.facts.get(f"fallback.{var.key}.{e}") == "std":
+                pair = measure.standard_pair(check.conditions(f))
+            want += [(e, fx.r, pytest.approx(fx.v), fx.c) for fx in pair]
+        assert [(w.edge, w.r_fixture, w.v_fixture, w.c_fixture)
+                for w in x.waveforms] == want
+        for w in x.waveforms:
+            assert len(w.table.x) <= 1000 and w.table.x[0] == 0.0
+    assert variants.RULE_TEXT.split(".")[0] in " ".join(f.notes.split())
+
+
+def test_notes_say_how_the_driver_is_held_off(all_models):
+    for (pad, v), p in all_models.items():
+        notes = " ".join(ibis.read(p).notes.split())
+        how = kit.pad(pad).disable
+        if how == "gates":
+            assert "own gate nodes" in notes and kit.pad(pad).sibling in notes
+        elif how == "c2p_en":
+            assert "c2p_en = 0" in notes and "gate nodes" not in notes
+        else:
+            assert "no driver" in notes
+
+
+def test_peer_parser_reports(all_models):
     """pyibis-ami's complaints are printed and reported, not gated on."""
     out = {}
-    for v, p in models.items():
+    for (pad, v), p in sorted(all_models.items()):
         out[f"iovdd {v} V: {p.name}"] = c = peer.complaints(p)
         print(f"pyibis-ami on {p.name} at {v} V:", c or "no complaints")
     REPORT["peer"] = out
 
 
+def gap_id(pad: str, v: float, what: str) -> str:
+    return f"playback {pad} iovdd={v:g} {what}"
+
+
 def test_playback_within_tolerance(playback_rows, known_gaps):
-    """Every load in tests/cases/loads and the I-V check, at both supplies.
-    A row in KNOWN_GAPS.md must not get worse; every other row must pass."""
+    """Every driver on every load in tests/cases/loads, and every pad's I-V and
+    thresholds, at both supplies.  A row in KNOWN_GAPS.md must not get worse;
+    every other row must pass."""
     failures, closed = [], []
     REPORT["playback"] = {}
-    for v, rows in playback_rows.items():
-        print(f"\niovdd = {v} V\n" + check.table(rows))
+    for (pad, v), rows in sorted(playback_rows.items()):
+        print(f"\n{pad}, iovdd = {v} V\n" + check.table(rows))
         marked = []
         for r in rows:
             if not r.gated:
                 marked.append((r, "info: default variant"))
                 continue
-            gid = f"playback iovdd={v:g} {r.what}"
+            gid = gap_id(pad, v, r.what)
             err = 100 * abs(r.rel)
             if gid in known_gaps:
                 marked.append((r, f"known gap (recorded {known_gaps[gid]:g} %)"))
@@ -106,31 +154,93 @@ def test_playback_within_tolerance(playback_rows, known_gaps):
                 if not r.ok:
                     failures.append(f"{gid}: {err:.2f} % (limit "
                                     f"{100 * r.limit / abs(r.transistor):.2f} %)")
-        REPORT["playback"][v] = marked
+        REPORT["playback"][(pad, v)] = marked
     assert not failures, "\n".join(failures)
     assert not closed, "gap met now, remove its row from KNOWN_GAPS.md: " + \
         ", ".join(closed)
 
 
+def test_every_pad_and_table_is_proved(playback_rows):
+    """Each driver on every test load, each IBIS table and threshold in a row."""
+    for (pad, v), rows in playback_rows.items():
+        names = " ".join(r.what for r in rows)
+        p = kit.pad(pad)
+        for kw in ("[GND Clamp]", "[POWER Clamp]"):
+            assert kw in names
+        assert ("[Pullup]" in names and "[Pulldown]" in names) == p.drive
+        assert ("receiver Vinl" in names and "receiver Vinh" in names) == p.receive
+        if p.drive:
+            for ld in LOADS:
+                assert f"{ld.stem} " in names, (pad, ld.stem)
+
+
 def test_every_playback_gap_row_names_a_real_measure(playback_rows, known_gaps):
-    ids = {f"playback iovdd={v:g} {r.what}" for v, rows in playback_rows.items()
+    ids = {gap_id(pad, v, r.what) for (pad, v), rows in playback_rows.items()
            for r in rows if r.gated}
     stale = [g for g in known_gaps if g.startswith("playback") and g not in ids]
     assert not stale, f"KNOWN_GAPS.md rows with no such measure: {stale}"
 
 
-def test_kit_reference_delay(needs_kit, tmp_path):
-    """Model c2p -> pad delay into 1..10 pF vs the kit's Liberty: median <= 25 %."""
-    cond = measure.Conditions(PAD, "typ", reference.IOVDD, reference.VDD, reference.TEMP)
-    f = ibis.read(generate.generate(cond, tmp_path))
-    rows = reference.compare(f)
-    assert len(rows) == 12
-    for c in rows:
-        print(f"{c.load * 1e12:4g} pF {c.edge}: Liberty {c.liberty * 1e12:7.1f} ps, "
-              f"transistor {c.transistor * 1e12:7.1f} ps, model {c.model * 1e12:7.1f} "
-              f"ps, model vs Liberty {100 * c.rel:+.1f} %")
-    REPORT["reference"] = rows
-    assert np.median([abs(c.rel) for c in rows]) <= 0.25
+def test_kit_reference_delay(all_models):
+    """Every driver's c2p -> pad delay into the Liberty's loads vs the kit's
+    Liberty, at its own conditions (3.3 V, 1.2 V, 25 C): median <= 25 % per pad."""
+    assert (reference.IOVDD, reference.VDD, reference.TEMP) == (3.3, VDD, TEMP)
+    out, bad = {}, []
+    for pad in DRIVERS:
+        f = ibis.read(all_models[(pad, 3.3)])
+        rows = reference.compare(f)
+        assert len(rows) == 2 * len(reference.c2p_arc(pad).load) >= 8
+        med = float(np.median([abs(c.rel) for c in rows]))
+        for c in rows:
+            print(f"{pad} {c.load * 1e12:4g} pF {c.edge}: Liberty "
+                  f"{c.liberty * 1e12:7.1f} ps, transistor {c.transistor * 1e12:7.1f} "
+                  f"ps, model {c.model * 1e12:7.1f} ps, {100 * c.rel:+.1f} %")
+        print(f"{pad}: median |model vs Liberty| {100 * med:.1f} %")
+        out[pad] = rows
+        if med > reference.MEDIAN_REL:
+            bad.append(f"{pad}: median {100 * med:.1f} %")
+    REPORT["reference"] = out
+    assert not bad, bad
+
+
+def test_drive_strength_ranking(needs_kit):
+    """Source current at 0 V (driver high) and sink current at VDD (driver low),
+    as the kit's drive-strength study defines them, at 3.3 V typ: in the order of
+    the ratings and each within 15 % of its own."""
+    conds = [measure.Conditions(p, "typ", 3.3, VDD, TEMP) for p in DRIVERS]
+    got = drive.measure_all(conds)
+    REPORT["drive"] = got
+    for d in got:
+        print(f"{d.pad}: rating {d.rating * 1e3:g} mA, source {d.source * 1e3:.2f} mA "
+              f"({100 * d.rel('source'):+.1f} %), sink {d.sink * 1e3:.2f} mA "
+              f"({100 * d.rel('sink'):+.1f} %)")
+    outs = [d for d in got if kit.pad(d.pad).model_type == "Output"]
+    assert [d.rating for d in outs] == [4e-3, 16e-3, 30e-3]
+    assert drive.ranked(outs)
+    assert all(d.within for d in got), [d for d in got if not d.within]
+
+
+@pytest.mark.parametrize("pad", [p for p in DRIVERS if kit.pad(p).sibling])
+def test_disabled_bench_matches_the_sibling(all_models, pad):
+    """The Out pads' driver-off state, held at the cell's own gate nodes, against
+    the tri-state sibling with c2p_en = 0: within 1 % or 1 uA at every point of
+    the sweep the tables are chosen from, both in the pad current and in the
+    current through iovss (the clamp split)."""
+    worst = {}
+    for v in SUPPLIES:
+        cond = measure.Conditions(pad, "typ", v, VDD, TEMP)
+        v0, v1 = measure.iv_range(cond)
+        own, sib = (measure.iv_deck(cond, "off", v0, v1, measure.IV_STEP, bench=b)
+                    for b in ("own", "sibling"))
+        a, b = (r.data["iv.txt"] for r in check.ngspice.run_many([own, sib]))
+        assert np.array_equal(a["v-sweep"], b["v-sweep"])
+        for col in ("ipad", "ignd"):
+            lim = np.maximum(check.BENCH_REL * np.abs(a[col]), check.BENCH_ABS)
+            ratio = np.abs(b[col] - a[col]) / lim
+            worst[(v, col)] = float(ratio.max())
+            assert ratio.max() <= 1.0, (v, col, a["v-sweep"][ratio.argmax()])
+    REPORT.setdefault("bench", {})[pad] = worst
+    print(pad, {k: f"{x:.3f} of the limit" for k, x in worst.items()})
 
 
 def test_planted_fault_fails_by_value(models, playback_rows):

@@ -10,7 +10,7 @@ import pytest
 from tampad import check, ibis, loads, ngspice, playback, variants
 from tampad.variants import LoadFigures
 
-from conftest import CASES, LOADS, REPORT
+from conftest import CASES, DRIVERS, LOADS, REPORT, SUPPLIES
 
 VDD = 3.3
 OPEN = math.inf
@@ -87,16 +87,16 @@ def test_load_figures_against_hand_values(models):
     assert got[0].z_band == pytest.approx(math.exp(np.mean(np.log(zs))), rel=0.02)
 
 
-def test_each_variant_replays_its_own_fixtures(models):
+@pytest.mark.parametrize("pad", DRIVERS)
+def test_each_variant_replays_its_own_fixtures(all_models, pad):
     """Every variant into the fixtures it was built from, within 0.5 %."""
-    worst = {}
-    for v, p in models.items():
-        f = ibis.read(p)
+    worst = REPORT.setdefault("own_fixtures", {})
+    for v in SUPPLIES:
+        f = ibis.read(all_models[(pad, v)])
         rows = check.own_fixture_rows(f, check.conditions(f))
         bad = [r for r in rows if not r.within]
         assert rows and not bad, "\n" + check.table(bad)
-        worst[v] = max(rows, key=lambda r: abs(r.rel))
-    REPORT["own_fixtures"] = worst
+        worst[(pad, v)] = max(rows, key=lambda r: abs(r.rel))
 
 
 @pytest.mark.parametrize("lo,hi,ok", [
@@ -110,19 +110,22 @@ def test_k_bounds_at_their_edges(lo, hi, ok):
     assert playback.k_within(s) == ok
 
 
-def test_switching_coefficient_ranges(models):
-    """Ku/Kd per variant and edge, reported; every variant's stay within
+def test_switching_coefficient_ranges(all_models):
+    """Ku/Kd per pad, variant and edge, reported; every variant's stay within
     K_BOUNDS (a pair that replays its own fixtures with Ku = 8 fails here)."""
     out, bad = {}, []
-    for v, p in models.items():
+    for (pad, v), p in sorted(all_models.items()):
         f = ibis.read(p)
+        if not f.model.drives:
+            continue
         for key, m in check.variant_models(f).items():
             for edge in ("rising", "falling"):
                 s = playback.switching(f, edge, model=m)
-                out[(v, key, edge)] = (s.ku.min(), s.ku.max(), s.kd.min(), s.kd.max(),
-                                       s.held, len(s.t))
+                k = (pad, v, key, edge)
+                out[k] = (s.ku.min(), s.ku.max(), s.kd.min(), s.kd.max(), s.held,
+                          len(s.t))
                 if not playback.k_within(s):
-                    bad.append((v, key, edge, out[(v, key, edge)][:4]))
+                    bad.append((k, out[k][:4]))
     REPORT["kukd"] = out
     assert not bad, bad
 
@@ -153,3 +156,31 @@ def test_own_fixture_limit_at_its_edges(frac, ok):
     r = check.Row("fixture", t, t * (1 + frac * check.FIXTURE_REL),
                   check.FIXTURE_REL * t, "s")
     assert r.within == ok and r.ok == ok
+
+
+@pytest.mark.parametrize("pad", DRIVERS)
+def test_fallback_exactly_where_the_own_pair_leaves_the_bound(all_models, pad):
+    """A variant's edge carries the standard pair if and only if its own pair's
+    Ku/Kd, from the characterised waveforms, leave K_BOUNDS on this pad."""
+    import copy
+
+    from tampad import measure, tables
+    for v in SUPPLIES:
+        f = ibis.read(all_models[(pad, v)])
+        ch = measure.characterise(check.conditions(f), variants.fixtures(v, pad))
+        waves = {(w.edge, w.fixture): w for w in ch.waveforms}
+        for var in variants.variants(v, pad):
+            m = copy.deepcopy(f.model_named(f"{pad}_{var.key}"))
+            for e, pair in (("rising", var.rising), ("falling", var.falling)):
+                m.waveforms = []
+                for fx in pair:
+                    t, y = tables.reduce_waveform(waves[(e, fx)].t, waves[(e, fx)].v)
+                    m.waveforms.append(ibis.Waveform(
+                        e, fx.r, fx.v, ibis.Table(t, {"typ": y, "min": None,
+                                                      "max": None}), fx.c))
+                try:
+                    inside = playback.k_within(playback.switching(f, e, model=m))
+                except ibis.IbisError:
+                    inside = False
+                fell = f.facts.get(f"fallback.{var.key}.{e}") == "std"
+                assert fell == (not inside), (pad, v, var.key, e)

@@ -19,6 +19,9 @@ run
 meas tran {{ p.tag }}_v0 find v({{ p.node }}) at={{ t_rise }}
 meas tran {{ p.tag }}_v1 find v({{ p.node }}) at={{ t_fall }}
 meas tran {{ p.tag }}_v2 find v({{ p.node }}) at={{ t_end }}
+* the same levels a little earlier: has the probe settled before each edge?
+meas tran {{ p.tag }}_s1 find v({{ p.node }}) at={{ t_fall_early }}
+meas tran {{ p.tag }}_s2 find v({{ p.node }}) at={{ t_end_early }}
 let r20 = {{ p.tag }}_v0 + 0.2 * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
 let r50 = {{ p.tag }}_v0 + 0.5 * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
 let r80 = {{ p.tag }}_v0 + 0.8 * ({{ p.tag }}_v1 - {{ p.tag }}_v0)

@@ -1,7 +1,7 @@
 # tampad
 
 ```
-make ibis IOVDD=3.3    # set-up, then IBIS files of the default pad at that supply into out/
+make ibis IOVDD=3.3    # set-up, then IBIS files of all five pads at that supply into out/
 make test              # set-up, then every check (what CI runs); prints KNOWN_GAPS.md and the report
 ```
 
@@ -16,29 +16,53 @@ ngspice. It does not read datasheets or copy shipped tables. Every model is
 checked by rebuilding it in ngspice from B-sources and driving loads beside
 the transistor pad.
 
-Today it covers `sg13g2_IOPadInOut30mA` at the typ corner. The other four pads,
-the min/max corners, and `make` merging corners into typ/min/max columns come
-in later issues. Asking for any of those today gets a clear refusal.
+It covers the five pads of the brief at the typ corner (mos_tt, res_typ,
+25 °C by default, the kit Liberty's typical):
+
+| pad | Model_type | what the file holds |
+|---|---|---|
+| `sg13g2_IOPadOut4mA`, `Out16mA`, `Out30mA` | Output | driver tables, clamps, waveforms and variants, `[Ramp]`, C_comp |
+| `sg13g2_IOPadInOut30mA` | I/O | the same, plus Vinl/Vinh and `Enable` |
+| `sg13g2_IOPadIn` | Input | clamps, C_comp, Vinl/Vinh |
+
+The min/max corners and `make` merging corners into typ/min/max columns come
+in later issues. Asking for those today gets a clear refusal.
 
 ## Use
 
 ```
-bin/tampad ibis --pad sg13g2_IOPadInOut30mA --corner typ --iovdd 2.5 [--vdd 1.2] [--temp 27] -o out/
-bin/tampad check --ibis out/sg13g2_iopadinout30ma_typ.ibs --load tests/cases/loads/line50_5p.cir [--plots out/plots]
+bin/tampad ibis --pad sg13g2_IOPadOut16mA [--pad ...] --corner typ --iovdd 2.5 [--vdd 1.2] [--temp 25] -o out/
+bin/tampad check --ibis out/sg13g2_iopadout16ma_typ.ibs --load tests/cases/loads/line50_5p.cir [--plots out/plots]
+bin/tampad check --ibis out/sg13g2_iopadin_typ.ibs      # an Input model: I-V and thresholds, no load
 bin/tampad lint out/*.ibs
 ```
 
 ### `ibis`
 
 `ibis` writes `out/<pad>_<corner>.ibs` in lower case, the same name as its
-`[File Name]`. It holds one `[Model]` per load-class variant (see
-[Load-class variants](#load-class-variants)), all of Model_type I/O and tied
-together by a `[Model Selector]` named after the pad, which the `[Pin]` table
-names. Every variant has the same:
+`[File Name]`; several `--pad`s go out as one batch of ngspice runs. A driver's
+file holds one `[Model]` per load-class variant (see
+[Load-class variants](#load-class-variants)), all of the pad's Model_type and
+tied together by a `[Model Selector]` named after the pad, which the `[Pin]`
+table names. Each model carries only what its Model_type has: `Polarity` and
+`Vmeas` for drivers, `Enable` for the I/O pad, Vinl/Vinh where there is a
+receiver. Every variant has the same:
 
 - `[Pullup]` against VDD−Vout and `[Pulldown]` against Vout. These are the
-  driver-on current minus the driver-off current (`c2p_en = 0`), so the clamps
-  are not counted twice.
+  driver-on current minus the driver-off current, so the clamps are not
+  counted twice.
+
+  *Driver off.* The InOut pad is switched off by its own `c2p_en = 0`. The Out
+  pads have no enable, and their output transistors are also their ESD
+  clamps (the clamp cells' `gate` is `ngate`/`pgate`). tampad holds both off
+  at the cell's own gate nodes: a source forces `xpad.ngate` to 0 V and
+  `xpad.pgate` to iovdd, with c2p low. The gate inverter that fights the
+  ngate source draws from iovdd into node 0, never through iovss, so the
+  clamp split is the pad's own. A second bench proves it: the tri-state
+  sibling (`sg13g2_IOPadTriOut4mA` etc., the same clamp and diode cells) with
+  `c2p_en = 0` gives the same pad current and iovss current within 1 % or
+  1 µA at every point of the 10 mV sweep (measured: at most 0.98 % of that
+  limit, at 2.5 and 3.3 V). `[Notes]` says which way each file was made.
 - `[GND Clamp]` and `[POWER Clamp]`, swept from −VDD to 2·VDD with the driver
   disabled. The GND clamp is the current that leaves through iovss; the POWER
   clamp is the rest.
@@ -56,8 +80,12 @@ names. Every variant has the same:
 - `[Ramp]`: 20–80 %, rising into 50 Ω to ground and falling into 50 Ω to VDD.
 - C_comp: the small-signal AC admittance of the pad with the driver disabled,
   biased at VDD/2 and measured at 10 MHz, so C = Im(Y)/2πf.
-- Vinl/Vinh: the unity-gain points of the receiver's DC transfer from pad to
-  p2c.
+- Vinl/Vinh (InOut and In only): the unity-gain points of the receiver's DC
+  transfer from pad to p2c, on a 2 mV sweep.
+
+The Input model of `sg13g2_IOPadIn` has `[GND Clamp]`, `[POWER Clamp]`
+(the pad's input current, swept the same way), C_comp and Vinl/Vinh, and no
+driver tables; its `[Pin]` names it directly, without a selector.
 - Vmeas = VDD/2, plus `[Voltage Range]` and `[Temperature Range]`. Only the typ
   column is filled; min and max are NA.
 
@@ -138,6 +166,36 @@ candidate reached Ku = 8), so the study does not pick such pairs and a test
 holds every written variant to the bound. Ku/Kd are written back as PWL at
 the points where linear interpolation misses by less than 0.0005.
 
+**The weaker pads.** The pairs were chosen on the 30 mA output stage, and the
+rule's thresholds stay as they are for every pad (the loads are the same
+loads). Two things adapt a file to a weaker pad:
+
+- *Its own pairs, from its own study.* `studies/fixture_pairs.py --pad PAD`
+  repeats the fixture study on another pad. Where it finds a pair better by
+  more than one point of worst |error| over a class's loads and supplies, or
+  the 30 mA pair is no candidate there, the pad gets its own pair
+  (`tampad.variants.PAD_PAIRS`). For the 16 mA pad
+  (`reports/fixture_study_sg13g2_IOPadOut16mA.md`, 1.8/2.5/3.3 V): pulldown
+  falling 50 Ω to ground with 75 Ω to VDD/2 (3.0 % instead of 6.8 %),
+  pulldown_weak falling 50 Ω to VDD with 100 Ω to ground (3.3 % instead of
+  5.7 %), pulldown_weak rising 500 Ω and 1 kΩ to ground with 1 pF each (2.2 %
+  instead of 3.4 %), and light rising 50 Ω to VDD with 500 Ω to ground (the
+  30 mA pair leaves the Ku/Kd bound at 1.8 V).
+- *A fallback to the standard pair.* A pad may not tell apart two fixtures
+  that both pull the same way hard (on the 4 mA pad, 200 and 500 Ω to ground,
+  or 50 and 200 Ω to VDD): its current is small against theirs, both
+  waveforms look alike, and its Ku/Kd reach −1.7 and 2.1. So `ibis` tests
+  every variant's pair on every edge against the bound on the pad at hand; an
+  edge that fails it carries the standard 50 Ω pair instead, and `[Notes]`
+  names each such edge (`tampad.fallback.<variant>.<edge> = std`). On the
+  4 mA pad at 2.5 and 3.3 V that is light (both edges), line rising, pullup
+  falling, pulldown rising and pulldown_weak rising.
+
+Scaling the fixtures and the rule's thresholds with the drive (7.5× for 4 mA,
+1.875× for 16 mA, C_fixture the inverse) was tried and rejected: the
+pre-driver does not scale with the output stage, and the scaled pairs missed
+mid-rail terminations by up to 16 %.
+
 ### `check`
 
 `check` reads the pad, supplies and temperature from the file. For each load
@@ -154,9 +212,27 @@ It prints one row per measure:
 - delay, from c2p at 50 % to the probe at 50 % of its own swing (first
   crossing);
 - 20–80 % slew, rising and falling. These must be within max(5 %, 2 ps).
-- DC current, driver high, low and disabled, at pad voltages half a sweep step
-  off every point the tables were chosen from. These must be within
-  max(5 %, 50 µA).
+- DC current, driver high (`[Pullup]`), low (`[Pulldown]`) and disabled
+  (`[GND Clamp] [POWER Clamp]`), at pad voltages half a sweep step off every
+  point the tables were chosen from. These must be within max(5 %, 50 µA).
+  Each row names the IBIS tables it proves.
+- Vinl and Vinh of a model with a receiver, against an independent run: the
+  pad → p2c transfer swept 4 times finer (0.5 mV), its unity-gain points
+  found in numpy rather than by ngspice's `deriv` and `meas`. They must agree
+  within 2 mV. At 3.3 V the two thresholds lie only 10 mV apart, so this
+  also catches Vinl and Vinh exchanged; a factor of 2 is far outside it.
+
+An Input model (`sg13g2_IOPadIn`) has no driver: `check` takes no load for it
+and prints its DC input current and thresholds.
+
+**The c2p pattern.** The transistor pad and the model see the same pattern:
+c2p rises at 1 ns and falls half a period later. The half period is at least
+15 ns, longer than the longest waveform by 3 ns, and at least 7 time constants
+of the pad's weaker on-resistance near its rail into 25 pF (the largest load
+studied): 48 ns for the 4 mA pad, 15 ns for the others. Before each edge the
+probe must have settled within 0.5 % of its swing (an RC tail that far from its
+end moves the 80 % point by 1.4 % of the slew); a slower load stops the check
+with an error naming the deck, never a number measured on an unfinished swing.
 
 It exits 1 when any gated row is out of tolerance. With `--plots DIR` it also
 writes an error histogram PNG for each comparison.
@@ -213,29 +289,48 @@ fresh cache each session, so CI never reuses an old result.
 
 `make test` runs pytest:
 
-- generation at iovdd 2.5 V and 3.3 V;
+- generation of all five pads at iovdd 2.5 V and 3.3 V (vdd 1.2 V, 25 °C),
+  as one batch of ngspice runs;
 - reading the files with tampad's own reader, plus line, name, number-format
-  and table-size checks;
-- the peer reader;
-- playback on every load in `tests/cases/loads` at both supplies, each into
-  the variant the rule picks, and the I-V check. The fourteen loads cover every
-  variant: lumped 1, 4, 10 and 15 pF; lines with and without a series
-  resistor, short and long; three mid-rail terminations (one behind a line,
-  one behind 1 nH); 50 Ω to ground; a pull-up; a strong and a weak pull-down;
+  and table-size checks, and what each Model_type may carry (Enable only on
+  the I/O pad, Vinl/Vinh only with a receiver, no driver tables or `[Ramp]`
+  on the Input model);
+- the peer reader on every file;
+- playback of every driver pad on every load in `tests/cases/loads` at both
+  supplies, each into the variant the rule picks, and the I-V check of every
+  table of every pad (the In pad: its clamps, i.e. its DC input current). The
+  fourteen loads cover every variant: lumped 1, 4, 10 and 15 pF; lines with and
+  without a series resistor, short and long; three mid-rail terminations (one
+  behind a line, one behind 1 nH); 50 Ω to ground; a pull-up; a strong and a
+  weak pull-down. All 14 loads run on all four drivers: the 60-minute budget
+  on 2 cores does not call for a sample;
+- the receivers' Vinl/Vinh against the independent fine DC run, and the
+  same file with both thresholds doubled, halved or exchanged, which must fail
+  by value; the 2 mV gate just inside and just past;
+- the Out pads' driver-off bench (own gate nodes) against the tri-state
+  sibling with `c2p_en = 0`, within 1 % or 1 µA at every point of the sweep,
+  pad current and iovss current, at both supplies;
+- the drive ranking at 3.3 V typ: source current at 0 V (driver high) and sink
+  current at VDD (driver low), as the kit's `doc/DriveStrengthSim` defines
+  them, rise with the rating (4, 16, 30 mA) and lie within 15 % of it (the
+  InOut pad too);
 - the rule at each of its thresholds (just inside and just past), the load
-  figures against hand-computed values, every variant replaying its own
-  fixtures within 0.5 %, the Ku/Kd ranges per variant and edge, and a planted
-  wrong choice (capacitive loads forced onto `term50`) that must fail by value;
-- the kit reference: delay into 1–10 pF against the kit's
-  `sg13g2_io_typ_1p2V_3p3V_25C.lib`, median |error| at most 25 %;
+  figures against hand-computed values, every variant of every driver
+  replaying its own fixtures within 0.5 %, the Ku/Kd ranges per pad, variant
+  and edge, and a planted wrong choice (capacitive loads forced onto `term50`)
+  that must fail by value;
+- the kit reference for every driver: c2p → pad delay into the Liberty's load
+  points against the kit's `sg13g2_io_typ_1p2V_3p3V_25C.lib` (read in place),
+  median |error| at most 25 % per pad;
 - the kit LVS;
 - a planted fault: the rising and falling waveforms swapped, which must fail
   by value;
 - unit tests of the reader, the loads, the runner and Ku/Kd.
 
-The run writes `reports/playback.md` with the figures (per load and edge: the
-chosen variant, its error and the `std` variant's error) and the ngspice CPU
-and wall seconds.
+The run writes `reports/playback.md`: the worst error per measure per pad and
+supply first, then the drive strengths, the Liberty comparison, the
+driver-off bench, own-fixture replay, Ku/Kd extremes, peer-reader complaints,
+the ngspice CPU and wall seconds, and last every row of every playback.
 
 **Loads beyond the tests.** `studies/loads` holds 34 more loads (more caps and
 lines, pulls of 120 Ω to 10 kΩ to either rail, mid-rail biases of 60 Ω to
