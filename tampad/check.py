@@ -89,7 +89,7 @@ def timing(f: ibis.IbisFile) -> tuple[float, float, float]:
     half = max(HALF_MIN, longest + 3e-9,
                SETTLE_TAUS * on_resistance(f.model) * C_SETTLE)
     # a round number of ps keeps the decks' text (and so the cache) stable
-    half = float(np.ceil(half / 1e-12) * 1e-12)
+    half = float(np.ceil(half * 1e12 - 1e-6)) / 1e12
     return T_RISE, T_RISE + half, T_RISE + 2 * half
 
 

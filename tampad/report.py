@@ -44,6 +44,9 @@ def _kind(r) -> str:
 def _summary(playback) -> list[str]:
     cols = list(MEASURES) + ["[Pullup]", "[Pulldown]", "[GND Clamp]", "Vinl", "Vinh"]
     L = ["## Worst error per measure (gated rows, the rule's variant)", "",
+         "Delay and slew: the row nearest its limit, with its load. I-V and "
+         "thresholds: the worst point as a fraction of its limit, and its "
+         "relative error.", "",
          "| pad | iovdd | " + " | ".join(c.replace("[GND Clamp]", "clamps") for c in cols)
          + " |", "|---|---|" + "---|" * len(cols)]
     for (pad, v), rows in sorted(playback.items()):
@@ -52,7 +55,9 @@ def _summary(playback) -> list[str]:
             if not r.gated:
                 continue
             k = _kind(r)
-            if k not in worst or abs(r.rel) > abs(worst[k].rel):
+            # the worst is the row nearest its limit (the relative error of a
+            # tiny current inside the absolute floor says little)
+            if k not in worst or abs(r.error) / r.limit > abs(worst[k].error) / worst[k].limit:
                 worst[k] = r
         cells = []
         for c in cols:
@@ -62,7 +67,7 @@ def _summary(playback) -> list[str]:
             elif r.unit == "s":
                 cells.append(f"{_pct(r)} ({r.what.split()[0]})")
             else:
-                cells.append(_pct(r))
+                cells.append(f"{abs(r.error) / r.limit:.2f} of limit ({_pct(r)})")
         L.append(f"| {pad} | {v:g} V | " + " | ".join(cells) + " |")
     return L + [""]
 

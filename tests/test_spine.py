@@ -144,7 +144,8 @@ def test_playback_within_tolerance(playback_rows, known_gaps):
             err = 100 * abs(r.rel)
             if gid in known_gaps:
                 marked.append((r, f"known gap (recorded {known_gaps[gid]:g} %)"))
-                if err > known_gaps[gid]:
+                # held at the precision the row records (two decimals)
+                if round(err, 2) > known_gaps[gid]:
                     failures.append(f"{gid}: {err:.2f} % is worse than the recorded "
                                     f"{known_gaps[gid]:g} %")
                 if r.ok:
