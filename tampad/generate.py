@@ -29,19 +29,19 @@ Vinl and Vinh: the unity-gain points of the DC transfer pad -> p2c ({off}); \
 the receiver's first inverter runs from vdd.
 """
 
-DISABLED = {
-    "c2p_en": "c2p_en = 0",
-    "gates": "both output transistors held off at the cell's own gate nodes, "
-             "ngate at 0 V and pgate at iovdd: the pad has no enable and its output "
-             "transistors are also its ESD clamps. A second bench, the tri-state "
-             "sibling {sibling} with c2p_en = 0, gives the same current within 1 % "
-             "or 1 uA at every sweep point",
-    "": "the pad has no driver",
+DRIVER_OFF = {
+    "c2p_en": "Driver off: c2p_en = 0.",
+    "gates": "Driver off: the pad has no enable, and its output transistors are "
+             "also its ESD clamps. Both are held off at the cell's own gate nodes, "
+             "ngate at 0 V and pgate at iovdd, with c2p low. A second bench, the "
+             "tri-state sibling {sibling} with c2p_en = 0, gives the same pad and "
+             "iovss currents within 1 % or 1 uA at every sweep point.",
 }
 
 DRIVER = """\
+{off}
 Pullup and Pulldown tables are the driver-on current minus the driver-off \
-current ({off}).
+current.
 Waveforms: time zero is the 50 % point of the c2p edge (25 ps 0-100 % ramp); \
 they include the level shifters' and pre-driver's delay.
 Load-class variants: the pad couples back onto its own output gates, so \
@@ -52,10 +52,17 @@ model selector lists them, the standard 50 Ohm pair first (the default). \
 {rule}
 """
 
+RECEIVER = """\
+Receiver: the floating local substrate node of the input resistor rppd \
+(sub!) is tied to iovss.
+Vinl and Vinh: the unity-gain points of the DC transfer pad -> p2c{off}; \
+the receiver's first inverter runs from vdd.
+"""
+
 TAIL = """\
-The GND Clamp table is the driver-off current that leaves through iovss, the \
-POWER Clamp table the rest; both swept from -VDD to 2 VDD ({off}).
-C_comp: small-signal AC admittance at {freq:.3g} Hz of the pad ({off}), \
+The GND Clamp table is the {off} current that leaves through iovss, the \
+POWER Clamp table the rest; both swept from -VDD to 2 VDD.
+C_comp: small-signal AC admittance at {freq:.3g} Hz of the pad{off_ac}, \
 biased at VDD/2: C = Im(Y)/(2 pi f).
 Package: R_pkg, L_pkg and C_pkg are zero: this is the bare die pad.
 tampad.pad = {pad}
@@ -70,15 +77,15 @@ tampad.version = {version}
 def notes(c: measure.Conditions) -> str:
     pad = kit.pad(c.pad)
     sec = kit.corner(c.corner)
-    off = DISABLED[pad.disable].format(sibling=pad.sibling)
-    if pad.drive:
-        off = "driver disabled: " + off
     text = HEAD.format(mos=sec["mos"], res=sec["res"], vdd=c.vdd)
     if pad.drive:
+        off = DRIVER_OFF[pad.disable].format(sibling=pad.sibling)
         text += DRIVER.format(off=off, rule=variants.RULE_TEXT)
     if pad.receive:
-        text += RECEIVER.format(off=off)
-    return text + TAIL.format(off=off, freq=measure.CCOMP_FREQ, pad=c.pad,
+        text += RECEIVER.format(off=" (driver off)" if pad.drive else "")
+    return text + TAIL.format(off="driver-off" if pad.drive else "input",
+                              off_ac=" with the driver off" if pad.drive else "",
+                              freq=measure.CCOMP_FREQ, pad=c.pad,
                               corner=c.corner, iovdd=c.iovdd, vdd=c.vdd, temp=c.temp,
                               version=__version__)
 

@@ -111,7 +111,7 @@ def test_notes_say_how_the_driver_is_held_off(all_models):
         elif how == "c2p_en":
             assert "c2p_en = 0" in notes and "gate nodes" not in notes
         else:
-            assert "no driver" in notes
+            assert "Driver off" not in notes and "Pullup" not in notes
 
 
 def test_peer_parser_reports(all_models):

@@ -180,7 +180,10 @@ loads). Two things adapt a file to a weaker pad:
   pulldown_weak falling 50 Ω to VDD with 100 Ω to ground (3.3 % instead of
   5.7 %), pulldown_weak rising 500 Ω and 1 kΩ to ground with 1 pF each (2.2 %
   instead of 3.4 %), and light rising 50 Ω to VDD with 500 Ω to ground (the
-  30 mA pair leaves the Ku/Kd bound at 1.8 V).
+  30 mA pair leaves the Ku/Kd bound at 1.8 V). The Out30mA pad's own study
+  (`reports/fixture_study_sg13g2_IOPadOut30mA.md`) finds the 30 mA pairs
+  best or within 0.2 point everywhere: it shares the InOut pad's output stage
+  and differs only in its gate drive. It keeps them.
 - *A fallback to the standard pair.* A pad may not tell apart two fixtures
   that both pull the same way hard (on the 4 mA pad, 200 and 500 Ω to ground,
   or 50 and 200 Ω to VDD): its current is small against theirs, both
