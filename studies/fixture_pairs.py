@@ -1,7 +1,7 @@
 """Which pair of waveform fixtures reproduces which class of load?  (issue 5)
 
 For each supply, every candidate fixture gives one rising and one falling
-waveform of sg13g2_IOPadInOut30mA (typ).  Every pair of fixtures becomes a
+waveform of the pad (typ; sg13g2_IOPadInOut30mA unless --pad names another).  Every pair of fixtures becomes a
 one-[Model] file, played back on every study load beside the transistor pad.
 Each load is put in its class by tampad's own rule (tampad.variants.choose, on
 its ngspice-measured figures).  The report lists, per class and edge, the best
@@ -9,6 +9,15 @@ pairs by their worst |error| (delay and 20-80 % slew) over the class's loads
 and the supplies, and the pair tampad uses.
 
     PYTHONPATH=. python3 studies/fixture_pairs.py reports/fixture_study.md 3.3 2.5 1.8
+    PYTHONPATH=. python3 studies/fixture_pairs.py --pad sg13g2_IOPadOut16mA \
+        reports/fixture_study_sg13g2_IOPadOut16mA.md 3.3 2.5 1.8
+
+Options: --pad PAD; --classes a,b (study only the loads the rule puts in those
+classes, at each supply); --detail (per-load errors of the pair tampad uses
+and of the best pair); --dump FILE.json (every error, for later analysis).
+A load whose transistor run fails in ngspice or has not settled before the next
+edge (tampad.check.check_settled) is left out of the scores and named in the
+report.
 
 Loads: tests/cases/loads (what CI plays) and studies/loads; the fixtures and
 the rule's thresholds were chosen on both.  studies/unseen is kept out of this
@@ -17,14 +26,16 @@ runs per supply; cached like every tampad run.
 """
 from __future__ import annotations
 
+import argparse
 import itertools
-import sys
+import json
 from collections import defaultdict
 from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from tampad import check, generate, ibis, loads, measure, ngspice, playback, variants
+from tampad import (check, generate, ibis, loads, measure, ngspice, playback,
+                    tables, variants)
 from tampad.measure import Fixture
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,18 +78,51 @@ def k_range(f: ibis.IbisFile, edge: str) -> float:
     return max(0.0, -lo, hi - 1.0)
 
 
-def study(iovdd: float, lds: list[loads.Load]):
+def _own_pair(f: ibis.IbisFile, ch: measure.Characterisation,
+              pair: tuple[Fixture, Fixture]) -> ibis.IbisFile:
+    """The study scores each pair on its own waveforms: where generate.build fell
+    back to the standard pair (Ku/Kd outside playback.K_BOUNDS), put the pair's
+    back; k_range then reports how far it strays."""
+    if not any(k.startswith("fallback.") for k in f.facts):
+        return f
+    waves = {(w.edge, w.fixture): w for w in ch.waveforms}
+    m = f.model
+    m.waveforms = []
+    for e in ("rising", "falling"):
+        for fx in pair:
+            t, v = tables.reduce_waveform(waves[(e, fx)].t, waves[(e, fx)].v)
+            col = {k: None for k in ibis.CORNERS}
+            col["typ"] = v
+            m.waveforms.append(ibis.Waveform(e, fx.r, fx.v, ibis.Table(t, col),
+                                             c_fixture=fx.c))
+    return f
+
+
+def _measures(d):
+    """Only the measures travel back from a worker: the waveforms of ~9,000
+    runs would not fit in memory."""
+    r = _try(d)
+    return None if r is None else ngspice.Result(r.name, r.measures, {}, r.cpu_s,
+                                                   r.wall_s, r.cached, r.key)
+
+
+def study(iovdd: float, lds: list[loads.Load], pad: str = PAD,
+          only: set[str] | None = None):
     """-> classes {load: variant key}, errors {(edge, pair, load): worst |%|},
-    stray {(edge, pair): how far Ku/Kd leave 0..1}."""
-    cond = measure.Conditions(PAD, "typ", iovdd, 1.2, 27.0)
+    stray {(edge, pair): how far Ku/Kd leave 0..1}, unsettled {load: message}.
+    only: study just the loads the rule puts in these classes."""
+    cond = measure.Conditions(pad, "typ", iovdd, 1.2, 27.0)
     fx = candidates(iovdd)
     names = list(fx)
     ch = measure.characterise(cond, [(e, fx[n]) for n in names
                                      for e in ("rising", "falling")])
     waves = {(w.edge, _name(w.fixture, iovdd)): w for w in ch.waveforms}
     # the rule's classes, from the tampad model's own figures
-    full = generate.build(measure.characterise(cond, variants.fixtures(iovdd)))
+    full = generate.build(measure.characterise(cond, variants.fixtures(iovdd, pad)))
     classes = {c.load: c.variant for c in check.choose(full, cond, lds)}
+    if only is not None:
+        lds = [ld for ld in lds if classes[ld.name] in only]
+        classes = {ld.name: classes[ld.name] for ld in lds}
     files = {}
     std = [waves[(e, n)] for e in ("rising", "falling") for n in ("50g", "50v")]
     for a, b in itertools.combinations(names, 2):
@@ -86,7 +130,8 @@ def study(iovdd: float, lds: list[loads.Load]):
         ch.waveforms = std + [waves[(e, n)] for e in ("rising", "falling")
                               for n in (a, b)]
         pair = (fx[a], fx[b])
-        files[(a, b)] = generate.build(ch, [variants.Variant("pair", "", pair, pair)])
+        files[(a, b)] = _own_pair(generate.build(ch, [variants.Variant("pair", "", pair,
+                                                                       pair)]), ch, pair)
     batch, plan = [], []
     for p, f in files.items():
         try:
@@ -98,7 +143,14 @@ def study(iovdd: float, lds: list[loads.Load]):
             plan.append((p, ld, len(batch)))
             batch += [check.load_deck(f, cond, ld, tdrv, "transistor"),
                       check.load_deck(f, cond, ld, drv, "model")]
-    res = Parallel(n_jobs=ngspice.n_jobs())(delayed(_try)(d) for d in batch)
+    # the transistor deck is the same for every pair: run each text once
+    first = {}
+    for k, d in enumerate(batch):
+        first.setdefault(d.text, k)
+    uniq = list(first.values())
+    got = Parallel(n_jobs=ngspice.n_jobs())(delayed(_measures)(batch[k]) for k in uniq)
+    by_text = {batch[k].text: r for k, r in zip(uniq, got)}
+    res = [by_text[d.text] for d in batch]
     stray = {}
     for p, f in files.items():
         for edge, name in (("rise", "rising"), ("fall", "falling")):
@@ -106,32 +158,48 @@ def study(iovdd: float, lds: list[loads.Load]):
                 stray[(edge, "/".join(p))] = k_range(f, name)
             except ibis.IbisError:
                 stray[(edge, "/".join(p))] = float("inf")
-    err = {}
+    err, unsettled = {}, {}
     for p, ld, k in plan:
         tr, mo = res[k], res[k + 1]
+        if ld.name in unsettled:
+            continue
         if tr is None:
-            raise RuntimeError(f"transistor run into {ld.name} failed")
+            unsettled[ld.name] = (f"the transistor run into {ld.name} failed in "
+                                  "ngspice; tampad.check would stop on it too")
+            continue
+        try:
+            check.check_settled(ld, tr)
+        except ngspice.SimulationError as e:
+            unsettled[ld.name] = str(e)
+            continue
         for edge in ("rise", "fall"):
             if mo is None:
                 err[(edge, "/".join(p), ld.name)] = 999.0
                 continue
             rows = [r for r in check.edge_rows(ld, tr, mo) if edge in r.what]
             err[(edge, "/".join(p), ld.name)] = max(100 * abs(r.rel) for r in rows)
-    return classes, err, stray
+    return classes, err, stray, unsettled
 
 
-def report(supplies, results) -> str:
+def _fmt(v: float) -> str:
+    return "failed" if v >= 999 else f"{v:.2f} %"
+
+
+def report(supplies, results, pad: str = PAD, detail: bool = False,
+           only: set[str] | None = None) -> str:
     by_class = defaultdict(set)
     stray = defaultdict(float)     # worst over the supplies
-    for _, (_, _, st) in results.items():
+    for _, (_, _, st, _) in results.items():
         for k, v in st.items():
             stray[k] = max(stray[k], v)
-    for _, (classes, _, _) in results.items():
+    for _, (classes, _, _, uns) in results.items():
         for ld, key in classes.items():
-            by_class[key].add(ld)
-    chosen = {v.key: v for v in variants.variants(1.0)}
+            if ld not in uns:
+                by_class[key].add(ld)
+    chosen = {v.key: v for v in variants.variants(1.0, pad)}
+    base = {v.key: v for v in variants.variants(1.0)}   # the 30 mA pad's pairs
     L = ["# Fixture study: which waveform pair fits which load", "",
-         f"sg13g2_IOPadInOut30mA, typ, iovdd {', '.join(f'{s:g}' for s in supplies)} V. "
+         f"{pad}, typ, iovdd {', '.join(f'{s:g}' for s in supplies)} V. "
          "Written by studies/fixture_pairs.py; every number is a worst |error| "
          "(delay and 20-80 % slew of one edge, model vs transistor pad) over the "
          "class's loads and all supplies. Fixtures: R in Ohm to g (ground), v "
@@ -141,7 +209,15 @@ def report(supplies, results) -> str:
          f"Pairs whose Ku or Kd leave {playback.K_BOUNDS[0]:g}..{playback.K_BOUNDS[1]:g} "
          "at any supply are not candidates: they reproduce their own fixtures "
          "but amplify any other load's difference.", ""]
+    if only is not None:
+        L += ["Studied only the loads the rule puts in the classes "
+              + ", ".join(sorted(only)) + ".", ""]
+    for s, (_, _, _, uns) in results.items():
+        for ld, msg in uns.items():
+            L += [f"Left out at iovdd {s:g} V: {ld} ({msg}).", ""]
     for key in [v.key for v in variants.variants(1.0)]:
+        if only is not None and key not in only:
+            continue
         lds = sorted(by_class.get(key, ()))
         L += [f"## {key}", "", "Loads: " + (", ".join(lds) or "none of the study's"), ""]
         if not lds:
@@ -149,27 +225,69 @@ def report(supplies, results) -> str:
         for edge, pick in (("rise", "rising"), ("fall", "falling")):
             score = defaultdict(float)
             lo, hi = playback.K_BOUNDS
-            for s, (classes, err, _) in results.items():
+            inside = {}
+            for s, (classes, err, _, _) in results.items():
                 for (e, p, ld), v in err.items():
-                    if e == edge and classes.get(ld) == key and \
-                            stray[(e, p)] <= min(-lo, hi - 1):
+                    if e == edge and classes.get(ld) == key:
                         score[p] = max(score[p], v)
-            best = sorted((v, p) for p, v in score.items())[:3]
+                        inside[p] = stray[(e, p)] <= min(-lo, hi - 1)
+            best = sorted((v, p) for p, v in score.items() if inside[p])[:3]
             pair = [_name(fx, 1.0) for fx in getattr(chosen[key], pick)]
             mine = "/".join(pair)
-            got = score.get(mine, score.get("/".join(pair[::-1]), float("nan")))
-            L.append(f"- {edge}: best " + ", ".join(f"{p} {v:.2f} %" for v, p in best)
-                     + f"; tampad uses {mine}: {got:.2f} %")
+            if mine not in score:
+                mine = "/".join(pair[::-1])
+            got = score.get(mine, float("nan"))
+            out = "" if inside.get(mine, True) else (
+                f" (its Ku/Kd leave {lo:g}..{hi:g}, by {stray[(edge, mine)]:.2f}: "
+                "not a candidate, and tampad's file falls back to 50g/50v)")
+            line = (f"- {edge}: best " + ", ".join(f"{p} {v:.2f} %" for v, p in best)
+                    + f"; tampad uses {'/'.join(pair)}: {got:.2f} %{out}")
+            bp = [_name(fx, 1.0) for fx in getattr(base[key], pick)]
+            b = "/".join(bp) if "/".join(bp) in score else "/".join(bp[::-1])
+            if bp != pair:
+                bout = "" if inside.get(b, True) else " (Ku/Kd out of bounds)"
+                line += (f" (this pad's own pair; the 30 mA pad's {'/'.join(bp)}: "
+                         f"{score.get(b, float('nan')):.2f} %{bout})")
+            L.append(line)
+            if detail and best:
+                cols = list(dict.fromkeys([mine, b, best[0][1]]))
+                L.append("")
+                L.append("  | iovdd | load | " + " | ".join(cols) + " |")
+                L.append("  |---|---|" + "---|" * len(cols))
+                for s, (classes, err, _, _) in results.items():
+                    for ld in sorted(l for l, k in classes.items() if k == key):
+                        row = [_fmt(err.get((edge, c, ld), float("nan")))
+                               for c in cols]
+                        if all(r == "nan %" for r in row):
+                            continue
+                        L.append(f"  | {s:g} | {ld} | " + " | ".join(row) + " |")
+                L.append("")
         L.append("")
     return "\n".join(L) + "\n"
 
 
-def main(out: str, supplies: list[float]) -> None:
+def main(out: str, supplies: list[float], pad: str = PAD, only: set[str] | None = None,
+         detail: bool = False, dump: str | None = None) -> None:
     lds = [loads.read(p) for d in LOAD_DIRS for p in sorted((ROOT / d).glob("*.cir"))]
-    results = {s: study(s, lds) for s in supplies}
-    Path(out).write_text(report(supplies, results))
+    results = {s: study(s, lds, pad, only) for s in supplies}
+    Path(out).write_text(report(supplies, results, pad, detail, only))
+    if dump:
+        Path(dump).write_text(json.dumps({
+            f"{s:g}": {"classes": c, "unsettled": u,
+                       "stray": {"|".join(k): v for k, v in st.items()},
+                       "err": {"|".join(k): v for k, v in e.items()}}
+            for s, (c, e, st, u) in results.items()}))
     print(f"wrote {out}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], [float(x) for x in sys.argv[2:]] or [3.3])
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("out")
+    ap.add_argument("supplies", nargs="*", type=float)
+    ap.add_argument("--pad", default=PAD)
+    ap.add_argument("--classes", help="comma-separated variant keys")
+    ap.add_argument("--detail", action="store_true")
+    ap.add_argument("--dump")
+    a = ap.parse_args()
+    main(a.out, a.supplies or [3.3], a.pad,
+         set(a.classes.split(",")) if a.classes else None, a.detail, a.dump)

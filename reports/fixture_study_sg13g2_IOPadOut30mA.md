@@ -4,6 +4,52 @@ sg13g2_IOPadOut30mA, typ, iovdd 3.3, 2.5, 1.8 V. Written by studies/fixture_pair
 
 Classes are the rule's (tampad.variants.choose on each load's ngspice-measured figures); a load may change class with the supply. Pairs whose Ku or Kd leave -0.25..1.25 at any supply are not candidates: they reproduce their own fixtures but amplify any other load's difference.
 
+## Summary (by hand, from the study below)
+
+Reproduce with `PYTHONPATH=. TAMPAD_JOBS=4 python3 studies/fixture_pairs.py --pad sg13g2_IOPadOut30mA --detail reports/fixture_study_sg13g2_IOPadOut30mA.md 3.3 2.5 1.8`. Rerunning it rewrites this file with the study part only.
+
+Worst |error| over the class's loads at 3.3, 2.5 and 1.8 V. "now" is the InOut30mA pair that tampad writes today; all of them stay within the Ku/Kd bound on this pad, so the file has no fallback. "best" is the best pair whose Ku/Kd stay within -0.25..1.25.
+
+| class | edge | now | worst | best | worst | gain > 1 pt |
+|---|---|---|---|---|---|---|
+| std | rise | 50g/50v | 0.22 % | 50g/200v | 0.20 % | no (0.02) |
+| std | fall | 50g/50v | 1.73 % | 50g/25m | 1.39 % | no (0.34) |
+| light | rise | 200g/500g | 2.02 % | 200g/500g | 2.02 % | no (0.00) |
+| light | fall | 1000vC1/1e+06gC1 | 4.50 % | 1000vC1/1e+06gC1 | 4.50 % | no (0.00) |
+| line | rise | 50g/200g | 2.84 % | 50g/200g | 2.84 % | no (0.00) |
+| line | fall | 50v/1000gC1 | 3.88 % | 50v/1000gC1 | 3.88 % | no (0.00) |
+| term50 | rise | 50v/50m | 0.99 % | 100g/50m | 0.91 % | no (0.08) |
+| term50 | fall | 100g/50m | 2.97 % | 100g/50m | 2.97 % | no (0.00) |
+| term100 | rise | 50g/75m | 0.80 % | 50g/75m | 0.80 % | no (0.00) |
+| term100 | fall | 50v/75m | 3.12 % | 50v/75m | 3.12 % | no (0.00) |
+| pullup | rise | 100g/75m | 2.22 % | 100g/75m | 2.22 % | no (0.00) |
+| pullup | fall | 50v/200v | 2.39 % | 200v/500v | 2.12 % | no (0.27) |
+| pulldown | rise | 100g/200g | 1.29 % | 100g/200g | 1.29 % | no (0.00) |
+| pulldown | fall | 50v/100g | 3.32 % | 50v/100g | 3.32 % | no (0.00) |
+| pulldown_weak | rise | 50g/200g | 2.48 % | 200g/1e+06vC1 | 2.42 % | no (0.06) |
+| pulldown_weak | fall | 200v/200m | 4.64 % | 100v/200m | 4.58 % | no (0.06) |
+
+No class gains a point from a per-pad pair: the InOut30mA pairs are the best or within 0.34 point everywhere, as expected of the same output stage. The highest figures are these; the best study pairs do no better than 4.58 % and 4.50 %:
+
+- pulldown_weak fall: 4.64 %, on pulldown680_10p at 2.5 V.
+- light fall: 4.50 %, on split1k_3p at 1.8 V.
+
+**Loads left out.** In these transistor runs ngspice stopped with "Timestep too small" in the low steady state after the falling edge, on node viovdd#branch or viovss#branch:
+
+- vtt50_line at 3.3 V.
+- At 1.8 V: line50_5p, a CI test load, and vtt60_line.
+
+tampad.check would stop on each of them the same way. CI does not see them: it plays line50_5p only at 2.5 and 3.3 V, and never plays the vtt loads.
+
+Two more loads had not settled before the next edge at 1.8 V:
+
+- line40_2n_1p
+- series15_line45_2p
+
+A few model playbacks of other pairs also stopped on "Timestep too small" and score as failed. None of them is a pair shown here.
+
+## Study output
+
 Left out at iovdd 3.3 V: vtt50_line (the transistor run into vtt50_line failed in ngspice; tampad.check would stop on it too).
 
 Left out at iovdd 1.8 V: line50_5p (the transistor run into line50_5p failed in ngspice; tampad.check would stop on it too).
@@ -14,7 +60,7 @@ Left out at iovdd 1.8 V: series15_line45_2p (deck 'transistor into series15_line
 
 Left out at iovdd 1.8 V: vtt60_line (the transistor run into vtt60_line failed in ngspice; tampad.check would stop on it too).
 
-## std
+### std
 
 Loads: line50_r50gnd, r50gnd_2p
 
@@ -41,7 +87,7 @@ Loads: line50_r50gnd, r50gnd_2p
   | 1.8 | r50gnd_2p | 0.65 % | 0.99 % |
 
 
-## light
+### light
 
 Loads: lumped_0p5, lumped_1p, lumped_2p, lumped_3p, pulldown2k2_3p, pullup2k2_3p, pullup4k7_2p, split1k_3p
 
@@ -88,7 +134,7 @@ Loads: lumped_0p5, lumped_1p, lumped_2p, lumped_3p, pulldown2k2_3p, pullup2k2_3p
   | 1.8 | split1k_3p | 4.50 % |
 
 
-## line
+### line
 
 Loads: line40_2n_1p, line50_5p, line50_series22_5p, line55_07n_6p, line65_1n_2p, line75_03n_3p, lumped_10p, lumped_12p, lumped_15p, lumped_25p, lumped_3p, lumped_4p, lumped_7p, pulldown10k_8p, pulldown2k2_3p, pullup2k2_3p, series15_line45_2p, series33_line60_4p, split1k_3p, split680_5p
 
@@ -209,7 +255,7 @@ Loads: line40_2n_1p, line50_5p, line50_series22_5p, line55_07n_6p, line65_1n_2p,
   | 1.8 | split680_5p | 3.00 % |
 
 
-## term50
+### term50
 
 Loads: line50_split100, split120_2nh, thevenin_100, vtt50_line, vtt60_line
 
@@ -250,7 +296,7 @@ Loads: line50_split100, split120_2nh, thevenin_100, vtt50_line, vtt60_line
   | 1.8 | vtt50_line | 0.61 % |
 
 
-## term100
+### term100
 
 Loads: split150_5p, split220_4p
 
@@ -277,7 +323,7 @@ Loads: split150_5p, split220_4p
   | 1.8 | split220_4p | 2.71 % |
 
 
-## pullup
+### pullup
 
 Loads: pullup150_3p, pullup1k_3p, pullup1k_5p, pullup220_3p, pullup330_10p, pullup470_3p, pullup560_6p
 
@@ -334,7 +380,7 @@ Loads: pullup150_3p, pullup1k_3p, pullup1k_5p, pullup220_3p, pullup330_10p, pull
   | 1.8 | pullup560_6p | 1.15 % | 1.93 % |
 
 
-## pulldown
+### pulldown
 
 Loads: pulldown120_3p, pulldown150_3p, pulldown220_3p
 
@@ -367,7 +413,7 @@ Loads: pulldown120_3p, pulldown150_3p, pulldown220_3p
   | 1.8 | pulldown220_3p | 3.32 % |
 
 
-## pulldown_weak
+### pulldown_weak
 
 Loads: pulldown1k_3p, pulldown270_2p, pulldown330_3p, pulldown470_3p, pulldown680_10p
 
