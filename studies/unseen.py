@@ -14,7 +14,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from tampad import check, generate, ibis, loads, measure
+from tampad.characterise import measure
+from tampad.models import generate, ibis
+from tampad.verify import check, loads
 
 ROOT = Path(__file__).resolve().parent.parent
 PAD = "sg13g2_IOPadInOut30mA"

@@ -1,6 +1,6 @@
 """tampad: IBIS models of IHP SG13G2 pads, and the checks that prove them.
 
-  tampad ibis  --pad PAD --corner typ --iovdd 2.5 [--vdd 1.2] [--temp 27] -o out/
+  tampad ibis  --pad PAD [--pad ...] --corner typ --iovdd 2.5 [--vdd 1.2] [--temp 25] -o out/
   tampad check --ibis out/FILE.ibs [--load LOAD.cir ...] [--plots DIR]
   tampad lint  FILE.ibs [...]
 """
@@ -10,7 +10,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import check, generate, ibis, kit, loads, measure, ngspice
+from .characterise import measure, ngspice
+from .kits import kit
+from .models import generate, ibis
+from .verify import check, loads
 
 
 def _ibis(a) -> int:

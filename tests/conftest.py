@@ -11,7 +11,10 @@ from pathlib import Path
 
 import pytest
 
-from tampad import check, gaps, generate, kit, measure, ngspice, report
+from tampad.characterise import measure, ngspice
+from tampad.kits import kit
+from tampad.models import generate
+from tampad.verify import check, gaps, report
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

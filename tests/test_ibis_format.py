@@ -6,8 +6,8 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from tampad import ibis
-from tampad.ibis import IbisError
+from tampad.models import ibis
+from tampad.models.ibis import IbisError
 
 VDD = 3.3
 PAD = "synthetic_pad"

@@ -1,7 +1,7 @@
 """The kit's own LVS of the pad: held to what KNOWN_GAPS.md records."""
 from __future__ import annotations
 
-from tampad import lvs
+from tampad.kits import lvs
 
 from conftest import PAD, REPORT
 

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import pytest
 
-from tampad import measure, ngspice
+from tampad.characterise import measure, ngspice
 
 from conftest import CASES, PAD
 
@@ -66,7 +66,7 @@ def test_wrong_pdk_is_caught_even_though_ngspice_exits_0(needs_kit, monkeypatch)
 
 
 def test_a_load_with_an_element_error_fails_with_the_deck_named(models):
-    from tampad import check
+    from tampad.verify import check
     with pytest.raises(ngspice.SimulationError, match="load_bad_element"):
         check.run(models[3.3], [CASES / "broken" / "load_bad_element.cir"],
                   with_iv=False)

@@ -8,7 +8,10 @@ import sys
 
 import pytest
 
-from tampad import check, ibis, kit, ngspice
+from tampad.characterise import ngspice
+from tampad.kits import kit
+from tampad.models import ibis
+from tampad.verify import check
 
 from conftest import CASES, PADS, ROOT
 

@@ -6,7 +6,10 @@ import re
 import numpy as np
 import pytest
 
-from tampad import check, drive, ibis, kit, loads, measure, peer, reference, variants
+from tampad.characterise import drive, measure, ngspice
+from tampad.kits import kit
+from tampad.models import ibis, variants
+from tampad.verify import check, loads, peer, reference
 
 from conftest import DRIVERS, LOADS, PAD, PADS, REPORT, SUPPLIES, TEMP, VDD
 
@@ -233,7 +236,7 @@ def test_disabled_bench_matches_the_sibling(all_models, pad):
         v0, v1 = measure.iv_range(cond)
         own, sib = (measure.iv_deck(cond, "off", v0, v1, measure.IV_STEP, bench=b)
                     for b in ("own", "sibling"))
-        a, b = (r.data["iv.txt"] for r in check.ngspice.run_many([own, sib]))
+        a, b = (r.data["iv.txt"] for r in ngspice.run_many([own, sib]))
         assert np.array_equal(a["v-sweep"], b["v-sweep"])
         for col in ("ipad", "ignd"):
             lim = np.maximum(check.BENCH_REL * np.abs(a[col]), check.BENCH_ABS)

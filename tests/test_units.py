@@ -7,8 +7,10 @@ import sys
 import numpy as np
 import pytest
 
-from tampad import ibis, kit, loads, playback, tables
-from tampad.ibis import IbisError
+from tampad.kits import kit
+from tampad.models import ibis, playback, tables
+from tampad.models.ibis import IbisError
+from tampad.verify import loads
 
 from conftest import CASES, ROOT
 

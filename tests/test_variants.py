@@ -7,8 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from tampad import check, ibis, loads, ngspice, playback, variants
-from tampad.variants import LoadFigures
+from tampad.characterise import ngspice
+from tampad.models import ibis, playback, variants
+from tampad.models.variants import LoadFigures
+from tampad.verify import check, loads
 
 from conftest import CASES, DRIVERS, LOADS, REPORT, SUPPLIES
 
@@ -71,8 +73,8 @@ def test_load_figures_against_hand_values(models):
     cap = loads.read(CASES / "loads" / "lumped_10p.cir")
     up = loads.parse("pullup", ".subckt load pad iovdd\nR1 pad iovdd 1k\n.ends\n")
     fk = check.knee_frequency(f)
-    got = [variants.figures(r, cond.iovdd, fk) for r in ngspice.run_many(
-        [variants.zload_deck(ld, cond, fk) for ld in (split, cap, up)])]
+    got = [loads.figures(r, cond.iovdd, fk) for r in ngspice.run_many(
+        [loads.zload_deck(ld, cond, fk) for ld in (split, cap, up)])]
     assert got[0].r_th == pytest.approx(110.0, rel=1e-3)
     assert got[0].v_th == pytest.approx(cond.iovdd / 2, rel=1e-3)
     assert got[2].r_th == pytest.approx(1e3, rel=1e-3)
@@ -164,7 +166,8 @@ def test_fallback_exactly_where_the_own_pair_leaves_the_bound(all_models, pad):
     Ku/Kd, from the characterised waveforms, leave K_BOUNDS on this pad."""
     import copy
 
-    from tampad import measure, tables
+    from tampad.characterise import measure
+    from tampad.models import tables
     for v in SUPPLIES:
         f = ibis.read(all_models[(pad, v)])
         ch = measure.characterise(check.conditions(f), variants.fixtures(v, pad))

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import decks
+from ..characterise import decks
 from .ibis import IbisError, IbisFile, Table
 
 SUBCKT = "ibis_driver"

@@ -5,7 +5,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-FILE = Path(__file__).resolve().parent.parent / "KNOWN_GAPS.md"
+FILE = Path(__file__).resolve().parents[2] / "KNOWN_GAPS.md"
 
 
 def load(path: Path = FILE) -> dict[str, float]:

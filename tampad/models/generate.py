@@ -3,7 +3,10 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import __version__, ibis, kit, measure, ngspice, playback, tables, variants
+from .. import __version__
+from ..characterise import measure, ngspice
+from ..kits import kit
+from . import ibis, playback, tables, variants
 
 
 def file_name(pad: str, corner: str) -> str:

@@ -16,8 +16,7 @@ import math
 import re
 from dataclasses import dataclass, replace
 
-from . import decks, loads, ngspice
-from .measure import Conditions, Fixture
+from ..characterise.measure import Fixture
 
 PF = 1e-12
 
@@ -111,7 +110,7 @@ def fixtures(iovdd: float, pad: str = "") -> list[tuple[str, Fixture]]:
     return out
 
 
-# --- the load, as the pad sees it -------------------------------------------------
+# --- the load, as the pad sees it (measured by tampad.verify.loads) --------------
 
 @dataclass
 class LoadFigures:
@@ -125,36 +124,6 @@ class LoadFigures:
         v = "" if math.isnan(self.v_th) else f" to {self.v_th:.3g} V"
         return (f"R_th {r}{v}, |Z| {self.z_band:.3g} Ohm around "
                 f"{self.f_knee / 1e6:.0f} MHz")
-
-
-# A load that conducts less than this at DC has no DC path worth the name.
-R_OPEN = 1e6
-
-
-def knee_frequency(ramp_dt: float) -> float:
-    """The knee of an edge whose 20-80 % time is ramp_dt (0.5 / t_10-90)."""
-    return 0.5 / (ramp_dt / 0.6 * 0.8)
-
-
-def zload_deck(load: loads.Load, cond: Conditions, f_knee: float) -> ngspice.Deck:
-    return decks.deck(
-        "zload.cir.j2", f"load figures of {load.name}: {cond.tag}",
-        driver={"kind": "none"}, load_name=load.name, load_text=load.text,
-        f_knee=decks.num(f_knee), f_lo=decks.num(f_knee / 2),
-        f_hi=decks.num(2 * f_knee),
-        measures=("i_lo", "i_hi", "z_knee", "lnz_band"), **cond.common)
-
-
-def figures(r: ngspice.Result, iovdd: float, f_knee: float) -> LoadFigures:
-    # i(Vpad) flows into the pad node from the source: the load draws -i
-    i_lo, i_hi = -r.measures["i_lo"], -r.measures["i_hi"]
-    g = (i_hi - i_lo) / iovdd
-    if g <= 1 / R_OPEN:
-        r_th, v_th = math.inf, math.nan
-    else:
-        r_th = 1 / g
-        v_th = -i_lo * r_th
-    return LoadFigures(r_th, v_th, math.exp(r.measures["lnz_band"]), f_knee)
 
 
 # --- the rule ----------------------------------------------------------------------

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import __version__
+from .. import __version__
 
 CORNERS = ("typ", "min", "max")
 # IBIS allows 120 characters a line (Section 3, General Syntax Rules and

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit, measure, ngspice
+from ..kits import kit
+from . import measure, ngspice
 
 # A pad's source and sink current at 3.3 V typ must lie this close to the
 # rating in its name (issue 6).

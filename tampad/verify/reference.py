@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit
+from ..kits import kit
 
 LIBERTY = "sg13g2_io_typ_1p2V_3p3V_25C.lib"
 # The model's delay may differ from the Liberty's by this much, as the median

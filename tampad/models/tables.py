@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .measure import Characterisation
+from ..characterise.measure import Characterisation
 
 MAX_IV_POINTS = 100
 MAX_WAVE_POINTS = 1000

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from ..kits import kit
 
 NGSPICE = os.environ.get("TAMPAD_NGSPICE", "ngspice")
 

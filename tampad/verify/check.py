@@ -12,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, ibis, loads, measure, ngspice, playback, variants
+from ..characterise import decks, measure, ngspice
+from ..models import ibis, playback, variants
+from . import loads
 
 DELAY_REL, DELAY_ABS = 0.05, 2e-12
 IV_REL, IV_ABS = 0.05, 50e-6
@@ -263,7 +265,7 @@ def variant_models(f: ibis.IbisFile) -> dict[str, ibis.Model]:
 def knee_frequency(f: ibis.IbisFile) -> float:
     """From the default model's [Ramp]: the mean of its rising and falling times."""
     ramp = f.model.ramp
-    return variants.knee_frequency((ramp["r"]["typ"][1] + ramp["f"]["typ"][1]) / 2)
+    return loads.knee_frequency((ramp["r"]["typ"][1] + ramp["f"]["typ"][1]) / 2)
 
 
 @dataclass
@@ -284,10 +286,10 @@ def choose(f: ibis.IbisFile, cond: measure.Conditions,
     if list(have) == [""]:
         return [Choice(ld.name, "", None) for ld in lds]
     fk = knee_frequency(f)
-    res = ngspice.run_many([variants.zload_deck(ld, cond, fk) for ld in lds])
+    res = ngspice.run_many([loads.zload_deck(ld, cond, fk) for ld in lds])
     out = []
     for ld, r in zip(lds, res):
-        fig = variants.figures(r, cond.iovdd, fk)
+        fig = loads.figures(r, cond.iovdd, fk)
         key = variants.choose(fig, cond.iovdd)
         if key not in have:
             raise ibis.IbisError(f"{f.file_name}: the rule picks variant '{key}' for "

@@ -9,7 +9,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import decks, kit, ngspice
+from ..kits import kit
+from . import decks, ngspice
 
 # Sweep and record sizes are counts, not times.
 IV_STEP = 0.01          # V, fine DC grid from which the tables are chosen

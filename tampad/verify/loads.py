@@ -5,9 +5,14 @@ A load may name nodes to measure at with comment lines `* tampad probe: NODE`
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from ..characterise import decks, ngspice
+from ..characterise.measure import Conditions
+from ..models.variants import LoadFigures
 
 
 class LoadError(ValueError):
@@ -83,3 +88,35 @@ def fixture(r: float, v: float, c: float = 0.0) -> Load:
     if c:
         text.append(f"Cfix pad 0 {c:.9g}")
     return parse(name, "\n".join(text + [".ends load"]) + "\n")
+
+
+# --- the load as the pad sees it: the figures the variant rule reads -----------
+
+# A load that conducts less than this at DC has no DC path worth the name.
+R_OPEN = 1e6
+
+
+def knee_frequency(ramp_dt: float) -> float:
+    """The knee of an edge whose 20-80 % time is ramp_dt (0.5 / t_10-90)."""
+    return 0.5 / (ramp_dt / 0.6 * 0.8)
+
+
+def zload_deck(load: Load, cond: Conditions, f_knee: float) -> ngspice.Deck:
+    return decks.deck(
+        "zload.cir.j2", f"load figures of {load.name}: {cond.tag}",
+        driver={"kind": "none"}, load_name=load.name, load_text=load.text,
+        f_knee=decks.num(f_knee), f_lo=decks.num(f_knee / 2),
+        f_hi=decks.num(2 * f_knee),
+        measures=("i_lo", "i_hi", "z_knee", "lnz_band"), **cond.common)
+
+
+def figures(r: ngspice.Result, iovdd: float, f_knee: float) -> LoadFigures:
+    # i(Vpad) flows into the pad node from the source: the load draws -i
+    i_lo, i_hi = -r.measures["i_lo"], -r.measures["i_hi"]
+    g = (i_hi - i_lo) / iovdd
+    if g <= 1 / R_OPEN:
+        r_th, v_th = math.inf, math.nan
+    else:
+        r_th = 1 / g
+        v_th = -i_lo * r_th
+    return LoadFigures(r_th, v_th, math.exp(r.measures["lnz_band"]), f_knee)

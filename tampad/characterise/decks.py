@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import kit
+from ..kits import kit
 from .ngspice import Deck
 
 TEMPLATES = Path(__file__).parent / "templates"

@@ -1,0 +1,2 @@
+"""Measure -> table -> file: IBIS tables, load-class variants, the Ku/Kd solve
+and the writer and reader of IBIS files."""

@@ -270,11 +270,17 @@ by its deck.
 
 ## How it runs
 
-The data flows one way: `kit` → `decks` (Jinja2 templates in
-`tampad/templates/*.cir.j2`) → `ngspice` → `measure` → `tables` → `generate`
-/ `ibis` → `playback` / `check`. `variants` holds the load classes, their
-fixtures and the rule. `reference` reads the kit's Liberty in place, and `lvs`
-runs the kit's KLayout LVS.
+The data flows one way, and the package's four parts follow it:
+
+| part | modules | job |
+|---|---|---|
+| `tampad.kits` | `kit`, `lvs` | the kit under `$PDK_ROOT`: pads, corners, run-time copies; the kit's LVS |
+| `tampad.characterise` | `decks` (Jinja2 templates in `characterise/templates/*.cir.j2`), `ngspice`, `measure`, `drive` | kit → deck → run → measure |
+| `tampad.models` | `tables`, `variants`, `playback`, `ibis`, `generate` | measure → table → file: the tables, the load classes with their fixtures and the rule, the Ku/Kd solve and B-source model, the IBIS writer and reader |
+| `tampad.verify` | `loads`, `check`, `reference`, `peer`, `gaps`, `report` | file → check: loads and their figures, playback beside the transistor pad, the kit's Liberty read in place, the peer parser, KNOWN_GAPS.md, the report |
+
+Each part imports only from the parts before it; `tampad.cli` ties them
+together.
 
 Load decks integrate with Gear: with the trapezoidal rule the transistor pad
 into a line carrying DC into a split termination stops at "Timestep too small"
