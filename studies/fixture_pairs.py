@@ -34,9 +34,10 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from tampad import (check, generate, ibis, loads, measure, ngspice, playback,
-                    tables, variants)
-from tampad.measure import Fixture
+from tampad.characterise import measure, ngspice
+from tampad.characterise.measure import Fixture
+from tampad.models import generate, ibis, playback, tables, variants
+from tampad.verify import check, loads
 
 ROOT = Path(__file__).resolve().parent.parent
 PAD = "sg13g2_IOPadInOut30mA"

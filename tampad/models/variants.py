@@ -39,13 +39,23 @@ class Variant:
 # reports/fixture_study_<pad>.md) found a pair better by more than a point of
 # worst |error| over the class's loads and supplies than the 30 mA pad's, or
 # the 30 mA pair is no candidate there (Ku/Kd out of bounds at some supply),
-# that pad gets its own pair.  Names as in the study: R in Ohm to g (ground),
+# that pad gets its own pair, the best one with which the variant still replays
+# its own fixtures within 0.5 % at 1.8, 2.5 and 3.3 V.  Names as in the study: R in Ohm to g (ground),
 # v (VDD) or m (VDD/2); C1 adds C_fixture = 1 pF.
 PAD_PAIRS = {
     "sg13g2_IOPadOut16mA": {("light", "rising"): "50v/500g",
                             ("pulldown", "falling"): "50g/75m",
                             ("pulldown_weak", "rising"): "500gC1/1000gC1",
                             ("pulldown_weak", "falling"): "50v/100g"},
+    "sg13g2_IOPadOut4mA": {("light", "falling"): "50v/1000gC1",
+                           ("line", "rising"): "500g/150m",
+                           ("line", "falling"): "150m/500vC1",
+                           ("pullup", "rising"): "100v/25m",
+                           ("pullup", "falling"): "50v/1000gC1",
+                           ("pulldown", "rising"): "50g/200m",
+                           ("pulldown", "falling"): "100g/50m",
+                           ("pulldown_weak", "rising"): "200g/75m",
+                           ("pulldown_weak", "falling"): "200g/50m"},
 }
 
 

@@ -8,8 +8,7 @@ the row must then go. No release is tagged while a row remains.
 | id | what | measured | target | why |
 |---|---|---|---|---|
 | `lvs sg13g2_IOPadInOut30mA unmatched` | kit KLayout LVS (run_lvs.py --run_mode=deep) of the pad's GDS vs the kit's sg13g2_io.spi: unmatched nets + devices + pins | 217 | 0 | see (a) |
-| `playback sg13g2_IOPadOut4mA iovdd=3.3 line50_5p rx slew fall 20-80` | 4 mA pad into a 50 Ohm, 0.5 ns line with 5 pF, far end: falling 20-80 % slew, model vs transistor | 6.42 % | 5 % | see (b) |
-| `playback sg13g2_IOPadOut4mA iovdd=2.5 line65_1n_2p rx delay fall` | 4 mA pad into a 65 Ohm, 1 ns line with 2 pF, far end: falling delay, model vs transistor | 6.07 % | 5 % | see (b) |
+| `playback sg13g2_IOPadOut4mA iovdd=2.5 line65_1n_2p rx delay fall` | 4 mA pad into a 65 Ohm, 1 ns line with 2 pF, far end: falling delay, model vs transistor | 5.70 % | 5 % | see (b) |
 
 (a) The kit's LVS reads the .spi without making any device: every device there
 is an X line (`Xclamp_g0 ... sg13_hv_nmos`, `XR ... rppd`) and the kit's
@@ -27,16 +26,16 @@ are not joined inside the clamp subcells. The same reader failure hits the
 kit's standard cells (sg13g2_inv_1), so it is the kit's, not this cell's.
 
 (b) A staircase measured on a plateau. The 4 mA pad's on-resistance (about
-270 Ohm near the rail, 830 Ohm at full drain-source voltage) is 4 to 16 times
-the line's impedance, so the far end falls in steps, one per round trip, with
-a ripple on each step. The model's far-end waveform stays within 16.5 mV (0.50 %
-of the swing) of the transistor pad's over the whole run at 3.3 V, and within
-12.2 mV (0.49 %) at 2.5 V. But the 20 % level (3.3 V) and the 50 % level (2.5 V)
-lie on a plateau of the staircase: a ripple of the model dips across the level
-one step earlier, so 13 mV becomes 0.58 ns and 0.63 ns. The `std` variant gives
-the same figures (-6.42 %, -6.06 %), and C_comp scaled from 0.5 to 2 times
-moves the 3.3 V figure only from -6.71 % to -5.72 %. Every other delay and
-slew of the 4 mA pad is within 2.6 %. Closing it
-needs a model whose pad impedance follows the transistor's during the ripple
-(a nonlinear C_comp, or [Composite Current] with more waveforms), not a wider
-limit.
+270 Ohm near the rail, 830 Ohm at full drain-source voltage) is 4 to 13 times
+the line's 65 Ohm, so the far end falls in steps, one per 2 ns round trip,
+with a ripple on each step. At 9.8 ns after the c2p edge the transistor pad's
+far end sits on a plateau 3.7 mV above its 50 % level; the model's ripple there
+lies 4 mV lower, crosses the level, and so the model's delay is 9.86 ns where
+the transistor's next step crosses at 10.45 ns. Over the whole run the two
+far-end waveforms differ by at most 28 mV (1.1 % of the 2.5 V swing); the rise
+delay and both slews of the same load are within 0.7 %, and every other delay
+and slew of the 4 mA pad within 2.3 %. The figure is that sensitive: at 27 C
+the same load gives +0.08 %, and with the 30 mA pad's line pair (before the
+4 mA pad got its own) it was -6.07 %. Closing it needs a model whose pad
+impedance follows the transistor's during the ripple (a nonlinear C_comp, or
+[Composite Current] with more waveforms), not a wider limit.

@@ -171,28 +171,35 @@ rule's thresholds stay as they are for every pad (the loads are the same
 loads). Two things adapt a file to a weaker pad:
 
 - *Its own pairs, from its own study.* `studies/fixture_pairs.py --pad PAD`
-  repeats the fixture study on another pad. Where it finds a pair better by
-  more than one point of worst |error| over a class's loads and supplies, or
-  the 30 mA pair is no candidate there, the pad gets its own pair
-  (`tampad.variants.PAD_PAIRS`). For the 16 mA pad
-  (`reports/fixture_study_sg13g2_IOPadOut16mA.md`, 1.8/2.5/3.3 V): pulldown
-  falling 50 Ω to ground with 75 Ω to VDD/2 (3.0 % instead of 6.8 %),
-  pulldown_weak falling 50 Ω to VDD with 100 Ω to ground (3.3 % instead of
-  5.7 %), pulldown_weak rising 500 Ω and 1 kΩ to ground with 1 pF each (2.2 %
-  instead of 3.4 %), and light rising 50 Ω to VDD with 500 Ω to ground (the
-  30 mA pair leaves the Ku/Kd bound at 1.8 V). The Out30mA pad's own study
-  (`reports/fixture_study_sg13g2_IOPadOut30mA.md`) finds the 30 mA pairs
-  best or within 0.2 point everywhere: it shares the InOut pad's output stage
-  and differs only in its gate drive. It keeps them.
+  repeats the fixture study on another pad (190 pairs, 48 loads, 1.8, 2.5 and
+  3.3 V; about 27,000 runs and 22 minutes on 4 cores per pad). Where it finds
+  a pair better by more than one point of worst |error| over a class's loads
+  and supplies, or the 30 mA pair is no candidate there (Ku/Kd out of bounds),
+  the pad gets its own pair (`tampad.models.variants.PAD_PAIRS`), provided
+  the variant still replays its own fixtures within 0.5 % at every supply.
+  - 16 mA (`reports/fixture_study_sg13g2_IOPadOut16mA.md`): pulldown falling
+    50 Ω to ground with 75 Ω to VDD/2 (worst 3.0 % instead of 6.8 %),
+    pulldown_weak falling 50 Ω to VDD with 100 Ω to ground (3.3 % instead of
+    5.7 %), pulldown_weak rising 500 Ω and 1 kΩ to ground with 1 pF each
+    (2.2 % instead of 3.4 %), light rising 50 Ω to VDD with 500 Ω to ground
+    (the 30 mA pair leaves the Ku/Kd bound at 1.8 V).
+  - 4 mA (`reports/fixture_study_sg13g2_IOPadOut4mA.md`): nine of sixteen
+    edges, the largest gains line falling (8.5 % to 1.4 %) and pullup rising
+    (7.4 % to 1.5 %). Pairs whose best candidate failed the own-fixture
+    replay on this pad (a fixture pulling to VDD on a rising edge, or 25 Ω to
+    VDD/2 on a falling one: the weak pad barely moves them, and the replay
+    missed by 0.5–1.6 %) take the best candidate without that fixture.
+  - 30 mA Out (`reports/fixture_study_sg13g2_IOPadOut30mA.md`): the 30 mA
+    pairs are best or within 0.34 point everywhere (the same output stage as
+    the InOut pad; only the gate drive differs). It keeps them.
 - *A fallback to the standard pair.* A pad may not tell apart two fixtures
-  that both pull the same way hard (on the 4 mA pad, 200 and 500 Ω to ground,
-  or 50 and 200 Ω to VDD): its current is small against theirs, both
-  waveforms look alike, and its Ku/Kd reach −1.7 and 2.1. So `ibis` tests
-  every variant's pair on every edge against the bound on the pad at hand; an
-  edge that fails it carries the standard 50 Ω pair instead, and `[Notes]`
-  names each such edge (`tampad.fallback.<variant>.<edge> = std`). On the
-  4 mA pad at 2.5 and 3.3 V that is light (both edges), line rising, pullup
-  falling, pulldown rising and pulldown_weak rising.
+  that both pull the same way hard (on the 4 mA pad, 200 and 500 Ω to ground):
+  its current is small against theirs, both waveforms look alike, and its
+  Ku/Kd reach −1.7. So `ibis` tests every variant's pair on every edge against
+  the bound on the pad at hand; an edge that fails it carries the standard
+  50 Ω pair instead, and `[Notes]` names each such edge
+  (`tampad.fallback.<variant>.<edge> = std`). Today that is the 4 mA pad's
+  light rising edge alone (its class holds one study load).
 
 Scaling the fixtures and the rule's thresholds with the drive (7.5× for 4 mA,
 1.875× for 16 mA, C_fixture the inverse) was tried and rejected: the

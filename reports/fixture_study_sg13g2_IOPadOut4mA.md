@@ -4,6 +4,19 @@ sg13g2_IOPadOut4mA, typ, iovdd 3.3, 2.5, 1.8 V. Written by studies/fixture_pairs
 
 Classes are the rule's (tampad.variants.choose on each load's ngspice-measured figures); a load may change class with the supply. Pairs whose Ku or Kd leave -0.25..1.25 at any supply are not candidates: they reproduce their own fixtures but amplify any other load's difference.
 
+## What tampad uses (tampad.models.variants.PAD_PAIRS)
+
+The seven changes proposed below, except where the variant then missed its own
+fixtures by more than 0.5 % (checked at 1.8, 2.5 and 3.3 V, 25 C): light
+rising (500gC1/1000vC1 missed 1000vC1 by 0.53 % at 1.8 V; 500g/500v missed
+500v by 1.6 %) keeps the standard-pair fallback; pulldown falling takes
+100g/50m and pulldown_weak falling 200g/50m (the 25m pairs missed 25m by
+0.52 % at 3.3 V). The three edges without a candidate get their own too:
+pullup falling 50v/1000gC1, pulldown rising 50g/200m (50g/500v missed by
+1.6 %), pulldown_weak rising 200g/75m. With these, every test load passes at
+2.5 and 3.3 V but line65_1n_2p's fall delay at 2.5 V (KNOWN_GAPS.md (b)), and
+every variant replays its own fixtures within 0.41 %.
+
 ## Summary (by hand, from the study below and a full-file check)
 
 Reproduce with `PYTHONPATH=. TAMPAD_JOBS=4 python3 studies/fixture_pairs.py --pad sg13g2_IOPadOut4mA --detail reports/fixture_study_sg13g2_IOPadOut4mA.md 3.3 2.5 1.8`. Rerunning it rewrites this file with the study part only. The full-file check was the same ad-hoc one as for Out16mA: every variant written and re-read, and the rule choosing for each load.
