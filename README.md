@@ -61,7 +61,7 @@ receiver. Every variant has the same:
   clamp split is the pad's own. A second bench proves it: the tri-state
   sibling (`sg13g2_IOPadTriOut4mA` etc., the same clamp and diode cells) with
   `c2p_en = 0` gives the same pad current and iovss current within 1 % or
-  1 µA at every point of the 10 mV sweep (measured: at most 0.98 % of that
+  1 µA at every point of the 10 mV sweep (measured: at most 1.0 % of that
   limit, at 2.5 and 3.3 V). `[Notes]` says which way each file was made.
 - `[GND Clamp]` and `[POWER Clamp]`, swept from −VDD to 2·VDD with the driver
   disabled. The GND clamp is the current that leaves through iovss; the POWER
@@ -110,7 +110,9 @@ so every IBIS tool can use it; only the fixtures differ. Each pair was chosen
 from 190 candidate pairs (20 fixtures: 25–500 Ω to ground, VDD or VDD/2, and
 0.5 kΩ–1 MΩ with 1 pF) played back on 48 loads at 1.8, 2.0, 2.5 and 3.3 V
 (`studies/fixture_pairs.py`, `reports/fixture_study.md`), among the pairs
-whose Ku/Kd stay within −0.25…1.25:
+whose Ku/Kd stay within −0.25…1.25. The table gives the pairs of the 30 mA
+pads, on which the study was made; the weaker pads replace some of them with
+their own (see [the weaker pads](#the-weaker-pads) below):
 
 | variant | for loads | rising fixtures | falling fixtures |
 |---|---|---|---|
@@ -123,7 +125,7 @@ whose Ku/Kd stay within −0.25…1.25:
 | `pulldown` | pulled down, 100 < R_th ≤ 250 Ω | 100 Ω to 0; 200 Ω to 0 | 50 Ω to VDD; 100 Ω to 0 |
 | `pulldown_weak` | pulled down, 250 Ω < R_th ≤ 1 kΩ | 50 Ω to 0; 200 Ω to 0 | 200 Ω to VDD; 200 Ω to VDD/2 |
 
-**The rule** (one function, `tampad.variants.choose`; the same words are in
+**The rule** (one function, `tampad.models.variants.choose`; the same words are in
 every file's `[Notes]`). ngspice measures the load alone, seen from the pad:
 its DC Thevenin equivalent (R_th, V_th, from the pad held at 0 and at VDD), and
 Z, the geometric mean of its impedance magnitude from half to twice the knee
@@ -166,7 +168,9 @@ candidate reached Ku = 8), so the study does not pick such pairs and a test
 holds every written variant to the bound. Ku/Kd are written back as PWL at
 the points where linear interpolation misses by less than 0.0005.
 
-**The weaker pads.** The pairs were chosen on the 30 mA output stage, and the
+#### The weaker pads
+
+The pairs were chosen on the 30 mA output stage, and the
 rule's thresholds stay as they are for every pad (the loads are the same
 loads). Two things adapt a file to a weaker pad:
 
