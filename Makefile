@@ -1,15 +1,39 @@
-# tampad: `make ibis` writes the IBIS files, `make test` runs every check.
-PYTHON ?= python3
-PADS   ?= sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
-          sg13g2_IOPadInOut30mA sg13g2_IOPadIn
-IOVDD  ?= 3.3
-VDD    ?= 1.2
-TEMP   ?= 25
-OUT    ?= out
-STAMP  := .cache/setup.stamp
+# tampad: `make ibis` writes the merged IBIS files, `make test` runs every check.
+#
+# One rule per pad x corner file (out/<pad>_<corner>.ibs) and one per merged
+# file (out/<pad>.ibs), so `make -j3 ibis` runs three tampad processes side
+# by side and an unchanged file is not rebuilt.  A file is rebuilt when the
+# settings below or tampad's own sources change.
+PYTHON    ?= python3
+PADS      ?= sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
+             sg13g2_IOPadInOut30mA sg13g2_IOPadIn
+IOVDD     ?= 3.3
+VDD       ?= 1.2
+TEMP      ?= 25
+TOL       ?= 0.1
+TEMP_HOT  ?= 125
+TEMP_COLD ?= -40
+OUT       ?= out
+STAMP     := .cache/setup.stamp
 .DEFAULT_GOAL := ibis
 
-.PHONY: setup ibis test clean
+# Cores: make -jN runs N tampad processes; each runs its ngspice jobs on
+# cores/N workers (at least one), so together they fill the machine once.
+# An explicit TAMPAD_JOBS wins.
+NCORES := $(shell nproc)
+MAKE_J := $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
+TAMPAD_JOBS ?= $(shell n=$$(( $(NCORES) / $(or $(MAKE_J),1) )); echo $$(( n > 0 ? n : 1 )))
+export TAMPAD_JOBS
+
+LPADS   := $(shell echo $(PADS) | tr A-Z a-z)
+MERGED  := $(LPADS:%=$(OUT)/%.ibs)
+SOURCES := $(shell find tampad -name '*.py' -o -name '*.j2')
+SETTINGS := iovdd=$(IOVDD) vdd=$(VDD) temp=$(TEMP) tol=$(TOL) hot=$(TEMP_HOT) cold=$(TEMP_COLD)
+CONFIG  := $(OUT)/.settings
+
+.PHONY: setup ibis test clean FORCE
+# the single-corner files are products too: make must not delete them
+.SECONDARY:
 
 # Installs the packages tampad imports (again when requirements.txt changes).
 $(STAMP): requirements.txt
@@ -18,10 +42,24 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-ibis: $(STAMP)
-	PYTHON=$(PYTHON) bin/tampad ibis $(foreach p,$(PADS),--pad $(p)) --corner typ \
-	  --iovdd $(IOVDD) --vdd $(VDD) --temp $(TEMP) -o $(OUT)
-	PYTHON=$(PYTHON) bin/tampad lint $(OUT)/*.ibs
+# Rewritten only when a setting changes, so its date tells make what to rebuild.
+$(CONFIG): FORCE
+	@mkdir -p $(OUT)
+	@echo '$(SETTINGS)' | cmp -s - $@ || echo '$(SETTINGS)' > $@
+
+define corner_rule
+$(OUT)/%_$(1).ibs: $(CONFIG) $(SOURCES) | $(STAMP)
+	PYTHON=$(PYTHON) bin/tampad ibis --pad $$* --corner $(1) --iovdd $(IOVDD) \
+	  --vdd $(VDD) --temp $(TEMP) --supply-tol $(TOL) --temp-hot $(TEMP_HOT) \
+	  --temp-cold $(TEMP_COLD) -o $(OUT)
+endef
+$(foreach c,typ min max,$(eval $(call corner_rule,$(c))))
+
+$(OUT)/%.ibs: $(OUT)/%_typ.ibs $(OUT)/%_min.ibs $(OUT)/%_max.ibs
+	PYTHON=$(PYTHON) bin/tampad merge $^ -o $(OUT)
+
+ibis: $(MERGED)
+	PYTHON=$(PYTHON) bin/tampad lint $(MERGED)
 
 # KNOWN_GAPS.md first, the report last, whatever the tests say.
 test: $(STAMP)

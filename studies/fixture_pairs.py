@@ -107,12 +107,14 @@ def _measures(d):
                                                    r.wall_s, r.cached, r.key)
 
 
-def study(iovdd: float, lds: list[loads.Load], pad: str = PAD,
-          only: set[str] | None = None):
+def study(nominal: float, lds: list[loads.Load], pad: str = PAD,
+          only: set[str] | None = None, corner: str = "typ"):
     """-> classes {load: variant key}, errors {(edge, pair, load): worst |%|},
     stray {(edge, pair): how far Ku/Kd leave 0..1}, unsettled {load: message}.
-    only: study just the loads the rule puts in these classes."""
-    cond = measure.Conditions(pad, "typ", iovdd, 1.2, 27.0)
+    only: study just the loads the rule puts in these classes.  corner: at
+    the corner's own supplies and temperature (typ at 27 C)."""
+    cond = measure.corner_conditions(pad, corner, nominal, 1.2, 27.0)
+    iovdd = cond.iovdd
     fx = candidates(iovdd)
     names = list(fx)
     ch = measure.characterise(cond, [(e, fx[n]) for n in names
@@ -187,7 +189,7 @@ def _fmt(v: float) -> str:
 
 
 def report(supplies, results, pad: str = PAD, detail: bool = False,
-           only: set[str] | None = None) -> str:
+           only: set[str] | None = None, corner: str = "typ") -> str:
     by_class = defaultdict(set)
     stray = defaultdict(float)     # worst over the supplies
     for _, (_, _, st, _) in results.items():
@@ -200,7 +202,8 @@ def report(supplies, results, pad: str = PAD, detail: bool = False,
     chosen = {v.key: v for v in variants.variants(1.0, pad)}
     base = {v.key: v for v in variants.variants(1.0)}   # the 30 mA pad's pairs
     L = ["# Fixture study: which waveform pair fits which load", "",
-         f"{pad}, typ, iovdd {', '.join(f'{s:g}' for s in supplies)} V. "
+         f"{pad}, {corner} corner, nominal iovdd "
+         f"{', '.join(f'{s:g}' for s in supplies)} V. "
          "Written by studies/fixture_pairs.py; every number is a worst |error| "
          "(delay and 20-80 % slew of one edge, model vs transistor pad) over the "
          "class's loads and all supplies. Fixtures: R in Ohm to g (ground), v "
@@ -268,10 +271,10 @@ def report(supplies, results, pad: str = PAD, detail: bool = False,
 
 
 def main(out: str, supplies: list[float], pad: str = PAD, only: set[str] | None = None,
-         detail: bool = False, dump: str | None = None) -> None:
+         detail: bool = False, dump: str | None = None, corner: str = "typ") -> None:
     lds = [loads.read(p) for d in LOAD_DIRS for p in sorted((ROOT / d).glob("*.cir"))]
-    results = {s: study(s, lds, pad, only) for s in supplies}
-    Path(out).write_text(report(supplies, results, pad, detail, only))
+    results = {s: study(s, lds, pad, only, corner) for s in supplies}
+    Path(out).write_text(report(supplies, results, pad, detail, only, corner))
     if dump:
         Path(dump).write_text(json.dumps({
             f"{s:g}": {"classes": c, "unsettled": u,
@@ -289,6 +292,9 @@ if __name__ == "__main__":
     ap.add_argument("--classes", help="comma-separated variant keys")
     ap.add_argument("--detail", action="store_true")
     ap.add_argument("--dump")
+    ap.add_argument("--corner", default="typ",
+                    help="typ (27 C), min or max (nominal supplies given, "
+                         "tampad's default tolerance and temperatures)")
     a = ap.parse_args()
     main(a.out, a.supplies or [3.3], a.pad,
-         set(a.classes.split(",")) if a.classes else None, a.detail, a.dump)
+         set(a.classes.split(",")) if a.classes else None, a.detail, a.dump, a.corner)

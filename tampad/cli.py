@@ -1,7 +1,9 @@
 """tampad: IBIS models of IHP SG13G2 pads, and the checks that prove them.
 
-  tampad ibis  --pad PAD [--pad ...] --corner typ --iovdd 2.5 [--vdd 1.2] [--temp 25] -o out/
-  tampad check --ibis out/FILE.ibs [--load LOAD.cir ...] [--plots DIR]
+  tampad ibis  --pad PAD [--pad ...] --corner typ|min|max --iovdd 2.5 [--vdd 1.2]
+               [--temp 25] [--supply-tol 0.1] [--temp-hot 125] [--temp-cold -40] -o out/
+  tampad merge out/PAD_typ.ibs out/PAD_min.ibs out/PAD_max.ibs [-o out/]
+  tampad check --ibis out/FILE.ibs [--corner min] [--load LOAD.cir ...] [--plots DIR]
   tampad lint  FILE.ibs [...]
 """
 from __future__ import annotations
@@ -19,8 +21,9 @@ from .verify import check, loads
 def _ibis(a) -> int:
     out = Path(a.o)
     kit.check_name(a.kit)
-    conds = [measure.Conditions(pad=pad, corner=a.corner, iovdd=a.iovdd, vdd=a.vdd,
-                                temp=a.temp) for pad in a.pad]
+    conds = [measure.corner_conditions(pad, a.corner, a.iovdd, a.vdd, a.temp,
+                                       a.supply_tol, a.temp_hot, a.temp_cold)
+             for pad in a.pad]
     for cond in conds:   # every request is checked before any run starts
         cond.validate()
     for path in generate.generate_many(conds, out):
@@ -28,9 +31,16 @@ def _ibis(a) -> int:
     return 0
 
 
+def _merge(a) -> int:
+    from .models import merge
+    path = merge.merge_paths([Path(p) for p in a.files], Path(a.o) if a.o else None)
+    print(f"wrote {path}")
+    return 0
+
+
 def _check(a) -> int:
     rows = check.run(a.ibis, a.load, plots=Path(a.plots) if a.plots else None,
-                     vdd=a.vdd, with_iv=not a.no_iv)
+                     vdd=a.vdd, with_iv=not a.no_iv, corner=a.corner)
     print(check.table(rows))
     gated = [r for r in rows if r.gated]
     bad = [r for r in gated if not r.ok]
@@ -63,18 +73,33 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--pad", action="append", required=True,
                    help="kit pad cell name (repeat for several)")
     p.add_argument("--kit", default=kit.KIT_NAME, help="process kit under $PDK_ROOT")
-    p.add_argument("--corner", default="typ", help="typ, min or max")
-    p.add_argument("--iovdd", type=float, default=3.3, help="pad supply, V")
-    p.add_argument("--vdd", type=float, default=1.2, help="core supply, V")
+    p.add_argument("--corner", default="typ",
+                   help="typ, min (slow/weak) or max (fast/strong)")
+    p.add_argument("--iovdd", type=float, default=3.3, help="nominal pad supply, V")
+    p.add_argument("--vdd", type=float, default=1.2, help="nominal core supply, V")
     p.add_argument("--temp", type=float, default=25.0,
-                   help="junction temperature, C (25: the kit Liberty's typical)")
+                   help="typ junction temperature, C (25: the kit Liberty's typical)")
+    p.add_argument("--supply-tol", type=float, default=kit.SUPPLY_TOL,
+                   help="min corner at supplies x (1 - tol), max at x (1 + tol)")
+    p.add_argument("--temp-hot", type=float, default=kit.TEMP_HOT,
+                   help="min-corner temperature, C (hot is slow for CMOS)")
+    p.add_argument("--temp-cold", type=float, default=kit.TEMP_COLD,
+                   help="max-corner temperature, C")
     p.add_argument("-o", default="out", help="output folder")
     p.set_defaults(func=_ibis)
+    p = sub.add_parser("merge", help="merge one pad's typ, min and max files into "
+                       "one file with typ/min/max columns")
+    p.add_argument("files", nargs=3, help="the pad's three single-corner files")
+    p.add_argument("-o", default=None, help="output folder (default: the inputs')")
+    p.set_defaults(func=_merge)
     p = sub.add_parser("check", help="play an IBIS file back against the transistor pad")
     p.add_argument("--ibis", required=True)
     p.add_argument("--load", action="append", default=[],
                    help="SPICE file defining .subckt load pad iovdd (repeatable; "
                         "a driver needs one, an Input model takes none)")
+    p.add_argument("--corner", default=None,
+                   help="the column of a merged file to play (typ, min or max; "
+                        "default typ); a single-corner file plays its own")
     p.add_argument("--vdd", type=float, default=None,
                    help="core supply, V, when the file's [Notes] do not state it")
     p.add_argument("--plots", default=None, help="folder for error histograms")

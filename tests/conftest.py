@@ -1,5 +1,8 @@
 """Shared fixtures: models generated once per session from fresh ngspice runs.
 
+Every pad is generated at each supply in its three corners and merged into one
+typ/min/max file, as `make ibis` does; the tests check the merged files.
+
 The cache lives in a folder of this session, so no result of an earlier run is
 reused.  Without the kit, kit tests stand aside as 'nokit' (and only then).
 """
@@ -13,7 +16,7 @@ import pytest
 
 from tampad.characterise import measure, ngspice
 from tampad.kits import kit
-from tampad.models import generate
+from tampad.models import generate, merge
 from tampad.verify import check, gaps, report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +27,7 @@ DRIVERS = tuple(p for p in PADS if kit.pad(p).drive)
 PAD = "sg13g2_IOPadInOut30mA"      # the pad of the single-pad tests
 SUPPLIES = (2.5, 3.3)
 VDD, TEMP = 1.2, 25.0              # the kit Liberty's typical conditions
+CORNERS = ("typ", "min", "max")
 REPORT: dict = {}
 _T0 = time.perf_counter()
 
@@ -45,15 +49,26 @@ def needs_kit():
 
 
 @pytest.fixture(scope="session")
-def all_models(needs_kit, tmp_path_factory) -> dict[tuple[str, float], Path]:
-    """IBIS files of every pad at both supplies, typ, vdd 1.2 V, 25 C."""
+def corner_files(needs_kit, tmp_path_factory) -> dict[tuple[str, float, str], Path]:
+    """Single-corner files of every pad at both nominal supplies, each corner
+    at its own supplies and temperature (vdd 1.2 V, 25 C nominal), as one
+    batch of ngspice runs."""
+    d = tmp_path_factory.mktemp("ibis")
+    keys = [(p, v, c) for v in SUPPLIES for c in CORNERS for p in PADS]
     out = {}
     for v in SUPPLIES:
-        d = tmp_path_factory.mktemp(f"ibis_{v}")
-        conds = [measure.Conditions(p, "typ", v, VDD, TEMP) for p in PADS]
-        for p, path in zip(PADS, generate.generate_many(conds, d)):
-            out[(p, v)] = path
+        sub = d / f"iovdd{v:g}"
+        ks = [k for k in keys if k[1] == v]
+        conds = [measure.corner_conditions(p, c, v, VDD, TEMP) for p, _, c in ks]
+        out.update(zip(ks, generate.generate_many(conds, sub)))
     return out
+
+
+@pytest.fixture(scope="session")
+def all_models(corner_files) -> dict[tuple[str, float], Path]:
+    """The merged typ/min/max file of every pad at both supplies."""
+    return {(p, v): merge.merge_paths([corner_files[(p, v, c)] for c in CORNERS])
+            for v in SUPPLIES for p in PADS}
 
 
 @pytest.fixture(scope="session")
@@ -68,12 +83,16 @@ def plots(tmp_path_factory) -> Path:
 
 
 @pytest.fixture(scope="session")
-def playback_rows(all_models, plots) -> dict[tuple[str, float], list]:
-    """Every driver on every test load, and every pad's I-V (and thresholds)."""
+def playback_rows(all_models, plots) -> dict[tuple[str, float, str], list]:
+    """Every driver on every test load, and every pad's I-V (and thresholds),
+    in every corner: each column of the merged file against the transistor pad
+    at that corner."""
     out = {}
     for (pad, v), p in all_models.items():
         lds = LOADS if kit.pad(pad).drive else []
-        out[(pad, v)] = check.run(p, lds, plots=plots / f"{pad}_{v}")
+        for c in CORNERS:
+            out[(pad, v, c)] = check.run(p, lds, plots=plots / f"{pad}_{v}_{c}",
+                                         corner=c)
     return out
 
 

@@ -277,3 +277,127 @@ def test_lint_pin_model_name_must_resolve():
     f = synthetic(pins=[("pad", "pad", PAD), ("x", "x", "nowhere")])
     assert ("[Pin] x: model_name nowhere is neither a [Model] nor the "
             "[Model Selector]") in _lint_of(f)
+
+
+# --- corner columns: V_fixture_min/max, [Model Spec], column order ---------------------
+
+SPEC = {"Vinl": {"typ": 0.8, "min": 0.7, "max": 0.9},
+        "Vinh": {"typ": 2.0, "min": 1.8, "max": None},
+        "Vmeas": {"typ": VDD / 2, "min": 0.9 * VDD / 2, "max": 1.1 * VDD / 2}}
+
+
+def test_v_fixture_min_max_and_model_spec_round_trip():
+    f = synthetic()
+    std = f.models[0]
+    w = std.waveforms[1]                       # rising into 50 Ohm to VDD
+    w.v_fixture_min, w.v_fixture_max = 0.9 * VDD, 1.1 * VDD
+    std.spec = {k: dict(v) for k, v in SPEC.items()}
+    text = ibis.write(f)
+    assert ibis.lint(text) == []
+    lines = text.splitlines()
+    i = lines.index("V_fixture = 3.30000E+00")
+    assert lines[i + 1:i + 4] == ["V_fixture_min = 2.97000E+00",
+                                  "V_fixture_max = 3.63000E+00",
+                                  "C_fixture = 0.00000E+00"]
+    assert text.count("V_fixture_min") == 1 and text.count("[Model Spec]") == 1
+    # after the model's subparameters, before its other keywords (BIRD96)
+    assert (text.index("C_comp ") < text.index("[Model Spec]")
+            < text.index("[Temperature Range]"))
+    assert "Vinh          2.00000E+00   1.80000E+00   NA" in text
+
+    g = ibis.parse(text)
+    m, v = g.models[0], g.models[0].waveforms[1]
+    assert (v.v_fixture_min, v.v_fixture_max) == pytest.approx((2.97, 3.63))
+    assert [v.v_fix(c) for c in ("typ", "min", "max")] == pytest.approx([3.3, 2.97, 3.63])
+    assert g.models[0].waveforms[0].v_fixture_min is None
+    assert g.models[0].waveforms[0].v_fix("max") == 0.0      # V_fixture serves
+    assert list(m.spec) == ["Vinl", "Vinh", "Vmeas"]
+    assert m.vinl_at("min") == pytest.approx(0.7)
+    assert m.vinh_at("max") == pytest.approx(2.0)             # NA: the plain value
+    assert m.vmeas_at("max") == pytest.approx(1.1 * VDD / 2)
+    assert g.models[1].spec == {} and g.models[1].vinl_at("min") == 0.8
+    assert ibis.write(g) == text
+
+
+def _cornered(f):
+    """Every corner column of every model filled, in the order IBIS asks."""
+    done = set()
+
+    def fill(t):
+        if id(t) not in done:                   # the models share their I-V tables
+            t.cols.update(min=0.8 * t.typ, max=1.2 * t.typ)
+            done.add(id(t))
+    for m in f.models:
+        m.c_comp.update(min=1.8e-12, max=2.2e-12)
+        m.voltage.update(min=0.9 * VDD, max=1.1 * VDD)
+        m.temperature.update(min=125.0, max=-40.0)
+        for t in m.iv_tables().values():
+            fill(t)
+        for e in ("r", "f"):
+            m.ramp[e].update(min=(0.9, 1.2e-9), max=(1.1, 0.8e-9))
+        for w in m.waveforms:
+            fill(w.table)
+    return f
+
+
+def _set(attr, **cols):
+    def change(f):
+        getattr(f.models[1], attr).update(cols)
+    return change
+
+
+def _drop_min_of_a_waveform(f):
+    f.models[2].waveforms[3].table.cols["min"] = None
+
+
+def _spec_vinl_above_vinh(f):
+    f.models[0].spec = {"Vinl": {"typ": 0.8, "min": 2.5, "max": None}}
+
+
+CORNER_RULES = {
+    # rule: (how a fully cornered file breaks it, what the report says)
+    "c_comp-min-above-typ": (_set("c_comp", min=2.5e-12),
+                             "synthetic_pad_cap: C_comp min 2.50000E-12 is above typ"),
+    "c_comp-max-below-typ": (_set("c_comp", max=1.5e-12),
+                             "synthetic_pad_cap: C_comp typ 2.00000E-12 is above max"),
+    "voltage-min-above-typ": (_set("voltage", min=3.6),
+                              "[Voltage Range] min 3.60000E+00 is above typ"),
+    "temperature-cold-in-min": (_set("temperature", min=-40.0, max=125.0),
+                                "[Temperature Range] min -4.00000E+01 is below typ"),
+    "half-filled-model": (_drop_min_of_a_waveform,
+                          "synthetic_pad_term: the min column is given in C_comp but "
+                          "NA in [Falling Waveform] 2"),
+    "spec-vinl-above-vinh": (_spec_vinl_above_vinh,
+                             "[Model Spec] min Vinl 2.50000E+00 is above Vinh"),
+}
+
+
+def test_lint_passes_a_fully_cornered_file():
+    assert _lint_of(_cornered(synthetic())) == []
+
+
+@pytest.mark.parametrize("rule", CORNER_RULES)
+def test_lint_corner_rule(rule):
+    change, says = CORNER_RULES[rule]
+    f = _cornered(synthetic())
+    change(f)
+    probs = _lint_of(f)
+    assert any(says in p for p in probs), probs
+
+
+def test_lint_c_comp_order_is_numeric_whichever_corner_gives_it():
+    # equal values at the ends of the order are fine; NA columns are not checked
+    f = _cornered(synthetic())
+    f.models[1].c_comp.update(min=2e-12, max=2e-12)
+    assert _lint_of(f) == []
+    assert _lint_of(synthetic()) == []
+
+
+def test_lint_half_filled_single_value():
+    f = synthetic()
+    f.models[0].c_comp["max"] = 2.5e-12     # a max column nowhere else
+    probs = _lint_of(f)
+    assert any("synthetic_pad_std: the max column is given in C_comp but NA in "
+               "[Temperature Range], [Voltage Range], [Pulldown] and " in p
+               for p in probs), probs
+    assert not any("synthetic_pad_cap" in p for p in probs)

@@ -18,26 +18,35 @@ from conftest import CASES, PADS, ROOT
 RECEIVERS = [p for p in PADS if kit.pad(p).receive]
 
 
-def _rows(f: ibis.IbisFile, r: ngspice.Result, **change) -> list[check.Row]:
+def _rows(f: ibis.IbisFile, r: ngspice.Result, col: str = "typ",
+          **change) -> list[check.Row]:
+    """Threshold rows of column col, with that column's Vinl/Vinh changed (in
+    [Model Spec] where the file has one, else the plain subparameters)."""
     g = copy.deepcopy(f)
     for k, v in change.items():
-        setattr(g.model, k, v)
-    return check.threshold_rows(g, r)
+        spec = g.model.spec.get(k.capitalize())
+        if spec is not None:
+            spec[col] = v
+        if col == "typ":
+            setattr(g.model, k, v)
+    return check.threshold_rows(g, r, col)
 
 
 @pytest.mark.parametrize("pad", RECEIVERS)
 def test_thresholds_catch_a_factor_of_two_and_a_swap(all_models, pad):
-    """The file's Vinl/Vinh pass against an independent DC run; doubled, halved
-    or exchanged, they fail by value."""
+    """Each column's Vinl/Vinh pass against an independent DC run at its
+    corner; doubled, halved or exchanged, they fail by value."""
     f = ibis.read(all_models[(pad, 3.3)])
-    r = ngspice.run_many([check.threshold_deck(check.conditions(f))])[0]
     m = f.model
-    assert all(x.within for x in _rows(f, r))
-    for change in ({"vinl": 2 * m.vinl, "vinh": 2 * m.vinh},
-                   {"vinl": m.vinl / 2, "vinh": m.vinh / 2},
-                   {"vinl": m.vinh, "vinh": m.vinl}):
-        rows = _rows(f, r, **change)
-        assert len(rows) == 2 and not any(x.within for x in rows), (change, rows)
+    for col in ("typ", "min", "max"):
+        cond = check.conditions(f, corner=col)
+        r = ngspice.run_many([check.threshold_deck(cond)])[0]
+        lo, hi = m.vinl_at(col), m.vinh_at(col)
+        assert all(x.within for x in _rows(f, r, col)), col
+        for change in ({"vinl": 2 * lo, "vinh": 2 * hi}, {"vinl": lo / 2, "vinh": hi / 2},
+                       {"vinl": hi, "vinh": lo}):
+            rows = _rows(f, r, col, **change)
+            assert len(rows) == 2 and not any(x.within for x in rows), (col, change, rows)
 
 
 @pytest.mark.parametrize("err,ok", [(0.99, True), (1.01, False), (-0.99, True),

@@ -11,21 +11,38 @@ from tampad.kits import kit
 from tampad.models import ibis, variants
 from tampad.verify import check, loads, peer, reference
 
-from conftest import DRIVERS, LOADS, PAD, PADS, REPORT, SUPPLIES, TEMP, VDD
+from conftest import CORNERS, DRIVERS, LOADS, PAD, PADS, REPORT, SUPPLIES, TEMP, VDD
 
 E_NUM = re.compile(r"^[-+]?\d\.\d+E[-+]\d{2}$")
 TABLES = ("[Pulldown]", "[Pullup]", "[GND Clamp]", "[POWER Clamp]",
           "[Rising Waveform]", "[Falling Waveform]")
 
 
-def test_generation_writes_lowercase_file_named_as_file_name(all_models):
+def test_generation_writes_lowercase_file_named_as_file_name(all_models, corner_files):
+    """Single-corner files <pad>_<corner>.ibs, merged <pad>.ibs: each named as
+    its [File Name]; each corner at its own supplies and temperature (min:
+    x 0.9 and 125 C, max: x 1.1 and -40 C), the merged file's columns so."""
     assert sorted(all_models) == sorted((p, v) for p in PADS for v in SUPPLIES)
+    want = {"typ": (1.0, TEMP), "min": (0.9, kit.TEMP_HOT), "max": (1.1, kit.TEMP_COLD)}
+    for (pad, v, c), p in corner_files.items():
+        f = ibis.read(p)
+        assert p.name == f.file_name == f"{pad.lower()}_{c}.ibs"
+        k, t = want[c]
+        assert f.facts["corner"] == c and f.model.temperature["typ"] == t
+        assert f.model.voltage["typ"] == pytest.approx(k * v)
+        assert float(f.facts["vdd"]) == pytest.approx(k * VDD)
+        assert kit.CORNERS[c]["mos"] in f.notes and kit.CORNERS[c]["dio"] in f.notes
     for (pad, v), p in all_models.items():
         f = ibis.read(p)
-        assert p.name == f.file_name == f.file_name.lower()
-        assert f.model.voltage["typ"] == pytest.approx(v)
-        assert f.facts["vdd"] == "1.2" and f.component == pad == f.facts["pad"]
-        assert f.model.temperature["typ"] == TEMP
+        assert p.name == f.file_name == f"{pad.lower()}.ibs"
+        assert f.component == pad == f.facts["pad"]
+        assert f.facts["corners"] == "typ,min,max"
+        for c, (k, t) in want.items():
+            assert f.model.voltage[c] == pytest.approx(k * v)
+            assert f.model.temperature[c] == t
+            assert float(f.facts[f"vdd.{c}"]) == pytest.approx(k * VDD)
+            for sec in kit.CORNERS[c].values():
+                assert sec in f.notes
 
 
 def _numbers_are_e_notation(text: str) -> None:
@@ -38,12 +55,14 @@ def _numbers_are_e_notation(text: str) -> None:
             assert all(E_NUM.match(t) or t == "NA" for t in line.split()), line
 
 
-def _iv_spans(m: ibis.Model, vdd: float) -> None:
+def _iv_spans(m: ibis.Model) -> None:
+    """Every column filled; clamps and drivers span -VDD .. 2 VDD of every
+    corner's VDD (the widest, max, sets the range all corners share)."""
+    top = max(m.voltage.values())
     for t in m.iv_tables().values():
         assert 2 <= len(t.x) <= 100
-        assert t.cols["min"] is None and t.cols["max"] is None
-        # clamps and drivers span -VDD .. 2 VDD of the pad voltage
-        assert t.x[0] == pytest.approx(-vdd) and t.x[-1] == pytest.approx(2 * vdd)
+        assert all(t.cols[c] is not None for c in CORNERS)
+        assert t.x[0] <= -top + 1e-9 and t.x[-1] >= 2 * top - 1e-9
 
 
 @pytest.mark.parametrize("pad", PADS)
@@ -56,8 +75,8 @@ def test_file_format(all_models, pad):
         f = ibis.parse(text)
         m = f.model
         assert f.ibis_ver == "7.0" and {x.model_type for x in f.models} == {kind}
-        assert 0 < m.c_comp["typ"] < 2e-12
-        _iv_spans(m, v)
+        assert 0 < m.c_comp["min"] <= m.c_comp["typ"] <= m.c_comp["max"] < 2e-12
+        _iv_spans(m)
         _numbers_are_e_notation(text)
         assert "diodes.lib" in f.notes and "tt" in f.notes
         lines = text.splitlines()
@@ -66,7 +85,8 @@ def test_file_format(all_models, pad):
         assert any(ln.startswith("Vinl") for ln in lines) == (kind != "Output")
         assert any(ln.startswith("Vmeas") for ln in lines) == (kind != "Input")
         if m.receives:
-            assert 0 < m.vinl <= m.vinh < v
+            for c in CORNERS:
+                assert 0 < m.vinl_at(c) <= m.vinh_at(c) < m.voltage[c]
         if not m.drives:
             assert len(f.models) == 1 and not f.selector and ("pad", "pad", m.name) in f.pins
             assert m.pullup is None and m.pulldown is None and not m.waveforms
@@ -126,24 +146,26 @@ def test_peer_parser_reports(all_models):
     REPORT["peer"] = out
 
 
-def gap_id(pad: str, v: float, what: str) -> str:
-    return f"playback {pad} iovdd={v:g} {what}"
+def gap_id(pad: str, v: float, what: str, corner: str = "typ") -> str:
+    """typ rows keep the id they had before the corners came."""
+    c = "" if corner == "typ" else f" {corner}"
+    return f"playback {pad} iovdd={v:g}{c} {what}"
 
 
 def test_playback_within_tolerance(playback_rows, known_gaps):
     """Every driver on every load in tests/cases/loads, and every pad's I-V and
-    thresholds, at both supplies.  A row in KNOWN_GAPS.md must not get worse;
-    every other row must pass."""
+    thresholds, at both supplies, each corner's column at that corner.  A row
+    in KNOWN_GAPS.md must not get worse; every other row must pass."""
     failures, closed = [], []
     REPORT["playback"] = {}
-    for (pad, v), rows in sorted(playback_rows.items()):
-        print(f"\n{pad}, iovdd = {v} V\n" + check.table(rows))
+    for (pad, v, c), rows in sorted(playback_rows.items()):
+        print(f"\n{pad}, iovdd = {v} V nominal, {c}\n" + check.table(rows))
         marked = []
         for r in rows:
             if not r.gated:
                 marked.append((r, "info: default variant"))
                 continue
-            gid = gap_id(pad, v, r.what)
+            gid = gap_id(pad, v, r.what, c)
             err = 100 * abs(r.rel)
             if gid in known_gaps:
                 marked.append((r, f"known gap (recorded {known_gaps[gid]:g} %)"))
@@ -158,7 +180,7 @@ def test_playback_within_tolerance(playback_rows, known_gaps):
                 if not r.ok:
                     failures.append(f"{gid}: {err:.2f} % (limit "
                                     f"{100 * r.limit / abs(r.transistor):.2f} %)")
-        REPORT["playback"][(pad, v)] = marked
+        REPORT["playback"][(pad, v, c)] = marked
     assert not failures, "\n".join(failures)
     assert not closed, "gap met now, remove its row from KNOWN_GAPS.md: " + \
         ", ".join(closed)
@@ -166,7 +188,9 @@ def test_playback_within_tolerance(playback_rows, known_gaps):
 
 def test_every_pad_and_table_is_proved(playback_rows):
     """Each driver on every test load, each IBIS table and threshold in a row."""
-    for (pad, v), rows in playback_rows.items():
+    assert sorted(playback_rows) == sorted((p, v, c) for p in PADS for v in SUPPLIES
+                                           for c in CORNERS)
+    for (pad, v, c), rows in playback_rows.items():
         names = " ".join(r.what for r in rows)
         p = kit.pad(pad)
         for kw in ("[GND Clamp]", "[POWER Clamp]"):
@@ -179,7 +203,7 @@ def test_every_pad_and_table_is_proved(playback_rows):
 
 
 def test_every_playback_gap_row_names_a_real_measure(playback_rows, known_gaps):
-    ids = {gap_id(pad, v, r.what) for (pad, v), rows in playback_rows.items()
+    ids = {gap_id(pad, v, r.what, c) for (pad, v, c), rows in playback_rows.items()
            for r in rows if r.gated}
     stale = [g for g in known_gaps if g.startswith("playback") and g not in ids]
     assert not stale, f"KNOWN_GAPS.md rows with no such measure: {stale}"
@@ -187,12 +211,13 @@ def test_every_playback_gap_row_names_a_real_measure(playback_rows, known_gaps):
 
 def test_kit_reference_delay(all_models):
     """Every driver's c2p -> pad delay into the Liberty's loads vs the kit's
-    Liberty, at its own conditions (3.3 V, 1.2 V, 25 C): median <= 25 % per pad."""
+    typ Liberty, at its own conditions (3.3 V, 1.2 V, 25 C), from the merged
+    file's typ column: median <= 25 % per pad.  (min and max: test_corners.)"""
     assert (reference.IOVDD, reference.VDD, reference.TEMP) == (3.3, VDD, TEMP)
     out, bad = {}, []
     for pad in DRIVERS:
         f = ibis.read(all_models[(pad, 3.3)])
-        rows = reference.compare(f)
+        rows = reference.compare(f, corner="typ")
         assert len(rows) == 2 * len(reference.c2p_arc(pad).load) >= 8
         med = float(np.median([abs(c.rel) for c in rows]))
         for c in rows:
@@ -200,10 +225,10 @@ def test_kit_reference_delay(all_models):
                   f"{c.liberty * 1e12:7.1f} ps, transistor {c.transistor * 1e12:7.1f} "
                   f"ps, model {c.model * 1e12:7.1f} ps, {100 * c.rel:+.1f} %")
         print(f"{pad}: median |model vs Liberty| {100 * med:.1f} %")
-        out[pad] = rows
+        out[(pad, "typ")] = rows
         if med > reference.MEDIAN_REL:
             bad.append(f"{pad}: median {100 * med:.1f} %")
-    REPORT["reference"] = out
+    REPORT.setdefault("reference", {}).update(out)
     assert not bad, bad
 
 

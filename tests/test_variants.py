@@ -2,6 +2,7 @@
 that the choice matters."""
 from __future__ import annotations
 
+import itertools
 import math
 
 import numpy as np
@@ -12,7 +13,7 @@ from tampad.models import ibis, playback, variants
 from tampad.models.variants import LoadFigures
 from tampad.verify import check, loads
 
-from conftest import CASES, DRIVERS, LOADS, REPORT, SUPPLIES
+from conftest import CASES, CORNERS, DRIVERS, LOADS, REPORT, SUPPLIES
 
 VDD = 3.3
 OPEN = math.inf
@@ -113,21 +114,22 @@ def test_k_bounds_at_their_edges(lo, hi, ok):
 
 
 def test_switching_coefficient_ranges(all_models):
-    """Ku/Kd per pad, variant and edge, reported; every variant's stay within
-    K_BOUNDS (a pair that replays its own fixtures with Ku = 8 fails here)."""
+    """Ku/Kd per pad, corner, variant and edge, reported; every variant's stay
+    within K_BOUNDS in every column of the merged file (a pair that replays its
+    own fixtures with Ku = 8 fails here)."""
     out, bad = {}, []
     for (pad, v), p in sorted(all_models.items()):
         f = ibis.read(p)
         if not f.model.drives:
             continue
-        for key, m in check.variant_models(f).items():
-            for edge in ("rising", "falling"):
-                s = playback.switching(f, edge, model=m)
-                k = (pad, v, key, edge)
-                out[k] = (s.ku.min(), s.ku.max(), s.kd.min(), s.kd.max(), s.held,
-                          len(s.t))
-                if not playback.k_within(s):
-                    bad.append((k, out[k][:4]))
+        for (key, m), c, edge in itertools.product(
+                check.variant_models(f).items(), CORNERS, ("rising", "falling")):
+            s = playback.switching(f, edge, corner=c, model=m)
+            k = (pad, v, c, key, edge)
+            out[k] = (s.ku.min(), s.ku.max(), s.kd.min(), s.kd.max(), s.held,
+                      len(s.t))
+            if not playback.k_within(s):
+                bad.append((k, out[k][:4]))
     REPORT["kukd"] = out
     assert not bad, bad
 
@@ -161,18 +163,22 @@ def test_own_fixture_limit_at_its_edges(frac, ok):
 
 
 @pytest.mark.parametrize("pad", DRIVERS)
-def test_fallback_exactly_where_the_own_pair_leaves_the_bound(all_models, pad):
-    """A variant's edge carries the standard pair if and only if its own pair's
-    Ku/Kd, from the characterised waveforms, leave K_BOUNDS on this pad."""
+def test_fallback_exactly_where_the_own_pair_leaves_the_bound(corner_files,
+                                                              all_models, pad):
+    """In each single-corner file, a variant's edge carries the standard pair if
+    and only if its own pair's Ku/Kd, from the characterised waveforms, leave
+    K_BOUNDS on this pad at that corner; the merged file falls back wherever
+    any corner did (one set of fixtures serves all three columns)."""
     import copy
 
     from tampad.characterise import measure
     from tampad.models import tables
-    for v in SUPPLIES:
-        f = ibis.read(all_models[(pad, v)])
-        ch = measure.characterise(check.conditions(f), variants.fixtures(v, pad))
+    for v, c in itertools.product(SUPPLIES, CORNERS):
+        f = ibis.read(corner_files[(pad, v, c)])
+        cond = check.conditions(f)
+        ch = measure.characterise(cond, variants.fixtures(cond.iovdd, pad))
         waves = {(w.edge, w.fixture): w for w in ch.waveforms}
-        for var in variants.variants(v, pad):
+        for var in variants.variants(cond.iovdd, pad):
             m = copy.deepcopy(f.model_named(f"{pad}_{var.key}"))
             for e, pair in (("rising", var.rising), ("falling", var.falling)):
                 m.waveforms = []
@@ -186,4 +192,21 @@ def test_fallback_exactly_where_the_own_pair_leaves_the_bound(all_models, pad):
                 except ibis.IbisError:
                     inside = False
                 fell = f.facts.get(f"fallback.{var.key}.{e}") == "std"
-                assert fell == (not inside), (pad, v, var.key, e)
+                assert fell == (not inside), (pad, v, c, var.key, e)
+    from tampad.models import merge
+    for v in SUPPLIES:
+        singles = {c: ibis.read(corner_files[(pad, v, c)]) for c in CORNERS}
+        union = {k for f in singles.values() for k in f.facts
+                 if k.startswith("fallback.")}
+        merged = {k for k in ibis.read(all_models[(pad, v)]).facts
+                  if k.startswith("fallback.")}
+        assert merged >= union, (pad, v)
+        # a fallback only the merge adds: its own pair leaves the bound in a
+        # merged column (C_comp there may be another corner's)
+        own = merge._fallbacks(singles)
+        files = merge._apply_fallbacks(singles, own)
+        grids = merge._Grids()
+        models = [merge._merged_model(dict(zip(CORNERS, ms)), grids)
+                  for ms in zip(*(files[c].models for c in CORNERS))]
+        found = {f"fallback.{a}.{e}" for a, e in merge._unbounded(files["typ"], models)}
+        assert merged - union <= found, (pad, v, merged - union, found)

@@ -24,21 +24,31 @@ SETTLE_TOL = 2e-3       # fraction of swing the last 10 % of a window may still 
 
 @dataclass
 class Conditions:
+    """One run's conditions: the corner's own supplies and temperature."""
     pad: str
     corner: str = "typ"
     iovdd: float = 3.3
     vdd: float = 1.2
     temp: float = 25.0
+    # The DC sweeps cover -span..2 span in both table coordinates (Vout and
+    # VDD - Vout), so the three corners of one nominal supply share a voltage
+    # range and merge without extrapolation.  None: this run's own iovdd.
+    span: float | None = None
 
     def validate(self) -> None:
         kit.characterised_pad(self.pad)
         kit.corner(self.corner)
-        if self.corner != "typ":
-            raise kit.InputError(f"corner '{self.corner}': tampad writes the typ corner "
-                                 "today; min and max come with the merge into "
-                                 "typ/min/max columns")
-        kit.check_supplies(self.iovdd, self.vdd, self.temp)
+        kit.check_supplies(self.iovdd, self.vdd, self.temp, kit.SUPPLY_TOL_MAX)
+        t = kit.SUPPLY_TOL_MAX
+        if self.span is not None and not self.iovdd <= self.span <= \
+                self.iovdd * (1 + t) / (1 - t) + 1e-9:
+            raise kit.InputError(f"sweep span {self.span:g} V does not cover "
+                                 f"iovdd {self.iovdd:g} V")
         kit.kit_dir()
+
+    @property
+    def sweep_span(self) -> float:
+        return self.iovdd if self.span is None else self.span
 
     @property
     def common(self) -> dict:
@@ -111,8 +121,40 @@ def iv_deck(cond: Conditions, state: str, vstart: float, vstop: float,
 
 
 def iv_range(cond: Conditions) -> tuple[float, float]:
-    """IBIS sweeps span -VDD .. 2 VDD of the pad supply."""
-    return -cond.iovdd, 2 * cond.iovdd
+    """Pad voltages of the DC sweeps: IBIS asks -VDD .. 2 VDD of the pad
+    supply for [Pulldown] (x = Vout) and [Pullup] (x = VDD - Vout); with a
+    span S >= VDD both cover -S .. 2 S (the widest corner's range)."""
+    s = cond.sweep_span
+    return _grid(cond.iovdd - 2 * s), _grid(2 * s)
+
+
+def _grid(v: float) -> float:
+    # sweep ends on whole mV keep the deck text stable against float noise
+    return round(v, 3)
+
+
+def corner_conditions(pad: str, corner: str, iovdd: float, vdd: float,
+                      temp: float = 25.0, tol: float = kit.SUPPLY_TOL,
+                      hot: float = kit.TEMP_HOT, cold: float = kit.TEMP_COLD
+                      ) -> Conditions:
+    """A corner's run conditions from the nominal request (issue 7):
+    typ at the nominal supplies and temperature; min (slow/weak) at
+    supplies x (1 - tol) and the hot temperature; max (fast/strong) at
+    x (1 + tol) and the cold one.  Every corner sweeps the same pad voltages."""
+    pad = kit.pad(pad).name
+    kit.corner(corner)
+    kit.check_supplies(iovdd, vdd, temp)
+    if not 0 <= tol <= kit.SUPPLY_TOL_MAX:
+        raise kit.InputError(f"supply tolerance {tol:g} is outside 0..{kit.SUPPLY_TOL_MAX:g}"
+                             " (beyond it a corner leaves what the devices stand)")
+    kit.check_temperature(hot, "hot (min-corner) temperature")
+    kit.check_temperature(cold, "cold (max-corner) temperature")
+    if not cold <= temp <= hot:
+        raise kit.InputError(f"temperatures out of order: the cold {cold:g} C, typ "
+                             f"{temp:g} C and hot {hot:g} C must rise in that order")
+    k, t = {"typ": (1.0, temp), "min": (1 - tol, hot), "max": (1 + tol, cold)}[corner]
+    return Conditions(pad, corner, round(iovdd * k, 6), round(vdd * k, 6), t,
+                      span=round(iovdd * (1 + tol), 6))
 
 
 def wave_deck(cond: Conditions, edge: str, fix: Fixture) -> ngspice.Deck:

@@ -80,12 +80,22 @@ SIBLINGS = {p.sibling: Pad(p.sibling, _TRI, True, False, True, p.rating)
 # Pads the IBIS flow characterises: the brief's five.
 CHARACTERISED = tuple(PADS)
 
-# Corner name -> kit library sections (cornerMOShv/cornerMOSlv, cornerRES).
+# Corner name -> kit library sections (cornerMOShv/cornerMOSlv, cornerRES,
+# cornerDIO).  IBIS: min is slow/weak, max fast/strong.
 CORNERS = {
-    "typ": {"mos": "mos_tt", "res": "res_typ"},
-    "min": {"mos": "mos_ss", "res": "res_wcs"},
-    "max": {"mos": "mos_ff", "res": "res_bcs"},
+    "typ": {"mos": "mos_tt", "res": "res_typ", "dio": "dio_tt"},
+    "min": {"mos": "mos_ss", "res": "res_wcs", "dio": "dio_ss"},
+    "max": {"mos": "mos_ff", "res": "res_bcs", "dio": "dio_ff"},
 }
+# Supplies and temperatures of the min and max corners (issue 7): the nominal
+# supplies x (1 -/+ SUPPLY_TOL); the hot temperature is the slow one for CMOS,
+# so it goes with min.  All three are options with these defaults.
+SUPPLY_TOL = 0.10
+TEMP_HOT, TEMP_COLD = 125.0, -40.0
+# A corner's supplies may lie this far outside the nominal window below (the
+# kit's own slow and fast Liberty do: vdd 1.08 and 1.32 V around 1.2 V), and
+# no further: a larger tolerance is refused.
+SUPPLY_TOL_MAX = 0.10
 
 # What the devices stand: the kit's own Liberty spans vdd 1.08-1.65 V and
 # iovdd 3.0-3.6 V; the thick-oxide devices are rated to 3.6 V.  Below iovdd=vdd
@@ -161,14 +171,19 @@ def osdi_files() -> list[Path]:
 
 
 def pad(name: str) -> Pad:
-    if name not in PADS:
-        raise InputError(f"unknown pad '{name}'; the kit's pads are: "
-                         + ", ".join(sorted(PADS)))
-    return PADS[name]
+    """A pad by its kit name, in any case (file names are lower-case)."""
+    for p in PADS.values():
+        if p.name.lower() == name.lower():
+            return p
+    raise InputError(f"unknown pad '{name}'; the kit's pads are: "
+                     + ", ".join(sorted(PADS)))
 
 
 def characterised_pad(name: str) -> Pad:
     p = pad(name)
+    if p.name != name:
+        raise InputError(f"pad '{name}': tampad's runs use the kit's own spelling, "
+                         f"{p.name}")
     if name not in CHARACTERISED:
         raise InputError(f"pad '{name}' is in the kit but tampad does not characterise "
                          f"it yet (today: {', '.join(CHARACTERISED)})")
@@ -181,18 +196,25 @@ def corner(name: str) -> dict:
     return CORNERS[name]
 
 
-def check_supplies(iovdd: float, vdd: float, temp: float) -> None:
-    lo, hi = VDD_RANGE
-    if not lo <= vdd <= hi:
-        raise InputError(f"vdd {vdd} V is outside what the core devices stand "
-                         f"({lo}..{hi} V)")
-    if not vdd <= iovdd <= IOVDD_MAX:
-        raise InputError(f"iovdd {iovdd} V is outside what the pad stands "
-                         f"(vdd={vdd}..{IOVDD_MAX} V)")
+def check_supplies(iovdd: float, vdd: float, temp: float, margin: float = 0.0) -> None:
+    """Nominal supplies (margin 0) or a corner's run supplies (margin: how far
+    a corner may lie outside the nominal window)."""
+    lo, hi = VDD_RANGE[0] * (1 - margin), VDD_RANGE[1] * (1 + margin)
+    if not lo - 1e-9 <= vdd <= hi + 1e-9:
+        raise InputError(f"vdd {vdd:g} V is outside what the core devices stand "
+                         f"({lo:.4g}..{hi:.4g} V)")
+    top = IOVDD_MAX * (1 + margin)
+    if not vdd <= iovdd <= top + 1e-9:
+        raise InputError(f"iovdd {iovdd:g} V is outside what the pad stands "
+                         f"(vdd={vdd:g}..{top:.4g} V)")
+    check_temperature(temp)
+
+
+def check_temperature(temp: float, what: str = "temperature") -> None:
     tlo, thi = TEMP_RANGE
     if not tlo <= temp <= thi:
-        raise InputError(f"temperature {temp} C is outside the model cards' range "
-                         f"({tlo}..{thi} C)")
+        raise InputError(f"{what} {temp:g} C is outside the model cards' range "
+                         f"({tlo:g}..{thi:g} C)")
 
 
 # --- run-time files ----------------------------------------------------------------
@@ -222,11 +244,26 @@ def diodes_without_tt() -> str:
 
 
 RUNTIME_DIODES = "diodes_nott.lib"
+RUNTIME_CORNER_DIO = "cornerDIO_nott.lib"
+
+
+def corner_dio_runtime() -> str:
+    """cornerDIO.lib with every section pulling in the run-time diodes copy:
+    each corner's own diode section (its parameters and includes) stays as
+    the kit wrote it, only without tt on darea/dparea."""
+    text = (models_dir() / "cornerDIO.lib").read_text()
+    out = re.sub(r'(\.include\s+["\']?)diodes\.lib', rf"\g<1>{RUNTIME_DIODES}", text,
+                 flags=re.I)
+    if out == text:
+        raise KitError("cornerDIO.lib no longer includes diodes.lib: the run-time "
+                       "copy without tt cannot be made")
+    return out
 
 
 def write_runtime_files(run_dir: Path) -> None:
     (run_dir / ".spiceinit").write_text(spiceinit_text())
     (run_dir / RUNTIME_DIODES).write_text(diodes_without_tt())
+    (run_dir / RUNTIME_CORNER_DIO).write_text(corner_dio_runtime())
 
 
 # --- fingerprint of the kit files a deck pulls in -----------------------------------
@@ -268,8 +305,11 @@ def included_files(deck_text: str) -> list[Path]:
     """Kit files a deck includes, followed through .lib/.include recursively."""
     seen: dict[str, Path] = {}
     todo = [m.group(1) for m in _INC.finditer(deck_text)]
-    if RUNTIME_DIODES in todo:
-        todo.append("diodes.lib")  # the run-time copy is made from it
+    # the run-time copies are made from these
+    if RUNTIME_CORNER_DIO in todo:
+        todo.append("cornerDIO.lib")
+    if RUNTIME_DIODES in todo or RUNTIME_CORNER_DIO in todo:
+        todo.append("diodes.lib")
     while todo:
         name = todo.pop()
         p = _resolve(name)

@@ -15,12 +15,13 @@ def file_name(pad: str, corner: str) -> str:
 
 HEAD = """\
 Computed by tampad from the kit's transistor netlist (sg13g2_io.spi) and its \
-ngspice device models ({mos}, {res}) with ngspice-45; no number is taken from \
+ngspice device models ({mos}, {res}, {dio}) with ngspice-45; no number is taken from \
 a datasheet or a shipped library.
 Kit work-around: no pad transient runs with the kit's diodes.lib as shipped \
 (Timestep too small in the gate antenna diode). The runs use a run-time copy \
-of diodes.lib without the transit time tt on the darea and dparea models. DC \
-results do not move; C_comp moves 0.1 % (3.3 V, typ).
+of diodes.lib without the transit time tt on the darea and dparea models, \
+pulled in by the kit's own diode section {dio} of a run-time copy of \
+cornerDIO.lib. DC results do not move; C_comp moves 0.1 % (3.3 V, typ).
 Core supply vdd = {vdd:.4g} V (not an IBIS rail); the pad supply iovdd is the \
 Voltage Range.
 """
@@ -73,6 +74,7 @@ tampad.corner = {corner}
 tampad.iovdd = {iovdd:.6g}
 tampad.vdd = {vdd:.6g}
 tampad.temp = {temp:.6g}
+tampad.span = {span:.6g}
 tampad.version = {version}
 """
 
@@ -80,7 +82,7 @@ tampad.version = {version}
 def notes(c: measure.Conditions) -> str:
     pad = kit.pad(c.pad)
     sec = kit.corner(c.corner)
-    text = HEAD.format(mos=sec["mos"], res=sec["res"], vdd=c.vdd)
+    text = HEAD.format(mos=sec["mos"], res=sec["res"], dio=sec["dio"], vdd=c.vdd)
     if pad.drive:
         off = DRIVER_OFF[pad.disable].format(sibling=pad.sibling)
         text += DRIVER.format(off=off, rule=variants.RULE_TEXT)
@@ -90,7 +92,7 @@ def notes(c: measure.Conditions) -> str:
                               off_ac=" with the driver off" if pad.drive else "",
                               freq=measure.CCOMP_FREQ, pad=c.pad,
                               corner=c.corner, iovdd=c.iovdd, vdd=c.vdd, temp=c.temp,
-                              version=__version__)
+                              span=c.sweep_span, version=__version__)
 
 
 def build(ch: measure.Characterisation,
@@ -101,7 +103,10 @@ def build(ch: measure.Characterisation,
     c = ch.cond
     pad = kit.pad(c.pad)
     iv = tables.iv_tables(ch)
-    col = "typ" if c.corner == "typ" else c.corner
+    # a single-corner file is a model of that corner alone: its values are
+    # the typ column (which IBIS requires); [Notes] name the corner, and
+    # `tampad merge` moves them into the corner's own column
+    col = "typ"
 
     def tab(x, y):
         order = x.argsort()

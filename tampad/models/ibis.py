@@ -71,12 +71,23 @@ class Waveform:
     # IBIS C_fixture: a capacitor from the pad side of R_fixture (with no
     # L_fixture, the pad itself) to the fixture's ground; 0 when absent.
     c_fixture: float = 0.0
+    # IBIS V_fixture_min/V_fixture_max: the fixture voltage in the min and
+    # max corners (a fixture at VDD moves with the corner's VDD); absent,
+    # V_fixture serves every corner.
+    v_fixture_min: float | None = None
+    v_fixture_max: float | None = None
+
+    def v_fix(self, corner: str) -> float:
+        own = {"min": self.v_fixture_min, "max": self.v_fixture_max}.get(corner)
+        return self.v_fixture if own is None else own
 
 
 # Model_types tampad writes and reads, and what each one carries (Section 6).
 DRIVER_TYPES = ("i/o", "output", "3-state")
 RECEIVER_TYPES = ("i/o", "input")
 ENABLE_TYPES = ("i/o", "3-state")
+# [Model Spec] subparameters tampad writes, by their lower-case spelling.
+SPEC_NAMES = {"vinl": "Vinl", "vinh": "Vinh", "vmeas": "Vmeas"}
 
 
 @dataclass
@@ -98,6 +109,9 @@ class Model:
     ramp: dict = field(default_factory=dict)  # 'r'/'f' -> corner -> (dv, dt)
     r_load: float = 50.0
     waveforms: list[Waveform] = field(default_factory=list)
+    # [Model Spec]: subparameter ('Vinl', 'Vinh', 'Vmeas') -> corner -> value
+    # or None.  IBIS lets these override the plain subparameters per corner.
+    spec: dict = field(default_factory=dict)
 
     @property
     def drives(self) -> bool:
@@ -106,6 +120,21 @@ class Model:
     @property
     def receives(self) -> bool:
         return self.model_type.lower() in RECEIVER_TYPES
+
+    def _spec_at(self, name: str, corner: str, plain: float | None) -> float | None:
+        # an NA corner in [Model Spec] falls back to the plain subparameter,
+        # which is the typ value
+        v = self.spec.get(name, {}).get(corner)
+        return plain if v is None else v
+
+    def vinl_at(self, corner: str) -> float | None:
+        return self._spec_at("Vinl", corner, self.vinl)
+
+    def vinh_at(self, corner: str) -> float | None:
+        return self._spec_at("Vinh", corner, self.vinh)
+
+    def vmeas_at(self, corner: str) -> float | None:
+        return self._spec_at("Vmeas", corner, self.vmeas)
 
     def iv_tables(self) -> dict[str, Table]:
         """IBIS keyword -> table, the ones this model has, in file order."""
@@ -277,6 +306,17 @@ def _selector_lines(f: IbisFile) -> list[str]:
             [f"{n:<{w}} {d.strip()}".rstrip() for n, d in f.selector_entries] + ["|"])
 
 
+def _spec_lines(m: Model) -> list[str]:
+    """[Model Spec] must follow all subparameters of the [Model] and precede
+    all its other keywords (Section 6, since BIRD96 in IBIS 4.2; ibischk
+    errs otherwise), so it stands between C_comp and [Temperature Range]."""
+    if not m.spec:
+        return []
+    L = ["[Model Spec]", _row("| subparameter", "typ", "min", "max")]
+    L += [_row(name, *_triple(vals)) for name, vals in m.spec.items()]
+    return L + ["|"]
+
+
 def _model_lines(m: Model) -> list[str]:
     """Only what the Model_type carries: Polarity and Vmeas for drivers, Enable
     for models with an enable, Vinl/Vinh for receivers, [Ramp] and waveforms
@@ -292,24 +332,31 @@ def _model_lines(m: Model) -> list[str]:
     if m.drives:
         L.append(f"Vmeas = {fmt(m.vmeas)}")
     L += [_row("| variable", "typ", "min", "max"),
-          _row("C_comp", *_triple(m.c_comp)), "|",
-          _row("[Temperature Range]", *_triple(m.temperature), widths=[20, 14, 14, 14]),
+          _row("C_comp", *_triple(m.c_comp)), "|"]
+    L += _spec_lines(m)
+    L += [_row("[Temperature Range]", *_triple(m.temperature), widths=[20, 14, 14, 14]),
           _row("[Voltage Range]", *_triple(m.voltage), widths=[20, 14, 14, 14]), "|"]
     for kw, t in m.iv_tables().items():
         L += _table(f"[{kw}]", "Voltage", t) + ["|"]
     if not m.drives:
         return L
-    L += ["[Ramp]", _row("| variable", "typ", "min", "max")]
+    # three dV/dt cells of 23 characters fit 80 only after a narrow label
+    widths = [8, 24, 24, 24]
+    L += ["[Ramp]", _row("|", "typ", "min", "max", widths=widths)]
     for e in ("r", "f"):
         cells = []
         for c in CORNERS:
             dv_dt = m.ramp[e].get(c)
             cells.append("NA" if dv_dt is None else f"{fmt(dv_dt[0])}/{fmt(dv_dt[1])}")
-        L.append(_row(f"dV/dt_{e}", *cells, widths=[10, 24, 24, 24]))
+        L.append(_row(f"dV/dt_{e}", *cells, widths=widths))
     L += [f"R_load = {fmt(m.r_load)}", "|"]
     for w in m.waveforms:
         L += [f"[{w.edge.capitalize()} Waveform]", f"R_fixture = {fmt(w.r_fixture)}",
-              f"V_fixture = {fmt(w.v_fixture)}", f"C_fixture = {fmt(w.c_fixture)}"]
+              f"V_fixture = {fmt(w.v_fixture)}"]
+        L += [f"{k} = {fmt(v)}" for k, v in (("V_fixture_min", w.v_fixture_min),
+                                             ("V_fixture_max", w.v_fixture_max))
+              if v is not None]
+        L += [f"C_fixture = {fmt(w.c_fixture)}"]
         L += _table("", "time", w.table)[1:] + ["|"]
     return L
 
@@ -509,7 +556,21 @@ def _read_waveform(kw: str, edge: str, body: list) -> Waveform:
                         "and V_fixture")
     # C_fixture is optional in IBIS; absent (or NA) means no capacitor
     return Waveform(edge, sub["r_fixture"], sub["v_fixture"], _read_table(kw, body),
-                    c_fixture=sub.get("c_fixture") or 0.0)
+                    c_fixture=sub.get("c_fixture") or 0.0,
+                    v_fixture_min=sub.get("v_fixture_min"),
+                    v_fixture_max=sub.get("v_fixture_max"))
+
+
+def _read_spec(body: list) -> dict:
+    """[Model Spec] rows: subparameter, typ, min, max."""
+    spec = {}
+    for n, line in body[1:]:
+        tok = line.split()
+        name = SPEC_NAMES.get(tok[0].lower(), tok[0])
+        if name in spec:
+            raise IbisError(f"line {n}: [Model Spec] gives {name} twice")
+        spec[name] = _triple_of(f"[Model Spec] {name}", n, tok[1:])
+    return spec
 
 
 def _read_model(scope: dict) -> Model:
@@ -529,6 +590,8 @@ def _read_model(scope: dict) -> Model:
             raise IbisError(f"{where}: [{kw.title()}] is missing")
         r, b = scope[kw][0]
         setattr(model, attr, _triple_of(f"[{kw.title()}]", b[0][0], r.split()))
+    if "model spec" in scope:
+        model.spec = _read_spec(scope["model spec"][0][1])
     need = ("pulldown", "pullup") if model.drives else ()
     for kw, attr in (("pulldown", "pulldown"), ("pullup", "pullup"),
                      ("gnd clamp", "gnd_clamp"), ("power clamp", "power_clamp")):
@@ -730,6 +793,69 @@ def _size_problems(m: Model) -> list[str]:
     return probs
 
 
+# Corner order of the range-like values (Section 6): C_comp min/max are the
+# smallest and largest values, whichever corner gives them; [Voltage Range]
+# min is the low supply; [Temperature Range] min is the slow corner, which for
+# CMOS is the hot one.  (sign: +1 rising min..typ..max, -1 falling.)
+_ORDER = (("C_comp", "c_comp", 1, "min holds the smallest value, max the largest"),
+          ("[Voltage Range]", "voltage", 1, "min is the low supply, max the high"),
+          ("[Temperature Range]", "temperature", -1,
+           "for CMOS min is the hot, slow corner and max the cold one"))
+
+
+def _order_problems(m: Model) -> list[str]:
+    probs = []
+    for what, attr, sign, why in _ORDER:
+        d = getattr(m, attr)
+        for lo, hi in (("min", "typ"), ("typ", "max")):
+            a, b = d.get(lo), d.get(hi)
+            if a is not None and b is not None and sign * (a - b) > 0:
+                probs.append(f"[Model] {m.name}: {what} {lo} {fmt(a)} is "
+                             f"{'above' if sign > 0 else 'below'} {hi} {fmt(b)} "
+                             f"({why})")
+    return probs
+
+
+def _corner_items(m: Model) -> dict[str, dict]:
+    """Everything of a model that has corner columns: name -> corner -> value."""
+    items = {"C_comp": m.c_comp, "[Temperature Range]": m.temperature,
+             "[Voltage Range]": m.voltage}
+    items.update({f"[{kw}]": t.cols for kw, t in m.iv_tables().items()})
+    items.update({f"[Ramp] dV/dt_{e}": d for e, d in m.ramp.items()})
+    count = {}
+    for w in m.waveforms:
+        kw = f"[{w.edge.capitalize()} Waveform]"
+        count[kw] = count.get(kw, 0) + 1
+        items[f"{kw} {count[kw]}"] = w.table.cols
+    return items
+
+
+def _column_problems(m: Model) -> list[str]:
+    """A min or max column given anywhere in a model is given everywhere: a
+    tool picking that corner would otherwise mix it with typ values."""
+    items = _corner_items(m)
+    probs = []
+    for c in ("min", "max"):
+        have = [k for k, d in items.items() if d.get(c) is not None]
+        miss = [k for k in items if k not in have]
+        if have and miss:
+            more = f" and {len(miss) - 3} more" if len(miss) > 3 else ""
+            probs.append(f"[Model] {m.name}: the {c} column is given in {have[0]} "
+                         f"but NA in {', '.join(miss[:3])}{more}")
+    return probs
+
+
+def _threshold_problems(m: Model) -> list[str]:
+    if not m.receives:
+        return []
+    if not (m.vinl is not None and m.vinh is not None and m.vinl <= m.vinh):
+        return [f"[Model] {m.name}: Vinl {m.vinl} and Vinh {m.vinh} are "
+                "missing or out of order"]
+    return [f"[Model] {m.name}: [Model Spec] {c} Vinl {fmt(m.vinl_at(c))} is above "
+            f"Vinh {fmt(m.vinh_at(c))}" for c in CORNERS
+            if m.vinl_at(c) > m.vinh_at(c)]
+
+
 def lint(text: str, path: str | None = None) -> list[str]:
     """What the project asks of every file it writes, beyond parsing."""
     probs = _line_problems(text)
@@ -745,8 +871,7 @@ def lint(text: str, path: str | None = None) -> list[str]:
     probs += _reach_problems(f)
     for m in f.models:
         probs += _size_problems(m)
-        if m.receives and not (m.vinl is not None and m.vinh is not None
-                               and m.vinl <= m.vinh):
-            probs.append(f"[Model] {m.name}: Vinl {m.vinl} and Vinh {m.vinh} are "
-                         "missing or out of order")
+        probs += _threshold_problems(m)
+        probs += _order_problems(m)
+        probs += _column_problems(m)
     return probs

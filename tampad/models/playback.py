@@ -118,7 +118,7 @@ def switching(f: IbisFile, edge: str, corner: str = "typ", model=None) -> Switch
         v = look(w.table, t)       # held at its last value past its own end
         dvdt = np.gradient(v, t)
         # current into the pin from the fixture: R to V_fixture, C to ground
-        i_fix = (w.v_fixture - v) / w.r_fixture - w.c_fixture * dvdt
+        i_fix = (w.v_fix(corner) - v) / w.r_fixture - w.c_fixture * dvdt
         i_rest = look(m.gnd_clamp, v) + look(m.power_clamp, vdd - v) + c * dvdt
         a[:, k, 0] = look(m.pullup, vdd - v)
         a[:, k, 1] = look(m.pulldown, v)

@@ -104,9 +104,12 @@ def _variants(iovdd: float) -> list[Variant]:
         Variant("pulldown", "pulled down, R_th 100 to 250 Ohm",
                 (Fixture(100.0, 0.0), Fixture(200.0, 0.0)),
                 (Fixture(50.0, v), Fixture(100.0, 0.0))),
+        # falling: 100 Ohm to VDD with 200 Ohm to VDD/2, not the 200/200 of
+        # the typ study: over typ, min and max at 2.5 and 3.3 V its worst is
+        # 4.85 % where 200/200 reached 5.50 % at max (issue 7's corner study)
         Variant("pulldown_weak", "pulled down, R_th 250 Ohm to 1 kOhm",
                 (Fixture(50.0, 0.0), Fixture(200.0, 0.0)),
-                (Fixture(200.0, v), Fixture(200.0, mid))),
+                (Fixture(100.0, v), Fixture(200.0, mid))),
     ]
 
 

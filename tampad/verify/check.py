@@ -55,17 +55,58 @@ class Row:
         return self.error / self.transistor if self.transistor else float("inf")
 
 
-def conditions(f: ibis.IbisFile, vdd: float | None = None) -> measure.Conditions:
-    """Pad, supplies and temperature as the file states them."""
+def merged(f: ibis.IbisFile) -> bool:
+    """A typ/min/max file from `tampad merge` (else a single-corner file,
+    whose values are its typ column)."""
+    return "corners" in f.facts
+
+
+def column(f: ibis.IbisFile, cond: measure.Conditions) -> str:
+    """The file's column that models the corner cond runs at."""
+    return cond.corner if merged(f) else "typ"
+
+
+def conditions(f: ibis.IbisFile, vdd: float | None = None,
+               corner: str | None = None) -> measure.Conditions:
+    """Pad, corner, supplies and temperature as the file states them.  A
+    merged file holds three corners: corner= picks one (default typ); a
+    single-corner file holds only its own."""
     facts = f.facts
+    span = float(facts["span"]) if "span" in facts else None
+    if merged(f):
+        corner = corner or "typ"
+        have = facts["corners"].split(",")
+        if corner not in have:
+            raise ibis.IbisError(f"{f.file_name} holds the corners {', '.join(have)}, "
+                                 f"not '{corner}'")
+        key = f"vdd.{corner}"
+        if vdd is None and key not in facts:
+            raise ibis.IbisError(f"{f.file_name}: [Notes] do not state the core "
+                                 f"supply of the {corner} corner (tampad.{key})")
+        return measure.Conditions(
+            pad=f.component, corner=corner, iovdd=_given(f, "voltage", corner),
+            vdd=float(facts[key]) if vdd is None else vdd,
+            temp=_given(f, "temperature", corner), span=span)
+    own = facts.get("corner", "typ")
+    if corner not in (None, own):
+        raise ibis.IbisError(f"{f.file_name} holds the {own} corner alone; merge the "
+                             f"three corners (tampad merge) to check '{corner}'")
     if vdd is None:
         if "vdd" not in facts:
             raise ibis.IbisError(f"{f.file_name}: [Notes] do not state the core "
                                  "supply (tampad.vdd); give --vdd")
         vdd = float(facts["vdd"])
-    return measure.Conditions(pad=f.component, corner=facts.get("corner", "typ"),
+    return measure.Conditions(pad=f.component, corner=own,
                               iovdd=f.model.voltage["typ"], vdd=vdd,
-                              temp=f.model.temperature["typ"])
+                              temp=f.model.temperature["typ"], span=span)
+
+
+def _given(f: ibis.IbisFile, what: str, corner: str) -> float:
+    x = getattr(f.model, what).get(corner)
+    if x is None:
+        raise ibis.IbisError(f"{f.file_name}: the {corner} column of "
+                             f"[{what.capitalize()} Range] is NA")
+    return x
 
 
 # Each half of the c2p pattern lasts long enough for the pad to settle into
@@ -79,24 +120,25 @@ SETTLED = 5e-3          # of the swing the probe may still move: an RC tail
 HALF_MIN = 15e-9
 
 
-def on_resistance(m: ibis.Model) -> float:
+def on_resistance(m: ibis.Model, col: str = "typ") -> float:
     """The weaker of pullup and pulldown, as a resistance within 0.1 V of its rail."""
-    return max(0.1 / abs(np.interp(0.1, t.x, t.typ)) for t in (m.pullup, m.pulldown))
+    return max(0.1 / abs(np.interp(0.1, t.x, t.cols[col]))
+               for t in (m.pullup, m.pulldown))
 
 
-def timing(f: ibis.IbisFile) -> tuple[float, float, float]:
+def timing(f: ibis.IbisFile, col: str = "typ") -> tuple[float, float, float]:
     """c2p rises at t_r and falls at t_f; the run stops at t_stop.  The same for
     every [Model] of the file, so the transistor run serves all of them."""
     longest = max(w.table.x[-1] for m in f.models for w in m.waveforms)
     half = max(HALF_MIN, longest + 3e-9,
-               SETTLE_TAUS * on_resistance(f.model) * C_SETTLE)
+               SETTLE_TAUS * on_resistance(f.model, col) * C_SETTLE)
     # a round number of ps keeps the decks' text (and so the cache) stable
     half = float(np.ceil(half * 1e12 - 1e-6)) / 1e12
     return T_RISE, T_RISE + half, T_RISE + 2 * half
 
 
 def c2p_pattern(f: ibis.IbisFile, cond: measure.Conditions) -> str:
-    t_r, t_f, _ = timing(f)
+    t_r, t_f, _ = timing(f, column(f, cond))
     return decks.pulse_pwl(0.0, cond.vdd, t_r, t_f)
 
 
@@ -108,15 +150,16 @@ def model_driver(f: ibis.IbisFile, cond: measure.Conditions,
                  model: ibis.Model | None = None) -> dict:
     """The B-source playback of one [Model], with its Ku/Kd solved once."""
     m = model or f.model
-    t_r, t_f, _ = timing(f)
-    ku, kd = playback.pattern(f, t_r, t_f, model=m)
-    return decks.playback(playback.subckt(f, model=m), playback.SUBCKT,
+    col = column(f, cond)
+    t_r, t_f, _ = timing(f, col)
+    ku, kd = playback.pattern(f, t_r, t_f, corner=col, model=m)
+    return decks.playback(playback.subckt(f, corner=col, model=m), playback.SUBCKT,
                           c2p_pattern(f, cond), ku, kd)
 
 
 def load_deck(f: ibis.IbisFile, cond: measure.Conditions, load: loads.Load,
               driver: dict, label: str) -> ngspice.Deck:
-    t_r, t_f, t_stop = timing(f)
+    t_r, t_f, t_stop = timing(f, column(f, cond))
     names = [f"{p.tag}_{m}" for p in load.probes
              for m in (*EDGE_MEASURES, "v0", "v1", "v2", "s1", "s2")]
     early = 0.05 * (t_f - t_r)
@@ -133,11 +176,23 @@ def load_deck(f: ibis.IbisFile, cond: measure.Conditions, load: loads.Load,
         outputs=("load.txt",), measures=names, **cond.common)
 
 
-def check_grid(cond: measure.Conditions) -> tuple[float, float, float]:
-    """Half a step off the grid the tables were chosen from: never sampled."""
+def check_grid(cond: measure.Conditions, m: ibis.Model | None = None,
+               col: str = "typ") -> tuple[float, float, float]:
+    """Half a step off the grid the tables were chosen from: never sampled;
+    within the pad voltages where every table of the model is defined (a
+    merged file's tables span the part all three corners share)."""
     v0, v1 = measure.iv_range(cond)
     s = measure.IV_STEP
-    return v0 + s / 2, v1 - s / 2, s
+    lo, hi = v0 + s / 2, v1 - s / 2
+    if m is not None:
+        vdd = m.voltage[col]
+        for kw, t in m.iv_tables().items():
+            # [Pullup] and [POWER Clamp] run against VDD - Vout
+            a, b = (vdd - t.x[-1], vdd - t.x[0]) if kw in ("Pullup", "POWER Clamp") \
+                else (t.x[0], t.x[-1])
+            lo = max(lo, lo + np.ceil((a - lo) / s - 1e-9) * s)
+            hi = min(hi, hi - np.ceil((hi - b) / s - 1e-9) * s)
+    return float(lo), float(hi), s
 
 
 # The IBIS tables each DC state proves (driver-on states include the clamps).
@@ -151,11 +206,12 @@ def iv_states(f: ibis.IbisFile) -> tuple[str, ...]:
 
 def iv_decks(f: ibis.IbisFile, cond: measure.Conditions) -> list[ngspice.Deck]:
     """Transistor pad, then model, in each of the file's DC states."""
-    v0, v1, s = check_grid(cond)
+    col = column(f, cond)
+    v0, v1, s = check_grid(cond, f.model, col)
     sts = iv_states(f)
     out = [measure.iv_deck(cond, st, v0, v1, s, label="I-V check, transistor")
            for st in sts]
-    sub = playback.subckt(f)
+    sub = playback.subckt(f, corner=col)
     for st in sts:
         ku, kd = playback.STATES[st]
         drv = decks.playback(sub, playback.SUBCKT, "0", decks.num(ku), decks.num(kd))
@@ -239,9 +295,10 @@ def _wave_histogram(plots: Path, load: loads.Load, tr, mo, cond) -> None:
 
 
 def run(ibs: str | Path, load_files: list[str | Path], plots: Path | None = None,
-        vdd: float | None = None, with_iv: bool = True) -> list[Row]:
+        vdd: float | None = None, with_iv: bool = True,
+        corner: str | None = None) -> list[Row]:
     f = ibis.read(ibs)
-    cond = conditions(f, vdd)
+    cond = conditions(f, vdd, corner)
     cond.validate()
     lds = [loads.read(p) for p in load_files]
     if f.model.drives and not lds:
@@ -262,10 +319,10 @@ def variant_models(f: ibis.IbisFile) -> dict[str, ibis.Model]:
     return {k: f.model_named(v) for k, v in named.items()}
 
 
-def knee_frequency(f: ibis.IbisFile) -> float:
+def knee_frequency(f: ibis.IbisFile, col: str = "typ") -> float:
     """From the default model's [Ramp]: the mean of its rising and falling times."""
     ramp = f.model.ramp
-    return loads.knee_frequency((ramp["r"]["typ"][1] + ramp["f"]["typ"][1]) / 2)
+    return loads.knee_frequency((ramp["r"][col][1] + ramp["f"][col][1]) / 2)
 
 
 @dataclass
@@ -285,7 +342,7 @@ def choose(f: ibis.IbisFile, cond: measure.Conditions,
     have = variant_models(f)
     if list(have) == [""]:
         return [Choice(ld.name, "", None) for ld in lds]
-    fk = knee_frequency(f)
+    fk = knee_frequency(f, column(f, cond))
     res = ngspice.run_many([loads.zload_deck(ld, cond, fk) for ld in lds])
     out = []
     for ld, r in zip(lds, res):
@@ -349,7 +406,7 @@ def run_loaded(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load]
     if with_iv:
         rows += iv_rows(cond, res[n_load:], plots)
         if f.model.receives:
-            rows += threshold_rows(f, res[-1])
+            rows += threshold_rows(f, res[-1], column(f, cond))
     return rows
 
 
@@ -357,7 +414,8 @@ def receiver_rows(f: ibis.IbisFile, cond: measure.Conditions,
                   plots: Path | None = None) -> list[Row]:
     """A receiver alone: its DC input current off the grid, and its thresholds."""
     res = ngspice.run_many(iv_decks(f, cond) + [threshold_deck(cond)])
-    return iv_rows(cond, res[:-1], plots, ("off",)) + threshold_rows(f, res[-1])
+    return iv_rows(cond, res[:-1], plots, ("off",)) + \
+        threshold_rows(f, res[-1], column(f, cond))
 
 
 # --- receiver thresholds, by an independent run -----------------------------------
@@ -389,13 +447,13 @@ def unity_gain_points(v: np.ndarray, out: np.ndarray) -> tuple[float, float]:
     return at(up[0]), at(down[-1])
 
 
-def threshold_rows(f: ibis.IbisFile, r: ngspice.Result) -> list[Row]:
+def threshold_rows(f: ibis.IbisFile, r: ngspice.Result, col: str = "typ") -> list[Row]:
     d = r.data["vin.txt"]
     vinl, vinh = unity_gain_points(d["v-sweep"], d["v(p2c)"])
     m = f.model
-    return [Row("receiver Vinl", vinl, m.vinl, VIN_ABS, "V",
+    return [Row("receiver Vinl", vinl, m.vinl_at(col), VIN_ABS, "V",
                 "unity gain, rising"),
-            Row("receiver Vinh", vinh, m.vinh, VIN_ABS, "V",
+            Row("receiver Vinh", vinh, m.vinh_at(col), VIN_ABS, "V",
                 "unity gain, falling")]
 
 
@@ -406,12 +464,13 @@ def own_fixture_rows(f: ibis.IbisFile, cond: measure.Conditions) -> list[Row]:
     """Each variant into the fixtures its waveforms came from: the model must
     reproduce them (delay and slew of the edge the fixture belongs to)."""
     tdrv = transistor_driver(f, cond)
+    col = column(f, cond)
     batch, plan = [], []
     for key, m in variant_models(f).items():
         drv = model_driver(f, cond, m)
         fixes: dict = {}
         for w in m.waveforms:
-            fixes.setdefault((w.r_fixture, w.v_fixture, w.c_fixture), set()).add(w.edge)
+            fixes.setdefault((w.r_fixture, w.v_fix(col), w.c_fixture), set()).add(w.edge)
         for (r, v, c), edges in fixes.items():
             ld = loads.fixture(r, v, c)
             plan.append((key, ld, edges, len(batch)))

@@ -12,12 +12,27 @@ import numpy as np
 
 from ..kits import kit
 
-LIBERTY = "sg13g2_io_typ_1p2V_3p3V_25C.lib"
+# The kit's Liberty per corner and the conditions it was characterised at
+# (iovdd, vdd, temperature), as its file name and nom_* attributes say.
+LIBERTIES = {
+    "typ": ("sg13g2_io_typ_1p2V_3p3V_25C.lib", 3.3, 1.2, 25.0),
+    "min": ("sg13g2_io_slow_1p08V_3p0V_125C.lib", 3.0, 1.08, 125.0),
+    "max": ("sg13g2_io_fast_1p32V_3p6V_m40C.lib", 3.6, 1.32, -40.0),
+}
+LIBERTY = LIBERTIES["typ"][0]
+IOVDD, VDD, TEMP = LIBERTIES["typ"][1:]
 # The model's delay may differ from the Liberty's by this much, as the median
-# |error| over the Liberty's load points of one pad (issue 6).
+# |error| over the Liberty's load points of one pad and corner (issues 6, 7).
 MEDIAN_REL = 0.25
-# The conditions that Liberty was characterised at.
-IOVDD, VDD, TEMP = 3.3, 1.2, 25.0
+
+
+def conditions(pad: str, corner: str):
+    """The corner's run conditions at the kit Liberty's own supplies and
+    temperature (the slow Liberty's 3.0 V is not 3.3 V x 0.9, so these are
+    single-corner runs of their own)."""
+    from ..characterise import measure
+    _, iovdd, vdd, temp = LIBERTIES[corner]
+    return measure.Conditions(pad, corner, iovdd, vdd, temp)
 
 
 def _block(text: str, start: int) -> tuple[int, int]:
@@ -99,14 +114,17 @@ class Comparison:
         return (self.model - self.liberty) / self.liberty
 
 
-def compare(f, slew_index: int = 0) -> list[Comparison]:
-    """The model's c2p -> pad delay into the Liberty's loads, at its smallest slew."""
+def compare(f, slew_index: int = 0, corner: str | None = None) -> list[Comparison]:
+    """The model's c2p -> pad delay into the Liberty's loads, at its smallest
+    slew, against the kit Liberty of the file's (or the chosen column's) corner."""
     from . import check, loads  # the playback bench is the check's
-    cond = check.conditions(f)
-    if (cond.iovdd, cond.vdd, cond.temp) != (IOVDD, VDD, TEMP):
+    cond = check.conditions(f, corner=corner)
+    lib, iovdd, vdd, temp = LIBERTIES[cond.corner]
+    if not np.allclose((cond.iovdd, cond.vdd, cond.temp), (iovdd, vdd, temp),
+                       rtol=0, atol=1e-9):
         raise ValueError(f"{f.file_name} is at {cond.tag}; the kit's Liberty "
-                         f"{LIBERTY} is at iovdd={IOVDD} vdd={VDD} T={TEMP}")
-    arc = c2p_arc(cond.pad)
+                         f"{lib} is at iovdd={iovdd} vdd={vdd} T={temp}")
+    arc = c2p_arc(cond.pad, lib)
     lds = [loads.capacitor(c) for c in arc.load]
     # the check's own bench: each load into the variant the rule picks for it
     rows = {r.what: r for r in check.run_loaded(f, cond, lds, with_iv=False)

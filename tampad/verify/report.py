@@ -7,6 +7,15 @@ import subprocess
 import numpy as np
 
 MEASURES = ("delay rise", "delay fall", "slew rise", "slew fall")
+CORNER_ORDER = {"typ": 0, "min": 1, "max": 2}
+# min/max rows listed in full only this near their limit (typ: every row)
+NEAR = 0.8
+
+
+def _key(k):
+    """(pad, supply, corner) in pad, supply, typ-min-max order."""
+    pad, v, c = k
+    return pad, v, CORNER_ORDER.get(c, 9)
 
 
 def _ngspice_version() -> str:
@@ -47,9 +56,10 @@ def _summary(playback) -> list[str]:
          "Delay and slew: the row nearest its limit, with its load. I-V and "
          "thresholds: the worst point as a fraction of its limit, and its "
          "relative error.", "",
-         "| pad | iovdd | " + " | ".join(c.replace("[GND Clamp]", "clamps") for c in cols)
-         + " |", "|---|---|" + "---|" * len(cols)]
-    for (pad, v), rows in sorted(playback.items()):
+         "| pad | iovdd | corner | " + " | ".join(c.replace("[GND Clamp]", "clamps")
+                                                   for c in cols)
+         + " |", "|---|---|---|" + "---|" * len(cols)]
+    for (pad, v, corner), rows in sorted(playback.items(), key=lambda kv: _key(kv[0])):
         worst: dict = {}
         for r, _ in rows:
             if not r.gated:
@@ -68,12 +78,19 @@ def _summary(playback) -> list[str]:
                 cells.append(f"{_pct(r)} ({r.what.split()[0]})")
             else:
                 cells.append(f"{abs(r.error) / r.limit:.2f} of limit ({_pct(r)})")
-        L.append(f"| {pad} | {v:g} V | " + " | ".join(cells) + " |")
+        L.append(f"| {pad} | {v:g} V | {corner} | " + " | ".join(cells) + " |")
     return L + [""]
 
 
-def _playback(pad, supply, rows) -> list[str]:
-    L = [f"### {pad}, iovdd = {supply} V", ""]
+def _playback(pad, supply, corner, rows) -> list[str]:
+    L = [f"### {pad}, iovdd = {supply} V nominal, {corner} column", ""]
+    if corner != "typ":
+        rows = [(r, v) for r, v in rows
+                if r.gated and abs(r.error) > NEAR * r.limit]
+        L += [f"Rows beyond {NEAR:.0%} of their limit (all other rows of this "
+              "corner are within it):", ""]
+        if not rows:
+            return L + ["none", ""]
     info = {r.what: r for r, _ in rows if not r.gated}
     choices = []
     for r, _ in rows:
@@ -92,7 +109,7 @@ def _playback(pad, supply, rows) -> list[str]:
                  f"{_pct(std) if std else ('same' if r.variant == 'std' else '-')} | "
                  f"{_fmt(r.limit, r.unit)} | {verdict} |")
     gated = [r for r, _ in rows if r.gated and r.unit == "s"]
-    for kind in ("delay", "slew") if gated else ():
+    for kind in ("delay", "slew") if gated and corner == "typ" else ():
         ks = [r for r in gated if kind in r.what]
         w = max(ks, key=lambda r: abs(r.rel))
         stds = [info[r.what] for r in ks if r.what in info]
@@ -120,28 +137,40 @@ def _drive(drives) -> list[str]:
 
 
 def _reference(ref) -> list[str]:
+    from .reference import LIBERTIES
     L = ["## Kit reference: c2p -> pad delay vs the kit's Liberty", "",
-         "sg13g2_io_typ_1p2V_3p3V_25C.lib, cell_rise/cell_fall at 0.02 ns input "
-         "transition; model and transistor at 3.3 V / 1.2 V / 25 C typ, each load "
-         "into the variant the rule picks. Limit: median |model vs Liberty| "
-         "<= 25 % per pad.", "",
-         "| pad | load | edge | variant | Liberty | transistor | model | "
-         "model vs Liberty |", "|---|---|---|---|---|---|---|---|"]
-    meds = []
-    for pad, rows in ref.items():
-        for c in rows:
-            L.append(f"| {pad} | {c.load * 1e12:g} pF | {c.edge} | {c.variant} | "
-                     f"{c.liberty * 1e12:.1f} ps | {c.transistor * 1e12:.1f} ps | "
-                     f"{c.model * 1e12:.1f} ps | {100 * c.rel:+.1f} % |")
-        meds.append(f"{pad} {100 * float(np.median([abs(c.rel) for c in rows])):.1f} %")
-    return L + ["", "Median |model vs Liberty|: " + ", ".join(meds) + ".", ""]
+         "cell_rise/cell_fall at 0.02 ns input transition, per corner against "
+         "the kit Liberty of that corner, model and transistor at that Liberty's "
+         "own supplies and temperature; each load into the variant the rule "
+         "picks. typ: the merged file's typ column; min and max: single-corner "
+         "files made at the slow and fast Liberty's conditions. Limit: median "
+         "|model vs Liberty| <= 25 % per pad and corner.", ""]
+    for corner in sorted({c for _, c in ref}, key=CORNER_ORDER.get):
+        lib, iovdd, vdd, temp = LIBERTIES[corner]
+        L += [f"### {corner}: {lib} (iovdd {iovdd:g} V, vdd {vdd:g} V, {temp:g} C)", "",
+              "| pad | load | edge | variant | Liberty | transistor | model | "
+              "model vs Liberty |", "|---|---|---|---|---|---|---|---|"]
+        meds = []
+        for (pad, c_), rows in ref.items():
+            if c_ != corner:
+                continue
+            for c in rows:
+                L.append(f"| {pad} | {c.load * 1e12:g} pF | {c.edge} | {c.variant} | "
+                         f"{c.liberty * 1e12:.1f} ps | {c.transistor * 1e12:.1f} ps | "
+                         f"{c.model * 1e12:.1f} ps | {100 * c.rel:+.1f} % |")
+            meds.append(f"{pad} {100 * float(np.median([abs(c.rel) for c in rows])):.1f} %")
+        L += ["", "Median |model vs Liberty|: " + ", ".join(meds) + ".", ""]
+    return L
 
 
 def render(data: dict) -> str:
-    L = ["# Playback report: the sg13g2_io pads, typ corner", "",
+    L = ["# Playback report: the sg13g2_io pads, typ, min and max", "",
          f"Written by the test run of {_dt.date.today().isoformat()}, "
          f"{_ngspice_version()}. Every figure below comes from that run's own "
-         "ngspice runs (fresh cache); vdd 1.2 V, 25 C. Limits: delay and 20-80 % "
+         "ngspice runs (fresh cache). Nominal vdd 1.2 V, 25 C; each column of "
+         "the merged file is played against the transistor pad at its own "
+         "corner: typ (mos_tt, nominal supplies, 25 C), min (mos_ss, supplies "
+         "x 0.9, 125 C), max (mos_ff, x 1.1, -40 C). Limits: delay and 20-80 % "
          "slew max(5 %, 2 ps); I-V max(5 %, 50 uA) half a step off every point "
          "the tables were chosen from; thresholds 2 mV against an independent "
          "DC run.", ""]
@@ -178,13 +207,13 @@ def render(data: dict) -> str:
               "| pad | iovdd | lowest Ku/Kd | where | highest Ku/Kd | where |",
               "|---|---|---|---|---|---|"]
         per: dict = {}
-        for (pad, v, key, edge), (a, b, c, d, _, _) in kukd.items():
+        for (pad, v, corner, key, edge), (a, b, c, d, _, _) in kukd.items():
             lo, hi = min(a, c), max(b, d)
             cur = per.setdefault((pad, v), [lo, "", hi, ""])
             if lo <= cur[0]:
-                cur[0], cur[1] = lo, f"{key} {edge}"
+                cur[0], cur[1] = lo, f"{corner} {key} {edge}"
             if hi >= cur[2]:
-                cur[2], cur[3] = hi, f"{key} {edge}"
+                cur[2], cur[3] = hi, f"{corner} {key} {edge}"
         for (pad, v), (lo, wl, hi, wh) in sorted(per.items()):
             L.append(f"| {pad} | {v:g} V | {lo:.3f} | {wl} | {hi:.3f} | {wh} |")
         L.append("")
@@ -193,6 +222,30 @@ def render(data: dict) -> str:
         L += ["## Planted fault: capacitive loads forced onto term50", "",
               "Rows out of tolerance (the check must fail by value):", ""]
         L += [f"- {r.what}: {_pct(r)} (limit {_fmt(r.limit, r.unit)})" for r in wrong]
+        L.append("")
+    mg = data.get("merge")
+    if mg:
+        L += ["## Merge: each column against its single-corner file", "",
+              "Worst miss of a merged I-V column against the table of the file it "
+              "came from, at that file's own points, as a fraction of the check's "
+              "tolerance max(5 %, 50 uA) (the merge refuses above 0.25; at points "
+              "the grids share the two are equal).", "",
+              "| pad | worst | where |", "|---|---|---|"]
+        for pad, w in sorted(mg.items()):
+            k = max(w, key=w.get)
+            L.append(f"| {pad} | {w[k]:.3f} | {k[0]:g} V nominal, {k[1]}, [{k[2]}] |")
+        L.append("")
+    swap = data.get("swap")
+    if swap:
+        L += ["## Planted fault: min and max columns exchanged", "",
+              "Played at each corner on lumped_4p, r50gnd_2p and split220_4p with "
+              "the I-V check; rows out of tolerance:", ""]
+        for pad, by in sorted(swap.items()):
+            for c, rows in by.items():
+                worst = max(rows, key=lambda r: abs(r.error) / r.limit)
+                L.append(f"- {pad} at 3.3 V, played at {c}: {len(rows)} rows out, "
+                         f"worst {worst.what} {_pct(worst)} (limit "
+                         f"{_fmt(worst.limit, worst.unit)})")
         L.append("")
     lvs = data.get("lvs")
     if lvs:
@@ -216,6 +269,6 @@ def render(data: dict) -> str:
               f"{data.get('jobs', '?')} workers.", ""]
     if pb:
         L += ["## Every playback, I-V and threshold row", ""]
-        for (pad, v), rows in sorted(pb.items()):
-            L += _playback(pad, v, rows)
+        for (pad, v, corner), rows in sorted(pb.items(), key=lambda kv: _key(kv[0])):
+            L += _playback(pad, v, corner, rows)
     return "\n".join(L)

@@ -1,10 +1,10 @@
-{#- Kit models for one corner.  The run-time diodes copy (no tt on darea/dparea)
-    replaces `.lib cornerDIO.lib dio_tt`, without which no pad transient runs. -#}
-* {{ corner }} corner: {{ sections.mos }} (hv and lv MOS), {{ sections.res }}
+{#- Kit models for one corner.  Diodes come from a run-time copy of
+    cornerDIO.lib whose sections include diodes.lib without tt on darea/dparea:
+    with tt as shipped no pad transient runs. -#}
+* {{ corner }} corner: {{ sections.mos }} (hv and lv MOS), {{ sections.res }}, {{ sections.dio }}
 .lib cornerMOShv.lib {{ sections.mos }}
 .lib cornerMOSlv.lib {{ sections.mos }}
 .lib cornerRES.lib {{ sections.res }}
-.include diodes_nott.lib
-.include sg13g2_esd.lib
+.lib cornerDIO_nott.lib {{ sections.dio }}
 .include sg13g2_io.spi
 .temp {{ temp }}

@@ -8,7 +8,7 @@
 Xload pad iovdd load
 * Gear integration: with the trapezoidal rule a transmission line carrying DC
 * into a split termination stops at 'Timestep too small' in the steady state.
-.option reltol=1e-3 abstol=1e-12 method=gear
+.option reltol=1e-3 abstol=1e-12 method=gear trtol=1
 .tran {{ tstep }} {{ tstop }} 0 {{ maxstep }}
 .control
 set wr_singlescale

@@ -1,0 +1,557 @@
+"""`tampad merge`: three single-corner files of one pad -> one typ/min/max file.
+
+Each single-corner file holds its corner in the typ column (min and max NA)
+and names the corner in its [Notes] facts.  The merge moves each corner's
+values into that corner's column.  IBIS gives one x column per table, so the
+three corners' tables are put on one common grid, taken from their own points
+where linear interpolation (what every IBIS reader does) misses least; a merge
+that cannot stay close to every corner's own table is refused.
+"""
+from __future__ import annotations
+
+import copy
+import dataclasses
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import __version__
+from ..kits import kit
+from . import ibis, playback
+from .ibis import CORNERS, IbisError, IbisFile, Model, Table, Waveform
+from .tables import IV_ABS, IV_REL, greedy_knots, iv_tolerance
+
+
+class MergeError(IbisError):
+    """Three files that do not make one typ/min/max file."""
+
+
+# Of the I-V check tolerance max(5 %, 50 uA): the aim of the common grid, and
+# the miss of any corner's own table beyond which the merge is refused.  A
+# corner's own table already misses its sweep by up to IV_AIM (0.1) of it;
+# at 0.02 the merged column stays within about 0.12 end to end, in 58-94
+# points (at 0.1 it took about 45 and the two misses could add to 0.2).
+MERGE_AIM = 0.02
+MERGE_LIMIT = 0.25
+# Of each corner's swing, when a common time grid must be thinned to 1000.
+WAVE_AIM = 1e-4
+WAVE_LIMIT = 1e-3
+# V_fixture is 0, VDD/2 or VDD of its corner: compare it as a fraction of VDD
+FRACTION_TOL = 1e-6
+_FACT_LINE = re.compile(r"^tampad\.([\w.]+)\s*=\s*\S+$")
+# facts of one corner, replaced in the merged file by their per-corner forms
+_CORNER_FACTS = ("corner", "iovdd", "vdd", "temp")
+
+
+# --- which file is which corner ----------------------------------------------------
+
+def by_corner(files: list[IbisFile]) -> dict[str, IbisFile]:
+    """corner -> file, from each file's tampad.corner fact: typ, min, max once each."""
+    out: dict[str, IbisFile] = {}
+    for f in files:
+        c = f.facts.get("corner")
+        if c not in CORNERS:
+            raise MergeError(f"{f.file_name} names no corner typ, min or max in its "
+                             f"[Notes] (tampad.corner = {c})")
+        if c in out:
+            raise MergeError(f"{out[c].file_name} and {f.file_name} are both the {c} "
+                             "corner; the merge takes typ, min and max once each")
+        out[c] = f
+    missing = [c for c in CORNERS if c not in out]
+    if missing:
+        raise MergeError(f"no file for the {' and '.join(missing)} corner among "
+                         f"{', '.join(f.file_name for f in files)}")
+    return out
+
+
+def _vdd(f: IbisFile) -> float:
+    """A single-corner file's pad supply: its [Voltage Range] typ."""
+    return f.models[0].voltage["typ"]
+
+
+def _same(a: float, b: float, rel: float = 1e-6) -> bool:
+    return abs(a - b) <= rel * max(abs(a), abs(b))
+
+
+def _same_fact(a: str | None, b: str | None) -> bool:
+    if a is None or b is None:
+        return a is b
+    try:
+        return _same(float(a), float(b))
+    except ValueError:
+        return a == b
+
+
+# --- what must agree ---------------------------------------------------------------
+
+def _check_files(files: dict[str, IbisFile]) -> None:
+    """Everything but the waveforms, which must agree only after fallbacks."""
+    typ = files["typ"]
+    for c, f in files.items():
+        got = f.facts.get("corner")
+        if got != c:
+            raise MergeError(f"{f.file_name} is the {got} corner by its [Notes], "
+                             f"but was given as {c}")
+        if "vdd" not in f.facts:
+            raise MergeError(f"{f.file_name} has no tampad.vdd fact in its [Notes]")
+        if f.component != typ.component or f.facts.get("pad") != typ.facts.get("pad"):
+            raise MergeError(f"{f.file_name} is a model of {f.component}, "
+                             f"{typ.file_name} of {typ.component}: one pad only")
+        if not _same_fact(f.facts.get("span"), typ.facts.get("span")):
+            raise MergeError(f"{f.file_name} sweeps the pad over span "
+                             f"{f.facts.get('span')} V, {typ.file_name} over "
+                             f"{typ.facts.get('span')} V: make all three corners at "
+                             "one nominal supply")
+        names = [m.name for m in f.models]
+        if names != [m.name for m in typ.models]:
+            raise MergeError(f"{f.file_name} and {typ.file_name} hold different "
+                             "[Model]s or in another order")
+        if (f.selector, f.selector_entries) != (typ.selector, typ.selector_entries):
+            raise MergeError(f"{f.file_name} and {typ.file_name} have different "
+                             "[Model Selector] entries")
+        for m, t in zip(f.models, typ.models):
+            _check_model(f, m, typ, t)
+
+
+def _check_model(f: IbisFile, m: Model, typ: IbisFile, t: Model) -> None:
+    where = f"[Model] {m.name} of {f.file_name} and of {typ.file_name}"
+    for attr in ("model_type", "polarity", "enable"):
+        if getattr(m, attr).lower() != getattr(t, attr).lower():
+            raise MergeError(f"{where} differ in {attr}: {getattr(m, attr)} and "
+                             f"{getattr(t, attr)}")
+    if not _same(m.r_load, t.r_load):
+        raise MergeError(f"{where} differ in R_load: {m.r_load} and {t.r_load}")
+
+
+def _check_waveforms(files: dict[str, IbisFile]) -> None:
+    typ = files["typ"]
+    for f in files.values():
+        for m, t in zip(f.models, typ.models):
+            _check_model_waveforms(f, m, typ, t)
+
+
+def _check_model_waveforms(f: IbisFile, m: Model, typ: IbisFile, t: Model) -> None:
+    where = f"[Model] {m.name} of {f.file_name} and of {typ.file_name}"
+    if len(m.waveforms) != len(t.waveforms):
+        raise MergeError(f"{where} hold {len(m.waveforms)} and {len(t.waveforms)} "
+                         "waveforms")
+    for i, (w, v) in enumerate(zip(m.waveforms, t.waveforms), 1):
+        fm, fv = w.v_fixture / m.voltage["typ"], v.v_fixture / t.voltage["typ"]
+        if not (w.edge == v.edge and _same(w.r_fixture, v.r_fixture)
+                and _same(w.c_fixture, v.c_fixture)
+                and abs(fm - fv) <= FRACTION_TOL):
+            raise MergeError(
+                f"{where} differ in waveform {i}: {w.edge} into R_fixture "
+                f"{w.r_fixture:g} Ohm, V_fixture {fm:g} VDD, C_fixture "
+                f"{w.c_fixture:g} F against {v.edge} into {v.r_fixture:g} Ohm, "
+                f"{fv:g} VDD, {v.c_fixture:g} F")
+
+
+# --- fallbacks ---------------------------------------------------------------------
+
+def _fallbacks(files: dict[str, IbisFile]) -> dict[tuple[str, str], set[str]]:
+    """(variant, edge) -> the corners whose file falls back to the std pair."""
+    out: dict = {}
+    for c, f in files.items():
+        for k, v in f.facts.items():
+            if k.startswith("fallback.") and v == "std":
+                variant, edge = k[len("fallback."):].rsplit(".", 1)
+                out.setdefault((variant, edge), set()).add(c)
+    return out
+
+
+def _variant_name(f: IbisFile, variant: str) -> str:
+    name = f.facts.get(f"variant.{variant}")
+    if name is None or name not in {m.name for m in f.models}:
+        raise MergeError(f"{f.file_name} names no model for the variant {variant} "
+                         f"(tampad.variant.{variant})")
+    return name
+
+
+def _with_edge(m: Model, edge: str, ws: list[Waveform]) -> Model:
+    """m with its waveforms of one edge replaced by ws, in the same place."""
+    out, done = [], False
+    for w in m.waveforms:
+        if w.edge != edge:
+            out.append(w)
+        elif not done:
+            out += ws
+            done = True
+    return dataclasses.replace(m, waveforms=out)
+
+
+def _apply_fallbacks(files: dict[str, IbisFile], fallbacks: dict) -> dict:
+    """A fallback in any corner holds in every corner: the std pair is the
+    only one all corners can carry, and one model's columns must be one
+    model.  Each corner takes the std pair from its own std model."""
+    out = {}
+    for c, f in files.items():
+        models = {m.name: m for m in f.models}
+        std = models[_variant_name(f, "std")] if fallbacks else None
+        for variant, edge in fallbacks:
+            name = _variant_name(f, variant)
+            pair = [w for w in std.waveforms if w.edge == edge]
+            models[name] = _with_edge(models[name], edge, pair)
+        out[c] = copy.copy(f)  # the caller's files stay as they were
+        out[c].models = list(models.values())
+    return out
+
+
+# --- common grids ------------------------------------------------------------------
+
+def _written(x: np.ndarray) -> np.ndarray:
+    # the grid as the file will hold it: two points that print alike would
+    # make a table whose first column does not rise strictly
+    return np.unique(np.array([float(ibis.fmt(float(v))) for v in x]))
+
+
+def _common(xs: list[np.ndarray], ys: list[np.ndarray], tols, limit: int,
+            aim: float) -> tuple[np.ndarray, np.ndarray, float]:
+    """(grid, union, worst miss) for corner tables (xs[i], ys[i]).
+
+    Both a corner's own table and its column on the grid are linear between
+    points of the union, so their largest difference lies at a union point:
+    checking the union is exact.
+    """
+    union = _written(np.concatenate(xs))
+    own = [np.interp(union, x, y) for x, y in zip(xs, ys)]
+    tol = [t(o) for t, o in zip(tols, own)]
+    if len(union) <= limit:
+        return union, union, 0.0
+    k = greedy_knots(union, own, tol, limit, aim)
+    grid = union[k]
+    miss = max(float(np.max(np.abs(np.interp(union, grid, o[k]) - o) / s))
+               for o, s in zip(own, tol))
+    return grid, union, miss
+
+
+def _iv_table(kw: str, model: str, tabs: dict[str, Table]) -> tuple[Table, dict]:
+    lo = max(t.x[0] for t in tabs.values())
+    hi = min(t.x[-1] for t in tabs.values())
+    if lo >= hi:
+        raise MergeError(f"[Model] {model}: the corners' [{kw}] tables share no "
+                         "voltage range")
+    xs, ys = [], []
+    for t in tabs.values():
+        # only voltages every corner covers, so no corner is extrapolated
+        inside = (t.x >= lo) & (t.x <= hi)
+        xs.append(t.x[inside])
+        ys.append(t.typ[inside])
+    grid, union, miss = _common(xs, ys, [iv_tolerance] * 3, ibis.MAX_IV_POINTS,
+                                MERGE_AIM)
+    if miss > MERGE_LIMIT:
+        raise MergeError(f"[Model] {model}: [{kw}] on one common grid of "
+                         f"{len(grid)} points misses a corner's own table by "
+                         f"{miss:.2f} of the I-V tolerance (limit {MERGE_LIMIT})")
+    cols = {c: np.interp(grid, t.x, t.typ) for c, t in tabs.items()}
+    return (Table(grid, cols),
+            {"table": kw, "model": model, "points": len(grid), "union": len(union),
+             "miss": miss})
+
+
+def _wave_table(model: str, i: int, ws: dict[str, Waveform]) -> tuple[Table, dict]:
+    tabs = {c: w.table for c, w in ws.items()}
+    swing = [max(float(np.ptp(t.typ)), 1e-9) for t in tabs.values()]
+    tols = [lambda o, s=s: np.full_like(o, s) for s in swing]
+    grid, union, miss = _common([t.x for t in tabs.values()],
+                                [t.typ for t in tabs.values()], tols,
+                                ibis.MAX_WAVE_POINTS, WAVE_AIM)
+    w = ws["typ"]
+    if miss > WAVE_LIMIT:
+        raise MergeError(f"[Model] {model}: waveform {i} ({w.edge}, R_fixture "
+                         f"{w.r_fixture:g} Ohm) on one common grid of {len(grid)} "
+                         f"points misses a corner's own table by {miss:.2g} of its "
+                         f"swing (limit {WAVE_LIMIT:g})")
+    # outside a corner's own time span np.interp holds its end value, as IBIS
+    # readers do with a waveform table
+    cols = {c: np.interp(grid, t.x, t.typ) for c, t in tabs.items()}
+    return (Table(grid, cols),
+            {"model": model, "waveform": i, "edge": w.edge, "r_fixture": w.r_fixture,
+             "points": len(grid), "union": len(union), "miss": miss})
+
+
+class _Grids:
+    """Common tables, each computed once: every variant of a file has the
+    same I-V tables, and variants share waveforms (the greedy is slow)."""
+
+    def __init__(self):
+        self.done: dict = {}
+        self.stats: dict = {"iv": [], "waves": []}
+
+    @staticmethod
+    def _key(tabs: dict[str, Table]) -> tuple:
+        return tuple((c, t.x.tobytes(), t.typ.tobytes()) for c, t in tabs.items())
+
+    def iv(self, kw: str, model: str, tabs: dict[str, Table]) -> Table:
+        key = ("iv", kw, self._key(tabs))
+        if key not in self.done:
+            self.done[key], s = _iv_table(kw, model, tabs)
+            self.stats["iv"].append(s)
+        return self.done[key]
+
+    def wave(self, model: str, i: int, ws: dict[str, Waveform]) -> Table:
+        key = ("wave", self._key({c: w.table for c, w in ws.items()}))
+        if key not in self.done:
+            self.done[key], s = _wave_table(model, i, ws)
+            self.stats["waves"].append(s)
+        return self.done[key]
+
+
+# --- the merged model --------------------------------------------------------------
+
+_IV_ATTRS = (("Pulldown", "pulldown"), ("Pullup", "pullup"),
+             ("GND Clamp", "gnd_clamp"), ("POWER Clamp", "power_clamp"))
+
+
+def _columns(ms: dict[str, Model], attr: str) -> dict:
+    """Each corner's typ value of a triple, in that corner's own column."""
+    return {c: getattr(ms[c], attr)["typ"] for c in CORNERS}
+
+
+def _c_comp(ms: dict[str, Model]) -> dict:
+    # IBIS: C_comp min and max are the smallest and largest values, whichever
+    # corner gives them
+    vals = [ms[c].c_comp["typ"] for c in CORNERS]
+    return {"typ": vals[0], "min": min(vals), "max": max(vals)}
+
+
+def _spec(ms: dict[str, Model]) -> dict:
+    t = ms["typ"]
+    names = (["Vinl", "Vinh"] if t.receives else []) + (["Vmeas"] if t.drives else [])
+    return {n: {c: getattr(ms[c], n.lower()) for c in CORNERS} for n in names
+            if getattr(t, n.lower()) is not None}
+
+
+def _waveforms(ms: dict[str, Model], grids: _Grids) -> list[Waveform]:
+    out = []
+    for i, ws in enumerate(zip(*(ms[c].waveforms for c in CORNERS)), 1):
+        by = dict(zip(CORNERS, ws))
+        w = by["typ"]
+        out.append(Waveform(w.edge, w.r_fixture, w.v_fixture,
+                            grids.wave(ms["typ"].name, i, by),
+                            c_fixture=w.c_fixture, v_fixture_min=by["min"].v_fixture,
+                            v_fixture_max=by["max"].v_fixture))
+    return out
+
+
+def _merged_model(ms: dict[str, Model], grids: _Grids) -> Model:
+    t = ms["typ"]
+    m = Model(name=t.name, model_type=t.model_type, polarity=t.polarity,
+              enable=t.enable, vinl=t.vinl, vinh=t.vinh, vmeas=t.vmeas,
+              c_comp=_c_comp(ms), temperature=_columns(ms, "temperature"),
+              voltage=_columns(ms, "voltage"), r_load=t.r_load, spec=_spec(ms))
+    for kw, attr in _IV_ATTRS:
+        if getattr(t, attr) is not None:
+            setattr(m, attr, grids.iv(kw, t.name, {c: getattr(ms[c], attr)
+                                                   for c in CORNERS}))
+    if t.drives:
+        m.ramp = {e: {c: ms[c].ramp[e]["typ"] for c in CORNERS} for e in ("r", "f")}
+        m.waveforms = _waveforms(ms, grids)
+    return m
+
+
+# --- [Notes] -----------------------------------------------------------------------
+
+def _paragraphs(notes: str) -> list[str]:
+    """The paragraphs the writer wrapped into lines.  It breaks a paragraph
+    only where the next word does not fit, so a line whose successor's first
+    word would have fit ends its paragraph; a fact line is one by itself."""
+    out, last = [], ""
+    for line in (ln.strip() for ln in notes.split("\n")):
+        words = line.split()
+        joined = (out and last and words and not _FACT_LINE.match(line)
+                  and not _FACT_LINE.match(last)
+                  and len(last) + 1 + len(words[0]) > ibis.MAX_LINE - 2)
+        if joined:
+            out[-1] += " " + line
+        else:
+            out.append(line)
+        last = line
+    return out
+
+
+def _corner_text(files: dict[str, IbisFile]) -> str:
+    def one(c):
+        f, sec = files[c], kit.CORNERS[c]
+        parts = ", ".join(sec[k] for k in ("mos", "res", "dio") if k in sec)
+        return (f"{c} = kit sections {parts}, iovdd {_vdd(f):.4g} V, vdd "
+                f"{float(f.facts['vdd']):.4g} V, {f.models[0].temperature['typ']:.4g} C")
+    return ("Corners: three single-corner tampad files merged by tampad merge, "
+            "each computed from the kit's transistor netlist (sg13g2_io.spi) and "
+            "its ngspice device models with ngspice-45; no number is taken from a "
+            f"datasheet or a shipped library. {one('typ')}; {one('min')}, the "
+            "slow/weak corner with the hot temperature (slow for CMOS); "
+            f"{one('max')}, the fast/strong corner.")
+
+
+def _c_comp_text(files: dict[str, IbisFile]) -> str:
+    vals = {c: files[c].models[0].c_comp["typ"] for c in CORNERS}
+    lo, hi = min(vals, key=vals.get), max(vals, key=vals.get)
+    return ("C_comp: typ is the typ corner's; as IBIS asks, the min column holds "
+            f"the smallest of the three corners' values (the {lo} corner's) and "
+            f"the max column the largest (the {hi} corner's).")
+
+
+def _whole(tables: list[dict]) -> bool:
+    """Did every common grid keep all the corners' own points?"""
+    return all(s["points"] == s["union"] for s in tables)
+
+
+def _miss_text(stats: dict) -> str:
+    text = ("Merge: each I-V table of the three corners stands on one common "
+            "voltage grid chosen from their own points within the range all three "
+            "cover; ")
+    if _whole(stats["iv"]):
+        text += "it holds all those points, so each column is its corner's own table."
+    else:
+        text += ("on it every corner's column misses its own table by at most "
+                 f"{stats['iv_miss']:.3g} of the check tolerance, the larger of "
+                 f"{IV_REL * 100:g} % and {IV_ABS * 1e6:g} uA.")
+    if not stats["waves"]:
+        return text
+    text += " "
+    if _whole(stats["waves"]):
+        return text + ("Each waveform stands on the union of the corners' own "
+                       "time points, so each column is its corner's own table.")
+    return text + ("Each waveform stands on one common time grid, missing each "
+                   f"corner's own table by at most {stats['wave_miss']:.3g} of its "
+                   "swing.")
+
+
+FALLBACK_TEXT = ("Fallbacks in the merge: each tampad fallback line below holds in "
+                 "every corner. Where one corner's own pair of fixtures gave "
+                 "switching coefficients out of bounds on an edge, in its own file "
+                 "or in its merged column (whose C_comp may be another corner's), "
+                 "that variant carries the standard 50 Ohm pair on that edge in "
+                 "all three corners, so its columns stay one model.")
+
+
+def _rewrite_prose(text: str) -> str:
+    """The typ file's sentences that name typ's own vdd or diode section."""
+    text = re.sub(r"Core\s+supply\s+vdd\s+=\s+\S+\s+V\b",
+                  "Core supply vdd as above for each corner", text)
+    dio = [kit.CORNERS[c].get("dio") for c in CORNERS]
+    if all(dio):
+        text = re.sub(rf"diode\s+section\s+{dio[0]}\b",
+                      f"diode section of each corner ({', '.join(dio)})", text)
+    return text
+
+
+def _facts(files: dict[str, IbisFile], stats: dict, fallbacks: dict,
+           kept: list[str]) -> list[str]:
+    t = files["typ"]
+    new = [f"tampad.corners = {','.join(CORNERS)}"]
+    new += [f"tampad.vdd.{c} = {float(files[c].facts['vdd']):.6g}" for c in CORNERS]
+    new += [f"tampad.merge.iv_miss = {stats['iv_miss']:.3g}",
+            f"tampad.merge.wave_miss = {stats['wave_miss']:.3g}"]
+    order = [k[len("variant."):] for k in t.facts if k.startswith("variant.")]
+    fb = sorted(fallbacks, key=lambda ve: (order.index(ve[0]) if ve[0] in order
+                                           else len(order), ve[1]))
+    out = []
+    for line in kept:
+        out.append(line)
+        if _FACT_LINE.match(line).group(1) == "pad":
+            out += new
+            new = []
+    return out + new + [f"tampad.fallback.{v}.{e} = std" for v, e in fb]
+
+
+def _notes(files: dict[str, IbisFile], stats: dict, fallbacks: dict) -> str:
+    paras = _paragraphs(files["typ"].notes)
+    if paras and kit.CORNERS["typ"]["mos"] in paras[0]:
+        paras = paras[1:]  # the typ kit sections: the corner paragraph replaces it
+    facts = [p for p in paras if _FACT_LINE.match(p)]
+    prose = [_rewrite_prose(p) for p in paras if not _FACT_LINE.match(p)]
+    kept = [p for p in facts if _FACT_LINE.match(p).group(1).split(".")[0]
+            not in _CORNER_FACTS + ("fallback",)]
+    prose = [_corner_text(files)] + prose + [_c_comp_text(files), _miss_text(stats)]
+    if fallbacks:
+        prose.append(FALLBACK_TEXT)
+    return "\n".join(prose + _facts(files, stats, fallbacks, kept)) + "\n"
+
+
+# --- the merge ---------------------------------------------------------------------
+
+def merge(files: dict[str, IbisFile]) -> tuple[IbisFile, dict]:
+    """corner -> single-corner file  =>  (the typ/min/max file, stats)."""
+    if sorted(files) != sorted(CORNERS):
+        raise MergeError(f"the merge takes the corners typ, min and max once each, "
+                         f"not {', '.join(files) or 'none'}")
+    _check_files(files)
+    fallbacks = _fallbacks(files)
+    singles = files
+    while True:
+        files = _apply_fallbacks(singles, fallbacks)
+        _check_waveforms(files)
+        grids = _Grids()
+        models = [_merged_model(dict(zip(CORNERS, ms)), grids)
+                  for ms in zip(*(files[c].models for c in CORNERS))]
+        more = _unbounded(files["typ"], models) - set(fallbacks)
+        if not more:
+            break
+        for ve in more:
+            fallbacks[ve] = {"merge"}
+    stats = grids.stats
+    stats["iv_miss"] = max((s["miss"] for s in stats["iv"]), default=0.0)
+    stats["wave_miss"] = max((s["miss"] for s in stats["waves"]), default=0.0)
+    stats["fallbacks"] = sorted(f"{v}.{e}" for v, e in fallbacks)
+    t = files["typ"]
+    notes = _notes(files, stats, fallbacks)
+    names = ", ".join(f"{files[c].file_name} ({c})" for c in CORNERS)
+    out = IbisFile(
+        file_name=f"{t.component.lower()}.ibs", component=t.component,
+        manufacturer=t.manufacturer, models=models, pins=t.pins, package=t.package,
+        notes=notes, facts=ibis.facts_from_notes(notes), file_rev=t.file_rev,
+        source=f"tampad {__version__}: the typ/min/max merge (tampad merge) of the "
+               f"single-corner files {names}.",
+        selector=t.selector, selector_entries=t.selector_entries)
+    _check_result(out)
+    return out, stats
+
+
+def _unbounded(typ: IbisFile, models: list[Model]) -> set[tuple[str, str]]:
+    """(variant, edge) whose switching coefficients leave playback.K_BOUNDS in
+    some merged column.  Each file was held to the bound on its own, but a
+    column's C_comp may be another corner's (the IBIS min/max rule), and the
+    Ku/Kd solve counts C_comp."""
+    keys = {name: k[len("variant."):] for k, name in typ.facts.items()
+            if k.startswith("variant.")}
+    out = set()
+    for m in models:
+        if not m.drives or m.name not in keys:
+            continue
+        f = IbisFile(file_name=typ.file_name, component=typ.component,
+                     manufacturer="", model=m)
+        for edge, c in ((e, c) for e in ("rising", "falling") for c in CORNERS):
+            try:
+                ok = playback.k_within(playback.switching(f, edge, corner=c, model=m))
+            except IbisError:
+                ok = False
+            if not ok:
+                out.add((keys[m.name], edge))
+    return out
+
+
+def _check_result(f: IbisFile) -> None:
+    text = ibis.write(f)
+    probs = ibis.lint(text)
+    if probs:
+        raise MergeError(f"the merge of {f.component} breaks IBIS rules: "
+                         + "; ".join(probs))
+
+
+def merge_paths(paths: list[Path], out: Path | None = None) -> Path:
+    """Read three single-corner files, merge, write <pad>.ibs atomically into
+    out (default: the typ file's folder); returns its path."""
+    read = {Path(p): ibis.read(p) for p in paths}
+    files = by_corner(list(read.values()))
+    merged, _ = merge(files)
+    typ_path = next(p for p, f in read.items() if f is files["typ"])
+    folder = Path(out) if out is not None else typ_path.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / merged.file_name
+    tmp = path.with_suffix(".ibs.tmp")
+    tmp.write_text(ibis.write(merged))
+    tmp.replace(path)
+    return path

@@ -8,7 +8,8 @@ the row must then go. No release is tagged while a row remains.
 | id | what | measured | target | why |
 |---|---|---|---|---|
 | `lvs sg13g2_IOPadInOut30mA unmatched` | kit KLayout LVS (run_lvs.py --run_mode=deep) of the pad's GDS vs the kit's sg13g2_io.spi: unmatched nets + devices + pins | 217 | 0 | see (a) |
-| `playback sg13g2_IOPadOut4mA iovdd=2.5 line65_1n_2p rx delay fall` | 4 mA pad into a 65 Ohm, 1 ns line with 2 pF, far end: falling delay, model vs transistor | 5.70 % | 5 % | see (b) |
+| `playback sg13g2_IOPadOut4mA iovdd=2.5 max line65_1n_2p rx delay rise` | 4 mA pad, max corner (2.75 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: rising delay, model vs transistor | 6.87 % | 5 % | see (b) |
+| `playback sg13g2_IOPadOut16mA iovdd=3.3 max r50gnd_2p pad slew fall 20-80` | 16 mA pad, max corner (3.63 V, -40 C), into 50 Ohm to ground with 2 pF: falling 20-80 % slew, std variant | 5.67 % | 5 % | see (c) |
 
 (a) The kit's LVS reads the .spi without making any device: every device there
 is an X line (`Xclamp_g0 ... sg13_hv_nmos`, `XR ... rppd`) and the kit's
@@ -26,16 +27,32 @@ are not joined inside the clamp subcells. The same reader failure hits the
 kit's standard cells (sg13g2_inv_1), so it is the kit's, not this cell's.
 
 (b) A staircase measured on a plateau. The 4 mA pad's on-resistance (about
-270 Ohm near the rail, 830 Ohm at full drain-source voltage) is 4 to 13 times
-the line's 65 Ohm, so the far end falls in steps, one per 2 ns round trip,
-with a ripple on each step. At 9.8 ns after the c2p edge the transistor pad's
-far end sits on a plateau 3.7 mV above its 50 % level; the model's ripple there
-lies 4 mV lower, crosses the level, and so the model's delay is 9.86 ns where
-the transistor's next step crosses at 10.45 ns. Over the whole run the two
-far-end waveforms differ by at most 28 mV (1.1 % of the 2.5 V swing); the rise
-delay and both slews of the same load are within 0.7 %, and every other delay
-and slew of the 4 mA pad within 2.3 %. The figure is that sensitive: at 27 C
-the same load gives +0.08 %, and with the 30 mA pad's line pair (before the
-4 mA pad got its own) it was -6.07 %. Closing it needs a model whose pad
+234 Ohm near the rail at the max corner, 342 Ohm at typ, 2.5 V) is several
+times the line's 65 Ohm, so the far end rises in steps, one per 2 ns round
+trip, with a ripple on each step. At the max corner (2.75 V, 1.32 V, -40 C)
+the transistor pad's far end sits on a plateau at 1.338 V from 7.4 to 7.7 ns
+after the c2p edge, 37 mV under its 50 % level (1.375 V); a ripple there
+peaks at 1.362 V, 13 mV short of it, and the next step crosses at 8.35 ns.
+The model's plateau lies 8 mV higher and its ripple peaks at 1.378 V, 9 mV
+past its own 50 % level, at 7.78 ns: 0.57 ns early. Over the rising half the
+two far-end waveforms differ by at most 62 mV (2.2 % of the 2.75 V swing);
+the falling delay and both slews of the same load are within 0.8 %. The same
+figure at typ was such a row before (5.70 % falling at 2.5 V) and is +0.03 %
+now: the finer truncation control (trtol=1) and the wider I-V sweep of the
+corner flow moved the ripples by a few mV. Closing it needs a model whose pad
 impedance follows the transistor's during the ripple (a nonlinear C_comp, or
 [Composite Current] with more waveforms), not a wider limit.
+
+(c) A capacitor on a load the std class takes by its resistance alone. The
+rule puts every load held to a rail by at most 100 Ohm into std, whose
+fixtures are two resistors (50 Ohm to each rail); the pad's switching
+coefficients depend on how fast the pad moves, and a capacitor at the pad
+slows it. Measured on the 16 mA pad at 3.3 V nominal, falling slew into 50
+Ohm to ground with C (model vs transistor): at typ +0.14 % (0.2 pF), +1.23 %
+(1 pF), +2.83 % (2 pF), +4.06 % (3 pF), +5.34 % (5 pF); at max +0.37 %,
++2.92 %, +5.67 %, +7.24 %, +8.63 %. The falling delay stays within 2.4 %.
+Of the 5.67 %, 0.20 point comes from the merged max column's C_comp, which
+IBIS makes the largest of the three corners' (0.171 pF, the min corner's,
+against the max corner's own 0.147 pF: the single max file gives 5.47 %).
+Closing it needs a class for rail loads with capacitance and a fixture pair
+with C_fixture for it, studied in every corner, not a wider limit.

@@ -1,8 +1,8 @@
 # tampad
 
 ```
-make ibis IOVDD=3.3    # set-up, then IBIS files of all five pads at that supply into out/
-make test              # set-up, then every check (what CI runs); prints KNOWN_GAPS.md and the report
+make -j3 ibis IOVDD=3.3   # set-up, then typ/min/max IBIS files of all five pads at that supply into out/
+make test                 # set-up, then every check (what CI runs); prints KNOWN_GAPS.md and the report
 ```
 
 Both commands install what they need first (`pip install -r requirements.txt`,
@@ -16,8 +16,21 @@ ngspice. It does not read datasheets or copy shipped tables. Every model is
 checked by rebuilding it in ngspice from B-sources and driving loads beside
 the transistor pad.
 
-It covers the five pads of the brief at the typ corner (mos_tt, res_typ,
-25 °C by default, the kit Liberty's typical):
+It covers the five pads of the brief in three corners, merged into one file
+per pad with typ, min and max columns:
+
+| corner | kit sections (cornerMOShv/lv, cornerRES, cornerDIO) | supplies (iovdd, vdd) | temperature |
+|---|---|---|---|
+| typ | `mos_tt`, `res_typ`, `dio_tt` | nominal | 25 °C (`--temp`; the kit Liberty's typical) |
+| min (slow/weak) | `mos_ss`, `res_wcs`, `dio_ss` | nominal × (1 − 0.1) | 125 °C (`--temp-hot`) |
+| max (fast/strong) | `mos_ff`, `res_bcs`, `dio_ff` | nominal × (1 + 0.1) | −40 °C (`--temp-cold`) |
+
+The supply tolerance (`--supply-tol`, 0.1) may be set from 0 to 0.1: beyond
+it a corner leaves what the devices stand (the kit's own slow and fast
+Liberty lie 10 % from 1.2 V). The nominal supplies must lie within vdd
+1.08–1.65 V and iovdd vdd–3.6 V; a corner may go 10 % past them (3.3 V × 1.1
+is 3.63 V). The hot temperature is the slow one for CMOS, so it sits in the
+min column of `[Temperature Range]`, as IBIS asks.
 
 | pad | Model_type | what the file holds |
 |---|---|---|
@@ -25,22 +38,41 @@ It covers the five pads of the brief at the typ corner (mos_tt, res_typ,
 | `sg13g2_IOPadInOut30mA` | I/O | the same, plus Vinl/Vinh and `Enable` |
 | `sg13g2_IOPadIn` | Input | clamps, C_comp, Vinl/Vinh |
 
-The min/max corners and `make` merging corners into typ/min/max columns come
-in later issues. Asking for those today gets a clear refusal.
-
 ## Use
 
 ```
-bin/tampad ibis --pad sg13g2_IOPadOut16mA [--pad ...] --corner typ --iovdd 2.5 [--vdd 1.2] [--temp 25] -o out/
-bin/tampad check --ibis out/sg13g2_iopadout16ma_typ.ibs --load tests/cases/loads/line50_5p.cir [--plots out/plots]
-bin/tampad check --ibis out/sg13g2_iopadin_typ.ibs      # an Input model: I-V and thresholds, no load
+bin/tampad ibis --pad sg13g2_IOPadOut16mA [--pad ...] --corner min --iovdd 2.5 [--vdd 1.2] [--temp 25] \
+    [--supply-tol 0.1] [--temp-hot 125] [--temp-cold -40] -o out/
+bin/tampad merge out/sg13g2_iopadout16ma_typ.ibs out/sg13g2_iopadout16ma_min.ibs out/sg13g2_iopadout16ma_max.ibs
+bin/tampad check --ibis out/sg13g2_iopadout16ma.ibs --corner min --load tests/cases/loads/line50_5p.cir [--plots out/plots]
+bin/tampad check --ibis out/sg13g2_iopadin.ibs      # an Input model: I-V and thresholds, no load
 bin/tampad lint out/*.ibs
 ```
+
+`make ibis` does the first two for every pad: one rule per pad × corner file
+and one per merged file, so `make -j3 ibis` runs three tampad processes side
+by side and an unchanged file is not rebuilt (a file is rebuilt when
+`IOVDD`, `VDD`, `TEMP`, `TOL`, `TEMP_HOT`, `TEMP_COLD` or tampad's sources
+change). `make ibis IOVDD=2.8` writes the five merged files.
+
+**Sharing the cores.** Each tampad process runs its ngspice jobs on joblib
+workers, `TAMPAD_JOBS` of them. The Makefile reads make's own `-jN` and gives
+each process cores / N workers (at least one), so `make -j3` on 8 cores runs
+three processes of two workers each and the machine holds about one ngspice
+run per core. An explicit `TAMPAD_JOBS=n` wins. Plain `make -j` (no N) gives
+each process one worker. The processes share the cache; a result is written
+atomically, so two processes that run the same deck both get a whole file.
 
 ### `ibis`
 
 `ibis` writes `out/<pad>_<corner>.ibs` in lower case, the same name as its
-`[File Name]`; several `--pad`s go out as one batch of ngspice runs. A driver's
+`[File Name]`; several `--pad`s go out as one batch of ngspice runs. A
+single-corner file is a model of that corner alone: its numbers are in the
+typ column (which IBIS requires), and `[Notes]` say which corner
+(`tampad.corner`), its kit sections, supplies and temperature. All three
+corners of one nominal supply sweep the same pad voltages (from
+iovdd − 2·S to 2·S, S the max corner's iovdd), so every corner's tables
+cover −VDD…2·VDD of the widest corner and the merge never extrapolates. A driver's
 file holds one `[Model]` per load-class variant (see
 [Load-class variants](#load-class-variants)), all of the pad's Model_type and
 tied together by a `[Model Selector]` named after the pad, which the `[Pin]`
@@ -86,13 +118,42 @@ receiver. Every variant has the same:
 The Input model of `sg13g2_IOPadIn` has `[GND Clamp]`, `[POWER Clamp]`
 (the pad's input current, swept the same way), C_comp and Vinl/Vinh, and no
 driver tables; its `[Pin]` names it directly, without a selector.
-- Vmeas = VDD/2, plus `[Voltage Range]` and `[Temperature Range]`. Only the typ
-  column is filled; min and max are NA.
+- Vmeas = VDD/2, plus `[Voltage Range]` and `[Temperature Range]`.
 
 `[Package]` is all zero because this is the bare die pad, and `[Notes]` says
 so. `[Notes]` also records `tampad.vdd`, `tampad.corner`, which `[Model]` is
 which variant (`tampad.variant.<key>`) and the other facts the checker needs
 to rebuild the test bench from the file alone, and states the rule below.
+
+### `merge`
+
+`merge` takes one pad's three single-corner files (in any order; each says
+its corner) and writes `out/<pad>.ibs` (lower case, equal to its
+`[File Name]`) with typ, min and max columns. It refuses, in one line, files
+of different pads, nominal supplies or variants, a corner given twice or
+missing, and fixtures that differ.
+
+- *I-V tables.* One voltage grid per table, picked from the points of the
+  three files (only where all three are defined) wherever some corner's
+  column, linearly interpolated, misses its own file's table most, until it
+  misses by at most 2 % of the check's tolerance max(5 %, 50 µA), within
+  IBIS's 100 points (each file's own table already misses its 10 mV sweep
+  by up to 10 %, so the merged column stays within about 12 %). Both are piecewise linear, so the miss is checked at
+  every point of every file, exactly; above 25 % of the tolerance the merge
+  refuses. At a point of the grid that is one of a file's own points, the
+  column equals that file's value. `[Notes]` give the worst miss.
+- *Waveforms.* One time grid per waveform: the union of the three files'
+  points (all start at the c2p edge), thinned the same way only if it passes
+  1000 points. V_fixture goes with the corner's supply: `V_fixture_min` and
+  `V_fixture_max` hold the min and max corner's.
+- *Scalars.* `[Voltage Range]`, `[Temperature Range]`, `[Ramp]` and Vmeas
+  take each corner's own value; Vinl and Vinh too, through `[Model Spec]`
+  (the plain subparameters hold typ). C_comp's min and max columns hold the
+  numerically smaller and larger of the three corners' values, whichever
+  corner gives them (the IBIS rule), and `[Notes]` say which.
+- *Fallbacks.* Each file falls back to the standard pair on its own (below);
+  where any corner did, the merged model carries the standard pair on that
+  edge in all three columns, since one set of fixtures serves all three.
 
 ### Load-class variants
 
@@ -123,7 +184,15 @@ their own (see [the weaker pads](#the-weaker-pads) below):
 | `term100` | mid-rail termination, 65 < R_th ≤ 200 Ω | 50 Ω to 0; 75 Ω to VDD/2 | 50 Ω to VDD; 75 Ω to VDD/2 |
 | `pullup` | pulled up, 100 Ω < R_th ≤ 1 kΩ | 100 Ω to 0; 75 Ω to VDD/2 | 50 Ω to VDD; 200 Ω to VDD |
 | `pulldown` | pulled down, 100 < R_th ≤ 250 Ω | 100 Ω to 0; 200 Ω to 0 | 50 Ω to VDD; 100 Ω to 0 |
-| `pulldown_weak` | pulled down, 250 Ω < R_th ≤ 1 kΩ | 50 Ω to 0; 200 Ω to 0 | 200 Ω to VDD; 200 Ω to VDD/2 |
+| `pulldown_weak` | pulled down, 250 Ω < R_th ≤ 1 kΩ | 50 Ω to 0; 200 Ω to 0 | 100 Ω to VDD; 200 Ω to VDD/2 |
+
+The pairs were chosen at typ. With the corners, one merged file carries one
+set of fixtures for all three columns, so a pair must serve all three. The
+one class whose pair then missed, pulldown_weak falling on the 30 mA pads
+(5.50 % at max), was studied again in every corner at 2.5 and 3.3 V
+(`studies/corner_pairs.py`, `reports/fixture_study_corners.md`): 100 Ω to VDD
+with 200 Ω to VDD/2 replaces 200 Ω to VDD with 200 Ω to VDD/2 (worst 4.85 %
+over the corners; the best of the typ study over 1.8–3.3 V too).
 
 **The rule** (one function, `tampad.models.variants.choose`; the same words are in
 every file's `[Notes]`). ngspice measures the load alone, seen from the pad:
@@ -212,7 +281,13 @@ mid-rail terminations by up to 16 %.
 
 ### `check`
 
-`check` reads the pad, supplies and temperature from the file. For each load
+`check` reads the pad, supplies and temperature from the file. On a merged
+file, `--corner min|typ|max` (default typ) picks the column to play: the
+transistor pad then runs in that corner's kit sections, at that column's
+`[Voltage Range]`, core supply (`tampad.vdd.<corner>` in `[Notes]`) and
+`[Temperature Range]`, and the model uses that column of every table,
+C_comp, V_fixture, Vinl/Vinh and `[Ramp]`, as an IBIS tool would. A
+single-corner file plays its own corner and refuses another. For each load
 it measures the load's figures with ngspice and applies the rule above, then
 plays the chosen variant back as B-sources beside the transistor pad on that
 load. It also plays the default `std` variant into each load whose variant
@@ -243,7 +318,9 @@ and prints its DC input current and thresholds.
 c2p rises at 1 ns and falls half a period later. The half period is at least
 15 ns, longer than the longest waveform by 3 ns, and at least 7 time constants
 of the pad's weaker on-resistance near its rail into 25 pF (the largest load
-studied): 48 ns for the 4 mA pad, 15 ns for the others. Before each edge the
+studied), from the played column's own tables: at typ 48 ns (3.3 V) to
+60 ns (2.5 V) for the 4 mA pad, 15 ns for the 30 mA pads; longer in the min
+column. Before each edge the
 probe must have settled within 0.5 % of its swing (an RC tail that far from its
 end moves the 80 % point by 1.4 % of the slew); a slower load stops the check
 with an error naming the deck, never a number measured on an unfinished swing.
@@ -295,7 +372,15 @@ together.
 
 Load decks integrate with Gear: with the trapezoidal rule the transistor pad
 into a line carrying DC into a split termination stops at "Timestep too small"
-in the steady state. Both sides of every comparison use the same deck options.
+in the steady state. They also set `trtol=1` (ngspice's default is 7), i.e. a
+seven times tighter truncation-error estimate: at the max corner the 16 mA
+and 30 mA pads into 50 Ω lines (line50_5p, line50_split100) stopped at
+"Timestep too small" in the steady state with the default, as did a few
+study loads at typ (vtt50_line at 3.3 V/27 °C, line50_5p and vtt60_line at
+1.8 V). With `trtol=1` every one of them runs, and delays and slews move by
+at most 0.1 %. It is a tighter setting, the same for every deck and both
+sides of every comparison, never a retry. Both sides of every comparison use
+the same deck options.
 
 Runs go out over joblib worker processes, cores − 1 of them (all cores under
 CI; set `TAMPAD_JOBS` to choose). Each run gets its own folder and one thread.
@@ -309,16 +394,20 @@ fresh cache each session, so CI never reuses an old result.
 
 `make test` runs pytest:
 
-- generation of all five pads at iovdd 2.5 V and 3.3 V (vdd 1.2 V, 25 °C),
-  as one batch of ngspice runs;
+- generation of all five pads in all three corners at nominal iovdd 2.5 V
+  and 3.3 V (vdd 1.2 V, 25 °C), as one batch of ngspice runs per supply, and
+  the merge of each pad's three files; the tests below check the merged
+  files, as `make ibis` writes them;
 - reading the files with tampad's own reader, plus line, name, number-format
   and table-size checks, and what each Model_type may carry (Enable only on
   the I/O pad, Vinl/Vinh only with a receiver, no driver tables or `[Ramp]`
   on the Input model);
 - the peer reader on every file;
 - playback of every driver pad on every load in `tests/cases/loads` at both
-  supplies, each into the variant the rule picks, and the I-V check of every
-  table of every pad (the In pad: its clamps, i.e. its DC input current). The
+  supplies and in every corner (each column of the merged file against the
+  transistor pad at that corner), each into the variant the rule picks, and
+  the I-V check of every table of every pad in every corner (the In pad: its
+  clamps, i.e. its DC input current). The
   fourteen loads cover every variant: lumped 1, 4, 10 and 15 pF; lines with and
   without a series resistor, short and long; three mid-rail terminations (one
   behind a line, one behind 1 nH); 50 Ω to ground; a pull-up; a strong and a
@@ -339,9 +428,24 @@ fresh cache each session, so CI never reuses an old result.
   replaying its own fixtures within 0.5 %, the Ku/Kd ranges per pad, variant
   and edge, and a planted wrong choice (capacitive loads forced onto `term50`)
   that must fail by value;
-- the kit reference for every driver: c2p → pad delay into the Liberty's load
-  points against the kit's `sg13g2_io_typ_1p2V_3p3V_25C.lib` (read in place),
-  median |error| at most 25 % per pad;
+- the kit reference for every driver and corner: c2p → pad delay into the
+  Liberty's load points against the kit's Liberty of that corner (read in
+  place): typ (`sg13g2_io_typ_1p2V_3p3V_25C.lib`) from the merged file's typ
+  column at 3.3 V, min (`sg13g2_io_slow_1p08V_3p0V_125C.lib`) and max
+  (`sg13g2_io_fast_1p32V_3p6V_m40C.lib`) from single-corner files made at
+  those Liberty's own supplies and temperatures (3.0 V is not 3.3 V × 0.9);
+  median |error| at most 25 % per pad and corner;
+- the corners by value: at mid-rail |I_min| < |I_typ| < |I_max| for `[Pullup]`
+  and `[Pulldown]` of every driver; every waveform's min column crosses 50 %
+  later than typ, typ later than max, and min's 20–80 % time is longer than
+  max's; each merged column equals its single-corner file at the points the
+  grids share and is within the merge's bound at all of that file's points;
+  C_comp's min and max are the smaller and larger of the corners';
+- a planted fault: min and max columns exchanged (ranges kept), played at
+  min and at max, must fail by value on delays, `[Pullup]` and `[Pulldown]`;
+- the options: supply tolerance and temperatures set the corners; bad
+  values, and a merge of two typ files or two pads, get one line and exit 2;
+  `make -n -j3 ibis` plans one rule per pad × corner and one merge per pad;
 - the kit LVS;
 - a planted fault: the rising and falling waveforms swapped, which must fail
   by value;
@@ -361,14 +465,19 @@ loads written after that, played once against the frozen rule
 that changed the rule, and the report says which. None of these run in CI.
 
 **KNOWN_GAPS.md** is the one list of figures not yet met. Each of its rows is
-held to its measured value: the figure may get better, never worse. A row whose
+held to its measured value: the figure may get better, never worse. A
+playback row's id is `playback <pad> iovdd=<nominal> <measure>` at typ and
+`playback <pad> iovdd=<nominal> <corner> <measure>` at min and max. A row whose
 figure is now met fails the tests until the row is removed. The only tests
 allowed to stand aside are those that need a kit that is not installed; they
 are reported as `nokit`.
 
 **The peer reader** is pyibis-ami's parser, `pyibisami.ibis`. Its complaints
-are printed and reported but never gated on. The PyPI package named `pybis` is
+are printed and reported but never gated on. It reads the three-column
+C_comp and ranges of the merged files without a complaint, but it skips
+`[Model Spec]` and the waveform tables (it says "Skipped"), so it proves
+nothing about V_fixture_min/max or the per-corner thresholds. The PyPI package named `pybis` is
 an unrelated openBIS client, not an IBIS reader.
 
-`samples/` holds IBIS files written by `make ibis` at 3.3 V and 2.5 V, for
-reading without running anything.
+`samples/` holds the merged IBIS files written by `make ibis` at 3.3 V and
+2.5 V (typ, min, max), for reading without running anything.
