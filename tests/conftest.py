@@ -28,6 +28,11 @@ PAD = "sg13g2_IOPadInOut30mA"      # the pad of the single-pad tests
 SUPPLIES = (2.5, 3.3)
 VDD, TEMP = 1.2, 25.0              # the kit Liberty's typical conditions
 CORNERS = ("typ", "min", "max")
+# Beyond the 2.5/3.3 V matrix: a supply between them, where the 4 mA pad's
+# staircases on lines were measured out of tolerance at max (KNOWN_GAPS.md):
+# (pad, nominal iovdd, corner, loads)
+EXTRA = (("sg13g2_IOPadOut4mA", 2.8, "max",
+          ("line50_5p", "line50_series22_5p", "line65_1n_2p")),)
 REPORT: dict = {}
 _T0 = time.perf_counter()
 
@@ -94,6 +99,56 @@ def playback_rows(all_models, plots) -> dict[tuple[str, float, str], list]:
             out[(pad, v, c)] = check.run(p, lds, plots=plots / f"{pad}_{v}_{c}",
                                          corner=c)
     return out
+
+
+@pytest.fixture(scope="session")
+def extra_rows(needs_kit, tmp_path_factory) -> dict[tuple[str, float, str], list]:
+    """EXTRA: each pad merged from its three corners at that supply, played
+    at the corner on those loads (delays and slews only)."""
+    out = {}
+    for pad, v, corner, names in EXTRA:
+        d = tmp_path_factory.mktemp(f"extra_{v:g}")
+        conds = [measure.corner_conditions(pad, c, v, VDD, TEMP) for c in CORNERS]
+        merged = merge.merge_paths(generate.generate_many(conds, d))
+        lds = [CASES / "loads" / f"{n}.cir" for n in names]
+        out[(pad, v, corner)] = check.run(merged, lds, corner=corner, with_iv=False)
+    return out
+
+
+def gap_id(pad: str, v: float, what: str, corner: str = "typ") -> str:
+    """typ rows keep the id they had before the corners came."""
+    c = "" if corner == "typ" else f" {corner}"
+    return f"playback {pad} iovdd={v:g}{c} {what}"
+
+
+def judge(rows_by_key: dict, known_gaps: dict) -> tuple[list, list, dict]:
+    """Every gated row within tolerance, or a KNOWN_GAPS row no worse than
+    recorded: (failures, gaps now met, rows marked for the report)."""
+    failures, closed, marked = [], [], {}
+    for (pad, v, c), rows in sorted(rows_by_key.items()):
+        print(f"\n{pad}, iovdd = {v} V nominal, {c}\n" + check.table(rows))
+        out = []
+        for r in rows:
+            if not r.gated:
+                out.append((r, "info: default variant"))
+                continue
+            gid = gap_id(pad, v, r.what, c)
+            err = 100 * abs(r.rel)
+            if gid in known_gaps:
+                out.append((r, f"known gap (recorded {known_gaps[gid]:g} %)"))
+                # held at the precision the row records (two decimals)
+                if round(err, 2) > known_gaps[gid]:
+                    failures.append(f"{gid}: {err:.2f} % is worse than the recorded "
+                                    f"{known_gaps[gid]:g} %")
+                if r.ok:
+                    closed.append(gid)
+            else:
+                out.append((r, "ok" if r.ok else "FAIL"))
+                if not r.ok:
+                    failures.append(f"{gid}: {err:.2f} % (limit "
+                                    f"{100 * r.limit / abs(r.transistor):.2f} %)")
+        marked[(pad, v, c)] = out
+    return failures, closed, marked
 
 
 @pytest.fixture(scope="session")

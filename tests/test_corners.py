@@ -19,7 +19,8 @@ from tampad.kits import kit
 from tampad.models import generate, ibis, merge, tables
 from tampad.verify import check, loads, reference
 
-from conftest import CASES, CORNERS, DRIVERS, PADS, REPORT, ROOT, SUPPLIES, TEMP, VDD
+from conftest import (CASES, CORNERS, DRIVERS, EXTRA, PADS, REPORT, ROOT, SUPPLIES,
+                      judge)
 
 # loads of the planted min/max exchange: a cap, a pull to a rail, a mid-rail
 # termination.  Each settles within the pattern the exchanged column sets (the
@@ -250,6 +251,17 @@ def test_min_and_max_exchanged_fail_by_value(all_models, playback_rows, pad):
         assert all(good[r.what].within for r in out if r.what in good)
         caught[c] = out
     REPORT.setdefault("swap", {})[pad] = caught
+
+
+def test_beyond_the_matrix(extra_rows, known_gaps):
+    """conftest.EXTRA: a supply between 2.5 and 3.3 V, where the 4 mA pad's
+    staircases were measured out of tolerance at max; held like the matrix."""
+    assert sorted(extra_rows) == sorted((p, v, c) for p, v, c, _ in EXTRA)
+    failures, closed, marked = judge(extra_rows, known_gaps)
+    REPORT["extra"] = marked
+    assert not failures, "\n".join(failures)
+    assert not closed, "gap met now, remove its row from KNOWN_GAPS.md: " + \
+        ", ".join(closed)
 
 
 def test_make_has_one_rule_per_pad_and_corner():

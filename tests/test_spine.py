@@ -11,7 +11,8 @@ from tampad.kits import kit
 from tampad.models import ibis, variants
 from tampad.verify import check, loads, peer, reference
 
-from conftest import CORNERS, DRIVERS, LOADS, PAD, PADS, REPORT, SUPPLIES, TEMP, VDD
+from conftest import (CORNERS, DRIVERS, LOADS, PAD, PADS, REPORT, SUPPLIES, TEMP, VDD,
+                      gap_id, judge)
 
 E_NUM = re.compile(r"^[-+]?\d\.\d+E[-+]\d{2}$")
 TABLES = ("[Pulldown]", "[Pullup]", "[GND Clamp]", "[POWER Clamp]",
@@ -146,41 +147,12 @@ def test_peer_parser_reports(all_models):
     REPORT["peer"] = out
 
 
-def gap_id(pad: str, v: float, what: str, corner: str = "typ") -> str:
-    """typ rows keep the id they had before the corners came."""
-    c = "" if corner == "typ" else f" {corner}"
-    return f"playback {pad} iovdd={v:g}{c} {what}"
-
-
 def test_playback_within_tolerance(playback_rows, known_gaps):
     """Every driver on every load in tests/cases/loads, and every pad's I-V and
     thresholds, at both supplies, each corner's column at that corner.  A row
     in KNOWN_GAPS.md must not get worse; every other row must pass."""
-    failures, closed = [], []
-    REPORT["playback"] = {}
-    for (pad, v, c), rows in sorted(playback_rows.items()):
-        print(f"\n{pad}, iovdd = {v} V nominal, {c}\n" + check.table(rows))
-        marked = []
-        for r in rows:
-            if not r.gated:
-                marked.append((r, "info: default variant"))
-                continue
-            gid = gap_id(pad, v, r.what, c)
-            err = 100 * abs(r.rel)
-            if gid in known_gaps:
-                marked.append((r, f"known gap (recorded {known_gaps[gid]:g} %)"))
-                # held at the precision the row records (two decimals)
-                if round(err, 2) > known_gaps[gid]:
-                    failures.append(f"{gid}: {err:.2f} % is worse than the recorded "
-                                    f"{known_gaps[gid]:g} %")
-                if r.ok:
-                    closed.append(gid)
-            else:
-                marked.append((r, "ok" if r.ok else "FAIL"))
-                if not r.ok:
-                    failures.append(f"{gid}: {err:.2f} % (limit "
-                                    f"{100 * r.limit / abs(r.transistor):.2f} %)")
-        REPORT["playback"][(pad, v, c)] = marked
+    failures, closed, marked = judge(playback_rows, known_gaps)
+    REPORT["playback"] = marked
     assert not failures, "\n".join(failures)
     assert not closed, "gap met now, remove its row from KNOWN_GAPS.md: " + \
         ", ".join(closed)
@@ -202,8 +174,10 @@ def test_every_pad_and_table_is_proved(playback_rows):
                 assert f"{ld.stem} " in names, (pad, ld.stem)
 
 
-def test_every_playback_gap_row_names_a_real_measure(playback_rows, known_gaps):
-    ids = {gap_id(pad, v, r.what, c) for (pad, v, c), rows in playback_rows.items()
+def test_every_playback_gap_row_names_a_real_measure(playback_rows, extra_rows,
+                                                    known_gaps):
+    ids = {gap_id(pad, v, r.what, c)
+           for (pad, v, c), rows in [*playback_rows.items(), *extra_rows.items()]
            for r in rows if r.gated}
     stale = [g for g in known_gaps if g.startswith("playback") and g not in ids]
     assert not stale, f"KNOWN_GAPS.md rows with no such measure: {stale}"

@@ -165,7 +165,7 @@ def load_deck(f: ibis.IbisFile, cond: measure.Conditions, load: loads.Load,
     early = 0.05 * (t_f - t_r)
     return decks.deck(
         "load.cir.j2", f"{label} into {load.name}: {cond.tag}", driver=driver,
-        load_name=load.name, load_text=load.text, probes=load.probes,
+        load_name=load.name, load_text=load.deck_text, probes=load.probes,
         t_rise=decks.num(t_r), t_fall=decks.num(t_f), tstop=decks.num(t_stop),
         # the settled level is read a little before the end, which gear
         # integration may land a hair short of

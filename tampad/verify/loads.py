@@ -32,6 +32,29 @@ class Load:
     text: str
     probes: list[Probe]
 
+    @property
+    def deck_text(self) -> str:
+        """The load as the decks hold it: each lossless line (T element) with
+        its breakpoint tolerance rel at TRA_REL unless the load sets one.
+
+        With ngspice's default (rel=1) a line carrying DC sets breakpoints on
+        numerical noise in the steady state, each forces a tiny step, the
+        noise over that step sets the next one, and the run stops at
+        'Timestep too small' (seen: the 4 mA, 16 mA and 30 mA pads into
+        line50_split100 and line50_5p at typ 2.5 and 2.8 V and at max).  The
+        10 ps step limit of every load deck resolves each edge without them:
+        rel = 10, abs = 1e9 and abs = 1e12 give the same delays and slews to
+        7 digits, within 0.03 % of a default run that finishes."""
+        return _T_LINE.sub(lambda m: m.group(0) if _REL.search(m.group(0))
+                           else f"{m.group(0)} rel={TRA_REL:g}", self.text)
+
+
+# ngspice's lossless line (TRA): relative change of the input slope above which
+# it sets a breakpoint one delay later (default 1); see Load.deck_text
+TRA_REL = 10.0
+_T_LINE = re.compile(r"^[ \t]*t\S*[^\n]*$", re.I | re.M)
+_REL = re.compile(r"\brel\s*=", re.I)
+
 
 _SUB = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 _ENDS = re.compile(r"^\s*\.ends\b", re.I | re.M)
@@ -104,7 +127,7 @@ def knee_frequency(ramp_dt: float) -> float:
 def zload_deck(load: Load, cond: Conditions, f_knee: float) -> ngspice.Deck:
     return decks.deck(
         "zload.cir.j2", f"load figures of {load.name}: {cond.tag}",
-        driver={"kind": "none"}, load_name=load.name, load_text=load.text,
+        driver={"kind": "none"}, load_name=load.name, load_text=load.deck_text,
         f_knee=decks.num(f_knee), f_lo=decks.num(f_knee / 2),
         f_hi=decks.num(2 * f_knee),
         measures=("i_lo", "i_hi", "z_knee", "lnz_band"), **cond.common)

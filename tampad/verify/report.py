@@ -174,7 +174,8 @@ def render(data: dict) -> str:
          "slew max(5 %, 2 ps); I-V max(5 %, 50 uA) half a step off every point "
          "the tables were chosen from; thresholds 2 mV against an independent "
          "DC run.", ""]
-    pb = data.get("playback", {})
+    # the matrix and the supplies beyond it (tests' EXTRA), in one summary
+    pb = {**data.get("playback", {}), **data.get("extra", {})}
     if pb:
         L += _summary(pb)
     if data.get("drive"):

@@ -4,10 +4,14 @@
 * crossing; slew: 20-80 % of that swing.
 {% include "_driver.cir.j2" %}
 * --- load: {{ load_name }}
+* (lossless lines carry rel=10: tampad.verify.loads.Load.deck_text says why)
 {{ load_text }}
 Xload pad iovdd load
 * Gear integration: with the trapezoidal rule a transmission line carrying DC
 * into a split termination stops at 'Timestep too small' in the steady state.
+* trtol=1 (default 7): a tighter truncation-error estimate; with the default
+* the slow 4 mA pad stopped at 'Timestep too small' where c2p starts its edge
+* after a long steady state (cap_2p, min corner, 3.0 V, 125 C).
 .option reltol=1e-3 abstol=1e-12 method=gear trtol=1
 .tran {{ tstep }} {{ tstop }} 0 {{ maxstep }}
 .control

@@ -4,6 +4,7 @@
 * {{ f_knee }} Hz of the pad's edges.
 Viovdd iovdd 0 {{ iovdd }}
 * --- load: {{ load_name }}
+* (lossless lines carry rel=10: tampad.verify.loads.Load.deck_text says why)
 {{ load_text }}
 Xload pad iovdd load
 Vpad pad 0 dc 0 ac 1

@@ -9,6 +9,8 @@ the row must then go. No release is tagged while a row remains.
 |---|---|---|---|---|
 | `lvs sg13g2_IOPadInOut30mA unmatched` | kit KLayout LVS (run_lvs.py --run_mode=deep) of the pad's GDS vs the kit's sg13g2_io.spi: unmatched nets + devices + pins | 217 | 0 | see (a) |
 | `playback sg13g2_IOPadOut4mA iovdd=2.5 max line65_1n_2p rx delay rise` | 4 mA pad, max corner (2.75 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: rising delay, model vs transistor | 6.87 % | 5 % | see (b) |
+| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line50_series22_5p rx slew rise 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 22 Ohm series resistor and a 50 Ohm, 0.5 ns line with 5 pF, far end: rising 20-80 % slew | 6.66 % | 5 % | see (b) |
+| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line65_1n_2p rx slew fall 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: falling 20-80 % slew | 16.39 % | 5 % | see (d) |
 | `playback sg13g2_IOPadOut16mA iovdd=3.3 max r50gnd_2p pad slew fall 20-80` | 16 mA pad, max corner (3.63 V, -40 C), into 50 Ohm to ground with 2 pF: falling 20-80 % slew, std variant | 5.67 % | 5 % | see (c) |
 
 (a) The kit's LVS reads the .spi without making any device: every device there
@@ -39,9 +41,14 @@ two far-end waveforms differ by at most 62 mV (2.2 % of the 2.75 V swing);
 the falling delay and both slews of the same load are within 0.8 %. The same
 figure at typ was such a row before (5.70 % falling at 2.5 V) and is +0.03 %
 now: the finer truncation control (trtol=1) and the wider I-V sweep of the
-corner flow moved the ripples by a few mV. Closing it needs a model whose pad
-impedance follows the transistor's during the ripple (a nonlinear C_comp, or
-[Composite Current] with more waveforms), not a wider limit.
+corner flow moved the ripples by a few mV. At 2.8 V nominal (max: 3.08 V) the
+same happens to a level of the slew: into line50_series22_5p the transistor's
+far end crosses its 80 % level (2.464 V) on a ripple that overshoots it by
+7 mV at 10.05 ns after the c2p edge; the model's ripple there peaks at
+2.460 V, 7 mV short of its own 80 % level, and it crosses on the next step at
+10.6 ns, so the 7.33 ns slew comes out 0.49 ns long. Closing it needs a model
+whose pad impedance follows the transistor's during the ripple (a nonlinear
+C_comp, or [Composite Current] with more waveforms), not a wider limit.
 
 (c) A capacitor on a load the std class takes by its resistance alone. The
 rule puts every load held to a rail by at most 100 Ohm into std, whose
@@ -56,3 +63,18 @@ IBIS makes the largest of the three corners' (0.171 pF, the min corner's,
 against the max corner's own 0.147 pF: the single max file gives 5.47 %).
 Closing it needs a class for rail loads with capacitance and a fixture pair
 with C_fixture for it, studied in every corner, not a wider limit.
+
+(d) A switching coefficient that does not reach its end state. The 4 mA
+pad's line variant falls between two fixtures that both pull up (150 Ohm to
+VDD/2 and 500 Ohm to VDD with 1 pF). At the end of the edge the two fixtures
+hold the pad at nearly the same point of its pulldown curve, so the 2x2 solve
+is nearly singular there and settles where the last well-conditioned step
+left it: at max, 2.8 V nominal, Ku ends at -0.046 and Kd at 0.952 instead of
+0 and 1 (typ and min: within 0.006). Into an open load the model's pad then
+settles at -34 mV, not 0, so its 20 % level lies 27 mV lower and, on the
+line's staircase, is crossed one step later: the falling slew into
+line65_1n_2p comes out 1.36 ns short of the transistor's 8.29 ns. The same
+variant at 2.5 and 3.3 V is within 4.8 %. Closing it needs the solve to end
+each edge in the driver's own DC state (Ku, Kd = 0, 1 once the waveforms have
+settled) or a pair whose end points lie apart, studied in every corner, not
+a wider limit.

@@ -372,14 +372,25 @@ together.
 
 Load decks integrate with Gear: with the trapezoidal rule the transistor pad
 into a line carrying DC into a split termination stops at "Timestep too small"
-in the steady state. They also set `trtol=1` (ngspice's default is 7), i.e. a
-seven times tighter truncation-error estimate: at the max corner the 16 mA
-and 30 mA pads into 50 Ω lines (line50_5p, line50_split100) stopped at
-"Timestep too small" in the steady state with the default, as did a few
-study loads at typ (vtt50_line at 3.3 V/27 °C, line50_5p and vtt60_line at
-1.8 V). With `trtol=1` every one of them runs, and delays and slews move by
-at most 0.1 %. It is a tighter setting, the same for every deck and both
-sides of every comparison, never a retry. Both sides of every comparison use
+in the steady state. Each lossless line (T element) of a load gets the
+breakpoint tolerance `rel=10` (ngspice's default is 1) unless the load sets
+its own: with the default, a line carrying DC sets breakpoints on numerical
+noise in the steady state, each forces a tiny step, the noise over that step
+sets the next, and the run stops at "Timestep too small". That stopped the
+16 mA and 30 mA pads into line50_5p and line50_split100 at the max corner,
+the 30 mA pad into line50_split100 at typ 2.8 V and several study loads. The
+10 ps step limit of every load deck resolves each edge without those
+breakpoints: `rel=10`, `abs=1e9` and `abs=1e12` give the same delays and
+slews to seven digits, within 0.1 % of a default run that finishes, and
+each such deck runs about three times faster. The decks show the setting on
+the line. Load decks also set `trtol=1` (ngspice's default is 7): a seven
+times tighter truncation-error estimate. With the default, the 4 mA pad at
+the slow Liberty's conditions (3.0 V, 125 °C) into a plain 2 pF stopped at
+"Timestep too small" right where c2p starts its edge after a long steady
+state; `trtol=1` (or 3, or `chgtol=1e-16`) runs it, and delays and slews
+move by at most 0.1 %. Both settings are the same for every load deck and
+both sides of every comparison, never a retry.
+Both sides of every comparison use
 the same deck options.
 
 Runs go out over joblib worker processes, cores − 1 of them (all cores under
@@ -443,6 +454,10 @@ fresh cache each session, so CI never reuses an old result.
   C_comp's min and max are the smaller and larger of the corners';
 - a planted fault: min and max columns exchanged (ranges kept), played at
   min and at max, must fail by value on delays, `[Pullup]` and `[Pulldown]`;
+- beyond the matrix (`tests/conftest.py`, `EXTRA`): the 4 mA pad at 2.8 V
+  nominal, merged from its three corners, played at max on the three line
+  loads, where it was measured out of tolerance (KNOWN_GAPS.md); its rows are
+  held like the matrix's;
 - the options: supply tolerance and temperatures set the corners; bad
   values, and a merge of two typ files or two pads, get one line and exit 2;
   `make -n -j3 ibis` plans one rule per pad × corner and one merge per pad;
