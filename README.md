@@ -422,8 +422,10 @@ fresh cache each session, so CI never reuses an old result.
   fourteen loads cover every variant: lumped 1, 4, 10 and 15 pF; lines with and
   without a series resistor, short and long; three mid-rail terminations (one
   behind a line, one behind 1 nH); 50 Ω to ground; a pull-up; a strong and a
-  weak pull-down. All 14 loads run on all four drivers: the 60-minute budget
-  on 2 cores does not call for a sample;
+  weak pull-down. All 14 loads run on all four drivers in all three corners
+  at both supplies: the whole run takes about 26 minutes on 2 cores (3,000
+  ngspice runs, 2,500 CPU s), so the 60-minute budget does not call for a
+  sample of loads;
 - the receivers' Vinl/Vinh against the independent fine DC run, and the
   same file with both thresholds doubled, halved or exchanged, which must fail
   by value; the 2 mV gate just inside and just past;
