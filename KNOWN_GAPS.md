@@ -74,7 +74,10 @@ left it: at max, 2.8 V nominal, Ku ends at -0.046 and Kd at 0.952 instead of
 settles at -34 mV, not 0, so its 20 % level lies 27 mV lower and, on the
 line's staircase, is crossed one step later: the falling slew into
 line65_1n_2p comes out 1.36 ns short of the transistor's 8.29 ns. The same
-variant at 2.5 and 3.3 V is within 4.8 %. Closing it needs the solve to end
-each edge in the driver's own DC state (Ku, Kd = 0, 1 once the waveforms have
-settled) or a pair whose end points lie apart, studied in every corner, not
-a wider limit.
+variant at 2.5 and 3.3 V is within 4.8 %. Forcing Ku, Kd to 0, 1 over the
+tail where both waveforms have settled (within 0.1 % of their swing) was
+tried and does not close it (-16.79 %), and it brought the typ staircase row
+of (b) back (line65_1n_2p falling delay at 2.5 V, -5.81 %): the coefficients
+are off before the waveforms settle too. Closing it needs a falling pair
+whose end points lie apart on the pulldown curve, studied in every corner,
+not a wider limit.
