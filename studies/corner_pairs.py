@@ -6,11 +6,13 @@ same pad, classes and supplies, and ranks each edge's pairs by their worst
 bound at any corner is no candidate).  One merged file carries one set of
 fixtures for all three columns, so a pair must serve all three.
 
-    for c in typ min max; do PYTHONPATH=. python3 studies/fixture_pairs.py \\
-        --pad sg13g2_IOPadInOut30mA --classes pulldown_weak --corner $c \\
-        --dump /tmp/pdw_$c.json /tmp/pdw_$c.md 2.5 3.3; done
+    mkdir -p out/study; for c in typ min max; do PYTHONPATH=. python3 \\
+        studies/fixture_pairs.py --pad sg13g2_IOPadInOut30mA --classes pulldown_weak \\
+        --corner $c --dump out/study/pdw_$c.json out/study/pdw_$c.md 2.5 3.3; done
     PYTHONPATH=. python3 studies/corner_pairs.py reports/fixture_study_corners.md \\
-        typ=/tmp/pdw_typ.json min=/tmp/pdw_min.json max=/tmp/pdw_max.json
+        typ=out/study/pdw_typ.json min=out/study/pdw_min.json max=out/study/pdw_max.json
+
+(out/ is the project's ignored output folder: the dumps are bulk results.)
 """
 from __future__ import annotations
 

@@ -14,7 +14,9 @@ and the supplies, and the pair tampad uses.
 
 Options: --pad PAD; --classes a,b (study only the loads the rule puts in those
 classes, at each supply); --detail (per-load errors of the pair tampad uses
-and of the best pair); --dump FILE.json (every error, for later analysis).
+and of the best pair); --dump FILE.json (every error, for later analysis);
+--corner typ|min|max (the corner's own supplies and temperature; the supplies
+given are nominal; studies/corner_pairs.py ranks pairs over the corners).
 A load whose transistor run fails in ngspice or has not settled before the next
 edge (tampad.check.check_settled) is left out of the scores and named in the
 report.

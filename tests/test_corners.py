@@ -264,10 +264,10 @@ def test_beyond_the_matrix(extra_rows, known_gaps):
         ", ".join(closed)
 
 
-def test_make_has_one_rule_per_pad_and_corner():
+def test_make_has_one_rule_per_pad_and_corner(tmp_path):
     """`make -n ibis` plans one tampad ibis per pad x corner and one merge per
     pad; under -j3 each tampad process gets cores/3 ngspice workers."""
-    env = {"PATH": "/usr/bin:/bin", "HOME": "/tmp"}
+    env = {"PATH": os.environ["PATH"], "HOME": str(tmp_path)}
     out = subprocess.run(["make", "-n", "-j3", "ibis", "OUT=/nonexistent/tampad",
                           "IOVDD=2.8"],
                          capture_output=True, text=True, cwd=ROOT, env=env).stdout

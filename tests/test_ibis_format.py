@@ -90,7 +90,7 @@ def _rename_selector(f, new):
 def test_selector_file_writes_lints_and_reads_back():
     f = synthetic()
     text = ibis.write(f)
-    assert ibis.lint(text, f"/tmp/{PAD}.ibs") == []
+    assert ibis.lint(text, f"{PAD}.ibs") == []
     # the selector stands after the [Pin] table and before the first [Model]
     assert (text.index("[Pin]") < text.index("[Model Selector]  synthetic_pad")
             < text.index("[Model]         synthetic_pad_std"))

@@ -273,11 +273,23 @@ def _wave_table(model: str, i: int, ws: dict[str, Waveform]) -> tuple[Table, dic
 
 class _Grids:
     """Common tables, each computed once: every variant of a file has the
-    same I-V tables, and variants share waveforms (the greedy is slow)."""
+    same I-V tables, and variants share waveforms (the greedy is slow).  The
+    cache outlives a merge pass that adds fallbacks; stats name only the
+    tables of the last pass, the ones the file holds."""
 
     def __init__(self):
         self.done: dict = {}
-        self.stats: dict = {"iv": [], "waves": []}
+        self.used: list = []
+
+    def new_pass(self) -> None:
+        self.used = []
+
+    @property
+    def stats(self) -> dict:
+        out: dict = {"iv": [], "waves": []}
+        for key in dict.fromkeys(self.used):
+            out["iv" if key[0] == "iv" else "waves"].append(self.done[key][1])
+        return out
 
     @staticmethod
     def _key(tabs: dict[str, Table]) -> tuple:
@@ -286,19 +298,17 @@ class _Grids:
     def iv(self, kw: str, model: str, tabs: dict[str, Table]) -> Table:
         key = ("iv", kw, self._key(tabs))
         if key not in self.done:
-            self.done[key], s = _iv_table(kw, model, tabs)
-            self.stats["iv"].append(s)
-        return self.done[key]
+            self.done[key] = _iv_table(kw, model, tabs)
+        self.used.append(key)
+        return self.done[key][0]
 
     def wave(self, model: str, i: int, ws: dict[str, Waveform]) -> Table:
         key = ("wave", self._key({c: w.table for c, w in ws.items()}))
         if key not in self.done:
-            self.done[key], s = _wave_table(model, i, ws)
-            self.stats["waves"].append(s)
-        return self.done[key]
+            self.done[key] = _wave_table(model, i, ws)
+        self.used.append(key)
+        return self.done[key][0]
 
-
-# --- the merged model --------------------------------------------------------------
 
 _IV_ATTRS = (("Pulldown", "pulldown"), ("Pullup", "pullup"),
              ("GND Clamp", "gnd_clamp"), ("POWER Clamp", "power_clamp"))
@@ -481,10 +491,11 @@ def merge(files: dict[str, IbisFile]) -> tuple[IbisFile, dict]:
     _check_files(files)
     fallbacks = _fallbacks(files)
     singles = files
+    grids = _Grids()
     while True:
         files = _apply_fallbacks(singles, fallbacks)
         _check_waveforms(files)
-        grids = _Grids()
+        grids.new_pass()
         models = [_merged_model(dict(zip(CORNERS, ms)), grids)
                   for ms in zip(*(files[c].models for c in CORNERS))]
         more = _unbounded(files["typ"], models) - set(fallbacks)

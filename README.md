@@ -390,8 +390,6 @@ the slow Liberty's conditions (3.0 V, 125 °C) into a plain 2 pF stopped at
 state; `trtol=1` (or 3, or `chgtol=1e-16`) runs it, and delays and slews
 move by at most 0.1 %. Both settings are the same for every load deck and
 both sides of every comparison, never a retry.
-Both sides of every comparison use
-the same deck options.
 
 Runs go out over joblib worker processes, cores − 1 of them (all cores under
 CI; set `TAMPAD_JOBS` to choose). Each run gets its own folder and one thread.
