@@ -31,7 +31,7 @@ SOURCES := $(shell find tampad -name '*.py' -o -name '*.j2')
 SETTINGS := iovdd=$(IOVDD) vdd=$(VDD) temp=$(TEMP) tol=$(TOL) hot=$(TEMP_HOT) cold=$(TEMP_COLD)
 CONFIG  := $(OUT)/.settings
 
-.PHONY: setup ibis test clean FORCE
+.PHONY: setup ibis test clean brief-rows FORCE
 # the single-corner files are products too: make must not delete them
 .SECONDARY:
 
@@ -66,6 +66,12 @@ test: $(STAMP)
 	@cat KNOWN_GAPS.md
 	@$(PYTHON) -m pytest -q -rs tests; rc=$$?; \
 	  echo; cat reports/playback.md 2>/dev/null; exit $$rc
+
+# The brief's rows (../shared, beside the clone) into the tests' copy; .ci/run
+# fails when the two differ, a user's `make test` needs only the copy.
+BRIEF_ROWS ?= ../shared/brief-rows.md
+brief-rows:
+	cp $(BRIEF_ROWS) tests/fixtures/brief-rows.md
 
 clean:
 	rm -rf .cache $(OUT)

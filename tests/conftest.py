@@ -4,11 +4,18 @@ Every pad is generated at each supply in its three corners and merged into one
 typ/min/max file, as `make ibis` does; the tests check the merged files.
 
 The cache lives in a folder of this session, so no result of an earlier run is
-reused.  Without the kit, kit tests stand aside as 'nokit' (and only then).
+reused.  The kit and ngspice are on every machine that runs the tests: without
+either the session stops at once with one line, and nothing stands aside.
+
+A test names the rows of ../shared/brief-rows.md it proves with
+`@pytest.mark.proves("uc1.iv", ...)`; tests/test_brief_rows.py holds every id to
+a KNOWN_GAPS.md row or such a test.
 """
 from __future__ import annotations
 
 import os
+import resource
+import shutil
 import time
 from pathlib import Path
 
@@ -35,10 +42,36 @@ EXTRA = (("sg13g2_IOPadOut4mA", 2.8, "max",
           ("line50_5p", "line50_series22_5p", "line65_1n_2p")),)
 REPORT: dict = {}
 _T0 = time.perf_counter()
+_T0_EPOCH = time.time()
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "kit: needs the ihp-sg13g2 kit")
+    config.addinivalue_line("markers", "proves(*ids): the rows of the brief "
+                            "(tests/fixtures/brief-rows.md) this test proves")
+    config.addinivalue_line("markers", "last: runs after every other test (it "
+                            "reads what the whole session spent)")
+
+
+def machine_problem() -> str | None:
+    """Why this machine cannot run the tests, in one line (None: it can)."""
+    try:
+        kit.kit_dir()
+    except (kit.KitError, kit.InputError) as e:
+        return f"tampad tests: {e} (the kit is on every machine that runs the tests)"
+    if shutil.which(ngspice.NGSPICE) is None:
+        return (f"tampad tests: ngspice ('{ngspice.NGSPICE}') is not on the PATH "
+                "(ngspice 45 is on every machine that runs the tests)")
+    return None
+
+
+def pytest_sessionstart(session):
+    problem = machine_problem()
+    if problem:
+        pytest.exit(problem, returncode=2)
+
+
+def pytest_collection_modifyitems(config, items):
+    items.sort(key=lambda it: it.get_closest_marker("last") is not None)
 
 
 @pytest.fixture(scope="session", autouse=True)
@@ -48,13 +81,7 @@ def fresh_cache(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def needs_kit():
-    if not kit.kit_available():
-        pytest.skip("nokit: ihp-sg13g2 is not installed under $PDK_ROOT")
-
-
-@pytest.fixture(scope="session")
-def corner_files(needs_kit, tmp_path_factory) -> dict[tuple[str, float, str], Path]:
+def corner_files(tmp_path_factory) -> dict[tuple[str, float, str], Path]:
     """Single-corner files of every pad at both nominal supplies, each corner
     at its own supplies and temperature (vdd 1.2 V, 25 C nominal), as one
     batch of ngspice runs."""
@@ -102,7 +129,7 @@ def playback_rows(all_models, plots) -> dict[tuple[str, float, str], list]:
 
 
 @pytest.fixture(scope="session")
-def extra_rows(needs_kit, tmp_path_factory) -> dict[tuple[str, float, str], list]:
+def extra_rows(tmp_path_factory) -> dict[tuple[str, float, str], list]:
     """EXTRA: each pad merged from its three corners at that supply, played
     at the corner on those loads (delays and slews only)."""
     out = {}
@@ -122,8 +149,9 @@ def gap_id(pad: str, v: float, what: str, corner: str = "typ") -> str:
 
 
 def judge(rows_by_key: dict, known_gaps: dict) -> tuple[list, list, dict]:
-    """Every gated row within tolerance, or a KNOWN_GAPS row no worse than
-    recorded: (failures, gaps now met, rows marked for the report)."""
+    """Every gated row within tolerance, or a KNOWN_GAPS row exactly as
+    recorded (signed, at its digits; gaps.hold): (failures, gaps now met, rows
+    marked for the report)."""
     failures, closed, marked = [], [], {}
     for (pad, v, c), rows in sorted(rows_by_key.items()):
         print(f"\n{pad}, iovdd = {v} V nominal, {c}\n" + check.table(rows))
@@ -133,15 +161,14 @@ def judge(rows_by_key: dict, known_gaps: dict) -> tuple[list, list, dict]:
                 out.append((r, "info: default variant"))
                 continue
             gid = gap_id(pad, v, r.what, c)
-            err = 100 * abs(r.rel)
+            err = 100 * r.rel
             if gid in known_gaps:
-                out.append((r, f"known gap (recorded {known_gaps[gid]:g} %)"))
-                # held at the precision the row records (two decimals)
-                if round(err, 2) > known_gaps[gid]:
-                    failures.append(f"{gid}: {err:.2f} % is worse than the recorded "
-                                    f"{known_gaps[gid]:g} %")
+                g = known_gaps[gid]
+                out.append((r, f"known gap (recorded {g.measured:+g} %)"))
                 if r.ok:
                     closed.append(gid)
+                elif (why := gaps.hold(g, err)) is not None:
+                    failures.append(why)
             else:
                 out.append((r, "ok" if r.ok else "FAIL"))
                 if not r.ok:
@@ -152,15 +179,30 @@ def judge(rows_by_key: dict, known_gaps: dict) -> tuple[list, list, dict]:
 
 
 @pytest.fixture(scope="session")
-def known_gaps() -> dict[str, float]:
-    return gaps.load()
+def known_gaps() -> dict[str, gaps.Gap]:
+    """The figure rows of KNOWN_GAPS.md."""
+    return {k: g for k, g in gaps.load().items() if g.built}
+
+
+def session_cpu() -> float:
+    """CPU seconds this session has spent: the test process, its children,
+    and the ngspice runs of the joblib workers."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+            + ngspice.STATS.worker_cpu_s)
+
+
+def session_wall() -> float:
+    return time.perf_counter() - _T0
 
 
 def pytest_sessionfinish(session, exitstatus):
     if not REPORT:
         return
     REPORT["stats"] = ngspice.STATS
-    REPORT["session_wall"] = time.perf_counter() - _T0
+    REPORT["session_wall"] = session_wall()
+    REPORT["session_cpu"] = session_cpu()
     REPORT["jobs"] = ngspice.n_jobs()
     (ROOT / "reports").mkdir(exist_ok=True)
     (ROOT / "reports" / "playback.md").write_text(report.render(REPORT))

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from tampad.models import ibis, merge
-from tampad.models.merge import MERGE_AIM, WAVE_AIM, MergeError
+from tampad.models.merge import MergeError
 from tampad.models.tables import iv_tolerance
 
 CORNERS = ("typ", "min", "max")
@@ -29,6 +29,9 @@ VARIANTS = {
               ("falling", 1e3, 1.0, 1e-12), ("falling", 1e6, 0.0, 1e-12)],
 }
 NA3 = {"min": None, "max": None}
+# README: the merged I-V column misses each corner's own table by at most 2 %
+# of the I-V tolerance; a waveform thinned to 1000 points by 1e-4 of its swing.
+MERGE_AIM, WAVE_AIM = 0.02, 1e-4
 
 
 @pytest.fixture(autouse=True)

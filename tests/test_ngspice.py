@@ -25,19 +25,19 @@ def _deck(text, name="t"):
                         else ())
 
 
-def test_failed_run_names_the_deck(needs_kit):
+def test_failed_run_names_the_deck():
     bad = GOOD.replace("R2 b 0 1k", "X2 b 0 no_such_subckt")
     with pytest.raises(ngspice.SimulationError, match="deck 'broken divider'"):
         ngspice.run(_deck(bad, "broken divider"))
 
 
-def test_missing_measure_is_an_error(needs_kit):
+def test_missing_measure_is_an_error():
     d = ngspice.Deck("no measure", GOOD, measures=("vout",))
     with pytest.raises(ngspice.SimulationError, match="vout"):
         ngspice.run(d)
 
 
-def test_cache_is_keyed_by_deck_text(needs_kit):
+def test_cache_is_keyed_by_deck_text():
     d = ngspice.Deck("divider", GOOD)
     a = ngspice.run(d)
     b = ngspice.run(d)
@@ -46,7 +46,7 @@ def test_cache_is_keyed_by_deck_text(needs_kit):
     assert not c.cached
 
 
-def test_a_failed_batch_keeps_what_finished(needs_kit):
+def test_a_failed_batch_keeps_what_finished():
     good = ngspice.Deck("divider 3k", GOOD.replace("1k", "3k"))
     ngspice.run(good)
     bad = ngspice.Deck("broken", GOOD.replace("R2 b 0 1k", "X2 b 0 nothing"))
@@ -55,7 +55,7 @@ def test_a_failed_batch_keeps_what_finished(needs_kit):
     assert ngspice.run(good).cached
 
 
-def test_wrong_pdk_is_caught_even_though_ngspice_exits_0(needs_kit, monkeypatch):
+def test_wrong_pdk_is_caught_even_though_ngspice_exits_0(monkeypatch):
     """A model that fails to load must not pass as a run."""
     cond = measure.Conditions(PAD, iovdd=3.3)
     d = measure.ccomp_deck(cond)

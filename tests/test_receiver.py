@@ -32,6 +32,7 @@ def _rows(f: ibis.IbisFile, r: ngspice.Result, col: str = "typ",
     return check.threshold_rows(g, r, col)
 
 
+@pytest.mark.proves("uc1.thresholds")
 @pytest.mark.parametrize("pad", RECEIVERS)
 def test_thresholds_catch_a_factor_of_two_and_a_swap(all_models, pad):
     """Each column's Vinl/Vinh pass against an independent DC run at its
@@ -49,12 +50,27 @@ def test_thresholds_catch_a_factor_of_two_and_a_swap(all_models, pad):
             assert len(rows) == 2 and not any(x.within for x in rows), (col, change, rows)
 
 
-@pytest.mark.parametrize("err,ok", [(0.99, True), (1.01, False), (-0.99, True),
-                                    (-1.01, False)])
+class _Transfer:
+    """A receiver transfer as ngspice writes it: logistic, gain 4 at 0.6 V."""
+    def __init__(self):
+        import numpy as np
+        v = np.arange(0, 1.2, check.VIN_STEP)
+        self.data = {"vin.txt": {"v-sweep": v,
+                                 "v(p2c)": 1 / (1 + np.exp(-16 * (v - 0.6)))}}
+
+
+@pytest.mark.parametrize("err,ok", [(1.99e-3, True), (2.01e-3, False),
+                                    (-1.99e-3, True), (-2.01e-3, False)])
 def test_threshold_limit_at_its_edges(err, ok):
-    """2 mV either way: a threshold just inside passes, just past fails."""
-    r = check.Row("receiver Vinl", 0.6, 0.6 + err * check.VIN_ABS, check.VIN_ABS, "V")
-    assert r.within == ok
+    """2 mV either way, on Vinl and on Vinh: just inside passes, just past fails."""
+    r = _Transfer()
+    lo, hi = check.unity_gain_points(r.data["vin.txt"]["v-sweep"],
+                                     r.data["vin.txt"]["v(p2c)"])
+    m = type("M", (), {"vinl_at": lambda self, c: lo + err,
+                       "vinh_at": lambda self, c: hi - err})()
+    f = type("F", (), {"model": m})()
+    rows = check.threshold_rows(f, r)
+    assert [x.within for x in rows] == [ok, ok]
 
 
 def test_unity_gain_points_of_a_known_transfer():

@@ -1,7 +1,9 @@
 """The spine: generate every pad, read, peer-read, play back, compare with the kit."""
 from __future__ import annotations
 
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,14 +13,15 @@ from tampad.kits import kit
 from tampad.models import ibis, variants
 from tampad.verify import check, loads, peer, reference
 
-from conftest import (CORNERS, DRIVERS, LOADS, PAD, PADS, REPORT, SUPPLIES, TEMP, VDD,
-                      gap_id, judge)
+from conftest import (_T0_EPOCH, CORNERS, DRIVERS, LOADS, PAD, PADS, REPORT, SUPPLIES,
+                      TEMP, VDD, gap_id, judge)
 
 E_NUM = re.compile(r"^[-+]?\d\.\d+E[-+]\d{2}$")
 TABLES = ("[Pulldown]", "[Pullup]", "[GND Clamp]", "[POWER Clamp]",
           "[Rising Waveform]", "[Falling Waveform]")
 
 
+@pytest.mark.proves("uc1.files", "uc1.corners", "uc1.ranges")
 def test_generation_writes_lowercase_file_named_as_file_name(all_models, corner_files):
     """Single-corner files <pad>_<corner>.ibs, merged <pad>.ibs: each named as
     its [File Name]; each corner at its own supplies and temperature (min:
@@ -44,6 +47,19 @@ def test_generation_writes_lowercase_file_named_as_file_name(all_models, corner_
             assert float(f.facts[f"vdd.{c}"]) == pytest.approx(k * VDD)
             for sec in kit.CORNERS[c].values():
                 assert sec in f.notes
+
+
+@pytest.mark.proves("ci.fresh")
+def test_models_are_written_afresh(all_models, tmp_path_factory):
+    """The models under test come from this session's own ngspice runs: the
+    cache is a folder of this session, and every result in it and every file
+    was written after the session began, by fresh runs."""
+    cache = Path(os.environ["TAMPAD_CACHE"])
+    assert tmp_path_factory.getbasetemp() in cache.parents
+    results = list((cache / "results").glob("*.npz"))
+    assert results and all(p.stat().st_mtime >= _T0_EPOCH for p in results)
+    assert all(p.stat().st_mtime >= _T0_EPOCH for p in all_models.values())
+    assert ngspice.STATS.runs > ngspice.STATS.cached
 
 
 def _numbers_are_e_notation(text: str) -> None:
@@ -76,10 +92,13 @@ def test_file_format(all_models, pad):
         f = ibis.parse(text)
         m = f.model
         assert f.ibis_ver == "7.0" and {x.model_type for x in f.models} == {kind}
-        assert 0 < m.c_comp["min"] <= m.c_comp["typ"] <= m.c_comp["max"] < 2e-12
+        # a pad of a few hundred fF (the order of the columns is the merge's
+        # rule, proved in test_corners and test_merge)
+        assert all(0 < m.c_comp[c] < 2e-12 for c in CORNERS)
         _iv_spans(m)
         _numbers_are_e_notation(text)
-        assert "diodes.lib" in f.notes and "tt" in f.notes
+        assert ("run-time copy of diodes.lib without the transit time tt on the "
+                "darea and dparea models") in " ".join(f.notes.split())
         lines = text.splitlines()
         # sub-parameters only where the Model_type has them
         assert any(ln.startswith("Enable") for ln in lines) == (kind == "I/O")
@@ -138,15 +157,25 @@ def test_notes_say_how_the_driver_is_held_off(all_models):
             assert "Driver off" not in notes and "Pullup" not in notes
 
 
-def test_peer_parser_reports(all_models):
-    """pyibis-ami's complaints are printed and reported, not gated on."""
+@pytest.mark.proves("uc1.peer")
+def test_peer_parser_reads_every_file(all_models):
+    """pyibis-ami reads every file: its name, component, every [Model] and the
+    [Model Selector].  Its complaints are printed and reported, not gated on."""
     out = {}
     for (pad, v), p in sorted(all_models.items()):
-        out[f"iovdd {v} V: {p.name}"] = c = peer.complaints(p)
-        print(f"pyibis-ami on {p.name} at {v} V:", c or "no complaints")
+        got = peer.read(p)
+        f = ibis.read(p)
+        out[f"iovdd {v} V: {p.name}"] = got.complaints
+        print(f"pyibis-ami on {p.name} at {v} V:", got.complaints or "no complaints")
+        assert got.file_name == p.name, (p.name, got.complaints)
+        assert got.components == [pad]
+        assert got.models == sorted(m.name for m in f.models)
+        assert got.selectors == ([pad] if f.selector else [])
     REPORT["peer"] = out
 
 
+@pytest.mark.proves("uc1.playback", "uc1.iv", "uc1.driver-tables", "uc1.thresholds",
+                     "uc1.corners", "ci.playback")
 def test_playback_within_tolerance(playback_rows, known_gaps):
     """Every driver on every load in tests/cases/loads, and every pad's I-V and
     thresholds, at both supplies, each corner's column at that corner.  A row
@@ -183,6 +212,7 @@ def test_every_playback_gap_row_names_a_real_measure(playback_rows, extra_rows,
     assert not stale, f"KNOWN_GAPS.md rows with no such measure: {stale}"
 
 
+@pytest.mark.proves("ci.kit-median")
 def test_kit_reference_delay(all_models):
     """Every driver's c2p -> pad delay into the Liberty's loads vs the kit's
     typ Liberty, at its own conditions (3.3 V, 1.2 V, 25 C), from the merged
@@ -193,20 +223,20 @@ def test_kit_reference_delay(all_models):
         f = ibis.read(all_models[(pad, 3.3)])
         rows = reference.compare(f, corner="typ")
         assert len(rows) == 2 * len(reference.c2p_arc(pad).load) >= 8
-        med = float(np.median([abs(c.rel) for c in rows]))
+        med = reference.median_error(rows)
         for c in rows:
             print(f"{pad} {c.load * 1e12:4g} pF {c.edge}: Liberty "
                   f"{c.liberty * 1e12:7.1f} ps, transistor {c.transistor * 1e12:7.1f} "
                   f"ps, model {c.model * 1e12:7.1f} ps, {100 * c.rel:+.1f} %")
         print(f"{pad}: median |model vs Liberty| {100 * med:.1f} %")
         out[(pad, "typ")] = rows
-        if med > reference.MEDIAN_REL:
+        if not reference.median_within(rows):
             bad.append(f"{pad}: median {100 * med:.1f} %")
     REPORT.setdefault("reference", {}).update(out)
     assert not bad, bad
 
 
-def test_drive_strength_ranking(needs_kit):
+def test_drive_strength_ranking():
     """Source current at 0 V (driver high) and sink current at VDD (driver low),
     as the kit's drive-strength study defines them, at 3.3 V typ: in the order of
     the ratings and each within 15 % of its own."""
@@ -238,7 +268,7 @@ def test_disabled_bench_matches_the_sibling(all_models, pad):
         a, b = (r.data["iv.txt"] for r in ngspice.run_many([own, sib]))
         assert np.array_equal(a["v-sweep"], b["v-sweep"])
         for col in ("ipad", "ignd"):
-            lim = np.maximum(check.BENCH_REL * np.abs(a[col]), check.BENCH_ABS)
+            lim = check.bench_limit(a[col])
             ratio = np.abs(b[col] - a[col]) / lim
             worst[(v, col)] = float(ratio.max())
             assert ratio.max() <= 1.0, (v, col, a["v-sweep"][ratio.argmax()])
@@ -246,15 +276,27 @@ def test_disabled_bench_matches_the_sibling(all_models, pad):
     print(pad, {k: f"{x:.3f} of the limit" for k, x in worst.items()})
 
 
-def test_planted_fault_fails_by_value(models, playback_rows):
-    """Rising and falling waveforms exchanged: check must fail on a delay or a
-    slew, with every run finishing."""
+@pytest.mark.proves("fault.rise-fall")
+def test_rising_and_falling_exchanged_fail_by_value(models, playback_rows):
+    """The planted fault: [Rising Waveform] and [Falling Waveform] exchanged in
+    every [Model].  The model then switches the wrong way on each c2p edge, so
+    on every load both edges' delays are out of tolerance (the runs finish:
+    ngspice raises on any that does not), where the untouched file passed."""
     f = ibis.read(models[3.3])
-    for w in f.model.waveforms:
-        w.edge = "falling" if w.edge == "rising" else "rising"
+    for m in f.models:
+        for w in m.waveforms:
+            w.edge = "falling" if w.edge == "rising" else "rising"
     bad = ibis.parse(ibis.write(f))
-    rows = check.run_loaded(bad, check.conditions(bad), [loads.read(p) for p in LOADS],
-                            with_iv=False)
-    assert rows and all(np.isfinite(r.model) for r in rows)
-    assert any(not r.ok for r in rows)
-    print(f"planted fault: {sum(not r.ok for r in rows)} of {len(rows)} rows out")
+    lds = [loads.read(p) for p in LOADS]
+    rows = [r for r in check.run_loaded(bad, check.conditions(bad), lds, with_iv=False)
+            if r.gated]
+    good = {r.what: r for r in playback_rows[(PAD, 3.3, "typ")] if r.gated}
+    out = {r.what for r in rows if not r.within}
+    for ld in lds:
+        for p in ld.probes:
+            for edge in ("rise", "fall"):
+                what = f"{ld.name} {p.label} delay {edge}"
+                assert good[what].within, what
+                assert what in out, (what, check.table(rows))
+    REPORT["rise_fall_fault"] = [r for r in rows if not r.within]
+    print(f"planted fault: {len(out)} of {len(rows)} rows out")

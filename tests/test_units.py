@@ -104,10 +104,10 @@ def test_switching_counts_c_fixture():
 
 
 def test_condition_gate_at_its_edge():
-    """A 2x2 system just above the singular-value ratio is solved, just below
-    it is held."""
-    for ratio, ok in ((1.01 * playback.CONDITION, True),
-                      (0.99 * playback.CONDITION, False)):
+    """The solve is regularised at 1 % of the edge's largest singular value
+    (README): a 2x2 system just above that ratio is solved, just below it is
+    held."""
+    for ratio, ok in ((0.0101, True), (0.0099, False)):
         a = np.array([[[1.0, 0.0], [0.0, ratio]]])
         assert playback.well_conditioned(a)[0] == ok
 
@@ -167,11 +167,12 @@ def test_load_probes():
 
 @pytest.mark.parametrize("args,msg", [
     (["--pad", "sg13g2_IOPadBogus"], "unknown pad"),
-    (["--pad", "sg13g2_IOPadInOut30mA", "--kit", "gf180mcuD"], "unknown kit"),
+    (["--pad", "sg13g2_IOPadInOut30mA", "--kit", "nokit"], "unknown kit 'nokit'"),
     (["--pad", "sg13g2_IOPadInOut30mA", "--iovdd", "5.0"], "outside what the pad"),
     (["--pad", "sg13g2_IOPadInOut30mA", "--vdd", "1.8"], "outside what the core"),
     (["--pad", "sg13g2_IOPadInOut30mA", "--corner", "slowest"], "unknown corner"),
 ])
+@pytest.mark.proves("ci.nokit")
 def test_bad_requests_exit_nonzero(args, msg, tmp_path):
     p = subprocess.run([sys.executable, "-m", "tampad", "ibis", *args, "-o",
                         str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
@@ -180,6 +181,32 @@ def test_bad_requests_exit_nonzero(args, msg, tmp_path):
     assert not list(tmp_path.iterdir())
 
 
+@pytest.mark.proves("ci.nokit")
 def test_unknown_kit_is_named():
-    with pytest.raises(kit.InputError, match="unknown kit"):
-        kit.kit_dir("sky130A")
+    with pytest.raises(kit.InputError, match="unknown kit 'nokit'"):
+        kit.kit_dir("nokit")
+
+
+def _pytest_with(tmp_path, **env):
+    """This suite's own start, on a machine changed by env."""
+    import os
+    e = dict(os.environ, **env)
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "tests/test_units.py", "-k", "test_ibis_numbers"],
+                          capture_output=True, text=True, cwd=ROOT, env=e)
+
+
+@pytest.mark.parametrize("env,says", [
+    ({"PDK_ROOT": "{tmp}"}, "kit ihp-sg13g2 is not installed under $PDK_ROOT"),
+    ({"TAMPAD_NGSPICE": "{tmp}/ngspice"}, "ngspice ('{tmp}/ngspice') is not on the PATH"),
+])
+def test_a_machine_without_the_kit_or_ngspice_fails_at_once(tmp_path, env, says):
+    """The kit and ngspice are on every machine that runs the tests: without
+    either the run fails with one line naming what is missing, and runs no
+    test (nothing stands aside as skipped)."""
+    p = _pytest_with(tmp_path, **{k: v.format(tmp=tmp_path) for k, v in env.items()})
+    out = p.stdout + p.stderr
+    assert p.returncode == 2, out
+    # pytest shows its exit reason on stdout and on stderr: nothing else
+    lines = [ln for ln in out.splitlines() if ln.strip()]
+    assert lines and all(says.format(tmp=tmp_path) in ln for ln in lines), out

@@ -23,35 +23,39 @@ def _fig(r_th=OPEN, v_th=math.nan, z=50.0):
     return LoadFigures(r_th, v_th, z, 400e6)
 
 
+# The rule's thresholds as README.md (and every file's [Notes]) state them:
+# no DC path above 1 kOhm, light above Z = 140 Ohm, a mid-rail bias weaker
+# than 200 Ohm counts as none, the mid band 25-75 % of VDD, term50 up to
+# 65 Ohm, std up to 100 Ohm, pulldown up to 250 Ohm.
 @pytest.mark.parametrize("fig,want", [
     # no DC path: light or line by the impedance around the knee
-    (_fig(z=variants.Z_LIGHT * 1.01), "light"),
-    (_fig(z=variants.Z_LIGHT * 0.99), "line"),
+    (_fig(z=140 * 1.01), "light"),
+    (_fig(z=140 * 0.99), "line"),
     # a weak pull counts as no DC path; just stronger, it is a pull
-    (_fig(variants.R_WEAK * 1.01, 0.0, 50.0), "line"),
-    (_fig(variants.R_WEAK * 0.99, 0.0, 50.0), "pulldown_weak"),
-    (_fig(variants.R_WEAK * 1.01, VDD, 500.0), "light"),
-    (_fig(variants.R_WEAK * 0.99, VDD, 500.0), "pullup"),
+    (_fig(1e3 * 1.01, 0.0, 50.0), "line"),
+    (_fig(1e3 * 0.99, 0.0, 50.0), "pulldown_weak"),
+    (_fig(1e3 * 1.01, VDD, 500.0), "light"),
+    (_fig(1e3 * 0.99, VDD, 500.0), "pullup"),
     # pulls to a rail: as strong as the std fixture, or weaker, down or up
-    (_fig(variants.R_STD * 0.99, 0.0), "std"),
-    (_fig(variants.R_STD * 1.01, 0.0), "pulldown"),
-    (_fig(variants.R_STD * 0.99, VDD), "std"),
-    (_fig(variants.R_STD * 1.01, VDD), "pullup"),
-    (_fig(variants.R_PULLDOWN_SPLIT * 0.99, 0.0), "pulldown"),
-    (_fig(variants.R_PULLDOWN_SPLIT * 1.01, 0.0), "pulldown_weak"),
+    (_fig(100 * 0.99, 0.0), "std"),
+    (_fig(100 * 1.01, 0.0), "pulldown"),
+    (_fig(100 * 0.99, VDD), "std"),
+    (_fig(100 * 1.01, VDD), "pullup"),
+    (_fig(250 * 0.99, 0.0), "pulldown"),
+    (_fig(250 * 1.01, 0.0), "pulldown_weak"),
     # mid-rail terminations: strong, weaker, and too weak to hold the pad
-    (_fig(variants.R_TERM_SPLIT * 0.99, VDD / 2), "term50"),
-    (_fig(variants.R_TERM_SPLIT * 1.01, VDD / 2), "term100"),
-    (_fig(variants.R_TERM_MAX * 0.99, VDD / 2), "term100"),
-    (_fig(variants.R_TERM_MAX * 1.01, VDD / 2, 50.0), "line"),
-    (_fig(variants.R_TERM_MAX * 1.01, VDD / 2, 150.0), "light"),
+    (_fig(65 * 0.99, VDD / 2), "term50"),
+    (_fig(65 * 1.01, VDD / 2), "term100"),
+    (_fig(200 * 0.99, VDD / 2), "term100"),
+    (_fig(200 * 1.01, VDD / 2, 50.0), "line"),
+    (_fig(200 * 1.01, VDD / 2, 150.0), "light"),
     # the mid band's edges, low and high
-    (_fig(50.0, VDD * (variants.MID_BAND[0] + 0.01)), "term50"),
-    (_fig(50.0, VDD * (variants.MID_BAND[0] - 0.01)), "std"),
-    (_fig(50.0, VDD * (variants.MID_BAND[1] - 0.01)), "term50"),
-    (_fig(50.0, VDD * (variants.MID_BAND[1] + 0.01)), "std"),
-    (_fig(150.0, VDD * (variants.MID_BAND[0] - 0.01)), "pulldown"),
-    (_fig(150.0, VDD * (variants.MID_BAND[1] + 0.01)), "pullup"),
+    (_fig(50.0, VDD * (0.25 + 0.01)), "term50"),
+    (_fig(50.0, VDD * (0.25 - 0.01)), "std"),
+    (_fig(50.0, VDD * (0.75 - 0.01)), "term50"),
+    (_fig(50.0, VDD * (0.75 + 0.01)), "std"),
+    (_fig(150.0, VDD * (0.25 - 0.01)), "pulldown"),
+    (_fig(150.0, VDD * (0.75 + 0.01)), "pullup"),
 ])
 def test_rule_at_its_edges(fig, want):
     assert variants.choose(fig, VDD) == want
@@ -90,6 +94,7 @@ def test_load_figures_against_hand_values(models):
     assert got[0].z_band == pytest.approx(math.exp(np.mean(np.log(zs))), rel=0.02)
 
 
+@pytest.mark.proves("uc1.waveforms")
 @pytest.mark.parametrize("pad", DRIVERS)
 def test_each_variant_replays_its_own_fixtures(all_models, pad):
     """Every variant into the fixtures it was built from, within 0.5 %."""
@@ -102,14 +107,16 @@ def test_each_variant_replays_its_own_fixtures(all_models, pad):
         worst[(pad, v)] = max(rows, key=lambda r: abs(r.rel))
 
 
-@pytest.mark.parametrize("lo,hi,ok", [
-    (playback.K_BOUNDS[0] + 1e-3, playback.K_BOUNDS[1] - 1e-3, True),
-    (playback.K_BOUNDS[0] - 1e-3, 1.0, False),
-    (0.0, playback.K_BOUNDS[1] + 1e-3, False)])
-def test_k_bounds_at_their_edges(lo, hi, ok):
-    t = np.linspace(0, 1e-9, 5)
-    s = playback.Switching(t, np.array([0, lo, 0.5, 1, 1.0]),
-                           np.array([1, 0.5, hi, 0, 0.0]), 0)
+# Ku/Kd must stay within -0.25..1.25 (README): just inside passes, just past
+# fails, below and above, in Ku and in Kd.
+@pytest.mark.parametrize("ku_ext,kd_ext,ok", [
+    ((-0.249, 1.249), (-0.249, 1.249), True),
+    ((-0.251, 1.0), (0.0, 1.0), False), ((0.0, 1.251), (0.0, 1.0), False),
+    ((0.0, 1.0), (-0.251, 1.0), False), ((0.0, 1.0), (0.0, 1.251), False)])
+def test_k_bounds_at_their_edges(ku_ext, kd_ext, ok):
+    t = np.linspace(0, 1e-9, 6)
+    s = playback.Switching(t, np.array([0, ku_ext[0], 0.5, ku_ext[1], 1, 1.0]),
+                           np.array([1, kd_ext[1], 0.5, kd_ext[0], 0, 0.0]), 0)
     assert playback.k_within(s) == ok
 
 
@@ -152,61 +159,56 @@ def test_a_wrong_variant_fails_by_value(models):
     print(check.table(out))
 
 
-@pytest.mark.parametrize("frac,ok", [(0.99, True), (1.01, False), (-0.99, True),
-                                     (-1.01, False)])
-def test_own_fixture_limit_at_its_edges(frac, ok):
-    """The 0.5 % a variant must replay its own fixtures within, early and late."""
+@pytest.mark.parametrize("model,ok", [(1.00499e-9, True), (1.00501e-9, False),
+                                      (0.99501e-9, True), (0.99499e-9, False)])
+def test_own_fixture_limit_at_its_edges(model, ok):
+    """The 0.5 % a variant must replay its own fixtures within, late and early."""
     t = 1e-9
-    r = check.Row("fixture", t, t * (1 + frac * check.FIXTURE_REL),
-                  check.FIXTURE_REL * t, "s")
+    r = check.Row("fixture", t, model, check.fixture_limit(t), "s")
     assert r.within == ok and r.ok == ok
 
 
-@pytest.mark.parametrize("pad", DRIVERS)
-def test_fallback_exactly_where_the_own_pair_leaves_the_bound(corner_files,
-                                                              all_models, pad):
-    """In each single-corner file, a variant's edge carries the standard pair if
-    and only if its own pair's Ku/Kd, from the characterised waveforms, leave
-    K_BOUNDS on this pad at that corner; the merged file falls back wherever
-    any corner did (one set of fixtures serves all three columns)."""
-    import copy
+def _overshoot(t, lo, hi):
+    """0 -> 1 with an excursion to lo before the edge and one to hi at its
+    end, settling at 1 (what a pair the pad cannot tell apart gives)."""
+    k = np.clip((t - 0.4e-9) / 0.3e-9, 0, 1)
+    dip = np.exp(-((t - 0.2e-9) / 0.05e-9) ** 2)
+    bump = np.exp(-((t - 0.7e-9) / 0.1e-9) ** 2)
+    return k + lo * dip + (hi - 1) * bump
 
-    from tampad.characterise import measure
-    from tampad.models import tables
-    for v, c in itertools.product(SUPPLIES, CORNERS):
-        f = ibis.read(corner_files[(pad, v, c)])
-        cond = check.conditions(f)
-        ch = measure.characterise(cond, variants.fixtures(cond.iovdd, pad))
-        waves = {(w.edge, w.fixture): w for w in ch.waveforms}
-        for var in variants.variants(cond.iovdd, pad):
-            m = copy.deepcopy(f.model_named(f"{pad}_{var.key}"))
-            for e, pair in (("rising", var.rising), ("falling", var.falling)):
-                m.waveforms = []
-                for fx in pair:
-                    t, y = tables.reduce_waveform(waves[(e, fx)].t, waves[(e, fx)].v)
-                    m.waveforms.append(ibis.Waveform(
-                        e, fx.r, fx.v, ibis.Table(t, {"typ": y, "min": None,
-                                                      "max": None}), fx.c))
-                try:
-                    inside = playback.k_within(playback.switching(f, e, model=m))
-                except ibis.IbisError:
-                    inside = False
-                fell = f.facts.get(f"fallback.{var.key}.{e}") == "std"
-                assert fell == (not inside), (pad, v, c, var.key, e)
-    from tampad.models import merge
+
+# The bound is -0.25..1.25 (README): an edge whose own pair's Ku/Kd stay just
+# inside keeps its pair; just past, above or below, it falls back to std.
+@pytest.mark.parametrize("lo,hi,kept", [(-0.249, 1.249, True), (-0.251, 1.0, False),
+                                        (0.0, 1.251, False)])
+def test_an_edge_falls_back_exactly_past_the_bound(lo, hi, kept):
+    from test_units import _synthetic
+
+    from tampad.models import generate
+    t = np.arange(0, 2e-9 + 1e-15, playback.SOLVE_STEP)
+    ku = _overshoot(t, lo, hi)
+    f = _synthetic(ku, 1 - np.clip((t - 0.3e-9) / 0.4e-9, 0, 1), t)
+    m = f.model
+    assert generate._bounded("synthetic", m, m.waveforms, "rising") == kept
+
+
+@pytest.mark.parametrize("pad", DRIVERS)
+def test_the_merge_keeps_every_corners_fallback(corner_files, all_models, pad):
+    """A fallback any single-corner file took holds in the merged file (one set
+    of fixtures serves all three columns), and the merged edge carries the
+    standard pair.  (Whether each fallback was needed is the bound's unit test
+    above; every edge a file carries stays within the bound in every column:
+    test_switching_coefficient_ranges.)"""
     for v in SUPPLIES:
-        singles = {c: ibis.read(corner_files[(pad, v, c)]) for c in CORNERS}
-        union = {k for f in singles.values() for k in f.facts
+        union = {k for c in CORNERS for k in ibis.read(corner_files[(pad, v, c)]).facts
                  if k.startswith("fallback.")}
-        merged = {k for k in ibis.read(all_models[(pad, v)]).facts
-                  if k.startswith("fallback.")}
-        assert merged >= union, (pad, v)
-        # a fallback only the merge adds: its own pair leaves the bound in a
-        # merged column (C_comp there may be another corner's)
-        own = merge._fallbacks(singles)
-        files = merge._apply_fallbacks(singles, own)
-        grids = merge._Grids()
-        models = [merge._merged_model(dict(zip(CORNERS, ms)), grids)
-                  for ms in zip(*(files[c].models for c in CORNERS))]
-        found = {f"fallback.{a}.{e}" for a, e in merge._unbounded(files["typ"], models)}
-        assert merged - union <= found, (pad, v, merged - union, found)
+        f = ibis.read(all_models[(pad, v)])
+        merged = {k for k in f.facts if k.startswith("fallback.")}
+        assert merged >= union, (pad, v, union - merged)
+        std = {(w.edge, w.r_fixture, w.v_fixture, w.c_fixture)
+               for w in check.variant_models(f)["std"].waveforms}
+        for k in merged:
+            _, key, edge = k.split(".")
+            got = {(w.edge, w.r_fixture, w.v_fixture, w.c_fixture)
+                   for w in check.variant_models(f)[key].waveforms if w.edge == edge}
+            assert got == {x for x in std if x[0] == edge}, (pad, v, k)

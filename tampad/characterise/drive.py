@@ -9,11 +9,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..kits import kit
+from ..spec import RATING_REL
 from . import measure, ngspice
-
-# A pad's source and sink current at 3.3 V typ must lie this close to the
-# rating in its name (issue 6).
-RATING_REL = 0.15
 
 
 @dataclass

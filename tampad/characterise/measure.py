@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..kits import kit
+from ..spec import WAVE_SETTLED
 from . import decks, ngspice
 
 # Sweep and record sizes are counts, not times.
@@ -19,7 +20,6 @@ WAVE_T_EDGE = 0.5e-9    # c2p 50 % crossing in the waveform decks
 WAVE_MAXSTEP = 10e-12   # reltol 1e-3 with 10 ps moves measures <= 0.3 %
 R_FIXTURE = 50.0
 CCOMP_FREQ = 10e6
-SETTLE_TOL = 2e-3       # fraction of swing the last 10 % of a window may still move
 
 
 @dataclass
@@ -248,7 +248,7 @@ def characterise(cond: Conditions,
 def _check_settled(name: str, t: np.ndarray, v: np.ndarray) -> None:
     swing = abs(v[-1] - v[0])
     tail = v[t >= 0.9 * t[-1]]
-    if swing <= 0 or np.ptp(tail) > SETTLE_TOL * swing:
+    if swing <= 0 or np.ptp(tail) > WAVE_SETTLED * swing:
         raise ngspice.SimulationError(
             f"deck '{name}': the pad has not settled within {WAVE_WINDOW * 1e9:g} ns "
             f"(last 10 % moves {np.ptp(tail):.3g} V of a {swing:.3g} V swing)")

@@ -18,6 +18,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import __version__
+# Section 6: a V-I table holds at most 100 rows, a V-t table at most 1000.
+from ..spec import MAX_IV_POINTS, MAX_WAVE_POINTS
 
 CORNERS = ("typ", "min", "max")
 # IBIS allows 120 characters a line (Section 3, General Syntax Rules and
@@ -41,9 +43,6 @@ NAME_LIMITS = {
     "pin_name": 5, "signal_name": 40, "model_name": 40, "model": 40,
     "selector": 40, "description": 60,
 }
-# Section 6: a V-I table holds at most 100 rows, a V-t table at most 1000.
-MAX_IV_POINTS = 100
-MAX_WAVE_POINTS = 1000
 # [Pin] model_names that name no model (Section 3, reserved words).
 RESERVED_MODELS = ("POWER", "GND", "NC")
 

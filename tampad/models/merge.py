@@ -20,6 +20,7 @@ from .. import __version__
 from ..kits import kit
 from . import ibis, playback
 from .ibis import CORNERS, IbisError, IbisFile, Model, Table, Waveform
+from ..spec import FRACTION_TOL, MERGE_AIM, MERGE_LIMIT, MERGE_WAVE_AIM, MERGE_WAVE_LIMIT
 from .tables import IV_ABS, IV_REL, greedy_knots, iv_tolerance
 
 
@@ -27,18 +28,6 @@ class MergeError(IbisError):
     """Three files that do not make one typ/min/max file."""
 
 
-# Of the I-V check tolerance max(5 %, 50 uA): the aim of the common grid, and
-# the miss of any corner's own table beyond which the merge is refused.  A
-# corner's own table already misses its sweep by up to IV_AIM (0.1) of it;
-# at 0.02 the merged column stays within about 0.12 end to end, in 58-94
-# points (at 0.1 it took about 45 and the two misses could add to 0.2).
-MERGE_AIM = 0.02
-MERGE_LIMIT = 0.25
-# Of each corner's swing, when a common time grid must be thinned to 1000.
-WAVE_AIM = 1e-4
-WAVE_LIMIT = 1e-3
-# V_fixture is 0, VDD/2 or VDD of its corner: compare it as a fraction of VDD
-FRACTION_TOL = 1e-6
 _FACT_LINE = re.compile(r"^tampad\.([\w.]+)\s*=\s*\S+$")
 # facts of one corner, replaced in the merged file by their per-corner forms
 _CORNER_FACTS = ("corner", "iovdd", "vdd", "temp")
@@ -256,13 +245,13 @@ def _wave_table(model: str, i: int, ws: dict[str, Waveform]) -> tuple[Table, dic
     tols = [lambda o, s=s: np.full_like(o, s) for s in swing]
     grid, union, miss = _common([t.x for t in tabs.values()],
                                 [t.typ for t in tabs.values()], tols,
-                                ibis.MAX_WAVE_POINTS, WAVE_AIM)
+                                ibis.MAX_WAVE_POINTS, MERGE_WAVE_AIM)
     w = ws["typ"]
-    if miss > WAVE_LIMIT:
+    if miss > MERGE_WAVE_LIMIT:
         raise MergeError(f"[Model] {model}: waveform {i} ({w.edge}, R_fixture "
                          f"{w.r_fixture:g} Ohm) on one common grid of {len(grid)} "
                          f"points misses a corner's own table by {miss:.2g} of its "
-                         f"swing (limit {WAVE_LIMIT:g})")
+                         f"swing (limit {MERGE_WAVE_LIMIT:g})")
     # outside a corner's own time span np.interp holds its end value, as IBIS
     # readers do with a waveform table
     cols = {c: np.interp(grid, t.x, t.typ) for c, t in tabs.items()}

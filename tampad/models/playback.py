@@ -11,6 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..characterise import decks
+from ..spec import CONDITION, K_AIM, K_BOUNDS, MAX_K_POINTS
 from .ibis import IbisError, IbisFile, Table
 
 SUBCKT = "ibis_driver"
@@ -18,25 +19,7 @@ SUBCKT = "ibis_driver"
 # linearly interpolated (as an IBIS reader does).  C_fixture and C_comp carry
 # C dV/dt, which a coarse or uneven grid turns into spikes in Ku/Kd.
 SOLVE_STEP = 2e-12
-# The solve is regularised at this fraction of the edge's largest singular
-# value (its full-scale driver current): where a direction of the 2x2 system is
-# weaker than that (the fixtures see nearly the same pad voltage, or a driver
-# whose current is near zero there), the previous state is kept along it (before
-# the edge, the pre-edge state); elsewhere the solve is the plain one.  At 1e-3
-# Ku/Kd still spiked to -1 for a few ps where both fixtures cross 0 V; at 1e-2
-# they stay within 0..1 to a few % (measured on every variant, 1.8-3.3 V).
-# A point whose own singular-value ratio is below it counts as ill-conditioned.
-CONDITION = 1e-2
-# A sound pair of fixtures gives Ku, Kd near 0..1: a pad is never more than
-# fully on.  Beyond these bounds the solve amplifies every difference between
-# a load and the fixtures (seen: Ku = 8 from a pair that replays its own
-# fixtures within 0.1 %).
-K_BOUNDS = (-0.25, 1.25)
-# Ku/Kd are written back at points where linear interpolation misses by less
-# than this (absolute, in units of a fully-on driver); 2e-3 cost 0.5 % of slew
-# replaying the model's own fixtures.
-K_AIM = 5e-4
-MAX_K_POINTS = 1000
+# The solve's regularisation, the Ku/Kd bounds and the PWL's aim: see tampad.spec.
 
 
 def _pwl_expr(arg: str, t: Table, corner: str, scale: float = 1.0) -> str:

@@ -11,16 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..characterise.measure import Characterisation
-
-MAX_IV_POINTS = 100
-MAX_WAVE_POINTS = 1000
-# The I-V check allows max(5 %, 50 uA); the tables aim at 10 % of that.  At 40 %
-# the waveforms' settled ends missed the I-V load lines by up to 3 % of a fully-on
-# driver, and each variant's fixtures then replayed up to 1.2 % off; at 10 % (about
-# 95 points, within IBIS's 100) they replay within 0.3 %.
-IV_REL, IV_ABS = 0.05, 50e-6
-IV_AIM = 0.1
-WAVE_AIM = 1e-4          # of the swing: fine enough for C dV/dt in the Ku/Kd solve
+from ..spec import IV_ABS, IV_AIM, IV_REL, MAX_IV_POINTS, MAX_WAVE_POINTS, WAVE_AIM
 
 
 @dataclass

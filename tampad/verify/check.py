@@ -13,18 +13,35 @@ from pathlib import Path
 import numpy as np
 
 from ..characterise import decks, measure, ngspice
-from ..models import ibis, playback, variants
+from ..models import ibis, playback, tables, variants
+from ..spec import (BENCH_ABS, BENCH_REL, DELAY_ABS, DELAY_REL, FIXTURE_REL, SETTLED,
+                    VIN_ABS)
 from . import loads
 
-DELAY_REL, DELAY_ABS = 0.05, 2e-12
-IV_REL, IV_ABS = 0.05, 50e-6
-# The driver-off state of a pad without enable, held at its own gate nodes,
-# must match the second bench (its tri-state sibling with c2p_en = 0) this well.
-BENCH_REL, BENCH_ABS = 0.01, 1e-6
 T_RISE = 1e-9
 MAXSTEP = 10e-12
 EDGE_MEASURES = {"tdr": "delay rise", "tdf": "delay fall",
                  "tsr": "slew rise 20-80", "tsf": "slew fall 20-80"}
+
+
+def edge_limit(transistor: float) -> float:
+    """How far a model's delay or slew may lie from the transistor pad's."""
+    return max(DELAY_REL * abs(transistor), DELAY_ABS)
+
+
+def iv_limit(transistor: np.ndarray) -> np.ndarray:
+    """How far a model's DC current may lie from the transistor pad's."""
+    return tables.iv_tolerance(transistor)
+
+
+def bench_limit(first: np.ndarray) -> np.ndarray:
+    """How far the second driver-off bench may lie from the first."""
+    return np.maximum(BENCH_REL * np.abs(first), BENCH_ABS)
+
+
+def fixture_limit(transistor: float) -> float:
+    """How far a variant may replay its own fixtures from the transistor pad."""
+    return FIXTURE_REL * abs(transistor)
 
 
 @dataclass
@@ -114,9 +131,8 @@ def _given(f: ibis.IbisFile, what: str, corner: str) -> float:
 # 0.1 % of the swing); heavier or slower loads fail the settling gate by name.
 C_SETTLE = 25e-12
 SETTLE_TAUS = 7.0
-SETTLED = 5e-3          # of the swing the probe may still move: an RC tail
-# this far from its end moves the 80 % point by 1.4 % of the slew; a line ringing
-# into a light load (65 Ohm, 1 ns, 2 pF on the 30 mA pad) moves 0.2 % after 15 ns
+# a line ringing into a light load (65 Ohm, 1 ns, 2 pF on the 30 mA pad) moves
+# 0.2 % of its swing (spec.SETTLED allows 0.5 %) after 15 ns
 HALF_MIN = 15e-9
 
 
@@ -243,8 +259,7 @@ def edge_rows(load: loads.Load, tr: ngspice.Result, mo: ngspice.Result,
         for m, label in EDGE_MEASURES.items():
             a, b = tr.measures[f"{p.tag}_{m}"], mo.measures[f"{p.tag}_{m}"]
             rows.append(Row(f"{prefix}{load.name} {p.label} {label}", a, b,
-                            max(DELAY_REL * abs(a), DELAY_ABS), "s", note,
-                            variant, gated))
+                            edge_limit(a), "s", note, variant, gated))
     return rows
 
 
@@ -256,7 +271,7 @@ def iv_rows(cond, res: list[ngspice.Result], plots: Path | None,
         v = res[k].data["iv.txt"]["v-sweep"]
         it = res[k].data["iv.txt"]["ipad"]
         im = res[k + n].data["iv.txt"]["ipad"]
-        lim = np.maximum(IV_REL * np.abs(it), IV_ABS)
+        lim = iv_limit(it)
         j = int(np.argmax(np.abs(im - it) / lim))
         what = f"I-V driver {st}" if len(sts) > 1 else "I-V input"
         rows.append(Row(f"{what} {IV_TABLES[st]}", it[j], im[j], lim[j], "A",
@@ -424,7 +439,6 @@ def receiver_rows(f: ibis.IbisFile, cond: measure.Conditions,
 # sweep; the check sweeps 4 times finer and finds the unity-gain points in numpy.
 # At 3.3 V typ they lie 10 mV apart, so this also catches Vinl and Vinh swapped.
 VIN_STEP = 0.5e-3
-VIN_ABS = 2e-3
 
 
 def threshold_deck(cond: measure.Conditions) -> ngspice.Deck:
@@ -457,9 +471,6 @@ def threshold_rows(f: ibis.IbisFile, r: ngspice.Result, col: str = "typ") -> lis
                 "unity gain, falling")]
 
 
-FIXTURE_REL = 0.005    # a model must replay its own fixtures this closely
-
-
 def own_fixture_rows(f: ibis.IbisFile, cond: measure.Conditions) -> list[Row]:
     """Each variant into the fixtures its waveforms came from: the model must
     reproduce them (delay and slew of the edge the fixture belongs to)."""
@@ -482,7 +493,7 @@ def own_fixture_rows(f: ibis.IbisFile, cond: measure.Conditions) -> list[Row]:
         for r in edge_rows(ld, res[k], res[k + 1], variant=key):
             if ("rise" in r.what and "rising" in edges) or \
                     ("fall" in r.what and "falling" in edges):
-                r.limit = FIXTURE_REL * abs(r.transistor)
+                r.limit = fixture_limit(r.transistor)
                 rows.append(r)
     return rows
 

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..kits import kit
+from ..spec import MEDIAN_REL
 
 # The kit's Liberty per corner and the conditions it was characterised at
 # (iovdd, vdd, temperature), as its file name and nom_* attributes say.
@@ -21,9 +22,6 @@ LIBERTIES = {
 }
 LIBERTY = LIBERTIES["typ"][0]
 IOVDD, VDD, TEMP = LIBERTIES["typ"][1:]
-# The model's delay may differ from the Liberty's by this much, as the median
-# |error| over the Liberty's load points of one pad and corner (issues 6, 7).
-MEDIAN_REL = 0.25
 
 
 def conditions(pad: str, corner: str):
@@ -136,3 +134,12 @@ def compare(f, slew_index: int = 0, corner: str | None = None) -> list[Compariso
             out.append(Comparison(c, edge, r.model, lib[slew_index, k],
                                   r.transistor, r.variant))
     return out
+
+
+def median_error(rows: list[Comparison]) -> float:
+    """The median |model vs Liberty| over one pad and corner's load points."""
+    return float(np.median([abs(c.rel) for c in rows]))
+
+
+def median_within(rows: list[Comparison]) -> bool:
+    return median_error(rows) <= MEDIAN_REL

@@ -6,10 +6,22 @@ import subprocess
 
 import numpy as np
 
+from ..spec import CI_CORES, CI_SECONDS
+
 MEASURES = ("delay rise", "delay fall", "slew rise", "slew fall")
 CORNER_ORDER = {"typ": 0, "min": 1, "max": 2}
 # min/max rows listed in full only this near their limit (typ: every row)
 NEAR = 0.8
+
+
+def ci_seconds(cpu_s: float, wall_s: float, cores: int = CI_CORES) -> float:
+    """At least this long on CI's cores: the session's CPU seconds shared by
+    them, or the wall time it took here if that is longer."""
+    return max(wall_s, cpu_s / cores)
+
+
+def fits_ci(cpu_s: float, wall_s: float) -> bool:
+    return ci_seconds(cpu_s, wall_s) <= CI_SECONDS
 
 
 def _key(k):
@@ -229,13 +241,21 @@ def render(data: dict) -> str:
         L += ["## Merge: each column against its single-corner file", "",
               "Worst miss of a merged I-V column against the table of the file it "
               "came from, at that file's own points, as a fraction of the check's "
-              "tolerance max(5 %, 50 uA) (the merge refuses above 0.25; at points "
-              "the grids share the two are equal).", "",
+              "tolerance max(5 %, 50 uA) (the grid aims at 0.02 within IBIS's 100 "
+              "points, and the merge refuses above 0.25; at points the grids share "
+              "the two are equal).", "",
               "| pad | worst | where |", "|---|---|---|"]
         for pad, w in sorted(mg.items()):
             k = max(w, key=w.get)
             L.append(f"| {pad} | {w[k]:.3f} | {k[0]:g} V nominal, {k[1]}, [{k[2]}] |")
         L.append("")
+    rf = data.get("rise_fall_fault")
+    if rf:
+        L += ["## Planted fault: rising and falling waveforms exchanged", "",
+              f"InOut30mA at 3.3 V typ, every [Model]: {len(rf)} rows out of "
+              "tolerance; both delays of every load among them. Worst: "
+              + "; ".join(f"{r.what} {_pct(r)}" for r in
+                          sorted(rf, key=lambda r: -abs(r.rel))[:3]) + ".", ""]
     swap = data.get("swap")
     if swap:
         L += ["## Planted fault: min and max columns exchanged", "",
@@ -267,7 +287,10 @@ def render(data: dict) -> str:
               f"ngspice: {st.runs - st.cached} fresh runs ({st.cached} cache hits within "
               f"the run), {st.cpu_s:.0f} CPU s, {st.wall_s:.0f} s summed wall time; "
               f"test session {data.get('session_wall', 0):.0f} s wall on "
-              f"{data.get('jobs', '?')} workers.", ""]
+              f"{data.get('jobs', '?')} workers, {data.get('session_cpu', 0):.0f} CPU s "
+              "in all (the test process, its children and the workers' ngspice "
+              f"runs): at least {ci_seconds(data.get('session_cpu', 0), 0):.0f} s on "
+              f"{CI_CORES} cores, against CI's {CI_SECONDS:.0f} s.", ""]
     if pb:
         L += ["## Every playback, I-V and threshold row", ""]
         for (pad, v, corner), rows in sorted(pb.items(), key=lambda kv: _key(kv[0])):

@@ -1,0 +1,255 @@
+"""Every gate at its edges, with synthetic numbers: just inside passes, just
+past fails, on each side and of each kind (relative and absolute floor, early
+and late, too weak and too strong).  Each case is written from the issue
+texts' numbers, never from tampad.spec, so a widened gate fails here
+(tests/test_gates_bite.py widens each one 10x to show it)."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from tampad.characterise import drive, measure, ngspice
+from tampad.kits import kit
+from tampad.models import ibis, merge, playback, tables
+from tampad.verify import check, loads, reference, report
+
+from conftest import CASES
+
+PAD_LOAD = loads.read(CASES / "loads" / "lumped_10p.cir")    # probed at the pad
+
+
+def _result(**measures) -> ngspice.Result:
+    return ngspice.Result("synthetic", measures, {}, 0.0, 0.0)
+
+
+# --- delay and slew: max(5 %, 2 ps) -------------------------------------------------------
+
+@pytest.mark.parametrize("transistor,model,ok", [
+    (1e-9, 1.0499e-9, True), (1e-9, 1.0501e-9, False),     # late, 5 %
+    (1e-9, 0.9501e-9, True), (1e-9, 0.9499e-9, False),     # early, 5 %
+    (20e-12, 21.99e-12, True), (20e-12, 22.01e-12, False),  # late, 2 ps floor
+    (20e-12, 18.01e-12, True), (20e-12, 17.99e-12, False),  # early, 2 ps floor
+])
+def test_delay_and_slew_gate(transistor, model, ok):
+    """Every edge measure (delays and 20-80 % slews) through the check's own
+    row builder."""
+    tag = PAD_LOAD.probes[0].tag
+    names = ("tdr", "tdf", "tsr", "tsf")
+    tr = _result(**{f"{tag}_{m}": transistor for m in names})
+    mo = _result(**{f"{tag}_{m}": model for m in names})
+    rows = check.edge_rows(PAD_LOAD, tr, mo)
+    assert len(rows) == 4 and all(r.within == ok and r.ok == ok for r in rows)
+
+
+# --- DC current: max(5 %, 50 uA) ------------------------------------------------------
+
+def _iv(i):
+    return ngspice.Result("iv", {}, {"iv.txt": {"v-sweep": np.array([0.5]),
+                                                "ipad": np.array([i])}}, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("transistor,model,ok", [
+    (10e-3, 10.499e-3, True), (10e-3, 10.501e-3, False),    # too strong, 5 %
+    (10e-3, 9.501e-3, True), (10e-3, 9.499e-3, False),      # too weak, 5 %
+    (-10e-3, -10.499e-3, True), (-10e-3, -10.501e-3, False),  # sourcing
+    (0.5e-3, 0.549e-3, True), (0.5e-3, 0.551e-3, False),    # too strong, 50 uA floor
+    (0.5e-3, 0.451e-3, True), (0.5e-3, 0.449e-3, False),    # too weak, 50 uA floor
+])
+def test_iv_gate(transistor, model, ok):
+    rows = check.iv_rows(None, [_iv(transistor), _iv(model)], None, ("off",))
+    assert len(rows) == 1 and rows[0].within == ok
+
+
+# --- the second driver-off bench: max(1 %, 1 uA) ----------------------------------------
+
+@pytest.mark.parametrize("first,second,ok", [
+    (10e-3, 10.099e-3, True), (10e-3, 10.101e-3, False),
+    (10e-3, 9.901e-3, True), (10e-3, 9.899e-3, False),
+    (10e-6, 10.99e-6, True), (10e-6, 11.01e-6, False),
+    (10e-6, 9.01e-6, True), (10e-6, 8.99e-6, False),
+])
+def test_bench_gate(first, second, ok):
+    a = np.array([first])
+    assert bool((np.abs(second - a) <= check.bench_limit(a))[0]) == ok
+
+
+# --- settling: the check's pattern 0.5 % of the swing, a waveform window 0.2 % -------
+
+@pytest.mark.parametrize("moved,where,ok", [
+    (4.9e-3, "s1", True), (5.1e-3, "s1", False),
+    (4.9e-3, "s2", True), (5.1e-3, "s2", False),
+])
+def test_pattern_settling_gate(moved, where, ok):
+    """A probe with a 1 V swing that still moves this much before the next edge."""
+    tag = PAD_LOAD.probes[0].tag
+    m = {"v0": 0.0, "v1": 1.0, "v2": 0.0, "s1": 1.0, "s2": 0.0}
+    m[where] += moved if where == "s2" else -moved
+    r = _result(**{f"{tag}_{k}": v for k, v in m.items()})
+    if ok:
+        check.check_settled(PAD_LOAD, r)
+    else:
+        with pytest.raises(ngspice.SimulationError, match="still moves"):
+            check.check_settled(PAD_LOAD, r)
+
+
+@pytest.mark.parametrize("tail,ok", [(1.99e-3, True), (2.01e-3, False)])
+def test_waveform_settling_gate(tail, ok):
+    """A 1 V edge whose last 10 % of the window still moves this much."""
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t < 1e-9, 0.0, 1.0) + np.where(t >= 9e-9, tail * (t - 9e-9) / 1e-9, 0)
+    if ok:
+        measure._check_settled("synthetic", t, v)
+    else:
+        with pytest.raises(ngspice.SimulationError, match="has not settled"):
+            measure._check_settled("synthetic", t, v)
+
+
+# --- drive against the rating: 15 % -----------------------------------------------------
+
+@pytest.mark.parametrize("source,sink,ok", [
+    (4.59e-3, 4e-3, True), (4.61e-3, 4e-3, False),
+    (3.41e-3, 4e-3, True), (3.39e-3, 4e-3, False),
+    (4e-3, 4.59e-3, True), (4e-3, 4.61e-3, False),
+    (4e-3, 3.41e-3, True), (4e-3, 3.39e-3, False),
+])
+def test_rating_gate(source, sink, ok):
+    assert drive.Drive("sg13g2_IOPadOut4mA", 4e-3, source, sink).within == ok
+
+
+# --- kit Liberty: median |error| 25 % ---------------------------------------------------
+
+@pytest.mark.parametrize("rels,ok", [
+    ((0.1, 0.249, 0.9), True), ((0.1, 0.251, 0.9), False),
+    ((-0.1, -0.249, -0.9), True), ((-0.1, -0.251, -0.9), False)])
+def test_median_gate(rels, ok):
+    rows = [reference.Comparison(1e-12, "rise", 1e-9 * (1 + r), 1e-9, 1e-9)
+            for r in rels]
+    assert reference.median_within(rows) == ok
+
+
+# --- CI: 60 minutes on 2 cores ----------------------------------------------------------
+
+@pytest.mark.parametrize("cpu,wall,ok", [
+    (7199.0, 100.0, True), (7201.0, 100.0, False),   # CPU shared by 2 cores
+    (100.0, 3599.0, True), (100.0, 3601.0, False),   # longer than that here already
+])
+def test_ci_budget_gate(cpu, wall, ok):
+    assert report.fits_ci(cpu, wall) == ok
+
+
+# --- the merge: refused beyond 25 % of the I-V tolerance, 1e-3 of a swing -----------
+
+def _tabs(n=5):
+    x = np.linspace(0, 1, n)
+    return {c: ibis.Table(x, {"typ": 1e-3 * x, "min": None, "max": None})
+            for c in ("typ", "min", "max")}
+
+
+@pytest.mark.parametrize("miss,ok", [(0.249, True), (0.251, False)])
+def test_merge_iv_refusal_gate(monkeypatch, miss, ok):
+    x = np.linspace(0, 1, 5)
+    monkeypatch.setattr(merge, "_common", lambda *a: (x, x, miss))
+    if ok:
+        merge._iv_table("Pulldown", "m", _tabs())
+    else:
+        with pytest.raises(merge.MergeError, match="misses a corner's own table"):
+            merge._iv_table("Pulldown", "m", _tabs())
+
+
+@pytest.mark.parametrize("miss,ok", [(0.99e-3, True), (1.01e-3, False)])
+def test_merge_waveform_refusal_gate(monkeypatch, miss, ok):
+    x = np.linspace(0, 1e-9, 5)
+    monkeypatch.setattr(merge, "_common", lambda *a: (x, x, miss))
+    ws = {c: ibis.Waveform("rising", 50.0, 0.0, t) for c, t in _tabs().items()}
+    if ok:
+        merge._wave_table("m", 1, ws)
+    else:
+        with pytest.raises(merge.MergeError, match="misses a corner's own table"):
+            merge._wave_table("m", 1, ws)
+
+
+@pytest.mark.parametrize("off,ok", [(0.9e-6, True), (1.1e-6, False)])
+def test_merge_v_fixture_gate(off, ok):
+    """V_fixture of each corner is the same fraction of its own VDD within 1e-6."""
+    from test_merge import driver
+    typ, mx = driver("typ"), driver("max")
+    w = mx.models[0].waveforms[1]          # rising into 50 Ohm to VDD
+    w.v_fixture = mx.models[0].voltage["typ"] * (1 + off)
+    if ok:
+        merge._check_model_waveforms(mx, mx.models[0], typ, typ.models[0])
+    else:
+        with pytest.raises(merge.MergeError, match="differ in waveform 2"):
+            merge._check_model_waveforms(mx, mx.models[0], typ, typ.models[0])
+
+
+# --- table points: I-V 10 % of the tolerance, waveforms 1e-4 of the swing, Ku/Kd 5e-4
+
+def test_iv_table_points_miss_the_sweep_by_at_most_a_tenth_of_the_tolerance():
+    """The pad's current in each state (driver high, low, off), rebuilt from
+    the tables as a reader does, against the 10 mV sweep: within 10 % of the
+    I-V tolerance max(5 %, 50 uA), in at most 100 points."""
+    v = np.arange(-3.3, 6.6 + 1e-9, 0.01)
+    # clamp diodes into 10 Ohm series resistance, 0.7 V past each rail
+    off = 0.015 * (np.logaddexp(0, (v - 4.0) / 0.15) - np.logaddexp(0, (-0.7 - v) / 0.15))
+    high = -0.03 * np.tanh((3.3 - v) / 1.5) + off
+    low = 0.03 * np.tanh(v / 1.5) + off
+    ch = measure.Characterisation(measure.Conditions("sg13g2_IOPadOut4mA"), v,
+                                  high, low, off, off / 2)
+    t = tables.iv_tables(ch)
+    assert 10 < len(t.vout) < 100      # the aim, not the count, ended the choice
+    i_off = t.power_clamp + t.gnd_clamp
+    for want, got in ((off, i_off), (high, t.pullup + i_off), (low, t.pulldown + i_off)):
+        tol = np.maximum(0.05 * np.abs(want), 50e-6)
+        assert np.max(np.abs(np.interp(v, t.vout, got) - want) / tol) <= 0.1
+
+
+def test_waveform_points_miss_by_at_most_1e_4_of_the_swing():
+    t = np.linspace(0, 12e-9, 6001)
+    v = 3.3 / (1 + np.exp(-(t - 2e-9) / 0.2e-9)) + 0.05 * np.sin(t / 0.3e-9) * \
+        np.exp(-t / 3e-9)
+    tk, vk = tables.reduce_waveform(t, v)
+    assert 20 < len(tk) <= 1000
+    assert np.max(np.abs(np.interp(t, tk, vk) - v)) / np.ptp(v) <= 1e-4
+
+
+def test_ku_kd_points_miss_by_at_most_5e_4():
+    t = np.arange(0, 3e-9, playback.SOLVE_STEP)
+    ku = 1 / (1 + np.exp(-(t - 1e-9) / 0.1e-9))
+    s = playback.Switching(t, ku, 1 - ku ** 2, 0)
+    tk, kuk, kdk = playback.compact(s)
+    assert 10 < len(tk) <= 1000
+    assert max(np.max(np.abs(np.interp(t, tk, kuk) - s.ku)),
+               np.max(np.abs(np.interp(t, tk, kdk) - s.kd))) <= 5e-4
+
+
+def test_ku_kd_points_are_at_most_1000():
+    t = np.arange(0, 1e-8, playback.SOLVE_STEP)        # 5000 points of noise
+    rng = np.random.default_rng(0)
+    s = playback.Switching(t, rng.random(len(t)), rng.random(len(t)), 0)
+    assert len(playback.compact(s)[0]) == 1000
+
+
+# --- what the devices stand: vdd 1.08-1.65 V, iovdd up to 3.6 V, -40..125 C ----------
+
+@pytest.mark.parametrize("iovdd,vdd,temp,ok", [
+    (3.6, 1.2, 25.0, True), (3.61, 1.2, 25.0, False),
+    (3.3, 1.08, 25.0, True), (3.3, 1.07, 25.0, False),
+    (3.3, 1.65, 25.0, True), (3.3, 1.66, 25.0, False),
+    (3.3, 1.2, 125.0, True), (3.3, 1.2, 125.1, False),
+    (3.3, 1.2, -40.0, True), (3.3, 1.2, -40.1, False),
+])
+def test_supply_and_temperature_limits(iovdd, vdd, temp, ok):
+    if ok:
+        kit.check_supplies(iovdd, vdd, temp)
+    else:
+        with pytest.raises(kit.InputError, match="outside"):
+            kit.check_supplies(iovdd, vdd, temp)
+
+
+@pytest.mark.parametrize("tol,ok", [(0.1, True), (0.1001, False)])
+def test_supply_tolerance_limit(tol, ok):
+    if ok:
+        measure.corner_conditions("sg13g2_IOPadIn", "min", 2.5, 1.2, 25.0, tol)
+    else:
+        with pytest.raises(kit.InputError, match="supply tolerance"):
+            measure.corner_conditions("sg13g2_IOPadIn", "min", 2.5, 1.2, 25.0, tol)

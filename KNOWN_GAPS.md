@@ -1,17 +1,63 @@
 # Known gaps
 
-Every figure tampad does not meet yet: one row each (what, measured value,
-target, why). CI prints this file on every run; the tests hold each row to its
-measured value (it may get better, never worse) and fail when a row is met, so
-the row must then go. No release is tagged while a row remains.
+The one list: every figure tampad does not meet yet, and every row of the
+brief (`../shared/brief-rows.md`, copied to `tests/fixtures/brief-rows.md`)
+that is not built and proved yet. CI prints this file on every run. No release
+is tagged while a row remains.
+
+- A **figure** row records the measured value, signed as measured (model minus
+  transistor), to the digits it is written with. The tests hold it to exactly
+  that: worse fails, a changed sign fails, and better fails too until the row
+  is updated, so an improvement cannot be lost again. A row whose figure is
+  met fails until it is removed.
+- A **row of the brief** carries its id as `brief-rows.md` writes it and
+  "not built" as its measured value. `tests/test_brief_rows.py` fails when an
+  id is neither such a row nor named by a test that proves it
+  (`@pytest.mark.proves`), and when an id is both: the row goes in the same
+  change that lands its proving test. README.md, "What proves each row of
+  the brief", lists the proving tests.
+
+## Figures not met
 
 | id | what | measured | target | why |
 |---|---|---|---|---|
-| `lvs sg13g2_IOPadInOut30mA unmatched` | kit KLayout LVS (run_lvs.py --run_mode=deep) of the pad's GDS vs the kit's sg13g2_io.spi: unmatched nets + devices + pins | 217 | 0 | see (a) |
-| `playback sg13g2_IOPadOut4mA iovdd=2.5 max line65_1n_2p rx delay rise` | 4 mA pad, max corner (2.75 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: rising delay, model vs transistor | 6.87 % | 5 % | see (b) |
-| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line50_series22_5p rx slew rise 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 22 Ohm series resistor and a 50 Ohm, 0.5 ns line with 5 pF, far end: rising 20-80 % slew | 6.66 % | 5 % | see (b) |
-| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line65_1n_2p rx slew fall 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: falling 20-80 % slew | 16.39 % | 5 % | see (d) |
-| `playback sg13g2_IOPadOut16mA iovdd=3.3 max r50gnd_2p pad slew fall 20-80` | 16 mA pad, max corner (3.63 V, -40 C), into 50 Ohm to ground with 2 pF: falling 20-80 % slew, std variant | 5.67 % | 5 % | see (c) |
+| `lvs sg13g2_IOPadInOut30mA unmatched` | kit KLayout LVS (run_lvs.py --run_mode=deep) of the pad's GDS vs the kit's sg13g2_io.spi: unmatched nets + devices + pins | 217 | 0 | see (a); issue 21 |
+| `playback sg13g2_IOPadOut4mA iovdd=2.5 max line65_1n_2p rx delay rise` | 4 mA pad, max corner (2.75 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: rising delay, model vs transistor | -6.87 % | within 5 % | see (b); issue 19 |
+| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line50_series22_5p rx slew rise 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 22 Ohm series resistor and a 50 Ohm, 0.5 ns line with 5 pF, far end: rising 20-80 % slew | +6.66 % | within 5 % | see (b); issue 19 |
+| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line65_1n_2p rx slew fall 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: falling 20-80 % slew | -16.39 % | within 5 % | see (d); issue 19 |
+| `playback sg13g2_IOPadOut16mA iovdd=3.3 max r50gnd_2p pad slew fall 20-80` | 16 mA pad, max corner (3.63 V, -40 C), into 50 Ohm to ground with 2 pF: falling 20-80 % slew, std variant | +5.67 % | within 5 % | see (c) |
+
+## Rows of the brief not built and proved yet
+
+| id | what | measured | target | why |
+|---|---|---|---|---|
+| uc1.pads | IBIS of the five pads at every supply the user may choose | not built | every nominal iovdd from 1.8 to 3.3 V in all three corners | built and proved at 2.5 and 3.3 V (and the 4 mA pad at 2.8 V); `make ibis IOVDD=1.8` stops: the 12 ns waveform window and the check's pattern do not follow the weak pads (issue 15) |
+| uc1.clamps | [POWER Clamp] and [GND Clamp] from -VDD to 2 VDD, driver disabled | not built | each table against an independent run | the sweep range and the sum of the two clamps (the pad current) are proved; the split between them (the iovss current) is checked by nothing (issue 18) |
+| uc1.ramp | [Ramp] at 20-80 % | not built | against an independent run, a factor of 2, an edge swap and min for max failing | written from the waveforms' own tables; no test compares it with anything (issue 18) |
+| uc1.ccomp | C_comp | not built | against an independent run (another method), a factor of 2 and min for max failing | written from one AC deck; playback uses it, but no test would catch a factor of 2 (issue 18) |
+| uc2.fit | every table column as a polynomial in (VDD, T), order 1-6 by AICc, unique minimum confirmed | not built | as the brief | issue 10 |
+| uc2.normality | D'Agostino-Pearson on the fit residuals at 5 % | not built | as the brief | issue 10 |
+| uc2.synthetic | planted order found in at least 45 of 50 seeds | not built | 45 of 50 | issue 10 |
+| uc2.heldout | held-out (VDD, T) within max(5 %, 50 uA) of fresh ngspice runs | not built | max(5 %, 50 uA) | issue 10 |
+| uc2.extrapolation | a temperature outside -40..125 C flagged as model extrapolation | not built | flagged on stderr and in [Notes] | issue 10 |
+| uc3.mc | 100 Monte Carlo samples, fixed seed, one deck per sample | not built | 100 samples | use case 3: no open issue yet |
+| uc3.split | drive current split into a process part (AICc polynomial) and a random residual | not built | as the brief | use case 3: no open issue yet |
+| uc3.normality | the residual's normality reported | not built | reported | use case 3: no open issue yet |
+| uc3.widen | min and max columns widened by the measured spread | not built | as the brief | use case 3: no open issue yet |
+| uc3.histograms | an error histogram for every comparison | not built | every comparison | use case 3: no open issue yet (check --plots writes some today) |
+| fault.pullup-pulldown | [Pullup] and [Pulldown] exchanged on the 30 mA pad fail by value on those tables | not built | fails by value | issue 8 |
+| fault.ma-under-a | currents in mA under an A header fail by value on that table | not built | fails by value | issue 8 |
+| fault.length | length doubled on the 16 mA pad's final pulldown fails on [Pulldown] and falling edges | not built | fails by value | issue 8 (needs `tampad ibis --netlist`) |
+| fault.sense | a wrong timing sense (IBIS Polarity; Liberty timing_sense) fails by value | not built | fails by value | issue 8 (Polarity), issue 16 (timing_sense) |
+| ci.kit-median-extracted | median error against the kit's timing tables, extracted netlists | not built | at most 10 % | issue 22 |
+| ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | needs the fit (issue 10) and Liberty paths (issue 16) |
+| ci.sta | OpenSTA reads every Liberty, SPEF and SDF file with no error or warning | not built | no error or warning | issue 16 |
+| ci.yosys | Yosys maps a small design with every cell library written | not built | maps clean | issue 16 |
+| layout.lvs | LVS of each pad against the kit's schematic view | not built | all five pads, every residue a proved kit cause | only InOut30mA runs, against the .spi (see (a)); issue 21 |
+| layout.extracted | models from layout-extracted netlists | not built | all five pads, three corners | issue 22 |
+| next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the brief | next release: no open issue yet |
+| next.composite-current | [Composite Current] for power-aware IBIS | not built | as the brief | next release: no open issue yet |
+| lib.pads | Liberty for the five pads at the chosen supply and corners, read by OpenSTA and Yosys | not built | as issue 16 | issue 16 |
 
 (a) The kit's LVS reads the .spi without making any device: every device there
 is an X line (`Xclamp_g0 ... sg13_hv_nmos`, `XR ... rppd`) and the kit's

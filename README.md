@@ -136,10 +136,13 @@ missing, and fixtures that differ.
 - *I-V tables.* One voltage grid per table, picked from the points of the
   three files (only where all three are defined) wherever some corner's
   column, linearly interpolated, misses its own file's table most, until it
-  misses by at most 2 % of the check's tolerance max(5 %, 50 µA), within
-  IBIS's 100 points (each file's own table already misses its 10 mV sweep
-  by up to 10 %, so the merged column stays within about 12 %). Both are piecewise linear, so the miss is checked at
-  every point of every file, exactly; above 25 % of the tolerance the merge
+  misses by at most 2 % of the check's tolerance max(5 %, 50 µA), or the
+  table has IBIS's 100 points (each file's own table already misses its 10 mV
+  sweep by up to 10 %, so where the aim is reached the merged column stays
+  within about 12 %). Both are piecewise linear, so the miss is checked at
+  every point of every file, exactly. Where 100 points do not reach the aim
+  the table keeps the best 100 it found (measured: up to 10.2 % of the
+  tolerance, the 16 mA pad's `[Pulldown]` at 2.5 V typ); above 25 % the merge
   refuses. At a point of the grid that is one of a file's own points, the
   column equals that file's value. `[Notes]` give the worst miss.
 - *Waveforms.* One time grid per waveform: the union of the three files'
@@ -362,6 +365,7 @@ The data flows one way, and the package's four parts follow it:
 
 | part | modules | job |
 |---|---|---|
+| `tampad.spec` | | the gates: every tolerance, limit and count that decides pass or fail, in one place (no I/O) |
 | `tampad.kits` | `kit`, `lvs` | the kit under `$PDK_ROOT`: pads, corners, run-time copies; the kit's LVS |
 | `tampad.characterise` | `decks` (Jinja2 templates in `characterise/templates/*.cir.j2`), `ngspice`, `measure`, `drive` | kit → deck → run → measure |
 | `tampad.models` | `tables`, `variants`, `playback`, `ibis`, `generate` | measure → table → file: the tables, the load classes with their fixtures and the rule, the Ku/Kd solve and B-source model, the IBIS writer and reader |
@@ -401,7 +405,9 @@ fresh cache each session, so CI never reuses an old result.
 
 ## Tests and CI
 
-`make test` runs pytest:
+`make test` runs pytest. The kit and ngspice are on every machine that runs
+the tests: without either the run stops at once with one line naming what is
+missing (exit 2); no test stands aside, none is skipped or xfailed.
 
 - generation of all five pads in all three corners at nominal iovdd 2.5 V
   and 3.3 V (vdd 1.2 V, 25 °C), as one batch of ngspice runs per supply, and
@@ -411,7 +417,9 @@ fresh cache each session, so CI never reuses an old result.
   and table-size checks, and what each Model_type may carry (Enable only on
   the I/O pad, Vinl/Vinh only with a receiver, no driver tables or `[Ramp]`
   on the Input model);
-- the peer reader on every file;
+- the peer reader on every file: it must read each file's name, component,
+  every `[Model]` and the `[Model Selector]`; its complaints are reported,
+  never gated on;
 - playback of every driver pad on every load in `tests/cases/loads` at both
   supplies and in every corner (each column of the merged file against the
   transistor pad at that corner), each into the variant the rule picks, and
@@ -450,7 +458,8 @@ fresh cache each session, so CI never reuses an old result.
   and `[Pulldown]` of every driver; every waveform's min column crosses 50 %
   later than typ, typ later than max, and min's 20–80 % time is longer than
   max's; each merged column equals its single-corner file at the points the
-  grids share and is within the merge's bound at all of that file's points;
+  grids share, and at all of that file's points lies within 2 % of the I-V
+  tolerance, or within 25 % where the table has all of IBIS's 100 points;
   C_comp's min and max are the smaller and larger of the corners';
 - a planted fault: min and max columns exchanged (ranges kept), played at
   min and at max, must fail by value on delays, `[Pullup]` and `[Pulldown]`;
@@ -462,9 +471,23 @@ fresh cache each session, so CI never reuses an old result.
   values, and a merge of two typ files or two pads, get one line and exit 2;
   `make -n -j3 ibis` plans one rule per pad × corner and one merge per pad;
 - the kit LVS;
-- a planted fault: the rising and falling waveforms swapped, which must fail
-  by value;
-- unit tests of the reader, the loads, the runner and Ku/Kd.
+- a planted fault: the rising and falling waveforms exchanged in every
+  `[Model]` of the InOut pad at 3.3 V; on every test load both delays must be
+  out of tolerance, where the untouched file passed them;
+- unit tests of the reader, the loads, the runner and Ku/Kd;
+- every gate at its edges (`tests/test_gates.py` and the gates' own tests):
+  just inside passes, just past fails, on each side and of each kind
+  (relative and absolute floor, early and late, too weak and too strong),
+  written from the issue texts' numbers, never from the code's constants.
+  The gates live in one module, `tampad/spec.py`; `tests/test_gates_bite.py`
+  widens each of them 10× in a scratch copy of the package (44 mutations:
+  every value of `tampad/spec.py`, the supply and temperature limits, the
+  rule's thresholds and lint's IBIS limits) and requires the test that holds
+  it to fail, and every value of the spec module to have such a mutation;
+- the one list (`tests/test_brief_rows.py`, below);
+- the CI budget, last: the session's CPU seconds (the test process, its
+  children and the workers' ngspice runs), shared by 2 cores, must fit in
+  60 minutes.
 
 The run writes `reports/playback.md`: the worst error per measure per pad and
 supply first, then the drive strengths, the Liberty comparison, the
@@ -479,13 +502,47 @@ loads written after that, played once against the frozen rule
 (`studies/unseen.py`, `reports/unseen.md`); an earlier such round found misses
 that changed the rule, and the report says which. None of these run in CI.
 
-**KNOWN_GAPS.md** is the one list of figures not yet met. Each of its rows is
-held to its measured value: the figure may get better, never worse. A
-playback row's id is `playback <pad> iovdd=<nominal> <measure>` at typ and
-`playback <pad> iovdd=<nominal> <corner> <measure>` at min and max. A row whose
-figure is now met fails the tests until the row is removed. The only tests
-allowed to stand aside are those that need a kit that is not installed; they
-are reported as `nokit`.
+**KNOWN_GAPS.md** is the one list: every figure not met yet and every row of
+the brief not yet built and proved. CI prints it first.
+
+- A figure row records its measured value, signed (model minus transistor),
+  to the digits it is written with, and is held to exactly that: worse fails,
+  a changed sign fails, better fails until the row is updated, met fails until
+  the row is removed. A playback row's id is
+  `playback <pad> iovdd=<nominal> <measure>` at typ and
+  `playback <pad> iovdd=<nominal> <corner> <measure>` at min and max.
+- The brief's rows live in `../shared/brief-rows.md`; `make brief-rows`
+  copies it to `tests/fixtures/brief-rows.md`, and `.ci/run` fails with one
+  line when the two differ (a user's `make test` needs only the copy). Each id
+  is either a KNOWN_GAPS.md row ("not built", and the issue that builds it) or
+  named by the tests that prove it, with `@pytest.mark.proves("<id>")`;
+  `tests/test_brief_rows.py` fails on an id that is neither, on one that is
+  both (the row goes when its proving test lands), on a marker or row whose id
+  the brief lacks, and when the table below differs from the markers.
+
+### What proves each row of the brief
+
+A test that names a row must prove it: fail when the row's figure or
+property is wrong. These are all the markers today (the table is checked
+against them).
+
+| id | proving tests | what they prove |
+|---|---|---|
+| uc1.files | tests/test_spine.py::test_generation_writes_lowercase_file_named_as_file_name, tests/test_corners.py::test_merged_columns_equal_the_single_corner_files, tests/test_corners.py::test_make_has_one_rule_per_pad_and_corner | one file per pad and corner named as its [File Name]; each merged column is its corner's file (equal at shared points, within 2 % of the I-V tolerance, 25 % at 100 points); make plans one rule per pad × corner and one merge per pad |
+| uc1.driver-tables | tests/test_spine.py::test_playback_within_tolerance | [Pullup] (against VDD−Vout) and [Pulldown] played back as B-sources against the transistor pad, driver high and low, within max(5 %, 50 µA) at points never sampled |
+| uc1.waveforms | tests/test_variants.py::test_each_variant_replays_its_own_fixtures | every variant's waveforms, std's 50 Ω to each rail among them, replayed into their own fixtures within 0.5 % |
+| uc1.thresholds | tests/test_receiver.py::test_thresholds_catch_a_factor_of_two_and_a_swap, tests/test_spine.py::test_playback_within_tolerance | Vinl/Vinh of every column against an independent finer DC run within 2 mV; doubled, halved and exchanged fail |
+| uc1.corners | tests/test_spine.py::test_generation_writes_lowercase_file_named_as_file_name, tests/test_corners.py::test_columns_in_order_by_value, tests/test_corners.py::test_min_and_max_exchanged_fail_by_value, tests/test_spine.py::test_playback_within_tolerance | each corner's kit sections, supplies and temperature; currents and edges in min < typ < max order; every column played at its own corner; min and max exchanged fail by value |
+| uc1.ranges | tests/test_spine.py::test_generation_writes_lowercase_file_named_as_file_name | [Voltage Range] and [Temperature Range] of each column: supplies × 0.9/1/1.1, 125/25/−40 °C |
+| uc1.playback | tests/test_spine.py::test_playback_within_tolerance | every driver on every test load, both supplies, every corner: delays and 20–80 % slews within max(5 %, 2 ps), or a KNOWN_GAPS figure held exactly |
+| uc1.iv | tests/test_spine.py::test_playback_within_tolerance | every I-V table of every pad and corner within max(5 %, 50 µA) half a step off the sampled grid |
+| uc1.peer | tests/test_spine.py::test_peer_parser_reads_every_file | pyibis-ami reads each file's name, component, models and selector; complaints reported only |
+| fault.rise-fall | tests/test_spine.py::test_rising_and_falling_exchanged_fail_by_value | waveforms exchanged in every [Model]: both delays of every load out of tolerance |
+| ci.fresh | tests/test_spine.py::test_models_are_written_afresh | the cache is this session's, every result and file written after it began |
+| ci.playback | tests/test_spine.py::test_playback_within_tolerance | the IBIS models played back in ngspice beside the transistor netlist |
+| ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner | median \|model − kit Liberty\| ≤ 25 % per pad and corner |
+| ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
+| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's CPU seconds on 2 cores fit in 60 minutes |
 
 **The peer reader** is pyibis-ami's parser, `pyibisami.ibis`. Its complaints
 are printed and reported but never gated on. It reads the three-column
