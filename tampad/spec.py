@@ -76,6 +76,8 @@ K_AIM = 5e-4
 MAX_K_POINTS = 1000
 
 # --- CI ---------------------------------------------------------------------------------
-# The whole CI run ends within 60 minutes on 2 cores: the CPU seconds it spends
-# (ngspice runs and the test process), shared by 2 cores, must fit.
-CI_SECONDS, CI_CORES = 3600.0, 2
+# CI ends within 60 minutes on 2 cores, planned by count (never a timed test):
+# a test session may make at most this many fresh ngspice runs.  Measured on 2
+# cores (CI=true, taskset): 2997 fresh runs in a 1549 s session (issue 7), so
+# 5000 take about 43 minutes and leave a quarter of the hour to the rest of CI.
+CI_NGSPICE_RUNS = 5000

@@ -14,7 +14,6 @@ a KNOWN_GAPS.md row or such a test.
 from __future__ import annotations
 
 import os
-import resource
 import shutil
 import time
 from pathlib import Path
@@ -49,7 +48,7 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "proves(*ids): the rows of the brief "
                             "(tests/fixtures/brief-rows.md) this test proves")
     config.addinivalue_line("markers", "last: runs after every other test (it "
-                            "reads what the whole session spent)")
+                            "counts what the whole session ran)")
 
 
 def machine_problem() -> str | None:
@@ -184,25 +183,11 @@ def known_gaps() -> dict[str, gaps.Gap]:
     return {k: g for k, g in gaps.load().items() if g.built}
 
 
-def session_cpu() -> float:
-    """CPU seconds this session has spent: the test process, its children,
-    and the ngspice runs of the joblib workers."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
-            + ngspice.STATS.worker_cpu_s)
-
-
-def session_wall() -> float:
-    return time.perf_counter() - _T0
-
-
 def pytest_sessionfinish(session, exitstatus):
     if not REPORT:
         return
     REPORT["stats"] = ngspice.STATS
-    REPORT["session_wall"] = session_wall()
-    REPORT["session_cpu"] = session_cpu()
+    REPORT["session_wall"] = time.perf_counter() - _T0
     REPORT["jobs"] = ngspice.n_jobs()
     (ROOT / "reports").mkdir(exist_ok=True)
     (ROOT / "reports" / "playback.md").write_text(report.render(REPORT))

@@ -127,14 +127,11 @@ def test_median_gate(rels, ok):
     assert reference.median_within(rows) == ok
 
 
-# --- CI: 60 minutes on 2 cores ----------------------------------------------------------
+# --- CI: 60 minutes on 2 cores, planned as 5000 fresh ngspice runs ---------------------
 
-@pytest.mark.parametrize("cpu,wall,ok", [
-    (7199.0, 100.0, True), (7201.0, 100.0, False),   # CPU shared by 2 cores
-    (100.0, 3599.0, True), (100.0, 3601.0, False),   # longer than that here already
-])
-def test_ci_budget_gate(cpu, wall, ok):
-    assert report.fits_ci(cpu, wall) == ok
+@pytest.mark.parametrize("runs,ok", [(5000, True), (5001, False)])
+def test_ci_budget_gate(runs, ok):
+    assert report.fits_ci(runs) == ok
 
 
 # --- the merge: refused beyond 25 % of the I-V tolerance, 1e-3 of a swing -----------

@@ -456,3 +456,27 @@ def test_a_column_out_of_bounds_falls_back_in_every_corner(monkeypatch):
     assert got == [(w.r_fixture, w.v_fixture) for w in std.waveforms
                    if w.edge == "falling"]
     assert len(calls) == 2      # once more after the fallback, then settled
+
+
+def test_a_table_cut_at_the_shared_range_keeps_its_own_values():
+    """Each corner's table is cut to the voltages all three share; where one
+    starts below that range, its values at the cut come from its own points
+    on either side.  A real case (tests/cases/merge_cut_tables.json): held
+    flat from its first point inside, the 16 mA pad's [Pulldown] missed its
+    own table by 10 % of the I-V tolerance in 97 points, while the merge's own
+    accounting said 2 %.  Within 2 % at every corner's own point, and the
+    accounting says what the table does."""
+    import json
+    from conftest import CASES
+    d = json.loads((CASES / "merge_cut_tables.json").read_text())["tables"]
+    tabs = {c: ibis.Table(np.array(t["x"]), {"typ": np.array(t["i"]), **NA3})
+            for c, t in d.items()}
+    table, stats = merge._iv_table("Pulldown", "m", tabs)
+    worst = 0.0
+    for c, own in tabs.items():
+        inside = (own.x >= table.x[0]) & (own.x <= table.x[-1])
+        miss = np.abs(np.interp(own.x[inside], table.x, table.cols[c])
+                      - own.typ[inside]) / iv_tolerance(own.typ[inside])
+        worst = max(worst, float(miss.max()))
+    assert len(table.x) < 100 and worst <= MERGE_AIM
+    assert stats["miss"] == pytest.approx(worst, rel=1e-6, abs=1e-9)

@@ -279,9 +279,11 @@ def test_disabled_bench_matches_the_sibling(all_models, pad):
 @pytest.mark.proves("fault.rise-fall")
 def test_rising_and_falling_exchanged_fail_by_value(models, playback_rows):
     """The planted fault: [Rising Waveform] and [Falling Waveform] exchanged in
-    every [Model].  The model then switches the wrong way on each c2p edge, so
-    on every load both edges' delays are out of tolerance (the runs finish:
-    ngspice raises on any that does not), where the untouched file passed."""
+    every [Model].  The model's rising edge then takes the falling edge's
+    shape and the other way round, so on every load each edge fails by value
+    on its delay or its slew (on a mid-rail termination the 50 % points come
+    out alike and the slews show it), where the untouched file passed them
+    (the runs finish: ngspice raises on any that does not)."""
     f = ibis.read(models[3.3])
     for m in f.models:
         for w in m.waveforms:
@@ -295,8 +297,9 @@ def test_rising_and_falling_exchanged_fail_by_value(models, playback_rows):
     for ld in lds:
         for p in ld.probes:
             for edge in ("rise", "fall"):
-                what = f"{ld.name} {p.label} delay {edge}"
-                assert good[what].within, what
-                assert what in out, (what, check.table(rows))
+                whats = [f"{ld.name} {p.label} {m} {edge}{s}"
+                         for m, s in (("delay", ""), ("slew", " 20-80"))]
+                assert all(good[w].within for w in whats), whats
+                assert set(whats) & out, (whats, check.table(rows))
     REPORT["rise_fall_fault"] = [r for r in rows if not r.within]
     print(f"planted fault: {len(out)} of {len(rows)} rows out")

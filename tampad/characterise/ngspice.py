@@ -54,17 +54,14 @@ class Stats:
     cached: int = 0
     cpu_s: float = 0.0
     wall_s: float = 0.0
-    worker_cpu_s: float = 0.0   # the part run by worker processes, not this one
 
-    def add(self, r: Result, in_worker: bool = False) -> None:
+    def add(self, r: Result) -> None:
         self.runs += 1
         if r.cached:
             self.cached += 1
             return
         self.cpu_s += r.cpu_s
         self.wall_s += r.wall_s
-        if in_worker:
-            self.worker_cpu_s += r.cpu_s
 
 
 STATS = Stats()
@@ -228,6 +225,6 @@ def run_many(decks: list[Deck], jobs: int | None = None) -> list[Result]:
         results = Parallel(n_jobs=jobs, backend="loky")(
             delayed(run)(d, cache) for d in unique)
     for r in results:
-        STATS.add(r, in_worker=jobs > 1)
+        STATS.add(r)
     by_key = dict(zip(first, results))
     return [by_key[key_of(d)] for d in decks]

@@ -223,10 +223,13 @@ def _iv_table(kw: str, model: str, tabs: dict[str, Table]) -> tuple[Table, dict]
                          "voltage range")
     xs, ys = [], []
     for t in tabs.values():
-        # only voltages every corner covers, so no corner is extrapolated
-        inside = (t.x >= lo) & (t.x <= hi)
-        xs.append(t.x[inside])
-        ys.append(t.typ[inside])
+        # only voltages every corner covers, so no corner is extrapolated; a
+        # table cut at lo and hi keeps its own values there (without them the
+        # cut table would hold its first point's value flat back to lo)
+        inside = (t.x > lo) & (t.x < hi)
+        x = np.concatenate([[lo], t.x[inside], [hi]])
+        xs.append(x)
+        ys.append(np.interp(x, t.x, t.typ))
     grid, union, miss = _common(xs, ys, [iv_tolerance] * 3, ibis.MAX_IV_POINTS,
                                 MERGE_AIM)
     if miss > MERGE_LIMIT:

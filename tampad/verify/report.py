@@ -6,7 +6,7 @@ import subprocess
 
 import numpy as np
 
-from ..spec import CI_CORES, CI_SECONDS
+from ..spec import CI_NGSPICE_RUNS
 
 MEASURES = ("delay rise", "delay fall", "slew rise", "slew fall")
 CORNER_ORDER = {"typ": 0, "min": 1, "max": 2}
@@ -14,14 +14,9 @@ CORNER_ORDER = {"typ": 0, "min": 1, "max": 2}
 NEAR = 0.8
 
 
-def ci_seconds(cpu_s: float, wall_s: float, cores: int = CI_CORES) -> float:
-    """At least this long on CI's cores: the session's CPU seconds shared by
-    them, or the wall time it took here if that is longer."""
-    return max(wall_s, cpu_s / cores)
-
-
-def fits_ci(cpu_s: float, wall_s: float) -> bool:
-    return ci_seconds(cpu_s, wall_s) <= CI_SECONDS
+def fits_ci(fresh_runs: int) -> bool:
+    """Does a session of this many fresh ngspice runs fit CI's hour on 2 cores?"""
+    return fresh_runs <= CI_NGSPICE_RUNS
 
 
 def _key(k):
@@ -287,10 +282,9 @@ def render(data: dict) -> str:
               f"ngspice: {st.runs - st.cached} fresh runs ({st.cached} cache hits within "
               f"the run), {st.cpu_s:.0f} CPU s, {st.wall_s:.0f} s summed wall time; "
               f"test session {data.get('session_wall', 0):.0f} s wall on "
-              f"{data.get('jobs', '?')} workers, {data.get('session_cpu', 0):.0f} CPU s "
-              "in all (the test process, its children and the workers' ngspice "
-              f"runs): at least {ci_seconds(data.get('session_cpu', 0), 0):.0f} s on "
-              f"{CI_CORES} cores, against CI's {CI_SECONDS:.0f} s.", ""]
+              f"{data.get('jobs', '?')} workers. CI's budget: at most "
+              f"{CI_NGSPICE_RUNS} fresh runs a session (60 minutes on 2 cores, "
+              "planned by count).", ""]
     if pb:
         L += ["## Every playback, I-V and threshold row", ""]
         for (pad, v, corner), rows in sorted(pb.items(), key=lambda kv: _key(kv[0])):

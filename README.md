@@ -140,10 +140,11 @@ missing, and fixtures that differ.
   table has IBIS's 100 points (each file's own table already misses its 10 mV
   sweep by up to 10 %, so where the aim is reached the merged column stays
   within about 12 %). Both are piecewise linear, so the miss is checked at
-  every point of every file, exactly. Where 100 points do not reach the aim
-  the table keeps the best 100 it found (measured: up to 10.2 % of the
-  tolerance, the 16 mA pad's `[Pulldown]` at 2.5 V typ); above 25 % the merge
-  refuses. At a point of the grid that is one of a file's own points, the
+  every point of every file, exactly. A table that starts below the range
+  all three share is cut there at its own interpolated value. Where 100
+  points do not reach the aim the table keeps the best 100 it found (no
+  table of the five pads needs that at 2.5 or 3.3 V: all reach 2 % in 33–97
+  points); above 25 % the merge refuses. At a point of the grid that is one of a file's own points, the
   column equals that file's value. `[Notes]` give the worst miss.
 - *Waveforms.* One time grid per waveform: the union of the three files'
   points (all start at the c2p edge), thinned the same way only if it passes
@@ -485,9 +486,10 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   rule's thresholds and lint's IBIS limits) and requires the test that holds
   it to fail, and every value of the spec module to have such a mutation;
 - the one list (`tests/test_brief_rows.py`, below);
-- the CI budget, last: the session's CPU seconds (the test process, its
-  children and the workers' ngspice runs), shared by 2 cores, must fit in
-  60 minutes.
+- the CI budget, last, planned by count (never a timed test): the session's
+  fresh ngspice runs must stay within 5,000. Measured on 2 cores, 2,997 fresh
+  runs made a 1,549 s session, so 5,000 take about 43 minutes and leave a
+  quarter of the hour to the rest of CI.
 
 The run writes `reports/playback.md`: the worst error per measure per pad and
 supply first, then the drive strengths, the Liberty comparison, the
@@ -542,7 +544,7 @@ against them).
 | ci.playback | tests/test_spine.py::test_playback_within_tolerance | the IBIS models played back in ngspice beside the transistor netlist |
 | ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner | median \|model − kit Liberty\| ≤ 25 % per pad and corner |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
-| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's CPU seconds on 2 cores fit in 60 minutes |
+| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's fresh ngspice runs stay within the 5,000 that fit 60 minutes on 2 cores at the measured rate (the clean-clone runs on 2 cores are timed in each closing note) |
 
 **The peer reader** is pyibis-ami's parser, `pyibisami.ibis`. Its complaints
 are printed and reported but never gated on. It reads the three-column
