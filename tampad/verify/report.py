@@ -248,7 +248,8 @@ def render(data: dict) -> str:
     if rf:
         L += ["## Planted fault: rising and falling waveforms exchanged", "",
               f"InOut30mA at 3.3 V typ, every [Model]: {len(rf)} rows out of "
-              "tolerance; both delays of every load among them. Worst: "
+              "tolerance; each edge of every load fails on its delay or its "
+              "slew. Worst: "
               + "; ".join(f"{r.what} {_pct(r)}" for r in
                           sorted(rf, key=lambda r: -abs(r.rel))[:3]) + ".", ""]
     swap = data.get("swap")

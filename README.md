@@ -142,9 +142,10 @@ missing, and fixtures that differ.
   within about 12 %). Both are piecewise linear, so the miss is checked at
   every point of every file, exactly. A table that starts below the range
   all three share is cut there at its own interpolated value. Where 100
-  points do not reach the aim the table keeps the best 100 it found (no
-  table of the five pads needs that at 2.5 or 3.3 V: all reach 2 % in 33–97
-  points); above 25 % the merge refuses. At a point of the grid that is one of a file's own points, the
+  points do not reach the aim the table keeps the best 100 it found
+  (measured: the three 16 and 30 mA drivers' `[Pulldown]` at 3.3 V, 2.7 %;
+  every other table reaches 2 % in 39–99 points); above 25 % the merge
+  refuses. At a point of the grid that is one of a file's own points, the
   column equals that file's value. `[Notes]` give the worst miss.
 - *Waveforms.* One time grid per waveform: the union of the three files'
   points (all start at the c2p edge), thinned the same way only if it passes
