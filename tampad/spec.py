@@ -78,6 +78,7 @@ MAX_K_POINTS = 1000
 # --- CI ---------------------------------------------------------------------------------
 # CI ends within 60 minutes on 2 cores, planned by count (never a timed test):
 # a test session may make at most this many fresh ngspice runs.  Measured on 2
-# cores (CI=true, taskset): 2997 fresh runs in a 1549 s session (issue 7), so
-# 5000 take about 43 minutes and leave a quarter of the hour to the rest of CI.
-CI_NGSPICE_RUNS = 5000
+# cores (CI=true, taskset), on the slower of the machines seen so far: 3010
+# fresh runs made a 2672 s session (0.89 s a run, everything included; another
+# machine did 2997 in 1549 s), so 3800 take about 56 minutes.
+CI_NGSPICE_RUNS = 3800

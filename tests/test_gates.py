@@ -127,9 +127,9 @@ def test_median_gate(rels, ok):
     assert reference.median_within(rows) == ok
 
 
-# --- CI: 60 minutes on 2 cores, planned as 5000 fresh ngspice runs ---------------------
+# --- CI: 60 minutes on 2 cores, planned as 3800 fresh ngspice runs ---------------------
 
-@pytest.mark.parametrize("runs,ok", [(5000, True), (5001, False)])
+@pytest.mark.parametrize("runs,ok", [(3800, True), (3801, False)])
 def test_ci_budget_gate(runs, ok):
     assert report.fits_ci(runs) == ok
 

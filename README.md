@@ -431,9 +431,10 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   without a series resistor, short and long; three mid-rail terminations (one
   behind a line, one behind 1 nH); 50 Ω to ground; a pull-up; a strong and a
   weak pull-down. All 14 loads run on all four drivers in all three corners
-  at both supplies: the whole run takes about 26 minutes on 2 cores (3,000
-  ngspice runs, 2,500 CPU s), so the 60-minute budget does not call for a
-  sample of loads;
+  at both supplies: the whole run takes 26 to 45 minutes on 2 cores,
+  depending on the machine (3,000 fresh ngspice runs, 2,500 to 4,100 CPU s),
+  so the 60-minute budget does not call for a sample of loads yet; the CI
+  budget below is planned on the slower machine;
 - the receivers' Vinl/Vinh against the independent fine DC run, and the
   same file with both thresholds doubled, halved or exchanged, which must fail
   by value; the 2 mV gate just inside and just past;
@@ -488,9 +489,9 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   it to fail, and every value of the spec module to have such a mutation;
 - the one list (`tests/test_brief_rows.py`, below);
 - the CI budget, last, planned by count (never a timed test): the session's
-  fresh ngspice runs must stay within 5,000. Measured on 2 cores, 2,997 fresh
-  runs made a 1,549 s session, so 5,000 take about 43 minutes and leave a
-  quarter of the hour to the rest of CI.
+  fresh ngspice runs must stay within 3,800. Measured on 2 cores, on the
+  slower of the machines seen so far, 3,010 fresh runs made a 2,672 s session
+  (0.89 s a run, everything included), so 3,800 take about 56 minutes.
 
 The run writes `reports/playback.md`: the worst error per measure per pad and
 supply first, then the drive strengths, the Liberty comparison, the
@@ -545,7 +546,7 @@ against them).
 | ci.playback | tests/test_spine.py::test_playback_within_tolerance | the IBIS models played back in ngspice beside the transistor netlist |
 | ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner | median \|model − kit Liberty\| ≤ 25 % per pad and corner |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
-| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's fresh ngspice runs stay within the 5,000 that fit 60 minutes on 2 cores at the measured rate (the clean-clone runs on 2 cores are timed in each closing note) |
+| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's fresh ngspice runs stay within the 3,800 that fit 60 minutes on 2 cores at the measured rate (the clean-clone runs on 2 cores are timed in each closing note) |
 
 **The peer reader** is pyibis-ami's parser, `pyibisami.ibis`. Its complaints
 are printed and reported but never gated on. It reads the three-column

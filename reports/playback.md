@@ -1,6 +1,6 @@
 # Playback report: the sg13g2_io pads, typ, min and max
 
-Written by the test run of 2026-12-16, ngspice-45 : Circuit level simulation program. Every figure below comes from that run's own ngspice runs (fresh cache). Nominal vdd 1.2 V, 25 C; each column of the merged file is played against the transistor pad at its own corner: typ (mos_tt, nominal supplies, 25 C), min (mos_ss, supplies x 0.9, 125 C), max (mos_ff, x 1.1, -40 C). Limits: delay and 20-80 % slew max(5 %, 2 ps); I-V max(5 %, 50 uA) half a step off every point the tables were chosen from; thresholds 2 mV against an independent DC run.
+Written by the test run of 2026-12-17, ngspice-45 : Circuit level simulation program. Every figure below comes from that run's own ngspice runs (fresh cache). Nominal vdd 1.2 V, 25 C; each column of the merged file is played against the transistor pad at its own corner: typ (mos_tt, nominal supplies, 25 C), min (mos_ss, supplies x 0.9, 125 C), max (mos_ff, x 1.1, -40 C). Limits: delay and 20-80 % slew max(5 %, 2 ps); I-V max(5 %, 50 uA) half a step off every point the tables were chosen from; thresholds 2 mV against an independent DC run.
 
 ## Worst error per measure (gated rows, the rule's variant)
 
@@ -19,7 +19,7 @@ Delay and slew: the row nearest its limit, with its load. I-V and thresholds: th
 | sg13g2_IOPadInOut30mA | 2.5 V | max | -0.75 % (pullup470_3p) | +2.28 % (pulldown680_10p) | -2.59 % (lumped_15p) | +2.54 % (r50gnd_2p) | 0.09 of limit (-0.45 %) | 0.09 of limit (-0.46 %) | 0.10 of limit (-0.49 %) | 0.55 of limit (-0.18 %) | 0.34 of limit (+0.11 %) |
 | sg13g2_IOPadInOut30mA | 3.3 V | typ | -0.94 % (pullup470_3p) | -1.90 % (pulldown220_3p) | -2.38 % (lumped_15p) | -2.08 % (lumped_15p) | 0.10 of limit (+0.50 %) | 0.10 of limit (-0.50 %) | 0.11 of limit (+0.53 %) | 0.47 of limit (-0.16 %) | 0.50 of limit (+0.17 %) |
 | sg13g2_IOPadInOut30mA | 3.3 V | min | -1.34 % (pullup470_3p) | -2.37 % (pulldown220_3p) | -2.31 % (lumped_15p) | -2.66 % (split220_4p) | 0.09 of limit (-0.43 %) | 0.09 of limit (-0.44 %) | 0.10 of limit (+1.16 %) | 0.38 of limit (-0.14 %) | 0.66 of limit (+0.23 %) |
-| sg13g2_IOPadInOut30mA | 3.3 V | max | +0.78 % (lumped_1p) | +1.96 % (pulldown680_10p) | -2.14 % (lumped_15p) | +3.17 % (r50gnd_2p) | 0.10 of limit (-0.48 %) | 0.10 of limit (+0.49 %) | 0.10 of limit (+0.49 %) | 0.55 of limit (-0.18 %) | 0.34 of limit (+0.11 %) |
+| sg13g2_IOPadInOut30mA | 3.3 V | max | +0.78 % (lumped_1p) | +1.96 % (pulldown680_10p) | -2.14 % (lumped_15p) | +3.17 % (r50gnd_2p) | 0.10 of limit (-0.48 %) | 0.10 of limit (-0.49 %) | 0.10 of limit (+0.49 %) | 0.55 of limit (-0.18 %) | 0.34 of limit (+0.11 %) |
 | sg13g2_IOPadOut16mA | 2.5 V | typ | -0.94 % (pullup470_3p) | +1.25 % (pulldown220_3p) | -2.46 % (line65_1n_2p) | -1.83 % (lumped_4p) | 0.10 of limit (+0.49 %) | 0.08 of limit (-0.42 %) | 0.09 of limit (+0.46 %) | - | - |
 | sg13g2_IOPadOut16mA | 2.5 V | min | -0.71 % (pullup470_3p) | +1.28 % (pulldown220_3p) | -3.03 % (lumped_4p) | -2.69 % (pullup470_3p) | 0.09 of limit (-0.44 %) | 0.10 of limit (-0.50 %) | 0.10 of limit (+0.48 %) | - | - |
 | sg13g2_IOPadOut16mA | 2.5 V | max | -0.74 % (pullup470_3p) | +1.49 % (pulldown220_3p) | +2.87 % (lumped_1p) | +4.03 % (r50gnd_2p) | 0.09 of limit (-0.45 %) | 0.08 of limit (+0.42 %) | 0.08 of limit (+0.42 %) | - | - |
@@ -31,7 +31,7 @@ Delay and slew: the row nearest its limit, with its load. I-V and thresholds: th
 | sg13g2_IOPadOut30mA | 2.5 V | max | +0.68 % (lumped_1p) | +2.33 % (pulldown680_10p) | -2.57 % (lumped_15p) | -2.37 % (pulldown220_3p) | 0.09 of limit (-0.45 %) | 0.09 of limit (-0.46 %) | 0.10 of limit (-0.49 %) | - | - |
 | sg13g2_IOPadOut30mA | 3.3 V | typ | -0.94 % (pullup470_3p) | -2.11 % (pulldown220_3p) | -2.37 % (lumped_15p) | -2.65 % (pulldown220_3p) | 0.10 of limit (+0.50 %) | 0.10 of limit (-0.50 %) | 0.11 of limit (+0.53 %) | - | - |
 | sg13g2_IOPadOut30mA | 3.3 V | min | -1.35 % (pullup470_3p) | -2.52 % (pulldown220_3p) | -2.31 % (lumped_15p) | -3.05 % (split220_4p) | 0.09 of limit (-0.43 %) | 0.09 of limit (-0.44 %) | 0.10 of limit (+1.16 %) | - | - |
-| sg13g2_IOPadOut30mA | 3.3 V | max | +0.84 % (lumped_1p) | +1.98 % (pulldown680_10p) | -2.13 % (lumped_15p) | +2.81 % (r50gnd_2p) | 0.10 of limit (-0.48 %) | 0.10 of limit (+0.50 %) | 0.10 of limit (-0.49 %) | - | - |
+| sg13g2_IOPadOut30mA | 3.3 V | max | +0.84 % (lumped_1p) | +1.98 % (pulldown680_10p) | -2.13 % (lumped_15p) | +2.81 % (r50gnd_2p) | 0.10 of limit (-0.48 %) | 0.10 of limit (-0.49 %) | 0.10 of limit (-0.49 %) | - | - |
 | sg13g2_IOPadOut4mA | 2.5 V | typ | +0.66 % (lumped_4p) | +1.17 % (pulldown220_3p) | -1.40 % (pullup470_3p) | +4.83 % (line50_5p) | 0.07 of limit (-0.33 %) | 0.10 of limit (-0.50 %) | 0.10 of limit (+0.49 %) | - | - |
 | sg13g2_IOPadOut4mA | 2.5 V | min | +0.66 % (pullup470_3p) | +0.88 % (pulldown220_3p) | -3.06 % (lumped_1p) | -2.19 % (lumped_1p) | 0.07 of limit (+0.66 %) | 0.10 of limit (-1.47 %) | 0.09 of limit (+0.47 %) | - | - |
 | sg13g2_IOPadOut4mA | 2.5 V | max | -6.87 % (line65_1n_2p) | +1.25 % (pulldown220_3p) | +1.91 % (r50gnd_2p) | +3.31 % (r50gnd_2p) | 0.09 of limit (-0.47 %) | 0.09 of limit (-0.44 %) | 0.10 of limit (+1.54 %) | - | - |
@@ -271,15 +271,19 @@ Rows out of tolerance (the check must fail by value):
 
 ## Merge: each column against its single-corner file
 
-Worst miss of a merged I-V column against the table of the file it came from, at that file's own points, as a fraction of the check's tolerance max(5 %, 50 uA) (the merge refuses above 0.25; at points the grids share the two are equal).
+Worst miss of a merged I-V column against the table of the file it came from, at that file's own points, as a fraction of the check's tolerance max(5 %, 50 uA) (the grid aims at 0.02 within IBIS's 100 points, and the merge refuses above 0.25; at points the grids share the two are equal).
 
 | pad | worst | where |
 |---|---|---|
 | sg13g2_IOPadIn | 0.000 | 2.5 V nominal, typ, [GND Clamp] |
-| sg13g2_IOPadInOut30mA | 0.029 | 3.3 V nominal, min, [Pulldown] |
-| sg13g2_IOPadOut16mA | 0.102 | 2.5 V nominal, typ, [Pulldown] |
-| sg13g2_IOPadOut30mA | 0.030 | 3.3 V nominal, min, [Pulldown] |
+| sg13g2_IOPadInOut30mA | 0.027 | 3.3 V nominal, typ, [Pulldown] |
+| sg13g2_IOPadOut16mA | 0.027 | 3.3 V nominal, typ, [Pulldown] |
+| sg13g2_IOPadOut30mA | 0.027 | 3.3 V nominal, typ, [Pulldown] |
 | sg13g2_IOPadOut4mA | 0.020 | 3.3 V nominal, typ, [Pullup] |
+
+## Planted fault: rising and falling waveforms exchanged
+
+InOut30mA at 3.3 V typ, every [Model]: 43 rows out of tolerance; each edge of every load fails on its delay or its slew. Worst: r50gnd_2p pad delay fall +75.20 %; r50gnd_2p pad slew fall 20-80 +71.02 %; lumped_1p pad slew rise 20-80 +49.58 %.
 
 ## Planted fault: min and max columns exchanged
 
@@ -309,7 +313,7 @@ Verdict: Netlists don't match. Unmatched: 89 nets, 51 devices, 77 pins (total 21
 
 ## Cost
 
-ngspice: 2997 fresh runs (1433 cache hits within the run), 2517 CPU s, 2523 s summed wall time; test session 1549 s wall on 2 workers.
+ngspice: 3010 fresh runs (880 cache hits within the run), 4068 CPU s, 4096 s summed wall time; test session 2672 s wall on 2 workers. CI's budget: at most 3800 fresh runs a session (60 minutes on 2 cores, planned by count).
 
 ## Every playback, I-V and threshold row
 
@@ -755,7 +759,7 @@ Rule's choices:
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| r50gnd_2p pad slew fall 20-80 | std | 225.6 ps | 238.4 ps | +5.67 % | same | 11.3 ps | known gap (recorded 5.67 %) |
+| r50gnd_2p pad slew fall 20-80 | std | 225.6 ps | 238.4 ps | +5.67 % | same | 11.3 ps | known gap (recorded +5.67 %) |
 
 ### sg13g2_IOPadOut30mA, iovdd = 2.5 V nominal, typ column
 
@@ -1052,7 +1056,7 @@ Rule's choices:
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| line65_1n_2p rx delay rise | line | 8351.4 ps | 7777.9 ps | -6.87 % | - | 417.6 ps | known gap (recorded 6.87 %) |
+| line65_1n_2p rx delay rise | line | 8351.4 ps | 7777.9 ps | -6.87 % | - | 417.6 ps | known gap (recorded -6.87 %) |
 
 ### sg13g2_IOPadOut4mA, iovdd = 2.8 V nominal, max column
 
@@ -1065,8 +1069,8 @@ Rule's choices:
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| line50_series22_5p rx slew rise 20-80 | line | 7331.4 ps | 7819.8 ps | +6.66 % | - | 366.6 ps | known gap (recorded 6.66 %) |
-| line65_1n_2p rx slew fall 20-80 | line | 8285.8 ps | 6927.5 ps | -16.39 % | - | 414.3 ps | known gap (recorded 16.39 %) |
+| line50_series22_5p rx slew rise 20-80 | line | 7331.4 ps | 7819.8 ps | +6.66 % | - | 366.6 ps | known gap (recorded +6.66 %) |
+| line65_1n_2p rx slew fall 20-80 | line | 8285.8 ps | 6927.5 ps | -16.39 % | - | 414.3 ps | known gap (recorded -16.39 %) |
 
 ### sg13g2_IOPadOut4mA, iovdd = 3.3 V nominal, typ column
 
