@@ -132,8 +132,7 @@ def _same_waveforms(f: ibis.IbisFile, g: ibis.IbisFile, c: str) -> None:
                 assert (a.r_fixture, a.c_fixture) == (b.r_fixture, b.c_fixture)
                 assert a.v_fix(c) == pytest.approx(b.v_fixture)
                 _same_column(a.table, b.table, c,
-                             lambda y, s=np.ptp(b.table.typ): np.full_like(y, s),
-                             1e-4 if len(a.table.x) < 1000 else 1e-3)
+                             lambda y, s=np.ptp(b.table.typ): np.full_like(y, s), 1e-4)
 
 
 def test_the_supply_and_temperature_options(tmp_path):
