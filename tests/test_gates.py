@@ -136,8 +136,8 @@ def test_ci_budget_gate(runs, ok):
 
 # --- the merge: refused beyond 25 % of the I-V tolerance, 1e-3 of a swing -----------
 
-def _tabs(n=5):
-    x = np.linspace(0, 1, n)
+def _tabs():
+    x = np.linspace(0, 1, 5)
     return {c: ibis.Table(x, {"typ": 1e-3 * x, "min": None, "max": None})
             for c in ("typ", "min", "max")}
 

@@ -125,14 +125,6 @@ def kit_dir(name: str = KIT_NAME) -> Path:
     return d
 
 
-def kit_available(name: str = KIT_NAME) -> bool:
-    try:
-        kit_dir(name)
-        return True
-    except (KitError, InputError):
-        return False
-
-
 def models_dir() -> Path:
     return kit_dir() / "libs.tech" / "ngspice" / "models"
 

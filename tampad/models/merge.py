@@ -20,7 +20,8 @@ from .. import __version__
 from ..kits import kit
 from . import ibis, playback
 from .ibis import CORNERS, IbisError, IbisFile, Model, Table, Waveform
-from ..spec import FRACTION_TOL, MERGE_AIM, MERGE_LIMIT, MERGE_WAVE_AIM, MERGE_WAVE_LIMIT
+from ..spec import (FRACTION_TOL, MERGE_AIM, MERGE_LIMIT, MERGE_WAVE_AIM,
+                    MERGE_WAVE_LIMIT)
 from .tables import IV_ABS, IV_REL, greedy_knots, iv_tolerance
 
 

@@ -6,7 +6,7 @@ import subprocess
 
 import numpy as np
 
-from ..spec import CI_NGSPICE_RUNS
+from ..spec import CI_NGSPICE_RUNS, MERGE_AIM, MERGE_LIMIT
 
 MEASURES = ("delay rise", "delay fall", "slew rise", "slew fall")
 CORNER_ORDER = {"typ": 0, "min": 1, "max": 2}
@@ -236,9 +236,9 @@ def render(data: dict) -> str:
         L += ["## Merge: each column against its single-corner file", "",
               "Worst miss of a merged I-V column against the table of the file it "
               "came from, at that file's own points, as a fraction of the check's "
-              "tolerance max(5 %, 50 uA) (the grid aims at 0.02 within IBIS's 100 "
-              "points, and the merge refuses above 0.25; at points the grids share "
-              "the two are equal).", "",
+              f"tolerance max(5 %, 50 uA) (the grid aims at {MERGE_AIM:g} within "
+              f"IBIS's 100 points, and the merge refuses above {MERGE_LIMIT:g}; at "
+              "points the grids share the two are equal).", "",
               "| pad | worst | where |", "|---|---|---|"]
         for pad, w in sorted(mg.items()):
             k = max(w, key=w.get)
