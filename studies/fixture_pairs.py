@@ -18,8 +18,8 @@ and of the best pair); --dump FILE.json (every error, for later analysis);
 --corner typ|min|max (the corner's own supplies and temperature; the supplies
 given are nominal; studies/corner_pairs.py ranks pairs over the corners).
 A load whose transistor run fails in ngspice or has not settled before the next
-edge (tampad.check.check_settled) is left out of the scores and named in the
-report.
+edge after the last extension of its window (tampad.check.play) is left out of
+the scores and named in the report.
 
 Loads: tests/cases/loads (what CI plays) and studies/loads; the fixtures and
 the rule's thresholds were chosen on both.  studies/unseen is kept out of this
@@ -29,14 +29,13 @@ runs per supply; cached like every tampad run.
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import itertools
 import json
 from collections import defaultdict
 from pathlib import Path
 
-from joblib import Parallel, delayed
-
-from tampad.characterise import measure, ngspice
+from tampad.characterise import measure, windows
 from tampad.characterise.measure import Fixture
 from tampad.models import generate, ibis, playback, tables, variants
 from tampad.verify import check, loads
@@ -64,13 +63,6 @@ def candidates(vdd: float) -> dict[str, Fixture]:
 def _name(fx: Fixture, vdd: float) -> str:
     side = "g" if fx.v == 0 else ("v" if fx.v == vdd else "m")
     return f"{fx.r:g}{side}" + ("C1" if fx.c else "")
-
-
-def _try(d):
-    try:
-        return ngspice.run(d)
-    except ngspice.SimulationError:
-        return None    # a pair that never switches scores as failed
 
 
 def k_range(f: ibis.IbisFile, edge: str) -> float:
@@ -101,14 +93,6 @@ def _own_pair(f: ibis.IbisFile, ch: measure.Characterisation,
     return f
 
 
-def _measures(d):
-    """Only the measures travel back from a worker: the waveforms of ~9,000
-    runs would not fit in memory."""
-    r = _try(d)
-    return None if r is None else ngspice.Result(r.name, r.measures, {}, r.cpu_s,
-                                                   r.wall_s, r.cached, r.key)
-
-
 def study(nominal: float, lds: list[loads.Load], pad: str = PAD,
           only: set[str] | None = None, corner: str = "typ"):
     """-> classes {load: variant key}, errors {(edge, pair, load): worst |%|},
@@ -124,7 +108,8 @@ def study(nominal: float, lds: list[loads.Load], pad: str = PAD,
     waves = {(w.edge, _name(w.fixture, iovdd)): w for w in ch.waveforms}
     # the rule's classes, from the tampad model's own figures
     full = generate.build(measure.characterise(cond, variants.fixtures(iovdd, pad)))
-    classes = {c.load: c.variant for c in check.choose(full, cond, lds)}
+    chosen = {c.load: c for c in check.choose(full, cond, lds)}
+    classes = {k: c.variant for k, c in chosen.items()}
     if only is not None:
         lds = [ld for ld in lds if classes[ld.name] in only]
         classes = {ld.name: classes[ld.name] for ld in lds}
@@ -137,25 +122,28 @@ def study(nominal: float, lds: list[loads.Load], pad: str = PAD,
         pair = (fx[a], fx[b])
         files[(a, b)] = _own_pair(generate.build(ch, [variants.Variant("pair", "", pair,
                                                                        pair)]), ch, pair)
-    batch, plan = [], []
+    playable = {}
     for p, f in files.items():
+        drivers = check.Drivers(f, cond)
         try:
-            drv = check.model_driver(f, cond)
+            drivers(f.model, check.pattern_estimate(f, "typ", 0.0))
         except ibis.IbisError:
             continue        # the two fixtures never tell pullup from pulldown
-        tdrv = check.transistor_driver(f, cond)
+        playable[p] = (f, drivers)
+    # one pattern per load for every pair (the longest pair's), so the
+    # transistor decks are the same for every pair and run once
+    first = {ld.name: max(check.pattern_estimate(f, "typ", chosen[ld.name].c_load)
+                          for f, _ in playable.values()) for ld in lds}
+    plan, jobs = [], []
+    for p, (f, drivers) in playable.items():
         for ld in lds:
-            plan.append((p, ld, len(batch)))
-            batch += [check.load_deck(f, cond, ld, tdrv, "transistor"),
-                      check.load_deck(f, cond, ld, drv, "model")]
-    # the transistor deck is the same for every pair: run each text once
-    first = {}
-    for k, d in enumerate(batch):
-        first.setdefault(d.text, k)
-    uniq = list(first.values())
-    got = Parallel(n_jobs=ngspice.n_jobs())(delayed(_measures)(batch[k]) for k in uniq)
-    by_text = {batch[k].text: r for k, r in zip(uniq, got)}
-    res = [by_text[d.text] for d in batch]
+            plan.append((p, ld))
+            job = check.load_job(f, cond, ld, chosen[ld.name].c_load, [f.model],
+                                 drivers)
+            jobs.append(dataclasses.replace(job, estimate=first[ld.name]))
+    # only the measures come back: the waveforms of ~9,000 runs would not fit
+    # in memory
+    got = windows.settle(jobs, keep_data=False)
     stray = {}
     for p, f in files.items():
         for edge, name in (("rise", "rising"), ("fall", "falling")):
@@ -164,23 +152,19 @@ def study(nominal: float, lds: list[loads.Load], pad: str = PAD,
             except ibis.IbisError:
                 stray[(edge, "/".join(p))] = float("inf")
     err, unsettled = {}, {}
-    for p, ld, k in plan:
-        tr, mo = res[k], res[k + 1]
+    for (p, ld), o in zip(plan, got):
         if ld.name in unsettled:
             continue
-        if tr is None:
-            unsettled[ld.name] = (f"the transistor run into {ld.name} failed in "
-                                  "ngspice; tampad.check would stop on it too")
-            continue
-        try:
-            check.check_settled(ld, tr)
-        except ngspice.SimulationError as e:
-            unsettled[ld.name] = str(e)
-            continue
-        for edge in ("rise", "fall"):
-            if mo is None:
-                err[(edge, "/".join(p), ld.name)] = 999.0
+        if not o.settled:
+            if o.error.startswith("deck 'transistor into"):
+                # the transistor pad itself: tampad.check would refuse the load
+                unsettled[ld.name] = o.error
                 continue
+            for edge in ("rise", "fall"):
+                err[(edge, "/".join(p), ld.name)] = 999.0   # the model failed
+            continue
+        tr, mo = o.results
+        for edge in ("rise", "fall"):
             rows = [r for r in check.edge_rows(ld, tr, mo) if edge in r.what]
             err[(edge, "/".join(p), ld.name)] = max(100 * abs(r.rel) for r in rows)
     return classes, err, stray, unsettled

@@ -15,7 +15,7 @@ from pathlib import Path
 from .characterise import measure, ngspice
 from .kits import kit
 from .models import generate, ibis
-from .verify import check, loads
+from .verify import check
 
 
 def _ibis(a) -> int:
@@ -26,7 +26,7 @@ def _ibis(a) -> int:
              for pad in a.pad]
     for cond in conds:   # every request is checked before any run starts
         cond.validate()
-    for path in generate.generate_many(conds, out):
+    for path in generate.generate_many(conds, out, say=print):
         print(f"wrote {path}")
     return 0
 
@@ -38,16 +38,24 @@ def _merge(a) -> int:
     return 0
 
 
+# `check`'s exit status: out of tolerance and refused loads add up (3: both).
+OUT_OF_TOLERANCE, REFUSED = 1, 2
+
+
 def _check(a) -> int:
-    rows = check.run(a.ibis, a.load, plots=Path(a.plots) if a.plots else None,
-                     vdd=a.vdd, with_iv=not a.no_iv, corner=a.corner)
-    print(check.table(rows))
-    gated = [r for r in rows if r.gated]
+    f, cond, lds = check.prepare(a.ibis, a.load, a.vdd, a.corner)
+    p = check.play(f, cond, lds, plots=Path(a.plots) if a.plots else None,
+                   with_iv=not a.no_iv)
+    print(check.table(p.rows, p.patterns))
+    gated = [r for r in p.rows if r.gated]
     bad = [r for r in gated if not r.ok]
-    info = len(rows) - len(gated)
+    info = len(p.rows) - len(gated)
     print(f"{len(gated) - len(bad)} within tolerance, {len(bad)} out of tolerance"
-          + (f"; {info} rows of the default variant for information" if info else ""))
-    return 1 if bad else 0
+          + (f"; {info} rows of the default variant for information" if info else "")
+          + (f"; {len(p.refused)} of {len(lds)} loads refused" if p.refused else ""))
+    for why in p.refused:
+        print(f"tampad: error: {why}", file=sys.stderr)
+    return (OUT_OF_TOLERANCE if bad else 0) + (REFUSED if p.refused else 0)
 
 
 def _lint(a) -> int:

@@ -27,11 +27,25 @@ SETTLED = 5e-3
 # Of its swing, what the last 10 % of a waveform window may still move.
 WAVE_SETTLED = 2e-3
 
+# --- windows by count (tampad.characterise.windows) ---------------------------------
+# A transient that must settle (a waveform, the check's c2p pattern) runs first
+# in a window estimated from the pad's own tables and its fixture or load; one
+# that has not settled is run again in a window twice as long, at most this
+# many times; then it is refused with an error naming the deck.
+WINDOW_EXTENSIONS = 3
+
 # --- the kit's own numbers ------------------------------------------------------------
 # Median |model vs kit Liberty| over the Liberty's load points, per pad and corner.
 MEDIAN_REL = 0.25
 # Source and sink current at 3.3 V typ against the rating in the pad's name.
 RATING_REL = 0.15
+
+# --- the drive table ------------------------------------------------------------------
+# The drive read off the DC sweeps against one .op per operating point, beyond
+# half a unit of the printed value's last digit (measured: the two agree within
+# 4e-6 for every driver at 1.8-3.3 V).  At 3.3 V typ a pad's source and sink
+# currents lie only 0.15 % apart, so this also catches them swapped.
+DRIVE_REL = 1e-4
 
 # --- tables -----------------------------------------------------------------------------
 # IBIS Section 6: a V-I table holds at most 100 rows, a V-t table at most 1000.

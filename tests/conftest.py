@@ -1,7 +1,10 @@
 """Shared fixtures: models generated once per session from fresh ngspice runs.
 
 Every pad is generated at each supply in its three corners and merged into one
-typ/min/max file, as `make ibis` does; the tests check the merged files.
+typ/min/max file, as `make ibis` does; the tests check the merged files.  Every
+driver plays every test load in every corner at the supplies of PLAYED, and a
+fixed sample of them at 2.5 V (SAMPLE: every load class on every pad, which a
+test holds; CI's hour on 2 cores has no room for all three).
 
 The cache lives in a folder of this session, so no result of an earlier run is
 reused.  The kit and ngspice are on every machine that runs the tests: without
@@ -31,10 +34,20 @@ LOADS = sorted((CASES / "loads").glob("*.cir"))
 PADS = kit.CHARACTERISED
 DRIVERS = tuple(p for p in PADS if kit.pad(p).drive)
 PAD = "sg13g2_IOPadInOut30mA"      # the pad of the single-pad tests
-SUPPLIES = (2.5, 3.3)
+SUPPLIES = (1.8, 2.5, 3.3)         # nominal iovdd of the session's models
+PLAYED = (1.8, 3.3)                # every driver on every test load
+# every load class on every pad in every corner (tests/test_supplies.py holds it)
+# (and the loads written for issue 15, which play at every supply)
+# (and line65_1n_2p, which holds a KNOWN_GAPS row at 2.5 V)
+SAMPLE = {2.5: ("line50_2n_47p", "lumped_47p", "series100_33p", "series47_line50_1n_22p",
+                "line65_1n_2p", "line50_split100", "split220_4p", "lumped_1p",
+                "pulldown220_3p", "pulldown680_10p", "pullup470_3p", "r50gnd_2p")}
+# the loads written for issue 15: slower than the check's pattern allowed before
+# its windows followed the load (README)
+SLOW_LOADS = ("line50_2n_47p", "lumped_47p", "series100_33p", "series47_line50_1n_22p")
 VDD, TEMP = 1.2, 25.0              # the kit Liberty's typical conditions
 CORNERS = ("typ", "min", "max")
-# Beyond the 2.5/3.3 V matrix: a supply between them, where the 4 mA pad's
+# Beyond the matrix: a supply between 2.5 and 3.3 V, where the 4 mA pad's
 # staircases on lines were measured out of tolerance at max (KNOWN_GAPS.md):
 # (pad, nominal iovdd, corner, loads)
 EXTRA = (("sg13g2_IOPadOut4mA", 2.8, "max",
@@ -81,9 +94,9 @@ def fresh_cache(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def corner_files(tmp_path_factory) -> dict[tuple[str, float, str], Path]:
-    """Single-corner files of every pad at both nominal supplies, each corner
-    at its own supplies and temperature (vdd 1.2 V, 25 C nominal), as one
-    batch of ngspice runs."""
+    """Single-corner files of every pad at each nominal supply, each corner at
+    its own supplies and temperature (vdd 1.2 V, 25 C nominal), as one batch
+    of ngspice runs per supply."""
     d = tmp_path_factory.mktemp("ibis")
     keys = [(p, v, c) for v in SUPPLIES for c in CORNERS for p in PADS]
     out = {}
@@ -97,7 +110,7 @@ def corner_files(tmp_path_factory) -> dict[tuple[str, float, str], Path]:
 
 @pytest.fixture(scope="session")
 def all_models(corner_files) -> dict[tuple[str, float], Path]:
-    """The merged typ/min/max file of every pad at both supplies."""
+    """The merged typ/min/max file of every pad at each supply."""
     return {(p, v): merge.merge_paths([corner_files[(p, v, c)] for c in CORNERS])
             for v in SUPPLIES for p in PADS}
 
@@ -115,16 +128,27 @@ def plots(tmp_path_factory) -> Path:
 
 @pytest.fixture(scope="session")
 def playback_rows(all_models, plots) -> dict[tuple[str, float, str], list]:
-    """Every driver on every test load, and every pad's I-V (and thresholds),
-    in every corner: each column of the merged file against the transistor pad
-    at that corner."""
+    """Every driver on every test load (at 2.5 V the SAMPLE), and every pad's
+    I-V (and thresholds), in every corner: each column of the merged file
+    against the transistor pad at that corner."""
     out = {}
     for (pad, v), p in all_models.items():
-        lds = LOADS if kit.pad(pad).drive else []
+        lds = loads_at(v) if kit.pad(pad).drive else []
         for c in CORNERS:
-            out[(pad, v, c)] = check.run(p, lds, plots=plots / f"{pad}_{v}_{c}",
-                                         corner=c)
+            f, cond, lds_ = check.prepare(p, lds, corner=c)
+            played = check.play(f, cond, lds_, plots=plots / f"{pad}_{v}_{c}")
+            if played.refused:
+                raise ngspice.SimulationError("\n".join(played.refused))
+            REPORT.setdefault("patterns", {})[(pad, v, c)] = played.patterns
+            out[(pad, v, c)] = played.rows
     return out
+
+
+def loads_at(v: float) -> list[Path]:
+    """The test loads a driver plays at nominal supply v."""
+    if v in PLAYED:
+        return LOADS
+    return [CASES / "loads" / f"{n}.cir" for n in SAMPLE[v]]
 
 
 @pytest.fixture(scope="session")

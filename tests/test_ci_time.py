@@ -8,10 +8,19 @@ import pytest
 from tampad.characterise import ngspice
 from tampad.verify import report
 
+from conftest import REPORT
+
+
+def fresh_runs() -> int:
+    """Every run of the session, in this process or another (`make ibis`, the
+    CLI, the scratch copies): each left one result in the session's fresh cache."""
+    return len(list((ngspice.cache_dir() / "results").glob("*.npz")))
+
 
 @pytest.mark.last
 @pytest.mark.proves("ci.time")
 def test_the_whole_session_fits_ci_on_two_cores():
-    fresh = ngspice.STATS.runs - ngspice.STATS.cached
+    fresh = fresh_runs()
+    REPORT["fresh"] = fresh
     print(f"session: {fresh} fresh ngspice runs")
     assert report.fits_ci(fresh), f"{fresh} fresh ngspice runs"

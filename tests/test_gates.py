@@ -8,7 +8,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from tampad.characterise import drive, measure, ngspice
+from tampad.characterise import drive, measure, ngspice, windows
 from tampad.kits import kit
 from tampad.models import ibis, merge, playback, tables
 from tampad.verify import check, loads, reference, report
@@ -97,11 +97,65 @@ def test_waveform_settling_gate(tail, ok):
     """A 1 V edge whose last 10 % of the window still moves this much."""
     t = np.linspace(0, 10e-9, 1001)
     v = np.where(t < 1e-9, 0.0, 1.0) + np.where(t >= 9e-9, tail * (t - 9e-9) / 1e-9, 0)
-    if ok:
-        measure._check_settled("synthetic", t, v)
-    else:
-        with pytest.raises(ngspice.SimulationError, match="has not settled"):
-            measure._check_settled("synthetic", t, v)
+    why = measure.unsettled_wave("synthetic", t, v, 10e-9)
+    assert (why is None) == ok
+    if not ok:
+        assert "deck 'synthetic': the pad has not settled within 10 ns" in why
+
+
+# --- windows by count: the estimate doubled at most 3 times, to 8x --------------------
+
+def _rc_job(tau: float, estimate: float) -> windows.Job:
+    """A 1 V step into R C, its output judged by the waveform's settling rule."""
+    name = f"RC step, tau {tau * 1e9:.6g} ns"
+
+    def decks(w):
+        text = "\n".join([
+            f"* {name}", "V1 in 0 pwl(0 0 1p 1)", "R1 in out 1k",
+            f"C1 out 0 {tau / 1e3:.9g}", ".option reltol=1e-6 abstol=1e-15",
+            f".tran {w / 4000:.9g} {w:.9g} 0 {w / 4000:.9g}", ".control",
+            "set wr_singlescale", "set wr_vecnames", "run", "wrdata wave.txt v(out)",
+            "quit", ".endc", ".end", ""])
+        return [ngspice.Deck(name, text, outputs=("wave.txt",))]
+
+    def unsettled(res, w):
+        d = res[0].data["wave.txt"]
+        return measure.unsettled_wave(res[0].name, d["time"], d["v(out)"], w)
+    return windows.Job("RC step", estimate, decks, unsettled)
+
+
+@pytest.mark.parametrize("margin,ok", [(1.02, True), (0.98, False)])
+def test_window_rule(margin, ok):
+    """A first window of 12 ns may be doubled three times, to 96 ns.  The RC
+    step settles (its last 10 % moving at most 0.2 % of the swing) in a
+    window of x tau, x solved here: tau just short of 96 ns / x passes after
+    the third doubling; just past, it is refused with its deck named."""
+    from scipy.optimize import brentq
+    x = brentq(lambda x: np.exp(-0.9 * x) - np.exp(-x) - 2e-3 * (1 - np.exp(-x)), 1, 50)
+    tau = 96e-9 / (x * margin)
+    (o,) = windows.settle([_rc_job(tau, 12e-9)])
+    assert o.window == pytest.approx(96e-9) and o.extensions == 3
+    assert o.settled == ok
+    if not ok:
+        assert o.error.startswith(f"deck 'RC step, tau {tau * 1e9:.6g} ns': the pad "
+                                  "has not settled within 96 ns")
+        assert "doubled 3 times" in o.error
+        with pytest.raises(ngspice.SimulationError, match="RC step, tau"):
+            windows.settled([_rc_job(tau, 12e-9)])
+
+
+def test_a_failed_run_is_refused_at_once():
+    """A run that fails in ngspice is never run again in a longer window."""
+    job = _rc_job(1e-9, 12e-9)
+    asked = []
+
+    def broken(w):
+        asked.append(w)
+        d = job.decks(w)[0]
+        return [ngspice.Deck(d.name, d.text.replace("R1 in out 1k", "R1 in out"),
+                             d.outputs)]
+    (o,) = windows.settle([windows.Job("RC step", 12e-9, broken, job.unsettled)])
+    assert not o.settled and asked == [12e-9] and "RC step" in o.error
 
 
 # --- drive against the rating: 15 % -----------------------------------------------------
@@ -114,6 +168,20 @@ def test_waveform_settling_gate(tail, ok):
 ])
 def test_rating_gate(source, sink, ok):
     assert drive.Drive("sg13g2_IOPadOut4mA", 4e-3, source, sink).within == ok
+
+
+# --- the drive table: 0.01 % of the run beyond half a unit of the printed digit -------
+
+@pytest.mark.parametrize("printed,run,unit,ok", [
+    ("10.000", 10.0014e-3, 1e-3, True), ("10.000", 10.0016e-3, 1e-3, False),  # high
+    ("10.000", 9.9986e-3, 1e-3, True), ("10.000", 9.9984e-3, 1e-3, False),    # low
+    ("10.00", 10.0059e-3, 1e-3, True), ("10.00", 10.0061e-3, 1e-3, False),    # digit
+    ("10.00", 9.9941e-3, 1e-3, True), ("10.00", 9.9939e-3, 1e-3, False),
+    ("1.0000e-02", 10.0014e-3, 1.0, True), ("1.0000e-02", 10.0016e-3, 1.0, False),
+])
+def test_drive_table_gate(printed, run, unit, ok):
+    from tampad.verify import drive_check
+    assert drive_check.within(printed, run, unit) == ok
 
 
 # --- kit Liberty: median |error| 25 % ---------------------------------------------------

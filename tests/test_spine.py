@@ -14,7 +14,7 @@ from tampad.models import ibis, variants
 from tampad.verify import check, loads, peer, reference
 
 from conftest import (_T0_EPOCH, CORNERS, DRIVERS, LOADS, PAD, PADS, REPORT, SUPPLIES,
-                      TEMP, VDD, gap_id, judge)
+                      TEMP, VDD, gap_id, judge, loads_at)
 
 E_NUM = re.compile(r"^[-+]?\d\.\d+E[-+]\d{2}$")
 TABLES = ("[Pulldown]", "[Pullup]", "[GND Clamp]", "[POWER Clamp]",
@@ -175,11 +175,12 @@ def test_peer_parser_reads_every_file(all_models):
 
 
 @pytest.mark.proves("uc1.playback", "uc1.iv", "uc1.driver-tables", "uc1.thresholds",
-                     "uc1.corners", "ci.playback")
+                     "uc1.corners", "ci.playback", "uc1.pads")
 def test_playback_within_tolerance(playback_rows, known_gaps):
-    """Every driver on every load in tests/cases/loads, and every pad's I-V and
-    thresholds, at both supplies, each corner's column at that corner.  A row
-    in KNOWN_GAPS.md must not get worse; every other row must pass."""
+    """Every driver on every load in tests/cases/loads at 1.8 and 3.3 V (at
+    2.5 V the sample), and every pad's I-V and thresholds at each supply,
+    each corner's column at that corner.  A row in KNOWN_GAPS.md must not get
+    worse; every other row must pass."""
     failures, closed, marked = judge(playback_rows, known_gaps)
     REPORT["playback"] = marked
     assert not failures, "\n".join(failures)
@@ -199,7 +200,7 @@ def test_every_pad_and_table_is_proved(playback_rows):
         assert ("[Pullup]" in names and "[Pulldown]" in names) == p.drive
         assert ("receiver Vinl" in names and "receiver Vinh" in names) == p.receive
         if p.drive:
-            for ld in LOADS:
+            for ld in loads_at(v):
                 assert f"{ld.stem} " in names, (pad, ld.stem)
 
 

@@ -28,6 +28,26 @@ class Drive:
         return all(abs(self.rel(w)) <= RATING_REL for w in ("source", "sink"))
 
 
+    def text(self) -> str:
+        """As [Notes] and `tampad ibis` say it."""
+        return (f"sources {self.source * 1e3:.3g} mA with the pad held at 0 V "
+                f"(driver high) and sinks {self.sink * 1e3:.3g} mA with the pad held "
+                f"at iovdd (driver low): {100 * self.source / self.rating:.0f} % and "
+                f"{100 * self.sink / self.rating:.0f} % of its "
+                f"{self.rating * 1e3:g} mA rating")
+
+
+def from_sweeps(ch: measure.Characterisation) -> Drive:
+    """The drive from a characterisation's own DC sweeps (driver-on pad
+    current, clamps included, at 0 V and at iovdd; both lie on the 10 mV grid)."""
+    c = ch.cond
+    if ch.i_high is None:
+        raise ValueError(f"{c.pad} has no driver")
+    source = -float(np.interp(0.0, ch.v, ch.i_high))
+    sink = float(np.interp(c.iovdd, ch.v, ch.i_low))
+    return Drive(c.pad, kit.pad(c.pad).rating, source, sink)
+
+
 def decks(cond: measure.Conditions) -> list[ngspice.Deck]:
     # a sweep of one step from 0 V to iovdd gives exactly the two points
     return [measure.iv_deck(cond, st, 0.0, cond.iovdd, cond.iovdd,

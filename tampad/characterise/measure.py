@@ -11,11 +11,17 @@ import numpy as np
 
 from ..kits import kit
 from ..spec import WAVE_SETTLED
-from . import decks, ngspice
+from . import decks, ngspice, windows
 
 # Sweep and record sizes are counts, not times.
 IV_STEP = 0.01          # V, fine DC grid from which the tables are chosen
-WAVE_WINDOW = 12e-9     # s after the c2p edge; checked to have settled
+# The first window of a waveform is at least this long after the c2p edge:
+# the level shifters' and pre-driver's delay is in no table (every pad settles
+# within it into every fixture at 2.5 to 3.3 V); beyond it the window follows
+# the pad's on-resistance into the fixture (windows.SETTLE_TAUS).
+WAVE_WINDOW_MIN = 12e-9
+# On-resistance: the driver's voltage drop over its current this far from its rail.
+R_ON_DV = 0.1
 WAVE_T_EDGE = 0.5e-9    # c2p 50 % crossing in the waveform decks
 WAVE_MAXSTEP = 10e-12   # reltol 1e-3 with 10 ps moves measures <= 0.3 %
 R_FIXTURE = 50.0
@@ -97,6 +103,8 @@ class Characterisation:
     i_off_gnd: np.ndarray          # part of i_off that leaves through iovss
     waveforms: list[Waveform] = field(default_factory=list)
     c_comp: float = 0.0
+    # the waveforms' windows: (deck name, window in s, extensions)
+    windows: list[tuple[str, float, int]] = field(default_factory=list)
     vinl: float | None = None      # None: the pad has no receiver
     vinh: float | None = None
     vth: float | None = None
@@ -157,7 +165,8 @@ def corner_conditions(pad: str, corner: str, iovdd: float, vdd: float,
                       span=round(iovdd * (1 + tol), 6))
 
 
-def wave_deck(cond: Conditions, edge: str, fix: Fixture) -> ngspice.Deck:
+def wave_deck(cond: Conditions, edge: str, fix: Fixture,
+              window: float = WAVE_WINDOW_MIN) -> ngspice.Deck:
     lo, hi = (0.0, cond.vdd) if edge == "rising" else (cond.vdd, 0.0)
     c2p = decks.edge_pwl(lo, hi, WAVE_T_EDGE)
     name = f"{edge} waveform, {fix.label()}: {cond.tag}"
@@ -165,7 +174,7 @@ def wave_deck(cond: Conditions, edge: str, fix: Fixture) -> ngspice.Deck:
                       r_fix=decks.num(fix.r), v_fix=decks.num(fix.v),
                       c_fix=decks.num(fix.c),
                       t_edge=decks.num(WAVE_T_EDGE), tstep=decks.num(WAVE_MAXSTEP),
-                      tstop=decks.num(WAVE_T_EDGE + WAVE_WINDOW),
+                      tstop=decks.num(WAVE_T_EDGE + window),
                       maxstep=decks.num(WAVE_MAXSTEP), outputs=("wave.txt",),
                       **cond.common)
 
@@ -192,39 +201,57 @@ def standard_fixtures(cond: Conditions) -> list[tuple[str, Fixture]]:
             for vf in (0.0, cond.iovdd)]
 
 
-def waveform(name: str, edge: str, fix: Fixture, r: ngspice.Result) -> Waveform:
-    """The pad voltage from the c2p 50 % crossing on, checked to have settled."""
+def waveform(edge: str, fix: Fixture, r: ngspice.Result) -> Waveform:
+    """The pad voltage from the c2p 50 % crossing on."""
     w = r.data["wave.txt"]
     t = w["time"] - WAVE_T_EDGE
     keep = t > 0
     t = np.concatenate([[0.0], t[keep]])
     v = np.concatenate([[np.interp(0.0, w["time"] - WAVE_T_EDGE, w["v(pad)"])],
                         w["v(pad)"][keep]])
-    _check_settled(name, t, v)
     return Waveform(edge, fix.v, fix.r, t, v, fix.c)
 
 
-def plan(cond: Conditions, fixtures: list[tuple[str, Fixture]] | None = None
-         ) -> tuple[list[tuple[str, Fixture]], list[ngspice.Deck]]:
-    """The runs behind one characterisation: I-V sweeps, one waveform per
-    (edge, fixture) for a driver, C_comp, the thresholds for a receiver."""
+def on_resistance(v: np.ndarray, i_high: np.ndarray, i_low: np.ndarray,
+                  i_off: np.ndarray, iovdd: float) -> float:
+    """The weaker driver near its rail, as a resistance: R_ON_DV over the
+    driver-on minus driver-off current R_ON_DV from the rail it drives to."""
+    up = np.interp(iovdd - R_ON_DV, v, i_high - i_off)
+    down = np.interp(R_ON_DV, v, i_low - i_off)
+    return max(R_ON_DV / max(abs(up), 1e-15), R_ON_DV / max(abs(down), 1e-15))
+
+
+def wave_estimate(r_on: float, c_comp: float, fix: Fixture) -> float:
+    """The first window of a waveform: the pad through its on-resistance and
+    the fixture's resistance in parallel into C_comp and C_fixture, or
+    WAVE_WINDOW_MIN if longer."""
+    r = r_on * fix.r / (r_on + fix.r)
+    return max(WAVE_WINDOW_MIN, windows.SETTLE_TAUS * r * (c_comp + fix.c))
+
+
+def wave_job(cond: Conditions, edge: str, fix: Fixture, estimate: float) -> windows.Job:
+    def unsettled(res, w):
+        wf = waveform(edge, fix, res[0])
+        return unsettled_wave(res[0].name, wf.t, wf.v, w)
+    return windows.Job(f"{edge} waveform", estimate,
+                       lambda w: [wave_deck(cond, edge, fix, w)], unsettled)
+
+
+def dc_plan(cond: Conditions) -> list[ngspice.Deck]:
+    """The runs that need no window: I-V sweeps, C_comp, the thresholds for a
+    receiver.  The waveforms' windows are estimated from them."""
     cond.validate()
-    pad = kit.pad(cond.pad)
-    fixtures = (fixtures or standard_fixtures(cond)) if pad.drive else []
     v0, v1 = iv_range(cond)
     batch = [iv_deck(cond, s, v0, v1, IV_STEP) for s in states(cond.pad)]
-    batch += [wave_deck(cond, e, fx) for e, fx in fixtures]
     batch.append(ccomp_deck(cond))
-    if pad.receive:
+    if kit.pad(cond.pad).receive:
         batch.append(vin_deck(cond))
-    return fixtures, batch
+    return batch
 
 
-def characterise(cond: Conditions,
-                 fixtures: list[tuple[str, Fixture]] | None = None) -> Characterisation:
-    fixtures, batch = plan(cond, fixtures)
-    res = iter(ngspice.run_many(batch))
-    decks = iter(batch)
+def _dc(cond: Conditions, batch: list[ngspice.Deck],
+        res: list[ngspice.Result]) -> Characterisation:
+    res, decks = iter(res), iter(batch)
     got = {}
     for s in states(cond.pad):
         next(decks)
@@ -232,8 +259,6 @@ def characterise(cond: Conditions,
     off = got["off"]
     ch = Characterisation(cond, off["v-sweep"], got.get("high", {}).get("ipad"),
                           got.get("low", {}).get("ipad"), off["ipad"], off["ignd"])
-    for edge, fx in fixtures:
-        ch.waveforms.append(waveform(next(decks).name, edge, fx, next(res)))
     cc = next(decks)
     ch.c_comp = next(res).measures["ccomp"]
     if not 0 < ch.c_comp < 1e-10:
@@ -245,10 +270,43 @@ def characterise(cond: Conditions,
     return ch
 
 
-def _check_settled(name: str, t: np.ndarray, v: np.ndarray) -> None:
+def characterise_many(conds: list[Conditions],
+                      fixtures: list[list[tuple[str, Fixture]] | None]
+                      ) -> list[Characterisation]:
+    """Every characterisation's DC runs as one batch, then every waveform in
+    windows that follow each pad (windows.settle, one batch per round)."""
+    plans = [dc_plan(c) for c in conds]
+    res = ngspice.run_many([d for p in plans for d in p])
+    chs, k = [], 0
+    for c, p in zip(conds, plans):
+        chs.append(_dc(c, p, res[k:k + len(p)]))
+        k += len(p)
+    jobs, owner = [], []
+    for ch, fx in zip(chs, fixtures):
+        c = ch.cond
+        if not kit.pad(c.pad).drive:
+            continue
+        r_on = on_resistance(ch.v, ch.i_high, ch.i_low, ch.i_off, c.iovdd)
+        for edge, f in fx or standard_fixtures(c):
+            jobs.append(wave_job(c, edge, f, wave_estimate(r_on, ch.c_comp, f)))
+            owner.append((ch, edge, f))
+    for (ch, edge, f), o in zip(owner, windows.settled(jobs)):
+        ch.waveforms.append(waveform(edge, f, o.results[0]))
+        ch.windows.append((o.results[0].name, o.window, o.extensions))
+    return chs
+
+
+def characterise(cond: Conditions,
+                 fixtures: list[tuple[str, Fixture]] | None = None) -> Characterisation:
+    return characterise_many([cond], [fixtures])[0]
+
+
+def unsettled_wave(name: str, t: np.ndarray, v: np.ndarray, window: float) -> str | None:
+    """Why a waveform has not settled in its window (None: it has): the last
+    10 % of the window may move at most WAVE_SETTLED of the swing."""
     swing = abs(v[-1] - v[0])
     tail = v[t >= 0.9 * t[-1]]
     if swing <= 0 or np.ptp(tail) > WAVE_SETTLED * swing:
-        raise ngspice.SimulationError(
-            f"deck '{name}': the pad has not settled within {WAVE_WINDOW * 1e9:g} ns "
-            f"(last 10 % moves {np.ptp(tail):.3g} V of a {swing:.3g} V swing)")
+        return (f"deck '{name}': the pad has not settled within {window * 1e9:.4g} ns "
+                f"(last 10 % moves {np.ptp(tail):.3g} V of a {swing:.3g} V swing)")
+    return None

@@ -209,9 +209,25 @@ def _runs(cache: Path) -> Path:
     return d
 
 
-def run_many(decks: list[Deck], jobs: int | None = None) -> list[Result]:
+def _run_or_error(deck: Deck, cache: Path, keep_data: bool = True
+                  ) -> Result | SimulationError:
+    try:
+        r = run(deck, cache)
+    except SimulationError as e:
+        return e
+    if not keep_data:
+        r.data = {}
+    return r
+
+
+def run_many(decks: list[Deck], jobs: int | None = None,
+             keep_going: bool = False, keep_data: bool = True) -> list[Result]:
     """Run decks over worker processes; every finished run is kept in the cache.
-    A deck that stands twice in the batch (same text) runs once."""
+    A deck that stands twice in the batch (same text) runs once.  A failed run
+    raises its error once the whole batch has run (the others stay cached);
+    keep_going=True puts the error in that deck's place instead.
+    keep_data=False brings back the measures alone (a study's thousands of
+    waveforms would not fit in memory; they stay in the cache)."""
     from joblib import Parallel, delayed
     cache = cache_dir()
     first: dict[str, int] = {}
@@ -220,11 +236,16 @@ def run_many(decks: list[Deck], jobs: int | None = None) -> list[Result]:
     unique = [decks[k] for k in first.values()]
     jobs = min(jobs or n_jobs(), max(1, len(unique)))
     if jobs == 1:
-        results = [run(d, cache) for d in unique]
+        results = [_run_or_error(d, cache, keep_data) for d in unique]
     else:
         results = Parallel(n_jobs=jobs, backend="loky")(
-            delayed(run)(d, cache) for d in unique)
+            delayed(_run_or_error)(d, cache, keep_data) for d in unique)
     for r in results:
-        STATS.add(r)
+        if isinstance(r, Result):
+            STATS.add(r)
+    if not keep_going:
+        for r in results:
+            if isinstance(r, SimulationError):
+                raise r
     by_key = dict(zip(first, results))
     return [by_key[key_of(d)] for d in decks]

@@ -4,8 +4,9 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import __version__
-from ..characterise import measure, ngspice
+from ..characterise import drive, measure, windows
 from ..kits import kit
+from ..spec import WAVE_SETTLED, WINDOW_EXTENSIONS
 from . import ibis, playback, tables, variants
 
 
@@ -63,6 +64,20 @@ Vinl and Vinh: the unity-gain points of the DC transfer pad -> p2c{off}; \
 the receiver's first inverter runs from vdd.
 """
 
+DRIVE = """\
+Drive at this corner, as the kit's doc/DriveStrengthSim defines it (driver-on \
+current at full drain-source voltage): the pad {drive}.
+tampad.drive.source = {source:.3e}
+tampad.drive.sink = {sink:.3e}
+"""
+
+WINDOWS = """\
+Windows: each waveform runs in a window that starts at {wmin:g} ns or {taus:g} \
+time constants of the pad's on-resistance into C_comp and the fixture, if \
+longer, and is doubled until its last 10 % moves less than {settled:g} % of its \
+swing, at most {n} times. At this corner {extended}.
+"""
+
 TAIL = """\
 The GND Clamp table is the {off} current that leaves through iovss, the \
 POWER Clamp table the rest; both swept from -VDD to 2 VDD.
@@ -79,13 +94,28 @@ tampad.version = {version}
 """
 
 
-def notes(c: measure.Conditions) -> str:
+def _extended(ch: measure.Characterisation) -> str:
+    longer = [(name.split(":")[0], w, k) for name, w, k in ch.windows if k]
+    if not longer:
+        return "every waveform settled in its first window"
+    return "these needed longer windows: " + "; ".join(
+        f"{what}, {w * 1e9:.4g} ns ({k} doubling{'s' if k > 1 else ''})"
+        for what, w, k in longer)
+
+
+def notes(ch: measure.Characterisation) -> str:
+    c = ch.cond
     pad = kit.pad(c.pad)
     sec = kit.corner(c.corner)
     text = HEAD.format(mos=sec["mos"], res=sec["res"], dio=sec["dio"], vdd=c.vdd)
     if pad.drive:
         off = DRIVER_OFF[pad.disable].format(sibling=pad.sibling)
         text += DRIVER.format(off=off, rule=variants.RULE_TEXT)
+        d = drive.from_sweeps(ch)
+        text += DRIVE.format(drive=d.text(), source=d.source, sink=d.sink)
+        text += WINDOWS.format(wmin=measure.WAVE_WINDOW_MIN * 1e9,
+                               taus=windows.SETTLE_TAUS, settled=100 * WAVE_SETTLED,
+                               n=WINDOW_EXTENSIONS, extended=_extended(ch))
     if pad.receive:
         text += RECEIVER.format(off=" (driver off)" if pad.drive else "")
     return text + TAIL.format(off="driver-off" if pad.drive else "input",
@@ -132,7 +162,7 @@ def build(ch: measure.Characterisation,
             m.pullup = tab(c.iovdd - iv.vout, iv.pullup)
         return m
 
-    text = notes(c)
+    text = notes(ch)
     zero = {"typ": 0.0, "min": None, "max": None}
     common = dict(
         file_name=file_name(c.pad, c.corner), component=c.pad,
@@ -208,18 +238,24 @@ def generate(cond: measure.Conditions, out_dir: Path) -> Path:
     return generate_many([cond], out_dir)[0]
 
 
-def generate_many(conds: list[measure.Conditions], out_dir: Path) -> list[Path]:
-    """Every characterisation's runs go out as one batch (so the workers stay
-    busy across pads); then each file is built from the cache and written
-    atomically."""
+def generate_many(conds: list[measure.Conditions], out_dir: Path,
+                  say=None) -> list[Path]:
+    """Every characterisation's runs go out together (so the workers stay
+    busy across pads); then each file is built and written atomically.
+    say(line): told of every waveform whose window had to be extended."""
     fixtures = [variants.fixtures(c.iovdd, c.pad) if kit.pad(c.pad).drive else []
                 for c in conds]
-    batch = [d for c, fx in zip(conds, fixtures) for d in measure.plan(c, fx)[1]]
-    ngspice.run_many(batch)
+    chs = measure.characterise_many(conds, fixtures)
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
-    for c, fx in zip(conds, fixtures):
-        text = ibis.write(build(measure.characterise(c, fx)))
+    for c, ch in zip(conds, chs):
+        if say:
+            for name, w, k in ch.windows:
+                if k:
+                    say(f"window: {name}: doubled {k} times, to {w * 1e9:.4g} ns")
+            if kit.pad(c.pad).drive:
+                say(f"drive: {c.tag}: the pad {drive.from_sweeps(ch).text()}")
+        text = ibis.write(build(ch))
         path = out_dir / file_name(c.pad, c.corner)
         tmp = path.with_suffix(".ibs.tmp")
         tmp.write_text(text)

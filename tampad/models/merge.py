@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import __version__
+from ..characterise import drive
 from ..kits import kit
 from . import ibis, playback
 from .ibis import CORNERS, IbisError, IbisFile, Model, Table, Waveform
@@ -31,7 +32,10 @@ class MergeError(IbisError):
 
 _FACT_LINE = re.compile(r"^tampad\.([\w.]+)\s*=\s*\S+$")
 # facts of one corner, replaced in the merged file by their per-corner forms
-_CORNER_FACTS = ("corner", "iovdd", "vdd", "temp")
+_CORNER_FACTS = ("corner", "iovdd", "vdd", "temp", "drive")
+# paragraphs of one corner's [Notes], replaced by one that tells all three
+_DRIVE_PARA, _WINDOWS_PARA, _AT_THIS_CORNER = ("Drive at this corner", "Windows:",
+                                               " At this corner ")
 
 
 # --- which file is which corner ----------------------------------------------------
@@ -396,6 +400,29 @@ def _c_comp_text(files: dict[str, IbisFile]) -> str:
             f"the max column the largest (the {hi} corner's).")
 
 
+def _drive_text(files: dict[str, IbisFile]) -> str | None:
+    if "drive.source" not in files["typ"].facts:
+        return None
+    pad = files["typ"].component
+    each = "; ".join(
+        f"{c}: the pad " + drive.Drive(pad, kit.pad(pad).rating,
+                                       float(files[c].facts["drive.source"]),
+                                       float(files[c].facts["drive.sink"])).text()
+        for c in CORNERS)
+    return ("Drive at each corner, as the kit's doc/DriveStrengthSim defines it "
+            f"(driver-on current at full drain-source voltage): {each}.")
+
+
+def _windows_text(files: dict[str, IbisFile]) -> str | None:
+    paras = {c: next((p for p in _paragraphs(files[c].notes)
+                      if p.startswith(_WINDOWS_PARA)), None) for c in CORNERS}
+    if any(p is None or _AT_THIS_CORNER not in p for p in paras.values()):
+        return None
+    rule = paras["typ"].split(_AT_THIS_CORNER)[0]
+    return rule + " " + "; ".join(f"At {c}, " + paras[c].split(_AT_THIS_CORNER)[1]
+                                  .rstrip(".") for c in CORNERS) + "."
+
+
 def _whole(tables: list[dict]) -> bool:
     """Did every common grid keep all the corners' own points?"""
     return all(s["points"] == s["union"] for s in tables)
@@ -446,6 +473,9 @@ def _facts(files: dict[str, IbisFile], stats: dict, fallbacks: dict,
     t = files["typ"]
     new = [f"tampad.corners = {','.join(CORNERS)}"]
     new += [f"tampad.vdd.{c} = {float(files[c].facts['vdd']):.6g}" for c in CORNERS]
+    if "drive.source" in t.facts:
+        new += [f"tampad.drive.{w}.{c} = {files[c].facts['drive.' + w]}"
+                for w in ("source", "sink") for c in CORNERS]
     new += [f"tampad.merge.iv_miss = {stats['iv_miss']:.3g}",
             f"tampad.merge.wave_miss = {stats['wave_miss']:.3g}"]
     order = [k[len("variant."):] for k in t.facts if k.startswith("variant.")]
@@ -465,7 +495,9 @@ def _notes(files: dict[str, IbisFile], stats: dict, fallbacks: dict) -> str:
     if paras and kit.CORNERS["typ"]["mos"] in paras[0]:
         paras = paras[1:]  # the typ kit sections: the corner paragraph replaces it
     facts = [p for p in paras if _FACT_LINE.match(p)]
-    prose = [_rewrite_prose(p) for p in paras if not _FACT_LINE.match(p)]
+    prose = [_rewrite_prose(p) for p in paras if not _FACT_LINE.match(p)
+             and not p.startswith((_DRIVE_PARA, _WINDOWS_PARA))]
+    prose += [t for t in (_drive_text(files), _windows_text(files)) if t]
     kept = [p for p in facts if _FACT_LINE.match(p).group(1).split(".")[0]
             not in _CORNER_FACTS + ("fallback",)]
     prose = [_corner_text(files)] + prose + [_c_comp_text(files), _miss_text(stats)]

@@ -148,11 +148,18 @@ def compact(s: Switching) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     return s.t[k], s.ku[k], s.kd[k]
 
 
+def edges(f: IbisFile, corner: str = "typ", model=None) -> tuple:
+    """Each edge's Ku/Kd, solved and compacted: (rising, falling), each
+    (t, ku, kd) from its own edge."""
+    return (compact(switching(f, "rising", corner, model)),
+            compact(switching(f, "falling", corner, model)))
+
+
 def pattern(f: IbisFile, t_rise: float, t_fall: float, corner: str = "typ",
-            model=None) -> tuple[str, str]:
-    """PWL sources for Ku and Kd: low, a rising edge at t_rise, falling at t_fall."""
-    rt, rku, rkd = compact(switching(f, "rising", corner, model))
-    ft, fku, fkd = compact(switching(f, "falling", corner, model))
+            model=None, solved: tuple | None = None) -> tuple[str, str]:
+    """PWL sources for Ku and Kd: low, a rising edge at t_rise, falling at t_fall.
+    solved: edges() of the same model and corner, to place them again."""
+    (rt, rku, rkd), (ft, fku, fkd) = solved or edges(f, corner, model)
     if t_rise + rt[-1] >= t_fall:
         raise IbisError("the rising waveform outlasts the high half of the pattern")
     eps = 1e-13

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import decks, measure, ngspice
+from ..characterise import decks, measure, ngspice, windows
 from ..models import ibis, playback, tables, variants
 from ..spec import (BENCH_ABS, BENCH_REL, DELAY_ABS, DELAY_REL, FIXTURE_REL, SETTLED,
                     VIN_ABS)
@@ -126,56 +126,74 @@ def _given(f: ibis.IbisFile, what: str, corner: str) -> float:
     return x
 
 
-# Each half of the c2p pattern lasts long enough for the pad to settle into
-# C_SETTLE through its on-resistance near the rail (SETTLE_TAUS time constants,
-# 0.1 % of the swing); heavier or slower loads fail the settling gate by name.
-C_SETTLE = 25e-12
-SETTLE_TAUS = 7.0
+# The c2p pattern: c2p rises at T_RISE and falls a half period later; the run
+# stops a half period after that.  The first half period is estimated from the
+# played column's own tables and the load (pattern_estimate), and doubled until
+# every probe has settled before each edge (tampad.characterise.windows).
 # a line ringing into a light load (65 Ohm, 1 ns, 2 pF on the 30 mA pad) moves
 # 0.2 % of its swing (spec.SETTLED allows 0.5 %) after 15 ns
 HALF_MIN = 15e-9
+# the longest waveform of the file plus this: the model's edge must be over
+# before the next one starts
+HALF_AFTER_WAVE = 3e-9
+# The capacitance of the first estimate is at least this (the largest lumped
+# load studied before issue 15).  The settling gate judges the slope at the end
+# of each half, not what is left of a slow tail: with 7 time constants into the
+# load's own 19 pF (22.9 ns) instead of 25 pF (30 ns), the 4 mA pad's line
+# variant into line65_1n_2p at 3.3 V max moved from +4.81 % to +7.86 %
+# (falling slew: the model's far end still creeps to its end level), while both
+# runs passed the gate.
+C_FLOOR = 25e-12
 
 
 def on_resistance(m: ibis.Model, col: str = "typ") -> float:
-    """The weaker of pullup and pulldown, as a resistance within 0.1 V of its rail."""
-    return max(0.1 / abs(np.interp(0.1, t.x, t.cols[col]))
+    """The weaker of pullup and pulldown, as a resistance, R_ON_DV from its rail."""
+    dv = measure.R_ON_DV
+    return max(dv / abs(np.interp(dv, t.x, t.cols[col]))
                for t in (m.pullup, m.pulldown))
 
 
-def timing(f: ibis.IbisFile, col: str = "typ") -> tuple[float, float, float]:
-    """c2p rises at t_r and falls at t_f; the run stops at t_stop.  The same for
-    every [Model] of the file, so the transistor run serves all of them."""
-    longest = max(w.table.x[-1] for m in f.models for w in m.waveforms)
-    half = max(HALF_MIN, longest + 3e-9,
-               SETTLE_TAUS * on_resistance(f.model, col) * C_SETTLE)
-    # a round number of ps keeps the decks' text (and so the cache) stable
-    half = float(np.ceil(half * 1e12 - 1e-6)) / 1e12
+def pattern_estimate(f: ibis.IbisFile, col: str, c_load: float) -> float:
+    """The first half period for a load holding c_load: SETTLE_TAUS time
+    constants of the pad's weaker on-resistance into C_comp and the load (at
+    least C_FLOOR), at least HALF_MIN and the longest waveform and
+    HALF_AFTER_WAVE.  The same for every [Model] of the file, so the
+    transistor run serves all of them."""
+    m = f.model
+    longest = max(w.table.x[-1] for mm in f.models for w in mm.waveforms)
+    c = max(C_FLOOR, m.c_comp[col] + c_load)
+    return max(HALF_MIN, longest + HALF_AFTER_WAVE,
+               windows.SETTLE_TAUS * on_resistance(m, col) * c)
+
+
+def times(half: float) -> tuple[float, float, float]:
+    """c2p rises at t_r and falls at t_f; the run stops at t_stop."""
     return T_RISE, T_RISE + half, T_RISE + 2 * half
 
 
-def c2p_pattern(f: ibis.IbisFile, cond: measure.Conditions) -> str:
-    t_r, t_f, _ = timing(f, column(f, cond))
+def c2p_pattern(cond: measure.Conditions, half: float) -> str:
+    t_r, t_f, _ = times(half)
     return decks.pulse_pwl(0.0, cond.vdd, t_r, t_f)
 
 
-def transistor_driver(f: ibis.IbisFile, cond: measure.Conditions) -> dict:
-    return decks.transistor(c2p_pattern(f, cond))
+def transistor_driver(cond: measure.Conditions, half: float) -> dict:
+    return decks.transistor(c2p_pattern(cond, half))
 
 
-def model_driver(f: ibis.IbisFile, cond: measure.Conditions,
-                 model: ibis.Model | None = None) -> dict:
-    """The B-source playback of one [Model], with its Ku/Kd solved once."""
+def model_driver(f: ibis.IbisFile, cond: measure.Conditions, half: float,
+                 model: ibis.Model | None = None, solved: tuple | None = None) -> dict:
+    """The B-source playback of one [Model] (solved: its playback.edges())."""
     m = model or f.model
     col = column(f, cond)
-    t_r, t_f, _ = timing(f, col)
-    ku, kd = playback.pattern(f, t_r, t_f, corner=col, model=m)
+    t_r, t_f, _ = times(half)
+    ku, kd = playback.pattern(f, t_r, t_f, corner=col, model=m, solved=solved)
     return decks.playback(playback.subckt(f, corner=col, model=m), playback.SUBCKT,
-                          c2p_pattern(f, cond), ku, kd)
+                          c2p_pattern(cond, half), ku, kd)
 
 
-def load_deck(f: ibis.IbisFile, cond: measure.Conditions, load: loads.Load,
-              driver: dict, label: str) -> ngspice.Deck:
-    t_r, t_f, t_stop = timing(f, column(f, cond))
+def load_deck(cond: measure.Conditions, load: loads.Load, driver: dict, label: str,
+              half: float) -> ngspice.Deck:
+    t_r, t_f, t_stop = times(half)
     names = [f"{p.tag}_{m}" for p in load.probes
              for m in (*EDGE_MEASURES, "v0", "v1", "v2", "s1", "s2")]
     early = 0.05 * (t_f - t_r)
@@ -237,18 +255,24 @@ def iv_decks(f: ibis.IbisFile, cond: measure.Conditions) -> list[ngspice.Deck]:
     return out
 
 
-def check_settled(load: loads.Load, r: ngspice.Result) -> None:
-    """Each edge's probe level must have stopped moving before the next edge,
-    or its 20-80 % points would be taken on a swing it has not finished."""
+def unsettled(load: loads.Load, r: ngspice.Result) -> str | None:
+    """Why a run's probes have not settled before each edge (None: they have):
+    otherwise the 20-80 % points would be taken on a swing not yet finished."""
     for p in load.probes:
         m = {k: r.measures[f"{p.tag}_{k}"] for k in ("v0", "v1", "v2", "s1", "s2")}
         swing = abs(m["v1"] - m["v0"])
         moved = max(abs(m["v1"] - m["s1"]), abs(m["v2"] - m["s2"]))
         if swing <= 0 or moved > SETTLED * swing:
-            raise ngspice.SimulationError(
-                f"deck '{r.name}': the probe {p.label} of {load.name} still moves "
-                f"{moved:.3g} V of a {swing:.3g} V swing before the next edge: the "
-                "load is slower than the check's pattern allows")
+            return (f"deck '{r.name}': the probe {p.label} of {load.name} still moves "
+                    f"{moved:.3g} V of a {swing:.3g} V swing before the next edge: "
+                    "the load is slower than the check's pattern allows")
+    return None
+
+
+def check_settled(load: loads.Load, r: ngspice.Result) -> None:
+    why = unsettled(load, r)
+    if why:
+        raise ngspice.SimulationError(why)
 
 
 def edge_rows(load: loads.Load, tr: ngspice.Result, mo: ngspice.Result,
@@ -309,9 +333,11 @@ def _wave_histogram(plots: Path, load: loads.Load, tr, mo, cond) -> None:
                    "error, % of swing")
 
 
-def run(ibs: str | Path, load_files: list[str | Path], plots: Path | None = None,
-        vdd: float | None = None, with_iv: bool = True,
-        corner: str | None = None) -> list[Row]:
+def prepare(ibs: str | Path, load_files: list[str | Path], vdd: float | None = None,
+            corner: str | None = None
+            ) -> tuple[ibis.IbisFile, measure.Conditions, list[loads.Load]]:
+    """The file, the conditions it states (or corner= picks) and the loads,
+    every input checked before anything runs."""
     f = ibis.read(ibs)
     cond = conditions(f, vdd, corner)
     cond.validate()
@@ -319,6 +345,13 @@ def run(ibs: str | Path, load_files: list[str | Path], plots: Path | None = None
     if f.model.drives and not lds:
         raise ibis.IbisError(f"{f.file_name}: a driver is checked on loads; give "
                              "--load")
+    return f, cond, lds
+
+
+def run(ibs: str | Path, load_files: list[str | Path], plots: Path | None = None,
+        vdd: float | None = None, with_iv: bool = True,
+        corner: str | None = None) -> list[Row]:
+    f, cond, lds = prepare(ibs, load_files, vdd, corner)
     return run_loaded(f, cond, lds, plots, with_iv)
 
 
@@ -345,6 +378,8 @@ class Choice:
     load: str
     variant: str
     figures: variants.LoadFigures | None
+    c_load: float = 0.0       # F, the load's capacitance (pattern_estimate)
+    error: str | None = None  # the load's figures could not be measured
 
     def text(self) -> str:
         why = self.figures.text() if self.figures else "the file has one model"
@@ -353,76 +388,135 @@ class Choice:
 
 def choose(f: ibis.IbisFile, cond: measure.Conditions,
            lds: list[loads.Load]) -> list[Choice]:
-    """The rule of tampad.variants, applied to each load's measured figures."""
+    """The rule of tampad.variants, applied to each load's measured figures
+    (and each load's capacitance, from the same run)."""
     have = variant_models(f)
-    if list(have) == [""]:
-        return [Choice(ld.name, "", None) for ld in lds]
-    fk = knee_frequency(f, column(f, cond))
-    res = ngspice.run_many([loads.zload_deck(ld, cond, fk) for ld in lds])
+    fk = knee_frequency(f, column(f, cond)) if f.model.drives and f.model.ramp \
+        else 1e9
+    res = ngspice.run_many([loads.zload_deck(ld, cond, fk) for ld in lds],
+                           keep_going=True)
     out = []
     for ld, r in zip(lds, res):
+        if isinstance(r, ngspice.SimulationError):
+            out.append(Choice(ld.name, "", None, error=str(r)))
+            continue
+        c = loads.capacitance(r)
+        if list(have) == [""]:
+            out.append(Choice(ld.name, "", None, c))
+            continue
         fig = loads.figures(r, cond.iovdd, fk)
         key = variants.choose(fig, cond.iovdd)
         if key not in have:
             raise ibis.IbisError(f"{f.file_name}: the rule picks variant '{key}' for "
                                  f"{ld.name}, and the file has no such [Model]")
-        out.append(Choice(ld.name, key, fig))
+        out.append(Choice(ld.name, key, fig, c))
     return out
 
 
-def run_loaded(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load],
-               plots: Path | None = None, with_iv: bool = True, prefix: str = "",
-               force: str | None = None) -> list[Row]:
+@dataclass
+class Played:
+    """What one check played: its rows, one line for each load it could not
+    play (naming the deck), and each load's c2p half period."""
+    rows: list[Row]
+    refused: list[str]
+    patterns: list[tuple[str, float, int]]   # (load, half period s, extensions)
+
+
+class Drivers:
+    """Each [Model]'s playback per half period, its Ku/Kd solved once."""
+
+    def __init__(self, f: ibis.IbisFile, cond: measure.Conditions):
+        self.f, self.cond, self.solved, self.got = f, cond, {}, {}
+
+    def __call__(self, m: ibis.Model, half: float) -> dict:
+        if m.name not in self.solved:
+            self.solved[m.name] = playback.edges(self.f, column(self.f, self.cond), m)
+        if (m.name, half) not in self.got:
+            self.got[(m.name, half)] = model_driver(self.f, self.cond, half, m,
+                                                    self.solved[m.name])
+        return self.got[(m.name, half)]
+
+
+def load_job(f: ibis.IbisFile, cond: measure.Conditions, ld: loads.Load,
+             c_load: float, models: list[ibis.Model], drivers: Drivers
+             ) -> windows.Job:
+    """The transistor pad and each of models on one load, one c2p pattern
+    for all, its half period doubled until every run has settled."""
+    def decks_for(half):
+        return [load_deck(cond, ld, transistor_driver(cond, half), "transistor", half)] \
+            + [load_deck(cond, ld, drivers(m, half), f"model {m.name}", half)
+               for m in models]
+
+    def why(res, half):
+        return next((w for r in res if (w := unsettled(ld, r))), None)
+    return windows.Job("c2p pattern", pattern_estimate(f, column(f, cond), c_load),
+                       decks_for, why)
+
+
+def play(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load],
+         plots: Path | None = None, with_iv: bool = True, prefix: str = "",
+         force: str | None = None) -> Played:
     """Every load into the transistor pad and into its chosen variant (gated),
-    and into the default variant as information.  force= plays every load into
-    one variant, whatever the rule says (to prove the rule matters)."""
+    and into the default variant as information.  A load that cannot be played
+    (its figures fail, a run fails, or it has not settled after the last
+    extension) is refused on a line of its own; the others are played.
+    force= plays every load into one variant, whatever the rule says (to
+    prove the rule matters)."""
     if not f.model.drives:
         if lds:
             raise ibis.IbisError(f"{f.file_name}: [Model] {f.model.name} is "
                                  f"{f.model.model_type}, with no driver to play "
                                  "into a load")
-        return receiver_rows(f, cond, plots) if with_iv else []
+        return Played(receiver_rows(f, cond, plots) if with_iv else [], [], [])
     have = variant_models(f)
     choices = choose(f, cond, lds)
     if force is not None:
         if force not in have:
             raise ibis.IbisError(f"{f.file_name} has no variant '{force}'")
-        choices = [Choice(c.load, force, c.figures) for c in choices]
+        for c in choices:
+            c.variant = force
     default = next(iter(have))
-    drivers = {k: model_driver(f, cond, have[k])
-               for k in dict.fromkeys([c.variant for c in choices] + [default])}
-    tdrv = transistor_driver(f, cond)
-    batch, plan = [], []
+    drivers = Drivers(f, cond)
+    refused = [c.error for c in choices if c.error]
+    plan, jobs = [], []
     for ld, ch in zip(lds, choices):
-        plan.append((ld, ch, len(batch)))
-        batch.append(load_deck(f, cond, ld, tdrv, "transistor"))
-        batch.append(load_deck(f, cond, ld, drivers[ch.variant],
-                               f"model {have[ch.variant].name}"))
-        if ch.variant != default:
-            batch.append(load_deck(f, cond, ld, drivers[default],
-                                   f"model {have[default].name}"))
-    n_load = len(batch)
-    if with_iv:
-        batch += iv_decks(f, cond)
-        if f.model.receives:
-            batch.append(threshold_deck(cond))
-    res = ngspice.run_many(batch)
-    rows = []
-    for ld, ch, k in plan:
-        tr, mo = res[k], res[k + 1]
-        check_settled(ld, tr)
-        check_settled(ld, mo)
+        if ch.error:
+            continue
+        ms = [have[ch.variant]] + ([have[default]] if ch.variant != default else [])
+        plan.append((ld, ch))
+        jobs.append(load_job(f, cond, ld, ch.c_load, ms, drivers))
+    iv = ngspice.run_many(iv_decks(f, cond) + ([threshold_deck(cond)]
+                                               if f.model.receives else [])) \
+        if with_iv else []
+    rows, patterns = [], []
+    for (ld, ch), o in zip(plan, windows.settle(jobs)):
+        if not o.settled:
+            refused.append(o.error)
+            continue
+        patterns.append((ld.name, o.window, o.extensions))
+        tr, mo = o.results[0], o.results[1]
         rows += edge_rows(ld, tr, mo, prefix, ch.variant, note=ch.text())
         if ch.variant != default:
-            rows += edge_rows(ld, tr, res[k + 2], prefix, default, gated=False,
+            rows += edge_rows(ld, tr, o.results[2], prefix, default, gated=False,
                               note="default variant, for information")
         if plots:
             _wave_histogram(plots, ld, tr, mo, cond)
     if with_iv:
-        rows += iv_rows(cond, res[n_load:], plots)
+        n = len(iv_states(f))
+        rows += iv_rows(cond, iv[:2 * n], plots, iv_states(f))
         if f.model.receives:
-            rows += threshold_rows(f, res[-1], column(f, cond))
-    return rows
+            rows += threshold_rows(f, iv[-1], column(f, cond))
+    return Played(rows, refused, patterns)
+
+
+def run_loaded(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load],
+               plots: Path | None = None, with_iv: bool = True, prefix: str = "",
+               force: str | None = None) -> list[Row]:
+    """play(), where a refused load is an error (the first one raised)."""
+    p = play(f, cond, lds, plots, with_iv, prefix, force)
+    if p.refused:
+        raise ngspice.SimulationError(p.refused[0])
+    return p.rows
 
 
 def receiver_rows(f: ibis.IbisFile, cond: measure.Conditions,
@@ -474,23 +568,20 @@ def threshold_rows(f: ibis.IbisFile, r: ngspice.Result, col: str = "typ") -> lis
 def own_fixture_rows(f: ibis.IbisFile, cond: measure.Conditions) -> list[Row]:
     """Each variant into the fixtures its waveforms came from: the model must
     reproduce them (delay and slew of the edge the fixture belongs to)."""
-    tdrv = transistor_driver(f, cond)
     col = column(f, cond)
-    batch, plan = [], []
+    drivers = Drivers(f, cond)
+    plan, jobs = [], []
     for key, m in variant_models(f).items():
-        drv = model_driver(f, cond, m)
         fixes: dict = {}
         for w in m.waveforms:
             fixes.setdefault((w.r_fixture, w.v_fix(col), w.c_fixture), set()).add(w.edge)
         for (r, v, c), edges in fixes.items():
             ld = loads.fixture(r, v, c)
-            plan.append((key, ld, edges, len(batch)))
-            batch += [load_deck(f, cond, ld, tdrv, "transistor"),
-                      load_deck(f, cond, ld, drv, f"model {m.name}")]
-    res = ngspice.run_many(batch)
+            plan.append((key, ld, edges))
+            jobs.append(load_job(f, cond, ld, c, [m], drivers))
     rows = []
-    for key, ld, edges, k in plan:
-        for r in edge_rows(ld, res[k], res[k + 1], variant=key):
+    for (key, ld, edges), o in zip(plan, windows.settled(jobs)):
+        for r in edge_rows(ld, o.results[0], o.results[1], variant=key):
             if ("rise" in r.what and "rising" in edges) or \
                     ("fall" in r.what and "falling" in edges):
                 r.limit = fixture_limit(r.transistor)
@@ -498,10 +589,14 @@ def own_fixture_rows(f: ibis.IbisFile, cond: measure.Conditions) -> list[Row]:
     return rows
 
 
-def table(rows: list[Row]) -> str:
-    """One line per row; a load's chosen variant and its figures head its rows."""
-    out = [f"{'measure':<40} {'variant':<8} {'transistor':>12} {'model':>12} "
-           f"{'error':>9} {'limit':>10}  ok"]
+def table(rows: list[Row], patterns: list[tuple[str, float, int]] = ()) -> str:
+    """One line per row; a load's chosen variant and its figures head its rows.
+    patterns: each load's c2p half period, and how often it was doubled."""
+    out = [f"# {ld}: c2p half period {half * 1e9:.4g} ns"
+           + (f" (the estimate doubled {k} times)" if k else "")
+           for ld, half, k in patterns]
+    out.append(f"{'measure':<40} {'variant':<8} {'transistor':>12} {'model':>12} "
+               f"{'error':>9} {'limit':>10}  ok")
     said = set()
     for r in rows:
         if r.gated and r.variant and r.note and r.note not in said:

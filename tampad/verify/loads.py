@@ -117,6 +117,8 @@ def fixture(r: float, v: float, c: float = 0.0) -> Load:
 
 # A load that conducts less than this at DC has no DC path worth the name.
 R_OPEN = 1e6
+# Where a load's capacitance is read: a line of a few ns is lumped here.
+F_CAP = 1e6
 
 
 def knee_frequency(ramp_dt: float) -> float:
@@ -129,8 +131,9 @@ def zload_deck(load: Load, cond: Conditions, f_knee: float) -> ngspice.Deck:
         "zload.cir.j2", f"load figures of {load.name}: {cond.tag}",
         driver={"kind": "none"}, load_name=load.name, load_text=load.deck_text,
         f_knee=decks.num(f_knee), f_lo=decks.num(f_knee / 2),
-        f_hi=decks.num(2 * f_knee),
-        measures=("i_lo", "i_hi", "z_knee", "lnz_band"), **cond.common)
+        f_hi=decks.num(2 * f_knee), f_cap=decks.num(F_CAP),
+        f_cap_lo=decks.num(F_CAP / 2), f_cap_hi=decks.num(F_CAP * 2),
+        measures=("i_lo", "i_hi", "z_knee", "lnz_band", "c_load"), **cond.common)
 
 
 def figures(r: ngspice.Result, iovdd: float, f_knee: float) -> LoadFigures:
@@ -143,3 +146,9 @@ def figures(r: ngspice.Result, iovdd: float, f_knee: float) -> LoadFigures:
         r_th = 1 / g
         v_th = -i_lo * r_th
     return LoadFigures(r_th, v_th, math.exp(r.measures["lnz_band"]), f_knee)
+
+
+def capacitance(r: ngspice.Result) -> float:
+    """The load's capacitance at F_CAP from its zload run (0 if it looks
+    inductive there)."""
+    return max(0.0, r.measures["c_load"])

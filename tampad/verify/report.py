@@ -6,7 +6,7 @@ import subprocess
 
 import numpy as np
 
-from ..spec import CI_NGSPICE_RUNS, MERGE_AIM, MERGE_LIMIT
+from ..spec import CI_NGSPICE_RUNS, MERGE_AIM, MERGE_LIMIT, WINDOW_EXTENSIONS
 
 MEASURES = ("delay rise", "delay fall", "slew rise", "slew fall")
 CORNER_ORDER = {"typ": 0, "min": 1, "max": 2}
@@ -170,6 +170,40 @@ def _reference(ref) -> list[str]:
     return L
 
 
+def _windows(data: dict) -> list[str]:
+    """Which windows had to be extended: the waveforms of `make ibis` and the
+    check's c2p patterns (pad, corner, deck kind, how many doublings)."""
+    L = ["## Windows by count: what had to be extended", "",
+         "Every waveform and every c2p pattern starts from a window estimated "
+         "from the pad's own tables and its fixture or load, and is doubled until "
+         f"it settles, at most {WINDOW_EXTENSIONS} times. Waveforms (from "
+         "`make ibis`):", ""]
+    for v, lines in sorted(data.get("windows", {}).items()):
+        L.append(f"- iovdd {v:g} V: " + (f"{len(lines)} waveforms extended" if lines
+                                         else "none extended"))
+        for ln in lines:
+            L.append(f"  - {ln[len('window: '):]}")
+    L += ["", "c2p patterns of the playback (load: half period, doublings); "
+          "every other load settled in its first window:", ""]
+    for (pad, v, c), pats in sorted(data.get("patterns", {}).items(),
+                                    key=lambda kv: _key(kv[0])):
+        ext = [f"{ld} {h * 1e9:.4g} ns ({k})" for ld, h, k in pats if k]
+        if ext:
+            L.append(f"- {pad} {v:g} V {c}: " + ", ".join(ext))
+    L.append("")
+    sample = data.get("sample")
+    if sample:
+        L += ["## The fixed sample at 2.5 V", "",
+              "Every load class the rule puts any test load in, on every pad and "
+              "corner (load names by class):", ""]
+        for v, listed in sample.items():
+            for (pad, c), by in sorted(listed.items()):
+                L.append(f"- {pad} {v:g} V {c}: " + "; ".join(
+                    f"{k}: {', '.join(n)}" for k, n in by.items()))
+        L.append("")
+    return L
+
+
 def render(data: dict) -> str:
     L = ["# Playback report: the sg13g2_io pads, typ, min and max", "",
          f"Written by the test run of {_dt.date.today().isoformat()}, "
@@ -187,6 +221,8 @@ def render(data: dict) -> str:
         L += _summary(pb)
     if data.get("drive"):
         L += _drive(data["drive"])
+    if data.get("windows") or data.get("patterns"):
+        L += _windows(data)
     if data.get("reference"):
         L += _reference(data["reference"])
     bench = data.get("bench")
@@ -280,8 +316,10 @@ def render(data: dict) -> str:
     st = data.get("stats")
     if st:
         L += ["## Cost", "",
-              f"ngspice: {st.runs - st.cached} fresh runs ({st.cached} cache hits within "
-              f"the run), {st.cpu_s:.0f} CPU s, {st.wall_s:.0f} s summed wall time; "
+              f"ngspice: {data.get('fresh', st.runs - st.cached)} fresh runs in all "
+              f"processes; in the test process {st.runs - st.cached} ({st.cached} "
+              f"cache hits within the run), {st.cpu_s:.0f} CPU s, {st.wall_s:.0f} s "
+              "summed wall time; "
               f"test session {data.get('session_wall', 0):.0f} s wall on "
               f"{data.get('jobs', '?')} workers. CI's budget: at most "
               f"{CI_NGSPICE_RUNS} fresh runs a session (60 minutes on 2 cores, "

@@ -1,0 +1,139 @@
+"""Every supply from 1.8 V to 3.3 V (issue 15): `make ibis` at the supplies the
+matrix does not generate, the 2.5 V sample, the drive in [Notes], and a check
+of several loads that reports every load."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from tampad.models import ibis
+from tampad.verify import check, drive_check, loads
+
+from conftest import (CASES, CORNERS, DRIVERS, LOADS, PADS, REPORT, ROOT, SAMPLE,
+                      SLOW_LOADS, SUPPLIES, loads_at)
+
+
+@pytest.mark.proves("uc1.pads")
+@pytest.mark.parametrize("v", [1.8, 2.2])
+def test_make_ibis_at_a_reduced_supply(tmp_path, v):
+    """`make ibis IOVDD=1.8` and `IOVDD=2.2`: the five merged files, lint clean,
+    at that supply in all three corners; `tampad ibis` says each driver's
+    drive in every corner and each window it had to extend."""
+    out = tmp_path / "out"
+    r = subprocess.run(["make", "-j2", "ibis", f"IOVDD={v:g}", f"OUT={out}",
+                        f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True,
+                       text=True, env=dict(os.environ))
+    assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
+    merged = sorted(out.glob("*.ibs"))
+    names = {p.lower() + ".ibs" for p in PADS}
+    assert names <= {p.name for p in merged}
+    for name in names:
+        assert f"{out / name}: ok" in r.stdout
+        f = ibis.read(out / name)
+        assert f.facts["corners"] == "typ,min,max"
+        assert f.model.voltage["typ"] == pytest.approx(v)
+        assert f.model.voltage["min"] == pytest.approx(0.9 * v)
+        assert f.model.voltage["max"] == pytest.approx(1.1 * v)
+    said = re.findall(r"^drive: (\S+) (typ|min|max) iovdd=", r.stdout, re.M)
+    assert sorted(said) == sorted((p, c) for p in DRIVERS for c in CORNERS)
+    windows = [ln for ln in r.stdout.splitlines() if ln.startswith("window: ")]
+    REPORT.setdefault("windows", {})[v] = windows
+    print("\n".join(windows) or "no window extended")
+
+
+def test_the_sample_holds_every_class_on_every_pad(all_models):
+    """At 2.5 V a fixed sample plays: for each driver and corner it holds every
+    class the rule puts any test load in, and every load written for issue 15."""
+    lds = [loads.read(p) for p in LOADS]
+    for v, names in SAMPLE.items():
+        assert set(SLOW_LOADS) <= set(names)
+        listed = {}
+        for pad in DRIVERS:
+            f = ibis.read(all_models[(pad, v)])
+            for c in CORNERS:
+                cls = {ch.load: ch.variant
+                       for ch in check.choose(f, check.conditions(f, corner=c), lds)}
+                want = set(cls.values())
+                got = {cls[n] for n in names}
+                assert got == want, (pad, v, c, want - got)
+                listed[(pad, c)] = {k: sorted(n for n in names if cls[n] == k)
+                                    for k in sorted(want)}
+        REPORT.setdefault("sample", {})[v] = listed
+
+
+@pytest.mark.parametrize("v", SUPPLIES)
+def test_every_supply_plays_the_slow_loads(v):
+    """The loads written for issue 15 play at every supply of the session."""
+    assert {p.stem for p in loads_at(v)} >= set(SLOW_LOADS)
+
+
+def test_notes_state_the_drive_of_every_corner(all_models):
+    """Each merged driver file states its drive in every corner, and at 1.8 V
+    (the weakest) it agrees with an independent .op run of that corner;
+    source and sink exchanged fail."""
+    pad, v = "sg13g2_IOPadOut16mA", 1.8
+    f = ibis.read(all_models[(pad, v)])
+    conds = [check.conditions(f, corner=c) for c in CORNERS]
+    got = drive_check.measure_op(conds)
+    for c, d in zip(CORNERS, got):
+        src, sink = f.facts[f"drive.source.{c}"], f.facts[f"drive.sink.{c}"]
+        assert drive_check.within(src, d.source, 1.0), (c, src, d.source)
+        assert drive_check.within(sink, d.sink, 1.0), (c, sink, d.sink)
+        assert not (drive_check.within(sink, d.source, 1.0)
+                    and drive_check.within(src, d.sink, 1.0))
+    text = " ".join(f.notes.split())
+    assert "Drive at each corner" in text
+    for c in CORNERS:
+        assert f"{c}: the pad sources" in text
+    for p in DRIVERS:
+        g = ibis.read(all_models[(p, v)])
+        assert all(f"drive.{w}.{c}" in g.facts for w in ("source", "sink")
+                   for c in CORNERS)
+
+
+# --- a check of several loads reports every load ---------------------------------------
+
+def _cli(*args) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "tampad", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, env=dict(os.environ))
+
+
+@pytest.fixture(scope="module")
+def exchanged(models, tmp_path_factory):
+    """The 3.3 V InOut file with its rising and falling waveforms exchanged."""
+    f = ibis.read(models[3.3])
+    for m in f.models:
+        for w in m.waveforms:
+            w.edge = "falling" if w.edge == "rising" else "rising"
+    p = tmp_path_factory.mktemp("exchanged") / "exchanged.ibs"
+    p.write_text(ibis.write(f))
+    return p
+
+
+@pytest.mark.parametrize("fault,slow,code", [(False, False, 0), (False, True, 2),
+                                             (True, False, 1), (True, True, 3)])
+def test_a_refused_load_costs_only_itself(models, exchanged, fault, slow, code):
+    """`tampad check` with several loads: a load that never settles gets one
+    error line of its own and the others are played and gated; the exit code
+    adds 1 for rows out of tolerance and 2 for refused loads."""
+    ibs = exchanged if fault else models[3.3]
+    good = CASES / "loads" / "lumped_1p.cir"
+    never = CASES / "slow" / "never_settles.cir"
+    args = ["check", "--ibis", ibs, "--no-iv", "--load", good]
+    if slow:
+        args = args[:-2] + ["--load", never, "--load", good]
+    r = _cli(*args)
+    assert r.returncode == code, r.stdout + r.stderr
+    assert "lumped_1p pad delay rise" in r.stdout
+    errors = [ln for ln in r.stderr.splitlines() if ln.startswith("tampad: error:")]
+    if slow:
+        assert len(errors) == 1 and "never_settles" in errors[0]
+        assert "doubled 3 times" in errors[0] and "deck '" in errors[0]
+        assert "1 of 2 loads refused" in r.stdout
+    else:
+        assert not errors
+    assert ("NO" in r.stdout) == fault

@@ -31,7 +31,6 @@ is tagged while a row remains.
 
 | id | what | measured | target | why |
 |---|---|---|---|---|
-| uc1.pads | IBIS of the five pads at every supply the user may choose | not built | every nominal iovdd from 1.8 to 3.3 V in all three corners | built and proved at 2.5 and 3.3 V (and the 4 mA pad at 2.8 V); `make ibis IOVDD=1.8` stops: the 12 ns waveform window and the check's pattern do not follow the weak pads (issue 15) |
 | uc1.clamps | [POWER Clamp] and [GND Clamp] from -VDD to 2 VDD, driver disabled | not built | each table against an independent run | the sweep range and the sum of the two clamps (the pad current) are proved; the split between them (the iovss current) is checked by nothing (issue 18) |
 | uc1.ramp | [Ramp] at 20-80 % | not built | against an independent run, a factor of 2, an edge swap and min for max failing | written from the waveforms' own tables; no test compares it with anything (issue 18) |
 | uc1.ccomp | C_comp | not built | against an independent run (another method), a factor of 2 and min for max failing | written from one AC deck; playback uses it, but no test would catch a factor of 2 (issue 18) |

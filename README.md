@@ -1,7 +1,7 @@
 # tampad
 
 ```
-make -j3 ibis IOVDD=3.3   # set-up, then typ/min/max IBIS files of all five pads at that supply into out/
+make -j3 ibis IOVDD=1.8   # set-up, then typ/min/max IBIS files of all five pads at that supply (1.8-3.3 V) into out/
 make test                 # set-up, then every check (what CI runs); prints KNOWN_GAPS.md and the report
 ```
 
@@ -38,6 +38,31 @@ min column of `[Temperature Range]`, as IBIS asks.
 | `sg13g2_IOPadInOut30mA` | I/O | the same, plus Vinl/Vinh and `Enable` |
 | `sg13g2_IOPadIn` | Input | clamps, C_comp, Vinl/Vinh |
 
+### Drive at each supply
+
+The thick-oxide pads are rated at 3.3 V. At a reduced supply they are weak and
+slow: at 1.8 V the 30 mA pad sinks 8.6 mA at typ and about 4 mA in the min
+corner. Each file says so: its `[Notes]` (and `tampad ibis`, as it writes the
+file) give the pad's drive in each corner against its rating, as the kit's
+`doc/DriveStrengthSim` defines it: the source current with the pad held at
+0 V (driver high) and the sink current with the pad held at iovdd (driver
+low), driver-on current at full drain-source voltage. At typ (vdd 1.2 V,
+25 °C), source / sink in mA, from tampad's own DC runs
+(`studies/drive_table.py`):
+
+| pad (rating) | 1.8 V | 2.2 V | 2.5 V | 2.8 V | 3.3 V |
+|---|---|---|---|---|---|
+| `sg13g2_IOPadOut4mA` (4 mA) | 0.9266 / 1.144 | 1.592 / 1.863 | 2.173 / 2.436 | 2.814 / 3.022 | 3.996 / 4.002 |
+| `sg13g2_IOPadOut16mA` (16 mA) | 3.707 / 4.574 | 6.367 / 7.451 | 8.693 / 9.744 | 11.26 / 12.09 | 15.98 / 16.01 |
+| `sg13g2_IOPadOut30mA` (30 mA) | 6.950 / 8.576 | 11.94 / 13.97 | 16.30 / 18.27 | 21.11 / 22.66 | 29.97 / 30.02 |
+| `sg13g2_IOPadInOut30mA` (30 mA) | 6.950 / 8.576 | 11.94 / 13.97 | 16.30 / 18.27 | 21.11 / 22.66 | 29.97 / 30.02 |
+
+The two 30 mA pads share their output stage. `tests/test_drive.py` checks one
+pad per supply against an independent run (one `.op` per operating point, in
+a deck of its own): within 0.01 % beyond half a unit of the printed digit
+(measured: within 4·10⁻⁶); the cells doubled, halved or source and sink
+swapped fail (at 3.3 V the two lie only 0.15 % apart).
+
 ## Use
 
 ```
@@ -53,7 +78,8 @@ bin/tampad lint out/*.ibs
 and one per merged file, so `make -j3 ibis` runs three tampad processes side
 by side and an unchanged file is not rebuilt (a file is rebuilt when
 `IOVDD`, `VDD`, `TEMP`, `TOL`, `TEMP_HOT`, `TEMP_COLD` or tampad's sources
-change). `make ibis IOVDD=2.8` writes the five merged files.
+change). `make ibis IOVDD=1.8` (or any nominal iovdd from 1.8 to 3.3 V)
+writes the five merged files.
 
 **Sharing the cores.** Each tampad process runs its ngspice jobs on joblib
 workers, `TAMPAD_JOBS` of them. The Makefile reads make's own `-jN` and gives
@@ -106,7 +132,7 @@ receiver. Every variant has the same:
   (R_fixture, V_fixture, C_fixture) differ from variant to variant. Time zero
   is the 50 % point of the c2p edge, a 25 ps ramp like the kit Liberty's
   0.02 ns input transition, so the pre-driver delay is inside the waveforms.
-  Each has at most 1000 points. The first variant, `<pad>_std`, has the
+  Each runs in a window by count (below) and has at most 1000 points. The first variant, `<pad>_std`, has the
   standard pair, 50 Ω to iovss and to iovdd, so a tool that ignores the
   selector still gets the usual model.
 - `[Ramp]`: 20–80 %, rising into 50 Ω to ground and falling into 50 Ω to VDD.
@@ -320,18 +346,30 @@ An Input model (`sg13g2_IOPadIn`) has no driver: `check` takes no load for it
 and prints its DC input current and thresholds.
 
 **The c2p pattern.** The transistor pad and the model see the same pattern:
-c2p rises at 1 ns and falls half a period later. The half period is at least
-15 ns, longer than the longest waveform by 3 ns, and at least 7 time constants
-of the pad's weaker on-resistance near its rail into 25 pF (the largest load
-studied), from the played column's own tables: at typ 48 ns (3.3 V) to
-60 ns (2.5 V) for the 4 mA pad, 15 ns for the 30 mA pads; longer in the min
-column. Before each edge the
-probe must have settled within 0.5 % of its swing (an RC tail that far from its
-end moves the 80 % point by 1.4 % of the slew); a slower load stops the check
-with an error naming the deck, never a number measured on an unfinished swing.
+c2p rises at 1 ns and falls half a period later; the run ends half a period
+after that. The half period is a window by count (below). Its first estimate
+is 7 time constants of the pad's weaker on-resistance near its rail (from
+the played column's own tables) into C_comp and the load's capacitance (the
+load's Im(Y)/ω at 1 MHz, from the same ngspice run that measures its
+figures for the rule), at least 25 pF (the largest lumped load studied
+before), and at least 15 ns and the longest waveform plus 3 ns. The 25 pF
+floor is there because the settling gate below judges the slope at the end
+of each half, not what is left of a slow tail: with the load's own 19 pF
+(22.9 ns instead of 30 ns) the 4 mA pad's line variant into `line65_1n_2p` at
+3.3 V max moved from +4.81 % to +7.86 % (falling slew), both runs passing the
+gate. Before each edge every probe must have settled within 0.5 % of its
+swing (an RC tail that far from its end moves the 80 % point by 1.4 % of the
+slew); where the transistor pad or the model has not, both run again with
+the half period doubled, so a load never has its 20–80 % points taken on a
+swing it has not finished. The table that `check` prints starts with each
+load's half period and how often it was doubled.
 
-It exits 1 when any gated row is out of tolerance. With `--plots DIR` it also
-writes an error histogram PNG for each comparison.
+**Several loads.** Each load stands on its own: a load that is refused (it
+has not settled after the last doubling, or one of its runs fails in
+ngspice) gets one `tampad: error:` line on stderr naming its deck, and every
+other load is played and gated. The exit code adds up: 0 all within
+tolerance, 1 a row out of tolerance, 2 a load refused, 3 both. With
+`--plots DIR` it also writes an error histogram PNG for each comparison.
 
 A load is any SPICE file that defines `.subckt load pad iovdd` (ground is node
 0). A line `* tampad probe: NODE` measures at that node inside the load
@@ -340,6 +378,34 @@ and results already computed stay in the cache. Bad input means an unknown pad,
 corner or kit, a supply or temperature outside what the devices stand, a broken
 IBIS file, a load file with an error, or a failed ngspice run, which is named
 by its deck.
+
+### Windows by count
+
+Every transient that must settle runs in a window that follows the pad and
+its load, never a fixed time: a waveform into its fixture, and the check's
+c2p pattern on a load (the Liberty's bench will use the same rule). The
+window starts from an estimate taken from the pad's own tables, and where the
+run has not settled it is doubled and the run made again, **at most 3
+times** (`tampad.spec.WINDOW_EXTENSIONS`; 8 times the estimate); a run still
+unsettled after that is refused with an error naming its deck. A run that
+fails in ngspice is refused at once: a longer window is never a retry.
+
+- *Waveforms*: the estimate is 7 time constants of the pad's weaker
+  on-resistance near its rail, in parallel with R_fixture, into C_comp and
+  C_fixture, and at least 12 ns (the level shifters' and pre-driver's delay
+  is in no table; every pad settles within 12 ns into every fixture from 2.5
+  to 3.3 V). Settled: the last 10 % of the window moves less than 0.2 % of
+  the swing. The table keeps at most 1000 points, thinned as before. Each
+  file's `[Notes]` state the rule and which waveforms needed longer windows
+  in that corner, and `tampad ibis` prints each one. At 1.8 V, the 30 mA
+  pads' rising edges into resistive fixtures in the min corner (1.62 V,
+  1.08 V, 125 °C) settle after about 12 ns and take one doubling, to 24 ns.
+- *The check's pattern*: above, under `check`.
+
+The unit test (`tests/test_gates.py::test_window_rule`) runs an RC step in
+ngspice from a 12 ns estimate: a time constant whose settling needs just
+less than the third doubling (96 ns) settles there; just more is refused,
+its deck named.
 
 ## Kit facts that shape the decks
 
@@ -411,10 +477,14 @@ fresh cache each session, so CI never reuses an old result.
 the tests: without either the run stops at once with one line naming what is
 missing (exit 2); no test stands aside, none is skipped or xfailed.
 
-- generation of all five pads in all three corners at nominal iovdd 2.5 V
-  and 3.3 V (vdd 1.2 V, 25 °C), as one batch of ngspice runs per supply, and
-  the merge of each pad's three files; the tests below check the merged
+- generation of all five pads in all three corners at nominal iovdd 1.8,
+  2.5 and 3.3 V (vdd 1.2 V, 25 °C), as one batch of ngspice runs per supply,
+  and the merge of each pad's three files; the tests below check the merged
   files, as `make ibis` writes them;
+- `make ibis IOVDD=1.8` and `make ibis IOVDD=2.2` as a user runs them: the
+  five merged files each, lint clean, with `[Voltage Range]` at the supply ×
+  0.9/1/1.1, and a drive line from `tampad ibis` for every driver and corner
+  (the waveforms whose windows were extended go to the report);
 - reading the files with tampad's own reader, plus line, name, number-format
   and table-size checks, and what each Model_type may carry (Enable only on
   the I/O pad, Vinl/Vinh only with a receiver, no driver tables or `[Ramp]`
@@ -422,19 +492,33 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
 - the peer reader on every file: it must read each file's name, component,
   every `[Model]` and the `[Model Selector]`; its complaints are reported,
   never gated on;
-- playback of every driver pad on every load in `tests/cases/loads` at both
-  supplies and in every corner (each column of the merged file against the
+- playback of every driver pad on every load in `tests/cases/loads` at 1.8
+  and 3.3 V in every corner (each column of the merged file against the
   transistor pad at that corner), each into the variant the rule picks, and
-  the I-V check of every table of every pad in every corner (the In pad: its
-  clamps, i.e. its DC input current). The
-  fourteen loads cover every variant: lumped 1, 4, 10 and 15 pF; lines with and
-  without a series resistor, short and long; three mid-rail terminations (one
-  behind a line, one behind 1 nH); 50 Ω to ground; a pull-up; a strong and a
-  weak pull-down. All 14 loads run on all four drivers in all three corners
-  at both supplies: the whole run takes 26 to 45 minutes on 2 cores,
-  depending on the machine (3,000 fresh ngspice runs, 2,500 to 4,100 CPU s),
-  so the 60-minute budget does not call for a sample of loads yet; the CI
-  budget below is planned on the slower machine;
+  the I-V check of every table of every pad in every corner at each supply
+  (the In pad: its clamps, i.e. its DC input current). The eighteen loads
+  cover every variant: lumped 1, 4, 10, 15 and 47 pF; lines with and without
+  a series resistor, short and long, one into 47 pF; a series resistor into
+  a line with 22 pF at its far end and one into 33 pF; three mid-rail
+  terminations (one behind a line, one behind 1 nH); 50 Ω to ground; a
+  pull-up; a strong and a weak pull-down. At 2.5 V a fixed sample plays
+  (`tests/conftest.py`, `SAMPLE`): every load class the rule puts any test
+  load in, on every pad in every corner (a test holds that, and the report
+  lists the sample by class), with the four slow loads below among them. The
+  60-minute budget on 2 cores has no room for all eighteen loads at three
+  supplies;
+- the four loads written for issue 15 (`line50_2n_47p`, `lumped_47p`,
+  `series100_33p`, `series47_line50_1n_22p`): the check's pattern before
+  windows by count refused them (at 3.3 V typ three of them on every driver,
+  `lumped_47p` on the 4 and 16 mA pads; at 2.5 V typ the same); they play in
+  every corner at every supply of the session;
+- a check of several loads, one of which never settles
+  (`tests/cases/slow/never_settles.cir`): that load gets its own error line,
+  the other is played and gated, and the exit code is 0, 1, 2 or 3 as the
+  model is sound or planted with a fault and the slow load is absent or there;
+- the drive table above against an independent `.op` run, one pad per
+  supply, with the cells doubled, halved and swapped failing; each merged
+  driver file's drive in every corner against the same run at 1.8 V;
 - the receivers' Vinl/Vinh against the independent fine DC run, and the
   same file with both thresholds doubled, halved or exchanged, which must fail
   by value; the 2 mV gate just inside and just past;
@@ -532,6 +616,7 @@ against them).
 
 | id | proving tests | what they prove |
 |---|---|---|
+| uc1.pads | tests/test_spine.py::test_playback_within_tolerance, tests/test_supplies.py::test_make_ibis_at_a_reduced_supply | `make ibis` at 1.8 and 2.2 V writes the five merged files, lint clean, in all three corners; every driver played on every test load in every corner at 1.8 and 3.3 V and on the fixed sample at 2.5 V (every load class on every pad), every table of every pad at each supply |
 | uc1.files | tests/test_spine.py::test_generation_writes_lowercase_file_named_as_file_name, tests/test_corners.py::test_merged_columns_equal_the_single_corner_files, tests/test_corners.py::test_make_has_one_rule_per_pad_and_corner | one file per pad and corner named as its [File Name]; each merged column is its corner's file (equal at shared points, within 2 % of the I-V tolerance, 25 % at 100 points); make plans one rule per pad × corner and one merge per pad |
 | uc1.driver-tables | tests/test_spine.py::test_playback_within_tolerance | [Pullup] (against VDD−Vout) and [Pulldown] played back as B-sources against the transistor pad, driver high and low, within max(5 %, 50 µA) at points never sampled |
 | uc1.waveforms | tests/test_variants.py::test_each_variant_replays_its_own_fixtures | every variant's waveforms, std's 50 Ω to each rail among them, replayed into their own fixtures within 0.5 % |
