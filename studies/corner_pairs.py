@@ -103,7 +103,7 @@ def main(out: str, pad: str, args: list[str]) -> None:
             L.append(f"| {mine} (in use) | {_cells(cur, corners)} | "
                      + (f"{cur_w:.2f} % |" if None not in cur.values()
                         else "out of bounds |"))
-            for w, p in full[:SHOW]:
+            for w, p in [x for x in full if x[1] != mine][:SHOW]:
                 L.append(f"| {p} | {_cells(rows[p], corners)} | {w:.2f} % |")
             L.append("")
             if full and (None in cur.values() or len(cur) < len(corners)
@@ -112,7 +112,7 @@ def main(out: str, pad: str, args: list[str]) -> None:
                                 f"beats {mine} ({cur_w:.2f} %"
                                 + (", out of bounds in some corner" if None in
                                    cur.values() else "") + ")")
-    L += ["## Candidates better in every corner", ""] + (verdicts or ["none"]) + [""]
+    L += ["## Candidates better over the three corners", ""] + (verdicts or ["none"]) + [""]
     Path(out).write_text("\n".join(L))
     print(f"wrote {out}")
 

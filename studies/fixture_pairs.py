@@ -1,8 +1,9 @@
 """Which pair of waveform fixtures reproduces which class of load?  (issue 5)
 
 For each supply, every candidate fixture gives one rising and one falling
-waveform of the pad (typ; sg13g2_IOPadInOut30mA unless --pad names another).  Every pair of fixtures becomes a
-one-[Model] file, played back on every study load beside the transistor pad.
+waveform of the pad (typ; sg13g2_IOPadInOut30mA unless --pad names another).
+Every pair of fixtures becomes a one-[Model] file, played back on every study
+load beside the transistor pad.
 Each load is put in its class by tampad's own rule (tampad.variants.choose, on
 its ngspice-measured figures).  The report lists, per class and edge, the best
 pairs by their worst |error| (delay and 20-80 % slew) over the class's loads
@@ -13,10 +14,12 @@ and the supplies, and the pair tampad uses.
         reports/fixture_study_sg13g2_IOPadOut16mA.md 3.3 2.5 1.8
 
 Options: --pad PAD; --classes a,b (study only the loads the rule puts in those
-classes, at each supply); --detail (per-load errors of the pair tampad uses
-and of the best pair); --dump FILE.json (every error, for later analysis);
---corner typ|min|max (the corner's own supplies and temperature; the supplies
-given are nominal; studies/corner_pairs.py ranks pairs over the corners).
+classes, at each supply); --pairs a/b,c/d (study only those pairs); --detail
+(per-load errors of the pair tampad uses and of the best pair); --dump
+FILE.json (every error, for later analysis); --corner typ|min|max (the
+corner's own supplies and temperature; the supplies given are nominal;
+studies/corner_pairs.py ranks pairs over the corners).
+
 A load whose transistor run fails in ngspice or has not settled before the next
 edge after the last extension of its window (tampad.check.play) is left out of
 the scores and named in the report.
@@ -94,11 +97,13 @@ def _own_pair(f: ibis.IbisFile, ch: measure.Characterisation,
 
 
 def study(nominal: float, lds: list[loads.Load], pad: str = PAD,
-          only: set[str] | None = None, corner: str = "typ"):
+          only: set[str] | None = None, corner: str = "typ",
+          pairs: set[str] | None = None):
     """-> classes {load: variant key}, errors {(edge, pair, load): worst |%|},
     stray {(edge, pair): how far Ku/Kd leave 0..1}, unsettled {load: message}.
     only: study just the loads the rule puts in these classes.  corner: at
-    the corner's own supplies and temperature (typ at 27 C)."""
+    the corner's own supplies and temperature (typ at 27 C).  pairs: study
+    just these pairs ('200g/1000vC1', either order)."""
     cond = measure.corner_conditions(pad, corner, nominal, 1.2, 27.0)
     iovdd = cond.iovdd
     fx = candidates(iovdd)
@@ -116,6 +121,8 @@ def study(nominal: float, lds: list[loads.Load], pad: str = PAD,
     files = {}
     std = [waves[(e, n)] for e in ("rising", "falling") for n in ("50g", "50v")]
     for a, b in itertools.combinations(names, 2):
+        if pairs is not None and not {f"{a}/{b}", f"{b}/{a}"} & pairs:
+            continue
         # the standard pair rides along: [Ramp] is taken from it
         ch.waveforms = std + [waves[(e, n)] for e in ("rising", "falling")
                               for n in (a, b)]
@@ -257,9 +264,10 @@ def report(supplies, results, pad: str = PAD, detail: bool = False,
 
 
 def main(out: str, supplies: list[float], pad: str = PAD, only: set[str] | None = None,
-         detail: bool = False, dump: str | None = None, corner: str = "typ") -> None:
+         detail: bool = False, dump: str | None = None, corner: str = "typ",
+         pairs: set[str] | None = None) -> None:
     lds = [loads.read(p) for d in LOAD_DIRS for p in sorted((ROOT / d).glob("*.cir"))]
-    results = {s: study(s, lds, pad, only, corner) for s in supplies}
+    results = {s: study(s, lds, pad, only, corner, pairs) for s in supplies}
     Path(out).write_text(report(supplies, results, pad, detail, only, corner))
     if dump:
         Path(dump).write_text(json.dumps({
@@ -278,9 +286,12 @@ if __name__ == "__main__":
     ap.add_argument("--classes", help="comma-separated variant keys")
     ap.add_argument("--detail", action="store_true")
     ap.add_argument("--dump")
+    ap.add_argument("--pairs", help="comma-separated pairs to study alone, "
+                    "e.g. 50g/200g,200g/1000vC1")
     ap.add_argument("--corner", default="typ",
                     help="typ (27 C), min or max (nominal supplies given, "
                          "tampad's default tolerance and temperatures)")
     a = ap.parse_args()
     main(a.out, a.supplies or [3.3], a.pad,
-         set(a.classes.split(",")) if a.classes else None, a.detail, a.dump, a.corner)
+         set(a.classes.split(",")) if a.classes else None, a.detail, a.dump, a.corner,
+         set(a.pairs.split(",")) if a.pairs else None)

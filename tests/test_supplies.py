@@ -88,7 +88,7 @@ def test_notes_state_the_drive_of_every_corner(all_models):
     text = " ".join(f.notes.split())
     assert "Drive at each corner" in text
     for c in CORNERS:
-        assert f"{c}: the pad sources" in text
+        assert f"{c}: sources" in text
     for p in DRIVERS:
         g = ibis.read(all_models[(p, v)])
         assert all(f"drive.{w}.{c}" in g.facts for w in ("source", "sink")

@@ -405,7 +405,7 @@ def _drive_text(files: dict[str, IbisFile]) -> str | None:
         return None
     pad = files["typ"].component
     each = "; ".join(
-        f"{c}: the pad " + drive.Drive(pad, kit.pad(pad).rating,
+        f"{c}: " + drive.Drive(pad, kit.pad(pad).rating,
                                        float(files[c].facts["drive.source"]),
                                        float(files[c].facts["drive.sink"])).text()
         for c in CORNERS)
@@ -419,8 +419,8 @@ def _windows_text(files: dict[str, IbisFile]) -> str | None:
     if any(p is None or _AT_THIS_CORNER not in p for p in paras.values()):
         return None
     rule = paras["typ"].split(_AT_THIS_CORNER)[0]
-    return rule + " " + "; ".join(f"At {c}, " + paras[c].split(_AT_THIS_CORNER)[1]
-                                  .rstrip(".") for c in CORNERS) + "."
+    return rule + " " + " ".join(f"At {c}, " + paras[c].split(_AT_THIS_CORNER)[1]
+                                  .rstrip(".") + "." for c in CORNERS)
 
 
 def _whole(tables: list[dict]) -> bool:

@@ -25,6 +25,7 @@ is tagged while a row remains.
 | `playback sg13g2_IOPadOut4mA iovdd=2.5 max line65_1n_2p rx delay rise` | 4 mA pad, max corner (2.75 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: rising delay, model vs transistor | -6.87 % | within 5 % | see (b); issue 19 |
 | `playback sg13g2_IOPadOut4mA iovdd=2.8 max line50_series22_5p rx slew rise 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 22 Ohm series resistor and a 50 Ohm, 0.5 ns line with 5 pF, far end: rising 20-80 % slew | +6.66 % | within 5 % | see (b); issue 19 |
 | `playback sg13g2_IOPadOut4mA iovdd=2.8 max line65_1n_2p rx slew fall 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: falling 20-80 % slew | -16.39 % | within 5 % | see (d); issue 19 |
+| `playback sg13g2_IOPadOut4mA iovdd=1.8 max line50_5p rx delay rise` | 4 mA pad, max corner (1.98 V, -40 C), into a 50 Ohm, 0.5 ns line with 5 pF, far end: rising delay | +5.45 % | within 5 % | see (b); issue 19 |
 | `playback sg13g2_IOPadOut16mA iovdd=3.3 max r50gnd_2p pad slew fall 20-80` | 16 mA pad, max corner (3.63 V, -40 C), into 50 Ohm to ground with 2 pF: falling 20-80 % slew, std variant | +5.67 % | within 5 % | see (c) |
 
 ## Rows of the brief not built and proved yet
@@ -94,6 +95,16 @@ far end crosses its 80 % level (2.464 V) on a ripple that overshoots it by
 10.6 ns, so the 7.33 ns slew comes out 0.49 ns long. Closing it needs a model
 whose pad impedance follows the transistor's during the ripple (a nonlinear
 C_comp, or [Composite Current] with more waveforms), not a wider limit.
+
+At 1.8 V nominal, max corner (1.98 V, 1.32 V, -40 C), into line50_5p: the
+model's far end comes within 11.2 mV (0.57 % of the swing) of its 50 % level
+(0.992 V) on a step at 10.46 ns after the c2p edge and crosses on the next
+step at 11.04 ns; the transistor's crosses at 10.46 ns. The std variant
+crosses at 10.38 ns (-0.7 %); the falling delay and both slews are within
+0.9 %. The check's first half period for this load was 35 ns (7 time constants
+into the load's own 17 pF) before the 25 pF floor: there the row read +6.03 %,
+and the same load behind 22 Ohm (line50_series22_5p) +5.97 %; with the floor
+(52 ns) +5.45 % and within 5 %.
 
 (c) A capacitor on a load the std class takes by its resistance alone. The
 rule puts every load held to a rail by at most 100 Ohm into std, whose

@@ -120,7 +120,7 @@ receiver. Every variant has the same:
   sibling (`sg13g2_IOPadTriOut4mA` etc., the same clamp and diode cells) with
   `c2p_en = 0` gives the same pad current and iovss current within 1 % or
   1 µA at every point of the 10 mV sweep (measured: at most 1.0 % of that
-  limit, at 2.5 and 3.3 V). `[Notes]` says which way each file was made.
+  limit, at 1.8, 2.5 and 3.3 V). `[Notes]` says which way each file was made.
 - `[GND Clamp]` and `[POWER Clamp]`, swept from −VDD to 2·VDD with the driver
   disabled. The GND clamp is the current that leaves through iovss; the POWER
   clamp is the rest.
@@ -524,7 +524,7 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   by value; the 2 mV gate just inside and just past;
 - the Out pads' driver-off bench (own gate nodes) against the tri-state
   sibling with `c2p_en = 0`, within 1 % or 1 µA at every point of the sweep,
-  pad current and iovss current, at both supplies;
+  pad current and iovss current, at each supply (1.8, 2.5, 3.3 V);
 - the drive ranking at 3.3 V typ: source current at 0 V (driver high) and sink
   current at VDD (driver low), as the kit's `doc/DriveStrengthSim` defines
   them, rise with the rating (4, 16, 30 mA) and lie within 15 % of it (the
@@ -623,7 +623,7 @@ against them).
 | uc1.thresholds | tests/test_receiver.py::test_thresholds_catch_a_factor_of_two_and_a_swap, tests/test_spine.py::test_playback_within_tolerance | Vinl/Vinh of every column against an independent finer DC run within 2 mV; doubled, halved and exchanged fail |
 | uc1.corners | tests/test_spine.py::test_generation_writes_lowercase_file_named_as_file_name, tests/test_corners.py::test_columns_in_order_by_value, tests/test_corners.py::test_min_and_max_exchanged_fail_by_value, tests/test_spine.py::test_playback_within_tolerance | each corner's kit sections, supplies and temperature; currents and edges in min < typ < max order; every column played at its own corner; min and max exchanged fail by value |
 | uc1.ranges | tests/test_spine.py::test_generation_writes_lowercase_file_named_as_file_name | [Voltage Range] and [Temperature Range] of each column: supplies × 0.9/1/1.1, 125/25/−40 °C |
-| uc1.playback | tests/test_spine.py::test_playback_within_tolerance | every driver on every test load, both supplies, every corner: delays and 20–80 % slews within max(5 %, 2 ps), or a KNOWN_GAPS figure held exactly |
+| uc1.playback | tests/test_spine.py::test_playback_within_tolerance | every driver on every test load at 1.8 and 3.3 V (the sample at 2.5 V), every corner: delays and 20–80 % slews within max(5 %, 2 ps), or a KNOWN_GAPS figure held exactly |
 | uc1.iv | tests/test_spine.py::test_playback_within_tolerance | every I-V table of every pad and corner within max(5 %, 50 µA) half a step off the sampled grid |
 | uc1.peer | tests/test_spine.py::test_peer_parser_reads_every_file | pyibis-ami reads each file's name, component, models and selector; complaints reported only |
 | fault.rise-fall | tests/test_spine.py::test_rising_and_falling_exchanged_fail_by_value | waveforms exchanged in every [Model]: both delays of every load out of tolerance |
@@ -640,5 +640,5 @@ C_comp and ranges of the merged files without a complaint, but it skips
 nothing about V_fixture_min/max or the per-corner thresholds. The PyPI package named `pybis` is
 an unrelated openBIS client, not an IBIS reader.
 
-`samples/` holds the merged IBIS files written by `make ibis` at 3.3 V and
-2.5 V (typ, min, max), for reading without running anything.
+`samples/` holds the merged IBIS files written by `make ibis` at 1.8 V and
+3.3 V (typ, min, max), for reading without running anything.
