@@ -147,7 +147,11 @@ def study(nominal: float, lds: list[loads.Load], pad: str = PAD,
             plan.append((p, ld))
             job = check.load_job(f, cond, ld, chosen[ld.name].c_load, [f.model],
                                  drivers)
-            jobs.append(dataclasses.replace(job, estimate=first[ld.name]))
+            # settled is the transistor pad's to say, as tampad.check's: a
+            # pair whose model creeps is scored by its error, not left out
+            jobs.append(dataclasses.replace(
+                job, estimate=first[ld.name],
+                unsettled=lambda res, half, ld=ld: check.unsettled(ld, res[0])))
     # only the measures come back: the waveforms of ~9,000 runs would not fit
     # in memory
     got = windows.settle(jobs, keep_data=False)

@@ -95,10 +95,13 @@ def fresh_cache(tmp_path_factory):
 @pytest.fixture(scope="session")
 def corner_files(tmp_path_factory) -> dict[tuple[str, float, str], Path]:
     """Single-corner files of every pad at each nominal supply, each corner at
-    its own supplies and temperature (vdd 1.2 V, 25 C nominal), as one batch
-    of ngspice runs per supply."""
+    its own supplies and temperature (vdd 1.2 V, 25 C nominal).  Every run of
+    every supply goes out as one batch (per round of the windows); the files
+    are then written per supply from the cache."""
     d = tmp_path_factory.mktemp("ibis")
     keys = [(p, v, c) for v in SUPPLIES for c in CORNERS for p in PADS]
+    every = [measure.corner_conditions(p, c, v, VDD, TEMP) for p, v, c in keys]
+    generate.characterise_many(every)
     out = {}
     for v in SUPPLIES:
         sub = d / f"iovdd{v:g}"
@@ -122,25 +125,23 @@ def models(all_models) -> dict[float, Path]:
 
 
 @pytest.fixture(scope="session")
-def plots(tmp_path_factory) -> Path:
-    return tmp_path_factory.mktemp("plots")
-
-
-@pytest.fixture(scope="session")
-def playback_rows(all_models, plots) -> dict[tuple[str, float, str], list]:
+def playback_rows(all_models) -> dict[tuple[str, float, str], list]:
     """Every driver on every test load (at 2.5 V the SAMPLE), and every pad's
     I-V (and thresholds), in every corner: each column of the merged file
-    against the transistor pad at that corner."""
-    out = {}
+    against the transistor pad at that corner, all as one batch (per round)."""
+    keys, plays = [], []
     for (pad, v), p in all_models.items():
         lds = loads_at(v) if kit.pad(pad).drive else []
         for c in CORNERS:
             f, cond, lds_ = check.prepare(p, lds, corner=c)
-            played = check.play(f, cond, lds_, plots=plots / f"{pad}_{v}_{c}")
-            if played.refused:
-                raise ngspice.SimulationError("\n".join(played.refused))
-            REPORT.setdefault("patterns", {})[(pad, v, c)] = played.patterns
-            out[(pad, v, c)] = played.rows
+            keys.append((pad, v, c))
+            plays.append(check.Play(f, cond, lds_))
+    out = {}
+    for k, played in zip(keys, check.play_many(plays)):
+        if played.refused:
+            raise ngspice.SimulationError("\n".join(played.refused))
+        REPORT.setdefault("patterns", {})[k] = played.patterns
+        out[k] = played.rows
     return out
 
 

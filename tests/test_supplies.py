@@ -137,3 +137,14 @@ def test_a_refused_load_costs_only_itself(models, exchanged, fault, slow, code):
     else:
         assert not errors
     assert ("NO" in r.stdout) == fault
+
+
+def test_plots_are_written(models, tmp_path):
+    """`check --plots DIR`: an error histogram per comparison (the runs are the
+    matrix's, from the cache)."""
+    r = _cli("check", "--ibis", models[3.3], "--load", CASES / "loads" / "lumped_1p.cir",
+             "--plots", tmp_path)
+    assert r.returncode == 0, r.stdout + r.stderr
+    names = {p.name for p in tmp_path.glob("*.png")}
+    assert "wave_lumped_1p_pad.png" in names
+    assert {"iv_high.png", "iv_low.png", "iv_off.png"} <= names

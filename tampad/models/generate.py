@@ -238,14 +238,20 @@ def generate(cond: measure.Conditions, out_dir: Path) -> Path:
     return generate_many([cond], out_dir)[0]
 
 
+def characterise_many(conds: list[measure.Conditions]) -> list[measure.Characterisation]:
+    """Each pad with the fixtures of its variants; every run goes out together
+    (one batch, then one per round of the windows)."""
+    return measure.characterise_many(
+        conds, [variants.fixtures(c.iovdd, c.pad) if kit.pad(c.pad).drive else []
+                for c in conds])
+
+
 def generate_many(conds: list[measure.Conditions], out_dir: Path,
                   say=None) -> list[Path]:
     """Every characterisation's runs go out together (so the workers stay
     busy across pads); then each file is built and written atomically.
     say(line): told of every waveform whose window had to be extended."""
-    fixtures = [variants.fixtures(c.iovdd, c.pad) if kit.pad(c.pad).drive else []
-                for c in conds]
-    chs = measure.characterise_many(conds, fixtures)
+    chs = characterise_many(conds)
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for c, ch in zip(conds, chs):

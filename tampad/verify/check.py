@@ -390,11 +390,26 @@ def choose(f: ibis.IbisFile, cond: measure.Conditions,
            lds: list[loads.Load]) -> list[Choice]:
     """The rule of tampad.variants, applied to each load's measured figures
     (and each load's capacitance, from the same run)."""
-    have = variant_models(f)
-    fk = knee_frequency(f, column(f, cond)) if f.model.drives and f.model.ramp \
+    res = ngspice.run_many(zload_decks(f, cond, lds), keep_going=True)
+    return choices(f, cond, lds, res)
+
+
+def zload_decks(f: ibis.IbisFile, cond: measure.Conditions,
+                lds: list[loads.Load]) -> list[ngspice.Deck]:
+    return [loads.zload_deck(ld, cond, _knee(f, cond)) for ld in lds]
+
+
+def _knee(f: ibis.IbisFile, cond: measure.Conditions) -> float:
+    return knee_frequency(f, column(f, cond)) if f.model.drives and f.model.ramp \
         else 1e9
-    res = ngspice.run_many([loads.zload_deck(ld, cond, fk) for ld in lds],
-                           keep_going=True)
+
+
+def choices(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load],
+            res: list) -> list[Choice]:
+    """choose(), from the loads' zload runs (an error in a run's place
+    refuses that load alone)."""
+    have = variant_models(f)
+    fk = _knee(f, cond)
     out = []
     for ld, r in zip(lds, res):
         if isinstance(r, ngspice.SimulationError):
@@ -453,6 +468,18 @@ def load_job(f: ibis.IbisFile, cond: measure.Conditions, ld: loads.Load,
                        decks_for, why)
 
 
+@dataclass
+class Play:
+    """One check to play: a file at one corner's conditions, on its loads."""
+    f: ibis.IbisFile
+    cond: measure.Conditions
+    lds: list[loads.Load]
+    plots: Path | None = None
+    with_iv: bool = True
+    prefix: str = ""
+    force: str | None = None   # every load into this variant, whatever the rule
+
+
 def play(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load],
          plots: Path | None = None, with_iv: bool = True, prefix: str = "",
          force: str | None = None) -> Played:
@@ -462,51 +489,67 @@ def play(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load],
     extension) is refused on a line of its own; the others are played.
     force= plays every load into one variant, whatever the rule says (to
     prove the rule matters)."""
-    if not f.model.drives:
-        if lds:
-            raise ibis.IbisError(f"{f.file_name}: [Model] {f.model.name} is "
-                                 f"{f.model.model_type}, with no driver to play "
+    return play_many([Play(f, cond, lds, plots, with_iv, prefix, force)])[0]
+
+
+def play_many(plays: list[Play]) -> list[Played]:
+    """Several checks at once: their loads' figures, their DC runs and their
+    load runs each go out as one batch (each round of the windows too), so
+    the workers stay busy across files and corners."""
+    for p in plays:
+        p.cond.validate()
+        if not p.f.model.drives and p.lds:
+            raise ibis.IbisError(f"{p.f.file_name}: [Model] {p.f.model.name} is "
+                                 f"{p.f.model.model_type}, with no driver to play "
                                  "into a load")
-        return Played(receiver_rows(f, cond, plots) if with_iv else [], [], [])
-    have = variant_models(f)
-    choices = choose(f, cond, lds)
-    if force is not None:
-        if force not in have:
-            raise ibis.IbisError(f"{f.file_name} has no variant '{force}'")
-        for c in choices:
-            c.variant = force
-    default = next(iter(have))
-    drivers = Drivers(f, cond)
-    refused = [c.error for c in choices if c.error]
+    # the loads' figures: the rule's choice and the first window
+    zd = [zload_decks(p.f, p.cond, p.lds) for p in plays]
+    zr = iter(ngspice.run_many([d for ds in zd for d in ds], keep_going=True))
+    picks = [choices(p.f, p.cond, p.lds, [next(zr) for _ in ds])
+             for p, ds in zip(plays, zd)]
+    # the DC runs: I-V in every state, the thresholds of a receiver
+    ivd = [(iv_decks(p.f, p.cond) + ([threshold_deck(p.cond)] if p.f.model.receives
+                                     else [])) if p.with_iv else [] for p in plays]
+    ivr = iter(ngspice.run_many([d for ds in ivd for d in ds]))
+    ivs = [[next(ivr) for _ in ds] for ds in ivd]
     plan, jobs = [], []
-    for ld, ch in zip(lds, choices):
-        if ch.error:
-            continue
-        ms = [have[ch.variant]] + ([have[default]] if ch.variant != default else [])
-        plan.append((ld, ch))
-        jobs.append(load_job(f, cond, ld, ch.c_load, ms, drivers))
-    iv = ngspice.run_many(iv_decks(f, cond) + ([threshold_deck(cond)]
-                                               if f.model.receives else [])) \
-        if with_iv else []
-    rows, patterns = [], []
-    for (ld, ch), o in zip(plan, windows.settle(jobs)):
+    for k, (p, cs) in enumerate(zip(plays, picks)):
+        have = variant_models(p.f)
+        if p.force is not None:
+            if p.force not in have:
+                raise ibis.IbisError(f"{p.f.file_name} has no variant '{p.force}'")
+            for c in cs:
+                c.variant = p.force
+        default = next(iter(have))
+        drivers = Drivers(p.f, p.cond)
+        for ld, ch in zip(p.lds, cs):
+            if ch.error:
+                continue
+            ms = [have[ch.variant]] + ([have[default]] if ch.variant != default else [])
+            plan.append((k, ld, ch, default))
+            jobs.append(load_job(p.f, p.cond, ld, ch.c_load, ms, drivers))
+    out = [Played([], [c.error for c in cs if c.error], []) for cs in picks]
+    keep = any(p.plots for p in plays)
+    for (k, ld, ch, default), o in zip(plan, windows.settle(jobs, keep_data=keep)):
+        p, got = plays[k], out[k]
         if not o.settled:
-            refused.append(o.error)
+            got.refused.append(o.error)
             continue
-        patterns.append((ld.name, o.window, o.extensions))
+        got.patterns.append((ld.name, o.window, o.extensions))
         tr, mo = o.results[0], o.results[1]
-        rows += edge_rows(ld, tr, mo, prefix, ch.variant, note=ch.text())
+        got.rows += edge_rows(ld, tr, mo, p.prefix, ch.variant, note=ch.text())
         if ch.variant != default:
-            rows += edge_rows(ld, tr, o.results[2], prefix, default, gated=False,
-                              note="default variant, for information")
-        if plots:
-            _wave_histogram(plots, ld, tr, mo, cond)
-    if with_iv:
-        n = len(iv_states(f))
-        rows += iv_rows(cond, iv[:2 * n], plots, iv_states(f))
-        if f.model.receives:
-            rows += threshold_rows(f, iv[-1], column(f, cond))
-    return Played(rows, refused, patterns)
+            got.rows += edge_rows(ld, tr, o.results[2], p.prefix, default, gated=False,
+                                  note="default variant, for information")
+        if p.plots:
+            _wave_histogram(p.plots, ld, tr, mo, p.cond)
+    for p, got, res in zip(plays, out, ivs):
+        if p.with_iv:
+            n = len(iv_states(p.f))
+            got.rows += iv_rows(p.cond, res[:2 * n], p.plots, iv_states(p.f))
+            if p.f.model.receives:
+                got.rows += threshold_rows(p.f, res[-1], column(p.f, p.cond))
+    return out
 
 
 def run_loaded(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load],
@@ -517,14 +560,6 @@ def run_loaded(f: ibis.IbisFile, cond: measure.Conditions, lds: list[loads.Load]
     if p.refused:
         raise ngspice.SimulationError(p.refused[0])
     return p.rows
-
-
-def receiver_rows(f: ibis.IbisFile, cond: measure.Conditions,
-                  plots: Path | None = None) -> list[Row]:
-    """A receiver alone: its DC input current off the grid, and its thresholds."""
-    res = ngspice.run_many(iv_decks(f, cond) + [threshold_deck(cond)])
-    return iv_rows(cond, res[:-1], plots, ("off",)) + \
-        threshold_rows(f, res[-1], column(f, cond))
 
 
 # --- receiver thresholds, by an independent run -----------------------------------
