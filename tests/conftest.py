@@ -47,11 +47,19 @@ SAMPLE = {2.5: ("line50_2n_47p", "lumped_47p", "series100_33p", "series47_line50
 SLOW_LOADS = ("line50_2n_47p", "lumped_47p", "series100_33p", "series47_line50_1n_22p")
 VDD, TEMP = 1.2, 25.0              # the kit Liberty's typical conditions
 CORNERS = ("typ", "min", "max")
-# Beyond the matrix: a supply between 2.5 and 3.3 V, where the 4 mA pad's
-# staircases on lines were measured out of tolerance at max (KNOWN_GAPS.md):
-# (pad, nominal iovdd, corner, loads)
+# Beyond the matrix, each held to its KNOWN_GAPS.md rows: a supply between
+# 2.5 and 3.3 V, where the 4 mA pad's staircases on lines were measured out of
+# tolerance at max; and the study loads that the corner study at 1.8 V found
+# out of tolerance with the pairs the files carry (loads from tests/cases/loads
+# or studies/loads): (pad, nominal iovdd, corner, loads)
 EXTRA = (("sg13g2_IOPadOut4mA", 2.8, "max",
-          ("line50_5p", "line50_series22_5p", "line65_1n_2p")),)
+          ("line50_5p", "line50_series22_5p", "line65_1n_2p")),
+         ("sg13g2_IOPadInOut30mA", 1.8, "min", ("pulldown1k_3p",)),
+         ("sg13g2_IOPadOut30mA", 1.8, "typ", ("pulldown1k_3p",)),
+         ("sg13g2_IOPadOut30mA", 1.8, "min", ("pulldown1k_3p",)),
+         ("sg13g2_IOPadOut30mA", 2.5, "min", ("pulldown1k_3p",)),
+         ("sg13g2_IOPadOut16mA", 1.8, "max", ("line40_2n_1p",)))
+STUDY_LOADS = ROOT / "studies" / "loads"
 REPORT: dict = {}
 _T0 = time.perf_counter()
 _T0_EPOCH = time.time()
@@ -153,15 +161,19 @@ def loads_at(v: float) -> list[Path]:
 
 
 @pytest.fixture(scope="session")
-def extra_rows(tmp_path_factory) -> dict[tuple[str, float, str], list]:
-    """EXTRA: each pad merged from its three corners at that supply, played
-    at the corner on those loads (delays and slews only)."""
+def extra_rows(tmp_path_factory, all_models) -> dict[tuple[str, float, str], list]:
+    """EXTRA: each pad merged from its three corners at that supply (the
+    session's file where it has one), played at the corner on those loads
+    (delays and slews only)."""
     out = {}
     for pad, v, corner, names in EXTRA:
-        d = tmp_path_factory.mktemp(f"extra_{v:g}")
-        conds = [measure.corner_conditions(pad, c, v, VDD, TEMP) for c in CORNERS]
-        merged = merge.merge_paths(generate.generate_many(conds, d))
-        lds = [CASES / "loads" / f"{n}.cir" for n in names]
+        merged = all_models.get((pad, v))
+        if merged is None:
+            d = tmp_path_factory.mktemp(f"extra_{v:g}")
+            conds = [measure.corner_conditions(pad, c, v, VDD, TEMP) for c in CORNERS]
+            merged = merge.merge_paths(generate.generate_many(conds, d))
+        lds = [next(p for p in (CASES / "loads" / f"{n}.cir", STUDY_LOADS / f"{n}.cir")
+                    if p.exists()) for n in names]
         out[(pad, v, corner)] = check.run(merged, lds, corner=corner, with_iv=False)
     return out
 

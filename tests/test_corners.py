@@ -261,7 +261,8 @@ def test_min_and_max_exchanged_fail_by_value(all_models, playback_rows, pad):
 
 def test_beyond_the_matrix(extra_rows, known_gaps):
     """conftest.EXTRA: a supply between 2.5 and 3.3 V, where the 4 mA pad's
-    staircases were measured out of tolerance at max; held like the matrix."""
+    staircases were measured out of tolerance at max, and the study loads the
+    corner study at 1.8 V found out of tolerance; held like the matrix."""
     assert sorted(extra_rows) == sorted((p, v, c) for p, v, c, _ in EXTRA)
     failures, closed, marked = judge(extra_rows, known_gaps)
     REPORT["extra"] = marked

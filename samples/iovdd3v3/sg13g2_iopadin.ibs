@@ -2,7 +2,7 @@
 [Comment Char]  |_char
 [File Name]     sg13g2_iopadin.ibs
 [File Rev]      1.0
-[Date]          2026-12-16
+[Date]          2026-12-17
 [Source]
 tampad 0.1.0: the typ/min/max merge (tampad merge) of the single-corner files
 sg13g2_iopadin_typ.ibs (typ), sg13g2_iopadin_min.ibs (min),

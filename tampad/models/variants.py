@@ -43,7 +43,13 @@ class Variant:
 # its own fixtures within 0.5 % at 1.8, 2.5 and 3.3 V.  Names as in the study: R in Ohm to g (ground),
 # v (VDD) or m (VDD/2); C1 adds C_fixture = 1 pF.
 PAD_PAIRS = {
+    # line rising: 200 Ohm to ground with 200 Ohm to VDD/2, from the corner
+    # study at 1.8 V (issue 15): the 30 mA pad's 50g/200g leaves the Ku/Kd
+    # bound at 1.8 V max, and the standard pair it falls back to missed a
+    # study line by 12.6 %; this pair stays within 3.86 % at 1.8 V and 3.45 %
+    # at 2.5 and 3.3 V, in every corner
     "sg13g2_IOPadOut16mA": {("light", "rising"): "50v/500g",
+                            ("line", "rising"): "200g/200m",
                             ("pulldown", "falling"): "50g/75m",
                             ("pulldown_weak", "rising"): "500gC1/1000gC1",
                             ("pulldown_weak", "falling"): "50v/100g"},
@@ -104,12 +110,15 @@ def _variants(iovdd: float) -> list[Variant]:
         Variant("pulldown", "pulled down, R_th 100 to 250 Ohm",
                 (Fixture(100.0, 0.0), Fixture(200.0, 0.0)),
                 (Fixture(50.0, v), Fixture(100.0, 0.0))),
-        # falling: 100 Ohm to VDD with 200 Ohm to VDD/2, not the 200/200 of
-        # the typ study: over typ, min and max at 2.5 and 3.3 V its worst is
-        # 4.85 % where 200/200 reached 5.50 % at max (issue 7's corner study)
+        # falling: 100 Ohm to VDD with 200 Ohm to ground.  Issue 7's corner
+        # study (2.5 and 3.3 V) took 200 Ohm to VDD/2 as the second fixture
+        # (worst 4.85 %); issue 15's at 1.8 V found it at 6.07 % in the min
+        # corner, and 200 Ohm to ground at 4.76 % over the three corners at
+        # 1.8 V and 4.49 % at 2.5 and 3.3 V
+        # (reports/fixture_study_corners_1v8_sg13g2_IOPadInOut30mA.md)
         Variant("pulldown_weak", "pulled down, R_th 250 Ohm to 1 kOhm",
                 (Fixture(50.0, 0.0), Fixture(200.0, 0.0)),
-                (Fixture(100.0, v), Fixture(200.0, mid))),
+                (Fixture(100.0, v), Fixture(200.0, 0.0))),
     ]
 
 

@@ -216,7 +216,9 @@ def render(data: dict) -> str:
          "the tables were chosen from; thresholds 2 mV against an independent "
          "DC run.", ""]
     # the matrix and the supplies beyond it (tests' EXTRA), in one summary
-    pb = {**data.get("playback", {}), **data.get("extra", {})}
+    pb = {k: list(v) for k, v in data.get("playback", {}).items()}
+    for k, v in data.get("extra", {}).items():
+        pb.setdefault(k, []).extend(v)
     if pb:
         L += _summary(pb)
     if data.get("drive"):

@@ -26,6 +26,11 @@ is tagged while a row remains.
 | `playback sg13g2_IOPadOut4mA iovdd=2.8 max line50_series22_5p rx slew rise 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 22 Ohm series resistor and a 50 Ohm, 0.5 ns line with 5 pF, far end: rising 20-80 % slew | +6.66 % | within 5 % | see (b); issue 19 |
 | `playback sg13g2_IOPadOut4mA iovdd=2.8 max line65_1n_2p rx slew fall 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: falling 20-80 % slew | -16.39 % | within 5 % | see (d); issue 19 |
 | `playback sg13g2_IOPadOut4mA iovdd=1.8 max line50_5p rx delay rise` | 4 mA pad, max corner (1.98 V, -40 C), into a 50 Ohm, 0.5 ns line with 5 pF, far end: rising delay | +5.45 % | within 5 % | see (b); issue 19 |
+| `playback sg13g2_IOPadInOut30mA iovdd=1.8 min pulldown1k_3p pad slew fall 20-80` | 30 mA InOut pad, min corner (1.62 V, 125 C), into 1 kOhm to ground with 3 pF (a study load, played in CI beside the matrix): falling slew, light variant | +5.98 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut30mA iovdd=1.8 pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, typ (1.8 V, 25 C), into 1 kOhm to ground with 3 pF (a study load, played in CI beside the matrix): falling slew, pulldown_weak variant | -5.21 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad delay fall` | 30 mA Out pad, min corner (1.62 V, 125 C), the same load: falling delay, light variant | +5.14 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, min corner (1.62 V, 125 C), the same load: falling slew, light variant | +6.31 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut30mA iovdd=2.5 min pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, min corner (2.25 V, 125 C), the same load: falling slew, pulldown_weak variant | -5.54 % | within 5 % | see (e); issue 19 |
 | `playback sg13g2_IOPadOut16mA iovdd=3.3 max r50gnd_2p pad slew fall 20-80` | 16 mA pad, max corner (3.63 V, -40 C), into 50 Ohm to ground with 2 pF: falling 20-80 % slew, std variant | +5.67 % | within 5 % | see (c) |
 
 ## Rows of the brief not built and proved yet
@@ -137,3 +142,19 @@ of (b) back (line65_1n_2p falling delay at 2.5 V, -5.81 %): the coefficients
 are off before the waveforms settle too. Closing it needs a falling pair
 whose end points lie apart on the pulldown curve, studied in every corner,
 not a wider limit.
+
+(e) A weak pull-down on the rule's threshold, on the 30 mA pads. pulldown1k_3p (1 kOhm to ground
+with 3 pF) measures R_th = 1000 Ohm, exactly rule 1's threshold (R_th above
+1 kOhm counts as no DC path): in the typ corner at 1.8 V the rule puts it in
+`pulldown_weak`, in the min corner in `light`, whose falling pair (1 kOhm to
+VDD with 1 pF, 1 MOhm to ground with 1 pF) has no DC path to ground; the
+pad's falling edge ends against a pull-down the fixtures never had, and the
+model's falling slew comes out 6 % long. The corner study at 1.8 V
+(reports/fixture_study_corners_1v8_sg13g2_IOPadInOut30mA.md) measured 6.08 %
+for it and 5.73 % for split1k_3p; no light pair holds both. Where the rule
+puts it in `pulldown_weak` (the Out pad at 1.8 V typ and 2.5 V min) the model
+falls 5.2-5.5 % fast in slew: issue 19 measured the same class of load there
+(the PMOS is still partly on during the edge, and Kd differs from the pair's).
+Played in the matrix, pulldown680_10p of the same class passes in every
+corner. Issue 19's rule change (pulled down by 560 Ohm to 1 kOhm -> line) is
+the measured way out; it is not made here.

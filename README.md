@@ -215,15 +215,52 @@ their own (see [the weaker pads](#the-weaker-pads) below):
 | `term100` | mid-rail termination, 65 < R_th ≤ 200 Ω | 50 Ω to 0; 75 Ω to VDD/2 | 50 Ω to VDD; 75 Ω to VDD/2 |
 | `pullup` | pulled up, 100 Ω < R_th ≤ 1 kΩ | 100 Ω to 0; 75 Ω to VDD/2 | 50 Ω to VDD; 200 Ω to VDD |
 | `pulldown` | pulled down, 100 < R_th ≤ 250 Ω | 100 Ω to 0; 200 Ω to 0 | 50 Ω to VDD; 100 Ω to 0 |
-| `pulldown_weak` | pulled down, 250 Ω < R_th ≤ 1 kΩ | 50 Ω to 0; 200 Ω to 0 | 100 Ω to VDD; 200 Ω to VDD/2 |
+| `pulldown_weak` | pulled down, 250 Ω < R_th ≤ 1 kΩ | 50 Ω to 0; 200 Ω to 0 | 100 Ω to VDD; 200 Ω to 0 |
 
 The pairs were chosen at typ. With the corners, one merged file carries one
 set of fixtures for all three columns, so a pair must serve all three. The
 one class whose pair then missed, pulldown_weak falling on the 30 mA pads
 (5.50 % at max), was studied again in every corner at 2.5 and 3.3 V
 (`studies/corner_pairs.py`, `reports/fixture_study_corners.md`): 100 Ω to VDD
-with 200 Ω to VDD/2 replaces 200 Ω to VDD with 200 Ω to VDD/2 (worst 4.85 %
+with 200 Ω to VDD/2 replaced 200 Ω to VDD with 200 Ω to VDD/2 (worst 4.85 %
 over the corners; the best of the typ study over 1.8–3.3 V too).
+
+**The corner study at 1.8 V** (issue 15). The whole fixture study (190 pairs,
+all 52 study and test loads, every class and edge) ran again at 1.8 V in each
+corner, on each pad's own output stage (the InOut pad for both 30 mA pads, the
+16 mA and the 4 mA pad), and `studies/corner_pairs.py` ranked each class's
+pairs by their worst error over the three corners
+(`reports/fixture_study_corners_1v8_<pad>.md`; the candidates at 2.5 and
+3.3 V: `reports/fixture_study_corners_1v8_at_2v5_3v3.md`). A candidate better by more than
+one point than the pair in use, within the Ku/Kd bound in every corner, was
+then played at 2.5 and 3.3 V in every corner against the pair in use (only
+that class's loads, only those pairs); where the best one failed there, the
+next ones were. A pair changed where its worst error over every supply and
+corner beat the pair the merged file carried (with its fallbacks) by more
+than one point:
+
+- 30 mA `pulldown_weak` falling: 100 Ω to VDD with 200 Ω to ground replaces
+  200 Ω to VDD/2 (at 1.8 V worst 4.76 % over the corners against 6.07 % in
+  the min corner; at 2.5 and 3.3 V 4.49 % against 4.85 %).
+- 16 mA `line` rising: 200 Ω to ground with 200 Ω to VDD/2 replaces the 30 mA
+  pad's 50 Ω with 200 Ω to ground, which leaves the Ku/Kd bound at 1.8 V max,
+  so the merged file fell back to the standard pair there, and that missed a
+  40 Ω, 2 ns study line by 12.6 % (a crossing grazed on a staircase). The new
+  pair: 3.86 % at 1.8 V, 3.45 % at 2.5 and 3.3 V (the old one 2.74 % there),
+  in every corner.
+
+Rejected, as worse at 2.5 or 3.3 V: 30 mA `line` rising 200 Ω to ground with
+1 kΩ to VDD and 1 pF (6.59 % at typ, out of bounds at 3.3 V max); the 16 mA
+line rising pairs with 500 Ω to ground and 1 pF (the best six at 1.8 V, 2.9
+to 3.4 %; 12 to 16 % at max at 2.5 and 3.3 V); 16 mA `pulldown` and `pulldown_weak` rising
+100 Ω with 500 Ω and 1 pF to ground (out of bounds at min and max); 16 mA
+`pulldown` falling 100 Ω to ground with 50 Ω to VDD/2 (2.71 % against 3.76 %
+at 1.8 V, but 4.86 % against 3.72 % at 2.5 and 3.3 V). The 4 mA pad's only
+candidate was for `std` falling, which stays the standard pair; its `line`
+rising misses at 1.8 V max by 5.46 % with the best alternative (50 Ω to VDD
+with 500 Ω to ground) at 4.65 %, less than a point better (issue 19 studies
+more fixtures for it). What still misses at
+1.8 V is in KNOWN_GAPS.md.
 
 **The rule** (one function, `tampad.models.variants.choose`; the same words are in
 every file's `[Notes]`). ngspice measures the load alone, seen from the pad:
@@ -302,8 +339,11 @@ loads). Two things adapt a file to a weaker pad:
   Ku/Kd reach −1.7. So `ibis` tests every variant's pair on every edge against
   the bound on the pad at hand; an edge that fails it carries the standard
   50 Ω pair instead, and `[Notes]` names each such edge
-  (`tampad.fallback.<variant>.<edge> = std`). Today that is the 4 mA pad's
-  light rising edge alone (its class holds one study load).
+  (`tampad.fallback.<variant>.<edge> = std`). In the samples that is the
+  4 mA pad's light rising edge (its class holds one study load), at 3.3 V
+  also its line rising and pulldown_weak falling edges, and at 1.8 V the
+  16 mA pad's pulldown rising edge (its pair leaves the bound in the max
+  corner; the corner study found no pair better at every supply).
 
 Scaling the fixtures and the rule's thresholds with the drive (7.5× for 4 mA,
 1.875× for 16 mA, C_fixture the inverse) was tried and rejected: the
@@ -552,8 +592,11 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   min and at max, must fail by value on delays, `[Pullup]` and `[Pulldown]`;
 - beyond the matrix (`tests/conftest.py`, `EXTRA`): the 4 mA pad at 2.8 V
   nominal, merged from its three corners, played at max on the three line
-  loads, where it was measured out of tolerance (KNOWN_GAPS.md); its rows are
-  held like the matrix's;
+  loads, where it was measured out of tolerance (KNOWN_GAPS.md); and two
+  study loads from the corner study at 1.8 V: the 30 mA InOut pad at min into
+  1 kΩ to ground with 3 pF (a KNOWN_GAPS row) and the 16 mA pad at max into a
+  40 Ω, 2 ns line with 1 pF (the miss its new line pair closed); their rows
+  are held like the matrix's;
 - the options: supply tolerance and temperatures set the corners; bad
   values, and a merge of two typ files or two pads, get one line and exit 2;
   `make -n -j3 ibis` plans one rule per pad × corner and one merge per pad;
