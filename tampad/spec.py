@@ -91,8 +91,10 @@ MAX_K_POINTS = 1000
 
 # --- CI ---------------------------------------------------------------------------------
 # CI ends within 60 minutes on 2 cores, planned by count (never a timed test):
-# a test session may make at most this many fresh ngspice runs.  Measured on 2
-# cores (CI=true, taskset), on the slower of the machines seen so far: 3010
-# fresh runs made a 2672 s session (0.89 s a run, everything included; another
-# machine did 2997 in 1549 s), so 3800 take about 56 minutes.
-CI_NGSPICE_RUNS = 3800
+# a test session may make at most this many fresh ngspice runs, in any of its
+# processes.  Measured on 2 cores (CI=true, taskset), on the slower of the
+# machines seen so far, with issue 15's matrix (1.8 and 3.3 V in full, 2.5 V
+# sampled, make ibis at 2.2 V): 5079 fresh runs made a 3125 s session (0.62 s
+# a run, everything included; about 1000 of them are load-figure runs of a few
+# ms), so 5600 take about 57 minutes and the set-up fits the hour.
+CI_NGSPICE_RUNS = 5600

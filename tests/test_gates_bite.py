@@ -78,7 +78,7 @@ MUTATIONS = [
     (SPEC, "K_AIM = 5e-4", "K_AIM = 5e-3", G + "test_ku_kd_points_miss_by_at_most_5e_4"),
     (SPEC, "MAX_K_POINTS = 1000", "MAX_K_POINTS = 10000",
      G + "test_ku_kd_points_are_at_most_1000"),
-    (SPEC, "CI_NGSPICE_RUNS = 3800", "CI_NGSPICE_RUNS = 38000", G + "test_ci_budget_gate"),
+    (SPEC, "CI_NGSPICE_RUNS = 5600", "CI_NGSPICE_RUNS = 56000", G + "test_ci_budget_gate"),
     # what the devices stand (kit facts, refused as input beyond them)
     ("tampad/kits/kit.py", "VDD_RANGE = (1.08, 1.65)", "VDD_RANGE = (0.108, 1.65)",
      G + "test_supply_and_temperature_limits"),

@@ -616,9 +616,12 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   it to fail, and every value of the spec module to have such a mutation;
 - the one list (`tests/test_brief_rows.py`, below);
 - the CI budget, last, planned by count (never a timed test): the session's
-  fresh ngspice runs must stay within 3,800. Measured on 2 cores, on the
-  slower of the machines seen so far, 3,010 fresh runs made a 2,672 s session
-  (0.89 s a run, everything included), so 3,800 take about 56 minutes.
+  fresh ngspice runs, in all its processes (`make ibis`, the CLI, the
+  scratch copies), counted in its fresh cache, must stay within 5,600.
+  Measured on 2 cores, on the slower of the machines seen so far, 5,079 fresh
+  runs made a 3,125 s session (0.62 s a run, everything included; about
+  1,000 of them are load-figure runs of a few ms), so 5,600 take about
+  57 minutes.
 
 The run writes `reports/playback.md`: the worst error per measure per pad and
 supply first, then the drive strengths, the Liberty comparison, the
@@ -674,7 +677,7 @@ against them).
 | ci.playback | tests/test_spine.py::test_playback_within_tolerance | the IBIS models played back in ngspice beside the transistor netlist |
 | ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner | median \|model − kit Liberty\| ≤ 25 % per pad and corner |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
-| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's fresh ngspice runs stay within the 3,800 that fit 60 minutes on 2 cores at the measured rate (the clean-clone runs on 2 cores are timed in each closing note) |
+| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's fresh ngspice runs stay within the 5,600 that fit 60 minutes on 2 cores at the measured rate (the clean-clone runs on 2 cores are timed in each closing note) |
 
 **The peer reader** is pyibis-ami's parser, `pyibisami.ibis`. Its complaints
 are printed and reported but never gated on. It reads the three-column
