@@ -85,11 +85,10 @@ def test_pattern_settling_gate(moved, where, ok):
     m = {"v0": 0.0, "v1": 1.0, "v2": 0.0, "s1": 1.0, "s2": 0.0}
     m[where] += moved if where == "s2" else -moved
     r = _result(**{f"{tag}_{k}": v for k, v in m.items()})
-    if ok:
-        check.check_settled(PAD_LOAD, r)
-    else:
-        with pytest.raises(ngspice.SimulationError, match="still moves"):
-            check.check_settled(PAD_LOAD, r)
+    why = check.unsettled(PAD_LOAD, r)
+    assert (why is None) == ok
+    if not ok:
+        assert "deck 'synthetic': the probe pad of lumped_10p still moves" in why
 
 
 @pytest.mark.parametrize("tail,ok", [(1.99e-3, True), (2.01e-3, False)])

@@ -269,12 +269,6 @@ def unsettled(load: loads.Load, r: ngspice.Result) -> str | None:
     return None
 
 
-def check_settled(load: loads.Load, r: ngspice.Result) -> None:
-    why = unsettled(load, r)
-    if why:
-        raise ngspice.SimulationError(why)
-
-
 def edge_rows(load: loads.Load, tr: ngspice.Result, mo: ngspice.Result,
               prefix: str = "", variant: str = "", gated: bool = True,
               note: str = "") -> list[Row]:
