@@ -33,7 +33,7 @@ SOURCES := $(shell find tampad -name '*.py' -o -name '*.j2')
 SETTINGS := iovdd=$(IOVDD) vdd=$(VDD) temp=$(TEMP) tol=$(TOL) hot=$(TEMP_HOT) cold=$(TEMP_COLD) netlist=$(NETLIST)
 CONFIG  := $(OUT)/.settings
 
-.PHONY: setup ibis test clean brief-rows FORCE
+.PHONY: setup ibis test clean spec-rows FORCE
 # the single-corner files are products too: make must not delete them
 .SECONDARY:
 
@@ -69,11 +69,11 @@ test: $(STAMP)
 	@$(PYTHON) -m pytest -q -rs tests; rc=$$?; \
 	  echo; cat reports/playback.md 2>/dev/null; exit $$rc
 
-# The brief's rows (../shared, beside the clone) into the tests' copy; .ci/run
+# The specification's rows (../shared, beside the clone) into the tests' copy; .ci/run
 # fails when the two differ, a user's `make test` needs only the copy.
-BRIEF_ROWS ?= ../shared/brief-rows.md
-brief-rows:
-	cp $(BRIEF_ROWS) tests/fixtures/brief-rows.md
+SPEC_ROWS ?= ../shared/spec-rows.md
+spec-rows:
+	cp $(SPEC_ROWS) tests/fixtures/spec-rows.md
 
 clean:
 	rm -rf .cache $(OUT)

@@ -10,8 +10,8 @@ The cache lives in a folder of this session, so no result of an earlier run is
 reused.  The kit and ngspice are on every machine that runs the tests: without
 either the session stops at once with one line, and nothing stands aside.
 
-A test names the rows of ../shared/brief-rows.md it proves with
-`@pytest.mark.proves("uc1.iv", ...)`; tests/test_brief_rows.py holds every id to
+A test names the rows of ../shared/spec-rows.md it proves with
+`@pytest.mark.proves("uc1.iv", ...)`; tests/test_spec_rows.py holds every id to
 a KNOWN_GAPS.md row or such a test.
 """
 from __future__ import annotations
@@ -66,8 +66,8 @@ _T0_EPOCH = time.time()
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "proves(*ids): the rows of the brief "
-                            "(tests/fixtures/brief-rows.md) this test proves")
+    config.addinivalue_line("markers", "proves(*ids): the rows of the specification "
+                            "(tests/fixtures/spec-rows.md) this test proves")
     config.addinivalue_line("markers", "last: runs after every other test (it "
                             "counts what the whole session ran)")
 

@@ -1,11 +1,11 @@
-"""KNOWN_GAPS.md, the one list: figures not met and rows of the brief not yet
-built and proved.
+"""KNOWN_GAPS.md, the one list: figures not met and rows of the specification
+not yet built and proved.
 
 A figure row records its measured value, signed as it was measured, to the
 digits it is written with.  The tests hold each figure to exactly that: worse
 fails, a changed sign fails, and better fails too until the row is updated, so
-an improvement cannot be lost again unnoticed.  A row of the brief ("not
-built") goes when a test that proves it lands (`audit`).
+an improvement cannot be lost again unnoticed.  A row of the specification
+("not built") goes when a test that proves it lands (`audit`).
 """
 from __future__ import annotations
 
@@ -19,14 +19,14 @@ _NUM = re.compile(r"[-+\u2212]?\d+(?:\.(\d+))?")
 
 
 class GapsError(ValueError):
-    """KNOWN_GAPS.md or the brief's rows cannot be read."""
+    """KNOWN_GAPS.md or the specification's rows cannot be read."""
 
 
 @dataclass(frozen=True)
 class Gap:
     id: str
     what: str
-    measured: float | None    # None: a row of the brief not built yet
+    measured: float | None    # None: a row of the specification not built yet
     decimals: int = 0         # digits the measured value is written with
     target: str = ""
     why: str = ""
@@ -98,13 +98,13 @@ def hold(gap: Gap, measured: float) -> str | None:
             "row (or remove it if the figure is met)")
 
 
-# --- the brief's rows ------------------------------------------------------------------
+# --- the specification's rows ----------------------------------------------------------
 
 _ID = re.compile(r"^[a-z0-9]+\.[a-z0-9.-]+$")
 
 
-def brief_ids(text: str, name: str = "brief-rows.md") -> list[str]:
-    """The ids of ../shared/brief-rows.md (first column of its table)."""
+def spec_ids(text: str, name: str = "spec-rows.md") -> list[str]:
+    """The ids of ../shared/spec-rows.md (first column of its table)."""
     ids = [c[0] for c in _table_rows(text) if _ID.match(c[0])]
     if not ids:
         raise GapsError(f"{name}: no row ids found")
@@ -113,7 +113,7 @@ def brief_ids(text: str, name: str = "brief-rows.md") -> list[str]:
 
 def audit(ids: list[str], gaps: dict[str, Gap],
           proofs: dict[str, list[str]]) -> list[str]:
-    """What is wrong between the brief's ids, KNOWN_GAPS.md and the tests that
+    """What is wrong between the specification's ids, KNOWN_GAPS.md and the tests that
     name the ids they prove (proofs: id -> tests)."""
     out = []
     known = set(ids)
@@ -126,13 +126,13 @@ def audit(ids: list[str], gaps: dict[str, Gap],
             out.append(f"{i}: proved by {', '.join(tests)}: remove its "
                        "KNOWN_GAPS.md row")
         elif row is not None and row.built:
-            out.append(f"{i}: a row of the brief is recorded with a figure; its "
+            out.append(f"{i}: a row of the specification is recorded with a figure; its "
                        f"measured cell must read '{NOT_BUILT}'")
     for i in sorted(set(proofs) - known):
-        out.append(f"{i}: named by {', '.join(proofs[i])}, and no row of the brief "
-                   "has this id")
+        out.append(f"{i}: named by {', '.join(proofs[i])}, and no row of the "
+                   "specification has this id")
     for g in gaps.values():
         if not g.built and g.id not in known:
             out.append(f"{g.id}: a '{NOT_BUILT}' row of KNOWN_GAPS.md, and no row of "
-                       "the brief has this id")
+                       "the specification has this id")
     return out

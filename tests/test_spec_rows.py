@@ -1,4 +1,4 @@
-"""The one list tells the whole truth: every row of the brief is a KNOWN_GAPS.md
+"""The one list tells the whole truth: every row of the specification is a KNOWN_GAPS.md
 row or named by a test that proves it, never both; figure rows are held
 exactly as recorded.  The mechanism is proved on synthetic rows first."""
 from __future__ import annotations
@@ -13,8 +13,8 @@ from tampad.verify import gaps
 from conftest import ROOT
 
 TESTS = ROOT / "tests"
-BRIEF = TESTS / "fixtures" / "brief-rows.md"
-README_HEADING = "### What proves each row of the brief"
+ROWS = TESTS / "fixtures" / "spec-rows.md"
+README_HEADING = "### What proves each row of the specification"
 
 
 def proofs_in(folder=TESTS) -> dict[str, list[str]]:
@@ -51,10 +51,10 @@ def readme_proofs() -> dict[str, list[str]]:
 
 # --- the real lists ----------------------------------------------------------------------
 
-def test_every_brief_row_is_a_gap_or_proved():
-    """Every id of the brief: a 'not built' row of KNOWN_GAPS.md or named by a
-    proving test, never both, never neither; no id that the brief lacks."""
-    ids = gaps.brief_ids(BRIEF.read_text())
+def test_every_spec_row_is_a_gap_or_proved():
+    """Every id of the specification: a 'not built' row of KNOWN_GAPS.md or named by a
+    proving test, never both, never neither; no id that the specification lacks."""
+    ids = gaps.spec_ids(ROWS.read_text())
     problems = gaps.audit(ids, gaps.load(), proofs_in())
     assert not problems, "\n".join(problems)
 
@@ -65,18 +65,18 @@ def test_readme_names_each_proving_test():
     assert readme_proofs() == have
 
 
-def test_the_copy_is_the_brief_when_the_brief_is_beside_us():
+def test_the_copy_is_the_specifications_when_it_is_beside_us():
     """.ci/run fails when the copy differs; a user's clone may lack ../shared."""
-    shared = ROOT.parent / "shared" / "brief-rows.md"
+    shared = ROOT.parent / "shared" / "spec-rows.md"
     if shared.exists():
-        assert BRIEF.read_text() == shared.read_text(), "run 'make brief-rows'"
-    assert len(gaps.brief_ids(BRIEF.read_text())) >= 40
+        assert ROWS.read_text() == shared.read_text(), "run 'make spec-rows'"
+    assert len(gaps.spec_ids(ROWS.read_text())) >= 40
 
 
 # --- the mechanism, on synthetic rows ------------------------------------------------
 
 SYNTH = """# rows
-| id | what the brief asks | where |
+| id | what the specification asks | where |
 |---|---|---|
 | a.one | first | r1 |
 | a.two | second | r1 |
@@ -88,14 +88,14 @@ def _gap(gid, measured=None, decimals=2):
     return gaps.Gap(gid, "what", measured, decimals)
 
 
-def test_brief_ids_are_read_from_the_table():
-    assert gaps.brief_ids(SYNTH) == ["a.one", "a.two", "b.three"]
+def test_spec_ids_are_read_from_the_table():
+    assert gaps.spec_ids(SYNTH) == ["a.one", "a.two", "b.three"]
     with pytest.raises(gaps.GapsError, match="no row ids"):
-        gaps.brief_ids("| id | what |\n|---|---|\n")
+        gaps.spec_ids("| id | what |\n|---|---|\n")
 
 
 def test_audit_passes_a_complete_list():
-    ids = gaps.brief_ids(SYNTH)
+    ids = gaps.spec_ids(SYNTH)
     rows = {"b.three": _gap("b.three"), "fig x": _gap("fig x", 5.67)}
     assert gaps.audit(ids, rows, {"a.one": ["t1"], "a.two": ["t2", "t3"]}) == []
 
@@ -106,18 +106,18 @@ def test_audit_passes_a_complete_list():
     # a row whose proving test exists: the list must shrink
     ({"a.two": _gap("a.two")}, {"a.one": ["t1"], "a.two": ["t2"], "b.three": ["t3"]},
      "a.two: proved by t2: remove"),
-    # a test naming an id the brief does not have
+    # a test naming an id the specification does not have
     ({}, {"a.one": ["t1"], "a.two": ["t2"], "b.three": ["t3"], "a.twoo": ["t4"]},
      "a.twoo: named by t4"),
-    # a 'not built' row the brief does not have
+    # a 'not built' row the specification does not have
     ({"z.gone": _gap("z.gone")}, {"a.one": ["t1"], "a.two": ["t2"], "b.three": ["t3"]},
      "z.gone: a 'not built' row"),
-    # a brief row recorded as if it were a figure
+    # a row of the specification recorded as if it were a figure
     ({"a.two": _gap("a.two", 3.0)}, {"a.one": ["t1"], "b.three": ["t3"]},
-     "a.two: a row of the brief is recorded with a figure"),
+     "a.two: a row of the specification is recorded with a figure"),
 ])
 def test_audit_fails_each_kind_of_untruth(rows, proofs, says):
-    got = gaps.audit(gaps.brief_ids(SYNTH), rows, proofs)
+    got = gaps.audit(gaps.spec_ids(SYNTH), rows, proofs)
     assert len(got) == 1 and got[0].startswith(says), got
 
 
@@ -134,7 +134,7 @@ GAPS_TEXT = """| id | what | measured | target | why |
 |---|---|---|---|---|
 | `fig a` | a delay | -6.87 % | 5 % | why |
 | `fig b` | a count | 217 | 0 | why |
-| c.row | a brief row | not built | as the brief | issue 1 |
+| c.row | a row of the specification | not built | as the specification | issue 1 |
 """
 
 

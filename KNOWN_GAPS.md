@@ -1,7 +1,7 @@
 # Known gaps
 
 The one list: every figure tampad does not meet yet, and every row of the
-brief (`../shared/brief-rows.md`, copied to `tests/fixtures/brief-rows.md`)
+specification (`../shared/spec-rows.md`, copied to `tests/fixtures/spec-rows.md`)
 that is not built and proved yet. CI prints this file on every run. No release
 is tagged while a row remains.
 
@@ -10,12 +10,12 @@ is tagged while a row remains.
   that: worse fails, a changed sign fails, and better fails too until the row
   is updated, so an improvement cannot be lost again. A row whose figure is
   met fails until it is removed.
-- A **row of the brief** carries its id as `brief-rows.md` writes it and
-  "not built" as its measured value. `tests/test_brief_rows.py` fails when an
+- A **row of the specification** carries its id as `spec-rows.md` writes it and
+  "not built" as its measured value. `tests/test_spec_rows.py` fails when an
   id is neither such a row nor named by a test that proves it
   (`@pytest.mark.proves`), and when an id is both: the row goes in the same
   change that lands its proving test. README.md, "What proves each row of
-  the brief", lists the proving tests.
+  the specification", lists the proving tests.
 
 ## Figures not met
 
@@ -47,22 +47,22 @@ line65 slew fall (-16.39 to -16.66 %) and 1.8 V max line50_5p delay rise
 to +5.69 %). Each sits on a plateau or a slow tail (notes b to e), where a
 table point more or less moves the crossing; none is closed or opened by it.
 
-## Rows of the brief not built and proved yet
+## Rows of the specification not built and proved yet
 
 | id | what | measured | target | why |
 |---|---|---|---|---|
 | uc1.clamps | [POWER Clamp] and [GND Clamp] from -VDD to 2 VDD, driver disabled | not built | each table against an independent run | the sweep range and the sum of the two clamps (the pad current) are proved; the split between them (the iovss current) is checked by nothing (issue 18) |
 | uc1.ramp | [Ramp] at 20-80 % | not built | against an independent run, a factor of 2, an edge swap and min for max failing | written from the waveforms' own tables; no test compares it with anything (issue 18) |
 | uc1.ccomp | C_comp | not built | against an independent run (another method), a factor of 2 and min for max failing | written from one AC deck; playback uses it, but no test would catch a factor of 2 (issue 18) |
-| uc2.fit | every table column as a polynomial in (VDD, T), order 1-6 by AICc, unique minimum confirmed | not built | as the brief | issue 10 |
-| uc2.normality | D'Agostino-Pearson on the fit residuals at 5 % | not built | as the brief | issue 10 |
+| uc2.fit | every table column as a polynomial in (VDD, T), order 1-6 by AICc, unique minimum confirmed | not built | as the specification | issue 10 |
+| uc2.normality | D'Agostino-Pearson on the fit residuals at 5 % | not built | as the specification | issue 10 |
 | uc2.synthetic | planted order found in at least 45 of 50 seeds | not built | 45 of 50 | issue 10 |
 | uc2.heldout | held-out (VDD, T) within max(5 %, 50 uA) of fresh ngspice runs | not built | max(5 %, 50 uA) | issue 10 |
 | uc2.extrapolation | a temperature outside -40..125 C flagged as model extrapolation | not built | flagged on stderr and in [Notes] | issue 10 |
 | uc3.mc | 100 Monte Carlo samples, fixed seed, one deck per sample | not built | 100 samples | use case 3: no open issue yet |
-| uc3.split | drive current split into a process part (AICc polynomial) and a random residual | not built | as the brief | use case 3: no open issue yet |
+| uc3.split | drive current split into a process part (AICc polynomial) and a random residual | not built | as the specification | use case 3: no open issue yet |
 | uc3.normality | the residual's normality reported | not built | reported | use case 3: no open issue yet |
-| uc3.widen | min and max columns widened by the measured spread | not built | as the brief | use case 3: no open issue yet |
+| uc3.widen | min and max columns widened by the measured spread | not built | as the specification | use case 3: no open issue yet |
 | uc3.histograms | an error histogram for every comparison | not built | every comparison | use case 3: no open issue yet (check --plots writes some today) |
 | fault.sense | a wrong timing sense (IBIS Polarity; Liberty timing_sense) fails by value | not built | fails by value | the IBIS half is built: Polarity Inverting fails every sense row by value (tests/test_faults.py::test_polarity_inverting); Liberty's timing_sense waits for Liberty (issue 16) |
 | ci.kit-median-extracted | median error against the kit's timing tables, extracted netlists | not built | at most 10 % | issue 22 |
@@ -71,9 +71,10 @@ table point more or less moves the crossing; none is closed or opened by it.
 | ci.yosys | Yosys maps a small design with every cell library written | not built | maps clean | issue 16 |
 | layout.lvs | LVS of each pad against the kit's schematic view | not built | all five pads, every residue a proved kit cause | only InOut30mA runs, against the .spi (see (a)); issue 21 |
 | layout.extracted | models from layout-extracted netlists | not built | all five pads, three corners | issue 22 |
-| next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the brief | next release: no open issue yet |
-| next.composite-current | [Composite Current] for power-aware IBIS | not built | as the brief | next release: no open issue yet |
+| next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the specification | next release: no open issue yet |
+| next.composite-current | [Composite Current] for power-aware IBIS | not built | as the specification | next release: no open issue yet |
 | lib.pads | Liberty for the five pads at the chosen supply and corners, read by OpenSTA and Yosys | not built | as issue 16 | issue 16 |
+| ci.arc-faults | on Liberty arcs: rise and fall swapped, a unit off by 1000, one transistor's length doubled, each caught by value on that arc | not built | each caught by a value outside its tolerance on that arc, never by a simulator error | no Liberty is written yet (issue 16) |
 
 (a) The kit's LVS reads the .spi without making any device: every device there
 is an X line (`Xclamp_g0 ... sg13_hv_nmos`, `XR ... rppd`) and the kit's

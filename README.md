@@ -713,12 +713,12 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   fail, and every value of the spec module to have such a mutation, but the
   values no code reads yet, listed with their reason;
 - the spec in one place (`tests/test_spec.py`): `tests/cases/spec.json`
-  holds every value the issue texts and the brief's rows set, written from
+  holds every value the issue texts and the specification's rows set, written from
   those texts (each with its issue and the phrase that sets it, and what
   reads it), and must equal `tampad/spec.py`: a changed, missing or
   unclaimed value fails, naming it; the Makefile's defaults and the tests'
   supplies follow it too;
-- the one list (`tests/test_brief_rows.py`, below);
+- the one list (`tests/test_spec_rows.py`, below);
 - the CI budget, last, planned by count (never a timed test): the session's
   fresh ngspice runs, in all its processes (`make ibis`, the CLI, the
   scratch copies), counted in its fresh cache, must stay within 5,600.
@@ -741,7 +741,7 @@ loads written after that, played once against the frozen rule
 that changed the rule, and the report says which. None of these run in CI.
 
 **KNOWN_GAPS.md** is the one list: every figure not met yet and every row of
-the brief not yet built and proved. CI prints it first.
+the specification not yet built and proved. CI prints it first.
 
 - A figure row records its measured value, signed (model minus transistor),
   to the digits it is written with, and is held to exactly that: worse fails,
@@ -749,16 +749,16 @@ the brief not yet built and proved. CI prints it first.
   the row is removed. A playback row's id is
   `playback <pad> iovdd=<nominal> <measure>` at typ and
   `playback <pad> iovdd=<nominal> <corner> <measure>` at min and max.
-- The brief's rows live in `../shared/brief-rows.md`; `make brief-rows`
-  copies it to `tests/fixtures/brief-rows.md`, and `.ci/run` fails with one
+- The specification's rows live in `../shared/spec-rows.md`; `make spec-rows`
+  copies it to `tests/fixtures/spec-rows.md`, and `.ci/run` fails with one
   line when the two differ (a user's `make test` needs only the copy). Each id
   is either a KNOWN_GAPS.md row ("not built", and the issue that builds it) or
   named by the tests that prove it, with `@pytest.mark.proves("<id>")`;
-  `tests/test_brief_rows.py` fails on an id that is neither, on one that is
+  `tests/test_spec_rows.py` fails on an id that is neither, on one that is
   both (the row goes when its proving test lands), on a marker or row whose id
-  the brief lacks, and when the table below differs from the markers.
+  the specification lacks, and when the table below differs from the markers.
 
-### What proves each row of the brief
+### What proves each row of the specification
 
 A test that names a row must prove it: fail when the row's figure or
 property is wrong. These are all the markers today (the table is checked
