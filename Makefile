@@ -33,7 +33,7 @@ SOURCES := $(shell find tampad -name '*.py' -o -name '*.j2')
 SETTINGS := iovdd=$(IOVDD) vdd=$(VDD) temp=$(TEMP) tol=$(TOL) hot=$(TEMP_HOT) cold=$(TEMP_COLD) netlist=$(NETLIST)
 CONFIG  := $(OUT)/.settings
 
-.PHONY: setup ibis test clean spec-rows FORCE
+.PHONY: setup ibis test bench clean spec-rows FORCE
 # the single-corner files are products too: make must not delete them
 .SECONDARY:
 
@@ -68,6 +68,13 @@ test: $(STAMP)
 	@cat KNOWN_GAPS.md
 	@$(PYTHON) -m pytest -q -rs tests; rc=$$?; \
 	  echo; cat reports/playback.md 2>/dev/null; exit $$rc
+
+# A benchmark, never a timed test: make -j3 ibis at IOVDD against its floor
+# (ngspice CPU / cores), and with SUITE_CACHE=<a test session's cache0 folder>
+# the suite's ngspice CPU per group against reports/bench_baseline.json.
+SUITE_CACHE ?=
+bench: $(STAMP)
+	$(PYTHON) studies/bench.py --ibis $(IOVDD) $(if $(SUITE_CACHE),--suite-cache $(SUITE_CACHE))
 
 # The specification's rows (../shared, beside the clone) into the tests' copy; .ci/run
 # fails when the two differ, a user's `make test` needs only the copy.

@@ -141,12 +141,21 @@ def study(nominal: float, lds: list[loads.Load], pad: str = PAD,
     # transistor decks are the same for every pair and run once
     first = {ld.name: max(check.pattern_estimate(f, "typ", chosen[ld.name].c_load)
                           for f, _ in playable.values()) for ld in lds}
+    # one time step per load too, from tampad's own model's playback
+    fd = check.Drivers(full, cond)
+    step = {}
+    for ld, h in zip(lds, check.load_steps([
+            check.Probe(full, cond, ld, chosen[ld.name].c_load, full.model, fd)
+            for ld in lds])):
+        if isinstance(h, Exception):
+            raise h
+        step[ld.name] = h
     plan, jobs = [], []
     for p, (f, drivers) in playable.items():
         for ld in lds:
             plan.append((p, ld))
             job = check.load_job(f, cond, ld, chosen[ld.name].c_load, [f.model],
-                                 drivers)
+                                 drivers, step[ld.name])
             # settled is the transistor pad's to say, as tampad.check's: a
             # pair whose model creeps is scored by its error, not left out
             jobs.append(dataclasses.replace(

@@ -128,6 +128,13 @@ IQ_RAMP_DT = 0.10
 # is the count of fresh ngspice runs that fits them).
 CI_MINUTES, CI_CORES = 60, 2
 
+# --- time steps by count (issue 27) -----------------------------------------------------
+# A transient's step count is chosen so that every figure its deck feeds (t50,
+# t20-80, the check row's error) lies within max(STEP_ABS, STEP_REL) of the same
+# deck at a STEP_FINER times finer step.
+STEP_ABS, STEP_REL = 0.2e-12, 1e-3
+STEP_FINER = 4
+
 # --- set by issues not built yet: no code reads these so far ----------------------------
 # Use case 2 (issue 10): every table entry a polynomial in (iovdd, T) of total
 # order 1..6, the order by AICc, a runner-up nearer than AICC_GAP flagged;
@@ -170,10 +177,14 @@ PATH_REL = 0.10
 # Vinl/Vinh against the independent fine DC run.  At 3.3 V typ they lie 10 mV
 # apart, so this also catches them exchanged.
 VIN_ABS = 2e-3
-# Of its swing, what a probe may still move before the next edge of the check's
-# pattern: an RC tail this far from its end moves the 80 % point by 1.4 % of
-# the slew.
-SETTLED = 5e-3
+# Of its swing, how far a probe of the check's pattern may lie from the level it
+# settles to before the next edge (its DC level in that state, from a DC run
+# of the same deck), and how far it may still move over the last 5 % of the
+# half period.  The edges are measured against those DC levels, so a run that
+# ends early moves only where the next edge starts from: an RC edge started
+# this far short of its level crosses 50 % 0.07 % of tau early, within the
+# step study's bound (STEP_POINTS) of a run that settled fully.
+SETTLED = 5e-4
 # Of its swing, what the last 10 % of a waveform window may still move.
 WAVE_SETTLED = 2e-3
 # The drive read off the DC sweeps against one .op per operating point, beyond
@@ -195,21 +206,27 @@ SETTLE_TAUS = 7.0
 # the level shifters' and pre-driver's delay is in no table (every pad settles
 # within it into every fixture at 2.5 to 3.3 V).
 WAVE_WINDOW_MIN = 12e-9
-# The check's first half period is at least this: a line ringing into a light
-# load (65 Ohm, 1 ns, 2 pF on the 30 mA pad) moves 0.2 % of its swing (SETTLED
-# allows 0.5 %) after 15 ns ...
-HALF_MIN = 15e-9
-# ... and the longest waveform of the file plus this: the model's edge must be
-# over before the next one starts.
+# The check's first half period is at least the longest waveform of the file
+# plus this: the model's edge must be over before the next one starts.  No
+# other floor: a load that has not reached its DC level (SETTLED) is run again
+# in a longer window.  (Issue 27 removed a 15 ns floor and a 25 pF floor under
+# the load's capacitance: the gate they stood in for judged the slope at the end
+# of each half alone, and a staircase on a line, flat between its steps, passed
+# it 0.2 V short of its level.)
 HALF_AFTER_WAVE = 3e-9
-# The capacitance of the first estimate is at least this (the largest lumped
-# load studied before issue 15).  The settling gate judges the slope at the end
-# of each half, not what is left of a slow tail: with 7 time constants into the
-# load's own 19 pF (22.9 ns) instead of 25 pF (30 ns), the 4 mA pad's line
-# variant into line65_1n_2p at 3.3 V max moved from +4.81 % to +7.86 %
-# (falling slew: the model's far end still creeps to its end level), while both
-# runs passed the gate.
-C_FLOOR = 25e-12
+
+# --- time steps by count (issue 27) ------------------------------------------------------
+# A transient's largest time step is its fastest feature over this many points:
+# the feature time of a probe is its swing over its steepest slope (an RC edge:
+# tau; a ramp: its 0-100 % time).  The step study (reports/step_study.md) chose
+# the count: the figures each deck feeds lie within max(0.2 ps, 0.1 %) of the
+# same deck at a 4x finer step, and at half the count they do not everywhere.
+STEP_POINTS = 64
+# The step never falls below STEP_MIN nor rises above STEP_MAX.
+STEP_MIN, STEP_MAX = 1e-12, 200e-12
+# The check's feature times come from the chosen variant's own playback into the
+# load, run once at this step (the B-source model costs a few % of the pad).
+PROBE_STEP = 5e-12
 
 # --- what the devices stand: a request beyond is refused --------------------------------
 # The kit's own Liberty spans vdd 1.08-1.65 V and iovdd 3.0-3.6 V; the

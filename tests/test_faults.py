@@ -186,9 +186,9 @@ def test_length_doubled_on_the_final_pulldown(long_pulldown):
     # the faulty transistor pad against the kit's, on the check's own patterns
     faulty = measure.Conditions(cond.pad, cond.corner, cond.iovdd, cond.vdd, cond.temp,
                                 cond.span, netlist=str(net))
-    half = {name: h for name, h, _ in played.patterns}
-    decks = [check.load_deck(c, ld, check.transistor_driver(c, half[ld.name]),
-                             "transistor", half[ld.name])
+    pat = {name: (h, step) for name, h, _, step in played.patterns}
+    decks = [check.load_deck(c, ld, check.transistor_driver(c, pat[ld.name][0]),
+                             "transistor", *pat[ld.name])
              for ld in lds for c in (cond, faulty)]
     res = ngspice.run_many(decks)
     against_kit = {r.what: r for r in rows}

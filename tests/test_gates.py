@@ -8,7 +8,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from tampad.characterise import drive, measure, ngspice, windows
+from tampad.characterise import drive, measure, ngspice, steps, windows
 from tampad.kits import kit
 from tampad.models import ibis, merge, playback, tables
 from tampad.verify import check, loads, reference, report
@@ -95,22 +95,32 @@ def test_bench_gate(first, second, ok):
     assert bool((np.abs(second - a) <= check.bench_limit(a))[0]) == ok
 
 
-# --- settling: the check's pattern 0.5 % of the swing, a waveform window 0.2 % -------
+# --- settling: the check's pattern 0.05 % of the swing, a waveform window 0.2 % -----
 
-@pytest.mark.parametrize("moved,where,ok", [
-    (4.9e-3, "s1", True), (5.1e-3, "s1", False),
-    (4.9e-3, "s2", True), (5.1e-3, "s2", False),
+@pytest.mark.parametrize("off,where,ok", [
+    (0.49e-3, "v1", True), (0.51e-3, "v1", False),     # before the falling edge: low
+    (-0.49e-3, "v1", True), (-0.51e-3, "v1", False),   # past its level
+    (0.49e-3, "v2", True), (0.51e-3, "v2", False),     # at the end: still high
+    (-0.49e-3, "v2", True), (-0.51e-3, "v2", False),
+    (0.49e-3, "s1", True), (0.51e-3, "s1", False),     # at its level, still moving
+    (0.49e-3, "s2", True), (0.51e-3, "s2", False),
 ])
-def test_pattern_settling_gate(moved, where, ok):
-    """A probe with a 1 V swing that still moves this much before the next edge."""
+def test_pattern_settling_gate(off, where, ok):
+    """A probe with a 1 V swing between DC levels of 0 and 1 V: this far from
+    its level before the next edge (v1, v2), or still moving this much over
+    the last 5 % of the half (s1, s2; at its level when sampled)."""
     tag = PAD_LOAD.probes[0].tag
-    m = {"v0": 0.0, "v1": 1.0, "v2": 0.0, "s1": 1.0, "s2": 0.0}
-    m[where] += moved if where == "s2" else -moved
+    m = {"v0": 0.0, "v1": 1.0, "v2": 0.0, "s1": 1.0, "s2": 0.0, "dh": 1.0, "dl": 0.0}
+    if where in ("v1", "v2"):
+        m[where] += -off if where == "v1" else off
+        m["s" + where[1]] = m[where]          # flat: a staircase between steps
+    else:
+        m[where] += -off if where == "s1" else off
     r = _result(**{f"{tag}_{k}": v for k, v in m.items()})
     why = check.unsettled(PAD_LOAD, r)
     assert (why is None) == ok
     if not ok:
-        assert "deck 'synthetic': the probe pad of lumped_10p still moves" in why
+        assert "deck 'synthetic': the probe pad of lumped_10p lies" in why
 
 
 @pytest.mark.parametrize("tail,ok", [(1.99e-3, True), (2.01e-3, False)])
@@ -179,8 +189,8 @@ def test_a_failed_run_is_refused_at_once():
     assert not o.settled and asked == [12e-9] and "RC step" in o.error
 
 
-# --- the first windows: 7 time constants, at least 12 ns (waveforms) or 15 ns, the
-# longest waveform + 3 ns and 25 pF (the check's half period) ----------------------------
+# --- the first windows: 7 time constants, at least 12 ns (waveforms) or the longest
+# waveform + 3 ns (the check's half period) ---------------------------------------------
 
 @pytest.mark.parametrize("r_on,c_fix,want", [
     (100.0, 20e-12, 12e-9),              # 7 x 33.3 Ohm x 20 pF = 4.7 ns: the floor
@@ -208,14 +218,51 @@ def _driver_file(r_on: float, c_comp: float, t_end: float) -> ibis.IbisFile:
 
 
 @pytest.mark.parametrize("r_on,t_end,c_load,want", [
-    (100.0, 5e-9, 0.0, 7 * 100 * 25e-12),        # 17.5 ns: 7 tau into the 25 pF floor
-    (100.0, 5e-9, 30e-12, 7 * 100 * 31e-12),     # 21.7 ns: into C_comp + the load
-    (10.0, 5e-9, 0.0, 15e-9),                    # 1.75 ns and 8 ns: the 15 ns floor
-    (10.0, 14e-9, 0.0, 17e-9),                   # the longest waveform + 3 ns
+    (100.0, 5e-9, 30e-12, 7 * 100 * 31e-12),     # 21.7 ns: 7 tau into C_comp + the load
+    (100.0, 5e-9, 0.0, 8e-9),                    # 0.7 ns: the longest waveform + 3 ns
+    (10.0, 14e-9, 0.0, 17e-9),
 ])
 def test_pattern_half_period_estimate(r_on, t_end, c_load, want):
     f = _driver_file(r_on, 1e-12, t_end)
     assert check.pattern_estimate(f, "typ", c_load) == pytest.approx(want, rel=1e-9)
+
+
+# --- time steps by count: the fastest feature over 64 points, 1 to 200 ps ------------
+
+@pytest.mark.parametrize("feature,want", [
+    (640e-12, 10e-12), (6.4e-9, 100e-12),               # 64 points
+    (64e-12, 1e-12), (63e-12, 1e-12), (1e-13, 1e-12),    # the floor
+    (12.8e-9, 200e-12), (12.9e-9, 200e-12), (1.0, 200e-12),  # the ceiling
+    (1e-9, 15e-12),                                      # 15.625 ps, two digits, down
+])
+def test_step_rule(feature, want):
+    assert steps.step_of(feature) == pytest.approx(want, rel=1e-12)
+
+
+def test_feature_time_of_an_rc_edge_a_ramp_and_a_glitch():
+    """Swing over steepest slope: tau of an RC edge (its first tenth takes
+    ln(1/0.9) tau: 1.054 tau), the 0-100 % time of a ramp; a 5 mV spike of
+    1 ps on a 1 V edge does not count."""
+    t = np.linspace(0, 20e-9, 20001)
+    rc = 1 - np.exp(-t / 1e-9)
+    # (on this 1 ps grid the tenth takes 106 ps)
+    assert steps.feature_time(t, rc) == pytest.approx(np.log(1 / 0.9) / 0.1 * 1e-9,
+                                                      rel=1e-2)
+    ramp = np.clip((t - 1e-9) / 2e-9, 0, 1)
+    assert steps.feature_time(t, ramp) == pytest.approx(2e-9, rel=1e-2)
+    spiked = ramp + np.where(np.abs(t - 5e-9) < 0.6e-12, 5e-3, 0.0)
+    # (the spike shortens the ramp's tenth by at most its own 5 mV: 1 ps)
+    assert steps.feature_time(t, spiked) == pytest.approx(2e-9, rel=1e-2)
+    assert steps.feature_time(t, 0 * t) == np.inf
+
+
+def test_the_step_probe_runs_at_5_ps():
+    """The model's own playback that sets a load's step runs at 5 ps."""
+    cond = measure.Conditions("sg13g2_IOPadInOut30mA", "typ", 3.3, 1.2, 25.0)
+    f = _driver_file(10.0, 1e-12, 5e-9)
+    pr = check.Probe(f, cond, loads.capacitor(2e-12), 2e-12, f.model,
+                     lambda m, half: check.transistor_driver(cond, half))
+    assert "\n.tran 5e-12 " in pr.deck().text and " 0 5e-12\n" in pr.deck().text
 
 
 # --- the I-V check's points: half a 10 mV step off the sweep ------------------------------

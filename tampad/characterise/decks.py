@@ -79,8 +79,15 @@ def _resolve(driver: dict, pad: str, vdd: float) -> dict:
                has_c2p="c2p" in p.ports,
                en=(num(vdd if enabled else 0.0) if p.disable == "c2p_en" else None),
                hold_gates=(p.disable == "gates" and not enabled),
-               subtie=p.receive)
+               subtie=p.receive,
+               # a load deck's DC levels: c2p held high, then low
+               hold_high=_hold({"vc2p": vdd}), hold_low=_hold({"vc2p": 0.0}))
     return out
+
+
+def _hold(values: dict) -> list[str]:
+    """Control lines that hold each PWL source at a constant value."""
+    return [f"alter @{src}[pwl] = [ 0 {num(v)} 1 {num(v)} ]" for src, v in values.items()]
 
 
 def levels(vdd: float) -> dict:
@@ -96,9 +103,15 @@ def levels(vdd: float) -> dict:
             "c2p": vdd * DELAY_LEVEL}
 
 
-def playback(model_text: str, subckt: str, c2p: str, ku: str, kd: str) -> dict:
+def playback(model_text: str, subckt: str, c2p: str, ku: str, kd: str,
+             held: tuple = ((0.0, 0.0), (0.0, 0.0))) -> dict:
+    """The B-source model; held: (Ku, Kd) of its high and its end state, where a
+    load deck takes its DC levels."""
+    (ku_h, kd_h), (ku_l, kd_l) = held
     return {"kind": "model", "model_text": model_text, "subckt": subckt,
-            "c2p": c2p, "ku": ku, "kd": kd}
+            "c2p": c2p, "ku": ku, "kd": kd,
+            "hold_high": _hold({"vku": ku_h, "vkd": kd_h}),
+            "hold_low": _hold({"vku": ku_l, "vkd": kd_l})}
 
 
 def deck(template: str, name: str, *, pad: str, corner: str, iovdd: float,

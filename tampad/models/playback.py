@@ -196,6 +196,18 @@ def pattern(f: IbisFile, t_rise: float, t_fall: float, corner: str = "typ",
     return decks.pwl(ku), decks.pwl(kd)
 
 
+def held(f: IbisFile, corner: str = "typ", model=None, solved: tuple | None = None
+         ) -> tuple[tuple[float, float], tuple[float, float]]:
+    """(Ku, Kd) where the pattern's first edge ends (the output high for a
+    Non-Inverting model) and where its second ends: the states its DC levels
+    are taken in."""
+    m = model or f.model
+    rising, falling = solved or edges(f, corner, model)
+    first, second = (falling, rising) if inverting(m) else (rising, falling)
+    return ((float(first[1][-1]), float(first[2][-1])),
+            (float(second[1][-1]), float(second[2][-1])))
+
+
 def inverting(m) -> bool:
     """Does the [Model]'s output fall when its input rises (Polarity)?"""
     pol = m.polarity.lower()

@@ -12,14 +12,13 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import decks, measure, ngspice, windows
+from ..characterise import decks, measure, ngspice, steps, windows
 from ..models import ibis, playback, tables, variants
-from ..spec import (BENCH_ABS, BENCH_REL, C_FLOOR, DELAY_ABS, DELAY_REL, FIXTURE_REL,
-                    HALF_AFTER_WAVE, HALF_MIN, SETTLE_TAUS, SETTLED, VIN_ABS)
+from ..spec import (BENCH_ABS, BENCH_REL, DELAY_ABS, DELAY_REL, FIXTURE_REL,
+                    HALF_AFTER_WAVE, PROBE_STEP, SETTLE_TAUS, SETTLED, VIN_ABS)
 from . import loads
 
 T_RISE = 1e-9
-MAXSTEP = 10e-12
 EDGE_MEASURES = {"tdr": "delay rise", "tdf": "delay fall",
                  "tsr": "slew rise 20-80", "tsf": "slew fall 20-80"}
 # The waveform table an edge of the pad comes from: c2p rising makes the pad
@@ -143,9 +142,9 @@ def _given(f: ibis.IbisFile, what: str, corner: str) -> float:
 
 # The c2p pattern: c2p rises at T_RISE and falls a half period later; the run
 # stops a half period after that.  The first half period is estimated from the
-# played column's own tables and the load (pattern_estimate; its floors
-# HALF_MIN, HALF_AFTER_WAVE and C_FLOOR are in tampad.spec), and doubled until
-# every probe has settled before each edge (tampad.characterise.windows).
+# played column's own tables and the load (pattern_estimate), and doubled until
+# every probe has reached its DC level before each edge
+# (tampad.characterise.windows).
 
 
 def on_resistance(m: ibis.Model, col: str = "typ") -> float:
@@ -157,15 +156,13 @@ def on_resistance(m: ibis.Model, col: str = "typ") -> float:
 
 def pattern_estimate(f: ibis.IbisFile, col: str, c_load: float) -> float:
     """The first half period for a load holding c_load: SETTLE_TAUS time
-    constants of the pad's weaker on-resistance into C_comp and the load (at
-    least C_FLOOR), at least HALF_MIN and the longest waveform and
-    HALF_AFTER_WAVE.  The same for every [Model] of the file, so the
-    transistor run serves all of them."""
+    constants of the pad's weaker on-resistance into C_comp and the load, at
+    least the longest waveform and HALF_AFTER_WAVE.  The same for every
+    [Model] of the file, so the transistor run serves all of them."""
     m = f.model
     longest = max(w.table.x[-1] for mm in f.models for w in mm.waveforms)
-    c = max(C_FLOOR, m.c_comp[col] + c_load)
-    return max(HALF_MIN, longest + HALF_AFTER_WAVE,
-               SETTLE_TAUS * on_resistance(m, col) * c)
+    return max(longest + HALF_AFTER_WAVE,
+               SETTLE_TAUS * on_resistance(m, col) * (m.c_comp[col] + c_load))
 
 
 def times(half: float) -> tuple[float, float, float]:
@@ -190,14 +187,18 @@ def model_driver(f: ibis.IbisFile, cond: measure.Conditions, half: float,
     t_r, t_f, _ = times(half)
     ku, kd = playback.pattern(f, t_r, t_f, corner=col, model=m, solved=solved)
     return decks.playback(playback.subckt(f, corner=col, model=m), playback.SUBCKT,
-                          c2p_pattern(cond, half), ku, kd)
+                          c2p_pattern(cond, half), ku, kd,
+                          playback.held(f, col, m, solved))
+
+
+PROBE_LEVELS = ("v0", "v1", "v2", "s1", "s2", "dh", "dl")
 
 
 def load_deck(cond: measure.Conditions, load: loads.Load, driver: dict, label: str,
-              half: float) -> ngspice.Deck:
+              half: float, step: float) -> ngspice.Deck:
+    """The c2p pattern into a load, its largest time step step (steps.step_of)."""
     t_r, t_f, t_stop = times(half)
-    names = [f"{p.tag}_{m}" for p in load.probes
-             for m in (*EDGE_MEASURES, "v0", "v1", "v2", "s1", "s2")]
+    names = [f"{p.tag}_{m}" for p in load.probes for m in (*EDGE_MEASURES, *PROBE_LEVELS)]
     early = 0.05 * (t_f - t_r)
     return decks.deck(
         "load.cir.j2", f"{label} into {load.name}: {cond.tag}", driver=driver,
@@ -208,7 +209,7 @@ def load_deck(cond: measure.Conditions, load: loads.Load, driver: dict, label: s
         t_end=decks.num(t_stop - 0.1e-9),
         t_fall_early=decks.num(t_f - early),
         t_end_early=decks.num(t_stop - 0.1e-9 - early),
-        tstep=decks.num(MAXSTEP), maxstep=decks.num(MAXSTEP),
+        tstep=decks.num(step), maxstep=decks.num(step),
         outputs=("load.txt",), measures=names, **cond.common)
 
 
@@ -263,15 +264,20 @@ def iv_decks(f: ibis.IbisFile, cond: measure.Conditions) -> list[ngspice.Deck]:
 
 def unsettled(load: loads.Load, r: ngspice.Result) -> str | None:
     """Why a run's probes have not settled before each edge (None: they have):
-    otherwise the 20-80 % points would be taken on a swing not yet finished."""
+    each probe must lie within SETTLED of its swing from its DC level in that
+    state (high before the falling edge, low at the end), and move no more than
+    that over the last 5 % of each half.  A staircase on a line is flat
+    between its steps: only its DC level tells that it has steps to go."""
     for p in load.probes:
-        m = {k: r.measures[f"{p.tag}_{k}"] for k in ("v0", "v1", "v2", "s1", "s2")}
-        swing = abs(m["v1"] - m["v0"])
+        m = {k: r.measures[f"{p.tag}_{k}"] for k in PROBE_LEVELS}
+        swing = abs(m["dh"] - m["v0"])
+        off = max(abs(m["v1"] - m["dh"]), abs(m["v2"] - m["dl"]))
         moved = max(abs(m["v1"] - m["s1"]), abs(m["v2"] - m["s2"]))
-        if swing <= 0 or moved > SETTLED * swing:
-            return (f"deck '{r.name}': the probe {p.label} of {load.name} still moves "
-                    f"{moved:.3g} V of a {swing:.3g} V swing before the next edge: "
-                    "the load is slower than the check's pattern allows")
+        if swing <= 0 or max(off, moved) > SETTLED * swing:
+            return (f"deck '{r.name}': the probe {p.label} of {load.name} lies "
+                    f"{off:.3g} V from its DC level and moves {moved:.3g} V, of a "
+                    f"{swing:.3g} V swing, before the next edge: the load is slower "
+                    "than the check's pattern allows")
     return None
 
 
@@ -464,7 +470,8 @@ class Played:
     play (naming the deck), and each load's c2p half period."""
     rows: list[Row]
     refused: list[str]
-    patterns: list[tuple[str, float, int]]   # (load, half period s, extensions)
+    # (load, half period s, extensions, largest time step s)
+    patterns: list[tuple[str, float, int, float]]
 
 
 class Drivers:
@@ -483,19 +490,56 @@ class Drivers:
 
 
 def load_job(f: ibis.IbisFile, cond: measure.Conditions, ld: loads.Load,
-             c_load: float, models: list[ibis.Model], drivers: Drivers
-             ) -> windows.Job:
+             c_load: float, models: list[ibis.Model], drivers: Drivers,
+             step: float) -> windows.Job:
     """The transistor pad and each of models on one load, one c2p pattern
-    for all, its half period doubled until every run has settled."""
+    for all at one largest time step, its half period doubled until every run
+    has settled."""
     def decks_for(half):
-        return [load_deck(cond, ld, transistor_driver(cond, half), "transistor", half)] \
-            + [load_deck(cond, ld, drivers(m, half), f"model {m.name}", half)
+        return [load_deck(cond, ld, transistor_driver(cond, half), "transistor", half,
+                          step)] \
+            + [load_deck(cond, ld, drivers(m, half), f"model {m.name}", half, step)
                for m in models]
 
     def why(res, half):
         return next((w for r in res if (w := unsettled(ld, r))), None)
     return windows.Job("c2p pattern", pattern_estimate(f, column(f, cond), c_load),
                        decks_for, why)
+
+
+@dataclass
+class Probe:
+    """A load to be played and what sets its time step: the model the rule
+    chose for it, played into it once at PROBE_STEP in the first window."""
+    f: ibis.IbisFile
+    cond: measure.Conditions
+    ld: loads.Load
+    c_load: float
+    model: ibis.Model
+    drivers: Drivers
+
+    def deck(self) -> ngspice.Deck:
+        half = windows.window(pattern_estimate(self.f, column(self.f, self.cond),
+                                               self.c_load), 0)
+        return load_deck(self.cond, self.ld, self.drivers(self.model, half),
+                         f"model {self.model.name}, step probe", half, PROBE_STEP)
+
+
+def load_steps(probes: list[Probe]) -> list[float | ngspice.SimulationError]:
+    """Each load's largest time step from its model's own playback (one batch):
+    the fastest feature of any probe of the load, over STEP_POINTS; a run that
+    fails stands in its place."""
+    out = []
+    for pr, r in zip(probes, ngspice.run_many([p.deck() for p in probes],
+                                              keep_going=True)):
+        if isinstance(r, ngspice.SimulationError):
+            out.append(r)
+            continue
+        d = r.data["load.txt"]
+        out.append(steps.step_of(min(steps.feature_time(d["time"],
+                                                        d[f"v({p.node})".lower()])
+                                     for p in pr.ld.probes)))
+    return out
 
 
 @dataclass
@@ -542,7 +586,7 @@ def play_many(plays: list[Play]) -> list[Played]:
                                      else [])) if p.with_iv else [] for p in plays]
     ivr = iter(ngspice.run_many([d for ds in ivd for d in ds]))
     ivs = [[next(ivr) for _ in ds] for ds in ivd]
-    plan, jobs = [], []
+    plan, probes = [], []
     for k, (p, cs) in enumerate(zip(plays, picks)):
         have = variant_models(p.f)
         if p.force is not None:
@@ -556,16 +600,26 @@ def play_many(plays: list[Play]) -> list[Played]:
             if ch.error:
                 continue
             ms = [have[ch.variant]] + ([have[default]] if ch.variant != default else [])
-            plan.append((k, ld, ch, default))
-            jobs.append(load_job(p.f, p.cond, ld, ch.c_load, ms, drivers))
+            plan.append((k, ld, ch, default, ms))
+            probes.append(Probe(p.f, p.cond, ld, ch.c_load, ms[0], drivers))
     out = [Played([], [c.error for c in cs if c.error], []) for cs in picks]
+    # each load's time step from its model's own playback; a failed probe
+    # refuses its load alone
+    jobs, kept = [], []
+    for (k, ld, ch, default, ms), pr, h in zip(plan, probes, load_steps(probes)):
+        if isinstance(h, ngspice.SimulationError):
+            out[k].refused.append(str(h))
+            continue
+        kept.append((k, ld, ch, default, h))
+        jobs.append(load_job(pr.f, pr.cond, ld, ch.c_load, ms, pr.drivers, h))
+    plan = kept
     keep = any(p.plots for p in plays)
-    for (k, ld, ch, default), o in zip(plan, windows.settle(jobs, keep_data=keep)):
+    for (k, ld, ch, default, h), o in zip(plan, windows.settle(jobs, keep_data=keep)):
         p, got = plays[k], out[k]
         if not o.settled:
             got.refused.append(o.error)
             continue
-        got.patterns.append((ld.name, o.window, o.extensions))
+        got.patterns.append((ld.name, o.window, o.extensions, h))
         tr, mo = o.results[0], o.results[1]
         got.rows += edge_rows(ld, tr, mo, p.prefix, ch.variant, note=ch.text())
         if ch.variant != default:
@@ -635,7 +689,7 @@ def own_fixture_rows(f: ibis.IbisFile, cond: measure.Conditions) -> list[Row]:
     reproduce them (delay and slew of the edge the fixture belongs to)."""
     col = column(f, cond)
     drivers = Drivers(f, cond)
-    plan, jobs = [], []
+    plan, probes = [], []
     for key, m in variant_models(f).items():
         fixes: dict = {}
         for w in m.waveforms:
@@ -643,7 +697,12 @@ def own_fixture_rows(f: ibis.IbisFile, cond: measure.Conditions) -> list[Row]:
         for (r, v, c), edges in fixes.items():
             ld = loads.fixture(r, v, c)
             plan.append((key, ld, edges))
-            jobs.append(load_job(f, cond, ld, c, [m], drivers))
+            probes.append(Probe(f, cond, ld, c, m, drivers))
+    jobs = []
+    for pr, h in zip(probes, load_steps(probes)):
+        if isinstance(h, ngspice.SimulationError):
+            raise h
+        jobs.append(load_job(f, cond, pr.ld, pr.c_load, [pr.model], drivers, h))
     rows = []
     for (key, ld, edges), o in zip(plan, windows.settled(jobs)):
         for r in edge_rows(ld, o.results[0], o.results[1], variant=key):
@@ -654,12 +713,13 @@ def own_fixture_rows(f: ibis.IbisFile, cond: measure.Conditions) -> list[Row]:
     return rows
 
 
-def table(rows: list[Row], patterns: list[tuple[str, float, int]] = ()) -> str:
+def table(rows: list[Row], patterns: list[tuple[str, float, int, float]] = ()) -> str:
     """One line per row; a load's chosen variant and its figures head its rows.
-    patterns: each load's c2p half period, and how often it was doubled."""
+    patterns: each load's c2p half period, how often it was doubled, and
+    its largest time step."""
     out = [f"# {ld}: c2p half period {half * 1e9:.4g} ns"
            + (f" (the estimate doubled {k} times)" if k else "")
-           for ld, half, k in patterns]
+           + f", step {h * 1e12:.3g} ps" for ld, half, k, h in patterns]
     out.append(f"{'measure':<40} {'table':<18} {'variant':<8} {'transistor':>12} "
                f"{'model':>12} {'error':>9} {'limit':>10}  ok")
     said = set()

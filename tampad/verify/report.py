@@ -10,6 +10,7 @@ from ..spec import (BENCH_ABS, BENCH_REL, CI_CORES, CI_MINUTES, CI_NGSPICE_RUNS,
                     CORNER_SECTIONS, DELAY_ABS, DELAY_REL, FIXTURE_REL, IOVDD_TYP, IV_ABS,
                     IV_REL, K_BOUNDS, LIBERTIES, MAX_IV_POINTS, MEDIAN_REL, MERGE_AIM,
                     MERGE_LIMIT, RATING_REL, SLEW_HIGH, SLEW_LOW, SUPPLY_TOL, TEMP_COLD,
+                    STEP_ABS, STEP_FINER, STEP_MAX, STEP_MIN, STEP_POINTS, STEP_REL,
                     TEMP_HOT, TEMP_TYP, VDD_TYP, VIN_ABS, WINDOW_EXTENSIONS)
 
 MEASURES = ("delay rise", "delay fall", "slew rise", "slew fall")
@@ -203,7 +204,7 @@ def _windows(data: dict) -> list[str]:
           "every other load settled in its first window:", ""]
     for (pad, v, c), pats in sorted(data.get("patterns", {}).items(),
                                     key=lambda kv: _key(kv[0])):
-        ext = [f"{ld} {h * 1e9:.4g} ns ({k})" for ld, h, k in pats if k]
+        ext = [f"{ld} {h * 1e9:.4g} ns ({k})" for ld, h, k, _ in pats if k]
         if ext:
             L.append(f"- {pad} {v:g} V {c}: " + ", ".join(ext))
     L.append("")
@@ -216,6 +217,34 @@ def _windows(data: dict) -> list[str]:
             for (pad, c), by in sorted(listed.items()):
                 L.append(f"- {pad} {v:g} V {c}: " + "; ".join(
                     f"{k}: {', '.join(n)}" for k, n in by.items()))
+        L.append("")
+    return L
+
+
+def _steps(data: dict) -> list[str]:
+    """The largest time steps the loads got (per pad and supply, over its
+    corners and loads), and the step study's sample."""
+    L = ["## Time steps by count", "",
+         f"Each load deck's largest step: its fastest feature over {STEP_POINTS} "
+         f"points, within {STEP_MIN * 1e12:g}-{STEP_MAX * 1e12:g} ps "
+         "(tampad.characterise.steps).", ""]
+    per: dict = {}
+    for (pad, v, _), pats in data.get("patterns", {}).items():
+        for _, _, _, h in pats:
+            per.setdefault((pad, v), []).append(h)
+    if per:
+        L += ["| pad | iovdd | loads x corners | smallest step | median | largest |",
+              "|---|---|---|---|---|---|"]
+        for (pad, v), hs in sorted(per.items()):
+            L.append(f"| {pad} | {v:g} V | {len(hs)} | {min(hs) * 1e12:.3g} ps | "
+                     f"{float(np.median(hs)) * 1e12:.3g} ps | {max(hs) * 1e12:.3g} ps |")
+        L.append("")
+    if data.get("steps"):
+        L += [f"The step study's sample (tests/test_steps.py): the worst move of any "
+              f"figure against the same decks {STEP_FINER}x finer, in units of "
+              f"max({STEP_ABS * 1e12:g} ps, {100 * STEP_REL:g} %):", ""]
+        for name, ld, h, w in data["steps"]:
+            L.append(f"- {name}, {ld}, step {h * 1e12:.3g} ps: {w:.2f}")
         L.append("")
     return L
 
@@ -246,6 +275,8 @@ def render(data: dict) -> str:
         L += _drive(data["drive"])
     if data.get("windows") or data.get("patterns"):
         L += _windows(data)
+    if data.get("patterns") or data.get("steps"):
+        L += _steps(data)
     if data.get("reference"):
         L += _reference(data["reference"])
     bench = data.get("bench")

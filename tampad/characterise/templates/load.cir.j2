@@ -2,8 +2,9 @@
 {# Where each edge is measured comes from tampad.spec (decks.levels). #}
 {% set d, s = levels.pct_delay, levels.pct_slew %}
 * c2p rises at {{ t_rise }} s and falls at {{ t_fall }} s; the pad drives the load
-* '{{ load_name }}'.  Delay: c2p {{ d }} % to the probe's {{ d }} % of its own swing, first
-* crossing; slew: {{ s }} % of that swing.
+* '{{ load_name }}'.  Delay: c2p {{ d }} % to the probe's {{ d }} % of its swing, first
+* crossing; slew: {{ s }} % of that swing.  The swing runs between the levels the
+* probe settles to, from DC runs with the driver held in each state.
 {% include "_driver.cir.j2" %}
 * --- load: {{ load_name }}
 * (lossless lines carry rel=10: tampad.verify.loads.Load.deck_text says why)
@@ -15,25 +16,49 @@ Xload pad iovdd load
 * the slow 4 mA pad stopped at 'Timestep too small' where c2p starts its edge
 * after a long steady state (cap_2p, min corner, 3.0 V, 125 C).
 .option reltol=1e-3 abstol=1e-12 method=gear trtol=1
+* the largest step: the fastest feature of this pad into this load over a count
 .tran {{ tstep }} {{ tstop }} 0 {{ maxstep }}
 .control
 set wr_singlescale
 set wr_vecnames
 run
+* The level each probe settles to: the driver held high (DC), then held low
+* as it ends the pattern.
+{% for line in driver.hold_high %}
+{{ line }}
+{% endfor %}
+op
+{% for p in probes %}
+let {{ p.tag }}_dh = v({{ p.node }})
+{% endfor %}
+{% for line in driver.hold_low %}
+{{ line }}
+{% endfor %}
+op
+{% for p in probes %}
+let {{ p.tag }}_dl = v({{ p.node }})
+{% endfor %}
+setplot tran1
 {% for p in probes %}
 * probe {{ p.tag }} = {{ p.node }}
+let {{ p.tag }}_dh = op1.{{ p.tag }}_dh
+let {{ p.tag }}_dl = op2.{{ p.tag }}_dl
+print {{ p.tag }}_dh
+print {{ p.tag }}_dl
 meas tran {{ p.tag }}_v0 find v({{ p.node }}) at={{ t_rise }}
 meas tran {{ p.tag }}_v1 find v({{ p.node }}) at={{ t_fall }}
 meas tran {{ p.tag }}_v2 find v({{ p.node }}) at={{ t_end }}
 * the same levels a little earlier: has the probe settled before each edge?
 meas tran {{ p.tag }}_s1 find v({{ p.node }}) at={{ t_fall_early }}
 meas tran {{ p.tag }}_s2 find v({{ p.node }}) at={{ t_end_early }}
-let r20 = {{ p.tag }}_v0 + {{ levels.r20 }} * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
-let r50 = {{ p.tag }}_v0 + {{ levels.r50 }} * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
-let r80 = {{ p.tag }}_v0 + {{ levels.r80 }} * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
-let f20 = {{ p.tag }}_v1 + {{ levels.f20 }} * ({{ p.tag }}_v2 - {{ p.tag }}_v1)
-let f50 = {{ p.tag }}_v1 + {{ levels.f50 }} * ({{ p.tag }}_v2 - {{ p.tag }}_v1)
-let f80 = {{ p.tag }}_v1 + {{ levels.f80 }} * ({{ p.tag }}_v2 - {{ p.tag }}_v1)
+* rising from where the run starts (DC, driver low) to the high level; falling
+* from the high level to the low one
+let r20 = {{ p.tag }}_v0 + {{ levels.r20 }} * ({{ p.tag }}_dh - {{ p.tag }}_v0)
+let r50 = {{ p.tag }}_v0 + {{ levels.r50 }} * ({{ p.tag }}_dh - {{ p.tag }}_v0)
+let r80 = {{ p.tag }}_v0 + {{ levels.r80 }} * ({{ p.tag }}_dh - {{ p.tag }}_v0)
+let f20 = {{ p.tag }}_dh + {{ levels.f20 }} * ({{ p.tag }}_dl - {{ p.tag }}_dh)
+let f50 = {{ p.tag }}_dh + {{ levels.f50 }} * ({{ p.tag }}_dl - {{ p.tag }}_dh)
+let f80 = {{ p.tag }}_dh + {{ levels.f80 }} * ({{ p.tag }}_dl - {{ p.tag }}_dh)
 * first crossing in either direction, so a wrong model fails by value
 meas tran {{ p.tag }}_tdr trig v(c2p) val={{ levels.c2p }} rise=1 targ v({{ p.node }}) val=$&r50 cross=1 td={{ t_rise }}
 meas tran {{ p.tag }}_tdf trig v(c2p) val={{ levels.c2p }} fall=1 targ v({{ p.node }}) val=$&f50 cross=1 td={{ t_fall }}

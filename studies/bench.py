@@ -1,0 +1,117 @@
+"""The benchmark (issue 27; `make bench`): ngspice CPU per group of decks and
+the ratio to the recorded baseline, and the wall time of `make -j3 ibis`
+against its floor (the sum of ngspice CPU over the cores).  It reports; it
+gates nothing (limits are counts, never seconds).
+
+    python3 studies/bench.py --suite-cache DIR     # a test session's cache
+    python3 studies/bench.py --ibis 2.5            # time make -j3 ibis at 2.5 V
+
+A test session keeps its cache under pytest's --basetemp (cache0/); the
+baseline (reports/bench_baseline.json) was read from such a session.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import tempfile
+import time
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BASELINE = ROOT / "reports" / "bench_baseline.json"
+
+# deck name -> group: the names tampad gives its decks
+def group(name: str) -> str:
+    head = name.split(":")[0]
+    if "step probe" in head:
+        return "load check: step probe"
+    for start, g in (("transistor into", "load check: transistor"),
+                     ("model ", "load check: model"), ("I-V check", "I-V check"),
+                     ("iv ", "I-V sweeps"), ("C_comp", "C_comp"),
+                     ("receiver", "receiver"), ("load figures", "load figures"),
+                     ("drive", "drive .op")):
+        if head.startswith(start):
+            return g
+    if " waveform, " in head:
+        return "waveforms"
+    return "other"
+
+
+def per_group(cache: Path) -> dict[str, tuple[int, float]]:
+    """group -> (runs, ngspice CPU s) over every result in a cache folder."""
+    out: dict[str, list] = defaultdict(lambda: [0, 0.0])
+    files = sorted((cache / "results").glob("*.npz"))
+    if not files:
+        raise SystemExit(f"bench: no results in {cache / 'results'}")
+    for p in files:
+        with np.load(p, allow_pickle=False) as z:
+            m = json.loads(str(z["__meta__"]))
+        g = out[group(m["name"])]
+        g[0] += 1
+        g[1] += m["cpu_s"]
+    return {k: (n, c) for k, (n, c) in sorted(out.items())}
+
+
+def show(groups: dict, base: dict | None) -> None:
+    total = sum(c for _, c in groups.values())
+    btotal = sum(c for _, c in base.values()) if base else None
+    print(f"{'group':<26} {'runs':>6} {'CPU s':>9} {'baseline':>9} {'ratio':>6}")
+    for g in sorted(set(groups) | set(base or {})):
+        n, c = groups.get(g, (0, 0.0))
+        b = (base or {}).get(g, (0, 0.0))[1]
+        r = f"{c / b:6.2f}" if b else "     -"
+        print(f"{g:<26} {n:>6} {c:>9.0f} {b:>9.0f} {r}")
+    r = f"{total / btotal:6.2f}" if btotal else "     -"
+    print(f"{'all':<26} {sum(n for n, _ in groups.values()):>6} {total:>9.0f} "
+          f"{btotal or 0:>9.0f} {r}")
+
+
+def ibis_run(iovdd: str) -> None:
+    """make -j3 ibis in a fresh cache and folder: wall time against the floor."""
+    with tempfile.TemporaryDirectory() as d:
+        env = dict(os.environ, TAMPAD_CACHE=str(Path(d) / "cache"))
+        t0 = time.perf_counter()
+        subprocess.run(["make", "-j3", "ibis", f"IOVDD={iovdd}", f"OUT={d}/out"],
+                       cwd=ROOT, env=env, check=True, stdout=subprocess.DEVNULL)
+        wall = time.perf_counter() - t0
+        groups = per_group(Path(d) / "cache")
+    cores = len(os.sched_getaffinity(0))
+    cpu = sum(c for _, c in groups.values())
+    print(f"make -j3 ibis IOVDD={iovdd}: wall {wall:.0f} s; ngspice CPU {cpu:.0f} s "
+          f"over {cores} cores: floor {cpu / cores:.0f} s; wall / floor "
+          f"{wall / (cpu / cores):.2f}")
+    show(groups, None)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--suite-cache", type=Path)
+    ap.add_argument("--ibis", metavar="IOVDD")
+    ap.add_argument("--write-baseline", action="store_true",
+                    help="record --suite-cache as the baseline")
+    a = ap.parse_args(argv)
+    if not a.suite_cache and not a.ibis:
+        ap.error("give --suite-cache DIR and/or --ibis IOVDD")
+    if a.suite_cache:
+        groups = per_group(a.suite_cache)
+        if a.write_baseline:
+            BASELINE.write_text(json.dumps({g: list(v) for g, v in groups.items()},
+                                           indent=1) + "\n")
+        base = {g: tuple(v) for g, v in json.loads(BASELINE.read_text()).items()} \
+            if BASELINE.exists() else None
+        print(f"ngspice CPU per group, {a.suite_cache}, against "
+              f"{BASELINE.relative_to(ROOT)}:")
+        show(groups, base)
+    if a.ibis:
+        ibis_run(a.ibis)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+"""Time steps by count: a transient's largest step follows the edge it measures.
+
+The step is the fastest feature of the run over spec.STEP_POINTS points, within
+STEP_MIN..STEP_MAX.  A probe's feature time is its swing over its steepest
+slope, taken as the shortest time in which it moves a tenth of its swing (so a
+glitch of a few mV at a breakpoint does not count as an edge): tau for an RC
+edge, the 0-100 % time for a ramp.  The count comes from the step study
+(studies/step_study.py, reports/step_study.md).
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from ..spec import STEP_MAX, STEP_MIN, STEP_POINTS
+
+# The part of its swing over which a probe's steepest slope is measured.
+CHORD = 0.1
+
+
+def feature_time(t: np.ndarray, v: np.ndarray) -> float:
+    """Swing over steepest slope: the shortest time in which v moves CHORD of
+    its swing, divided by CHORD (inf for a probe that does not move)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, v = t[keep], v[keep]
+    swing = float(np.ptp(v))
+    if swing <= 0 or len(t) < 2:
+        return math.inf
+    dt = float(np.min(np.diff(t)))
+    n = int(np.ceil((t[-1] - t[0]) / dt)) + 1
+    if n > 2_000_000:
+        dt = (t[-1] - t[0]) / 2_000_000
+        n = 2_000_001
+    grid = t[0] + dt * np.arange(n)
+    u = np.interp(grid, t, v)
+    want = CHORD * swing
+
+    def reaches(k: int) -> bool:
+        return bool(np.max(np.abs(u[k:] - u[:-k])) >= want)
+    lo, hi = 1, n - 1       # the whole run moves the full swing: hi reaches
+    if reaches(lo):
+        return dt / CHORD
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if reaches(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi * dt / CHORD
+
+
+def step_of(feature: float) -> float:
+    """The largest time step for a run whose fastest feature takes feature
+    seconds, rounded down to two significant digits (deck texts, and so the
+    cache, stay the same from run to run)."""
+    h = min(max(feature / STEP_POINTS, STEP_MIN), STEP_MAX)
+    e = 10.0 ** (math.floor(math.log10(h)) - 1)
+    return math.floor(h / e * (1 + 1e-12)) * e
