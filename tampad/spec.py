@@ -134,6 +134,10 @@ CI_MINUTES, CI_CORES = 60, 2
 # deck at a STEP_FINER times finer step.
 STEP_ABS, STEP_REL = 0.2e-12, 1e-3
 STEP_FINER = 4
+# The waveform tables against an independent bench at a converged fixed step:
+# their 50 % points within WAVE_REF_T50 of it.
+WAVE_REF_STEP = 2e-12
+WAVE_REF_T50 = 1e-12
 
 # --- set by issues not built yet: no code reads these so far ----------------------------
 # Use case 2 (issue 10): every table entry a polynomial in (iovdd, T) of total
@@ -204,8 +208,13 @@ WINDOW_EXTENSIONS = 3
 SETTLE_TAUS = 7.0
 # The first window of a waveform is at least this long after the c2p edge:
 # the level shifters' and pre-driver's delay is in no table (every pad settles
-# within it into every fixture at 2.5 to 3.3 V).
+# within it into every fixture at 2.5 to 3.3 V).  A waveform runs in it once at
+# WAVE_PROBE_STEP; its own run then takes the step its edge asks for
+# (STEP_POINTS, DELAY_POINTS) in WAVE_MARGIN times the time it took to come
+# within WAVE_SETTLED of its DC level there.
 WAVE_WINDOW_MIN = 12e-9
+WAVE_PROBE_STEP = 40e-12
+WAVE_MARGIN = 1.5
 # The check's first half period is at least the longest waveform of the file
 # plus this: the model's edge must be over before the next one starts.  No
 # other floor: a load that has not reached its DC level (SETTLED) is run again
@@ -216,12 +225,21 @@ WAVE_WINDOW_MIN = 12e-9
 HALF_AFTER_WAVE = 3e-9
 
 # --- time steps by count (issue 27) ------------------------------------------------------
-# A transient's largest time step is its fastest feature over this many points:
-# the feature time of a probe is its swing over its steepest slope (an RC edge:
-# tau; a ramp: its 0-100 % time).  The step study (reports/step_study.md) chose
-# the count: the figures each deck feeds lie within max(0.2 ps, 0.1 %) of the
-# same deck at a 4x finer step, and at half the count they do not everywhere.
+# A transient's largest time step is the shortest of: its fastest feature over
+# STEP_POINTS points (the feature time of a probe is its swing over its
+# steepest slope: an RC edge's tau, a ramp's 0-100 % time); its shortest delay
+# from c2p over DELAY_POINTS, since the delay runs through the level shifter
+# and pre-driver, whose edges no probe sees (the 4 mA pad at 1.8 V, min, into
+# 1 pF: a 3.3 ns feature, and a 4.6 ns delay 8 ps late at 52 ps steps, within
+# 2 ps from 26 ps down); and the delay of the load's shortest line over
+# LINE_POINTS, since a staircase's crossings ride on its steps' ripple (the
+# 4 mA pad at 3.3 V, max, into 65 Ohm, 1 ns: 1.35 times the bound at 20 ps,
+# within it at 10 ps).  The step study (reports/step_study.md) chose the
+# counts: the figures each deck feeds lie within max(0.2 ps, 0.1 %) of the
+# same deck at a 4x finer step, and at half the counts they do not everywhere.
 STEP_POINTS = 64
+DELAY_POINTS = 160
+LINE_POINTS = 100
 # The step never falls below STEP_MIN nor rises above STEP_MAX.
 STEP_MIN, STEP_MAX = 1e-12, 200e-12
 # The check's feature times come from the chosen variant's own playback into the

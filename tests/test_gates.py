@@ -98,24 +98,27 @@ def test_bench_gate(first, second, ok):
 # --- settling: the check's pattern 0.05 % of the swing, a waveform window 0.2 % -----
 
 @pytest.mark.parametrize("off,where,ok", [
-    (0.49e-3, "v1", True), (0.51e-3, "v1", False),     # before the falling edge: low
-    (-0.49e-3, "v1", True), (-0.51e-3, "v1", False),   # past its level
+    (0.49e-3, "b1", True), (0.51e-3, "b1", False),     # before the falling edge: low
+    (-0.49e-3, "b1", True), (-0.51e-3, "b1", False),   # past its level
     (0.49e-3, "v2", True), (0.51e-3, "v2", False),     # at the end: still high
     (-0.49e-3, "v2", True), (-0.51e-3, "v2", False),
     (0.49e-3, "s1", True), (0.51e-3, "s1", False),     # at its level, still moving
     (0.49e-3, "s2", True), (0.51e-3, "s2", False),
+    (0.1, "v1", True),                                 # c2p's edge has begun: no matter
 ])
 def test_pattern_settling_gate(off, where, ok):
     """A probe with a 1 V swing between DC levels of 0 and 1 V: this far from
-    its level before the next edge (v1, v2), or still moving this much over
-    the last 5 % of the half (s1, s2; at its level when sampled)."""
+    its level before the next edge (b1, just before c2p starts its falling
+    edge; v2 at the end), or still moving this much over the last 5 % of the
+    half (s1, s2; at its level when sampled)."""
     tag = PAD_LOAD.probes[0].tag
-    m = {"v0": 0.0, "v1": 1.0, "v2": 0.0, "s1": 1.0, "s2": 0.0, "dh": 1.0, "dl": 0.0}
-    if where in ("v1", "v2"):
-        m[where] += -off if where == "v1" else off
+    m = {"v0": 0.0, "v1": 1.0, "v2": 0.0, "b1": 1.0, "s1": 1.0, "s2": 0.0, "dh": 1.0,
+         "dl": 0.0}
+    if where in ("b1", "v2"):
+        m[where] += -off if where == "b1" else off
         m["s" + where[1]] = m[where]          # flat: a staircase between steps
     else:
-        m[where] += -off if where == "s1" else off
+        m[where] += -off if where in ("s1", "v1") else off
     r = _result(**{f"{tag}_{k}": v for k, v in m.items()})
     why = check.unsettled(PAD_LOAD, r)
     assert (why is None) == ok
@@ -123,12 +126,18 @@ def test_pattern_settling_gate(off, where, ok):
         assert "deck 'synthetic': the probe pad of lumped_10p lies" in why
 
 
-@pytest.mark.parametrize("tail,ok", [(1.99e-3, True), (2.01e-3, False)])
-def test_waveform_settling_gate(tail, ok):
-    """A 1 V edge whose last 10 % of the window still moves this much."""
+@pytest.mark.parametrize("tail,off,ok", [
+    (1.99e-3, 0.0, True), (2.01e-3, 0.0, False),      # its last 10 % still moves
+    (0.0, 1.99e-3, True), (0.0, 2.01e-3, False),      # flat, short of its DC level
+    (0.0, -1.99e-3, True), (0.0, -2.01e-3, False),    # flat, past it
+])
+def test_waveform_settling_gate(tail, off, ok):
+    """A 1 V edge (DC level 1 V) whose last 10 % of the window still moves
+    this much, or that ends this far from its DC level."""
     t = np.linspace(0, 10e-9, 1001)
-    v = np.where(t < 1e-9, 0.0, 1.0) + np.where(t >= 9e-9, tail * (t - 9e-9) / 1e-9, 0)
-    why = measure.unsettled_wave("synthetic", t, v, 10e-9)
+    v = np.where(t < 1e-9, 0.0, 1.0 - off) + \
+        np.where(t >= 9e-9, tail * (t - 9e-9) / 1e-9, 0) - (tail if tail else 0)
+    why = measure.unsettled_wave("synthetic", t, v, 10e-9, 1.0)
     assert (why is None) == ok
     if not ok:
         assert "deck 'synthetic': the pad has not settled within 10 ns" in why
@@ -151,18 +160,19 @@ def _rc_job(tau: float, estimate: float) -> windows.Job:
 
     def unsettled(res, w):
         d = res[0].data["wave.txt"]
-        return measure.unsettled_wave(res[0].name, d["time"], d["v(out)"], w)
+        return measure.unsettled_wave(res[0].name, d["time"], d["v(out)"], w, 1.0)
     return windows.Job("RC step", estimate, decks, unsettled)
 
 
 @pytest.mark.parametrize("margin,ok", [(1.02, True), (0.98, False)])
 def test_window_rule(margin, ok):
     """A first window of 12 ns may be doubled three times, to 96 ns.  The RC
-    step settles (its last 10 % moving at most 0.2 % of the swing) in a
-    window of x tau, x solved here: tau just short of 96 ns / x passes after
-    the third doubling; just past, it is refused with its deck named."""
-    from scipy.optimize import brentq
-    x = brentq(lambda x: np.exp(-0.9 * x) - np.exp(-x) - 2e-3 * (1 - np.exp(-x)), 1, 50)
+    step settles (within 0.2 % of its 1 V DC level, which binds before its
+    last 10 % moving 0.2 %) in a window of ln(500) tau: tau just short of
+    96 ns / ln(500) passes after the third doubling; just past, it is refused
+    with its deck named."""
+    x = np.log(1 / 2e-3)
+    assert np.exp(-0.9 * x) - np.exp(-x) < 2e-3     # the DC level binds
     tau = 96e-9 / (x * margin)
     (o,) = windows.settle([_rc_job(tau, 12e-9)])
     assert o.window == pytest.approx(96e-9) and o.extensions == 3
@@ -237,6 +247,53 @@ def test_pattern_half_period_estimate(r_on, t_end, c_load, want):
 ])
 def test_step_rule(feature, want):
     assert steps.step_of(feature) == pytest.approx(want, rel=1e-12)
+
+
+@pytest.mark.parametrize("feature,delay,line,want", [
+    (1.0, 1.6e-9, 1.0, 10e-12), (640e-12, 1.6e-9, 1.0, 10e-12),  # delay over 160
+    (320e-12, 1.6e-9, 1.0, 5e-12), (1.0, 0.8e-9, 1.0, 5e-12),    # the shortest sets it
+    (1.0, 1.0, 1e-9, 10e-12), (1.0, 1.0, 0.5e-9, 5e-12),         # a line over 100
+    (1.0, 1.6e-9, 0.5e-9, 5e-12), (320e-12, 1.0, 1e-9, 5e-12),
+    (1.0, 1e-10, 1.0, 1e-12), (1.0, 1.0, 1.0, 200e-12),          # floor and ceiling
+])
+def test_step_rule_with_a_delay_and_a_line(feature, delay, line, want):
+    assert steps.step_of(feature, delay, line) == pytest.approx(want, rel=1e-12)
+
+
+def test_line_delays_of_a_load():
+    ld = loads.parse("l", ".subckt load pad iovdd\nT1 pad 0 a 0 Z0=50 TD=0.5n\n"
+                          "T2 a 0 rx 0 z0=50 f=1g nl=0.5\nCrx rx 0 2p\n.ends load\n")
+    assert ld.line_delays == pytest.approx([0.5e-9, 0.5e-9], rel=1e-12)
+    assert loads.read(CASES / "loads" / "lumped_1p.cir").line_delays == []
+
+
+def _wave_result(t, v, v_dc):
+    return ngspice.Result("synthetic", {"pad_dc": v_dc},
+                          {"wave.txt": {"time": t + measure.WAVE_T_EDGE, "v(pad)": v}},
+                          0.0, 0.0)
+
+
+def test_waveform_probe_sets_step_and_window():
+    """A 1 V RC edge (tau 1 ns) 1 ns after the c2p edge: within 0.2 % of its
+    level ln(500) tau after it starts; its own window 1.5 times that; its step
+    its 50 % point over 160 (1.69 ns: 10.6 ps) or tau over 64 (15.6 ps)."""
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.where(t < 1e-9, 0.0, 1 - np.exp(-(t - 1e-9) / 1e-9))
+    pr = measure.wave_probe("rising", measure.Fixture(50.0, 0.0),
+                            _wave_result(t, v, 1.0), 20e-9)
+    assert pr.estimate == pytest.approx(1.5 * (1e-9 + np.log(500) * 1e-9), rel=1e-3)
+    assert pr.step == pytest.approx(10e-12, rel=1e-12)
+    # not settled in the probe's window: twice that window
+    short = t < 5e-9
+    pr = measure.wave_probe("rising", measure.Fixture(50.0, 0.0),
+                            _wave_result(t[short], v[short], 1.0), 5e-9)
+    assert pr.estimate == pytest.approx(10e-9)
+
+
+def test_the_waveform_probe_runs_at_40_ps():
+    cond = measure.Conditions("sg13g2_IOPadOut4mA", "typ", 3.3, 1.2, 25.0)
+    text = measure.wave_probe_deck(cond, "rising", measure.Fixture(50.0, 0.0), 12e-9).text
+    assert "\n.tran 4e-11 1.25e-08 0 4e-11\n" in text
 
 
 def test_feature_time_of_an_rc_edge_a_ramp_and_a_glitch():

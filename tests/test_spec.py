@@ -221,22 +221,21 @@ PAD = "sg13g2_IOPadInOut30mA"
 
 
 def test_load_decks_measure_delays_at_50_and_slews_at_20_80():
-    """Issue 2: delay from c2p's 50 % to the probe's 50 % of its swing;
+    """Issue 2: delay from c2p's 50 % to the probe's 50 % of its own swing;
     slew 20-80 % of it (a falling edge's 20 % lies 80 % of the way down).  The
-    swing runs from where the run starts to the DC level held high (dh), and
-    from there to the DC level held low (dl)."""
+    DC levels, held high and low, judge whether the run has settled."""
     cond = measure.Conditions(PAD, "typ", 3.3, 1.2, 25.0)
     ld = loads.capacitor(2e-12)
     text = check.load_deck(cond, ld, check.transistor_driver(cond, 20e-9), "t",
                            20e-9, 10e-12).text
     for level, k in (("r20", 0.2), ("r50", 0.5), ("r80", 0.8)):
-        assert f"let {level} = p0_v0 + {k:g} * (p0_dh - p0_v0)" in text
+        assert f"let {level} = p0_v0 + {k:g} * (p0_v1 - p0_v0)" in text
     for level, k in (("f20", 0.8), ("f50", 0.5), ("f80", 0.2)):
-        assert f"let {level} = p0_dh + {k:g} * (p0_dl - p0_dh)" in text
+        assert f"let {level} = p0_v1 + {k:g} * (p0_v2 - p0_v1)" in text
     assert "alter @vc2p[pwl] = [ 0 1.2 1 1.2 ]" in text
     assert "alter @vc2p[pwl] = [ 0 0 1 0 ]" in text
     assert "trig v(c2p) val=0.6 rise=1" in text and "trig v(c2p) val=0.6 fall=1" in text
-    assert "Delay: c2p 50 % to the probe's 50 % of its swing" in text
+    assert "Delay: c2p 50 % to the probe's 50 % of its own swing" in text
     assert "slew: 20-80 % of that swing" in text
     assert ".tran 1e-11 4.1e-08 0 1e-11" in text
 

@@ -81,11 +81,11 @@ def _resolve(driver: dict, pad: str, vdd: float) -> dict:
                hold_gates=(p.disable == "gates" and not enabled),
                subtie=p.receive,
                # a load deck's DC levels: c2p held high, then low
-               hold_high=_hold({"vc2p": vdd}), hold_low=_hold({"vc2p": 0.0}))
+               hold_high=hold({"vc2p": vdd}), hold_low=hold({"vc2p": 0.0}))
     return out
 
 
-def _hold(values: dict) -> list[str]:
+def hold(values: dict) -> list[str]:
     """Control lines that hold each PWL source at a constant value."""
     return [f"alter @{src}[pwl] = [ 0 {num(v)} 1 {num(v)} ]" for src, v in values.items()]
 
@@ -110,15 +110,16 @@ def playback(model_text: str, subckt: str, c2p: str, ku: str, kd: str,
     (ku_h, kd_h), (ku_l, kd_l) = held
     return {"kind": "model", "model_text": model_text, "subckt": subckt,
             "c2p": c2p, "ku": ku, "kd": kd,
-            "hold_high": _hold({"vku": ku_h, "vkd": kd_h}),
-            "hold_low": _hold({"vku": ku_l, "vkd": kd_l})}
+            "hold_high": hold({"vku": ku_h, "vkd": kd_h}),
+            "hold_low": hold({"vku": ku_l, "vkd": kd_l})}
 
 
 def deck(template: str, name: str, *, pad: str, corner: str, iovdd: float,
-         vdd: float, temp: float, driver: dict, outputs=(), measures=(),
+         vdd: float, temp: float, driver: dict, outputs=(), measures=(), optional=(),
          netlist: str | None = None, **ctx) -> Deck:
     text = render(template, title=name, pad=pad, corner=corner,
                   sections=kit.corner(corner), iovdd=iovdd, vdd=vdd, temp=temp,
                   levels=levels(vdd), driver=_resolve(driver, pad, vdd),
                   netlist=netlist or kit.IO_NETLIST, **ctx)
-    return Deck(name=name, text=text, outputs=tuple(outputs), measures=tuple(measures))
+    return Deck(name=name, text=text, outputs=tuple(outputs), measures=tuple(measures),
+                optional=tuple(optional))

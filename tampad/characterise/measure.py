@@ -11,15 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from ..kits import kit
-from ..spec import (IOVDD_TYP, IV_STEP, IV_SWEEP, R_FIXTURE, SETTLE_TAUS, SUPPLY_TOL,
-                    SUPPLY_TOL_MAX, TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP, WAVE_SETTLED,
-                    WAVE_WINDOW_MIN)
-from . import decks, ngspice, windows
+from ..spec import (DELAY_LEVEL, IOVDD_TYP, IV_STEP, IV_SWEEP, R_FIXTURE, SETTLE_TAUS,
+                    SUPPLY_TOL, SUPPLY_TOL_MAX, TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP,
+                    WAVE_MARGIN, WAVE_PROBE_STEP, WAVE_SETTLED, WAVE_WINDOW_MIN)
+from . import decks, ngspice, steps, windows
 
 # On-resistance: the driver's voltage drop over its current this far from its rail.
 R_ON_DV = 0.1
 WAVE_T_EDGE = 0.5e-9    # c2p 50 % crossing in the waveform decks
-WAVE_MAXSTEP = 10e-12   # reltol 1e-3 with 10 ps moves measures <= 0.3 %
 CCOMP_FREQ = 10e6
 
 
@@ -77,7 +76,8 @@ class Fixture:
     c: float = 0.0      # F
 
     def label(self) -> str:
-        c = f" || {self.c * 1e12:g} pF" if self.c else ""
+        # no "|": [Notes] carry the label, and "|" opens an IBIS comment
+        c = f" with {self.c * 1e12:g} pF" if self.c else ""
         return f"{self.r:g} Ohm to {self.v:g} V{c}"
 
 
@@ -169,18 +169,20 @@ def corner_conditions(pad: str, corner: str, iovdd: float, vdd: float,
                       netlist=str(kit.check_netlist(netlist, pad)) if netlist else None)
 
 
-def wave_deck(cond: Conditions, edge: str, fix: Fixture,
-              window: float = WAVE_WINDOW_MIN) -> ngspice.Deck:
+def wave_deck(cond: Conditions, edge: str, fix: Fixture, window: float,
+              step: float) -> ngspice.Deck:
+    """One c2p edge into a fixture, window after the edge, largest step step;
+    it also reports the pad's DC level with c2p held where the edge ends."""
     lo, hi = (0.0, cond.vdd) if edge == "rising" else (cond.vdd, 0.0)
     c2p = decks.edge_pwl(lo, hi, WAVE_T_EDGE)
     name = f"{edge} waveform, {fix.label()}: {cond.tag}"
     return decks.deck("wave.cir.j2", name, driver=decks.transistor(c2p),
                       r_fix=decks.num(fix.r), v_fix=decks.num(fix.v),
                       c_fix=decks.num(fix.c),
-                      t_edge=decks.num(WAVE_T_EDGE), tstep=decks.num(WAVE_MAXSTEP),
-                      tstop=decks.num(WAVE_T_EDGE + window),
-                      maxstep=decks.num(WAVE_MAXSTEP), outputs=("wave.txt",),
-                      **cond.common)
+                      t_edge=decks.num(WAVE_T_EDGE), tstep=decks.num(step),
+                      tstop=decks.num(WAVE_T_EDGE + window), maxstep=decks.num(step),
+                      hold=decks.hold({"vc2p": hi})[0], outputs=("wave.txt",),
+                      measures=("pad_dc",), **cond.common)
 
 
 def ccomp_deck(cond: Conditions) -> ngspice.Deck:
@@ -233,12 +235,47 @@ def wave_estimate(r_on: float, c_comp: float, fix: Fixture) -> float:
     return max(WAVE_WINDOW_MIN, SETTLE_TAUS * r * (c_comp + fix.c))
 
 
-def wave_job(cond: Conditions, edge: str, fix: Fixture, estimate: float) -> windows.Job:
+def wave_job(cond: Conditions, edge: str, fix: Fixture, estimate: float,
+             step: float) -> windows.Job:
     def unsettled(res, w):
         wf = waveform(edge, fix, res[0])
-        return unsettled_wave(res[0].name, wf.t, wf.v, w)
+        return unsettled_wave(res[0].name, wf.t, wf.v, w, res[0].measures["pad_dc"])
     return windows.Job(f"{edge} waveform", estimate,
-                       lambda w: [wave_deck(cond, edge, fix, w)], unsettled)
+                       lambda w: [wave_deck(cond, edge, fix, w, step)], unsettled)
+
+
+def wave_probe_deck(cond: Conditions, edge: str, fix: Fixture,
+                    window: float) -> ngspice.Deck:
+    """A waveform at the probe's coarse step: what its own run needs."""
+    return wave_deck(cond, edge, fix, window, WAVE_PROBE_STEP)
+
+
+@dataclass
+class WaveProbe:
+    """What a waveform's probe run (WAVE_PROBE_STEP, the first window) tells
+    its own run: the largest step and the first window."""
+    step: float
+    estimate: float
+
+
+def wave_probe(edge: str, fix: Fixture, r: ngspice.Result, window: float) -> WaveProbe:
+    """The step from the edge's fastest feature and its delay (the 50 % point
+    from the c2p edge; tampad.characterise.steps); the window WAVE_MARGIN times
+    where it comes within WAVE_SETTLED of its DC level, or twice the probe's
+    window where it never did."""
+    wf = waveform(edge, fix, r)
+    v_dc = r.measures["pad_dc"]
+    swing = abs(v_dc - wf.v[0])
+    if swing <= 0:
+        raise ngspice.SimulationError(f"deck '{r.name}': the pad does not move")
+    frac = (wf.v - wf.v[0]) / (v_dc - wf.v[0])
+    t50 = wf.t[int(np.argmax(frac >= DELAY_LEVEL))]
+    step = steps.step_of(steps.feature_time(wf.t, wf.v), t50)
+    off = np.flatnonzero(np.abs(wf.v - v_dc) > WAVE_SETTLED * swing)
+    if len(off) and off[-1] == len(wf.t) - 1:
+        return WaveProbe(step, 2 * window)
+    t_settled = wf.t[off[-1] + 1] if len(off) else wf.t[1]
+    return WaveProbe(step, WAVE_MARGIN * t_settled)
 
 
 def dc_plan(cond: Conditions) -> list[ngspice.Deck]:
@@ -290,16 +327,23 @@ def characterise_many(conds: list[Conditions],
     for c, p in zip(conds, plans):
         chs.append(_dc(c, p, res[k:k + len(p)]))
         k += len(p)
-    jobs, owner = [], []
+    # each waveform once at a coarse step in its first window: its edge and
+    # where it settles give its own step and window
+    plan, owner = [], []
     for ch, fx in zip(chs, fixtures):
         c = ch.cond
         if not kit.pad(c.pad).drive:
             continue
         r_on = on_resistance(ch.v, ch.i_high, ch.i_low, ch.i_off, c.iovdd)
         for edge, f in fx or standard_fixtures(c):
-            jobs.append(wave_job(c, edge, f, wave_estimate(r_on, ch.c_comp, f)))
-            owner.append((ch, edge, f))
-    for (ch, edge, f), o in zip(owner, windows.settled(jobs)):
+            w = windows.window(wave_estimate(r_on, ch.c_comp, f), 0)
+            plan.append(wave_probe_deck(c, edge, f, w))
+            owner.append((ch, edge, f, w))
+    jobs = []
+    for (ch, edge, f, w), r in zip(owner, ngspice.run_many(plan)):
+        pr = wave_probe(edge, f, r, w)
+        jobs.append(wave_job(ch.cond, edge, f, pr.estimate, pr.step))
+    for (ch, edge, f, _), o in zip(owner, windows.settled(jobs)):
         ch.waveforms.append(waveform(edge, f, o.results[0]))
         ch.windows.append((o.results[0].name, o.window, o.extensions))
     return chs
@@ -310,12 +354,16 @@ def characterise(cond: Conditions,
     return characterise_many([cond], [fixtures])[0]
 
 
-def unsettled_wave(name: str, t: np.ndarray, v: np.ndarray, window: float) -> str | None:
-    """Why a waveform has not settled in its window (None: it has): the last
-    10 % of the window may move at most WAVE_SETTLED of the swing."""
-    swing = abs(v[-1] - v[0])
+def unsettled_wave(name: str, t: np.ndarray, v: np.ndarray, window: float,
+                   v_dc: float) -> str | None:
+    """Why a waveform has not settled in its window (None: it has): it must
+    end within WAVE_SETTLED of its swing from its DC level v_dc, and its last
+    10 % of the window may move at most that much."""
+    swing = abs(v_dc - v[0])
     tail = v[t >= 0.9 * t[-1]]
-    if swing <= 0 or np.ptp(tail) > WAVE_SETTLED * swing:
+    off = abs(v[-1] - v_dc)
+    if swing <= 0 or max(np.ptp(tail), off) > WAVE_SETTLED * swing:
         return (f"deck '{name}': the pad has not settled within {window * 1e9:.4g} ns "
-                f"(last 10 % moves {np.ptp(tail):.3g} V of a {swing:.3g} V swing)")
+                f"(it ends {off:.3g} V from its DC level and its last 10 % moves "
+                f"{np.ptp(tail):.3g} V, of a {swing:.3g} V swing)")
     return None

@@ -35,6 +35,9 @@ class Deck:
     text: str
     outputs: tuple[str, ...] = ()   # wrdata files the deck writes
     measures: tuple[str, ...] = ()  # names the deck prints as 'name = value'
+    # measures that may fail without failing the run: an edge a window too
+    # short never finished (the caller judges the run unsettled, or refuses it)
+    optional: tuple[str, ...] = ()
 
 
 @dataclass
@@ -87,6 +90,8 @@ def key_of(deck: Deck) -> str:
     h = hashlib.sha256(deck.text.encode())
     h.update(kit.fingerprint(deck.text).encode())
     h.update(repr((deck.outputs, deck.measures)).encode())
+    if deck.optional:
+        h.update(repr(deck.optional).encode())
     return h.hexdigest()[:32]
 
 
@@ -99,8 +104,11 @@ _BAD = re.compile(
     r"unable to find definition|osdi.*(fail|not found))", re.I)
 
 
-def scan_log(name: str, log: str, run_dir: Path) -> None:
-    bad = [ln.strip() for ln in log.splitlines() if _BAD.search(ln)]
+def scan_log(name: str, log: str, run_dir: Path, optional: tuple[str, ...] = ()) -> None:
+    mine = re.compile(r"\bmeas(?:ure)?\s+(?:tran\s+)?(" + "|".join(
+        map(re.escape, optional)) + r")\b", re.I) if optional else None
+    bad = [ln.strip() for ln in log.splitlines() if _BAD.search(ln)
+           and not (mine and mine.search(ln))]
     if bad:
         raise SimulationError(
             f"deck '{name}' failed in ngspice (run folder {run_dir}):\n  "
@@ -110,7 +118,8 @@ def scan_log(name: str, log: str, run_dir: Path) -> None:
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def parse_measures(name: str, log: str, wanted: tuple[str, ...]) -> dict[str, float]:
+def parse_measures(name: str, log: str, wanted: tuple[str, ...],
+                   optional: tuple[str, ...] = ()) -> dict[str, float]:
     found: dict[str, float] = {}
     for m in re.finditer(rf"^\s*(\w+)\s*=\s*({_NUM})", log, re.M):
         found.setdefault(m.group(1).lower(), float(m.group(2)))
@@ -118,7 +127,8 @@ def parse_measures(name: str, log: str, wanted: tuple[str, ...]) -> dict[str, fl
     if missing:
         raise SimulationError(f"deck '{name}': measure(s) {', '.join(missing)} "
                               "not reported by ngspice")
-    out = {w: found[w.lower()] for w in wanted}
+    out = {w: found[w.lower()] for w in (*wanted, *(o for o in optional
+                                                   if o.lower() in found))}
     for w, v in out.items():
         if not np.isfinite(v):
             raise SimulationError(f"deck '{name}': measure {w} is {v}")
@@ -184,8 +194,8 @@ def run(deck: Deck, cache: Path | None = None) -> Result:
     if proc.returncode != 0:
         raise SimulationError(f"deck '{deck.name}': ngspice exited with "
                               f"{proc.returncode} (run folder {run_dir})")
-    scan_log(deck.name, log, run_dir)
-    measures = parse_measures(deck.name, log, deck.measures)
+    scan_log(deck.name, log, run_dir, deck.optional)
+    measures = parse_measures(deck.name, log, deck.measures, deck.optional)
     data = {}
     for out in deck.outputs:
         p = run_dir / out

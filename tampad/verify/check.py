@@ -7,6 +7,7 @@ voltages the tables never sampled, driver high, low and disabled.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -191,26 +192,33 @@ def model_driver(f: ibis.IbisFile, cond: measure.Conditions, half: float,
                           playback.held(f, col, m, solved))
 
 
-PROBE_LEVELS = ("v0", "v1", "v2", "s1", "s2", "dh", "dl")
+PROBE_LEVELS = ("v0", "v1", "v2", "b1", "s1", "s2", "dh", "dl")
 
 
 def load_deck(cond: measure.Conditions, load: loads.Load, driver: dict, label: str,
-              half: float, step: float) -> ngspice.Deck:
-    """The c2p pattern into a load, its largest time step step (steps.step_of)."""
+              half: float, step: float, edges: bool = True) -> ngspice.Deck:
+    """The c2p pattern into a load, its largest time step step (steps.step_of);
+    edges=False: the levels and the waveforms alone, no edge measures (a
+    step probe, whose first window may end before an edge does)."""
     t_r, t_f, t_stop = times(half)
-    names = [f"{p.tag}_{m}" for p in load.probes for m in (*EDGE_MEASURES, *PROBE_LEVELS)]
+    names = [f"{p.tag}_{m}" for p in load.probes for m in PROBE_LEVELS]
+    # an edge the window ends before is unsettled, not a failed run
+    edge_names = [f"{p.tag}_{m}" for p in load.probes for m in EDGE_MEASURES] \
+        if edges else []
     early = 0.05 * (t_f - t_r)
     return decks.deck(
         "load.cir.j2", f"{label} into {load.name}: {cond.tag}", driver=driver,
-        load_name=load.name, load_text=load.deck_text, probes=load.probes,
+        load_name=load.name, load_text=load.deck_text, probes=load.probes, edges=edges,
         t_rise=decks.num(t_r), t_fall=decks.num(t_f), tstop=decks.num(t_stop),
+        t_before_rise=decks.num(t_r - decks.C2P_RAMP),
+        t_before_fall=decks.num(t_f - decks.C2P_RAMP),
         # the settled level is read a little before the end, which gear
         # integration may land a hair short of
         t_end=decks.num(t_stop - 0.1e-9),
         t_fall_early=decks.num(t_f - early),
         t_end_early=decks.num(t_stop - 0.1e-9 - early),
         tstep=decks.num(step), maxstep=decks.num(step),
-        outputs=("load.txt",), measures=names, **cond.common)
+        outputs=("load.txt",), measures=names, optional=edge_names, **cond.common)
 
 
 def check_grid(cond: measure.Conditions, m: ibis.Model | None = None,
@@ -271,13 +279,25 @@ def unsettled(load: loads.Load, r: ngspice.Result) -> str | None:
     for p in load.probes:
         m = {k: r.measures[f"{p.tag}_{k}"] for k in PROBE_LEVELS}
         swing = abs(m["dh"] - m["v0"])
-        off = max(abs(m["v1"] - m["dh"]), abs(m["v2"] - m["dl"]))
-        moved = max(abs(m["v1"] - m["s1"]), abs(m["v2"] - m["s2"]))
+        # before the falling edge: just before c2p starts it (b1)
+        off = max(abs(m["b1"] - m["dh"]), abs(m["v2"] - m["dl"]))
+        moved = max(abs(m["b1"] - m["s1"]), abs(m["v2"] - m["s2"]))
         if swing <= 0 or max(off, moved) > SETTLED * swing:
             return (f"deck '{r.name}': the probe {p.label} of {load.name} lies "
                     f"{off:.3g} V from its DC level and moves {moved:.3g} V, of a "
                     f"{swing:.3g} V swing, before the next edge: the load is slower "
                     "than the check's pattern allows")
+    return None
+
+
+def missing_edges(load: loads.Load, res: list[ngspice.Result]) -> str | None:
+    """A settled run must have measured every edge: which did not (None: all)."""
+    for r in res:
+        lost = [f"{p.tag}_{m}" for p in load.probes for m in EDGE_MEASURES
+                if f"{p.tag}_{m}" not in r.measures]
+        if lost:
+            return (f"deck '{r.name}': measure(s) {', '.join(lost)} not reported by "
+                    "ngspice, though every probe settled")
     return None
 
 
@@ -522,13 +542,15 @@ class Probe:
         half = windows.window(pattern_estimate(self.f, column(self.f, self.cond),
                                                self.c_load), 0)
         return load_deck(self.cond, self.ld, self.drivers(self.model, half),
-                         f"model {self.model.name}, step probe", half, PROBE_STEP)
+                         f"model {self.model.name}, step probe", half, PROBE_STEP,
+                         edges=False)
 
 
 def load_steps(probes: list[Probe]) -> list[float | ngspice.SimulationError]:
     """Each load's largest time step from its model's own playback (one batch):
-    the fastest feature of any probe of the load, over STEP_POINTS; a run that
-    fails stands in its place."""
+    from the fastest feature and the shortest delay of any probe of the load,
+    and its shortest line (tampad.characterise.steps); a run that fails stands
+    in its place."""
     out = []
     for pr, r in zip(probes, ngspice.run_many([p.deck() for p in probes],
                                               keep_going=True)):
@@ -536,10 +558,27 @@ def load_steps(probes: list[Probe]) -> list[float | ngspice.SimulationError]:
             out.append(r)
             continue
         d = r.data["load.txt"]
-        out.append(steps.step_of(min(steps.feature_time(d["time"],
-                                                        d[f"v({p.node})".lower()])
-                                     for p in pr.ld.probes)))
+        t_r, t_f, _ = times(windows.window(pattern_estimate(
+            pr.f, column(pr.f, pr.cond), pr.c_load), 0))
+        feature, delay = math.inf, math.inf
+        for p in pr.ld.probes:
+            v = d[f"v({p.node})".lower()]
+            m = {k: r.measures[f"{p.tag}_{k}"] for k in ("v0", "dh", "dl")}
+            feature = min(feature, steps.feature_time(d["time"], v))
+            delay = min(delay, _crossing(d["time"], v, t_r, (m["v0"] + m["dh"]) / 2) - t_r,
+                        _crossing(d["time"], v, t_f, (m["dh"] + m["dl"]) / 2) - t_f)
+        out.append(steps.step_of(feature, delay, min(pr.ld.line_delays, default=math.inf)))
     return out
+
+
+def _crossing(t: np.ndarray, v: np.ndarray, after: float, level: float) -> float:
+    """The first time after after at which v crosses level (inf: never)."""
+    k = np.flatnonzero(t >= after)
+    if not len(k):
+        return math.inf
+    s = np.sign(v[k] - level)
+    j = np.flatnonzero(s[1:] != s[0])
+    return float(t[k[j[0] + 1]]) if len(j) else math.inf
 
 
 @dataclass
@@ -616,8 +655,8 @@ def play_many(plays: list[Play]) -> list[Played]:
     keep = any(p.plots for p in plays)
     for (k, ld, ch, default, h), o in zip(plan, windows.settle(jobs, keep_data=keep)):
         p, got = plays[k], out[k]
-        if not o.settled:
-            got.refused.append(o.error)
+        if not o.settled or (why := missing_edges(ld, o.results)):
+            got.refused.append(o.error or why)
             continue
         got.patterns.append((ld.name, o.window, o.extensions, h))
         tr, mo = o.results[0], o.results[1]
@@ -705,6 +744,8 @@ def own_fixture_rows(f: ibis.IbisFile, cond: measure.Conditions) -> list[Row]:
         jobs.append(load_job(f, cond, pr.ld, pr.c_load, [pr.model], drivers, h))
     rows = []
     for (key, ld, edges), o in zip(plan, windows.settled(jobs)):
+        if (why := missing_edges(ld, o.results)):
+            raise ngspice.SimulationError(why)
         for r in edge_rows(ld, o.results[0], o.results[1], variant=key):
             if ("rise" in r.what and "rising" in edges) or \
                     ("fall" in r.what and "falling" in edges):

@@ -75,6 +75,8 @@ def figures(p: Played, step: float) -> list[Figure]:
     """Every figure of the load's decks at step against the same decks at a
     STEP_FINER times finer step (all runs in one batch)."""
     a = ngspice.run_many(decks(p, step) + decks(p, finer(step)))
+    if (why := check.missing_edges(p.ld, a)):
+        raise ngspice.SimulationError(why)
     own, other = (check.edge_rows(p.ld, a[0], a[1]), check.edge_rows(p.ld, a[2], a[3]))
     out = []
     for r, s in zip(own, other):

@@ -2,9 +2,10 @@
 {# Where each edge is measured comes from tampad.spec (decks.levels). #}
 {% set d, s = levels.pct_delay, levels.pct_slew %}
 * c2p rises at {{ t_rise }} s and falls at {{ t_fall }} s; the pad drives the load
-* '{{ load_name }}'.  Delay: c2p {{ d }} % to the probe's {{ d }} % of its swing, first
-* crossing; slew: {{ s }} % of that swing.  The swing runs between the levels the
-* probe settles to, from DC runs with the driver held in each state.
+* '{{ load_name }}'.  Delay: c2p {{ d }} % to the probe's {{ d }} % of its own swing, first
+* crossing; slew: {{ s }} % of that swing.  A run counts where each probe has
+* reached the level it settles to (a DC run with the driver held in that state)
+* before each edge.
 {% include "_driver.cir.j2" %}
 * --- load: {{ load_name }}
 * (lossless lines carry rel=10: tampad.verify.loads.Load.deck_text says why)
@@ -45,25 +46,29 @@ let {{ p.tag }}_dh = op1.{{ p.tag }}_dh
 let {{ p.tag }}_dl = op2.{{ p.tag }}_dl
 print {{ p.tag }}_dh
 print {{ p.tag }}_dl
+* the levels each edge runs between, at c2p's 50 % points and at the end
 meas tran {{ p.tag }}_v0 find v({{ p.node }}) at={{ t_rise }}
 meas tran {{ p.tag }}_v1 find v({{ p.node }}) at={{ t_fall }}
 meas tran {{ p.tag }}_v2 find v({{ p.node }}) at={{ t_end }}
-* the same levels a little earlier: has the probe settled before each edge?
+* settled?  Before the falling edge (just before c2p starts it: its coupling
+* onto the pad is not there yet) and at the end, against the DC levels, and
+* against the same a little earlier
+meas tran {{ p.tag }}_b1 find v({{ p.node }}) at={{ t_before_fall }}
 meas tran {{ p.tag }}_s1 find v({{ p.node }}) at={{ t_fall_early }}
 meas tran {{ p.tag }}_s2 find v({{ p.node }}) at={{ t_end_early }}
-* rising from where the run starts (DC, driver low) to the high level; falling
-* from the high level to the low one
-let r20 = {{ p.tag }}_v0 + {{ levels.r20 }} * ({{ p.tag }}_dh - {{ p.tag }}_v0)
-let r50 = {{ p.tag }}_v0 + {{ levels.r50 }} * ({{ p.tag }}_dh - {{ p.tag }}_v0)
-let r80 = {{ p.tag }}_v0 + {{ levels.r80 }} * ({{ p.tag }}_dh - {{ p.tag }}_v0)
-let f20 = {{ p.tag }}_dh + {{ levels.f20 }} * ({{ p.tag }}_dl - {{ p.tag }}_dh)
-let f50 = {{ p.tag }}_dh + {{ levels.f50 }} * ({{ p.tag }}_dl - {{ p.tag }}_dh)
-let f80 = {{ p.tag }}_dh + {{ levels.f80 }} * ({{ p.tag }}_dl - {{ p.tag }}_dh)
+{% if edges %}
+let r20 = {{ p.tag }}_v0 + {{ levels.r20 }} * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
+let r50 = {{ p.tag }}_v0 + {{ levels.r50 }} * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
+let r80 = {{ p.tag }}_v0 + {{ levels.r80 }} * ({{ p.tag }}_v1 - {{ p.tag }}_v0)
+let f20 = {{ p.tag }}_v1 + {{ levels.f20 }} * ({{ p.tag }}_v2 - {{ p.tag }}_v1)
+let f50 = {{ p.tag }}_v1 + {{ levels.f50 }} * ({{ p.tag }}_v2 - {{ p.tag }}_v1)
+let f80 = {{ p.tag }}_v1 + {{ levels.f80 }} * ({{ p.tag }}_v2 - {{ p.tag }}_v1)
 * first crossing in either direction, so a wrong model fails by value
 meas tran {{ p.tag }}_tdr trig v(c2p) val={{ levels.c2p }} rise=1 targ v({{ p.node }}) val=$&r50 cross=1 td={{ t_rise }}
 meas tran {{ p.tag }}_tdf trig v(c2p) val={{ levels.c2p }} fall=1 targ v({{ p.node }}) val=$&f50 cross=1 td={{ t_fall }}
 meas tran {{ p.tag }}_tsr trig v({{ p.node }}) val=$&r20 cross=1 td={{ t_rise }} targ v({{ p.node }}) val=$&r80 cross=1 td={{ t_rise }}
 meas tran {{ p.tag }}_tsf trig v({{ p.node }}) val=$&f80 cross=1 td={{ t_fall }} targ v({{ p.node }}) val=$&f20 cross=1 td={{ t_fall }}
+{% endif %}
 {% endfor %}
 wrdata load.txt {% for p in probes %}v({{ p.node }}) {% endfor %}
 

@@ -1,0 +1,61 @@
+"""The waveform tables against an independent bench (issue 27): a deck of its
+own at a converged 2 ps step; every driver's [Ramp] waveforms (rising into
+50 Ohm to ground, falling into 50 Ohm to VDD) cross 50 % within 1 ps of it,
+in every corner at 1.8 and 3.3 V."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from tampad.models import ibis
+from tampad.verify import wave_reference
+
+from conftest import CORNERS, DRIVERS, REPORT
+
+
+@pytest.mark.parametrize("table,ref,ok", [
+    (1.0e-9, 1.00099e-9, True), (1.0e-9, 1.00101e-9, False),    # table early
+    (1.0e-9, 0.99901e-9, True), (1.0e-9, 0.99899e-9, False),    # table late
+])
+def test_the_reference_gate_at_its_edges(table, ref, ok):
+    assert wave_reference.Row("r", table, ref).within == ok
+
+
+def test_table_t50_is_the_interpolated_crossing():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    assert wave_reference.table_t50(t, np.array([0.0, 0.0, 2.0, 2.0])) == \
+        pytest.approx(1.5e-9, rel=1e-12)
+    assert wave_reference.table_t50(t, np.array([3.0, 3.0, 1.0, 1.0])) == \
+        pytest.approx(1.5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("v", (1.8, 3.3))
+def test_waveforms_cross_50_percent_where_the_reference_does(all_models, v):
+    rows = []
+    for pad in DRIVERS:
+        f = ibis.read(all_models[(pad, v)])
+        for c in CORNERS:
+            rows += wave_reference.rows(f, c)
+    REPORT.setdefault("wave_reference", {})[v] = rows
+    assert len(rows) == 2 * len(DRIVERS) * len(CORNERS)
+    bad = [f"{r.what}: table {r.table * 1e12:.2f} ps, reference "
+           f"{r.reference * 1e12:.2f} ps" for r in rows if not r.within]
+    assert not bad, "\n".join(bad)
+
+
+def test_a_waveform_moved_by_2_ps_fails(all_models):
+    """The 3.3 V InOut model's waveforms 2 ps late, typ: every row out."""
+    f = ibis.read(all_models[("sg13g2_IOPadInOut30mA", 3.3)])
+    for w in f.model.waveforms:
+        w.table.x[1:] = w.table.x[1:] + 2e-12
+    rows = wave_reference.rows(f, "typ")
+    assert rows and not any(r.within for r in rows)
+
+
+def test_the_reference_runs_at_2_ps_and_shares_no_template():
+    from tampad.characterise import measure
+    cond = measure.Conditions("sg13g2_IOPadInOut30mA", "typ", 3.3, 1.2, 25.0)
+    text = wave_reference.deck(cond, "rising", 50.0, 0.0, 3e-9).text
+    assert "\n.tran 2e-12 6.5125e-09 0 2e-12\n" in text
+    assert "Xpad" not in text and "Vc2p" not in text     # none of _driver.cir.j2
+    assert "Vtie xdut.xleveldown.xsecondprot.sub! 0 0" in text

@@ -421,7 +421,10 @@ table:
   transistor pad's sign. The playback honours `Polarity`: an `Inverting`
   model plays its falling waveform when c2p rises.
 - delay (`[Rising Waveform]`, `[Falling Waveform]`), from c2p at 50 % to the
-  probe at 50 % of its own swing (first crossing);
+  probe at 50 % of its swing (first crossing). The swing runs between the
+  levels the probe settles to, from two DC runs of the same deck after its
+  transient: the driver held high (c2p high; the model: Ku and Kd where its
+  first edge ends), then held where the pattern ends;
 - 20–80 % slew, rising and falling. These must be within max(5 %, 2 ps).
 - DC current of each I-V table, by what the table holds, at pad voltages half
   a sweep step off every point the tables were chosen from: `[Pullup]` and
@@ -458,18 +461,31 @@ after that. The half period is a window by count (below). Its first estimate
 is 7 time constants of the pad's weaker on-resistance near its rail (from
 the played column's own tables) into C_comp and the load's capacitance (the
 load's Im(Y)/ω at 1 MHz, from the same ngspice run that measures its
-figures for the rule), at least 25 pF (the largest lumped load studied
-before), and at least 15 ns and the longest waveform plus 3 ns. The 25 pF
-floor is there because the settling gate below judges the slope at the end
-of each half, not what is left of a slow tail: with the load's own 19 pF
-(22.9 ns instead of 30 ns) the 4 mA pad's line variant into `line65_1n_2p` at
-3.3 V max moved from +4.81 % to +7.86 % (falling slew), both runs passing the
-gate. Before each edge every probe must have settled within 0.5 % of its
-swing (an RC tail that far from its end moves the 80 % point by 1.4 % of the
-slew); where the transistor pad or the model has not, both run again with
-the half period doubled, so a load never has its 20–80 % points taken on a
-swing it has not finished. The table that `check` prints starts with each
-load's half period and how often it was doubled.
+figures for the rule), and at least the longest waveform plus 3 ns. Before
+each edge every probe must lie within 0.05 % of its swing from its DC level
+in that state and have moved no more than that over the last 5 % of the
+half; where the transistor pad or the model has not, both run again with the
+half period doubled.
+
+*What replaced the 25 pF and 15 ns floors (issue 27), and why nothing moved.*
+The gate before issue 27 judged only how much a probe still moved over the
+last 5 % of each half (0.5 % of its swing), and took the swing from the
+levels the probe had reached. A staircase on a line is flat between its
+steps, so it passed that gate far from its end: with 7 time constants into
+the load's own 19 pF (22.9 ns) instead of 25 pF (30 ns), the 4 mA pad's line
+variant into `line65_1n_2p` at 3.3 V max read +7.86 % instead of +4.81 %
+(falling slew), both runs passing. The floors kept the halves long enough
+for such loads, and made a slow pad simulate ten time constants it did not
+need. Now each load deck ends with two DC runs that give each probe's level
+in each state; the edges are measured against those levels (so a run that
+ends early cannot shift its own 20, 50 and 80 % points), and a run passes
+only where every probe is within 0.05 % of its level before each edge (an
+RC edge started that far short of its level crosses 50 % 0.07 % of tau
+early). That same staircase now fails the gate at 22.8 ns and settles at
+45.7 ns, where its falling slew reads +4.43 % (+4.42 % at 60 and 120 ns,
+measured on the 3.3 V sample before the KNOWN_GAPS figures were re-measured).
+The table that `check` prints starts with each load's half period, how often
+it was doubled and its time step.
 
 **Several loads.** Each load stands on its own: a load that is refused (it
 has not settled after the last doubling, or one of its runs fails in
@@ -497,22 +513,74 @@ times** (`tampad.spec.WINDOW_EXTENSIONS`; 8 times the estimate); a run still
 unsettled after that is refused with an error naming its deck. A run that
 fails in ngspice is refused at once: a longer window is never a retry.
 
-- *Waveforms*: the estimate is 7 time constants of the pad's weaker
-  on-resistance near its rail, in parallel with R_fixture, into C_comp and
-  C_fixture, and at least 12 ns (the level shifters' and pre-driver's delay
-  is in no table; every pad settles within 12 ns into every fixture from 2.5
-  to 3.3 V). Settled: the last 10 % of the window moves less than 0.2 % of
-  the swing. The table keeps at most 1000 points, thinned as before. Each
-  file's `[Notes]` state the rule and which waveforms needed longer windows
-  in that corner, and `tampad ibis` prints each one. At 1.8 V, the 30 mA
-  pads' rising edges into resistive fixtures in the min corner (1.62 V,
-  1.08 V, 125 °C) settle after about 12 ns and take one doubling, to 24 ns.
+- *Waveforms*: each waveform first runs once at a coarse 40 ps step in a
+  window of 7 time constants of the pad's weaker on-resistance near its
+  rail, in parallel with R_fixture, into C_comp and C_fixture, and at least
+  12 ns (the level shifters' and pre-driver's delay is in no table). The deck
+  ends with a DC run, c2p held where the edge ends, that gives the level the
+  pad settles to. That probe run gives the waveform's own run its time step
+  (below) and its window: 1.5 times the time the probe took to come within
+  0.2 % of its swing from that level (twice the probe's window where it never
+  did). Settled: the waveform ends within 0.2 % of its swing from its DC level
+  and its last 10 % moves less than that. So a waveform is as long as its
+  edge needs (the 4 mA pad at 3.3 V, max: 1.6 to 4.2 ns, where it was 12 ns),
+  and the check's half periods, which start from the longest waveform, follow.
+  The table keeps at most 1000 points, thinned as before. Each file's
+  `[Notes]` state the rule and which waveforms needed longer windows in that
+  corner, and `tampad ibis` prints each one.
 - *The check's pattern*: above, under `check`.
 
 The unit test (`tests/test_gates.py::test_window_rule`) runs an RC step in
 ngspice from a 12 ns estimate: a time constant whose settling needs just
 less than the third doubling (96 ns) settles there; just more is refused,
 its deck named.
+
+### Time steps by count
+
+Every transient's largest time step follows the edge it measures (issue 27):
+the shortest of its fastest feature over 64 points, its shortest delay from
+c2p over 160 points, and the delay of its load's shortest line over 100
+points, within 1–200 ps (`tampad.characterise.steps`; the counts in
+`tampad/spec.py`'s second part). A probe's feature time is its swing over its
+steepest slope, taken as the shortest time in which it moves a tenth of its
+swing (an RC edge's tau, a ramp's 0–100 % time); a glitch of a few mV at a
+breakpoint does not count. The delay term is there because the delay runs
+through the level shifter and pre-driver, whose edges no probe sees (the
+4 mA pad at 1.8 V, min, into 1 pF: a 3.3 ns feature, but its 4.6 ns delay
+was 8 ps late at a 52 ps step and within 2 ps from 26 ps down); the line
+term because a staircase's crossings ride on its steps' ripple.
+
+- *Load decks* (the check, the own-fixture replay, the kit reference) take
+  the feature and the delay from the chosen variant's own playback into the
+  same load, run once at 5 ps in the first window (the B-source model costs
+  a few % of the transistor pad); the transistor pad and every model then
+  run at that step.
+- *Waveform decks* take them from the waveform's own probe run (above), and
+  run at `reltol=1e-5`: at 1e-3 the truncation-error control let the 30 mA
+  pad's 50 % point (2.97 V, 125 °C, rising into 50 Ω) lie 3 ps early at a
+  10 ps step, against 0.4 ps at 1e-5 in as many steps.
+
+**The step study** (`studies/step_study.py`, `reports/step_study.md`) chose
+the counts on 18 cases (every driver at 3.3 V max and 1.8 V min, into 1 pF,
+a 65 Ω 1 ns line and 47 pF): each case's decks at the chosen step against the
+same decks 4 times finer, every figure (the transistor pad's and the model's
+delays and 20–80 % slews, and the row's error) within max(0.2 ps, 0.1 %): 18
+of 18; at twice the step against its own 4 times finer step, 5 of 18 leave
+it. `tests/test_steps.py` holds a fixed sample of it on the session's own
+files (the I/O pad's fastest edges, the Output pad's staircase and its
+slowest edges; the Input pad has no transient): within at the chosen step,
+out somewhere at twice it.
+
+**The independent waveform bench** (`tampad/verify/wave_reference.py`): a
+deck of its own, which includes no characterisation template, builds the pad
+from the kit's files, drives c2p with a PULSE and runs at a fixed 2 ps step
+at `reltol=1e-4`; ngspice's own measure finds the 50 % point. Every driver's
+`[Ramp]` waveforms (rising into 50 Ω to ground, falling into 50 Ω to VDD) of
+the merged files at 1.8 and 3.3 V, in every corner, must cross 50 % within
+1 ps of it (`tests/test_wave_reference.py`). The files before issue 27 were
+up to 2.8 ps early there (the 30 mA Out pad's rising edge at 3.3 V min, from
+its 10 ps step at `reltol=1e-3`); the 30 mA Out pad's new file is within
+0.4 ps in every corner (a run of `tampad.verify.wave_reference` on both).
 
 ## Kit facts that shape the decks
 
@@ -557,9 +625,10 @@ its own: with the default, a line carrying DC sets breakpoints on numerical
 noise in the steady state, each forces a tiny step, the noise over that step
 sets the next, and the run stops at "Timestep too small". That stopped the
 16 mA and 30 mA pads into line50_5p and line50_split100 at the max corner,
-the 30 mA pad into line50_split100 at typ 2.8 V and several study loads. The
-10 ps step limit of every load deck resolves each edge without those
-breakpoints: `rel=10`, `abs=1e9` and `abs=1e12` give the same delays and
+the 30 mA pad into line50_split100 at typ 2.8 V and several study loads. A
+load deck with a line steps at most a hundredth of the line's delay (above),
+which resolves each edge without those breakpoints (measured at the fixed
+10 ps step before issue 27): `rel=10`, `abs=1e9` and `abs=1e12` give the same delays and
 slews to seven digits, within 0.1 % of a default run that finishes, and
 each such deck runs about three times faster. The decks show the setting on
 the line. Load decks also set `trtol=1` (ngspice's default is 7): a seven
@@ -718,6 +787,15 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   reads it), and must equal `tampad/spec.py`: a changed, missing or
   unclaimed value fails, naming it; the Makefile's defaults and the tests'
   supplies follow it too;
+- time steps by count (`tests/test_steps.py`): the step study's fixed sample
+  on the session's own files, within max(0.2 ps, 0.1 %) of the same decks 4
+  times finer at the chosen step and out somewhere at twice it; the bound,
+  the step rule, the probes' steps and the feature time at their edges in
+  `tests/test_gates.py`;
+- the waveforms against the independent 2 ps bench
+  (`tests/test_wave_reference.py`): every driver's `[Ramp]` waveforms at 1.8
+  and 3.3 V in every corner within 1 ps at 50 %; the 3.3 V InOut model's
+  waveforms moved 2 ps late fail;
 - the one list (`tests/test_spec_rows.py`, below);
 - the CI budget, last, planned by count (never a timed test): the session's
   fresh ngspice runs, in all its processes (`make ibis`, the CLI, the
@@ -726,6 +804,12 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   runs made a 3,125 s session (0.62 s a run, everything included; about
   1,000 of them are load-figure runs of a few ms), so 5,600 take about
   57 minutes.
+
+**The benchmark** (`make bench`; it reports and gates nothing): `make -j3
+ibis` at `IOVDD` in a fresh cache, its wall time against its floor (the
+ngspice CPU over the cores); and with `SUITE_CACHE=` a test session's cache
+folder (pytest's `--basetemp`, `cache0/`), the suite's ngspice CPU per group
+of decks against `reports/bench_baseline.json`, the suite before issue 27.
 
 The run writes `reports/playback.md`: the worst error per measure per pad and
 supply first, then the drive strengths, the Liberty comparison, the
