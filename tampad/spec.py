@@ -225,21 +225,20 @@ WAVE_MARGIN = 1.5
 HALF_AFTER_WAVE = 3e-9
 
 # --- time steps by count (issue 27) ------------------------------------------------------
-# A transient's largest time step is the shortest of: its fastest feature over
+# A transient's largest time step is the shorter of its fastest feature over
 # STEP_POINTS points (the feature time of a probe is its swing over its
-# steepest slope: an RC edge's tau, a ramp's 0-100 % time); its shortest delay
-# from c2p over DELAY_POINTS, since the delay runs through the level shifter
-# and pre-driver, whose edges no probe sees (the 4 mA pad at 1.8 V, min, into
-# 1 pF: a 3.3 ns feature, and a 4.6 ns delay 8 ps late at 52 ps steps, within
-# 2 ps from 26 ps down); and the delay of the load's shortest line over
-# LINE_POINTS, since a staircase's crossings ride on its steps' ripple (the
-# 4 mA pad at 3.3 V, max, into 65 Ohm, 1 ns: 1.35 times the bound at 20 ps,
-# within it at 10 ps).  The step study (reports/step_study.md) chose the
-# counts: the figures each deck feeds lie within max(0.2 ps, 0.1 %) of the
-# same deck at a 4x finer step, and at half the counts they do not everywhere.
+# steepest slope: an RC edge's tau, a ramp's 0-100 % time) and, for a
+# waveform, its delay from c2p over DELAY_POINTS (its 50 % point must lie
+# within 1 ps of the independent 2 ps bench, WAVE_REF_T50: the 30 mA pad's
+# rising edge at 2.97 V, 125 C, into 50 Ohm lay 0.9 ps early at 40 ps, 0.4 ps
+# at 17 ps).  The step study (reports/step_study.md) chose the count: the
+# figures each load deck feeds lie within max(0.2 ps, 0.1 %) of the same deck
+# at a 4x finer step, and at half the count they do not everywhere.  (At the
+# decks' reltol of 1e-5 a staircase on a line needs no finer step: the 4 mA
+# pad at 3.3 V, max, into 65 Ohm, 1 ns moved 2.7 ps of an 8 ns slew between
+# 40 and 10 ps; at reltol 1e-3 it moved 7 ps between 20 and 5 ps.)
 STEP_POINTS = 64
 DELAY_POINTS = 160
-LINE_POINTS = 100
 # The step never falls below STEP_MIN nor rises above STEP_MAX.
 STEP_MIN, STEP_MAX = 1e-12, 200e-12
 # The check's feature times come from the chosen variant's own playback into the

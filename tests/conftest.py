@@ -17,6 +17,7 @@ a KNOWN_GAPS.md row or such a test.
 from __future__ import annotations
 
 import os
+import resource
 import shutil
 import time
 from pathlib import Path
@@ -218,6 +219,23 @@ def judge(rows_by_key: dict, known_gaps: dict) -> tuple[list, list, dict]:
 def known_gaps() -> dict[str, gaps.Gap]:
     """The figure rows of KNOWN_GAPS.md."""
     return {k: g for k, g in gaps.load().items() if g.built}
+
+
+def _own_cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    """The test process's own CPU (Python: tables, solves, merges, checks; not
+    ngspice, which runs in the workers' children) per test file, set-up of the
+    session's fixtures included where a test first asks for them."""
+    c0 = _own_cpu()
+    yield
+    f = item.nodeid.split("::")[0]
+    own = REPORT.setdefault("python_cpu", {})
+    own[f] = own.get(f, 0.0) + _own_cpu() - c0
 
 
 def pytest_sessionfinish(session, exitstatus):

@@ -12,12 +12,14 @@ from tampad.verify import convergence
 from conftest import CASES, REPORT
 
 # (pad, nominal iovdd, corner, load): the I/O pad's fastest edges (30 mA, max
-# corner, 1 pF), the Output pad's staircase on a line (4 mA, max corner) and
-# its slowest edges (4 mA at 1.8 V, min corner, 47 pF).  The Input pad has no
-# transient deck.
+# corner, 1 pF), the Output pads' staircase on a line (4 mA, max corner), their
+# slowest edges (4 mA at 1.8 V, min corner, 47 pF) and the 16 mA pad into 1 pF,
+# whose 200 ps rising slew leaves the 0.2 ps bound at half the count (the step
+# study).  The Input pad has no transient deck.
 SAMPLE = (("sg13g2_IOPadInOut30mA", 3.3, "max", "lumped_1p"),
           ("sg13g2_IOPadOut4mA", 3.3, "max", "line65_1n_2p"),
-          ("sg13g2_IOPadOut4mA", 1.8, "min", "lumped_47p"))
+          ("sg13g2_IOPadOut4mA", 1.8, "min", "lumped_47p"),
+          ("sg13g2_IOPadOut16mA", 3.3, "max", "lumped_1p"))
 
 
 @pytest.mark.parametrize("x,moved,ok", [

@@ -11,7 +11,7 @@ import pytest
 from tampad.characterise import ngspice
 from tampad.models import ibis, playback, variants
 from tampad.models.variants import LoadFigures
-from tampad.verify import check, loads
+from tampad.verify import check, gaps, loads
 
 from conftest import CASES, CORNERS, DRIVERS, LOADS, REPORT, SUPPLIES
 
@@ -94,17 +94,35 @@ def test_load_figures_against_hand_values(models):
     assert got[0].z_band == pytest.approx(math.exp(np.mean(np.log(zs))), rel=0.02)
 
 
+def own_fixture_id(pad: str, v: float, r: check.Row) -> str:
+    """A KNOWN_GAPS.md id for an own-fixture row: the variant names the model."""
+    return f"own-fixture {pad} iovdd={v:g} {r.variant} {r.what}"
+
+
 @pytest.mark.proves("uc1.waveforms")
 @pytest.mark.parametrize("pad", DRIVERS)
-def test_each_variant_replays_its_own_fixtures(all_models, pad):
-    """Every variant into the fixtures it was built from, within 0.5 %."""
+def test_each_variant_replays_its_own_fixtures(all_models, known_gaps, pad):
+    """Every variant into the fixtures it was built from, within 0.5 %, or a
+    KNOWN_GAPS figure held exactly as recorded."""
     worst = REPORT.setdefault("own_fixtures", {})
+    problems = []
     for v in SUPPLIES:
         f = ibis.read(all_models[(pad, v)])
         rows = check.own_fixture_rows(f, check.conditions(f))
-        bad = [r for r in rows if not r.within]
-        assert rows and not bad, "\n" + check.table(bad)
+        assert rows
+        for r in rows:
+            gid = own_fixture_id(pad, v, r)
+            if gid in known_gaps:
+                if r.within:
+                    problems.append(f"{gid}: {100 * r.rel:+.2f} % is within the "
+                                    "limit: remove the row")
+                elif (why := gaps.hold(known_gaps[gid], 100 * r.rel)) is not None:
+                    problems.append(why)
+            elif not r.within:
+                problems.append(f"{gid}: {100 * r.rel:+.3f} % (limit "
+                                f"{100 * r.limit / abs(r.transistor):.2f} %)")
         worst[(pad, v)] = max(rows, key=lambda r: abs(r.rel))
+    assert not problems, "\n".join(problems)
 
 
 # Ku/Kd must stay within -0.25..1.25 (README): just inside passes, just past

@@ -1,8 +1,7 @@
 """Time steps by count: a transient's largest step follows the edge it measures.
 
-The step is the shortest of the run's fastest feature over spec.STEP_POINTS
-points, its shortest delay over DELAY_POINTS and its load's shortest line delay
-over LINE_POINTS, within STEP_MIN..STEP_MAX.  A probe's feature time is its swing over its steepest
+The step is the shorter of the run's fastest feature over spec.STEP_POINTS
+points and (a waveform's) delay over DELAY_POINTS, within STEP_MIN..STEP_MAX.  A probe's feature time is its swing over its steepest
 slope, taken as the shortest time in which it moves a tenth of its swing (so a
 glitch of a few mV at a breakpoint does not count as an edge): tau for an RC
 edge, the 0-100 % time for a ramp.  The count comes from the step study
@@ -14,7 +13,7 @@ import math
 
 import numpy as np
 
-from ..spec import DELAY_POINTS, LINE_POINTS, STEP_MAX, STEP_MIN, STEP_POINTS
+from ..spec import DELAY_POINTS, STEP_MAX, STEP_MIN, STEP_POINTS
 
 # The part of its swing over which a probe's steepest slope is measured.
 CHORD = 0.1
@@ -52,12 +51,11 @@ def feature_time(t: np.ndarray, v: np.ndarray) -> float:
     return hi * dt / CHORD
 
 
-def step_of(feature: float, delay: float = math.inf, line: float = math.inf) -> float:
+def step_of(feature: float, delay: float = math.inf) -> float:
     """The largest time step for a run whose fastest feature takes feature
-    seconds, whose shortest delay is delay and whose shortest line delays by
-    line, rounded down to two significant digits (deck texts, and so the
-    cache, stay the same from run to run)."""
-    h = min(feature / STEP_POINTS, delay / DELAY_POINTS, line / LINE_POINTS)
+    seconds and whose delay is delay, rounded down to two significant digits
+    (deck texts, and so the cache, stay the same from run to run)."""
+    h = min(feature / STEP_POINTS, delay / DELAY_POINTS)
     h = min(max(h, STEP_MIN), STEP_MAX)
     e = 10.0 ** (math.floor(math.log10(h)) - 1)
     return math.floor(h / e * (1 + 1e-12)) * e

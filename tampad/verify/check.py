@@ -7,7 +7,6 @@ voltages the tables never sampled, driver high, low and disabled.
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -548,9 +547,9 @@ class Probe:
 
 def load_steps(probes: list[Probe]) -> list[float | ngspice.SimulationError]:
     """Each load's largest time step from its model's own playback (one batch):
-    from the fastest feature and the shortest delay of any probe of the load,
-    and its shortest line (tampad.characterise.steps); a run that fails stands
-    in its place."""
+    from the fastest feature of any probe of the load (tampad.characterise.
+    steps; at the load decks' reltol the delay needs no term of its own); a
+    run that fails stands in its place."""
     out = []
     for pr, r in zip(probes, ngspice.run_many([p.deck() for p in probes],
                                               keep_going=True)):
@@ -558,27 +557,10 @@ def load_steps(probes: list[Probe]) -> list[float | ngspice.SimulationError]:
             out.append(r)
             continue
         d = r.data["load.txt"]
-        t_r, t_f, _ = times(windows.window(pattern_estimate(
-            pr.f, column(pr.f, pr.cond), pr.c_load), 0))
-        feature, delay = math.inf, math.inf
-        for p in pr.ld.probes:
-            v = d[f"v({p.node})".lower()]
-            m = {k: r.measures[f"{p.tag}_{k}"] for k in ("v0", "dh", "dl")}
-            feature = min(feature, steps.feature_time(d["time"], v))
-            delay = min(delay, _crossing(d["time"], v, t_r, (m["v0"] + m["dh"]) / 2) - t_r,
-                        _crossing(d["time"], v, t_f, (m["dh"] + m["dl"]) / 2) - t_f)
-        out.append(steps.step_of(feature, delay, min(pr.ld.line_delays, default=math.inf)))
+        feature = min(steps.feature_time(d["time"], d[f"v({p.node})".lower()])
+                      for p in pr.ld.probes)
+        out.append(steps.step_of(feature))
     return out
-
-
-def _crossing(t: np.ndarray, v: np.ndarray, after: float, level: float) -> float:
-    """The first time after after at which v crosses level (inf: never)."""
-    k = np.flatnonzero(t >= after)
-    if not len(k):
-        return math.inf
-    s = np.sign(v[k] - level)
-    j = np.flatnonzero(s[1:] != s[0])
-    return float(t[k[j[0] + 1]]) if len(j) else math.inf
 
 
 @dataclass

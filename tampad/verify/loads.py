@@ -49,40 +49,12 @@ class Load:
         return _T_LINE.sub(lambda m: m.group(0) if _REL.search(m.group(0))
                            else f"{m.group(0)} rel={TRA_REL:g}", self.text)
 
-    @property
-    def line_delays(self) -> list[float]:
-        """The delay of each lossless line (T element): TD, or NL / F."""
-        out = []
-        for m in _T_LINE.finditer(self.text):
-            line = m.group(0)
-            td, f, nl = (_param(k, line) for k in ("td", "f", "nl"))
-            if td is None and f is None:
-                raise LoadError(f"{self.name}: a line without TD or F: '{line.strip()}'")
-            out.append(td if td is not None else (0.25 if nl is None else nl) / f)
-        return out
-
 
 # ngspice's lossless line (TRA): relative change of the input slope above which
 # it sets a breakpoint one delay later (default 1); see Load.deck_text
 TRA_REL = 10.0
 _T_LINE = re.compile(r"^[ \t]*t\S*[^\n]*$", re.I | re.M)
 _REL = re.compile(r"\brel\s*=", re.I)
-
-
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-          "meg": 1e6, "g": 1e9, "t": 1e12}
-_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.I)
-
-
-def _param(key: str, line: str) -> float | None:
-    """A SPICE parameter key=value of a line (with its scale suffix), or None."""
-    m = re.search(rf"\b{key}\s*=\s*(\S+)", line, re.I)
-    if m is None:
-        return None
-    n = _NUMBER.match(m.group(1))
-    if n is None:
-        raise LoadError(f"'{key}={m.group(1)}' is not a number")
-    return float(n.group(1)) * _SCALE.get((n.group(2) or "").lower(), 1.0)
 
 
 _SUB = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)

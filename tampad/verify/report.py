@@ -407,6 +407,14 @@ def render(data: dict) -> str:
               f"{data.get('jobs', '?')} workers. CI's budget: at most "
               f"{CI_NGSPICE_RUNS} fresh runs a session ({CI_MINUTES} minutes on "
               f"{CI_CORES} cores, planned by count).", ""]
+    own = data.get("python_cpu")
+    if own:
+        L += ["The test process's own CPU (Python, not ngspice) per test file, "
+              "the session's fixtures counted where a test first asks for them:", ""]
+        for f, c in sorted(own.items(), key=lambda kv: -kv[1]):
+            if c >= 1:
+                L.append(f"- {f}: {c:.0f} s")
+        L.append("")
     if pb:
         L += ["## Every playback, I-V and threshold row", ""]
         for (pad, v, corner), rows in sorted(pb.items(), key=lambda kv: _key(kv[0])):

@@ -16,7 +16,12 @@ Xload pad iovdd load
 * trtol=1 (default 7): a tighter truncation-error estimate; with the default
 * the slow 4 mA pad stopped at 'Timestep too small' where c2p starts its edge
 * after a long steady state (cap_2p, min corner, 3.0 V, 125 C).
-.option reltol=1e-3 abstol=1e-12 method=gear trtol=1
+* reltol 1e-5 (ngspice's default is 1e-3): the truncation-error control then
+* keeps the delay through the level shifter and pre-driver, which no probe
+* sees, within 1 ps at a step set by the probes' own edges (the 4 mA pad at
+* 1.8 V, min, into 1 pF: 4577.3 ps at 6 ps, 4578.1 at 100 ps; at 1e-3, 4573.1
+* and 4582.1)
+.option reltol=1e-5 abstol=1e-12 method=gear trtol=1
 * the largest step: the fastest feature of this pad into this load over a count
 .tran {{ tstep }} {{ tstop }} 0 {{ maxstep }}
 .control

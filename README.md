@@ -538,38 +538,43 @@ its deck named.
 ### Time steps by count
 
 Every transient's largest time step follows the edge it measures (issue 27):
-the shortest of its fastest feature over 64 points, its shortest delay from
-c2p over 160 points, and the delay of its load's shortest line over 100
-points, within 1–200 ps (`tampad.characterise.steps`; the counts in
-`tampad/spec.py`'s second part). A probe's feature time is its swing over its
-steepest slope, taken as the shortest time in which it moves a tenth of its
-swing (an RC edge's tau, a ramp's 0–100 % time); a glitch of a few mV at a
-breakpoint does not count. The delay term is there because the delay runs
-through the level shifter and pre-driver, whose edges no probe sees (the
-4 mA pad at 1.8 V, min, into 1 pF: a 3.3 ns feature, but its 4.6 ns delay
-was 8 ps late at a 52 ps step and within 2 ps from 26 ps down); the line
-term because a staircase's crossings ride on its steps' ripple.
+its fastest feature over 64 points, and for a waveform also its delay from
+c2p over 160 points, within 1–200 ps (`tampad.characterise.steps`; the counts
+in `tampad/spec.py`'s second part). A probe's feature time is its swing over
+its steepest slope, taken as the shortest time in which it moves a tenth of
+its swing (an RC edge's tau, a ramp's 0–100 % time); a glitch of a few mV at
+a breakpoint does not count. Both kinds of transient run at `reltol=1e-5`
+(ngspice's default is 1e-3): at 1e-3 the truncation-error control, not the
+step, set how far a figure lay from its converged value. The 4 mA pad at
+1.8 V, min, into 1 pF: its 4.6 ns delay (through the level shifter and
+pre-driver, whose edges no probe sees) read 4573.1 ps at a 6 ps step and
+4582.1 ps at 100 ps with 1e-3, 4577.3 and 4578.1 ps with 1e-5; the 30 mA pad's
+rising waveform at 2.97 V, 125 °C into 50 Ω crossed 50 % 3 ps early at a
+10 ps step with 1e-3, 0.4 ps with 1e-5; the 4 mA pad's staircase on a 65 Ω,
+1 ns line at 3.3 V max moved 7 ps of its 8 ns slew between 20 and 5 ps with
+1e-3, 2.7 ps between 40 and 10 ps with 1e-5. Each step costs about the same
+at either reltol. The waveforms keep the delay term because their 50 % points
+must lie within 1 ps of the independent bench below.
 
 - *Load decks* (the check, the own-fixture replay, the kit reference) take
-  the feature and the delay from the chosen variant's own playback into the
-  same load, run once at 5 ps in the first window (the B-source model costs
-  a few % of the transistor pad); the transistor pad and every model then
-  run at that step.
-- *Waveform decks* take them from the waveform's own probe run (above), and
-  run at `reltol=1e-5`: at 1e-3 the truncation-error control let the 30 mA
-  pad's 50 % point (2.97 V, 125 °C, rising into 50 Ω) lie 3 ps early at a
-  10 ps step, against 0.4 ps at 1e-5 in as many steps.
+  the feature from the chosen variant's own playback into the same load, run
+  once at 5 ps in the first window (the B-source model costs a few % of the
+  transistor pad); the transistor pad and every model then run at that step.
+- *Waveform decks* take the feature and the delay from the waveform's own
+  probe run (above).
 
 **The step study** (`studies/step_study.py`, `reports/step_study.md`) chose
-the counts on 18 cases (every driver at 3.3 V max and 1.8 V min, into 1 pF,
+the count on 18 cases (every driver at 3.3 V max and 1.8 V min, into 1 pF,
 a 65 Ω 1 ns line and 47 pF): each case's decks at the chosen step against the
 same decks 4 times finer, every figure (the transistor pad's and the model's
-delays and 20–80 % slews, and the row's error) within max(0.2 ps, 0.1 %): 18
-of 18; at twice the step against its own 4 times finer step, 5 of 18 leave
-it. `tests/test_steps.py` holds a fixed sample of it on the session's own
-files (the I/O pad's fastest edges, the Output pad's staircase and its
-slowest edges; the Input pad has no transient): within at the chosen step,
-out somewhere at twice it.
+delays and 20–80 % slews, and the row's error) within max(0.2 ps, 0.1 %); at
+twice the step against its own 4 times finer step some leave it (the 16 mA
+pad's 20–80 % rising slew into 1 pF, about 200 ps, whose bound is the 0.2 ps
+floor). The report gives each case's worst figure in units of its bound.
+`tests/test_steps.py` holds a fixed sample of it on the session's own files
+(the I/O pad's fastest edges, the Output pads' staircase on a line and their
+slowest edges, the 16 mA pad into 1 pF; the Input pad has no transient):
+within at the chosen step, out somewhere at twice it.
 
 **The independent waveform bench** (`tampad/verify/wave_reference.py`): a
 deck of its own, which includes no characterisation template, builds the pad
@@ -625,10 +630,9 @@ its own: with the default, a line carrying DC sets breakpoints on numerical
 noise in the steady state, each forces a tiny step, the noise over that step
 sets the next, and the run stops at "Timestep too small". That stopped the
 16 mA and 30 mA pads into line50_5p and line50_split100 at the max corner,
-the 30 mA pad into line50_split100 at typ 2.8 V and several study loads. A
-load deck with a line steps at most a hundredth of the line's delay (above),
-which resolves each edge without those breakpoints (measured at the fixed
-10 ps step before issue 27): `rel=10`, `abs=1e9` and `abs=1e12` give the same delays and
+the 30 mA pad into line50_split100 at typ 2.8 V and several study loads. The
+time step of every load deck (by count, above) resolves each edge without
+those breakpoints (measured at the fixed 10 ps step before issue 27): `rel=10`, `abs=1e9` and `abs=1e12` give the same delays and
 slews to seven digits, within 0.1 % of a default run that finishes, and
 each such deck runs about three times faster. The decks show the setting on
 the line. Load decks also set `trtol=1` (ngspice's default is 7): a seven
