@@ -210,7 +210,7 @@ SETTLE_TAUS = 7.0
 # the level shifters' and pre-driver's delay is in no table (every pad settles
 # within it into every fixture at 2.5 to 3.3 V).  A waveform runs in it once at
 # WAVE_PROBE_STEP; its own run then takes the step its edge asks for
-# (STEP_POINTS, DELAY_POINTS) in WAVE_MARGIN times the time it took to come
+# (STEP_POINTS, WAVE_STEP_MAX) in WAVE_MARGIN times the time it took to come
 # within WAVE_SETTLED of its DC level there.
 WAVE_WINDOW_MIN = 12e-9
 WAVE_PROBE_STEP = 40e-12
@@ -225,22 +225,23 @@ WAVE_MARGIN = 1.5
 HALF_AFTER_WAVE = 3e-9
 
 # --- time steps by count (issue 27) ------------------------------------------------------
-# A transient's largest time step is the shorter of its fastest feature over
-# STEP_POINTS points (the feature time of a probe is its swing over its
-# steepest slope: an RC edge's tau, a ramp's 0-100 % time) and, for a
-# waveform, its delay from c2p over DELAY_POINTS (its 50 % point must lie
-# within 1 ps of the independent 2 ps bench, WAVE_REF_T50: the 30 mA pad's
-# rising edge at 2.97 V, 125 C, into 50 Ohm lay 0.9 ps early at 40 ps, 0.4 ps
-# at 17 ps).  The step study (reports/step_study.md) chose the count: the
-# figures each load deck feeds lie within max(0.2 ps, 0.1 %) of the same deck
-# at a 4x finer step, and at half the count they do not everywhere.  (At the
-# decks' reltol of 1e-5 a staircase on a line needs no finer step: the 4 mA
-# pad at 3.3 V, max, into 65 Ohm, 1 ns moved 2.7 ps of an 8 ns slew between
-# 40 and 10 ps; at reltol 1e-3 it moved 7 ps between 20 and 5 ps.)
+# A transient's largest time step is its fastest feature over STEP_POINTS
+# points (the feature time of a probe is its swing over its steepest slope: an
+# RC edge's tau, a ramp's 0-100 % time).  The step study (reports/step_study.md)
+# chose the count: the figures each load deck feeds lie within max(0.2 ps,
+# 0.1 %) of the same deck at a 4x finer step, and at half the count they do not
+# everywhere.  (At the decks' reltol of 1e-5 a staircase on a line needs no
+# finer step: the 4 mA pad at 3.3 V, max, into 65 Ohm, 1 ns moved 2.7 ps of an
+# 8 ns slew between 40 and 10 ps; at reltol 1e-3 it moved 7 ps between 20 and
+# 5 ps.)
 STEP_POINTS = 64
-DELAY_POINTS = 160
-# The step never falls below STEP_MIN nor rises above STEP_MAX.
+# The step never falls below STEP_MIN nor rises above STEP_MAX, a waveform's
+# above WAVE_STEP_MAX: its 50 % point must lie within 1 ps of the independent
+# 2 ps bench (WAVE_REF_T50), an absolute bound (the 16 mA pad's rising edge at
+# 1.62 V, 125 C, into 50 Ohm: 4069.24 ps at 30 ps, 4068.56 at 10 ps, 4068.90 at
+# 1 ps, against the bench's 4068.25 to 4068.37 at reltol 1e-4 to 1e-6).
 STEP_MIN, STEP_MAX = 1e-12, 200e-12
+WAVE_STEP_MAX = 10e-12
 # The check's feature times come from the chosen variant's own playback into the
 # load, run once at this step (the B-source model costs a few % of the pad).
 PROBE_STEP = 5e-12

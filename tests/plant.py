@@ -107,9 +107,14 @@ def _retimed(f: ibis.IbisFile, edges: tuple[str, ...], new_time) -> ibis.IbisFil
             t2 = new_time(w.table.x, w.table.typ)
             keep = t2 > 0
             x = np.concatenate(([0.0], t2[keep]))
-            w.table = ibis.Table(x, {
+            # the file prints 6 digits: points a shift brings within one
+            # printed time of each other (ngspice's first steps after the c2p
+            # edge are fs apart) keep the first
+            printed = np.array([float(f"{t:.5E}") for t in x])
+            own = np.concatenate(([True], np.diff(printed) > 0))
+            w.table = ibis.Table(x[own], {
                 c: None if v is None else
-                np.concatenate(([float(np.interp(0.0, t2, v))], v[keep]))
+                np.concatenate(([float(np.interp(0.0, t2, v))], v[keep]))[own]
                 for c, v in w.table.cols.items()})
     return _reread(g)
 

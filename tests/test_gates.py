@@ -8,6 +8,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
+from tampad import spec
 from tampad.characterise import drive, measure, ngspice, steps, windows
 from tampad.kits import kit
 from tampad.models import ibis, merge, playback, tables
@@ -237,26 +238,23 @@ def test_pattern_half_period_estimate(r_on, t_end, c_load, want):
     assert check.pattern_estimate(f, "typ", c_load) == pytest.approx(want, rel=1e-9)
 
 
-# --- time steps by count: the fastest feature over 32 points (a waveform: and its
-# delay over 160), 1 to 200 ps --------------------------------------------------------
+# --- time steps by count: the fastest feature over 64 points, 1 to 200 ps (a
+# waveform: to 10 ps) -------------------------------------------------------------------
 
 @pytest.mark.parametrize("feature,want", [
-    (320e-12, 10e-12), (3.2e-9, 100e-12),               # 32 points
-    (32e-12, 1e-12), (31e-12, 1e-12), (1e-13, 1e-12),    # the floor
-    (6.4e-9, 200e-12), (6.5e-9, 200e-12), (1.0, 200e-12),  # the ceiling
-    (0.5e-9, 15e-12),                                    # 15.625 ps, two digits, down
+    (640e-12, 10e-12), (6.4e-9, 100e-12),               # 64 points
+    (64e-12, 1e-12), (63e-12, 1e-12), (1e-13, 1e-12),    # the floor
+    (12.8e-9, 200e-12), (12.9e-9, 200e-12), (1.0, 200e-12),  # the ceiling
+    (1e-9, 15e-12),                                      # 15.625 ps, two digits, down
 ])
 def test_step_rule(feature, want):
     assert steps.step_of(feature) == pytest.approx(want, rel=1e-12)
 
 
-@pytest.mark.parametrize("feature,delay,want", [
-    (1.0, 1.6e-9, 10e-12), (320e-12, 1.6e-9, 10e-12),    # the delay over 160 points
-    (160e-12, 1.6e-9, 5e-12), (1.0, 0.8e-9, 5e-12),      # the shorter one sets it
-    (1.0, 1e-10, 1e-12), (1.0, 1.0, 200e-12),            # the floor and the ceiling
-])
-def test_step_rule_with_a_delay(feature, delay, want):
-    assert steps.step_of(feature, delay) == pytest.approx(want, rel=1e-12)
+@pytest.mark.parametrize("feature,want", [
+    (320e-12, 5e-12), (640e-12, 10e-12), (650e-12, 10e-12), (1.0, 10e-12)])
+def test_a_waveforms_step_stops_at_10_ps(feature, want):
+    assert steps.step_of(feature, spec.WAVE_STEP_MAX) == pytest.approx(want, rel=1e-12)
 
 
 def _wave_result(t, v, v_dc):
@@ -268,7 +266,7 @@ def _wave_result(t, v, v_dc):
 def test_waveform_probe_sets_step_and_window():
     """A 1 V RC edge (tau 1 ns) 1 ns after the c2p edge: within 0.2 % of its
     level ln(500) tau after it starts; its own window 1.5 times that; its step
-    its 50 % point over 160 (1.69 ns: 10.6 ps) or tau over 32 (31 ps)."""
+    tau over 64 (15.6 ps), at most 10 ps."""
     t = np.linspace(0, 20e-9, 20001)
     v = np.where(t < 1e-9, 0.0, 1 - np.exp(-(t - 1e-9) / 1e-9))
     pr = measure.wave_probe("rising", measure.Fixture(50.0, 0.0),

@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from ..kits import kit
-from ..spec import (DELAY_LEVEL, IOVDD_TYP, IV_STEP, IV_SWEEP, R_FIXTURE, SETTLE_TAUS,
-                    SUPPLY_TOL, SUPPLY_TOL_MAX, TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP,
-                    WAVE_MARGIN, WAVE_PROBE_STEP, WAVE_SETTLED, WAVE_WINDOW_MIN)
+from ..spec import (IOVDD_TYP, IV_STEP, IV_SWEEP, R_FIXTURE, SETTLE_TAUS, SUPPLY_TOL,
+                    SUPPLY_TOL_MAX, TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP, WAVE_MARGIN,
+                    WAVE_PROBE_STEP, WAVE_SETTLED, WAVE_STEP_MAX, WAVE_WINDOW_MIN)
 from . import decks, ngspice, steps, windows
 
 # On-resistance: the driver's voltage drop over its current this far from its rail.
@@ -259,18 +259,16 @@ class WaveProbe:
 
 
 def wave_probe(edge: str, fix: Fixture, r: ngspice.Result, window: float) -> WaveProbe:
-    """The step from the edge's fastest feature and its delay (the 50 % point
-    from the c2p edge; tampad.characterise.steps); the window WAVE_MARGIN times
-    where it comes within WAVE_SETTLED of its DC level, or twice the probe's
-    window where it never did."""
+    """The step from the edge's fastest feature (tampad.characterise.steps; at
+    most WAVE_STEP_MAX); the window WAVE_MARGIN times where it comes within
+    WAVE_SETTLED of its DC level, or twice the probe's window where it never
+    did."""
     wf = waveform(edge, fix, r)
     v_dc = r.measures["pad_dc"]
     swing = abs(v_dc - wf.v[0])
     if swing <= 0:
         raise ngspice.SimulationError(f"deck '{r.name}': the pad does not move")
-    frac = (wf.v - wf.v[0]) / (v_dc - wf.v[0])
-    t50 = wf.t[int(np.argmax(frac >= DELAY_LEVEL))]
-    step = steps.step_of(steps.feature_time(wf.t, wf.v), t50)
+    step = steps.step_of(steps.feature_time(wf.t, wf.v), WAVE_STEP_MAX)
     off = np.flatnonzero(np.abs(wf.v - v_dc) > WAVE_SETTLED * swing)
     if len(off) and off[-1] == len(wf.t) - 1:
         return WaveProbe(step, 2 * window)

@@ -1,7 +1,7 @@
 """Time steps by count: a transient's largest step follows the edge it measures.
 
-The step is the shorter of the run's fastest feature over spec.STEP_POINTS
-points and (a waveform's) delay over DELAY_POINTS, within STEP_MIN..STEP_MAX.  A probe's feature time is its swing over its steepest
+The step is the run's fastest feature over spec.STEP_POINTS points, within
+STEP_MIN and a ceiling (STEP_MAX; a waveform's WAVE_STEP_MAX).  A probe's feature time is its swing over its steepest
 slope, taken as the shortest time in which it moves a tenth of its swing (so a
 glitch of a few mV at a breakpoint does not count as an edge): tau for an RC
 edge, the 0-100 % time for a ramp.  The count comes from the step study
@@ -13,7 +13,7 @@ import math
 
 import numpy as np
 
-from ..spec import DELAY_POINTS, STEP_MAX, STEP_MIN, STEP_POINTS
+from ..spec import STEP_MAX, STEP_MIN, STEP_POINTS
 
 # The part of its swing over which a probe's steepest slope is measured.
 CHORD = 0.1
@@ -51,11 +51,10 @@ def feature_time(t: np.ndarray, v: np.ndarray) -> float:
     return hi * dt / CHORD
 
 
-def step_of(feature: float, delay: float = math.inf) -> float:
+def step_of(feature: float, ceiling: float = STEP_MAX) -> float:
     """The largest time step for a run whose fastest feature takes feature
-    seconds and whose delay is delay, rounded down to two significant digits
-    (deck texts, and so the cache, stay the same from run to run)."""
-    h = min(feature / STEP_POINTS, delay / DELAY_POINTS)
-    h = min(max(h, STEP_MIN), STEP_MAX)
+    seconds, at most ceiling, rounded down to two significant digits (deck
+    texts, and so the cache, stay the same from run to run)."""
+    h = min(max(feature / STEP_POINTS, STEP_MIN), ceiling)
     e = 10.0 ** (math.floor(math.log10(h)) - 1)
     return math.floor(h / e * (1 + 1e-12)) * e

@@ -7,9 +7,9 @@ from pathlib import Path
 from .. import __version__
 from ..characterise import decks, drive, measure
 from ..kits import kit
-from ..spec import (BENCH_ABS, BENCH_REL, DELAY_LEVEL, DELAY_POINTS, IV_SWEEP, K_BOUNDS,
-                    R_FIXTURE, SETTLE_TAUS, STEP_POINTS, WAVE_MARGIN, WAVE_PROBE_STEP,
-                    WAVE_SETTLED, WAVE_WINDOW_MIN, WINDOW_EXTENSIONS)
+from ..spec import (BENCH_ABS, BENCH_REL, DELAY_LEVEL, IV_SWEEP, K_BOUNDS, R_FIXTURE,
+                    SETTLE_TAUS, STEP_POINTS, WAVE_MARGIN, WAVE_PROBE_STEP, WAVE_SETTLED,
+                    WAVE_STEP_MAX, WAVE_WINDOW_MIN, WINDOW_EXTENSIONS)
 from . import ibis, playback, quality, tables, variants
 
 
@@ -78,10 +78,10 @@ WINDOWS = """\
 Windows and steps: each waveform first runs at a {probe:g} ps step in a window \
 of {wmin:g} ns or {taus:g} time constants of the pad's on-resistance into \
 C_comp and the fixture, if longer. Its own run then takes as its largest step \
-its fastest feature over {points} points or its delay over {dpoints}, and a \
-window {margin:g} times the time it took there to come within {settled:g} % of \
-its swing from its DC level, doubled until it ends there and its last 10 % \
-moves less than that, at most {n} times. At this corner {extended}.
+its fastest feature over {points} points, at most {hmax:g} ps, and a window \
+{margin:g} times the time it took there to come within {settled:g} % of its \
+swing from its DC level, doubled until it ends there and its last 10 % moves \
+less than that, at most {n} times. At this corner {extended}.
 """
 
 TAIL = """\
@@ -141,7 +141,8 @@ def notes(ch: measure.Characterisation) -> str:
         d = drive.from_sweeps(ch)
         text += DRIVE.format(drive=d.text(), source=d.source, sink=d.sink)
         text += WINDOWS.format(probe=WAVE_PROBE_STEP * 1e12, wmin=WAVE_WINDOW_MIN * 1e9,
-                               taus=SETTLE_TAUS, points=STEP_POINTS, dpoints=DELAY_POINTS,
+                               taus=SETTLE_TAUS, points=STEP_POINTS,
+                               hmax=WAVE_STEP_MAX * 1e12,
                                margin=WAVE_MARGIN, settled=100 * WAVE_SETTLED,
                                n=WINDOW_EXTENSIONS, extended=_extended(ch))
     if pad.receive:

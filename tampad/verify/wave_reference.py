@@ -44,7 +44,9 @@ def deck(cond: measure.Conditions, edge: str, r_fix: float, v_fix: float,
         vdd=cond.vdd, iovdd=cond.iovdd, v_from=lo, v_to=hi, t_start=T_START,
         ramp=RAMP, enable="c2p_en" in p.ports, nodes=" ".join(names[n] for n in p.ports),
         cell=p.name, subtie=p.receive, r=r_fix, v_fix=v_fix, step=WAVE_REF_STEP,
-        tstop=f"{T_START + RAMP / 2 + 2 * length:.6g}", v_mid=cond.vdd * DELAY_LEVEL,
+        tstop=f"{T_START + RAMP / 2 + 2 * length:.6g}",
+        # read a little before the end, which the last step may land a hair short of
+        t_end=f"{T_START + RAMP / 2 + 2 * length - 0.1e-9:.6g}", v_mid=cond.vdd * DELAY_LEVEL,
         sense="rise" if edge == "rising" else "fall")
     return ngspice.Deck(name, text, measures=("t50",))
 

@@ -2,7 +2,7 @@
 * An independent bench for a waveform's 50 % point: the kit's pad cell set up
 * here from the kit's own files (no characterisation template is included),
 * c2p a PULSE with {{ ramp }} s edges, a fixed {{ step }} s step.  The 50 % level
-* lies between the pad's level before the edge and its level at the end of a
+* lies between the pad's level before the edge and its level near the end of a
 * window twice the waveform's length.
 .lib cornerMOShv.lib {{ mos }}
 .lib cornerMOSlv.lib {{ mos }}
@@ -28,7 +28,7 @@ Vfar far 0 {{ v_fix }}
 .control
 run
 meas tran v_start find v(pad) at={{ t_start }}
-meas tran v_end find v(pad) at={{ tstop }}
+meas tran v_end find v(pad) at={{ t_end }}
 let half = (v_start + v_end) / 2
 meas tran t50 trig v(in) val={{ v_mid }} {{ sense }}=1 targ v(pad) val=$&half cross=1
 quit

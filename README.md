@@ -538,12 +538,12 @@ its deck named.
 ### Time steps by count
 
 Every transient's largest time step follows the edge it measures (issue 27):
-its fastest feature over 64 points, and for a waveform also its delay from
-c2p over 160 points, within 1–200 ps (`tampad.characterise.steps`; the counts
-in `tampad/spec.py`'s second part). A probe's feature time is its swing over
-its steepest slope, taken as the shortest time in which it moves a tenth of
-its swing (an RC edge's tau, a ramp's 0–100 % time); a glitch of a few mV at
-a breakpoint does not count. Both kinds of transient run at `reltol=1e-5`
+its fastest feature over 64 points, within 1–200 ps, and a waveform's at most
+10 ps (`tampad.characterise.steps`; the count and the ceilings in
+`tampad/spec.py`'s second part). A probe's feature time is its swing over its
+steepest slope, taken as the shortest time in which it moves a tenth of its
+swing (an RC edge's tau, a ramp's 0–100 % time); a glitch of a few mV at a
+breakpoint does not count. Both kinds of transient run at `reltol=1e-5`
 (ngspice's default is 1e-3): at 1e-3 the truncation-error control, not the
 step, set how far a figure lay from its converged value. The 4 mA pad at
 1.8 V, min, into 1 pF: its 4.6 ns delay (through the level shifter and
@@ -553,15 +553,17 @@ rising waveform at 2.97 V, 125 °C into 50 Ω crossed 50 % 3 ps early at a
 10 ps step with 1e-3, 0.4 ps with 1e-5; the 4 mA pad's staircase on a 65 Ω,
 1 ns line at 3.3 V max moved 7 ps of its 8 ns slew between 20 and 5 ps with
 1e-3, 2.7 ps between 40 and 10 ps with 1e-5. Each step costs about the same
-at either reltol. The waveforms keep the delay term because their 50 % points
-must lie within 1 ps of the independent bench below.
+at either reltol. A waveform's 10 ps ceiling is there because its 50 % point
+must lie within 1 ps of the independent bench below, an absolute bound: the
+16 mA pad's rising edge at 1.62 V, 125 °C into 50 Ω read 4069.24 ps at 30 ps
+and 4068.56 ps at 10 ps against the bench's 4068.25–4068.37 ps.
 
 - *Load decks* (the check, the own-fixture replay, the kit reference) take
   the feature from the chosen variant's own playback into the same load, run
   once at 5 ps in the first window (the B-source model costs a few % of the
   transistor pad); the transistor pad and every model then run at that step.
-- *Waveform decks* take the feature and the delay from the waveform's own
-  probe run (above).
+- *Waveform decks* take the feature from the waveform's own probe run
+  (above).
 
 **The step study** (`studies/step_study.py`, `reports/step_study.md`) chose
 the count on 18 cases (every driver at 3.3 V max and 1.8 V min, into 1 pF,

@@ -4,9 +4,7 @@ Written by the test run of 2026-12-17, ngspice-45 : Circuit level simulation pro
 
 ## Cost
 
-ngspice: 1512 fresh runs in all processes; in the test process 1512 (1513 cache hits within the run), 1178 CPU s, 1180 s summed wall time; test session 546 s wall on 3 workers. CI's budget: at most 5600 fresh runs a session (60 minutes on 2 cores, planned by count).
+ngspice: 8 fresh runs in all processes; in the test process 8 (4 cache hits within the run), 0 CPU s, 0 s summed wall time; test session 1 s wall on 7 workers. CI's budget: at most 5600 fresh runs a session (60 minutes on 2 cores, planned by count).
 
 The test process's own CPU (Python, not ngspice) per test file, the session's fixtures counted where a test first asks for them:
 
-- tests/test_ngspice.py: 135 s
-- tests/test_merge.py: 4 s
