@@ -236,12 +236,14 @@ HALF_AFTER_WAVE = 3e-9
 # 5 ps.)
 STEP_POINTS = 64
 # The step never falls below STEP_MIN nor rises above STEP_MAX, a waveform's
-# above WAVE_STEP_MAX: its 50 % point must lie within 1 ps of the independent
-# 2 ps bench (WAVE_REF_T50), an absolute bound (the 16 mA pad's rising edge at
-# 1.62 V, 125 C, into 50 Ohm: 4069.24 ps at 30 ps, 4068.56 at 10 ps, 4068.90 at
-# 1 ps, against the bench's 4068.25 to 4068.37 at reltol 1e-4 to 1e-6).
+# above WAVE_STEP_MAX: a table's 50 % point must lie within 1 ps of the
+# independent 2 ps bench (WAVE_REF_T50), an absolute bound, and the Ku/Kd solve
+# reads the tables' fine shape (the 16 mA pad's light falling pair at 1.8 V sits
+# near the Ku/Kd bound: Kd 1.2504 in the merged min column from 10 ps tables,
+# so the edge fell back to the standard pair; 1.2331 from 5 ps tables).  At
+# 5 ps the 4 and 16 mA pads at 1.8 V lie within 0.28 ps of the bench.
 STEP_MIN, STEP_MAX = 1e-12, 200e-12
-WAVE_STEP_MAX = 10e-12
+WAVE_STEP_MAX = 5e-12
 # The check's feature times come from the chosen variant's own playback into the
 # load, run once at this step (the B-source model costs a few % of the pad).
 PROBE_STEP = 5e-12

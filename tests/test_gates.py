@@ -239,7 +239,7 @@ def test_pattern_half_period_estimate(r_on, t_end, c_load, want):
 
 
 # --- time steps by count: the fastest feature over 64 points, 1 to 200 ps (a
-# waveform: to 10 ps) -------------------------------------------------------------------
+# waveform: to 5 ps) --------------------------------------------------------------------
 
 @pytest.mark.parametrize("feature,want", [
     (640e-12, 10e-12), (6.4e-9, 100e-12),               # 64 points
@@ -248,13 +248,13 @@ def test_pattern_half_period_estimate(r_on, t_end, c_load, want):
     (1e-9, 15e-12),                                      # 15.625 ps, two digits, down
 ])
 def test_step_rule(feature, want):
-    assert steps.step_of(feature) == pytest.approx(want, rel=1e-12)
+    assert steps.step_of(feature) == pytest.approx(want, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("feature,want", [
-    (320e-12, 5e-12), (640e-12, 10e-12), (650e-12, 10e-12), (1.0, 10e-12)])
-def test_a_waveforms_step_stops_at_10_ps(feature, want):
-    assert steps.step_of(feature, spec.WAVE_STEP_MAX) == pytest.approx(want, rel=1e-12)
+    (160e-12, 2.5e-12), (320e-12, 5e-12), (330e-12, 5e-12), (1.0, 5e-12)])
+def test_a_waveforms_step_stops_at_5_ps(feature, want):
+    assert steps.step_of(feature, spec.WAVE_STEP_MAX) == pytest.approx(want, rel=1e-12, abs=0)
 
 
 def _wave_result(t, v, v_dc):
@@ -266,18 +266,19 @@ def _wave_result(t, v, v_dc):
 def test_waveform_probe_sets_step_and_window():
     """A 1 V RC edge (tau 1 ns) 1 ns after the c2p edge: within 0.2 % of its
     level ln(500) tau after it starts; its own window 1.5 times that; its step
-    tau over 64 (15.6 ps), at most 10 ps."""
+    tau over 64 (15.6 ps), at most 5 ps."""
     t = np.linspace(0, 20e-9, 20001)
     v = np.where(t < 1e-9, 0.0, 1 - np.exp(-(t - 1e-9) / 1e-9))
     pr = measure.wave_probe("rising", measure.Fixture(50.0, 0.0),
                             _wave_result(t, v, 1.0), 20e-9)
-    assert pr.estimate == pytest.approx(1.5 * (1e-9 + np.log(500) * 1e-9), rel=1e-3)
-    assert pr.step == pytest.approx(10e-12, rel=1e-12)
+    assert pr.estimate == pytest.approx(1.5 * (1e-9 + np.log(500) * 1e-9), rel=1e-3,
+                                        abs=0)
+    assert pr.step == pytest.approx(5e-12, rel=1e-12, abs=0)
     # not settled in the probe's window: twice that window
     short = t < 5e-9
     pr = measure.wave_probe("rising", measure.Fixture(50.0, 0.0),
                             _wave_result(t[short], v[short], 1.0), 5e-9)
-    assert pr.estimate == pytest.approx(10e-9)
+    assert pr.estimate == pytest.approx(10e-9, abs=0)
 
 
 def test_the_waveform_probe_runs_at_40_ps():
@@ -294,12 +295,12 @@ def test_feature_time_of_an_rc_edge_a_ramp_and_a_glitch():
     rc = 1 - np.exp(-t / 1e-9)
     # (on this 1 ps grid the tenth takes 106 ps)
     assert steps.feature_time(t, rc) == pytest.approx(np.log(1 / 0.9) / 0.1 * 1e-9,
-                                                      rel=1e-2)
+                                                      rel=1e-2, abs=0)
     ramp = np.clip((t - 1e-9) / 2e-9, 0, 1)
-    assert steps.feature_time(t, ramp) == pytest.approx(2e-9, rel=1e-2)
+    assert steps.feature_time(t, ramp) == pytest.approx(2e-9, rel=1e-2, abs=0)
     spiked = ramp + np.where(np.abs(t - 5e-9) < 0.6e-12, 5e-3, 0.0)
     # (the spike shortens the ramp's tenth by at most its own 5 mV: 1 ps)
-    assert steps.feature_time(t, spiked) == pytest.approx(2e-9, rel=1e-2)
+    assert steps.feature_time(t, spiked) == pytest.approx(2e-9, rel=1e-2, abs=0)
     assert steps.feature_time(t, 0 * t) == np.inf
 
 

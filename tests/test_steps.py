@@ -30,7 +30,7 @@ SAMPLE = (("sg13g2_IOPadInOut30mA", 3.3, "max", "lumped_1p"),
 ])
 def test_step_bound_at_its_edges(x, moved, ok):
     assert convergence.Figure("f", x, x + moved, convergence.bound(x)).within == ok
-    assert convergence.finer(4e-12) == pytest.approx(1e-12, rel=1e-12)   # 4x finer
+    assert convergence.finer(4e-12) == pytest.approx(1e-12, rel=1e-12, abs=0)   # 4x finer
 
 
 @pytest.fixture(scope="module")

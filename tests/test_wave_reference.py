@@ -24,9 +24,9 @@ def test_the_reference_gate_at_its_edges(table, ref, ok):
 def test_table_t50_is_the_interpolated_crossing():
     t = np.array([0.0, 1e-9, 2e-9, 3e-9])
     assert wave_reference.table_t50(t, np.array([0.0, 0.0, 2.0, 2.0])) == \
-        pytest.approx(1.5e-9, rel=1e-12)
+        pytest.approx(1.5e-9, rel=1e-12, abs=0)
     assert wave_reference.table_t50(t, np.array([3.0, 3.0, 1.0, 1.0])) == \
-        pytest.approx(1.5e-9, rel=1e-12)
+        pytest.approx(1.5e-9, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("v", (1.8, 3.3))
