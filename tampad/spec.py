@@ -304,12 +304,14 @@ MAX_K_POINTS = 1000
 # --- CI ---------------------------------------------------------------------------------
 # CI ends within 60 minutes on 2 cores, planned by count (never a timed test):
 # a test session may make at most this many fresh ngspice runs, in any of its
-# processes.  Measured on 2 cores (CI=true, taskset), on the slower of the
-# machines seen so far, with issue 15's matrix (1.8 and 3.3 V in full, 2.5 V
-# sampled, make ibis at 2.2 V): 5079 fresh runs made a 3125 s session (0.62 s
-# a run, everything included; about 1000 of them are load-figure runs of a few
-# ms), so 5600 take about 57 minutes and the set-up fits the hour.
-CI_NGSPICE_RUNS = 5600
+# processes.  Issue 27 changed what a run costs: its sessions make many cheap
+# runs (each waveform's coarse probe, each load's model probe at 5 ps, the DC
+# levels) beside fewer, cheaper transistor runs.  Its 8-core session made
+# 8344 fresh runs with 4741 s of ngspice CPU in all processes (0.57 s a run);
+# before it, 5247 runs with 5466 s in the test process alone made a 2924 s
+# pytest session on 2 cores (CI=true, taskset): at that rate of CPU to wall,
+# 8344 runs take about 47 minutes on 2 cores and 10000 about 57.
+CI_NGSPICE_RUNS = 10000
 
 # --- IBIS Quality 3.0 (tampad lint) ---------------------------------------------------
 # The gates of the IBIS Quality Specification 3.0 checks that tampad lint

@@ -22,30 +22,39 @@ is tagged while a row remains.
 | id | what | measured | target | why |
 |---|---|---|---|---|
 | `lvs sg13g2_IOPadInOut30mA unmatched` | kit KLayout LVS (run_lvs.py --run_mode=deep) of the pad's GDS vs the kit's sg13g2_io.spi: unmatched nets + devices + pins | 217 | 0 | see (a); issue 21 |
-| `playback sg13g2_IOPadOut4mA iovdd=2.5 max line65_1n_2p rx delay rise` | 4 mA pad, max corner (2.75 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: rising delay, model vs transistor | -6.42 % | within 5 % | see (b); issue 19 |
-| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line50_series22_5p rx slew rise 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 22 Ohm series resistor and a 50 Ohm, 0.5 ns line with 5 pF, far end: rising 20-80 % slew | +6.43 % | within 5 % | see (b); issue 19 |
-| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line65_1n_2p rx slew fall 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: falling 20-80 % slew | -16.66 % | within 5 % | see (d); issue 19 |
-| `playback sg13g2_IOPadOut4mA iovdd=1.8 max line50_5p rx delay rise` | 4 mA pad, max corner (1.98 V, -40 C), into a 50 Ohm, 0.5 ns line with 5 pF, far end: rising delay | +5.51 % | within 5 % | see (b); issue 19 |
-| `playback sg13g2_IOPadInOut30mA iovdd=1.8 min pulldown1k_3p pad slew fall 20-80` | 30 mA InOut pad, min corner (1.62 V, 125 C), into 1 kOhm to ground with 3 pF (a study load, played in CI beside the matrix): falling slew, light variant | +5.97 % | within 5 % | see (e); issue 19 |
-| `playback sg13g2_IOPadOut30mA iovdd=1.8 pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, typ (1.8 V, 25 C), into 1 kOhm to ground with 3 pF (a study load, played in CI beside the matrix): falling slew, pulldown_weak variant | -5.26 % | within 5 % | see (e); issue 19 |
-| `playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad delay fall` | 30 mA Out pad, min corner (1.62 V, 125 C), the same load: falling delay, light variant | +5.14 % | within 5 % | see (e); issue 19 |
-| `playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, min corner (1.62 V, 125 C), the same load: falling slew, light variant | +6.30 % | within 5 % | see (e); issue 19 |
-| `playback sg13g2_IOPadOut30mA iovdd=2.5 min pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, min corner (2.25 V, 125 C), the same load: falling slew, pulldown_weak variant | -5.47 % | within 5 % | see (e); issue 19 |
-| `playback sg13g2_IOPadOut16mA iovdd=3.3 max r50gnd_2p pad slew fall 20-80` | 16 mA pad, max corner (3.63 V, -40 C), into 50 Ohm to ground with 2 pF: falling 20-80 % slew, std variant | +5.69 % | within 5 % | see (c) |
+| `playback sg13g2_IOPadOut4mA iovdd=2.5 max line65_1n_2p rx delay rise` | 4 mA pad, max corner (2.75 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: rising delay, model vs transistor | -6.44 % | within 5 % | see (b); issue 19 |
+| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line50_series22_5p rx slew rise 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 22 Ohm series resistor and a 50 Ohm, 0.5 ns line with 5 pF, far end: rising 20-80 % slew | +6.45 % | within 5 % | see (b); issue 19 |
+| `playback sg13g2_IOPadOut4mA iovdd=2.8 max line65_1n_2p rx slew fall 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: falling 20-80 % slew | -16.69 % | within 5 % | see (d); issue 19 |
+| `playback sg13g2_IOPadOut4mA iovdd=1.8 max line50_5p rx delay rise` | 4 mA pad, max corner (1.98 V, -40 C), into a 50 Ohm, 0.5 ns line with 5 pF, far end: rising delay | +5.54 % | within 5 % | see (b); issue 19 |
+| `playback sg13g2_IOPadInOut30mA iovdd=1.8 min pulldown1k_3p pad slew fall 20-80` | 30 mA InOut pad, min corner (1.62 V, 125 C), into 1 kOhm to ground with 3 pF (a study load, played in CI beside the matrix): falling slew, light variant | +5.93 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut30mA iovdd=1.8 pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, typ (1.8 V, 25 C), into 1 kOhm to ground with 3 pF (a study load, played in CI beside the matrix): falling slew, pulldown_weak variant | -5.28 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad delay fall` | 30 mA Out pad, min corner (1.62 V, 125 C), the same load: falling delay, light variant | +5.12 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, min corner (1.62 V, 125 C), the same load: falling slew, light variant | +6.29 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut30mA iovdd=2.5 min pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, min corner (2.25 V, 125 C), the same load: falling slew, pulldown_weak variant | -5.48 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut16mA iovdd=3.3 max r50gnd_2p pad slew fall 20-80` | 16 mA pad, max corner (3.63 V, -40 C), into 50 Ohm to ground with 2 pF: falling 20-80 % slew, std variant | +5.74 % | within 5 % | see (c) |
+| `own-fixture sg13g2_IOPadOut4mA iovdd=1.8 std fixture_50R_1.8V pad slew rise 20-80` | 4 mA pad, typ (1.8 V, 25 C), std variant into its own fixture 50 Ohm to VDD: rising 20-80 % slew | +0.787 % | within 0.5 % | see (f); issue 27's converged runs |
+| `own-fixture sg13g2_IOPadOut4mA iovdd=1.8 light fixture_50R_1.8V pad slew rise 20-80` | the same fixture, light variant (its rising pair falls back to std on this pad) | +0.787 % | within 0.5 % | see (f); issue 27's converged runs |
+| `own-fixture sg13g2_IOPadOut4mA iovdd=1.8 term50 fixture_50R_1.8V pad slew rise 20-80` | the same fixture, term50 variant | +0.801 % | within 0.5 % | see (f); issue 27's converged runs |
+| `own-fixture sg13g2_IOPadOut4mA iovdd=1.8 pullup fixture_100R_1.8V pad slew rise 20-80` | 4 mA pad, typ (1.8 V, 25 C), pullup variant into its own fixture 100 Ohm to VDD: rising 20-80 % slew | +1.170 % | within 0.5 % | see (f); issue 27's converged runs |
+| `own-fixture sg13g2_IOPadOut4mA iovdd=1.8 pulldown_weak fixture_200R_0V pad slew rise 20-80` | 4 mA pad, typ (1.8 V, 25 C), pulldown_weak variant into its own fixture 200 Ohm to ground: rising 20-80 % slew | +0.617 % | within 0.5 % | see (f); issue 27's converged runs |
+| `own-fixture sg13g2_IOPadOut4mA iovdd=2.5 pullup fixture_100R_2.5V pad slew rise 20-80` | 4 mA pad, typ (2.5 V, 25 C), pullup variant into its own fixture 100 Ohm to VDD: rising 20-80 % slew | +0.665 % | within 0.5 % | see (f); issue 27's converged runs |
+| `step study sg13g2_IOPadOut16mA iovdd=1.8 min line65_1n_2p` | the step study's case of the 16 mA pad, min corner, into a 65 Ohm, 1 ns line with 2 pF: the worst figure's move between its step and 4x finer, in units of max(0.2 ps, 0.1 %) | 3.01 | at most 1 | see (g) |
+| `issue 27 ngspice CPU` | the test session's ngspice CPU in the test process (4373 s, issue 27's last run on 8 cores) against the 5466 s issue 27 recorded for the session before it | 0.80 | at most 0.5 | load decks by count cost 0.6 to 0.8 of before, but converged waveforms (reltol 1e-5, a coarse probe run each, at most 5 ps) cost more than the 10 ps ones, and no run is batched yet (issue 27) |
 
-Issue 8 moved nine of these figures by at most 0.45 points (measured in
-the same session as the rest of the matrix, every other row within its
-limit): the I-V tables now always keep the sweep points at 0 V and at VDD
-(IQ 3.0 5.3.10), so the greedy choice of their other points changed, and
-Ku/Kd are solved with each table in its own units. Better: the 4 mA pad's
-2.5 V max delay rise (-6.87 to -6.42 %) and 2.8 V max series22 slew rise
-(+6.66 to +6.43 %), the three min-corner pulldown1k_3p slews (+5.98 to
-+5.97, +6.31 to +6.30, -5.54 to -5.47 %). Worse: the 4 mA pad's 2.8 V max
-line65 slew fall (-16.39 to -16.66 %) and 1.8 V max line50_5p delay rise
-(+5.45 to +5.51 %), the 30 mA Out pad's 1.8 V typ pulldown1k_3p slew fall
-(-5.21 to -5.26 %) and the 16 mA pad's 3.3 V max r50gnd_2p slew fall (+5.67
-to +5.69 %). Each sits on a plateau or a slow tail (notes b to e), where a
-table point more or less moves the crossing; none is closed or opened by it.
+Issue 27 re-measured every figure above (the run of its last commit: a test
+session on 8 cores, every other row of the matrix within its limit). The
+transistor pad's runs and the waveform tables are now converged (time steps
+by count at reltol 1e-5, waveforms at most 5 ps; the step study and the
+independent 2 ps bench hold them), and the check's windows end at each
+probe's DC level. The ten playback figures moved by at most 0.05 points, none
+across its limit: better, the 30 mA pads' 1.8 V min pulldown1k_3p rows (+5.97
+to +5.93, +5.14 to +5.12, +6.30 to +6.29 %); worse, the 16 mA pad's 3.3 V max
+r50gnd_2p slew fall (+5.69 to +5.74 %), the 30 mA Out pad's pulldown1k_3p
+slews at 1.8 V typ (-5.26 to -5.28 %) and 2.5 V min (-5.47 to -5.48 %), and
+the 4 mA pad's four line rows (+5.51 to +5.54, -6.42 to -6.44, +6.43 to
++6.45, -16.66 to -16.69 %). Each sits on a plateau or a slow tail (notes b to
+e). The six own-fixture rows are new: the converged runs show a miss the
+unconverged ones hid (f).
 
 ## Rows of the specification not built and proved yet
 
@@ -118,10 +127,11 @@ model's far end comes within 11.2 mV (0.57 % of the swing) of its 50 % level
 (0.992 V) on a step at 10.46 ns after the c2p edge and crosses on the next
 step at 11.04 ns; the transistor's crosses at 10.46 ns. The std variant
 crosses at 10.38 ns (-0.7 %); the falling delay and both slews are within
-0.9 %. The check's first half period for this load was 35 ns (7 time constants
-into the load's own 17 pF) before the 25 pF floor: there the row read +6.03 %,
-and the same load behind 22 Ohm (line50_series22_5p) +5.97 %; with the floor
-(52 ns) +5.45 % and within 5 %.
+0.9 %. Before issue 27 the check's first half period for this load was 35 ns
+(7 time constants into the load's own 17 pF) under a 25 pF floor, and the row
+read +6.03 % without the floor and +5.45 % with it: the gate of then passed a
+staircase far from its end. Issue 27's gate holds every probe to its DC level
+before each edge instead, and no floor is left.
 
 (c) A capacitor on a load the std class takes by its resistance alone. The
 rule puts every load held to a rail by at most 100 Ohm into std, whose
@@ -170,3 +180,27 @@ falls 5.2-5.5 % fast in slew: issue 19 measured the same class of load there
 Played in the matrix, pulldown680_10p of the same class passes in every
 corner. Issue 19's rule change (pulled down by 560 Ohm to 1 kOhm -> line) is
 the measured way out; it is not made here.
+
+(f) A 4 mA model into its own fixtures of a few tens of mV. The 4 mA pad's
+rising edge into 50 Ohm (std, light, term50) or 100 Ohm (pullup) to VDD swings
+only 57 mV at 1.8 V (the pad sinks 1.1 mA there; into 200 Ohm to ground,
+pulldown_weak, it swings 0.18 V and misses by +0.62 %). The model rests before the
+edge where its [Pulldown] table meets the fixture's load line: 0.43 mV below
+the transistor pad's own level at 1.8 V typ, within the table's aim (10 % of
+the I-V tolerance: about 5 uA into 50 Ohm) but 0.75 % of that swing, so its
+20 % level lies lower and its rising 20-80 % slew comes out 0.8-1.2 % long
+(limit 0.5 %). The check passed at 0.41 % before issue 27 because both sides
+were off: the transistor pad's own runs at a fixed 10 ps step and reltol 1e-3
+gave 219.4 ps for the slew that converged runs give as 216.3 ps (100 Ohm to
+1.8 V, pullup), and the tables of then gave a model 1.3 ps faster. Measured on
+the same file with the check before and after issue 27: +0.99 % and +1.10 %.
+Closing it needs [Pulldown] points placed where the fixtures' load lines cross
+it, not a wider limit.
+
+(g) The step study's staircase. The 16 mA pad at 1.8 V, min corner (1.62 V,
+1.08 V, 125 C), into line65_1n_2p: its falling delay at the far end lands
+where a step of the staircase meets the 50 % level, and moves 3.0 times the
+bound max(0.2 ps, 0.1 %) between the chosen 110 ps step and 27.5 ps
+(reports/step_study.md, studies/step_study.py on the samples of issue 15);
+the other 17 cases of the study hold. The step study is a study, not a CI
+run; tests/test_steps.py holds a fixed sample that does not include this case.

@@ -805,11 +805,13 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
 - the one list (`tests/test_spec_rows.py`, below);
 - the CI budget, last, planned by count (never a timed test): the session's
   fresh ngspice runs, in all its processes (`make ibis`, the CLI, the
-  scratch copies), counted in its fresh cache, must stay within 5,600.
-  Measured on 2 cores, on the slower of the machines seen so far, 5,079 fresh
-  runs made a 3,125 s session (0.62 s a run, everything included; about
-  1,000 of them are load-figure runs of a few ms), so 5,600 take about
-  57 minutes.
+  scratch copies), counted in its fresh cache, must stay within 10,000.
+  Issue 27's session on 8 cores made 8,344 fresh runs with 4,741 s of ngspice
+  CPU in all processes (many of them cheap probes); at the CPU-to-wall rate
+  of the last session measured on 2 cores before it (5,247 runs, 5,466 s of
+  ngspice CPU, a 2,924 s pytest session), 8,344 runs take about 47 minutes
+  on 2 cores and 10,000 about 57 (the closing notes give the clean-clone
+  runs' own minutes).
 
 **The benchmark** (`make bench`; it reports and gates nothing): `make -j3
 ibis` at `IOVDD` in a fresh cache, its wall time against its floor (the
@@ -874,7 +876,7 @@ against them).
 | ci.playback | tests/test_spine.py::test_playback_within_tolerance | the IBIS models played back in ngspice beside the transistor netlist |
 | ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner | median \|model − kit Liberty\| ≤ 25 % per pad and corner |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
-| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's fresh ngspice runs stay within the 5,600 that fit 60 minutes on 2 cores at the measured rate (the clean-clone runs on 2 cores are timed in each closing note) |
+| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's fresh ngspice runs stay within the 10,000 that fit 60 minutes on 2 cores at the measured rate (the clean-clone runs on 2 cores are timed in each closing note) |
 
 **The peer reader** is pyibis-ami's parser, `pyibisami.ibis`. Its complaints
 are printed and reported but never gated on. It reads the three-column
