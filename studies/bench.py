@@ -72,12 +72,14 @@ def show(groups: dict, base: dict | None) -> None:
           f"{btotal or 0:>9.0f} {r}")
 
 
-def ibis_run(iovdd: str) -> None:
-    """make -j3 ibis in a fresh cache and folder: wall time against the floor."""
+def ibis_run(iovdd: str, out: Path | None = None) -> None:
+    """make -j3 ibis in a fresh cache (and folder, or out): wall time against
+    the floor."""
     with tempfile.TemporaryDirectory() as d:
         env = dict(os.environ, TAMPAD_CACHE=str(Path(d) / "cache"))
         t0 = time.perf_counter()
-        subprocess.run(["make", "-j3", "ibis", f"IOVDD={iovdd}", f"OUT={d}/out"],
+        subprocess.run(["make", "-j3", "ibis", f"IOVDD={iovdd}",
+                        f"OUT={out.resolve() if out else Path(d) / 'out'}"],
                        cwd=ROOT, env=env, check=True, stdout=subprocess.DEVNULL)
         wall = time.perf_counter() - t0
         groups = per_group(Path(d) / "cache")
@@ -93,6 +95,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--suite-cache", type=Path)
     ap.add_argument("--ibis", metavar="IOVDD")
+    ap.add_argument("--out", type=Path, help="keep make ibis's files here")
     ap.add_argument("--write-baseline", action="store_true",
                     help="record --suite-cache as the baseline")
     a = ap.parse_args(argv)
@@ -109,7 +112,7 @@ def main(argv=None) -> int:
               f"{BASELINE.relative_to(ROOT)}:")
         show(groups, base)
     if a.ibis:
-        ibis_run(a.ibis)
+        ibis_run(a.ibis, a.out)
     return 0
 
 

@@ -477,13 +477,16 @@ variant into `line65_1n_2p` at 3.3 V max read +7.86 % instead of +4.81 %
 (falling slew), both runs passing. The floors kept the halves long enough
 for such loads, and made a slow pad simulate ten time constants it did not
 need. Now each load deck ends with two DC runs that give each probe's level
-in each state; the edges are measured against those levels (so a run that
-ends early cannot shift its own 20, 50 and 80 % points), and a run passes
-only where every probe is within 0.05 % of its level before each edge (an
-RC edge started that far short of its level crosses 50 % 0.07 % of tau
-early). That same staircase now fails the gate at 22.8 ns and settles at
-45.7 ns, where its falling slew reads +4.43 % (+4.42 % at 60 and 120 ns,
-measured on the 3.3 V sample before the KNOWN_GAPS figures were re-measured).
+in each state (the driver held high, then held where the pattern ends), and
+a run passes only where every probe lies within 0.05 % of its swing from that
+level just before c2p starts the falling edge and at the end (and moved no
+more over the last 5 % of the half). The edges are measured between the
+levels the probe reached, as before, so those levels lie within 0.05 % of
+their DC values, and an RC edge started that far short of its level crosses
+50 % 0.07 % of tau early. That same staircase now fails the gate at 22.8 ns
+and is played at 45.7 ns. Nothing moved beyond that: the ten KNOWN_GAPS
+playback figures, re-measured with the steps below, moved by at most 0.05
+points.
 The table that `check` prints starts with each load's half period, how often
 it was doubled and its time step.
 
@@ -539,7 +542,7 @@ its deck named.
 
 Every transient's largest time step follows the edge it measures (issue 27):
 its fastest feature over 64 points, within 1–200 ps, and a waveform's at most
-10 ps (`tampad.characterise.steps`; the count and the ceilings in
+5 ps (`tampad.characterise.steps`; the count and the ceilings in
 `tampad/spec.py`'s second part). A probe's feature time is its swing over its
 steepest slope, taken as the shortest time in which it moves a tenth of its
 swing (an RC edge's tau, a ramp's 0–100 % time); a glitch of a few mV at a
@@ -553,10 +556,12 @@ rising waveform at 2.97 V, 125 °C into 50 Ω crossed 50 % 3 ps early at a
 10 ps step with 1e-3, 0.4 ps with 1e-5; the 4 mA pad's staircase on a 65 Ω,
 1 ns line at 3.3 V max moved 7 ps of its 8 ns slew between 20 and 5 ps with
 1e-3, 2.7 ps between 40 and 10 ps with 1e-5. Each step costs about the same
-at either reltol. A waveform's 10 ps ceiling is there because its 50 % point
-must lie within 1 ps of the independent bench below, an absolute bound: the
-16 mA pad's rising edge at 1.62 V, 125 °C into 50 Ω read 4069.24 ps at 30 ps
-and 4068.56 ps at 10 ps against the bench's 4068.25–4068.37 ps.
+at either reltol. A waveform's 5 ps ceiling is there because its 50 % point
+must lie within 1 ps of the independent bench below, an absolute bound, and
+because the Ku/Kd solve reads the tables' fine shape: the 16 mA pad's light
+falling pair at 1.8 V sits near the Ku/Kd bound (Kd 1.2504 in the merged min
+column from tables at 10 ps, so that edge fell back to the standard pair and
+its 1 pF rows missed by 15 %; 1.2331 from tables at 5 ps).
 
 - *Load decks* (the check, the own-fixture replay, the kit reference) take
   the feature from the chosen variant's own playback into the same load, run
@@ -581,13 +586,15 @@ within at the chosen step, out somewhere at twice it.
 **The independent waveform bench** (`tampad/verify/wave_reference.py`): a
 deck of its own, which includes no characterisation template, builds the pad
 from the kit's files, drives c2p with a PULSE and runs at a fixed 2 ps step
-at `reltol=1e-4`; ngspice's own measure finds the 50 % point. Every driver's
-`[Ramp]` waveforms (rising into 50 Ω to ground, falling into 50 Ω to VDD) of
-the merged files at 1.8 and 3.3 V, in every corner, must cross 50 % within
-1 ps of it (`tests/test_wave_reference.py`). The files before issue 27 were
-up to 2.8 ps early there (the 30 mA Out pad's rising edge at 3.3 V min, from
-its 10 ps step at `reltol=1e-3`); the 30 mA Out pad's new file is within
-0.4 ps in every corner (a run of `tampad.verify.wave_reference` on both).
+at `reltol=1e-5`; ngspice's own measure finds the 50 % point, between the
+pad's level at c2p's own 50 % point (a table's time zero and first point) and
+its level near the end of a window twice the waveform's length. Every
+driver's `[Ramp]` waveforms (rising into 50 Ω to ground, falling into 50 Ω to
+VDD) of the merged files at 1.8 and 3.3 V, in every corner, must cross 50 %
+within 1 ps of it (`tests/test_wave_reference.py`). The samples written
+before issue 27 miss it by up to 4.4 ps (the 16 mA pad's rising edge at 1.8 V
+min; the 30 mA Out pad's at 3.3 V min by 2.9 ps): their 10 ps step at
+`reltol=1e-3` (a run of `tampad.verify.wave_reference` on them).
 
 ## Kit facts that shape the decks
 
@@ -812,6 +819,16 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   ngspice CPU, a 2,924 s pytest session), 8,344 runs take about 47 minutes
   on 2 cores and 10,000 about 57 (the closing notes give the clean-clone
   runs' own minutes).
+
+**Time outside ngspice.** The report lists the test process's own CPU
+(Python) per test file, the session's fixtures counted where a test first
+asks for them. In issue 27's last 8-core session: `tests/test_corners.py`
+245 s (it first asks for the session's files and every playback: table
+reduction, merges, each model's Ku/Kd solve, whose regularised step is a
+plain Python loop per 2 ps time point, and the reports), `tests/test_variants.py`
+75 s (the own-fixture replays), every other file under a minute. Neither was
+made cheaper in issue 27, and neither was profiled: which of those parts
+dominates is not known yet.
 
 **The benchmark** (`make bench`; it reports and gates nothing): `make -j3
 ibis` at `IOVDD` in a fresh cache, its wall time against its floor (the
