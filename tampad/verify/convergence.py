@@ -34,7 +34,7 @@ def bound(x: float) -> float:
 
 
 @dataclass
-class Played:
+class Case:
     """One load as the check played it: its file, conditions, the variant,
     the half period and the step it chose."""
     f: object
@@ -45,7 +45,7 @@ class Played:
     step: float
 
 
-def play(ibs: str | Path, corner: str, load: str | Path) -> Played:
+def play(ibs: str | Path, corner: str, load: str | Path) -> Case:
     """The check of one load, as tampad check plays it (the chosen variant)."""
     f, cond, (ld,) = check.prepare(ibs, [load], corner=corner)
     p = check.play(f, cond, [ld], with_iv=False)
@@ -53,10 +53,10 @@ def play(ibs: str | Path, corner: str, load: str | Path) -> Played:
         raise ngspice.SimulationError(p.refused[0])
     (_, half, _, step), = p.patterns
     variant = next(r.variant for r in p.rows if r.gated and r.variant)
-    return Played(f, cond, ld, variant, half, step)
+    return Case(f, cond, ld, variant, half, step)
 
 
-def decks(p: Played, step: float) -> list[ngspice.Deck]:
+def decks(p: Case, step: float) -> list[ngspice.Deck]:
     """The transistor pad and the chosen variant on the load at step."""
     m = check.variant_models(p.f)[p.variant]
     drv = check.Drivers(p.f, p.cond)
@@ -71,7 +71,7 @@ def finer(step: float) -> float:
     return step / STEP_FINER
 
 
-def figures(p: Played, step: float) -> list[Figure]:
+def figures(p: Case, step: float) -> list[Figure]:
     """Every figure of the load's decks at step against the same decks at a
     STEP_FINER times finer step (all runs in one batch)."""
     a = ngspice.run_many(decks(p, step) + decks(p, finer(step)))
