@@ -834,7 +834,13 @@ dominates is not known yet.
 ibis` at `IOVDD` in a fresh cache, its wall time against its floor (the
 ngspice CPU over the cores); and with `SUITE_CACHE=` a test session's cache
 folder (pytest's `--basetemp`, `cache0/`), the suite's ngspice CPU per group
-of decks against `reports/bench_baseline.json`, the suite before issue 27.
+of decks against `reports/bench_baseline.json`, the suite before issue 27
+(b3c3808, run on the same machine the same day: 4132 s in all processes).
+Issue 27's last session: 4741 s (1.15 of it): the transistor load checks
+0.87 (2391 s), their models 0.81, the waveforms 1.70 (1626 s: converged, and
+a 40 ps probe run each), the step probes 87 s and the new proofs (the step
+study's sample, the 2 ps bench) 244 s. `make -j3 ibis` on 6 cores: 98 s
+against a floor of 67 s at 1.8 V (1.47), 86 s against 64 s at 3.3 V (1.34).
 
 The run writes `reports/playback.md`: the worst error per measure per pad and
 supply first, then the drive strengths, the Liberty comparison, the
