@@ -305,13 +305,12 @@ MAX_K_POINTS = 1000
 # CI ends within 60 minutes on 2 cores, planned by count (never a timed test):
 # a test session may make at most this many fresh ngspice runs, in any of its
 # processes.  Issue 27 changed what a run costs: its sessions make many cheap
-# runs (each waveform's coarse probe, each load's model probe at 5 ps, the DC
-# levels) beside fewer, cheaper transistor runs.  Its 8-core session made
-# 8344 fresh runs with 4741 s of ngspice CPU in all processes (0.57 s a run);
-# before it, 5247 runs with 5466 s in the test process alone made a 2924 s
-# pytest session on 2 cores (CI=true, taskset): at that rate of CPU to wall,
-# 8344 runs take about 47 minutes on 2 cores and 10000 about 57.
-CI_NGSPICE_RUNS = 10000
+# runs (each waveform's coarse probe, each load's model probe at 5 ps) beside
+# fewer, cheaper transistor runs.  Measured on a clean clone pinned to 2 cores
+# (CI=true, taskset, an empty HOME): 8344 fresh runs made a 3005 s pytest
+# session (0.36 s a run, everything included), so 9500 take about 57 minutes
+# and the set-up fits the hour.
+CI_NGSPICE_RUNS = 9500
 
 # --- IBIS Quality 3.0 (tampad lint) ---------------------------------------------------
 # The gates of the IBIS Quality Specification 3.0 checks that tampad lint
