@@ -70,3 +70,26 @@ def test_a_load_with_an_element_error_fails_with_the_deck_named(models):
     with pytest.raises(ngspice.SimulationError, match="load_bad_element"):
         check.run(models[3.3], [CASES / "broken" / "load_bad_element.cir"],
                   with_iv=False)
+
+
+# --- optional measures: an edge a short window cut off is not a failed run --------
+
+_LOG = """p0_v0 = 1.000000e+00
+Error: measure  p0_tdr  trig(TARG) : out of interval
+ meas tran p0_tdr trig v(c2p) val=0.6 rise=1 targ v(pad) val=1.65 cross=1 failed!
+"""
+
+
+def test_a_failed_optional_measure_is_left_out(tmp_path):
+    ngspice.scan_log("d", _LOG, tmp_path, optional=("p0_tdr",))
+    got = ngspice.parse_measures("d", _LOG, ("p0_v0",), optional=("p0_tdr",))
+    assert got == {"p0_v0": 1.0}
+
+
+def test_a_failed_required_measure_still_fails_the_run(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="deck 'd' failed in ngspice"):
+        ngspice.scan_log("d", _LOG, tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="deck 'd' failed in ngspice"):
+        ngspice.scan_log("d", _LOG, tmp_path, optional=("p0_tdf",))
+    with pytest.raises(ngspice.SimulationError, match="p0_tdr"):
+        ngspice.parse_measures("d", _LOG, ("p0_v0", "p0_tdr"))
