@@ -33,7 +33,7 @@ SOURCES := $(shell find tampad -name '*.py' -o -name '*.j2')
 SETTINGS := iovdd=$(IOVDD) vdd=$(VDD) temp=$(TEMP) tol=$(TOL) hot=$(TEMP_HOT) cold=$(TEMP_COLD) netlist=$(NETLIST)
 CONFIG  := $(OUT)/.settings
 
-.PHONY: setup ibis iq test bench clean spec-rows FORCE
+.PHONY: setup ibis liberty iq test bench clean spec-rows FORCE
 # the single-corner files are products too: make must not delete them
 .SECONDARY:
 
@@ -62,6 +62,24 @@ $(OUT)/%.ibs: $(OUT)/%_typ.ibs $(OUT)/%_min.ibs $(OUT)/%_max.ibs
 
 ibis: $(MERGED)
 	PYTHON=$(PYTHON) bin/tampad lint $(MERGED)
+
+# Liberty: one library per corner, one rule each (make -j3 liberty runs the
+# three side by side), named as the kit names its own (tampad liberty
+# --name-only says the names); the five pads of PADS, at the settings above.
+LIBERTY_ARGS = --iovdd $(IOVDD) --vdd $(VDD) --temp $(TEMP) --supply-tol $(TOL) \
+  --temp-hot $(TEMP_HOT) --temp-cold $(TEMP_COLD) $(PADS:%=--pad %) \
+  $(if $(NETLIST),--netlist $(abspath $(NETLIST)))
+define liberty_rule
+LIB_NAME := $$(shell PYTHON=$(PYTHON) bin/tampad liberty $(LIBERTY_ARGS) --corner $(1) --name-only 2>&1)
+$$(if $$(filter 0,$$(.SHELLSTATUS)),,$$(error $$(LIB_NAME)))
+LIB_$(1) := $(OUT)/$$(LIB_NAME)
+$$(LIB_$(1)): $(CONFIG) $(SOURCES) $(NETLIST) | $(STAMP)
+	PYTHON=$(PYTHON) bin/tampad liberty $(LIBERTY_ARGS) --corner $(1) -o $(OUT)
+endef
+ifneq ($(filter liberty,$(MAKECMDGOALS)),)
+$(foreach c,typ min max,$(eval $(call liberty_rule,$(c))))
+endif
+liberty: $(LIB_typ) $(LIB_min) $(LIB_max)
 
 # IBISCHK (IQ 3.0 check 2.1) on every file of $(OUT), where it is installed
 # (ibischk7, ibischk6, ibischk5 or ibischk on PATH, or IBISCHK=program): each

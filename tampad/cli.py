@@ -6,6 +6,9 @@
                (the defaults, from tampad.spec: `tampad ibis --help`)
   tampad merge out/PAD_typ.ibs out/PAD_min.ibs out/PAD_max.ibs [-o out/]
   tampad check --ibis out/FILE.ibs [--corner min] [--load LOAD.cir ...] [--plots DIR]
+  tampad liberty --iovdd V [--vdd V] [--corner typ|min|max ...] [--pad PAD ...]
+               [--temp C] [--supply-tol TOL] [--temp-hot C] [--temp-cold C]
+               [--netlist FILE] -o out/   (one library per corner)
   tampad lint  FILE.ibs [...]
   tampad ibischk FILE.ibs [...]   (IBISCHK must be installed: `make iq`)
 """
@@ -43,6 +46,41 @@ def _ibis(a) -> int:
         cond.validate()
     for path in generate.generate_many(conds, out, say=say):
         say(f"wrote {path}")
+    return 0
+
+
+def _liberty(a) -> int:
+    from .characterise import arcs
+    from .models import left_out, liberty, timing
+    out = Path(a.o)
+    kit.check_name(a.kit)
+    corners = a.corner or ["typ", "min", "max"]
+    pads = a.pad or list(kit.CHARACTERISED)
+    for pad in pads:
+        kit.characterised_pad(pad)
+
+    def cond_of(corner):
+        return lambda pad: measure.corner_conditions(
+            pad, corner, a.iovdd, a.vdd, a.temp, a.supply_tol, a.temp_hot,
+            a.temp_cold, a.netlist)
+    for corner in corners:   # every request is checked before any run starts
+        for pad in pads:
+            cond_of(corner)(pad).validate()
+    if a.name_only:
+        for corner in corners:
+            c = cond_of(corner)(pads[0])
+            say(timing.LibraryRecord(corner, c.iovdd, c.vdd, c.temp, []).name + ".lib")
+        return 0
+    for corner in corners:
+        before = (ngspice.STATS.runs, ngspice.STATS.cached, ngspice.STATS.cpu_s)
+        rec = arcs.characterise(pads, cond_of(corner), corner,
+                                netlist=str(kit.check_netlist(a.netlist, pads[0]))
+                                if a.netlist else None)
+        runs, cached, cpu = (x - y for x, y in zip(
+            (ngspice.STATS.runs, ngspice.STATS.cached, ngspice.STATS.cpu_s), before))
+        say(f"wrote {liberty.write(left_out.written(rec), out)} ({runs - cached} "
+            "fresh ngspice runs, "
+            f"{cpu:.0f} s of ngspice CPU; {cached} from the cache)")
     return 0
 
 
@@ -151,6 +189,22 @@ def parser() -> argparse.ArgumentParser:
                         "extraction)")
     p.add_argument("-o", default="out", help="output folder")
     p.set_defaults(func=_ibis)
+    p = sub.add_parser("liberty", help="characterise the pads' timing arcs and write "
+                       "one Liberty library per corner")
+    p.add_argument("--pad", action="append", default=None,
+                   help="kit pad cell name (repeat for several; default: the five "
+                        "tampad characterises)")
+    p.add_argument("--corner", action="append", default=None,
+                   help="typ, min (slow) or max (fast); repeat for several "
+                        "(default: all three)")
+    for flag in ("--kit", "--iovdd", "--vdd", "--temp", "--supply-tol", "--temp-hot",
+                 "--temp-cold", "--netlist"):
+        act = next(x for x in sub.choices["ibis"]._actions if flag in x.option_strings)
+        p.add_argument(flag, type=act.type, default=act.default, help=act.help)
+    p.add_argument("--name-only", action="store_true",
+                   help="print each library's file name and run nothing")
+    p.add_argument("-o", default="out", help="output folder")
+    p.set_defaults(func=_liberty)
     p = sub.add_parser("merge", help="merge one pad's typ, min and max files into "
                        "one file with typ/min/max columns")
     p.add_argument("files", nargs=3, help="the pad's three single-corner files")

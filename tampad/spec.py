@@ -126,6 +126,34 @@ IQ_RAMP_DT = 0.10
 # table column.
 IQ_BEND_POINTS = 10
 
+# --- Liberty, part 1 (issue 16) ---------------------------------------------------------
+# Delays from the input's 50 % to the output's 50 % (DELAY_LEVEL); slews
+# (the *_transition tables and the input transition index) raw 10-90 % of the
+# rails, as the kit's pad Liberty defines them (slew_derate_from_library 1).
+LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.1, 0.9
+# max_capacitance: the load at which the output transition reaches the kit's
+# default_max_transition.
+LIB_MAX_TRANSITION = 1.2e-9
+# The kit's table axes (its lu_table_template 7x6 and each cell's index_2), s
+# and F: input transition of c2p, of the pad (pad -> p2c), and the load of each
+# output pin.
+LIB_C2P_TRANSITIONS = (0.02e-9, 0.1e-9, 0.17e-9, 0.33e-9, 0.64e-9, 1.26e-9, 2.5e-9)
+LIB_PAD_TRANSITIONS = (0.12e-9, 0.24e-9, 0.48e-9, 0.6e-9, 1.2e-9, 2.4e-9, 3.5e-9)
+LIB_PAD_LOADS = {
+    "sg13g2_IOPadOut4mA": (1e-12, 2e-12, 3e-12, 4e-12, 7e-12, 10e-12),
+    "sg13g2_IOPadOut16mA": (1e-12, 3e-12, 7e-12, 9e-12, 12e-12, 15e-12),
+    "sg13g2_IOPadOut30mA": (2e-12, 6e-12, 14e-12, 18e-12, 24e-12, 30e-12),
+    "sg13g2_IOPadInOut30mA": (1e-12, 2e-12, 3e-12, 4e-12, 7e-12, 10e-12),
+}
+LIB_P2C_LOADS = (0.024e-12, 0.048e-12, 0.096e-12, 0.144e-12, 0.192e-12, 0.24e-12)
+# Independent simulation: at least LIB_OFFGRID_POINTS points per arc and corner
+# off the grid in both axes, against OpenSTA's interpolated delay and slew,
+# within max(DELAY_REL, DELAY_ABS) (issue 16 restates issue 2's tolerance).
+# Pin capacitances within LIB_CAP_REL of an independent AC run.  The kit's
+# tables against the kit's Liberty: MEDIAN_REL.
+LIB_OFFGRID_POINTS = 5
+LIB_CAP_REL = 0.05
+
 # --- CI (every issue's "Done when") -----------------------------------------------------
 # Green on a clean clone within 60 minutes on 2 cores (CI_NGSPICE_RUNS below
 # is the count of fresh ngspice runs that fits them).
@@ -162,14 +190,6 @@ SYNTHETIC_HITS = 45
 SYNTHETIC_HITS_AIM = 48
 HELDOUT_PER_CORNER = 3
 FIT_SPEEDUP = 1e4
-# Liberty (issue 16): slews 10-90 % raw, as the kit's; max_capacitance where
-# the output transition reaches the kit's default_max_transition; at least
-# LIB_OFFGRID_POINTS off-grid points per arc and corner; pin capacitances
-# within LIB_CAP_REL of an independent AC run.
-LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.1, 0.9
-LIB_MAX_TRANSITION = 1.2e-9
-LIB_OFFGRID_POINTS = 5
-LIB_CAP_REL = 0.05
 # Issue 19's rule change: a load pulled down through more than this, up to the
 # rule's R_WEAK (tampad.models.variants), takes the line variant.
 R_PULLDOWN_LINE = 560.0
@@ -269,6 +289,39 @@ WAVE_STEP_MAX = 5e-12
 # The check's feature times come from the chosen variant's own playback into the
 # load, run once at this step (the B-source model costs a few % of the pad).
 PROBE_STEP = 5e-12
+
+# --- Liberty runs by count (issue 16) ----------------------------------------------------
+# Each arc and corner is probed at its fastest input and its extreme loads at
+# LIB_PROBE_STEP (the waveforms' probe step); a point then runs at a largest
+# step of its output edge's time constant over LIB_STEP_POINTS (within STEP_MIN
+# and STEP_MAX).  Chosen by tests/test_liberty_steps.py: every table value
+# within max(LIB_STEP_REL, LIB_STEP_ABS) of the same deck at a STEP_FINER
+# times finer step, a tenth of the check's max(5 %, 2 ps).
+LIB_PROBE_STEP = 40e-12
+LIB_STEP_POINTS = 8
+LIB_STEP_REL, LIB_STEP_ABS = 5e-3, 0.2e-12
+# A pin's charge run (its slowest input edge) takes its input ramp over
+# LIB_CHARGE_STEPS as its largest step: the charge integral must follow the
+# level-up latch's flip (tens of ps), which the input's ramp does not set.  The
+# 16 mA pad's c2p at 3.3 V, max, 2.5 ns: 42.72 / 42.68 fF (rise / fall) at
+# ramp / 256 against 42.69 / 42.69 at 4x finer; at ramp / 16, 42.12 / 42.64;
+# at ramp / 8 (the arcs' count), 52.5 / 40.6.
+LIB_CHARGE_STEPS = 256
+# The off-grid points of the check: (a cell of the grid, by the position of its
+# first point in each axis, -1 the last interval; the fraction of the way
+# across it in input transition and in load).  The four corner cells of every
+# table (the fastest and slowest input, the lightest and heaviest load), one of
+# them twice.
+LIB_OFFGRID = ((0, 0, 0.5, 0.5), (0, 0, 0.2, 0.7), (0, -1, 0.6, 0.4),
+               (-1, 0, 0.4, 0.6), (-1, -1, 0.5, 0.5))
+# CI's fixed samples of each table's grid (positions into index_1, index_2):
+# at the kit's conditions, a 3 x 3 sample for the medians (on the full grids
+# of reports/liberty_kit.md every table's median lies on the same side of
+# MEDIAN_REL as on this sample); at the reduced supply, the grid points of the
+# four corner cells, which hold every off-grid point of LIB_OFFGRID, so
+# OpenSTA interpolates them between the same four points as on a full grid.
+LIB_KIT_SAMPLE = ((0, 3, 6), (0, 2, 5))
+LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, 4, 5))
 
 # --- batches by count (issue 27) --------------------------------------------------------
 # Waveform decks of one pad, corner and supplies (with the same fixture

@@ -118,7 +118,8 @@ def test_rising_and_falling_exchanged(models):
                 assert whats & out, (ld.name, p.label, edge)
 
 
-# fault.sense stays a KNOWN_GAPS row until Liberty's timing_sense is planted too
+# fault.sense: its Liberty half is tests/test_liberty.py::test_planted_writer_faults
+@pytest.mark.proves("fault.sense")
 def test_polarity_inverting(models):
     """Polarity Inverting on every [Model] of the non-inverting pad: the
     playback honours it (the falling waveform plays when c2p rises), so the

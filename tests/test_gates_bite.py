@@ -220,6 +220,31 @@ MUTATIONS = [
         ("R_TERM_SPLIT = 65.0", "R_TERM_SPLIT = 650.0"),
         ("R_TERM_MAX = 200.0", "R_TERM_MAX = 2000.0"), ("R_STD = 100.0", "R_STD = 1000.0"),
         ("R_PULLDOWN_SPLIT = 250.0", "R_PULLDOWN_SPLIT = 2500.0"))],
+    # Liberty (issue 16): the definitions written, the kit's rule, the gates at their
+    # edges, the axes against the kit's own files, the off-grid points and CI's sample
+    (SPEC, "LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.1, 0.9", "LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.01, 0.9",
+     "tests/test_liberty_writer.py::test_pins_as_liberty_spells_them"),
+    (SPEC, "LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.1, 0.9", "LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.1, 0.99",
+     "tests/test_liberty_writer.py::test_pins_as_liberty_spells_them"),
+    (SPEC, "LIB_MAX_TRANSITION = 1.2e-9", "LIB_MAX_TRANSITION = 12e-9",
+     "tests/test_liberty_writer.py::test_max_capacitance_inside_the_table"),
+    (SPEC, "LIB_CAP_REL = 0.05", "LIB_CAP_REL = 0.5",
+     "tests/test_liberty.py::test_the_capacitance_gate_at_its_edge"),
+    (SPEC, "LIB_OFFGRID_POINTS = 5", "LIB_OFFGRID_POINTS = 50",
+     "tests/test_liberty.py::test_offgrid_points_are_off_the_grid_in_both_axes_and_reach_the_last_interval"),
+    (SPEC, "(-1, 0, 0.4, 0.6), (-1, -1, 0.5, 0.5))", "(-1, 0, 0.4, 0.6), (0, 0, 0.5, 0.5))",
+     "tests/test_liberty.py::test_offgrid_points_are_off_the_grid_in_both_axes_and_reach_the_last_interval"),
+    (SPEC, "LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, 4, 5))",
+     "LIB_CHECK_SAMPLE = ((0, 2, 5, 6), (0, 1, 4, 5))",
+     "tests/test_liberty.py::test_offgrid_points_are_off_the_grid_in_both_axes_and_reach_the_last_interval"),
+    (SPEC, "LIB_C2P_TRANSITIONS = (0.02e-9,", "LIB_C2P_TRANSITIONS = (0.2e-9,",
+     "tests/test_liberty.py::test_the_axes_are_the_kits"),
+    (SPEC, "LIB_PAD_TRANSITIONS = (0.12e-9,", "LIB_PAD_TRANSITIONS = (1.2e-9,",
+     "tests/test_liberty.py::test_the_axes_are_the_kits"),
+    (SPEC, '"sg13g2_IOPadOut30mA": (2e-12,', '"sg13g2_IOPadOut30mA": (0.2e-12,',
+     "tests/test_liberty.py::test_the_axes_are_the_kits"),
+    (SPEC, "LIB_P2C_LOADS = (0.024e-12,", "LIB_P2C_LOADS = (0.0024e-12,",
+     "tests/test_liberty.py::test_the_axes_are_the_kits"),
     # the line and name limits, as lint applies them
     (SPEC, "MAX_LINE = 80", "MAX_LINE = 800",
      "tests/test_ibis_format.py::test_lint_line_length"),
@@ -238,10 +263,19 @@ NOT_GATES = {
           "tests/test_spec.py holds it to the issue text"
        for n in ("FIT_ORDERS", "AICC_GAP", "NORMALITY_ALPHA", "SYNTHETIC_SEEDS",
                  "SYNTHETIC_ORDERS", "SYNTHETIC_HITS", "SYNTHETIC_HITS_AIM",
-                 "HELDOUT_PER_CORNER", "FIT_SPEEDUP", "LIB_SLEW_LOW", "LIB_SLEW_HIGH",
-                 "LIB_MAX_TRANSITION", "LIB_OFFGRID_POINTS", "LIB_CAP_REL",
-                 "R_PULLDOWN_LINE", "EXTRACTED_MEDIAN_REL", "MC_SAMPLES", "PATH_REL")},
+                 "HELDOUT_PER_CORNER", "FIT_SPEEDUP", "R_PULLDOWN_LINE", "EXTRACTED_MEDIAN_REL", "MC_SAMPLES", "PATH_REL")},
     "IOVDD_NOMINAL": "no code reads it: the tests' supplies span it (tests/test_spec.py)",
+    "LIB_KIT_SAMPLE": "which grid points CI runs at the kit's conditions, not a gate: "
+                      "the kit-median test holds the arcs left out to their KNOWN_GAPS "
+                      "figures on it exactly, so a changed sample fails there (with "
+                      "ngspice; no scratch copy reruns it)",
+    "LIB_PROBE_STEP": "shapes the first window and step of a run, gates nothing: every "
+                      "run is held to SETTLED and its step to the count "
+                      "(tests/test_liberty_steps.py)",
+    **{n: "held at its edge by tests/test_liberty_steps.py (the chosen count within "
+          "the bound against a 4x finer step, half the count not), with ngspice; no "
+          "scratch copy reruns it"
+       for n in ("LIB_STEP_POINTS", "LIB_STEP_REL", "LIB_STEP_ABS", "LIB_CHARGE_STEPS")},
     "CI_MINUTES": "the report's words only: the gate is CI_NGSPICE_RUNS, the count "
                   "calibrated to fit the hour",
     "CI_CORES": "the report's words only: the gate is CI_NGSPICE_RUNS, the count "

@@ -64,12 +64,16 @@ def pulse_pwl(v_lo: float, v_hi: float, t_rise: float, t_fall: float,
                 (t_fall - ramp / 2, v_hi), (t_fall + ramp / 2, v_lo)])
 
 
-def transistor(c2p: str, enabled: bool = True, bench: str = "own") -> dict:
+def transistor(c2p: str, enabled: bool = True, bench: str = "own",
+               en: str | None = None) -> dict:
     """The kit's transistor pad.  enabled=False holds both output transistors
     off the pad's own way (kit.Pad.disable); bench='sibling' builds the Out
     pads' disabled state the other way, from their tri-state sibling with
-    c2p_en at 0 (the second bench that proves the first)."""
-    return {"kind": "transistor", "c2p": c2p, "enabled": enabled, "bench": bench}
+    c2p_en at 0 (the second bench that proves the first).  en: the c2p_en
+    source's value when it is not held (a PWL the deck alters: Liberty's
+    c2p_en pin capacitance)."""
+    return {"kind": "transistor", "c2p": c2p, "enabled": enabled, "bench": bench,
+            "en_source": en}
 
 
 def _resolve(driver: dict, pad: str, vdd: float) -> dict:
@@ -89,7 +93,8 @@ def _resolve(driver: dict, pad: str, vdd: float) -> dict:
     out = dict(driver, cell=p.name,
                nodes=" ".join("0" if n == "vss" else n for n in p.ports),
                has_c2p="c2p" in p.ports,
-               en=(num(vdd if enabled else 0.0) if p.disable == "c2p_en" else None),
+               en=(None if p.disable != "c2p_en" else driver.get("en_source")
+                   or num(vdd if enabled else 0.0)),
                hold_gates=(p.disable == "gates" and not enabled),
                subtie=p.receive,
                # a load deck's DC levels: c2p held high, then low

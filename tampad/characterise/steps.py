@@ -52,10 +52,11 @@ def feature_time(t: np.ndarray, v: np.ndarray) -> float:
     return hi / CHORD
 
 
-def step_of(feature: float, ceiling: float = STEP_MAX) -> float:
+def step_of(feature: float, ceiling: float = STEP_MAX, count: int = STEP_POINTS) -> float:
     """The largest time step for a run whose fastest feature takes feature
-    seconds, at most ceiling, rounded down to two significant digits (deck
-    texts, and so the cache, stay the same from run to run)."""
-    h = min(max(feature / STEP_POINTS, STEP_MIN), ceiling)
+    seconds, over count points (the IBIS decks' STEP_POINTS unless a deck kind
+    has its own), at most ceiling, rounded down to two significant digits
+    (deck texts, and so the cache, stay the same from run to run)."""
+    h = min(max(feature / count, STEP_MIN), ceiling)
     e = 10.0 ** (math.floor(math.log10(h)) - 1)
     return math.floor(h / e * (1 + 1e-12)) * e

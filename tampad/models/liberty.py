@@ -1,0 +1,200 @@
+"""Write a Liberty library from a timing record (tampad.models.timing).
+
+The library says what the kit's pad Liberty says about its definitions: delays
+from 50 % to 50 %, slews raw 10-90 % (slew_derate_from_library 1), time in ns
+and capacitance in pF; the corner's supplies in voltage_map and its
+operating_conditions.  Names as the Liberty reference spells them.  Every
+table comes from the record: nothing is read from another library or format.
+"""
+from __future__ import annotations
+
+import textwrap
+from pathlib import Path
+
+import numpy as np
+
+from ..kits import kit
+from ..spec import DELAY_LEVEL, LIB_MAX_TRANSITION, LIB_SLEW_HIGH, LIB_SLEW_LOW
+from .timing import TABLES, ArcTable, CellTiming, LibraryRecord, max_capacitance
+
+# The library's units, and the factors from the record's SI values to them.
+TIME_UNIT, TIME_SCALE = "1ns", 1e9
+CAP_UNIT, CAP_SCALE = "(1,pf)", 1e12
+
+
+def fmt(x: float) -> str:
+    """Six significant digits, as the kit's libraries print them."""
+    return f"{x:.6g}"
+
+
+def pct(x: float) -> str:
+    return fmt(100 * x)
+
+
+def _axis(values: np.ndarray, scale: float) -> str:
+    return '"' + ", ".join(fmt(v * scale) for v in values) + '"'
+
+
+def table_lines(name: str, template: str, t: ArcTable) -> list[str]:
+    """One table group: its own axes, then a values row per input transition."""
+    rows = t.values[name] * TIME_SCALE
+    out = [f"{name} ({template}) {{",
+           f"  index_1 ({_axis(t.index_1, TIME_SCALE)});",
+           f"  index_2 ({_axis(t.index_2, CAP_SCALE)});",
+           "  values ( \\"]
+    for k, row in enumerate(rows):
+        end = ", \\" if k < len(rows) - 1 else " \\"
+        out.append('    "' + ", ".join(fmt(v) for v in row) + '"' + end)
+    out += ["  );", "}"]
+    return out
+
+
+def template_name(t: ArcTable) -> str:
+    return f"delay_template_{len(t.index_1)}x{len(t.index_2)}"
+
+
+def _templates(rec: LibraryRecord) -> list[str]:
+    """One lu_table_template per table shape; every table gives its own axes
+    (as the kit's pad -> p2c tables do), the template its variables."""
+    seen: dict[str, ArcTable] = {}
+    for c in rec.cells:
+        for a in c.arcs:
+            seen.setdefault(template_name(a), a)
+    out = []
+    for name, a in sorted(seen.items()):
+        out += [f"lu_table_template ({name}) {{",
+                "  variable_1 : input_net_transition;",
+                "  variable_2 : total_output_net_capacitance;",
+                f"  index_1 ({_axis(a.index_1, TIME_SCALE)});",
+                f"  index_2 ({_axis(a.index_2, CAP_SCALE)});",
+                "}"]
+    return out
+
+
+def _indent(lines: list[str], n: int = 2) -> list[str]:
+    return [" " * n + ln if ln else ln for ln in lines]
+
+
+def _timing(t: ArcTable) -> list[str]:
+    out = ["timing () {",
+           f'  related_pin : "{t.arc.related_pin}";',
+           f"  timing_sense : {t.arc.timing_sense};",
+           f"  timing_type : {t.arc.timing_type};"]
+    for name in TABLES:
+        out += _indent(table_lines(name, template_name(t), t))
+    return out + ["}"]
+
+
+def _caps(cell: CellTiming, pin: str) -> list[str]:
+    c = cell.caps[pin]
+    return [f"capacitance : {fmt(c.capacitance * CAP_SCALE)};",
+            f"rise_capacitance : {fmt(c.rise * CAP_SCALE)};",
+            f"fall_capacitance : {fmt(c.fall * CAP_SCALE)};"]
+
+
+# The supplies each signal pin belongs to: the pad side to iovdd/iovss, the
+# core side to vdd/vss.
+_SUPPLY = {"pad": ("iovdd", "iovss"), "c2p": ("vdd", "vss"), "c2p_en": ("vdd", "vss"),
+           "p2c": ("vdd", "vss")}
+
+
+def _related(pin: str) -> list[str]:
+    power, ground = _SUPPLY[pin]
+    return [f"related_power_pin : {power};", f"related_ground_pin : {ground};"]
+
+
+def _max_transition(cell: CellTiming, pin: str) -> list[str]:
+    t = cell.max_transition.get(pin)
+    return [] if t is None else [f"max_transition : {fmt(t * TIME_SCALE)};"]
+
+
+def _pin(cell: CellTiming, pin: str) -> list[str]:
+    p = kit.pad(cell.cell)
+    body: list[str] = []
+    drives = [a for a in cell.arcs if a.arc.pin == pin]
+    is_input = pin in cell.caps
+    if pin == "pad":
+        body.append(f'direction : {"inout" if p.drive and p.receive else "output" if p.drive else "input"};')
+        body.append("is_pad : true;")
+    else:
+        body.append(f'direction : {"output" if pin == "p2c" else "input"};')
+    if pin == "pad" and p.drive:
+        body.append('function : "c2p";')
+        if p.enable:
+            body.append('three_state : "c2p_en\'";')
+    if pin == "p2c":
+        body.append('function : "pad";')
+    body += _related(pin)
+    if is_input:
+        body += _caps(cell, pin) + _max_transition(cell, pin)
+    for a in drives:
+        body.append(f"max_capacitance : {fmt(max_capacitance(a) * CAP_SCALE)};")
+    for a in drives:
+        body += _timing(a)
+    return [f"pin ({pin}) {{"] + _indent(body) + ["}"]
+
+
+def _cell(cell: CellTiming) -> list[str]:
+    p = kit.pad(cell.cell)
+    body = ["pad_cell : true;", "dont_touch : true;", "dont_use : true;"]
+    for name, kind in (("iovdd", "primary_power"), ("iovss", "primary_ground"),
+                       ("vdd", "primary_power"), ("vss", "primary_ground")):
+        body += [f"pg_pin ({name}) {{", f"  pg_type : {kind};",
+                 f'  voltage_name : "{name}";', "}"]
+    pins = [n for n in p.ports if n in _SUPPLY]
+    for pin in pins:
+        body += _pin(cell, pin)
+    return [f"cell ({cell.cell}) {{"] + _indent(body) + ["}"]
+
+
+def text(rec: LibraryRecord) -> str:
+    name = rec.name
+    head = [f"{name}: IHP SG13G2 I/O pad cells, written by tampad from its own "
+            "ngspice runs of the kit's transistor netlist"
+            + (f" (netlist {rec.netlist})" if rec.netlist else " (sg13g2_io.spi)") + ".",
+            f"Corner {rec.corner}: vdd {fmt(rec.vdd)} V, iovdd {fmt(rec.iovdd)} V, "
+            f"{fmt(rec.temp)} C.", *rec.notes]
+    lines = ["/*"] + [" " + w for h in head
+                      for w in textwrap.wrap(h, 76, break_long_words=False,
+                                             break_on_hyphens=False)] + ["*/", ""]
+    body = ["delay_model : table_lookup;",
+            f'time_unit : "{TIME_UNIT}";',
+            'voltage_unit : "1V";',
+            'current_unit : "1uA";',
+            'pulling_resistance_unit : "1kohm";',
+            'leakage_power_unit : "1pW";',
+            f"capacitive_load_unit {CAP_UNIT};",
+            "nom_process : 1;",
+            f"nom_temperature : {fmt(rec.temp)};",
+            f"nom_voltage : {fmt(rec.vdd)};",
+            f"operating_conditions ({name}) {{",
+            "  process : 1;",
+            f"  temperature : {fmt(rec.temp)};",
+            f"  voltage : {fmt(rec.vdd)};",
+            "}",
+            f"default_operating_conditions : {name};",
+            f"voltage_map (vdd, {fmt(rec.vdd)});",
+            f"voltage_map (iovdd, {fmt(rec.iovdd)});",
+            "voltage_map (vss, 0);",
+            "voltage_map (iovss, 0);"]
+    for edge in ("rise", "fall"):
+        body += [f"input_threshold_pct_{edge} : {pct(DELAY_LEVEL)};",
+                 f"output_threshold_pct_{edge} : {pct(DELAY_LEVEL)};",
+                 f"slew_lower_threshold_pct_{edge} : {pct(LIB_SLEW_LOW)};",
+                 f"slew_upper_threshold_pct_{edge} : {pct(LIB_SLEW_HIGH)};"]
+    body += ["slew_derate_from_library : 1;",
+             f"default_max_transition : {fmt(LIB_MAX_TRANSITION * TIME_SCALE)};"]
+    body += _templates(rec)
+    for c in rec.cells:
+        body += _cell(c)
+    lines += [f"library ({name}) {{"] + _indent(body) + ["}"]
+    return "\n".join(lines) + "\n"
+
+
+def write(rec: LibraryRecord, folder: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{rec.name}.lib"
+    tmp = path.with_suffix(".lib.tmp")
+    tmp.write_text(text(rec))
+    tmp.replace(path)
+    return path

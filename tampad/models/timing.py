@@ -1,0 +1,157 @@
+"""The timing record: what the Liberty writer writes and the checks read.
+
+Measured once by tampad.characterise.arcs from ngspice runs; every format is
+written from this record, never from another format's text.  Times in s,
+capacitances in F (the writer converts to the library's units).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ..spec import LIB_MAX_TRANSITION
+
+# A timing group's tables, as Liberty spells them, in the kit's order.
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# Which edge of the output each table describes.
+EDGE = {"cell_rise": "rise", "rise_transition": "rise",
+        "cell_fall": "fall", "fall_transition": "fall"}
+DELAYS = ("cell_rise", "cell_fall")
+TRANSITIONS = ("rise_transition", "fall_transition")
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A combinational arc of a pad cell: related_pin -> pin."""
+    cell: str
+    related_pin: str      # the input: 'c2p' or 'pad'
+    pin: str              # the output: 'pad' or 'p2c'
+    timing_sense: str = "positive_unate"
+    timing_type: str = "combinational"
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell} {self.related_pin}->{self.pin}"
+
+
+@dataclass
+class ArcTable:
+    """An arc's four tables on their axes: index_1 the input transition
+    (10-90 %), index_2 the output's load; values[table][i, j]."""
+    arc: Arc
+    index_1: np.ndarray            # s
+    index_2: np.ndarray            # F
+    values: dict[str, np.ndarray]  # Liberty table name -> s, (len(index_1), len(index_2))
+
+    def __post_init__(self) -> None:
+        self.index_1 = np.asarray(self.index_1, float)
+        self.index_2 = np.asarray(self.index_2, float)
+        shape = (len(self.index_1), len(self.index_2))
+        for name in TABLES:
+            v = np.asarray(self.values[name], float)
+            if v.shape != shape:
+                raise ValueError(f"{self.arc.name} {name}: shape {v.shape}, axes {shape}")
+            if not np.all(np.isfinite(v)):
+                raise ValueError(f"{self.arc.name} {name}: holds a non-finite value")
+            self.values[name] = v
+
+
+@dataclass
+class PinCap:
+    """An input pin's capacitance from the charge its source delivers over an
+    edge until everything has settled (F): rise over the rising edge, fall
+    over the falling one.  Liberty's 'capacitance' is their mean."""
+    rise: float
+    fall: float
+
+    @property
+    def capacitance(self) -> float:
+        return 0.5 * (self.rise + self.fall)
+
+
+@dataclass
+class CellTiming:
+    """A pad cell's timing at one corner: its arcs, its input pins'
+    capacitances (the InOut pad's pad pin too, measured as an input) and
+    their max_transition."""
+    cell: str
+    arcs: list[ArcTable]
+    caps: dict[str, PinCap]
+    # s: each input's max_transition, the last input transition of its axis
+    # (the kit's rule: 2.5 ns on c2p, 3.5 ns on the pad)
+    max_transition: dict[str, float] = field(default_factory=dict)
+
+    def arc(self, related_pin: str, pin: str) -> ArcTable:
+        for a in self.arcs:
+            if (a.arc.related_pin, a.arc.pin) == (related_pin, pin):
+                return a
+        raise KeyError(f"{self.cell} has no arc {related_pin}->{pin}")
+
+
+@dataclass
+class LibraryRecord:
+    """One corner's library: its conditions and its cells."""
+    corner: str            # typ, min or max (the IBIS corner it shares)
+    iovdd: float           # V
+    vdd: float             # V
+    temp: float            # C
+    cells: list[CellTiming]
+    netlist: str | None = None          # a netlist given instead of the kit's
+    notes: list[str] = field(default_factory=list)   # written as comments
+
+    @property
+    def name(self) -> str:
+        """As the kit names its libraries: sg13g2_io_typ_1p2V_3p3V_25C."""
+        kind = {"typ": "typ", "min": "slow", "max": "fast"}[self.corner]
+        return f"sg13g2_io_{kind}_{volts(self.vdd)}_{volts(self.iovdd)}_{celsius(self.temp)}"
+
+    def cell(self, name: str) -> CellTiming:
+        for c in self.cells:
+            if c.cell == name:
+                return c
+        raise KeyError(f"library {self.name} has no cell {name}")
+
+
+def volts(v: float) -> str:
+    """1.2 -> '1p2V', 3.0 -> '3p0V', 2.25 -> '2p25V' (the kit's spelling)."""
+    s = f"{v:.3f}".rstrip("0")
+    if s.endswith("."):
+        s += "0"
+    return s.replace(".", "p") + "V"
+
+
+def celsius(t: float) -> str:
+    """25 -> '25C', -40 -> 'm40C'."""
+    s = f"{abs(t):g}".replace(".", "p")
+    return ("m" if t < 0 else "") + s + "C"
+
+
+def max_capacitance(table: ArcTable, limit: float = LIB_MAX_TRANSITION) -> float:
+    """The kit's rule: the load at which the output transition reaches
+    default_max_transition, on the fastest input transition (index_1's first
+    row), the slower of the two edges deciding; linear in the load between
+    the table's points and beyond its ends on the nearest two (the kit's own
+    p2c max_capacitance lies beyond its table).  0 where even the smallest load
+    lies beyond the limit's reach on that line (no load meets it)."""
+    x = table.index_2
+    worst = None
+    for name in TRANSITIONS:
+        y = table.values[name][0]
+        c = _crossing(x, y, limit)
+        worst = c if worst is None else min(worst, c)
+    return max(worst, 0.0)
+
+
+def _crossing(x: np.ndarray, y: np.ndarray, level: float) -> float:
+    """Where y, linear between its points and extended on its end segments,
+    first reaches level (y rises with x)."""
+    if len(x) < 2:
+        raise ValueError("a load axis of one point has no slope")
+    for k in range(len(x) - 1):
+        if y[k + 1] >= level or k == len(x) - 2:
+            x0, x1, y0, y1 = x[k], x[k + 1], y[k], y[k + 1]
+            if y1 == y0:
+                raise ValueError("a transition that does not grow with the load")
+            return float(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+    raise AssertionError("unreachable")

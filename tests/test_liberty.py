@@ -1,0 +1,532 @@
+"""Liberty, part 1 (issue 16): the libraries tampad writes, against the kit's
+own tables, OpenSTA, Yosys and an independent bench.
+
+CI runs ngspice on fixed samples of each table's grid (spec.LIB_KIT_SAMPLE at
+the kit's own conditions, spec.LIB_CHECK_SAMPLE at 1.8 V); `make liberty`
+writes the full libraries, and reports/liberty_kit.md holds every table of
+every arc at the kit's conditions on the full grids.  Every fresh run is made
+here, in this session's cache.
+
+- The kit's tables (read in place): median |ours / kit - 1| <= MEDIAN_REL per
+  table and corner, for every arc written; an arc that misses is left out of
+  the libraries (tampad.models.left_out) and stands on KNOWN_GAPS.md.
+- OpenSTA and Yosys read every library written with no warning, and a broken
+  table row makes OpenSTA warn (and the check fail).
+- At 1.8 V, LIB_OFFGRID_POINTS points of every arc written and corner off the
+  grid in both axes (the last interval among them): OpenSTA's interpolated
+  delay and slew against the independent bench, within max(5 %, 2 ps).
+- Pin capacitances against the bench's AC measurement, within LIB_CAP_REL.
+- Corners by value: slow > typ > fast at every point of every delay table.
+- Planted faults, each caught by a value on the arc it touches.
+"""
+from __future__ import annotations
+
+import pickle
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tampad import cli, spec
+from tampad.characterise import arcs, measure
+from tampad.kits import kit
+from tampad.models import left_out, liberty
+from tampad.models.timing import DELAYS, EDGE, TABLES, Arc
+from tampad.verify import gaps, kit_reference, liberty_check, liberty_read, sta
+
+import plant
+from conftest import CASES, ROOT
+
+IOVDD = 1.8                     # the reduced supply CI writes libraries at
+CORNERS = ("typ", "min", "max")
+PADS = list(kit.CHARACTERISED)
+SAMPLES = ROOT / "samples" / "iovdd1v8"
+FAULTS = CASES / "faults"
+LIB_REPORT = ROOT / "reports" / "liberty.md"
+# The arc the planted writer faults touch: its rise and fall differ by far
+# more than the tolerance at 1.8 V (2.9 against 1.6 ns at 2 pF, typ).
+FAULT_ARC = Arc("sg13g2_IOPadOut16mA", "c2p", "pad")
+REPORT: dict[str, list[str]] = {}
+
+
+def kit_conditions(corner: str):
+    _, iovdd, vdd, temp = spec.LIBERTIES[corner]
+    return lambda pad: measure.Conditions(pad, corner, iovdd, vdd, temp)
+
+
+def reduced_conditions(corner: str, netlist: str | None = None):
+    return lambda pad: measure.corner_conditions(pad, corner, IOVDD, spec.VDD_TYP,
+                                                 netlist=netlist)
+
+
+KIT_GRID = arcs.Grid(*spec.LIB_KIT_SAMPLE)
+CHECK_GRID = arcs.Grid(*spec.LIB_CHECK_SAMPLE)
+
+
+@pytest.fixture(scope="session")
+def liberty_records():
+    """Every corner at the kit's conditions (the medians' sample) and at 1.8 V
+    (the check's sample), in one characterisation."""
+    reqs = [arcs.Request(PADS, kit_conditions(c), c, KIT_GRID) for c in CORNERS] + \
+           [arcs.Request(PADS, reduced_conditions(c), c, CHECK_GRID) for c in CORNERS]
+    recs = arcs.characterise_many(reqs)
+    return dict(zip(CORNERS, recs[:3])), dict(zip(CORNERS, recs[3:]))
+
+
+@pytest.fixture(scope="session")
+def kit_records(liberty_records):
+    return liberty_records[0]
+
+
+@pytest.fixture(scope="session")
+def reduced(liberty_records, tmp_path_factory):
+    """corner -> (record, the library written from it) at 1.8 V."""
+    d = tmp_path_factory.mktemp("liberty")
+    return {c: (rec, liberty.write(left_out.written(rec), d))
+            for c, rec in liberty_records[1].items()}
+
+
+@pytest.fixture(scope="session")
+def offgrid(reduced):
+    """corner -> (arc -> (OpenSTA's points, the bench's figures)) for every
+    arc written at 1.8 V."""
+    out = {}
+    for corner, (rec, path) in reduced.items():
+        out[corner] = {}
+        for c in left_out.written(rec).cells:
+            cond = reduced_conditions(corner)(c.cell)
+            for t in c.arcs:
+                got = sta.interpolated(path, c.cell, t.arc.related_pin, t.arc.pin,
+                                       liberty_check.offgrid_points(t.arc))
+                out[corner][t.arc] = (got, liberty_check.reference(cond, t.arc, got))
+    return out
+
+
+def _report(section: str, lines: list[str]) -> None:
+    REPORT[section] = lines
+
+
+@pytest.fixture(scope="module", autouse=True)
+def write_report():
+    """reports/liberty.md, when every section was made (the whole module ran)."""
+    yield
+    want = ("kit", "offgrid", "caps", "faults")
+    if all(k in REPORT for k in want):
+        text = ["# tampad's Liberty against the kit, OpenSTA and an independent bench",
+                "", "Written by tests/test_liberty.py (its session's own ngspice runs; "
+                "CI's fixed samples, spec.LIB_KIT_SAMPLE and spec.LIB_CHECK_SAMPLE). "
+                "The full grids at the kit's conditions: reports/liberty_kit.md.", ""]
+        for k in want:
+            text += REPORT[k] + [""]
+        LIB_REPORT.write_text("\n".join(text))
+
+
+# --- the axes ------------------------------------------------------------------------------
+
+def test_the_axes_are_the_kits():
+    """spec's axes against every table of every arc in each of the kit's three
+    libraries, read in place."""
+    for corner in CORNERS:
+        lib = kit_reference.kit_library(corner)
+        for cell in PADS:
+            for a in arcs.arcs(cell):
+                t, c = arcs.axes(a)
+                kt = lib.cell(cell).arc(a.related_pin, a.pin)
+                for name in TABLES:
+                    assert kt.tables[name].index_1 == pytest.approx(t, rel=1e-9), (corner, a)
+                    assert kt.tables[name].index_2 == pytest.approx(c, rel=1e-9), (corner, a)
+
+
+# --- the kit's tables ------------------------------------------------------------------------
+
+@pytest.mark.proves("ci.kit-median")
+def test_every_arc_written_meets_the_kits_median(kit_records):
+    """Every table of every arc written, in every corner, within MEDIAN_REL of
+    the kit's at its median over the sample; every arc left out misses on the
+    table left_out names, by exactly the figure KNOWN_GAPS.md records (better
+    fails too: put the arc back), and on no other."""
+    known = gaps.load()
+    bad, lines = [], ["## Against the kit's Liberty (read in place), at its own conditions",
+                      "", "Median |ours / kit - 1| over spec.LIB_KIT_SAMPLE's points "
+                      f"(limit {100 * spec.MEDIAN_REL:g} %).", "",
+                      "| corner | arc | table | median | worst | written |",
+                      "|---|---|---|---|---|---|"]
+    for corner, rec in kit_records.items():
+        for row in kit_reference.compare_library(rec):
+            cell, rest = row.arc.split(" ")
+            related, pin = rest.split("->")
+            miss = left_out.left_out(Arc(cell, related, pin), corner)
+            lines.append(f"| {corner} | {row.arc} | {row.table} | {100 * row.median:.2f} % "
+                         f"| {100 * row.worst:.2f} % | {'no' if miss else 'yes'} |")
+            if miss is None:
+                if not row.ok:
+                    bad.append(f"{row.arc} {row.table} ({corner}): median "
+                               f"{100 * row.median:.2f} %")
+            elif row.table == miss:
+                gid = left_out.gap_id(Arc(cell, related, pin), corner, miss)
+                assert gid in known, f"{gid}: left out, but not on KNOWN_GAPS.md"
+                why = gaps.hold(known[gid], 100 * row.median)
+                if why:
+                    bad.append(why)
+            elif not row.ok:
+                bad.append(f"{row.arc} {row.table} ({corner}): left out for {miss}, "
+                           f"and misses on {row.table} too ({100 * row.median:.2f} %)")
+    _report("kit", lines)
+    assert not bad, "\n".join(bad)
+
+
+def test_every_arc_left_out_stands_on_known_gaps():
+    known = gaps.load()
+    for (cell, related, pin, corner), table in left_out.LEFT_OUT.items():
+        assert left_out.gap_id(Arc(cell, related, pin), corner, table) in known
+
+
+# --- what is written, and who reads it ----------------------------------------------------------
+
+def test_the_libraries_hold_every_arc_but_those_left_out(reduced):
+    for corner, (rec, path) in reduced.items():
+        lib = liberty_read.read(path)
+        assert lib.name == rec.name and path.name == f"{rec.name}.lib"
+        for c in rec.cells:
+            for t in c.arcs:
+                pin = lib.cell(c.cell).pins[t.arc.pin]
+                held = [x for x in pin.timings if x.related_pin == t.arc.related_pin]
+                gone = left_out.left_out(t.arc, corner) is not None
+                assert len(held) == (0 if gone else 1), (corner, t.arc)
+                if gone:
+                    assert t.arc.name in path.read_text()   # the header says so
+
+
+@pytest.mark.proves("ci.sta")
+def test_opensta_and_yosys_read_every_library_written(reduced, kit_records, tmp_path):
+    """This session's libraries (1.8 V and the kit's conditions) and the
+    committed samples: OpenSTA links a netlist of every pad and reports a path
+    through each arc written, Yosys reads each, with no warning or error line
+    (sta.read_clean and sta.yosys_read_clean fail on any)."""
+    libs = [path for _, path in reduced.values()]
+    libs += [liberty.write(left_out.written(r), tmp_path) for r in kit_records.values()]
+    libs += sorted(SAMPLES.glob("*.lib"))
+    assert len(libs) == 9
+    for p in libs:
+        sta.read_clean(p)
+        sta.yosys_read_clean(p)
+
+
+def test_a_broken_table_row_makes_the_read_fail(reduced, tmp_path):
+    """One number taken out of a values row of a written library: OpenSTA
+    warns, and the read fails naming the warning."""
+    _, path = reduced["typ"]
+    text = path.read_text()
+    m = re.search(r'^(\s+"[^"]*?), [^,"]+(", \\)$', text, re.M)
+    broken = tmp_path / path.name
+    broken.write_text(text[:m.start()] + m.group(1) + m.group(2) + text[m.end():])
+    with pytest.raises(sta.StaError, match=r"Warning .*row has \d+ columns"):
+        sta.read_clean(broken)
+    # and garbled beyond reading: an error, never a pass
+    broken.write_text(text.replace("timing () {", "timing () {{", 1))
+    with pytest.raises(sta.StaError):
+        sta.read_clean(broken)
+    broken.unlink()
+    with pytest.raises(sta.StaError, match="not found"):
+        sta.read_clean(broken)
+
+
+# --- off the grid, against the independent bench ----------------------------------------------
+
+def test_offgrid_points_are_off_the_grid_in_both_axes_and_reach_the_last_interval():
+    for cell in PADS:
+        for a in arcs.arcs(cell):
+            t, c = (np.array(x) for x in arcs.axes(a))
+            pts = liberty_check.offgrid_points(a)
+            assert len(set(pts)) >= 5      # issue 16: at least 5 per arc and corner
+            for tin, load in pts:
+                assert np.min(np.abs(t - tin)) > 1e-3 * tin
+                assert np.min(np.abs(c - load)) > 1e-3 * load
+            assert any(tin > t[-2] and load > c[-2] for tin, load in pts)
+            # every point lies in a cell whose corners CI's sample holds
+            ts, cs = CHECK_GRID.of(a)
+            for tin, load in pts:
+                i, j = np.searchsorted(t, tin) - 1, np.searchsorted(c, load) - 1
+                assert {t[i], t[i + 1]} <= set(ts) and {c[j], c[j + 1]} <= set(cs)
+
+
+def test_opensta_against_the_bench_off_the_grid(offgrid):
+    """At 1.8 V, every arc written and corner: OpenSTA's interpolated delay and
+    slew within max(5 %, 2 ps) of the bench, each edge."""
+    lines = ["## OpenSTA off the grid against the independent bench, 1.8 V", "",
+             "Each arc written, each corner, spec.LIB_OFFGRID's points; the worst "
+             "|OpenSTA - bench| over its points, per table (limit max(5 %, 2 ps)).", "",
+             "| corner | arc | table | worst | at (slew ns, load pF) |", "|---|---|---|---|---|"]
+    out = []
+    for corner, by_arc in offgrid.items():
+        for a, (got, bench) in by_arc.items():
+            rows = liberty_check.compare(corner, a, got, bench)
+            assert len({(r.tin, r.load) for r in rows}) >= spec.LIB_OFFGRID_POINTS
+            for name in TABLES:
+                mine = [r for r in rows if r.table == name]
+                w = max(mine, key=lambda r: abs(r.error) / liberty_check.tolerance(r.bench))
+                lines.append(f"| {corner} | {a.name} | {name} | "
+                             f"{100 * w.error / abs(w.bench):+.2f} % ({1e12 * w.error:+.2f} ps) | "
+                             f"({1e9 * w.tin:.4g}, {1e12 * w.load:.4g}) |")
+            out += [r for r in rows if not r.within]
+            assert all(r.sta_edge == EDGE[r.table] for r in rows), a.name
+    _report("offgrid", lines)
+    assert not out, "\n".join(r.line() for r in out)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("bench, kind", [(1e-9, "rel"), (20e-12, "abs")])
+def test_the_offgrid_gate_at_its_edge(bench, kind, side):
+    """Just inside max(5 %, 2 ps) passes, just past fails, each side, each term;
+    among several rows only the one past its limit fails."""
+    tol = max(0.05 * bench, 2e-12)
+    assert (kind == "rel") == (0.05 * bench > 2e-12)
+    row = lambda k: liberty_check.OffgridRow("typ", "a", 1e-10, 1e-12, "cell_rise",
+                                             bench + side * k * tol, bench, "rise")
+    assert row(0.999).within and not row(1.001).within
+    rows = [row(0.5), row(0.9), row(1.001), row(0.1)]
+    assert [r.within for r in rows] == [True, True, False, True]
+
+
+# --- pin capacitances ---------------------------------------------------------------------------
+
+def test_pin_capacitances_against_the_ac_bench(reduced, kit_records):
+    """Every input pin, every corner, at 1.8 V and at the kit's conditions,
+    within LIB_CAP_REL of the AC bench."""
+    bad, lines = [], ["## Pin capacitances against the AC bench", "",
+                      f"Written (the charge over each edge) against the mean of the "
+                      f"bench's C(V) over the swing (limit {100 * spec.LIB_CAP_REL:g} %).",
+                      "", "| conditions | pin | written | AC | error |", "|---|---|---|---|---|"]
+    sets = [(f"{IOVDD:g} V {c}", rec, reduced_conditions(c)) for c, (rec, _) in reduced.items()]
+    sets += [(f"kit {c}", rec, kit_conditions(c)) for c, rec in kit_records.items()]
+    for where, rec, cond_of in sets:
+        for r in liberty_check.caps(rec, cond_of):
+            lines.append(f"| {where} | {r.cell} {r.pin} | {r.written * 1e15:.4g} fF | "
+                         f"{r.ac * 1e15:.4g} fF | {100 * r.error:+.2f} % |")
+            if not r.within:
+                bad.append(f"{where}: {r.line()}")
+    _report("caps", lines)
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_the_capacitance_gate_at_its_edge(side):
+    mk = lambda k: liberty_check.CapRow("typ", "c", "p", 30e-15 * (1 + side * k), 30e-15)
+    assert mk(0.0499).within and not mk(0.0501).within
+    assert [mk(k).within for k in (0.01, 0.06, 0.02)] == [True, False, True]
+
+
+# --- corners by value ---------------------------------------------------------------------------
+
+def test_slow_above_typ_above_fast_at_every_point(reduced, kit_records):
+    for recs in ({c: r for c, (r, _) in reduced.items()}, kit_records):
+        miss = liberty_check.corner_order(recs["min"], recs["typ"], recs["max"])
+        assert not miss, "\n".join(m.line() for m in miss)
+
+
+def _three(values):
+    """Three records of one arc whose cell_rise holds values[corner] (others
+    in order)."""
+    from test_liberty_writer import table
+    from tampad.models.timing import CellTiming, LibraryRecord
+    out = {}
+    for corner, k in values.items():
+        t = table(FAULT_ARC, k)
+        out[corner] = LibraryRecord(corner, 1.8, 1.2, 25, [CellTiming(FAULT_ARC.cell, [t], {})])
+    return out
+
+
+@pytest.mark.parametrize("order", [(1.2, 1.0, 0.8), (0.8, 1.0, 1.2), (1.0, 1.2, 0.8),
+                                   (1.2, 0.8, 1.0)])
+def test_the_corner_order_check_sees_every_swap(order):
+    """Unequal corners in every order: only slow > typ > fast passes."""
+    s, t, f = order
+    recs = _three({"min": s, "typ": t, "max": f})
+    miss = liberty_check.corner_order(recs["min"], recs["typ"], recs["max"])
+    assert (not miss) == (s > t > f)
+    if miss:
+        assert {m.table for m in miss} == set(DELAYS)
+
+
+def test_the_corner_order_check_sees_one_point():
+    recs = _three({"min": 1.2, "typ": 1.0, "max": 0.8})
+    t = recs["typ"].cells[0].arcs[0]
+    t.values["cell_fall"][2, 3] = recs["min"].cells[0].arcs[0].values["cell_fall"][2, 3] * 1.001
+    miss = liberty_check.corner_order(recs["min"], recs["typ"], recs["max"])
+    assert [(m.table, m.tin, m.load) for m in miss] == [
+        ("cell_fall", t.index_1[2], t.index_2[3])]
+
+
+# --- the committed samples ----------------------------------------------------------------------
+
+def test_the_samples_are_this_codes(reduced):
+    """samples/iovdd1v8's libraries (make liberty IOVDD=1.8) hold at the
+    check's sample points exactly what this session measured (to the six
+    digits written), pin capacitances too."""
+    for corner, (rec, _) in reduced.items():
+        rec = left_out.written(rec)
+        path = SAMPLES / f"{rec.name}.lib"
+        lib = liberty_read.read(path)
+        for c in rec.cells:
+            got = lib.cell(c.cell)
+            for t in c.arcs:
+                kt = got.arc(t.arc.related_pin, t.arc.pin)
+                for name in TABLES:
+                    tab = kt.tables[name]
+                    i = [int(np.argmin(np.abs(tab.index_1 - x))) for x in t.index_1]
+                    j = [int(np.argmin(np.abs(tab.index_2 - x))) for x in t.index_2]
+                    assert tab.values[np.ix_(i, j)] == pytest.approx(
+                        t.values[name], rel=1e-5, abs=1e-15), (corner, t.arc, name)
+            for pin, cap in c.caps.items():
+                assert got.pins[pin].capacitance == pytest.approx(cap.capacitance, rel=1e-5)
+
+
+# --- planted faults -------------------------------------------------------------------------------
+
+def _patched_writer(patch: Path, rec, tmp: Path) -> Path:
+    """The library written from rec by a copy of tampad with the patch
+    applied (a deliberate test bug, never the product)."""
+    copy = tmp / patch.stem
+    shutil.copytree(ROOT / "tampad", copy / "tampad",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
+                       text=True)
+    assert r.returncode == 0, f"{patch.name} no longer applies:\n{r.stdout}{r.stderr}"
+    (tmp / "rec.pickle").write_bytes(pickle.dumps(rec))
+    out = tmp / f"{patch.stem}-out"
+    code = ("import pickle, sys; from pathlib import Path; "
+            "from tampad.models import liberty; "
+            f"print(liberty.write(pickle.loads(Path({str(tmp / 'rec.pickle')!r}).read_bytes()), "
+            f"Path({str(out)!r})))")
+    r = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return Path(r.stdout.strip())
+
+
+def _rows(path: Path, corner: str, offgrid_of) -> dict[Arc, list]:
+    """The off-grid rows of every arc of a (faulty) library against the bench
+    of the clean one."""
+    out = {}
+    for a, (_, bench) in offgrid_of.items():
+        got = sta.interpolated(path, a.cell, a.related_pin, a.pin,
+                               liberty_check.offgrid_points(a))
+        out[a] = liberty_check.compare(corner, a, got, bench)
+    return out
+
+
+def _caught(rows: dict[Arc, list], arc: Arc, fails: set[str],
+            tied: set[str] = frozenset()) -> list[str]:
+    """Each table of fails has a row out on arc; no table of arc but fails and
+    tied, and no table of any other arc, has one."""
+    report = []
+    for a, rs in rows.items():
+        out = {r.table for r in rs if not r.within}
+        want = fails if a == arc else set()
+        allowed = want | (tied if a == arc else set())
+        assert out >= want and out <= allowed, (a.name, sorted(out), sorted(want))
+        if a == arc:
+            worst = {n: max((r for r in rs if r.table == n), key=lambda r: abs(r.error))
+                     for n in TABLES}
+            report += [f"{n} {100 * w.error / abs(w.bench):+.1f} %" for n, w in worst.items()]
+    return report
+
+
+# (patch, the arc it touches, the tables that must fail there, the tables that
+# may: negative_unate gives each input edge the other output edge, its delay
+# and its slew, and the 16 mA pad's rising and falling transitions lie within
+# 6 % of each other at 1.8 V, some points in tolerance, some not)
+FAULT_CASES = [
+    ("liberty_rise_fall_exchanged.patch", FAULT_ARC, {"cell_rise", "cell_fall"}, set()),
+    ("liberty_table_in_ps.patch", FAULT_ARC, {"fall_transition"}, set()),
+    ("liberty_negative_unate.patch", FAULT_ARC, {"cell_rise", "cell_fall"},
+     {"rise_transition", "fall_transition"}),
+]
+
+
+@pytest.mark.proves("ci.arc-faults", "fault.sense")
+def test_planted_writer_faults(reduced, offgrid, tmp_path):
+    """Each patch (tests/cases/faults, a deliberate test bug) applied to a copy
+    of tampad writes the typ library at 1.8 V from the same record; against
+    the clean library's bench, the check fails by value on the tables the
+    fault touches on the arc it touches, and nowhere else.  (negative_unate is
+    written on every c2p->pad arc: the 16 mA pad's is the one whose rise and
+    fall differ beyond the tolerance at the off-grid points, so it is the one
+    caught; on the others the exchanged edges may agree.)"""
+    rec, _ = reduced["typ"]
+    lines = REPORT.setdefault("faults", ["## Planted faults", "",
+                                         "| fault | arc | caught on | worst per table |",
+                                         "|---|---|---|---|"])
+    for patch, arc, fails, tied in FAULT_CASES:
+        p = FAULTS / patch
+        assert p.read_text().startswith("# DELIBERATE TEST BUG")
+        path = _patched_writer(p, left_out.written(rec), tmp_path)
+        rows = _rows(path, "typ", offgrid["typ"])
+        if patch == "liberty_negative_unate.patch":
+            rows = {a: r for a, r in rows.items() if a.related_pin != "c2p" or a == arc}
+            assert all(r.sta_edge != EDGE[r.table] for r in rows[arc])
+        worst = _caught(rows, arc, fails, tied)
+        lines.append(f"| {patch} | {arc.name} | {', '.join(sorted(fails))} | "
+                     f"{'; '.join(worst)} |")
+
+
+@pytest.mark.proves("ci.arc-faults")
+def test_length_doubled_on_the_final_pulldown(offgrid, tmp_path):
+    """The 16 mA pad characterised (typ, 1.8 V) from a copy of the kit's
+    netlist with every finger of its final pulldown twice as long (via
+    --netlist's path, tampad.characterise.measure.Conditions.netlist): against
+    the bench of the kit's own pad, cell_fall and fall_transition fail and
+    cell_rise passes."""
+    text = kit.io_netlist().read_text()
+    net = tmp_path / "sg13g2_io_long_pulldown.spi"
+    net.write_text(plant.longer_channels(text, "sg13g2_Clamp_N8N8D", "l=0.6um", "l=1.2um"))
+    rec = arcs.characterise([FAULT_ARC.cell], reduced_conditions("typ", str(net)), "typ",
+                            CHECK_GRID, netlist=str(net))
+    path = liberty.write(left_out.written(rec), tmp_path)
+    assert str(net) in path.read_text()
+    got = sta.interpolated(path, FAULT_ARC.cell, "c2p", "pad",
+                           liberty_check.offgrid_points(FAULT_ARC))
+    rows = liberty_check.compare("typ", FAULT_ARC, got, offgrid["typ"][FAULT_ARC][1])
+    out = {r.table for r in rows if not r.within}
+    assert {"cell_fall", "fall_transition"} <= out and "cell_rise" not in out, \
+        "\n".join(r.line() for r in rows)
+    lines = REPORT.setdefault("faults", [])
+    lines.append(f"| final pulldown 2x long (--netlist) | {FAULT_ARC.name} | "
+                 f"{', '.join(sorted(out))} | " + "; ".join(
+                     f"{n} {100 * max((r.error / abs(r.bench) for r in rows if r.table == n), key=abs):+.1f} %"
+                     for n in TABLES) + " |")
+
+
+# --- the command and the make target --------------------------------------------------------------
+
+@pytest.mark.parametrize("args, says", [
+    (["--iovdd", "4"], "iovdd 4 V is outside"),
+    (["--iovdd", "1.8", "--corner", "slowest"], "unknown corner 'slowest'"),
+    (["--iovdd", "1.8", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["--iovdd", "1.8", "--pad", "sg13g2_IOPadNone"], "unknown pad"),
+    (["--iovdd", "1.8", "--netlist", "/nonexistent.spi"], "No such file"),
+])
+def test_bad_input_is_one_line_and_exit_2(args, says, tmp_path, capsys):
+    assert cli.main(["liberty", *args, "-o", str(tmp_path)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and says in err[0], err
+    assert not list(tmp_path.iterdir())
+
+
+def test_the_names_make_liberty_builds(capsys):
+    assert cli.main(["liberty", "--iovdd", "2.5", "--name-only"]) == 0
+    assert capsys.readouterr().out.split() == [
+        "sg13g2_io_typ_1p2V_2p5V_25C.lib", "sg13g2_io_slow_1p08V_2p25V_125C.lib",
+        "sg13g2_io_fast_1p32V_2p75V_m40C.lib"]
+
+
+def test_make_liberty_has_one_rule_a_corner():
+    r = subprocess.run(["make", "-n", "liberty", "IOVDD=2.5", "OUT=/tmp/nowhere"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    runs = [ln for ln in r.stdout.splitlines() if " liberty " in ln and "--corner" in ln]
+    assert sorted(re.search(r"--corner (\w+)", ln).group(1) for ln in runs) == \
+        ["max", "min", "typ"]

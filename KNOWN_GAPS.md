@@ -39,6 +39,10 @@ is tagged while a row remains.
 | `own-fixture sg13g2_IOPadOut4mA iovdd=1.8 pulldown_weak fixture_200R_0V pad slew rise 20-80` | 4 mA pad, typ (1.8 V, 25 C), pulldown_weak variant into its own fixture 200 Ohm to ground: rising 20-80 % slew | +0.560 % | within 0.5 % | see (f); issue 27's converged runs |
 | `own-fixture sg13g2_IOPadOut4mA iovdd=2.5 pullup fixture_100R_2.5V pad slew rise 20-80` | 4 mA pad, typ (2.5 V, 25 C), pullup variant into its own fixture 100 Ohm to VDD: rising 20-80 % slew | +0.617 % | within 0.5 % | see (f); issue 27's converged runs |
 | `step study sg13g2_IOPadOut16mA iovdd=1.8 min line65_1n_2p` | the step study's case of the 16 mA pad, min corner, into a 65 Ohm, 1 ns line with 2 pF: the worst figure's move between its step and 4x finer, in units of max(0.2 ps, 0.1 %) | 3.01 | at most 1 | see (g) |
+| `liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.65 % on the full grid, reports/liberty_kit.md); the arc is left out of every typ library tampad writes | +61.56 % | at most 25 % | see (h) |
+| `liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.34 % on the full grid, reports/liberty_kit.md); the arc is left out of every max library tampad writes | +134.56 % | at most 25 % | see (h) |
+| `liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.70 % on the full grid, reports/liberty_kit.md); the arc is left out of every typ library tampad writes | +61.60 % | at most 25 % | see (h) |
+| `liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.17 % on the full grid, reports/liberty_kit.md); the arc is left out of every max library tampad writes | +134.47 % | at most 25 % | see (h) |
 | `issue 27 ngspice CPU` | the test session's ngspice CPU in all its processes: the last run (3872 s, the session of 336cbff on 2026-12-18, 7 workers) against the session of b3c3808 run on the same machine (4132 s, 6 cores; reports/bench_baseline.json) | 0.94 | at most 0.5 | the transistor load checks cost 0.65 of before and the batched waveforms 1.34 (converged at reltol 1e-5 and at most 5 ps, a 40 ps probe run each); the proofs issue 27 added (the step study's sample, the 2 ps bench) cost 271 s, and issue 28's receiver thresholds 44 s more (a 10 uV sweep and its bench); a step by count that meets the step study's bound leaves no more to take from the transistor runs (README, 'Time steps by count') (issue 27) |
 | `issue 27 CI minutes on 2 cores` | `.ci/run` on a clean clone of 607f28c (CI=true, an empty HOME, taskset to 2 cores): its pytest session, minutes (885 passed, 7762 fresh runs; e79cc09, before issue 28's and 31's tests: 40.5, 662 passed, 7714 runs) | 40.9 | at most 35 | as the row above: the transistor load checks and the waveforms cost less than before issue 27, but not half; the proofs it added (the step study's sample, the 2 ps bench) cost 252 s of ngspice CPU (issue 27) |
 | `iq samples with fewer than 10 points at an I-V bend` | the committed samples (samples/iovdd1v8 and samples/iovdd3v3, ten files) on which tampad's reading of IQ 3.0 5.3.14 (at least 10 table points within 10-90 % of each bend's turn) warns | 6 | 0 | told as a warning, not gated (README, 'lint and IBIS Quality'): every 3.3 V file and the 1.8 V input file; the drivers' [Pulldown] and [Pullup] turn near 1.85 Vcc, and the clamps at their knees, within 3 to 7 points of the 10 mV sweep, and a merged table (one voltage column for three corners, IBIS's 100 rows) could not hold 10 points at each corner's bends; meeting it needs a finer sweep at the bends and tables that place points by bend; IQ 3.0's own text of the check was not at hand (issue 28) |
@@ -81,17 +85,14 @@ model's Ku/Kd tail held 5e-4 from its end moves the last hundredths.
 | uc3.normality | the residual's normality reported | not built | reported | use case 3: no open issue yet |
 | uc3.widen | min and max columns widened by the measured spread | not built | as the specification | use case 3: no open issue yet |
 | uc3.histograms | an error histogram for every comparison | not built | every comparison | use case 3: no open issue yet (check --plots writes some today) |
-| fault.sense | a wrong timing sense (IBIS Polarity; Liberty timing_sense) fails by value | not built | fails by value | the IBIS half is built: Polarity Inverting fails every sense row by value (tests/test_faults.py::test_polarity_inverting); Liberty's timing_sense waits for Liberty (issue 16) |
 | ci.kit-median-extracted | median error against the kit's timing tables, extracted netlists | not built | at most 10 % | issue 22 |
-| ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | needs the fit (issue 10) and Liberty paths (issue 16) |
-| ci.sta | OpenSTA reads every Liberty, SPEF and SDF file with no error or warning | not built | no error or warning | issue 16 |
-| ci.yosys | Yosys maps a small design with every cell library written | not built | maps clean | issue 16 |
+| ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | needs the fit (issue 10); Liberty's off-grid points hold max(5 %, 2 ps) against the independent bench (tests/test_liberty.py), its whole timed paths are Liberty part 2 |
+| ci.yosys | Yosys maps a small design with every cell library written | not built | maps clean | Yosys reads every library tampad writes with no warning (tests/test_liberty.py); mapping a design onto the pads is Liberty part 2 (issue 16 hands it on) |
 | layout.lvs | LVS of each pad against the kit's schematic view | not built | all five pads, every residue a proved kit cause | only InOut30mA runs, against the .spi (see (a)); issue 21 |
 | layout.extracted | models from layout-extracted netlists | not built | all five pads, three corners | issue 22 |
 | next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the specification | next release: no open issue yet |
 | next.composite-current | [Composite Current] for power-aware IBIS | not built | as the specification | next release: no open issue yet |
-| lib.pads | Liberty for the five pads at the chosen supply and corners, read by OpenSTA and Yosys | not built | as issue 16 | issue 16 |
-| ci.arc-faults | on Liberty arcs: rise and fall swapped, a unit off by 1000, one transistor's length doubled, each caught by value on that arc | not built | each caught by a value outside its tolerance on that arc, never by a simulator error | no Liberty is written yet (issue 16) |
+| lib.pads | Liberty for the five pads at the chosen supply and corners, read by OpenSTA and Yosys | not built | as issue 16 | part 1 is built (`tampad liberty`, `make liberty`: delay and transition arcs, pins, read clean by both); part 2 still has to build the InOut pad's three-state arcs, power and whole timed paths, and the pad->p2c arcs stand left out at typ and max (the rows 'liberty ... kit median' above) |
 
 (a) The kit's LVS reads the .spi without making any device: every device there
 is an X line (`Xclamp_g0 ... sg13_hv_nmos`, `XR ... rppd`) and the kit's
@@ -212,3 +213,18 @@ bound max(0.2 ps, 0.1 %) between the chosen 110 ps step and 27.5 ps
 (reports/step_study.md, studies/step_study.py on the samples of issue 15);
 the other 17 cases of the study hold. The step study is a study, not a CI
 run; tests/test_steps.py holds a fixed sample that does not include this case.
+
+(h) The receivers' rising delay against the kit's. The kit's pad->p2c
+cell_rise tables are flat in the input transition (0.0829 ns at 0.12 ns and
+0.0829 ns at 3.5 ns, typ), as if the receiver switched exactly as the pad
+crosses 50 %. The kit's schematic netlist, run in ngspice, switches p2c high
+as the pad passes about 1.0 V of 3.3 V (typ), so its rising delay falls as the
+pad's edge slows and turns negative beyond 0.48 ns (-0.79 ns at 3.5 ns,
+0.024 pF): tampad's table and the independent bench (tampad.verify.arc_reference,
+a deck of its own) agree within 2.3 % at 1.8 V, where the arc is still
+positive. The falling delay, which grows with the pad's edge, matches the
+kit's within 4.2 % at every point (typ), and so do both transitions (10.2 %),
+and at min (1.08/3.0 V, 125 C) cell_rise's median is 21.5 %. Under the brief's
+rule the arc is left out of every typ and max library tampad writes
+(tampad.models.left_out), at every supply, until a model of it meets the
+kit's median; the min libraries hold it.

@@ -1,8 +1,8 @@
 # tampad
 
 ```
-make -j3 ibis IOVDD=1.8   # set-up, then typ/min/max IBIS files of all five pads at that supply (1.8-3.3 V) into out/
-make test                 # set-up, then every check (what CI runs); prints KNOWN_GAPS.md and the report
+make -j3 ibis liberty IOVDD=1.8   # set-up, then typ/min/max IBIS files and typ/slow/fast Liberty of all five pads at that supply (1.8-3.3 V) into out/
+make test                         # set-up, then every check (what CI runs); prints KNOWN_GAPS.md and the report
 ```
 
 Both commands install what they need first (`pip install -r requirements.txt`,
@@ -10,11 +10,13 @@ once). They need ngspice 45 on the PATH and the IHP SG13G2 kit under
 `$PDK_ROOT` (tampad sets `PDK=ihp-sg13g2` for its own runs, whatever the shell
 says).
 
-tampad writes IBIS models of the IHP SG13G2 pad cells at the supply you choose,
-from the kit's transistor netlist (`sg13g2_io.spi`) and device models, with
-ngspice. It does not read datasheets or copy shipped tables. Every model is
-checked by rebuilding it in ngspice from B-sources and driving loads beside
-the transistor pad.
+tampad writes IBIS models and Liberty timing libraries of the IHP SG13G2 pad
+cells at the supply you choose, from the kit's transistor netlist
+(`sg13g2_io.spi`) and device models, with ngspice. It does not read datasheets
+or copy shipped tables. Every IBIS model is checked by rebuilding it in
+ngspice from B-sources and driving loads beside the transistor pad; every
+Liberty library by OpenSTA's own reading of it against an independent bench
+(see Liberty).
 
 It covers the five pads of the brief in three corners, merged into one file
 per pad with typ, min and max columns:
@@ -73,6 +75,8 @@ bin/tampad check --ibis out/sg13g2_iopadout16ma.ibs --corner min --load tests/ca
 bin/tampad check --ibis out/sg13g2_iopadin.ibs      # an Input model: I-V and thresholds, no load
 bin/tampad lint out/*.ibs
 bin/tampad ibischk out/*.ibs     # make iq: IBISCHK must be installed (see lint and IBIS Quality)
+bin/tampad liberty --iovdd 2.5 [--corner typ --corner min ...] [--pad ...] [--vdd 1.2] [--temp 25] \
+    [--supply-tol 0.1] [--temp-hot 125] [--temp-cold -40] [--netlist FILE.spi] -o out/
 ```
 
 `make ibis` does the first two for every pad: one rule per pad × corner file
@@ -735,6 +739,134 @@ before issue 27 miss it by up to 4.4 ps (the 16 mA pad's rising edge at 1.8 V
 min; the 30 mA Out pad's at 3.3 V min by 2.9 ps): their 10 ps step at
 `reltol=1e-3` (a run of `tampad.verify.wave_reference` on them).
 
+## Liberty
+
+`tampad liberty --iovdd V` (and `make liberty IOVDD=V`, one rule per
+corner) writes one library per corner holding the five pads, named as the kit
+names its own: `sg13g2_io_typ_1p2V_2p5V_25C.lib`,
+`sg13g2_io_slow_1p08V_2p25V_125C.lib`, `sg13g2_io_fast_1p32V_2p75V_m40C.lib`
+at 2.5 V. The corners are IBIS's (the same kit sections, supplies and
+temperatures, and the same options), slow being min and fast max.
+`--name-only` prints the names and runs nothing. The libraries are written
+from tampad's own ngspice runs of the transistor netlist, never from its IBIS
+files: both formats are written from their own measurements.
+
+*What a library says.* As the kit's pad Liberty does: delays from the input's
+50 % to the output's 50 %; slews raw 10-90 % of the rails
+(`slew_derate_from_library : 1`), the input transition index too (a linear
+input ramp lasting tin / 0.8); `time_unit` 1 ns, `capacitive_load_unit`
+(1,pf); `voltage_map` of vdd and iovdd at the corner's supplies,
+`operating_conditions` and `nom_*` at its vdd and temperature; one
+`lu_table_template` a table shape, every table giving its own axes (as the
+kit's do). Each cell is `pad_cell`, `dont_touch` and `dont_use`, with
+`pg_pin` groups for iovdd, iovss, vdd and vss.
+
+*Arcs* (part 1): c2p -> pad of the four drivers and pad -> p2c of the two
+receivers, combinational and positive_unate: cell_rise, cell_fall,
+rise_transition and fall_transition on the kit's axes (7 input transitions
+0.02-2.5 ns on c2p, 0.12-3.5 ns on the pad; each cell's 6 loads, 0.024-0.24
+pF on p2c; `tampad.spec`, held to the kit's own files by
+tests/test_liberty.py). The InOut pad's three-state arcs, power and whole
+paths are part 2: its pad pin already carries `three_state : "c2p_en'"`, and
+c2p_en is a pin with its capacitance.
+
+*Pins*: direction, `is_pad` on the pad, `function` ("c2p" on the pad, "pad"
+on p2c), `related_power_pin`/`related_ground_pin` (the pad on iovdd/iovss, the
+core pins on vdd/vss); on each input `capacitance`, `rise_capacitance`,
+`fall_capacitance` and `max_transition` (the last input transition of its
+axis: 2.5 ns on c2p, 3.5 ns on the pad, the kit's rule); on each output with
+an arc `max_capacitance`, the kit's rule: the load at which the output's
+transition reaches `default_max_transition` (1.2 ns), on the fastest input
+row, the slower edge deciding, linear between the table's loads and beyond
+its ends on the nearest two (the kit's own p2c max_capacitance lies beyond
+its table). Where even the smallest load's line reaches 1.2 ns only below
+0 pF (no load meets it), tampad writes 0: OpenSTA then flags any load on that
+pad, which is what a timing engineer needs to hear at such a supply.
+
+*Pin capacitance* is the charge the pin's source delivers over an edge until
+everything has settled, over the swing: the rising edge's for
+rise_capacitance, the falling's for fall_capacitance, their mean for
+`capacitance` (the kit's "charge over the edge"; no `*_range` is written).
+Each pin has a run of its own on its axis's slowest edge, its step
+`LIB_CHARGE_STEPS` to a ramp (the charge must follow the level-up latch's
+flip, tens of ps, which the edge does not set; at the arcs' count the 16 mA
+pad's c2p came out 52.5 / 40.6 fF, converged 42.7 / 42.7). The enable's run
+holds c2p low and the pad on 1 pF and 10 kOhm.
+
+*The InOut pad's loads.* OpenSTA adds an inout pin's own capacitance to the
+load of its net, and the transistor pad holds that capacitance already. So
+the InOut pad's c2p -> pad runs take index_2 less the pad pin's capacitance
+as their capacitor: index_2 is the total output net capacitance, as Liberty
+defines it, and a `set_load` of C gives the transistor pad's delay into C.
+Before this, OpenSTA's rise_transition missed the bench by +6.4 % at 1.5 pF
+(1.8 V typ); after, within 0.6 % (exploratory runs of this issue).
+
+*Runs by count.* One deck a grid point (templates/arc.cir.j2, batchable: the
+load and the edges are each run's own, set by `alter`), a rising then a
+falling input edge, each lasting until the output has reached its rail
+(within SETTLED of its swing, else the window is doubled, at most
+WINDOW_EXTENSIONS times, then refused naming the deck). Each arc and corner
+is first probed at its fastest input and its extreme loads at
+LIB_PROBE_STEP; a point's half period is the probe's delay, half its ramp and
+SETTLE_TAUS time constants of its slower edge, its step the faster edge's
+time constant over LIB_STEP_POINTS. tests/test_liberty_steps.py holds the
+count: at 8, every value of a fixed sample (each arc kind's fastest and
+slowest edge) lies within max(0.5 %, 0.2 ps) of a 4x finer step, a tenth of
+the check's tolerance; at 4 not (up to 2.5 times the bound). The full
+libraries at 1.8 V cost 216, 219 and 250 s of ngspice CPU (typ, slow, fast;
+243-272 fresh runs each, `tampad liberty` of 2026-12-18 on this machine, 6
+workers: 2 min 47 s).
+
+*Arcs left out.* The kit's pad -> p2c cell_rise is flat in the input
+transition; the netlist's receiver switches p2c high as the pad passes about
+1.0 V of 3.3 V, so its rising delay falls with the pad's edge and turns
+negative (KNOWN_GAPS.md, note (h)). At the kit's typ and fast conditions that
+table's median misses 25 % (61.6 and 134.5 % on CI's sample), so under the
+brief's rule the pad -> p2c arcs of both receivers are left out of every typ
+and fast library, at every supply (`tampad.models.left_out`; each library's
+header names them), and stand on KNOWN_GAPS.md until a model of them meets
+the kit. The slow libraries hold them (21.5 %).
+
+*The checks* (tests/test_liberty.py, on fixed samples of each table's grid:
+`spec.LIB_KIT_SAMPLE` at the kit's three conditions, `spec.LIB_CHECK_SAMPLE`
+at 1.8 V; reports/liberty.md is its session's report):
+- the kit's Liberty, read in place at its own conditions (typ 1.2/3.3 V 25 C,
+  slow 1.08/3.0 V 125 C, fast 1.32/3.6 V -40 C): median |ours / kit - 1| at
+  most 25 % for every table of every arc written, per corner; on the full
+  grids (reports/liberty_kit.md, `studies/liberty_kit.py`) the c2p -> pad
+  tables lie 2-10 % from the kit's, tampad faster (the schematic netlist has
+  no layout parasitics), and the receivers' cell_fall and transitions within
+  1-7 %;
+- OpenSTA reads every library written (this session's and `samples/`),
+  links a netlist of the five pads and reports a path through each arc, and
+  Yosys reads each (`read_liberty -lib`), with no warning or error line; a
+  table row one number short makes OpenSTA warn and the check fail;
+- off the grid: at 1.8 V, five points of every arc written and corner, off
+  the grid in both axes, one in the last interval of both, against a bench
+  of its own (`tampad.verify.arc_reference`: a PULSE input, a fixed count of
+  steps an edge, its own template), OpenSTA's interpolated delay and slew
+  within max(5 %, 2 ps);
+- pin capacitances against the bench's AC measurement within 5 %, at 1.8 V
+  and at the kit's conditions (the session of this issue: within 2.0 %
+  everywhere). The bench integrates the pin's small-signal C(V) over its
+  swing (Q / V); on the drivers c2p drives the level-up latch's input
+  transistor itself, and a sweep at full iovdd misses the charge the latch's
+  flip couples back (it read 32 fF where the charge is 42 fF), so for the
+  core pins the bench integrates around a path on which no latch flips:
+  iovdd down to 0.3 V (the thick-oxide devices off), the pin swept there,
+  iovdd up again, the iovdd legs' small-signal current per volt of iovdd
+  being the transcapacitance (`tampad.verify.arc_reference`);
+- slow > typ > fast at every point of every delay table;
+- planted faults, each caught by value on the arc it touches and nowhere
+  else: cell_rise and cell_fall exchanged on the 16 mA pad; its
+  fall_transition written in ps under the 1 ns unit; timing_sense
+  negative_unate on the c2p -> pad arcs; and the 16 mA pad characterised
+  from a netlist with its final pulldown's fingers twice as long (cell_fall
+  and fall_transition fail, cell_rise passes).
+
+`samples/iovdd1v8` holds the three libraries `make liberty IOVDD=1.8` writes;
+tests/test_liberty.py holds them to this code at its sample's points.
+
 ## Kit facts that shape the decks
 
 - **Diodes without transit time.** No pad transient runs with the kit's
@@ -1094,7 +1226,10 @@ against them).
 | fault.length | tests/test_faults.py::test_length_doubled_on_the_final_pulldown | the 16 mA model written (`tampad ibis --netlist`) from a copy of sg13g2_io.spi with the final pulldown's fingers 1.2 µm long, checked against the kit's pad: [Pulldown] and every falling edge fail; [Pullup], [POWER Clamp] and every rising delay pass |
 | ci.fresh | tests/test_spine.py::test_models_are_written_afresh | the cache is this session's, every result and file written after it began |
 | ci.playback | tests/test_spine.py::test_playback_within_tolerance | the IBIS models played back in ngspice beside the transistor netlist |
-| ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner | median \|model − kit Liberty\| ≤ 25 % per pad and corner |
+| ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner, tests/test_liberty.py::test_every_arc_written_meets_the_kits_median | median \|model − kit Liberty\| ≤ 25 % per pad and corner; every table of every Liberty arc written, per corner, at the kit's own conditions (the arcs left out held to their KNOWN_GAPS figures) |
+| ci.sta | tests/test_liberty.py::test_opensta_and_yosys_read_every_library_written | OpenSTA reads every Liberty library written (the session's at 1.8 V and at the kit's conditions, and `samples/`), links the five pads and reports a path through each arc, with no warning or error line (tampad writes no SPEF or SDF); Yosys reads each |
+| ci.arc-faults | tests/test_liberty.py::test_planted_writer_faults, tests/test_liberty.py::test_length_doubled_on_the_final_pulldown | cell_rise and cell_fall exchanged, a table in ps under a 1 ns unit, and the final pulldown's fingers twice as long: each caught by OpenSTA's value against the bench on the arc it touches (the tables it touches fail, the others pass) |
+| fault.sense | tests/test_faults.py::test_polarity_inverting, tests/test_liberty.py::test_planted_writer_faults | IBIS Polarity Inverting fails every sense row by value; Liberty timing_sense negative_unate on c2p -> pad fails cell_rise and cell_fall by value |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
 | ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's fresh ngspice runs stay within the 11,000 that fit 60 minutes on 2 cores at the measured rate (the clean-clone runs on 2 cores are timed in each closing note) |
 
