@@ -82,6 +82,12 @@ def machine_problem() -> str | None:
     if shutil.which(ngspice.NGSPICE) is None:
         return (f"tampad tests: ngspice ('{ngspice.NGSPICE}') is not on the PATH "
                 "(ngspice 45 is on every machine that runs the tests)")
+    from tampad.verify import sta
+    for tool in ("sta", "yosys"):
+        try:
+            sta.program(tool)
+        except sta.StaError as e:
+            return f"tampad tests: {e} (OpenSTA and Yosys read every Liberty written)"
     return None
 
 

@@ -392,3 +392,13 @@ def test_negative_unate_reports_the_opposite_edge():
 def test_an_arc_the_cell_lacks_is_refused():
     with pytest.raises(KeyError):
         sta.interpolated(CLEAN, OUT, "pad", "c2p", [(0.4 * NS, 4 * PF)])
+
+
+@pytest.mark.parametrize("tool", ["sta", "yosys"])
+def test_a_machine_without_the_tool_stops_the_session_in_one_line(tool, monkeypatch):
+    """The session's first check (conftest.machine_problem): without OpenSTA or
+    Yosys no test runs, and one line says which is missing."""
+    from conftest import machine_problem
+    monkeypatch.setenv(f"TAMPAD_{tool.upper()}", "/nonexistent/program")
+    why = machine_problem()
+    assert why and "\n" not in why and f"{tool}: program '/nonexistent/program' not found" in why
