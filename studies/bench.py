@@ -40,6 +40,8 @@ def group(name: str) -> str:
             return g
     if " waveform, " in head:
         return "waveforms"
+    if head.startswith(("Liberty ", "arc reference", "pin capacitance reference")):
+        return "liberty (issue 16)"
     return "other"
 
 
