@@ -35,7 +35,7 @@ from tampad import cli, spec
 from tampad.characterise import arcs, measure
 from tampad.kits import kit
 from tampad.models import left_out, liberty
-from tampad.models.timing import DELAYS, EDGE, TABLES, Arc
+from tampad.models.timing import DELAYS, EDGE, TABLES, Arc, LibraryRecord
 from tampad.verify import gaps, kit_reference, liberty_check, liberty_read, sta
 
 import plant
@@ -326,6 +326,33 @@ def test_slow_above_typ_above_fast_at_every_point(reduced, kit_records):
     for recs in ({c: r for c, (r, _) in reduced.items()}, kit_records):
         miss = liberty_check.corner_order(recs["min"], recs["typ"], recs["max"])
         assert not miss, "\n".join(m.line() for m in miss)
+
+
+def test_slow_above_typ_above_fast_on_the_samples_full_grids():
+    """The committed libraries at 1.8 V (make liberty, every grid point): every
+    delay table of every arc the three hold."""
+    libs = {}
+    for c in CORNERS:
+        cond = reduced_conditions(c)(PADS[0])
+        name = LibraryRecord(c, cond.iovdd, cond.vdd, cond.temp, []).name
+        libs[c] = liberty_read.read(SAMPLES / f"{name}.lib")
+    miss, seen = [], 0
+    for cell in PADS:
+        for a in arcs.arcs(cell):
+            got = {}
+            for c, lib in libs.items():
+                pin = lib.cell(cell).pins[a.pin]
+                t = [x for x in pin.timings if x.related_pin == a.related_pin]
+                if t:
+                    got[c] = t[0]
+            if len(got) < 3:
+                continue
+            for name in DELAYS:
+                s_, t_, f_ = (got[c].tables[name].values for c in ("min", "typ", "max"))
+                seen += s_.size
+                bad = ~((s_ > t_) & (t_ > f_))
+                miss += [f"{a.name} {name} at {i, j}" for i, j in zip(*np.nonzero(bad))]
+    assert seen >= 4 * 2 * 42 and not miss, miss
 
 
 def _three(values):
