@@ -78,7 +78,7 @@ def test_an_arc_the_cell_lacks_is_refused():
 
 def test_pin_capacitances_at_3v3_typ():
     """c2p of the 16 mA pad, tens of fF (the charge of its level shifters,
-    measured around the loop through iovdd = 0 V); the In pad's pad pin, its
+    measured around the loop through a low iovdd); the In pad's pad pin, its
     ESD diodes and receiver, a hundred fF or more."""
     c2p, pad = ar.pin_capacitances([(OUT16, "c2p"), (IN, "pad")])
     assert 10e-15 < c2p < 100e-15

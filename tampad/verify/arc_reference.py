@@ -37,20 +37,20 @@ again: an output that has not settled fails.)
 Pin capacitance, by small signal alone (independent of the characterisation,
 which integrates the input source's charge over each edge of a transient).
 The pin is held by a DC source; at each bias the admittance at CAP_FREQ gives
-C(V) = Im(Y) / (2 pi f), and the charge-equivalent capacitance is the pin's
-charge over its swing over the swing, Q / V, the integral by trapezoids.  The
-pad pin of a receiver (the In pad; the InOut pad with c2p_en and c2p at 0 V) is
-swept 0..iovdd at CAP_BIASES biases.  A core pin (c2p of the Out pads and of
+C(V) = Im(Y) / (2 pi f), and the charge-equivalent capacitance is the charge
+the pin takes over its swing, over the swing: Q / V, the integral by
+trapezoids.  The pad pin of a receiver (the In pad; the InOut pad with c2p_en
+and c2p at 0 V) is swept 0..iovdd at CAP_BIASES biases.  A core pin (c2p of the Out pads and of
 the InOut pad, enabled; c2p_en of the InOut pad, with c2p at 0 V and the pad
 loaded by C_PAD_ENABLE) swings 0..vdd, but on the Out pads it drives a level
 shifter's latch directly, which flips with a jump of charge that no sweep at
 full iovdd sees (it read 35 fF, drifting with the count of biases, where the
 charge is 40 fF).  Its charge, a function of the node voltages alone, is
-integrated around a path on which no latch flips: iovdd lowered to 0 V with
-the pin at 0 V, the pin swept 0..vdd (CAP_BIASES), iovdd raised with the pin at
-vdd; on the iovdd legs (CAP_IO_BIASES each) the pin's small-signal current per
-volt of iovdd is the transcapacitance dQ / d(iovdd).  Every core pin takes
-this path.
+integrated around a path on which no latch flips: iovdd lowered to
+CAP_IO_FLOOR with the pin at 0 V, the pin swept 0..vdd (CAP_BIASES), iovdd
+raised with the pin at vdd; on the iovdd legs (CAP_IO_BIASES each) the pin's
+small-signal current per volt of iovdd is the transcapacitance dQ / d(iovdd).
+Every core pin takes this path.
 """
 from __future__ import annotations
 
@@ -101,8 +101,13 @@ MEASURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # --- pin capacitance -------------------------------------------------------------
 CAP_FREQ = 10e6
 # Biases over the pin's swing, ends included, and over iovdd on a core pin's
-# loop: doubling either moves no pin's capacitance by 0.5 % (the study in the
-# report of this bench).
+# loop.  At 65 and 17, every pin of every pad (c2p, c2p_en, a receiver's pad)
+# in the typ, min and max corners at 3.3 V lies within 0.3 % of the same deck
+# at 129 and 33 (the In pad at max moved most, 0.27 %; the InOut pad's c2p at
+# typ and max, whose 129-bias decks met an operating point that does not
+# converge, within 0.03 % swept at full iovdd, where no latch is in its way);
+# at 33 the InOut pad's c2p_en moved 0.7 %.  The core gates' Miller peaks,
+# some 50 mV wide, need the fine grid.
 CAP_BIASES = 65
 CAP_IO_BIASES = 17
 # V: the low end of the iovdd legs.  At 0 V and 0.23 V the operating point of
@@ -141,7 +146,8 @@ def _each(value, n: int, what: str, one=(int, float, tuple)) -> list:
 
 def _pair(transition) -> tuple[float, float]:
     """(faster, slower) of a transition estimate: one value, or (rise, fall)."""
-    t = (float(transition),) * 2 if np.isscalar(transition) else tuple(map(float, transition))
+    t = (float(transition),) * 2 if np.isscalar(transition) else \
+        tuple(map(float, transition))
     if len(t) != 2 or min(t) <= 0:
         raise ValueError(f"transition estimate {transition!r}: one positive time, "
                          "or a (rise, fall) pair")
@@ -259,7 +265,8 @@ def points(cond: measure.Conditions, related_pin: str, pin: str,
 def _legs(cond: measure.Conditions, cell_pin: str, biases: int,
           io_biases: int) -> list[dict]:
     """The sweeps of a pin's deck: the pad pin swept at the nominal supplies; a
-    core pin around the loop through iovdd = 0 V (the template says why)."""
+    core pin around the loop through iovdd = CAP_IO_FLOOR (the template says
+    why)."""
     def grid(top: float, n: int, bottom: float = 0.0) -> list[str]:
         return [f"{v:.6g}" for v in np.linspace(bottom, top, n)]
     if cell_pin == "pad":
@@ -273,7 +280,8 @@ def _legs(cond: measure.Conditions, cell_pin: str, biases: int,
         dict(name="tb", why=f"the same with the pin at {cond.vdd:g} V", sweep="Vio",
              biases=io, setup=[f"alter Vpin dc = {cond.vdd:g}"]),
         dict(name="c", why=f"iovdd at {CAP_IO_FLOOR:g} V, the latches without gain: "
-             f"the pin swept 0..{cond.vdd:g} V", sweep="Vpin", biases=grid(cond.vdd, biases),
+             f"the pin swept 0..{cond.vdd:g} V", sweep="Vpin",
+             biases=grid(cond.vdd, biases),
              setup=[f"alter Vio dc = {CAP_IO_FLOOR:g}", "alter Vio acmag = 0",
                     "alter Vpin acmag = 1"])]
 
@@ -298,7 +306,7 @@ def cap_deck(cond: measure.Conditions, cell_pin: str, biases: int = CAP_BIASES,
         v_in=f"{cond.iovdd if cell_pin == 'pad' else cond.vdd:g}",
         pin_node=bench.NODES[cell_pin], legs=legs, freq=f"{CAP_FREQ:g}", en=en,
         c2p_dc=c2p_dc, c_pad=f"{C_PAD_ENABLE:g}" if cell_pin == "c2p_en" else None,
-        r_bleed=f"{R_BLEED:g}", subtie=p.receive)
+        r_bleed=f"{R_BLEED:g}", io_floor=f"{CAP_IO_FLOOR:g}", subtie=p.receive)
     return ngspice.Deck(name, text, measures=tuple(
         f"{leg['name']}{k}" for leg in legs for k in range(len(leg["biases"]))))
 

@@ -19,10 +19,10 @@
 * it drives directly (the Out pads') flips with a jump no small signal sees,
 * and the jump's charge is lost.  The charge is a function of the node
 * voltages alone, so it is integrated instead around a path on which no latch
-* flips: iovdd lowered to 0 V with the pin at 0 V, the pin swept with the
-* latches unpowered, iovdd raised again with the pin at {{ v_in }} V.  On the
-* iovdd legs the pin's small-signal current per volt of iovdd's small signal
-* is the transcapacitance dQ / d(iovdd).
+* flips: iovdd lowered to {{ io_floor }} V with the pin at 0 V, the pin swept with
+* the thick-oxide devices off (the latches without gain), iovdd raised again
+* with the pin at {{ v_in }} V.  On the iovdd legs the pin's small-signal current
+* per volt of iovdd's small signal is the transcapacitance dQ / d(iovdd).
 {% endif %}
 {% endif %}
 .lib cornerMOShv.lib {{ mos }}
