@@ -1128,6 +1128,16 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   (`tests/test_wave_reference.py`): every driver's `[Ramp]` waveforms at 1.8
   and 3.3 V in every corner within 1 ps at 50 %; the 3.3 V InOut model's
   waveforms moved 2 ps late fail;
+- Liberty (issue 16; `tests/test_liberty.py`, `tests/test_liberty_steps.py`,
+  `tests/test_liberty_writer.py`, `tests/test_liberty_read.py`,
+  `tests/test_sta.py`, `tests/test_arc_reference.py`): the libraries of the
+  five pads on CI's samples at the kit's three conditions and at 1.8 V, held
+  to the kit's Liberty, OpenSTA, Yosys, the independent bench (its step by
+  count: 20 steps on an output edge, within max(0.5 %, 1 ps) of 80 at ten
+  extreme points) and planted faults, as the section Liberty says; the
+  writer on a record of the tests' own numbers; the strict reader on the
+  kit's files in place and on garbled text; OpenSTA's interpolation against
+  bilinear interpolation off the grid and in the last interval;
 - the one list (`tests/test_spec_rows.py`, below);
 - the CI budget, last, planned by count (never a timed test): the session's
   fresh ngspice runs, in all its processes (`make ibis`, the CLI, the
