@@ -41,6 +41,13 @@ from tampad.verify import gaps, kit_reference, liberty_check, liberty_read, sta
 import plant
 from conftest import CASES, ROOT
 
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx with no absolute floor: its default of 1e-12 would pass any
+    two values in F, and any two in s within a ps."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 IOVDD = 1.8                     # the reduced supply CI writes libraries at
 CORNERS = ("typ", "min", "max")
 PADS = list(kit.CHARACTERISED)
@@ -137,8 +144,8 @@ def test_the_axes_are_the_kits():
                 t, c = arcs.axes(a)
                 kt = lib.cell(cell).arc(a.related_pin, a.pin)
                 for name in TABLES:
-                    assert kt.tables[name].index_1 == pytest.approx(t, rel=1e-9), (corner, a)
-                    assert kt.tables[name].index_2 == pytest.approx(c, rel=1e-9), (corner, a)
+                    assert kt.tables[name].index_1 == approx(t, rel=1e-9), (corner, a)
+                    assert kt.tables[name].index_2 == approx(c, rel=1e-9), (corner, a)
 
 
 # --- the kit's tables ------------------------------------------------------------------------
@@ -406,10 +413,10 @@ def test_the_samples_are_this_codes(reduced):
                     tab = kt.tables[name]
                     i = [int(np.argmin(np.abs(tab.index_1 - x))) for x in t.index_1]
                     j = [int(np.argmin(np.abs(tab.index_2 - x))) for x in t.index_2]
-                    assert tab.values[np.ix_(i, j)] == pytest.approx(
+                    assert tab.values[np.ix_(i, j)] == approx(
                         t.values[name], rel=1e-5, abs=1e-15), (corner, t.arc, name)
             for pin, cap in c.caps.items():
-                assert got.pins[pin].capacitance == pytest.approx(cap.capacitance, rel=1e-5)
+                assert got.pins[pin].capacitance == approx(cap.capacitance, rel=1e-5)
 
 
 # --- planted faults -------------------------------------------------------------------------------

@@ -20,6 +20,13 @@ from tampad.verify.liberty_read import LibertyError
 
 from conftest import CASES
 
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx with no absolute floor: its default of 1e-12 would pass any
+    two values in F, and any two in s within a ps."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 SMALL = CASES / "liberty" / "small.lib"
 TYP = spec.LIBERTIES["typ"][0]
 
@@ -37,16 +44,16 @@ def test_small_library_in_si_units():
     assert (lib.name, lib.time_unit, lib.cap_unit) == ("small", 1e-12, 1e-15)
     assert lib.voltage_map == {"vdd": 1.5}
     assert lib.nom_temperature == 40.0
-    assert lib.default_max_transition == pytest.approx(900e-12)
+    assert lib.default_max_transition == approx(900e-12)
     a, y = lib.cell("buf").pins["a"], lib.cell("buf").pins["y"]
     assert a.direction == "input" and not a.is_pad and a.timings == []
-    assert a.capacitance == pytest.approx(2.5e-15)
-    assert (a.rise_capacitance, a.fall_capacitance) == pytest.approx((2.4e-15, 2.6e-15))
-    assert a.rise_capacitance_range == pytest.approx((2.0e-15, 2.8e-15))
+    assert a.capacitance == approx(2.5e-15)
+    assert (a.rise_capacitance, a.fall_capacitance) == approx((2.4e-15, 2.6e-15))
+    assert a.rise_capacitance_range == approx((2.0e-15, 2.8e-15))
     assert a.fall_capacitance_range is None
-    assert a.max_transition == pytest.approx(800e-12)
+    assert a.max_transition == approx(800e-12)
     assert (y.direction, y.is_pad, y.function, y.three_state) == ("output", True, "a", None)
-    assert y.max_capacitance == pytest.approx(60e-15)
+    assert y.max_capacitance == approx(60e-15)
     t = lib.cell("buf").arc("a", "y")
     assert (t.timing_sense, t.timing_type) == ("positive_unate", "combinational")
     assert set(t.tables) == set(TABLES)
@@ -56,15 +63,15 @@ def test_a_table_without_its_own_axes_takes_the_templates():
     t = liberty_read.read(SMALL).cell("buf").arc("a", "y")
     rise = t.tables["cell_rise"]
     assert not rise.own_index and rise.template == "t3x2"
-    assert rise.index_1 == pytest.approx([10e-12, 20e-12, 40e-12])
-    assert rise.index_2 == pytest.approx([5e-15, 50e-15])
-    assert rise.values == pytest.approx(np.array([[100, 200], [110, 210], [130, 230]])
+    assert rise.index_1 == approx([10e-12, 20e-12, 40e-12])
+    assert rise.index_2 == approx([5e-15, 50e-15])
+    assert rise.values == approx(np.array([[100, 200], [110, 210], [130, 230]])
                                         * 1e-12)
     fall = t.tables["cell_fall"]
     assert fall.own_index
-    assert fall.index_1 == pytest.approx([1e-12, 2e-12])
-    assert fall.index_2 == pytest.approx([7e-15, 70e-15, 700e-15])
-    assert fall.values.shape == (2, 3) and fall.values[1, 2] == pytest.approx(291e-12)
+    assert fall.index_1 == approx([1e-12, 2e-12])
+    assert fall.index_2 == approx([7e-15, 70e-15, 700e-15])
+    assert fall.values.shape == (2, 3) and fall.values[1, 2] == approx(291e-12)
 
 
 def test_the_syntax_tree_keeps_what_is_not_interpreted():
@@ -199,12 +206,12 @@ def test_kit_typ_out16ma_arc(typ):
     for name in TABLES:
         tab = t.tables[name]
         assert tab.values.shape == (7, 6) and tab.own_index
-        assert tab.index_1 == pytest.approx(spec.LIB_C2P_TRANSITIONS, rel=1e-12)
-        assert tab.index_2 == pytest.approx(spec.LIB_PAD_LOADS["sg13g2_IOPadOut16mA"],
+        assert tab.index_1 == approx(spec.LIB_C2P_TRANSITIONS, rel=1e-12)
+        assert tab.index_2 == approx(spec.LIB_PAD_LOADS["sg13g2_IOPadOut16mA"],
                                             rel=1e-12)
         # the file's numbers are ns: the reader's are those times 1e-9 s
         first = raw_timing.sub(name)[0].complex("values")[0].split(",")[0]
-        assert tab.values[0, 0] == pytest.approx(float(first) * 1e-9, rel=1e-12)
+        assert tab.values[0, 0] == approx(float(first) * 1e-9, rel=1e-12)
         assert 1e-11 < tab.values.min() and tab.values.max() < 1e-8
 
 
@@ -215,8 +222,8 @@ def test_kit_input_pad_arc_has_its_own_axes(typ):
     for name in TABLES:
         tab = t.tables[name]
         assert tab.own_index and tab.template == "delay_template_7x6_16"
-        assert tab.index_1 == pytest.approx(spec.LIB_PAD_TRANSITIONS, rel=1e-12)
-        assert tab.index_2 == pytest.approx(spec.LIB_P2C_LOADS, rel=1e-12)
+        assert tab.index_1 == approx(spec.LIB_PAD_TRANSITIONS, rel=1e-12)
+        assert tab.index_2 == approx(spec.LIB_P2C_LOADS, rel=1e-12)
     pad = typ.cell("sg13g2_IOPadIn").pins["pad"]
     assert pad.is_pad and pad.direction == "input" and pad.capacitance > 0
 
@@ -266,7 +273,7 @@ def test_median_limit_at_its_edges_on_either_side(scale, ok):
     assert [r.table for r in rows] == list(TABLES)
     for r in rows:
         assert r.errors.shape == (7, 6)
-        assert r.median == pytest.approx(abs(scale - 1), rel=1e-6)
+        assert r.median == approx(abs(scale - 1), rel=1e-6)
         assert r.ok == ok
     assert len(kit_reference.failures(rows)) == (0 if ok else 4)
 
@@ -280,8 +287,8 @@ def test_the_median_not_the_worst_point_decides(at_13, ok):
     s = s.reshape(7, 6)
     rows = kit_reference.compare(kit_arc("typ", *OUT16, s), "typ")
     for r in rows:
-        assert r.worst == pytest.approx(0.3, rel=1e-6)
-        assert r.median == pytest.approx(0.2 if ok else 0.3, rel=1e-6)
+        assert r.worst == approx(0.3, rel=1e-6)
+        assert r.median == approx(0.2 if ok else 0.3, rel=1e-6)
         assert r.ok == ok
 
 
@@ -302,8 +309,8 @@ def test_a_subset_of_the_kits_grid_is_compared_point_by_point():
     rows = kit_reference.compare(t, "min")
     for r in rows:
         assert r.errors.shape == (3, 3)
-        assert r.errors == pytest.approx(np.full((3, 3), 0.1), rel=1e-9)
-        assert r.index_2 == pytest.approx(np.array(spec.LIB_P2C_LOADS)[[0, 2, 5]])
+        assert r.errors == approx(np.full((3, 3), 0.1), rel=1e-9)
+        assert r.index_2 == approx(np.array(spec.LIB_P2C_LOADS)[[0, 2, 5]])
 
 
 def test_a_point_off_the_kits_grid_fails_clearly():

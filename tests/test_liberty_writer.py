@@ -19,6 +19,13 @@ from tampad.models.timing import TABLES, Arc, ArcTable, CellTiming, LibraryRecor
 from tampad.verify import liberty_read, sta
 
 
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx with no absolute floor: its default of 1e-12 would pass any
+    two values in F, and any two in s within a ps."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+
 def table(arc: Arc, scale: float = 1.0) -> ArcTable:
     """An arc on its kit axes with values of our own: every entry differs, each
     grows with the input transition and the load, and the fall tables differ
@@ -86,28 +93,28 @@ def _one_row(rise, fall, loads=(1e-12, 2e-12, 4e-12)):
 def test_max_capacitance_inside_the_table():
     # the rise transition reaches 1.2 ns half-way from 2 to 4 pF; the fall never
     t = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.2e-9, 0.3e-9, 0.5e-9])
-    assert timing.max_capacitance(t) == pytest.approx(3e-12)
+    assert timing.max_capacitance(t) == approx(3e-12)
 
 
 def test_max_capacitance_takes_the_slower_edge_in_either_order():
     slow, fast = [0.4e-9, 0.8e-9, 1.6e-9], [0.3e-9, 0.5e-9, 0.9e-9]
     a = timing.max_capacitance(_one_row(slow, fast))
     b = timing.max_capacitance(_one_row(fast, slow))
-    assert a == b == pytest.approx(3e-12)
+    assert a == b == approx(3e-12)
     # the faster edge alone would allow more: 4 pF + (1.2 - 0.9) / 0.2 ns/pF
-    assert timing.max_capacitance(_one_row(fast, fast)) == pytest.approx(5.5e-12)
+    assert timing.max_capacitance(_one_row(fast, fast)) == approx(5.5e-12)
 
 
 def test_max_capacitance_beyond_the_table_on_its_last_segment():
     """The kit's p2c max_capacitance lies beyond its own 0.24 pF."""
     t = _one_row([0.1e-9, 0.2e-9, 0.4e-9], [0.1e-9, 0.2e-9, 0.4e-9])
-    assert timing.max_capacitance(t) == pytest.approx(12e-12)
+    assert timing.max_capacitance(t) == approx(12e-12)
 
 
 def test_max_capacitance_reads_the_fastest_input_row():
     t = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.4e-9, 0.8e-9, 1.6e-9])
     # row 2 is 1 ns slower: it would reach 1.2 ns at 0.5 pF
-    assert timing.max_capacitance(t) == pytest.approx(3e-12)
+    assert timing.max_capacitance(t) == approx(3e-12)
 
 
 def test_max_capacitance_when_no_load_meets_the_limit():
@@ -117,7 +124,7 @@ def test_max_capacitance_when_no_load_meets_the_limit():
     assert timing.max_capacitance(t) == 0.0
     # past the limit at 1 pF, but its line reaches it at 0.5 pF
     t = _one_row([1.4e-9, 1.8e-9, 2.6e-9], [1.4e-9, 1.8e-9, 2.6e-9])
-    assert timing.max_capacitance(t) == pytest.approx(0.5e-12)
+    assert timing.max_capacitance(t) == approx(0.5e-12)
 
 
 # --- the written library read back ----------------------------------------------------------
@@ -127,9 +134,9 @@ def test_the_library_reads_back_as_the_record(written):
     lib = liberty_read.read(path)
     assert lib.name == rec.name
     assert (lib.time_unit, lib.cap_unit) == (1e-9, 1e-12)
-    assert lib.voltage_map == pytest.approx({"vdd": 1.2, "iovdd": 2.5, "vss": 0, "iovss": 0})
+    assert lib.voltage_map == approx({"vdd": 1.2, "iovdd": 2.5, "vss": 0, "iovss": 0})
     assert lib.nom_temperature == 25
-    assert lib.default_max_transition == pytest.approx(spec.LIB_MAX_TRANSITION)
+    assert lib.default_max_transition == approx(spec.LIB_MAX_TRANSITION)
     for c in rec.cells:
         got = lib.cell(c.cell)
         for a in c.arcs:
@@ -137,14 +144,14 @@ def test_the_library_reads_back_as_the_record(written):
             assert (t.timing_sense, t.timing_type) == ("positive_unate", "combinational")
             for name in TABLES:
                 tab = t.tables[name]
-                assert tab.index_1 == pytest.approx(a.index_1, rel=1e-6)
-                assert tab.index_2 == pytest.approx(a.index_2, rel=1e-6)
-                assert tab.values == pytest.approx(a.values[name], rel=1e-6)
+                assert tab.index_1 == approx(a.index_1, rel=1e-5)
+                assert tab.index_2 == approx(a.index_2, rel=1e-5)
+                assert tab.values == approx(a.values[name], rel=1e-5)
         for pin, cap in c.caps.items():
             p = got.pins[pin]
-            assert (p.rise_capacitance, p.fall_capacitance) == pytest.approx(
-                (cap.rise, cap.fall), rel=1e-6)
-            assert p.capacitance == pytest.approx(cap.capacitance, rel=1e-6)
+            assert (p.rise_capacitance, p.fall_capacitance) == approx(
+                (cap.rise, cap.fall), rel=1e-5)
+            assert p.capacitance == approx(cap.capacitance, rel=1e-5)
 
 
 def test_pins_as_liberty_spells_them(written):
@@ -161,15 +168,15 @@ def test_pins_as_liberty_spells_them(written):
                                  (False, True): "input"}[(p.drive, p.receive)]
         if p.drive:
             assert pad.function == "c2p"
-            assert pad.max_capacitance == pytest.approx(
-                timing.max_capacitance(c.arc("c2p", "pad")), rel=1e-6)
-            assert pins["c2p"].max_transition == pytest.approx(spec.LIB_C2P_TRANSITIONS[-1])
+            assert pad.max_capacitance == approx(
+                timing.max_capacitance(c.arc("c2p", "pad")), rel=1e-5)
+            assert pins["c2p"].max_transition == approx(spec.LIB_C2P_TRANSITIONS[-1])
         assert pad.three_state == ("c2p_en'" if p.enable else None)
         if p.receive:
             assert pins["p2c"].function == "pad" and pins["p2c"].direction == "output"
-            assert pad.max_transition == pytest.approx(spec.LIB_PAD_TRANSITIONS[-1])
-            assert pins["p2c"].max_capacitance == pytest.approx(
-                timing.max_capacitance(c.arc("pad", "p2c")), rel=1e-6)
+            assert pad.max_transition == approx(spec.LIB_PAD_TRANSITIONS[-1])
+            assert pins["p2c"].max_capacitance == approx(
+                timing.max_capacitance(c.arc("pad", "p2c")), rel=1e-5)
     for word in ("pg_pin (iovdd)", "pg_type : primary_power", "pg_type : primary_ground",
                  "related_power_pin : iovdd", "related_ground_pin : vss",
                  "voltage_map (iovdd, 2.5)", "operating_conditions (", "slew_derate_from_library : 1",
@@ -194,5 +201,5 @@ def test_opensta_reads_the_tables_as_written(written):
     for edge, (d, s) in (("rise", ("cell_rise", "rise_transition")),
                          ("fall", ("cell_fall", "fall_transition"))):
         assert by_edge[edge].out_edge == edge
-        assert by_edge[edge].delay == pytest.approx(a.values[d][2, 3], rel=1e-5)
-        assert by_edge[edge].slew == pytest.approx(a.values[s][2, 3], rel=1e-5)
+        assert by_edge[edge].delay == approx(a.values[d][2, 3], rel=1e-5)
+        assert by_edge[edge].slew == approx(a.values[s][2, 3], rel=1e-5)

@@ -26,6 +26,13 @@ from tampad.verify import sta
 
 from conftest import CASES
 
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx with no absolute floor: its default of 1e-12 would pass any
+    two values in F, and any two in s within a ps."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 LIB = CASES / "liberty"
 CLEAN = LIB / "pads_clean.lib"
 OUT, IN, INOUT = "sg13g2_IOPadOut4mA", "sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA"
@@ -353,7 +360,7 @@ def test_the_units_come_from_the_library():
         want = bilinear(arc["index_1"], arc["index_2"], arc[DELAY[p.out_edge]],
                         p.transition / 1e-12, p.load / 1e-15)
         assert abs(p.delay / 1e-12 - want) <= OFF_GRID_TOL
-        assert p.in_slew == pytest.approx(p.transition) and p.net_load == pytest.approx(p.load)
+        assert p.in_slew == approx(p.transition) and p.net_load == approx(p.load)
 
 
 def test_an_inout_pad_adds_its_own_capacitance():
@@ -363,7 +370,7 @@ def test_an_inout_pad_adds_its_own_capacitance():
     arc = TABLES[key]
     got = sta.interpolated(CLEAN, *key, [(0.4 * NS, 4 * PF), (0.4 * NS, 8 * PF - 0.2893 * PF)])
     for p in got:
-        assert p.net_load / PF == pytest.approx(p.load / PF + 0.2893, abs=1e-6)
+        assert p.net_load / PF == approx(p.load / PF + 0.2893, abs=1e-6)
         want = bilinear(arc["index_1"], arc["index_2"], arc[DELAY[p.out_edge]], 0.4,
                         p.net_load / PF)
         assert abs(p.delay / NS - want) <= OFF_GRID_TOL
