@@ -1,9 +1,12 @@
 /*
- sg13g2_io_fast_1p32V_1p98V_m40C: IHP SG13G2 I/O pad cells, written by tampad from its own
- ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
+ sg13g2_io_fast_1p32V_1p98V_m40C: IHP SG13G2 I/O pad cells, written by tampad
+ from its own ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
  Corner max: vdd 1.32 V, iovdd 1.98 V, -40 C.
- sg13g2_IOPadInOut30mA pad->p2c: left out; its cell_rise misses the kit's Liberty (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median').
- sg13g2_IOPadIn pad->p2c: left out; its cell_rise misses the kit's Liberty (KNOWN_GAPS.md, 'liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median').
+ sg13g2_IOPadInOut30mA pad->p2c: left out; its cell_rise misses the kit's
+ Liberty (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA pad->p2c max
+ cell_rise kit median').
+ sg13g2_IOPadIn pad->p2c: left out; its cell_rise misses the kit's Liberty
+ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median').
 */
 
 library (sg13g2_io_fast_1p32V_1p98V_m40C) {

@@ -1,6 +1,6 @@
 /*
- sg13g2_io_slow_1p08V_1p62V_125C: IHP SG13G2 I/O pad cells, written by tampad from its own
- ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
+ sg13g2_io_slow_1p08V_1p62V_125C: IHP SG13G2 I/O pad cells, written by tampad
+ from its own ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
  Corner min: vdd 1.08 V, iovdd 1.62 V, 125 C.
 */
 

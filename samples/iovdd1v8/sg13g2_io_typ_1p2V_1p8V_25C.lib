@@ -1,9 +1,12 @@
 /*
- sg13g2_io_typ_1p2V_1p8V_25C: IHP SG13G2 I/O pad cells, written by tampad from its own
- ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
+ sg13g2_io_typ_1p2V_1p8V_25C: IHP SG13G2 I/O pad cells, written by tampad
+ from its own ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
  Corner typ: vdd 1.2 V, iovdd 1.8 V, 25 C.
- sg13g2_IOPadInOut30mA pad->p2c: left out; its cell_rise misses the kit's Liberty (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median').
- sg13g2_IOPadIn pad->p2c: left out; its cell_rise misses the kit's Liberty (KNOWN_GAPS.md, 'liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit median').
+ sg13g2_IOPadInOut30mA pad->p2c: left out; its cell_rise misses the kit's
+ Liberty (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA pad->p2c typ
+ cell_rise kit median').
+ sg13g2_IOPadIn pad->p2c: left out; its cell_rise misses the kit's Liberty
+ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit median').
 */
 
 library (sg13g2_io_typ_1p2V_1p8V_25C) {

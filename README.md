@@ -813,9 +813,9 @@ time constant over LIB_STEP_POINTS. tests/test_liberty_steps.py holds the
 count: at 8, every value of a fixed sample (each arc kind's fastest and
 slowest edge) lies within max(0.5 %, 0.2 ps) of a 4x finer step, a tenth of
 the check's tolerance; at 4 not (up to 2.5 times the bound). The full
-libraries at 1.8 V cost 216, 219 and 250 s of ngspice CPU (typ, slow, fast;
-243-272 fresh runs each, `tampad liberty` of 2026-12-18 on this machine, 6
-workers: 2 min 47 s).
+libraries at 1.8 V cost 267, 269 and 295 s of ngspice CPU (typ, slow, fast;
+272-275 runs each, every one fresh: `make -j3 liberty IOVDD=1.8` of
+2026-12-18 on six cores of this machine, 3 min 5 s).
 
 *Arcs left out.* The kit's pad -> p2c cell_rise is flat in the input
 transition; the netlist's receiver switches p2c high as the pad passes about
