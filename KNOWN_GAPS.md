@@ -220,9 +220,10 @@ cell_rise tables are flat in the input transition (0.0829 ns at 0.12 ns and
 crosses 50 %. The kit's schematic netlist, run in ngspice, switches p2c high
 as the pad passes about 1.0 V of 3.3 V (typ), so its rising delay falls as the
 pad's edge slows and turns negative beyond 0.48 ns (-0.79 ns at 3.5 ns,
-0.024 pF): tampad's table and the independent bench (tampad.verify.arc_reference,
-a deck of its own) agree within 2.3 % at 1.8 V, where the arc is still
-positive. The falling delay, which grows with the pad's edge, matches the
+0.024 pF, typ; the independent bench, tampad.verify.arc_reference, a deck of
+its own, finds the same). OpenSTA's reading of tampad's table agreed with
+that bench within 2.3 % at 1.8 V typ (an exploratory run of issue 16, before
+the arc was left out), and agrees within 1.1 % at 1.8 V min in CI. The falling delay, which grows with the pad's edge, matches the
 kit's within 4.2 % at every point (typ), and so do both transitions (10.2 %),
 and at min (1.08/3.0 V, 125 C) cell_rise's median is 21.5 %. Under the brief's
 rule the arc is left out of every typ and max library tampad writes
