@@ -17,8 +17,9 @@ def fresh_runs() -> int:
     return len(list((ngspice.cache_dir() / "results").glob("*.npz")))
 
 
+# ci.time is not proved by this count while a measured 2-core run overruns the
+# hour (KNOWN_GAPS.md, ci.time): the count still gates every session
 @pytest.mark.last
-@pytest.mark.proves("ci.time")
 def test_the_whole_session_fits_ci_on_two_cores():
     fresh = fresh_runs()
     REPORT["fresh"] = fresh

@@ -1146,6 +1146,11 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   (`CI=true`): 7,714 fresh runs (many of them cheap probes) made a 2,430 s
   pytest session, 662 tests (0.315 s a run, everything included), so 11,000
   take about 58 minutes. (Issue 27's first part, f1a974a: 8,344 runs, 3,005 s.)
+  That rate no longer holds: a clean clone of b7e86d8 (issue 16's Liberty
+  tests added, about 730 runs) pinned to 2 cores on 2026-12-18 ran past 66
+  minutes with 35 % of its tests done, the same waveform decks costing 2.5
+  times the CPU of the 607f28c session. So the count gate passes while the
+  hour is not met, and ci.time stands on KNOWN_GAPS.md, not proved;
 
 **Time outside ngspice.** The report lists the test process's own CPU
 (Python) per test file, the session's fixtures counted where a test first
@@ -1241,7 +1246,6 @@ against them).
 | ci.arc-faults | tests/test_liberty.py::test_planted_writer_faults, tests/test_liberty.py::test_length_doubled_on_the_final_pulldown | cell_rise and cell_fall exchanged, a table in ps under a 1 ns unit, and the final pulldown's fingers twice as long: each caught by OpenSTA's value against the bench on the arc it touches (the tables it touches fail, the others pass) |
 | fault.sense | tests/test_faults.py::test_polarity_inverting, tests/test_liberty.py::test_planted_writer_faults | IBIS Polarity Inverting fails every sense row by value; Liberty timing_sense negative_unate on c2p -> pad fails cell_rise and cell_fall by value |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
-| ci.time | tests/test_ci_time.py::test_the_whole_session_fits_ci_on_two_cores | the session's fresh ngspice runs stay within the 11,000 that fit 60 minutes on 2 cores at the measured rate (the clean-clone runs on 2 cores are timed in each closing note) |
 
 **The peer reader** is pyibis-ami's parser, `pyibisami.ibis`. Its complaints
 are printed and reported but never gated on. It reads the three-column
