@@ -2,6 +2,8 @@
 
 Written by tests/test_liberty.py (its session's own ngspice runs; CI's fixed samples, spec.LIB_KIT_SAMPLE and spec.LIB_CHECK_SAMPLE). The full grids at the kit's conditions: reports/liberty_kit.md.
 
+This copy: the session of tests/test_liberty.py and tests/test_liberty_steps.py run on 2026-12-18 in the working tree that became 6dade53 (7 workers, a fresh cache; 35 passed).
+
 ## Against the kit's Liberty (read in place), at its own conditions
 
 Median |ours / kit - 1| over spec.LIB_KIT_SAMPLE's points (limit 25 %).
