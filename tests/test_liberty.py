@@ -557,8 +557,8 @@ def test_the_names_make_liberty_builds(capsys):
         "sg13g2_io_fast_1p32V_2p75V_m40C.lib"]
 
 
-def test_make_liberty_has_one_rule_a_corner():
-    r = subprocess.run(["make", "-n", "liberty", "IOVDD=2.5", "OUT=/tmp/nowhere"],
+def test_make_liberty_has_one_rule_a_corner(tmp_path):
+    r = subprocess.run(["make", "-n", "liberty", "IOVDD=2.5", f"OUT={tmp_path}"],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     runs = [ln for ln in r.stdout.splitlines() if " liberty " in ln and "--corner" in ln]
