@@ -1,7 +1,8 @@
-"""Issue 31's surviving mutants, each killed here by a cheap test on synthetic
-inputs (no ngspice run, no session fixture).  The mutant each test kills is
-kept as a patch under tests/cases/mutants/, and tests/test_mutants.py applies
-it to a scratch copy and sees this test fail there.
+"""Issues 31's and 36's surviving mutants, each killed here by a cheap test
+on synthetic inputs (no ngspice run, no session fixture).  The mutant each
+test kills is kept as a patch under tests/cases/mutants/, and
+tests/test_mutants.py applies it to a scratch copy and sees this test fail
+there.
 
 "Worst" values are picked from unequal inputs given in both orders, so that
 min in place of max, or a dropped abs or sign, changes the pick."""
@@ -17,9 +18,10 @@ from tampad import spec
 from tampad.characterise import decks, measure, ngspice
 from tampad.kits import kit
 from tampad.models import generate, ibis, merge, playback, quality, variants
-from tampad.verify import report
+from tampad.verify import check, loads, report
 from tampad.verify.check import Row
 
+from conftest import CASES
 from test_quality import RON, _iv, _tab, model
 
 PAD = "sg13g2_IOPadOut30mA"
@@ -357,7 +359,6 @@ def test_the_load_decks_settling_samples_sit_where_the_check_reads_them():
     land a hair short of the end itself); each settling sample is compared
     with the same node 5 % of the half period earlier.  A later or earlier
     sample would judge settling on another part of the tail."""
-    from tampad.verify import check, loads
     cond = measure.Conditions("sg13g2_IOPadInOut30mA", "typ", 3.3, 1.2, 25.0)
     half = 20e-9
     text = check.load_deck(cond, loads.capacitor(2e-12),
@@ -368,6 +369,47 @@ def test_the_load_decks_settling_samples_sit_where_the_check_reads_them():
     assert at["v2"] == pytest.approx(t_stop - 0.1e-9, rel=1e-9)
     assert at["s1"] == pytest.approx(t_f - 0.05 * half, rel=1e-9)
     assert at["s2"] == pytest.approx(t_stop - 0.1e-9 - 0.05 * half, rel=1e-9)
+
+
+# --- the settling verdict: each of its four terms, moved either way (issue 36) ---------
+
+# A probe's levels as ngspice measures them in the check's load deck: DC high
+# dh and low dl, 1.2 V apart from v0 (so its swing is 1.2 V, not 1: a verdict
+# that forgot the swing would show), and every sample at its DC level.
+SETTLED_PROBE = {"v0": 0.2, "v1": 1.4, "v2": 0.2, "b1": 1.4, "s1": 1.4, "s2": 0.2,
+                 "dh": 1.4, "dl": 0.2}
+
+
+def _term(term: str, d: float) -> dict:
+    """The probe with one term of the verdict d volts off and the others at 0:
+    off before the falling edge (b1 - dh) and at the end (v2 - dl), each flat
+    (its earlier sample where it is); moved over the last 5 % of a half
+    (b1 - s1, v2 - s2), each at its DC level."""
+    m = dict(SETTLED_PROBE)
+    if term == "off b1":
+        m["b1"] = m["s1"] = m["dh"] + d
+    elif term == "off v2":
+        m["v2"] = m["s2"] = m["dl"] + d
+    elif term == "moved b1":
+        m["s1"] = m["b1"] - d
+    else:
+        m["s2"] = m["v2"] - d
+    return m
+
+
+@pytest.mark.parametrize("term", ["off b1", "off v2", "moved b1", "moved v2"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["up", "down"])
+@pytest.mark.parametrize("k,ok", [(0.99, True), (1.01, False)],
+                         ids=["inside", "past"])
+def test_each_term_of_the_settling_verdict_holds_either_sign(term, sign, k, ok):
+    """Just inside SETTLED of the swing passes, just past it fails, whichever
+    way the probe lies off its level or moves: a term that lost its abs()
+    takes a probe off or moving the other way as settled."""
+    load = loads.read(CASES / "loads" / "lumped_10p.cir")
+    tag = load.probes[0].tag
+    m = _term(term, sign * k * spec.SETTLED * 1.2)
+    r = ngspice.Result("synthetic", {f"{tag}_{n}": v for n, v in m.items()}, {}, 0.0, 0.0)
+    assert (check.unsettled(load, r) is None) == ok, m
 
 
 # --- the report's other "worst" and extremes, each from unequal inputs in both orders -
