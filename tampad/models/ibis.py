@@ -191,7 +191,26 @@ class IbisFile:
 def fmt(x: float | None) -> str:
     if x is None or (isinstance(x, float) and np.isnan(x)):
         return "NA"
-    return f"{x:.5E}"
+    # + 0.0 turns -0.0 into 0.0 and changes no other value: a zero has no
+    # sign a reader of the file should see, yet the DC sweep's 0 V is -0.0
+    # where ngspice's sweep value lies a hair below zero and is rounded
+    # (tampad.characterise.measure), and the merge carries it on (issue 36)
+    return f"{x + 0.0:.5E}"
+
+
+# A number printed as zero with a minus before it ('-0', '-0.00',
+# '-0.000e+00'): not after a letter, digit or point (an exponent, a range
+# such as 10-0), nor followed by further digits ('-0.5' is no zero).
+_SIGNED_ZERO = re.compile(r"(?<![\w.])-(?=0(?:\.0*)?(?:[eE][-+]?\d+)?(?!\.?\d))")
+
+
+def unsigned_zeros(text: str) -> str:
+    """text with the minus taken off every number that prints as zero.  The
+    [Notes] prose is formatted in many places (tampad.models.generate,
+    merge, the drive's text), any of which may print a value that rounds to
+    zero from below, or a -0.0 given as a temperature; the writer is the one
+    place all of it passes (issue 36)."""
+    return _SIGNED_ZERO.sub("", text)
 
 
 _SCALE = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -353,7 +372,7 @@ def write(f: IbisFile) -> str:
           f"[File Name]     {f.file_name}", f"[File Rev]      {f.file_rev}",
           f"[Date]          {f.date or _dt.date.today().isoformat()}"]
     L += _text_block("[Source]", f.source)
-    L += _text_block("[Notes]", f.notes)
+    L += _text_block("[Notes]", unsigned_zeros(f.notes))
     L += _text_block("[Disclaimer]", "A model computed from the kit's transistor "
                      "netlist and device models; not a measurement of silicon.")
     L += ["|", f"[Component]     {f.component}",

@@ -24,7 +24,8 @@ CAP_UNIT, CAP_SCALE = "(1,pf)", 1e12
 
 def fmt(x: float) -> str:
     """Six significant digits, as the kit's libraries print them."""
-    return f"{x:.6g}"
+    # + 0.0 turns -0.0 into 0.0: a zero prints without a sign (issue 36)
+    return f"{x + 0.0:.6g}"
 
 
 def pct(x: float) -> str:
