@@ -31,6 +31,16 @@ def _pct(s: str) -> float:
     return float(s) / 100
 
 
+def _per_vcc(h: tuple[str, str]) -> float:
+    """(a voltage, the column's Vcc) -> the voltage in multiples of Vcc."""
+    return float(h[0]) / float(h[1])
+
+
+def _in(unit: float):
+    """How a figure stated in a unit reads: _in(1e-12) for ps."""
+    return lambda s: float(s) * unit
+
+
 def _raised(fn, *args) -> str:
     """The message of the error fn(*args) raises."""
     try:
@@ -222,18 +232,18 @@ STATED = [
     ("C_pkg", _package, r"C_pkg \S+ \S+ F is outside 0 to (\S+) F", float, spec.IQ_PKG_C),
     # IQ 5.3.2-5.3.5, in multiples of each column's own Vcc
     *[(f"sweep {c} from", lambda c=c: _iq(c), r"V, not (\S+) to \S+ V \(Vcc (\S+) V\)",
-       lambda h: float(h[0]) / float(h[1]), spec.IV_SWEEP[0])
+       _per_vcc, spec.IV_SWEEP[0])
       for c in ("iq5_3_2_sweep.ibs", "iq5_3_3_sweep.ibs", "iq5_3_4_sweep.ibs",
                 "iq5_3_5_sweep.ibs")],
     *[(f"sweep {c} to", lambda c=c: _iq(c), r"V, not \S+ to (\S+) V \(Vcc (\S+) V\)",
-       lambda h: float(h[0]) / float(h[1]), want)
+       _per_vcc, want)
       for c, want in (("iq5_3_2_sweep.ibs", spec.IV_SWEEP[1]),
                       ("iq5_3_3_sweep.ibs", spec.IV_SWEEP[1]),
                       ("iq5_3_4_sweep.ibs", spec.IQ_CLAMP_REACH["POWER Clamp"]),
                       ("iq5_3_5_sweep.ibs", spec.IQ_CLAMP_REACH["GND Clamp"]))],
     *[(f"sweep {c} recommended", lambda c=c: _iq(c),
        r"IQ recommends up to (\S+) V \(Vcc (\S+) V\)",
-       lambda h: float(h[0]) / float(h[1]), spec.IV_SWEEP[1])
+       _per_vcc, spec.IV_SWEEP[1])
       for c in ("iq5_3_4_sweep_warning.ibs", "iq5_3_5_sweep_warning.ibs")],
     ("stair tread", lambda: _iq("iq5_3_6_stair.ibs"),
      r"at most (\S+) of their slope", float, spec.IQ_STAIR_TREAD),
@@ -295,7 +305,7 @@ STATED = [
      spec.MERGE_WAVE_LIMIT),
     ("merge notes I-V rel", _merge_notes, r"the larger of (\S+) % and", _pct,
      spec.IV_REL),
-    ("merge notes I-V abs", _merge_notes, r"% and (\S+) uA\.", lambda s: float(s) * 1e-6,
+    ("merge notes I-V abs", _merge_notes, r"% and (\S+) uA\.", _in(1e-6),
      spec.IV_ABS),
     ("merge notes fixture", _merge_notes, r"the standard (\S+) Ohm pair", float,
      spec.R_FIXTURE),
@@ -303,21 +313,21 @@ STATED = [
     ("notes bench rel", _driver_notes, r"within (\S+) % or \S+ uA at every", _pct,
      spec.BENCH_REL),
     ("notes bench abs", _driver_notes, r"within \S+ % or (\S+) uA at every",
-     lambda s: float(s) * 1e-6, spec.BENCH_ABS),
+     _in(1e-6), spec.BENCH_ABS),
     ("notes delay level", _driver_notes, r"time zero is the (\S+) % point", _pct,
      spec.DELAY_LEVEL),
     ("notes fixture", _driver_notes, r"the standard (\S+) Ohm pair first", float,
      spec.R_FIXTURE),
     ("notes probe step", _driver_notes, r"first runs at a (\S+) ps step",
-     lambda s: float(s) * 1e-12, spec.WAVE_PROBE_STEP),
+     _in(1e-12), spec.WAVE_PROBE_STEP),
     ("notes window floor", _driver_notes, r"in a window of (\S+) ns or",
-     lambda s: float(s) * 1e-9, spec.WAVE_WINDOW_MIN),
+     _in(1e-9), spec.WAVE_WINDOW_MIN),
     ("notes time constants", _driver_notes, r"ns or (\S+) time constants", float,
      spec.SETTLE_TAUS),
     ("notes step points", _driver_notes, r"fastest feature over (\d+) points", int,
      spec.STEP_POINTS),
     ("notes step max", _driver_notes, r"points, at most (\S+) ps,",
-     lambda s: float(s) * 1e-12, spec.WAVE_STEP_MAX),
+     _in(1e-12), spec.WAVE_STEP_MAX),
     ("notes window margin", _driver_notes, r"a window (\S+) times the time", float,
      spec.WAVE_MARGIN),
     ("notes settled", _driver_notes, r"come within (\S+) % of its swing", _pct,
@@ -335,9 +345,9 @@ STATED = [
     ("notes sweep to", _driver_notes, r"both swept from \S+ to (\d*\s?VDD)\.", _vdd_times,
      spec.IV_SWEEP[1]),
     ("notes receiver sweep", _receiver_notes, r"found on a (\S+) mV sweep",
-     lambda s: float(s) * 1e-3, spec.VIN_SWEEP),
+     _in(1e-3), spec.VIN_SWEEP),
     ("notes receiver fine", _receiver_notes, r"again on a (\S+) uV sweep",
-     lambda s: float(s) * 1e-6, spec.VIN_FINE),
+     _in(1e-6), spec.VIN_FINE),
     # errors
     ("supply tolerance", _supply_tol, r"is outside 0\.\.(\S+) ", float,
      spec.SUPPLY_TOL_MAX),
