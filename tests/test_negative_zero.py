@@ -5,7 +5,8 @@ table, '-0' in a Liberty value or '-0.00' in [Notes] says nothing the value
 does not, and makes a reader wonder what it does say.  The writers are fed
 -0.0 and small negatives that print as zero in a fixed-point format (the
 IBIS and Liberty number formats print every other value with its digits, so
-a small negative keeps its sign there, rightly).  No simulator is needed."""
+a small negative keeps its sign there, rightly); the committed samples are
+read for any such number.  No simulator is needed."""
 from __future__ import annotations
 
 import re
@@ -18,6 +19,7 @@ from tampad.models import ibis, liberty, merge
 import test_liberty_writer as tl
 import test_merge as tm
 import test_quality as tq
+from conftest import ROOT
 
 # A number as IBIS, Liberty and prose write it: not part of a word or of
 # another number (an exponent, the 0 of '10-0').
@@ -122,3 +124,19 @@ def test_the_liberty_writer_prints_no_negative_zero():
     assert negative_zeros(text) == []
     assert "nom_temperature : 0;" in text
 
+
+# --- the committed samples ------------------------------------------------------------
+
+SAMPLES = sorted([*(ROOT / "samples" / "iovdd1v8").glob("*.ibs"),
+                  *(ROOT / "samples" / "iovdd1v8").glob("*.lib"),
+                  *(ROOT / "samples" / "iovdd3v3").glob("*.ibs")])
+
+
+def test_the_samples_are_there():
+    assert len(SAMPLES) == 13
+
+
+@pytest.mark.parametrize("path", SAMPLES, ids=[f"{p.parent.name}/{p.name}" for p in SAMPLES])
+def test_no_committed_sample_prints_a_negative_zero(path):
+    found = negative_zeros(path.read_text())
+    assert found == [], f"{len(found)} line(s), the first: {found[0]}"

@@ -117,7 +117,7 @@ Vinh          5.92823E-01   5.64351E-01   6.19259E-01
 -6.60000E-01  -9.55915E-07  -2.43043E-05  -3.21038E-07
 -6.20000E-01  -8.97981E-07  -1.51199E-05  -3.01581E-07
 -5.10000E-01  -7.38662E-07  -2.88788E-06  -2.48075E-07
--0.00000E+00  2.52329E-17   9.07931E-23   6.77820E-20
+0.00000E+00   2.52329E-17   9.07931E-23   6.77820E-20
 1.62000E+00   3.69878E-10   2.80458E-09   4.25738E-11
 1.80000E+00   4.10975E-10   3.15841E-09   4.73042E-11
 1.98000E+00   4.88764E-10   3.51223E-09   5.20346E-11

@@ -119,7 +119,7 @@ Vinh          5.92823E-01   5.64351E-01   6.19259E-01
 -7.20000E-01  -6.49653E-06  -3.69209E-05  -7.83850E-07
 -6.90000E-01  -2.26841E-06  -3.12865E-05  -7.51190E-07
 -5.60000E-01  -1.84103E-06  -6.87094E-06  -6.09661E-07
--0.00000E+00  2.52329E-17   9.37853E-23   6.77820E-20
+0.00000E+00   2.52329E-17   9.37853E-23   6.77820E-20
 2.97000E+00   1.22055E-09   6.27054E-09   2.28254E-10
 3.30000E+00   1.35617E-09   7.68953E-09   2.53615E-10
 3.43000E+00   1.54398E-09   8.24853E-09   2.63606E-10
