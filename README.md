@@ -1102,17 +1102,31 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   the test of what it does must fail) and requires the test that holds it to
   fail, and every value of the spec module to have such a mutation, but the
   values no code reads yet, listed with their reason;
-- code mutants the suite once let through (issue 31): each kept as a patch
-  under `tests/cases/mutants/` whose first lines say it is a deliberate test
-  bug and name the test that kills it; `tests/test_mutants.py` applies each
-  to a scratch copy (`tests/scratch.py`, shared with the gates' mutations)
-  and requires that test to fail there; the killing tests
-  (`tests/test_survivors.py`) run on synthetic inputs: every "worst" the
-  report and the gates pick, on unequal inputs in both orders, the limits the
-  report states against `tampad.spec`, the deck texts' biases, ramps and
-  settling samples, and each variant's fixtures against README's table of them.
-  The C_comp bias and the c2p edge are held on the deck text, not yet read
-  back from a run;
+- code mutants the suite once let through (issues 31 and 36): each kept as a
+  patch under `tests/cases/mutants/` whose first lines say it is a deliberate
+  test bug and name the test that kills it; `tests/test_mutants.py` applies
+  each to a scratch copy (`tests/scratch.py`, shared with the gates'
+  mutations) and requires that test to fail there. The killing tests run on
+  synthetic inputs. `tests/test_survivors.py`: every "worst" the report and
+  the gates pick, on unequal inputs in both orders, the limits the report
+  states against `tampad.spec`, the deck texts' biases, ramps and settling
+  samples, each of the settling verdict's four terms (off its level and
+  still moving, before the falling edge and at the end) just inside and
+  just past its gate either way, and each variant's fixtures against
+  README's table of them. `tests/test_stated_limits.py`: every limit a
+  message states (the IBIS Quality and lint messages, the merge's refusals
+  and [Notes], a single-corner file's [Notes], the errors that name a limit)
+  against `tampad.spec`. `tests/test_negative_zero.py`: no number written
+  as a negative zero, the IBIS and Liberty number formats and the IBIS
+  writer's [Notes] fed -0.0 and small negatives that print as zero, a
+  corner's -0.0 through the merge, and the committed samples read. Issue
+  36's third mutant, the merge's cut at the shared upper end written `<=`,
+  is not kept: it only changed which of 0.0 and -0.0 stood at 0 V in a
+  merged table, and now that a zero prints without its sign it changes
+  nothing a file holds (merged with it from the single-corner files `make
+  ibis` wrote at 1.8 and 3.3 V, all ten files came out the same to the
+  byte). The C_comp bias and the c2p edge are held on the
+  deck text, not yet read back from a run;
 - the spec in one place (`tests/test_spec.py`): `tests/cases/spec.json`
   holds every value the issue texts and the specification's rows set, written from
   those texts (each with its issue and the phrase that sets it, and what
