@@ -55,8 +55,6 @@ tampad.merge.iv_miss = 0
 tampad.merge.wave_miss = 0
 tampad.span = 1.98
 tampad.version = 0.1.0
-tampad checks of IQ 3.0 levels 1-2 other than IBISCHK: all pass; exceptions:
-3.1.2, 5.2.5 (each explained in a paragraph of its own).
 IQ Score: IQ0
 tampad checks of IQ 3.0 levels 1-2 other than IBISCHK and 5.3.14 (told, not
 gated): all pass; exceptions: 3.1.2, 5.2.5 (each explained in a paragraph of
