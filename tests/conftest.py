@@ -1,10 +1,11 @@
 """Shared fixtures: models generated once per session from fresh ngspice runs.
 
-Every pad is generated at each supply in its three corners and merged into one
-typ/min/max file, as `make ibis` does; the tests check the merged files.  Every
-driver plays every test load in every corner at the supplies of PLAYED, and a
-fixed sample of them at 2.5 V (SAMPLE: every load class on every pad, which a
-test holds; CI's hour on 2 cores has no room for all three).
+Every pad is generated at each supply of the session in its three corners
+and merged into one typ/min/max file, as `make ibis` does; the tests check
+the merged files.  What the drivers play is tests/ci_sample.py's: in CI a
+fixed sample at 1.8 and 3.3 V (every test load on every driver once, every
+case near its limit, every load class), under `make verify` every test load
+on every driver in every corner at 1.8, 2.5 and 3.3 V; EXTRA beside either.
 
 The cache lives in a folder of this session, so no result of an earlier run is
 reused.  The kit and ngspice are on every machine that runs the tests: without
@@ -24,6 +25,7 @@ from pathlib import Path
 
 import pytest
 
+import ci_sample
 from tampad.characterise import measure, ngspice
 from tampad.kits import kit
 from tampad.models import generate, merge
@@ -35,26 +37,21 @@ LOADS = sorted((CASES / "loads").glob("*.cir"))
 PADS = kit.CHARACTERISED
 DRIVERS = tuple(p for p in PADS if kit.pad(p).drive)
 PAD = "sg13g2_IOPadInOut30mA"      # the pad of the single-pad tests
-SUPPLIES = (1.8, 2.5, 3.3)         # nominal iovdd of the session's models
-PLAYED = (1.8, 3.3)                # every driver on every test load
-# every load class on every pad in every corner (tests/test_supplies.py holds it)
-# (and the loads written for issue 15, which play at every supply)
-# (and line65_1n_2p, which holds a KNOWN_GAPS row at 2.5 V)
-SAMPLE = {2.5: ("line50_2n_47p", "lumped_47p", "series100_33p", "series47_line50_1n_22p",
-                "line65_1n_2p", "line50_split100", "split220_4p", "lumped_1p",
-                "pulldown220_3p", "pulldown680_10p", "pullup470_3p", "r50gnd_2p")}
-# the loads written for issue 15: slower than the check's pattern allowed before
-# its windows followed the load (README)
+# nominal iovdd of the session's models and what each driver plays there
+SUPPLIES = ci_sample.SUPPLIES
+MATRIX = ci_sample.MATRIX
 SLOW_LOADS = ("line50_2n_47p", "lumped_47p", "series100_33p", "series47_line50_1n_22p")
 VDD, TEMP = 1.2, 25.0              # the kit Liberty's typical conditions
 CORNERS = ("typ", "min", "max")
-# Beyond the matrix, each held to its KNOWN_GAPS.md rows: a supply between
-# 2.5 and 3.3 V, where the 4 mA pad's staircases on lines were measured out of
-# tolerance at max; and the study loads that the corner study at 1.8 V found
-# out of tolerance with the pairs the files carry (loads from tests/cases/loads
-# or studies/loads): (pad, nominal iovdd, corner, loads)
+# Beyond the matrix, each held to its KNOWN_GAPS.md rows: the supplies between
+# 1.8 and 3.3 V where the 4 mA and 30 mA pads were measured out of tolerance
+# (the 4 mA pad's staircases on lines at max), and the study loads that the
+# corner study at 1.8 V found out of tolerance with the pairs the files carry
+# (loads from tests/cases/loads or studies/loads): (pad, nominal iovdd,
+# corner, loads)
 EXTRA = (("sg13g2_IOPadOut4mA", 2.8, "max",
           ("line50_5p", "line50_series22_5p", "line65_1n_2p")),
+         ("sg13g2_IOPadOut4mA", 2.5, "max", ("line65_1n_2p",)),
          ("sg13g2_IOPadInOut30mA", 1.8, "min", ("pulldown1k_3p",)),
          ("sg13g2_IOPadOut30mA", 1.8, "typ", ("pulldown1k_3p",)),
          ("sg13g2_IOPadOut30mA", 1.8, "min", ("pulldown1k_3p",)),
@@ -116,6 +113,10 @@ def corner_files(tmp_path_factory) -> dict[tuple[str, float, str], Path]:
     d = tmp_path_factory.mktemp("ibis")
     keys = [(p, v, c) for v in SUPPLIES for c in CORNERS for p in PADS]
     every = [measure.corner_conditions(p, c, v, VDD, TEMP) for p, v, c in keys]
+    # EXTRA's pads at its own supplies go in the same batch, so that no worker
+    # waits for another to finish a supply of its own
+    every += [measure.corner_conditions(p, c, v, VDD, TEMP) for p, v in extra_supplies()
+              for c in CORNERS]
     generate.characterise_many(every)
     out = {}
     for v in SUPPLIES:
@@ -141,13 +142,14 @@ def models(all_models) -> dict[float, Path]:
 
 @pytest.fixture(scope="session")
 def playback_rows(all_models) -> dict[tuple[str, float, str], list]:
-    """Every driver on every test load (at 2.5 V the SAMPLE), and every pad's
-    I-V (and thresholds), in every corner: each column of the merged file
-    against the transistor pad at that corner, all as one batch (per round)."""
+    """Every driver on the test loads it plays there (tests/ci_sample.py), and
+    every pad's I-V (and thresholds), in every corner: each column of the
+    merged file against the transistor pad at that corner, all as one batch
+    (per round)."""
     keys, plays = [], []
     for (pad, v), p in all_models.items():
-        lds = loads_at(v) if kit.pad(pad).drive else []
         for c in CORNERS:
+            lds = loads_at(pad, v, c) if kit.pad(pad).drive else []
             f, cond, lds_ = check.prepare(p, lds, corner=c)
             keys.append((pad, v, c))
             plays.append(check.Play(f, cond, lds_))
@@ -160,28 +162,38 @@ def playback_rows(all_models) -> dict[tuple[str, float, str], list]:
     return out
 
 
-def loads_at(v: float) -> list[Path]:
-    """The test loads a driver plays at nominal supply v."""
-    if v in PLAYED:
-        return LOADS
-    return [CASES / "loads" / f"{n}.cir" for n in SAMPLE[v]]
+def loads_at(pad: str, v: float, corner: str) -> list[Path]:
+    """The test loads a driver plays at nominal supply v in that corner."""
+    return ci_sample.plays(pad, v, corner, LOADS)
+
+
+def extra_supplies() -> list[tuple[str, float]]:
+    """EXTRA's (pad, nominal iovdd) that the session's supplies do not hold."""
+    return sorted({(p, v) for p, v, _, _ in EXTRA if v not in SUPPLIES})
 
 
 @pytest.fixture(scope="session")
-def extra_rows(tmp_path_factory, all_models) -> dict[tuple[str, float, str], list]:
-    """EXTRA: each pad merged from its three corners at that supply (the
-    session's file where it has one), played at the corner on those loads
-    (delays and slews only)."""
+def extra_models(tmp_path_factory, corner_files, all_models) -> dict[tuple[str, float], Path]:
+    """EXTRA's pads merged from their three corners at its supplies (the
+    session's file where it has one; corner_files ran the others' decks)."""
+    out = {(p, v): all_models[(p, v)] for p, v, _, _ in EXTRA if v in SUPPLIES}
+    for pad, v in extra_supplies():
+        d = tmp_path_factory.mktemp(f"extra_{v:g}")
+        conds = [measure.corner_conditions(pad, c, v, VDD, TEMP) for c in CORNERS]
+        out[(pad, v)] = merge.merge_paths(generate.generate_many(conds, d))
+    return out
+
+
+@pytest.fixture(scope="session")
+def extra_rows(extra_models) -> dict[tuple[str, float, str], list]:
+    """EXTRA: each pad's merged file at that supply, played at the corner on
+    those loads (delays and slews only)."""
     out = {}
     for pad, v, corner, names in EXTRA:
-        merged = all_models.get((pad, v))
-        if merged is None:
-            d = tmp_path_factory.mktemp(f"extra_{v:g}")
-            conds = [measure.corner_conditions(pad, c, v, VDD, TEMP) for c in CORNERS]
-            merged = merge.merge_paths(generate.generate_many(conds, d))
         lds = [next(p for p in (CASES / "loads" / f"{n}.cir", STUDY_LOADS / f"{n}.cir")
                     if p.exists()) for n in names]
-        out[(pad, v, corner)] = check.run(merged, lds, corner=corner, with_iv=False)
+        out[(pad, v, corner)] = check.run(extra_models[(pad, v)], lds, corner=corner,
+                                          with_iv=False)
     return out
 
 

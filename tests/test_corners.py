@@ -170,14 +170,14 @@ def test_merge_refuses_bad_input_with_exit_2(corner_files, tmp_path):
 def test_check_plays_the_column_asked_for(all_models, corner_files):
     """`check --corner` on a merged file plays that column at that corner; a
     single-corner file refuses any other corner."""
-    p = all_models[("sg13g2_IOPadIn", 2.5)]
+    p = all_models[("sg13g2_IOPadIn", 1.8)]
     out = subprocess.run([sys.executable, "-m", "tampad", "check", "--ibis", str(p),
                           "--corner", "min"], capture_output=True, text=True, cwd=ROOT)
     assert out.returncode == 0, out.stdout + out.stderr
     assert "receiver Vinh" in out.stdout
     cond = check.conditions(ibis.read(p), corner="min")
-    assert (cond.corner, cond.iovdd, cond.vdd, cond.temp) == ("min", 2.25, 1.08, 125.0)
-    single = corner_files[("sg13g2_IOPadIn", 2.5, "typ")]
+    assert (cond.corner, cond.iovdd, cond.vdd, cond.temp) == ("min", 1.62, 1.08, 125.0)
+    single = corner_files[("sg13g2_IOPadIn", 1.8, "typ")]
     out = subprocess.run([sys.executable, "-m", "tampad", "check", "--ibis",
                           str(single), "--corner", "max"], capture_output=True,
                          text=True, cwd=ROOT)
@@ -237,6 +237,8 @@ def test_min_and_max_exchanged_fail_by_value(all_models, playback_rows, pad):
         assert any(r.keyword == "[Pullup]" for r in out)
         assert any(r.keyword == "[Pulldown]" for r in out)
         good = {r.what: r for r in playback_rows[(pad, 3.3, c)] if r.gated}
+        # the session plays these loads there (tests/ci_sample.py)
+        assert {r.what for r in out if r.unit == "s"} <= set(good), (pad, c)
         assert all(good[r.what].within for r in out if r.what in good)
         caught[c] = out
     REPORT.setdefault("swap", {})[pad] = caught

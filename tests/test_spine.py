@@ -189,7 +189,8 @@ def test_playback_within_tolerance(playback_rows, known_gaps):
 
 
 def test_every_pad_and_table_is_proved(playback_rows):
-    """Each driver on every test load, each IBIS table and threshold in a row."""
+    """Each driver on the test loads it plays there, each IBIS table and
+    threshold in a row."""
     assert sorted(playback_rows) == sorted((p, v, c) for p in PADS for v in SUPPLIES
                                            for c in CORNERS)
     for (pad, v, c), rows in playback_rows.items():
@@ -204,8 +205,9 @@ def test_every_pad_and_table_is_proved(playback_rows):
         receiver = {"[Model] Vinl", "[Model] Vinh"}
         assert (receiver <= kws) == p.receive
         if p.drive:
-            for ld in loads_at(v):
-                assert f"{ld.stem} " in names, (pad, ld.stem)
+            assert loads_at(pad, v, c), (pad, v, c)
+            for ld in loads_at(pad, v, c):
+                assert f"{ld.stem} " in names, (pad, v, c, ld.stem)
 
 
 def test_every_playback_gap_row_names_a_real_measure(playback_rows, extra_rows,

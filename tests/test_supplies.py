@@ -1,6 +1,6 @@
-"""Every supply from 1.8 V to 3.3 V (issue 15): `make ibis` at the supplies the
-matrix does not generate, the 2.5 V sample, the drive in [Notes], and a check
-of several loads that reports every load."""
+"""Every supply from 1.8 V to 3.3 V (issue 15): `make ibis` at a reduced
+supply, what the session plays at each supply (tests/ci_sample.py), the drive
+in [Notes], and a check of several loads that reports every load."""
 from __future__ import annotations
 
 import os
@@ -15,25 +15,37 @@ from tampad.models import generate, ibis, variants
 from tampad.verify import check, drive_check, loads
 
 import plant
-from conftest import (CASES, CORNERS, DRIVERS, LOADS, PADS, REPORT, ROOT, SAMPLE,
+import ci_sample
+from conftest import (CASES, CORNERS, DRIVERS, LOADS, MATRIX, PADS, REPORT, ROOT,
                       SLOW_LOADS, SUPPLIES, loads_at)
 
 
+# 1.8 V: the five pads, the session's own supply; 2.5 V: the two pads EXTRA
+# makes there (a supply between the session's), PADS set as a user would.
+# Both from the session's cache: make reruns no deck the session ran (the
+# deck's text is its key), so the files, merge, lint and drive lines are
+# make's own, at no ngspice cost.  (2.2 V, five pads of their own, ran here
+# until issue 37: the same check at a supply no other test used.)
+MAKE_PADS = {1.8: PADS, 2.5: ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")}
+
+
 @pytest.mark.proves("uc1.pads")
-@pytest.mark.parametrize("v", [1.8, 2.2])
-def test_make_ibis_at_a_reduced_supply(tmp_path, v):
-    """`make ibis IOVDD=1.8` and `IOVDD=2.2`: the five merged files, lint clean,
-    at that supply in all three corners; `tampad ibis` says each driver's
-    drive in every corner and each window it had to extend."""
+@pytest.mark.parametrize("v", sorted(MAKE_PADS))
+def test_make_ibis_at_a_reduced_supply(tmp_path, v, extra_models):
+    """`make ibis IOVDD=1.8` and `IOVDD=2.5 PADS=...`: the merged files,
+    lint clean, at that supply in all three corners; `tampad ibis` says each
+    driver's drive in every corner and each window it had to extend."""
     out = tmp_path / "out"
+    pads = MAKE_PADS[v]
     # three tampad processes on one stdout, unbuffered: each line must come
     # whole (issue 31's flaky run: a "drive:" line glued onto another's)
     r = subprocess.run(["make", "-j3", "ibis", f"IOVDD={v:g}", f"OUT={out}",
-                        f"PYTHON={sys.executable}"], cwd=ROOT, capture_output=True,
-                       text=True, env=dict(os.environ, PYTHONUNBUFFERED="1"))
+                        f"PADS={' '.join(pads)}", f"PYTHON={sys.executable}"],
+                       cwd=ROOT, capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONUNBUFFERED="1"))
     assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
     merged = sorted(out.glob("*.ibs"))
-    names = {p.lower() + ".ibs" for p in PADS}
+    names = {p.lower() + ".ibs" for p in pads}
     assert names <= {p.name for p in merged}
     from tampad.models import quality
     for name in names:
@@ -48,7 +60,7 @@ def test_make_ibis_at_a_reduced_supply(tmp_path, v):
         assert f.model.voltage["min"] == pytest.approx(0.9 * v)
         assert f.model.voltage["max"] == pytest.approx(1.1 * v)
     said = re.findall(r"^drive: (\S+) (typ|min|max) iovdd=", r.stdout, re.M)
-    assert sorted(said) == sorted((p, c) for p in DRIVERS for c in CORNERS)
+    assert sorted(said) == sorted((p, c) for p in DRIVERS if p in pads for c in CORNERS)
     windows = [ln for ln in r.stdout.splitlines() if ln.startswith("window: ")]
     REPORT.setdefault("windows", {})[v] = windows
     print("\n".join(windows) or "no window extended")
@@ -116,30 +128,43 @@ def test_notes_take_every_fixture_name(v):
         ibis._text_block("[Notes]", text)      # raises on '[' or '|'
 
 
-def test_the_sample_holds_every_class_on_every_pad(all_models):
-    """At 2.5 V a fixed sample plays: for each driver and corner it holds every
-    class the rule puts any test load in, and every load written for issue 15."""
+def test_the_sample_holds_every_load_class_and_case(all_models):
+    """CI's fixed sample (tests/ci_sample.py): at each supply every driver
+    plays every test load, meets every corner, and plays a load of every
+    variant the rule gives any test load on it there; the cases near their
+    limit are in it.  Under `make verify` every driver plays every load in
+    every corner."""
     lds = [loads.read(p) for p in LOADS]
-    for v, names in SAMPLE.items():
-        assert set(SLOW_LOADS) <= set(names)
-        listed = {}
-        for pad in DRIVERS:
+    listed = {}
+    for pad in DRIVERS:
+        for v in SUPPLIES:
+            played = {c: {p.stem for p in loads_at(pad, v, c)} for c in CORNERS}
+            assert all(played.values()), (pad, v, played)
+            assert set().union(*played.values()) == {p.stem for p in LOADS}, (pad, v)
             f = ibis.read(all_models[(pad, v)])
+            want, got = set(), set()
             for c in CORNERS:
                 cls = {ch.load: ch.variant
                        for ch in check.choose(f, check.conditions(f, corner=c), lds)}
-                want = set(cls.values())
-                got = {cls[n] for n in names}
-                assert got == want, (pad, v, c, want - got)
-                listed[(pad, c)] = {k: sorted(n for n in names if cls[n] == k)
-                                    for k in sorted(want)}
-        REPORT.setdefault("sample", {})[v] = listed
+                want |= set(cls.values())
+                got |= {cls[n] for n in played[c]}
+                listed[(pad, v, c)] = {k: sorted(n for n in played[c] if cls[n] == k)
+                                       for k in sorted(set(cls[n] for n in played[c]))}
+            assert got == want, (pad, v, want - got)
+    for pad, v, c, name in ci_sample.NEAR_LIMIT:
+        assert name in {p.stem for p in loads_at(pad, v, c)}, (pad, v, c, name)
+    if MATRIX == "verify":
+        assert all(loads_at(p, v, c) == LOADS for p in DRIVERS for v in SUPPLIES
+                   for c in CORNERS)
+    REPORT["sample"] = listed
 
 
 @pytest.mark.parametrize("v", SUPPLIES)
 def test_every_supply_plays_the_slow_loads(v):
-    """The loads written for issue 15 play at every supply of the session."""
-    assert {p.stem for p in loads_at(v)} >= set(SLOW_LOADS)
+    """The loads written for issue 15 play at every supply of the session, on
+    every driver."""
+    for pad in DRIVERS:
+        assert {p.stem for c in CORNERS for p in loads_at(pad, v, c)} >= set(SLOW_LOADS)
 
 
 def test_notes_state_the_drive_of_every_corner(all_models):

@@ -101,13 +101,16 @@ def own_fixture_id(pad: str, v: float, r: check.Row) -> str:
 
 @pytest.mark.proves("uc1.waveforms")
 @pytest.mark.parametrize("pad", DRIVERS)
-def test_each_variant_replays_its_own_fixtures(all_models, known_gaps, pad):
+def test_each_variant_replays_its_own_fixtures(all_models, extra_models, known_gaps,
+                                               pad):
     """Every variant into the fixtures it was built from, within 0.5 %, or a
-    KNOWN_GAPS figure held exactly as recorded."""
+    KNOWN_GAPS figure held exactly as recorded: at the session's supplies and
+    at EXTRA's (the 4 mA pad at 2.5 V holds such a row)."""
     worst = REPORT.setdefault("own_fixtures", {})
     problems = []
-    for v in SUPPLIES:
-        f = ibis.read(all_models[(pad, v)])
+    files = {**extra_models, **all_models}
+    for v in sorted(v for p, v in files if p == pad):
+        f = ibis.read(files[(pad, v)])
         rows = check.own_fixture_rows(f, check.conditions(f))
         assert rows
         for r in rows:

@@ -10,7 +10,7 @@ import pytest
 from tampad.models import ibis
 from tampad.verify import wave_reference
 
-from conftest import CORNERS, DRIVERS, REPORT
+from conftest import CORNERS, DRIVERS, MATRIX, REPORT
 
 
 @pytest.mark.parametrize("table,ref,ok", [
@@ -29,7 +29,9 @@ def test_table_t50_is_the_interpolated_crossing():
         pytest.approx(1.5e-9, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("v", (1.8, 3.3))
+# CI: 1.8 V, every driver in every corner (3.3 V adds the same check at a
+# faster edge, 110 s of ngspice CPU); `make verify`: both
+@pytest.mark.parametrize("v", (1.8,) if MATRIX == "ci" else (1.8, 3.3))
 def test_waveforms_cross_50_percent_where_the_reference_does(all_models, v):
     rows = []
     for pad in DRIVERS:
@@ -44,8 +46,9 @@ def test_waveforms_cross_50_percent_where_the_reference_does(all_models, v):
 
 
 def test_a_waveform_moved_by_2_ps_fails(all_models):
-    """The 3.3 V InOut model's waveforms 2 ps late, typ: every row out."""
-    f = ibis.read(all_models[("sg13g2_IOPadInOut30mA", 3.3)])
+    """The 1.8 V InOut model's waveforms 2 ps late, typ: every row out (the
+    reference's runs are the check's above)."""
+    f = ibis.read(all_models[("sg13g2_IOPadInOut30mA", 1.8)])
     for w in f.model.waveforms:
         w.table.x[1:] = w.table.x[1:] + 2e-12
     rows = wave_reference.rows(f, "typ")

@@ -214,13 +214,12 @@ def _windows(data: dict) -> list[str]:
     L.append("")
     sample = data.get("sample")
     if sample:
-        L += ["## The fixed sample at 2.5 V", "",
-              "Every load class the rule puts any test load in, on every pad and "
-              "corner (load names by class):", ""]
-        for v, listed in sample.items():
-            for (pad, c), by in sorted(listed.items()):
-                L.append(f"- {pad} {v:g} V {c}: " + "; ".join(
-                    f"{k}: {', '.join(n)}" for k, n in by.items()))
+        L += ["## What each driver played", "",
+              "The test loads of each driver, supply and corner, by the variant the "
+              "rule chose (tests/ci_sample.py):", ""]
+        for (pad, v, c), by in sorted(sample.items(), key=lambda kv: _key(kv[0])):
+            L.append(f"- {pad} {v:g} V {c}: " + "; ".join(
+                f"{k}: {', '.join(n)}" for k, n in by.items()))
         L.append("")
     return L
 

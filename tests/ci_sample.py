@@ -1,0 +1,132 @@
+"""What a test session plays (issue 37): CI's fixed sample, or under
+`make verify` the whole matrix.
+
+CI's hour on 2 cores has no room for every test load on every driver in every
+corner at three supplies (432 transistor checks at 1.8 and 3.3 V alone, about
+half the suite's ngspice time).  CI plays a fixed list, written here and never
+drawn by date, hash or count:
+
+- at 1.8 and 3.3 V every driver plays every test load once, the corner turning
+  with the load (driver i, load j: corner (i + j) mod 3), so every load meets
+  every corner on some driver and every driver every corner;
+- every case the whole matrix (the session of f579f65, reports/verify.md)
+  measured beyond 80 % of its limit at those supplies, and every KNOWN_GAPS
+  row's case, at its supply and corner;
+- the cases other tests compare with: test_corners' min/max exchange
+  (lumped_4p, r50gnd_2p, split220_4p at 3.3 V min and max on the InOut and
+  4 mA pads), and the InOut pad at 3.3 V typ on the loads test_faults,
+  test_variants and test_supplies play;
+- a load of each variant the rule gives any test load on that driver at that
+  supply (tests/test_supplies.py holds it).
+Beyond them, conftest.EXTRA: the supplies and study loads where KNOWN_GAPS rows
+were measured (2.5 and 2.8 V on the 4 mA pad, 2.5 V on the 30 mA pad, the
+pull-down study load at 1.8 V).
+
+`make verify` (TAMPAD_MATRIX=verify) plays the whole matrix: every driver on
+every test load in every corner at 1.8, 2.5 and 3.3 V, EXTRA beside it.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+MATRIX = os.environ.get("TAMPAD_MATRIX", "ci")
+if MATRIX not in ("ci", "verify"):
+    raise SystemExit(f"tampad tests: TAMPAD_MATRIX={MATRIX!r}: 'ci' or 'verify'")
+
+OUT4, OUT16, OUT30, INOUT30 = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA",
+                               "sg13g2_IOPadOut30mA", "sg13g2_IOPadInOut30mA")
+
+# (driver, nominal iovdd, corner) -> the test loads CI plays there
+CI_PLAYS: dict[tuple[str, float, str], tuple[str, ...]] = {
+    (OUT4, 1.8, "typ"): ("line50_2n_47p", "line50_split100", "line65_1n_2p", "lumped_15p",
+                         "lumped_4p", "pullup470_3p", "series47_line50_1n_22p"),
+    (OUT4, 1.8, "min"): ("line50_5p", "line65_1n_2p", "lumped_1p", "pulldown220_3p",
+                         "r50gnd_2p", "split220_4p"),
+    (OUT4, 1.8, "max"): ("line50_5p", "line50_series22_5p", "line65_1n_2p", "lumped_10p",
+                         "lumped_47p", "pulldown680_10p", "series100_33p", "thevenin_100"),
+    (OUT16, 1.8, "typ"): ("line50_series22_5p", "lumped_10p", "lumped_47p", "pulldown680_10p",
+                          "series100_33p", "thevenin_100"),
+    (OUT16, 1.8, "min"): ("line50_2n_47p", "line50_split100", "lumped_15p", "lumped_4p",
+                          "pullup470_3p", "series47_line50_1n_22p"),
+    (OUT16, 1.8, "max"): ("line50_5p", "line65_1n_2p", "lumped_1p", "pulldown220_3p",
+                          "r50gnd_2p", "split220_4p"),
+    (OUT30, 1.8, "typ"): ("line50_5p", "line65_1n_2p", "lumped_1p", "pulldown220_3p",
+                          "r50gnd_2p", "split220_4p"),
+    (OUT30, 1.8, "min"): ("line50_series22_5p", "line65_1n_2p", "lumped_10p", "lumped_47p",
+                          "pulldown680_10p", "pullup470_3p", "series100_33p", "thevenin_100"),
+    (OUT30, 1.8, "max"): ("line50_2n_47p", "line50_split100", "lumped_15p", "lumped_4p",
+                          "pullup470_3p", "series47_line50_1n_22p"),
+    (INOUT30, 1.8, "typ"): ("line50_2n_47p", "line50_split100", "lumped_15p", "lumped_4p",
+                            "pullup470_3p", "series47_line50_1n_22p"),
+    (INOUT30, 1.8, "min"): ("line50_5p", "line65_1n_2p", "lumped_10p", "lumped_1p",
+                            "pulldown220_3p", "pullup470_3p", "r50gnd_2p", "split220_4p"),
+    (INOUT30, 1.8, "max"): ("line50_2n_47p", "line50_series22_5p", "lumped_10p", "lumped_47p",
+                            "pulldown680_10p", "series100_33p", "thevenin_100"),
+    (OUT4, 3.3, "typ"): ("line50_2n_47p", "line50_split100", "lumped_15p", "lumped_4p",
+                         "pullup470_3p", "series47_line50_1n_22p"),
+    (OUT4, 3.3, "min"): ("line50_5p", "line65_1n_2p", "lumped_1p", "lumped_4p",
+                         "pulldown220_3p", "r50gnd_2p", "split220_4p"),
+    (OUT4, 3.3, "max"): ("line50_series22_5p", "line65_1n_2p", "lumped_10p", "lumped_47p",
+                         "lumped_4p", "pulldown680_10p", "r50gnd_2p", "series100_33p",
+                         "split220_4p", "thevenin_100"),
+    (OUT16, 3.3, "typ"): ("line50_series22_5p", "lumped_10p", "lumped_1p", "lumped_47p",
+                          "pulldown680_10p", "series100_33p", "thevenin_100"),
+    (OUT16, 3.3, "min"): ("line50_2n_47p", "line50_split100", "lumped_15p", "lumped_4p",
+                          "pullup470_3p", "series47_line50_1n_22p"),
+    (OUT16, 3.3, "max"): ("line50_5p", "line65_1n_2p", "lumped_1p", "pulldown220_3p",
+                          "r50gnd_2p", "split220_4p"),
+    (OUT30, 3.3, "typ"): ("line50_5p", "line65_1n_2p", "lumped_1p", "pulldown220_3p",
+                          "r50gnd_2p", "split220_4p"),
+    (OUT30, 3.3, "min"): ("line50_series22_5p", "lumped_10p", "lumped_47p", "pulldown680_10p",
+                          "series100_33p", "thevenin_100"),
+    (OUT30, 3.3, "max"): ("line50_2n_47p", "line50_split100", "lumped_15p", "lumped_4p",
+                          "pullup470_3p", "series47_line50_1n_22p"),
+    (INOUT30, 3.3, "typ"): ("line50_2n_47p", "line50_split100", "lumped_15p", "lumped_1p",
+                            "lumped_4p", "pullup470_3p", "r50gnd_2p",
+                            "series47_line50_1n_22p", "split220_4p"),
+    (INOUT30, 3.3, "min"): ("line50_5p", "line65_1n_2p", "lumped_1p", "lumped_4p",
+                            "pulldown220_3p", "r50gnd_2p", "split220_4p"),
+    (INOUT30, 3.3, "max"): ("line50_series22_5p", "lumped_10p", "lumped_47p", "lumped_4p",
+                            "pulldown680_10p", "r50gnd_2p", "series100_33p", "split220_4p",
+                            "thevenin_100"),
+}
+
+# The cases the whole matrix (f579f65) measured beyond 80 % of their limit at
+# 1.8 and 3.3 V, and the KNOWN_GAPS rows there: CI_PLAYS holds each
+# (tests/test_supplies.py).
+NEAR_LIMIT = (
+    (OUT4, 1.8, "typ", "line65_1n_2p"),        # -4.49 % slew
+    (OUT4, 1.8, "max", "line50_5p"),           # KNOWN_GAPS, +5.57 % delay
+    (OUT4, 1.8, "max", "line65_1n_2p"),        # +4.95 %
+    (OUT30, 1.8, "max", "line50_2n_47p"),      # +4.49 %
+    (OUT30, 1.8, "min", "line65_1n_2p"),       # -4.15 %
+    (OUT30, 1.8, "min", "lumped_10p"),         # -4.15 %
+    (OUT30, 1.8, "min", "pullup470_3p"),       # -4.11 %
+    (INOUT30, 1.8, "max", "line50_2n_47p"),    # +4.26 %
+    (INOUT30, 1.8, "min", "line65_1n_2p"),     # -4.23 %
+    (INOUT30, 1.8, "min", "lumped_10p"),       # -4.20 %
+    (INOUT30, 1.8, "min", "pullup470_3p"),     # -4.14 %
+    (OUT4, 3.3, "min", "line65_1n_2p"),        # -4.41 %
+    (OUT4, 3.3, "max", "line65_1n_2p"),        # +4.27 %
+    (OUT4, 3.3, "max", "r50gnd_2p"),           # +4.06 %
+    (OUT16, 3.3, "max", "line65_1n_2p"),       # +4.58 %
+    (OUT16, 3.3, "max", "r50gnd_2p"),          # KNOWN_GAPS, +5.71 % slew
+)
+
+CORNERS = ("typ", "min", "max")
+DRIVER_PADS = (OUT4, OUT16, OUT30, INOUT30)
+
+if MATRIX == "ci":
+    SUPPLIES = (1.8, 3.3)                # every pad, all three corners
+else:
+    SUPPLIES = (1.8, 2.5, 3.3)
+
+
+def plays(pad: str, v: float, corner: str, all_loads: list[Path]) -> list[Path]:
+    """The test loads a driver plays at nominal supply v in that corner."""
+    if MATRIX == "verify":
+        return list(all_loads)
+    names = CI_PLAYS.get((pad, v, corner), ())
+    by_name = {p.stem: p for p in all_loads}
+    return [by_name[n] for n in names]
