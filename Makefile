@@ -33,7 +33,7 @@ SOURCES := $(shell find tampad -name '*.py' -o -name '*.j2')
 SETTINGS := iovdd=$(IOVDD) vdd=$(VDD) temp=$(TEMP) tol=$(TOL) hot=$(TEMP_HOT) cold=$(TEMP_COLD) netlist=$(NETLIST)
 CONFIG  := $(OUT)/.settings
 
-.PHONY: setup ibis liberty iq test bench clean spec-rows FORCE
+.PHONY: setup ibis liberty iq test verify bench clean spec-rows FORCE
 # the single-corner files are products too: make must not delete them
 .SECONDARY:
 
@@ -94,6 +94,15 @@ test: $(STAMP)
 	@cat KNOWN_GAPS.md
 	@$(PYTHON) -m pytest -q -rs tests; rc=$$?; \
 	  echo; cat reports/playback.md 2>/dev/null; exit $$rc
+
+# The whole matrix (issue 37), outside CI, on every core of the machine: every
+# test load on every driver in every corner at 1.8, 2.5 and 3.3 V, conftest's
+# EXTRA beside it, the whole step study (tests/ci_sample.py says what CI plays
+# instead).  Every test runs, every KNOWN_GAPS figure it measures held exactly;
+# CI's ledger (the test marked last) is CI's and is left out.  Writes
+# reports/verify.md, naming the run; reports/playback.md stays CI's.
+verify: $(STAMP)
+	@TAMPAD_MATRIX=verify $(PYTHON) -m pytest -q -rs -m "not last" tests
 
 # A benchmark, never a timed test: make -j3 ibis at IOVDD against its floor
 # (ngspice CPU / cores), and with SUITE_CACHE=<a test session's cache0 folder>

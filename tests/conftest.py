@@ -261,6 +261,15 @@ def pytest_sessionfinish(session, exitstatus):
     # tests would leave a stub in its place (it did, from 7c7c4bf to 3c60351)
     if "patterns" not in REPORT:
         return
+    if MATRIX == "verify":
+        # the whole matrix writes its own short report; reports/playback.md
+        # stays CI's
+        if "playback" in REPORT:
+            from tampad.verify import verify_report
+            marked = {**REPORT["playback"], **REPORT.get("extra", {})}
+            (ROOT / "reports" / "verify.md").write_text(verify_report.render(
+                marked, ROOT, ngspice.cache_dir(), time.perf_counter() - _T0))
+        return
     REPORT["stats"] = ngspice.STATS
     REPORT["session_wall"] = time.perf_counter() - _T0
     REPORT["jobs"] = ngspice.n_jobs()

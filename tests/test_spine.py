@@ -13,8 +13,8 @@ from tampad.kits import kit
 from tampad.models import ibis, quality, variants
 from tampad.verify import check, peer, reference
 
-from conftest import (_T0_EPOCH, CORNERS, DRIVERS, PADS, REPORT, SUPPLIES, TEMP, VDD,
-                      gap_id, judge, loads_at)
+from conftest import (_T0_EPOCH, CORNERS, DRIVERS, MATRIX, PADS, REPORT, SUPPLIES, TEMP,
+                      VDD, gap_id, judge, loads_at)
 
 E_NUM = re.compile(r"^[-+]?\d\.\d+E[-+]\d{2}$")
 TABLES = ("[Pulldown]", "[Pullup]", "[GND Clamp]", "[POWER Clamp]",
@@ -215,7 +215,11 @@ def test_every_playback_gap_row_names_a_real_measure(playback_rows, extra_rows,
     ids = {gap_id(pad, v, r.what, c)
            for (pad, v, c), rows in [*playback_rows.items(), *extra_rows.items()]
            for r in rows if r.gated}
-    stale = [g for g in known_gaps if g.startswith("playback") and g not in ids]
+    # the rows this session holds: CI's sample holds its own, make verify all
+    from test_gaps_held import held_by
+    mine = ("CI",) if MATRIX == "ci" else ("CI", "verify")
+    stale = [g for g in known_gaps if g.startswith("playback") and held_by(g) in mine
+             and g not in ids]
     assert not stale, f"KNOWN_GAPS.md rows with no such measure: {stale}"
 
 

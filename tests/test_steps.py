@@ -7,9 +7,9 @@ from __future__ import annotations
 
 import pytest
 
-from tampad.verify import convergence
+from tampad.verify import convergence, gaps
 
-from conftest import CASES, REPORT
+from conftest import CASES, MATRIX, REPORT
 
 # (pad, nominal iovdd, corner, load): the I/O pad's fastest edges (30 mA, max
 # corner, 1 pF), the Output pads' staircase on a line (4 mA, max corner), their
@@ -20,6 +20,18 @@ SAMPLE = (("sg13g2_IOPadInOut30mA", 3.3, "max", "lumped_1p"),
           ("sg13g2_IOPadOut4mA", 3.3, "max", "line65_1n_2p"),
           ("sg13g2_IOPadOut4mA", 1.8, "min", "lumped_47p"),
           ("sg13g2_IOPadOut16mA", 3.3, "max", "lumped_1p"))
+# `make verify` plays the whole step study (studies/step_study.py's 18 cases,
+# the sample among them) and holds its KNOWN_GAPS row exactly
+STUDY = tuple((pad, v, c, ld)
+              for pad in ("sg13g2_IOPadInOut30mA", "sg13g2_IOPadOut16mA", "sg13g2_IOPadOut4mA")
+              for v, c in ((3.3, "max"), (1.8, "min"))
+              for ld in ("lumped_1p", "line65_1n_2p", "lumped_47p"))
+if MATRIX == "verify":
+    SAMPLE = STUDY
+
+
+def gap_id(pad: str, v: float, corner: str, ld: str) -> str:
+    return f"step study {pad} iovdd={v:g} {corner} {ld}"
 
 
 @pytest.mark.parametrize("x,moved,ok", [
@@ -48,9 +60,17 @@ def test_the_chosen_step_is_converged(played):
     """Every figure (transistor, model, row error) at the chosen step within
     the bound of the same decks at a 4x finer step."""
     bad = []
+    known = gaps.load()
     for (pad, v, corner, ld), p in zip(SAMPLE, played):
         figs = convergence.figures(p, p.step)
         _report(f"{pad} {v:g} V {corner}, the chosen step", p, figs)
+        gid = gap_id(pad, v, corner, ld)
+        if gid in known:
+            # a KNOWN_GAPS row: its worst move, in units of the bound, exactly
+            moved = max(abs(f.other - f.at) / f.bound for f in figs)
+            if (why := gaps.hold(known[gid], moved)) is not None:
+                bad.append(why)
+            continue
         bad += [f"{pad} {v:g} V {corner} {ld} (step {p.step * 1e12:.3g} ps): {f.what} "
                 f"{f.at:.6g} vs {f.other:.6g}" for f in figs if not f.within]
     assert not bad, "\n".join(bad)

@@ -964,14 +964,19 @@ session, so CI never reuses an old result.
 the tests: without either the run stops at once with one line naming what is
 missing (exit 2); no test stands aside, none is skipped or xfailed.
 
-- generation of all five pads in all three corners at nominal iovdd 1.8,
-  2.5 and 3.3 V (vdd 1.2 V, 25 °C), as one batch of ngspice runs per supply,
-  and the merge of each pad's three files; the tests below check the merged
-  files, as `make ibis` writes them;
-- `make ibis IOVDD=1.8` and `make ibis IOVDD=2.2` as a user runs them: the
-  five merged files each, lint clean, with `[Voltage Range]` at the supply ×
+- generation of all five pads in all three corners at nominal iovdd 1.8
+  and 3.3 V (vdd 1.2 V, 25 °C), and of the pads `EXTRA` plays at its own
+  supplies (the 4 mA pad at 2.5 and 2.8 V, the 30 mA Out pad at 2.5 V), as
+  one batch of ngspice runs, and the merge of each pad's three files; the
+  tests below check the merged files, as `make ibis` writes them;
+- `make ibis IOVDD=1.8` (the five pads) and `make ibis IOVDD=2.5
+  PADS="sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA"` as a user runs them: the
+  merged files each, lint clean, with `[Voltage Range]` at the supply ×
   0.9/1/1.1, and a drive line from `tampad ibis` for every driver and corner
-  (the waveforms whose windows were extended go to the report);
+  (the waveforms whose windows were extended go to the report). Both take
+  their runs from the session's cache (a deck's text is its key), so they
+  cost no ngspice time; until issue 37 the second ran at 2.2 V, five pads of
+  their own that no other test used;
 - reading the files with tampad's own reader, plus line, name, number-format
   and table-size checks, and what each Model_type may carry (Enable only on
   the I/O pad, Vinl/Vinh only with a receiver, no driver tables or `[Ramp]`
@@ -979,26 +984,22 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
 - the peer reader on every file: it must read each file's name, component,
   every `[Model]` and the `[Model Selector]`; its complaints are reported,
   never gated on;
-- playback of every driver pad on every load in `tests/cases/loads` at 1.8
-  and 3.3 V in every corner (each column of the merged file against the
-  transistor pad at that corner), each into the variant the rule picks, and
-  the I-V check of every table of every pad in every corner at each supply
-  (the In pad: its clamps, i.e. its DC input current). The eighteen loads
-  cover every variant: lumped 1, 4, 10, 15 and 47 pF; lines with and without
-  a series resistor, short and long, one into 47 pF; a series resistor into
-  a line with 22 pF at its far end and one into 33 pF; three mid-rail
-  terminations (one behind a line, one behind 1 nH); 50 Ω to ground; a
-  pull-up; a strong and a weak pull-down. At 2.5 V a fixed sample plays
-  (`tests/conftest.py`, `SAMPLE`): every load class the rule puts any test
-  load in, on every pad in every corner (a test holds that, and the report
-  lists the sample by class), with the four slow loads below among them. The
-  60-minute budget on 2 cores has no room for all eighteen loads at three
-  supplies;
+- playback of the driver pads on the loads in `tests/cases/loads` (each
+  column of the merged file against the transistor pad at that corner), each
+  into the variant the rule picks, and the I-V check of every table of every
+  pad in every corner at each supply (the In pad: its clamps, i.e. its DC
+  input current). The eighteen loads cover every variant: lumped 1, 4, 10,
+  15 and 47 pF; lines with and without a series resistor, short and long,
+  one into 47 pF; a series resistor into a line with 22 pF at its far end and
+  one into 33 pF; three mid-rail terminations (one behind a line, one behind
+  1 nH); 50 Ω to ground; a pull-up; a strong and a weak pull-down. What plays
+  where is CI's fixed sample (below, "What CI plays");
 - the four loads written for issue 15 (`line50_2n_47p`, `lumped_47p`,
   `series100_33p`, `series47_line50_1n_22p`): the check's pattern before
   windows by count refused them (at 3.3 V typ three of them on every driver,
-  `lumped_47p` on the 4 and 16 mA pads; at 2.5 V typ the same); they play in
-  every corner at every supply of the session;
+  `lumped_47p` on the 4 and 16 mA pads; at 2.5 V typ the same); CI plays
+  each on every driver at each supply of the session, `make verify` in every
+  corner;
 - a check of several loads, one of which never settles
   (`tests/cases/slow/never_settles.cir`): that load gets its own error line,
   the other is played and gated, and the exit code is 0, 1, 2 or 3 as the
