@@ -2,7 +2,7 @@
 
 The rule: a value an issue text (or a row of the brief) sets -- a tolerance or
 its floor, a measurement level, a sweep, a fixture, a corner's kit sections,
-supplies and temperatures, a point or line limit, CI's hour, and for issues
+supplies and temperatures, a point or line limit, CI's hour and its plan, and for issues
 not built yet their counts and orders -- lives here and nowhere else; the code
 imports it from here and holds no copy of it, in Python or in a deck
 template.  tests/cases/spec.json holds the same values written from the issue
@@ -10,8 +10,8 @@ texts, each with its issue and the phrase that sets it, and tests/test_spec.py
 holds the two equal, so a silently changed limit fails CI.
 
 The second part holds the project's own choices that decide pass or fail or
-shape a run (aims, windows, the solve's guard, what the devices stand, the CI
-count): measured here, set by no issue, so spec.json does not hold them.
+shape a run (aims, windows, the solve's guard, what the devices stand, CI's
+ledger): measured here, set by no issue, so spec.json does not hold them.
 
 Each gate has tests at its edge written from the issue texts' numbers (or a
 choice's own stated value), never from these names, and tests/test_gates_bite.py
@@ -155,9 +155,11 @@ LIB_OFFGRID_POINTS = 5
 LIB_CAP_REL = 0.05
 
 # --- CI (every issue's "Done when") -----------------------------------------------------
-# Green on a clean clone within 60 minutes on 2 cores (CI_NGSPICE_RUNS below
-# is the count of fresh ngspice runs that fits them).
+# Green on a clean clone within 60 minutes on 2 cores.
 CI_MINUTES, CI_CORES = 60, 2
+# Issue 37: CI's planned total (the ledger below, CI_LEDGER, over CI_CORES,
+# plus the time outside ngspice, CI_PYTHON_S) is at most 30 minutes.
+CI_PLAN_MINUTES = 30
 
 # --- time steps by count (issue 27) -----------------------------------------------------
 # A transient's step count is chosen so that every figure its deck feeds (t50,
@@ -388,17 +390,77 @@ K_BOUNDS = (-0.25, 1.25)
 K_AIM = 5e-4
 MAX_K_POINTS = 1000
 
-# --- CI ---------------------------------------------------------------------------------
-# CI ends within 60 minutes on 2 cores, planned by count (never a timed test):
-# a test session may make at most this many fresh ngspice runs, in any of its
-# processes.  Issue 27 changed what a run costs: its sessions make many cheap
-# runs (each waveform's coarse probe, each load's model probe at 5 ps) beside
-# fewer, cheaper transistor runs, and its second part batched the waveforms
-# and shortened the check's half periods.  Measured on a clean clone of e79cc09
-# pinned to 2 cores (CI=true, taskset, an empty HOME): 7714 fresh runs made a
-# 2430 s pytest session (0.315 s a run, everything included), so 11000 take
-# about 58 minutes and the set-up fits the hour.
-CI_NGSPICE_RUNS = 11000
+# --- CI: the ledger (issue 37) ----------------------------------------------------------
+# CI's budget, planned (never a timed test): for each group of decks
+# (tampad.characterise.ledger.GROUPS) the fresh ngspice runs a test session
+# may make, in any of its processes, and the CPU seconds a run of that group
+# costs.  The session's last test (tests/test_ci_time.py) fails on a group
+# past its count, naming it; the plan, sum(count x CPU) / CI_CORES plus
+# CI_PYTHON_S, must stay within CI_PLAN_MINUTES.
+# PLACEHOLDERS, to be replaced by CI's own sample's counts: each count is the
+# fresh runs of that group in the full test session of f579f65 on 8 cores
+# (its cache, base_tmp/cache0), each CPU their mean rounded up to two
+# significant digits.  That session played the whole matrix, so the plan
+# they make (about 49 minutes) is not CI's.  Use case 2, use case 3 and the
+# layout have no decks yet: 0 until they land.
+CI_LEDGER = {
+    "waveforms": (2262, 0.72),
+    "waveform reference": (50, 5.3),
+    "I-V sweeps": (213, 0.76),
+    "C_comp": (73, 0.28),
+    "receiver": (50, 2.1),
+    "drive .op": (24, 0.35),
+    "load check: transistor": (1116, 1.8),
+    "load check: model": (1901, 0.046),
+    "load check: step probe": (1043, 0.087),
+    "load figures": (746, 0.0096),
+    "I-V check": (273, 0.31),
+    "liberty": (733, 0.71),
+    "synthetic": (11, 0.024),
+    "use case 2": (0, 0.0),
+    "use case 3": (0, 0.0),
+    "layout": (0, 0.0),
+}
+# Seconds of wall time each test file spends outside ngspice on 2 cores (Python:
+# tables, solves, merges, checks, subprocesses), the plan's second term.
+# PLACEHOLDERS: the issue's author measured 7 min 24 s (444 s) in all on 2
+# cores with a warm cache, the five files named below; the other files share
+# the rest (188 s) evenly, 6.7 s each.  Every tests/test_*.py file has an entry.
+CI_PYTHON_S = {
+    "tests/test_arc_reference.py": 6.7,
+    "tests/test_batch.py": 6.7,
+    "tests/test_ci_time.py": 6.7,
+    "tests/test_corners.py": 110.0,
+    "tests/test_drive.py": 6.7,
+    "tests/test_faults.py": 6.7,
+    "tests/test_gate_ends.py": 6.7,
+    "tests/test_gates.py": 6.7,
+    "tests/test_gates_bite.py": 51.0,
+    "tests/test_ibis_format.py": 6.7,
+    "tests/test_iq.py": 6.7,
+    "tests/test_liberty.py": 6.7,
+    "tests/test_liberty_read.py": 6.7,
+    "tests/test_liberty_steps.py": 6.7,
+    "tests/test_liberty_writer.py": 6.7,
+    "tests/test_lvs.py": 6.7,
+    "tests/test_merge.py": 6.7,
+    "tests/test_mutants.py": 25.0,
+    "tests/test_negative_zero.py": 6.7,
+    "tests/test_ngspice.py": 6.7,
+    "tests/test_quality.py": 6.7,
+    "tests/test_receiver.py": 6.7,
+    "tests/test_spec.py": 6.7,
+    "tests/test_spec_rows.py": 6.7,
+    "tests/test_spine.py": 30.0,
+    "tests/test_sta.py": 6.7,
+    "tests/test_stated_limits.py": 6.7,
+    "tests/test_steps.py": 6.7,
+    "tests/test_supplies.py": 40.0,
+    "tests/test_survivors.py": 6.7,
+    "tests/test_units.py": 6.7,
+    "tests/test_variants.py": 6.7,
+    "tests/test_wave_reference.py": 6.7,
+}
 
 # --- IBIS Quality 3.0 (tampad lint) ---------------------------------------------------
 # The gates of the IBIS Quality Specification 3.0 checks that tampad lint

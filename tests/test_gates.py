@@ -12,7 +12,7 @@ from tampad import spec
 from tampad.characterise import drive, measure, ngspice, steps, windows
 from tampad.kits import kit
 from tampad.models import ibis, merge, playback, tables
-from tampad.verify import check, loads, reference, report
+from tampad.verify import check, loads, reference
 
 from conftest import CASES
 
@@ -454,13 +454,6 @@ def test_median_gate(rels, ok):
     rows = [reference.Comparison(1e-12, "rise", 1e-9 * (1 + r), 1e-9, 1e-9)
             for r in rels]
     assert reference.median_within(rows) == ok
-
-
-# --- CI: 60 minutes on 2 cores, planned as 11000 fresh ngspice runs ---------------------
-
-@pytest.mark.parametrize("runs,ok", [(11000, True), (11001, False)])
-def test_ci_budget_gate(runs, ok):
-    assert report.fits_ci(runs) == ok
 
 
 # --- the merge: refused beyond 25 % of the I-V tolerance, 1e-3 of a swing -----------

@@ -92,7 +92,19 @@ MUTATIONS = [
     (SPEC, "K_AIM = 5e-4", "K_AIM = 5e-3", G + "test_ku_kd_points_miss_by_at_most_5e_4"),
     (SPEC, "MAX_K_POINTS = 1000", "MAX_K_POINTS = 10000",
      G + "test_ku_kd_points_are_at_most_1000"),
-    (SPEC, "CI_NGSPICE_RUNS = 11000", "CI_NGSPICE_RUNS = 110000", G + "test_ci_budget_gate"),
+    # CI's ledger (issue 37): the plan's 30 minutes at its edge; a count 10x
+    # larger, a CPU a run and a test file's Python time 10x smaller each
+    # change the plan README.md states (the placeholders lie past the plan, so
+    # test_cis_own_ledger_plans_at_most_30_minutes fails untouched and cannot
+    # hold them yet)
+    (SPEC, "CI_PLAN_MINUTES = 30", "CI_PLAN_MINUTES = 300",
+     "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
+    (SPEC, '"load check: transistor": (1116, 1.8)', '"load check: transistor": (11160, 1.8)',
+     "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
+    (SPEC, '"load check: transistor": (1116, 1.8)', '"load check: transistor": (1116, 0.18)',
+     "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
+    (SPEC, '"tests/test_corners.py": 110.0', '"tests/test_corners.py": 11.0',
+     "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
     # the first windows (issue 15's rule): time constants and floors
     (SPEC, "SETTLE_TAUS = 7.0", "SETTLE_TAUS = 70.0", G + "test_waveform_window_estimate"),
     (SPEC, "WAVE_WINDOW_MIN = 12e-9", "WAVE_WINDOW_MIN = 120e-9",
@@ -276,10 +288,11 @@ NOT_GATES = {
           "the bound against a 4x finer step, half the count not), with ngspice; no "
           "scratch copy reruns it"
        for n in ("LIB_STEP_POINTS", "LIB_STEP_REL", "LIB_STEP_ABS", "LIB_CHARGE_STEPS")},
-    "CI_MINUTES": "the report's words only: the gate is CI_NGSPICE_RUNS, the count "
-                  "calibrated to fit the hour",
-    "CI_CORES": "the report's words only: the gate is CI_NGSPICE_RUNS, the count "
-                "calibrated to fit the two cores",
+    "CI_MINUTES": "the report's words only: the gate is CI_LEDGER's counts and its "
+                  "plan within CI_PLAN_MINUTES (issue 37)",
+    "CI_CORES": "the issues' 2 cores, which the plan divides the ledger's CPU by; "
+                "tests/test_spec.py holds it to the issue text, and the plan's edge "
+                "test is written from the issue's 2 cores",
 }
 
 

@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 
 from tampad import spec
-from tampad.characterise import decks, measure, ngspice
+from tampad.characterise import decks, ledger, measure, ngspice
 from tampad.kits import kit
 from tampad.models import generate, ibis, merge, playback, quality, variants
 from tampad.verify import check, loads, report
@@ -83,7 +83,7 @@ def _rendered() -> str:
             "bench": {"p": {(3.3, "ipad"): 0.1, (3.3, "ignd"): 0.2}},
             "own_fixtures": {("p", 3.3): _edge("a delay rise", 0.001)},
             "kukd": {("p", 3.3, "typ", "std", "rising"): (0.0, 1.0, 0.0, 1.0, 0, 0)},
-            "merge": {"p": {(3.3, "typ", "Pullup"): 0.1}}}
+            "merge": {"p": {(3.3, "typ", "Pullup"): 0.1}}, "stats": ngspice.Stats()}
     return report.render(data)
 
 
@@ -123,6 +123,12 @@ STATED = [
     # ramp's 10-90 % part (the Liberty's input transition) and the Ku/Kd grid
     (r"at (\S+) ns input transition", lambda s: float(s) * 1e-9, 0.8 * decks.C2P_RAMP),
     (r"Solved on a (\S+) ps grid", lambda s: float(s) * 1e-12, playback.SOLVE_STEP),
+    # CI's budget: the ledger's plan, its limit, the cores and the hour
+    (r"the ledger plans (\S+) of", float, round(ledger.planned_seconds(
+        spec.CI_LEDGER, spec.CI_PYTHON_S, spec.CI_CORES) / 60, 1)),
+    (r"plans \S+ of (\S+) minutes", int, spec.CI_PLAN_MINUTES),
+    (r"minutes on (\S+) cores \(CI", int, spec.CI_CORES),
+    (r"CI ends within (\S+)\)", int, spec.CI_MINUTES),
 ]
 
 

@@ -6,12 +6,13 @@ import subprocess
 
 import numpy as np
 
-from ..spec import (BENCH_ABS, BENCH_REL, CI_CORES, CI_MINUTES, CI_NGSPICE_RUNS,
-                    CORNER_SECTIONS, DELAY_ABS, DELAY_REL, FIXTURE_REL, IOVDD_TYP, IV_ABS,
+from ..spec import (BENCH_ABS, BENCH_REL, CI_CORES, CI_LEDGER, CI_MINUTES,
+                    CI_PLAN_MINUTES, CI_PYTHON_S, CORNER_SECTIONS, DELAY_ABS, DELAY_REL, FIXTURE_REL, IOVDD_TYP, IV_ABS,
                     IV_REL, K_BOUNDS, LIBERTIES, MAX_IV_POINTS, MEDIAN_REL, MERGE_AIM,
                     MERGE_LIMIT, RATING_REL, SLEW_HIGH, SLEW_LOW, SUPPLY_TOL, TEMP_COLD,
                     STEP_ABS, STEP_FINER, STEP_MAX, STEP_MIN, STEP_POINTS, STEP_REL,
                     TEMP_HOT, TEMP_TYP, VDD_TYP, VIN_ABS, WINDOW_EXTENSIONS)
+from ..characterise import ledger
 from ..characterise.decks import C2P_RAMP
 from ..models.playback import SOLVE_STEP
 
@@ -23,12 +24,6 @@ NEAR = 0.8
 EDGE_LIMIT = f"max({100 * DELAY_REL:g} %, {DELAY_ABS * 1e12:g} ps)"
 IV_LIMIT = f"max({100 * IV_REL:g} %, {IV_ABS * 1e6:g} uA)"
 SLEW = f"{100 * SLEW_LOW:g}-{100 * SLEW_HIGH:g} %"
-
-
-def fits_ci(fresh_runs: int) -> bool:
-    """Does a session of this many fresh ngspice runs fit CI's CI_MINUTES on
-    CI_CORES cores?"""
-    return fresh_runs <= CI_NGSPICE_RUNS
 
 
 def _key(k):
@@ -410,9 +405,14 @@ def render(data: dict) -> str:
               f"cache hits within the run), {st.cpu_s:.0f} CPU s, {st.wall_s:.0f} s "
               "summed wall time; "
               f"test session {data.get('session_wall', 0):.0f} s wall on "
-              f"{data.get('jobs', '?')} workers. CI's budget: at most "
-              f"{CI_NGSPICE_RUNS} fresh runs a session ({CI_MINUTES} minutes on "
-              f"{CI_CORES} cores, planned by count).", ""]
+              f"{data.get('jobs', '?')} workers. CI's budget: the ledger plans "
+              f"{ledger.planned_seconds(CI_LEDGER, CI_PYTHON_S, CI_CORES) / 60:.1f} "
+              f"of {CI_PLAN_MINUTES} minutes on {CI_CORES} cores (CI ends within "
+              f"{CI_MINUTES}).", ""]
+    tally = data.get("ledger")
+    if tally:
+        L += ["Fresh runs per group against CI's ledger (the last test fails on a "
+              "group past its count):", "", ledger.tally_table(tally, CI_LEDGER), ""]
     own = data.get("python_cpu")
     if own:
         L += ["The test process's own CPU (Python, not ngspice) per test file, "

@@ -950,7 +950,10 @@ apart. Batched runs give the same bits as runs alone (`tests/test_batch.py`;
 real waveform decks of the 30 mA pad at 3.3 V, every column and DC level
 identical; ngspice CPU per run 0.55 s alone and 0.35 s in batches of 5 for
 the probes, 1.04 and 0.86 s for the real runs). Every other deck runs
-alone, as before.
+alone, as before. The processes go out dearest first, by the ledger's CPU a
+run of each deck's group (below, CI's ledger), one at a time to whichever
+worker is free: the last to start are the cheapest, so no worker is left
+alone with a long run while the other idles.
 
 Results are cached in `.cache/tampad`, or `TAMPAD_CACHE`. The key is the deck
 text plus a hash of every kit file the deck pulls in. A result is written
@@ -1153,18 +1156,62 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   kit's files in place and on garbled text; OpenSTA's interpolation against
   bilinear interpolation off the grid and in the last interval;
 - the one list (`tests/test_spec_rows.py`, below);
-- the CI budget, last, planned by count (never a timed test): the session's
-  fresh ngspice runs, in all its processes (`make ibis`, the CLI, the
-  scratch copies), counted in its fresh cache, must stay within 11,000.
-  Measured on a clean clone of e79cc09 pinned to 2 cores with an empty HOME
-  (`CI=true`): 7,714 fresh runs (many of them cheap probes) made a 2,430 s
-  pytest session, 662 tests (0.315 s a run, everything included), so 11,000
-  take about 58 minutes. (Issue 27's first part, f1a974a: 8,344 runs, 3,005 s.)
-  That rate no longer holds: a clean clone of b7e86d8 (issue 16's Liberty
-  tests added, about 730 runs) pinned to 2 cores on 2026-12-18 ran past 66
-  minutes with 35 % of its tests done, the same waveform decks costing 2.5
-  times the CPU of the 607f28c session. So the count gate passes while the
-  hour is not met, and ci.time stands on KNOWN_GAPS.md, not proved;
+- CI's budget, last, as a ledger (issue 37; never a timed test): the
+  session's fresh ngspice runs, in all its processes (`make ibis`, the CLI,
+  the scratch copies), counted in its fresh cache by group of decks, each
+  group within its count (`tests/test_ci_time.py`, below).
+
+**CI's ledger** (`CI_LEDGER` in `tampad/spec.py`,
+`tampad/characterise/ledger.py`): for each group of decks (the groups of
+`make bench`, and one each for use case 2, use case 3 and the layout, at 0
+until they land) the count of fresh runs a test session may make and the
+CPU seconds a run of that kind costs. A deck's group comes from its name, one
+rule a group; a name no rule knows falls in `unknown`, which no count allows,
+so a new kind of deck fails CI until it is given a group and a count. The
+session's last test fails on every group past its count, naming it, and
+prints the groups' runs against their counts. The plan, the sum of count x
+CPU a run over 2 cores plus each test file's time outside ngspice (Python and
+subprocesses, `CI_PYTHON_S`), must be at most 30 minutes
+(`CI_PLAN_MINUTES`, issue 37). Each gate is held at its edges on planted
+tallies and ledgers (one group one run past its count fails naming it alone;
+a plan one run past 30 minutes fails), and a ledger without a group, with a
+garbled count or CPU, or a test file without its Python time cannot be read
+and fails. The ledger replaces one count of fresh runs (11,000), which
+weighed a 0.09 s probe like a 2 s transistor run and planned nothing: it
+passed while a clean clone of b7e86d8 pinned to 2 cores ran past 66 minutes
+with 35 % of its tests done.
+
+The counts and CPU seconds below are placeholders until CI's own sample is
+counted: the fresh runs of each group in the full test session of f579f65 on
+8 cores (the whole matrix, not CI's sample) and their mean CPU, rounded up.
+The Python times are placeholders too (7 min 24 s in all, measured on 2
+cores with a warm cache). So this plan does not fit 30 minutes, and
+`tests/test_ci_time.py::test_cis_own_ledger_plans_at_most_30_minutes` fails
+until it does; ci.time stands on KNOWN_GAPS.md, not proved. The table is
+`ledger.table_markdown` of `tampad.spec` (a test holds it equal):
+
+| group | count | CPU s a run | planned CPU s |
+|---|---:|---:|---:|
+| waveforms | 2262 | 0.72 | 1629 |
+| waveform reference | 50 | 5.3 | 265 |
+| I-V sweeps | 213 | 0.76 | 162 |
+| C_comp | 73 | 0.28 | 20 |
+| receiver | 50 | 2.1 | 105 |
+| drive .op | 24 | 0.35 | 8 |
+| load check: transistor | 1116 | 1.8 | 2009 |
+| load check: model | 1901 | 0.046 | 87 |
+| load check: step probe | 1043 | 0.087 | 91 |
+| load figures | 746 | 0.0096 | 7 |
+| I-V check | 273 | 0.31 | 85 |
+| liberty | 733 | 0.71 | 520 |
+| synthetic | 11 | 0.024 | 0 |
+| use case 2 | 0 | 0 | 0 |
+| use case 3 | 0 | 0 | 0 |
+| layout | 0 | 0 | 0 |
+| all | 8495 | | 4989 |
+
+Planned: 4989 CPU s over 2 cores (2494 s) plus 444 s outside ngspice = 49.0 minutes of 30: over the plan by 19.0 minutes.
+
 
 **Time outside ngspice.** The report lists the test process's own CPU
 (Python) per test file, the session's fixtures counted where a test first
