@@ -18,59 +18,38 @@ import subprocess
 import sys
 import tempfile
 import time
-from collections import defaultdict
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+# the groups of decks are CI's ledger's (group: a deck name's group)
+from tampad.characterise.ledger import group, tally  # noqa: E402,F401
+from tampad.spec import CI_LEDGER  # noqa: E402
+
 BASELINE = ROOT / "reports" / "bench_baseline.json"
-
-# deck name -> group: the names tampad gives its decks
-def group(name: str) -> str:
-    head = name.split(":")[0]
-    if "step probe" in head:
-        return "load check: step probe"
-    for start, g in (("transistor into", "load check: transistor"),
-                     ("model ", "load check: model"), ("I-V check", "I-V check"),
-                     ("iv ", "I-V sweeps"), ("C_comp", "C_comp"),
-                     ("receiver", "receiver"), ("load figures", "load figures"),
-                     ("drive", "drive .op")):
-        if head.startswith(start):
-            return g
-    if " waveform, " in head:
-        return "waveforms"
-    if head.startswith(("Liberty ", "arc reference", "pin capacitance reference")):
-        return "liberty (issue 16)"
-    return "other"
-
 
 def per_group(cache: Path) -> dict[str, tuple[int, float]]:
     """group -> (runs, ngspice CPU s) over every result in a cache folder."""
-    out: dict[str, list] = defaultdict(lambda: [0, 0.0])
-    files = sorted((cache / "results").glob("*.npz"))
-    if not files:
+    if not list((cache / "results").glob("*.npz")):
         raise SystemExit(f"bench: no results in {cache / 'results'}")
-    for p in files:
-        with np.load(p, allow_pickle=False) as z:
-            m = json.loads(str(z["__meta__"]))
-        g = out[group(m["name"])]
-        g[0] += 1
-        g[1] += m["cpu_s"]
-    return {k: (n, c) for k, (n, c) in sorted(out.items())}
+    return dict(sorted(tally(cache).items()))
 
 
 def show(groups: dict, base: dict | None) -> None:
     total = sum(c for _, c in groups.values())
     btotal = sum(c for _, c in base.values()) if base else None
-    print(f"{'group':<26} {'runs':>6} {'CPU s':>9} {'baseline':>9} {'ratio':>6}")
+    print(f"{'group':<26} {'runs':>6} {'count':>6} {'CPU s':>9} {'baseline':>9} "
+          f"{'ratio':>6}")
     for g in sorted(set(groups) | set(base or {})):
         n, c = groups.get(g, (0, 0.0))
         b = (base or {}).get(g, (0, 0.0))[1]
         r = f"{c / b:6.2f}" if b else "     -"
-        print(f"{g:<26} {n:>6} {c:>9.0f} {b:>9.0f} {r}")
+        # the ledger's count (CI's test session); '-': a group it does not hold
+        count = CI_LEDGER[g][0] if g in CI_LEDGER else "-"
+        print(f"{g:<26} {n:>6} {count:>6} {c:>9.0f} {b:>9.0f} {r}")
     r = f"{total / btotal:6.2f}" if btotal else "     -"
-    print(f"{'all':<26} {sum(n for n, _ in groups.values()):>6} {total:>9.0f} "
+    print(f"{'all':<26} {sum(n for n, _ in groups.values()):>6} "
+          f"{sum(n for n, _ in CI_LEDGER.values()):>6} {total:>9.0f} "
           f"{btotal or 0:>9.0f} {r}")
 
 

@@ -1232,9 +1232,11 @@ rows; the ngspice runs those files need are counted apart.
 **The benchmark** (`make bench`; it reports and gates nothing): `make -j3
 ibis` at `IOVDD` in a fresh cache, its wall time against its floor (the
 ngspice CPU over the cores); and with `SUITE_CACHE=` a test session's cache
-folder (pytest's `--basetemp`, `cache0/`), the suite's ngspice CPU per group
-of decks against `reports/bench_baseline.json`, the suite before issue 27
-(b3c3808, run on the same machine the same day: 4132 s in all processes).
+folder (pytest's `--basetemp`, `cache0/`), the suite's runs and ngspice CPU
+per group of decks (CI's ledger's groups, each run count beside the ledger's
+count) against `reports/bench_baseline.json`, the suite before issue 27
+(b3c3808, run on the same machine the same day: 4132 s in all processes; its
+11 runs of synthetic test decks were filed as 'other').
 Issue 27's first part (steps by count, converged waveforms, windows to the
 DC level): 4741 s (1.15 of it). Its second part, the session of 2026-12-18 on
 7 workers: 4008 s (0.97): the transistor load checks 0.70 (1923 s; their
