@@ -11,7 +11,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from tampad.characterise import measure, ngspice
+from tampad.characterise import ledger, measure, ngspice
 
 PAD = "sg13g2_IOPadOut30mA"
 WINDOW = 12e-9
@@ -133,6 +133,63 @@ def test_decks_batch_only_with_their_own_skeleton():
         "other", ds[0].text.replace("alter vfix = 0", "alter vfix = 0\nalter vvdd = 1.3"),
         outputs=ds[0].outputs, measures=ds[0].measures))
     assert ngspice.batch_group(other) != ngspice.batch_group(ds[0])
+
+
+# --- the order: dearest processes first, results in the caller's order -------------------
+
+def _dear_and_cheap() -> tuple[ngspice.Deck, ngspice.Deck]:
+    """A deck alone of a dear group (a transistor load check) and one of a
+    cheap group (a synthetic divider), by the ledger's CPU a run."""
+    dear = ngspice.Deck(f"transistor into lumped_4p: {typ().tag}", "* dear\n.end\n")
+    cheap = ngspice.Deck("divider", "* a divider\nV1 a 0 1\nR1 a 0 1k\n.end\n")
+    assert ledger.cost(dear.name) > 10 * ledger.cost(cheap.name)
+    return dear, cheap
+
+
+def test_the_dearest_processes_go_first():
+    """A batch of three waveform decks, a transistor run alone, a divider
+    alone: in order of the ledger's CPU, whatever order they came in (ties
+    keep theirs: test_decks_batch_only_with_their_own_skeleton)."""
+    dear, cheap = _dear_and_cheap()
+    waves = _many(3)
+    plan = ngspice.plan([cheap, *waves, dear], jobs=1)
+    costs = [ngspice.process_cost(p) for p in plan]
+    assert costs == sorted(costs, reverse=True) and len(set(costs)) == 3
+    assert plan.index([dear]) < plan.index([cheap]) == 2
+    assert waves in plan
+
+
+class _Parallel:
+    """joblib.Parallel as run_many calls it, run here in order: what it was
+    given and the order it ran the processes in."""
+    seen: list = []
+
+    def __init__(self, **kw):
+        _Parallel.seen.append(kw)
+
+    def __call__(self, calls):
+        return [f(*a, **k) for f, a, k in calls]
+
+
+def test_results_come_back_in_the_callers_order(own_cache, monkeypatch):
+    """The cheap deck asked for first, the dear one second: the dear one's
+    process is dispatched first, each alone (batch_size 1), and each result
+    comes back in the place of its own deck.  (With ngspice, the same order
+    from two corners' batches: test_two_corners_run_in_two_processes.)"""
+    import joblib
+    dear, cheap = _dear_and_cheap()
+    ran = []
+
+    def fake(decks, cache, keep_data):
+        ran.append([d.name for d in decks])
+        return [ngspice.Result(d.name, {}, {}, 0.0, 0.0) for d in decks]
+    monkeypatch.setattr(ngspice, "_run_process", fake)
+    monkeypatch.setattr(joblib, "Parallel", _Parallel)
+    _Parallel.seen = []
+    got = ngspice.run_many([cheap, dear, cheap], jobs=2)
+    assert ran == [[dear.name], [cheap.name]]
+    assert [r.name for r in got] == [cheap.name, dear.name, cheap.name]
+    assert _Parallel.seen and all(kw.get("batch_size") == 1 for kw in _Parallel.seen)
 
 
 # --- runs ---------------------------------------------------------------------------

@@ -30,6 +30,7 @@ import numpy as np
 
 from ..kits import kit
 from ..spec import BATCH_RUNS
+from . import ledger
 
 NGSPICE = os.environ.get("TAMPAD_NGSPICE", "ngspice")
 
@@ -474,7 +475,10 @@ def plan(decks: list[Deck], jobs: int) -> list[list[Deck]]:
     (batch_group), the others alone.  A batch holds at most BATCH_RUNS decks
     and no more than the batchable decks over the workers, so that every
     worker has a process while there are decks for it; a group is cut into
-    batches of near-equal size, in its order."""
+    batches of near-equal size, in its order.  The processes come dearest
+    first (process_cost), ties in that order: the workers take them in turn,
+    so the last to start are the cheapest and no worker is left alone with a
+    long run while the other idles (longest-processing-time-first)."""
     groups: dict[tuple, list[Deck]] = {}
     for d in decks:
         if d.batch is not None:
@@ -482,7 +486,14 @@ def plan(decks: list[Deck], jobs: int) -> list[list[Deck]]:
     n = sum(len(g) for g in groups.values())
     size = max(1, min(BATCH_RUNS, -(-n // max(1, jobs))))
     out = [cut for g in groups.values() for cut in _cuts(g, -(-len(g) // size))]
-    return out + [[d] for d in decks if d.batch is None]
+    out += [[d] for d in decks if d.batch is None]
+    return sorted(out, key=process_cost, reverse=True)
+
+
+def process_cost(decks: list[Deck]) -> float:
+    """What a process of plan() is expected to cost: the ledger's CPU a run of
+    each deck's group (tampad.spec CI_LEDGER), summed."""
+    return sum(ledger.cost(d.name) for d in decks)
 
 
 def _cuts(seq: list, count: int) -> list[list]:
@@ -542,7 +553,10 @@ def run_many(decks: list[Deck], jobs: int | None = None,
     if jobs == 1:
         outs = [_run_process(p, cache, keep_data) for p in processes]
     else:
-        outs = Parallel(n_jobs=jobs, backend="loky")(
+        # batch_size=1: each process is dispatched alone, in plan()'s order
+        # (joblib's 'auto' batching bundles short tasks into one dispatch, and
+        # a bundle at the end can leave one worker with the tail)
+        outs = Parallel(n_jobs=jobs, backend="loky", batch_size=1)(
             delayed(_run_process)(p, cache, keep_data) for p in processes)
     for p, out in zip(processes, outs):
         for d, r in zip(p, out):
