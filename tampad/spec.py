@@ -2,10 +2,10 @@
 
 The rule: a value an issue text (or a row of the brief) sets -- a tolerance or
 its floor, a measurement level, a sweep, a fixture, a corner's kit sections,
-supplies and temperatures, a point or line limit, CI's hour and its plan, and for issues
-not built yet their counts and orders -- lives here and nowhere else; the code
-imports it from here and holds no copy of it, in Python or in a deck
-template.  tests/cases/spec.json holds the same values written from the issue
+supplies and temperatures, a point or line limit, CI's hour and its plan, and
+for issues not built yet their counts and orders -- lives here and nowhere
+else; the code imports it from here and holds no copy of it, in Python or in
+a deck template.  tests/cases/spec.json holds the same values written from the issue
 texts, each with its issue and the phrase that sets it, and tests/test_spec.py
 holds the two equal, so a silently changed limit fails CI.
 

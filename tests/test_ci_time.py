@@ -128,7 +128,7 @@ def test_a_garbled_result_cannot_be_counted(tmp_path):
         ledger.tally(tmp_path)
 
 
-# --- the ledger itself: a missing or garbled input fails ----------------------------------
+# --- the ledger itself: a missing or garbled input fails --------------------------------
 
 def test_the_ledger_and_the_python_times_are_whole():
     ledger.validate(spec.CI_LEDGER, spec.CI_PYTHON_S, TEST_FILES)
@@ -195,7 +195,7 @@ def test_python_times_missing_stale_or_garbled_fail():
             ledger.validate(spec.CI_LEDGER, {**spec.CI_PYTHON_S, gone: bad}, TEST_FILES)
 
 
-# --- the plan: at most 30 minutes on 2 cores ----------------------------------------------
+# --- the plan: at most 30 minutes on 2 cores --------------------------------------------
 
 def test_the_plan_is_the_ledgers_cpu_over_the_cores_plus_the_python_time():
     planted = {g: (0, 0.0) for g in ledger.GROUPS}
@@ -234,12 +234,12 @@ def test_cis_own_ledger_plans_at_most_30_minutes():
         ledger.table_markdown(spec.CI_LEDGER, spec.CI_PYTHON_S, spec.CI_CORES)
 
 
-# --- README.md shows the ledger as tampad.spec holds it ------------------------------------
+# --- README.md shows the ledger as tampad.spec holds it ---------------------------------
 
 def test_the_readme_shows_the_ledger():
     table = ledger.table_markdown(spec.CI_LEDGER, spec.CI_PYTHON_S, spec.CI_CORES)
     readme = (ROOT / "README.md").read_text()
-    assert table in readme, "README.md's table of CI's ledger is not the spec's:\n" + table
+    assert table in readme, f"README.md's table of CI's ledger is not the spec's:\n{table}"
     # a count changed on one side only is not the table
     g = "load check: transistor"
     n, cpu = spec.CI_LEDGER[g]

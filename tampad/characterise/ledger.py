@@ -198,8 +198,9 @@ def table_markdown(ledger: dict, python_s: dict, cores: int) -> str:
     py = sum(python_s.values())
     plan = planned_seconds(ledger, python_s, cores)
     room = 60 * CI_PLAN_MINUTES - plan
+    verdict = f"headroom {room / 60:.1f} minutes." if room >= 0 else \
+        f"over the plan by {-room / 60:.1f} minutes."
     rows += ["", f"Planned: {total:.0f} CPU s over {cores} cores ({total / cores:.0f} s) "
              f"plus {py:.0f} s outside ngspice = {plan / 60:.1f} minutes of "
-             f"{CI_PLAN_MINUTES}: " + (f"headroom {room / 60:.1f} minutes." if room >= 0
-                                       else f"over the plan by {-room / 60:.1f} minutes.")]
+             f"{CI_PLAN_MINUTES}: {verdict}"]
     return "\n".join(rows)
