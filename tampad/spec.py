@@ -435,6 +435,7 @@ CI_PYTHON_S = {
     "tests/test_faults.py": 6.7,
     "tests/test_gate_ends.py": 6.7,
     "tests/test_gates.py": 6.7,
+    "tests/test_gaps_held.py": 1.0,
     "tests/test_gates_bite.py": 51.0,
     "tests/test_ibis_format.py": 6.7,
     "tests/test_iq.py": 6.7,
@@ -459,6 +460,7 @@ CI_PYTHON_S = {
     "tests/test_survivors.py": 6.7,
     "tests/test_units.py": 6.7,
     "tests/test_variants.py": 6.7,
+    "tests/test_verify_report.py": 1.0,
     "tests/test_wave_reference.py": 6.7,
 }
 

@@ -129,18 +129,23 @@ def test_notes_take_every_fixture_name(v):
 
 
 def test_the_sample_holds_every_load_class_and_case(all_models):
-    """CI's fixed sample (tests/ci_sample.py): at each supply every driver
-    plays every test load, meets every corner, and plays a load of every
-    variant the rule gives any test load on it there; the cases near their
-    limit are in it.  Under `make verify` every driver plays every load in
-    every corner."""
+    """CI's fixed sample (tests/ci_sample.py): at each supply every test load
+    plays, every driver meets every corner and plays a load of every variant
+    the rule gives any test load on it there; at 1.8 V every driver plays
+    every test load; the cases near their limit are in it.  Under `make
+    verify` every driver plays every load in every corner."""
+    assert all(isinstance(n, tuple) and n for n in ci_sample.CI_PLAYS.values())
     lds = [loads.read(p) for p in LOADS]
     listed = {}
+    for v in SUPPLIES:
+        assert {ld.stem for p in DRIVERS for c in CORNERS for ld in loads_at(p, v, c)} \
+            == {p.stem for p in LOADS}, v
     for pad in DRIVERS:
         for v in SUPPLIES:
             played = {c: {p.stem for p in loads_at(pad, v, c)} for c in CORNERS}
             assert all(played.values()), (pad, v, played)
-            assert set().union(*played.values()) == {p.stem for p in LOADS}, (pad, v)
+            if v == 1.8:
+                assert set().union(*played.values()) == {p.stem for p in LOADS}, pad
             f = ibis.read(all_models[(pad, v)])
             want, got = set(), set()
             for c in CORNERS:
@@ -161,10 +166,9 @@ def test_the_sample_holds_every_load_class_and_case(all_models):
 
 @pytest.mark.parametrize("v", SUPPLIES)
 def test_every_supply_plays_the_slow_loads(v):
-    """The loads written for issue 15 play at every supply of the session, on
-    every driver."""
-    for pad in DRIVERS:
-        assert {p.stem for c in CORNERS for p in loads_at(pad, v, c)} >= set(SLOW_LOADS)
+    """The loads written for issue 15 play at every supply of the session."""
+    assert {p.stem for pad in DRIVERS for c in CORNERS
+            for p in loads_at(pad, v, c)} >= set(SLOW_LOADS)
 
 
 def test_notes_state_the_drive_of_every_corner(all_models):

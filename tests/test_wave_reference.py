@@ -1,7 +1,8 @@
 """The waveform tables against an independent bench (issue 27): a deck of its
 own at a converged 2 ps step; every driver's [Ramp] waveforms (rising into
-50 Ohm to ground, falling into 50 Ohm to VDD) cross 50 % within 1 ps of it,
-in every corner at 1.8 and 3.3 V."""
+50 Ohm to ground, falling into 50 Ohm to VDD) cross 50 % within 1 ps of it:
+in CI a fixed sample at 1.8 V, under `make verify` every corner at 1.8 and
+3.3 V."""
 from __future__ import annotations
 
 import numpy as np
@@ -29,29 +30,42 @@ def test_table_t50_is_the_interpolated_crossing():
         pytest.approx(1.5e-9, rel=1e-12, abs=0)
 
 
-# CI: 1.8 V, every driver in every corner (3.3 V adds the same check at a
-# faster edge, 110 s of ngspice CPU); `make verify`: both
-@pytest.mark.parametrize("v", (1.8,) if MATRIX == "ci" else (1.8, 3.3))
+# CI: at 1.8 V each driver in one corner, the corners turning, so every
+# driver and every corner is played (the 16 mA pad's min corner, where the
+# tables before issue 27 missed by 4.44 ps, among them); the rest is the same
+# check of the same code at 7 s of ngspice CPU a deck.  `make verify`: every
+# driver in every corner at 1.8 and 3.3 V.
+CI_CASES = {1.8: (("sg13g2_IOPadOut4mA", "max"), ("sg13g2_IOPadOut16mA", "min"),
+                  ("sg13g2_IOPadOut30mA", "typ"), ("sg13g2_IOPadInOut30mA", "min"))}
+CASES = CI_CASES if MATRIX == "ci" else \
+    {v: tuple((p, c) for p in DRIVERS for c in CORNERS) for v in (1.8, 3.3)}
+
+
+def test_the_ci_cases_hold_every_driver_and_corner():
+    for cases in CI_CASES.values():
+        assert {p for p, _ in cases} == set(DRIVERS)
+        assert {c for _, c in cases} == set(CORNERS)
+
+
+@pytest.mark.parametrize("v", sorted(CASES))
 def test_waveforms_cross_50_percent_where_the_reference_does(all_models, v):
     rows = []
-    for pad in DRIVERS:
-        f = ibis.read(all_models[(pad, v)])
-        for c in CORNERS:
-            rows += wave_reference.rows(f, c)
+    for pad, c in CASES[v]:
+        rows += wave_reference.rows(ibis.read(all_models[(pad, v)]), c)
     REPORT.setdefault("wave_reference", {})[v] = rows
-    assert len(rows) == 2 * len(DRIVERS) * len(CORNERS)
+    assert len(rows) == 2 * len(CASES[v])
     bad = [f"{r.what}: table {r.table * 1e12:.2f} ps, reference "
            f"{r.reference * 1e12:.2f} ps" for r in rows if not r.within]
     assert not bad, "\n".join(bad)
 
 
 def test_a_waveform_moved_by_2_ps_fails(all_models):
-    """The 1.8 V InOut model's waveforms 2 ps late, typ: every row out (the
+    """The 1.8 V InOut model's waveforms 2 ps late, min: every row out (the
     reference's runs are the check's above)."""
     f = ibis.read(all_models[("sg13g2_IOPadInOut30mA", 1.8)])
     for w in f.model.waveforms:
         w.table.x[1:] = w.table.x[1:] + 2e-12
-    rows = wave_reference.rows(f, "typ")
+    rows = wave_reference.rows(f, "min")
     assert rows and not any(r.within for r in rows)
 
 

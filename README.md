@@ -1001,7 +1001,7 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   `series100_33p`, `series47_line50_1n_22p`): the check's pattern before
   windows by count refused them (at 3.3 V typ three of them on every driver,
   `lumped_47p` on the 4 and 16 mA pads; at 2.5 V typ the same); CI plays
-  each on every driver at each supply of the session, `make verify` in every
+  each at each supply of the session, `make verify` on every driver in every
   corner;
 - a check of several loads, one of which never settles
   (`tests/cases/slow/never_settles.cir`): that load gets its own error line,
