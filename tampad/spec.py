@@ -397,71 +397,74 @@ MAX_K_POINTS = 1000
 # costs.  The session's last test (tests/test_ci_time.py) fails on a group
 # past its count, naming it; the plan, sum(count x CPU) / CI_CORES plus
 # CI_PYTHON_S, must stay within CI_PLAN_MINUTES.
-# PLACEHOLDERS, to be replaced by CI's own sample's counts: each count is the
-# fresh runs of that group in the full test session of f579f65 on 8 cores
-# (its cache, base_tmp/cache0), each CPU their mean rounded up to two
-# significant digits.  That session played the whole matrix, so the plan
-# they make (about 49 minutes) is not CI's.  Use case 2, use case 3 and the
-# layout have no decks yet: 0 until they land.
+# Counts: the fresh runs of each group in the CI session of a42758e (its own
+# sample, tests/ci_sample.py; on 6 cores, a clean clone, CI=true), less the 14
+# AC decks that session ran at the kit's slow and fast conditions, each raised
+# by about 2 % (to a multiple of 5; the small fixed groups exactly) so that a
+# window doubled once more on another machine does not fail CI.  CPU a run:
+# that session's mean per group, rounded up to two digits.  Use case 2, use
+# case 3 and the layout have no decks yet: 0 until they land.
 CI_LEDGER = {
-    "waveforms": (2262, 0.72),
-    "waveform reference": (50, 5.3),
-    "I-V sweeps": (213, 0.76),
-    "C_comp": (73, 0.28),
-    "receiver": (50, 2.1),
-    "drive .op": (24, 0.35),
-    "load check: transistor": (1116, 1.8),
-    "load check: model": (1901, 0.046),
-    "load check: step probe": (1043, 0.087),
-    "load figures": (746, 0.0096),
-    "I-V check": (273, 0.31),
-    "liberty": (733, 0.71),
+    "waveforms": (1630, 0.62),
+    "waveform reference": (10, 7.0),
+    "I-V sweeps": (150, 0.71),
+    "C_comp": (50, 0.27),
+    "receiver": (32, 2.4),
+    "drive .op": (24, 0.27),
+    "load check: transistor": (610, 1.8),
+    "load check: model": (915, 0.044),
+    "load check: step probe": (590, 0.075),
+    "load figures": (545, 0.010),
+    "I-V check": (200, 0.33),
+    "liberty": (735, 0.61),
     "synthetic": (11, 0.024),
     "use case 2": (0, 0.0),
     "use case 3": (0, 0.0),
     "layout": (0, 0.0),
 }
 # Seconds of wall time each test file spends outside ngspice on 2 cores (Python:
-# tables, solves, merges, checks, subprocesses), the plan's second term.
-# PLACEHOLDERS: the issue's author measured 7 min 24 s (444 s) in all on 2
-# cores with a warm cache, the five files named below; the other files share
-# the rest (188 s) evenly, 6.7 s each.  Every tests/test_*.py file has an entry.
+# tables, solves, merges, checks, subprocesses), the plan's second term:
+# measured on 21c6085 pinned to 2 cores (taskset) with a warm copy of a CI
+# session's cache (no ngspice run but the few the tests insist on), pytest's
+# --durations per file, rounded up to whole seconds and at least 1 s: 353 s
+# in all (5.9 minutes; 7 min 24 s for the whole matrix's files, before issue
+# 37).  Every tests/test_*.py file has an entry.
 CI_PYTHON_S = {
-    "tests/test_arc_reference.py": 6.7,
-    "tests/test_batch.py": 6.7,
-    "tests/test_ci_time.py": 6.7,
-    "tests/test_corners.py": 110.0,
-    "tests/test_drive.py": 6.7,
-    "tests/test_faults.py": 6.7,
-    "tests/test_gate_ends.py": 6.7,
-    "tests/test_gates.py": 6.7,
+    "tests/test_arc_reference.py": 1.0,
+    "tests/test_batch.py": 11.0,
+    "tests/test_ci_time.py": 1.0,
+    "tests/test_corners.py": 89.0,
+    "tests/test_drive.py": 1.0,
+    "tests/test_faults.py": 21.0,
     "tests/test_gaps_held.py": 1.0,
-    "tests/test_gates_bite.py": 51.0,
-    "tests/test_ibis_format.py": 6.7,
-    "tests/test_iq.py": 6.7,
-    "tests/test_liberty.py": 6.7,
-    "tests/test_liberty_read.py": 6.7,
-    "tests/test_liberty_steps.py": 6.7,
-    "tests/test_liberty_writer.py": 6.7,
-    "tests/test_lvs.py": 6.7,
-    "tests/test_merge.py": 6.7,
-    "tests/test_mutants.py": 25.0,
-    "tests/test_negative_zero.py": 6.7,
-    "tests/test_ngspice.py": 6.7,
-    "tests/test_quality.py": 6.7,
-    "tests/test_receiver.py": 6.7,
-    "tests/test_spec.py": 6.7,
-    "tests/test_spec_rows.py": 6.7,
-    "tests/test_spine.py": 30.0,
-    "tests/test_sta.py": 6.7,
-    "tests/test_stated_limits.py": 6.7,
-    "tests/test_steps.py": 6.7,
-    "tests/test_supplies.py": 40.0,
-    "tests/test_survivors.py": 6.7,
-    "tests/test_units.py": 6.7,
-    "tests/test_variants.py": 6.7,
+    "tests/test_gate_ends.py": 12.0,
+    "tests/test_gates.py": 1.0,
+    "tests/test_gates_bite.py": 48.0,
+    "tests/test_ibis_format.py": 1.0,
+    "tests/test_iq.py": 21.0,
+    "tests/test_liberty.py": 13.0,
+    "tests/test_liberty_read.py": 1.0,
+    "tests/test_liberty_steps.py": 1.0,
+    "tests/test_liberty_writer.py": 1.0,
+    "tests/test_lvs.py": 8.0,
+    "tests/test_merge.py": 4.0,
+    "tests/test_mutants.py": 21.0,
+    "tests/test_negative_zero.py": 1.0,
+    "tests/test_ngspice.py": 1.0,
+    "tests/test_quality.py": 5.0,
+    "tests/test_receiver.py": 1.0,
+    "tests/test_spec.py": 1.0,
+    "tests/test_spec_rows.py": 1.0,
+    "tests/test_spine.py": 31.0,
+    "tests/test_sta.py": 1.0,
+    "tests/test_stated_limits.py": 1.0,
+    "tests/test_steps.py": 3.0,
+    "tests/test_supplies.py": 36.0,
+    "tests/test_survivors.py": 1.0,
+    "tests/test_units.py": 5.0,
+    "tests/test_variants.py": 22.0,
     "tests/test_verify_report.py": 1.0,
-    "tests/test_wave_reference.py": 6.7,
+    "tests/test_wave_reference.py": 1.0,
 }
 
 # --- IBIS Quality 3.0 (tampad lint) ---------------------------------------------------

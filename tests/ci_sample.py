@@ -6,10 +6,10 @@ corner at three supplies (216 checks a supply, each a transistor run and its
 model's: half the suite's ngspice time).  CI plays a fixed list, written here
 and never drawn by date, hash or count:
 
-- at 1.8 V every driver plays every test load once, the corner turning with
-  the load (driver i, load j: corner (i + j) mod 3), so every load meets every
-  corner on some driver and every driver every corner; at 3.3 V every test
-  load plays once, on driver j mod 4 in corner (j + j // 4) mod 3;
+- at 1.8 V every test load plays on two drivers (load j on drivers j mod 4
+  and (j + 2) mod 4, driver i in corner (i + j) mod 3), so every load meets
+  two corners and every driver every corner; at 3.3 V every test load plays
+  once, on driver j mod 4 in corner (j + j // 4) mod 3;
 - every case the whole matrix (the session of f579f65, reports/verify.md)
   measured beyond 80 % of its limit at those supplies, and every KNOWN_GAPS
   row's case, at its supply and corner;
@@ -19,11 +19,13 @@ and never drawn by date, hash or count:
   test_variants and test_supplies play;
 - a load of each variant the rule gives any test load on that driver at that
   supply (tests/test_supplies.py holds it).
-Each is a case: 80 at 1.8 V and 52 at 3.3 V, against 216 at each in the
+Each is a case: 58 at 1.8 V and 52 at 3.3 V, against 216 at each in the
 whole matrix.
 Beyond them, conftest.EXTRA: the supplies and study loads where KNOWN_GAPS rows
-were measured (2.5 and 2.8 V on the 4 mA pad, 2.5 V on the 30 mA pad, the
-pull-down study load at 1.8 V).
+were measured (2.5 and 2.8 V on the 4 mA pad, the pull-down study load on the
+30 mA pads at 1.8 V); under `make verify` also EXTRA_VERIFY (the 30 mA Out
+pad's pull-down study load at 2.5 V: the same load CI holds at 1.8 V, at a
+supply CI characterises for no other case).
 
 `make verify` (TAMPAD_MATRIX=verify) plays the whole matrix: every driver on
 every test load in every corner at 1.8, 2.5 and 3.3 V, EXTRA beside it.
@@ -43,33 +45,25 @@ OUT4, OUT16, OUT30, INOUT30 = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA",
 # (driver, nominal iovdd, corner) -> the test loads CI plays there
 CI_PLAYS: dict[tuple[str, float, str], tuple[str, ...]] = {
     (OUT4, 1.8, "typ"): ("line50_2n_47p", "line50_split100", "line65_1n_2p",
-                         "lumped_15p", "lumped_4p", "pullup470_3p",
-                         "series47_line50_1n_22p"),
-    (OUT4, 1.8, "min"): ("line50_5p", "line65_1n_2p", "lumped_1p", "pulldown220_3p",
-                         "r50gnd_2p", "split220_4p"),
+                         "lumped_15p", "pulldown680_10p", "pullup470_3p", "r50gnd_2p"),
+    (OUT4, 1.8, "min"): ("line65_1n_2p", "pulldown220_3p", "split220_4p"),
     (OUT4, 1.8, "max"): ("line50_5p", "line50_series22_5p", "line65_1n_2p",
-                         "lumped_10p", "lumped_47p", "pulldown680_10p", "series100_33p",
-                         "thevenin_100"),
-    (OUT16, 1.8, "typ"): ("line50_series22_5p", "lumped_10p", "lumped_47p",
-                          "pulldown680_10p", "series100_33p", "thevenin_100"),
-    (OUT16, 1.8, "min"): ("line50_2n_47p", "line50_split100", "lumped_15p", "lumped_4p",
-                          "pullup470_3p", "series47_line50_1n_22p"),
-    (OUT16, 1.8, "max"): ("line50_5p", "line65_1n_2p", "lumped_1p", "pulldown220_3p",
-                          "r50gnd_2p", "split220_4p"),
-    (OUT30, 1.8, "typ"): ("line50_5p", "line65_1n_2p", "lumped_1p", "pulldown220_3p",
-                          "r50gnd_2p", "split220_4p"),
+                         "lumped_47p", "series100_33p"),
+    (OUT16, 1.8, "typ"): ("lumped_10p", "pulldown220_3p", "pulldown680_10p",
+                          "pullup470_3p", "split220_4p", "thevenin_100"),
+    (OUT16, 1.8, "min"): ("line50_split100", "lumped_4p", "series47_line50_1n_22p"),
+    (OUT16, 1.8, "max"): ("line50_5p", "lumped_1p", "r50gnd_2p"),
+    (OUT30, 1.8, "typ"): ("line50_split100", "line65_1n_2p", "lumped_1p",
+                          "pulldown220_3p", "pulldown680_10p", "r50gnd_2p",
+                          "split220_4p"),
     (OUT30, 1.8, "min"): ("line50_series22_5p", "line65_1n_2p", "lumped_10p",
-                          "lumped_47p", "pulldown680_10p", "pullup470_3p",
-                          "series100_33p", "thevenin_100"),
-    (OUT30, 1.8, "max"): ("line50_2n_47p", "line50_split100", "lumped_15p", "lumped_4p",
-                          "pullup470_3p", "series47_line50_1n_22p"),
-    (INOUT30, 1.8, "typ"): ("line50_2n_47p", "line50_split100", "lumped_15p",
-                            "lumped_4p", "pullup470_3p", "series47_line50_1n_22p"),
+                          "lumped_47p", "pullup470_3p", "series100_33p"),
+    (OUT30, 1.8, "max"): ("line50_2n_47p", "lumped_15p", "pullup470_3p"),
+    (INOUT30, 1.8, "typ"): ("line50_split100", "lumped_4p", "pulldown220_3p",
+                            "series47_line50_1n_22p", "split220_4p"),
     (INOUT30, 1.8, "min"): ("line50_5p", "line65_1n_2p", "lumped_10p", "lumped_1p",
-                            "pulldown220_3p", "pullup470_3p", "r50gnd_2p",
-                            "split220_4p"),
-    (INOUT30, 1.8, "max"): ("line50_2n_47p", "line50_series22_5p", "lumped_10p",
-                            "lumped_47p", "pulldown680_10p", "series100_33p",
+                            "pullup470_3p", "r50gnd_2p"),
+    (INOUT30, 1.8, "max"): ("line50_2n_47p", "lumped_10p", "pulldown680_10p",
                             "thevenin_100"),
     (OUT4, 3.3, "typ"): ("line50_2n_47p", "line50_split100", "pulldown220_3p",
                          "pulldown680_10p", "pullup470_3p"),

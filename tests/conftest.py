@@ -44,19 +44,20 @@ SLOW_LOADS = ("line50_2n_47p", "lumped_47p", "series100_33p", "series47_line50_1
 VDD, TEMP = 1.2, 25.0              # the kit Liberty's typical conditions
 CORNERS = ("typ", "min", "max")
 # Beyond the matrix, each held to its KNOWN_GAPS.md rows: the supplies between
-# 1.8 and 3.3 V where the 4 mA and 30 mA pads were measured out of tolerance
-# (the 4 mA pad's staircases on lines at max), and the study loads that the
-# corner study at 1.8 V found out of tolerance with the pairs the files carry
-# (loads from tests/cases/loads or studies/loads): (pad, nominal iovdd,
-# corner, loads)
-EXTRA = (("sg13g2_IOPadOut4mA", 2.8, "max",
-          ("line50_5p", "line50_series22_5p", "line65_1n_2p")),
-         ("sg13g2_IOPadOut4mA", 2.5, "max", ("line65_1n_2p",)),
-         ("sg13g2_IOPadInOut30mA", 1.8, "min", ("pulldown1k_3p",)),
-         ("sg13g2_IOPadOut30mA", 1.8, "typ", ("pulldown1k_3p",)),
-         ("sg13g2_IOPadOut30mA", 1.8, "min", ("pulldown1k_3p",)),
-         ("sg13g2_IOPadOut30mA", 2.5, "min", ("pulldown1k_3p",)),
-         ("sg13g2_IOPadOut16mA", 1.8, "max", ("line40_2n_1p",)))
+# 1.8 and 3.3 V where the 4 mA pad was measured out of tolerance (its
+# staircases on lines at max), and the study loads that the corner study at
+# 1.8 V found out of tolerance with the pairs the files carry (loads from
+# tests/cases/loads or studies/loads): (pad, nominal iovdd, corner, loads).
+# EXTRA_VERIFY: only under `make verify` (tests/ci_sample.py says why).
+EXTRA_CI = (("sg13g2_IOPadOut4mA", 2.8, "max",
+             ("line50_5p", "line50_series22_5p", "line65_1n_2p")),
+            ("sg13g2_IOPadOut4mA", 2.5, "max", ("line65_1n_2p",)),
+            ("sg13g2_IOPadInOut30mA", 1.8, "min", ("pulldown1k_3p",)),
+            ("sg13g2_IOPadOut30mA", 1.8, "typ", ("pulldown1k_3p",)),
+            ("sg13g2_IOPadOut30mA", 1.8, "min", ("pulldown1k_3p",)),
+            ("sg13g2_IOPadOut16mA", 1.8, "max", ("line40_2n_1p",)))
+EXTRA_VERIFY = (("sg13g2_IOPadOut30mA", 2.5, "min", ("pulldown1k_3p",)),)
+EXTRA = EXTRA_CI + (EXTRA_VERIFY if MATRIX == "verify" else ())
 STUDY_LOADS = ROOT / "studies" / "loads"
 REPORT: dict = {}
 _T0 = time.perf_counter()

@@ -11,7 +11,7 @@ import pytest
 import ci_sample
 from tampad.verify import gaps
 
-from conftest import CASES, EXTRA, ROOT
+from conftest import CASES, EXTRA_CI, EXTRA_VERIFY, ROOT
 
 VERIFY_SUPPLIES = (1.8, 2.5, 3.3)
 TEST_LOADS = {p.stem for p in (CASES / "loads").glob("*.cir")}
@@ -27,10 +27,13 @@ _OWN = re.compile(r"^own-fixture (\S+) iovdd=([\d.]+) ")
 _STEP = re.compile(r"^step study (\S+) iovdd=([\d.]+) (typ|min|max) (\S+)$")
 
 
+def _in(extra, pad: str, v: float, corner: str, load: str) -> bool:
+    return any((p, s, c) == (pad, v, corner) and load in names for p, s, c, names in extra)
+
+
 def ci_plays(pad: str, v: float, corner: str, load: str) -> bool:
-    extra = any((p, s, c) == (pad, v, corner) and load in names
-                for p, s, c, names in EXTRA)
-    return extra or load in ci_sample.CI_PLAYS.get((pad, v, corner), ())
+    return _in(EXTRA_CI, pad, v, corner, load) or \
+        load in ci_sample.CI_PLAYS.get((pad, v, corner), ())
 
 
 def held_by(gid: str) -> str | None:
@@ -39,13 +42,14 @@ def held_by(gid: str) -> str | None:
         pad, v, corner, load = m.group(1), float(m.group(2)), m.group(3) or "typ", m.group(4)
         if ci_plays(pad, v, corner, load):
             return "CI"
-        if v in VERIFY_SUPPLIES and load in TEST_LOADS:
+        if (v in VERIFY_SUPPLIES and load in TEST_LOADS) or \
+                _in(EXTRA_VERIFY, pad, v, corner, load):
             return "verify"
         return None
     if m := _OWN.match(gid):
         pad, v = m.group(1), float(m.group(2))
         # test_variants replays the own fixtures of every file the session has
-        if v in CI_SUPPLIES or any((p, s) == (pad, v) for p, s, _, _ in EXTRA):
+        if v in CI_SUPPLIES or any((p, s) == (pad, v) for p, s, _, _ in EXTRA_CI):
             return "CI"
         return "verify" if v in VERIFY_SUPPLIES else None
     if m := _STEP.match(gid):
@@ -85,6 +89,9 @@ def test_every_figure_row_is_held():
     ("playback sg13g2_IOPadOut16mA iovdd=3.3 max nosuchload pad slew fall 20-80", None),
     ("playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad delay fall", "CI"),
     ("playback sg13g2_IOPadOut30mA iovdd=1.8 pulldown1k_3p pad slew fall 20-80", "CI"),
+    ("playback sg13g2_IOPadOut30mA iovdd=2.5 min pulldown1k_3p pad slew fall 20-80",
+     "verify"),
+    ("playback sg13g2_IOPadOut30mA iovdd=2.5 typ pulldown1k_3p pad slew fall 20-80", None),
     ("own-fixture sg13g2_IOPadOut4mA iovdd=2.5 pullup fixture_100R_2.5V pad slew rise 20-80",
      "CI"),
     ("own-fixture sg13g2_IOPadOut16mA iovdd=2.5 pullup fixture_100R_2.5V pad slew rise 20-80",

@@ -39,7 +39,7 @@ from tampad.models.timing import DELAYS, EDGE, TABLES, Arc, LibraryRecord
 from tampad.verify import gaps, kit_reference, liberty_check, liberty_read, sta
 
 import plant
-from conftest import CASES, ROOT
+from conftest import CASES, MATRIX, ROOT
 
 
 def approx(expected, rel=1e-6, abs=0.0):
@@ -302,14 +302,17 @@ def test_the_offgrid_gate_at_its_edge(bench, kind, side):
 # --- pin capacitances ---------------------------------------------------------------------------
 
 def test_pin_capacitances_against_the_ac_bench(reduced, kit_records):
-    """Every input pin, every corner, at 1.8 V and at the kit's conditions,
-    within LIB_CAP_REL of the AC bench."""
+    """Every input pin, every corner, at 1.8 V, and at the kit's typ
+    conditions (`make verify`: its three), within LIB_CAP_REL of the AC
+    bench.  (The kit's slow and fast conditions add 14 AC decks of up to 5 s
+    to CI for the same bench on the same code.)"""
     bad, lines = [], ["## Pin capacitances against the AC bench", "",
                       f"Written (the charge over each edge) against the mean of the "
                       f"bench's C(V) over the swing (limit {100 * spec.LIB_CAP_REL:g} %).",
                       "", "| conditions | pin | written | AC | error |", "|---|---|---|---|---|"]
     sets = [(f"{IOVDD:g} V {c}", rec, reduced_conditions(c)) for c, (rec, _) in reduced.items()]
-    sets += [(f"kit {c}", rec, kit_conditions(c)) for c, rec in kit_records.items()]
+    sets += [(f"kit {c}", rec, kit_conditions(c)) for c, rec in kit_records.items()
+             if c == "typ" or MATRIX == "verify"]
     for where, rec, cond_of in sets:
         for r in liberty_check.caps(rec, cond_of):
             lines.append(f"| {where} | {r.cell} {r.pin} | {r.written * 1e15:.4g} fF | "

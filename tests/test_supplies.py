@@ -20,13 +20,13 @@ from conftest import (CASES, CORNERS, DRIVERS, LOADS, MATRIX, PADS, REPORT, ROOT
                       SLOW_LOADS, SUPPLIES, loads_at)
 
 
-# 1.8 V: the five pads, the session's own supply; 2.5 V: the two pads EXTRA
-# makes there (a supply between the session's), PADS set as a user would.
+# 1.8 V: the five pads, the session's own supply; 2.5 V: the pad EXTRA makes
+# there (a supply between the session's), PADS set as a user would.
 # Both from the session's cache: make reruns no deck the session ran (the
 # deck's text is its key), so the files, merge, lint and drive lines are
 # make's own, at no ngspice cost.  (2.2 V, five pads of their own, ran here
 # until issue 37: the same check at a supply no other test used.)
-MAKE_PADS = {1.8: PADS, 2.5: ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")}
+MAKE_PADS = {1.8: PADS, 2.5: ("sg13g2_IOPadOut4mA",)}
 
 
 @pytest.mark.proves("uc1.pads")
@@ -131,9 +131,9 @@ def test_notes_take_every_fixture_name(v):
 def test_the_sample_holds_every_load_class_and_case(all_models):
     """CI's fixed sample (tests/ci_sample.py): at each supply every test load
     plays, every driver meets every corner and plays a load of every variant
-    the rule gives any test load on it there; at 1.8 V every driver plays
-    every test load; the cases near their limit are in it.  Under `make
-    verify` every driver plays every load in every corner."""
+    the rule gives any test load on it there; the cases near their limit are
+    in it.  Under `make verify` every driver plays every load in every
+    corner."""
     assert all(isinstance(n, tuple) and n for n in ci_sample.CI_PLAYS.values())
     lds = [loads.read(p) for p in LOADS]
     listed = {}
@@ -144,8 +144,6 @@ def test_the_sample_holds_every_load_class_and_case(all_models):
         for v in SUPPLIES:
             played = {c: {p.stem for p in loads_at(pad, v, c)} for c in CORNERS}
             assert all(played.values()), (pad, v, played)
-            if v == 1.8:
-                assert set().union(*played.values()) == {p.stem for p in LOADS}, pad
             f = ibis.read(all_models[(pad, v)])
             want, got = set(), set()
             for c in CORNERS:

@@ -847,8 +847,8 @@ at 1.8 V; reports/liberty.md is its session's report):
   steps an edge, its own template), OpenSTA's interpolated delay and slew
   within max(5 %, 2 ps);
 - pin capacitances against the bench's AC measurement within 5 %, at 1.8 V
-  and at the kit's conditions (the session of this issue: within 2.0 %
-  everywhere). The bench integrates the pin's small-signal C(V) over its
+  in every corner and at the kit's typ conditions (`make verify`: its three;
+  the session of issue 16: within 2.0 % everywhere). The bench integrates the pin's small-signal C(V) over its
   swing (Q / V); on the drivers c2p drives the level-up latch's input
   transistor itself, and a sweep at full iovdd misses the charge the latch's
   flip couples back (it read 32 fF where the charge is 42 fF), so for the
@@ -1262,6 +1262,52 @@ and on the tests' loads, at 1.8, 2.0, 2.5 and 3.3 V. `studies/unseen` holds
 loads written after that, played once against the frozen rule
 (`studies/unseen.py`, `reports/unseen.md`); an earlier such round found misses
 that changed the rule, and the report says which. None of these run in CI.
+
+### What CI plays, and `make verify`
+
+CI's hour on 2 cores has no room for the whole matrix (every test load on
+every driver in every corner is 216 transistor checks a supply), and the
+rows still to build (use cases 2 and 3, whole timed paths, the extracted
+netlists) need room in the same hour. So CI plays a fixed sample, a list
+written in `tests/ci_sample.py` (never drawn by date, hash or count):
+
+- at 1.8 V every driver plays every test load once, the corner turning with
+  the load, so every load meets every corner and every driver every corner;
+  at 3.3 V every test load plays once, the driver and the corner turning;
+- every case the whole matrix measured beyond 80 % of its limit at those
+  supplies (the full session of f579f65: 14 cases at 1.8 and 3.3 V, each
+  named with its figure in `NEAR_LIMIT`), and every KNOWN_GAPS row's case;
+- the cases other tests compare with (the min/max exchange, the faults and
+  the refused load at 3.3 V);
+- on every driver at each supply, a load of every variant the rule gives any
+  test load there (`tests/test_supplies.py` holds it, and that every test
+  load plays at each supply and the cases near their limit are in);
+- `conftest.EXTRA` beside it: the supplies and study loads where KNOWN_GAPS
+  rows were measured (the 4 mA pad at 2.5 and 2.8 V, the 30 mA Out pad at
+  2.5 V, the pull-down study load at 1.8 V), each pad's three corners in the
+  same batch as the session's own.
+
+CI characterises every pad at 1.8 and 3.3 V and the drivers at the kit's own
+slow and fast conditions (the kit medians), and `EXTRA`'s pads at their
+supplies; the 2 ps waveform bench plays one corner a driver at 1.8 V, the
+corners turning. Until issue 37 the session also characterised every pad at
+2.5 V (for a sample of 12 loads) and at 2.2 V (`make ibis`): supplies that
+added no check the others lack.
+
+`make verify` plays the whole matrix outside CI, on every core of the
+machine: every test load on every driver in every corner at 1.8, 2.5 and
+3.3 V, `EXTRA` beside it, the 2 ps bench on every driver and corner at 1.8
+and 3.3 V, and the whole step study (18 cases). It runs every test but CI's
+ledger, holds every KNOWN_GAPS figure it measures exactly as CI holds its
+own, and writes `reports/verify.md`: the run (commit, date, cores, fresh
+runs, CPU), every row out of tolerance and the worst delay and slew of each
+driver, supply and corner. `tests/test_verify_report.py` holds CI's figures
+equal to that report's wherever CI plays the same case, and
+`tests/test_gaps_held.py` fails on a KNOWN_GAPS figure row that neither CI
+nor `make verify` measures. Today CI holds every playback, own-fixture,
+Liberty, LVS and IQ row; `make verify` holds the step study's row (CI plays
+4 of its 18 cases); the CI time and CPU rows are held by `make bench` and the
+2-core run named above, never by a timed test.
 
 **KNOWN_GAPS.md** is the one list: every figure not met yet and every row of
 the specification not yet built and proved. CI prints it first.
