@@ -397,27 +397,29 @@ MAX_K_POINTS = 1000
 # costs.  The session's last test (tests/test_ci_time.py) fails on a group
 # past its count, naming it; the plan, sum(count x CPU) / CI_CORES plus
 # CI_PYTHON_S, must stay within CI_PLAN_MINUTES.
-# Counts: the fresh runs of each group in the CI session of a42758e (its own
-# sample, tests/ci_sample.py; on 6 cores, a clean clone, CI=true), less the 14
-# AC decks that session ran at the kit's slow and fast conditions, each raised
-# by about 2 % (to a multiple of 5; the small fixed groups exactly) so that a
-# window doubled once more on another machine does not fail CI.  CPU a run:
-# that session's mean per group, rounded up to two digits.  Use case 2, use
-# case 3 and the layout have no decks yet: 0 until they land.
+# Counts: the fresh runs of each group in the CI session of 8c8f95b (its own
+# sample, tests/ci_sample.py; a clean clone, CI=true, on 4 cores beside a
+# `make verify` on the other 4), less the 105 transistor runs of the own
+# fixtures' replays at 3.3 V that CI leaves to `make verify` since, each
+# raised by about 2 % (to a multiple of 5; the small fixed groups exactly) so
+# that a window doubled once more on another machine does not fail CI.  CPU a
+# run: that session's mean per group, rounded up to two digits (a busy
+# machine's: the 2-core run the README names took less a run).  Use case 2,
+# use case 3 and the layout have no decks yet: 0 until they land.
 CI_LEDGER = {
-    "waveforms": (1630, 0.62),
-    "waveform reference": (10, 7.0),
-    "I-V sweeps": (150, 0.71),
-    "C_comp": (50, 0.27),
-    "receiver": (32, 2.4),
-    "drive .op": (24, 0.27),
-    "load check: transistor": (610, 1.8),
-    "load check: model": (915, 0.044),
-    "load check: step probe": (590, 0.075),
-    "load figures": (545, 0.010),
-    "I-V check": (200, 0.33),
-    "liberty": (735, 0.61),
-    "synthetic": (11, 0.024),
+    "waveforms": (1520, 0.61),
+    "waveform reference": (10, 8.7),
+    "I-V sweeps": (145, 0.64),
+    "C_comp": (50, 0.26),
+    "receiver": (32, 2.1),
+    "drive .op": (24, 0.28),
+    "load check: transistor": (450, 2.0),
+    "load check: model": (835, 0.046),
+    "load check: step probe": (540, 0.078),
+    "load figures": (545, 0.011),
+    "I-V check": (200, 0.31),
+    "liberty": (735, 0.68),
+    "synthetic": (11, 0.022),
     "use case 2": (0, 0.0),
     "use case 3": (0, 0.0),
     "layout": (0, 0.0),

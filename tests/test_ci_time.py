@@ -229,6 +229,7 @@ def test_the_plan_gate_at_its_edge(extra, ok):
     assert ledger.within_plan(planted, spec.CI_PYTHON_S, CORES) == ok
 
 
+@pytest.mark.proves("ci.time")
 def test_cis_own_ledger_plans_at_most_30_minutes():
     assert ledger.within_plan(spec.CI_LEDGER, spec.CI_PYTHON_S, spec.CI_CORES), \
         ledger.table_markdown(spec.CI_LEDGER, spec.CI_PYTHON_S, spec.CI_CORES)
@@ -250,8 +251,9 @@ def test_the_readme_shows_the_ledger():
 
 # --- the session, last ------------------------------------------------------------------
 
-# ci.time is not proved by the ledger while no measured 2-core run ends inside
-# the hour (KNOWN_GAPS.md, ci.time): the counts still gate every session
+# ci.time: the ledger plans CI's hour by count, and a measured 2-core run of
+# its sample (README, "CI's ledger") ended inside it
+@pytest.mark.proves("ci.time")
 @pytest.mark.last
 def test_the_whole_session_keeps_to_cis_ledger():
     """Every run of the session, in this process or another (`make ibis`, the

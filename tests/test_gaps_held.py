@@ -15,7 +15,6 @@ from conftest import CASES, EXTRA_CI, EXTRA_VERIFY, ROOT
 
 VERIFY_SUPPLIES = (1.8, 2.5, 3.3)
 TEST_LOADS = {p.stem for p in (CASES / "loads").glob("*.cir")}
-CI_SUPPLIES = (1.8, 3.3)
 # the rows each test holds exactly, by the start of their ids (the test reads
 # KNOWN_GAPS.md for them)
 HELD_IN_CI = {"liberty ": "tests/test_liberty.py", "lvs ": "tests/test_lvs.py",
@@ -48,8 +47,9 @@ def held_by(gid: str) -> str | None:
         return None
     if m := _OWN.match(gid):
         pad, v = m.group(1), float(m.group(2))
-        # test_variants replays the own fixtures of every file the session has
-        if v in CI_SUPPLIES or any((p, s) == (pad, v) for p, s, _, _ in EXTRA_CI):
+        # test_variants replays the own fixtures at 1.8 V and at EXTRA's
+        # supplies in CI, at every supply under make verify
+        if v == 1.8 or any((p, s) == (pad, v) for p, s, _, _ in EXTRA_CI):
             return "CI"
         return "verify" if v in VERIFY_SUPPLIES else None
     if m := _STEP.match(gid):
@@ -98,6 +98,8 @@ def test_every_figure_row_is_held():
      "verify"),
     ("own-fixture sg13g2_IOPadOut16mA iovdd=2.2 pullup fixture_100R_2.2V pad slew rise 20-80",
      None),
+    ("own-fixture sg13g2_IOPadOut16mA iovdd=3.3 pullup fixture_100R_3.3V pad slew rise 20-80",
+     "verify"),
     ("step study sg13g2_IOPadOut16mA iovdd=1.8 min line65_1n_2p", "verify"),
     ("step study sg13g2_IOPadOut16mA iovdd=2.5 min line65_1n_2p", None),
     ("a row nobody measures", None),

@@ -93,17 +93,15 @@ MUTATIONS = [
     (SPEC, "MAX_K_POINTS = 1000", "MAX_K_POINTS = 10000",
      G + "test_ku_kd_points_are_at_most_1000"),
     # CI's ledger (issue 37): the plan's 30 minutes at its edge; a count 10x
-    # larger, a CPU a run and a test file's Python time 10x smaller each
-    # change the plan README.md states (the placeholders lie past the plan, so
-    # test_cis_own_ledger_plans_at_most_30_minutes fails untouched and cannot
-    # hold them yet)
+    # larger leaves the plan; a CPU a run and a test file's Python time 10x
+    # smaller each change the plan README.md states
     (SPEC, "CI_PLAN_MINUTES = 30", "CI_PLAN_MINUTES = 300",
      "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
-    (SPEC, '"load check: transistor": (1116, 1.8)', '"load check: transistor": (11160, 1.8)',
+    (SPEC, '"load check: transistor": (450, 2.0)', '"load check: transistor": (4500, 2.0)',
+     "tests/test_ci_time.py::test_cis_own_ledger_plans_at_most_30_minutes"),
+    (SPEC, '"load check: transistor": (450, 2.0)', '"load check: transistor": (450, 0.2)',
      "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
-    (SPEC, '"load check: transistor": (1116, 1.8)', '"load check: transistor": (1116, 0.18)',
-     "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
-    (SPEC, '"tests/test_corners.py": 110.0', '"tests/test_corners.py": 11.0',
+    (SPEC, '"tests/test_corners.py": 89.0', '"tests/test_corners.py": 8.9',
      "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
     # the first windows (issue 15's rule): time constants and floors
     (SPEC, "SETTLE_TAUS = 7.0", "SETTLE_TAUS = 70.0", G + "test_waveform_window_estimate"),

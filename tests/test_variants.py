@@ -13,7 +13,7 @@ from tampad.models import ibis, playback, variants
 from tampad.models.variants import LoadFigures
 from tampad.verify import check, gaps, loads
 
-from conftest import CASES, CORNERS, DRIVERS, LOADS, REPORT, SUPPLIES
+from conftest import CASES, CORNERS, DRIVERS, LOADS, MATRIX, REPORT, SUPPLIES
 
 VDD = 3.3
 OPEN = math.inf
@@ -104,11 +104,15 @@ def own_fixture_id(pad: str, v: float, r: check.Row) -> str:
 def test_each_variant_replays_its_own_fixtures(all_models, extra_models, known_gaps,
                                                pad):
     """Every variant into the fixtures it was built from, within 0.5 %, or a
-    KNOWN_GAPS figure held exactly as recorded: at the session's supplies and
-    at EXTRA's (the 4 mA pad at 2.5 V holds such a row)."""
+    KNOWN_GAPS figure held exactly as recorded: in CI at 1.8 V and at EXTRA's
+    supplies (the 4 mA pad holds such rows at 1.8, 2.5 and 2.8 V), under
+    `make verify` at every supply of the session too (at 3.3 V, where no row
+    has missed, the replays cost CI 220 s of ngspice CPU)."""
     worst = REPORT.setdefault("own_fixtures", {})
     problems = []
     files = {**extra_models, **all_models}
+    if MATRIX == "ci":
+        files = {k: f for k, f in files.items() if k not in all_models or k[1] == 1.8}
     for v in sorted(v for p, v in files if p == pad):
         f = ibis.read(files[(pad, v)])
         rows = check.own_fixture_rows(f, check.conditions(f))

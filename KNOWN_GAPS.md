@@ -30,7 +30,7 @@ is tagged while a row remains.
 | `playback sg13g2_IOPadOut30mA iovdd=1.8 pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, typ (1.8 V, 25 C), into 1 kOhm to ground with 3 pF (a study load, played in CI beside the matrix): falling slew, pulldown_weak variant | -5.30 % | within 5 % | see (e); issue 19 |
 | `playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad delay fall` | 30 mA Out pad, min corner (1.62 V, 125 C), the same load: falling delay, light variant | +5.13 % | within 5 % | see (e); issue 19 |
 | `playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, min corner (1.62 V, 125 C), the same load: falling slew, light variant | +6.28 % | within 5 % | see (e); issue 19 |
-| `playback sg13g2_IOPadOut30mA iovdd=2.5 min pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, min corner (2.25 V, 125 C), the same load: falling slew, pulldown_weak variant | -5.49 % | within 5 % | see (e); issue 19 |
+| `playback sg13g2_IOPadOut30mA iovdd=2.5 min pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, min corner (2.25 V, 125 C), the same load: falling slew, pulldown_weak variant (held by `make verify`: CI holds the same load at 1.8 V and no longer characterises this pad at 2.5 V, issue 37) | -5.49 % | within 5 % | see (e); issue 19 |
 | `playback sg13g2_IOPadOut16mA iovdd=3.3 max r50gnd_2p pad slew fall 20-80` | 16 mA pad, max corner (3.63 V, -40 C), into 50 Ohm to ground with 2 pF: falling 20-80 % slew, std variant | +5.71 % | within 5 % | see (c) |
 | `own-fixture sg13g2_IOPadOut4mA iovdd=1.8 std fixture_50R_1.8V pad slew rise 20-80` | 4 mA pad, typ (1.8 V, 25 C), std variant into its own fixture 50 Ohm to VDD: rising 20-80 % slew | +0.787 % | within 0.5 % | see (f); issue 27's converged runs |
 | `own-fixture sg13g2_IOPadOut4mA iovdd=1.8 light fixture_50R_1.8V pad slew rise 20-80` | the same fixture, light variant (its rising pair falls back to std on this pad) | +0.787 % | within 0.5 % | see (f); issue 27's converged runs |
@@ -92,7 +92,6 @@ model's Ku/Kd tail held 5e-4 from its end moves the last hundredths.
 | layout.extracted | models from layout-extracted netlists | not built | all five pads, three corners | issue 22 |
 | next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the specification | next release: no open issue yet |
 | next.composite-current | [Composite Current] for power-aware IBIS | not built | as the specification | next release: no open issue yet |
-| ci.time | CI ends within 60 minutes (2 cores) | not built | within 60 minutes | the count gate (tests/test_ci_time.py, CI_NGSPICE_RUNS 11000 at 0.315 s a run, measured on 607f28c) still passes (8495 fresh runs on a clean clone of an earlier commit of this change), but a clean clone of b7e86d8 pinned to 2 cores ran past 66 minutes at 35 % of its tests: at today's rate the budget is no longer true, and no 2-core run of this change has ended inside the hour; issue 27 has to halve the suite's ngspice time (row 'issue 27 CI minutes on 2 cores') |
 | lib.pads | Liberty for the five pads at the chosen supply and corners, read by OpenSTA and Yosys | not built | as issue 16 | part 1 is built (`tampad liberty`, `make liberty`: delay and transition arcs, pins, read clean by both); part 2 still has to build the InOut pad's three-state arcs, power and whole timed paths, and the pad->p2c arcs stand left out at typ and max (the rows 'liberty ... kit median' above) |
 
 (a) The kit's LVS reads the .spi without making any device: every device there
@@ -205,15 +204,18 @@ gave 219.4 ps for the slew that converged runs give as 216.3 ps (100 Ohm to
 1.8 V, pullup), and the tables of then gave a model 1.3 ps faster. Measured on
 the same file with the check before and after issue 27: +0.99 % and +1.10 %.
 Closing it needs [Pulldown] points placed where the fixtures' load lines cross
-it, not a wider limit.
+it, not a wider limit. At 2.8 V the pullup fixture (100 Ohm to VDD) misses
+the same way by +0.517 %: issue 37 found it, replaying the own fixtures of
+the files EXTRA writes at its own supplies, which no test had replayed.
 
 (g) The step study's staircase. The 16 mA pad at 1.8 V, min corner (1.62 V,
 1.08 V, 125 C), into line65_1n_2p: its falling delay at the far end lands
 where a step of the staircase meets the 50 % level, and moves 3.0 times the
 bound max(0.2 ps, 0.1 %) between the chosen 110 ps step and 27.5 ps
 (reports/step_study.md, studies/step_study.py on the samples of issue 15);
-the other 17 cases of the study hold. The step study is a study, not a CI
-run; tests/test_steps.py holds a fixed sample that does not include this case.
+the other 17 cases of the study hold. CI's tests/test_steps.py plays a fixed
+sample of four cases that does not include this one; `make verify` plays all
+18 and holds this row exactly (issue 37).
 
 (h) The receivers' rising delay against the kit's. The kit's pad->p2c
 cell_rise tables are flat in the input transition (0.0829 ns at 0.12 ns and

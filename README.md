@@ -1182,37 +1182,38 @@ weighed a 0.09 s probe like a 2 s transistor run and planned nothing: it
 passed while a clean clone of b7e86d8 pinned to 2 cores ran past 66 minutes
 with 35 % of its tests done.
 
-The counts and CPU seconds below are placeholders until CI's own sample is
-counted: the fresh runs of each group in the full test session of f579f65 on
-8 cores (the whole matrix, not CI's sample) and their mean CPU, rounded up.
-The Python times are placeholders too (7 min 24 s in all, measured on 2
-cores with a warm cache). So this plan does not fit 30 minutes, and
-`tests/test_ci_time.py::test_cis_own_ledger_plans_at_most_30_minutes` fails
-until it does; ci.time stands on KNOWN_GAPS.md, not proved. The table is
+The counts are the fresh runs of each group in a CI session of its own
+fixed sample (8c8f95b, a clean clone, `CI=true`), less what CI left to `make
+verify` after it (the own fixtures' replays at 3.3 V), each raised by about
+2 %; the CPU seconds a run are that session's means, rounded up, on a busy
+machine (4 cores beside a `make verify` on the other 4). The Python times are
+each test file's wall time outside ngspice, measured on 2 cores with a warm
+copy of a CI session's cache (21c6085, pytest's `--durations`). So the plan
+is CI's own, with a little headroom, and a group that grows past its count
+fails CI until the ledger is measured again. The table is
 `ledger.table_markdown` of `tampad.spec` (a test holds it equal):
 
 | group | count | CPU s a run | planned CPU s |
 |---|---:|---:|---:|
-| waveforms | 2262 | 0.72 | 1629 |
-| waveform reference | 50 | 5.3 | 265 |
-| I-V sweeps | 213 | 0.76 | 162 |
-| C_comp | 73 | 0.28 | 20 |
-| receiver | 50 | 2.1 | 105 |
-| drive .op | 24 | 0.35 | 8 |
-| load check: transistor | 1116 | 1.8 | 2009 |
-| load check: model | 1901 | 0.046 | 87 |
-| load check: step probe | 1043 | 0.087 | 91 |
-| load figures | 746 | 0.0096 | 7 |
-| I-V check | 273 | 0.31 | 85 |
-| liberty | 733 | 0.71 | 520 |
-| synthetic | 11 | 0.024 | 0 |
+| waveforms | 1520 | 0.61 | 927 |
+| waveform reference | 10 | 8.7 | 87 |
+| I-V sweeps | 145 | 0.64 | 93 |
+| C_comp | 50 | 0.26 | 13 |
+| receiver | 32 | 2.1 | 67 |
+| drive .op | 24 | 0.28 | 7 |
+| load check: transistor | 450 | 2 | 900 |
+| load check: model | 835 | 0.046 | 38 |
+| load check: step probe | 540 | 0.078 | 42 |
+| load figures | 545 | 0.011 | 6 |
+| I-V check | 200 | 0.31 | 62 |
+| liberty | 735 | 0.68 | 500 |
+| synthetic | 11 | 0.022 | 0 |
 | use case 2 | 0 | 0 | 0 |
 | use case 3 | 0 | 0 | 0 |
 | layout | 0 | 0 | 0 |
-| all | 8495 | | 4989 |
+| all | 5097 | | 2742 |
 
-Planned: 4989 CPU s over 2 cores (2494 s) plus 444 s outside ngspice = 49.0 minutes of 30: over the plan by 19.0 minutes.
-
+Planned: 2742 CPU s over 2 cores (1371 s) plus 369 s outside ngspice = 29.0 minutes of 30: headroom 1.0 minutes.
 
 **Time outside ngspice.** The report lists the test process's own CPU
 (Python) per test file, the session's fixtures counted where a test first
@@ -1271,9 +1272,10 @@ rows still to build (use cases 2 and 3, whole timed paths, the extracted
 netlists) need room in the same hour. So CI plays a fixed sample, a list
 written in `tests/ci_sample.py` (never drawn by date, hash or count):
 
-- at 1.8 V every driver plays every test load once, the corner turning with
-  the load, so every load meets every corner and every driver every corner;
-  at 3.3 V every test load plays once, the driver and the corner turning;
+- at 1.8 V every test load plays on two drivers, at 3.3 V on one, the
+  drivers and the corners turning, so that every load meets several corners
+  and every driver every corner (58 and 52 cases, against 216 a supply in the
+  whole matrix);
 - every case the whole matrix measured beyond 80 % of its limit at those
   supplies (the full session of f579f65: 14 cases at 1.8 and 3.3 V, each
   named with its figure in `NEAR_LIMIT`), and every KNOWN_GAPS row's case;
@@ -1283,9 +1285,9 @@ written in `tests/ci_sample.py` (never drawn by date, hash or count):
   test load there (`tests/test_supplies.py` holds it, and that every test
   load plays at each supply and the cases near their limit are in);
 - `conftest.EXTRA` beside it: the supplies and study loads where KNOWN_GAPS
-  rows were measured (the 4 mA pad at 2.5 and 2.8 V, the 30 mA Out pad at
-  2.5 V, the pull-down study load at 1.8 V), each pad's three corners in the
-  same batch as the session's own.
+  rows were measured (the 4 mA pad at 2.5 and 2.8 V, the pull-down study
+  load on the 30 mA pads at 1.8 V), each pad's three corners in the same
+  batch as the session's own.
 
 CI characterises every pad at 1.8 and 3.3 V and the drivers at the kit's own
 slow and fast conditions (the kit medians), and `EXTRA`'s pads at their
@@ -1296,18 +1298,22 @@ added no check the others lack.
 
 `make verify` plays the whole matrix outside CI, on every core of the
 machine: every test load on every driver in every corner at 1.8, 2.5 and
-3.3 V, `EXTRA` beside it, the 2 ps bench on every driver and corner at 1.8
-and 3.3 V, and the whole step study (18 cases). It runs every test but CI's
+3.3 V, `EXTRA` beside it and `EXTRA_VERIFY` (the 30 mA Out pad's pull-down
+study load at 2.5 V min: CI holds the same load at 1.8 V, and would
+characterise that pad at 2.5 V for this one case), the 2 ps bench on every
+driver and corner at 1.8 and 3.3 V, the pin capacitances at the kit's three
+conditions, and the whole step study (18 cases). It runs every test but CI's
 ledger, holds every KNOWN_GAPS figure it measures exactly as CI holds its
 own, and writes `reports/verify.md`: the run (commit, date, cores, fresh
 runs, CPU), every row out of tolerance and the worst delay and slew of each
 driver, supply and corner. `tests/test_verify_report.py` holds CI's figures
 equal to that report's wherever CI plays the same case, and
 `tests/test_gaps_held.py` fails on a KNOWN_GAPS figure row that neither CI
-nor `make verify` measures. Today CI holds every playback, own-fixture,
-Liberty, LVS and IQ row; `make verify` holds the step study's row (CI plays
-4 of its 18 cases); the CI time and CPU rows are held by `make bench` and the
-2-core run named above, never by a timed test.
+nor `make verify` measures. Today CI holds every playback row but one,
+and every own-fixture, Liberty, LVS and IQ row; `make verify` holds the 30 mA
+Out pad's 2.5 V pull-down row and the step study's row (CI plays 4 of its 18
+cases); the CI CPU row is a benchmark's (`make bench`), never a timed
+test's.
 
 **KNOWN_GAPS.md** is the one list: every figure not met yet and every row of
 the specification not yet built and proved. CI prints it first.
@@ -1335,14 +1341,14 @@ against them).
 
 | id | proving tests | what they prove |
 |---|---|---|
-| uc1.pads | tests/test_spine.py::test_playback_within_tolerance, tests/test_supplies.py::test_make_ibis_at_a_reduced_supply | `make ibis` at 1.8 and 2.2 V writes the five merged files, lint clean, in all three corners; every driver played on every test load in every corner at 1.8 and 3.3 V and on the fixed sample at 2.5 V (every load class on every pad), every table of every pad at each supply |
+| uc1.pads | tests/test_spine.py::test_playback_within_tolerance, tests/test_supplies.py::test_make_ibis_at_a_reduced_supply | `make ibis` at 1.8 V writes the five merged files and at 2.5 V the 4 mA pad's, lint clean, in all three corners; every driver played on CI's fixed sample at 1.8 and 3.3 V (every test load, every corner, every load class on every driver; `make verify`: every load on every driver in every corner at 1.8, 2.5 and 3.3 V), every table of every pad at each supply |
 | uc1.files | tests/test_spine.py::test_generation_writes_lowercase_file_named_as_file_name, tests/test_corners.py::test_merged_columns_equal_the_single_corner_files, tests/test_corners.py::test_make_has_one_rule_per_pad_and_corner | one file per pad and corner named as its [File Name]; each merged column is its corner's file (equal at shared points, within 2 % of the I-V tolerance, 25 % at 100 points); make plans one rule per pad × corner and one merge per pad |
 | uc1.driver-tables | tests/test_spine.py::test_playback_within_tolerance | [Pullup] (against VDD−Vout) and [Pulldown] played back as B-sources against the transistor pad, driver high and low, within max(5 %, 50 µA) at points never sampled |
 | uc1.waveforms | tests/test_variants.py::test_each_variant_replays_its_own_fixtures | every variant's waveforms, std's 50 Ω to each rail among them, replayed into their own fixtures within 0.5 % |
 | uc1.thresholds | tests/test_receiver.py::test_thresholds_catch_a_factor_of_two_and_a_swap, tests/test_receiver.py::test_thresholds_within_0v2_mv_of_a_fine_sweep, tests/test_spine.py::test_playback_within_tolerance | Vinl/Vinh of every column against an independent finer DC run within 2 mV; doubled, halved and exchanged fail; every receiving pad's in every corner within 0.2 mV of an independent 10 µV bench |
 | uc1.corners | tests/test_spine.py::test_generation_writes_lowercase_file_named_as_file_name, tests/test_corners.py::test_columns_in_order_by_value, tests/test_corners.py::test_min_and_max_exchanged_fail_by_value, tests/test_spine.py::test_playback_within_tolerance | each corner's kit sections, supplies and temperature; currents and edges in min < typ < max order; every column played at its own corner; min and max exchanged fail by value |
 | uc1.ranges | tests/test_spine.py::test_generation_writes_lowercase_file_named_as_file_name | [Voltage Range] and [Temperature Range] of each column: supplies × 0.9/1/1.1, 125/25/−40 °C |
-| uc1.playback | tests/test_spine.py::test_playback_within_tolerance | every driver on every test load at 1.8 and 3.3 V (the sample at 2.5 V), every corner: delays and 20–80 % slews within max(5 %, 2 ps), or a KNOWN_GAPS figure held exactly |
+| uc1.playback | tests/test_spine.py::test_playback_within_tolerance | every driver on CI's fixed sample at 1.8 and 3.3 V and `EXTRA` (`make verify`: the whole matrix), every corner: delays and 20–80 % slews within max(5 %, 2 ps), or a KNOWN_GAPS figure held exactly |
 | uc1.iv | tests/test_spine.py::test_playback_within_tolerance | every I-V table of every pad and corner within max(5 %, 50 µA) half a step off the sampled grid |
 | uc1.peer | tests/test_spine.py::test_peer_parser_reads_every_file | pyibis-ami reads each file's name, component, models and selector; complaints reported only |
 | fault.pullup-pulldown | tests/test_faults.py::test_pullup_and_pulldown_exchanged | [Pullup] and [Pulldown] exchanged on both 30 mA pads: both I-V rows fail by value; clamps, thresholds and sense stay within tolerance |
@@ -1356,6 +1362,7 @@ against them).
 | ci.arc-faults | tests/test_liberty.py::test_planted_writer_faults, tests/test_liberty.py::test_length_doubled_on_the_final_pulldown | cell_rise and cell_fall exchanged, a table in ps under a 1 ns unit, and the final pulldown's fingers twice as long: each caught by OpenSTA's value against the bench on the arc it touches (the tables it touches fail, the others pass) |
 | fault.sense | tests/test_faults.py::test_polarity_inverting, tests/test_liberty.py::test_planted_writer_faults | IBIS Polarity Inverting fails every sense row by value; Liberty timing_sense negative_unate on c2p -> pad fails cell_rise and cell_fall by value |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
+| ci.time | tests/test_ci_time.py::test_cis_own_ledger_plans_at_most_30_minutes, tests/test_ci_time.py::test_the_whole_session_keeps_to_cis_ledger | CI's ledger plans its sample within 30 minutes on 2 cores (counts by group, CPU a run measured, the Python time per file), and every session keeps to each group's count; the 2-core run named under "CI's ledger" ended inside the hour |
 
 **The peer reader** is pyibis-ami's parser, `pyibisami.ibis`. Its complaints
 are printed and reported but never gated on. It reads the three-column
