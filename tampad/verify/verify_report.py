@@ -31,7 +31,9 @@ def _commit(root: Path) -> str:
     try:
         out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
                              capture_output=True, text=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        # the session itself rewrites reports/ (reports/liberty.md): not a change
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no",
+                                "--", ".", ":!reports"],
                                cwd=root, capture_output=True, text=True).stdout.strip()
         return out.stdout.strip() + (" with changes not committed" if dirty else "")
     except OSError:

@@ -39,7 +39,7 @@ is tagged while a row remains.
 | `own-fixture sg13g2_IOPadOut4mA iovdd=1.8 pulldown_weak fixture_200R_0V pad slew rise 20-80` | 4 mA pad, typ (1.8 V, 25 C), pulldown_weak variant into its own fixture 200 Ohm to ground: rising 20-80 % slew | +0.560 % | within 0.5 % | see (f); issue 27's converged runs |
 | `own-fixture sg13g2_IOPadOut4mA iovdd=2.5 pullup fixture_100R_2.5V pad slew rise 20-80` | 4 mA pad, typ (2.5 V, 25 C), pullup variant into its own fixture 100 Ohm to VDD: rising 20-80 % slew | +0.617 % | within 0.5 % | see (f); issue 27's converged runs |
 | `own-fixture sg13g2_IOPadOut4mA iovdd=2.8 pullup fixture_100R_2.8V pad slew rise 20-80` | 4 mA pad, typ (2.8 V, 25 C), pullup variant into its own fixture 100 Ohm to VDD: rising 20-80 % slew (found by issue 37, which replays the own fixtures of EXTRA's files too: the 2.8 V file was never replayed before) | +0.517 % | within 0.5 % | see (f) |
-| `step study sg13g2_IOPadOut16mA iovdd=1.8 min line65_1n_2p` | the step study's case of the 16 mA pad, min corner, into a 65 Ohm, 1 ns line with 2 pF: the worst figure's move between its step and 4x finer, in units of max(0.2 ps, 0.1 %) | 3.01 | at most 1 | see (g) |
+| `step study sg13g2_IOPadOut16mA iovdd=1.8 min line65_1n_2p` | the step study's case of the 16 mA pad, min corner, into a 65 Ohm, 1 ns line with 2 pF: the worst figure's move between its step and 4x finer, in units of max(0.2 ps, 0.1 %); held by `make verify` (tests/test_steps.py on the session's own files: 2.95 at 8c8f95b, reports/verify.md; 3.01 by studies/step_study.py on the samples of issue 15) | 2.95 | at most 1 | see (g) |
 | `liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.65 % on the full grid, reports/liberty_kit.md); the arc is left out of every typ library tampad writes | +61.56 % | at most 25 % | see (h) |
 | `liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.34 % on the full grid, reports/liberty_kit.md); the arc is left out of every max library tampad writes | +134.56 % | at most 25 % | see (h) |
 | `liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.70 % on the full grid, reports/liberty_kit.md); the arc is left out of every typ library tampad writes | +61.60 % | at most 25 % | see (h) |
