@@ -44,7 +44,7 @@ is tagged while a row remains.
 | `liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.34 % on the full grid, reports/liberty_kit.md); the arc is left out of every max library tampad writes | +134.56 % | at most 25 % | see (h) |
 | `liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.70 % on the full grid, reports/liberty_kit.md); the arc is left out of every typ library tampad writes | +61.60 % | at most 25 % | see (h) |
 | `liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.17 % on the full grid, reports/liberty_kit.md); the arc is left out of every max library tampad writes | +134.47 % | at most 25 % | see (h) |
-| `ci ngspice CPU against b3c3808` | a CI session's ngspice CPU in all its processes against the session of b3c3808 run on the same machine (4132 s, 6 cores; reports/bench_baseline.json): the CI session of a42758e on 6 cores, a clean clone, CI=true (2869 s, 5389 fresh runs) | 0.69 | at most 0.5 | issue 37 halved the runs by a fixed sample (tests/ci_sample.py) but kept the proofs issues 27, 28 and 16 added since b3c3808 (the step study's sample, the 2 ps bench, the receivers' fine sweep, the Liberty runs: 442 s of the 2869), and the waveforms cost 1.34 of before for their convergence; what CI may cost is the ledger's (README, "CI's ledger"); a benchmark, held by `make bench`, never by a timed test (issue 27) |
+| `ci ngspice CPU against b3c3808` | a CI session's ngspice CPU in all its processes against the session of b3c3808 run on the same machine (4132 s, 6 cores; reports/bench_baseline.json): the 2-core run of 0085852 (a clean clone, CI=true, an empty HOME, taskset to 2 cores; 2413 s, 4756 fresh runs, README "The 2-core run") | 0.58 | at most 0.5 | issue 37 cut the runs by a fixed sample (tests/ci_sample.py) and the session's 27.5 minutes on 2 cores meet its 35, but it kept the proofs issues 27, 28 and 16 added since b3c3808 (the step study's sample, the 2 ps bench, the receivers' fine sweep, the Liberty runs: 436 s of Liberty alone), and the waveforms cost more a run for their convergence; what CI may cost is the ledger's (README, "CI's ledger"); a benchmark, held by `make bench`, never by a timed test (issue 27) |
 | `iq samples with fewer than 10 points at an I-V bend` | the committed samples (samples/iovdd1v8 and samples/iovdd3v3, ten files) on which tampad's reading of IQ 3.0 5.3.14 (at least 10 table points within 10-90 % of each bend's turn) warns | 6 | 0 | told as a warning, not gated (README, 'lint and IBIS Quality'): every 3.3 V file and the 1.8 V input file; the drivers' [Pulldown] and [Pullup] turn near 1.85 Vcc, and the clamps at their knees, within 3 to 7 points of the 10 mV sweep, and a merged table (one voltage column for three corners, IBIS's 100 rows) could not hold 10 points at each corner's bends; meeting it needs a finer sweep at the bends and tables that place points by bend; IQ 3.0's own text of the check was not at hand (issue 28) |
 | `iq score of the samples` | the highest IQ 3.0 score a committed sample states (section 1.4: a check not made does not pass) | 0 | 1 (IBISCHK run with no errors; level 2 also holds the data-sheet and viewer checks no program makes) | IBISCHK (check 2.1) is not on this machine and no package registry serves it; `make iq` runs it where it is installed and records its result in each file (issue 28) |
 | `iq checks on tampad's reading` | IQ 3.0 checks tampad makes on its own stated reading (tampad.models.quality.READINGS: 3.1.2, 5.1.1, 5.2.6, 5.3.6, 5.3.11, 5.3.14, 5.5.1, 5.5.2) | 8 | 0 | IQ 3.0's own text, and its appendix's stair-step algorithm, was in no stored copy reachable here: each rule is the issue's summary read conservatively (README, "lint and IBIS Quality"); 5.3.6 is tampad's algorithm, not the appendix's (issue 28) |

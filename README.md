@@ -1215,21 +1215,56 @@ fails CI until the ledger is measured again. The table is
 
 Planned: 2742 CPU s over 2 cores (1371 s) plus 369 s outside ngspice = 29.0 minutes of 30: headroom 1.0 minutes.
 
+**The 2-core run.** A clean clone of 0085852 with ../shared beside it, an
+empty HOME, `CI=true`, `bash .ci/run` pinned to 2 cores (`taskset -c 0,1`)
+on a machine otherwise idle, 2026-12-18: green, 1248 passed, the pytest
+session 27 min 27 s and the whole script 27.5 minutes (1650 s), 4756 fresh
+ngspice runs, 2413 s of ngspice CPU in all processes. Each group kept to its
+count (waveforms 1488 of 1520, transistor load checks 437 of 450, Liberty
+719 of 735; the table the last test printed is in that run's report), and
+its CPU a run came in under the ledger's (the transistor runs 1.63 s against
+2.0), so the plan's 29.0 minutes hold with room. The wall time each test file
+cost in that run (pytest's `--durations`, set-up of the session's fixtures
+counted where a test first asks for them, ngspice included):
+
+| test file | s on 2 cores |
+|---|---:|
+| `tests/test_corners.py` | 797 |
+| `tests/test_liberty.py` | 218 |
+| `tests/test_variants.py` | 151 |
+| `tests/test_supplies.py` | 76 |
+| `tests/test_spine.py` | 55 |
+| `tests/test_faults.py` | 53 |
+| `tests/test_gates_bite.py` | 50 |
+| `tests/test_wave_reference.py` | 45 |
+| `tests/test_steps.py` | 37 |
+| `tests/test_gate_ends.py` | 35 |
+| `tests/test_liberty_steps.py` | 29 |
+| `tests/test_iq.py` | 19 |
+| `tests/test_mutants.py` | 18 |
+| `tests/test_batch.py` | 12 |
+| `tests/test_receiver.py` | 11 |
+| the other 20 files | 35 in all |
+
+`tests/test_corners.py` carries the session's characterisation (it first
+asks for the merged files), `tests/test_liberty.py` the Liberty runs. Both
+workers stay busy through a batch: the processes go out dearest first, one
+at a time (above, "How it runs").
+
 **Time outside ngspice.** The report lists the test process's own CPU
 (Python) per test file, the session's fixtures counted where a test first
 asks for them. Issue 27 profiled the two files above a minute and made them
-cheaper: each step probe's feature time scanned a grid as fine as ngspice's
-finest step (up to 2 million points, bisected); it is now found exactly on
-ngspice's own points (15 times less CPU, the same step in 479 of 482
-probes), and the kit's include search is made once a deck and each name
-looked up once. In the session of 2026-12-18 (7 workers):
-`tests/test_corners.py` 121 s (245 s before), `tests/test_variants.py` 27 s
-(80 s), every other file under a minute. `tests/test_corners.py` stays above
-a minute because it first asks for the session's 15 merged files: each pad at
-three supplies in three corners, its tables reduced, its file written, read
-back and scored, merged and read again, each of its variants' Ku/Kd solved
-(a regularised 2x2 step per 2 ps time point, in order) for 2,691 playback
-rows; the ngspice runs those files need are counted apart.
+cheaper: each step probe's feature time is found exactly on ngspice's own
+points (15 times less CPU than a grid as fine as its finest step), and the
+kit's include search is made once a deck. The ledger's second term,
+`CI_PYTHON_S`, is each file's wall time outside ngspice on 2 cores (a warm
+cache, 21c6085): 369 s in all, `tests/test_corners.py` 89 s (it first asks
+for the session's 10 merged files and 8 files at the kit's conditions: tables
+reduced, files written, read back and scored, merged, each variant's Ku/Kd
+solved for every playback row), `tests/test_gates_bite.py` 48 s (a scratch
+copy's tests for each widened gate), `tests/test_supplies.py` 36 s (`make
+ibis` twice and the CLI), `tests/test_spine.py` 31 s, every other file under
+25 s.
 
 **The benchmark** (`make bench`; it reports and gates nothing): `make -j3
 ibis` at `IOVDD` in a fresh cache, its wall time against its floor (the

@@ -11,49 +11,35 @@ Delay and slew: the row nearest its limit, with its load. I-V and thresholds: th
 | sg13g2_IOPadIn | 1.8 V | typ | - | - | - | - | - | - | 0.09 of limit (+60.03 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
 | sg13g2_IOPadIn | 1.8 V | min | - | - | - | - | - | - | 0.08 of limit (+0.86 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
 | sg13g2_IOPadIn | 1.8 V | max | - | - | - | - | - | - | 0.09 of limit (+92.92 %) | 0.05 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadIn | 2.5 V | typ | - | - | - | - | - | - | 0.08 of limit (+0.62 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadIn | 2.5 V | min | - | - | - | - | - | - | 0.09 of limit (+0.55 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadIn | 2.5 V | max | - | - | - | - | - | - | 0.07 of limit (+0.66 %) | 0.05 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
 | sg13g2_IOPadIn | 3.3 V | typ | - | - | - | - | - | - | 0.08 of limit (+0.44 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
 | sg13g2_IOPadIn | 3.3 V | min | - | - | - | - | - | - | 0.10 of limit (+896.21 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
 | sg13g2_IOPadIn | 3.3 V | max | - | - | - | - | - | - | 0.07 of limit (+0.46 %) | 0.05 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadInOut30mA | 1.8 V | typ | -1.46 % (pullup470_3p) | -3.23 % (pulldown220_3p) | -2.91 % (line65_1n_2p) | -3.92 % (lumped_4p) | 0.10 of limit (-0.48 %) | 0.10 of limit (+0.99 %) | 0.09 of limit (+0.45 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadInOut30mA | 1.8 V | min | -1.57 % (pullup470_3p) | +4.90 % (pulldown1k_3p) | -2.94 % (pulldown680_10p) | +5.91 % (pulldown1k_3p) | 0.10 of limit (-0.57 %) | 0.10 of limit (-1.82 %) | 0.10 of limit (+0.49 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadInOut30mA | 1.8 V | max | -0.90 % (lumped_47p) | -3.00 % (pulldown220_3p) | +4.26 % (line50_2n_47p) | -3.20 % (lumped_4p) | 0.10 of limit (-0.49 %) | 0.09 of limit (-0.44 %) | 0.10 of limit (-0.49 %) | 0.05 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadInOut30mA | 2.5 V | typ | -1.15 % (pullup470_3p) | -2.78 % (pulldown220_3p) | -2.53 % (pulldown680_10p) | -1.89 % (split220_4p) | 0.16 of limit (+0.78 %) | 0.26 of limit (+1.28 %) | 0.11 of limit (+0.53 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadInOut30mA | 2.5 V | min | -1.67 % (pullup470_3p) | -2.78 % (pulldown220_3p) | -2.63 % (line65_1n_2p) | -3.69 % (line65_1n_2p) | 0.12 of limit (+0.59 %) | 0.30 of limit (+1.49 %) | 0.10 of limit (+0.48 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadInOut30mA | 2.5 V | max | -0.72 % (pullup470_3p) | +2.75 % (pulldown680_10p) | -2.37 % (pulldown680_10p) | +2.50 % (r50gnd_2p) | 0.09 of limit (-0.45 %) | 0.18 of limit (+0.88 %) | 0.10 of limit (-0.49 %) | 0.05 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadInOut30mA | 3.3 V | typ | -0.95 % (pullup470_3p) | +2.00 % (pulldown680_10p) | -2.40 % (lumped_15p) | -2.12 % (lumped_15p) | 0.25 of limit (+1.27 %) | 0.19 of limit (+0.95 %) | 0.11 of limit (+0.53 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadInOut30mA | 3.3 V | min | -1.29 % (pullup470_3p) | -2.33 % (pulldown220_3p) | -2.46 % (pulldown680_10p) | -2.64 % (split220_4p) | 0.22 of limit (+1.10 %) | 0.60 of limit (-3.01 %) | 0.09 of limit (+7.48 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadInOut30mA | 3.3 V | max | +0.83 % (lumped_1p) | +2.45 % (pulldown680_10p) | -2.16 % (lumped_15p) | +3.14 % (r50gnd_2p) | 0.18 of limit (+0.88 %) | 0.20 of limit (+1.00 %) | 0.10 of limit (+0.51 %) | 0.05 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
-| sg13g2_IOPadOut16mA | 1.8 V | typ | -0.71 % (pullup470_3p) | +1.91 % (pulldown220_3p) | -3.22 % (pulldown220_3p) | -3.02 % (lumped_4p) | 0.10 of limit (-0.49 %) | 0.10 of limit (-0.62 %) | 0.10 of limit (+0.66 %) | - | - |
-| sg13g2_IOPadOut16mA | 1.8 V | min | -0.75 % (pulldown680_10p) | -2.15 % (line65_1n_2p) | -3.75 % (lumped_4p) | -3.66 % (lumped_4p) | 0.09 of limit (+0.67 %) | 0.08 of limit (-0.41 %) | 0.10 of limit (+82.15 %) | - | - |
-| sg13g2_IOPadOut16mA | 1.8 V | max | -0.76 % (pullup470_3p) | +1.81 % (pulldown220_3p) | +3.76 % (lumped_1p) | -2.19 % (lumped_4p) | 0.09 of limit (-0.46 %) | 0.12 of limit (-0.58 %) | 0.10 of limit (+0.50 %) | - | - |
-| sg13g2_IOPadOut16mA | 2.5 V | typ | -0.94 % (pullup470_3p) | +1.28 % (pulldown220_3p) | -2.18 % (pulldown220_3p) | +1.68 % (r50gnd_2p) | 0.16 of limit (+0.82 %) | 0.24 of limit (-1.19 %) | 0.10 of limit (+0.66 %) | - | - |
-| sg13g2_IOPadOut16mA | 2.5 V | min | -0.74 % (pullup470_3p) | +1.32 % (pulldown220_3p) | -1.65 % (line65_1n_2p) | -2.74 % (pullup470_3p) | 0.18 of limit (+0.91 %) | 0.42 of limit (+2.08 %) | 0.10 of limit (+6.40 %) | - | - |
-| sg13g2_IOPadOut16mA | 2.5 V | max | +1.13 % (line65_1n_2p) | +1.51 % (r50gnd_2p) | +3.00 % (lumped_1p) | +4.04 % (r50gnd_2p) | 0.09 of limit (-0.47 %) | 0.12 of limit (+0.58 %) | 0.10 of limit (+0.50 %) | - | - |
-| sg13g2_IOPadOut16mA | 3.3 V | typ | +1.15 % (line65_1n_2p) | +0.85 % (r50gnd_2p) | -2.13 % (lumped_4p) | +2.84 % (r50gnd_2p) | 0.11 of limit (+0.56 %) | 0.22 of limit (+1.09 %) | 0.10 of limit (+0.66 %) | - | - |
-| sg13g2_IOPadOut16mA | 3.3 V | min | +0.90 % (line50_5p) | -0.78 % (pulldown680_10p) | -2.85 % (lumped_4p) | -2.12 % (lumped_4p) | 0.17 of limit (+0.83 %) | 0.56 of limit (-2.82 %) | 0.10 of limit (+6.40 %) | - | - |
-| sg13g2_IOPadOut16mA | 3.3 V | max | +1.16 % (line50_5p) | +1.61 % (pulldown220_3p) | +4.58 % (line65_1n_2p) | +5.71 % (r50gnd_2p) | 0.13 of limit (+0.63 %) | 0.20 of limit (+1.00 %) | 0.10 of limit (+0.50 %) | - | - |
-| sg13g2_IOPadOut30mA | 1.8 V | typ | -1.49 % (pullup470_3p) | -3.37 % (pulldown220_3p) | -2.90 % (line65_1n_2p) | -5.30 % (pulldown1k_3p) | 0.10 of limit (-0.48 %) | 0.10 of limit (+0.99 %) | 0.09 of limit (+0.45 %) | - | - |
-| sg13g2_IOPadOut30mA | 1.8 V | min | -1.60 % (pullup470_3p) | +5.13 % (pulldown1k_3p) | -2.94 % (pulldown680_10p) | +6.28 % (pulldown1k_3p) | 0.10 of limit (-0.57 %) | 0.10 of limit (-1.82 %) | 0.10 of limit (+0.49 %) | - | - |
-| sg13g2_IOPadOut30mA | 1.8 V | max | -0.90 % (lumped_47p) | -3.17 % (pulldown220_3p) | +4.49 % (line50_2n_47p) | -3.21 % (lumped_4p) | 0.10 of limit (-0.49 %) | 0.09 of limit (-0.44 %) | 0.10 of limit (-0.49 %) | - | - |
-| sg13g2_IOPadOut30mA | 2.5 V | typ | -1.17 % (pullup470_3p) | -2.99 % (pulldown220_3p) | -2.52 % (pulldown680_10p) | -2.33 % (pulldown220_3p) | 0.16 of limit (+0.78 %) | 0.26 of limit (+1.28 %) | 0.11 of limit (+0.53 %) | - | - |
-| sg13g2_IOPadOut30mA | 2.5 V | min | -1.69 % (pullup470_3p) | -2.92 % (pulldown220_3p) | -2.61 % (line65_1n_2p) | -5.49 % (pulldown1k_3p) | 0.12 of limit (+0.59 %) | 0.30 of limit (+1.49 %) | 0.10 of limit (+0.48 %) | - | - |
-| sg13g2_IOPadOut30mA | 2.5 V | max | -0.71 % (pullup470_3p) | +2.81 % (pulldown680_10p) | -2.37 % (pulldown680_10p) | -2.38 % (pulldown220_3p) | 0.09 of limit (-0.45 %) | 0.18 of limit (+0.88 %) | 0.10 of limit (-0.49 %) | - | - |
-| sg13g2_IOPadOut30mA | 3.3 V | typ | -0.96 % (pullup470_3p) | -2.09 % (pulldown220_3p) | -2.41 % (lumped_15p) | -2.65 % (pulldown220_3p) | 0.25 of limit (+1.27 %) | 0.19 of limit (+0.95 %) | 0.11 of limit (+0.53 %) | - | - |
-| sg13g2_IOPadOut30mA | 3.3 V | min | -1.31 % (pullup470_3p) | -2.46 % (pulldown220_3p) | -2.47 % (pulldown680_10p) | -3.01 % (split220_4p) | 0.22 of limit (+1.10 %) | 0.60 of limit (-3.01 %) | 0.09 of limit (+7.48 %) | - | - |
-| sg13g2_IOPadOut30mA | 3.3 V | max | +0.83 % (lumped_1p) | +2.48 % (pulldown680_10p) | +2.17 % (lumped_1p) | +2.76 % (r50gnd_2p) | 0.18 of limit (+0.88 %) | 0.20 of limit (+1.00 %) | 0.10 of limit (+0.51 %) | - | - |
-| sg13g2_IOPadOut4mA | 1.8 V | typ | +0.28 % (pullup470_3p) | +1.11 % (pulldown220_3p) | -4.49 % (line65_1n_2p) | +1.52 % (r50gnd_2p) | 0.10 of limit (-3.50 %) | 0.13 of limit (-0.66 %) | 0.09 of limit (+1.68 %) | - | - |
-| sg13g2_IOPadOut4mA | 1.8 V | min | +0.65 % (pullup470_3p) | +1.06 % (series47_line50_1n_22p) | -2.94 % (lumped_1p) | -2.34 % (lumped_1p) | 0.09 of limit (-0.43 %) | 0.08 of limit (-0.42 %) | 0.09 of limit (+29.87 %) | - | - |
-| sg13g2_IOPadOut4mA | 1.8 V | max | +5.57 % (line50_5p) | +1.34 % (pulldown220_3p) | -2.53 % (line65_1n_2p) | +2.76 % (r50gnd_2p) | 0.10 of limit (-2.95 %) | 0.11 of limit (-0.55 %) | 0.10 of limit (+0.59 %) | - | - |
-| sg13g2_IOPadOut4mA | 2.5 V | typ | +0.63 % (lumped_1p) | +1.17 % (pulldown220_3p) | -1.37 % (pullup470_3p) | +1.97 % (r50gnd_2p) | 0.17 of limit (+0.87 %) | 0.27 of limit (-1.36 %) | 0.10 of limit (+5.77 %) | - | - |
-| sg13g2_IOPadOut4mA | 2.5 V | min | +0.63 % (pullup470_3p) | +0.86 % (pulldown220_3p) | -2.89 % (lumped_1p) | -2.20 % (lumped_1p) | 0.18 of limit (+0.89 %) | 0.22 of limit (+1.08 %) | 0.10 of limit (+2.36 %) | - | - |
-| sg13g2_IOPadOut4mA | 2.5 V | max | -6.43 % (line65_1n_2p) | +2.33 % (line50_2n_47p) | +1.98 % (r50gnd_2p) | +3.60 % (r50gnd_2p) | 0.11 of limit (+0.56 %) | 0.26 of limit (-1.29 %) | 0.09 of limit (+2.52 %) | - | - |
+| sg13g2_IOPadInOut30mA | 1.8 V | typ | -0.47 % (series47_line50_1n_22p) | -3.23 % (pulldown220_3p) | -1.32 % (pulldown220_3p) | -3.92 % (lumped_4p) | 0.10 of limit (-0.48 %) | 0.10 of limit (+0.99 %) | 0.09 of limit (+0.45 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
+| sg13g2_IOPadInOut30mA | 1.8 V | min | -1.57 % (pullup470_3p) | +4.90 % (pulldown1k_3p) | -2.81 % (line50_5p) | +5.91 % (pulldown1k_3p) | 0.10 of limit (-0.57 %) | 0.10 of limit (-1.82 %) | 0.10 of limit (+0.49 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
+| sg13g2_IOPadInOut30mA | 1.8 V | max | +0.36 % (thevenin_100) | +2.54 % (pulldown680_10p) | +4.26 % (line50_2n_47p) | -3.06 % (lumped_10p) | 0.10 of limit (-0.49 %) | 0.09 of limit (-0.44 %) | 0.10 of limit (-0.49 %) | 0.05 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
+| sg13g2_IOPadInOut30mA | 3.3 V | typ | -0.95 % (pullup470_3p) | -1.87 % (pulldown220_3p) | -1.78 % (lumped_4p) | +1.93 % (r50gnd_2p) | 0.25 of limit (+1.27 %) | 0.19 of limit (+0.95 %) | 0.11 of limit (+0.53 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
+| sg13g2_IOPadInOut30mA | 3.3 V | min | -0.46 % (split220_4p) | +1.06 % (pulldown680_10p) | -2.46 % (pulldown680_10p) | -2.64 % (split220_4p) | 0.22 of limit (+1.10 %) | 0.60 of limit (-3.01 %) | 0.09 of limit (+7.48 %) | 0.06 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
+| sg13g2_IOPadInOut30mA | 3.3 V | max | +0.83 % (lumped_1p) | +0.83 % (r50gnd_2p) | +1.98 % (lumped_1p) | +3.14 % (r50gnd_2p) | 0.18 of limit (+0.88 %) | 0.20 of limit (+1.00 %) | 0.10 of limit (+0.51 %) | 0.05 of limit (+0.02 %) | 0.05 of limit (-0.02 %) |
+| sg13g2_IOPadOut16mA | 1.8 V | typ | -0.71 % (pullup470_3p) | +1.91 % (pulldown220_3p) | -3.22 % (pulldown220_3p) | -2.65 % (pullup470_3p) | 0.10 of limit (-0.49 %) | 0.10 of limit (-0.62 %) | 0.10 of limit (+0.66 %) | - | - |
+| sg13g2_IOPadOut16mA | 1.8 V | min | -0.28 % (lumped_4p) | -1.97 % (lumped_4p) | -3.75 % (lumped_4p) | -3.66 % (lumped_4p) | 0.09 of limit (+0.67 %) | 0.08 of limit (-0.41 %) | 0.10 of limit (+82.15 %) | - | - |
+| sg13g2_IOPadOut16mA | 1.8 V | max | +0.26 % (lumped_1p) | +1.44 % (r50gnd_2p) | +3.76 % (lumped_1p) | +2.00 % (r50gnd_2p) | 0.09 of limit (-0.46 %) | 0.12 of limit (-0.58 %) | 0.10 of limit (+0.50 %) | - | - |
+| sg13g2_IOPadOut16mA | 3.3 V | typ | -0.93 % (pullup470_3p) | +0.84 % (pulldown220_3p) | -1.98 % (pulldown220_3p) | -1.80 % (pulldown220_3p) | 0.11 of limit (+0.56 %) | 0.22 of limit (+1.09 %) | 0.10 of limit (+0.66 %) | - | - |
+| sg13g2_IOPadOut16mA | 3.3 V | min | +0.90 % (line50_5p) | -0.47 % (line50_5p) | -2.02 % (line50_5p) | -0.90 % (line50_5p) | 0.17 of limit (+0.83 %) | 0.56 of limit (-2.82 %) | 0.10 of limit (+6.40 %) | - | - |
+| sg13g2_IOPadOut16mA | 3.3 V | max | +1.02 % (lumped_4p) | +1.21 % (r50gnd_2p) | +4.58 % (line65_1n_2p) | +5.71 % (r50gnd_2p) | 0.13 of limit (+0.63 %) | 0.20 of limit (+1.00 %) | 0.10 of limit (+0.50 %) | - | - |
+| sg13g2_IOPadOut30mA | 1.8 V | typ | -0.43 % (split220_4p) | -3.37 % (pulldown220_3p) | -2.90 % (line65_1n_2p) | -5.30 % (pulldown1k_3p) | 0.10 of limit (-0.48 %) | 0.10 of limit (+0.99 %) | 0.09 of limit (+0.45 %) | - | - |
+| sg13g2_IOPadOut30mA | 1.8 V | min | -1.60 % (pullup470_3p) | +5.13 % (pulldown1k_3p) | -2.91 % (line50_series22_5p) | +6.28 % (pulldown1k_3p) | 0.10 of limit (-0.57 %) | 0.10 of limit (-1.82 %) | 0.10 of limit (+0.49 %) | - | - |
+| sg13g2_IOPadOut30mA | 1.8 V | max | -0.87 % (pullup470_3p) | -0.55 % (lumped_15p) | +4.49 % (line50_2n_47p) | -2.74 % (lumped_15p) | 0.10 of limit (-0.49 %) | 0.09 of limit (-0.44 %) | 0.10 of limit (-0.49 %) | - | - |
+| sg13g2_IOPadOut30mA | 3.3 V | typ | -0.96 % (pullup470_3p) | -2.09 % (pulldown220_3p) | -2.25 % (pulldown680_10p) | -2.65 % (pulldown220_3p) | 0.25 of limit (+1.27 %) | 0.19 of limit (+0.95 %) | 0.11 of limit (+0.53 %) | - | - |
+| sg13g2_IOPadOut30mA | 3.3 V | min | -0.26 % (lumped_15p) | -0.13 % (lumped_15p) | -2.38 % (lumped_15p) | -2.29 % (lumped_15p) | 0.22 of limit (+1.10 %) | 0.60 of limit (-3.01 %) | 0.09 of limit (+7.48 %) | - | - |
+| sg13g2_IOPadOut30mA | 3.3 V | max | -0.30 % (line50_series22_5p) | +0.12 % (line50_series22_5p) | -0.89 % (line50_series22_5p) | +0.09 % (line50_series22_5p) | 0.18 of limit (+0.88 %) | 0.20 of limit (+1.00 %) | 0.10 of limit (+0.51 %) | - | - |
+| sg13g2_IOPadOut4mA | 1.8 V | typ | +0.28 % (pullup470_3p) | +0.55 % (r50gnd_2p) | -4.49 % (line65_1n_2p) | +1.52 % (r50gnd_2p) | 0.10 of limit (-3.50 %) | 0.13 of limit (-0.66 %) | 0.09 of limit (+1.68 %) | - | - |
+| sg13g2_IOPadOut4mA | 1.8 V | min | -0.12 % (split220_4p) | +0.86 % (pulldown220_3p) | -1.04 % (pulldown220_3p) | -0.18 % (line65_1n_2p) | 0.09 of limit (-0.43 %) | 0.08 of limit (-0.42 %) | 0.09 of limit (+29.87 %) | - | - |
+| sg13g2_IOPadOut4mA | 1.8 V | max | +5.57 % (line50_5p) | -0.36 % (line65_1n_2p) | -2.53 % (line65_1n_2p) | +0.21 % (line50_5p) | 0.10 of limit (-2.95 %) | 0.11 of limit (-0.55 %) | 0.10 of limit (+0.59 %) | - | - |
+| sg13g2_IOPadOut4mA | 2.5 V | max | -6.43 % (line65_1n_2p) | -0.09 % (line65_1n_2p) | +0.56 % (line65_1n_2p) | -0.01 % (line65_1n_2p) | - | - | - | - | - |
 | sg13g2_IOPadOut4mA | 2.8 V | max | +1.47 % (line65_1n_2p) | +0.42 % (line50_5p) | +6.45 % (line50_series22_5p) | -16.70 % (line65_1n_2p) | - | - | - | - | - |
-| sg13g2_IOPadOut4mA | 3.3 V | typ | +0.33 % (lumped_1p) | +1.32 % (lumped_47p) | -2.52 % (lumped_1p) | +2.38 % (r50gnd_2p) | 0.24 of limit (+1.22 %) | 0.28 of limit (+1.42 %) | 0.09 of limit (+3.17 %) | - | - |
-| sg13g2_IOPadOut4mA | 3.3 V | min | +3.00 % (series47_line50_1n_22p) | +0.75 % (pulldown220_3p) | -3.33 % (lumped_1p) | -4.41 % (line65_1n_2p) | 0.31 of limit (+1.57 %) | 0.61 of limit (-3.06 %) | 0.10 of limit (+0.49 %) | - | - |
-| sg13g2_IOPadOut4mA | 3.3 V | max | +0.77 % (lumped_1p) | +1.07 % (pulldown220_3p) | +1.90 % (r50gnd_2p) | +4.27 % (line65_1n_2p) | 0.18 of limit (+0.89 %) | 0.20 of limit (+0.98 %) | 0.09 of limit (+409.23 %) | - | - |
+| sg13g2_IOPadOut4mA | 3.3 V | typ | +0.08 % (pulldown680_10p) | +1.06 % (pulldown220_3p) | -1.48 % (pullup470_3p) | +1.40 % (line50_2n_47p) | 0.24 of limit (+1.22 %) | 0.28 of limit (+1.42 %) | 0.09 of limit (+3.17 %) | - | - |
+| sg13g2_IOPadOut4mA | 3.3 V | min | -0.28 % (lumped_4p) | +0.68 % (lumped_4p) | -0.77 % (lumped_4p) | -4.41 % (line65_1n_2p) | 0.31 of limit (+1.57 %) | 0.61 of limit (-3.06 %) | 0.10 of limit (+0.49 %) | - | - |
+| sg13g2_IOPadOut4mA | 3.3 V | max | -0.18 % (r50gnd_2p) | +0.95 % (r50gnd_2p) | +1.90 % (r50gnd_2p) | +4.27 % (line65_1n_2p) | 0.18 of limit (+0.89 %) | 0.20 of limit (+0.98 %) | 0.09 of limit (+409.23 %) | - | - |
 
 ## Drive strength at 3.3 V, 1.2 V, 25 C typ
 
@@ -71,59 +57,46 @@ As the kit's DriveStrengthSim study defines it: source current out of the pad he
 Every waveform and every c2p pattern starts from a window estimated from the pad's own tables and its fixture or load, and is doubled until it settles, at most 3 times. Waveforms (from `make ibis`):
 
 - iovdd 1.8 V: none extended
-- iovdd 2.2 V: none extended
+- iovdd 2.5 V: none extended
 
 c2p patterns of the playback (load: half period, doublings); every other load settled in its first window:
 
-- sg13g2_IOPadInOut30mA 1.8 V typ: series100_33p 60.68 ns (1), series47_line50_1n_22p 77.14 ns (1)
-- sg13g2_IOPadInOut30mA 1.8 V min: series100_33p 94.55 ns (1)
-- sg13g2_IOPadInOut30mA 1.8 V max: line65_1n_2p 36.48 ns (1), series100_33p 41.24 ns (1), series47_line50_1n_22p 52.42 ns (1)
-- sg13g2_IOPadInOut30mA 2.5 V typ: series100_33p 42.18 ns (1), series47_line50_1n_22p 53.62 ns (1)
-- sg13g2_IOPadInOut30mA 2.5 V min: series100_33p 65.56 ns (1), series47_line50_1n_22p 83.35 ns (1)
-- sg13g2_IOPadInOut30mA 2.5 V max: line50_2n_47p 76.49 ns (1), series100_33p 58.26 ns (2), series47_line50_1n_22p 37.03 ns (1), line65_1n_2p 28.55 ns (1)
-- sg13g2_IOPadInOut30mA 3.3 V typ: line65_1n_2p 31.26 ns (1), series100_33p 66.79 ns (2), series47_line50_1n_22p 42.46 ns (1)
-- sg13g2_IOPadInOut30mA 3.3 V min: series100_33p 52.94 ns (1), series47_line50_1n_22p 67.31 ns (1)
-- sg13g2_IOPadInOut30mA 3.3 V max: line50_2n_47p 60.82 ns (1), line65_1n_2p 26.94 ns (1), series100_33p 53.87 ns (2), series47_line50_1n_22p 29.44 ns (1)
-- sg13g2_IOPadOut16mA 1.8 V typ: pulldown680_10p 34.75 ns (1), series100_33p 113.3 ns (1)
-- sg13g2_IOPadOut16mA 1.8 V min: pulldown680_10p 54.23 ns (1)
-- sg13g2_IOPadOut16mA 1.8 V max: series100_33p 76.96 ns (1)
-- sg13g2_IOPadOut16mA 2.5 V typ: series100_33p 78.91 ns (1)
-- sg13g2_IOPadOut16mA 2.5 V min: series100_33p 123 ns (1)
-- sg13g2_IOPadOut16mA 2.5 V max: series100_33p 54.35 ns (1), series47_line50_1n_22p 69.12 ns (1)
-- sg13g2_IOPadOut16mA 3.3 V typ: series100_33p 62.45 ns (1)
-- sg13g2_IOPadOut16mA 3.3 V min: series100_33p 99.05 ns (1)
-- sg13g2_IOPadOut16mA 3.3 V max: line65_1n_2p 22.93 ns (1), series100_33p 43.32 ns (1), series47_line50_1n_22p 55.09 ns (1)
-- sg13g2_IOPadOut30mA 1.8 V typ: series100_33p 60.66 ns (1), series47_line50_1n_22p 77.11 ns (1)
+- sg13g2_IOPadInOut30mA 1.8 V typ: series47_line50_1n_22p 77.14 ns (1)
+- sg13g2_IOPadInOut30mA 3.3 V typ: series47_line50_1n_22p 42.46 ns (1)
+- sg13g2_IOPadOut16mA 1.8 V typ: pulldown680_10p 34.75 ns (1)
+- sg13g2_IOPadOut16mA 3.3 V max: line65_1n_2p 22.93 ns (1)
 - sg13g2_IOPadOut30mA 1.8 V min: series100_33p 94.51 ns (1)
-- sg13g2_IOPadOut30mA 1.8 V max: line65_1n_2p 36.41 ns (1), series100_33p 41.22 ns (1), series47_line50_1n_22p 52.4 ns (1)
-- sg13g2_IOPadOut30mA 2.5 V typ: series100_33p 42.16 ns (1), series47_line50_1n_22p 53.6 ns (1)
-- sg13g2_IOPadOut30mA 2.5 V min: series100_33p 65.54 ns (1), series47_line50_1n_22p 83.32 ns (1)
-- sg13g2_IOPadOut30mA 2.5 V max: line50_2n_47p 76.48 ns (1), series100_33p 58.24 ns (2), series47_line50_1n_22p 37.02 ns (1), line65_1n_2p 28.39 ns (1)
-- sg13g2_IOPadOut30mA 3.3 V typ: line65_1n_2p 30.97 ns (1), series100_33p 66.76 ns (2), series47_line50_1n_22p 42.44 ns (1)
-- sg13g2_IOPadOut30mA 3.3 V min: series100_33p 52.92 ns (1), series47_line50_1n_22p 67.28 ns (1)
-- sg13g2_IOPadOut30mA 3.3 V max: line50_2n_47p 60.81 ns (1), line65_1n_2p 53.44 ns (2), series100_33p 53.44 ns (2), series47_line50_1n_22p 29.43 ns (1)
-- sg13g2_IOPadOut4mA 1.8 V max: line50_split100 29.1 ns (1)
-- sg13g2_IOPadOut4mA 2.5 V typ: line50_split100 29.58 ns (1)
-- sg13g2_IOPadOut4mA 2.5 V max: line50_split100 41 ns (2)
+- sg13g2_IOPadOut30mA 3.3 V max: series100_33p 53.44 ns (2)
 - sg13g2_IOPadOut4mA 3.3 V typ: line50_split100 23.65 ns (1)
-- sg13g2_IOPadOut4mA 3.3 V max: line50_split100 16.82 ns (1)
 
-## The fixed sample at 2.5 V
+## What each driver played
 
-Every load class the rule puts any test load in, on every pad and corner (load names by class):
+The test loads of each driver, supply and corner, by the variant the rule chose (tests/ci_sample.py):
 
-- sg13g2_IOPadInOut30mA 2.5 V max: light: lumped_1p; line: line50_2n_47p, line65_1n_2p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadInOut30mA 2.5 V min: light: lumped_1p; line: line50_2n_47p, line65_1n_2p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadInOut30mA 2.5 V typ: light: lumped_1p; line: line50_2n_47p, line65_1n_2p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadOut16mA 2.5 V max: light: lumped_1p; line: line50_2n_47p, line65_1n_2p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadOut16mA 2.5 V min: light: lumped_1p; line: line50_2n_47p, line65_1n_2p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadOut16mA 2.5 V typ: light: lumped_1p; line: line50_2n_47p, line65_1n_2p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadOut30mA 2.5 V max: light: lumped_1p; line: line50_2n_47p, line65_1n_2p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadOut30mA 2.5 V min: light: lumped_1p; line: line50_2n_47p, line65_1n_2p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadOut30mA 2.5 V typ: light: lumped_1p; line: line50_2n_47p, line65_1n_2p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadOut4mA 2.5 V max: line: line50_2n_47p, line65_1n_2p, lumped_1p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadOut4mA 2.5 V min: line: line50_2n_47p, line65_1n_2p, lumped_1p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
-- sg13g2_IOPadOut4mA 2.5 V typ: line: line50_2n_47p, line65_1n_2p, lumped_1p, lumped_47p, series100_33p, series47_line50_1n_22p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
+- sg13g2_IOPadInOut30mA 1.8 V typ: line: lumped_4p, series47_line50_1n_22p; pulldown: pulldown220_3p; term100: split220_4p; term50: line50_split100
+- sg13g2_IOPadInOut30mA 1.8 V min: light: lumped_1p; line: line50_5p, line65_1n_2p, lumped_10p; pullup: pullup470_3p; std: r50gnd_2p
+- sg13g2_IOPadInOut30mA 1.8 V max: line: line50_2n_47p, lumped_10p; pulldown_weak: pulldown680_10p; term50: thevenin_100
+- sg13g2_IOPadInOut30mA 3.3 V typ: light: lumped_1p; line: lumped_4p, series47_line50_1n_22p; pulldown: pulldown220_3p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
+- sg13g2_IOPadInOut30mA 3.3 V min: line: lumped_4p; pulldown_weak: pulldown680_10p; std: r50gnd_2p; term100: split220_4p
+- sg13g2_IOPadInOut30mA 3.3 V max: light: lumped_1p; line: lumped_4p; std: r50gnd_2p; term100: split220_4p
+- sg13g2_IOPadOut16mA 1.8 V typ: line: lumped_10p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; term100: split220_4p; term50: thevenin_100
+- sg13g2_IOPadOut16mA 1.8 V min: line: lumped_4p, series47_line50_1n_22p; term50: line50_split100
+- sg13g2_IOPadOut16mA 1.8 V max: light: lumped_1p; line: line50_5p; std: r50gnd_2p
+- sg13g2_IOPadOut16mA 3.3 V typ: light: lumped_1p; line: lumped_10p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; term100: split220_4p; term50: thevenin_100
+- sg13g2_IOPadOut16mA 3.3 V min: line: line50_5p; std: r50gnd_2p
+- sg13g2_IOPadOut16mA 3.3 V max: line: line65_1n_2p, lumped_4p; std: r50gnd_2p
+- sg13g2_IOPadOut30mA 1.8 V typ: light: lumped_1p; line: line65_1n_2p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
+- sg13g2_IOPadOut30mA 1.8 V min: line: line50_series22_5p, line65_1n_2p, lumped_10p, lumped_47p, series100_33p; pullup: pullup470_3p
+- sg13g2_IOPadOut30mA 1.8 V max: line: line50_2n_47p, lumped_15p; pullup: pullup470_3p
+- sg13g2_IOPadOut30mA 3.3 V typ: light: lumped_1p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term100: split220_4p; term50: line50_split100
+- sg13g2_IOPadOut30mA 3.3 V min: line: lumped_15p
+- sg13g2_IOPadOut30mA 3.3 V max: line: line50_series22_5p, series100_33p
+- sg13g2_IOPadOut4mA 1.8 V typ: line: line50_2n_47p, line65_1n_2p, lumped_15p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; std: r50gnd_2p; term50: line50_split100
+- sg13g2_IOPadOut4mA 1.8 V min: line: line65_1n_2p; pulldown: pulldown220_3p; term100: split220_4p
+- sg13g2_IOPadOut4mA 1.8 V max: line: line50_5p, line50_series22_5p, line65_1n_2p, lumped_47p, series100_33p
+- sg13g2_IOPadOut4mA 3.3 V typ: line: line50_2n_47p; pulldown: pulldown220_3p; pulldown_weak: pulldown680_10p; pullup: pullup470_3p; term50: line50_split100
+- sg13g2_IOPadOut4mA 3.3 V min: line: line65_1n_2p, lumped_47p, lumped_4p; std: r50gnd_2p; term100: split220_4p
+- sg13g2_IOPadOut4mA 3.3 V max: line: line65_1n_2p, lumped_4p; std: r50gnd_2p; term100: split220_4p
 
 ## Time steps by count
 
@@ -131,18 +104,14 @@ Each load deck's largest step: its fastest feature over 64 points, within 1-200 
 
 | pad | iovdd | loads x corners | smallest step | median | largest |
 |---|---|---|---|---|---|
-| sg13g2_IOPadInOut30mA | 1.8 V | 54 | 8.9 ps | 36.5 ps | 200 ps |
-| sg13g2_IOPadInOut30mA | 2.5 V | 36 | 6.5 ps | 25 ps | 170 ps |
-| sg13g2_IOPadInOut30mA | 3.3 V | 54 | 5.2 ps | 19.5 ps | 130 ps |
-| sg13g2_IOPadOut16mA | 1.8 V | 54 | 8 ps | 38 ps | 200 ps |
-| sg13g2_IOPadOut16mA | 2.5 V | 36 | 5.6 ps | 21.5 ps | 200 ps |
-| sg13g2_IOPadOut16mA | 3.3 V | 54 | 4.8 ps | 20 ps | 200 ps |
-| sg13g2_IOPadOut30mA | 1.8 V | 54 | 8.8 ps | 36.5 ps | 200 ps |
-| sg13g2_IOPadOut30mA | 2.5 V | 36 | 6.5 ps | 25 ps | 170 ps |
-| sg13g2_IOPadOut30mA | 3.3 V | 54 | 5.1 ps | 18.5 ps | 130 ps |
-| sg13g2_IOPadOut4mA | 1.8 V | 54 | 3.9 ps | 105 ps | 200 ps |
-| sg13g2_IOPadOut4mA | 2.5 V | 36 | 3.6 ps | 28 ps | 200 ps |
-| sg13g2_IOPadOut4mA | 3.3 V | 54 | 3.3 ps | 48 ps | 200 ps |
+| sg13g2_IOPadInOut30mA | 1.8 V | 15 | 14 ps | 27 ps | 99 ps |
+| sg13g2_IOPadInOut30mA | 3.3 V | 16 | 5.2 ps | 12 ps | 45 ps |
+| sg13g2_IOPadOut16mA | 1.8 V | 12 | 8 ps | 21.5 ps | 200 ps |
+| sg13g2_IOPadOut16mA | 3.3 V | 12 | 4.8 ps | 12 ps | 55 ps |
+| sg13g2_IOPadOut30mA | 1.8 V | 16 | 13 ps | 37.5 ps | 200 ps |
+| sg13g2_IOPadOut30mA | 3.3 V | 10 | 7 ps | 13.5 ps | 61 ps |
+| sg13g2_IOPadOut4mA | 1.8 V | 15 | 5 ps | 110 ps | 200 ps |
+| sg13g2_IOPadOut4mA | 3.3 V | 14 | 3.5 ps | 17.5 ps | 200 ps |
 
 The step study's sample (tests/test_steps.py): the worst move of any figure against the same decks 4x finer, in units of max(0.2 ps, 0.1 %):
 
@@ -331,29 +300,20 @@ Worst difference over the sweep, as a fraction of the limit max(1 %, 1 uA) (1.0 
 | pad | iovdd | pad current | iovss current |
 |---|---|---|---|
 | sg13g2_IOPadOut16mA | 1.8 V | 0.010 | 0.000 |
-| sg13g2_IOPadOut16mA | 2.5 V | 0.010 | 0.000 |
 | sg13g2_IOPadOut16mA | 3.3 V | 0.010 | 0.000 |
 | sg13g2_IOPadOut30mA | 1.8 V | 0.010 | 0.000 |
-| sg13g2_IOPadOut30mA | 2.5 V | 0.010 | 0.000 |
 | sg13g2_IOPadOut30mA | 3.3 V | 0.010 | 0.000 |
 | sg13g2_IOPadOut4mA | 1.8 V | 0.010 | 0.000 |
-| sg13g2_IOPadOut4mA | 2.5 V | 0.010 | 0.000 |
 | sg13g2_IOPadOut4mA | 3.3 V | 0.010 | 0.000 |
 
 ## Each variant into its own fixtures (limit 0.5 %)
 
 - sg13g2_IOPadInOut30mA, iovdd 1.8 V: worst -0.11 % (fixture_50R_1.8V pad slew fall 20-80, line)
-- sg13g2_IOPadInOut30mA, iovdd 2.5 V: worst -0.14 % (fixture_50R_2.5V pad slew fall 20-80, pulldown)
-- sg13g2_IOPadInOut30mA, iovdd 3.3 V: worst -0.20 % (fixture_50R_3.3V pad slew fall 20-80, line)
 - sg13g2_IOPadOut16mA, iovdd 1.8 V: worst +0.26 % (fixture_50R_1.8V pad slew rise 20-80, light)
-- sg13g2_IOPadOut16mA, iovdd 2.5 V: worst +0.13 % (fixture_50R_2.5V pad slew rise 20-80, light)
-- sg13g2_IOPadOut16mA, iovdd 3.3 V: worst +0.16 % (fixture_50R_3.3V pad slew rise 20-80, light)
 - sg13g2_IOPadOut30mA, iovdd 1.8 V: worst +0.17 % (fixture_50R_1.8V pad slew rise 20-80, std)
-- sg13g2_IOPadOut30mA, iovdd 2.5 V: worst -0.11 % (fixture_50R_2.5V pad delay fall, line)
-- sg13g2_IOPadOut30mA, iovdd 3.3 V: worst -0.11 % (fixture_50R_3.3V pad slew fall 20-80, pulldown)
 - sg13g2_IOPadOut4mA, iovdd 1.8 V: worst +1.13 % (fixture_100R_1.8V pad slew rise 20-80, pullup)
 - sg13g2_IOPadOut4mA, iovdd 2.5 V: worst +0.62 % (fixture_100R_2.5V pad slew rise 20-80, pullup)
-- sg13g2_IOPadOut4mA, iovdd 3.3 V: worst +0.35 % (fixture_100R_3.3V pad slew rise 20-80, pullup)
+- sg13g2_IOPadOut4mA, iovdd 2.8 V: worst +0.52 % (fixture_100R_2.8V pad slew rise 20-80, pullup)
 
 ## Switching coefficients: extremes per pad and supply
 
@@ -362,16 +322,12 @@ Solved on a 2 ps grid, regularised towards the previous state where the fixtures
 | pad | iovdd | lowest Ku/Kd | where | highest Ku/Kd | where |
 |---|---|---|---|---|---|
 | sg13g2_IOPadInOut30mA | 1.8 V | -0.181 | max term50 rising | 1.181 | min light falling |
-| sg13g2_IOPadInOut30mA | 2.5 V | -0.185 | max term50 rising | 1.068 | min light falling |
 | sg13g2_IOPadInOut30mA | 3.3 V | -0.169 | max term50 rising | 1.048 | min pullup falling |
 | sg13g2_IOPadOut16mA | 1.8 V | -0.108 | max term50 falling | 1.233 | min light falling |
-| sg13g2_IOPadOut16mA | 2.5 V | -0.223 | min pulldown_weak rising | 1.154 | min light falling |
 | sg13g2_IOPadOut16mA | 3.3 V | -0.141 | min pulldown_weak rising | 1.138 | min light falling |
 | sg13g2_IOPadOut30mA | 1.8 V | -0.180 | max term50 rising | 1.190 | min light falling |
-| sg13g2_IOPadOut30mA | 2.5 V | -0.185 | max term50 rising | 1.065 | min light falling |
 | sg13g2_IOPadOut30mA | 3.3 V | -0.167 | max term50 rising | 1.083 | min light falling |
 | sg13g2_IOPadOut4mA | 1.8 V | -0.159 | max pulldown_weak falling | 1.068 | max pulldown_weak falling |
-| sg13g2_IOPadOut4mA | 2.5 V | -0.242 | max pulldown_weak falling | 1.041 | max line falling |
 | sg13g2_IOPadOut4mA | 3.3 V | -0.143 | max pullup falling | 1.054 | max line falling |
 
 ## Planted fault: capacitive loads forced onto term50
@@ -426,16 +382,12 @@ Each fault played at 3.3 V typ against the transistor pad; the rows out of toler
 
 ## IBIS Quality 3.0
 
-Every one of the session's 60 files (single-corner and merged, every pad and supply) states IQ Score IQ0 (IBISCHK was not run) and that tampad's own checks of levels 1-2 all pass (3.1.2, and 5.2.5 with a receiver, by exception; 5.3.14 told, not gated); warnings in 60:
+Every one of the session's 40 files (single-corner and merged, every pad and supply) states IQ Score IQ0 (IBISCHK was not run) and that tampad's own checks of levels 1-2 all pass (3.1.2, and 5.2.5 with a receiver, by exception; 5.3.14 told, not gated); warnings in 40:
 
 - sg13g2_IOPadIn 1.8: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 7 points from -9.90000E-01 to -6.60000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] min: 8 points from -9.80000E-01 to -5.10000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] max: 6 points from -1.01000E+00 to -7.60000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 8 points from -1.00000E+00 to -6.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] min: 9 points from -9.80000E-01 to -5.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] max: 6 points from -1.02000E+00 to -7.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadIn 1.8 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 3 points from -1.01000E+00 to -7.60000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 3 points from -1.02000E+00 to -7.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadIn 1.8 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 4 points from -9.80000E-01 to -5.10000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 4 points from -9.80000E-01 to -5.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadIn 1.8 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 3 points from -9.90000E-01 to -6.60000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 4 points from -1.00000E+00 to -6.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
-- sg13g2_IOPadIn 2.5: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 6 points from -1.13000E+00 to -6.80000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] min: 9 points from -1.16000E+00 to -5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] max: 5 points from -1.13000E+00 to -7.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 7 points from -1.14000E+00 to -6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] min: 9 points from -1.17000E+00 to -5.60000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] max: 5 points from -1.13000E+00 to -7.80000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
-- sg13g2_IOPadIn 2.5 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 4 points from -1.13000E+00 to -7.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 4 points from -1.13000E+00 to -7.80000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
-- sg13g2_IOPadIn 2.5 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 4 points from -1.16000E+00 to -5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 4 points from -1.17000E+00 to -5.60000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
-- sg13g2_IOPadIn 2.5 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 4 points from -1.13000E+00 to -6.80000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 4 points from -1.14000E+00 to -6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadIn 3.3: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] max: 7 points from -1.24000E+00 to -7.80000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] max: 7 points from -1.25000E+00 to -7.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadIn 3.3 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 4 points from -1.24000E+00 to -7.80000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 4 points from -1.25000E+00 to -7.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadIn 3.3 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadIn (Input): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [GND Clamp] typ: 4 points from -1.35000E+00 to -5.60000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadIn: [POWER Clamp] typ: 5 points from -1.36000E+00 to -4.60000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
@@ -444,10 +396,6 @@ Every one of the session's 60 files (single-corner and merged, every pad and sup
 - sg13g2_IOPadInOut30mA 1.8 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low
 - sg13g2_IOPadInOut30mA 1.8 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low
 - sg13g2_IOPadInOut30mA 1.8 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low
-- sg13g2_IOPadInOut30mA 2.5: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low
-- sg13g2_IOPadInOut30mA 2.5 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low
-- sg13g2_IOPadInOut30mA 2.5 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low
-- sg13g2_IOPadInOut30mA 2.5 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low
 - sg13g2_IOPadInOut30mA 3.3: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_std: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_std: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_std: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_std: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_std: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_light: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_light: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_light: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_light: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_light: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_line: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_line: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_line: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_line: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_line: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term50: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term50: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term50: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term50: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term50: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term100: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term100: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term100: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term100: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term100: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pullup: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pullup: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pullup: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pullup: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pullup: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown_weak: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown_weak: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown_weak: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown_weak: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown_weak: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadInOut30mA 3.3 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_std: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_std: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_light: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_light: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_line: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_line: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term50: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term50: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term100: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term100: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pullup: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pullup: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown_weak: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown_weak: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadInOut30mA 3.3 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_std (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_std: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_std: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_light (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_light: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_light: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_line (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_line: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_line: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term50 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term50: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term50: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_term100 (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term100: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_term100: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pullup (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pullup: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pullup: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.2.5 passed by exception: [Model] sg13g2_IOPadInOut30mA_pulldown_weak (I/O): [Model Spec] gives no S_overshoot_high and no S_overshoot_low; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown_weak: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadInOut30mA_pulldown_weak: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends
@@ -456,10 +404,6 @@ Every one of the session's 60 files (single-corner and merged, every pad and sup
 - sg13g2_IOPadOut16mA 1.8 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
 - sg13g2_IOPadOut16mA 1.8 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
 - sg13g2_IOPadOut16mA 1.8 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut16mA 2.5: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut16mA 2.5 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut16mA 2.5 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_std: [Pulldown] typ: 9 points from 1.20000E-01 to 8.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_light: [Pulldown] typ: 9 points from 1.20000E-01 to 8.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_line: [Pulldown] typ: 9 points from 1.20000E-01 to 8.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term50: [Pulldown] typ: 9 points from 1.20000E-01 to 8.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term100: [Pulldown] typ: 9 points from 1.20000E-01 to 8.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pullup: [Pulldown] typ: 9 points from 1.20000E-01 to 8.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown: [Pulldown] typ: 9 points from 1.20000E-01 to 8.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown_weak: [Pulldown] typ: 9 points from 1.20000E-01 to 8.30000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
-- sg13g2_IOPadOut16mA 2.5 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
 - sg13g2_IOPadOut16mA 3.3: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_std: [Pulldown] typ: 1 point from 6.17000E+00 to 6.17000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_std: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_std: [Pullup] min: 7 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_light: [Pulldown] typ: 1 point from 6.17000E+00 to 6.17000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_light: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_light: [Pullup] min: 7 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_line: [Pulldown] typ: 1 point from 6.17000E+00 to 6.17000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_line: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_line: [Pullup] min: 7 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term50: [Pulldown] typ: 1 point from 6.17000E+00 to 6.17000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term50: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term50: [Pullup] min: 7 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term100: [Pulldown] typ: 1 point from 6.17000E+00 to 6.17000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term100: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term100: [Pullup] min: 7 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pullup: [Pulldown] typ: 1 point from 6.17000E+00 to 6.17000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pullup: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pullup: [Pullup] min: 7 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown: [Pulldown] typ: 1 point from 6.17000E+00 to 6.17000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown: [Pullup] min: 7 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown_weak: [Pulldown] typ: 1 point from 6.17000E+00 to 6.17000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown_weak: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown_weak: [Pullup] min: 7 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadOut16mA 3.3 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_std: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 2 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_std: [Pullup] typ: 4 points from 5.88000E+00 to 6.93000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_light: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 2 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_light: [Pullup] typ: 4 points from 5.88000E+00 to 6.93000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_line: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 2 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_line: [Pullup] typ: 4 points from 5.88000E+00 to 6.93000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term50: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 2 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term50: [Pullup] typ: 4 points from 5.88000E+00 to 6.93000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term100: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 2 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term100: [Pullup] typ: 4 points from 5.88000E+00 to 6.93000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pullup: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 2 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pullup: [Pullup] typ: 4 points from 5.88000E+00 to 6.93000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 2 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown: [Pullup] typ: 4 points from 5.88000E+00 to 6.93000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown_weak: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 2 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown_weak: [Pullup] typ: 4 points from 5.88000E+00 to 6.93000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadOut16mA 3.3 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_std: [Pulldown] typ: 3 points from 5.09000E+00 to 6.19000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_std: [Pullup] typ: 3 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_light: [Pulldown] typ: 3 points from 5.09000E+00 to 6.19000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_light: [Pullup] typ: 3 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_line: [Pulldown] typ: 3 points from 5.09000E+00 to 6.19000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_line: [Pullup] typ: 3 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term50: [Pulldown] typ: 3 points from 5.09000E+00 to 6.19000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term50: [Pullup] typ: 3 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term100: [Pulldown] typ: 3 points from 5.09000E+00 to 6.19000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_term100: [Pullup] typ: 3 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pullup: [Pulldown] typ: 3 points from 5.09000E+00 to 6.19000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pullup: [Pullup] typ: 3 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown: [Pulldown] typ: 3 points from 5.09000E+00 to 6.19000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown: [Pullup] typ: 3 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown_weak: [Pulldown] typ: 3 points from 5.09000E+00 to 6.19000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut16mA_pulldown_weak: [Pullup] typ: 3 points from 5.92000E+00 to 6.81000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
@@ -468,10 +412,6 @@ Every one of the session's 60 files (single-corner and merged, every pad and sup
 - sg13g2_IOPadOut30mA 1.8 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
 - sg13g2_IOPadOut30mA 1.8 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
 - sg13g2_IOPadOut30mA 1.8 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut30mA 2.5: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut30mA 2.5 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut30mA 2.5 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut30mA 2.5 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
 - sg13g2_IOPadOut30mA 3.3: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_std: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_std: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_std: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_std: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_std: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_light: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_light: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_light: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_light: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_light: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_line: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_line: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_line: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_line: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_line: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term50: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term50: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term50: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term50: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term50: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term100: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term100: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term100: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term100: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term100: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pullup: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pullup: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pullup: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pullup: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pullup: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown_weak: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown_weak: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown_weak: [Pullup] typ: 7 points from 5.80000E+00 to 6.90000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown_weak: [Pullup] min: 7 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown_weak: [Pullup] max: 7 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadOut30mA 3.3 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_std: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_std: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_light: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_light: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_line: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_line: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term50: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term50: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term100: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term100: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pullup: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pullup: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown_weak: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown_weak: [Pullup] typ: 3 points from 6.07000E+00 to 6.98000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadOut30mA 3.3 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_std: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_std: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_light: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_light: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_line: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_line: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term50: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term50: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term100: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_term100: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pullup: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pullup: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown_weak: [Pulldown] typ: 3 points from 5.24000E+00 to 6.22000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut30mA_pulldown_weak: [Pullup] typ: 3 points from 5.64000E+00 to 6.72000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends
@@ -480,10 +420,6 @@ Every one of the session's 60 files (single-corner and merged, every pad and sup
 - sg13g2_IOPadOut4mA 1.8 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pulldown] typ: 9 points from 7.00000E-02 to 7.50000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pulldown] typ: 9 points from 7.00000E-02 to 7.50000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pulldown] typ: 9 points from 7.00000E-02 to 7.50000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pulldown] typ: 9 points from 7.00000E-02 to 7.50000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pulldown] typ: 9 points from 7.00000E-02 to 7.50000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pulldown] typ: 9 points from 7.00000E-02 to 7.50000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pulldown] typ: 9 points from 7.00000E-02 to 7.50000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pulldown] typ: 9 points from 7.00000E-02 to 7.50000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadOut4mA 1.8 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pulldown] typ: 7 points from -1.20000E-01 to 5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pullup] typ: 8 points from -1.30000E-01 to 6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [GND Clamp] typ: 9 points from -1.41000E+00 to -5.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pulldown] typ: 7 points from -1.20000E-01 to 5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pullup] typ: 8 points from -1.30000E-01 to 6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [GND Clamp] typ: 9 points from -1.41000E+00 to -5.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pulldown] typ: 7 points from -1.20000E-01 to 5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pullup] typ: 8 points from -1.30000E-01 to 6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [GND Clamp] typ: 9 points from -1.41000E+00 to -5.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pulldown] typ: 7 points from -1.20000E-01 to 5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pullup] typ: 8 points from -1.30000E-01 to 6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [GND Clamp] typ: 9 points from -1.41000E+00 to -5.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pulldown] typ: 7 points from -1.20000E-01 to 5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pullup] typ: 8 points from -1.30000E-01 to 6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [GND Clamp] typ: 9 points from -1.41000E+00 to -5.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pulldown] typ: 7 points from -1.20000E-01 to 5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pullup] typ: 8 points from -1.30000E-01 to 6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [GND Clamp] typ: 9 points from -1.41000E+00 to -5.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pulldown] typ: 7 points from -1.20000E-01 to 5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pullup] typ: 8 points from -1.30000E-01 to 6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [GND Clamp] typ: 9 points from -1.41000E+00 to -5.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pulldown] typ: 7 points from -1.20000E-01 to 5.40000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pullup] typ: 8 points from -1.30000E-01 to 6.90000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [GND Clamp] typ: 9 points from -1.41000E+00 to -5.70000E-01 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadOut4mA 1.8 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut4mA 2.5: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut4mA 2.5 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut4mA 2.5 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
-- sg13g2_IOPadOut4mA 2.5 typ: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max
 - sg13g2_IOPadOut4mA 3.3: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pullup] typ: 7 points from 5.85000E+00 to 6.91000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pullup] min: 7 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pullup] max: 7 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pullup] typ: 7 points from 5.85000E+00 to 6.91000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pullup] min: 7 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pullup] max: 7 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pullup] typ: 7 points from 5.85000E+00 to 6.91000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pullup] min: 7 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pullup] max: 7 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pullup] typ: 7 points from 5.85000E+00 to 6.91000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pullup] min: 7 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pullup] max: 7 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pullup] typ: 7 points from 5.85000E+00 to 6.91000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pullup] min: 7 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pullup] max: 7 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pullup] typ: 7 points from 5.85000E+00 to 6.91000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pullup] min: 7 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pullup] max: 7 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pullup] typ: 7 points from 5.85000E+00 to 6.91000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pullup] min: 7 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pullup] max: 7 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pulldown] typ: 1 point from 6.16000E+00 to 6.16000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pulldown] max: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pullup] typ: 7 points from 5.85000E+00 to 6.91000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pullup] min: 7 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pullup] max: 7 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadOut4mA 3.3 max: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pullup] typ: 3 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pullup] typ: 3 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pullup] typ: 3 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pullup] typ: 3 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pullup] typ: 3 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pullup] typ: 3 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pullup] typ: 3 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pulldown] typ: 1 point from 5.94000E+00 to 5.94000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pullup] typ: 3 points from 6.05000E+00 to 6.97000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
 - sg13g2_IOPadOut4mA 3.3 min: IQ 3.1.2 passed by exception: [Package] R_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] L_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 3.1.2 passed by exception: [Package] C_pkg: typ, min and max 0.00000E+00, 0.00000E+00, 0.00000E+00 are not min < typ < max; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pulldown] typ: 4 points from 4.92000E+00 to 6.23000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_std: [Pullup] typ: 3 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pulldown] typ: 4 points from 4.92000E+00 to 6.23000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_light: [Pullup] typ: 3 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pulldown] typ: 4 points from 4.92000E+00 to 6.23000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_line: [Pullup] typ: 3 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pulldown] typ: 4 points from 4.92000E+00 to 6.23000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term50: [Pullup] typ: 3 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pulldown] typ: 4 points from 4.92000E+00 to 6.23000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_term100: [Pullup] typ: 3 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pulldown] typ: 4 points from 4.92000E+00 to 6.23000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pullup: [Pullup] typ: 3 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pulldown] typ: 4 points from 4.92000E+00 to 6.23000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown: [Pullup] typ: 3 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pulldown] typ: 4 points from 4.92000E+00 to 6.23000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 1 more such bends; IQ 5.3.14 warning: [Model] sg13g2_IOPadOut4mA_pulldown_weak: [Pullup] typ: 3 points from 5.61000E+00 to 6.84000E+00 V, where the curve makes 10-90 % of a bend (at least 10), and 0 more such bends
@@ -509,11 +445,6 @@ Verdict: Netlists don't match. Unmatched: 89 nets, 51 devices, 77 pins (total 21
 - iovdd 1.8 V: sg13g2_iopadout16ma.ibs: no complaints
 - iovdd 1.8 V: sg13g2_iopadout30ma.ibs: no complaints
 - iovdd 1.8 V: sg13g2_iopadout4ma.ibs: no complaints
-- iovdd 2.5 V: sg13g2_iopadin.ibs: no complaints
-- iovdd 2.5 V: sg13g2_iopadinout30ma.ibs: no complaints
-- iovdd 2.5 V: sg13g2_iopadout16ma.ibs: no complaints
-- iovdd 2.5 V: sg13g2_iopadout30ma.ibs: no complaints
-- iovdd 2.5 V: sg13g2_iopadout4ma.ibs: no complaints
 - iovdd 3.3 V: sg13g2_iopadin.ibs: no complaints
 - iovdd 3.3 V: sg13g2_iopadinout30ma.ibs: no complaints
 - iovdd 3.3 V: sg13g2_iopadout16ma.ibs: no complaints
@@ -522,23 +453,45 @@ Verdict: Netlists don't match. Unmatched: 89 nets, 51 devices, 77 pins (total 21
 
 ## Cost
 
-ngspice: 7762 fresh runs in all processes; in the test process 7195 (1869 cache hits within the run), 3649 CPU s, 3663 s summed wall time; test session 1124 s wall on 8 workers. CI's budget: at most 11000 fresh runs a session (60 minutes on 2 cores, planned by count).
+ngspice: 4756 fresh runs in all processes; in the test process 4689 (1575 cache hits within the run), 2353 CPU s, 2360 s summed wall time; test session 1647 s wall on 2 workers. CI's budget: the ledger plans 29.0 of 30 minutes on 2 cores (CI ends within 60).
+
+Fresh runs per group against CI's ledger (the last test fails on a group past its count):
+
+| group | runs | count | CPU s |
+|---|---:|---:|---:|
+| waveforms | 1488 | 1520 | 892 |
+| waveform reference | 10 | 10 | 75 |
+| I-V sweeps | 138 | 145 | 94 |
+| C_comp | 46 | 50 | 11 |
+| receiver | 32 | 32 | 68 |
+| drive .op | 24 | 24 | 7 |
+| load check: transistor | 437 | 450 | 711 |
+| load check: model | 708 | 835 | 29 |
+| load check: step probe | 418 | 540 | 29 |
+| load figures | 530 | 545 | 5 |
+| I-V check | 195 | 200 | 56 |
+| liberty | 719 | 735 | 436 |
+| synthetic | 11 | 11 | 0 |
+| use case 2 | 0 | 0 | 0 |
+| use case 3 | 0 | 0 | 0 |
+| layout | 0 | 0 | 0 |
 
 The test process's own CPU (Python, not ngspice) per test file, the session's fixtures counted where a test first asks for them:
 
-- tests/test_corners.py: 115 s
-- tests/test_spine.py: 37 s
-- tests/test_variants.py: 31 s
-- tests/test_iq.py: 18 s
-- tests/test_gate_ends.py: 8 s
+- tests/test_corners.py: 93 s
+- tests/test_spine.py: 33 s
+- tests/test_iq.py: 19 s
+- tests/test_variants.py: 18 s
+- tests/test_gate_ends.py: 9 s
+- tests/test_quality.py: 6 s
 - tests/test_faults.py: 5 s
-- tests/test_quality.py: 5 s
-- tests/test_gates_bite.py: 4 s
-- tests/test_steps.py: 2 s
-- tests/test_wave_reference.py: 2 s
-- tests/test_merge.py: 2 s
-- tests/test_supplies.py: 2 s
+- tests/test_gates_bite.py: 5 s
+- tests/test_liberty.py: 4 s
+- tests/test_steps.py: 4 s
+- tests/test_merge.py: 3 s
+- tests/test_supplies.py: 3 s
 - tests/test_mutants.py: 2 s
+- tests/test_ci_time.py: 1 s
 
 ## Every playback, I-V and threshold row
 
@@ -558,27 +511,6 @@ Rows beyond 80% of their limit (all other rows of this corner are within it):
 none
 
 ### sg13g2_IOPadIn, iovdd = 1.8 V nominal, max column
-
-Rows beyond 80% of their limit (all other rows of this corner are within it):
-
-none
-
-### sg13g2_IOPadIn, iovdd = 2.5 V nominal, typ column
-
-| measure | variant | transistor | model | error | std variant | limit | verdict |
-|---|---|---|---|---|---|---|---|
-| I-V input, pad below VDD/2 | - | -0.5222 mA | -0.5254 mA | +0.61 % | - | 0.05 mA | ok |
-| I-V input, pad above VDD/2 | - | 0.6465 mA | 0.6505 mA | +0.62 % | - | 0.05 mA | ok |
-| receiver Vinl | - | 584.6 mV | 584.8 mV | +0.02 % | - | 2.0 mV | ok |
-| receiver Vinh | - | 592.9 mV | 592.8 mV | -0.02 % | - | 2.0 mV | ok |
-
-### sg13g2_IOPadIn, iovdd = 2.5 V nominal, min column
-
-Rows beyond 80% of their limit (all other rows of this corner are within it):
-
-none
-
-### sg13g2_IOPadIn, iovdd = 2.5 V nominal, max column
 
 Rows beyond 80% of their limit (all other rows of this corner are within it):
 
@@ -609,65 +541,20 @@ none
 
 Rule's choices:
 
-- line50_2n_47p: variant line (R_th open, |Z| 38.6 Ohm around 287 MHz)
-- line50_5p: variant line (R_th open, |Z| 19 Ohm around 287 MHz)
-- line50_series22_5p: variant line (R_th open, |Z| 35.1 Ohm around 287 MHz)
 - line50_split100: variant term50 (R_th 50 Ohm to 0.9 V, |Z| 45.4 Ohm around 287 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 65.2 Ohm around 287 MHz)
-- lumped_10p: variant line (R_th open, |Z| 47.7 Ohm around 287 MHz)
-- lumped_15p: variant line (R_th open, |Z| 31.8 Ohm around 287 MHz)
-- lumped_1p: variant light (R_th open, |Z| 477 Ohm around 287 MHz)
-- lumped_47p: variant line (R_th open, |Z| 10.1 Ohm around 287 MHz)
 - lumped_4p: variant line (R_th open, |Z| 119 Ohm around 287 MHz)
 - pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 125 Ohm around 287 MHz)
-- pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 47.5 Ohm around 287 MHz)
-- pullup470_3p: variant pullup (R_th 470 Ohm to 1.8 V, |Z| 148 Ohm around 287 MHz)
-- r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 48.7 Ohm around 287 MHz)
-- series100_33p: variant line (R_th open, |Z| 101 Ohm around 287 MHz)
 - series47_line50_1n_22p: variant line (R_th open, |Z| 95.3 Ohm around 287 MHz)
 - split220_4p: variant term100 (R_th 110 Ohm to 0.9 V, |Z| 78.1 Ohm around 287 MHz)
-- thevenin_100: variant term50 (R_th 50 Ohm to 0.9 V, |Z| 48.2 Ohm around 287 MHz)
 
-Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
+Sense ([Model] Polarity): 5 of 5 probes swing the transistor pad's way.
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 13953.5 ps | 13876.5 ps | -0.55 % | -0.54 % | 697.7 ps | ok |
-| line50_2n_47p rx delay fall | line | 11609.7 ps | 11544.6 ps | -0.56 % | -0.57 % | 580.5 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 16442.9 ps | 16476.3 ps | +0.20 % | +0.28 % | 822.1 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 12857.3 ps | 12711.9 ps | -1.13 % | -1.14 % | 642.9 ps | ok |
-| line50_5p rx delay rise | line | 5356.3 ps | 5345.1 ps | -0.21 % | -0.51 % | 267.8 ps | ok |
-| line50_5p rx delay fall | line | 3664.3 ps | 3644.1 ps | -0.55 % | -1.25 % | 183.2 ps | ok |
-| line50_5p rx slew rise 20-80 | line | 2786.2 ps | 2714.4 ps | -2.58 % | -3.73 % | 139.3 ps | ok |
-| line50_5p rx slew fall 20-80 | line | 2416.9 ps | 2341.9 ps | -3.10 % | -4.36 % | 120.8 ps | ok |
-| line50_series22_5p rx delay rise | line | 5394.3 ps | 5385.8 ps | -0.16 % | -0.69 % | 269.7 ps | ok |
-| line50_series22_5p rx delay fall | line | 3763.6 ps | 3732.4 ps | -0.83 % | -2.34 % | 188.2 ps | ok |
-| line50_series22_5p rx slew rise 20-80 | line | 2949.2 ps | 2873.6 ps | -2.56 % | -3.75 % | 147.5 ps | ok |
-| line50_series22_5p rx slew fall 20-80 | line | 2506.9 ps | 2421.7 ps | -3.40 % | -3.67 % | 125.3 ps | ok |
 | line50_split100 rx delay rise | term50 | 2543.4 ps | 2542.0 ps | -0.06 % | +1.18 % | 127.2 ps | ok |
 | line50_split100 rx delay fall | term50 | 2081.1 ps | 2083.3 ps | +0.11 % | -0.52 % | 104.1 ps | ok |
 | line50_split100 rx slew rise 20-80 | term50 | 1796.7 ps | 1792.7 ps | -0.22 % | +2.55 % | 89.8 ps | ok |
 | line50_split100 rx slew fall 20-80 | term50 | 1138.7 ps | 1156.3 ps | +1.55 % | +21.03 % | 56.9 ps | ok |
-| line65_1n_2p rx delay rise | line | 5791.0 ps | 5786.8 ps | -0.07 % | -0.37 % | 289.5 ps | ok |
-| line65_1n_2p rx delay fall | line | 4006.2 ps | 4019.7 ps | +0.34 % | -0.75 % | 200.3 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 3046.7 ps | 2958.2 ps | -2.91 % | -3.96 % | 152.3 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 2527.1 ps | 2437.2 ps | -3.56 % | -3.90 % | 126.4 ps | ok |
-| lumped_10p pad delay rise | line | 4665.2 ps | 4659.0 ps | -0.13 % | -0.53 % | 233.3 ps | ok |
-| lumped_10p pad delay fall | line | 3108.0 ps | 3093.6 ps | -0.46 % | -1.63 % | 155.4 ps | ok |
-| lumped_10p pad slew rise 20-80 | line | 2045.4 ps | 1996.3 ps | -2.40 % | -4.12 % | 102.3 ps | ok |
-| lumped_10p pad slew fall 20-80 | line | 1840.2 ps | 1771.7 ps | -3.72 % | -6.50 % | 92.0 ps | ok |
-| lumped_15p pad delay rise | line | 5357.5 ps | 5339.8 ps | -0.33 % | -0.58 % | 267.9 ps | ok |
-| lumped_15p pad delay fall | line | 3627.9 ps | 3605.9 ps | -0.61 % | -0.49 % | 181.4 ps | ok |
-| lumped_15p pad slew rise 20-80 | line | 2868.0 ps | 2793.1 ps | -2.61 % | -3.59 % | 143.4 ps | ok |
-| lumped_15p pad slew fall 20-80 | line | 2466.7 ps | 2382.5 ps | -3.41 % | -4.69 % | 123.3 ps | ok |
-| lumped_1p pad delay rise | light | 3045.5 ps | 3053.2 ps | +0.25 % | -0.13 % | 152.3 ps | ok |
-| lumped_1p pad delay fall | light | 1991.1 ps | 1991.9 ps | +0.04 % | -10.08 % | 99.6 ps | ok |
-| lumped_1p pad slew rise 20-80 | light | 587.4 ps | 586.3 ps | -0.18 % | -5.62 % | 29.4 ps | ok |
-| lumped_1p pad slew fall 20-80 | light | 747.1 ps | 747.0 ps | -0.01 % | -24.33 % | 37.4 ps | ok |
-| lumped_47p pad delay rise | line | 9616.4 ps | 9539.4 ps | -0.80 % | -0.53 % | 480.8 ps | ok |
-| lumped_47p pad delay fall | line | 6973.5 ps | 6923.9 ps | -0.71 % | +1.01 % | 348.7 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 8377.0 ps | 8242.2 ps | -1.61 % | -1.61 % | 418.8 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 6932.7 ps | 6820.9 ps | -1.61 % | -1.64 % | 346.6 ps | ok |
 | lumped_4p pad delay rise | line | 3733.7 ps | 3735.8 ps | +0.06 % | -0.42 % | 186.7 ps | ok |
 | lumped_4p pad delay fall | line | 2422.5 ps | 2408.3 ps | -0.59 % | -5.06 % | 121.1 ps | ok |
 | lumped_4p pad slew rise 20-80 | line | 1094.8 ps | 1081.1 ps | -1.25 % | -4.56 % | 54.7 ps | ok |
@@ -676,22 +563,6 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | pulldown220_3p pad delay fall | pulldown | 1598.2 ps | 1546.6 ps | -3.23 % | -4.39 % | 79.9 ps | ok |
 | pulldown220_3p pad slew rise 20-80 | pulldown | 1434.4 ps | 1415.5 ps | -1.32 % | -5.60 % | 71.7 ps | ok |
 | pulldown220_3p pad slew fall 20-80 | pulldown | 788.3 ps | 789.3 ps | +0.13 % | +0.44 % | 39.4 ps | ok |
-| pulldown680_10p pad delay rise | pulldown_weak | 4697.6 ps | 4691.4 ps | -0.13 % | -0.53 % | 234.9 ps | ok |
-| pulldown680_10p pad delay fall | pulldown_weak | 2691.6 ps | 2721.6 ps | +1.12 % | -2.38 % | 134.6 ps | ok |
-| pulldown680_10p pad slew rise 20-80 | pulldown_weak | 2273.4 ps | 2215.5 ps | -2.55 % | -4.34 % | 113.7 ps | ok |
-| pulldown680_10p pad slew fall 20-80 | pulldown_weak | 1557.1 ps | 1555.2 ps | -0.12 % | -1.76 % | 77.9 ps | ok |
-| pullup470_3p pad delay rise | pullup | 2647.1 ps | 2608.5 ps | -1.46 % | -2.05 % | 132.4 ps | ok |
-| pullup470_3p pad delay fall | pullup | 2376.0 ps | 2377.0 ps | +0.04 % | -5.91 % | 118.8 ps | ok |
-| pullup470_3p pad slew rise 20-80 | pullup | 1109.5 ps | 1134.0 ps | +2.21 % | +5.21 % | 55.5 ps | ok |
-| pullup470_3p pad slew fall 20-80 | pullup | 1228.0 ps | 1208.2 ps | -1.61 % | -13.70 % | 61.4 ps | ok |
-| r50gnd_2p pad delay rise | std | 3294.5 ps | 3295.0 ps | +0.01 % | same | 164.7 ps | ok |
-| r50gnd_2p pad delay fall | std | 1173.1 ps | 1179.9 ps | +0.58 % | same | 58.7 ps | ok |
-| r50gnd_2p pad slew rise 20-80 | std | 1277.6 ps | 1276.6 ps | -0.07 % | same | 63.9 ps | ok |
-| r50gnd_2p pad slew fall 20-80 | std | 931.7 ps | 936.7 ps | +0.54 % | same | 46.6 ps | ok |
-| series100_33p far delay rise | line | 8363.8 ps | 8324.9 ps | -0.46 % | -1.06 % | 418.2 ps | ok |
-| series100_33p far delay fall | line | 6506.6 ps | 6447.1 ps | -0.91 % | -2.47 % | 325.3 ps | ok |
-| series100_33p far slew rise 20-80 | line | 8493.4 ps | 8411.1 ps | -0.97 % | -1.11 % | 424.7 ps | ok |
-| series100_33p far slew fall 20-80 | line | 7591.0 ps | 7536.9 ps | -0.71 % | -0.71 % | 379.6 ps | ok |
 | series47_line50_1n_22p rx delay rise | line | 8956.1 ps | 8913.7 ps | -0.47 % | -1.14 % | 447.8 ps | ok |
 | series47_line50_1n_22p rx delay fall | line | 6939.3 ps | 6881.6 ps | -0.83 % | -2.13 % | 347.0 ps | ok |
 | series47_line50_1n_22p rx slew rise 20-80 | line | 8852.0 ps | 8739.5 ps | -1.27 % | -1.12 % | 442.6 ps | ok |
@@ -700,10 +571,6 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | split220_4p pad delay fall | term100 | 1883.2 ps | 1870.4 ps | -0.68 % | -2.96 % | 94.2 ps | ok |
 | split220_4p pad slew rise 20-80 | term100 | 1701.7 ps | 1703.5 ps | +0.11 % | +2.86 % | 85.1 ps | ok |
 | split220_4p pad slew fall 20-80 | term100 | 1097.8 ps | 1072.6 ps | -2.29 % | +7.15 % | 54.9 ps | ok |
-| thevenin_100 term delay rise | term50 | 2070.6 ps | 2072.7 ps | +0.10 % | +1.18 % | 103.5 ps | ok |
-| thevenin_100 term delay fall | term50 | 1587.5 ps | 1592.5 ps | +0.31 % | -0.85 % | 79.4 ps | ok |
-| thevenin_100 term slew rise 20-80 | term50 | 1775.5 ps | 1772.2 ps | -0.19 % | +2.61 % | 88.8 ps | ok |
-| thevenin_100 term slew fall 20-80 | term50 | 1049.4 ps | 1047.6 ps | -0.17 % | +18.27 % | 52.5 ps | ok |
 | I-V driver high minus off | - | -2.026 mA | -2.016 mA | -0.48 % | - | 0.1013 mA | ok |
 | I-V driver low minus off | - | -0.5208 mA | -0.5259 mA | +0.99 % | - | 0.05 mA | ok |
 | I-V driver off, pad below VDD/2 | - | -7.189 mA | -7.221 mA | +0.45 % | - | 0.3595 mA | ok |
@@ -711,9 +578,9 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | receiver Vinl | - | 584.6 mV | 584.8 mV | +0.02 % | - | 2.0 mV | ok |
 | receiver Vinh | - | 592.9 mV | 592.8 mV | -0.02 % | - | 2.0 mV | ok |
 
-Worst delay: -3.23 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be -10.08 % (lumped_1p pad delay fall).
+Worst delay: -3.23 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be -5.06 % (lumped_4p pad delay fall).
 
-Worst slew: -3.92 % (lumped_4p pad slew fall 20-80, line); with the std variant for every load it would be -24.33 % (lumped_1p pad slew fall 20-80).
+Worst slew: -3.92 % (lumped_4p pad slew fall 20-80, line); with the std variant for every load it would be +21.03 % (line50_split100 rx slew fall 20-80).
 
 ### sg13g2_IOPadInOut30mA, iovdd = 1.8 V nominal, min column
 
@@ -746,161 +613,31 @@ Rule's choices:
 |---|---|---|---|---|---|---|---|
 | line50_2n_47p rx slew rise 20-80 | line | 9384.5 ps | 9784.5 ps | +4.26 % | - | 469.2 ps | ok |
 
-### sg13g2_IOPadInOut30mA, iovdd = 2.5 V nominal, typ column
-
-Rule's choices:
-
-- line50_2n_47p: variant line (R_th open, |Z| 51.7 Ohm around 367 MHz)
-- lumped_47p: variant line (R_th open, |Z| 7.93 Ohm around 367 MHz)
-- series100_33p: variant line (R_th open, |Z| 101 Ohm around 367 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 90.2 Ohm around 367 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 46.7 Ohm around 367 MHz)
-- line50_split100: variant term50 (R_th 50 Ohm to 1.25 V, |Z| 54.8 Ohm around 367 MHz)
-- split220_4p: variant term100 (R_th 110 Ohm to 1.25 V, |Z| 68.7 Ohm around 367 MHz)
-- lumped_1p: variant light (R_th open, |Z| 373 Ohm around 367 MHz)
-- pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 105 Ohm around 367 MHz)
-- pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 37.2 Ohm around 367 MHz)
-- pullup470_3p: variant pullup (R_th 470 Ohm to 2.5 V, |Z| 119 Ohm around 367 MHz)
-- r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 47.9 Ohm around 367 MHz)
-
-Sense ([Model] Polarity): 12 of 12 probes swing the transistor pad's way.
-
-| measure | variant | transistor | model | error | std variant | limit | verdict |
-|---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 10278.5 ps | 10268.9 ps | -0.09 % | -0.16 % | 513.9 ps | ok |
-| line50_2n_47p rx delay fall | line | 6649.3 ps | 6654.1 ps | +0.07 % | +0.02 % | 332.5 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 8276.8 ps | 8200.2 ps | -0.93 % | -0.97 % | 413.8 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 7498.4 ps | 7428.8 ps | -0.93 % | -0.97 % | 374.9 ps | ok |
-| lumped_47p pad delay rise | line | 6030.3 ps | 5997.5 ps | -0.54 % | -0.34 % | 301.5 ps | ok |
-| lumped_47p pad delay fall | line | 4781.6 ps | 4759.5 ps | -0.46 % | +2.14 % | 239.1 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 5219.2 ps | 5140.0 ps | -1.52 % | -1.56 % | 261.0 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 4547.5 ps | 4490.8 ps | -1.25 % | -1.38 % | 227.4 ps | ok |
-| series100_33p far delay rise | line | 5921.9 ps | 5899.9 ps | -0.37 % | -0.64 % | 296.1 ps | ok |
-| series100_33p far delay fall | line | 5094.4 ps | 5071.2 ps | -0.46 % | -1.91 % | 254.7 ps | ok |
-| series100_33p far slew rise 20-80 | line | 6962.2 ps | 6936.3 ps | -0.37 % | -0.45 % | 348.1 ps | ok |
-| series100_33p far slew fall 20-80 | line | 6417.6 ps | 6403.5 ps | -0.22 % | -0.22 % | 320.9 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 6268.8 ps | 6260.7 ps | -0.13 % | -0.26 % | 313.4 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 5150.4 ps | 5163.6 ps | +0.26 % | -0.12 % | 257.5 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 6048.2 ps | 6011.6 ps | -0.60 % | -0.64 % | 302.4 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 5106.7 ps | 5094.7 ps | -0.24 % | +0.09 % | 255.3 ps | ok |
-| line65_1n_2p rx delay rise | line | 3489.9 ps | 3488.9 ps | -0.03 % | -0.16 % | 174.5 ps | ok |
-| line65_1n_2p rx delay fall | line | 2841.4 ps | 2843.6 ps | +0.08 % | -1.27 % | 142.1 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 1906.2 ps | 1891.9 ps | -0.75 % | -0.93 % | 95.3 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 1362.2 ps | 1361.7 ps | -0.04 % | -1.20 % | 68.1 ps | ok |
-| line50_split100 rx delay rise | term50 | 1996.3 ps | 1995.7 ps | -0.03 % | -0.10 % | 99.8 ps | ok |
-| line50_split100 rx delay fall | term50 | 1816.3 ps | 1817.1 ps | +0.05 % | -1.85 % | 90.8 ps | ok |
-| line50_split100 rx slew rise 20-80 | term50 | 1221.4 ps | 1217.5 ps | -0.32 % | +4.15 % | 61.1 ps | ok |
-| line50_split100 rx slew fall 20-80 | term50 | 769.0 ps | 772.3 ps | +0.43 % | +27.73 % | 38.4 ps | ok |
-| split220_4p pad delay rise | term100 | 1903.6 ps | 1895.6 ps | -0.42 % | -1.05 % | 95.2 ps | ok |
-| split220_4p pad delay fall | term100 | 1558.3 ps | 1553.0 ps | -0.34 % | -3.14 % | 77.9 ps | ok |
-| split220_4p pad slew rise 20-80 | term100 | 978.4 ps | 977.9 ps | -0.05 % | +5.95 % | 48.9 ps | ok |
-| split220_4p pad slew fall 20-80 | term100 | 803.8 ps | 788.6 ps | -1.89 % | +4.79 % | 40.2 ps | ok |
-| lumped_1p pad delay rise | light | 1982.9 ps | 1987.5 ps | +0.23 % | +0.07 % | 99.1 ps | ok |
-| lumped_1p pad delay fall | light | 1543.2 ps | 1544.2 ps | +0.06 % | -8.85 % | 77.2 ps | ok |
-| lumped_1p pad slew rise 20-80 | light | 400.1 ps | 397.8 ps | -0.57 % | -2.12 % | 20.0 ps | ok |
-| lumped_1p pad slew fall 20-80 | light | 592.7 ps | 592.2 ps | -0.09 % | -24.02 % | 29.6 ps | ok |
-| pulldown220_3p pad delay rise | pulldown | 2400.5 ps | 2400.3 ps | -0.01 % | -0.25 % | 120.0 ps | ok |
-| pulldown220_3p pad delay fall | pulldown | 1400.1 ps | 1361.2 ps | -2.78 % | -4.82 % | 70.0 ps | ok |
-| pulldown220_3p pad slew rise 20-80 | pulldown | 845.7 ps | 834.6 ps | -1.31 % | -3.41 % | 42.3 ps | ok |
-| pulldown220_3p pad slew fall 20-80 | pulldown | 596.9 ps | 589.5 ps | -1.24 % | -1.30 % | 29.8 ps | ok |
-| pulldown680_10p pad delay rise | pulldown_weak | 3047.6 ps | 3041.3 ps | -0.21 % | -0.19 % | 152.4 ps | ok |
-| pulldown680_10p pad delay fall | pulldown_weak | 2096.9 ps | 2138.7 ps | +2.00 % | -1.02 % | 104.8 ps | ok |
-| pulldown680_10p pad slew rise 20-80 | pulldown_weak | 1390.0 ps | 1354.8 ps | -2.53 % | -3.23 % | 69.5 ps | ok |
-| pulldown680_10p pad slew fall 20-80 | pulldown_weak | 1148.1 ps | 1151.4 ps | +0.29 % | -1.87 % | 57.4 ps | ok |
-| pullup470_3p pad delay rise | pullup | 1935.4 ps | 1913.1 ps | -1.15 % | -1.86 % | 96.8 ps | ok |
-| pullup470_3p pad delay fall | pullup | 1787.9 ps | 1790.5 ps | +0.14 % | -4.65 % | 89.4 ps | ok |
-| pullup470_3p pad slew rise 20-80 | pullup | 687.8 ps | 695.3 ps | +1.09 % | +6.52 % | 34.4 ps | ok |
-| pullup470_3p pad slew fall 20-80 | pullup | 866.0 ps | 860.6 ps | -0.62 % | -12.42 % | 43.3 ps | ok |
-| r50gnd_2p pad delay rise | std | 2268.7 ps | 2269.8 ps | +0.05 % | same | 113.4 ps | ok |
-| r50gnd_2p pad delay fall | std | 1021.2 ps | 1028.0 ps | +0.67 % | same | 51.1 ps | ok |
-| r50gnd_2p pad slew rise 20-80 | std | 964.8 ps | 964.0 ps | -0.08 % | same | 48.2 ps | ok |
-| r50gnd_2p pad slew fall 20-80 | std | 606.0 ps | 613.6 ps | +1.25 % | same | 30.3 ps | ok |
-| I-V driver high minus off | - | -16.98 mA | -17.11 mA | +0.78 % | - | 0.8489 mA | ok |
-| I-V driver low minus off | - | 21.83 mA | 22.11 mA | +1.28 % | - | 1.092 mA | ok |
-| I-V driver off, pad below VDD/2 | - | -1.746 mA | -1.756 mA | +0.53 % | - | 0.08732 mA | ok |
-| I-V driver off, pad above VDD/2 | - | 1.057 mA | 1.061 mA | +0.41 % | - | 0.05285 mA | ok |
-| receiver Vinl | - | 584.6 mV | 584.8 mV | +0.02 % | - | 2.0 mV | ok |
-| receiver Vinh | - | 592.9 mV | 592.8 mV | -0.02 % | - | 2.0 mV | ok |
-
-Worst delay: -2.78 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be -8.85 % (lumped_1p pad delay fall).
-
-Worst slew: -2.53 % (pulldown680_10p pad slew rise 20-80, pulldown_weak); with the std variant for every load it would be +27.73 % (line50_split100 rx slew fall 20-80).
-
-### sg13g2_IOPadInOut30mA, iovdd = 2.5 V nominal, min column
-
-Rows beyond 80% of their limit (all other rows of this corner are within it):
-
-none
-
-### sg13g2_IOPadInOut30mA, iovdd = 2.5 V nominal, max column
-
-Rows beyond 80% of their limit (all other rows of this corner are within it):
-
-none
-
 ### sg13g2_IOPadInOut30mA, iovdd = 3.3 V nominal, typ column
 
 Rule's choices:
 
-- line50_2n_47p: variant line (R_th open, |Z| 34.8 Ohm around 427 MHz)
-- line50_5p: variant line (R_th open, |Z| 51.5 Ohm around 427 MHz)
-- line50_series22_5p: variant line (R_th open, |Z| 76.3 Ohm around 427 MHz)
 - line50_split100: variant term50 (R_th 50 Ohm to 1.65 V, |Z| 60.4 Ohm around 427 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 52.7 Ohm around 427 MHz)
-- lumped_10p: variant line (R_th open, |Z| 32 Ohm around 427 MHz)
-- lumped_15p: variant line (R_th open, |Z| 21.3 Ohm around 427 MHz)
 - lumped_1p: variant light (R_th open, |Z| 320 Ohm around 427 MHz)
-- lumped_47p: variant line (R_th open, |Z| 6.81 Ohm around 427 MHz)
 - lumped_4p: variant line (R_th open, |Z| 80 Ohm around 427 MHz)
 - pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 93.7 Ohm around 427 MHz)
-- pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 31.9 Ohm around 427 MHz)
 - pullup470_3p: variant pullup (R_th 470 Ohm to 3.3 V, |Z| 103 Ohm around 427 MHz)
 - r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 47.2 Ohm around 427 MHz)
-- series100_33p: variant line (R_th open, |Z| 101 Ohm around 427 MHz)
 - series47_line50_1n_22p: variant line (R_th open, |Z| 116 Ohm around 427 MHz)
 - split220_4p: variant term100 (R_th 110 Ohm to 1.65 V, |Z| 62.6 Ohm around 427 MHz)
-- thevenin_100: variant term50 (R_th 50 Ohm to 1.65 V, |Z| 46.1 Ohm around 427 MHz)
 
-Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
+Sense ([Model] Polarity): 8 of 8 probes swing the transistor pad's way.
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 6037.9 ps | 6037.5 ps | -0.01 % | -0.00 % | 301.9 ps | ok |
-| line50_2n_47p rx delay fall | line | 5687.0 ps | 5688.1 ps | +0.02 % | +0.03 % | 284.3 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 6673.1 ps | 6608.8 ps | -0.96 % | -0.96 % | 333.7 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 6455.4 ps | 6411.6 ps | -0.68 % | -0.69 % | 322.8 ps | ok |
-| line50_5p rx delay rise | line | 2650.4 ps | 2650.5 ps | +0.00 % | -0.00 % | 132.5 ps | ok |
-| line50_5p rx delay fall | line | 2408.6 ps | 2409.8 ps | +0.05 % | +0.24 % | 120.4 ps | ok |
-| line50_5p rx slew rise 20-80 | line | 1234.3 ps | 1219.1 ps | -1.23 % | -1.25 % | 61.7 ps | ok |
-| line50_5p rx slew fall 20-80 | line | 1208.8 ps | 1194.0 ps | -1.22 % | -1.31 % | 60.4 ps | ok |
-| line50_series22_5p rx delay rise | line | 2694.0 ps | 2684.7 ps | -0.34 % | -0.21 % | 134.7 ps | ok |
-| line50_series22_5p rx delay fall | line | 2512.9 ps | 2521.9 ps | +0.36 % | -1.24 % | 125.6 ps | ok |
-| line50_series22_5p rx slew rise 20-80 | line | 1414.3 ps | 1386.4 ps | -1.98 % | -2.05 % | 70.7 ps | ok |
-| line50_series22_5p rx slew fall 20-80 | line | 1306.2 ps | 1285.6 ps | -1.58 % | -1.57 % | 65.3 ps | ok |
 | line50_split100 rx delay rise | term50 | 1790.4 ps | 1790.1 ps | -0.02 % | -0.29 % | 89.5 ps | ok |
 | line50_split100 rx delay fall | term50 | 1813.5 ps | 1814.4 ps | +0.05 % | -2.03 % | 90.7 ps | ok |
 | line50_split100 rx slew rise 20-80 | term50 | 742.5 ps | 739.7 ps | -0.37 % | +13.68 % | 37.1 ps | ok |
 | line50_split100 rx slew fall 20-80 | term50 | 634.2 ps | 633.7 ps | -0.08 % | +17.89 % | 31.7 ps | ok |
-| line65_1n_2p rx delay rise | line | 2857.6 ps | 2853.5 ps | -0.14 % | -0.10 % | 142.9 ps | ok |
-| line65_1n_2p rx delay fall | line | 2629.1 ps | 2628.1 ps | -0.04 % | -1.10 % | 131.5 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 763.9 ps | 755.8 ps | -1.05 % | -0.59 % | 38.2 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 868.6 ps | 874.6 ps | +0.69 % | -1.38 % | 43.4 ps | ok |
-| lumped_10p pad delay rise | line | 2393.0 ps | 2392.4 ps | -0.03 % | +0.07 % | 119.7 ps | ok |
-| lumped_10p pad delay fall | line | 2063.4 ps | 2063.3 ps | -0.00 % | +0.45 % | 103.2 ps | ok |
-| lumped_10p pad slew rise 20-80 | line | 1015.7 ps | 993.5 ps | -2.18 % | -2.44 % | 50.8 ps | ok |
-| lumped_10p pad slew fall 20-80 | line | 1066.2 ps | 1046.0 ps | -1.89 % | -5.28 % | 53.3 ps | ok |
-| lumped_15p pad delay rise | line | 2711.6 ps | 2712.0 ps | +0.01 % | +0.03 % | 135.6 ps | ok |
-| lumped_15p pad delay fall | line | 2336.3 ps | 2333.7 ps | -0.11 % | +1.47 % | 116.8 ps | ok |
-| lumped_15p pad slew rise 20-80 | line | 1383.7 ps | 1350.5 ps | -2.40 % | -2.54 % | 69.2 ps | ok |
-| lumped_15p pad slew fall 20-80 | line | 1369.4 ps | 1340.4 ps | -2.12 % | -3.81 % | 68.5 ps | ok |
 | lumped_1p pad delay rise | light | 1577.6 ps | 1584.1 ps | +0.41 % | +0.06 % | 78.9 ps | ok |
 | lumped_1p pad delay fall | light | 1465.1 ps | 1466.0 ps | +0.06 % | -7.39 % | 73.3 ps | ok |
 | lumped_1p pad slew rise 20-80 | light | 309.4 ps | 312.0 ps | +0.84 % | +1.24 % | 15.5 ps | ok |
 | lumped_1p pad slew fall 20-80 | light | 524.8 ps | 524.4 ps | -0.08 % | -22.84 % | 26.2 ps | ok |
-| lumped_47p pad delay rise | line | 4581.0 ps | 4574.5 ps | -0.14 % | -0.17 % | 229.0 ps | ok |
-| lumped_47p pad delay fall | line | 4049.2 ps | 4038.9 ps | -0.25 % | +2.67 % | 202.5 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 3890.6 ps | 3826.1 ps | -1.66 % | -1.63 % | 194.5 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 3653.4 ps | 3613.5 ps | -1.09 % | -1.19 % | 182.7 ps | ok |
 | lumped_4p pad delay rise | line | 1936.8 ps | 1934.4 ps | -0.12 % | +0.10 % | 96.8 ps | ok |
 | lumped_4p pad delay fall | line | 1694.9 ps | 1690.5 ps | -0.27 % | -2.87 % | 84.7 ps | ok |
 | lumped_4p pad slew rise 20-80 | line | 579.5 ps | 569.1 ps | -1.78 % | -1.41 % | 29.0 ps | ok |
@@ -909,10 +646,6 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | pulldown220_3p pad delay fall | pulldown | 1393.9 ps | 1367.8 ps | -1.87 % | -4.09 % | 69.7 ps | ok |
 | pulldown220_3p pad slew rise 20-80 | pulldown | 628.6 ps | 625.6 ps | -0.47 % | -1.77 % | 31.4 ps | ok |
 | pulldown220_3p pad slew fall 20-80 | pulldown | 529.8 ps | 521.8 ps | -1.52 % | -2.83 % | 26.5 ps | ok |
-| pulldown680_10p pad delay rise | pulldown_weak | 2396.7 ps | 2396.5 ps | -0.01 % | +0.07 % | 119.8 ps | ok |
-| pulldown680_10p pad delay fall | pulldown_weak | 1938.5 ps | 1977.3 ps | +2.00 % | -0.19 % | 96.9 ps | ok |
-| pulldown680_10p pad slew rise 20-80 | pulldown_weak | 1051.0 ps | 1027.3 ps | -2.25 % | -2.50 % | 52.5 ps | ok |
-| pulldown680_10p pad slew fall 20-80 | pulldown_weak | 973.8 ps | 978.0 ps | +0.44 % | -1.84 % | 48.7 ps | ok |
 | pullup470_3p pad delay rise | pullup | 1618.1 ps | 1602.8 ps | -0.95 % | -1.54 % | 80.9 ps | ok |
 | pullup470_3p pad delay fall | pullup | 1656.5 ps | 1658.0 ps | +0.09 % | -3.65 % | 82.8 ps | ok |
 | pullup470_3p pad slew rise 20-80 | pullup | 511.9 ps | 513.9 ps | +0.38 % | +7.14 % | 25.6 ps | ok |
@@ -921,10 +654,6 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | r50gnd_2p pad delay fall | std | 1061.4 ps | 1067.2 ps | +0.55 % | same | 53.1 ps | ok |
 | r50gnd_2p pad slew rise 20-80 | std | 815.8 ps | 814.1 ps | -0.21 % | same | 40.8 ps | ok |
 | r50gnd_2p pad slew fall 20-80 | std | 476.1 ps | 485.3 ps | +1.93 % | same | 23.8 ps | ok |
-| series100_33p far delay rise | line | 5031.7 ps | 5015.5 ps | -0.32 % | -0.34 % | 251.6 ps | ok |
-| series100_33p far delay fall | line | 4695.9 ps | 4686.3 ps | -0.20 % | -1.49 % | 234.8 ps | ok |
-| series100_33p far slew rise 20-80 | line | 6383.3 ps | 6369.3 ps | -0.22 % | -0.24 % | 319.2 ps | ok |
-| series100_33p far slew fall 20-80 | line | 6026.3 ps | 6021.7 ps | -0.08 % | -0.08 % | 301.3 ps | ok |
 | series47_line50_1n_22p rx delay rise | line | 4350.2 ps | 4337.1 ps | -0.30 % | -0.28 % | 217.5 ps | ok |
 | series47_line50_1n_22p rx delay fall | line | 4044.9 ps | 4037.8 ps | -0.18 % | -1.73 % | 202.2 ps | ok |
 | series47_line50_1n_22p rx slew rise 20-80 | line | 4538.7 ps | 4515.1 ps | -0.52 % | -0.58 % | 226.9 ps | ok |
@@ -933,10 +662,6 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | split220_4p pad delay fall | term100 | 1510.5 ps | 1509.1 ps | -0.09 % | -2.61 % | 75.5 ps | ok |
 | split220_4p pad slew rise 20-80 | term100 | 697.6 ps | 695.1 ps | -0.36 % | +7.72 % | 34.9 ps | ok |
 | split220_4p pad slew fall 20-80 | term100 | 687.2 ps | 679.1 ps | -1.18 % | +3.37 % | 34.4 ps | ok |
-| thevenin_100 term delay rise | term50 | 1312.9 ps | 1316.3 ps | +0.26 % | -0.08 % | 65.6 ps | ok |
-| thevenin_100 term delay fall | term50 | 1320.0 ps | 1325.1 ps | +0.39 % | -2.28 % | 66.0 ps | ok |
-| thevenin_100 term slew rise 20-80 | term50 | 733.3 ps | 726.8 ps | -0.88 % | +10.74 % | 36.7 ps | ok |
-| thevenin_100 term slew fall 20-80 | term50 | 636.7 ps | 631.8 ps | -0.77 % | +16.77 % | 31.8 ps | ok |
 | I-V driver high minus off | - | -32.66 mA | -33.07 mA | +1.27 % | - | 1.633 mA | ok |
 | I-V driver low minus off | - | 43.46 mA | 43.88 mA | +0.95 % | - | 2.173 mA | ok |
 | I-V driver off, pad below VDD/2 | - | -1.746 mA | -1.756 mA | +0.53 % | - | 0.08732 mA | ok |
@@ -944,9 +669,9 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | receiver Vinl | - | 584.6 mV | 584.8 mV | +0.02 % | - | 2.0 mV | ok |
 | receiver Vinh | - | 592.9 mV | 592.8 mV | -0.02 % | - | 2.0 mV | ok |
 
-Worst delay: +2.00 % (pulldown680_10p pad delay fall, pulldown_weak); with the std variant for every load it would be -7.39 % (lumped_1p pad delay fall).
+Worst delay: -1.87 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be -7.39 % (lumped_1p pad delay fall).
 
-Worst slew: -2.40 % (lumped_15p pad slew rise 20-80, line); with the std variant for every load it would be -22.84 % (lumped_1p pad slew fall 20-80).
+Worst slew: +1.93 % (r50gnd_2p pad slew fall 20-80, std); with the std variant for every load it would be -22.84 % (lumped_1p pad slew fall 20-80).
 
 ### sg13g2_IOPadInOut30mA, iovdd = 3.3 V nominal, min column
 
@@ -964,69 +689,21 @@ none
 
 Rule's choices:
 
-- line50_2n_47p: variant line (R_th open, |Z| 38.8 Ohm around 542 MHz)
-- line50_5p: variant line (R_th open, |Z| 50.8 Ohm around 542 MHz)
-- line50_series22_5p: variant line (R_th open, |Z| 73.1 Ohm around 542 MHz)
-- line50_split100: variant term50 (R_th 50 Ohm to 0.9 V, |Z| 56.3 Ohm around 542 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 83.1 Ohm around 542 MHz)
 - lumped_10p: variant line (R_th open, |Z| 25.2 Ohm around 542 MHz)
-- lumped_15p: variant line (R_th open, |Z| 16.8 Ohm around 542 MHz)
-- lumped_1p: variant light (R_th open, |Z| 252 Ohm around 542 MHz)
-- lumped_47p: variant line (R_th open, |Z| 5.37 Ohm around 542 MHz)
-- lumped_4p: variant line (R_th open, |Z| 63.1 Ohm around 542 MHz)
 - pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 77.1 Ohm around 542 MHz)
 - pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 25.2 Ohm around 542 MHz)
 - pullup470_3p: variant pullup (R_th 470 Ohm to 1.8 V, |Z| 82.3 Ohm around 542 MHz)
-- r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 45.7 Ohm around 542 MHz)
-- series100_33p: variant line (R_th open, |Z| 100 Ohm around 542 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 95.9 Ohm around 542 MHz)
 - split220_4p: variant term100 (R_th 110 Ohm to 0.9 V, |Z| 53.2 Ohm around 542 MHz)
 - thevenin_100: variant term50 (R_th 50 Ohm to 0.9 V, |Z| 44.1 Ohm around 542 MHz)
 
-Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
+Sense ([Model] Polarity): 6 of 6 probes swing the transistor pad's way.
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 24491.8 ps | 24464.0 ps | -0.11 % | -0.12 % | 1224.6 ps | ok |
-| line50_2n_47p rx delay fall | line | 17966.5 ps | 17924.6 ps | -0.23 % | -0.24 % | 898.3 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 27135.5 ps | 27046.6 ps | -0.33 % | -0.31 % | 1356.8 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 21650.9 ps | 21570.6 ps | -0.37 % | -0.37 % | 1082.5 ps | ok |
-| line50_5p rx delay rise | line | 6123.4 ps | 6104.7 ps | -0.30 % | -0.66 % | 306.2 ps | ok |
-| line50_5p rx delay fall | line | 4291.3 ps | 4268.9 ps | -0.52 % | -0.51 % | 214.6 ps | ok |
-| line50_5p rx slew rise 20-80 | line | 4865.0 ps | 4795.3 ps | -1.43 % | -1.80 % | 243.3 ps | ok |
-| line50_5p rx slew fall 20-80 | line | 4055.7 ps | 3960.5 ps | -2.35 % | -2.55 % | 202.8 ps | ok |
-| line50_series22_5p rx delay rise | line | 6157.3 ps | 6138.9 ps | -0.30 % | -0.66 % | 307.9 ps | ok |
-| line50_series22_5p rx delay fall | line | 4339.7 ps | 4311.2 ps | -0.66 % | -0.82 % | 217.0 ps | ok |
-| line50_series22_5p rx slew rise 20-80 | line | 5034.6 ps | 4949.6 ps | -1.69 % | -2.07 % | 251.7 ps | ok |
-| line50_series22_5p rx slew fall 20-80 | line | 4277.1 ps | 4217.5 ps | -1.39 % | -1.34 % | 213.9 ps | ok |
-| line50_split100 rx delay rise | term50 | 2193.4 ps | 2191.7 ps | -0.08 % | +1.94 % | 109.7 ps | ok |
-| line50_split100 rx delay fall | term50 | 1471.8 ps | 1471.7 ps | -0.01 % | +0.08 % | 73.6 ps | ok |
-| line50_split100 rx slew rise 20-80 | term50 | 1269.1 ps | 1271.6 ps | +0.20 % | +1.21 % | 63.5 ps | ok |
-| line50_split100 rx slew fall 20-80 | term50 | 586.3 ps | 585.2 ps | -0.19 % | +15.94 % | 29.3 ps | ok |
-| line65_1n_2p rx delay rise | line | 6477.8 ps | 6452.4 ps | -0.39 % | -0.79 % | 323.9 ps | ok |
-| line65_1n_2p rx delay fall | line | 4588.0 ps | 4545.5 ps | -0.92 % | -1.19 % | 229.4 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 6280.7 ps | 6214.3 ps | -1.06 % | -0.66 % | 314.0 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 4713.8 ps | 4637.9 ps | -1.61 % | -1.70 % | 235.7 ps | ok |
 | lumped_10p pad delay rise | line | 4951.6 ps | 4935.9 ps | -0.32 % | -0.56 % | 247.6 ps | ok |
 | lumped_10p pad delay fall | line | 3194.2 ps | 3174.7 ps | -0.61 % | -0.49 % | 159.7 ps | ok |
 | lumped_10p pad slew rise 20-80 | line | 3408.2 ps | 3339.7 ps | -2.01 % | -2.05 % | 170.4 ps | ok |
 | lumped_10p pad slew fall 20-80 | line | 2826.0 ps | 2766.6 ps | -2.10 % | -2.21 % | 141.3 ps | ok |
-| lumped_15p pad delay rise | line | 6194.3 ps | 6173.3 ps | -0.34 % | -0.50 % | 309.7 ps | ok |
-| lumped_15p pad delay fall | line | 4189.3 ps | 4169.4 ps | -0.47 % | -0.04 % | 209.5 ps | ok |
-| lumped_15p pad slew rise 20-80 | line | 5038.0 ps | 4966.4 ps | -1.42 % | -1.39 % | 251.9 ps | ok |
-| lumped_15p pad slew fall 20-80 | line | 4167.4 ps | 4106.0 ps | -1.47 % | -1.49 % | 208.4 ps | ok |
-| lumped_1p pad delay rise | light | 2598.1 ps | 2604.3 ps | +0.24 % | +0.07 % | 129.9 ps | ok |
-| lumped_1p pad delay fall | light | 1396.7 ps | 1396.6 ps | -0.01 % | -6.92 % | 69.8 ps | ok |
-| lumped_1p pad slew rise 20-80 | light | 579.9 ps | 581.5 ps | +0.27 % | -4.98 % | 29.0 ps | ok |
-| lumped_1p pad slew fall 20-80 | light | 607.0 ps | 606.9 ps | -0.01 % | -15.34 % | 30.3 ps | ok |
-| lumped_47p pad delay rise | line | 14132.1 ps | 14106.4 ps | -0.18 % | -0.19 % | 706.6 ps | ok |
-| lumped_47p pad delay fall | line | 10648.8 ps | 10637.6 ps | -0.10 % | +0.30 % | 532.4 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 15490.6 ps | 15433.1 ps | -0.37 % | -0.31 % | 774.5 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 12805.0 ps | 12754.9 ps | -0.39 % | -0.39 % | 640.2 ps | ok |
-| lumped_4p pad delay rise | line | 3446.1 ps | 3442.3 ps | -0.11 % | -0.45 % | 172.3 ps | ok |
-| lumped_4p pad delay fall | line | 2023.9 ps | 2007.6 ps | -0.81 % | -2.49 % | 101.2 ps | ok |
-| lumped_4p pad slew rise 20-80 | line | 1484.8 ps | 1438.7 ps | -3.11 % | -3.83 % | 74.2 ps | ok |
-| lumped_4p pad slew fall 20-80 | line | 1284.4 ps | 1245.7 ps | -3.02 % | -5.02 % | 64.2 ps | ok |
 | pulldown220_3p pad delay rise | pulldown | 2900.0 ps | 2894.1 ps | -0.20 % | -0.20 % | 145.0 ps | ok |
 | pulldown220_3p pad delay fall | pulldown | 1074.0 ps | 1094.5 ps | +1.91 % | +0.86 % | 53.7 ps | ok |
 | pulldown220_3p pad slew rise 20-80 | pulldown | 1209.7 ps | 1170.8 ps | -3.22 % | -3.22 % | 60.5 ps | ok |
@@ -1039,18 +716,6 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | pullup470_3p pad delay fall | pullup | 1843.5 ps | 1835.8 ps | -0.42 % | -3.33 % | 92.2 ps | ok |
 | pullup470_3p pad slew rise 20-80 | pullup | 1025.9 ps | 1023.4 ps | -0.24 % | +1.81 % | 51.3 ps | ok |
 | pullup470_3p pad slew fall 20-80 | pullup | 1313.8 ps | 1279.0 ps | -2.65 % | -6.67 % | 65.7 ps | ok |
-| r50gnd_2p pad delay rise | std | 2427.6 ps | 2427.1 ps | -0.02 % | same | 121.4 ps | ok |
-| r50gnd_2p pad delay fall | std | 806.8 ps | 813.8 ps | +0.87 % | same | 40.3 ps | ok |
-| r50gnd_2p pad slew rise 20-80 | std | 710.6 ps | 710.4 ps | -0.02 % | same | 35.5 ps | ok |
-| r50gnd_2p pad slew fall 20-80 | std | 579.0 ps | 582.2 ps | +0.55 % | same | 29.0 ps | ok |
-| series100_33p far delay rise | line | 11041.6 ps | 11016.2 ps | -0.23 % | -0.30 % | 552.1 ps | ok |
-| series100_33p far delay fall | line | 8454.6 ps | 8413.6 ps | -0.49 % | -0.94 % | 422.7 ps | ok |
-| series100_33p far slew rise 20-80 | line | 12996.7 ps | 12941.9 ps | -0.42 % | -0.37 % | 649.8 ps | ok |
-| series100_33p far slew fall 20-80 | line | 11193.6 ps | 11158.4 ps | -0.31 % | -0.32 % | 559.7 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 13268.9 ps | 13245.1 ps | -0.18 % | -0.20 % | 663.4 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 9646.1 ps | 9598.9 ps | -0.49 % | -0.91 % | 482.3 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 14413.5 ps | 14439.3 ps | +0.18 % | +0.33 % | 720.7 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 11830.4 ps | 11876.3 ps | +0.39 % | +0.13 % | 591.5 ps | ok |
 | split220_4p pad delay rise | term100 | 2177.5 ps | 2173.8 ps | -0.17 % | +0.48 % | 108.9 ps | ok |
 | split220_4p pad delay fall | term100 | 1267.0 ps | 1266.4 ps | -0.05 % | +0.05 % | 63.4 ps | ok |
 | split220_4p pad slew rise 20-80 | term100 | 1249.6 ps | 1248.8 ps | -0.06 % | +2.00 % | 62.5 ps | ok |
@@ -1064,9 +729,9 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | I-V driver off, pad below VDD/2 | - | -0.7703 mA | -0.7754 mA | +0.66 % | - | 0.05 mA | ok |
 | I-V driver off, pad above VDD/2 | - | 6.596 mA | 6.627 mA | +0.48 % | - | 0.3298 mA | ok |
 
-Worst delay: +1.91 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be -6.92 % (lumped_1p pad delay fall).
+Worst delay: +1.91 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be -3.33 % (pullup470_3p pad delay fall).
 
-Worst slew: -3.22 % (pulldown220_3p pad slew rise 20-80, pulldown); with the std variant for every load it would be +15.94 % (line50_split100 rx slew fall 20-80).
+Worst slew: -3.22 % (pulldown220_3p pad slew rise 20-80, pulldown); with the std variant for every load it would be +13.94 % (thevenin_100 term slew fall 20-80).
 
 ### sg13g2_IOPadOut16mA, iovdd = 1.8 V nominal, min column
 
@@ -1080,169 +745,30 @@ Rows beyond 80% of their limit (all other rows of this corner are within it):
 
 none
 
-### sg13g2_IOPadOut16mA, iovdd = 2.5 V nominal, typ column
-
-Rule's choices:
-
-- line50_2n_47p: variant line (R_th open, |Z| 53.8 Ohm around 674 MHz)
-- lumped_47p: variant line (R_th open, |Z| 4.32 Ohm around 674 MHz)
-- series100_33p: variant line (R_th open, |Z| 100 Ohm around 674 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 116 Ohm around 674 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 65 Ohm around 674 MHz)
-- line50_split100: variant term50 (R_th 50 Ohm to 1.25 V, |Z| 45.1 Ohm around 674 MHz)
-- split220_4p: variant term100 (R_th 110 Ohm to 1.25 V, |Z| 45 Ohm around 674 MHz)
-- lumped_1p: variant light (R_th open, |Z| 203 Ohm around 674 MHz)
-- pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 63.8 Ohm around 674 MHz)
-- pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 20.3 Ohm around 674 MHz)
-- pullup470_3p: variant pullup (R_th 470 Ohm to 2.5 V, |Z| 66.7 Ohm around 674 MHz)
-- r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 43.9 Ohm around 674 MHz)
-
-Sense ([Model] Polarity): 12 of 12 probes swing the transistor pad's way.
-
-| measure | variant | transistor | model | error | std variant | limit | verdict |
-|---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 15855.1 ps | 15920.6 ps | +0.41 % | +0.74 % | 792.8 ps | ok |
-| line50_2n_47p rx delay fall | line | 11471.2 ps | 11443.5 ps | -0.24 % | -0.23 % | 573.6 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 18644.1 ps | 18568.5 ps | -0.41 % | -0.27 % | 932.2 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 17069.6 ps | 17040.0 ps | -0.17 % | -0.14 % | 853.5 ps | ok |
-| lumped_47p pad delay rise | line | 8624.5 ps | 8628.0 ps | +0.04 % | -0.25 % | 431.2 ps | ok |
-| lumped_47p pad delay fall | line | 7132.8 ps | 7132.2 ps | -0.01 % | +0.71 % | 356.6 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 9636.4 ps | 9581.7 ps | -0.57 % | -0.44 % | 481.8 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 8408.8 ps | 8372.0 ps | -0.44 % | -0.40 % | 420.4 ps | ok |
-| series100_33p far delay rise | line | 7235.3 ps | 7223.0 ps | -0.17 % | -0.37 % | 361.8 ps | ok |
-| series100_33p far delay fall | line | 6098.0 ps | 6075.7 ps | -0.37 % | -0.90 % | 304.9 ps | ok |
-| series100_33p far slew rise 20-80 | line | 9551.3 ps | 9515.2 ps | -0.38 % | -0.30 % | 477.6 ps | ok |
-| series100_33p far slew fall 20-80 | line | 8541.9 ps | 8524.8 ps | -0.20 % | -0.18 % | 427.1 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 8640.6 ps | 8660.7 ps | +0.23 % | +0.35 % | 432.0 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 6392.1 ps | 6364.4 ps | -0.43 % | -1.05 % | 319.6 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 10008.2 ps | 9943.5 ps | -0.65 % | -0.59 % | 500.4 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 9093.7 ps | 9061.5 ps | -0.35 % | -0.26 % | 454.7 ps | ok |
-| line65_1n_2p rx delay rise | line | 4651.2 ps | 4638.4 ps | -0.28 % | -0.15 % | 232.6 ps | ok |
-| line65_1n_2p rx delay fall | line | 3875.1 ps | 3876.6 ps | +0.04 % | +0.05 % | 193.8 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 3136.9 ps | 3093.1 ps | -1.40 % | -2.81 % | 156.8 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 2667.8 ps | 2638.2 ps | -1.11 % | -1.47 % | 133.4 ps | ok |
-| line50_split100 rx delay rise | term50 | 1697.0 ps | 1696.6 ps | -0.02 % | +0.86 % | 84.8 ps | ok |
-| line50_split100 rx delay fall | term50 | 1376.3 ps | 1376.4 ps | +0.01 % | -0.55 % | 68.8 ps | ok |
-| line50_split100 rx slew rise 20-80 | term50 | 715.2 ps | 714.6 ps | -0.08 % | +6.66 % | 35.8 ps | ok |
-| line50_split100 rx slew fall 20-80 | term50 | 442.5 ps | 442.1 ps | -0.08 % | +16.92 % | 22.1 ps | ok |
-| split220_4p pad delay rise | term100 | 1555.8 ps | 1551.1 ps | -0.30 % | -0.01 % | 77.8 ps | ok |
-| split220_4p pad delay fall | term100 | 1131.0 ps | 1130.8 ps | -0.02 % | -0.52 % | 56.5 ps | ok |
-| split220_4p pad slew rise 20-80 | term100 | 829.4 ps | 830.4 ps | +0.13 % | +2.60 % | 41.5 ps | ok |
-| split220_4p pad slew fall 20-80 | term100 | 644.4 ps | 643.3 ps | -0.17 % | +6.79 % | 32.2 ps | ok |
-| lumped_1p pad delay rise | light | 1676.5 ps | 1679.7 ps | +0.19 % | +0.30 % | 83.8 ps | ok |
-| lumped_1p pad delay fall | light | 1124.8 ps | 1124.9 ps | +0.01 % | -5.91 % | 56.2 ps | ok |
-| lumped_1p pad slew rise 20-80 | light | 389.5 ps | 393.7 ps | +1.07 % | -3.27 % | 19.5 ps | ok |
-| lumped_1p pad slew fall 20-80 | light | 452.9 ps | 452.9 ps | +0.02 % | -15.13 % | 22.6 ps | ok |
-| pulldown220_3p pad delay rise | pulldown | 1998.8 ps | 1996.7 ps | -0.10 % | -0.18 % | 99.9 ps | ok |
-| pulldown220_3p pad delay fall | pulldown | 996.0 ps | 1008.7 ps | +1.28 % | -0.56 % | 49.8 ps | ok |
-| pulldown220_3p pad slew rise 20-80 | pulldown | 897.7 ps | 878.1 ps | -2.18 % | -3.65 % | 44.9 ps | ok |
-| pulldown220_3p pad slew fall 20-80 | pulldown | 467.4 ps | 459.8 ps | -1.61 % | +3.83 % | 23.4 ps | ok |
-| pulldown680_10p pad delay rise | pulldown_weak | 3089.7 ps | 3095.9 ps | +0.20 % | -0.50 % | 154.5 ps | ok |
-| pulldown680_10p pad delay fall | pulldown_weak | 1886.6 ps | 1879.3 ps | -0.39 % | -0.50 % | 94.3 ps | ok |
-| pulldown680_10p pad slew rise 20-80 | pulldown_weak | 2291.4 ps | 2269.1 ps | -0.97 % | -2.20 % | 114.6 ps | ok |
-| pulldown680_10p pad slew fall 20-80 | pulldown_weak | 1458.2 ps | 1445.8 ps | -0.85 % | -0.89 % | 72.9 ps | ok |
-| pullup470_3p pad delay rise | pullup | 1622.2 ps | 1607.0 ps | -0.94 % | -0.78 % | 81.1 ps | ok |
-| pullup470_3p pad delay fall | pullup | 1432.0 ps | 1430.4 ps | -0.11 % | -2.30 % | 71.6 ps | ok |
-| pullup470_3p pad slew rise 20-80 | pullup | 686.8 ps | 687.7 ps | +0.13 % | +2.20 % | 34.3 ps | ok |
-| pullup470_3p pad slew fall 20-80 | pullup | 851.4 ps | 842.7 ps | -1.03 % | -5.99 % | 42.6 ps | ok |
-| r50gnd_2p pad delay rise | std | 1648.3 ps | 1648.3 ps | +0.00 % | same | 82.4 ps | ok |
-| r50gnd_2p pad delay fall | std | 751.6 ps | 759.4 ps | +1.04 % | same | 37.6 ps | ok |
-| r50gnd_2p pad slew rise 20-80 | std | 546.0 ps | 545.8 ps | -0.04 % | same | 27.3 ps | ok |
-| r50gnd_2p pad slew fall 20-80 | std | 405.8 ps | 412.6 ps | +1.68 % | same | 20.3 ps | ok |
-| I-V driver high minus off | - | -9.051 mA | -9.125 mA | +0.82 % | - | 0.4526 mA | ok |
-| I-V driver low minus off | - | -15.64 mA | -15.46 mA | -1.19 % | - | 0.7822 mA | ok |
-| I-V driver off, pad below VDD/2 | - | -0.7703 mA | -0.7754 mA | +0.66 % | - | 0.05 mA | ok |
-| I-V driver off, pad above VDD/2 | - | 4.969 mA | 4.992 mA | +0.46 % | - | 0.2485 mA | ok |
-
-Worst delay: +1.28 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be -5.91 % (lumped_1p pad delay fall).
-
-Worst slew: -2.18 % (pulldown220_3p pad slew rise 20-80, pulldown); with the std variant for every load it would be +16.92 % (line50_split100 rx slew fall 20-80).
-
-### sg13g2_IOPadOut16mA, iovdd = 2.5 V nominal, min column
-
-Rows beyond 80% of their limit (all other rows of this corner are within it):
-
-none
-
-### sg13g2_IOPadOut16mA, iovdd = 2.5 V nominal, max column
-
-Rows beyond 80% of their limit (all other rows of this corner are within it):
-
-Rule's choices:
-
-- r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 40.7 Ohm around 890 MHz)
-
-| measure | variant | transistor | model | error | std variant | limit | verdict |
-|---|---|---|---|---|---|---|---|
-| r50gnd_2p pad slew fall 20-80 | std | 269.7 ps | 280.5 ps | +4.04 % | same | 13.5 ps | ok |
-
 ### sg13g2_IOPadOut16mA, iovdd = 3.3 V nominal, typ column
 
 Rule's choices:
 
-- line50_2n_47p: variant line (R_th open, |Z| 49.8 Ohm around 769 MHz)
-- line50_5p: variant line (R_th open, |Z| 48.3 Ohm around 769 MHz)
-- line50_series22_5p: variant line (R_th open, |Z| 67.1 Ohm around 769 MHz)
-- line50_split100: variant term50 (R_th 50 Ohm to 1.65 V, |Z| 47.5 Ohm around 769 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 90.4 Ohm around 769 MHz)
 - lumped_10p: variant line (R_th open, |Z| 17.8 Ohm around 769 MHz)
-- lumped_15p: variant line (R_th open, |Z| 11.9 Ohm around 769 MHz)
 - lumped_1p: variant light (R_th open, |Z| 178 Ohm around 769 MHz)
-- lumped_47p: variant line (R_th open, |Z| 3.78 Ohm around 769 MHz)
-- lumped_4p: variant line (R_th open, |Z| 44.5 Ohm around 769 MHz)
 - pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 56.6 Ohm around 769 MHz)
 - pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 17.8 Ohm around 769 MHz)
 - pullup470_3p: variant pullup (R_th 470 Ohm to 3.3 V, |Z| 58.7 Ohm around 769 MHz)
-- r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 42.5 Ohm around 769 MHz)
-- series100_33p: variant line (R_th open, |Z| 100 Ohm around 769 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 86.4 Ohm around 769 MHz)
 - split220_4p: variant term100 (R_th 110 Ohm to 1.65 V, |Z| 40.4 Ohm around 769 MHz)
 - thevenin_100: variant term50 (R_th 50 Ohm to 1.65 V, |Z| 39.4 Ohm around 769 MHz)
 
-Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
+Sense ([Model] Polarity): 7 of 7 probes swing the transistor pad's way.
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 10941.8 ps | 10942.7 ps | +0.01 % | -0.14 % | 547.1 ps | ok |
-| line50_2n_47p rx delay fall | line | 10591.4 ps | 10578.8 ps | -0.12 % | -0.11 % | 529.6 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 13171.5 ps | 13113.1 ps | -0.44 % | -0.32 % | 658.6 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 12786.8 ps | 12756.3 ps | -0.24 % | -0.21 % | 639.3 ps | ok |
-| line50_5p rx delay rise | line | 3087.1 ps | 3093.3 ps | +0.20 % | -0.24 % | 154.4 ps | ok |
-| line50_5p rx delay fall | line | 2762.1 ps | 2755.5 ps | -0.24 % | -0.24 % | 138.1 ps | ok |
-| line50_5p rx slew rise 20-80 | line | 2382.8 ps | 2362.2 ps | -0.87 % | -0.44 % | 119.1 ps | ok |
-| line50_5p rx slew fall 20-80 | line | 2186.5 ps | 2192.9 ps | +0.30 % | +0.34 % | 109.3 ps | ok |
-| line50_series22_5p rx delay rise | line | 3120.5 ps | 3122.8 ps | +0.07 % | -0.28 % | 156.0 ps | ok |
-| line50_series22_5p rx delay fall | line | 2816.0 ps | 2804.1 ps | -0.42 % | -0.67 % | 140.8 ps | ok |
-| line50_series22_5p rx slew rise 20-80 | line | 2593.9 ps | 2565.5 ps | -1.09 % | -0.91 % | 129.7 ps | ok |
-| line50_series22_5p rx slew fall 20-80 | line | 2391.9 ps | 2385.1 ps | -0.29 % | +0.13 % | 119.6 ps | ok |
-| line50_split100 rx delay rise | term50 | 1515.1 ps | 1514.8 ps | -0.02 % | +0.51 % | 75.8 ps | ok |
-| line50_split100 rx delay fall | term50 | 1443.7 ps | 1443.9 ps | +0.01 % | -0.83 % | 72.2 ps | ok |
-| line50_split100 rx slew rise 20-80 | term50 | 517.1 ps | 517.0 ps | -0.02 % | +8.21 % | 25.9 ps | ok |
-| line50_split100 rx slew fall 20-80 | term50 | 380.8 ps | 380.6 ps | -0.05 % | +18.04 % | 19.0 ps | ok |
-| line65_1n_2p rx delay rise | line | 2701.2 ps | 2732.3 ps | +1.15 % | -0.10 % | 135.1 ps | ok |
-| line65_1n_2p rx delay fall | line | 2472.2 ps | 2476.5 ps | +0.17 % | -0.45 % | 123.6 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 2370.0 ps | 2343.1 ps | -1.14 % | -1.18 % | 118.5 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 2337.4 ps | 2315.1 ps | -0.95 % | -0.99 % | 116.9 ps | ok |
 | lumped_10p pad delay rise | line | 2399.3 ps | 2418.7 ps | +0.81 % | -0.39 % | 120.0 ps | ok |
 | lumped_10p pad delay fall | line | 2053.6 ps | 2054.2 ps | +0.03 % | +0.89 % | 102.7 ps | ok |
 | lumped_10p pad slew rise 20-80 | line | 1589.6 ps | 1558.5 ps | -1.95 % | -2.23 % | 79.5 ps | ok |
 | lumped_10p pad slew fall 20-80 | line | 1495.1 ps | 1473.6 ps | -1.44 % | -1.67 % | 74.8 ps | ok |
-| lumped_15p pad delay rise | line | 2940.2 ps | 2958.6 ps | +0.62 % | -0.43 % | 147.0 ps | ok |
-| lumped_15p pad delay fall | line | 2566.4 ps | 2568.0 ps | +0.06 % | +1.21 % | 128.3 ps | ok |
-| lumped_15p pad slew rise 20-80 | line | 2337.5 ps | 2300.6 ps | -1.58 % | -1.62 % | 116.9 ps | ok |
-| lumped_15p pad slew fall 20-80 | line | 2194.2 ps | 2171.9 ps | -1.02 % | -1.03 % | 109.7 ps | ok |
 | lumped_1p pad delay rise | light | 1324.9 ps | 1323.9 ps | -0.07 % | +0.41 % | 66.2 ps | ok |
 | lumped_1p pad delay fall | light | 1123.3 ps | 1123.4 ps | +0.01 % | -4.77 % | 56.2 ps | ok |
 | lumped_1p pad slew rise 20-80 | light | 307.5 ps | 306.6 ps | -0.31 % | -1.57 % | 15.4 ps | ok |
 | lumped_1p pad slew fall 20-80 | light | 385.7 ps | 385.7 ps | +0.00 % | -14.10 % | 19.3 ps | ok |
-| lumped_47p pad delay rise | line | 6387.5 ps | 6401.2 ps | +0.21 % | -0.24 % | 319.4 ps | ok |
-| lumped_47p pad delay fall | line | 5932.5 ps | 5943.2 ps | +0.18 % | +1.04 % | 296.6 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 7169.5 ps | 7128.2 ps | -0.58 % | -0.44 % | 358.5 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 6763.6 ps | 6745.3 ps | -0.27 % | -0.23 % | 338.2 ps | ok |
-| lumped_4p pad delay rise | line | 1733.7 ps | 1750.3 ps | +0.96 % | -0.12 % | 86.7 ps | ok |
-| lumped_4p pad delay fall | line | 1456.2 ps | 1455.7 ps | -0.04 % | -0.83 % | 72.8 ps | ok |
-| lumped_4p pad slew rise 20-80 | line | 719.1 ps | 703.8 ps | -2.13 % | -3.15 % | 36.0 ps | ok |
-| lumped_4p pad slew fall 20-80 | line | 716.9 ps | 707.1 ps | -1.37 % | -4.06 % | 35.8 ps | ok |
 | pulldown220_3p pad delay rise | pulldown | 1598.6 ps | 1598.4 ps | -0.01 % | -0.07 % | 79.9 ps | ok |
 | pulldown220_3p pad delay fall | pulldown | 1063.7 ps | 1072.7 ps | +0.84 % | -1.24 % | 53.2 ps | ok |
 | pulldown220_3p pad slew rise 20-80 | pulldown | 676.0 ps | 662.6 ps | -1.98 % | -3.23 % | 33.8 ps | ok |
@@ -1255,18 +781,6 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | pullup470_3p pad delay fall | pullup | 1369.5 ps | 1369.0 ps | -0.04 % | -1.50 % | 68.5 ps | ok |
 | pullup470_3p pad slew rise 20-80 | pullup | 533.4 ps | 534.0 ps | +0.12 % | +2.59 % | 26.7 ps | ok |
 | pullup470_3p pad slew fall 20-80 | pullup | 681.2 ps | 677.4 ps | -0.56 % | -5.21 % | 34.1 ps | ok |
-| r50gnd_2p pad delay rise | std | 1353.4 ps | 1353.7 ps | +0.02 % | same | 67.7 ps | ok |
-| r50gnd_2p pad delay fall | std | 826.8 ps | 833.8 ps | +0.85 % | same | 41.3 ps | ok |
-| r50gnd_2p pad slew rise 20-80 | std | 475.2 ps | 474.7 ps | -0.11 % | same | 23.8 ps | ok |
-| r50gnd_2p pad slew fall 20-80 | std | 334.4 ps | 343.9 ps | +2.84 % | same | 16.7 ps | ok |
-| series100_33p far delay rise | line | 5834.7 ps | 5831.0 ps | -0.06 % | -0.29 % | 291.7 ps | ok |
-| series100_33p far delay fall | line | 5378.9 ps | 5369.2 ps | -0.18 % | -0.70 % | 268.9 ps | ok |
-| series100_33p far slew rise 20-80 | line | 8228.1 ps | 8208.8 ps | -0.24 % | -0.17 % | 411.4 ps | ok |
-| series100_33p far slew fall 20-80 | line | 7626.4 ps | 7621.0 ps | -0.07 % | -0.06 % | 381.3 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 6193.2 ps | 6185.0 ps | -0.13 % | -0.30 % | 309.7 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 5877.4 ps | 5866.1 ps | -0.19 % | -0.54 % | 293.9 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 8075.0 ps | 8105.2 ps | +0.37 % | +0.72 % | 403.8 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 7075.9 ps | 7065.3 ps | -0.15 % | -0.05 % | 353.8 ps | ok |
 | split220_4p pad delay rise | term100 | 1308.6 ps | 1302.7 ps | -0.45 % | -0.21 % | 65.4 ps | ok |
 | split220_4p pad delay fall | term100 | 1168.8 ps | 1169.5 ps | +0.06 % | -0.68 % | 58.4 ps | ok |
 | split220_4p pad slew rise 20-80 | term100 | 639.4 ps | 639.4 ps | +0.00 % | +3.11 % | 32.0 ps | ok |
@@ -1280,9 +794,9 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | I-V driver off, pad below VDD/2 | - | -0.7703 mA | -0.7754 mA | +0.66 % | - | 0.05 mA | ok |
 | I-V driver off, pad above VDD/2 | - | 3.955 mA | 3.972 mA | +0.43 % | - | 0.1978 mA | ok |
 
-Worst delay: +1.15 % (line65_1n_2p rx delay rise, line); with the std variant for every load it would be -4.77 % (lumped_1p pad delay fall).
+Worst delay: -0.93 % (pullup470_3p pad delay rise, pullup); with the std variant for every load it would be -4.77 % (lumped_1p pad delay fall).
 
-Worst slew: +2.84 % (r50gnd_2p pad slew fall 20-80, std); with the std variant for every load it would be +18.11 % (thevenin_100 term slew fall 20-80).
+Worst slew: -1.98 % (pulldown220_3p pad slew rise 20-80, pulldown); with the std variant for every load it would be +18.11 % (thevenin_100 term slew fall 20-80).
 
 ### sg13g2_IOPadOut16mA, iovdd = 3.3 V nominal, min column
 
@@ -1308,42 +822,19 @@ Rule's choices:
 
 Rule's choices:
 
-- line50_2n_47p: variant line (R_th open, |Z| 45.6 Ohm around 283 MHz)
-- line50_5p: variant line (R_th open, |Z| 19.4 Ohm around 283 MHz)
-- line50_series22_5p: variant line (R_th open, |Z| 34.8 Ohm around 283 MHz)
 - line50_split100: variant term50 (R_th 50 Ohm to 0.9 V, |Z| 45.1 Ohm around 283 MHz)
 - line65_1n_2p: variant line (R_th open, |Z| 67.5 Ohm around 283 MHz)
-- lumped_10p: variant line (R_th open, |Z| 48.2 Ohm around 283 MHz)
-- lumped_15p: variant line (R_th open, |Z| 32.2 Ohm around 283 MHz)
 - lumped_1p: variant light (R_th open, |Z| 482 Ohm around 283 MHz)
-- lumped_47p: variant line (R_th open, |Z| 10.3 Ohm around 283 MHz)
-- lumped_4p: variant line (R_th open, |Z| 121 Ohm around 283 MHz)
 - pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 126 Ohm around 283 MHz)
 - pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 48.1 Ohm around 283 MHz)
-- pullup470_3p: variant pullup (R_th 470 Ohm to 1.8 V, |Z| 150 Ohm around 283 MHz)
 - r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 48.7 Ohm around 283 MHz)
-- series100_33p: variant line (R_th open, |Z| 101 Ohm around 283 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 103 Ohm around 283 MHz)
 - split220_4p: variant term100 (R_th 110 Ohm to 0.9 V, |Z| 78.5 Ohm around 283 MHz)
-- thevenin_100: variant term50 (R_th 50 Ohm to 0.9 V, |Z| 48.2 Ohm around 283 MHz)
 - pulldown1k_3p: variant pulldown_weak (R_th 1000 Ohm to 0 V, |Z| 158 Ohm around 283 MHz)
 
-Sense ([Model] Polarity): 19 of 19 probes swing the transistor pad's way.
+Sense ([Model] Polarity): 8 of 8 probes swing the transistor pad's way.
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 13902.0 ps | 13824.7 ps | -0.56 % | -0.55 % | 695.1 ps | ok |
-| line50_2n_47p rx delay fall | line | 11521.2 ps | 11455.6 ps | -0.57 % | -0.58 % | 576.1 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 16442.3 ps | 16472.7 ps | +0.18 % | +0.25 % | 822.1 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 12849.7 ps | 12703.8 ps | -1.14 % | -1.14 % | 642.5 ps | ok |
-| line50_5p rx delay rise | line | 5305.2 ps | 5294.0 ps | -0.21 % | -0.52 % | 265.3 ps | ok |
-| line50_5p rx delay fall | line | 3581.1 ps | 3560.8 ps | -0.57 % | -1.35 % | 179.1 ps | ok |
-| line50_5p rx slew rise 20-80 | line | 2783.3 ps | 2711.7 ps | -2.57 % | -3.73 % | 139.2 ps | ok |
-| line50_5p rx slew fall 20-80 | line | 2424.0 ps | 2349.2 ps | -3.08 % | -4.45 % | 121.2 ps | ok |
-| line50_series22_5p rx delay rise | line | 5342.7 ps | 5334.3 ps | -0.16 % | -0.69 % | 267.1 ps | ok |
-| line50_series22_5p rx delay fall | line | 3682.8 ps | 3652.0 ps | -0.84 % | -2.47 % | 184.1 ps | ok |
-| line50_series22_5p rx slew rise 20-80 | line | 2946.1 ps | 2870.9 ps | -2.55 % | -3.75 % | 147.3 ps | ok |
-| line50_series22_5p rx slew fall 20-80 | line | 2512.0 ps | 2426.7 ps | -3.39 % | -3.73 % | 125.6 ps | ok |
 | line50_split100 rx delay rise | term50 | 2508.2 ps | 2506.1 ps | -0.08 % | +1.10 % | 125.4 ps | ok |
 | line50_split100 rx delay fall | term50 | 1998.2 ps | 1999.5 ps | +0.06 % | -0.69 % | 99.9 ps | ok |
 | line50_split100 rx slew rise 20-80 | term50 | 1781.8 ps | 1777.8 ps | -0.23 % | +2.53 % | 89.1 ps | ok |
@@ -1352,26 +843,10 @@ Sense ([Model] Polarity): 19 of 19 probes swing the transistor pad's way.
 | line65_1n_2p rx delay fall | line | 3943.4 ps | 3956.3 ps | +0.33 % | -0.74 % | 197.2 ps | ok |
 | line65_1n_2p rx slew rise 20-80 | line | 3043.6 ps | 2955.2 ps | -2.90 % | -3.92 % | 152.2 ps | ok |
 | line65_1n_2p rx slew fall 20-80 | line | 2530.7 ps | 2440.5 ps | -3.56 % | -3.95 % | 126.5 ps | ok |
-| lumped_10p pad delay rise | line | 4613.9 ps | 4607.4 ps | -0.14 % | -0.53 % | 230.7 ps | ok |
-| lumped_10p pad delay fall | line | 3026.1 ps | 3011.0 ps | -0.50 % | -1.83 % | 151.3 ps | ok |
-| lumped_10p pad slew rise 20-80 | line | 2042.8 ps | 1993.7 ps | -2.40 % | -4.12 % | 102.1 ps | ok |
-| lumped_10p pad slew fall 20-80 | line | 1853.1 ps | 1785.2 ps | -3.66 % | -6.59 % | 92.7 ps | ok |
-| lumped_15p pad delay rise | line | 5306.3 ps | 5288.4 ps | -0.34 % | -0.58 % | 265.3 ps | ok |
-| lumped_15p pad delay fall | line | 3545.0 ps | 3522.5 ps | -0.63 % | -0.60 % | 177.3 ps | ok |
-| lumped_15p pad slew rise 20-80 | line | 2865.3 ps | 2790.5 ps | -2.61 % | -3.59 % | 143.3 ps | ok |
-| lumped_15p pad slew fall 20-80 | line | 2475.2 ps | 2392.1 ps | -3.36 % | -4.72 % | 123.8 ps | ok |
 | lumped_1p pad delay rise | light | 2991.5 ps | 2998.8 ps | +0.24 % | -0.14 % | 149.6 ps | ok |
 | lumped_1p pad delay fall | light | 1908.9 ps | 1909.0 ps | +0.01 % | -10.90 % | 95.4 ps | ok |
 | lumped_1p pad slew rise 20-80 | light | 583.8 ps | 582.5 ps | -0.22 % | -5.55 % | 29.2 ps | ok |
 | lumped_1p pad slew fall 20-80 | light | 763.7 ps | 764.2 ps | +0.05 % | -25.17 % | 38.2 ps | ok |
-| lumped_47p pad delay rise | line | 9565.0 ps | 9488.5 ps | -0.80 % | -0.53 % | 478.3 ps | ok |
-| lumped_47p pad delay fall | line | 6882.7 ps | 6831.2 ps | -0.75 % | +1.03 % | 344.1 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 8374.2 ps | 8239.1 ps | -1.61 % | -1.62 % | 418.7 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 6931.5 ps | 6819.4 ps | -1.62 % | -1.65 % | 346.6 ps | ok |
-| lumped_4p pad delay rise | line | 3681.8 ps | 3683.6 ps | +0.05 % | -0.43 % | 184.1 ps | ok |
-| lumped_4p pad delay fall | line | 2340.3 ps | 2325.0 ps | -0.65 % | -5.54 % | 117.0 ps | ok |
-| lumped_4p pad slew rise 20-80 | line | 1092.3 ps | 1078.4 ps | -1.27 % | -4.54 % | 54.6 ps | ok |
-| lumped_4p pad slew fall 20-80 | line | 1154.1 ps | 1108.7 ps | -3.94 % | -13.12 % | 57.7 ps | ok |
 | pulldown220_3p pad delay rise | pulldown | 3623.3 ps | 3622.7 ps | -0.02 % | -0.51 % | 181.2 ps | ok |
 | pulldown220_3p pad delay fall | pulldown | 1518.9 ps | 1467.7 ps | -3.37 % | -4.60 % | 75.9 ps | ok |
 | pulldown220_3p pad slew rise 20-80 | pulldown | 1431.1 ps | 1412.5 ps | -1.30 % | -5.55 % | 71.6 ps | ok |
@@ -1380,30 +855,14 @@ Sense ([Model] Polarity): 19 of 19 probes swing the transistor pad's way.
 | pulldown680_10p pad delay fall | pulldown_weak | 2610.3 ps | 2640.7 ps | +1.16 % | -2.50 % | 130.5 ps | ok |
 | pulldown680_10p pad slew rise 20-80 | pulldown_weak | 2270.2 ps | 2212.6 ps | -2.54 % | -4.33 % | 113.5 ps | ok |
 | pulldown680_10p pad slew fall 20-80 | pulldown_weak | 1567.3 ps | 1564.6 ps | -0.17 % | -1.93 % | 78.4 ps | ok |
-| pullup470_3p pad delay rise | pullup | 2605.6 ps | 2566.8 ps | -1.49 % | -2.08 % | 130.3 ps | ok |
-| pullup470_3p pad delay fall | pullup | 2296.2 ps | 2296.3 ps | +0.00 % | -6.44 % | 114.8 ps | ok |
-| pullup470_3p pad slew rise 20-80 | pullup | 1096.5 ps | 1121.0 ps | +2.24 % | +5.26 % | 54.8 ps | ok |
-| pullup470_3p pad slew fall 20-80 | pullup | 1249.3 ps | 1228.7 ps | -1.65 % | -14.04 % | 62.5 ps | ok |
 | r50gnd_2p pad delay rise | std | 3244.6 ps | 3245.2 ps | +0.02 % | same | 162.2 ps | ok |
 | r50gnd_2p pad delay fall | std | 1105.0 ps | 1111.7 ps | +0.61 % | same | 55.3 ps | ok |
 | r50gnd_2p pad slew rise 20-80 | std | 1277.0 ps | 1276.2 ps | -0.06 % | same | 63.8 ps | ok |
 | r50gnd_2p pad slew fall 20-80 | std | 926.7 ps | 931.3 ps | +0.49 % | same | 46.3 ps | ok |
-| series100_33p far delay rise | line | 8311.9 ps | 8272.5 ps | -0.47 % | -1.07 % | 415.6 ps | ok |
-| series100_33p far delay fall | line | 6428.2 ps | 6368.8 ps | -0.92 % | -2.55 % | 321.4 ps | ok |
-| series100_33p far slew rise 20-80 | line | 8491.8 ps | 8410.0 ps | -0.96 % | -1.11 % | 424.6 ps | ok |
-| series100_33p far slew fall 20-80 | line | 7590.5 ps | 7536.6 ps | -0.71 % | -0.70 % | 379.5 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 8902.8 ps | 8861.4 ps | -0.47 % | -1.11 % | 445.1 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 6858.1 ps | 6800.3 ps | -0.84 % | -2.20 % | 342.9 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 8848.4 ps | 8737.5 ps | -1.25 % | -1.11 % | 442.4 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 7271.5 ps | 7179.0 ps | -1.27 % | -1.22 % | 363.6 ps | ok |
 | split220_4p pad delay rise | term100 | 2590.1 ps | 2579.0 ps | -0.43 % | -0.67 % | 129.5 ps | ok |
 | split220_4p pad delay fall | term100 | 1802.1 ps | 1788.7 ps | -0.75 % | -3.18 % | 90.1 ps | ok |
 | split220_4p pad slew rise 20-80 | term100 | 1684.2 ps | 1686.2 ps | +0.12 % | +2.90 % | 84.2 ps | ok |
 | split220_4p pad slew fall 20-80 | term100 | 1107.0 ps | 1078.5 ps | -2.57 % | +6.65 % | 55.4 ps | ok |
-| thevenin_100 term delay rise | term50 | 2034.7 ps | 2036.5 ps | +0.09 % | +1.11 % | 101.7 ps | ok |
-| thevenin_100 term delay fall | term50 | 1506.2 ps | 1510.5 ps | +0.29 % | -0.99 % | 75.3 ps | ok |
-| thevenin_100 term slew rise 20-80 | term50 | 1758.0 ps | 1754.9 ps | -0.18 % | +2.64 % | 87.9 ps | ok |
-| thevenin_100 term slew fall 20-80 | term50 | 1053.6 ps | 1051.7 ps | -0.19 % | +18.28 % | 52.7 ps | ok |
 | I-V driver high minus off | - | -2.026 mA | -2.016 mA | -0.48 % | - | 0.1013 mA | ok |
 | I-V driver low minus off | - | -0.5208 mA | -0.5259 mA | +0.99 % | - | 0.05 mA | ok |
 | I-V driver off, pad below VDD/2 | - | -7.183 mA | -7.215 mA | +0.45 % | - | 0.3591 mA | ok |
@@ -1448,169 +907,30 @@ Rule's choices:
 |---|---|---|---|---|---|---|---|
 | line50_2n_47p rx slew rise 20-80 | line | 9370.6 ps | 9791.1 ps | +4.49 % | - | 468.5 ps | ok |
 
-### sg13g2_IOPadOut30mA, iovdd = 2.5 V nominal, typ column
-
-Rule's choices:
-
-- line50_2n_47p: variant line (R_th open, |Z| 46.1 Ohm around 360 MHz)
-- lumped_47p: variant line (R_th open, |Z| 8.08 Ohm around 360 MHz)
-- series100_33p: variant line (R_th open, |Z| 101 Ohm around 360 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 91.9 Ohm around 360 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 45.4 Ohm around 360 MHz)
-- line50_split100: variant term50 (R_th 50 Ohm to 1.25 V, |Z| 53.9 Ohm around 360 MHz)
-- split220_4p: variant term100 (R_th 110 Ohm to 1.25 V, |Z| 69.4 Ohm around 360 MHz)
-- lumped_1p: variant light (R_th open, |Z| 380 Ohm around 360 MHz)
-- pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 107 Ohm around 360 MHz)
-- pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 37.9 Ohm around 360 MHz)
-- pullup470_3p: variant pullup (R_th 470 Ohm to 2.5 V, |Z| 121 Ohm around 360 MHz)
-- r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 47.9 Ohm around 360 MHz)
-
-Sense ([Model] Polarity): 12 of 12 probes swing the transistor pad's way.
-
-| measure | variant | transistor | model | error | std variant | limit | verdict |
-|---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 10220.5 ps | 10212.4 ps | -0.08 % | -0.15 % | 511.0 ps | ok |
-| line50_2n_47p rx delay fall | line | 6574.9 ps | 6579.7 ps | +0.07 % | +0.02 % | 328.7 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 8273.8 ps | 8199.5 ps | -0.90 % | -0.95 % | 413.7 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 7494.6 ps | 7424.2 ps | -0.94 % | -0.98 % | 374.7 ps | ok |
-| lumped_47p pad delay rise | line | 5974.0 ps | 5941.3 ps | -0.55 % | -0.34 % | 298.7 ps | ok |
-| lumped_47p pad delay fall | line | 4692.6 ps | 4668.2 ps | -0.52 % | +2.19 % | 234.6 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 5217.6 ps | 5138.5 ps | -1.52 % | -1.56 % | 260.9 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 4547.5 ps | 4491.0 ps | -1.24 % | -1.39 % | 227.4 ps | ok |
-| series100_33p far delay rise | line | 5865.5 ps | 5843.2 ps | -0.38 % | -0.66 % | 293.3 ps | ok |
-| series100_33p far delay fall | line | 5019.4 ps | 4996.3 ps | -0.46 % | -2.00 % | 251.0 ps | ok |
-| series100_33p far slew rise 20-80 | line | 6961.7 ps | 6935.8 ps | -0.37 % | -0.45 % | 348.1 ps | ok |
-| series100_33p far slew fall 20-80 | line | 6417.8 ps | 6403.6 ps | -0.22 % | -0.22 % | 320.9 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 6212.4 ps | 6204.1 ps | -0.13 % | -0.27 % | 310.6 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 5060.8 ps | 5070.9 ps | +0.20 % | -0.18 % | 253.0 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 6047.2 ps | 6010.6 ps | -0.60 % | -0.64 % | 302.4 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 5104.9 ps | 5092.7 ps | -0.24 % | +0.11 % | 255.2 ps | ok |
-| line65_1n_2p rx delay rise | line | 3433.9 ps | 3432.6 ps | -0.04 % | -0.16 % | 171.7 ps | ok |
-| line65_1n_2p rx delay fall | line | 2768.0 ps | 2770.0 ps | +0.07 % | -1.41 % | 138.4 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 1906.7 ps | 1892.4 ps | -0.75 % | -0.93 % | 95.3 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 1404.5 ps | 1404.7 ps | +0.02 % | -1.21 % | 70.2 ps | ok |
-| line50_split100 rx delay rise | term50 | 1952.5 ps | 1951.9 ps | -0.03 % | -0.16 % | 97.6 ps | ok |
-| line50_split100 rx delay fall | term50 | 1737.1 ps | 1737.3 ps | +0.01 % | -2.03 % | 86.9 ps | ok |
-| line50_split100 rx slew rise 20-80 | term50 | 1206.2 ps | 1201.8 ps | -0.36 % | +4.34 % | 60.3 ps | ok |
-| line50_split100 rx slew fall 20-80 | term50 | 789.1 ps | 794.6 ps | +0.69 % | +28.58 % | 39.5 ps | ok |
-| split220_4p pad delay rise | term100 | 1853.6 ps | 1845.8 ps | -0.42 % | -1.07 % | 92.7 ps | ok |
-| split220_4p pad delay fall | term100 | 1478.4 ps | 1472.2 ps | -0.41 % | -3.47 % | 73.9 ps | ok |
-| split220_4p pad slew rise 20-80 | term100 | 964.9 ps | 964.2 ps | -0.08 % | +5.97 % | 48.2 ps | ok |
-| split220_4p pad slew fall 20-80 | term100 | 822.5 ps | 804.4 ps | -2.21 % | +3.90 % | 41.1 ps | ok |
-| lumped_1p pad delay rise | light | 1925.6 ps | 1929.9 ps | +0.22 % | +0.05 % | 96.3 ps | ok |
-| lumped_1p pad delay fall | light | 1463.2 ps | 1463.5 ps | +0.02 % | -9.83 % | 73.2 ps | ok |
-| lumped_1p pad slew rise 20-80 | light | 396.4 ps | 394.4 ps | -0.51 % | -1.97 % | 19.8 ps | ok |
-| lumped_1p pad slew fall 20-80 | light | 616.5 ps | 616.7 ps | +0.02 % | -25.18 % | 30.8 ps | ok |
-| pulldown220_3p pad delay rise | pulldown | 2343.9 ps | 2343.6 ps | -0.01 % | -0.26 % | 117.2 ps | ok |
-| pulldown220_3p pad delay fall | pulldown | 1318.8 ps | 1279.3 ps | -2.99 % | -5.18 % | 65.9 ps | ok |
-| pulldown220_3p pad slew rise 20-80 | pulldown | 843.6 ps | 832.5 ps | -1.31 % | -3.40 % | 42.2 ps | ok |
-| pulldown220_3p pad slew fall 20-80 | pulldown | 609.8 ps | 595.6 ps | -2.33 % | -2.71 % | 30.5 ps | ok |
-| pulldown680_10p pad delay rise | pulldown_weak | 2991.2 ps | 2984.8 ps | -0.21 % | -0.19 % | 149.6 ps | ok |
-| pulldown680_10p pad delay fall | pulldown_weak | 2016.7 ps | 2058.0 ps | +2.04 % | -1.19 % | 100.8 ps | ok |
-| pulldown680_10p pad slew rise 20-80 | pulldown_weak | 1388.2 ps | 1353.2 ps | -2.52 % | -3.23 % | 69.4 ps | ok |
-| pulldown680_10p pad slew fall 20-80 | pulldown_weak | 1164.2 ps | 1167.5 ps | +0.29 % | -2.11 % | 58.2 ps | ok |
-| pullup470_3p pad delay rise | pullup | 1885.3 ps | 1863.2 ps | -1.17 % | -1.89 % | 94.3 ps | ok |
-| pullup470_3p pad delay fall | pullup | 1709.7 ps | 1711.3 ps | +0.09 % | -5.33 % | 85.5 ps | ok |
-| pullup470_3p pad slew rise 20-80 | pullup | 678.7 ps | 685.8 ps | +1.06 % | +6.50 % | 33.9 ps | ok |
-| pullup470_3p pad slew fall 20-80 | pullup | 892.0 ps | 886.5 ps | -0.62 % | -12.90 % | 44.6 ps | ok |
-| r50gnd_2p pad delay rise | std | 2212.8 ps | 2213.9 ps | +0.05 % | same | 110.6 ps | ok |
-| r50gnd_2p pad delay fall | std | 948.0 ps | 954.6 ps | +0.70 % | same | 47.4 ps | ok |
-| r50gnd_2p pad slew rise 20-80 | std | 963.9 ps | 963.1 ps | -0.09 % | same | 48.2 ps | ok |
-| r50gnd_2p pad slew fall 20-80 | std | 613.0 ps | 619.9 ps | +1.12 % | same | 30.7 ps | ok |
-| I-V driver high minus off | - | -16.98 mA | -17.11 mA | +0.78 % | - | 0.8489 mA | ok |
-| I-V driver low minus off | - | 21.83 mA | 22.11 mA | +1.28 % | - | 1.092 mA | ok |
-| I-V driver off, pad below VDD/2 | - | -1.745 mA | -1.754 mA | +0.53 % | - | 0.08726 mA | ok |
-| I-V driver off, pad above VDD/2 | - | 1.057 mA | 1.061 mA | +0.41 % | - | 0.05285 mA | ok |
-
-Worst delay: -2.99 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be -9.83 % (lumped_1p pad delay fall).
-
-Worst slew: -2.52 % (pulldown680_10p pad slew rise 20-80, pulldown_weak); with the std variant for every load it would be +28.58 % (line50_split100 rx slew fall 20-80).
-
-### sg13g2_IOPadOut30mA, iovdd = 2.5 V nominal, min column
-
-Rows beyond 80% of their limit (all other rows of this corner are within it):
-
-Rule's choices:
-
-- pulldown1k_3p: variant pulldown_weak (R_th 1000 Ohm to 0 V, |Z| 185 Ohm around 241 MHz)
-
-| measure | variant | transistor | model | error | std variant | limit | verdict |
-|---|---|---|---|---|---|---|---|
-| pulldown1k_3p pad slew fall 20-80 | pulldown_weak | 1092.6 ps | 1032.6 ps | -5.49 % | - | 54.6 ps | known gap (recorded -5.49 %) |
-
-### sg13g2_IOPadOut30mA, iovdd = 2.5 V nominal, max column
-
-Rows beyond 80% of their limit (all other rows of this corner are within it):
-
-none
-
 ### sg13g2_IOPadOut30mA, iovdd = 3.3 V nominal, typ column
 
 Rule's choices:
 
-- line50_2n_47p: variant line (R_th open, |Z| 43 Ohm around 417 MHz)
-- line50_5p: variant line (R_th open, |Z| 51 Ohm around 417 MHz)
-- line50_series22_5p: variant line (R_th open, |Z| 75.2 Ohm around 417 MHz)
 - line50_split100: variant term50 (R_th 50 Ohm to 1.65 V, |Z| 59.8 Ohm around 417 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 50.5 Ohm around 417 MHz)
-- lumped_10p: variant line (R_th open, |Z| 32.8 Ohm around 417 MHz)
-- lumped_15p: variant line (R_th open, |Z| 21.8 Ohm around 417 MHz)
 - lumped_1p: variant light (R_th open, |Z| 328 Ohm around 417 MHz)
-- lumped_47p: variant line (R_th open, |Z| 6.97 Ohm around 417 MHz)
-- lumped_4p: variant line (R_th open, |Z| 81.9 Ohm around 417 MHz)
 - pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 95.5 Ohm around 417 MHz)
 - pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 32.7 Ohm around 417 MHz)
 - pullup470_3p: variant pullup (R_th 470 Ohm to 3.3 V, |Z| 106 Ohm around 417 MHz)
 - r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 47.3 Ohm around 417 MHz)
-- series100_33p: variant line (R_th open, |Z| 101 Ohm around 417 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 120 Ohm around 417 MHz)
 - split220_4p: variant term100 (R_th 110 Ohm to 1.65 V, |Z| 63.6 Ohm around 417 MHz)
-- thevenin_100: variant term50 (R_th 50 Ohm to 1.65 V, |Z| 46.3 Ohm around 417 MHz)
 
-Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
+Sense ([Model] Polarity): 7 of 7 probes swing the transistor pad's way.
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 5979.6 ps | 5979.1 ps | -0.01 % | -0.00 % | 299.0 ps | ok |
-| line50_2n_47p rx delay fall | line | 5614.3 ps | 5615.3 ps | +0.02 % | +0.03 % | 280.7 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 6672.0 ps | 6607.6 ps | -0.96 % | -0.96 % | 333.6 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 6451.3 ps | 6407.3 ps | -0.68 % | -0.70 % | 322.6 ps | ok |
-| line50_5p rx delay rise | line | 2591.5 ps | 2591.3 ps | -0.00 % | -0.01 % | 129.6 ps | ok |
-| line50_5p rx delay fall | line | 2343.9 ps | 2345.2 ps | +0.06 % | +0.37 % | 117.2 ps | ok |
-| line50_5p rx slew rise 20-80 | line | 1233.8 ps | 1218.6 ps | -1.23 % | -1.26 % | 61.7 ps | ok |
-| line50_5p rx slew fall 20-80 | line | 1225.2 ps | 1210.0 ps | -1.24 % | -1.42 % | 61.3 ps | ok |
-| line50_series22_5p rx delay rise | line | 2634.5 ps | 2625.1 ps | -0.36 % | -0.22 % | 131.7 ps | ok |
-| line50_series22_5p rx delay fall | line | 2453.4 ps | 2463.0 ps | +0.39 % | -1.24 % | 122.7 ps | ok |
-| line50_series22_5p rx slew rise 20-80 | line | 1413.3 ps | 1385.5 ps | -1.97 % | -2.05 % | 70.7 ps | ok |
-| line50_series22_5p rx slew fall 20-80 | line | 1318.7 ps | 1297.8 ps | -1.58 % | -1.67 % | 65.9 ps | ok |
 | line50_split100 rx delay rise | term50 | 1742.9 ps | 1742.6 ps | -0.02 % | -0.31 % | 87.1 ps | ok |
 | line50_split100 rx delay fall | term50 | 1736.4 ps | 1736.7 ps | +0.02 % | -2.23 % | 86.8 ps | ok |
 | line50_split100 rx slew rise 20-80 | term50 | 725.1 ps | 722.7 ps | -0.33 % | +13.74 % | 36.3 ps | ok |
 | line50_split100 rx slew fall 20-80 | term50 | 657.5 ps | 657.3 ps | -0.03 % | +17.08 % | 32.9 ps | ok |
-| line65_1n_2p rx delay rise | line | 2798.6 ps | 2794.4 ps | -0.15 % | -0.11 % | 139.9 ps | ok |
-| line65_1n_2p rx delay fall | line | 2552.9 ps | 2551.7 ps | -0.05 % | -1.23 % | 127.6 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 761.5 ps | 753.3 ps | -1.08 % | -0.58 % | 38.1 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 908.3 ps | 915.1 ps | +0.76 % | -1.40 % | 45.4 ps | ok |
-| lumped_10p pad delay rise | line | 2334.2 ps | 2333.4 ps | -0.04 % | +0.07 % | 116.7 ps | ok |
-| lumped_10p pad delay fall | line | 1985.2 ps | 1984.3 ps | -0.05 % | +0.21 % | 99.3 ps | ok |
-| lumped_10p pad slew rise 20-80 | line | 1014.3 ps | 992.0 ps | -2.20 % | -2.47 % | 50.7 ps | ok |
-| lumped_10p pad slew fall 20-80 | line | 1087.6 ps | 1068.9 ps | -1.72 % | -5.33 % | 54.4 ps | ok |
-| lumped_15p pad delay rise | line | 2652.8 ps | 2653.1 ps | +0.01 % | +0.03 % | 132.6 ps | ok |
-| lumped_15p pad delay fall | line | 2257.7 ps | 2254.1 ps | -0.16 % | +1.35 % | 112.9 ps | ok |
-| lumped_15p pad slew rise 20-80 | line | 1382.5 ps | 1349.2 ps | -2.41 % | -2.56 % | 69.1 ps | ok |
-| lumped_15p pad slew fall 20-80 | line | 1386.2 ps | 1358.7 ps | -1.98 % | -3.81 % | 69.3 ps | ok |
 | lumped_1p pad delay rise | light | 1519.9 ps | 1526.2 ps | +0.42 % | +0.02 % | 76.0 ps | ok |
 | lumped_1p pad delay fall | light | 1387.3 ps | 1387.5 ps | +0.02 % | -8.34 % | 69.4 ps | ok |
 | lumped_1p pad slew rise 20-80 | light | 304.5 ps | 307.5 ps | +0.99 % | +1.59 % | 15.2 ps | ok |
 | lumped_1p pad slew fall 20-80 | light | 553.6 ps | 554.0 ps | +0.06 % | -24.06 % | 27.7 ps | ok |
-| lumped_47p pad delay rise | line | 4522.0 ps | 4515.6 ps | -0.14 % | -0.16 % | 226.1 ps | ok |
-| lumped_47p pad delay fall | line | 3961.8 ps | 3948.7 ps | -0.33 % | +2.73 % | 198.1 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 3889.2 ps | 3824.9 ps | -1.65 % | -1.63 % | 194.5 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 3654.4 ps | 3614.4 ps | -1.09 % | -1.22 % | 182.7 ps | ok |
-| lumped_4p pad delay rise | line | 1878.0 ps | 1875.4 ps | -0.14 % | +0.11 % | 93.9 ps | ok |
-| lumped_4p pad delay fall | line | 1616.5 ps | 1611.0 ps | -0.34 % | -3.48 % | 80.8 ps | ok |
-| lumped_4p pad slew rise 20-80 | line | 577.4 ps | 567.2 ps | -1.77 % | -1.43 % | 28.9 ps | ok |
-| lumped_4p pad slew fall 20-80 | line | 744.9 ps | 734.2 ps | -1.43 % | -11.08 % | 37.2 ps | ok |
 | pulldown220_3p pad delay rise | pulldown | 1834.1 ps | 1838.2 ps | +0.22 % | -0.03 % | 91.7 ps | ok |
 | pulldown220_3p pad delay fall | pulldown | 1313.5 ps | 1286.1 ps | -2.09 % | -4.49 % | 65.7 ps | ok |
 | pulldown220_3p pad slew rise 20-80 | pulldown | 626.0 ps | 623.0 ps | -0.48 % | -1.78 % | 31.3 ps | ok |
@@ -1627,22 +947,10 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | r50gnd_2p pad delay fall | std | 985.9 ps | 991.4 ps | +0.56 % | same | 49.3 ps | ok |
 | r50gnd_2p pad slew rise 20-80 | std | 813.8 ps | 811.7 ps | -0.25 % | same | 40.7 ps | ok |
 | r50gnd_2p pad slew fall 20-80 | std | 489.8 ps | 498.0 ps | +1.68 % | same | 24.5 ps | ok |
-| series100_33p far delay rise | line | 4973.3 ps | 4956.8 ps | -0.33 % | -0.35 % | 248.7 ps | ok |
-| series100_33p far delay fall | line | 4623.0 ps | 4613.4 ps | -0.21 % | -1.58 % | 231.2 ps | ok |
-| series100_33p far slew rise 20-80 | line | 6382.8 ps | 6369.2 ps | -0.21 % | -0.24 % | 319.1 ps | ok |
-| series100_33p far slew fall 20-80 | line | 6026.3 ps | 6021.8 ps | -0.07 % | -0.07 % | 301.3 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 4290.1 ps | 4276.6 ps | -0.31 % | -0.29 % | 214.5 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 3985.6 ps | 3979.1 ps | -0.16 % | -1.85 % | 199.3 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 4538.4 ps | 4514.9 ps | -0.52 % | -0.57 % | 226.9 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 4113.1 ps | 4094.8 ps | -0.45 % | -0.50 % | 205.7 ps | ok |
 | split220_4p pad delay rise | term100 | 1547.1 ps | 1537.8 ps | -0.60 % | -1.08 % | 77.4 ps | ok |
 | split220_4p pad delay fall | term100 | 1432.3 ps | 1429.8 ps | -0.18 % | -2.97 % | 71.6 ps | ok |
 | split220_4p pad slew rise 20-80 | term100 | 687.0 ps | 684.4 ps | -0.37 % | +7.74 % | 34.4 ps | ok |
 | split220_4p pad slew fall 20-80 | term100 | 711.3 ps | 700.6 ps | -1.51 % | +2.39 % | 35.6 ps | ok |
-| thevenin_100 term delay rise | term50 | 1264.6 ps | 1268.0 ps | +0.26 % | -0.09 % | 63.2 ps | ok |
-| thevenin_100 term delay fall | term50 | 1242.3 ps | 1246.8 ps | +0.37 % | -2.58 % | 62.1 ps | ok |
-| thevenin_100 term slew rise 20-80 | term50 | 718.0 ps | 711.4 ps | -0.93 % | +10.90 % | 35.9 ps | ok |
-| thevenin_100 term slew fall 20-80 | term50 | 660.5 ps | 656.1 ps | -0.68 % | +15.82 % | 33.0 ps | ok |
 | I-V driver high minus off | - | -32.66 mA | -33.07 mA | +1.27 % | - | 1.633 mA | ok |
 | I-V driver low minus off | - | 43.46 mA | 43.88 mA | +0.95 % | - | 2.173 mA | ok |
 | I-V driver off, pad below VDD/2 | - | -1.745 mA | -1.754 mA | +0.53 % | - | 0.08726 mA | ok |
@@ -1669,25 +977,14 @@ none
 Rule's choices:
 
 - line50_2n_47p: variant line (R_th open, |Z| 48 Ohm around 1780 MHz)
-- line50_5p: variant line (R_th open, |Z| 46.7 Ohm around 1780 MHz)
-- line50_series22_5p: variant line (R_th open, |Z| 65.2 Ohm around 1780 MHz)
 - line50_split100: variant term50 (R_th 50 Ohm to 0.9 V, |Z| 47.5 Ohm around 1780 MHz)
 - line65_1n_2p: variant line (R_th open, |Z| 83.6 Ohm around 1780 MHz)
-- lumped_10p: variant line (R_th open, |Z| 7.68 Ohm around 1780 MHz)
 - lumped_15p: variant line (R_th open, |Z| 5.12 Ohm around 1780 MHz)
-- lumped_1p: variant line (R_th open, |Z| 76.8 Ohm around 1780 MHz)
-- lumped_47p: variant line (R_th open, |Z| 1.63 Ohm around 1780 MHz)
-- lumped_4p: variant line (R_th open, |Z| 19.2 Ohm around 1780 MHz)
-- pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 25.4 Ohm around 1780 MHz)
 - pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 7.68 Ohm around 1780 MHz)
 - pullup470_3p: variant pullup (R_th 470 Ohm to 1.8 V, |Z| 25.6 Ohm around 1780 MHz)
 - r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 29.5 Ohm around 1780 MHz)
-- series100_33p: variant line (R_th open, |Z| 100 Ohm around 1780 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 86.7 Ohm around 1780 MHz)
-- split220_4p: variant term100 (R_th 110 Ohm to 0.9 V, |Z| 18.8 Ohm around 1780 MHz)
-- thevenin_100: variant term50 (R_th 50 Ohm to 0.9 V, |Z| 19.1 Ohm around 1780 MHz)
 
-Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
+Sense ([Model] Polarity): 7 of 7 probes swing the transistor pad's way.
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
@@ -1695,14 +992,6 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | line50_2n_47p rx delay fall | line | 72667.1 ps | 72657.8 ps | -0.01 % | +0.02 % | 3633.4 ps | ok |
 | line50_2n_47p rx slew rise 20-80 | line | 114274.1 ps | 114526.1 ps | +0.22 % | +0.24 % | 5713.7 ps | ok |
 | line50_2n_47p rx slew fall 20-80 | line | 94512.5 ps | 94616.2 ps | +0.11 % | +0.18 % | 4725.6 ps | ok |
-| line50_5p rx delay rise | line | 16395.1 ps | 16405.4 ps | +0.06 % | -0.16 % | 819.8 ps | ok |
-| line50_5p rx delay fall | line | 12578.6 ps | 12509.6 ps | -0.55 % | -0.57 % | 628.9 ps | ok |
-| line50_5p rx slew rise 20-80 | line | 19591.5 ps | 19583.5 ps | -0.04 % | -0.10 % | 979.6 ps | ok |
-| line50_5p rx slew fall 20-80 | line | 16443.2 ps | 16460.0 ps | +0.10 % | +0.13 % | 822.2 ps | ok |
-| line50_series22_5p rx delay rise | line | 16413.6 ps | 16423.6 ps | +0.06 % | -0.17 % | 820.7 ps | ok |
-| line50_series22_5p rx delay fall | line | 12619.4 ps | 12536.7 ps | -0.66 % | -0.70 % | 631.0 ps | ok |
-| line50_series22_5p rx slew rise 20-80 | line | 19674.5 ps | 19660.7 ps | -0.07 % | -0.18 % | 983.7 ps | ok |
-| line50_series22_5p rx slew fall 20-80 | line | 16535.0 ps | 16528.5 ps | -0.04 % | -0.04 % | 826.7 ps | ok |
 | line50_split100 rx delay rise | term50 | 1873.0 ps | 1870.0 ps | -0.16 % | +2.54 % | 93.6 ps | ok |
 | line50_split100 rx delay fall | term50 | 1035.1 ps | 1035.1 ps | -0.01 % | +1.31 % | 51.8 ps | ok |
 | line50_split100 rx slew rise 20-80 | term50 | 528.2 ps | 528.1 ps | -0.01 % | +4.66 % | 26.4 ps | ok |
@@ -1711,30 +1000,10 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | line65_1n_2p rx delay fall | line | 15059.3 ps | 15054.8 ps | -0.03 % | +0.01 % | 753.0 ps | ok |
 | line65_1n_2p rx slew rise 20-80 | line | 23365.3 ps | 22316.8 ps | -4.49 % | -4.67 % | 1168.3 ps | ok |
 | line65_1n_2p rx slew fall 20-80 | line | 18436.2 ps | 18389.9 ps | -0.25 % | -0.26 % | 921.8 ps | ok |
-| lumped_10p pad delay rise | line | 11651.2 ps | 11673.9 ps | +0.19 % | -0.05 % | 582.6 ps | ok |
-| lumped_10p pad delay fall | line | 8762.0 ps | 8784.1 ps | +0.25 % | -0.02 % | 438.1 ps | ok |
-| lumped_10p pad slew rise 20-80 | line | 13248.5 ps | 13258.6 ps | +0.08 % | +0.02 % | 662.4 ps | ok |
-| lumped_10p pad slew fall 20-80 | line | 10948.5 ps | 10936.5 ps | -0.11 % | -0.05 % | 547.4 ps | ok |
 | lumped_15p pad delay rise | line | 16609.9 ps | 16644.0 ps | +0.21 % | +0.00 % | 830.5 ps | ok |
 | lumped_15p pad delay fall | line | 12824.6 ps | 12851.0 ps | +0.21 % | +0.02 % | 641.2 ps | ok |
 | lumped_15p pad slew rise 20-80 | line | 19778.6 ps | 19810.2 ps | +0.16 % | +0.10 % | 988.9 ps | ok |
 | lumped_15p pad slew fall 20-80 | line | 16346.5 ps | 16339.4 ps | -0.04 % | +0.02 % | 817.3 ps | ok |
-| lumped_1p pad delay rise | line | 2712.6 ps | 2715.9 ps | +0.12 % | +0.02 % | 135.6 ps | ok |
-| lumped_1p pad delay fall | line | 1448.2 ps | 1446.3 ps | -0.13 % | -0.20 % | 72.4 ps | ok |
-| lumped_1p pad slew rise 20-80 | line | 1495.9 ps | 1471.4 ps | -1.64 % | -1.99 % | 74.8 ps | ok |
-| lumped_1p pad slew fall 20-80 | line | 1231.5 ps | 1213.0 ps | -1.50 % | -1.62 % | 61.6 ps | ok |
-| lumped_47p pad delay rise | line | 48343.2 ps | 48450.5 ps | +0.22 % | +0.08 % | 2417.2 ps | ok |
-| lumped_47p pad delay fall | line | 38826.1 ps | 38868.4 ps | +0.11 % | +0.06 % | 1941.3 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 61575.4 ps | 61738.6 ps | +0.27 % | +0.20 % | 3078.8 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 50900.3 ps | 50921.2 ps | +0.04 % | +0.11 % | 2545.0 ps | ok |
-| lumped_4p pad delay rise | line | 5698.8 ps | 5707.6 ps | +0.15 % | -0.17 % | 284.9 ps | ok |
-| lumped_4p pad delay fall | line | 3886.8 ps | 3898.1 ps | +0.29 % | -0.13 % | 194.3 ps | ok |
-| lumped_4p pad slew rise 20-80 | line | 5411.8 ps | 5396.6 ps | -0.28 % | -0.34 % | 270.6 ps | ok |
-| lumped_4p pad slew fall 20-80 | line | 4469.2 ps | 4453.6 ps | -0.35 % | -0.33 % | 223.5 ps | ok |
-| pulldown220_3p pad delay rise | pulldown | 2079.4 ps | 2080.6 ps | +0.05 % | -0.01 % | 104.0 ps | ok |
-| pulldown220_3p pad delay fall | pulldown | 777.8 ps | 786.5 ps | +1.11 % | +2.71 % | 38.9 ps | ok |
-| pulldown220_3p pad slew rise 20-80 | pulldown | 974.6 ps | 968.8 ps | -0.59 % | -0.72 % | 48.7 ps | ok |
-| pulldown220_3p pad slew fall 20-80 | pulldown | 634.4 ps | 633.7 ps | -0.11 % | +0.24 % | 31.7 ps | ok |
 | pulldown680_10p pad delay rise | pulldown_weak | 6236.1 ps | 6234.0 ps | -0.03 % | -0.23 % | 311.8 ps | ok |
 | pulldown680_10p pad delay fall | pulldown_weak | 2589.2 ps | 2591.5 ps | +0.09 % | +0.92 % | 129.5 ps | ok |
 | pulldown680_10p pad slew rise 20-80 | pulldown_weak | 9214.7 ps | 9208.4 ps | -0.07 % | -0.26 % | 460.7 ps | ok |
@@ -1747,30 +1016,14 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | r50gnd_2p pad delay fall | std | 525.9 ps | 528.8 ps | +0.55 % | same | 26.3 ps | ok |
 | r50gnd_2p pad slew rise 20-80 | std | 280.8 ps | 283.7 ps | +1.05 % | same | 14.0 ps | ok |
 | r50gnd_2p pad slew fall 20-80 | std | 243.3 ps | 247.0 ps | +1.52 % | same | 12.2 ps | ok |
-| series100_33p far delay rise | line | 34704.4 ps | 34778.5 ps | +0.21 % | +0.09 % | 1735.2 ps | ok |
-| series100_33p far delay fall | line | 27792.7 ps | 27809.9 ps | +0.06 % | +0.03 % | 1389.6 ps | ok |
-| series100_33p far slew rise 20-80 | line | 44867.7 ps | 44972.8 ps | +0.23 % | +0.18 % | 2243.4 ps | ok |
-| series100_33p far slew fall 20-80 | line | 37394.9 ps | 37409.7 ps | +0.04 % | +0.10 % | 1869.7 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 43964.8 ps | 44011.7 ps | +0.11 % | +0.09 % | 2198.2 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 34335.3 ps | 34295.7 ps | -0.12 % | -0.14 % | 1716.8 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 55079.3 ps | 55268.6 ps | +0.34 % | +0.14 % | 2754.0 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 45484.2 ps | 45450.6 ps | -0.07 % | -0.09 % | 2274.2 ps | ok |
-| split220_4p pad delay rise | term100 | 1695.1 ps | 1692.9 ps | -0.13 % | +1.35 % | 84.8 ps | ok |
-| split220_4p pad delay fall | term100 | 792.9 ps | 795.8 ps | +0.37 % | +3.19 % | 39.6 ps | ok |
-| split220_4p pad slew rise 20-80 | term100 | 796.4 ps | 799.1 ps | +0.34 % | +1.20 % | 39.8 ps | ok |
-| split220_4p pad slew fall 20-80 | term100 | 635.7 ps | 636.9 ps | +0.19 % | +1.47 % | 31.8 ps | ok |
-| thevenin_100 term delay rise | term50 | 1408.1 ps | 1405.9 ps | -0.15 % | +2.95 % | 70.4 ps | ok |
-| thevenin_100 term delay fall | term50 | 553.9 ps | 554.3 ps | +0.07 % | +2.88 % | 27.7 ps | ok |
-| thevenin_100 term slew rise 20-80 | term50 | 538.4 ps | 540.3 ps | +0.36 % | +5.16 % | 26.9 ps | ok |
-| thevenin_100 term slew fall 20-80 | term50 | 233.7 ps | 237.2 ps | +1.52 % | +9.68 % | 11.7 ps | ok |
 | I-V driver high minus off | - | -0.1362 mA | -0.1314 mA | -3.50 % | - | 0.05 mA | ok |
 | I-V driver low minus off | - | -2.98 mA | -2.96 mA | -0.66 % | - | 0.149 mA | ok |
 | I-V driver off, pad below VDD/2 | - | -0.2752 mA | -0.2798 mA | +1.68 % | - | 0.05 mA | ok |
 | I-V driver off, pad above VDD/2 | - | 3.906 mA | 3.922 mA | +0.42 % | - | 0.1953 mA | ok |
 
-Worst delay: +1.11 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be +3.19 % (split220_4p pad delay fall).
+Worst delay: +0.55 % (r50gnd_2p pad delay fall, std); with the std variant for every load it would be +2.54 % (line50_split100 rx delay rise).
 
-Worst slew: -4.49 % (line65_1n_2p rx slew rise 20-80, line); with the std variant for every load it would be +9.68 % (thevenin_100 term slew fall 20-80).
+Worst slew: -4.49 % (line65_1n_2p rx slew rise 20-80, line); with the std variant for every load it would be +8.20 % (line50_split100 rx slew fall 20-80).
 
 ### sg13g2_IOPadOut4mA, iovdd = 1.8 V nominal, min column
 
@@ -1791,90 +1044,6 @@ Rule's choices:
 |---|---|---|---|---|---|---|---|
 | line50_5p rx delay rise | line | 10465.0 ps | 11047.8 ps | +5.57 % | - | 523.2 ps | known gap (recorded +5.57 %) |
 | line65_1n_2p rx delay rise | line | 11760.5 ps | 12342.3 ps | +4.95 % | - | 588.0 ps | ok |
-
-### sg13g2_IOPadOut4mA, iovdd = 2.5 V nominal, typ column
-
-Rule's choices:
-
-- line50_2n_47p: variant line (R_th open, |Z| 53.7 Ohm around 2220 MHz)
-- lumped_47p: variant line (R_th open, |Z| 1.31 Ohm around 2220 MHz)
-- series100_33p: variant line (R_th open, |Z| 100 Ohm around 2220 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 93.1 Ohm around 2220 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 71.8 Ohm around 2220 MHz)
-- line50_split100: variant term50 (R_th 50 Ohm to 1.25 V, |Z| 47 Ohm around 2220 MHz)
-- split220_4p: variant term100 (R_th 110 Ohm to 1.25 V, |Z| 15.2 Ohm around 2220 MHz)
-- lumped_1p: variant line (R_th open, |Z| 61.6 Ohm around 2220 MHz)
-- pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 20.4 Ohm around 2220 MHz)
-- pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 6.16 Ohm around 2220 MHz)
-- pullup470_3p: variant pullup (R_th 470 Ohm to 2.5 V, |Z| 20.5 Ohm around 2220 MHz)
-- r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 25.5 Ohm around 2220 MHz)
-
-Sense ([Model] Polarity): 12 of 12 probes swing the transistor pad's way.
-
-| measure | variant | transistor | model | error | std variant | limit | verdict |
-|---|---|---|---|---|---|---|---|
-| line50_2n_47p rx delay rise | line | 54080.5 ps | 54128.2 ps | +0.09 % | +0.07 % | 2704.0 ps | ok |
-| line50_2n_47p rx delay fall | line | 47467.6 ps | 47494.3 ps | +0.06 % | -0.01 % | 2373.4 ps | ok |
-| line50_2n_47p rx slew rise 20-80 | line | 70344.7 ps | 70420.4 ps | +0.11 % | +0.13 % | 3517.2 ps | ok |
-| line50_2n_47p rx slew fall 20-80 | line | 62942.5 ps | 62913.9 ps | -0.05 % | +0.04 % | 3147.1 ps | ok |
-| lumped_47p pad delay rise | line | 29032.0 ps | 29084.6 ps | +0.18 % | +0.04 % | 1451.6 ps | ok |
-| lumped_47p pad delay fall | line | 25516.2 ps | 25609.8 ps | +0.37 % | +0.07 % | 1275.8 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 38287.1 ps | 38316.9 ps | +0.08 % | +0.12 % | 1914.4 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 33448.4 ps | 33497.2 ps | +0.15 % | +0.12 % | 1672.4 ps | ok |
-| series100_33p far delay rise | line | 21109.8 ps | 21144.9 ps | +0.17 % | +0.05 % | 1055.5 ps | ok |
-| series100_33p far delay fall | line | 18480.3 ps | 18523.6 ps | +0.23 % | +0.03 % | 924.0 ps | ok |
-| series100_33p far slew rise 20-80 | line | 28984.7 ps | 29001.1 ps | +0.06 % | +0.10 % | 1449.2 ps | ok |
-| series100_33p far slew fall 20-80 | line | 25338.0 ps | 25370.4 ps | +0.13 % | +0.12 % | 1266.9 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 25615.2 ps | 25659.3 ps | +0.17 % | -0.08 % | 1280.8 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 23719.6 ps | 23759.5 ps | +0.17 % | +0.13 % | 1186.0 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 35011.7 ps | 35038.1 ps | +0.08 % | +0.06 % | 1750.6 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 31369.7 ps | 31397.9 ps | +0.09 % | +0.10 % | 1568.5 ps | ok |
-| line65_1n_2p rx delay rise | line | 11233.6 ps | 11258.0 ps | +0.22 % | -0.11 % | 561.7 ps | ok |
-| line65_1n_2p rx delay fall | line | 10459.3 ps | 10469.8 ps | +0.10 % | -6.00 % | 523.0 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 14416.9 ps | 14331.0 ps | -0.60 % | +0.24 % | 720.8 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 12367.2 ps | 12417.1 ps | +0.40 % | +0.22 % | 618.4 ps | ok |
-| line50_split100 rx delay rise | term50 | 1431.1 ps | 1430.3 ps | -0.06 % | +1.61 % | 71.6 ps | ok |
-| line50_split100 rx delay fall | term50 | 1076.9 ps | 1076.9 ps | +0.00 % | +0.79 % | 53.8 ps | ok |
-| line50_split100 rx slew rise 20-80 | term50 | 348.0 ps | 349.1 ps | +0.31 % | +5.23 % | 17.4 ps | ok |
-| line50_split100 rx slew fall 20-80 | term50 | 184.2 ps | 184.1 ps | -0.03 % | +10.11 % | 9.2 ps | ok |
-| split220_4p pad delay rise | term100 | 1202.9 ps | 1202.9 ps | +0.00 % | +1.26 % | 60.1 ps | ok |
-| split220_4p pad delay fall | term100 | 820.0 ps | 822.7 ps | +0.33 % | +1.88 % | 41.0 ps | ok |
-| split220_4p pad slew rise 20-80 | term100 | 669.3 ps | 669.3 ps | +0.00 % | +0.20 % | 33.5 ps | ok |
-| split220_4p pad slew fall 20-80 | term100 | 608.5 ps | 610.4 ps | +0.30 % | +1.10 % | 30.4 ps | ok |
-| lumped_1p pad delay rise | line | 1698.1 ps | 1708.8 ps | +0.63 % | +0.21 % | 84.9 ps | ok |
-| lumped_1p pad delay fall | line | 1145.3 ps | 1147.3 ps | +0.17 % | +0.14 % | 57.3 ps | ok |
-| lumped_1p pad slew rise 20-80 | line | 929.8 ps | 919.0 ps | -1.16 % | -2.38 % | 46.5 ps | ok |
-| lumped_1p pad slew fall 20-80 | line | 803.5 ps | 794.7 ps | -1.09 % | -1.30 % | 40.2 ps | ok |
-| pulldown220_3p pad delay rise | pulldown | 1510.2 ps | 1512.0 ps | +0.12 % | +0.02 % | 75.5 ps | ok |
-| pulldown220_3p pad delay fall | pulldown | 777.4 ps | 786.6 ps | +1.17 % | +2.42 % | 38.9 ps | ok |
-| pulldown220_3p pad slew rise 20-80 | pulldown | 949.9 ps | 944.0 ps | -0.62 % | -0.80 % | 47.5 ps | ok |
-| pulldown220_3p pad slew fall 20-80 | pulldown | 548.4 ps | 547.9 ps | -0.10 % | +0.40 % | 27.4 ps | ok |
-| pulldown680_10p pad delay rise | pulldown_weak | 5197.0 ps | 5206.3 ps | +0.18 % | -0.17 % | 259.8 ps | ok |
-| pulldown680_10p pad delay fall | pulldown_weak | 2436.6 ps | 2437.1 ps | +0.02 % | +0.55 % | 121.8 ps | ok |
-| pulldown680_10p pad slew rise 20-80 | pulldown_weak | 7984.8 ps | 7986.5 ps | +0.02 % | -0.16 % | 399.2 ps | ok |
-| pulldown680_10p pad slew fall 20-80 | pulldown_weak | 3262.2 ps | 3258.1 ps | -0.13 % | -0.10 % | 163.1 ps | ok |
-| pullup470_3p pad delay rise | pullup | 1377.1 ps | 1379.3 ps | +0.16 % | +1.25 % | 68.9 ps | ok |
-| pullup470_3p pad delay fall | pullup | 1498.4 ps | 1505.7 ps | +0.49 % | -0.02 % | 74.9 ps | ok |
-| pullup470_3p pad slew rise 20-80 | pullup | 972.4 ps | 959.1 ps | -1.37 % | -1.10 % | 48.6 ps | ok |
-| pullup470_3p pad slew fall 20-80 | pullup | 1870.8 ps | 1864.9 ps | -0.32 % | -0.87 % | 93.5 ps | ok |
-| r50gnd_2p pad delay rise | std | 1112.3 ps | 1111.6 ps | -0.07 % | same | 55.6 ps | ok |
-| r50gnd_2p pad delay fall | std | 566.1 ps | 569.0 ps | +0.51 % | same | 28.3 ps | ok |
-| r50gnd_2p pad slew rise 20-80 | std | 233.3 ps | 236.1 ps | +1.22 % | same | 11.7 ps | ok |
-| r50gnd_2p pad slew fall 20-80 | std | 213.2 ps | 217.4 ps | +1.97 % | same | 10.7 ps | ok |
-| I-V driver high minus off | - | -2.261 mA | -2.281 mA | +0.87 % | - | 0.1131 mA | ok |
-| I-V driver low minus off | - | -3.914 mA | -3.861 mA | -1.36 % | - | 0.1957 mA | ok |
-| I-V driver off, pad below VDD/2 | - | -0.08577 mA | -0.09071 mA | +5.77 % | - | 0.05 mA | ok |
-| I-V driver off, pad above VDD/2 | - | 7.266 mA | 7.302 mA | +0.49 % | - | 0.3633 mA | ok |
-
-Worst delay: +1.17 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be -6.00 % (line65_1n_2p rx delay fall).
-
-Worst slew: +1.97 % (r50gnd_2p pad slew fall 20-80, std); with the std variant for every load it would be +10.11 % (line50_split100 rx slew fall 20-80).
-
-### sg13g2_IOPadOut4mA, iovdd = 2.5 V nominal, min column
-
-Rows beyond 80% of their limit (all other rows of this corner are within it):
-
-none
 
 ### sg13g2_IOPadOut4mA, iovdd = 2.5 V nominal, max column
 
@@ -1907,25 +1076,12 @@ Rule's choices:
 Rule's choices:
 
 - line50_2n_47p: variant line (R_th open, |Z| 87.1 Ohm around 2468 MHz)
-- line50_5p: variant line (R_th open, |Z| 53.6 Ohm around 2468 MHz)
-- line50_series22_5p: variant line (R_th open, |Z| 70.2 Ohm around 2468 MHz)
 - line50_split100: variant term50 (R_th 50 Ohm to 1.65 V, |Z| 52.5 Ohm around 2468 MHz)
-- line65_1n_2p: variant line (R_th open, |Z| 77.9 Ohm around 2468 MHz)
-- lumped_10p: variant line (R_th open, |Z| 5.45 Ohm around 2468 MHz)
-- lumped_15p: variant line (R_th open, |Z| 3.63 Ohm around 2468 MHz)
-- lumped_1p: variant line (R_th open, |Z| 54.5 Ohm around 2468 MHz)
-- lumped_47p: variant line (R_th open, |Z| 1.16 Ohm around 2468 MHz)
-- lumped_4p: variant line (R_th open, |Z| 13.6 Ohm around 2468 MHz)
 - pulldown220_3p: variant pulldown (R_th 220 Ohm to 0 V, |Z| 18.1 Ohm around 2468 MHz)
 - pulldown680_10p: variant pulldown_weak (R_th 680 Ohm to 0 V, |Z| 5.45 Ohm around 2468 MHz)
 - pullup470_3p: variant pullup (R_th 470 Ohm to 3.3 V, |Z| 18.1 Ohm around 2468 MHz)
-- r50gnd_2p: variant std (R_th 50 Ohm to 0 V, |Z| 23.3 Ohm around 2468 MHz)
-- series100_33p: variant line (R_th open, |Z| 100 Ohm around 2468 MHz)
-- series47_line50_1n_22p: variant line (R_th open, |Z| 89.1 Ohm around 2468 MHz)
-- split220_4p: variant term100 (R_th 110 Ohm to 1.65 V, |Z| 13.5 Ohm around 2468 MHz)
-- thevenin_100: variant term50 (R_th 50 Ohm to 1.65 V, |Z| 14.8 Ohm around 2468 MHz)
 
-Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
+Sense ([Model] Polarity): 5 of 5 probes swing the transistor pad's way.
 
 | measure | variant | transistor | model | error | std variant | limit | verdict |
 |---|---|---|---|---|---|---|---|
@@ -1933,42 +1089,10 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | line50_2n_47p rx delay fall | line | 36689.6 ps | 36890.0 ps | +0.55 % | -0.02 % | 1834.5 ps | ok |
 | line50_2n_47p rx slew rise 20-80 | line | 51757.3 ps | 51771.7 ps | +0.03 % | +0.03 % | 2587.9 ps | ok |
 | line50_2n_47p rx slew fall 20-80 | line | 49710.7 ps | 50406.8 ps | +1.40 % | +0.22 % | 2485.5 ps | ok |
-| line50_5p rx delay rise | line | 7173.9 ps | 7165.6 ps | -0.11 % | -0.11 % | 358.7 ps | ok |
-| line50_5p rx delay fall | line | 6975.8 ps | 6991.9 ps | +0.23 % | -0.05 % | 348.8 ps | ok |
-| line50_5p rx slew rise 20-80 | line | 9430.8 ps | 9440.1 ps | +0.10 % | +0.10 % | 471.5 ps | ok |
-| line50_5p rx slew fall 20-80 | line | 9058.3 ps | 9213.5 ps | +1.71 % | -6.29 % | 452.9 ps | ok |
-| line50_series22_5p rx delay rise | line | 7195.0 ps | 7186.7 ps | -0.12 % | -0.12 % | 359.8 ps | ok |
-| line50_series22_5p rx delay fall | line | 6995.2 ps | 7007.0 ps | +0.17 % | -0.10 % | 349.8 ps | ok |
-| line50_series22_5p rx slew rise 20-80 | line | 9515.4 ps | 9517.9 ps | +0.03 % | +0.03 % | 475.8 ps | ok |
-| line50_series22_5p rx slew fall 20-80 | line | 9234.4 ps | 9303.0 ps | +0.74 % | +0.42 % | 461.7 ps | ok |
 | line50_split100 rx delay rise | term50 | 1285.2 ps | 1284.9 ps | -0.03 % | +1.29 % | 64.3 ps | ok |
 | line50_split100 rx delay fall | term50 | 1200.2 ps | 1200.3 ps | +0.01 % | +0.47 % | 60.0 ps | ok |
 | line50_split100 rx slew rise 20-80 | term50 | 268.5 ps | 268.6 ps | +0.05 % | +5.05 % | 13.4 ps | ok |
 | line50_split100 rx slew fall 20-80 | term50 | 175.7 ps | 175.7 ps | +0.04 % | +11.46 % | 8.8 ps | ok |
-| line65_1n_2p rx delay rise | line | 8616.0 ps | 8616.2 ps | +0.00 % | +0.00 % | 430.8 ps | ok |
-| line65_1n_2p rx delay fall | line | 8432.1 ps | 8443.0 ps | +0.13 % | +0.02 % | 421.6 ps | ok |
-| line65_1n_2p rx slew rise 20-80 | line | 9645.7 ps | 9603.2 ps | -0.44 % | -0.44 % | 482.3 ps | ok |
-| line65_1n_2p rx slew fall 20-80 | line | 9279.1 ps | 9293.6 ps | +0.16 % | -0.20 % | 464.0 ps | ok |
-| lumped_10p pad delay rise | line | 5201.0 ps | 5195.9 ps | -0.10 % | -0.10 % | 260.0 ps | ok |
-| lumped_10p pad delay fall | line | 4970.0 ps | 5033.5 ps | +1.28 % | +0.11 % | 248.5 ps | ok |
-| lumped_10p pad slew rise 20-80 | line | 6125.5 ps | 6115.5 ps | -0.16 % | -0.16 % | 306.3 ps | ok |
-| lumped_10p pad slew fall 20-80 | line | 5785.6 ps | 5825.2 ps | +0.69 % | +0.01 % | 289.3 ps | ok |
-| lumped_15p pad delay rise | line | 7353.7 ps | 7350.3 ps | -0.05 % | -0.05 % | 367.7 ps | ok |
-| lumped_15p pad delay fall | line | 7098.0 ps | 7190.6 ps | +1.30 % | +0.10 % | 354.9 ps | ok |
-| lumped_15p pad slew rise 20-80 | line | 9146.6 ps | 9140.8 ps | -0.06 % | -0.06 % | 457.3 ps | ok |
-| lumped_15p pad slew fall 20-80 | line | 8643.1 ps | 8707.7 ps | +0.75 % | +0.08 % | 432.2 ps | ok |
-| lumped_1p pad delay rise | line | 1316.0 ps | 1320.3 ps | +0.33 % | +0.33 % | 65.8 ps | ok |
-| lumped_1p pad delay fall | line | 1142.3 ps | 1147.0 ps | +0.41 % | +0.27 % | 57.1 ps | ok |
-| lumped_1p pad slew rise 20-80 | line | 690.7 ps | 673.4 ps | -2.52 % | -2.52 % | 34.5 ps | ok |
-| lumped_1p pad slew fall 20-80 | line | 642.3 ps | 640.6 ps | -0.26 % | -0.94 % | 32.1 ps | ok |
-| lumped_47p pad delay rise | line | 21127.2 ps | 21137.0 ps | +0.05 % | +0.05 % | 1056.4 ps | ok |
-| lumped_47p pad delay fall | line | 20717.9 ps | 20991.2 ps | +1.32 % | +0.09 % | 1035.9 ps | ok |
-| lumped_47p pad slew rise 20-80 | line | 28478.4 ps | 28500.7 ps | +0.08 % | +0.08 % | 1423.9 ps | ok |
-| lumped_47p pad slew fall 20-80 | line | 26929.5 ps | 27148.9 ps | +0.81 % | +0.14 % | 1346.5 ps | ok |
-| lumped_4p pad delay rise | line | 2616.4 ps | 2611.2 ps | -0.20 % | -0.20 % | 130.8 ps | ok |
-| lumped_4p pad delay fall | line | 2417.1 ps | 2443.6 ps | +1.10 % | +0.12 % | 120.9 ps | ok |
-| lumped_4p pad slew rise 20-80 | line | 2500.8 ps | 2484.6 ps | -0.65 % | -0.65 % | 125.0 ps | ok |
-| lumped_4p pad slew fall 20-80 | line | 2356.4 ps | 2370.5 ps | +0.60 % | -0.22 % | 117.8 ps | ok |
 | pulldown220_3p pad delay rise | pulldown | 1303.1 ps | 1303.9 ps | +0.07 % | -0.02 % | 65.2 ps | ok |
 | pulldown220_3p pad delay fall | pulldown | 879.9 ps | 889.2 ps | +1.06 % | +1.87 % | 44.0 ps | ok |
 | pulldown220_3p pad slew rise 20-80 | pulldown | 924.1 ps | 916.0 ps | -0.88 % | -0.96 % | 46.2 ps | ok |
@@ -1981,34 +1105,14 @@ Sense ([Model] Polarity): 18 of 18 probes swing the transistor pad's way.
 | pullup470_3p pad delay fall | pullup | 1571.5 ps | 1577.8 ps | +0.40 % | -0.01 % | 78.6 ps | ok |
 | pullup470_3p pad slew rise 20-80 | pullup | 854.1 ps | 841.5 ps | -1.48 % | -1.14 % | 42.7 ps | ok |
 | pullup470_3p pad slew fall 20-80 | pullup | 1757.6 ps | 1747.4 ps | -0.58 % | -1.09 % | 87.9 ps | ok |
-| r50gnd_2p pad delay rise | std | 918.5 ps | 917.9 ps | -0.07 % | same | 45.9 ps | ok |
-| r50gnd_2p pad delay fall | std | 684.3 ps | 687.5 ps | +0.47 % | same | 34.2 ps | ok |
-| r50gnd_2p pad slew rise 20-80 | std | 212.0 ps | 214.7 ps | +1.29 % | same | 10.6 ps | ok |
-| r50gnd_2p pad slew fall 20-80 | std | 207.2 ps | 212.1 ps | +2.38 % | same | 10.4 ps | ok |
-| series100_33p far delay rise | line | 15624.8 ps | 15635.8 ps | +0.07 % | +0.07 % | 781.2 ps | ok |
-| series100_33p far delay fall | line | 15163.7 ps | 15301.7 ps | +0.91 % | +0.06 % | 758.2 ps | ok |
-| series100_33p far slew rise 20-80 | line | 22412.6 ps | 22428.4 ps | +0.07 % | +0.07 % | 1120.6 ps | ok |
-| series100_33p far slew fall 20-80 | line | 20865.5 ps | 21002.6 ps | +0.66 % | +0.13 % | 1043.3 ps | ok |
-| series47_line50_1n_22p rx delay rise | line | 18759.4 ps | 18758.6 ps | -0.00 % | -0.00 % | 938.0 ps | ok |
-| series47_line50_1n_22p rx delay fall | line | 18468.4 ps | 18554.0 ps | +0.46 % | +0.02 % | 923.4 ps | ok |
-| series47_line50_1n_22p rx slew rise 20-80 | line | 26008.3 ps | 26005.8 ps | -0.01 % | -0.01 % | 1300.4 ps | ok |
-| series47_line50_1n_22p rx slew fall 20-80 | line | 24948.1 ps | 25152.8 ps | +0.82 % | +0.12 % | 1247.4 ps | ok |
-| split220_4p pad delay rise | term100 | 1034.2 ps | 1035.0 ps | +0.08 % | +1.17 % | 51.7 ps | ok |
-| split220_4p pad delay fall | term100 | 934.9 ps | 937.1 ps | +0.23 % | +1.03 % | 46.7 ps | ok |
-| split220_4p pad slew rise 20-80 | term100 | 612.3 ps | 613.8 ps | +0.24 % | +0.27 % | 30.6 ps | ok |
-| split220_4p pad slew fall 20-80 | term100 | 593.0 ps | 594.8 ps | +0.31 % | +1.00 % | 29.6 ps | ok |
-| thevenin_100 term delay rise | term50 | 806.9 ps | 806.9 ps | -0.01 % | +2.08 % | 40.3 ps | ok |
-| thevenin_100 term delay fall | term50 | 716.1 ps | 715.9 ps | -0.02 % | +0.92 % | 35.8 ps | ok |
-| thevenin_100 term slew rise 20-80 | term50 | 284.0 ps | 285.9 ps | +0.67 % | +4.76 % | 14.2 ps | ok |
-| thevenin_100 term slew fall 20-80 | term50 | 196.5 ps | 199.7 ps | +1.63 % | +11.34 % | 9.8 ps | ok |
 | I-V driver high minus off | - | -4.37 mA | -4.423 mA | +1.22 % | - | 0.2185 mA | ok |
 | I-V driver low minus off | - | 5.747 mA | 5.828 mA | +1.42 % | - | 0.2873 mA | ok |
 | I-V driver off, pad below VDD/2 | - | -0.1486 mA | -0.1533 mA | +3.17 % | - | 0.05 mA | ok |
 | I-V driver off, pad above VDD/2 | - | 0.02576 mA | 0.03026 mA | +17.46 % | - | 0.05 mA | ok |
 
-Worst delay: +1.32 % (lumped_47p pad delay fall, line); with the std variant for every load it would be +2.08 % (thevenin_100 term delay rise).
+Worst delay: +1.06 % (pulldown220_3p pad delay fall, pulldown); with the std variant for every load it would be +1.87 % (pulldown220_3p pad delay fall).
 
-Worst slew: -2.52 % (lumped_1p pad slew rise 20-80, line); with the std variant for every load it would be +11.46 % (line50_split100 rx slew fall 20-80).
+Worst slew: -1.48 % (pullup470_3p pad slew rise 20-80, pullup); with the std variant for every load it would be +11.46 % (line50_split100 rx slew fall 20-80).
 
 ### sg13g2_IOPadOut4mA, iovdd = 3.3 V nominal, min column
 
