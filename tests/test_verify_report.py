@@ -50,3 +50,20 @@ def test_ci_figures_equal_the_matrix_where_both_play(playback_rows, extra_rows):
 def test_a_garbled_report_is_refused(change):
     with pytest.raises(ValueError):
         verify_report.read_worst(change(REPORT_MD.read_text()))
+
+
+def test_the_report_reads_back_what_it_wrote(tmp_path):
+    """render and read_worst on synthetic rows: the worst delay and slew, by
+    |error|, each with its figures as written."""
+    from tampad.verify import check
+    (tmp_path / "results").mkdir()
+    rows = [check.Row("lumped_1p pad delay rise", 100e-12, 101e-12, 5e-12, "s"),
+            check.Row("lumped_1p pad delay fall", 100e-12, 97e-12, 5e-12, "s"),
+            check.Row("lumped_1p pad slew rise 20-80", 200e-12, 202e-12, 10e-12, "s")]
+    text = verify_report.render({("sg13g2_IOPadOut4mA", 1.8, "typ"): [(r, "ok") for r in rows]},
+                                ROOT, tmp_path, 60.0)
+    assert verify_report.read_worst(text) == [
+        ("sg13g2_IOPadOut4mA", 1.8, "typ", "delay", "lumped_1p pad delay fall",
+         "100.00", "97.00", "-3.00"),
+        ("sg13g2_IOPadOut4mA", 1.8, "typ", "slew", "lumped_1p pad slew rise 20-80",
+         "200.00", "202.00", "+1.00")]

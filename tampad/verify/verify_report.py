@@ -5,14 +5,12 @@ that a CI session can hold its own equal where it plays the same case."""
 from __future__ import annotations
 
 import datetime as _dt
-import json
 import os
 import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
+from ..characterise import ledger
 from ..spec import DELAY_ABS, DELAY_REL
 
 HEAD = "# The whole matrix (make verify)"
@@ -40,16 +38,6 @@ def _commit(root: Path) -> str:
         return "unknown"
 
 
-def cache_cpu(cache: Path) -> tuple[int, float]:
-    """Fresh runs and their ngspice CPU s in a session's cache (every process's)."""
-    n, cpu = 0, 0.0
-    for p in (cache / "results").glob("*.npz"):
-        with np.load(p, allow_pickle=False) as z:
-            cpu += json.loads(str(z["__meta__"]))["cpu_s"]
-        n += 1
-    return n, cpu
-
-
 def worst(rows: list) -> dict[str, object]:
     """The gated delay row and slew row of largest |relative error|."""
     out = {}
@@ -63,7 +51,8 @@ def worst(rows: list) -> dict[str, object]:
 def render(marked: dict, root: Path, cache: Path, wall_s: float) -> str:
     """marked: (pad, supply, corner) -> [(row, verdict)] of the matrix and
     EXTRA, as conftest.judge marks them."""
-    runs, cpu = cache_cpu(cache)
+    counted = ledger.tally(cache).values()
+    runs, cpu = sum(n for n, _ in counted), sum(c for _, c in counted)
     cores = len(os.sched_getaffinity(0))
     L = [HEAD, "",
          f"Written by `make verify` at {_commit(root)} on {_dt.date.today().isoformat()}: "
