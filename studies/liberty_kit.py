@@ -29,7 +29,8 @@ def main() -> int:
     rows, cost = [], []
     for corner in LIBERTIES:
         before = (ngspice.STATS.runs, ngspice.STATS.cached)
-        rec = arcs.characterise(list(kit.CHARACTERISED), kit_conditions(corner), corner)
+        rec = arcs.characterise(list(kit.CHARACTERISED), kit_conditions(corner), corner,
+                                arcs.KIT_POINTS)
         rows += kit_reference.compare_library(rec)
         cost.append((corner, ngspice.STATS.runs - before[0],
                      ngspice.STATS.cached - before[1]))

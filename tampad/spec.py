@@ -131,12 +131,9 @@ IQ_BEND_POINTS = 10
 # (the *_transition tables and the input transition index) raw 10-90 % of the
 # rails, as the kit's pad Liberty defines them (slew_derate_from_library 1).
 LIB_SLEW_LOW, LIB_SLEW_HIGH = 0.1, 0.9
-# max_capacitance: the load at which the output transition reaches the kit's
-# default_max_transition.
-LIB_MAX_TRANSITION = 1.2e-9
 # The kit's table axes (its lu_table_template 7x6 and each cell's index_2), s
 # and F: input transition of c2p, of the pad (pad -> p2c), and the load of each
-# output pin.
+# output pin.  tampad's pad loads go on to LIB_PROVED_LOAD (issue 38).
 LIB_C2P_TRANSITIONS = (0.02e-9, 0.1e-9, 0.17e-9, 0.33e-9, 0.64e-9, 1.26e-9, 2.5e-9)
 LIB_PAD_TRANSITIONS = (0.12e-9, 0.24e-9, 0.48e-9, 0.6e-9, 1.2e-9, 2.4e-9, 3.5e-9)
 LIB_PAD_LOADS = {
@@ -323,7 +320,15 @@ LIB_OFFGRID = ((0, 0, 0.5, 0.5), (0, 0, 0.2, 0.7), (0, -1, 0.6, 0.4),
 # four corner cells, which hold every off-grid point of LIB_OFFGRID, so
 # OpenSTA interpolates them between the same four points as on a full grid.
 LIB_KIT_SAMPLE = ((0, 3, 6), (0, 2, 5))
-LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, 4, 5))
+LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, -2, -1))
+# Issue 38: the largest lumped load the IBIS models are proved on
+# (tests/cases/loads/lumped_47p.cir, played on every driver in every corner).
+# Every pad's load axis goes on to it beyond the kit's last load, and an
+# output's max_capacitance is its axis' last load (tampad.models.timing), so a
+# chip may load a pad as the IBIS check did, and OpenSTA never extrapolates
+# there.  At 1.62 V, 125 C the 4 mA pad's transition grows linearly with the
+# load (2.95 ns/pF from 1 to 10 pF), so one interval reaches it.
+LIB_PROVED_LOAD = 47e-12
 
 # --- batches by count (issue 27) --------------------------------------------------------
 # Waveform decks of one pad, corner and supplies (with the same fixture

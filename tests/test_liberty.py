@@ -141,7 +141,7 @@ def test_the_axes_are_the_kits():
         lib = kit_reference.kit_library(corner)
         for cell in PADS:
             for a in arcs.arcs(cell):
-                t, c = arcs.axes(a)
+                t, c = arcs.kit_axes(a)
                 kt = lib.cell(cell).arc(a.related_pin, a.pin)
                 for name in TABLES:
                     assert kt.tables[name].index_1 == approx(t, rel=1e-9), (corner, a)

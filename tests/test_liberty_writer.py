@@ -79,9 +79,10 @@ def test_the_kits_own_conditions_give_its_own_names():
         assert LibraryRecord(corner, iovdd, vdd, temp, []).name + ".lib" == file
 
 
-# --- max_capacitance: the kit's rule --------------------------------------------------------
+# --- the limits (issue 38; README, "Liberty: the limits") -----------------------------------
 
 def _one_row(rise, fall, loads=(1e-12, 2e-12, 4e-12)):
+    """An arc whose second input transition (row) is 1 ns slower on every table."""
     a = Arc("sg13g2_IOPadOut4mA", "c2p", "pad")
     t = np.array([0.02e-9, 1e-9])
     vals = {n: np.vstack([np.array(v), np.array(v) + 1e-9]) for n, v in
@@ -90,41 +91,122 @@ def _one_row(rise, fall, loads=(1e-12, 2e-12, 4e-12)):
     return ArcTable(a, t, np.array(loads), vals)
 
 
-def test_max_capacitance_inside_the_table():
-    # the rise transition reaches 1.2 ns half-way from 2 to 4 pF; the fall never
-    t = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.2e-9, 0.3e-9, 0.5e-9])
-    assert timing.max_capacitance(t) == approx(3e-12)
+def test_max_capacitance_is_the_tables_last_load():
+    t = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.2e-9, 0.3e-9, 0.5e-9], (1e-12, 3e-12, 47e-12))
+    assert timing.max_capacitance(t) == approx(47e-12)
 
 
-def test_max_capacitance_takes_the_slower_edge_in_either_order():
+@pytest.mark.parametrize("swap", [False, True])
+def test_max_transition_takes_the_slower_edge_in_either_order(swap):
+    """The slowest transition over both edges: rise slower or fall slower
+    gives the same limit; the least of them would be 1.5 ns less."""
     slow, fast = [0.4e-9, 0.8e-9, 1.6e-9], [0.3e-9, 0.5e-9, 0.9e-9]
-    a = timing.max_capacitance(_one_row(slow, fast))
-    b = timing.max_capacitance(_one_row(fast, slow))
-    assert a == b == approx(3e-12)
-    # the faster edge alone would allow more: 4 pF + (1.2 - 0.9) / 0.2 ns/pF
-    assert timing.max_capacitance(_one_row(fast, fast)) == approx(5.5e-12)
+    t = _one_row(*((fast, slow) if swap else (slow, fast)))
+    assert timing.max_transition(t) == approx(2.6e-9)
 
 
-def test_max_capacitance_beyond_the_table_on_its_last_segment():
-    """The kit's p2c max_capacitance lies beyond its own 0.24 pF."""
-    t = _one_row([0.1e-9, 0.2e-9, 0.4e-9], [0.1e-9, 0.2e-9, 0.4e-9])
-    assert timing.max_capacitance(t) == approx(12e-12)
-
-
-def test_max_capacitance_reads_the_fastest_input_row():
+@pytest.mark.parametrize("rows", [(0, 1), (1, 0)])
+def test_max_transition_reads_the_slowest_input_row(rows):
+    """The slower input row holds the largest transitions, first or last."""
     t = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.4e-9, 0.8e-9, 1.6e-9])
-    # row 2 is 1 ns slower: it would reach 1.2 ns at 0.5 pF
-    assert timing.max_capacitance(t) == approx(3e-12)
+    t = ArcTable(t.arc, t.index_1, t.index_2,
+                 {n: v[list(rows)] for n, v in t.values.items()})
+    assert timing.max_transition(t) == approx(2.6e-9)
 
 
-def test_max_capacitance_when_no_load_meets_the_limit():
-    """Even the smallest load's transition lies past the limit and its line
-    reaches it only below 0 pF: no load meets it, and 0 says so."""
-    t = _one_row([2.0e-9, 2.5e-9, 3.5e-9], [2.0e-9, 2.5e-9, 3.5e-9])
-    assert timing.max_capacitance(t) == 0.0
-    # past the limit at 1 pF, but its line reaches it at 0.5 pF
-    t = _one_row([1.4e-9, 1.8e-9, 2.6e-9], [1.4e-9, 1.8e-9, 2.6e-9])
-    assert timing.max_capacitance(t) == approx(0.5e-12)
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_load_at_a_transition_takes_the_slower_edge_in_either_order(swap):
+    """The slower edge (on the slowest row, 1 ns above the first) reaches
+    2.2 ns half-way from 2 to 4 pF; the faster edge alone would allow
+    4 pF + (2.2 - 1.9) / 0.2 ns/pF."""
+    slow, fast = [0.4e-9, 0.8e-9, 1.6e-9], [0.3e-9, 0.5e-9, 0.9e-9]
+    t = _one_row(*((fast, slow) if swap else (slow, fast)))
+    assert timing.load_at_transition(t, 2.2e-9) == approx(3e-12)
+    assert timing.load_at_transition(_one_row(fast, fast), 2.2e-9) == approx(5.5e-12)
+
+
+@pytest.mark.parametrize("rows", [(0, 1), (1, 0)])
+def test_the_load_at_a_transition_reads_the_slowest_input_row(rows):
+    """On the slower input row (1 ns above the other), first or last: 3 pF;
+    the faster row would give 4 pF + (2.2 - 1.6) / 0.4 ns/pF."""
+    t = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.4e-9, 0.8e-9, 1.6e-9])
+    t = ArcTable(t.arc, t.index_1, t.index_2, {n: v[list(rows)] for n, v in t.values.items()})
+    assert timing.load_at_transition(t, 2.2e-9) == approx(3e-12)
+
+
+def test_the_load_at_a_transition_beyond_the_table_and_below_it():
+    t = _one_row([0.1e-9, 0.2e-9, 0.4e-9], [0.1e-9, 0.2e-9, 0.4e-9])
+    assert timing.load_at_transition(t, 1.6e-9) == approx(6e-12)   # on the last segment
+    # even the smallest load past the limit, its line reaching it below 0: 0
+    assert timing.load_at_transition(t, 0.5e-9) == 0.0
+
+
+def _cell_with(arcs_, caps=("c2p",)):
+    return CellTiming(arcs_[0].arc.cell, arcs_, {p: PinCap(3e-14, 3e-14) for p in caps},
+                      {p: 2.5e-9 for p in caps})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_a_pin_takes_the_least_limit_of_the_arcs_it_drives(swap):
+    """Two arcs that drive one output (none does today; an inout's pad will
+    hold the three-state arcs): the least max_capacitance and max_transition,
+    whichever comes first."""
+    a = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.2e-9, 0.3e-9, 0.5e-9], (1e-12, 2e-12, 10e-12))
+    b = _one_row([0.4e-9, 0.8e-9, 3.6e-9], [0.2e-9, 0.3e-9, 0.5e-9], (1e-12, 2e-12, 47e-12))
+    cell = _cell_with([b, a] if swap else [a, b])
+    assert liberty.pin_max_capacitance(cell, "pad") == approx(10e-12)
+    assert liberty.pin_max_transition(cell, "pad") == approx(2.6e-9)
+
+
+@pytest.mark.parametrize("output_first", [False, True])
+def test_an_inout_pin_takes_the_least_of_its_input_and_output_limits(output_first):
+    """The InOut pad's pad pin reads pad -> p2c (its input axis ends at
+    3.5 ns) and is driven by c2p -> pad (its slowest transition): the least
+    of the two, whichever is smaller and whichever arc comes first."""
+    cell = "sg13g2_IOPadInOut30mA"
+    out = ArcTable(Arc(cell, "c2p", "pad"), *_axes_of([0.4e-9, 0.8e-9, 1.6e-9]))
+    inp = ArcTable(Arc(cell, "pad", "p2c"), *_axes_of([0.1e-9, 0.2e-9, 0.3e-9]))
+    ct = CellTiming(cell, [out, inp] if output_first else [inp, out],
+                    {"c2p": PinCap(3e-14, 3e-14), "pad": PinCap(3e-12, 3e-12)},
+                    {"c2p": 2.5e-9, "pad": 3.5e-9})
+    assert liberty.pin_max_transition(ct, "pad") == approx(2.6e-9)     # the output's
+    slow = ArcTable(Arc(cell, "c2p", "pad"), *_axes_of([0.4e-9, 0.8e-9, 9.6e-9]))
+    ct.arcs = [slow, inp] if output_first else [inp, slow]
+    assert liberty.pin_max_transition(ct, "pad") == approx(3.5e-9)     # the input's
+    # with pad -> p2c left out, the pad is an output alone; p2c has no limit
+    ct.arcs = [slow]
+    assert liberty.pin_max_transition(ct, "pad") == approx(10.6e-9)
+    assert liberty.pin_max_transition(ct, "p2c") is None
+    assert liberty.pin_max_capacitance(ct, "p2c") is None
+
+
+def _axes_of(row):
+    t = _one_row(row, row)
+    return t.index_1, t.index_2, t.values
+
+
+def test_an_input_of_no_written_arc_has_no_limit():
+    """The In pad with pad -> p2c left out: no table of the pad pin is in the
+    library, so no max_transition either."""
+    ct = CellTiming("sg13g2_IOPadIn", [], {"pad": PinCap(3e-12, 3e-12)}, {"pad": 3.5e-9})
+    assert liberty.pin_max_transition(ct, "pad") is None
+
+
+def test_the_pad_loads_reach_the_largest_lumped_load_proved():
+    """LIB_PROVED_LOAD is the largest capacitor of the lumped test loads
+    (tests/cases/loads/lumped_*.cir, each a capacitor at the pad and nothing
+    else), and every pad's load axis ends there, past the kit's own."""
+    from conftest import CASES
+    caps = []
+    for f in sorted((CASES / "loads").glob("lumped_*.cir")):
+        elems = [ln.split() for ln in f.read_text().splitlines()
+                 if ln.strip() and not ln.startswith(("*", ".")) ]
+        assert len(elems) == 1 and elems[0][0].upper().startswith("C"), f.name
+        caps.append(float(elems[0][3].lower().rstrip("f").replace("p", "e-12")))
+    assert max(caps) == approx(spec.LIB_PROVED_LOAD)
+    for cell in spec.LIB_PAD_LOADS:
+        t, c = arcs.axes(Arc(cell, "c2p", "pad"))
+        assert c == approx(spec.LIB_PAD_LOADS[cell] + (spec.LIB_PROVED_LOAD,))
 
 
 # --- the written library read back ----------------------------------------------------------
@@ -136,7 +218,8 @@ def test_the_library_reads_back_as_the_record(written):
     assert (lib.time_unit, lib.cap_unit) == (1e-9, 1e-12)
     assert lib.voltage_map == approx({"vdd": 1.2, "iovdd": 2.5, "vss": 0, "iovss": 0})
     assert lib.nom_temperature == 25
-    assert lib.default_max_transition == approx(spec.LIB_MAX_TRANSITION)
+    # no default: each pin whose slew OpenSTA computes has its own limit
+    assert lib.default_max_transition is None
     for c in rec.cells:
         got = lib.cell(c.cell)
         for a in c.arcs:
@@ -168,15 +251,17 @@ def test_pins_as_liberty_spells_them(written):
                                  (False, True): "input"}[(p.drive, p.receive)]
         if p.drive:
             assert pad.function == "c2p"
-            assert pad.max_capacitance == approx(
-                timing.max_capacitance(c.arc("c2p", "pad")), rel=1e-5)
+            assert pad.max_capacitance == approx(liberty.pin_max_capacitance(c, "pad"), rel=1e-5)
+            if not p.receive:
+                assert pad.max_capacitance == approx(spec.LIB_PROVED_LOAD, rel=1e-5)
             assert pins["c2p"].max_transition == approx(spec.LIB_C2P_TRANSITIONS[-1])
         assert pad.three_state == ("c2p_en'" if p.enable else None)
+        assert pad.max_transition == approx(liberty.pin_max_transition(c, "pad"), rel=1e-5)
         if p.receive:
             assert pins["p2c"].function == "pad" and pins["p2c"].direction == "output"
-            assert pad.max_transition == approx(spec.LIB_PAD_TRANSITIONS[-1])
-            assert pins["p2c"].max_capacitance == approx(
-                timing.max_capacitance(c.arc("pad", "p2c")), rel=1e-5)
+            assert pins["p2c"].max_capacitance == approx(spec.LIB_P2C_LOADS[-1], rel=1e-5)
+            if not p.drive:
+                assert pad.max_transition == approx(spec.LIB_PAD_TRANSITIONS[-1])
     for word in ("pg_pin (iovdd)", "pg_type : primary_power", "pg_type : primary_ground",
                  "related_power_pin : iovdd", "related_ground_pin : vss",
                  "voltage_map (iovdd, 2.5)", "operating_conditions (", "slew_derate_from_library : 1",
@@ -203,3 +288,37 @@ def test_opensta_reads_the_tables_as_written(written):
         assert by_edge[edge].out_edge == edge
         assert by_edge[edge].delay == approx(a.values[d][2, 3], rel=1e-5)
         assert by_edge[edge].slew == approx(a.values[s][2, 3], rel=1e-5)
+
+
+# --- the limits as a chip's STA applies them ---------------------------------------------------
+
+@pytest.mark.parametrize("cell", ["sg13g2_IOPadOut4mA", "sg13g2_IOPadInOut30mA"])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_opensta_flags_a_pad_just_past_its_limits_and_not_just_inside(written, cell, side):
+    """OpenSTA's report_check_types on one pad: its load at max_capacitance
+    and its c2p's transition at max_transition, each 0.1 % inside (nothing
+    flagged) or past (each flagged, on its own pin, and nothing else).  The
+    pad's own slew stays within its max_transition while both are inside."""
+    rec, path = written
+    c = rec.cell(cell)
+    # OpenSTA adds an inout pin's own capacitance to the port's load, as the
+    # tables' total_output_net_capacitance holds it
+    own = c.caps["pad"].capacitance if "pad" in c.caps else 0.0
+    cap = liberty.pin_max_capacitance(c, "pad")
+    tran = liberty.pin_max_transition(c, "c2p")
+    k = 1 + side * 1e-3
+    got = sta.limit_violations(path, cell, "c2p", "pad", tran * k, cap * k - own)
+    inst = sta.instance(cell)
+    if side < 0:
+        assert got == []
+    else:
+        assert {(v.limit_name, v.pin) for v in got} >= {
+            ("max_capacitance", f"{inst}/pad"), ("max_transition", f"{inst}/c2p")}
+        assert all(v.value > v.limit for v in got)
+    # each limit alone: only its own pin is flagged
+    only_cap = sta.limit_violations(path, cell, "c2p", "pad", tran * 0.5, cap * 1.001 - own)
+    assert [(v.limit_name, v.pin) for v in only_cap if v.limit_name == "max_capacitance"] == [
+        ("max_capacitance", f"{inst}/pad")]
+    assert not any(v.pin == f"{inst}/c2p" for v in only_cap)
+    only_tran = sta.limit_violations(path, cell, "c2p", "pad", tran * 1.001, cap * 0.5 - own)
+    assert [(v.limit_name, v.pin) for v in only_tran] == [("max_transition", f"{inst}/c2p")]

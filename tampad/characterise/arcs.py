@@ -23,7 +23,7 @@ import numpy as np
 from ..kits import kit
 from ..models.timing import TABLES, Arc, ArcTable, CellTiming, LibraryRecord, PinCap
 from ..spec import (DELAY_LEVEL, LIB_C2P_TRANSITIONS, LIB_P2C_LOADS, LIB_PAD_LOADS,
-                    LIB_PAD_TRANSITIONS, LIB_CHARGE_STEPS, LIB_PROBE_STEP, LIB_SLEW_HIGH, LIB_SLEW_LOW,
+                    LIB_PAD_TRANSITIONS, LIB_CHARGE_STEPS, LIB_PROBE_STEP, LIB_PROVED_LOAD, LIB_SLEW_HIGH, LIB_SLEW_LOW,
                     LIB_STEP_POINTS, SETTLE_TAUS, SETTLED, WAVE_WINDOW_MIN)
 from . import decks, ngspice, steps, windows
 from .measure import Conditions
@@ -51,7 +51,18 @@ def arcs(cell: str) -> list[Arc]:
 
 
 def axes(arc: Arc) -> tuple[tuple[float, ...], tuple[float, ...]]:
-    """The kit's axes of an arc: input transitions (10-90 %), loads."""
+    """An arc's axes: input transitions (10-90 %), loads.  The kit's, and a
+    pad's loads go on to LIB_PROVED_LOAD (issue 38: max_capacitance is the
+    axis' last load, and a chip may load a pad as the IBIS check did)."""
+    if arc.related_pin == "c2p":
+        loads = LIB_PAD_LOADS[arc.cell]
+        return LIB_C2P_TRANSITIONS, loads + tuple(
+            c for c in (LIB_PROVED_LOAD,) if c > loads[-1])
+    return LIB_PAD_TRANSITIONS, LIB_P2C_LOADS
+
+
+def kit_axes(arc: Arc) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """The kit's own axes of an arc (its libraries' index_1 and index_2)."""
     if arc.related_pin == "c2p":
         return LIB_C2P_TRANSITIONS, LIB_PAD_LOADS[arc.cell]
     return LIB_PAD_TRANSITIONS, LIB_P2C_LOADS
@@ -160,7 +171,10 @@ class Probe:
 
 
 def _probe_jobs(cond: Conditions, arc: Arc) -> list[windows.Job]:
-    tins, loads = axes(arc)
+    # the kit's extreme loads: a point beyond them (LIB_PROVED_LOAD) is
+    # planned on the probe's line, which the transition follows (linear in the
+    # load), and its own run is doubled where it has not settled
+    tins, loads = kit_axes(arc)
     jobs = []
     for c in (loads[0], loads[-1]):
         def make(w, c=c):
@@ -206,6 +220,9 @@ class Grid:
 
 
 FULL = Grid()
+# The kit's own grid points of every arc: its 7 input transitions, its 6 loads
+# (the first six of a pad's axis), for the comparisons against the kit.
+KIT_POINTS = Grid(None, tuple(range(6)))
 
 
 @dataclass
@@ -249,7 +266,7 @@ def characterise_many(requests: list[Request]) -> list[LibraryRecord]:
     outs = windows.settled([j for _, cond, a in arc_list for j in _probe_jobs(cond, a)])
     probes = {}
     for n, (k, cond, a) in enumerate(arc_list):
-        _, loads = axes(a)
+        _, loads = kit_axes(a)
         probes[k, a] = _probe([o.results[0] for o in outs[2 * n:2 * n + 2]],
                               (loads[0], loads[-1]))
     caps = pin_caps([(k, cell, conds[k][cell]) for k, r in enumerate(requests)

@@ -8,15 +8,19 @@ and corner, tampad.verify.kit_reference); tests/test_liberty.py holds this list
 to what CI measures: every arc written passes, every arc here misses, and each
 stands on KNOWN_GAPS.md under the id gap_id() gives it.
 
-An arc is left out in its corner at every supply: the kit's Liberty is the
-reference at its own conditions only, and the way tampad models the arc is the
-same at every supply.
+An arc is left out at every supply: the kit's Liberty is the reference at its
+own conditions only, and the way tampad models the arc is the same at every
+supply.  And it is left out of every corner, the ones where it meets the gate
+too (issue 38): a chip's STA reads one supply's typ, slow and fast libraries
+as one set (define_corners), and a cell must have the same arcs in each, or
+OpenSTA warns and a corner without the arc either loses its paths or times
+them with another corner's tables.  Nothing is copied from another corner.
 """
 from __future__ import annotations
 
 from dataclasses import replace
 
-from .timing import Arc, CellTiming, LibraryRecord
+from .timing import Arc, LibraryRecord
 
 # (cell, related_pin, pin, corner) -> the table that misses.  The figures are
 # KNOWN_GAPS.md's (gap_id): measured, never copied here.
@@ -34,22 +38,44 @@ def gap_id(arc: Arc, corner: str, table: str) -> str:
 
 
 def left_out(arc: Arc, corner: str) -> str | None:
-    """The table for which the arc is left out in this corner, or None."""
+    """The table on which the arc misses the gate in this corner, or None."""
     return LEFT_OUT.get((arc.cell, arc.related_pin, arc.pin, corner))
 
 
+def misses(arc: Arc) -> dict[str, str]:
+    """corner -> the table that misses, for each corner where the arc misses."""
+    return {corner: table for (cell, related, pin, corner), table in LEFT_OUT.items()
+            if (cell, related, pin) == (arc.cell, arc.related_pin, arc.pin)}
+
+
+def in_set(arc: Arc) -> bool:
+    """Whether the arc is written: in no corner of a set when it misses in one."""
+    return not misses(arc)
+
+
+def note(arc: Arc) -> str:
+    """The header's line for an arc left out: the corners where it misses, and
+    their KNOWN_GAPS.md rows."""
+    rows = "; ".join(f"{corner}: '{gap_id(arc, corner, table)}'"
+                     for corner, table in sorted(misses(arc).items()))
+    return (f"{arc.name}: left out of every corner of this set (typ, slow and fast), "
+            f"the corners where it meets the kit's Liberty too, so that the three "
+            f"libraries read as one set; it misses in {', '.join(sorted(misses(arc)))} "
+            f"(KNOWN_GAPS.md, {rows}).")
+
+
 def written(rec: LibraryRecord) -> LibraryRecord:
-    """The record as it is written: each arc left out in its corner taken off,
-    and a note in the library's header naming it and its KNOWN_GAPS.md row."""
+    """The record as it is written: each arc that misses in any corner taken
+    off (every corner of a set then holds the same arcs), and a note in the
+    library's header naming it and its KNOWN_GAPS.md rows."""
     cells, notes = [], list(rec.notes)
     for c in rec.cells:
         keep = []
         for t in c.arcs:
-            table = left_out(t.arc, rec.corner)
-            if table is None:
+            if in_set(t.arc):
                 keep.append(t)
             else:
-                notes.append(f"{t.arc.name}: left out; its {table} misses the kit's "
-                             f"Liberty (KNOWN_GAPS.md, '{gap_id(t.arc, rec.corner, table)}').")
-        cells.append(CellTiming(c.cell, keep, c.caps))
+                notes.append(note(t.arc))
+        # replace keeps the rest of the cell (its pins' max_transition)
+        cells.append(replace(c, arcs=keep))
     return replace(rec, cells=cells, notes=notes)

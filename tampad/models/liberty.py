@@ -14,8 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from ..kits import kit
-from ..spec import DELAY_LEVEL, LIB_MAX_TRANSITION, LIB_SLEW_HIGH, LIB_SLEW_LOW
-from .timing import TABLES, ArcTable, CellTiming, LibraryRecord, max_capacitance
+from ..spec import DELAY_LEVEL, LIB_SLEW_HIGH, LIB_SLEW_LOW
+from .timing import (TABLES, ArcTable, CellTiming, LibraryRecord, load_at_transition,
+                     max_capacitance, max_transition)
 
 # The library's units, and the factors from the record's SI values to them.
 TIME_UNIT, TIME_SCALE = "1ns", 1e9
@@ -104,9 +105,43 @@ def _related(pin: str) -> list[str]:
     return [f"related_power_pin : {power};", f"related_ground_pin : {ground};"]
 
 
-def _max_transition(cell: CellTiming, pin: str) -> list[str]:
-    t = cell.max_transition.get(pin)
-    return [] if t is None else [f"max_transition : {fmt(t * TIME_SCALE)};"]
+def pin_max_transition(cell: CellTiming, pin: str) -> float | None:
+    """A pin's max_transition (README, "Liberty: the limits"), s: as the input
+    of a written arc, the last input transition of its axis (beyond it OpenSTA
+    would extrapolate the arc); as the output of written arcs, the slowest
+    transition their tables hold; a pin that is both (the InOut pad's pad, once
+    its pad -> p2c arc is written) the least of the two.  None for a pin no
+    written arc reads or drives: no table of it is in the library."""
+    limits = []
+    if any(a.arc.related_pin == pin for a in cell.arcs):
+        limits.append(cell.max_transition[pin])
+    limits += [max_transition(a) for a in cell.arcs if a.arc.pin == pin]
+    return min(limits) if limits else None
+
+
+def pin_max_capacitance(cell: CellTiming, pin: str) -> float | None:
+    """An output's max_capacitance, F: the least over the written arcs that
+    drive it (one today) of the table's last load and, where the pin's
+    max_transition is less than the table's slowest transition (an inout pin
+    whose input arc ends at 3.5 ns), the load at which the slower edge reaches
+    it (tampad.models.timing.load_at_transition): a pin within both its
+    limits is never flagged.  None for a pin no written arc drives."""
+    limit = pin_max_transition(cell, pin)
+    caps = [min(max_capacitance(a), load_at_transition(a, limit))
+            if limit < max_transition(a) else max_capacitance(a)
+            for a in cell.arcs if a.arc.pin == pin]
+    return min(caps) if caps else None
+
+
+def _limits(cell: CellTiming, pin: str) -> list[str]:
+    out = []
+    c = pin_max_capacitance(cell, pin)
+    if c is not None:
+        out.append(f"max_capacitance : {fmt(c * CAP_SCALE)};")
+    t = pin_max_transition(cell, pin)
+    if t is not None:
+        out.append(f"max_transition : {fmt(t * TIME_SCALE)};")
+    return out
 
 
 def _pin(cell: CellTiming, pin: str) -> list[str]:
@@ -127,9 +162,8 @@ def _pin(cell: CellTiming, pin: str) -> list[str]:
         body.append('function : "pad";')
     body += _related(pin)
     if is_input:
-        body += _caps(cell, pin) + _max_transition(cell, pin)
-    for a in drives:
-        body.append(f"max_capacitance : {fmt(max_capacitance(a) * CAP_SCALE)};")
+        body += _caps(cell, pin)
+    body += _limits(cell, pin)
     for a in drives:
         body += _timing(a)
     return [f"pin ({pin}) {{"] + _indent(body) + ["}"]
@@ -183,8 +217,10 @@ def text(rec: LibraryRecord) -> str:
                  f"output_threshold_pct_{edge} : {pct(DELAY_LEVEL)};",
                  f"slew_lower_threshold_pct_{edge} : {pct(LIB_SLEW_LOW)};",
                  f"slew_upper_threshold_pct_{edge} : {pct(LIB_SLEW_HIGH)};"]
-    body += ["slew_derate_from_library : 1;",
-             f"default_max_transition : {fmt(LIB_MAX_TRANSITION * TIME_SCALE)};"]
+    # no default_max_transition: every pin whose slew OpenSTA computes carries
+    # its own limit (README, "Liberty: the limits"); the kit's 1.2 ns, set at
+    # 3.3 V, would flag every pad at a reduced supply
+    body += ["slew_derate_from_library : 1;"]
     body += _templates(rec)
     for c in rec.cells:
         body += _cell(c)

@@ -10,7 +10,6 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..spec import LIB_MAX_TRANSITION
 
 # A timing group's tables, as Liberty spells them, in the kit's order.
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -79,7 +78,8 @@ class CellTiming:
     arcs: list[ArcTable]
     caps: dict[str, PinCap]
     # s: each input's max_transition, the last input transition of its axis
-    # (the kit's rule: 2.5 ns on c2p, 3.5 ns on the pad)
+    # (2.5 ns on c2p and c2p_en, 3.5 ns on the pad, as the kit writes them):
+    # beyond it OpenSTA would extrapolate the arc
     max_transition: dict[str, float] = field(default_factory=dict)
 
     def arc(self, related_pin: str, pin: str) -> ArcTable:
@@ -127,20 +127,36 @@ def celsius(t: float) -> str:
     return ("m" if t < 0 else "") + s + "C"
 
 
-def max_capacitance(table: ArcTable, limit: float = LIB_MAX_TRANSITION) -> float:
-    """The kit's rule: the load at which the output transition reaches
-    default_max_transition, on the fastest input transition (index_1's first
-    row), the slower of the two edges deciding; linear in the load between
-    the table's points and beyond its ends on the nearest two (the kit's own
-    p2c max_capacitance lies beyond its table).  0 where even the smallest load
-    lies beyond the limit's reach on that line (no load meets it)."""
+def max_capacitance(table: ArcTable) -> float:
+    """An output pin's max_capacitance (issue 38): the last load of its table.
+    Up to it tampad has measured the arc and checked OpenSTA's reading of it
+    off the grid (the last interval among the points); beyond it OpenSTA
+    extrapolates.  The pads' load axes reach spec.LIB_PROVED_LOAD, the largest
+    lumped load the IBIS models are proved on, at every supply (tampad.
+    characterise.arcs.axes), so a chip may load a pad as the IBIS check did."""
+    return float(np.max(table.index_2))
+
+
+def max_transition(table: ArcTable) -> float:
+    """An output pin's max_transition (issue 38): the slowest output transition
+    its table holds, over both edges and every input transition, so that a
+    pin whose input transition and load stay within their limits never
+    violates it, and one driven past them can."""
+    return float(max(np.max(table.values[name]) for name in TRANSITIONS))
+
+
+def load_at_transition(table: ArcTable, limit: float) -> float:
+    """The load at which the output's slower edge, at its slowest input
+    transition (at each load the largest over the rows: a pin driven within
+    its input's max_transition is never slower), reaches limit; linear in the
+    load between the table's points and on its end segments beyond them,
+    never below 0."""
     x = table.index_2
-    worst = None
+    least = None
     for name in TRANSITIONS:
-        y = table.values[name][0]
-        c = _crossing(x, y, limit)
-        worst = c if worst is None else min(worst, c)
-    return max(worst, 0.0)
+        c = _crossing(x, np.max(table.values[name], axis=0), limit)
+        least = c if least is None else min(least, c)
+    return max(least, 0.0)
 
 
 def _crossing(x: np.ndarray, y: np.ndarray, level: float) -> float:

@@ -491,3 +491,122 @@ def interpolated(lib_path, cell, related_pin: str, pin: str,
                                 None if tr is None else tr * t_unit,
                                 None if cl is None else cl * c_unit))
     return out
+
+
+# --- read_set: one supply's libraries as one multi-corner set (issue 38) -------------------
+
+SET_TEMPLATE = "sta_set.tcl.j2"
+
+
+def _set_copy(corner: str) -> str:
+    return f"library_{corner}.lib"
+
+
+def read_set(libs: dict[str, Path], order: list[str] | None = None, cells=None) -> str:
+    """OpenSTA reads one supply's libraries as a chip's multi-corner STA does:
+    `define_corners` with the set's corners (libs: corner name -> library,
+    e.g. typ, slow, fast), `read_liberty -corner` for each in `order` (libs'
+    own order unless given), links the pad cells of the first library read
+    (every cell it defines unless cells is given) and reports a path through
+    each arc of each cell in every corner.  The log; StaError listing every
+    warning or error line (a cell whose arcs differ between the corners makes
+    OpenSTA warn: 'timing group ... not found in cell'), for a non-zero exit,
+    and for an arc whose path is missing from any corner's report."""
+    exe = program("sta")
+    order = list(libs) if order is None else list(order)
+    if sorted(order) != sorted(libs) or len(set(order)) != len(order):
+        raise ValueError(f"order {order} is not an order of the set's corners {list(libs)}")
+    paths_in = {c: _library(libs[c], "sta") for c in order}
+    specs = _cells_of(paths_in[order[0]], cells)
+    paths = [{"inst": instance(s.name), "pin": p, "related": r,
+              "from_port": port(s.name, r), "to_port": port(s.name, p), "cell": s.name}
+             for s in specs for r, p in s.arcs]
+    script = _render(SET_TEMPLATE, corners=list(libs),
+                     reads=[(c, _set_copy(c)) for c in order], netlist="netlist.v",
+                     top=TOP, period=PERIOD, digits=DIGITS, paths=paths)
+    names = ", ".join(f"{c} {paths_in[c]}" for c in order)
+    with tempfile.TemporaryDirectory(prefix="tampad-sta-set-") as tmp:
+        d = Path(tmp)
+        for c in order:
+            shutil.copyfile(paths_in[c], d / _set_copy(c))
+        (d / "netlist.v").write_text(verilog(specs))
+        (d / "run.tcl").write_text(script)
+        rc, log = _run([exe, "-no_init", "-no_splash", "-exit", "run.tcl"], d)
+    for c in order:
+        log = log.replace(_set_copy(c), str(paths_in[c]))
+    _judge("sta", f"the set ({names})", rc, log)
+    if not re.search(r"^tampad-end\b", log, re.MULTILINE):
+        raise StaError(f"sta on the set ({names}): the script did not reach its end")
+    missing = []
+    blocks = re.split(r"^tampad-path ", log, flags=re.MULTILINE)[1:]
+    want = [(c, p) for c in libs for p in paths]
+    for (corner, path), block in zip(want, blocks):
+        head = f"{corner} {path['inst']} {path['related']} {path['pin']}"
+        block = block.split("tampad-end", 1)[0]
+        if not block.startswith(head):
+            missing.append(f"{head}: the report is out of order")
+            continue
+        if not (re.search(rf"^Startpoint: {re.escape(path['from_port'])}\b", block, re.M)
+                and re.search(rf"^Endpoint: {re.escape(path['to_port'])}\b", block, re.M)
+                and re.search(rf"^\s.*\s[\^v] {re.escape(path['inst'])}/{path['pin']} "
+                              rf"\({re.escape(path['cell'])}\)\s*$", block, re.M)
+                and re.search(r"slack \((MET|VIOLATED)\)", block)):
+            missing.append(f"{head}: no path {path['from_port']} -> {path['to_port']} "
+                           "through it in the corner's report")
+    if len(blocks) != len(want):
+        missing.append(f"{len(blocks)} reports for {len(want)} arcs x corners")
+    if missing:
+        raise StaError(f"sta on the set ({names}): " + "; ".join(missing))
+    return log
+
+
+# --- limits: what a chip's STA flags on a pad (issue 38) -----------------------------------
+
+LIMITS_TEMPLATE = "sta_limits.tcl.j2"
+_LIMIT_ROW = re.compile(r"^(\S+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+) \(VIOLATED\)\s*$")
+_LIMIT_KINDS = {"max slew": "max_transition", "max capacitance": "max_capacitance"}
+
+
+@dataclass(frozen=True)
+class Violation:
+    """A pin OpenSTA's report_check_types flags: which limit (Liberty's
+    name), the pin (instance/pin), the limit and the value, s or F."""
+    limit_name: str
+    pin: str
+    limit: float
+    value: float
+
+
+def limit_violations(lib_path, cell, related_pin: str, pin: str, transition: float,
+                     load: float) -> list[Violation]:
+    """The cell alone in a netlist, its related_pin's port driven with the
+    given input transition (s) and its pin's port loaded with load (F):
+    every max_transition and max_capacitance violation OpenSTA reports
+    (report_check_types -violators).  StaError for a line of a violation
+    section that does not parse."""
+    spec = cell_spec(cell)
+    if (related_pin, pin) not in spec.arcs:
+        raise KeyError(f"{spec.name} has no arc {related_pin}->{pin} ({spec.arcs})")
+    program("sta")
+    t_unit, c_unit = library_units(_library(lib_path, "sta"))
+    script = _render(LIMITS_TEMPLATE, lib=COPY, netlist="netlist.v", top=TOP,
+                     period=PERIOD, digits=DIGITS,
+                     in_port=port(spec.name, related_pin), out_port=port(spec.name, pin),
+                     transition=f"{transition / t_unit:.12g}", load=f"{load / c_unit:.12g}")
+    log = _sta(lib_path, script, verilog([spec]))
+    body = log.split("tampad-limits", 1)[-1].split("tampad-end", 1)[0]
+    out, kind = [], None
+    for line in body.splitlines():
+        s = line.strip()
+        if s in _LIMIT_KINDS:
+            kind = _LIMIT_KINDS[s]
+            continue
+        if not s or s.startswith("Pin ") or set(s) == {"-"}:
+            continue
+        m = _LIMIT_ROW.match(s)
+        if kind is None or not m:
+            raise StaError(f"sta on {lib_path}: unparsed line of report_check_types: '{s}'")
+        scale = t_unit if kind == "max_transition" else c_unit
+        out.append(Violation(kind, m.group(1), float(m.group(2)) * scale,
+                             float(m.group(3)) * scale))
+    return out
