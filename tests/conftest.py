@@ -26,9 +26,10 @@ from pathlib import Path
 import pytest
 
 import ci_sample
-from tampad.characterise import measure, ngspice
+from tampad import spec
+from tampad.characterise import arcs, measure, ngspice
 from tampad.kits import kit
-from tampad.models import generate, merge
+from tampad.models import generate, left_out, liberty, merge
 from tampad.verify import check, gaps, report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -276,3 +277,45 @@ def pytest_sessionfinish(session, exitstatus):
     REPORT["jobs"] = ngspice.n_jobs()
     (ROOT / "reports").mkdir(exist_ok=True)
     (ROOT / "reports" / "playback.md").write_text(report.render(REPORT))
+
+
+# --- Liberty: the session's one characterisation (tests/test_liberty.py, test_paths.py) ---
+
+LIB_IOVDD = 1.8                 # the reduced supply CI writes libraries at
+
+
+def kit_conditions(corner: str):
+    _, iovdd, vdd, temp = spec.LIBERTIES[corner]
+    return lambda pad: measure.Conditions(pad, corner, iovdd, vdd, temp)
+
+
+def reduced_conditions(corner: str, netlist: str | None = None):
+    return lambda pad: measure.corner_conditions(pad, corner, LIB_IOVDD, spec.VDD_TYP,
+                                                 netlist=netlist)
+
+
+KIT_GRID = arcs.Grid(*spec.LIB_KIT_SAMPLE)
+CHECK_GRID = arcs.Grid(*spec.LIB_CHECK_SAMPLE)
+
+
+@pytest.fixture(scope="session")
+def liberty_records():
+    """Every corner at the kit's conditions (the medians' sample) and at 1.8 V
+    (the check's sample), in one characterisation."""
+    reqs = [arcs.Request(list(PADS), kit_conditions(c), c, KIT_GRID) for c in CORNERS] + \
+           [arcs.Request(list(PADS), reduced_conditions(c), c, CHECK_GRID) for c in CORNERS]
+    recs = arcs.characterise_many(reqs)
+    return dict(zip(CORNERS, recs[:3])), dict(zip(CORNERS, recs[3:]))
+
+
+@pytest.fixture(scope="session")
+def kit_records(liberty_records):
+    return liberty_records[0]
+
+
+@pytest.fixture(scope="session")
+def reduced(liberty_records, tmp_path_factory):
+    """corner -> (record, the library written from it) at 1.8 V."""
+    d = tmp_path_factory.mktemp("liberty")
+    return {c: (rec, liberty.write(left_out.written(rec), d))
+            for c, rec in liberty_records[1].items()}

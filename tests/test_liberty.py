@@ -21,6 +21,7 @@ here, in this session's cache.
 """
 from __future__ import annotations
 
+import itertools
 import pickle
 import re
 import shutil
@@ -39,7 +40,8 @@ from tampad.models.timing import DELAYS, EDGE, TABLES, Arc, LibraryRecord
 from tampad.verify import gaps, kit_reference, liberty_check, liberty_read, sta
 
 import plant
-from conftest import CASES, MATRIX, ROOT
+from conftest import (CASES, CHECK_GRID, CORNERS, KIT_GRID, LIB_IOVDD, MATRIX, ROOT,
+                      kit_conditions, reduced_conditions)
 
 
 def approx(expected, rel=1e-6, abs=0.0):
@@ -48,8 +50,7 @@ def approx(expected, rel=1e-6, abs=0.0):
     return pytest.approx(expected, rel=rel, abs=abs)
 
 
-IOVDD = 1.8                     # the reduced supply CI writes libraries at
-CORNERS = ("typ", "min", "max")
+IOVDD = LIB_IOVDD
 PADS = list(kit.CHARACTERISED)
 SAMPLES = ROOT / "samples" / "iovdd1v8"
 FAULTS = CASES / "faults"
@@ -58,43 +59,6 @@ LIB_REPORT = ROOT / "reports" / "liberty.md"
 # more than the tolerance at 1.8 V (2.9 against 1.6 ns at 2 pF, typ).
 FAULT_ARC = Arc("sg13g2_IOPadOut16mA", "c2p", "pad")
 REPORT: dict[str, list[str]] = {}
-
-
-def kit_conditions(corner: str):
-    _, iovdd, vdd, temp = spec.LIBERTIES[corner]
-    return lambda pad: measure.Conditions(pad, corner, iovdd, vdd, temp)
-
-
-def reduced_conditions(corner: str, netlist: str | None = None):
-    return lambda pad: measure.corner_conditions(pad, corner, IOVDD, spec.VDD_TYP,
-                                                 netlist=netlist)
-
-
-KIT_GRID = arcs.Grid(*spec.LIB_KIT_SAMPLE)
-CHECK_GRID = arcs.Grid(*spec.LIB_CHECK_SAMPLE)
-
-
-@pytest.fixture(scope="session")
-def liberty_records():
-    """Every corner at the kit's conditions (the medians' sample) and at 1.8 V
-    (the check's sample), in one characterisation."""
-    reqs = [arcs.Request(PADS, kit_conditions(c), c, KIT_GRID) for c in CORNERS] + \
-           [arcs.Request(PADS, reduced_conditions(c), c, CHECK_GRID) for c in CORNERS]
-    recs = arcs.characterise_many(reqs)
-    return dict(zip(CORNERS, recs[:3])), dict(zip(CORNERS, recs[3:]))
-
-
-@pytest.fixture(scope="session")
-def kit_records(liberty_records):
-    return liberty_records[0]
-
-
-@pytest.fixture(scope="session")
-def reduced(liberty_records, tmp_path_factory):
-    """corner -> (record, the library written from it) at 1.8 V."""
-    d = tmp_path_factory.mktemp("liberty")
-    return {c: (rec, liberty.write(left_out.written(rec), d))
-            for c, rec in liberty_records[1].items()}
 
 
 @pytest.fixture(scope="session")
@@ -195,6 +159,8 @@ def test_every_arc_left_out_stands_on_known_gaps():
 # --- what is written, and who reads it ----------------------------------------------------------
 
 def test_the_libraries_hold_every_arc_but_those_left_out(reduced):
+    """Each library of the set holds every arc but those that miss in any
+    corner (left out of all three, the header naming each corner's row)."""
     for corner, (rec, path) in reduced.items():
         lib = liberty_read.read(path)
         assert lib.name == rec.name and path.name == f"{rec.name}.lib"
@@ -202,10 +168,67 @@ def test_the_libraries_hold_every_arc_but_those_left_out(reduced):
             for t in c.arcs:
                 pin = lib.cell(c.cell).pins[t.arc.pin]
                 held = [x for x in pin.timings if x.related_pin == t.arc.related_pin]
-                gone = left_out.left_out(t.arc, corner) is not None
+                gone = not left_out.in_set(t.arc)
                 assert len(held) == (0 if gone else 1), (corner, t.arc)
                 if gone:
-                    assert t.arc.name in path.read_text()   # the header says so
+                    text = " ".join(path.read_text().split())
+                    assert left_out.note(t.arc) in text        # the header says so
+                    for miss, table in left_out.misses(t.arc).items():
+                        assert left_out.gap_id(t.arc, miss, table) in text
+
+
+def test_an_arc_that_misses_in_one_corner_is_left_out_of_every_corner():
+    """The receivers' pad -> p2c misses the kit's median at typ and max only:
+    min meets it, and the min library leaves it out too."""
+    for cell in ("sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA"):
+        a = Arc(cell, "pad", "p2c")
+        assert left_out.left_out(a, "min") is None and set(left_out.misses(a)) == {"typ", "max"}
+        assert not left_out.in_set(a)
+    assert left_out.in_set(Arc("sg13g2_IOPadOut4mA", "c2p", "pad"))
+
+
+def _set(reduced) -> dict[str, Path]:
+    """The 1.8 V set as a chip's STA names its corners."""
+    kind = {"typ": "typ", "min": "slow", "max": "fast"}
+    return {kind[c]: path for c, (_, path) in reduced.items()}
+
+
+def test_every_corner_of_the_set_has_the_same_cells_pins_and_arcs(reduced):
+    shape = {}
+    for corner, (_, path) in reduced.items():
+        lib = liberty_read.read(path)
+        shape[corner] = {name: {pn: sorted((t.related_pin, t.timing_type) for t in p.timings)
+                                for pn, p in cell.pins.items()}
+                         for name, cell in lib.cells.items()}
+    assert shape["typ"] == shape["min"] == shape["max"]
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(("typ", "slow", "fast"))))
+def test_opensta_reads_the_set_with_define_corners_in_any_order(reduced, order):
+    """define_corners typ slow fast, read_liberty -corner in this order: no
+    warning, and a path through every arc written in every corner."""
+    sta.read_set(_set(reduced), list(order))
+
+
+@pytest.mark.parametrize("drop_from", ["typ", "slow", "fast"])
+def test_a_set_with_an_arc_dropped_from_one_corner_fails(reduced, drop_from, tmp_path):
+    """A scratch copy of the set whose one library lacks the 16 mA pad's
+    c2p -> pad: OpenSTA warns (Warning 1111, 'timing group ... not found') or
+    loses the corner's path, and read_set fails naming it; read with the
+    faulty library first and last."""
+    libs = _set(reduced)
+    text = libs[drop_from].read_text()
+    cell = text.index("cell (sg13g2_IOPadOut16mA)")
+    start = text.index("timing () {", cell)
+    end = text.index("\n      }\n", start) + len("\n      }\n")     # the timing group's own brace
+    assert "cell_fall" in text[start:end] and "cell (" not in text[start:end]
+    faulty = tmp_path / libs[drop_from].name
+    faulty.write_text(text[:start] + text[end:])
+    libs = dict(libs, **{drop_from: faulty})
+    for order in ([drop_from] + [c for c in libs if c != drop_from],
+                  [c for c in libs if c != drop_from] + [drop_from]):
+        with pytest.raises(sta.StaError, match=r"not found in cell|no path"):
+            sta.read_set(libs, order)
 
 
 @pytest.mark.proves("ci.sta")
