@@ -30,7 +30,7 @@ def main() -> int:
     for corner in LIBERTIES:
         before = (ngspice.STATS.runs, ngspice.STATS.cached)
         rec = arcs.characterise(list(kit.CHARACTERISED), kit_conditions(corner), corner,
-                                arcs.KIT_POINTS)
+                                arcs.KIT_POINTS, left_out_too=True)
         rows += kit_reference.compare_library(rec)
         cost.append((corner, ngspice.STATS.runs - before[0],
                      ngspice.STATS.cached - before[1]))

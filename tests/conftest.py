@@ -302,7 +302,8 @@ CHECK_GRID = arcs.Grid(*spec.LIB_CHECK_SAMPLE)
 def liberty_records():
     """Every corner at the kit's conditions (the medians' sample) and at 1.8 V
     (the check's sample), in one characterisation."""
-    reqs = [arcs.Request(list(PADS), kit_conditions(c), c, KIT_GRID) for c in CORNERS] + \
+    reqs = [arcs.Request(list(PADS), kit_conditions(c), c, KIT_GRID, left_out_too=True)
+            for c in CORNERS] + \
            [arcs.Request(list(PADS), reduced_conditions(c), c, CHECK_GRID) for c in CORNERS]
     recs = arcs.characterise_many(reqs)
     return dict(zip(CORNERS, recs[:3])), dict(zip(CORNERS, recs[3:]))

@@ -165,16 +165,18 @@ def test_the_libraries_hold_every_arc_but_those_left_out(reduced):
         lib = liberty_read.read(path)
         assert lib.name == rec.name and path.name == f"{rec.name}.lib"
         for c in rec.cells:
-            for t in c.arcs:
-                pin = lib.cell(c.cell).pins[t.arc.pin]
-                held = [x for x in pin.timings if x.related_pin == t.arc.related_pin]
-                gone = not left_out.in_set(t.arc)
-                assert len(held) == (0 if gone else 1), (corner, t.arc)
+            for a in arcs.arcs(c.cell):
+                pin = lib.cell(c.cell).pins[a.pin]
+                held = [x for x in pin.timings if x.related_pin == a.related_pin]
+                gone = not left_out.in_set(a)
+                assert len(held) == (0 if gone else 1), (corner, a)
+                # a library's characterisation runs no arc it leaves out
+                assert gone == (a not in [t.arc for t in c.arcs]), (corner, a)
                 if gone:
                     text = " ".join(path.read_text().split())
-                    assert left_out.note(t.arc) in text        # the header says so
-                    for miss, table in left_out.misses(t.arc).items():
-                        assert left_out.gap_id(t.arc, miss, table) in text
+                    assert left_out.note(a) in text        # the header says so
+                    for miss, table in left_out.misses(a).items():
+                        assert left_out.gap_id(a, miss, table) in text
 
 
 def test_an_arc_that_misses_in_one_corner_is_left_out_of_every_corner():

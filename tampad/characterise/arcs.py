@@ -21,6 +21,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..kits import kit
+from ..models import left_out
 from ..models.timing import TABLES, Arc, ArcTable, CellTiming, LibraryRecord, PinCap
 from ..spec import (DELAY_LEVEL, LIB_C2P_TRANSITIONS, LIB_P2C_LOADS, LIB_PAD_LOADS,
                     LIB_PAD_TRANSITIONS, LIB_CHARGE_STEPS, LIB_PROBE_STEP, LIB_PROVED_LOAD, LIB_SLEW_HIGH, LIB_SLEW_LOW,
@@ -229,12 +230,21 @@ KIT_POINTS = Grid(None, tuple(range(6)))
 class Request:
     """One library to characterise: its cells, each cell's run conditions
     (cond_of(cell): one corner's supplies and temperature for all), the corner,
-    the grid, and the netlist when it is not the kit's."""
+    the grid, and the netlist when it is not the kit's.  An arc left out of
+    every library (tampad.models.left_out) is run only where left_out_too
+    says so: the comparison against the kit's tables measures what it misses
+    by; a library to be written has no use for its grid (its probes still
+    plan the pad pin's capacitance run)."""
     cells: list[str]
     cond_of: object
     corner: str
     grid: Grid = FULL
     netlist: str | None = None
+    left_out_too: bool = False
+
+    def timed(self, cell: str) -> list[Arc]:
+        """The arcs of cell whose grid this request runs."""
+        return [a for a in arcs(cell) if self.left_out_too or left_out.in_set(a)]
 
     def conditions(self) -> dict[str, Conditions]:
         conds = {c: self.cond_of(c) for c in self.cells}
@@ -251,9 +261,10 @@ class Request:
 
 
 def characterise(cells: list[str], cond_of, corner: str, grid: Grid = FULL,
-                 netlist: str | None = None) -> LibraryRecord:
+                 netlist: str | None = None, left_out_too: bool = False) -> LibraryRecord:
     """One corner's library record (characterise_many of one)."""
-    return characterise_many([Request(cells, cond_of, corner, grid, netlist)])[0]
+    return characterise_many([Request(cells, cond_of, corner, grid, netlist,
+                                      left_out_too)])[0]
 
 
 def characterise_many(requests: list[Request]) -> list[LibraryRecord]:
@@ -274,6 +285,8 @@ def characterise_many(requests: list[Request]) -> list[LibraryRecord]:
     # the grid: one job a point
     jobs, where = [], []
     for k, cond, a in arc_list:
+        if a not in requests[k].timed(a.cell):
+            continue
         tins, loads = requests[k].grid.of(a)
         own = own_load(a, caps[k, a.cell])
         for i, tin in enumerate(tins):
@@ -294,7 +307,7 @@ def characterise_many(requests: list[Request]) -> list[LibraryRecord]:
     for k, r in enumerate(requests):
         cells_out = []
         for cell in r.cells:
-            ats = [ArcTable(a, *r.grid.of(a), tables[k, a]) for a in arcs(cell)]
+            ats = [ArcTable(a, *r.grid.of(a), tables[k, a]) for a in r.timed(cell)]
             cells_out.append(CellTiming(cell, ats, caps[k, cell], {
                 pin: axes(Arc(cell, "c2p" if pin == "c2p_en" else pin, "p2c"))[0][-1]
                 for pin in input_pins(cell)}))

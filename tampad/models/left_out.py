@@ -56,11 +56,12 @@ def in_set(arc: Arc) -> bool:
 def note(arc: Arc) -> str:
     """The header's line for an arc left out: the corners where it misses, and
     their KNOWN_GAPS.md rows."""
-    rows = "; ".join(f"{corner}: '{gap_id(arc, corner, table)}'"
-                     for corner, table in sorted(misses(arc).items()))
+    kind = {"typ": "typ", "min": "slow", "max": "fast"}
+    where = sorted(misses(arc).items())
+    rows = "; ".join(f"'{gap_id(arc, corner, table)}'" for corner, table in where)
     return (f"{arc.name}: left out of every corner of this set (typ, slow and fast), "
-            f"the corners where it meets the kit's Liberty too, so that the three "
-            f"libraries read as one set; it misses in {', '.join(sorted(misses(arc)))} "
+            f"so that the three libraries read as one set: it misses the kit's "
+            f"Liberty at {' and '.join(kind[c] for c, _ in where)} "
             f"(KNOWN_GAPS.md, {rows}).")
 
 
@@ -70,12 +71,11 @@ def written(rec: LibraryRecord) -> LibraryRecord:
     library's header naming it and its KNOWN_GAPS.md rows."""
     cells, notes = [], list(rec.notes)
     for c in rec.cells:
-        keep = []
-        for t in c.arcs:
-            if in_set(t.arc):
-                keep.append(t)
-            else:
-                notes.append(note(t.arc))
         # replace keeps the rest of the cell (its pins' max_transition)
-        cells.append(replace(c, arcs=keep))
+        cells.append(replace(c, arcs=[t for t in c.arcs if in_set(t.arc)]))
+        # every arc of the cell left out, measured in this record or not (a
+        # library's own characterisation does not run them)
+        gone = sorted({(cell, related, pin) for cell, related, pin, _ in LEFT_OUT
+                       if cell == c.cell})
+        notes += [note(Arc(*a)) for a in gone]
     return replace(rec, cells=cells, notes=notes)

@@ -40,10 +40,10 @@ is tagged while a row remains.
 | `own-fixture sg13g2_IOPadOut4mA iovdd=2.5 pullup fixture_100R_2.5V pad slew rise 20-80` | 4 mA pad, typ (2.5 V, 25 C), pullup variant into its own fixture 100 Ohm to VDD: rising 20-80 % slew | +0.617 % | within 0.5 % | see (f); issue 27's converged runs |
 | `own-fixture sg13g2_IOPadOut4mA iovdd=2.8 pullup fixture_100R_2.8V pad slew rise 20-80` | 4 mA pad, typ (2.8 V, 25 C), pullup variant into its own fixture 100 Ohm to VDD: rising 20-80 % slew (found by issue 37, which replays the own fixtures of EXTRA's files too: the 2.8 V file was never replayed before) | +0.517 % | within 0.5 % | see (f) |
 | `step study sg13g2_IOPadOut16mA iovdd=1.8 min line65_1n_2p` | the step study's case of the 16 mA pad, min corner, into a 65 Ohm, 1 ns line with 2 pF: the worst figure's move between its step and 4x finer, in units of max(0.2 ps, 0.1 %); held by `make verify` (tests/test_steps.py on the session's own files: 2.95 at 8c8f95b, reports/verify.md; 3.01 by studies/step_study.py on the samples of issue 15) | 2.95 | at most 1 | see (g) |
-| `liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.65 % on the full grid, reports/liberty_kit.md); the arc is left out of every typ library tampad writes | +61.56 % | at most 25 % | see (h) |
-| `liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.34 % on the full grid, reports/liberty_kit.md); the arc is left out of every max library tampad writes | +134.56 % | at most 25 % | see (h) |
-| `liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.70 % on the full grid, reports/liberty_kit.md); the arc is left out of every typ library tampad writes | +61.60 % | at most 25 % | see (h) |
-| `liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.17 % on the full grid, reports/liberty_kit.md); the arc is left out of every max library tampad writes | +134.47 % | at most 25 % | see (h) |
+| `liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.65 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38; the min corner's own median, 21.5 % on the full grid, meets the gate) | +61.56 % | at most 25 % | see (h) |
+| `liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.34 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38) | +134.56 % | at most 25 % | see (h) |
+| `liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.70 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38; the min corner's own median, 21.5 % on the full grid, meets the gate) | +61.60 % | at most 25 % | see (h) |
+| `liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.17 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38) | +134.47 % | at most 25 % | see (h) |
 | `ci ngspice CPU against b3c3808` | a CI session's ngspice CPU in all its processes against the session of b3c3808 run on the same machine (4132 s, 6 cores; reports/bench_baseline.json): the 2-core run of 0085852 (a clean clone, CI=true, an empty HOME, taskset to 2 cores; 2413 s, 4756 fresh runs, README "The 2-core run") | 0.58 | at most 0.5 | issue 37 cut the runs by a fixed sample (tests/ci_sample.py) and the session's 27.5 minutes on 2 cores meet its 35, but it kept the proofs issues 27, 28 and 16 added since b3c3808 (the step study's sample, the 2 ps bench, the receivers' fine sweep, the Liberty runs: 436 s of Liberty alone), and the waveforms cost more a run for their convergence; what CI may cost is the ledger's (README, "CI's ledger"); a benchmark, held by `make bench`, never by a timed test (issue 27) |
 | `iq samples with fewer than 10 points at an I-V bend` | the committed samples (samples/iovdd1v8 and samples/iovdd3v3, ten files) on which tampad's reading of IQ 3.0 5.3.14 (at least 10 table points within 10-90 % of each bend's turn) warns | 6 | 0 | told as a warning, not gated (README, 'lint and IBIS Quality'): every 3.3 V file and the 1.8 V input file; the drivers' [Pulldown] and [Pullup] turn near 1.85 Vcc, and the clamps at their knees, within 3 to 7 points of the 10 mV sweep, and a merged table (one voltage column for three corners, IBIS's 100 rows) could not hold 10 points at each corner's bends; meeting it needs a finer sweep at the bends and tables that place points by bend; IQ 3.0's own text of the check was not at hand (issue 28) |
 | `iq score of the samples` | the highest IQ 3.0 score a committed sample states (section 1.4: a check not made does not pass) | 0 | 1 (IBISCHK run with no errors; level 2 also holds the data-sheet and viewer checks no program makes) | IBISCHK (check 2.1) is not on this machine and no package registry serves it; `make iq` runs it where it is installed and records its result in each file (issue 28) |
@@ -92,7 +92,7 @@ model's Ku/Kd tail held 5e-4 from its end moves the last hundredths.
 | layout.extracted | models from layout-extracted netlists | not built | all five pads, three corners | issue 22 |
 | next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the specification | next release: no open issue yet |
 | next.composite-current | [Composite Current] for power-aware IBIS | not built | as the specification | next release: no open issue yet |
-| lib.pads | Liberty for the five pads at the chosen supply and corners, read by OpenSTA and Yosys | not built | as issue 16 | part 1 is built (`tampad liberty`, `make liberty`: delay and transition arcs, pins, read clean by both); part 2 still has to build the InOut pad's three-state arcs, power and whole timed paths, and the pad->p2c arcs stand left out at typ and max (the rows 'liberty ... kit median' above) |
+| lib.pads | Liberty for the five pads at the chosen supply and corners, read by OpenSTA and Yosys | not built | as issue 16 | parts 1 and 2 are built (`tampad liberty`, `make liberty`: delay and transition arcs, pins, limits, area, the supply pads, one set a supply read with define_corners, whole timed paths; issues 16 and 38); still to build: the InOut pad's three-state arcs (c2p_en -> pad) and power (leakage and internal power); the pad->p2c arcs stand left out (the rows 'liberty ... kit median' above) |
 
 (a) The kit's LVS reads the .spi without making any device: every device there
 is an X line (`Xclamp_g0 ... sg13_hv_nmos`, `XR ... rppd`) and the kit's
@@ -229,6 +229,9 @@ that bench within 2.3 % at 1.8 V typ (an exploratory run of issue 16, before
 the arc was left out), and agrees within 1.1 % at 1.8 V min in CI. The falling delay, which grows with the pad's edge, matches the
 kit's within 4.2 % at every point (typ), and so do both transitions (10.2 %),
 and at min (1.08/3.0 V, 125 C) cell_rise's median is 21.5 %. Under the brief's
-rule the arc is left out of every typ and max library tampad writes
-(tampad.models.left_out), at every supply, until a model of it meets the
-kit's median; the min libraries hold it.
+rule the arc is left out of the written libraries (tampad.models.left_out), at
+every supply, until a model of it meets the kit's median; and since a chip's
+STA reads one supply's three libraries as one set, where a cell must have the
+same arcs in every corner, it is left out of the min libraries too (issue
+38). Until then OpenSTA times no path through a receiver: the whole timed
+paths from a pad through p2c to a core flop wait on it (row ci.worst).

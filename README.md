@@ -761,27 +761,54 @@ input ramp lasting tin / 0.8); `time_unit` 1 ns, `capacitive_load_unit`
 kit's do). Each cell is `pad_cell`, `dont_touch` and `dont_use`, with
 `pg_pin` groups for iovdd, iovss, vdd and vss.
 
-*Arcs* (part 1): c2p -> pad of the four drivers and pad -> p2c of the two
-receivers, combinational and positive_unate: cell_rise, cell_fall,
-rise_transition and fall_transition on the kit's axes (7 input transitions
-0.02-2.5 ns on c2p, 0.12-3.5 ns on the pad; each cell's 6 loads, 0.024-0.24
-pF on p2c; `tampad.spec`, held to the kit's own files by
-tests/test_liberty.py). The InOut pad's three-state arcs, power and whole
-paths are part 2: its pad pin already carries `three_state : "c2p_en'"`, and
-c2p_en is a pin with its capacitance.
+*Arcs*: c2p -> pad of the four drivers and pad -> p2c of the two
+receivers (left out today, below), combinational and positive_unate:
+cell_rise, cell_fall, rise_transition and fall_transition on the kit's axes
+(7 input transitions 0.02-2.5 ns on c2p, 0.12-3.5 ns on the pad; each cell's
+6 loads, 0.024-0.24 pF on p2c; `tampad.spec`, held to the kit's own files by
+tests/test_liberty.py), each pad's loads going on to 47 pF (the limits,
+below). The InOut pad's three-state arcs and power are the next part: its
+pad pin already carries `three_state : "c2p_en'"`, and c2p_en is a pin with
+its capacitance.
 
 *Pins*: direction, `is_pad` on the pad, `function` ("c2p" on the pad, "pad"
 on p2c), `related_power_pin`/`related_ground_pin` (the pad on iovdd/iovss, the
-core pins on vdd/vss); on each input `capacitance`, `rise_capacitance`,
-`fall_capacitance` and `max_transition` (the last input transition of its
-axis: 2.5 ns on c2p, 3.5 ns on the pad, the kit's rule); on each output with
-an arc `max_capacitance`, the kit's rule: the load at which the output's
-transition reaches `default_max_transition` (1.2 ns), on the fastest input
-row, the slower edge deciding, linear between the table's loads and beyond
-its ends on the nearest two (the kit's own p2c max_capacitance lies beyond
-its table). Where even the smallest load's line reaches 1.2 ns only below
-0 pF (no load meets it), tampad writes 0: OpenSTA then flags any load on that
-pad, which is what a timing engineer needs to hear at such a supply.
+core pins on vdd/vss); on each input `capacitance`, `rise_capacitance` and
+`fall_capacitance`.
+
+*The limits* (issue 38). The kit's rule, the load at which the output's
+transition reaches its `default_max_transition` of 1.2 ns, set at 3.3 V,
+gave 0 pF on the 30 mA pads in slow at 2.5 V and 1.8 V: every load a
+violation, a limit that tells the user nothing. tampad's limits say instead
+where its tables end, so that OpenSTA flags exactly the loads and edges the
+library would extrapolate to, and a chip may load a pad with every lumped
+load the IBIS models are proved on:
+- every pad's load axis goes on past the kit's last load to
+  `spec.LIB_PROVED_LOAD`, 47 pF, the largest lumped test load
+  (tests/cases/loads/lumped_47p.cir, played on every driver in every corner;
+  a test holds the value to that file). The transition grows linearly with
+  the load there (the 4 mA pad at 1.62 V, 125 C: 2.95 ns/pF from 1 to 10 pF,
+  139 ns at 47 pF), and the off-grid check places points in that last
+  interval;
+- `max_capacitance` on an output: its table's last load, 47 pF on every pad
+  (0.24 pF on p2c, when its arc is written); where the pin's own
+  max_transition is less than its table's slowest transition (an inout pad
+  once its pad -> p2c arc is written: that arc's axis ends at 3.5 ns), the
+  load at which the slower edge, at the slowest input row, reaches it;
+- `max_transition` on an input of a written arc: the last input transition
+  of its axis (2.5 ns on c2p, 3.5 ns on the pad), as the kit writes them; on
+  an output: the slowest transition its table holds (both edges, every row),
+  so a pad driven and loaded within its limits is never flagged; on an inout
+  pin the least of the two. A pin no written arc reads or drives gets none
+  (no table of it is in the library: c2p_en until the three-state arcs, the
+  receivers' pad and p2c while pad -> p2c is left out). No
+  `default_max_transition` is written: every pin whose slew OpenSTA
+  computes carries its own.
+
+tests/test_liberty_writer.py holds the rule on unequal tables in both
+orders (the slower edge, the slowest row, the least of two arcs and of an
+inout's two roles) and OpenSTA's `report_check_types` on a pad 0.1 % inside
+its limits (nothing flagged) and 0.1 % past each (that pin alone flagged).
 
 *Pin capacitance* is the charge the pin's source delivers over an edge until
 everything has settled, over the swing: the rising edge's for
@@ -817,15 +844,25 @@ libraries at 1.8 V cost 267, 269 and 295 s of ngspice CPU (typ, slow, fast;
 272-275 runs each, every one fresh: `make -j3 liberty IOVDD=1.8` of
 2026-12-18 on six cores of this machine, 3 min 5 s).
 
-*Arcs left out.* The kit's pad -> p2c cell_rise is flat in the input
-transition; the netlist's receiver switches p2c high as the pad passes about
-1.0 V of 3.3 V, so its rising delay falls with the pad's edge and turns
-negative (KNOWN_GAPS.md, note (h)). At the kit's typ and fast conditions that
-table's median misses 25 % (61.6 and 134.5 % on CI's sample), so under the
-brief's rule the pad -> p2c arcs of both receivers are left out of every typ
-and fast library, at every supply (`tampad.models.left_out`; each library's
-header names them), and stand on KNOWN_GAPS.md until a model of them meets
-the kit. The slow libraries hold them (21.5 %).
+*Arcs left out, and one set a supply.* The kit's pad -> p2c cell_rise is
+flat in the input transition; the netlist's receiver switches p2c high as
+the pad passes about 1.0 V of 3.3 V, so its rising delay falls with the
+pad's edge and turns negative (KNOWN_GAPS.md, note (h)). At the kit's typ
+and fast conditions that table's median misses 25 % (61.6 and 134.5 % on
+CI's sample); at slow it meets it (21.5 %). A chip's STA reads one supply's
+typ, slow and fast libraries together (`define_corners`, `read_liberty
+-corner`), and a cell whose arcs differ between them makes OpenSTA warn
+(Warning 1111, "timing group ... not found") and either drop the corner's
+paths or time them with another corner's tables. So an arc that misses in
+one corner is left out of every corner of the set, at every supply
+(`tampad.models.left_out`): the pad -> p2c arcs of both receivers are in no
+library tampad writes today, each library's header names them and the
+KNOWN_GAPS.md rows of the corners where they miss, and they stand there
+until a model of them meets the kit. Nothing is copied from another corner.
+tests/test_liberty.py reads CI's 1.8 V set with `define_corners` in all six
+orders (no warning, a path through every arc in every corner), and a scratch
+copy with the 16 mA pad's arc taken out of one corner fails, read first and
+last.
 
 *The checks* (tests/test_liberty.py, on fixed samples of each table's grid:
 `spec.LIB_KIT_SAMPLE` at the kit's three conditions, `spec.LIB_CHECK_SAMPLE`

@@ -2,8 +2,6 @@
 
 Written by tests/test_liberty.py (its session's own ngspice runs; CI's fixed samples, spec.LIB_KIT_SAMPLE and spec.LIB_CHECK_SAMPLE). The full grids at the kit's conditions: reports/liberty_kit.md.
 
-This copy: the session of tests/test_liberty.py and tests/test_liberty_steps.py run on 2026-12-18 in the working tree that became 6dade53 (7 workers, a fresh cache; 35 passed).
-
 ## Against the kit's Liberty (read in place), at its own conditions
 
 Median |ours / kit - 1| over spec.LIB_KIT_SAMPLE's points (limit 25 %).
@@ -89,10 +87,10 @@ Each arc written, each corner, spec.LIB_OFFGRID's points; the worst |OpenSTA - b
 
 | corner | arc | table | worst | at (slew ns, load pF) |
 |---|---|---|---|---|
-| typ | sg13g2_IOPadOut4mA c2p->pad | cell_rise | -0.11 % (-11.42 ps) | (1.88, 8.5) |
+| typ | sg13g2_IOPadOut4mA c2p->pad | cell_rise | -0.05 % (-15.61 ps) | (1.88, 28.5) |
 | typ | sg13g2_IOPadOut4mA c2p->pad | rise_transition | +0.11 % (+3.81 ps) | (0.036, 1.7) |
 | typ | sg13g2_IOPadOut4mA c2p->pad | cell_fall | -0.05 % (-0.91 ps) | (0.06, 1.5) |
-| typ | sg13g2_IOPadOut4mA c2p->pad | fall_transition | -0.08 % (-10.19 ps) | (1.88, 8.5) |
+| typ | sg13g2_IOPadOut4mA c2p->pad | fall_transition | -0.11 % (-50.18 ps) | (1.88, 28.5) |
 | typ | sg13g2_IOPadOut16mA c2p->pad | cell_rise | -0.56 % (-16.39 ps) | (0.06, 2) |
 | typ | sg13g2_IOPadOut16mA c2p->pad | rise_transition | +0.14 % (+1.92 ps) | (1.756, 2.2) |
 | typ | sg13g2_IOPadOut16mA c2p->pad | cell_fall | -0.71 % (-11.60 ps) | (0.06, 2) |
@@ -100,15 +98,15 @@ Each arc written, each corner, spec.LIB_OFFGRID's points; the worst |OpenSTA - b
 | typ | sg13g2_IOPadOut30mA c2p->pad | cell_rise | -0.96 % (-35.50 ps) | (0.06, 4) |
 | typ | sg13g2_IOPadOut30mA c2p->pad | rise_transition | -0.56 % (-9.68 ps) | (1.756, 4.4) |
 | typ | sg13g2_IOPadOut30mA c2p->pad | cell_fall | -0.69 % (-16.17 ps) | (0.06, 4) |
-| typ | sg13g2_IOPadOut30mA c2p->pad | fall_transition | +0.06 % (+1.10 ps) | (1.756, 4.4) |
-| typ | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | -0.33 % (-10.55 ps) | (0.06, 1.5) |
-| typ | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | -0.52 % (-5.28 ps) | (0.06, 1.5) |
-| typ | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | -0.20 % (-4.74 ps) | (1.756, 1.6) |
-| typ | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | +0.30 % (+7.17 ps) | (0.068, 8.2) |
+| typ | sg13g2_IOPadOut30mA c2p->pad | fall_transition | +0.07 % (+5.48 ps) | (0.068, 36.8) |
+| typ | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | -0.40 % (-26.58 ps) | (0.068, 24.8) |
+| typ | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | +0.81 % (+53.41 ps) | (0.068, 24.8) |
+| typ | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | +0.40 % (+18.51 ps) | (0.068, 24.8) |
+| typ | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | +1.64 % (+90.94 ps) | (0.068, 24.8) |
 | min | sg13g2_IOPadOut4mA c2p->pad | cell_rise | -0.08 % (-4.89 ps) | (1.756, 1.6) |
-| min | sg13g2_IOPadOut4mA c2p->pad | rise_transition | -0.11 % (-27.38 ps) | (0.068, 8.2) |
+| min | sg13g2_IOPadOut4mA c2p->pad | rise_transition | -0.11 % (-78.75 ps) | (0.068, 24.8) |
 | min | sg13g2_IOPadOut4mA c2p->pad | cell_fall | -0.05 % (-1.79 ps) | (0.06, 1.5) |
-| min | sg13g2_IOPadOut4mA c2p->pad | fall_transition | -0.06 % (-16.05 ps) | (1.88, 8.5) |
+| min | sg13g2_IOPadOut4mA c2p->pad | fall_transition | -0.11 % (-88.54 ps) | (1.88, 28.5) |
 | min | sg13g2_IOPadOut16mA c2p->pad | cell_rise | -0.63 % (-31.54 ps) | (0.06, 2) |
 | min | sg13g2_IOPadOut16mA c2p->pad | rise_transition | +0.15 % (+3.28 ps) | (0.06, 2) |
 | min | sg13g2_IOPadOut16mA c2p->pad | cell_fall | -0.53 % (-15.17 ps) | (0.06, 2) |
@@ -117,18 +115,10 @@ Each arc written, each corner, spec.LIB_OFFGRID's points; the worst |OpenSTA - b
 | min | sg13g2_IOPadOut30mA c2p->pad | rise_transition | -0.62 % (-16.89 ps) | (0.06, 4) |
 | min | sg13g2_IOPadOut30mA c2p->pad | cell_fall | -0.62 % (-25.02 ps) | (0.06, 4) |
 | min | sg13g2_IOPadOut30mA c2p->pad | fall_transition | +0.24 % (+7.20 ps) | (1.756, 4.4) |
-| min | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | -0.31 % (-16.92 ps) | (0.06, 1.5) |
-| min | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | -0.43 % (-7.43 ps) | (0.06, 1.5) |
-| min | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | -0.20 % (-7.61 ps) | (1.756, 1.6) |
-| min | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | +0.82 % (+17.03 ps) | (0.06, 1.5) |
-| min | sg13g2_IOPadInOut30mA pad->p2c | cell_rise | -1.07 % (-5.64 ps) | (2.84, 0.0384) |
-| min | sg13g2_IOPadInOut30mA pad->p2c | rise_transition | -0.36 % (-0.79 ps) | (2.84, 0.0384) |
-| min | sg13g2_IOPadInOut30mA pad->p2c | cell_fall | -0.28 % (-5.19 ps) | (2.84, 0.0384) |
-| min | sg13g2_IOPadInOut30mA pad->p2c | fall_transition | +1.15 % (+2.66 ps) | (2.84, 0.0384) |
-| min | sg13g2_IOPadIn pad->p2c | cell_rise | -1.07 % (-5.64 ps) | (2.84, 0.0384) |
-| min | sg13g2_IOPadIn pad->p2c | rise_transition | -0.36 % (-0.79 ps) | (2.84, 0.0384) |
-| min | sg13g2_IOPadIn pad->p2c | cell_fall | -0.28 % (-5.19 ps) | (2.84, 0.0384) |
-| min | sg13g2_IOPadIn pad->p2c | fall_transition | +1.15 % (+2.66 ps) | (2.84, 0.0384) |
+| min | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | -0.52 % (-57.64 ps) | (0.068, 24.8) |
+| min | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | +0.88 % (+92.32 ps) | (0.068, 24.8) |
+| min | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | +0.59 % (+47.79 ps) | (0.068, 24.8) |
+| min | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | +1.33 % (+134.65 ps) | (0.068, 24.8) |
 | max | sg13g2_IOPadOut4mA c2p->pad | cell_rise | +0.08 % (+1.76 ps) | (0.036, 1.7) |
 | max | sg13g2_IOPadOut4mA c2p->pad | rise_transition | +0.09 % (+1.75 ps) | (0.06, 1.5) |
 | max | sg13g2_IOPadOut4mA c2p->pad | cell_fall | -0.10 % (-1.18 ps) | (0.06, 1.5) |
@@ -141,10 +131,10 @@ Each arc written, each corner, spec.LIB_OFFGRID's points; the worst |OpenSTA - b
 | max | sg13g2_IOPadOut30mA c2p->pad | rise_transition | -0.65 % (-7.05 ps) | (0.06, 4) |
 | max | sg13g2_IOPadOut30mA c2p->pad | cell_fall | -0.74 % (-11.17 ps) | (0.06, 4) |
 | max | sg13g2_IOPadOut30mA c2p->pad | fall_transition | +0.10 % (+1.24 ps) | (1.756, 4.4) |
-| max | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | -0.36 % (-7.49 ps) | (0.06, 1.5) |
-| max | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | -0.55 % (-3.75 ps) | (0.06, 1.5) |
+| max | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | -0.41 % (-17.86 ps) | (0.068, 24.8) |
+| max | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | +0.93 % (+40.46 ps) | (0.068, 24.8) |
 | max | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | -0.24 % (-3.72 ps) | (1.756, 1.6) |
-| max | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | +0.27 % (+2.45 ps) | (0.06, 1.5) |
+| max | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | +2.02 % (+69.31 ps) | (0.068, 24.8) |
 
 ## Pin capacitances against the AC bench
 
@@ -180,26 +170,12 @@ Written (the charge over each edge) against the mean of the bench's C(V) over th
 | kit typ | sg13g2_IOPadInOut30mA c2p_en | 27.14 fF | 27.54 fF | -1.46 % |
 | kit typ | sg13g2_IOPadInOut30mA pad | 236 fF | 235.5 fF | +0.24 % |
 | kit typ | sg13g2_IOPadIn pad | 111.5 fF | 110.9 fF | +0.51 % |
-| kit min | sg13g2_IOPadOut4mA c2p | 38.34 fF | 37.69 fF | +1.75 % |
-| kit min | sg13g2_IOPadOut16mA c2p | 38.3 fF | 37.69 fF | +1.62 % |
-| kit min | sg13g2_IOPadOut30mA c2p | 38.35 fF | 37.69 fF | +1.77 % |
-| kit min | sg13g2_IOPadInOut30mA c2p | 31.44 fF | 31.39 fF | +0.16 % |
-| kit min | sg13g2_IOPadInOut30mA c2p_en | 25.79 fF | 26.25 fF | -1.77 % |
-| kit min | sg13g2_IOPadInOut30mA pad | 247.7 fF | 247.2 fF | +0.21 % |
-| kit min | sg13g2_IOPadIn pad | 115.5 fF | 115 fF | +0.46 % |
-| kit max | sg13g2_IOPadOut4mA c2p | 42.69 fF | 42 fF | +1.65 % |
-| kit max | sg13g2_IOPadOut16mA c2p | 42.58 fF | 42 fF | +1.38 % |
-| kit max | sg13g2_IOPadOut30mA c2p | 42.66 fF | 42 fF | +1.56 % |
-| kit max | sg13g2_IOPadInOut30mA c2p | 35.05 fF | 34.91 fF | +0.40 % |
-| kit max | sg13g2_IOPadInOut30mA c2p_en | 28.44 fF | 28.91 fF | -1.63 % |
-| kit max | sg13g2_IOPadInOut30mA pad | 226.3 fF | 226.9 fF | -0.27 % |
-| kit max | sg13g2_IOPadIn pad | 107.6 fF | 108.2 fF | -0.55 % |
 
 ## Planted faults
 
 | fault | arc | caught on | worst per table |
 |---|---|---|---|
-| liberty_rise_fall_exchanged.patch | sg13g2_IOPadOut16mA c2p->pad | cell_fall, cell_rise | cell_rise -37.3 %; rise_transition +0.1 %; cell_fall +59.3 %; fall_transition +0.9 % |
-| liberty_table_in_ps.patch | sg13g2_IOPadOut16mA c2p->pad | fall_transition | cell_rise -0.5 %; rise_transition +0.1 %; cell_fall -0.7 %; fall_transition +99888.7 % |
-| liberty_negative_unate.patch | sg13g2_IOPadOut16mA c2p->pad | cell_fall, cell_rise | cell_rise -37.3 %; rise_transition -17.5 %; cell_fall +59.3 %; fall_transition +21.1 % |
-| final pulldown 2x long (--netlist) | sg13g2_IOPadOut16mA c2p->pad | cell_fall, fall_transition | cell_rise +0.3 %; rise_transition -0.8 %; cell_fall +82.6 %; fall_transition +96.2 % |
+| liberty_rise_fall_exchanged.patch | sg13g2_IOPadOut16mA c2p->pad | cell_fall, cell_rise | cell_rise -29.8 %; rise_transition +0.0 %; cell_fall +42.5 %; fall_transition +0.9 % |
+| liberty_table_in_ps.patch | sg13g2_IOPadOut16mA c2p->pad | fall_transition | cell_rise -0.5 %; rise_transition +0.0 %; cell_fall -0.7 %; fall_transition +99922.4 % |
+| liberty_negative_unate.patch | sg13g2_IOPadOut16mA c2p->pad | cell_fall, cell_rise | cell_rise -29.8 %; rise_transition -17.8 %; cell_fall +42.5 %; fall_transition +21.6 % |
+| final pulldown 2x long (--netlist) | sg13g2_IOPadOut16mA c2p->pad | cell_fall, fall_transition | cell_rise +0.2 %; rise_transition -0.8 %; cell_fall +90.4 %; fall_transition +97.7 % |
