@@ -83,6 +83,48 @@ SIBLINGS = {p.sibling: Pad(p.sibling, _TRI, True, False, True, p.rating)
 # Pads the IBIS flow characterises: the brief's five.
 CHARACTERISED = tuple(PADS)
 
+# Every pad cell's supply ports, each with its Liberty pg_type; the name is
+# also the library's voltage_map name.
+PG_TYPES = {"iovdd": "primary_power", "iovss": "primary_ground",
+            "vdd": "primary_power", "vss": "primary_ground"}
+
+
+@dataclass(frozen=True)
+class PadPin:
+    """A signal pin of a pad cell without timing, as the kit's netlist and
+    layout have it (tests/test_supply_pads.py holds each to them)."""
+    name: str
+    direction: str        # Liberty's: the .cdl's PININFO (B: inout)
+    is_pad: bool          # the pin labelled on the bond pad's metal (TopMetal2)
+    power: str            # the supplies the pin's devices tie it to (.spi)
+    ground: str
+
+
+@dataclass(frozen=True)
+class SupplyPad:
+    """A pad cell tampad writes to every library without timing: the supply
+    pads and the analog pad."""
+    name: str
+    ports: tuple[str, ...]       # in the order of the kit's .subckt line
+    pins: tuple[PadPin, ...] = ()   # its signal pins (the ports but the supplies)
+
+
+_SUPPLY = ("vss", "vdd", "iovss", "iovdd")
+
+# The pads every library holds beside the characterised ones; port orders as
+# sg13g2_io.spi declares them.  The analog pad's pad reaches the core through
+# the secondary protection's resistor as padres; both carry its clamps'
+# diodes to iovdd and iovss.
+SUPPLY_PADS = {p.name: p for p in (
+    SupplyPad("sg13g2_IOPadVdd", _SUPPLY),
+    SupplyPad("sg13g2_IOPadVss", _SUPPLY),
+    SupplyPad("sg13g2_IOPadIOVdd", _SUPPLY),
+    SupplyPad("sg13g2_IOPadIOVss", _SUPPLY),
+    SupplyPad("sg13g2_IOPadAnalog", _SUPPLY + ("pad", "padres"),
+              (PadPin("pad", "inout", True, "iovdd", "iovss"),
+               PadPin("padres", "inout", False, "iovdd", "iovss"))),
+)}
+
 
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
