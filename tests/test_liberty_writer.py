@@ -13,7 +13,7 @@ import pytest
 
 from tampad import spec
 from tampad.characterise import arcs
-from tampad.kits import kit
+from tampad.kits import kit, layout
 from tampad.models import liberty, timing
 from tampad.models.timing import TABLES, Arc, ArcTable, CellTiming, LibraryRecord, PinCap
 from tampad.verify import liberty_read, sta
@@ -50,7 +50,9 @@ def record(corner: str = "typ", iovdd: float = 2.5, vdd: float = 1.2,
         cells.append(CellTiming(cell, ats, caps, {
             p: (spec.LIB_PAD_TRANSITIONS if p == "pad" else spec.LIB_C2P_TRANSITIONS)[-1]
             for p in caps}))
-    return LibraryRecord(corner, iovdd, vdd, temp, cells)
+    # the cells' boundaries from the kit's layout, as characterise_many gives them
+    return LibraryRecord(corner, iovdd, vdd, temp, cells,
+                         footprints=layout.library_footprints(kit.CHARACTERISED))
 
 
 @pytest.fixture(scope="module")

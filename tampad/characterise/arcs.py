@@ -284,6 +284,8 @@ def characterise_many(requests: list[Request]) -> list[LibraryRecord]:
         first = conds[k][r.cells[0]]
         out.append(LibraryRecord(r.corner, first.iovdd, first.vdd, first.temp,
                                  cells_out, netlist=r.netlist))
+    from ..kits import layout   # each cell's area and footprint: the kit's layout
+    layout.add_footprints(out)
     return out
 
 

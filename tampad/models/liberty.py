@@ -5,6 +5,9 @@ from 50 % to 50 %, slews raw 10-90 % (slew_derate_from_library 1), time in ns
 and capacitance in pF; the corner's supplies in voltage_map and its
 operating_conditions.  Names as the Liberty reference spells them.  Every
 table comes from the record: nothing is read from another library or format.
+Each cell's area and cell_footprint are its boundary measured in the kit's
+layout (the record's footprints, tampad.kits.layout); after the characterised
+cells come the pads every library holds without timing (kit.SUPPLY_PADS).
 """
 from __future__ import annotations
 
@@ -135,17 +138,55 @@ def _pin(cell: CellTiming, pin: str) -> list[str]:
     return [f"pin ({pin}) {{"] + _indent(body) + ["}"]
 
 
-def _cell(cell: CellTiming) -> list[str]:
+def _footprint(rec: LibraryRecord, cell: str) -> list[str]:
+    """area (um^2) and cell_footprint from the cell's boundary measured in the
+    kit's layout (the record's footprints); a cell without one is refused, so
+    that no cell is written without its area."""
+    fp = rec.footprints.get(cell)
+    if fp is None:
+        raise ValueError(f"library {rec.name}: the record has no footprint for {cell} "
+                         "(its area from the kit's layout, tampad.kits.layout)")
+    if fp.cell != cell:
+        raise ValueError(f"library {rec.name}: the footprint given for {cell} is "
+                         f"{fp.cell}'s")
+    return [f"area : {fmt(fp.area)};", f'cell_footprint : "{fp.name}";']
+
+
+# What every pad cell is: a pad, not to be touched or used by synthesis.
+_PAD_CELL = ["pad_cell : true;", "dont_touch : true;", "dont_use : true;"]
+
+
+def _pg_pins() -> list[str]:
+    """Every pad cell's four supplies, each on its voltage_map name."""
+    out = []
+    for name, kind in kit.PG_TYPES.items():
+        out += [f"pg_pin ({name}) {{", f"  pg_type : {kind};",
+                f'  voltage_name : "{name}";', "}"]
+    return out
+
+
+def _cell(cell: CellTiming, rec: LibraryRecord) -> list[str]:
     p = kit.pad(cell.cell)
-    body = ["pad_cell : true;", "dont_touch : true;", "dont_use : true;"]
-    for name, kind in (("iovdd", "primary_power"), ("iovss", "primary_ground"),
-                       ("vdd", "primary_power"), ("vss", "primary_ground")):
-        body += [f"pg_pin ({name}) {{", f"  pg_type : {kind};",
-                 f'  voltage_name : "{name}";', "}"]
+    body = _footprint(rec, cell.cell) + _PAD_CELL + _pg_pins()
     pins = [n for n in p.ports if n in _SUPPLY]
     for pin in pins:
         body += _pin(cell, pin)
     return [f"cell ({cell.cell}) {{"] + _indent(body) + ["}"]
+
+
+def _supply_cell(pad: kit.SupplyPad, rec: LibraryRecord) -> list[str]:
+    """A pad cell without timing (the supply pads, the analog pad): its area,
+    its supplies and its signal pins as the kit's netlist and layout have
+    them; no arc, no capacitance (tampad measures none)."""
+    body = _footprint(rec, pad.name) + _PAD_CELL + _pg_pins()
+    for pin in pad.pins:
+        lines = [f"direction : {pin.direction};"]
+        if pin.is_pad:
+            lines.append("is_pad : true;")
+        lines += [f"related_power_pin : {pin.power};",
+                  f"related_ground_pin : {pin.ground};"]
+        body += [f"pin ({pin.name}) {{"] + _indent(lines) + ["}"]
+    return [f"cell ({pad.name}) {{"] + _indent(body) + ["}"]
 
 
 def text(rec: LibraryRecord) -> str:
@@ -187,7 +228,10 @@ def text(rec: LibraryRecord) -> str:
              f"default_max_transition : {fmt(LIB_MAX_TRANSITION * TIME_SCALE)};"]
     body += _templates(rec)
     for c in rec.cells:
-        body += _cell(c)
+        body += _cell(c, rec)
+    # after the characterised cells, the pads every library holds untimed
+    for p in kit.SUPPLY_PADS.values():
+        body += _supply_cell(p, rec)
     lines += [f"library ({name}) {{"] + _indent(body) + ["}"]
     return "\n".join(lines) + "\n"
 

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..spec import LIB_MAX_TRANSITION
+from .footprint import Footprint
 
 # A timing group's tables, as Liberty spells them, in the kit's order.
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -99,6 +100,9 @@ class LibraryRecord:
     cells: list[CellTiming]
     netlist: str | None = None          # a netlist given instead of the kit's
     notes: list[str] = field(default_factory=list)   # written as comments
+    # cell -> its boundary measured from the kit's layout (tampad.kits.layout):
+    # the library's area and cell_footprint; every cell written needs one
+    footprints: dict[str, Footprint] = field(default_factory=dict)
 
     @property
     def name(self) -> str:

@@ -38,6 +38,8 @@ from pathlib import Path
 
 import jinja2
 
+from ..kits import kit
+
 TEMPLATES = Path(__file__).parent / "templates"
 READ_TEMPLATE = "sta_read.tcl.j2"
 INTERP_TEMPLATE = "sta_interp.tcl.j2"
@@ -83,6 +85,16 @@ class CellSpec:
     def pins(self) -> tuple[str, ...]:
         return self.inputs + self.inouts + self.outputs
 
+    @property
+    def wired(self) -> tuple[str, ...]:
+        """The pins the netlist puts on ports: every input, and each output
+        or inout an arc names.  An untimed one (the analog pad's) on a port
+        would be an endpoint that no path reaches, which OpenSTA's
+        check_setup warns of; it stays unconnected, as a padframe's own
+        untimed pins are to timing."""
+        named = {x for a in self.arcs for x in a}
+        return tuple(p for p in self.pins if p in self.inputs or p in named)
+
 
 def _out(name: str) -> CellSpec:
     return CellSpec(name, ("c2p",), ("pad",), (), (("c2p", "pad"),))
@@ -97,6 +109,23 @@ PADS = {c.name: c for c in (
 )}
 
 
+def _untimed(pad) -> CellSpec:
+    """A pad cell the libraries hold without timing (kit.SUPPLY_PADS): its
+    signal pins by direction, no arc.  The supply pads have no signal pin:
+    the netlist instantiates them with no connection, as a padframe does
+    (their pins are pg_pins)."""
+    by = {"input": [], "output": [], "inout": []}
+    for pin in pad.pins:
+        by[pin.direction].append(pin.name)
+    return CellSpec(pad.name, tuple(by["input"]), tuple(by["output"]),
+                    tuple(by["inout"]), ())
+
+
+UNTIMED = {n: _untimed(p) for n, p in kit.SUPPLY_PADS.items()}
+# every pad cell a library tampad writes holds
+KNOWN = {**PADS, **UNTIMED}
+
+
 def cell_spec(cell) -> CellSpec:
     """A CellSpec from a CellSpec, a cell's name (one of PADS) or a timing
     record (tampad.models.timing.CellTiming).  A record of one of PADS takes
@@ -107,10 +136,10 @@ def cell_spec(cell) -> CellSpec:
     if isinstance(cell, CellSpec):
         return cell
     if isinstance(cell, str):
-        if cell not in PADS:
-            raise KeyError(f"{cell}: not a pad cell tampad knows ({', '.join(PADS)}); "
+        if cell not in KNOWN:
+            raise KeyError(f"{cell}: not a pad cell tampad knows ({', '.join(KNOWN)}); "
                            "give a CellSpec")
-        return PADS[cell]
+        return KNOWN[cell]
     name = cell.cell
     arcs = tuple((a.arc.related_pin, a.arc.pin) for a in cell.arcs)
     if name in PADS:
@@ -157,14 +186,14 @@ def verilog(cells: list) -> str:
         raise ValueError(f"a cell given twice: {names}")
     if not specs:
         raise ValueError("no cells")
-    ports = [port(s.name, p) for s in specs for p in s.pins]
+    ports = [port(s.name, p) for s in specs for p in s.wired]
     lines = [f"// tampad: each pad cell once, its signal pins on ports ({len(specs)} cells)",
              f"module {TOP} (", ",\n".join(f"  {p}" for p in ports), ");"]
     for s in specs:
-        for p in s.pins:
+        for p in s.wired:
             lines.append(f"  {s.direction(p)} {port(s.name, p)};")
     for s in specs:
-        conns = ", ".join(f".{p}({port(s.name, p)})" for p in s.pins)
+        conns = ", ".join(f".{p}({port(s.name, p)})" for p in s.wired)
         lines.append(f"  {s.name} {instance(s.name)} ({conns});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
@@ -294,13 +323,13 @@ def _cells_of(lib_path, cells) -> list[CellSpec]:
         names = list(lib.cells) if lib is not None else library_cells(lib_path)
         if not names:
             raise StaError(f"{lib_path}: the library defines no cell")
-        unknown = [n for n in names if n not in PADS]
+        unknown = [n for n in names if n not in KNOWN]
         if unknown:
             raise StaError(f"{lib_path}: {', '.join(unknown)}: not a pad cell tampad "
-                           f"knows ({', '.join(PADS)})")
+                           f"knows ({', '.join(KNOWN)})")
         if lib is None:
-            return [PADS[n] for n in names]
-        return [_written(PADS[n], [(t.related_pin, p.name)
+            return [KNOWN[n] for n in names]
+        return [_written(KNOWN[n], [(t.related_pin, p.name)
                                    for p in lib.cells[n].pins.values()
                                    for t in p.timings if t.timing_type == "combinational"])
                 for n in names]

@@ -1213,7 +1213,7 @@ fails CI until the ledger is measured again. The table is
 | layout | 0 | 0 | 0 |
 | all | 5097 | | 2742 |
 
-Planned: 2742 CPU s over 2 cores (1371 s) plus 369 s outside ngspice = 29.0 minutes of 30: headroom 1.0 minutes.
+Planned: 2742 CPU s over 2 cores (1371 s) plus 373 s outside ngspice = 29.1 minutes of 30: headroom 0.9 minutes.
 
 **The 2-core run.** A clean clone of 0085852 with ../shared beside it, an
 empty HOME, `CI=true`, `bash .ci/run` pinned to 2 cores (`taskset -c 0,1`)
