@@ -469,6 +469,7 @@ CI_PYTHON_S = {
     "tests/test_variants.py": 22.0,
     "tests/test_verify_report.py": 1.0,
     "tests/test_wave_reference.py": 1.0,
+    "tests/test_yosys_map.py": 3.0,
 }
 
 # --- IBIS Quality 3.0 (tampad lint) ---------------------------------------------------

@@ -87,7 +87,6 @@ model's Ku/Kd tail held 5e-4 from its end moves the last hundredths.
 | uc3.histograms | an error histogram for every comparison | not built | every comparison | use case 3: no open issue yet (check --plots writes some today) |
 | ci.kit-median-extracted | median error against the kit's timing tables, extracted netlists | not built | at most 10 % | issue 22 |
 | ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | needs the fit (issue 10); Liberty's off-grid points hold max(5 %, 2 ps) against the independent bench (tests/test_liberty.py), its whole timed paths are Liberty part 2 |
-| ci.yosys | Yosys maps a small design with every cell library written | not built | maps clean | Yosys reads every library tampad writes with no warning (tests/test_liberty.py); mapping a design onto the pads is Liberty part 2 (issue 16 hands it on) |
 | layout.lvs | LVS of each pad against the kit's schematic view | not built | all five pads, every residue a proved kit cause | only InOut30mA runs, against the .spi (see (a)); issue 21 |
 | layout.extracted | models from layout-extracted netlists | not built | all five pads, three corners | issue 22 |
 | next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the specification | next release: no open issue yet |

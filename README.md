@@ -1213,7 +1213,7 @@ fails CI until the ledger is measured again. The table is
 | layout | 0 | 0 | 0 |
 | all | 5097 | | 2742 |
 
-Planned: 2742 CPU s over 2 cores (1371 s) plus 373 s outside ngspice = 29.1 minutes of 30: headroom 0.9 minutes.
+Planned: 2742 CPU s over 2 cores (1371 s) plus 376 s outside ngspice = 29.1 minutes of 30: headroom 0.9 minutes.
 
 **The 2-core run.** A clean clone of 0085852 with ../shared beside it, an
 empty HOME, `CI=true`, `bash .ci/run` pinned to 2 cores (`taskset -c 0,1`)
@@ -1394,6 +1394,7 @@ against them).
 | ci.playback | tests/test_spine.py::test_playback_within_tolerance | the IBIS models played back in ngspice beside the transistor netlist |
 | ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner, tests/test_liberty.py::test_every_arc_written_meets_the_kits_median | median \|model − kit Liberty\| ≤ 25 % per pad and corner; every table of every Liberty arc written, per corner, at the kit's own conditions (the arcs left out held to their KNOWN_GAPS figures) |
 | ci.sta | tests/test_liberty.py::test_opensta_and_yosys_read_every_library_written | OpenSTA reads every Liberty library written (the session's at 1.8 V and at the kit's conditions, and `samples/`), links the five pads and reports a path through each arc, with no warning or error line (tampad writes no SPEF or SDF); Yosys reads each |
+| ci.yosys | tests/test_yosys_map.py::test_yosys_maps_the_padded_design_with_every_library_written | Yosys maps tests/cases/paths/padded.v (five flops behind the pads) with each library written (typ, slow and fast; synthetic records, the layout's footprints): the core onto the kit's standard cells, every port onto the pad the plan gives it (4 In, one of each Out pad, the InOut30mA both ways), the four supply pads placed by hand; no warning line; `stat -liberty`'s area equal to the standard cells' areas from the kit's library plus the pads' from the record |
 | ci.arc-faults | tests/test_liberty.py::test_planted_writer_faults, tests/test_liberty.py::test_length_doubled_on_the_final_pulldown | cell_rise and cell_fall exchanged, a table in ps under a 1 ns unit, and the final pulldown's fingers twice as long: each caught by OpenSTA's value against the bench on the arc it touches (the tables it touches fail, the others pass) |
 | fault.sense | tests/test_faults.py::test_polarity_inverting, tests/test_liberty.py::test_planted_writer_faults | IBIS Polarity Inverting fails every sense row by value; Liberty timing_sense negative_unate on c2p -> pad fails cell_rise and cell_fall by value |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
