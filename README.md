@@ -827,6 +827,58 @@ and fast library, at every supply (`tampad.models.left_out`; each library's
 header names them), and stand on KNOWN_GAPS.md until a model of them meets
 the kit. The slow libraries hold them (21.5 %).
 
+*Area and footprint* (issue 38). Each cell's `area` (um^2, as the kit's
+libraries give it) and `cell_footprint` are its placement boundary measured
+in the kit's layout, `sg13g2_io.gds`, with klayout.db (`tampad.kits.layout`):
+the cell's own rectangle on the layer the kit's `sg13g2.lyp` names
+`prBoundary.boundary` (189/4, where the kit's `sg13g2.map` puts DIEAREA).
+They reach the library through the record (`LibraryRecord.footprints`,
+filled as `characterise_many` ends); the writer refuses a cell without one.
+The footprint is `pad_<width>x<height>` in um of that boundary (a decimal
+point written `p`), so cells with one footprint have one outline and are
+interchangeable. tests/test_layout.py holds the boundary against two readings
+that share nothing with it: the kit's LEF abstract (the MACRO's ORIGIN and
+SIZE), equal to the nm; and the bounding box of the cell's drawn metal
+(Metal1 to TopMetal2 over its whole hierarchy), equal on every edge a rail or
+pin marks, while the supply pads' core edge, which no pin marks, lies 2 um
+inside it (at most `OPEN_EDGE_NM`, 2 um). All ten cells are 80 x 180 um,
+14400 um^2, as the kit's own Liberty says (reports/layout_area.md; the kit's
+file read in place and reported, not gated). A GDS that is missing or
+unreadable, or a cell not in it, is refused naming the file and the cell.
+
+*Supply and analog pads.* After the five characterised pads every library
+holds `sg13g2_IOPadVdd`, `sg13g2_IOPadVss`, `sg13g2_IOPadIOVdd`,
+`sg13g2_IOPadIOVss` and `sg13g2_IOPadAnalog` (`kit.SUPPLY_PADS`), without
+timing: `pad_cell`, `dont_touch`, `dont_use`, area and footprint, and the
+four `pg_pin`s (iovdd and vdd primary_power, iovss and vss primary_ground,
+each on its `voltage_map` name). The supply pads have no signal pin: each
+one's pad is the net of one of its pg_pins. The analog pad has two, both
+`inout` (the .cdl's PININFO B) and both related to iovdd/iovss (its clamps'
+and the secondary protection's diodes tie them there in the .spi): `pad`,
+with `is_pad` (the pin labelled on TopMetal2, the bond pad's metal), and
+`padres`, the pad through the secondary protection's resistor, for the core.
+No capacitance is written: tampad measures none for them.
+tests/test_supply_pads.py reads each description off the kit's .spi, .cdl
+and GDS labels and fails where the code differs; OpenSTA and Yosys read the
+libraries clean with them (OpenSTA's netlist places the five with no
+connection: an untimed pin on a port would be an endpoint that no path
+reaches, which OpenSTA warns of).
+
+*Mapped by Yosys* (`tampad.verify.yosys_map`, tests/test_yosys_map.py).
+tests/cases/paths/padded.v, a core of five flops behind the pads, is
+synthesised onto the kit's standard cells (`sg13g2_stdcell_typ_1p20V_25C.lib`
+read in place: `dfflibmap`, `abc -liberty`); each port is mapped onto one pad
+type by an `iopadmap` call of its own (clk, rst_n and d[1:0] on
+`sg13g2_IOPadIn`, q4, q16 and q30 on the three Out pads, io on the InOut30mA
+pad both ways: c2p and c2p_en from the core, p2c back into it); the four
+supply pads are placed by hand, as a padframe places them; and `stat
+-liberty` with the standard cells and a written pad library gives the chip
+area: 173079.4176 um^2 with each corner's library (twelve pads of 14400 um^2
+and 279.4176 um^2 of standard cells), equal to the mapped netlist's counts
+times the kit's standard-cell areas and the record's pad areas. Any warning
+line, a non-zero exit, a cell type without an area, a port not on its pad,
+or a missing program or library fails the check.
+
 *The checks* (tests/test_liberty.py, on fixed samples of each table's grid:
 `spec.LIB_KIT_SAMPLE` at the kit's three conditions, `spec.LIB_CHECK_SAMPLE`
 at 1.8 V; reports/liberty.md is its session's report):
