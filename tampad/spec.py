@@ -449,6 +449,7 @@ CI_PYTHON_S = {
     "tests/test_gates_bite.py": 48.0,
     "tests/test_ibis_format.py": 1.0,
     "tests/test_iq.py": 21.0,
+    "tests/test_layout.py": 2.0,
     "tests/test_liberty.py": 13.0,
     "tests/test_liberty_read.py": 1.0,
     "tests/test_liberty_steps.py": 1.0,
@@ -467,11 +468,13 @@ CI_PYTHON_S = {
     "tests/test_stated_limits.py": 1.0,
     "tests/test_steps.py": 3.0,
     "tests/test_supplies.py": 36.0,
+    "tests/test_supply_pads.py": 2.0,
     "tests/test_survivors.py": 1.0,
     "tests/test_units.py": 5.0,
     "tests/test_variants.py": 22.0,
     "tests/test_verify_report.py": 1.0,
     "tests/test_wave_reference.py": 1.0,
+    "tests/test_yosys_map.py": 3.0,
 }
 
 # --- IBIS Quality 3.0 (tampad lint) ---------------------------------------------------

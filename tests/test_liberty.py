@@ -212,6 +212,22 @@ def test_opensta_reads_the_set_with_define_corners_in_any_order(reduced, order):
     sta.read_set(_set(reduced), list(order))
 
 
+def test_the_samples_and_the_kit_conditions_read_as_sets(kit_records, tmp_path):
+    """The committed 1.8 V libraries and this session's libraries at the
+    kit's own conditions, each read as one set, forward and backward."""
+    kind = {"typ": "typ", "min": "slow", "max": "fast"}
+    samples = {}
+    for c in CORNERS:
+        cond = reduced_conditions(c)(PADS[0])
+        samples[kind[c]] = SAMPLES / (LibraryRecord(c, cond.iovdd, cond.vdd, cond.temp,
+                                                    []).name + ".lib")
+    at_kit = {kind[c]: liberty.write(left_out.written(r), tmp_path)
+              for c, r in kit_records.items()}
+    for libs in (samples, at_kit):
+        sta.read_set(libs, ["typ", "slow", "fast"])
+        sta.read_set(libs, ["fast", "slow", "typ"])
+
+
 @pytest.mark.parametrize("drop_from", ["typ", "slow", "fast"])
 def test_a_set_with_an_arc_dropped_from_one_corner_fails(reduced, drop_from, tmp_path):
     """A scratch copy of the set whose one library lacks the 16 mA pad's

@@ -864,6 +864,58 @@ orders (no warning, a path through every arc in every corner), and a scratch
 copy with the 16 mA pad's arc taken out of one corner fails, read first and
 last.
 
+*Area and footprint* (issue 38). Each cell's `area` (um^2, as the kit's
+libraries give it) and `cell_footprint` are its placement boundary measured
+in the kit's layout, `sg13g2_io.gds`, with klayout.db (`tampad.kits.layout`):
+the cell's own rectangle on the layer the kit's `sg13g2.lyp` names
+`prBoundary.boundary` (189/4, where the kit's `sg13g2.map` puts DIEAREA).
+They reach the library through the record (`LibraryRecord.footprints`,
+filled as `characterise_many` ends); the writer refuses a cell without one.
+The footprint is `pad_<width>x<height>` in um of that boundary (a decimal
+point written `p`), so cells with one footprint have one outline and are
+interchangeable. tests/test_layout.py holds the boundary against two readings
+that share nothing with it: the kit's LEF abstract (the MACRO's ORIGIN and
+SIZE), equal to the nm; and the bounding box of the cell's drawn metal
+(Metal1 to TopMetal2 over its whole hierarchy), equal on every edge a rail or
+pin marks, while the supply pads' core edge, which no pin marks, lies 2 um
+inside it (at most `OPEN_EDGE_NM`, 2 um). All ten cells are 80 x 180 um,
+14400 um^2, as the kit's own Liberty says (reports/layout_area.md; the kit's
+file read in place and reported, not gated). A GDS that is missing or
+unreadable, or a cell not in it, is refused naming the file and the cell.
+
+*Supply and analog pads.* After the five characterised pads every library
+holds `sg13g2_IOPadVdd`, `sg13g2_IOPadVss`, `sg13g2_IOPadIOVdd`,
+`sg13g2_IOPadIOVss` and `sg13g2_IOPadAnalog` (`kit.SUPPLY_PADS`), without
+timing: `pad_cell`, `dont_touch`, `dont_use`, area and footprint, and the
+four `pg_pin`s (iovdd and vdd primary_power, iovss and vss primary_ground,
+each on its `voltage_map` name). The supply pads have no signal pin: each
+one's pad is the net of one of its pg_pins. The analog pad has two, both
+`inout` (the .cdl's PININFO B) and both related to iovdd/iovss (its clamps'
+and the secondary protection's diodes tie them there in the .spi): `pad`,
+with `is_pad` (the pin labelled on TopMetal2, the bond pad's metal), and
+`padres`, the pad through the secondary protection's resistor, for the core.
+No capacitance is written: tampad measures none for them.
+tests/test_supply_pads.py reads each description off the kit's .spi, .cdl
+and GDS labels and fails where the code differs; OpenSTA and Yosys read the
+libraries clean with them (OpenSTA's netlist places the five with no
+connection: an untimed pin on a port would be an endpoint that no path
+reaches, which OpenSTA warns of).
+
+*Mapped by Yosys* (`tampad.verify.yosys_map`, tests/test_yosys_map.py).
+tests/cases/paths/padded.v, a core of five flops behind the pads, is
+synthesised onto the kit's standard cells (`sg13g2_stdcell_typ_1p20V_25C.lib`
+read in place: `dfflibmap`, `abc -liberty`); each port is mapped onto one pad
+type by an `iopadmap` call of its own (clk, rst_n and d[1:0] on
+`sg13g2_IOPadIn`, q4, q16 and q30 on the three Out pads, io on the InOut30mA
+pad both ways: c2p and c2p_en from the core, p2c back into it); the four
+supply pads are placed by hand, as a padframe places them; and `stat
+-liberty` with the standard cells and a written pad library gives the chip
+area: 173079.4176 um^2 with each corner's library (twelve pads of 14400 um^2
+and 279.4176 um^2 of standard cells), equal to the mapped netlist's counts
+times the kit's standard-cell areas and the record's pad areas. Any warning
+line, a non-zero exit, a cell type without an area, a port not on its pad,
+or a missing program or library fails the check.
+
 *The checks* (tests/test_liberty.py, on fixed samples of each table's grid:
 `spec.LIB_KIT_SAMPLE` at the kit's three conditions, `spec.LIB_CHECK_SAMPLE`
 at 1.8 V; reports/liberty.md is its session's report):
@@ -1250,7 +1302,7 @@ fails CI until the ledger is measured again. The table is
 | layout | 0 | 0 | 0 |
 | all | 5097 | | 2742 |
 
-Planned: 2742 CPU s over 2 cores (1371 s) plus 369 s outside ngspice = 29.0 minutes of 30: headroom 1.0 minutes.
+Planned: 2742 CPU s over 2 cores (1371 s) plus 376 s outside ngspice = 29.1 minutes of 30: headroom 0.9 minutes.
 
 **The 2-core run.** A clean clone of 0085852 with ../shared beside it, an
 empty HOME, `CI=true`, `bash .ci/run` pinned to 2 cores (`taskset -c 0,1`)
@@ -1431,6 +1483,7 @@ against them).
 | ci.playback | tests/test_spine.py::test_playback_within_tolerance | the IBIS models played back in ngspice beside the transistor netlist |
 | ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner, tests/test_liberty.py::test_every_arc_written_meets_the_kits_median | median \|model − kit Liberty\| ≤ 25 % per pad and corner; every table of every Liberty arc written, per corner, at the kit's own conditions (the arcs left out held to their KNOWN_GAPS figures) |
 | ci.sta | tests/test_liberty.py::test_opensta_and_yosys_read_every_library_written | OpenSTA reads every Liberty library written (the session's at 1.8 V and at the kit's conditions, and `samples/`), links the five pads and reports a path through each arc, with no warning or error line (tampad writes no SPEF or SDF); Yosys reads each |
+| ci.yosys | tests/test_yosys_map.py::test_yosys_maps_the_padded_design_with_every_library_written | Yosys maps tests/cases/paths/padded.v (five flops behind the pads) with each library written (typ, slow and fast; synthetic records, the layout's footprints): the core onto the kit's standard cells, every port onto the pad the plan gives it (4 In, one of each Out pad, the InOut30mA both ways), the four supply pads placed by hand; no warning line; `stat -liberty`'s area equal to the standard cells' areas from the kit's library plus the pads' from the record |
 | ci.arc-faults | tests/test_liberty.py::test_planted_writer_faults, tests/test_liberty.py::test_length_doubled_on_the_final_pulldown | cell_rise and cell_fall exchanged, a table in ps under a 1 ns unit, and the final pulldown's fingers twice as long: each caught by OpenSTA's value against the bench on the arc it touches (the tables it touches fail, the others pass) |
 | fault.sense | tests/test_faults.py::test_polarity_inverting, tests/test_liberty.py::test_planted_writer_faults | IBIS Polarity Inverting fails every sense row by value; Liberty timing_sense negative_unate on c2p -> pad fails cell_rise and cell_fall by value |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
