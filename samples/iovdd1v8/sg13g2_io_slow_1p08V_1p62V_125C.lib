@@ -3,15 +3,15 @@
  from its own ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
  Corner min: vdd 1.08 V, iovdd 1.62 V, 125 C.
  sg13g2_IOPadInOut30mA pad->p2c: left out of every corner of this set (typ,
- slow and fast), the corners where it meets the kit's Liberty too, so that
- the three libraries read as one set; it misses in max, typ (KNOWN_GAPS.md,
- max: 'liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median'; typ:
- 'liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median').
+ slow and fast), so that the three libraries read as one set: it misses the
+ kit's Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA
+ pad->p2c max cell_rise kit median'; 'liberty sg13g2_IOPadInOut30mA pad->p2c
+ typ cell_rise kit median').
  sg13g2_IOPadIn pad->p2c: left out of every corner of this set (typ, slow and
- fast), the corners where it meets the kit's Liberty too, so that the three
- libraries read as one set; it misses in max, typ (KNOWN_GAPS.md, max:
- 'liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median'; typ: 'liberty
- sg13g2_IOPadIn pad->p2c typ cell_rise kit median').
+ fast), so that the three libraries read as one set: it misses the kit's
+ Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadIn pad->p2c max
+ cell_rise kit median'; 'liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit
+ median').
 */
 
 library (sg13g2_io_slow_1p08V_1p62V_125C) {
@@ -51,6 +51,8 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
     index_2 ("1, 2, 3, 4, 7, 10, 47");
   }
   cell (sg13g2_IOPadOut4mA) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -147,6 +149,8 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
     }
   }
   cell (sg13g2_IOPadOut16mA) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -243,6 +247,8 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
     }
   }
   cell (sg13g2_IOPadOut30mA) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -339,6 +345,8 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
     }
   }
   cell (sg13g2_IOPadInOut30mA) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -453,6 +461,8 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
     }
   }
   cell (sg13g2_IOPadIn) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -486,6 +496,132 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
       capacitance : 0.126273;
       rise_capacitance : 0.126274;
       fall_capacitance : 0.126271;
+    }
+  }
+  cell (sg13g2_IOPadVdd) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+  }
+  cell (sg13g2_IOPadVss) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+  }
+  cell (sg13g2_IOPadIOVdd) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+  }
+  cell (sg13g2_IOPadIOVss) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+  }
+  cell (sg13g2_IOPadAnalog) {
+    area : 14400;
+    cell_footprint : "pad_80x180";
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (iovdd) {
+      pg_type : primary_power;
+      voltage_name : "iovdd";
+    }
+    pg_pin (iovss) {
+      pg_type : primary_ground;
+      voltage_name : "iovss";
+    }
+    pg_pin (vdd) {
+      pg_type : primary_power;
+      voltage_name : "vdd";
+    }
+    pg_pin (vss) {
+      pg_type : primary_ground;
+      voltage_name : "vss";
+    }
+    pin (pad) {
+      direction : inout;
+      is_pad : true;
+      related_power_pin : iovdd;
+      related_ground_pin : iovss;
+    }
+    pin (padres) {
+      direction : inout;
+      related_power_pin : iovdd;
+      related_ground_pin : iovss;
     }
   }
 }
