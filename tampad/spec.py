@@ -194,10 +194,39 @@ FIT_SPEEDUP = 1e4
 R_PULLDOWN_LINE = 560.0
 # Models from layout-extracted netlists against the kit's tables (issue 22).
 EXTRACTED_MEDIAN_REL = 0.10
-# The brief: use case 3's Monte Carlo samples (uc3.mc); whole timed paths
-# against transistor-level runs (ci.worst).
+# The brief: use case 3's Monte Carlo samples (uc3.mc).
 MC_SAMPLES = 100
+
+# --- whole timed paths (issue 38; the brief's ci.worst) ---------------------------------
+# A padded design's timed paths (a kit flop -> c2p -> pad -> a load), OpenSTA
+# with the kit's standard-cell Liberty and tampad's pad libraries against one
+# ngspice run of the whole path, per path, corner and edge: |error| at most
+# PATH_REL (tampad.verify.paths).
 PATH_REL = 0.10
+# The SDC the paths use.  The clock: its period, s (the ngspice run's clock
+# too: each edge of the pad must settle within it), and its transition, s, in
+# the slew thresholds of the first library OpenSTA reads (the kit's standard
+# cells: 20-80 %); every input port's transition (the flops' data and reset),
+# in the same terms; the input and output delays against the clock, s (0: the
+# pad ports are endpoints and their arrival is the path's delay from the
+# clock's edge); the load on each pad port, a lumped load of tests/cases/loads
+# (its capacitor is the set_load); and the timing derates, early and late (1:
+# the comparison is against the same corner's own run).
+PATH_CLOCK_PERIOD = 100e-9
+PATH_CLOCK_TRANSITION = 0.1e-9
+PATH_INPUT_TRANSITION = 0.1e-9
+PATH_IO_DELAY = 0.0
+PATH_LOAD = "lumped_4p"
+PATH_DERATE = 1.0
+# The kit's standard-cell Liberty read in place for each corner (OpenSTA's
+# typ, slow and fast): the kit's own files at the corners' core supply and
+# temperature (vdd 1.2 V 25 C, x 0.9 at 125 C, x 1.1 at -40 C), which
+# tampad.verify.stdcells holds to each corner's conditions.
+PATH_STDCELL_LIBERTIES = {
+    "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "min": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "max": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
 
 # ========================================================================================
 # The project's own choices: measured here, set by no issue (not in spec.json)
@@ -321,6 +350,19 @@ LIB_OFFGRID = ((0, 0, 0.5, 0.5), (0, 0, 0.2, 0.7), (0, -1, 0.6, 0.4),
 # OpenSTA interpolates them between the same four points as on a full grid.
 LIB_KIT_SAMPLE = ((0, 3, 6), (0, 2, 5))
 LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, -2, -1))
+# The whole timed paths' runs (issue 38, tampad.verify.path_bench): each
+# runs one clock period a pad edge, its largest step the period over
+# PATH_STEPS, and refuses a pad edge (10-90 %) spanning fewer than
+# PATH_EDGE_STEPS steps.  The step study (studies/path_steps.py,
+# reports/path_steps.md: every path at 1.8 V, typ, min and max, against 4x
+# the count): every delay lies within max(STEP_ABS, STEP_REL) of the finer run
+# at 250, 500, 1000 and 2000 steps a period (ngspice's truncation-error
+# control resolves the edges), at 250 with 2.7 steps on the fastest pad edge.
+# At 1000 (0.37 of the bound; 2.4 s of CPU a run, 3.7 at 2000) the fastest
+# edge spans 10.9 steps; the floor, 8, is three times the 2.7 that still met
+# the bound, so a faster edge (a lighter load) is refused, not run coarse.
+PATH_STEPS = 1000
+PATH_EDGE_STEPS = 8
 # Issue 38: the largest lumped load the IBIS models are proved on
 # (tests/cases/loads/lumped_47p.cir, played on every driver in every corner).
 # Every pad's load axis goes on to it beyond the kit's last load, and an
