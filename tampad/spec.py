@@ -452,7 +452,10 @@ MAX_K_POINTS = 1000
 # that a window doubled once more on another machine does not fail CI.  CPU a
 # run: that session's mean per group, rounded up to two digits (a busy
 # machine's: the 2-core run the README names took less a run).  Use case 2,
-# use case 3 and the layout have no decks yet: 0 until they land.
+# use case 3 and the layout have no decks yet: 0 until they land.  The whole
+# paths (issue 38): four paths in three corners, 12 runs, a fixed count (no
+# run is lengthened or run again); CPU a run the mean of tests/test_paths.py's
+# session of 2026-12-18 (2.41 s, 3 cores), rounded up.
 CI_LEDGER = {
     "waveforms": (1520, 0.61),
     "waveform reference": (10, 8.7),
@@ -467,6 +470,7 @@ CI_LEDGER = {
     "I-V check": (200, 0.31),
     "liberty": (735, 0.68),
     "synthetic": (11, 0.022),
+    "whole paths": (12, 2.5),
     "use case 2": (0, 0.0),
     "use case 3": (0, 0.0),
     "layout": (0, 0.0),
@@ -477,7 +481,9 @@ CI_LEDGER = {
 # session's cache (no ngspice run but the few the tests insist on), pytest's
 # --durations per file, rounded up to whole seconds and at least 1 s: 353 s
 # in all (5.9 minutes; 7 min 24 s for the whole matrix's files, before issue
-# 37).  Every tests/test_*.py file has an entry.
+# 37).  tests/test_paths.py (issue 38): its tests' calls on 2 cores (1.1 s)
+# and its runs' decks and OpenSTA outside ngspice, 2026-12-18.  Every
+# tests/test_*.py file has an entry.
 CI_PYTHON_S = {
     "tests/test_arc_reference.py": 1.0,
     "tests/test_batch.py": 11.0,
@@ -501,6 +507,7 @@ CI_PYTHON_S = {
     "tests/test_mutants.py": 21.0,
     "tests/test_negative_zero.py": 1.0,
     "tests/test_ngspice.py": 1.0,
+    "tests/test_paths.py": 2.0,
     "tests/test_quality.py": 5.0,
     "tests/test_receiver.py": 1.0,
     "tests/test_spec.py": 1.0,

@@ -59,6 +59,8 @@ NAMES = [
     (f"Liberty pin charge c2p_en->pad, tin 2.5 ns, 1 pF: {TAG}", "liberty"),
     (f"arc reference c2p -> pad, tin 2e-11 s, 1e-12 F, step 1e-12 s: {TAG}", "liberty"),
     (f"pin capacitance reference, pad, 3 biases: {TAG}", "liberty"),
+    ("whole path sg13g2_dfrbpq_1 -> sg13g2_IOPadOut30mA into lumped_4p, 1000 steps "
+     f"a period: {TAG}", "whole paths"),
     ("RC step, tau 1 ns", "synthetic"),
     ("divider", "synthetic"),
     ("divider 3k", "synthetic"),

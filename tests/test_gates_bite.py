@@ -27,6 +27,7 @@ G = "tests/test_gates.py::"
 S = "tests/test_spec.py::"
 Q = "tests/test_quality.py::"
 I = "tests/test_iq.py::"
+P = "tests/test_paths.py::"
 SPEC = "tampad/spec.py"
 # (file, the gate's line as written, the line widened 10x, the test that holds it)
 MUTATIONS = [
@@ -269,6 +270,29 @@ MUTATIONS = [
      "tests/test_ibis_format.py::test_lint_limit"),
     (SPEC, '"selector": 40, "description": 60',
      '"selector": 400, "description": 600', "tests/test_ibis_format.py::test_lint_limit"),
+    # the whole timed paths (issue 38): the gate, the SDC, the kit's standard
+    # cells and the runs' count, each held by a test of tests/test_paths.py
+    # that runs no ngspice
+    (SPEC, "PATH_REL = 0.10", "PATH_REL = 1.0", P + "test_the_path_gate_at_its_edge"),
+    (SPEC, "PATH_CLOCK_PERIOD = 100e-9", "PATH_CLOCK_PERIOD = 1000e-9",
+     P + "test_the_sdc_says_what_issue_38s_paths_use"),
+    (SPEC, "PATH_CLOCK_TRANSITION = 0.1e-9", "PATH_CLOCK_TRANSITION = 1e-9",
+     P + "test_the_sdc_says_what_issue_38s_paths_use"),
+    (SPEC, "PATH_INPUT_TRANSITION = 0.1e-9", "PATH_INPUT_TRANSITION = 1e-9",
+     P + "test_the_sdc_says_what_issue_38s_paths_use"),
+    (SPEC, "PATH_IO_DELAY = 0.0", "PATH_IO_DELAY = 1e-9",
+     P + "test_the_sdc_says_what_issue_38s_paths_use"),
+    (SPEC, 'PATH_LOAD = "lumped_4p"', 'PATH_LOAD = "lumped_47p"',
+     P + "test_the_sdc_says_what_issue_38s_paths_use"),
+    (SPEC, "PATH_DERATE = 1.0", "PATH_DERATE = 10.0",
+     P + "test_the_sdc_says_what_issue_38s_paths_use"),
+    (SPEC, '"min": "sg13g2_stdcell_slow_1p08V_125C.lib"',
+     '"min": "sg13g2_stdcell_slow_1p35V_125C.lib"',
+     P + "test_the_stdcell_libraries_are_the_kits_at_each_corners_conditions"),
+    (SPEC, "PATH_STEPS = 1000", "PATH_STEPS = 10000",
+     P + "test_the_runs_step_by_count_and_hold_the_edge_floor"),
+    (SPEC, "PATH_EDGE_STEPS = 8", "PATH_EDGE_STEPS = 80",
+     P + "test_the_runs_step_by_count_and_hold_the_edge_floor"),
 ]
 # Values of tampad/spec.py that no mutation widens, each with the reason.
 NOT_GATES = {
@@ -276,7 +300,7 @@ NOT_GATES = {
           "tests/test_spec.py holds it to the issue text"
        for n in ("FIT_ORDERS", "AICC_GAP", "NORMALITY_ALPHA", "SYNTHETIC_SEEDS",
                  "SYNTHETIC_ORDERS", "SYNTHETIC_HITS", "SYNTHETIC_HITS_AIM",
-                 "HELDOUT_PER_CORNER", "FIT_SPEEDUP", "R_PULLDOWN_LINE", "EXTRACTED_MEDIAN_REL", "MC_SAMPLES", "PATH_REL")},
+                 "HELDOUT_PER_CORNER", "FIT_SPEEDUP", "R_PULLDOWN_LINE", "EXTRACTED_MEDIAN_REL", "MC_SAMPLES")},
     "IOVDD_NOMINAL": "no code reads it: the tests' supplies span it (tests/test_spec.py)",
     "LIB_KIT_SAMPLE": "which grid points CI runs at the kit's conditions, not a gate: "
                       "the kit-median test holds the arcs left out to their KNOWN_GAPS "

@@ -27,8 +27,9 @@ import numpy as np
 from ..spec import CI_LEDGER, CI_PLAN_MINUTES
 
 # (how a deck's name starts, its group): the names tampad's decks are given
-# (measure, check, loads, arcs and the references), and the synthetic decks
-# of tests/test_ngspice.py and tests/test_gates.py.
+# (measure, check, loads, arcs and the references), the synthetic decks of
+# tests/test_ngspice.py and tests/test_gates.py, and the whole timed paths'
+# runs (tampad.verify.path_bench).
 RULES: tuple[tuple[str, str], ...] = (
     (r"(rising|falling) waveform, ", "waveforms"),
     (r"waveform reference, ", "waveform reference"),
@@ -46,6 +47,7 @@ RULES: tuple[tuple[str, str], ...] = (
     (r"Liberty (arc|probe|pin charge) |arc reference |pin capacitance reference, ",
      "liberty"),
     (r"RC step, |divider\b", "synthetic"),
+    (r"whole path ", "whole paths"),
 )
 # Groups whose decks have not landed: at 0 runs until they do.
 FUTURE = ("use case 2", "use case 3", "layout")

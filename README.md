@@ -1297,12 +1297,13 @@ fails CI until the ledger is measured again. The table is
 | I-V check | 200 | 0.31 | 62 |
 | liberty | 735 | 0.68 | 500 |
 | synthetic | 11 | 0.022 | 0 |
+| whole paths | 12 | 2.5 | 30 |
 | use case 2 | 0 | 0 | 0 |
 | use case 3 | 0 | 0 | 0 |
 | layout | 0 | 0 | 0 |
-| all | 5097 | | 2742 |
+| all | 5109 | | 2772 |
 
-Planned: 2742 CPU s over 2 cores (1371 s) plus 376 s outside ngspice = 29.1 minutes of 30: headroom 0.9 minutes.
+Planned: 2772 CPU s over 2 cores (1386 s) plus 378 s outside ngspice = 29.4 minutes of 30: headroom 0.6 minutes.
 
 **The 2-core run.** A clean clone of 0085852 with ../shared beside it, an
 empty HOME, `CI=true`, `bash .ci/run` pinned to 2 cores (`taskset -c 0,1`)
