@@ -916,6 +916,45 @@ times the kit's standard-cell areas and the record's pad areas. Any warning
 line, a non-zero exit, a cell type without an area, a port not on its pad,
 or a missing program or library fails the check.
 
+*Whole timed paths* (issue 38; `tampad.verify.paths`, tests/test_paths.py,
+reports/paths.md). The design, tests/cases/paths/design.v as
+`tampad.verify.path_design` writes it: for each driver a kit flop
+(`sg13g2_dfrbpq_1`, clocked from the port clk, its data and reset on ports)
+drives the pad's c2p, the InOut pad with c2p_en high from a `sg13g2_tiehi`,
+and the pad is a top-level port. The SDC (tests/cases/paths/paths.sdc, the
+`PATH_*` values of `tampad.spec`, held to tests/cases/spec.json): a 100 ns
+clock of 0.1 ns transition, 0.1 ns on the data and reset, input and output
+delays 0 (the pad ports are endpoints, the arrival is the path's delay from
+the clock's edge), `set_load` of lumped_4p's 4 pF on every pad port, derates
+1. OpenSTA reads the kit's standard-cell Liberty in place, one file a corner
+(`sg13g2_stdcell_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`,
+`..._fast_1p32V_m40C.lib`; their nom_voltage and nom_temperature must be the
+corner's vdd and temperature, else the check fails naming the file), then
+tampad's pad library of that corner (`define_corners typ slow fast`), and
+reports each path from its flop's clock pin to its pad port, each edge. Each
+path is then run whole in ngspice at that corner (`tampad.verify.path_bench`,
+a template of its own): the kit's spice of the flop and tie cell, the pad's
+transistor netlist, the load file itself, ideal sources on the ports as
+OpenSTA takes them; the reset holds the pad low at the operating point, the
+clock rises twice a period apart, the data high for the first edge and low
+for the second; the delay from the clock's 50 % of vdd to the pad's 50 % of
+iovdd. The pad must stand within SETTLED of its rail before each edge and at
+the end, and each pad edge span at least `PATH_EDGE_STEPS` steps, else the run
+fails naming its deck. One run a path and corner (12 at a supply), not one a
+corner: the paths share nothing but ideal sources, and each runs on its own
+core. The step is the period over `PATH_STEPS`, 1000 (reports/path_steps.md:
+every delay within max(0.2 ps, 0.1 %) of 4x finer down to 250). The gate:
+|OpenSTA / ngspice - 1| at most `PATH_REL`, 10 %, per path, corner and edge;
+at 1.8 V the worst is 2.0 % (the InOut pad rising, slow), 28.9 s of ngspice
+CPU for the 12 runs. Planted faults on copies of the set: the 16 mA pad's
+c2p -> pad cell_rise written x 2 (tests/cases/faults/paths_c2p_table_doubled.patch
+on a copy of the writer) fails its rising path in typ, slow and fast and no
+other row; the slow and fast pad libraries exchanged fail every path in slow
+and fast, and typ passes. The input paths (pad -> p2c -> a core flop) wait
+for the pad -> p2c arc, which no library holds (above): the design lists them
+with the reason and times none, and refuses to run once the arc is written
+until their bench is built.
+
 *The checks* (tests/test_liberty.py, on fixed samples of each table's grid:
 `spec.LIB_KIT_SAMPLE` at the kit's three conditions, `spec.LIB_CHECK_SAMPLE`
 at 1.8 V; reports/liberty.md is its session's report):
