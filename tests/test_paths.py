@@ -137,6 +137,19 @@ def test_input_paths_wait_for_the_pad_p2c_arc(design):
                            and left_out.in_set(a))
 
 
+def test_no_library_of_the_set_holds_the_pad_p2c_arc(reduced, design):
+    """Why no input path is timed: every library of the 1.8 V set leaves the
+    receivers' pad -> p2c out (their p2c pin has no timing group), as the
+    design's waiting paths say."""
+    from tampad.verify import liberty_read
+    for corner, (_, path) in reduced.items():
+        lib = liberty_read.read(path)
+        for w in design.waiting:
+            assert not lib.cell(w.pad).pins["p2c"].timings, (corner, w.pad)
+        for p in design.paths:
+            assert [t.related_pin for t in lib.cell(p.pad).pins["pad"].timings] == ["c2p"]
+
+
 @pytest.mark.parametrize("text", [
     ".subckt load pad iovdd\nCl pad 0 4p\nRl pad 0 1k\n.ends load\n",
     ".subckt load pad iovdd\nCl pad io 4p\n.ends load\n",
