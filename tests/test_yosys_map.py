@@ -90,6 +90,21 @@ def test_yosys_maps_the_padded_design_with_every_library_written(written, std_ar
             "Build succeeded: 0 errors, 0 warnings", ""))
 
 
+def test_yosys_maps_it_with_the_sessions_libraries(reduced, std_areas):
+    """The same with the libraries this session characterised and wrote at
+    1.8 V (tests/conftest.py's `reduced`: no run of its own) and the
+    committed samples: the same pads, the area from each record's
+    footprints."""
+    from test_liberty import SAMPLES
+    for corner, (rec, lib) in reduced.items():
+        for path in (lib, SAMPLES / lib.name):
+            m = yosys_map.map_design(DESIGN, TOP, PLAN, [path])
+            assert {t: n for t, n in m.counts.items() if t.startswith("sg13g2_IOPad")} == PADS
+            from_record = {t: rec.footprints[t].area for t in PADS}
+            assert m.area == pytest.approx(expected_area(m.counts, std_areas, from_record),
+                                           rel=0, abs=AREA_ABS), (corner, path)
+
+
 def test_the_area_is_the_pad_librarys(written, std_areas, tmp_path):
     """One pad's area 1 um^2 larger in the library: stat's area follows the
     library, and no longer meets the record's."""
