@@ -410,7 +410,9 @@ MAX_K_POINTS = 1000
 # that a window doubled once more on another machine does not fail CI.  CPU a
 # run: that session's mean per group, rounded up to two digits (a busy
 # machine's: the 2-core run the README names took less a run).  Use case 2,
-# use case 3 and the layout have no decks yet: 0 until they land.
+# use case 3 and the layout have no decks yet: 0 until they land.  liberty:
+# issue 38 runs no grid of an arc left out; 613 fresh runs in a CI-mode
+# session of de3998c (a clean clone, 5 cores), raised to 625.
 CI_LEDGER = {
     "waveforms": (1520, 0.61),
     "waveform reference": (10, 8.7),
@@ -423,7 +425,7 @@ CI_LEDGER = {
     "load check: step probe": (540, 0.078),
     "load figures": (545, 0.011),
     "I-V check": (200, 0.31),
-    "liberty": (735, 0.68),
+    "liberty": (625, 0.68),
     "synthetic": (11, 0.022),
     "use case 2": (0, 0.0),
     "use case 3": (0, 0.0),
@@ -450,7 +452,7 @@ CI_PYTHON_S = {
     "tests/test_ibis_format.py": 1.0,
     "tests/test_iq.py": 21.0,
     "tests/test_layout.py": 2.0,
-    "tests/test_liberty.py": 13.0,
+    "tests/test_liberty.py": 16.0,
     "tests/test_liberty_read.py": 1.0,
     "tests/test_liberty_steps.py": 1.0,
     "tests/test_liberty_writer.py": 1.0,
@@ -474,7 +476,7 @@ CI_PYTHON_S = {
     "tests/test_variants.py": 22.0,
     "tests/test_verify_report.py": 1.0,
     "tests/test_wave_reference.py": 1.0,
-    "tests/test_yosys_map.py": 3.0,
+    "tests/test_yosys_map.py": 4.0,
 }
 
 # --- IBIS Quality 3.0 (tampad lint) ---------------------------------------------------

@@ -1277,7 +1277,10 @@ verify` after it (the own fixtures' replays at 3.3 V), each raised by about
 2 %; the CPU seconds a run are that session's means, rounded up, on a busy
 machine (4 cores beside a `make verify` on the other 4). The Python times are
 each test file's wall time outside ngspice, measured on 2 cores with a warm
-copy of a CI session's cache (21c6085, pytest's `--durations`). So the plan
+copy of a CI session's cache (21c6085, pytest's `--durations`). Issue 38's
+libraries run no grid of an arc they leave out: the liberty count is
+613 fresh runs of a CI-mode session of de3998c (a clean clone), raised to
+625. So the plan
 is CI's own, with a little headroom, and a group that grows past its count
 fails CI until the ledger is measured again. The table is
 `ledger.table_markdown` of `tampad.spec` (a test holds it equal):
@@ -1295,14 +1298,14 @@ fails CI until the ledger is measured again. The table is
 | load check: step probe | 540 | 0.078 | 42 |
 | load figures | 545 | 0.011 | 6 |
 | I-V check | 200 | 0.31 | 62 |
-| liberty | 735 | 0.68 | 500 |
+| liberty | 625 | 0.68 | 425 |
 | synthetic | 11 | 0.022 | 0 |
 | use case 2 | 0 | 0 | 0 |
 | use case 3 | 0 | 0 | 0 |
 | layout | 0 | 0 | 0 |
-| all | 5097 | | 2742 |
+| all | 4987 | | 2668 |
 
-Planned: 2742 CPU s over 2 cores (1371 s) plus 376 s outside ngspice = 29.1 minutes of 30: headroom 0.9 minutes.
+Planned: 2668 CPU s over 2 cores (1334 s) plus 380 s outside ngspice = 28.6 minutes of 30: headroom 1.4 minutes.
 
 **The 2-core run.** A clean clone of 0085852 with ../shared beside it, an
 empty HOME, `CI=true`, `bash .ci/run` pinned to 2 cores (`taskset -c 0,1`)
