@@ -452,7 +452,9 @@ MAX_K_POINTS = 1000
 # that a window doubled once more on another machine does not fail CI.  CPU a
 # run: that session's mean per group, rounded up to two digits (a busy
 # machine's: the 2-core run the README names took less a run).  Use case 2,
-# use case 3 and the layout have no decks yet: 0 until they land.  The whole
+# use case 3 and the layout have no decks yet: 0 until they land.  liberty:
+# issue 38 runs no grid of an arc left out; 613 fresh runs in a CI-mode
+# session of de3998c (a clean clone, 5 cores), raised to 625.  The whole
 # paths (issue 38): four paths in three corners, 12 runs, a fixed count (no
 # run is lengthened or run again); CPU a run the mean of tests/test_paths.py's
 # session of 2026-12-18 (2.41 s, 3 cores), rounded up.
@@ -468,7 +470,7 @@ CI_LEDGER = {
     "load check: step probe": (540, 0.078),
     "load figures": (545, 0.011),
     "I-V check": (200, 0.31),
-    "liberty": (735, 0.68),
+    "liberty": (625, 0.68),
     "synthetic": (11, 0.022),
     "whole paths": (12, 2.5),
     "use case 2": (0, 0.0),
@@ -498,7 +500,7 @@ CI_PYTHON_S = {
     "tests/test_ibis_format.py": 1.0,
     "tests/test_iq.py": 21.0,
     "tests/test_layout.py": 2.0,
-    "tests/test_liberty.py": 13.0,
+    "tests/test_liberty.py": 16.0,
     "tests/test_liberty_read.py": 1.0,
     "tests/test_liberty_steps.py": 1.0,
     "tests/test_liberty_writer.py": 1.0,
@@ -523,7 +525,7 @@ CI_PYTHON_S = {
     "tests/test_variants.py": 22.0,
     "tests/test_verify_report.py": 1.0,
     "tests/test_wave_reference.py": 1.0,
-    "tests/test_yosys_map.py": 3.0,
+    "tests/test_yosys_map.py": 4.0,
 }
 
 # --- IBIS Quality 3.0 (tampad lint) ---------------------------------------------------
