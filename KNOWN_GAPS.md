@@ -86,7 +86,7 @@ model's Ku/Kd tail held 5e-4 from its end moves the last hundredths.
 | uc3.widen | min and max columns widened by the measured spread | not built | as the specification | use case 3: no open issue yet |
 | uc3.histograms | an error histogram for every comparison | not built | every comparison | use case 3: no open issue yet (check --plots writes some today) |
 | ci.kit-median-extracted | median error against the kit's timing tables, extracted netlists | not built | at most 10 % | issue 22 |
-| ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | needs the fit (issue 10); Liberty's off-grid points hold max(5 %, 2 ps) against the independent bench (tests/test_liberty.py), its whole timed paths are Liberty part 2 |
+| ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | needs the fit (issue 10): the points the fit never saw are use case 2's. Built and held: Liberty's off-grid points within max(5 %, 2 ps) of the independent bench (tests/test_liberty.py), and the whole timed paths from a kit flop through c2p and each of the four drivers into lumped_4p, OpenSTA against one ngspice run of each path in typ, slow and fast at 1.8 V, within 10 % (tests/test_paths.py, issue 38: worst -1.96 %). Still missing: the paths from a pad through p2c into a core flop, which wait on the receivers' pad->p2c arc, left out of every library (rows 'liberty ... kit median', note (h)) |
 | layout.lvs | LVS of each pad against the kit's schematic view | not built | all five pads, every residue a proved kit cause | only InOut30mA runs, against the .spi (see (a)); issue 21 |
 | layout.extracted | models from layout-extracted netlists | not built | all five pads, three corners | issue 22 |
 | next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the specification | next release: no open issue yet |
