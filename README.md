@@ -1347,7 +1347,17 @@ fails CI until the ledger is measured again. The table is
 
 Planned: 2698 CPU s over 2 cores (1349 s) plus 382 s outside ngspice = 28.8 minutes of 30: headroom 1.2 minutes.
 
-**The 2-core run.** A clean clone of 0085852 with ../shared beside it, an
+**The 2-core run.** A clean clone of 17b9c56 (issue 38: the library set,
+the limits, area, the supply pads, the Yosys map and the whole timed paths)
+with ../shared beside it, an empty HOME, `CI=true`, `bash .ci/run` pinned
+to 2 cores (`taskset -c 0,1`) on a machine otherwise idle, 2026-12-18:
+green, 1384 passed, the pytest session 23 min 31 s and the whole script
+23.6 minutes (1414 s), 4662 fresh ngspice runs, 2077 s of ngspice CPU in
+all processes (Liberty 613 of 625 runs, 347 s; whole paths 12 of 12,
+29 s; every group within its count). The run before it, of 0085852 (issue
+37), and the wall time each test file cost there:
+
+A clean clone of 0085852 with ../shared beside it, an
 empty HOME, `CI=true`, `bash .ci/run` pinned to 2 cores (`taskset -c 0,1`)
 on a machine otherwise idle, 2026-12-18: green, 1248 passed, the pytest
 session 27 min 27 s and the whole script 27.5 minutes (1650 s), 4756 fresh

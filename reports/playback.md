@@ -453,43 +453,44 @@ Verdict: Netlists don't match. Unmatched: 89 nets, 51 devices, 77 pins (total 21
 
 ## Cost
 
-ngspice: 4756 fresh runs in all processes; in the test process 4689 (1575 cache hits within the run), 2353 CPU s, 2360 s summed wall time; test session 1647 s wall on 2 workers. CI's budget: the ledger plans 29.0 of 30 minutes on 2 cores (CI ends within 60).
+ngspice: 4662 fresh runs in all processes; in the test process 4595 (1575 cache hits within the run), 2021 CPU s, 2027 s summed wall time; test session 1411 s wall on 2 workers. CI's budget: the ledger plans 28.8 of 30 minutes on 2 cores (CI ends within 60).
 
 Fresh runs per group against CI's ledger (the last test fails on a group past its count):
 
 | group | runs | count | CPU s |
 |---|---:|---:|---:|
-| waveforms | 1488 | 1520 | 892 |
-| waveform reference | 10 | 10 | 75 |
-| I-V sweeps | 138 | 145 | 94 |
-| C_comp | 46 | 50 | 11 |
-| receiver | 32 | 32 | 68 |
-| drive .op | 24 | 24 | 7 |
-| load check: transistor | 437 | 450 | 711 |
-| load check: model | 708 | 835 | 29 |
-| load check: step probe | 418 | 540 | 29 |
-| load figures | 530 | 545 | 5 |
-| I-V check | 195 | 200 | 56 |
-| liberty | 719 | 735 | 436 |
+| waveforms | 1488 | 1520 | 737 |
+| waveform reference | 10 | 10 | 69 |
+| I-V sweeps | 138 | 145 | 80 |
+| C_comp | 46 | 50 | 10 |
+| receiver | 32 | 32 | 57 |
+| drive .op | 24 | 24 | 5 |
+| load check: transistor | 437 | 450 | 639 |
+| load check: model | 708 | 835 | 26 |
+| load check: step probe | 418 | 540 | 25 |
+| load figures | 530 | 545 | 4 |
+| I-V check | 195 | 200 | 49 |
+| liberty | 613 | 625 | 347 |
 | synthetic | 11 | 11 | 0 |
+| whole paths | 12 | 12 | 29 |
 | use case 2 | 0 | 0 | 0 |
 | use case 3 | 0 | 0 | 0 |
 | layout | 0 | 0 | 0 |
 
 The test process's own CPU (Python, not ngspice) per test file, the session's fixtures counted where a test first asks for them:
 
-- tests/test_corners.py: 93 s
-- tests/test_spine.py: 33 s
-- tests/test_iq.py: 19 s
-- tests/test_variants.py: 18 s
-- tests/test_gate_ends.py: 9 s
-- tests/test_quality.py: 6 s
-- tests/test_faults.py: 5 s
+- tests/test_corners.py: 73 s
+- tests/test_spine.py: 26 s
+- tests/test_variants.py: 17 s
+- tests/test_iq.py: 17 s
+- tests/test_gate_ends.py: 7 s
 - tests/test_gates_bite.py: 5 s
-- tests/test_liberty.py: 4 s
-- tests/test_steps.py: 4 s
-- tests/test_merge.py: 3 s
-- tests/test_supplies.py: 3 s
+- tests/test_quality.py: 5 s
+- tests/test_faults.py: 5 s
+- tests/test_liberty.py: 3 s
+- tests/test_steps.py: 3 s
+- tests/test_supplies.py: 2 s
+- tests/test_merge.py: 2 s
 - tests/test_mutants.py: 2 s
 - tests/test_ci_time.py: 1 s
 
