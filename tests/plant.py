@@ -5,7 +5,12 @@ require the check to fail by value on the table the fault touches."""
 from __future__ import annotations
 
 import copy
+import pickle
 import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 from tampad.models import ibis
 
@@ -135,3 +140,30 @@ def slowed(f: ibis.IbisFile, edge: str, k: float) -> ibis.IbisFile:
         t50 = t[j - 1] + (t[j] - t[j - 1]) * (mid - v[j - 1]) / (v[j] - v[j - 1])
         return t50 + (t - t50) * k
     return _retimed(f, (edge,), stretch)
+
+
+def libraries_written_by_patched_copy(patch: Path, records: dict, tmp: Path,
+                                      root: Path) -> dict:
+    """The Liberty library of each record (key -> record) written by a copy of
+    tampad (root/tampad) with the patch applied: a deliberate test bug, never
+    the product.  key -> the library's path."""
+    assert patch.read_text().startswith("# DELIBERATE TEST BUG"), patch.name
+    copy_ = tmp / patch.stem
+    shutil.copytree(root / "tampad", copy_ / "tampad",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy_, capture_output=True,
+                       text=True)
+    assert r.returncode == 0, f"{patch.name} no longer applies:\n{r.stdout}{r.stderr}"
+    keys = list(records)
+    recs = tmp / f"{patch.stem}-records.pickle"
+    recs.write_bytes(pickle.dumps([records[k] for k in keys]))
+    out = tmp / f"{patch.stem}-out"
+    code = ("import pickle; from pathlib import Path; from tampad.models import liberty; "
+            f"[print(liberty.write(r, Path({str(out)!r}))) "
+            f"for r in pickle.loads(Path({str(recs)!r}).read_bytes())]")
+    r = subprocess.run([sys.executable, "-c", code], cwd=copy_, capture_output=True,
+                       text=True)
+    assert r.returncode == 0, r.stderr
+    paths = [Path(ln) for ln in r.stdout.splitlines()]
+    assert len(paths) == len(keys), r.stdout
+    return dict(zip(keys, paths))

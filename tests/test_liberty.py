@@ -22,11 +22,8 @@ here, in this session's cache.
 from __future__ import annotations
 
 import itertools
-import pickle
 import re
-import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -468,21 +465,7 @@ def test_the_samples_are_this_codes(reduced):
 def _patched_writer(patch: Path, rec, tmp: Path) -> Path:
     """The library written from rec by a copy of tampad with the patch
     applied (a deliberate test bug, never the product)."""
-    copy = tmp / patch.stem
-    shutil.copytree(ROOT / "tampad", copy / "tampad",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
-                       text=True)
-    assert r.returncode == 0, f"{patch.name} no longer applies:\n{r.stdout}{r.stderr}"
-    (tmp / "rec.pickle").write_bytes(pickle.dumps(rec))
-    out = tmp / f"{patch.stem}-out"
-    code = ("import pickle, sys; from pathlib import Path; "
-            "from tampad.models import liberty; "
-            f"print(liberty.write(pickle.loads(Path({str(tmp / 'rec.pickle')!r}).read_bytes()), "
-            f"Path({str(out)!r})))")
-    r = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    return Path(r.stdout.strip())
+    return plant.libraries_written_by_patched_copy(patch, {0: rec}, tmp, ROOT)[0]
 
 
 def _rows(path: Path, corner: str, offgrid_of) -> dict[Arc, list]:

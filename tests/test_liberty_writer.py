@@ -104,7 +104,7 @@ def test_max_transition_takes_the_slower_edge_in_either_order(swap):
     gives the same limit; the least of them would be 1.5 ns less."""
     slow, fast = [0.4e-9, 0.8e-9, 1.6e-9], [0.3e-9, 0.5e-9, 0.9e-9]
     t = _one_row(*((fast, slow) if swap else (slow, fast)))
-    assert timing.max_transition(t) == approx(2.6e-9)
+    assert timing.slowest_transition(t) == approx(2.6e-9)
 
 
 @pytest.mark.parametrize("rows", [(0, 1), (1, 0)])
@@ -113,7 +113,7 @@ def test_max_transition_reads_the_slowest_input_row(rows):
     t = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.4e-9, 0.8e-9, 1.6e-9])
     t = ArcTable(t.arc, t.index_1, t.index_2,
                  {n: v[list(rows)] for n, v in t.values.items()})
-    assert timing.max_transition(t) == approx(2.6e-9)
+    assert timing.slowest_transition(t) == approx(2.6e-9)
 
 
 @pytest.mark.parametrize("swap", [False, True])

@@ -13,11 +13,7 @@ reports/paths.md is the session's report.
 """
 from __future__ import annotations
 
-import pickle
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -29,6 +25,7 @@ from tampad.models.timing import Arc
 from tampad.verify import (loads, path_bench, path_design, path_sta, paths, sta,
                            stdcells)
 
+import plant
 from conftest import CASES, CORNERS, ROOT, reduced_conditions
 
 LOAD = CASES / "loads" / f"{spec.PATH_LOAD}.cir"
@@ -232,22 +229,8 @@ def test_each_path_within_10_percent_in_every_corner(clean, delays, design):
 def _patched_libraries(patch: Path, reduced, tmp: Path) -> dict[str, Path]:
     """Each corner's library written from its record by a copy of tampad with
     the patch applied (a deliberate test bug, never the product)."""
-    assert patch.read_text().startswith("# DELIBERATE TEST BUG")
-    copy = tmp / patch.stem
-    shutil.copytree(ROOT / "tampad", copy / "tampad",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
-                       text=True)
-    assert r.returncode == 0, f"{patch.name} no longer applies:\n{r.stdout}{r.stderr}"
-    recs = {c: left_out.written(rec) for c, (rec, _) in reduced.items()}
-    (tmp / "recs.pickle").write_bytes(pickle.dumps(recs))
-    out = tmp / f"{patch.stem}-out"
-    code = ("import pickle; from pathlib import Path; from tampad.models import liberty; "
-            f"recs = pickle.loads(Path({str(tmp / 'recs.pickle')!r}).read_bytes()); "
-            f"[print(c, liberty.write(r, Path({str(out)!r}))) for c, r in recs.items()]")
-    r = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    return {c: Path(p) for c, p in (ln.split(" ", 1) for ln in r.stdout.splitlines())}
+    return plant.libraries_written_by_patched_copy(
+        patch, {c: left_out.written(rec) for c, (rec, _) in reduced.items()}, tmp, ROOT)
 
 
 def _fault_line(fault: str, rows) -> str:

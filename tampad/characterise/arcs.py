@@ -55,11 +55,10 @@ def axes(arc: Arc) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """An arc's axes: input transitions (10-90 %), loads.  The kit's, and a
     pad's loads go on to LIB_PROVED_LOAD (issue 38: max_capacitance is the
     axis' last load, and a chip may load a pad as the IBIS check did)."""
+    tins, loads = kit_axes(arc)
     if arc.related_pin == "c2p":
-        loads = LIB_PAD_LOADS[arc.cell]
-        return LIB_C2P_TRANSITIONS, loads + tuple(
-            c for c in (LIB_PROVED_LOAD,) if c > loads[-1])
-    return LIB_PAD_TRANSITIONS, LIB_P2C_LOADS
+        loads = loads + tuple(c for c in (LIB_PROVED_LOAD,) if c > loads[-1])
+    return tins, loads
 
 
 def kit_axes(arc: Arc) -> tuple[tuple[float, ...], tuple[float, ...]]:

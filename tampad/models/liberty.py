@@ -19,7 +19,7 @@ import numpy as np
 from ..kits import kit
 from ..spec import DELAY_LEVEL, LIB_SLEW_HIGH, LIB_SLEW_LOW
 from .timing import (TABLES, ArcTable, CellTiming, LibraryRecord, load_at_transition,
-                     max_capacitance, max_transition)
+                     max_capacitance, slowest_transition)
 
 # The library's units, and the factors from the record's SI values to them.
 TIME_UNIT, TIME_SCALE = "1ns", 1e9
@@ -118,7 +118,7 @@ def pin_max_transition(cell: CellTiming, pin: str) -> float | None:
     limits = []
     if any(a.arc.related_pin == pin for a in cell.arcs):
         limits.append(cell.max_transition[pin])
-    limits += [max_transition(a) for a in cell.arcs if a.arc.pin == pin]
+    limits += [slowest_transition(a) for a in cell.arcs if a.arc.pin == pin]
     return min(limits) if limits else None
 
 
@@ -131,7 +131,7 @@ def pin_max_capacitance(cell: CellTiming, pin: str) -> float | None:
     limits is never flagged.  None for a pin no written arc drives."""
     limit = pin_max_transition(cell, pin)
     caps = [min(max_capacitance(a), load_at_transition(a, limit))
-            if limit < max_transition(a) else max_capacitance(a)
+            if limit < slowest_transition(a) else max_capacitance(a)
             for a in cell.arcs if a.arc.pin == pin]
     return min(caps) if caps else None
 

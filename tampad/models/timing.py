@@ -141,7 +141,7 @@ def max_capacitance(table: ArcTable) -> float:
     return float(np.max(table.index_2))
 
 
-def max_transition(table: ArcTable) -> float:
+def slowest_transition(table: ArcTable) -> float:
     """An output pin's max_transition (issue 38): the slowest output transition
     its table holds, over both edges and every input transition, so that a
     pin whose input transition and load stay within their limits never

@@ -350,32 +350,47 @@ def read_clean(lib_path, cells=None) -> str:
     path is not in the report."""
     program("sta")
     specs = _cells_of(_library(lib_path, "sta"), cells)
-    paths = [{"inst": instance(s.name), "pin": p, "related": r,
-              "from_port": port(s.name, r), "to_port": port(s.name, p), "cell": s.name}
-             for s in specs for r, p in s.arcs]
+    paths = _arc_paths(specs)
     script = _render(READ_TEMPLATE, lib=COPY, netlist="netlist.v", top=TOP,
                      period=PERIOD, digits=DIGITS, paths=paths)
     log = _sta(lib_path, script, verilog(specs))
-    missing = []
-    blocks = re.split(r"^tampad-path ", log, flags=re.MULTILINE)[1:]
-    for path, block in zip(paths, blocks):
-        head = f"{path['inst']} {path['related']} {path['pin']}"
-        if not block.startswith(head):
-            missing.append(f"{head}: the report is out of order")
-            continue
-        block = block.split("tampad-end", 1)[0]
-        pin_line = re.search(rf"^\s.*\s[\^v] {re.escape(path['inst'])}/{path['pin']} "
-                             rf"\({re.escape(path['cell'])}\)\s*$", block, re.MULTILINE)
-        if not (re.search(rf"^Startpoint: {re.escape(path['from_port'])}\b", block, re.M)
-                and re.search(rf"^Endpoint: {re.escape(path['to_port'])}\b", block, re.M)
-                and pin_line and re.search(r"slack \((MET|VIOLATED)\)", block)):
-            missing.append(f"{head}: no path {path['from_port']} -> {path['to_port']} "
-                           "through it in the report")
-    if len(blocks) != len(paths):
-        missing.append(f"{len(blocks)} reports for {len(paths)} arcs")
+    missing = _paths_missing(log, [("", p) for p in paths])
     if missing:
         raise StaError(f"sta on {lib_path}: " + "; ".join(missing))
     return log
+
+
+def _arc_paths(specs: list[CellSpec]) -> list[dict]:
+    """The path through each arc of each cell: its instance, pins and ports."""
+    return [{"inst": instance(s.name), "pin": p, "related": r,
+             "from_port": port(s.name, r), "to_port": port(s.name, p), "cell": s.name}
+            for s in specs for r, p in s.arcs]
+
+
+def _paths_missing(log: str, want: list[tuple[str, dict]]) -> list[str]:
+    """What the log's reports lack: for each (corner, path) of want, in order,
+    a 'tampad-path [corner] inst related pin' block reporting a path from the
+    arc's input port through its pin to its output port, with its slack.
+    corner '' for a single-corner run."""
+    missing = []
+    blocks = re.split(r"^tampad-path ", log, flags=re.MULTILINE)[1:]
+    for (corner, path), block in zip(want, blocks):
+        head = " ".join(x for x in (corner, path["inst"], path["related"], path["pin"]) if x)
+        block = block.split("tampad-end", 1)[0]
+        if not block.startswith(head):
+            missing.append(f"{head}: the report is out of order")
+            continue
+        if not (re.search(rf"^Startpoint: {re.escape(path['from_port'])}\b", block, re.M)
+                and re.search(rf"^Endpoint: {re.escape(path['to_port'])}\b", block, re.M)
+                and re.search(rf"^\s.*\s[\^v] {re.escape(path['inst'])}/{path['pin']} "
+                              rf"\({re.escape(path['cell'])}\)\s*$", block, re.M)
+                and re.search(r"slack \((MET|VIOLATED)\)", block)):
+            missing.append(f"{head}: no path {path['from_port']} -> {path['to_port']} "
+                           "through it in the report")
+    if len(blocks) != len(want):
+        missing.append(f"{len(blocks)} reports for {len(want)} arcs"
+                       + (" x corners" if any(c for c, _ in want) else ""))
+    return missing
 
 
 # --- yosys ---------------------------------------------------------------------------------
@@ -547,9 +562,7 @@ def read_set(libs: dict[str, Path], order: list[str] | None = None, cells=None) 
         raise ValueError(f"order {order} is not an order of the set's corners {list(libs)}")
     paths_in = {c: _library(libs[c], "sta") for c in order}
     specs = _cells_of(paths_in[order[0]], cells)
-    paths = [{"inst": instance(s.name), "pin": p, "related": r,
-              "from_port": port(s.name, r), "to_port": port(s.name, p), "cell": s.name}
-             for s in specs for r, p in s.arcs]
+    paths = _arc_paths(specs)
     script = _render(SET_TEMPLATE, corners=list(libs),
                      reads=[(c, _set_copy(c)) for c in order], netlist="netlist.v",
                      top=TOP, period=PERIOD, digits=DIGITS, paths=paths)
@@ -566,24 +579,7 @@ def read_set(libs: dict[str, Path], order: list[str] | None = None, cells=None) 
     _judge("sta", f"the set ({names})", rc, log)
     if not re.search(r"^tampad-end\b", log, re.MULTILINE):
         raise StaError(f"sta on the set ({names}): the script did not reach its end")
-    missing = []
-    blocks = re.split(r"^tampad-path ", log, flags=re.MULTILINE)[1:]
-    want = [(c, p) for c in libs for p in paths]
-    for (corner, path), block in zip(want, blocks):
-        head = f"{corner} {path['inst']} {path['related']} {path['pin']}"
-        block = block.split("tampad-end", 1)[0]
-        if not block.startswith(head):
-            missing.append(f"{head}: the report is out of order")
-            continue
-        if not (re.search(rf"^Startpoint: {re.escape(path['from_port'])}\b", block, re.M)
-                and re.search(rf"^Endpoint: {re.escape(path['to_port'])}\b", block, re.M)
-                and re.search(rf"^\s.*\s[\^v] {re.escape(path['inst'])}/{path['pin']} "
-                              rf"\({re.escape(path['cell'])}\)\s*$", block, re.M)
-                and re.search(r"slack \((MET|VIOLATED)\)", block)):
-            missing.append(f"{head}: no path {path['from_port']} -> {path['to_port']} "
-                           "through it in the corner's report")
-    if len(blocks) != len(want):
-        missing.append(f"{len(blocks)} reports for {len(want)} arcs x corners")
+    missing = _paths_missing(log, [(c, p) for c in libs for p in paths])
     if missing:
         raise StaError(f"sta on the set ({names}): " + "; ".join(missing))
     return log

@@ -32,11 +32,9 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..kits import kit
-from . import sta
+from . import sta, stdcells
 
 TEMPLATE = "yosys_map.ys.j2"
-STDCELL = "sg13g2_stdcell_typ_1p20V_25C.lib"
 # read_slang's summary of a clean read: the one log line naming errors and
 # warnings that says there are none
 CLEAN_SUMMARY = re.compile(r"^Build succeeded: 0 errors, 0 warnings$")
@@ -71,7 +69,8 @@ class Mapped:
 
 
 def stdcell_liberty() -> Path:
-    return kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / STDCELL
+    """The kit's typ standard-cell Liberty, read in place (the paths' own)."""
+    return stdcells.liberty("typ")
 
 
 def _bad_lines(log: str) -> list[str]:

@@ -34,7 +34,7 @@ OpenSTA's data arrival against the run (limit 10 %).
 | InOut30mA | fast | fall | 1.7413 | 1.7509 | -0.55 % | 0.190 / 0.167 |
 
 Worst |error| 1.96 % (InOut30mA rise, slow; limit 10 %).
-The path runs: 12 (a path and corner each, both edges), 28.9 s of ngspice CPU, 3.41 s the dearest.
+The path runs: 12 (a path and corner each, both edges), 29.0 s of ngspice CPU, 3.40 s the dearest.
 Not timed: the input path of sg13g2_IOPadInOut30mA (pad -> p2c -> a core flop) waits for its pad -> p2c arc. sg13g2_IOPadInOut30mA pad->p2c: left out of every corner of this set (typ, slow and fast), so that the three libraries read as one set: it misses the kit's Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median'; 'liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median').
 Not timed: the input path of sg13g2_IOPadIn (pad -> p2c -> a core flop) waits for its pad -> p2c arc. sg13g2_IOPadIn pad->p2c: left out of every corner of this set (typ, slow and fast), so that the three libraries read as one set: it misses the kit's Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median'; 'liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit median').
 
