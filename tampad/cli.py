@@ -9,12 +9,16 @@
   tampad liberty --iovdd V [--vdd V] [--corner typ|min|max ...] [--pad PAD ...]
                [--temp C] [--supply-tol TOL] [--temp-hot C] [--temp-cold C]
                [--netlist FILE] -o out/   (one library per corner)
+  tampad fit   --pad PAD --corner typ|min|max -o DIR   (use case 2: the fit in (iovdd, T))
+  tampad ibis  --pad PAD --iovdd V --temp C [--corner C] --from-fit DIR -o out/
+  tampad select-order --csv FILE   (columns vdd,temp,y: the order by AICc)
   tampad lint  FILE.ibs [...]
   tampad ibischk FILE.ibs [...]   (IBISCHK must be installed: `make iq`)
 """
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -38,6 +42,8 @@ def say(line: str, stream=None) -> None:
 def _ibis(a) -> int:
     out = Path(a.o)
     kit.check_name(a.kit)
+    if a.from_fit is not None:
+        return _ibis_from_fit(a, out)
     conds = [measure.corner_conditions(pad, a.corner, a.iovdd, a.vdd, a.temp,
                                        a.supply_tol, a.temp_hot, a.temp_cold,
                                        a.netlist)
@@ -46,6 +52,90 @@ def _ibis(a) -> int:
         cond.validate()
     for path in generate.generate_many(conds, out, say=say):
         say(f"wrote {path}")
+    return 0
+
+
+def _ibis_from_fit(a, out: Path) -> int:
+    """IBIS at (iovdd, temp) from a fit's JSON, no ngspice run: a point
+    outside the fit is written, flagged on stderr and in [Notes]."""
+    from .fit import model, write
+    if a.netlist is not None:
+        raise kit.InputError("--netlist and --from-fit: a fit holds its own netlist's "
+                             "runs")
+    fits = []
+    for pad in a.pad:
+        path = Path(a.from_fit) / model.file_name(pad, a.corner)
+        if not path.is_file():
+            raise model.FitFileError(f"{path}: no such fit (tampad fit --pad {pad} "
+                                     f"--corner {a.corner} -o {a.from_fit})")
+        fits.append((path, model.read(path)))
+    for what, x in (("--iovdd", a.iovdd), ("--temp", a.temp)):
+        if not math.isfinite(x):
+            raise kit.InputError(f"{what} {x}: not a finite number")
+    for path, f in fits:
+        for why in f.outside(a.iovdd, a.temp):
+            say(f"tampad: model extrapolation: {f.pad}: {why}", sys.stderr)
+    for path, f in fits:
+        say(f"wrote {write.write(f, a.iovdd, a.temp, path.name, out)} (from "
+            f"{path.name}, no ngspice run)")
+    return 0
+
+
+def _fit(a) -> int:
+    """The design's characterisations and the held-out points' in one batch;
+    the fit from the design alone; the fit file is written only when every
+    table at every held-out point is within its limit (the held-out figures
+    are written either way)."""
+    from .characterise import ngspice as ng
+    from .fit import model
+    from .models import generate as gen
+    from .verify import fit_check
+    kit.check_name(a.kit)
+    out = Path(a.o)
+    conds = model.design_conditions(a.pad, a.corner)
+    held = model.heldout_conditions(a.pad, a.corner)
+    for c in conds + held:
+        c.validate()
+    before = (ng.STATS.runs, ng.STATS.cached)
+    chs = gen.characterise_many(conds + held)
+    fresh = ng.STATS.runs - before[0] - (ng.STATS.cached - before[1])
+    f = model.fit(chs[:len(conds)])
+    rows = [r for ch in chs[len(conds):] for r in fit_check.table_rows(f, ch)]
+    say(f"wrote {fit_check.write_heldout(f, rows, out)}")
+    for note in f.notes:
+        say(f"fit: {note}")
+    for s in f.summary():
+        orders = ", ".join(f"{k}: {n}" for k, n in s["orders"].items())
+        say(f"fit: {s['table']}: orders {{{orders}}}; {s['gap_below']} of "
+            f"{s['entries']} entries with a runner-up within {model.aicc.AICC_GAP:g}; "
+            f"D'Agostino-Pearson pass {100 * s['normal_pass']:.0f} %")
+    worst = max(rows, key=lambda r: r.ratio)
+    say(f"fit: held out: worst {worst.table} at {worst.point}, {worst.where}: "
+        f"{worst.ratio:.3g} of its limit")
+    missed = [r for r in rows if not r.within]
+    stale = out / model.file_name(f.pad, f.corner)
+    if missed:
+        stale.unlink(missing_ok=True)
+        for r in missed:
+            say(f"tampad: held out: {r.point}: {r.table} {r.where}: fit - fresh "
+                f"{r.error:.4g} {r.unit}, {r.ratio:.3g} times its limit", sys.stderr)
+        say(f"tampad: the fit of {f.pad} {f.corner} misses at held-out points: not "
+            f"written", sys.stderr)
+        return 1
+    say(f"wrote {f.write(out)} ({len(conds)} design and {len(held)} held-out points; "
+        f"{fresh} fresh ngspice runs)")
+    return 0
+
+
+def _select_order(a) -> int:
+    from .fit import aicc, table_csv
+    v, t, y = table_csv.read(Path(a.csv))
+    s = aicc.select(v, t, y)
+    for p, val in s.aicc.items():
+        say(f"order {p}: " + ("no candidate" if val is None else f"AICc {val:.6g}"))
+    gap = s.gap
+    say(f"chosen order {s.order} (runner-up {s.runner_up}, gap "
+        f"{gap:.4g}{'; below ' + format(aicc.AICC_GAP, 'g') + ': flagged' if s.close else ''})")
     return 0
 
 
@@ -187,6 +277,10 @@ def parser() -> argparse.ArgumentParser:
                    help="SPICE netlist to characterise instead of the kit's "
                         "sg13g2_io.spi (the same cells and pins; e.g. a layout "
                         "extraction)")
+    p.add_argument("--from-fit", default=None, metavar="DIR",
+                   help="write the file from DIR's fit of the pad and corner (tampad "
+                        "fit) at --iovdd and --temp, without ngspice (--vdd and the "
+                        "corner options are the fit's)")
     p.add_argument("-o", default="out", help="output folder")
     p.set_defaults(func=_ibis)
     p = sub.add_parser("liberty", help="characterise the pads' timing arcs and write "
@@ -205,6 +299,17 @@ def parser() -> argparse.ArgumentParser:
                    help="print each library's file name and run nothing")
     p.add_argument("-o", default="out", help="output folder")
     p.set_defaults(func=_liberty)
+    p = sub.add_parser("fit", help="characterise a pad over the design of (iovdd, T) "
+                       "points in one corner and fit every table entry (AICc)")
+    p.add_argument("--pad", required=True, help="kit pad cell name")
+    p.add_argument("--corner", default="typ", help="typ, min (slow) or max (fast)")
+    p.add_argument("--kit", default=kit.KIT_NAME, help="process kit under $PDK_ROOT")
+    p.add_argument("-o", default="out/fit", help="output folder")
+    p.set_defaults(func=_fit)
+    p = sub.add_parser("select-order", help="the order by AICc of one column: a CSV "
+                       "file with columns vdd,temp,y")
+    p.add_argument("--csv", required=True)
+    p.set_defaults(func=_select_order)
     p = sub.add_parser("merge", help="merge one pad's typ, min and max files into "
                        "one file with typ/min/max columns")
     p.add_argument("files", nargs=3, help="the pad's three single-corner files")

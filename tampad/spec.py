@@ -189,6 +189,13 @@ SYNTHETIC_HITS = 45
 SYNTHETIC_HITS_AIM = 48
 HELDOUT_PER_CORNER = 3
 FIT_SPEEDUP = 1e4
+# The range a fit covers: the nominal 1.8..3.3 V and its -/+10 % corners, and
+# the model cards' temperatures.
+FIT_IOVDD = (1.62, 3.63)
+FIT_TEMP = (-40.0, 125.0)
+# A held-out point: every table within max(HELDOUT_REL, HELDOUT_ABS) of the
+# fresh runs; its playback within max(DELAY_REL, DELAY_ABS).
+HELDOUT_REL, HELDOUT_ABS = 0.05, 50e-6
 # Issue 19's rule change: a load pulled down through more than this, up to the
 # rule's R_WEAK (tampad.models.variants), takes the line variant.
 R_PULLDOWN_LINE = 560.0
@@ -592,3 +599,13 @@ IQ_DOUBLE_COUNT = 0.5
 # slope).
 IQ_BEND_MIN = 0.25
 IQ_BEND_BAND = (0.1, 0.9)
+
+# --- use case 2: the fit's design (issue 29) ---------------------------------------------
+# A grid of FIT_GRID (iovdd levels, temperatures) over FIT_IOVDD x FIT_TEMP and
+# FIT_INTERIOR interior points (Halton): 37 points, so a total order of 6 (28
+# coefficients) stays a candidate (n - K - 2 = 7 > 0).
+FIT_GRID = (5, 5)
+FIT_INTERIOR = 12
+# The held-out points, HELDOUT_PER_CORNER of them, in no design: one near each
+# end of the range and one at 85 C.
+FIT_HELDOUT = ((1.7, -25.0), (3.55, 110.0), (2.4, 85.0))

@@ -127,12 +127,15 @@ def _sha256(p: Path) -> str:
     return hashlib.sha256(p.read_bytes()).hexdigest()
 
 
-def notes(ch: measure.Characterisation) -> str:
+def notes(ch: measure.Characterisation, origin: str | None = None) -> str:
+    """The file's [Notes]; origin replaces the head (and the windows, which
+    only a run has) for a characterisation that no run made here: a fit's."""
     c = ch.cond
     pad = kit.pad(c.pad)
     sec = kit.corner(c.corner)
-    text = HEAD.format(netlist=_netlist_text(c), mos=sec["mos"], res=sec["res"],
-                       dio=sec["dio"], vdd=c.vdd)
+    text = origin if origin is not None else HEAD.format(
+        netlist=_netlist_text(c), mos=sec["mos"], res=sec["res"], dio=sec["dio"],
+        vdd=c.vdd)
     if pad.drive:
         off = DRIVER_OFF[pad.disable].format(
             sibling=pad.sibling, bench=f"{100 * BENCH_REL:g} % or {BENCH_ABS * 1e6:g} uA")
@@ -141,7 +144,7 @@ def notes(ch: measure.Characterisation) -> str:
                               rule=variants.RULE_TEXT)
         d = drive.from_sweeps(ch)
         text += DRIVE.format(drive=d.text(), source=d.source, sink=d.sink)
-        text += WINDOWS.format(probe=WAVE_PROBE_STEP * 1e12, wmin=WAVE_WINDOW_MIN * 1e9,
+        text += "" if origin is not None else WINDOWS.format(probe=WAVE_PROBE_STEP * 1e12, wmin=WAVE_WINDOW_MIN * 1e9,
                                taus=SETTLE_TAUS, points=STEP_POINTS,
                                hmax=WAVE_STEP_MAX * 1e12,
                                margin=WAVE_MARGIN, settled=100 * WAVE_SETTLED,
@@ -160,7 +163,8 @@ def notes(ch: measure.Characterisation) -> str:
 
 
 def build(ch: measure.Characterisation,
-          kinds: list[variants.Variant] | None = None) -> ibis.IbisFile:
+          kinds: list[variants.Variant] | None = None,
+          origin: str | None = None) -> ibis.IbisFile:
     """A driver: one [Model] per load-class variant, all with the same I-V
     tables, C_comp and [Ramp], tied by a [Model Selector] named after the pad
     (default first).  A receiver alone: one Input [Model]."""
@@ -196,15 +200,17 @@ def build(ch: measure.Characterisation,
             m.pullup = tab(c.iovdd - iv.vout, iv.pullup)
         return m
 
-    text = notes(ch)
+    text = notes(ch, origin)
     # the bare die: no package at any corner (IQ 3.1.1 asks for all three)
     zero = {c: 0.0 for c in ibis.CORNERS}
     common = dict(
         file_name=file_name(c.pad, c.corner), component=c.pad,
         manufacturer="IHP open PDK sg13g2_io, model by tampad",
         package={"R_pkg": zero, "L_pkg": zero, "C_pkg": zero},
-        source=f"tampad {__version__}: ngspice-45 runs of the IHP SG13G2 "
-               f"transistor netlist, {c.corner} corner.")
+        source=f"tampad {__version__}: "
+               + ("a polynomial fit in (iovdd, T) of " if origin is not None else "")
+               + f"ngspice-45 runs of the IHP SG13G2 transistor netlist, "
+               f"{c.corner} corner.")
     rails = [("iovdd", "iovdd", "POWER"), ("iovss", "iovss", "GND"),
              ("vdd", "vdd", "POWER"), ("vss", "vss", "GND")]
     if not pad.drive:

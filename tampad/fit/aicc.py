@@ -1,0 +1,202 @@
+"""The order of a polynomial in (iovdd, T) by AICc.
+
+As "Determination of optimal polynomial regression function to decompose
+on-die systematic and random variations", section on AICc, eq. (4):
+
+    AICc = log(SSR / n) + 1 + 2 (K + 1) / (n - K - 2)
+
+with K the number of coefficients of the full polynomial of total order p in
+two variables, K = (p + 1)(p + 2) / 2.  Orders FIT_ORDERS are tried; the best
+has the least AICc (the paper's next section says the optimal order
+"maximizes" it, but with eq. (4) as written the best model has the minimum, as
+its own sentence on a unique minimum in AICc says).  An order with
+n - K - 2 <= 0 is no candidate.  The minimum must be unique: strictly below
+every other candidate; a runner-up nearer than AICC_GAP is flagged.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import stats
+
+from ..spec import AICC_GAP, FIT_IOVDD, FIT_ORDERS, FIT_TEMP, NORMALITY_ALPHA
+
+
+class FitError(ValueError):
+    """No order can be chosen: too few points, no unique minimum, bad data."""
+
+
+def exponents(order: int) -> list[tuple[int, int]]:
+    """(i, j) of every term iovdd^i T^j with i + j <= order, lowest first."""
+    return [(i, d - i) for d in range(order + 1) for i in range(d, -1, -1)]
+
+
+def n_coefficients(order: int) -> int:
+    return (order + 1) * (order + 2) // 2
+
+
+def scaled(vdd: np.ndarray, temp: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Both axes onto -1..1 over the fit's range (FIT_IOVDD, FIT_TEMP): the
+    design matrix stays well conditioned up to order 6."""
+    (v0, v1), (t0, t1) = FIT_IOVDD, FIT_TEMP
+    return ((np.asarray(vdd, float) - (v0 + v1) / 2) / ((v1 - v0) / 2),
+            (np.asarray(temp, float) - (t0 + t1) / 2) / ((t1 - t0) / 2))
+
+
+def matrix(vdd, temp, order: int) -> np.ndarray:
+    x, t = scaled(vdd, temp)
+    return np.stack([x ** i * t ** j for i, j in exponents(order)], axis=-1)
+
+
+def aicc(ssr: float, n: int, k: int) -> float | None:
+    """Eq. (4); None where n - K - 2 <= 0 (no candidate)."""
+    if n - k - 2 <= 0:
+        return None
+    if ssr <= 0:
+        return -math.inf
+    return math.log(ssr / n) + 1 + 2 * (k + 1) / (n - k - 2)
+
+
+@dataclass
+class Selection:
+    order: int
+    coefficients: np.ndarray
+    aicc: dict[int, float | None]      # every order tried; None: no candidate
+    residuals: np.ndarray
+    normal_p: float | None = None      # D'Agostino-Pearson p-value (None: n < 8)
+    notes: list[str] = field(default_factory=list)
+
+    @property
+    def runner_up(self) -> int | None:
+        rest = [(a, p) for p, a in self.aicc.items() if a is not None and p != self.order]
+        return min(rest)[1] if rest else None
+
+    @property
+    def gap(self) -> float:
+        """The runner-up's AICc less the chosen one's (inf: no runner-up)."""
+        r = self.runner_up
+        return math.inf if r is None else self.aicc[r] - self.aicc[self.order]
+
+    @property
+    def close(self) -> bool:
+        return self.gap < AICC_GAP
+
+    @property
+    def normal(self) -> bool | None:
+        return None if self.normal_p is None else self.normal_p >= NORMALITY_ALPHA
+
+
+def fit_order(vdd, temp, y, order: int) -> tuple[np.ndarray, float]:
+    """Least-squares coefficients of one order and their sum of squared
+    residuals."""
+    a = matrix(vdd, temp, order)
+    coef, *_ = np.linalg.lstsq(a, np.asarray(y, float), rcond=None)
+    r = np.asarray(y, float) - a @ coef
+    return coef, float(r @ r)
+
+
+def select(vdd, temp, y, orders: tuple[int, int] = FIT_ORDERS) -> Selection:
+    """Fit every order, choose the least AICc; FitError when no order is a
+    candidate or the least is not unique."""
+    vdd, temp, y = (np.asarray(a, float) for a in (vdd, temp, y))
+    n = len(y)
+    if not (len(vdd) == len(temp) == n):
+        raise FitError("vdd, temp and y differ in length")
+    if not np.all(np.isfinite(np.concatenate([vdd, temp, y]))):
+        raise FitError("a value is not a finite number")
+    scores, fits, notes = {}, {}, []
+    for p in range(orders[0], orders[1] + 1):
+        k = n_coefficients(p)
+        if n - k - 2 <= 0:
+            scores[p] = None
+            notes.append(f"order {p}: no candidate ({k} coefficients, n - K - 2 = "
+                         f"{n - k - 2} <= 0 with {n} points)")
+            continue
+        coef, ssr = fit_order(vdd, temp, y, p)
+        fits[p], scores[p] = coef, aicc(ssr, n, k)
+    have = {p: a for p, a in scores.items() if a is not None}
+    if not have:
+        raise FitError(f"no order of {orders[0]}..{orders[1]} is a candidate with "
+                       f"{n} points")
+    best = min(have.values())
+    at = [p for p, a in have.items() if a == best]
+    if len(at) > 1:
+        raise FitError(f"no unique minimum of AICc: orders {at} share {best:.6g}")
+    p = at[0]
+    res = y - matrix(vdd, temp, p) @ fits[p]
+    s = Selection(p, fits[p], scores, res, notes=notes)
+    if n >= 8 and np.ptp(res) > 0:
+        s.normal_p = float(stats.normaltest(res).pvalue)
+    return s
+
+
+def evaluate(coef: np.ndarray, order: int, vdd, temp) -> np.ndarray:
+    return matrix(vdd, temp, order) @ np.asarray(coef, float)
+
+
+@dataclass
+class Selections:
+    """select() over many columns at once (every entry of a pad's tables)."""
+    order: np.ndarray           # (E,) chosen order
+    coefficients: list          # E arrays, each of its order's K
+    aicc: np.ndarray            # (E, orders) nan where no candidate
+    orders: tuple[int, ...]
+    normal_p: np.ndarray        # (E,) D'Agostino-Pearson p-value
+    notes: list[str]
+
+    def gap(self) -> np.ndarray:
+        """Each entry's runner-up AICc less its own."""
+        a = np.where(np.isnan(self.aicc), np.inf, self.aicc)
+        s = np.sort(a, axis=1)
+        return s[:, 1] - s[:, 0] if a.shape[1] > 1 else np.full(len(a), np.inf)
+
+
+def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
+                orders: tuple[int, int] = FIT_ORDERS) -> Selections:
+    """Every column of y (n points x E entries) as select() does it."""
+    vdd, temp, y = np.asarray(vdd, float), np.asarray(temp, float), np.asarray(y, float)
+    n, e = y.shape
+    if not np.all(np.isfinite(y)):
+        j = int(np.argwhere(~np.isfinite(y))[0, 1])
+        raise FitError(f"entry {names[j] if names else j}: a value is not a finite number")
+    tried = tuple(range(orders[0], orders[1] + 1))
+    scores = np.full((e, len(tried)), np.nan)
+    coefs, notes = {}, []
+    for k, p in enumerate(tried):
+        kk = n_coefficients(p)
+        if n - kk - 2 <= 0:
+            notes.append(f"order {p}: no candidate ({kk} coefficients, n - K - 2 = "
+                         f"{n - kk - 2} <= 0 with {n} points)")
+            continue
+        a = matrix(vdd, temp, p)
+        c, *_ = np.linalg.lstsq(a, y, rcond=None)
+        r = y - a @ c
+        ssr = np.einsum("ij,ij->j", r, r)
+        with np.errstate(divide="ignore"):
+            scores[:, k] = np.log(ssr / n) + 1 + 2 * (kk + 1) / (n - kk - 2)
+        coefs[p] = c
+    if not coefs:
+        raise FitError(f"no order of {orders[0]}..{orders[1]} is a candidate with "
+                       f"{n} points")
+    a = np.where(np.isnan(scores), np.inf, scores)
+    best = a.min(axis=1)
+    ties = (a == best[:, None]).sum(axis=1) > 1
+    if ties.any():
+        j = int(np.argmax(ties))
+        raise FitError(f"entry {names[j] if names else j}: no unique minimum of AICc "
+                       f"({best[j]:.6g} at more than one order)")
+    pick = np.array(tried)[a.argmin(axis=1)]
+    chosen, res = [], np.empty_like(y)
+    for j, p in enumerate(pick):
+        chosen.append(coefs[p][:, j].copy())
+    for p in set(pick.tolist()):
+        cols = pick == p
+        res[:, cols] = y[:, cols] - matrix(vdd, temp, p) @ coefs[p][:, cols]
+    normal = np.full(e, np.nan)
+    if n >= 8:
+        live = np.ptp(res, axis=0) > 0
+        if live.any():
+            normal[live] = stats.normaltest(res[:, live], axis=0).pvalue
+    return Selections(pick, chosen, scores, tried, normal, notes)
