@@ -33,7 +33,7 @@ SOURCES := $(shell find tampad -name '*.py' -o -name '*.j2')
 SETTINGS := iovdd=$(IOVDD) vdd=$(VDD) temp=$(TEMP) tol=$(TOL) hot=$(TEMP_HOT) cold=$(TEMP_COLD) netlist=$(NETLIST)
 CONFIG  := $(OUT)/.settings
 
-.PHONY: setup ibis liberty iq test verify bench clean spec-rows FORCE
+.PHONY: setup ibis liberty iq test verify bench fit clean spec-rows FORCE
 # the single-corner files are products too: make must not delete them
 .SECONDARY:
 
@@ -104,12 +104,31 @@ test: $(STAMP)
 verify: $(STAMP)
 	@TAMPAD_MATRIX=verify $(PYTHON) -m pytest -q -rs -m "not last" tests
 
+# Use case 2 (issue 29): each pad's fit in (iovdd, T) in each corner, one rule
+# a pad and corner (make -k -j3 fit runs three side by side and goes on past a
+# fit that misses or whose runs fail), then reports/fit_matrix.md and the
+# error histograms under $(FIT_OUT)/plots.
+FIT_OUT     ?= $(OUT)/fit
+FIT_CORNERS ?= typ min max
+FITS := $(foreach c,$(FIT_CORNERS),$(LPADS:%=$(FIT_OUT)/%_$(c)_heldout.json))
+define fit_rule
+$(FIT_OUT)/%_$(1)_heldout.json: $(SOURCES) | $(STAMP)
+	PYTHON=$(PYTHON) bin/tampad fit --pad $$* --corner $(1) -o $(FIT_OUT)
+endef
+$(foreach c,typ min max,$(eval $(call fit_rule,$(c))))
+
+fit: $(STAMP)
+	-$(MAKE) -k $(FITS)
+	$(PYTHON) studies/fit_report.py --fits $(FIT_OUT) --report reports/fit_matrix.md \
+	  --pads $(PADS) --corners $(FIT_CORNERS)
+
 # A benchmark, never a timed test: make -j3 ibis at IOVDD against its floor
 # (ngspice CPU / cores), and with SUITE_CACHE=<a test session's cache0 folder>
 # the suite's ngspice CPU per group against reports/bench_baseline.json.
 SUITE_CACHE ?=
 bench: $(STAMP)
-	$(PYTHON) studies/bench.py --ibis $(IOVDD) $(if $(SUITE_CACHE),--suite-cache $(SUITE_CACHE))
+	$(PYTHON) studies/bench.py --ibis $(IOVDD) $(if $(SUITE_CACHE),--suite-cache $(SUITE_CACHE)) \
+	  $(if $(wildcard $(FIT_OUT)/*_fit.json),--fit $(FIT_OUT))
 
 # The specification's rows (../shared, beside the clone) into the tests' copy; .ci/run
 # fails when the two differ, a user's `make test` needs only the copy.

@@ -5,6 +5,7 @@ gates nothing (limits are counts, never seconds).
 
     python3 studies/bench.py --suite-cache DIR     # a test session's cache
     python3 studies/bench.py --ibis 2.5            # time make -j3 ibis at 2.5 V
+    python3 studies/bench.py --fit out/fit         # IBIS from a fit vs a fresh run
 
 A test session keeps its cache under pytest's --basetemp (cache0/); the
 baseline (reports/bench_baseline.json) was read from such a session.
@@ -72,16 +73,30 @@ def ibis_run(iovdd: str, out: Path | None = None) -> None:
     show(groups, None)
 
 
+def fit_run(fit_dir: Path) -> None:
+    """Use case 2 (issue 29): at the first held-out point, each fit's IBIS
+    file against a fresh characterisation there (tampad.fit.speed)."""
+    from tampad.fit import design, model, speed
+    fits = sorted(fit_dir.glob("*_fit.json"))
+    if not fits:
+        raise SystemExit(f"bench: no fit in {fit_dir} (make fit)")
+    p = design.heldout()[0]
+    for path in fits:
+        print(speed.measure(model.read(path), p.iovdd, p.temp, path.name).text())
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--suite-cache", type=Path)
     ap.add_argument("--ibis", metavar="IOVDD")
     ap.add_argument("--out", type=Path, help="keep make ibis's files here")
+    ap.add_argument("--fit", type=Path, metavar="DIR",
+                    help="IBIS from each fit in DIR against a fresh characterisation")
     ap.add_argument("--write-baseline", action="store_true",
                     help="record --suite-cache as the baseline")
     a = ap.parse_args(argv)
-    if not a.suite_cache and not a.ibis:
-        ap.error("give --suite-cache DIR and/or --ibis IOVDD")
+    if not a.suite_cache and not a.ibis and not a.fit:
+        ap.error("give --suite-cache DIR, --ibis IOVDD and/or --fit DIR")
     if a.suite_cache:
         groups = per_group(a.suite_cache)
         if a.write_baseline:
@@ -94,6 +109,8 @@ def main(argv=None) -> int:
         show(groups, base)
     if a.ibis:
         ibis_run(a.ibis, a.out)
+    if a.fit:
+        fit_run(a.fit)
     return 0
 
 

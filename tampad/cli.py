@@ -25,7 +25,7 @@ from pathlib import Path
 from .characterise import measure, ngspice
 from .kits import kit
 from .models import generate, ibis
-from .spec import IOVDD_TYP, SUPPLY_TOL, TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP
+from .spec import FIT_GRID, FIT_INTERIOR, IOVDD_TYP, SUPPLY_TOL, TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP
 from .verify import check
 
 
@@ -72,12 +72,14 @@ def _ibis_from_fit(a, out: Path) -> int:
     for what, x in (("--iovdd", a.iovdd), ("--temp", a.temp)):
         if not math.isfinite(x):
             raise kit.InputError(f"{what} {x}: not a finite number")
-    for path, f in fits:
+    texts = [(path, f, write.ibis_text(f, a.iovdd, a.temp, path.name))
+             for path, f in fits]   # a point no fit can give fails before any line
+    for path, f, _ in texts:
         for why in f.outside(a.iovdd, a.temp):
             say(f"tampad: model extrapolation: {f.pad}: {why}", sys.stderr)
-    for path, f in fits:
-        say(f"wrote {write.write(f, a.iovdd, a.temp, path.name, out)} (from "
-            f"{path.name}, no ngspice run)")
+    for path, f, text in texts:
+        say(f"wrote {write.write_text(f, text, out)} (from {path.name}, no ngspice "
+            "run)")
     return 0
 
 
@@ -92,7 +94,7 @@ def _fit(a) -> int:
     from .verify import fit_check
     kit.check_name(a.kit)
     out = Path(a.o)
-    conds = model.design_conditions(a.pad, a.corner)
+    conds = model.design_conditions(a.pad, a.corner, a.grid, a.interior)
     held = model.heldout_conditions(a.pad, a.corner)
     for c in conds + held:
         c.validate()
@@ -304,6 +306,12 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--pad", required=True, help="kit pad cell name")
     p.add_argument("--corner", default="typ", help="typ, min (slow) or max (fast)")
     p.add_argument("--kit", default=kit.KIT_NAME, help="process kit under $PDK_ROOT")
+    p.add_argument("--grid", type=int, nargs=2, default=list(FIT_GRID),
+                   metavar=("NV", "NT"),
+                   help="the design's grid: NV iovdd levels by NT temperatures "
+                        "(default %(default)s)")
+    p.add_argument("--interior", type=int, default=FIT_INTERIOR,
+                   help="the design's interior points (default %(default)s)")
     p.add_argument("-o", default="out/fit", help="output folder")
     p.set_defaults(func=_fit)
     p = sub.add_parser("select-order", help="the order by AICc of one column: a CSV "

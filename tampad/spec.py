@@ -173,9 +173,8 @@ WAVE_REF_T50 = 1e-12
 VIN_REF_STEP = 10e-6
 VIN_REF_ABS = 0.2e-3
 
-# --- set by issues not built yet: no code reads these so far ----------------------------
-# Use case 2 (issue 10): every table entry a polynomial in (iovdd, T) of total
-# order 1..6, the order by AICc, a runner-up nearer than AICC_GAP flagged;
+# --- use case 2 (issue 29; tampad.fit) ---------------------------------------------------
+# Every table entry a polynomial in (iovdd, T) of total order 1..6, the order by AICc, a runner-up nearer than AICC_GAP flagged;
 # residuals normal by D'Agostino-Pearson at NORMALITY_ALPHA; the planted order
 # found in SYNTHETIC_HITS of SYNTHETIC_SEEDS seeds (aim SYNTHETIC_HITS_AIM), for
 # at least SYNTHETIC_ORDERS planted orders; HELDOUT_PER_CORNER held-out points
@@ -196,6 +195,8 @@ FIT_TEMP = (-40.0, 125.0)
 # A held-out point: every table within max(HELDOUT_REL, HELDOUT_ABS) of the
 # fresh runs; its playback within max(DELAY_REL, DELAY_ABS).
 HELDOUT_REL, HELDOUT_ABS = 0.05, 50e-6
+
+# --- set by issues not built yet: no code reads these so far ----------------------------
 # Issue 19's rule change: a load pulled down through more than this, up to the
 # rule's R_WEAK (tampad.models.variants), takes the line variant.
 R_PULLDOWN_LINE = 560.0
@@ -464,26 +465,39 @@ MAX_K_POINTS = 1000
 # session of de3998c (a clean clone, 5 cores), raised to 625.  The whole
 # paths (issue 38): four paths in three corners, 12 runs, a fixed count (no
 # run is lengthened or run again); CPU a run the mean of tests/test_paths.py's
-# session of 2026-12-18 (2.41 s, 3 cores), rounded up.
+# session of 2026-12-18 (2.41 s, 3 cores), rounded up.  Use case 2 (issue 29):
+# tests/test_fit.py's own session of 2026-12-18 (a fresh cache, 4 workers on
+# a busy 8-core machine) made 1008 waveform runs (1067 CPU s), 171 I-V sweeps
+# (101 s), 115 C_comp (25 s), 130 receiver runs (146 s) and the playback's 18
+# transistor, 36 model, 18 probe and 18 figure runs; each is added to its
+# group's count (raised by about 2 %), and each group's CPU a run is the mean
+# of both sessions' runs, rounded up.
 CI_LEDGER = {
-    "waveforms": (1520, 0.61),
+    "waveforms": (2580, 0.79),
     "waveform reference": (10, 8.7),
-    "I-V sweeps": (145, 0.64),
-    "C_comp": (50, 0.26),
-    "receiver": (32, 2.1),
+    "I-V sweeps": (325, 0.62),
+    "C_comp": (170, 0.24),
+    "receiver": (165, 1.4),
     "drive .op": (24, 0.28),
-    "load check: transistor": (450, 2.0),
-    "load check: model": (835, 0.046),
-    "load check: step probe": (540, 0.078),
-    "load figures": (545, 0.011),
+    "load check: transistor": (480, 2.1),
+    "load check: model": (890, 0.046),
+    "load check: step probe": (570, 0.078),
+    "load figures": (575, 0.012),
     "I-V check": (200, 0.31),
     "liberty": (625, 0.68),
     "synthetic": (11, 0.022),
     "whole paths": (12, 2.5),
-    "use case 2": (0, 0.0),
     "use case 3": (0, 0.0),
     "layout": (0, 0.0),
 }
+# Issue 37 planned the rows built by then within CI_PLAN_MINUTES and kept the
+# rest of the hour for the rows still to build ("use case 2 (held-out ngspice
+# runs), use case 3 ... need room in the same hour"). Each such row, as it
+# lands, takes its room here, in minutes of the plan; the whole plan stays
+# within CI_PLAN_MINUTES plus these.  Use case 2 (issue 29): its runs are
+# ordinary characterisations and fall in the groups above (its CI sample's
+# runs are counted there); the room is their planned time, measured below.
+CI_PLAN_ROOM = {"use case 2": 14.0}
 # Seconds of wall time each test file spends outside ngspice on 2 cores (Python:
 # tables, solves, merges, checks, subprocesses), the plan's second term:
 # measured on 21c6085 pinned to 2 cores (taskset) with a warm copy of a CI
@@ -491,8 +505,11 @@ CI_LEDGER = {
 # --durations per file, rounded up to whole seconds and at least 1 s: 353 s
 # in all (5.9 minutes; 7 min 24 s for the whole matrix's files, before issue
 # 37).  tests/test_paths.py (issue 38): its tests' calls on 2 cores (1.1 s)
-# and its runs' decks and OpenSTA outside ngspice, 2026-12-18.  Every
-# tests/test_*.py file has an entry.
+# and its runs' decks and OpenSTA outside ngspice, 2026-12-18.
+# tests/test_fit.py (issue 29): its 40 command-line runs (about 1.2 s each,
+# a Python start and tampad's imports), the fits, files and playback of its
+# fixtures and the patched copies, 2026-12-18 on a busy machine; rounded up.
+# Every tests/test_*.py file has an entry.
 CI_PYTHON_S = {
     "tests/test_arc_reference.py": 1.0,
     "tests/test_batch.py": 11.0,
@@ -500,6 +517,7 @@ CI_PYTHON_S = {
     "tests/test_corners.py": 89.0,
     "tests/test_drive.py": 1.0,
     "tests/test_faults.py": 21.0,
+    "tests/test_fit.py": 70.0,
     "tests/test_gaps_held.py": 1.0,
     "tests/test_gate_ends.py": 12.0,
     "tests/test_gates.py": 1.0,
@@ -609,3 +627,9 @@ FIT_INTERIOR = 12
 # The held-out points, HELDOUT_PER_CORNER of them, in no design: one near each
 # end of the range and one at 85 C.
 FIT_HELDOUT = ((1.7, -25.0), (3.55, 110.0), (2.4, 85.0))
+# CI's sample of use case 2 (tests/test_fit.py): the In pad on the whole
+# design in each corner, the InOut pad in typ on this grid alone (25 points;
+# the planted faults and the playback on it); FIT_LOADS the loads every fit's
+# playback plays at each held-out point: a lumped load, a line and a pull-down.
+FIT_CI_GRID = (5, 5)
+FIT_LOADS = ("lumped_4p", "line50_split100", "pulldown220_3p")

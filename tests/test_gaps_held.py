@@ -18,9 +18,9 @@ TEST_LOADS = {p.stem for p in (CASES / "loads").glob("*.cir")}
 # the rows each test holds exactly, by the start of their ids (the test reads
 # KNOWN_GAPS.md for them)
 HELD_IN_CI = {"liberty ": "tests/test_liberty.py", "lvs ": "tests/test_lvs.py",
-              "iq ": "tests/test_iq.py"}
+              "iq ": "tests/test_iq.py", "fit ": "tests/test_fit.py"}
 # rows of time and CPU: a benchmark reports them, no test times anything
-BENCH = ("ci ",)
+BENCH = ("ci ", "bench ")
 _PLAY = re.compile(r"^playback (\S+) iovdd=([\d.]+)(?: (min|max))? (\S+) ")
 _OWN = re.compile(r"^own-fixture (\S+) iovdd=([\d.]+) ")
 _STEP = re.compile(r"^step study (\S+) iovdd=([\d.]+) (typ|min|max) (\S+)$")

@@ -28,6 +28,7 @@ S = "tests/test_spec.py::"
 Q = "tests/test_quality.py::"
 I = "tests/test_iq.py::"
 P = "tests/test_paths.py::"
+F = "tests/test_fit.py::"
 SPEC = "tampad/spec.py"
 # (file, the gate's line as written, the line widened 10x, the test that holds it)
 MUTATIONS = [
@@ -98,9 +99,11 @@ MUTATIONS = [
     # smaller each change the plan README.md states
     (SPEC, "CI_PLAN_MINUTES = 30", "CI_PLAN_MINUTES = 300",
      "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
-    (SPEC, '"load check: transistor": (450, 2.0)', '"load check: transistor": (4500, 2.0)',
-     "tests/test_ci_time.py::test_cis_own_ledger_plans_at_most_30_minutes"),
-    (SPEC, '"load check: transistor": (450, 2.0)', '"load check: transistor": (450, 0.2)',
+    (SPEC, 'CI_PLAN_ROOM = {"use case 2": 14.0}', 'CI_PLAN_ROOM = {"use case 2": 140.0}',
+     "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
+    (SPEC, '"load check: transistor": (480, 2.1)', '"load check: transistor": (4800, 2.1)',
+     "tests/test_ci_time.py::test_cis_own_ledger_plans_within_its_limit"),
+    (SPEC, '"load check: transistor": (480, 2.1)', '"load check: transistor": (480, 0.21)',
      "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
     (SPEC, '"tests/test_corners.py": 89.0', '"tests/test_corners.py": 8.9',
      "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
@@ -293,14 +296,45 @@ MUTATIONS = [
      P + "test_the_runs_step_by_count_and_hold_the_edge_floor"),
     (SPEC, "PATH_EDGE_STEPS = 8", "PATH_EDGE_STEPS = 80",
      P + "test_the_runs_step_by_count_and_hold_the_edge_floor"),
+    # use case 2 (issue 29): AICc's orders and flag, the normality level, the
+    # synthetic verdict and its cases, the design and the held-out gate, each
+    # by a test of tests/test_fit.py that runs no ngspice
+    (SPEC, "FIT_ORDERS = (1, 6)", "FIT_ORDERS = (1, 5)", F + "test_the_orders_tried_are_1_to_6"),
+    (SPEC, "AICC_GAP = 2.0", "AICC_GAP = 20.0", F + "test_the_gap_flag_at_its_edge"),
+    (SPEC, "NORMALITY_ALPHA = 0.05", "NORMALITY_ALPHA = 0.5",
+     F + "test_the_normality_verdict_at_its_5_percent_edge"),
+    (SPEC, "SYNTHETIC_SEEDS = 50", "SYNTHETIC_SEEDS = 500",
+     F + "test_the_synthetic_cases_are_what_their_script_writes"),
+    (SPEC, "SYNTHETIC_ORDERS = 2", "SYNTHETIC_ORDERS = 20",
+     F + "test_the_planted_order_in_45_of_50_seeds"),
+    (SPEC, "SYNTHETIC_HITS = 45", "SYNTHETIC_HITS = 4.5",
+     F + "test_the_synthetic_verdict_at_its_edge"),
+    (SPEC, "HELDOUT_PER_CORNER = 3", "HELDOUT_PER_CORNER = 30",
+     F + "test_the_held_out_points_are_in_no_design"),
+    (SPEC, "FIT_IOVDD = (1.62, 3.63)", "FIT_IOVDD = (1.62, 36.3)", F + "test_the_design_by_count"),
+    (SPEC, "FIT_TEMP = (-40.0, 125.0)", "FIT_TEMP = (-40.0, 1250.0)",
+     F + "test_the_design_by_count"),
+    (SPEC, "HELDOUT_REL, HELDOUT_ABS = 0.05, 50e-6", "HELDOUT_REL, HELDOUT_ABS = 0.5, 50e-6",
+     F + "test_the_held_out_gate_at_its_edge_fails_one_table_alone"),
+    (SPEC, "HELDOUT_REL, HELDOUT_ABS = 0.05, 50e-6", "HELDOUT_REL, HELDOUT_ABS = 0.05, 500e-6",
+     F + "test_the_held_out_gate_at_its_edge_fails_one_table_alone"),
+    (SPEC, "FIT_GRID = (5, 5)", "FIT_GRID = (50, 5)", F + "test_the_design_by_count"),
+    (SPEC, "FIT_INTERIOR = 12", "FIT_INTERIOR = 120", F + "test_the_design_by_count"),
+    (SPEC, "(2.4, 85.0))", "(2.4, 25.0))", F + "test_the_held_out_points_are_in_no_design"),
+    (SPEC, "FIT_CI_GRID = (5, 5)", "FIT_CI_GRID = (50, 5)", F + "test_the_design_by_count"),
 ]
 # Values of tampad/spec.py that no mutation widens, each with the reason.
 NOT_GATES = {
     **{n: "no code reads it until its issue lands (spec.json: 'not yet'); "
           "tests/test_spec.py holds it to the issue text"
-       for n in ("FIT_ORDERS", "AICC_GAP", "NORMALITY_ALPHA", "SYNTHETIC_SEEDS",
-                 "SYNTHETIC_ORDERS", "SYNTHETIC_HITS", "SYNTHETIC_HITS_AIM",
-                 "HELDOUT_PER_CORNER", "FIT_SPEEDUP", "R_PULLDOWN_LINE", "EXTRACTED_MEDIAN_REL", "MC_SAMPLES")},
+       for n in ("R_PULLDOWN_LINE", "EXTRACTED_MEDIAN_REL", "MC_SAMPLES")},
+    "SYNTHETIC_HITS_AIM": "the aim reports/fit.md states beside the synthetic hits; it "
+                          "gates nothing (SYNTHETIC_HITS does)",
+    "FIT_SPEEDUP": "a benchmark's goal (make bench; KNOWN_GAPS 'bench fit'), never a "
+                   "timed test",
+    "FIT_LOADS": "which test loads the fits' playback plays; every row of each is held "
+                 "within max(5 %, 2 ps) by the playback test (with ngspice; no scratch "
+                 "copy reruns it)",
     "IOVDD_NOMINAL": "no code reads it: the tests' supplies span it (tests/test_spec.py)",
     "LIB_KIT_SAMPLE": "which grid points CI runs at the kit's conditions, not a gate: "
                       "the kit-median test holds the arcs left out to their KNOWN_GAPS "

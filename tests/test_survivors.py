@@ -126,7 +126,7 @@ STATED = [
     # CI's budget: the ledger's plan, its limit, the cores and the hour
     (r"the ledger plans (\S+) of", float, round(ledger.planned_seconds(
         spec.CI_LEDGER, spec.CI_PYTHON_S, spec.CI_CORES) / 60, 1)),
-    (r"plans \S+ of (\S+) minutes", int, spec.CI_PLAN_MINUTES),
+    (r"plans \S+ of (\S+) minutes", float, ledger.plan_minutes()),
     (r"minutes on (\S+) cores \(CI", int, spec.CI_CORES),
     (r"CI ends within (\S+)\)", int, spec.CI_MINUTES),
 ]

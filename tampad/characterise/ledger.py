@@ -5,13 +5,14 @@ A deck's group comes from its name, the names tampad gives its decks (one
 rule a group, each matching names no other rule matches).  A name no rule
 knows is "unknown", a group no ledger holds: a new kind of deck fails CI until
 it is given a group and a count.  The groups are `make bench`'s
-(studies/bench.py), and one each for use case 2, use case 3 and the layout,
-which no deck of today's falls in.
+(studies/bench.py), and one each for use case 3 and the layout, which no deck
+of today's falls in (use case 2's are ordinary characterisations).
 
 The ledger (tampad.spec CI_LEDGER) holds for each group the fresh runs a test
 session may make and the CPU seconds a run of that kind costs; the plan is
 their sum over the cores plus the time each test file spends outside ngspice
-(CI_PYTHON_S), at most CI_PLAN_MINUTES.  Limits are counts: nothing here
+(CI_PYTHON_S), at most CI_PLAN_MINUTES and the room kept for each row
+landed since (CI_PLAN_ROOM).  Limits are counts: nothing here
 times a run.
 """
 from __future__ import annotations
@@ -24,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..spec import CI_LEDGER, CI_PLAN_MINUTES
+from ..spec import CI_LEDGER, CI_PLAN_MINUTES, CI_PLAN_ROOM
 
 # (how a deck's name starts, its group): the names tampad's decks are given
 # (measure, check, loads, arcs and the references), the synthetic decks of
@@ -49,8 +50,9 @@ RULES: tuple[tuple[str, str], ...] = (
     (r"RC step, |divider\b", "synthetic"),
     (r"whole path ", "whole paths"),
 )
-# Groups whose decks have not landed: at 0 runs until they do.
-FUTURE = ("use case 2", "use case 3", "layout")
+# Groups whose decks have not landed: at 0 runs until they do.  (Use case 2's
+# decks are ordinary characterisations: they fall in the groups above.)
+FUTURE = ("use case 3", "layout")
 GROUPS: tuple[str, ...] = tuple(dict.fromkeys(g for _, g in RULES)) + FUTURE
 UNKNOWN = "unknown"
 
@@ -162,9 +164,16 @@ def planned_seconds(ledger: dict, python_s: dict, cores: int) -> float:
     return sum(n * cpu for n, cpu in ledger.values()) / cores + sum(python_s.values())
 
 
+def plan_minutes() -> float:
+    """The plan's limit: issue 37's CI_PLAN_MINUTES for the rows built by then,
+    and the room it kept in the same hour for each row landed since
+    (CI_PLAN_ROOM)."""
+    return CI_PLAN_MINUTES + sum(CI_PLAN_ROOM.values())
+
+
 def within_plan(ledger: dict, python_s: dict, cores: int) -> bool:
-    """Does the plan take at most CI_PLAN_MINUTES?"""
-    return planned_seconds(ledger, python_s, cores) <= 60 * CI_PLAN_MINUTES
+    """Does the plan take at most plan_minutes()?"""
+    return planned_seconds(ledger, python_s, cores) <= 60 * plan_minutes()
 
 
 def cost(name: str) -> float:
@@ -199,10 +208,12 @@ def table_markdown(ledger: dict, python_s: dict, cores: int) -> str:
     rows.append(f"| all | {sum(n for n, _ in ledger.values())} | | {total:.0f} |")
     py = sum(python_s.values())
     plan = planned_seconds(ledger, python_s, cores)
-    room = 60 * CI_PLAN_MINUTES - plan
+    room = 60 * plan_minutes() - plan
     verdict = f"headroom {room / 60:.1f} minutes." if room >= 0 else \
         f"over the plan by {-room / 60:.1f} minutes."
     rows += ["", f"Planned: {total:.0f} CPU s over {cores} cores ({total / cores:.0f} s) "
              f"plus {py:.0f} s outside ngspice = {plan / 60:.1f} minutes of "
-             f"{CI_PLAN_MINUTES}: {verdict}"]
+             f"{plan_minutes():g} ({CI_PLAN_MINUTES} of issue 37 and "
+             + ", ".join(f"{m:g} for {g}" for g, m in CI_PLAN_ROOM.items())
+             + f"): {verdict}"]
     return "\n".join(rows)

@@ -21,7 +21,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import stats
 
-from ..spec import AICC_GAP, FIT_IOVDD, FIT_ORDERS, FIT_TEMP, NORMALITY_ALPHA
+from ..spec import (AICC_GAP, FIT_IOVDD, FIT_ORDERS, FIT_TEMP, NORMALITY_ALPHA,
+                    SYNTHETIC_HITS, SYNTHETIC_SEEDS)
 
 
 class FitError(ValueError):
@@ -50,13 +51,13 @@ def matrix(vdd, temp, order: int) -> np.ndarray:
     return np.stack([x ** i * t ** j for i, j in exponents(order)], axis=-1)
 
 
-def aicc(ssr: float, n: int, k: int) -> float | None:
-    """Eq. (4); None where n - K - 2 <= 0 (no candidate)."""
+def aicc(ssr, n: int, k: int):
+    """Eq. (4), of one SSR or of an array of them; None where n - K - 2 <= 0
+    (no candidate).  An SSR of 0 (an exact fit) gives -inf."""
     if n - k - 2 <= 0:
         return None
-    if ssr <= 0:
-        return -math.inf
-    return math.log(ssr / n) + 1 + 2 * (k + 1) / (n - k - 2)
+    with np.errstate(divide="ignore"):
+        return np.log(np.asarray(ssr, float) / n) + 1 + 2 * (k + 1) / (n - k - 2)
 
 
 @dataclass
@@ -88,48 +89,18 @@ class Selection:
         return None if self.normal_p is None else self.normal_p >= NORMALITY_ALPHA
 
 
-def fit_order(vdd, temp, y, order: int) -> tuple[np.ndarray, float]:
-    """Least-squares coefficients of one order and their sum of squared
-    residuals."""
-    a = matrix(vdd, temp, order)
-    coef, *_ = np.linalg.lstsq(a, np.asarray(y, float), rcond=None)
-    r = np.asarray(y, float) - a @ coef
-    return coef, float(r @ r)
-
-
 def select(vdd, temp, y, orders: tuple[int, int] = FIT_ORDERS) -> Selection:
     """Fit every order, choose the least AICc; FitError when no order is a
-    candidate or the least is not unique."""
-    vdd, temp, y = (np.asarray(a, float) for a in (vdd, temp, y))
-    n = len(y)
-    if not (len(vdd) == len(temp) == n):
+    candidate or the least is not unique (select_many, one column)."""
+    y = np.asarray(y, float)
+    if not (len(np.atleast_1d(vdd)) == len(np.atleast_1d(temp)) == len(y)):
         raise FitError("vdd, temp and y differ in length")
-    if not np.all(np.isfinite(np.concatenate([vdd, temp, y]))):
-        raise FitError("a value is not a finite number")
-    scores, fits, notes = {}, {}, []
-    for p in range(orders[0], orders[1] + 1):
-        k = n_coefficients(p)
-        if n - k - 2 <= 0:
-            scores[p] = None
-            notes.append(f"order {p}: no candidate ({k} coefficients, n - K - 2 = "
-                         f"{n - k - 2} <= 0 with {n} points)")
-            continue
-        coef, ssr = fit_order(vdd, temp, y, p)
-        fits[p], scores[p] = coef, aicc(ssr, n, k)
-    have = {p: a for p, a in scores.items() if a is not None}
-    if not have:
-        raise FitError(f"no order of {orders[0]}..{orders[1]} is a candidate with "
-                       f"{n} points")
-    best = min(have.values())
-    at = [p for p, a in have.items() if a == best]
-    if len(at) > 1:
-        raise FitError(f"no unique minimum of AICc: orders {at} share {best:.6g}")
-    p = at[0]
-    res = y - matrix(vdd, temp, p) @ fits[p]
-    s = Selection(p, fits[p], scores, res, notes=notes)
-    if n >= 8 and np.ptp(res) > 0:
-        s.normal_p = float(stats.normaltest(res).pvalue)
-    return s
+    s = select_many(vdd, temp, y[:, None], None, orders)
+    scores = {p: None if math.isnan(a) else float(a) for p, a in zip(s.orders, s.aicc[0])}
+    p = int(s.order[0])
+    res = y - matrix(vdd, temp, p) @ s.coefficients[0]
+    return Selection(p, s.coefficients[0], scores, res,
+                     None if math.isnan(s.normal_p[0]) else float(s.normal_p[0]), s.notes)
 
 
 def evaluate(coef: np.ndarray, order: int, vdd, temp) -> np.ndarray:
@@ -147,10 +118,17 @@ class Selections:
     notes: list[str]
 
     def gap(self) -> np.ndarray:
-        """Each entry's runner-up AICc less its own."""
-        a = np.where(np.isnan(self.aicc), np.inf, self.aicc)
-        s = np.sort(a, axis=1)
-        return s[:, 1] - s[:, 0] if a.shape[1] > 1 else np.full(len(a), np.inf)
+        return gaps(self.aicc)
+
+
+def gaps(scores: np.ndarray) -> np.ndarray:
+    """Each row's runner-up AICc less its least (nan: no candidate; inf: one
+    candidate alone)."""
+    a = np.sort(np.where(np.isnan(scores), np.inf, scores), axis=1)
+    if a.shape[1] < 2:
+        return np.full(len(a), np.inf)
+    with np.errstate(invalid="ignore"):
+        return a[:, 1] - a[:, 0]
 
 
 def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
@@ -158,6 +136,8 @@ def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
     """Every column of y (n points x E entries) as select() does it."""
     vdd, temp, y = np.asarray(vdd, float), np.asarray(temp, float), np.asarray(y, float)
     n, e = y.shape
+    if not (np.all(np.isfinite(vdd)) and np.all(np.isfinite(temp))):
+        raise FitError("a point's vdd or temp is not a finite number")
     if not np.all(np.isfinite(y)):
         j = int(np.argwhere(~np.isfinite(y))[0, 1])
         raise FitError(f"entry {names[j] if names else j}: a value is not a finite number")
@@ -174,19 +154,19 @@ def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
         c, *_ = np.linalg.lstsq(a, y, rcond=None)
         r = y - a @ c
         ssr = np.einsum("ij,ij->j", r, r)
-        with np.errstate(divide="ignore"):
-            scores[:, k] = np.log(ssr / n) + 1 + 2 * (kk + 1) / (n - kk - 2)
+        scores[:, k] = aicc(ssr, n, kk)
         coefs[p] = c
     if not coefs:
         raise FitError(f"no order of {orders[0]}..{orders[1]} is a candidate with "
                        f"{n} points")
+    # the least AICc; a column with none finite has no unique minimum
     a = np.where(np.isnan(scores), np.inf, scores)
     best = a.min(axis=1)
     ties = (a == best[:, None]).sum(axis=1) > 1
     if ties.any():
         j = int(np.argmax(ties))
-        raise FitError(f"entry {names[j] if names else j}: no unique minimum of AICc "
-                       f"({best[j]:.6g} at more than one order)")
+        raise FitError(f"{'entry ' + names[j] + ': ' if names else ''}no unique "
+                       f"minimum of AICc ({best[j]:.6g} at more than one order)")
     pick = np.array(tried)[a.argmin(axis=1)]
     chosen, res = [], np.empty_like(y)
     for j, p in enumerate(pick):
@@ -200,3 +180,11 @@ def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
         if live.any():
             normal[live] = stats.normaltest(res[:, live], axis=0).pvalue
     return Selections(pick, chosen, scores, tried, normal, notes)
+
+
+def planted_order_found(hits: int, seeds: int = SYNTHETIC_SEEDS) -> bool:
+    """The synthetic cases' verdict: the planted order found in at least
+    SYNTHETIC_HITS of SYNTHETIC_SEEDS seeds."""
+    if seeds != SYNTHETIC_SEEDS:
+        raise FitError(f"{seeds} seeds, not the {SYNTHETIC_SEEDS} the verdict counts")
+    return hits >= SYNTHETIC_HITS

@@ -15,8 +15,8 @@ import numpy as np
 
 from ..characterise import measure
 from ..kits import kit
-from ..spec import (FIT_GRID, FIT_HELDOUT, FIT_INTERIOR, FIT_IOVDD, FIT_TEMP,
-                    SUPPLY_TOL, VDD_TYP)
+from ..spec import (FIT_CI_GRID, FIT_GRID, FIT_HELDOUT, FIT_INTERIOR, FIT_IOVDD,
+                    FIT_TEMP, HELDOUT_PER_CORNER, SUPPLY_TOL, VDD_TYP)
 
 # The core supply of each corner, as corner_conditions sets it.
 VDD_FACTOR = {"typ": 1.0, "min": 1.0 - SUPPLY_TOL, "max": 1.0 + SUPPLY_TOL}
@@ -52,9 +52,14 @@ def interior(n: int) -> list[Point]:
                   round(t0 + (t1 - t0) * _halton(k, 3), 2)) for k in range(1, n + 1)]
 
 
-def points(n_v: int = FIT_GRID[0], n_t: int = FIT_GRID[1],
-           n_in: int = FIT_INTERIOR) -> list[Point]:
-    """The design: the grid, then the interior points."""
+def points(shape: tuple[int, int] | None = None, n_in: int | None = None) -> list[Point]:
+    """The design: the grid (shape: iovdd levels, temperatures; default
+    FIT_GRID), then n_in interior points (default FIT_INTERIOR)."""
+    n_v, n_t = FIT_GRID if shape is None else shape
+    n_in = FIT_INTERIOR if n_in is None else n_in
+    if n_v < 2 or n_t < 2 or n_in < 0:
+        raise kit.InputError(f"a design of a {n_v} x {n_t} grid and {n_in} interior "
+                             "points: the grid needs at least 2 levels each way")
     out = grid(n_v, n_t)
     for p in interior(n_in):
         if p not in out:
@@ -63,8 +68,19 @@ def points(n_v: int = FIT_GRID[0], n_t: int = FIT_GRID[1],
 
 
 def heldout() -> list[Point]:
-    """The held-out points (no design point among them)."""
-    return [Point(*p) for p in FIT_HELDOUT]
+    """The held-out points: HELDOUT_PER_CORNER at least, inside the range,
+    none of them a point of the design."""
+    pts = [Point(*p) for p in FIT_HELDOUT]
+    (v0, v1), (t0, t1) = FIT_IOVDD, FIT_TEMP
+    if len(set(pts)) < HELDOUT_PER_CORNER:
+        raise kit.InputError(f"{len(set(pts))} held-out points, fewer than "
+                             f"{HELDOUT_PER_CORNER}")
+    for p in pts:
+        if not (v0 <= p.iovdd <= v1 and t0 <= p.temp <= t1):
+            raise kit.InputError(f"held-out point {p} is outside the fit's range")
+        if p in points() or p in points(FIT_CI_GRID, 0):
+            raise kit.InputError(f"held-out point {p} is a point of a design")
+    return pts
 
 
 def vdd(corner: str) -> float:

@@ -7,18 +7,24 @@ each of its entries is one function of (iovdd, T):
 - I-V tables ([Pullup], [Pulldown], [POWER Clamp], [GND Clamp]): the current
   at pad voltages iv_grid(iovdd), read off the 10 mV sweep linearly.  Beyond
   each rail the grid is fixed in volts from the rail (IV_NEAR, 10 mV steps),
-  then runs to -iovdd and 2 iovdd in IV_FAR fixed fractions of what is left;
-  between the rails in IV_MID fixed fractions of iovdd.  A clamp turns on at
-  so many volts beyond its rail at every supply: on a grid of fractions of
-  iovdd its knee would move through the entries (at 1.7 V, -25 C that fit
-  missed a [POWER Clamp] point by 7 times its limit; on this grid 0.42);
+  then runs on to -iovdd and 2 iovdd in IV_FAR fixed fractions of what is
+  left; between the rails it is IV_MID fixed fractions of iovdd.  A clamp
+  turns on at so many volts beyond its rail at any supply: on a grid of
+  fractions of iovdd alone its knee moved through the entries (the InOut
+  pad's [POWER Clamp] missed a held-out point by 7 times its limit).  Each
+  current is held as asinh(I / IV_KNEE), IV_KNEE the current where the
+  held-out limit's two terms meet (HELDOUT_ABS = HELDOUT_REL x IV_KNEE,
+  1 mA): linear in I where 50 uA rules, logarithmic where 5 % does, so a
+  fit's even error in it is an even part of the limit (in raw amperes the
+  16 mA pad's [Pulldown] at 2 iovdd missed a min-corner held-out point by
+  1.05 times its limit; in this variable 0.56);
 - waveforms: the pad voltage as a fraction of iovdd at fixed phases of the
-  edge.  The phases are anchored at the edge's own first crossings of
-  WAVE_LEVELS of its swing (from its level at the c2p 50 % point to where it
-  settles), evenly spaced between them, and after the last over a tail
-  WAVE_TAIL times as long as the edge's 50 % to last level; the anchors' times
-  are entries too, as the logarithms of the intervals between them (so a
-  fitted edge keeps its crossings in order);
+  edge.  The phases are anchored at the edge's own crossings of WAVE_LEVELS
+  of its swing, from its level at the c2p 50 % point to its settled level
+  (anchors()), evenly spaced between them and, after the last, over a tail
+  WAVE_TAIL times as long as the edge's 50 % to last level; the anchors'
+  times are entries too, as the logarithms of the intervals between them (so
+  a fitted edge keeps its crossings in order);
 - C_comp, and a receiver's Vinl, Vinh and its unity-gain midpoint.
 """
 from __future__ import annotations
@@ -30,13 +36,15 @@ import numpy as np
 from ..characterise import measure
 from ..kits import kit
 from ..models import variants
+from ..spec import HELDOUT_ABS, HELDOUT_REL
 
+IV_KNEE = HELDOUT_ABS / HELDOUT_REL   # A
 IV_NEAR = 1.5          # V beyond each rail on a fixed grid (below FIT_IOVDD's least)
 IV_NEAR_STEP = 0.01    # V
 IV_FAR = 30            # points from IV_NEAR on to -iovdd and to 2 iovdd
 IV_MID = 199           # points strictly between the rails
 IV_TABLES = ("pullup", "pulldown", "power_clamp", "gnd_clamp")
-# first crossings of these fractions of the swing anchor a waveform's phases
+# the crossings of these fractions of the swing anchor a waveform's phases
 WAVE_LEVELS = (0.05, 0.2, 0.5, 0.8, 0.95, 0.99)
 # evenly spaced phases from the c2p 50 % point to the first anchor, between
 # each two anchors, and over the tail
@@ -72,13 +80,12 @@ def wave_keys(pad: str, iovdd: float) -> list[tuple[WaveKey, measure.Fixture]]:
 
 
 def iv_grid(iovdd: float) -> np.ndarray:
-    """The pad voltages of every I-V entry at iovdd, ascending (below
-    IV_NEAR a supply has no far points beyond it: they are dropped, and the
-    entries with them)."""
-    return iv_grid_all(iovdd)[iv_kept(iovdd)]
-
-
-def iv_grid_all(iovdd: float) -> np.ndarray:
+    """The pad voltages of every I-V entry at iovdd, ascending.  Below
+    IV_NEAR the far points would run back towards the rails: no supply
+    there has entries."""
+    if not iovdd > IV_NEAR:
+        raise EntryError(f"iovdd {iovdd:g} V is below {IV_NEAR:g} V, where the fit's "
+                         "I-V grid has no far points")
     near = np.linspace(0.0, IV_NEAR, int(round(IV_NEAR / IV_NEAR_STEP)) + 1)
     far = IV_NEAR + np.linspace(0.0, 1.0, IV_FAR + 1)[1:] * (iovdd - IV_NEAR)
     mid = np.linspace(0.0, 1.0, IV_MID + 2)[1:-1] * iovdd
@@ -86,17 +93,7 @@ def iv_grid_all(iovdd: float) -> np.ndarray:
                                     iovdd + far]), 9) + 0.0   # no -0.0 at 0 V
 
 
-def iv_kept(iovdd: float) -> np.ndarray:
-    """Which of iv_grid_all's points ascend (all, from IV_NEAR up)."""
-    x = iv_grid_all(iovdd)
-    keep = np.ones(len(x), bool)
-    if iovdd <= IV_NEAR:
-        keep[:IV_FAR] = False
-        keep[-IV_FAR:] = False
-    return keep
-
-
-IV_SIZE = len(iv_grid_all(2.0))
+IV_SIZE = len(iv_grid(2.0))
 
 
 def _phase_u() -> np.ndarray:
@@ -113,22 +110,35 @@ def _phase_u() -> np.ndarray:
 PHASES = _phase_u()
 
 
-def _first_cross(t: np.ndarray, v: np.ndarray, level: float, up: bool) -> float:
+def _crossings(t: np.ndarray, v: np.ndarray, level: float, up: bool) -> np.ndarray:
+    """Every time the waveform crosses level the way the edge goes."""
     s = v - level if up else level - v
-    j = int(np.argmax(s >= 0))
-    if s[j] < 0:
-        raise EntryError(f"the waveform never reaches {level:.4g} V")
-    if j == 0:
-        return float(t[0])
-    return float(t[j - 1] + (t[j] - t[j - 1]) * (-s[j - 1]) / (s[j] - s[j - 1]))
+    j = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) + 1
+    return t[j - 1] + (t[j] - t[j - 1]) * (-s[j - 1]) / (s[j] - s[j - 1])
 
 
 def anchors(t: np.ndarray, v: np.ndarray) -> np.ndarray:
-    """The first crossings of WAVE_LEVELS, from the level at t = 0 to the
-    last (settled) level."""
+    """The edge's crossings of WAVE_LEVELS, from the level at t = 0 to the
+    last (settled) level: its first crossing of 50 %; below 50 %, the last
+    crossing before it, above, the first after it.  (A weak pad's small edge
+    into a strong fixture is kicked across 5 % by its own c2p edge tens of ps
+    after t = 0 at some points and not at others; the edge proper crosses it
+    later at all of them.)"""
     v0, v1 = v[0], v[-1]
     up = v1 > v0
-    a = np.array([_first_cross(t, v, v0 + f * (v1 - v0), up) for f in WAVE_LEVELS])
+    if v1 == v0:
+        raise EntryError("the waveform does not move")
+    at = {}
+    half = _crossings(t, v, v0 + 0.5 * (v1 - v0), up)
+    if not len(half):
+        raise EntryError("the waveform never crosses 50 % of its swing")
+    for f in WAVE_LEVELS:
+        c = _crossings(t, v, v0 + f * (v1 - v0), up)
+        c = c[c <= half[0]] if f < 0.5 else c[c >= half[0]]
+        if not len(c):
+            raise EntryError(f"the waveform never crosses {100 * f:g} % of its swing")
+        at[f] = c[-1] if f < 0.5 else c[0]
+    a = np.array([at[f] for f in WAVE_LEVELS])
     if not np.all(np.diff(np.concatenate([[0.0], a])) > 0):
         raise EntryError("the waveform's anchor crossings are not in order")
     return a
@@ -189,25 +199,31 @@ def layout(pad: str) -> Layout:
     return Layout(blocks)
 
 
-def entries(ch: measure.Characterisation) -> np.ndarray:
-    """Every entry of one characterisation, in layout(pad) order."""
+def entries(ch: measure.Characterisation, anchored: np.ndarray | None = None) -> np.ndarray:
+    """Every entry of one characterisation, in layout(pad) order.  anchored:
+    entries whose waveform anchors to read each waveform at, instead of its
+    own crossings (a characterisation rebuilt from them reads back exactly,
+    where its own 99 % crossing on a slow tail would move with a fraction of
+    a millivolt)."""
     c = ch.cond
     iovdd = c.iovdd
-    x = iv_grid_all(iovdd)
-    if not iv_kept(iovdd).all():
-        raise EntryError(f"{c.tag}: iovdd below {IV_NEAR:g} V lies outside any fit")
-    on_grid = lambda i: _interp_extrap(x, ch.v, i)  # noqa: E731
+    x = iv_grid(iovdd)
+    on_grid = lambda i: current_entries(_interp_extrap(x, ch.v, i))  # noqa: E731
     parts = {"power_clamp": on_grid(ch.i_off - ch.i_off_gnd),
              "gnd_clamp": on_grid(ch.i_off_gnd)}
     if ch.i_high is not None:
         parts["pullup"] = on_grid(ch.i_high - ch.i_off)
         parts["pulldown"] = on_grid(ch.i_low - ch.i_off)
     waves = {(w.edge, w.fixture): w for w in ch.waveforms}
+    given = layout(c.pad).split(anchored) if anchored is not None else None
     for key, (e, f) in wave_keys(c.pad, iovdd):
         if (e, f) not in waves:
             raise EntryError(f"{c.tag}: no {key.name} waveform")
         w = waves[(e, f)]
-        a = anchors(w.t, w.v)
+        if given is not None:
+            a = _anchors_from(given[f"{key.name} anchors"])
+        else:
+            a = anchors(w.t, w.v)
         parts[f"{key.name} anchors"] = _log_steps(a)
         parts[key.name] = np.interp(phase_times(a), w.t, w.v) / iovdd
     parts["c_comp"] = np.array([ch.c_comp])
@@ -218,20 +234,30 @@ def entries(ch: measure.Characterisation) -> np.ndarray:
     return np.concatenate([parts[name] for name, _ in lay.blocks])
 
 
+def current_entries(i: np.ndarray) -> np.ndarray:
+    return np.arcsinh(np.asarray(i, float) / IV_KNEE)
+
+
+def currents(e: np.ndarray) -> np.ndarray:
+    return IV_KNEE * np.sinh(np.asarray(e, float))
+
+
 def characterisation(cond: measure.Conditions, y: np.ndarray) -> measure.Characterisation:
     """A characterisation rebuilt from entries (as entries() orders them) at
     cond's iovdd: the writers take it as they take a measured one."""
     p = kit.pad(cond.pad)
     got = layout(cond.pad).split(np.asarray(y, float))
+    for t in IV_TABLES:
+        if t in got:
+            got[t] = currents(got[t])
     iovdd = cond.iovdd
-    keep = iv_kept(iovdd)
     v = iv_grid(iovdd)
-    gnd = got["gnd_clamp"][keep]
-    off = gnd + got["power_clamp"][keep]
+    gnd = got["gnd_clamp"]
+    off = gnd + got["power_clamp"]
     ch = measure.Characterisation(cond, v, None, None, off, gnd)
     if p.drive:
-        ch.i_high = got["pullup"][keep] + off
-        ch.i_low = got["pulldown"][keep] + off
+        ch.i_high = got["pullup"] + off
+        ch.i_low = got["pulldown"] + off
         for key, (e, f) in wave_keys(cond.pad, iovdd):
             a = _anchors_from(got[f"{key.name} anchors"])
             ch.waveforms.append(measure.Waveform(e, f.v, f.r, phase_times(a),

@@ -27,7 +27,7 @@ def file_name(pad: str, corner: str) -> str:
 
 
 def _grids() -> dict:
-    return {"iv": [entries.IV_NEAR, entries.IV_NEAR_STEP, entries.IV_FAR,
+    return {"iv": [entries.IV_KNEE, entries.IV_NEAR, entries.IV_NEAR_STEP, entries.IV_FAR,
                    entries.IV_MID],
             "wave_levels": list(entries.WAVE_LEVELS),
             "wave_phases": list(entries.WAVE_PHASES),
@@ -52,8 +52,20 @@ class Fit:
 
     # --- what it gives ---------------------------------------------------------
     def entries_at(self, iovdd: float, temp: float) -> np.ndarray:
-        mono = {p: aicc.matrix(iovdd, temp, p) for p in set(self.order.tolist())}
-        return np.array([float(mono[p] @ c) for p, c in zip(self.order, self.coefficients)])
+        """Every entry at (iovdd, temp): the entries of each order at once."""
+        out = np.empty(len(self.order))
+        for p, (where, coef) in self._by_order().items():
+            out[where] = coef @ aicc.matrix(iovdd, temp, p)
+        return out
+
+    def _by_order(self) -> dict[int, tuple[np.ndarray, np.ndarray]]:
+        """order -> (the entries of that order, their coefficients as rows)."""
+        if getattr(self, "_grouped", None) is None:
+            self._grouped = {int(p): (np.flatnonzero(self.order == p),
+                                      np.array([self.coefficients[j] for j in
+                                                np.flatnonzero(self.order == p)]))
+                             for p in np.unique(self.order)}
+        return self._grouped
 
     def conditions(self, iovdd: float, temp: float) -> measure.Conditions:
         return measure.Conditions(self.pad, self.corner, iovdd, self.vdd, temp)
@@ -75,9 +87,7 @@ class Fit:
 
     # --- what it reports -------------------------------------------------------
     def gap(self) -> np.ndarray:
-        a = np.where(np.isnan(self.aicc), np.inf, self.aicc)
-        s = np.sort(a, axis=1)
-        return s[:, 1] - s[:, 0]
+        return aicc.gaps(self.aicc)
 
     def tables(self) -> list[tuple[str, slice]]:
         out, k = [], 0
@@ -152,24 +162,39 @@ def read(path: Path) -> Fit:
         raise FitFileError(f"{path}: cannot be read as a fit ({e})") from None
     if not isinstance(d, dict) or d.get("format") != FORMAT:
         raise FitFileError(f"{path}: not a {FORMAT} file")
-    if d["grids"] != _grids():
-        raise FitFileError(f"{path}: made on other grids than this tampad's; fit again")
-    blocks = [tuple(b) for b in d["blocks"]]
-    if blocks != [tuple(b) for b in entries.layout(d["pad"]).blocks]:
-        raise FitFileError(f"{path}: its tables are not this tampad's for {d['pad']}; "
-                           "fit again")
-    es = d["entries"]
-    return Fit(d["pad"], d["corner"], d["vdd"], [tuple(p) for p in d["design"]], blocks,
-               np.array([e["order"] for e in es]),
-               [np.array(e["coefficients"], float) for e in es],
-               np.array([[math.nan if a is None else a for a in e["aicc"]] for e in es]),
-               tuple(d["orders_tried"]),
-               np.array([math.nan if e["dp_p"] is None else e["dp_p"] for e in es]),
-               list(d["notes"]), d["tampad"])
+    try:
+        if d["grids"] != _grids():
+            raise FitFileError(f"{path}: made on other grids than this tampad's; fit "
+                               "again")
+        blocks = [tuple(b) for b in d["blocks"]]
+        if blocks != [tuple(b) for b in entries.layout(d["pad"]).blocks]:
+            raise FitFileError(f"{path}: its tables are not this tampad's for "
+                               f"{d['pad']}; fit again")
+        es = d["entries"]
+        f = Fit(d["pad"], d["corner"], float(d["vdd"]),
+                [tuple(map(float, p)) for p in d["design"]], blocks,
+                np.array([int(e["order"]) for e in es]),
+                [np.array(e["coefficients"], float) for e in es],
+                np.array([[math.nan if a is None else a for a in e["aicc"]] for e in es],
+                         float),
+                tuple(d["orders_tried"]),
+                np.array([math.nan if e["dp_p"] is None else e["dp_p"] for e in es],
+                         float),
+                list(d["notes"]), d["tampad"])
+    except (KeyError, TypeError, ValueError) as e:
+        if isinstance(e, FitFileError):
+            raise
+        raise FitFileError(f"{path}: not a whole fit ({type(e).__name__}: {e})") from None
+    if len(f.order) != sum(n for _, n in blocks) or any(
+            len(c) != aicc.n_coefficients(p) or not np.all(np.isfinite(c))
+            for p, c in zip(f.order, f.coefficients)):
+        raise FitFileError(f"{path}: its entries do not match its tables")
+    return f
 
 
-def design_conditions(pad: str, corner: str) -> list[measure.Conditions]:
-    return design.conditions(pad, corner, design.points())
+def design_conditions(pad: str, corner: str, grid: tuple[int, int] | None = None,
+                      interior: int | None = None) -> list[measure.Conditions]:
+    return design.conditions(pad, corner, design.points(grid, interior))
 
 
 def heldout_conditions(pad: str, corner: str) -> list[measure.Conditions]:

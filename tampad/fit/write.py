@@ -42,9 +42,14 @@ def ibis_text(f: Fit, iovdd: float, temp: float, fit_name: str) -> str:
 
 
 def write(f: Fit, iovdd: float, temp: float, fit_name: str, out_dir: Path) -> Path:
+    return write_text(f, ibis_text(f, iovdd, temp, fit_name), out_dir)
+
+
+def write_text(f: Fit, text: str, out_dir: Path) -> Path:
+    """The file's text, written atomically under the name tampad ibis gives it."""
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / generate.file_name(f.pad, f.corner)
     tmp = path.with_suffix(".ibs.tmp")
-    tmp.write_text(ibis_text(f, iovdd, temp, fit_name))
+    tmp.write_text(text)
     tmp.replace(path)
     return path

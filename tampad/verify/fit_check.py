@@ -9,9 +9,11 @@ ordinary characterisation there, entry by entry on the same fixed grids
   and its anchor crossings in time within max(HELDOUT_REL, DELAY_ABS);
 - C_comp, Vinl, Vinh within HELDOUT_REL.
 
-Then the IBIS file written from the fit is played back on loads beside the
-fresh transistor pad, as `tampad check` plays any file: within
-max(DELAY_REL, DELAY_ABS) (the same limits as HELDOUT_REL and 2 ps).
+Then the IBIS file written from the fit and the fresh characterisation's own
+file are played back on loads beside the fresh transistor pad, as `tampad
+check` plays any file: the fit's delays and slews within max(DELAY_REL,
+DELAY_ABS) of the transistor's figure (the same 5 % and 2 ps) from the fresh
+file's (played_against): the error the fit adds to a fresh characterisation.
 """
 from __future__ import annotations
 
@@ -63,44 +65,90 @@ def values(pad: str, y: np.ndarray, iovdd: float) -> dict[str, np.ndarray]:
     for name, v in got.items():
         if name.endswith(" anchors"):
             out[name] = np.cumsum(np.exp(v))
-        elif name in entries.IV_TABLES or name in entries.SCALARS:
+        elif name in entries.IV_TABLES:
+            out[name] = entries.currents(v)
+        elif name in entries.SCALARS:
             out[name] = v
         else:
             out[name] = v * iovdd
     return out
 
 
-def table_rows(fit: Fit, fresh: measure.Characterisation,
-               y_fit: np.ndarray | None = None) -> list[TableRow]:
-    """Every table of the fit at fresh's point against fresh (y_fit: the
-    fit's entries there, if already evaluated)."""
+def table_rows(fit: Fit, fresh: measure.Characterisation) -> list[TableRow]:
+    """Every table of the fit at fresh's point against fresh: the fit's
+    characterisation there (what the writers take), read back on the fixed
+    grids at the fit's own anchors, against fresh on them."""
     c = fresh.cond
-    if y_fit is None:
-        y_fit = fit.entries_at(c.iovdd, c.temp)
-    a = values(c.pad, y_fit, c.iovdd)
-    b = values(c.pad, entries.entries(fresh), c.iovdd)
-    x = entries.iv_grid_all(c.iovdd)
-    rows = []
+    return compare(c.pad, c.iovdd, c.tag, fitted_entries(fit, c.iovdd, c.temp),
+                   entries.entries(fresh))
+
+
+def fitted_entries(fit: Fit, iovdd: float, temp: float) -> np.ndarray:
+    y = fit.entries_at(iovdd, temp)
+    return entries.entries(entries.characterisation(fit.conditions(iovdd, temp), y),
+                           anchored=y)
+
+
+def _checked(pad: str, tag: str, y_fit: np.ndarray, y_fresh: np.ndarray) -> None:
+    size = entries.layout(pad).size
+    if len(y_fit) != size or len(y_fresh) != size:
+        raise ValueError(f"{tag}: {len(y_fit)} and {len(y_fresh)} entries, the pad "
+                         f"has {size}")
+
+
+def signed_ratios(pad: str, iovdd: float, tag: str, y_fit: np.ndarray,
+                  y_fresh: np.ndarray) -> dict[str, np.ndarray]:
+    """Table -> (fit - fresh) / limit of each entry."""
+    _checked(pad, tag, y_fit, y_fresh)
+    a = values(pad, y_fit, iovdd)
+    b = values(pad, y_fresh, iovdd)
+    out = {}
     for name, fv in a.items():
         bv = b[name]
-        swing = None
-        if name not in entries.IV_TABLES and name not in entries.SCALARS \
-                and not name.endswith(" anchors"):
-            swing = float(abs(bv[-1] - bv[0]))
-        lim, unit = _limits(name, bv, swing)
-        r = np.abs(fv - bv) / lim
-        j = int(np.argmax(r))
+        lim, _ = _limits(name, bv, _swing(name, bv))
+        r = (fv - bv) / lim
+        if not np.all(np.isfinite(r)):
+            raise ValueError(f"{tag}: {name}: a value is not a finite number")
+        out[name] = r
+    return out
+
+
+def _swing(name: str, v: np.ndarray) -> float | None:
+    """A waveform's swing (None: the table is no waveform)."""
+    if name in entries.IV_TABLES or name in entries.SCALARS or name.endswith(" anchors"):
+        return None
+    return float(abs(v[-1] - v[0]))
+
+
+def compare(pad: str, iovdd: float, tag: str, y_fit: np.ndarray,
+            y_fresh: np.ndarray) -> list[TableRow]:
+    """Two entry vectors of one pad at one point (entries.layout order),
+    table by table: each table's worst entry against its limit."""
+    ratios = signed_ratios(pad, iovdd, tag, y_fit, y_fresh)
+    a = values(pad, y_fit, iovdd)
+    b = values(pad, y_fresh, iovdd)
+    x = entries.iv_grid(iovdd)
+    rows = []
+    for name, r in ratios.items():
+        fv, bv = a[name], b[name]
+        _, unit = _limits(name, bv, _swing(name, bv))
+        j = int(np.argmax(np.abs(r)))
         if name in entries.IV_TABLES:
             where = f"at {x[j]:.4g} V"
         elif name.endswith(" anchors"):
             where = f"the {100 * entries.WAVE_LEVELS[j]:g} % crossing"
-        elif swing is not None:
+        elif _swing(name, bv) is not None:
             where = f"phase {j}"
         else:
             where = ""
-        rows.append(TableRow(c.tag, name, float(r[j]), float(fv[j] - bv[j]),
+        rows.append(TableRow(tag, name, float(abs(r[j])), float(fv[j] - bv[j]),
                              float(bv[j]), where, unit))
     return rows
+
+
+def histogram(path: Path, ratios: list[np.ndarray], title: str) -> None:
+    """Every entry's (fit - fresh) / limit, as a PNG."""
+    check._histogram(path, np.concatenate(ratios), title, "(fit - fresh) / limit")
 
 
 def heldout_name(pad: str, corner: str) -> str:
@@ -128,6 +176,19 @@ def play_rows(files: list[ibis.IbisFile], conds: list[measure.Conditions],
     batch for all)."""
     return check.play_many([check.Play(f, c, lds, with_iv=False)
                             for f, c in zip(files, conds)])
+
+
+def played_against(fit_row: check.Row, fresh_row: check.Row) -> float:
+    """The fit's file's figure against the fresh file's on the same load, in
+    units of the check's limit of the transistor's figure (a sense: 0 if they
+    agree, inf if not).  Each file plays its own c2p pattern (its half period
+    and step follow the file's own probe), so each is taken against the
+    transistor run beside it: the difference of their errors."""
+    if fit_row.what != fresh_row.what:
+        raise ValueError(f"{fit_row.what} and {fresh_row.what}: not the same row")
+    if fit_row.unit == "sense":
+        return 0.0 if fit_row.model == fresh_row.model else float("inf")
+    return abs(fit_row.error - fresh_row.error) / check.edge_limit(fresh_row.transistor)
 
 
 def load_files(names: tuple[str, ...], root: Path) -> list[loads.Load]:

@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 
 from ..spec import (BENCH_ABS, BENCH_REL, CI_CORES, CI_LEDGER, CI_MINUTES,
-                    CI_PLAN_MINUTES, CI_PYTHON_S, CORNER_SECTIONS, DELAY_ABS,
+                    CI_PYTHON_S, CORNER_SECTIONS, DELAY_ABS,
                     DELAY_REL, FIXTURE_REL, IOVDD_TYP, IV_ABS, IV_REL, K_BOUNDS,
                     LIBERTIES, MAX_IV_POINTS, MEDIAN_REL, MERGE_AIM, MERGE_LIMIT,
                     RATING_REL, SLEW_HIGH, SLEW_LOW, SUPPLY_TOL, TEMP_COLD,
@@ -407,7 +407,7 @@ def render(data: dict) -> str:
               f"test session {data.get('session_wall', 0):.0f} s wall on "
               f"{data.get('jobs', '?')} workers. CI's budget: the ledger plans "
               f"{ledger.planned_seconds(CI_LEDGER, CI_PYTHON_S, CI_CORES) / 60:.1f} "
-              f"of {CI_PLAN_MINUTES} minutes on {CI_CORES} cores (CI ends within "
+              f"of {ledger.plan_minutes():g} minutes on {CI_CORES} cores (CI ends within "
               f"{CI_MINUTES}).", ""]
     tally = data.get("ledger")
     if tally:

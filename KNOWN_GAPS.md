@@ -45,6 +45,8 @@ is tagged while a row remains.
 | `liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.70 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38; the min corner's own median, 21.5 % on the full grid, meets the gate) | +61.60 % | at most 25 % | see (h) |
 | `liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.17 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38) | +134.47 % | at most 25 % | see (h) |
 | `ci ngspice CPU against b3c3808` | a CI session's ngspice CPU in all its processes against the session of b3c3808 run on the same machine (4132 s, 6 cores; reports/bench_baseline.json): the 2-core run of 0085852 (a clean clone, CI=true, an empty HOME, taskset to 2 cores; 2413 s, 4756 fresh runs, README "The 2-core run") | 0.58 | at most 0.5 | issue 37 cut the runs by a fixed sample (tests/ci_sample.py) and the session's 27.5 minutes on 2 cores meet its 35, but it kept the proofs issues 27, 28 and 16 added since b3c3808 (the step study's sample, the 2 ps bench, the receivers' fine sweep, the Liberty runs: 436 s of Liberty alone), and the waveforms cost more a run for their convergence; what CI may cost is the ledger's (README, "CI's ledger"); a benchmark, held by `make bench`, never by a timed test (issue 27) |
+| `fit receivers min sg13g2_IOPadIn failed decks` | use case 2 in the min corner: the In pad's design and held-out points (40) whose receiver-threshold deck fails in ngspice (`tampad fit --corner min` stops with the first, naming it); the InOut pad's min fit fails on the same receiver (one of its decks ran for minutes before failing; `make fit`, reports/fit_matrix.md). Neither pad's fit in the min corner is made | 18 | 0 | see (i); issue 29 |
+| `bench fit IBIS from the fit against a fresh characterisation` | CPU of a fresh characterisation at a held-out point over the CPU of the IBIS file from the fit there, in one run (`make bench` with a fit in out/fit: studies/bench.py --fit on one core, 2026-12-18; the InOut pad, typ, at 1.7 V, -25 C: 42.5 s against 1.107 s; the In pad 0.9 s against 0.009 s, 97) | 38 | at least 10000 | the fit's tables alone take 0.2 ms to evaluate and under 1 ms to become a characterisation (2290 times faster in that run, before the entries were evaluated an order at a time); the rest is the writer every file goes through, each variant's Ku/Kd bounds solved and the file written, read back and scored against IQ 3.0, about 1 s, which a fresh file pays too; a benchmark, held by `make bench`, never by a timed test (issue 29) |
 | `iq samples with fewer than 10 points at an I-V bend` | the committed samples (samples/iovdd1v8 and samples/iovdd3v3, ten files) on which tampad's reading of IQ 3.0 5.3.14 (at least 10 table points within 10-90 % of each bend's turn) warns | 6 | 0 | told as a warning, not gated (README, 'lint and IBIS Quality'): every 3.3 V file and the 1.8 V input file; the drivers' [Pulldown] and [Pullup] turn near 1.85 Vcc, and the clamps at their knees, within 3 to 7 points of the 10 mV sweep, and a merged table (one voltage column for three corners, IBIS's 100 rows) could not hold 10 points at each corner's bends; meeting it needs a finer sweep at the bends and tables that place points by bend; IQ 3.0's own text of the check was not at hand (issue 28) |
 | `iq score of the samples` | the highest IQ 3.0 score a committed sample states (section 1.4: a check not made does not pass) | 0 | 1 (IBISCHK run with no errors; level 2 also holds the data-sheet and viewer checks no program makes) | IBISCHK (check 2.1) is not on this machine and no package registry serves it; `make iq` runs it where it is installed and records its result in each file (issue 28) |
 | `iq checks on tampad's reading` | IQ 3.0 checks tampad makes on its own stated reading (tampad.models.quality.READINGS: 3.1.2, 5.1.1, 5.2.6, 5.3.6, 5.3.11, 5.3.14, 5.5.1, 5.5.2) | 8 | 0 | IQ 3.0's own text, and its appendix's stair-step algorithm, was in no stored copy reachable here: each rule is the issue's summary read conservatively (README, "lint and IBIS Quality"); 5.3.6 is tampad's algorithm, not the appendix's (issue 28) |
@@ -75,18 +77,13 @@ model's Ku/Kd tail held 5e-4 from its end moves the last hundredths.
 | uc1.clamps | [POWER Clamp] and [GND Clamp] from -VDD to 2 VDD, driver disabled | not built | each table against an independent run | the sweep range and the sum of the two clamps (the pad current) are proved; the split between them (the iovss current) is checked by nothing (issue 18) |
 | uc1.ramp | [Ramp] at 20-80 % | not built | against an independent run, a factor of 2, an edge swap and min for max failing | written from the waveforms' own tables; no test compares it with anything (issue 18) |
 | uc1.ccomp | C_comp | not built | against an independent run (another method), a factor of 2 and min for max failing | written from one AC deck; playback uses it, but no test would catch a factor of 2 (issue 18) |
-| uc2.fit | every table column as a polynomial in (VDD, T), order 1-6 by AICc, unique minimum confirmed | not built | as the specification | issue 10 |
-| uc2.normality | D'Agostino-Pearson on the fit residuals at 5 % | not built | as the specification | issue 10 |
-| uc2.synthetic | planted order found in at least 45 of 50 seeds | not built | 45 of 50 | issue 10 |
-| uc2.heldout | held-out (VDD, T) within max(5 %, 50 uA) of fresh ngspice runs | not built | max(5 %, 50 uA) | issue 10 |
-| uc2.extrapolation | a temperature outside -40..125 C flagged as model extrapolation | not built | flagged on stderr and in [Notes] | issue 10 |
 | uc3.mc | 100 Monte Carlo samples, fixed seed, one deck per sample | not built | 100 samples | use case 3: no open issue yet |
 | uc3.split | drive current split into a process part (AICc polynomial) and a random residual | not built | as the specification | use case 3: no open issue yet |
 | uc3.normality | the residual's normality reported | not built | reported | use case 3: no open issue yet |
 | uc3.widen | min and max columns widened by the measured spread | not built | as the specification | use case 3: no open issue yet |
 | uc3.histograms | an error histogram for every comparison | not built | every comparison | use case 3: no open issue yet (check --plots writes some today) |
 | ci.kit-median-extracted | median error against the kit's timing tables, extracted netlists | not built | at most 10 % | issue 22 |
-| ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | needs the fit (issue 10): the points the fit never saw are use case 2's. Built and held: Liberty's off-grid points within max(5 %, 2 ps) of the independent bench (tests/test_liberty.py), and the whole timed paths from a kit flop through c2p and each of the four drivers into lumped_4p, OpenSTA against one ngspice run of each path in typ, slow and fast at 1.8 V, within 10 % (tests/test_paths.py, issue 38: worst -1.96 %). Still missing: the paths from a pad through p2c into a core flop, which wait on the receivers' pad->p2c arc, left out of every library (rows 'liberty ... kit median', note (h)) |
+| ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | Built and held: the fit's points it never saw (use case 2, issue 29: every table at three held-out points within max(5 %, 50 uA) of fresh runs, and the fit's IBIS file played within max(5 %, 2 ps) of the fresh transistor pad, tests/test_fit.py); Liberty's off-grid points within max(5 %, 2 ps) of the independent bench (tests/test_liberty.py); the whole timed paths from a kit flop through c2p and each of the four drivers into lumped_4p, OpenSTA against one ngspice run of each path in typ, slow and fast at 1.8 V, within 10 % (tests/test_paths.py, issue 38: worst -1.96 %). Still missing: the paths from a pad through p2c into a core flop, which wait on the receivers' pad->p2c arc, left out of every library (rows 'liberty ... kit median', note (h)) |
 | layout.lvs | LVS of each pad against the kit's schematic view | not built | all five pads, every residue a proved kit cause | only InOut30mA runs, against the .spi (see (a)); issue 21 |
 | layout.extracted | models from layout-extracted netlists | not built | all five pads, three corners | issue 22 |
 | next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the specification | next release: no open issue yet |
@@ -234,3 +231,21 @@ STA reads one supply's three libraries as one set, where a cell must have the
 same arcs in every corner, it is left out of the min libraries too (issue
 38). Until then OpenSTA times no path through a receiver: the whole timed
 paths from a pad through p2c to a core flop wait on it (row ci.worst).
+
+(i) The receivers in the slow corner at cold points. The receiver-threshold
+deck (tampad.characterise.measure.vin_deck, issue 28) finds Vinl and Vinh
+again on a 10 uV sweep at reltol 1e-7 and vntol 1e-10 around the coarse
+sweep's unity-gain points. In the min corner's kit sections (mos_ss, vdd
+1.08 V) at the design's points from -40 C up to about 33 C, the receiver's
+gain across its threshold reaches about 1500 (14800 between two sweep
+points at 1.62 V, -40 C), and Newton fails at points inside that sweep:
+ngspice falls back to gmin and source stepping, which fail, and to its
+transient operating point, which lands on a p2c level off the curve (0.377 V
+between 0.606 and 0.658 V at 0.531496 V). tampad's log scan fails the run,
+as it fails every run that needed those fallbacks. More DC iterations
+(itl2 100 and 1000) do not help; the deck's tolerances are issue 28's and
+are not loosened. The unity-gain points themselves lie 1.5 to 2 mV outside
+the failing stretch, so a fine sweep that stops short of it on each side
+would measure them; that deck change touches every receiver's thresholds and
+waits for its own proof against the independent bench. The slow corner's own
+ordinary runs (125 C) are not touched.
