@@ -1409,6 +1409,11 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   writer on a record of the tests' own numbers; the strict reader on the
   kit's files in place and on garbled text; OpenSTA's interpolation against
   bilinear interpolation off the grid and in the last interval;
+- use case 2 (`tests/test_fit.py`, above under "Use case 2"): AICc at its
+  edges, the synthetic cases, CI's sample of real fits against fresh runs at
+  the held-out points and their playback, the planted faults, and `tampad
+  fit`, `tampad ibis --from-fit` and `tampad select-order` as a user runs them;
+  reports/fit.md is the session's report;
 - the one list (`tests/test_spec_rows.py`, below);
 - CI's budget, last, as a ledger (issue 37; never a timed test): the
   session's fresh ngspice runs, in all its processes (`make ibis`, the CLI,
