@@ -63,7 +63,7 @@ def main(argv=None) -> int:
                 lines.append(f"| {pad} | {corner} | not made: its runs failed | | | | | |")
                 continue
             rows = fit_check.read_heldout(held_path)
-            worst = max(rows, key=lambda r: r.ratio)
+            worst = fit_check.worst(rows)
             where = f"{worst.table} {worst.where}, {worst.point.split(' ', 2)[2]}"
             if not fit_path.exists():
                 lines.append(f"| {pad} | {corner} | not written: missed | "
@@ -110,6 +110,23 @@ def main(argv=None) -> int:
                 text = (f"{g:.3f} ({r.what}: fit {100 * r.rel:+.2f} %, fresh file "
                         f"{100 * fr.rel:+.2f} % against the transistor)")
             lines[at] = lines[at][:-len(" |")] + f" {text} |"
+    lines += ["", "## The worst held-out entry of each kind of table, by corner", "",
+              "Over every pad whose fit was made (its held-out figures), in units of "
+              "the limit.", "", "| corner | table | worst / limit | pad, point, where, "
+              "fit - fresh |", "|---|---|---:|---|"]
+    for corner in a.corners:
+        by_kind = {}
+        for pad in a.pads:
+            path = a.fits / fit_check.heldout_name(pad, corner)
+            if not path.exists():
+                continue
+            for r in fit_check.read_heldout(path):
+                k = kind(r.table)
+                if k not in by_kind or r.ratio > by_kind[k].ratio:
+                    by_kind[k] = r
+        for k, r in by_kind.items():
+            lines.append(f"| {corner} | {k} | {r.ratio:.3f} | {r.point.split(' vdd')[0]}: "
+                         f"{r.table} {r.where}, {r.error:.3g} {r.unit} |")
     lines += ["", f"ngspice: {ngspice.STATS.runs} runs, {ngspice.STATS.cached} from the "
               "cache."]
     a.report.write_text("\n".join(lines) + "\n")

@@ -62,6 +62,8 @@ def _ibis_from_fit(a, out: Path) -> int:
     if a.netlist is not None:
         raise kit.InputError("--netlist and --from-fit: a fit holds its own netlist's "
                              "runs")
+    if out.exists() and not out.is_dir():
+        raise kit.InputError(f"-o {out}: a file, not a folder")
     fits = []
     for pad in a.pad:
         path = Path(a.from_fit) / model.file_name(pad, a.corner)
@@ -94,6 +96,8 @@ def _fit(a) -> int:
     from .verify import fit_check
     kit.check_name(a.kit)
     out = Path(a.o)
+    if out.exists() and not out.is_dir():
+        raise kit.InputError(f"-o {out}: a file, not a folder")
     conds = model.design_conditions(a.pad, a.corner, a.grid, a.interior)
     held = model.heldout_conditions(a.pad, a.corner)
     for c in conds + held:
@@ -111,7 +115,7 @@ def _fit(a) -> int:
         say(f"fit: {s['table']}: orders {{{orders}}}; {s['gap_below']} of "
             f"{s['entries']} entries with a runner-up within {model.aicc.AICC_GAP:g}; "
             f"D'Agostino-Pearson pass {100 * s['normal_pass']:.0f} %")
-    worst = max(rows, key=lambda r: r.ratio)
+    worst = fit_check.worst(rows)
     say(f"fit: held out: worst {worst.table} at {worst.point}, {worst.where}: "
         f"{worst.ratio:.3g} of its limit")
     missed = [r for r in rows if not r.within]

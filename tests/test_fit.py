@@ -572,6 +572,14 @@ def test_the_worst_entry_is_the_worst_whichever_comes_first():
         assert r.where == f"at {x[j if a > b else k]:.4g} V"
 
 
+def test_the_worst_row_whichever_comes_first():
+    a = fit_check.TableRow("p", "pullup", 0.4, 1e-5, 1e-3, "at 1 V", "A")
+    b = fit_check.TableRow("p", "pulldown", 0.9, 2e-5, 1e-3, "at 2 V", "A")
+    assert fit_check.worst([a, b]) is b and fit_check.worst([b, a]) is b
+    with pytest.raises(ValueError):
+        fit_check.worst([])
+
+
 @pytest.mark.parametrize("how", ["nan", "short"])
 def test_a_garbled_fresh_run_cannot_be_compared(how):
     ch = made_up()
@@ -624,7 +632,7 @@ def test_a_planted_fault_fails_the_held_out_check_by_value(fits, tmp_path, patch
         # voltages as fractions of 3.3 V: the waveforms miss; the currents do not
         assert {r.table for r in bad} <= {r.table for r in rows
                                           if r.unit == "V" and r.where.startswith("phase")}
-    worst = max(rows, key=lambda r: r.ratio)
+    worst = fit_check.worst(rows)
     REPORT.setdefault("faults", ["## Planted faults (patched copies)", ""]).append(
         f"- {patch}: {len(bad)} of {len(rows)} held-out tables past their limits, the "
         f"worst {worst.table} at {worst.point} ({worst.ratio:.3g} times its limit)")
@@ -762,6 +770,17 @@ def test_the_receivers_min_corner_gap_is_held():
     assert why is None, why
     # every failure is cold: at most 33.33 C
     assert max(c.temp for c in failed) <= 33.33
+
+
+@pytest.mark.parametrize("cmd", ["fit", "ibis"])
+def test_an_output_path_that_is_a_file_is_refused_before_any_run(tmp_path, cmd):
+    out = tmp_path / "a_file"
+    out.write_text("kept")
+    args = ["fit", "--pad", IN, "--corner", "typ", "-o", out] if cmd == "fit" else \
+        ["ibis", "--pad", IN, "--iovdd", 2.2, "--temp", 25, "--from-fit", tmp_path, "-o", out]
+    r = run(*args)
+    assert r.returncode == 2 and len(r.stderr.splitlines()) == 1, r.stderr
+    assert "a file, not a folder" in r.stderr and out.read_text() == "kept"
 
 
 def test_a_receiver_fit_in_the_min_corner_fails_naming_its_deck(tmp_path):

@@ -151,6 +151,13 @@ def histogram(path: Path, ratios: list[np.ndarray], title: str) -> None:
     check._histogram(path, np.concatenate(ratios), title, "(fit - fresh) / limit")
 
 
+def worst(rows: list[TableRow]) -> TableRow:
+    """The row furthest past (or nearest to) its limit."""
+    if not rows:
+        raise ValueError("no held-out rows to judge")
+    return max(rows, key=lambda r: r.ratio)
+
+
 def heldout_name(pad: str, corner: str) -> str:
     return f"{pad.lower()}_{corner}_heldout.json"
 
