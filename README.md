@@ -1116,6 +1116,20 @@ fractions of 3.3 V instead of the point's iovdd: each fails the held-out
 check by value. The held-out gate is held at its edges (0.1 % inside passes,
 0.1 % past fails, both signs, each kind of limit, one table past it alone).
 
+**Measured.** `make -k -j2 fit` on 2dd7360 (reports/fit_matrix.md, this
+machine, 2026-12-18): 13 of the 15 fits are written, every held-out table of
+each within its limit. The worst, in units of the limit: [POWER Clamp] 0.852
+(the 30 mA Out pad, min, at 3.55 V and 110 °C, 0.72 V above the rail),
+[Pulldown] 0.564, [GND Clamp] 0.387, the waveforms' crossings 0.513 and
+their voltages 0.189, [Pullup] 0.028, C_comp 0.025, Vinl and Vinh below
+0.001. Most entries take order 5 (of the 4 mA pad's 7128 at typ: 5925 at 5,
+876 at 4, 220 at 6), and 80–88 % of each fit's entries pass D'Agostino–Pearson
+at 5 %. The fits' files played on `FIT_LOADS` at the held-out points lie at
+most 0.228 of the limit from the fresh files (the 4 mA pad, min, the line's
+falling slew: +1.15 % against the transistor where the fresh file reads
++0.01 %). The receivers' fits in the min corner are not made (KNOWN_GAPS.md,
+`fit receivers min`).
+
 **Speed** (`make bench` with a fit in `out/fit`): the IBIS file from the fit
 against a fresh characterisation at the first held-out point, CPU seconds in
 one run. The goal, 10 000 times, is not met: KNOWN_GAPS.md, `bench fit`.

@@ -1,6 +1,6 @@
 # Use case 2 over every pad and corner (`make fit`)
 
-Written by studies/fit_report.py from `make fit` on 2099dd3, 2026-12-18: each pad's design of 37 points in each corner, the held-out points (1.7 V, -25 C), (3.55 V, 110 C), (2.4 V, 85 C). A fit that misses at a held-out point is not written (`tampad fit` exits 1); one whose runs failed has no figures (its deck is named in make's output).
+Written by studies/fit_report.py from `make fit` on 2dd7360, 2026-12-18: each pad's design of 37 points in each corner, the held-out points (1.7 V, -25 C), (3.55 V, 110 C), (2.4 V, 85 C). A fit that misses at a held-out point is not written (`tampad fit` exits 1); one whose runs failed has no figures (its deck is named in make's output).
 
 | pad | corner | fit | worst held-out table / limit | where | orders chosen (order: entries) | D-P pass | playback: fit against the fresh file, worst / limit |
 |---|---|---|---|---|---|---:|---|
@@ -20,4 +20,38 @@ Written by studies/fit_report.py from `make fit` on 2099dd3, 2026-12-18: each pa
 | sg13g2_IOPadIn | min | not made: its runs failed | | | | | |
 | sg13g2_IOPadIn | max | written | 0.025 | c_comp , iovdd=1.7 vdd=1.32 T=-25 | 1: 1, 2: 12, 3: 69, 4: 185, 5: 596, 6: 263 | 81 % | |
 
-ngspice: 2396 runs, 1470 from the cache.
+## The worst held-out entry of each kind of table, by corner
+
+Over every pad whose fit was made (its held-out figures), in units of the limit.
+
+| corner | table | worst / limit | pad, point, where, fit - fresh |
+|---|---|---:|---|
+| typ | pullup | 0.025 | sg13g2_IOPadOut4mA typ iovdd=1.7: pullup at -1.593 V, -1.25e-06 A |
+| typ | pulldown | 0.502 | sg13g2_IOPadOut16mA typ iovdd=3.55: pulldown at 6.348 V, -0.000546 A |
+| typ | power_clamp | 0.710 | sg13g2_IOPadOut30mA typ iovdd=3.55: power_clamp at 4.27 V, -0.000109 A |
+| typ | gnd_clamp | 0.387 | sg13g2_IOPadOut30mA typ iovdd=3.55: gnd_clamp at -0.72 V, 1.99e-05 A |
+| typ | waveform anchors | 0.513 | sg13g2_IOPadOut30mA typ iovdd=1.7: falling 200 Ohm to 0 VDD anchors the 5 % crossing, 1.21e-11 s |
+| typ | waveforms | 0.189 | sg13g2_IOPadOut4mA typ iovdd=1.7: rising 50 Ohm to 1 VDD phase 124, 0.00054 V |
+| typ | c_comp | 0.005 | sg13g2_IOPadIn typ iovdd=3.55: c_comp , -2.85e-17 F |
+| typ | vinl | 0.000 | sg13g2_IOPadInOut30mA typ iovdd=3.55: vinl , -6.22e-07 V |
+| typ | vinh | 0.000 | sg13g2_IOPadInOut30mA typ iovdd=3.55: vinh , -3.01e-07 V |
+| typ | vth | 0.017 | sg13g2_IOPadInOut30mA typ iovdd=2.4: vth , 0.000509 V |
+| min | pullup | 0.028 | sg13g2_IOPadOut4mA min iovdd=3.55: pullup at -0.4 V, -4.72e-06 A |
+| min | pulldown | 0.564 | sg13g2_IOPadOut4mA min iovdd=3.55: pulldown at 6.895 V, -0.000167 A |
+| min | power_clamp | 0.852 | sg13g2_IOPadOut30mA min iovdd=3.55: power_clamp at 4.27 V, -0.000119 A |
+| min | gnd_clamp | 0.330 | sg13g2_IOPadOut30mA min iovdd=3.55: gnd_clamp at -0.73 V, 1.65e-05 A |
+| min | waveform anchors | 0.421 | sg13g2_IOPadOut30mA min iovdd=1.7: falling 200 Ohm to 0 VDD anchors the 5 % crossing, 1.52e-11 s |
+| min | waveforms | 0.187 | sg13g2_IOPadOut4mA min iovdd=1.7: rising 50 Ohm to 1 VDD phase 143, -0.000452 V |
+| min | c_comp | 0.001 | sg13g2_IOPadOut30mA min iovdd=3.55: c_comp , -5.95e-18 F |
+| max | pullup | 0.024 | sg13g2_IOPadOut4mA max iovdd=1.7: pullup at -0.61 V, -1.21e-06 A |
+| max | pulldown | 0.421 | sg13g2_IOPadOut4mA max iovdd=3.55: pulldown at 6.28 V, -0.000123 A |
+| max | power_clamp | 0.609 | sg13g2_IOPadOut16mA max iovdd=3.55: power_clamp at 4.28 V, -6.04e-05 A |
+| max | gnd_clamp | 0.320 | sg13g2_IOPadOut30mA max iovdd=3.55: gnd_clamp at -0.7 V, 1.62e-05 A |
+| max | waveform anchors | 0.246 | sg13g2_IOPadInOut30mA max iovdd=3.55: falling 200 Ohm to 0 VDD anchors the 5 % crossing, -7.95e-12 s |
+| max | waveforms | 0.188 | sg13g2_IOPadOut4mA max iovdd=1.7: rising 50 Ohm to 0 VDD phase 29, -0.000464 V |
+| max | c_comp | 0.025 | sg13g2_IOPadIn max iovdd=1.7: c_comp , 1.44e-16 F |
+| max | vinl | 0.000 | sg13g2_IOPadInOut30mA max iovdd=3.55: vinl , 4.72e-07 V |
+| max | vinh | 0.000 | sg13g2_IOPadInOut30mA max iovdd=3.55: vinh , -6.44e-07 V |
+| max | vth | 0.008 | sg13g2_IOPadInOut30mA max iovdd=1.7: vth , 0.000242 V |
+
+ngspice: 2396 runs, 2396 from the cache.
