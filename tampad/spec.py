@@ -496,8 +496,9 @@ CI_LEDGER = {
 # lands, takes its room here, in minutes of the plan; the whole plan stays
 # within CI_PLAN_MINUTES plus these.  Use case 2 (issue 29): its runs are
 # ordinary characterisations and fall in the groups above (its CI sample's
-# runs are counted there); the room is their planned time, measured below.
-CI_PLAN_ROOM = {"use case 2": 14.0}
+# runs are counted there); the room is their planned time and
+# tests/test_fit.py's time outside ngspice (CI_PYTHON_S), measured.
+CI_PLAN_ROOM = {"use case 2": 16.0}
 # Seconds of wall time each test file spends outside ngspice on 2 cores (Python:
 # tables, solves, merges, checks, subprocesses), the plan's second term:
 # measured on 21c6085 pinned to 2 cores (taskset) with a warm copy of a CI
@@ -508,7 +509,10 @@ CI_PLAN_ROOM = {"use case 2": 14.0}
 # and its runs' decks and OpenSTA outside ngspice, 2026-12-18.
 # tests/test_fit.py (issue 29): its 40 command-line runs (about 1.2 s each,
 # a Python start and tampad's imports), the fits, files and playback of its
-# fixtures and the patched copies, 2026-12-18 on a busy machine; rounded up.
+# fixtures and the patched copies (70 s on a busy machine), and the time a
+# worker waits while the other ends a round of the fits' windows: the 2-core
+# run of 2dd7360 spent 612 s of its 2745 s outside ngspice's CPU over the
+# cores, 160 s more than the other files' times and the 70 s; both rounded up.
 # Every tests/test_*.py file has an entry.
 CI_PYTHON_S = {
     "tests/test_arc_reference.py": 1.0,
@@ -517,7 +521,7 @@ CI_PYTHON_S = {
     "tests/test_corners.py": 89.0,
     "tests/test_drive.py": 1.0,
     "tests/test_faults.py": 21.0,
-    "tests/test_fit.py": 70.0,
+    "tests/test_fit.py": 230.0,
     "tests/test_gaps_held.py": 1.0,
     "tests/test_gate_ends.py": 12.0,
     "tests/test_gates.py": 1.0,

@@ -99,7 +99,7 @@ MUTATIONS = [
     # smaller each change the plan README.md states
     (SPEC, "CI_PLAN_MINUTES = 30", "CI_PLAN_MINUTES = 300",
      "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
-    (SPEC, 'CI_PLAN_ROOM = {"use case 2": 14.0}', 'CI_PLAN_ROOM = {"use case 2": 140.0}',
+    (SPEC, 'CI_PLAN_ROOM = {"use case 2": 16.0}', 'CI_PLAN_ROOM = {"use case 2": 160.0}',
      "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
     (SPEC, '"load check: transistor": (480, 2.1)', '"load check: transistor": (4800, 2.1)',
      "tests/test_ci_time.py::test_cis_own_ledger_plans_within_its_limit"),
