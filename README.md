@@ -1042,8 +1042,7 @@ each entry is one function of (iovdd, T):
   the current where 50 µA rules and logarithmic where 5 % does, and a fit's
   even error in it is an even part of the limit (in raw amperes the 16 mA
   pad's [Pulldown] at 2 iovdd missed a min-corner held-out point by 1.05
-  times its limit; in this variable 0.56). These figures come from this
-  issue's exploratory fits of the `make fit` runs, not from a committed run;
+  times its limit; in this variable 0.56);
 - waveforms as the pad voltage over iovdd at 250 phases of the edge,
   anchored at its own crossings of 5, 20, 50, 80, 95 and 99 % of its swing
   (from its level at the c2p 50 % point to its settled level): its first
@@ -1055,6 +1054,9 @@ each entry is one function of (iovdd, T):
   interval; the anchors' times are entries too, as the logarithms of the
   intervals between them, so a fitted edge keeps its crossings in order;
 - C_comp, and a receiver's Vinl, Vinh and midpoint.
+
+The figures in this list come from this issue's exploratory fits of the runs
+`make fit` makes (2026-12-18); no committed report holds them.
 
 **AICc**, as "Determination of optimal polynomial regression function to
 decompose on-die systematic and random variations", its section on AICc,
