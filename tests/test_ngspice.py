@@ -93,3 +93,21 @@ def test_a_failed_required_measure_still_fails_the_run(tmp_path):
         ngspice.scan_log("d", _LOG, tmp_path, optional=("p0_tdf",))
     with pytest.raises(ngspice.SimulationError, match="p0_tdr"):
         ngspice.parse_measures("d", _LOG, ("p0_v0", "p0_tdr"))
+
+
+def test_a_line_split_by_stderr_in_a_pipe_is_read_whole(tmp_path, monkeypatch):
+    """A single deck runs with ngspice -o and its measures are read from that
+    file, in the order written.  The stand-in ngspice below writes, as the real
+    one did through a pipe (its stdout flushed in blocks, its stderr at once),
+    'c0 = 1.111080e-1', a stderr note, then '3' on stdout; given -o it writes
+    the whole line to the file."""
+    fake = tmp_path / "ngspice"
+    fake.write_text(
+        "#!/bin/sh\n"
+        'if [ "$2" = "-o" ]; then printf "c0 = 1.111080e-13\\n" > "$3"; exit 0; fi\n'
+        'printf "c0 = 1.111080e-1"; printf "Note: gmin stepping\\n" >&2; printf "3\\n"\n')
+    fake.chmod(0o755)
+    monkeypatch.setattr(ngspice, "NGSPICE", str(fake))
+    r = ngspice.run(ngspice.Deck("split line", "* split line\n.end\n", measures=("c0",)),
+                    tmp_path / "cache")
+    assert r.measures["c0"] == 1.11108e-13

@@ -284,9 +284,14 @@ def run(deck: Deck, cache: Path | None = None) -> Result:
     run_dir = Path(tempfile.mkdtemp(prefix=f"{key[:12]}-", dir=_runs(cache)))
     (run_dir / "deck.cir").write_text(deck.text)
     kit.write_runtime_files(run_dir)
-    proc, cpu, wall = _ngspice(["-b", "deck.cir"], run_dir)
-    log = proc.stdout
-    (run_dir / "ngspice.log").write_text(log)
+    # ngspice -o, as a batch runs: through a pipe ngspice's buffered stdout
+    # is flushed in blocks that can end inside a line, and its unbuffered
+    # stderr (the gmin stepping notes) lands between the two parts: seen, a
+    # pin capacitance's 'c36 = 1.111080e-13' read as 1.111080e-1
+    proc, cpu, wall = _ngspice(["-b", "-o", BATCH_LOG, "deck.cir"], run_dir)
+    log_file = run_dir / BATCH_LOG
+    log = proc.stdout + (log_file.read_text(errors="replace")
+                         if log_file.exists() else "")
     if proc.returncode != 0:
         raise SimulationError(f"deck '{deck.name}': ngspice exited with "
                               f"{proc.returncode} (run folder {run_dir})")

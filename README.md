@@ -1194,7 +1194,13 @@ both sides of every comparison, never a retry.
 
 Runs go out over joblib worker processes, cores − 1 of them (all cores under
 CI; set `TAMPAD_JOBS` to choose). Each ngspice process gets its own folder and
-one thread.
+one thread, and writes its log with `-o ngspice.log`, stdout and stderr in the
+order written; a measure is read from there. Through a pipe ngspice's
+buffered stdout went out in blocks that could end inside a line, and its
+unbuffered stderr landed between the two parts: one clean-clone CI run of
+a1c94c7 read a pin capacitance's `c36 = 1.111080e-13` as 1.111080e-1 and
+failed (tests/test_ngspice.py holds the fix with a stand-in ngspice that
+writes such a split line).
 
 **Batches.** An ngspice process spends about 0.25 s of CPU parsing the kit's
 libraries and instantiating the pad before its first run. The waveform decks
