@@ -27,12 +27,6 @@ from tampad.models import generate, ibis  # noqa: E402
 from tampad.verify import fit_check  # noqa: E402
 
 
-def kind(table: str) -> str:
-    if table in entries.IV_TABLES or table in entries.SCALARS:
-        return table
-    return "waveform anchors" if table.endswith(" anchors") else "waveforms"
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--fits", type=Path, required=True)
@@ -121,7 +115,7 @@ def main(argv=None) -> int:
             if not path.exists():
                 continue
             for r in fit_check.read_heldout(path):
-                k = kind(r.table)
+                k = fit_check.kind(r.table)
                 if k not in by_kind or r.ratio > by_kind[k].ratio:
                     by_kind[k] = r
         for k, r in by_kind.items():

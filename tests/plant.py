@@ -142,11 +142,9 @@ def slowed(f: ibis.IbisFile, edge: str, k: float) -> ibis.IbisFile:
     return _retimed(f, (edge,), stretch)
 
 
-def libraries_written_by_patched_copy(patch: Path, records: dict, tmp: Path,
-                                      root: Path) -> dict:
-    """The Liberty library of each record (key -> record) written by a copy of
-    tampad (root/tampad) with the patch applied: a deliberate test bug, never
-    the product.  key -> the library's path."""
+def patched_copy(patch: Path, tmp: Path, root: Path) -> Path:
+    """A copy of tampad (root/tampad) with the patch applied, a deliberate
+    test bug, never the product: the copy's folder."""
     assert patch.read_text().startswith("# DELIBERATE TEST BUG"), patch.name
     copy_ = tmp / patch.stem
     shutil.copytree(root / "tampad", copy_ / "tampad",
@@ -154,6 +152,23 @@ def libraries_written_by_patched_copy(patch: Path, records: dict, tmp: Path,
     r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy_, capture_output=True,
                        text=True)
     assert r.returncode == 0, f"{patch.name} no longer applies:\n{r.stdout}{r.stderr}"
+    return copy_
+
+
+def in_copy(copy_: Path, code: str) -> str:
+    """What Python code prints, run in a patched copy."""
+    r = subprocess.run([sys.executable, "-c", code], cwd=copy_, capture_output=True,
+                       text=True)
+    assert r.returncode == 0, r.stderr
+    return r.stdout
+
+
+def libraries_written_by_patched_copy(patch: Path, records: dict, tmp: Path,
+                                      root: Path) -> dict:
+    """The Liberty library of each record (key -> record) written by a copy of
+    tampad (root/tampad) with the patch applied: a deliberate test bug, never
+    the product.  key -> the library's path."""
+    copy_ = patched_copy(patch, tmp, root)
     keys = list(records)
     recs = tmp / f"{patch.stem}-records.pickle"
     recs.write_bytes(pickle.dumps([records[k] for k in keys]))
@@ -161,9 +176,6 @@ def libraries_written_by_patched_copy(patch: Path, records: dict, tmp: Path,
     code = ("import pickle; from pathlib import Path; from tampad.models import liberty; "
             f"[print(liberty.write(r, Path({str(out)!r}))) "
             f"for r in pickle.loads(Path({str(recs)!r}).read_bytes())]")
-    r = subprocess.run([sys.executable, "-c", code], cwd=copy_, capture_output=True,
-                       text=True)
-    assert r.returncode == 0, r.stderr
-    paths = [Path(ln) for ln in r.stdout.splitlines()]
+    paths = [Path(ln) for ln in in_copy(copy_, code).splitlines()]
     assert len(paths) == len(keys), r.stdout
     return dict(zip(keys, paths))

@@ -38,6 +38,7 @@ from tampad.fit import aicc, design, entries, model, table_csv, write
 from tampad.models import generate, ibis, quality
 from tampad.verify import check, fit_check, gaps
 
+import plant
 from conftest import CASES, ROOT
 
 FIT_CASES = CASES / "fit"
@@ -258,22 +259,10 @@ def test_the_synthetic_cases_are_what_their_script_writes(tmp_path):
 
 
 def patched_copy(patch: Path, tmp: Path) -> Path:
-    """A copy of tampad with a deliberate test bug applied; its folder."""
-    assert patch.read_text().startswith("# DELIBERATE TEST BUG"), patch.name
-    copy_ = tmp / patch.stem
-    shutil.copytree(ROOT / "tampad", copy_ / "tampad",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy_,
-                       capture_output=True, text=True)
-    assert r.returncode == 0, f"{patch.name} no longer applies:\n{r.stdout}{r.stderr}"
-    return copy_
+    return plant.patched_copy(patch, tmp, ROOT)
 
 
-def in_copy(copy_: Path, code: str) -> str:
-    r = subprocess.run([sys.executable, "-c", code], cwd=copy_, capture_output=True,
-                       text=True)
-    assert r.returncode == 0, r.stderr
-    return r.stdout
+in_copy = plant.in_copy
 
 
 def test_a_selector_taking_the_maximum_fails(tmp_path):
@@ -389,8 +378,7 @@ def test_every_table_at_every_held_out_point_within_its_limit(fits):
             bad += [f"{r.point}: {r.table} {r.where}: {r.ratio:.3g}"] if not r.within else []
         kinds = {}
         for r in rows:
-            kind = r.table if r.table in entries.IV_TABLES or r.table in entries.SCALARS \
-                else ("waveform anchors" if r.table.endswith(" anchors") else "waveforms")
+            kind = fit_check.kind(r.table)
             if kind not in kinds or r.ratio > kinds[kind].ratio:
                 kinds[kind] = r
         for kind, r in kinds.items():

@@ -96,48 +96,50 @@ def _checked(pad: str, tag: str, y_fit: np.ndarray, y_fresh: np.ndarray) -> None
                          f"has {size}")
 
 
-def signed_ratios(pad: str, iovdd: float, tag: str, y_fit: np.ndarray,
-                  y_fresh: np.ndarray) -> dict[str, np.ndarray]:
-    """Table -> (fit - fresh) / limit of each entry."""
+def kind(table: str) -> str:
+    """What kind of table: an I-V table or a scalar by its own name, else
+    'waveform anchors' or 'waveforms'."""
+    if table in entries.IV_TABLES or table in entries.SCALARS:
+        return table
+    return "waveform anchors" if table.endswith(" anchors") else "waveforms"
+
+
+def _tables(pad: str, iovdd: float, tag: str, y_fit: np.ndarray, y_fresh: np.ndarray):
+    """Each table once: (name, fit values, fresh values, (fit - fresh) / limit
+    of each entry, the unit)."""
     _checked(pad, tag, y_fit, y_fresh)
     a = values(pad, y_fit, iovdd)
     b = values(pad, y_fresh, iovdd)
-    out = {}
     for name, fv in a.items():
         bv = b[name]
-        lim, _ = _limits(name, bv, _swing(name, bv))
+        swing = float(abs(bv[-1] - bv[0])) if kind(name) == "waveforms" else None
+        lim, unit = _limits(name, bv, swing)
         r = (fv - bv) / lim
         if not np.all(np.isfinite(r)):
             raise ValueError(f"{tag}: {name}: a value is not a finite number")
-        out[name] = r
-    return out
+        yield name, fv, bv, r, unit
 
 
-def _swing(name: str, v: np.ndarray) -> float | None:
-    """A waveform's swing (None: the table is no waveform)."""
-    if name in entries.IV_TABLES or name in entries.SCALARS or name.endswith(" anchors"):
-        return None
-    return float(abs(v[-1] - v[0]))
+def signed_ratios(pad: str, iovdd: float, tag: str, y_fit: np.ndarray,
+                  y_fresh: np.ndarray) -> dict[str, np.ndarray]:
+    """Table -> (fit - fresh) / limit of each entry."""
+    return {name: r for name, _, _, r, _ in _tables(pad, iovdd, tag, y_fit, y_fresh)}
 
 
 def compare(pad: str, iovdd: float, tag: str, y_fit: np.ndarray,
             y_fresh: np.ndarray) -> list[TableRow]:
     """Two entry vectors of one pad at one point (entries.layout order),
     table by table: each table's worst entry against its limit."""
-    ratios = signed_ratios(pad, iovdd, tag, y_fit, y_fresh)
-    a = values(pad, y_fit, iovdd)
-    b = values(pad, y_fresh, iovdd)
     x = entries.iv_grid(iovdd)
     rows = []
-    for name, r in ratios.items():
-        fv, bv = a[name], b[name]
-        _, unit = _limits(name, bv, _swing(name, bv))
+    for name, fv, bv, r, unit in _tables(pad, iovdd, tag, y_fit, y_fresh):
         j = int(np.argmax(np.abs(r)))
+        k = kind(name)
         if name in entries.IV_TABLES:
             where = f"at {x[j]:.4g} V"
-        elif name.endswith(" anchors"):
+        elif k == "waveform anchors":
             where = f"the {100 * entries.WAVE_LEVELS[j]:g} % crossing"
-        elif _swing(name, bv) is not None:
+        elif k == "waveforms":
             where = f"phase {j}"
         else:
             where = ""
