@@ -97,14 +97,8 @@ def select(vdd, temp, y, orders: tuple[int, int] = FIT_ORDERS) -> Selection:
         raise FitError("vdd, temp and y differ in length")
     s = select_many(vdd, temp, y[:, None], None, orders)
     scores = {p: None if math.isnan(a) else float(a) for p, a in zip(s.orders, s.aicc[0])}
-    p = int(s.order[0])
-    res = y - matrix(vdd, temp, p) @ s.coefficients[0]
-    return Selection(p, s.coefficients[0], scores, res,
+    return Selection(int(s.order[0]), s.coefficients[0], scores, s.residuals[:, 0],
                      None if math.isnan(s.normal_p[0]) else float(s.normal_p[0]), s.notes)
-
-
-def evaluate(coef: np.ndarray, order: int, vdd, temp) -> np.ndarray:
-    return matrix(vdd, temp, order) @ np.asarray(coef, float)
 
 
 @dataclass
@@ -116,6 +110,7 @@ class Selections:
     orders: tuple[int, ...]
     normal_p: np.ndarray        # (E,) D'Agostino-Pearson p-value
     notes: list[str]
+    residuals: np.ndarray       # (n, E) of the chosen order
 
     def gap(self) -> np.ndarray:
         return gaps(self.aicc)
@@ -143,7 +138,7 @@ def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
         raise FitError(f"entry {names[j] if names else j}: a value is not a finite number")
     tried = tuple(range(orders[0], orders[1] + 1))
     scores = np.full((e, len(tried)), np.nan)
-    coefs, notes = {}, []
+    coefs, resid, notes = {}, {}, []
     for k, p in enumerate(tried):
         kk = n_coefficients(p)
         if n - kk - 2 <= 0:
@@ -155,7 +150,7 @@ def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
         r = y - a @ c
         ssr = np.einsum("ij,ij->j", r, r)
         scores[:, k] = aicc(ssr, n, kk)
-        coefs[p] = c
+        coefs[p], resid[p] = c, r
     if not coefs:
         raise FitError(f"no order of {orders[0]}..{orders[1]} is a candidate with "
                        f"{n} points")
@@ -168,18 +163,16 @@ def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
         raise FitError(f"{'entry ' + names[j] + ': ' if names else ''}no unique "
                        f"minimum of AICc ({best[j]:.6g} at more than one order)")
     pick = np.array(tried)[a.argmin(axis=1)]
-    chosen, res = [], np.empty_like(y)
-    for j, p in enumerate(pick):
-        chosen.append(coefs[p][:, j].copy())
-    for p in set(pick.tolist()):
-        cols = pick == p
-        res[:, cols] = y[:, cols] - matrix(vdd, temp, p) @ coefs[p][:, cols]
+    chosen = [coefs[p][:, j].copy() for j, p in enumerate(pick)]
+    res = np.take_along_axis(np.stack([resid.get(p, np.full_like(y, np.nan))
+                                       for p in tried]),
+                             (pick - tried[0])[None, None, :], axis=0)[0]
     normal = np.full(e, np.nan)
     if n >= 8:
         live = np.ptp(res, axis=0) > 0
         if live.any():
             normal[live] = stats.normaltest(res[:, live], axis=0).pvalue
-    return Selections(pick, chosen, scores, tried, normal, notes)
+    return Selections(pick, chosen, scores, tried, normal, notes, res)
 
 
 def planted_order_found(hits: int, seeds: int = SYNTHETIC_SEEDS) -> bool:
