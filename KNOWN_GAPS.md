@@ -44,7 +44,7 @@ is tagged while a row remains.
 | `liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.34 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38) | +134.56 % | at most 25 % | see (h) |
 | `liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.70 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38; the min corner's own median, 21.5 % on the full grid, meets the gate) | +61.60 % | at most 25 % | see (h) |
 | `liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.17 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38) | +134.47 % | at most 25 % | see (h) |
-| `ci ngspice CPU against b3c3808` | a CI session's ngspice CPU in all its processes against the session of b3c3808 run on the same machine (4132 s, 6 cores; reports/bench_baseline.json): the 2-core run of 2dd7360 (a clean clone, CI=true, an empty HOME, taskset to 2 cores; 4266 s, 6171 fresh runs, README "The 2-core run"; the run of 17b9c56 before use case 2: 2077 s, 0.503) | 1.03 | at most 0.5 | issue 37 cut the runs by a fixed sample (tests/ci_sample.py), but CI has since taken proofs b3c3808 did not have: issues 27, 28 and 16 (the step study's sample, the 2 ps bench, the receivers' fine sweep, the Liberty runs), issue 38's paths, and issue 29's fits (tests/test_fit.py's own session: about 1380 s); and the same runs cost up to a third more CPU on some days than on others (Liberty's 613 runs: 347 s in the run of 17b9c56, 477 s in that of 2dd7360); what CI may cost is the ledger's (README, "CI's ledger"); a benchmark, held by `make bench`, never by a timed test (issue 27) |
+| `ci ngspice CPU against b3c3808` | a CI session's ngspice CPU in all its processes against the session of b3c3808 run on the same machine (4132 s, 6 cores; reports/bench_baseline.json): the 2-core run of 5965760 (a clean clone, CI=true, an empty HOME, taskset to 2 cores on an idle machine; 3494 s, 6171 fresh runs, README "The 2-core run"; the run of 17b9c56 before use case 2: 2077 s, 0.503) | 0.85 | at most 0.5 | issue 37 cut the runs by a fixed sample (tests/ci_sample.py), but CI has since taken proofs b3c3808 did not have: issues 27, 28 and 16 (the step study's sample, the 2 ps bench, the receivers' fine sweep, the Liberty runs), issue 38's paths, and issue 29's fits (tests/test_fit.py's own session: about 1380 s on a busy machine); what CI may cost is the ledger's (README, "CI's ledger"); a benchmark, held by `make bench`, never by a timed test (issue 27) |
 | `fit receivers min sg13g2_IOPadIn failed decks` | use case 2 in the min corner: the In pad's design and held-out points (40) whose receiver-threshold deck fails in ngspice (`tampad fit --corner min` stops with the first, naming it); the InOut pad's min fit fails on the same receiver (one of its decks ran for minutes before failing; `make fit`, reports/fit_matrix.md). Neither pad's fit in the min corner is made | 18 | 0 | see (i); issue 29 |
 | `bench fit IBIS from the fit against a fresh characterisation` | CPU of a fresh characterisation at a held-out point over the CPU of the IBIS file from the fit there, in one run (`make bench` with a fit in out/fit: studies/bench.py --fit on one core, 2026-12-18; the InOut pad, typ, at 1.7 V, -25 C: 42.5 s against 1.107 s; the In pad 0.9 s against 0.009 s, 97) | 38 | at least 10000 | the fit's tables alone take 0.2 ms to evaluate and under 1 ms to become a characterisation (2290 times faster in that run, before the entries were evaluated an order at a time); the rest is the writer every file goes through, each variant's Ku/Kd bounds solved and the file written, read back and scored against IQ 3.0, about 1 s, which a fresh file pays too; a benchmark, held by `make bench`, never by a timed test (issue 29) |
 | `iq samples with fewer than 10 points at an I-V bend` | the committed samples (samples/iovdd1v8 and samples/iovdd3v3, ten files) on which tampad's reading of IQ 3.0 5.3.14 (at least 10 table points within 10-90 % of each bend's turn) warns | 6 | 0 | told as a warning, not gated (README, 'lint and IBIS Quality'): every 3.3 V file and the 1.8 V input file; the drivers' [Pulldown] and [Pullup] turn near 1.85 Vcc, and the clamps at their knees, within 3 to 7 points of the 10 mV sweep, and a merged table (one voltage column for three corners, IBIS's 100 rows) could not hold 10 points at each corner's bends; meeting it needs a finer sweep at the bends and tables that place points by bend; IQ 3.0's own text of the check was not at hand (issue 28) |

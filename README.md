@@ -1503,19 +1503,18 @@ fails CI until the ledger is measured again. The table is
 
 Planned: 4223 CPU s over 2 cores (2111 s) plus 612 s outside ngspice = 45.4 minutes of 46 (30 of issue 37 and 16 for use case 2): headroom 0.6 minutes.
 
-**The 2-core run.** A clean clone of 2dd7360 (issue 29: use case 2's fits
+**The 2-core run.** A clean clone of 5965760 (issue 29: use case 2's fits
 in CI) with ../shared beside it, an empty HOME, `CI=true`, `bash .ci/run`
-pinned to 2 cores (`taskset -c 0,1`), 2026-12-18, its first 9 minutes beside
-a `make fit` on the other six cores: green, 1479 passed, the pytest session
-45 min 44 s and the whole script 45.8 minutes (2748 s), 6171 fresh ngspice
-runs, 4266 s of ngspice CPU in all processes (waveforms 2496 of 2580 runs,
-2121 s; Liberty 613 of 625, 477 s; every group within its count). Its
-ngspice CPU is the plan's (4223 s); the rest of its wall time, 612 s outside
-ngspice's CPU over the cores, is 160 s more than the files' Python times
-planned before it (tests/test_fit.py's now holds it). The same Liberty runs
-cost 477 s here and 347 s in the run of 17b9c56 below: the machine's speed
-moves between days, and the ledger's CPU a run, measured on a busy machine,
-holds today's within 1 %.
+pinned to 2 cores (`taskset -c 0,1`) on a machine otherwise idle,
+2026-12-19: green, 1480 passed, the pytest session 37 min 56 s and the
+whole script 38.0 minutes (2279 s), 6171 fresh ngspice runs, 3494 s of
+ngspice CPU in all processes (waveforms 2496 of 2580 runs, 1740 s; Liberty
+613 of 625, 363 s; every group within its count), inside the plan's 45.4
+minutes. An earlier run of 2dd7360, its first 9 minutes beside a `make fit`
+on the other six cores, took 45.8 minutes and 4266 s of ngspice CPU for the
+same 6171 runs (Liberty's 613: 477 s): the same runs cost up to a fifth
+more when the machine is shared; its 612 s outside ngspice's CPU over the
+cores is what tests/test_fit.py's Python time (230 s) was set from.
 
 The run before it, of 17b9c56 (issue 38: the library set, the limits, area,
 the supply pads, the Yosys map and the whole timed paths), the same way on a
@@ -1713,7 +1712,7 @@ against them).
 | ci.arc-faults | tests/test_liberty.py::test_planted_writer_faults, tests/test_liberty.py::test_length_doubled_on_the_final_pulldown | cell_rise and cell_fall exchanged, a table in ps under a 1 ns unit, and the final pulldown's fingers twice as long: each caught by OpenSTA's value against the bench on the arc it touches (the tables it touches fail, the others pass) |
 | fault.sense | tests/test_faults.py::test_polarity_inverting, tests/test_liberty.py::test_planted_writer_faults | IBIS Polarity Inverting fails every sense row by value; Liberty timing_sense negative_unate on c2p -> pad fails cell_rise and cell_fall by value |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
-| ci.time | tests/test_ci_time.py::test_cis_own_ledger_plans_within_its_limit, tests/test_ci_time.py::test_the_whole_session_keeps_to_cis_ledger | CI's ledger plans its sample within issue 37's 30 minutes on 2 cores and the room it kept for the rows built since (16 minutes for use case 2) (counts by group, CPU a run measured, the Python time per file), and every session keeps to each group's count; the 2-core run named under "CI's ledger" ended inside the hour (45.8 minutes) |
+| ci.time | tests/test_ci_time.py::test_cis_own_ledger_plans_within_its_limit, tests/test_ci_time.py::test_the_whole_session_keeps_to_cis_ledger | CI's ledger plans its sample within issue 37's 30 minutes on 2 cores and the room it kept for the rows built since (16 minutes for use case 2) (counts by group, CPU a run measured, the Python time per file), and every session keeps to each group's count; the 2-core run named under "CI's ledger" ended inside the hour (38.0 minutes) |
 
 **The peer reader** is pyibis-ami's parser, `pyibisami.ibis`. Its complaints
 are printed and reported but never gated on. It reads the three-column
