@@ -15,8 +15,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tampad import spec  # noqa: E402
@@ -24,7 +22,7 @@ from tampad.characterise import ngspice  # noqa: E402
 from tampad.fit import design, entries, model, write  # noqa: E402
 from tampad.kits import kit  # noqa: E402
 from tampad.models import generate, ibis  # noqa: E402
-from tampad.verify import fit_check  # noqa: E402
+from tampad.verify import fit_check, fit_report  # noqa: E402
 
 
 def main(argv=None) -> int:
@@ -43,31 +41,20 @@ def main(argv=None) -> int:
                  f"({v:g} V, {t:g} C)" for v, t in spec.FIT_HELDOUT) +
              ". A fit that misses at a held-out point is not written (`tampad fit` "
              "exits 1); one whose runs failed has no figures (its deck is named in "
-             "make's output).", "",
-             "| pad | corner | fit | worst held-out table / limit | where | orders "
-             "chosen (order: entries) | D-P pass | playback: fit against the fresh "
-             "file, worst / limit |",
-             "|---|---|---|---|---|---|---:|---|"]
+             "make's output).", "", *fit_report.MATRIX_HEADER]
     plays, keys = [], []
     for pad in a.pads:
         for corner in a.corners:
             held_path = a.fits / fit_check.heldout_name(pad, corner)
             fit_path = a.fits / model.file_name(pad, corner)
             if not held_path.exists():
-                lines.append(f"| {pad} | {corner} | not made: its runs failed | | | | | |")
+                lines.append(fit_report.matrix_row(pad, corner))
                 continue
             rows = fit_check.read_heldout(held_path)
-            worst = fit_check.worst(rows)
-            where = f"{worst.table} {worst.where}, {worst.point.split(' ', 2)[2]}"
             if not fit_path.exists():
-                lines.append(f"| {pad} | {corner} | not written: missed | "
-                             f"{worst.ratio:.3f} | {where} | | | |")
+                lines.append(fit_report.matrix_row(pad, corner, rows))
                 continue
             f = model.read(fit_path)
-            o = np.bincount(f.order, minlength=7)[1:]
-            orders = ", ".join(f"{k + 1}: {n}" for k, n in enumerate(o) if n)
-            p = f.normal_p[~np.isnan(f.normal_p)]
-            dp = f"{100 * np.mean(p >= spec.NORMALITY_ALPHA):.0f} %"
             held = design.conditions(pad, corner, design.heldout())
             chs = generate.characterise_many(held)
             ratios = [r for ch in chs for r in fit_check.signed_ratios(
@@ -76,51 +63,35 @@ def main(argv=None) -> int:
                 entries.entries(ch)).values()]
             fit_check.histogram(a.fits / "plots" / f"{pad}_{corner}_heldout.png", ratios,
                                 f"{pad} {corner}: held-out entries, (fit - fresh) / limit")
-            line = [pad, corner, "written", f"{worst.ratio:.3f}", where, orders, dp]
             if kit.pad(pad).drive:
                 for ch in chs:
                     c = ch.cond
                     text = write.ibis_text(f, c.iovdd, c.temp, fit_path.name)
                     plays.append((ibis.parse(text), c))
                     plays.append((ibis.parse(ibis.write(generate.build(ch))), c))
-                keys.append((len(lines), 2 * len(chs)))
-            lines.append("| " + " | ".join(line) + " | |")
+                # the row is written again once its playback is in
+                keys.append((len(lines), 2 * len(chs), (pad, corner, rows, f)))
+            lines.append(fit_report.matrix_row(pad, corner, rows, f))
     if plays:
         lds = fit_check.load_files(spec.FIT_LOADS, ROOT / "tests" / "cases" / "loads")
         played = iter(fit_check.play_rows([f for f, _ in plays], [c for _, c in plays],
                                           lds))
-        for at, n in keys:
+        for at, n, row in keys:
             got = [next(played) for _ in range(n)]
             refused = [w for p in got for w in p.refused]
             pairs = []
             for fit_p, fresh_p in zip(got[::2], got[1::2]):
                 fresh = {r.what: r for r in fresh_p.rows if r.gated}
-                pairs += [(fit_check.played_against(r, fresh[r.what]), r, fresh[r.what])
-                          for r in fit_p.rows if r.gated]
-            if refused:
-                text = f"{len(refused)} loads refused"
-            else:
-                g, r, fr = max(pairs, key=lambda x: x[0])
-                text = (f"{g:.3f} ({r.what}: fit {100 * r.rel:+.2f} %, fresh file "
-                        f"{100 * fr.rel:+.2f} % against the transistor)")
-            lines[at] = lines[at][:-len(" |")] + f" {text} |"
-    lines += ["", "## The worst held-out entry of each kind of table, by corner", "",
-              "Over every pad whose fit was made (its held-out figures), in units of "
-              "the limit.", "", "| corner | table | worst / limit | pad, point, where, "
-              "fit - fresh |", "|---|---|---:|---|"]
+                pairs += [(r, fresh[r.what]) for r in fit_p.rows if r.gated]
+            lines[at] = fit_report.matrix_row(
+                *row, playback=fit_report.playback_cell(pairs, refused))
+    by_corner = {c: [] for c in a.corners}
     for corner in a.corners:
-        by_kind = {}
         for pad in a.pads:
             path = a.fits / fit_check.heldout_name(pad, corner)
-            if not path.exists():
-                continue
-            for r in fit_check.read_heldout(path):
-                k = fit_check.kind(r.table)
-                if k not in by_kind or r.ratio > by_kind[k].ratio:
-                    by_kind[k] = r
-        for k, r in by_kind.items():
-            lines.append(f"| {corner} | {k} | {r.ratio:.3f} | {r.point.split(' vdd')[0]}: "
-                         f"{r.table} {r.where}, {r.error:.3g} {r.unit} |")
+            if path.exists():
+                by_corner[corner] += fit_check.read_heldout(path)
+    lines += ["", *fit_report.by_corner_rows(by_corner)]
     lines += ["", f"ngspice: {ngspice.STATS.runs} runs, {ngspice.STATS.cached} from the "
               "cache."]
     a.report.write_text("\n".join(lines) + "\n")

@@ -44,6 +44,8 @@ def _ibis(a) -> int:
     kit.check_name(a.kit)
     if a.from_fit is not None:
         return _ibis_from_fit(a, out)
+    if a.netlist is not None:   # every pad's cell, all named at once, before any run
+        kit.check_netlist_cells(a.netlist, a.pad)
     conds = [measure.corner_conditions(pad, a.corner, a.iovdd, a.vdd, a.temp,
                                        a.supply_tol, a.temp_hot, a.temp_cold,
                                        a.netlist)
@@ -154,6 +156,8 @@ def _liberty(a) -> int:
     pads = a.pad or list(kit.CHARACTERISED)
     for pad in pads:
         kit.characterised_pad(pad)
+    # every pad's cell, all named at once, before any run
+    netlist = str(kit.check_netlist_cells(a.netlist, pads)) if a.netlist else None
 
     def cond_of(corner):
         return lambda pad: measure.corner_conditions(
@@ -169,9 +173,7 @@ def _liberty(a) -> int:
         return 0
     for corner in corners:
         before = (ngspice.STATS.runs, ngspice.STATS.cached, ngspice.STATS.cpu_s)
-        rec = arcs.characterise(pads, cond_of(corner), corner,
-                                netlist=str(kit.check_netlist(a.netlist, pads[0]))
-                                if a.netlist else None)
+        rec = arcs.characterise(pads, cond_of(corner), corner, netlist=netlist)
         runs, cached, cpu = (x - y for x, y in zip(
             (ngspice.STATS.runs, ngspice.STATS.cached, ngspice.STATS.cpu_s), before))
         say(f"wrote {liberty.write(left_out.written(rec), out)} ({runs - cached} "

@@ -498,7 +498,11 @@ CI_LEDGER = {
 # ordinary characterisations and fall in the groups above (its CI sample's
 # runs are counted there); the room is their planned time and
 # tests/test_fit.py's time outside ngspice (CI_PYTHON_S), measured.
-CI_PLAN_ROOM = {"use case 2": 16.0}
+# Issue 49 (the reports read back, the --netlist check of every pad, eight
+# more mutants): no ngspice run; tests/test_mutants.py 31 s with 53 mutants
+# on 8 cores (2026-12-20; 21 s with 45 before), tests/test_units.py's six
+# refused --netlist runs, the three report files about 1 s each: 0.5 minutes.
+CI_PLAN_ROOM = {"use case 2": 16.0, "reports read back (issue 49)": 0.5}
 # Seconds of wall time each test file spends outside ngspice on 2 cores (Python:
 # tables, solves, merges, checks, subprocesses), the plan's second term:
 # measured on 21c6085 pinned to 2 cores (taskset) with a warm copy of a CI
@@ -535,12 +539,15 @@ CI_PYTHON_S = {
     "tests/test_liberty_writer.py": 1.0,
     "tests/test_lvs.py": 8.0,
     "tests/test_merge.py": 4.0,
-    "tests/test_mutants.py": 21.0,
+    "tests/test_mutants.py": 36.0,
     "tests/test_negative_zero.py": 1.0,
     "tests/test_ngspice.py": 1.0,
     "tests/test_paths.py": 2.0,
     "tests/test_quality.py": 5.0,
     "tests/test_receiver.py": 1.0,
+    "tests/test_report_fit.py": 1.0,
+    "tests/test_report_liberty.py": 1.0,
+    "tests/test_report_playback.py": 1.0,
     "tests/test_spec.py": 1.0,
     "tests/test_spec_rows.py": 1.0,
     "tests/test_spine.py": 31.0,
@@ -550,7 +557,7 @@ CI_PYTHON_S = {
     "tests/test_supplies.py": 36.0,
     "tests/test_supply_pads.py": 2.0,
     "tests/test_survivors.py": 1.0,
-    "tests/test_units.py": 5.0,
+    "tests/test_units.py": 8.0,
     "tests/test_variants.py": 22.0,
     "tests/test_verify_report.py": 1.0,
     "tests/test_wave_reference.py": 1.0,

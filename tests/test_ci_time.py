@@ -21,9 +21,10 @@ from conftest import REPORT, ROOT
 # issue 37: "The planned total (... / 2 cores, plus the Python and subprocess
 # time measured per test file) is at most 30 minutes", and "the rows still to
 # build need room in the same hour: use case 2 ...": use case 2 (issue 29)
-# takes 16 minutes of that room (the edges below are written from these
-# numbers, not from tampad.spec)
-PLAN_S, CORES = (30 + 16) * 60, 2
+# takes 16 minutes of that room, issue 49 (the reports read back) half a
+# minute (the edges below are written from these numbers, not from
+# tampad.spec)
+PLAN_S, CORES = (30 + 16 + 0.5) * 60, 2
 TEST_FILES = sorted(f"tests/{p.name}" for p in (ROOT / "tests").glob("test_*.py"))
 
 

@@ -36,7 +36,7 @@ from tampad import spec
 from tampad.characterise import measure, ngspice
 from tampad.fit import aicc, design, entries, model, table_csv, write
 from tampad.models import generate, ibis, quality
-from tampad.verify import check, fit_check, gaps
+from tampad.verify import check, fit_check, fit_report, gaps
 
 import plant
 from conftest import CASES, ROOT
@@ -221,8 +221,9 @@ def synthetic_hits(select) -> dict[int, tuple[int, list[str]]]:
             if s.order == order:
                 hits += 1
             else:
-                misses.append(f"{f.parent.name}/{f.name}: order {s.order}, AICc gap to "
-                              f"order {order} {s.aicc[order] - s.aicc[s.order]:.3g}")
+                misses.append(fit_report.synthetic_miss(
+                    f"{f.parent.name}/{f.name}", s.order, order,
+                    s.aicc[order] - s.aicc[s.order]))
         out[order] = (hits, misses)
     return out
 
@@ -230,12 +231,9 @@ def synthetic_hits(select) -> dict[int, tuple[int, list[str]]]:
 @pytest.mark.proves("uc2.synthetic")
 def test_the_planted_order_in_45_of_50_seeds():
     got = synthetic_hits(aicc.select)
-    lines = ["## Synthetic cases (tests/cases/fit)", "",
-             "| planted order | seeds | found | misses |", "|---:|---:|---:|---|"]
     for order, (hits, misses) in got.items():
-        lines.append(f"| {order} | {SEEDS} | {hits} | {'; '.join(misses) or 'none'} |")
         print(f"order {order}: {hits} of {SEEDS}", *misses, sep="\n  ")
-    REPORT["synthetic"] = lines + ["", f"The aim is {spec.SYNTHETIC_HITS_AIM} of {SEEDS}."]
+    REPORT["synthetic"] = fit_report.synthetic_rows(got, SEEDS, spec.SYNTHETIC_HITS_AIM)
     for order, (hits, _) in got.items():
         assert aicc.planted_order_found(hits, SEEDS), f"order {order}: {hits} of {SEEDS}"
     assert len(got) >= spec.SYNTHETIC_ORDERS
@@ -273,9 +271,8 @@ def test_a_selector_taking_the_maximum_fails(tmp_path):
             "sorted((root / f'order{o}').glob('seed*.csv'))) for o in (2, 4)}))")
     hits = {int(k): v for k, v in json.loads(in_copy(copy_, code)).items()}
     assert not any(aicc.planted_order_found(h, SEEDS) for h in hits.values()), hits
-    REPORT.setdefault("faults", ["## Planted faults (patched copies)", ""]).append(
-        f"- the selector taking the maximum AICc: the planted order in {hits[2]} "
-        f"(order 2) and {hits[4]} (order 4) of {SEEDS} seeds")
+    REPORT.setdefault("faults", list(fit_report.FAULTS_HEAD)).append(
+        fit_report.maximum_selector_line(hits, SEEDS))
 
 
 def test_select_order_as_a_user_runs_it():
@@ -339,10 +336,7 @@ def fits() -> dict[tuple[str, str], tuple[model.Fit, list]]:
 
 @pytest.mark.proves("uc2.fit", "uc2.normality")
 def test_every_entry_has_an_order_by_a_unique_minimum(fits):
-    lines = ["## Orders chosen, close runner-ups, D'Agostino-Pearson", "",
-             "| pad | corner | points | table | entries | orders chosen (order: entries) "
-             "| runner-up within 2 | D-P pass |", "|---|---|---:|---|---:|---|---:|---:|"]
-    for (pad, corner), (f, _) in fits.items():
+    for f, _ in fits.values():
         a = np.where(np.isnan(f.aicc), np.inf, f.aicc)
         best = a.min(axis=1)
         # strictly lowest: one order at the least AICc, the chosen one
@@ -350,12 +344,8 @@ def test_every_entry_has_an_order_by_a_unique_minimum(fits):
         assert np.array_equal(np.array(f.orders)[a.argmin(axis=1)], f.order)
         assert set(f.order.tolist()) <= set(range(1, 7))
         for s in f.summary():
-            orders = ", ".join(f"{k}: {n}" for k, n in s["orders"].items())
-            lines.append(f"| {pad} | {corner} | {len(f.points)} | {s['table']} | "
-                         f"{s['entries']} | {orders} | {s['gap_below']} | "
-                         f"{100 * s['normal_pass']:.0f} % |")
             assert 0.0 <= s["normal_pass"] <= 1.0
-    REPORT["fits"] = lines
+    REPORT["fits"] = fit_report.orders_rows({k: f for k, (f, _) in fits.items()})
 
 
 def heldout_rows(fits) -> dict[tuple[str, str], list[fit_check.TableRow]]:
@@ -366,26 +356,11 @@ def heldout_rows(fits) -> dict[tuple[str, str], list[fit_check.TableRow]]:
 @pytest.mark.proves("uc2.heldout")
 def test_every_table_at_every_held_out_point_within_its_limit(fits):
     got = heldout_rows(fits)
-    lines = ["## Held-out points: the worst entry of each kind of table", "",
-             "Limits: I-V tables max(5 %, 50 uA) of the fresh current; waveforms 5 % "
-             "of the fresh edge's swing at each phase; their anchor crossings "
-             "max(5 %, 2 ps); C_comp, Vinl, Vinh 5 %.", "",
-             "| pad | corner | point | table | worst / limit | fit - fresh | where |",
-             "|---|---|---|---|---:|---:|---|"]
     bad = []
-    for (pad, corner), rows in got.items():
+    for rows in got.values():
         for r in rows:
             bad += [f"{r.point}: {r.table} {r.where}: {r.ratio:.3g}"] if not r.within else []
-        kinds = {}
-        for r in rows:
-            kind = fit_check.kind(r.table)
-            if kind not in kinds or r.ratio > kinds[kind].ratio:
-                kinds[kind] = r
-        for kind, r in kinds.items():
-            lines.append(f"| {pad} | {corner} | {r.point.split(' ', 2)[2]} | {kind}: "
-                         f"{r.table} | {r.ratio:.3f} | {r.error:.4g} {r.unit} | "
-                         f"{r.where} |")
-    REPORT["heldout"] = lines
+    REPORT["heldout"] = fit_report.heldout_rows(got)
     assert not bad, "\n".join(bad)
     # every kind of table is there, in both pads
     assert {r.table for r in got[(INOUT, "typ")]} >= {*entries.IV_TABLES, "c_comp",
@@ -409,14 +384,7 @@ def test_the_fits_ibis_plays_back_within_its_limit_at_each_held_out_point(fits, 
         files += [ibis.read(p), ibis.parse(quality.stated(ibis.write(generate.build(ch))))]
         conds += [c, c]
     played = fit_check.play_rows(files, conds, lds)
-    lines = ["## Playback of the InOut fit's file at the held-out points", "",
-             "Delays and 20-80 % slews on FIT_LOADS: the fit's file and the fresh "
-             "characterisation's, each against the fresh transistor pad, and the fit "
-             "against the fresh file (gated, within max(5 %, 2 ps) of the "
-             "transistor's figure).", "",
-             "| point | row | fit vs transistor | fresh file vs transistor | fit vs "
-             "fresh file / limit |", "|---|---|---:|---:|---:|"]
-    bad = []
+    pairs, bad = [], []
     for k in range(0, len(played), 2):
         fit_p, fresh_p = played[k], played[k + 1]
         assert not fit_p.refused and not fresh_p.refused, fit_p.refused + fresh_p.refused
@@ -426,11 +394,8 @@ def test_the_fits_ibis_plays_back_within_its_limit_at_each_held_out_point(fits, 
         for r in gated:
             g = fit_check.played_against(r, fresh_rows[r.what])
             bad += [f"{conds[k].tag}: {r.what}: {g:.3g} of its limit"] if g > 1 else []
-            if r.unit == "s":
-                lines.append(f"| {conds[k].tag.split(' ', 2)[2]} | {r.what} | "
-                             f"{100 * r.rel:+.2f} % | {100 * fresh_rows[r.what].rel:+.2f} % "
-                             f"| {g:.3f} |")
-    REPORT["playback"] = lines
+            pairs.append((conds[k].tag, r, fresh_rows[r.what]))
+    REPORT["playback"] = fit_report.playback_rows(pairs)
     assert not bad, "\n".join(bad)
 
 
@@ -620,10 +585,8 @@ def test_a_planted_fault_fails_the_held_out_check_by_value(fits, tmp_path, patch
         # voltages as fractions of 3.3 V: the waveforms miss; the currents do not
         assert {r.table for r in bad} <= {r.table for r in rows
                                           if r.unit == "V" and r.where.startswith("phase")}
-    worst = fit_check.worst(rows)
-    REPORT.setdefault("faults", ["## Planted faults (patched copies)", ""]).append(
-        f"- {patch}: {len(bad)} of {len(rows)} held-out tables past their limits, the "
-        f"worst {worst.table} at {worst.point} ({worst.ratio:.3g} times its limit)")
+    REPORT.setdefault("faults", list(fit_report.FAULTS_HEAD)).append(
+        fit_report.fault_line(patch, rows))
 
 
 # --- the commands as a user runs them ----------------------------------------------------

@@ -34,7 +34,8 @@ from tampad.characterise import arcs, measure
 from tampad.kits import kit
 from tampad.models import left_out, liberty
 from tampad.models.timing import DELAYS, EDGE, TABLES, Arc, LibraryRecord
-from tampad.verify import gaps, kit_reference, liberty_check, liberty_read, sta
+from tampad.verify import (gaps, kit_reference, liberty_check, liberty_read, liberty_report,
+                           sta)
 
 import plant
 from conftest import (CASES, CHECK_GRID, CORNERS, KIT_GRID, LIB_IOVDD, MATRIX, ROOT,
@@ -120,16 +121,13 @@ def test_every_arc_written_meets_the_kits_median(kit_records):
     known = gaps.load()
     bad, lines = [], ["## Against the kit's Liberty (read in place), at its own conditions",
                       "", "Median |ours / kit - 1| over spec.LIB_KIT_SAMPLE's points "
-                      f"(limit {100 * spec.MEDIAN_REL:g} %).", "",
-                      "| corner | arc | table | median | worst | written |",
-                      "|---|---|---|---|---|---|"]
+                      f"(limit {100 * spec.MEDIAN_REL:g} %).", "", *liberty_report.KIT_HEAD]
     for corner, rec in kit_records.items():
         for row in kit_reference.compare_library(rec):
             cell, rest = row.arc.split(" ")
             related, pin = rest.split("->")
             miss = left_out.left_out(Arc(cell, related, pin), corner)
-            lines.append(f"| {corner} | {row.arc} | {row.table} | {100 * row.median:.2f} % "
-                         f"| {100 * row.worst:.2f} % | {'no' if miss else 'yes'} |")
+            lines.append(liberty_report.kit_row(row, miss))
             if miss is None:
                 if not row.ok:
                     bad.append(f"{row.arc} {row.table} ({corner}): median "
@@ -305,18 +303,13 @@ def test_opensta_against_the_bench_off_the_grid(offgrid):
     lines = ["## OpenSTA off the grid against the independent bench, 1.8 V", "",
              "Each arc written, each corner, spec.LIB_OFFGRID's points; the worst "
              "|OpenSTA - bench| over its points, per table (limit max(5 %, 2 ps)).", "",
-             "| corner | arc | table | worst | at (slew ns, load pF) |", "|---|---|---|---|---|"]
+             *liberty_report.OFFGRID_HEAD]
     out = []
     for corner, by_arc in offgrid.items():
         for a, (got, bench) in by_arc.items():
             rows = liberty_check.compare(corner, a, got, bench)
             assert len({(r.tin, r.load) for r in rows}) >= spec.LIB_OFFGRID_POINTS
-            for name in TABLES:
-                mine = [r for r in rows if r.table == name]
-                w = max(mine, key=lambda r: abs(r.error) / liberty_check.tolerance(r.bench))
-                lines.append(f"| {corner} | {a.name} | {name} | "
-                             f"{100 * w.error / abs(w.bench):+.2f} % ({1e12 * w.error:+.2f} ps) | "
-                             f"({1e9 * w.tin:.4g}, {1e12 * w.load:.4g}) |")
+            lines += liberty_report.offgrid_rows(rows)
             out += [r for r in rows if not r.within]
             assert all(r.sta_edge == EDGE[r.table] for r in rows), a.name
     _report("offgrid", lines)
@@ -347,14 +340,13 @@ def test_pin_capacitances_against_the_ac_bench(reduced, kit_records):
     bad, lines = [], ["## Pin capacitances against the AC bench", "",
                       f"Written (the charge over each edge) against the mean of the "
                       f"bench's C(V) over the swing (limit {100 * spec.LIB_CAP_REL:g} %).",
-                      "", "| conditions | pin | written | AC | error |", "|---|---|---|---|---|"]
+                      "", *liberty_report.CAPS_HEAD]
     sets = [(f"{IOVDD:g} V {c}", rec, reduced_conditions(c)) for c, (rec, _) in reduced.items()]
     sets += [(f"kit {c}", rec, kit_conditions(c)) for c, rec in kit_records.items()
              if c == "typ" or MATRIX == "verify"]
     for where, rec, cond_of in sets:
         for r in liberty_check.caps(rec, cond_of):
-            lines.append(f"| {where} | {r.cell} {r.pin} | {r.written * 1e15:.4g} fF | "
-                         f"{r.ac * 1e15:.4g} fF | {100 * r.error:+.2f} % |")
+            lines.append(liberty_report.cap_row(where, r))
             if not r.within:
                 bad.append(f"{where}: {r.line()}")
     _report("caps", lines)
@@ -480,20 +472,14 @@ def _rows(path: Path, corner: str, offgrid_of) -> dict[Arc, list]:
 
 
 def _caught(rows: dict[Arc, list], arc: Arc, fails: set[str],
-            tied: set[str] = frozenset()) -> list[str]:
+            tied: set[str] = frozenset()) -> None:
     """Each table of fails has a row out on arc; no table of arc but fails and
     tied, and no table of any other arc, has one."""
-    report = []
     for a, rs in rows.items():
         out = {r.table for r in rs if not r.within}
         want = fails if a == arc else set()
         allowed = want | (tied if a == arc else set())
         assert out >= want and out <= allowed, (a.name, sorted(out), sorted(want))
-        if a == arc:
-            worst = {n: max((r for r in rs if r.table == n), key=lambda r: abs(r.error))
-                     for n in TABLES}
-            report += [f"{n} {100 * w.error / abs(w.bench):+.1f} %" for n, w in worst.items()]
-    return report
 
 
 # (patch, the arc it touches, the tables that must fail there, the tables that
@@ -519,8 +505,7 @@ def test_planted_writer_faults(reduced, offgrid, tmp_path):
     caught; on the others the exchanged edges may agree.)"""
     rec, _ = reduced["typ"]
     lines = REPORT.setdefault("faults", ["## Planted faults", "",
-                                         "| fault | arc | caught on | worst per table |",
-                                         "|---|---|---|---|"])
+                                         *liberty_report.FAULTS_HEAD])
     for patch, arc, fails, tied in FAULT_CASES:
         p = FAULTS / patch
         assert p.read_text().startswith("# DELIBERATE TEST BUG")
@@ -529,9 +514,8 @@ def test_planted_writer_faults(reduced, offgrid, tmp_path):
         if patch == "liberty_negative_unate.patch":
             rows = {a: r for a, r in rows.items() if a.related_pin != "c2p" or a == arc}
             assert all(r.sta_edge != EDGE[r.table] for r in rows[arc])
-        worst = _caught(rows, arc, fails, tied)
-        lines.append(f"| {patch} | {arc.name} | {', '.join(sorted(fails))} | "
-                     f"{'; '.join(worst)} |")
+        _caught(rows, arc, fails, tied)
+        lines.append(liberty_report.fault_row(patch, arc.name, fails, rows[arc]))
 
 
 @pytest.mark.proves("ci.arc-faults")
@@ -555,10 +539,8 @@ def test_length_doubled_on_the_final_pulldown(offgrid, tmp_path):
     assert {"cell_fall", "fall_transition"} <= out and "cell_rise" not in out, \
         "\n".join(r.line() for r in rows)
     lines = REPORT.setdefault("faults", [])
-    lines.append(f"| final pulldown 2x long (--netlist) | {FAULT_ARC.name} | "
-                 f"{', '.join(sorted(out))} | " + "; ".join(
-                     f"{n} {100 * max((r.error / abs(r.bench) for r in rows if r.table == n), key=abs):+.1f} %"
-                     for n in TABLES) + " |")
+    lines.append(liberty_report.fault_row("final pulldown 2x long (--netlist)",
+                                          FAULT_ARC.name, out, rows, relative=True))
 
 
 # --- the command and the make target --------------------------------------------------------------

@@ -233,18 +233,8 @@ def _patched_libraries(patch: Path, reduced, tmp: Path) -> dict[str, Path]:
         patch, {c: left_out.written(rec) for c, (rec, _) in reduced.items()}, tmp, ROOT)
 
 
-def _fault_line(fault: str, rows) -> str:
-    bad = sorted(paths.failing(rows))
-    worst = max(rows, key=lambda r: abs(r.error))
-    return (f"| {fault} | {', '.join(f'{p} {e} ({path_sta.KIND[c]})' for p, c, e in bad)} "
-            f"| {100 * worst.error:+.1f} % ({worst.path} {worst.edge}, "
-            f"{path_sta.KIND[worst.corner]}) |")
-
-
 def _faults_section() -> list[str]:
-    return REPORT.setdefault("faults", ["## Planted faults", "",
-                                        "| fault | rows that fail | worst |",
-                                        "|---|---|---|"])
+    return REPORT.setdefault("faults", ["## Planted faults", "", *paths.FAULT_HEAD])
 
 
 def test_a_c2p_pad_table_doubled_fails_its_path_alone(reduced, design, load, conditions,
@@ -256,8 +246,8 @@ def test_a_c2p_pad_table_doubled_fails_its_path_alone(reduced, design, load, con
     rows = paths.timed(design, libs, conditions, load, delays)
     assert paths.failing(rows) == {("Out16mA", c, "rise") for c in CORNERS}
     _faults_section()
-    REPORT["faults"].append(_fault_line("16 mA pad's c2p -> pad cell_rise x 2 "
-                                        "(paths_c2p_table_doubled.patch)", rows))
+    REPORT["faults"].append(paths.fault_row("16 mA pad's c2p -> pad cell_rise x 2 "
+                                            "(paths_c2p_table_doubled.patch)", rows))
 
 
 def test_slow_and_fast_exchanged_fail_slow_and_fast(reduced, design, load, conditions,
@@ -271,7 +261,7 @@ def test_slow_and_fast_exchanged_fail_slow_and_fast(reduced, design, load, condi
     assert paths.failing(rows) == {(p, c, e) for p in DRIVERS for c in ("min", "max")
                                    for e in ("rise", "fall")}
     _faults_section()
-    REPORT["faults"].append(_fault_line("slow and fast pad libraries exchanged", rows))
+    REPORT["faults"].append(paths.fault_row("slow and fast pad libraries exchanged", rows))
 
 
 # --- the gate and its inputs ---------------------------------------------------------------------

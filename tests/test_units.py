@@ -211,6 +211,41 @@ def test_bad_requests_exit_nonzero(args, msg, tmp_path):
     assert not list(tmp_path.iterdir())
 
 
+# the netlist defines the 4 mA pad's cell alone; each other pad asked for is missing
+ONE_CELL = "tests/cases/netlists/other_cell.spi"
+NETLIST_PADS = ("sg13g2_IOPadOut16mA", "sg13g2_IOPadOut4mA", "sg13g2_IOPadIn",
+                "sg13g2_IOPadOut30mA")
+
+
+@pytest.mark.parametrize("command", ["ibis", "liberty"])
+@pytest.mark.parametrize("pads", [NETLIST_PADS, NETLIST_PADS[::-1], NETLIST_PADS[1:]])
+def test_a_netlist_is_checked_for_every_pad_before_any_run(command, pads, tmp_path):
+    """`--netlist` with several pads: every pad whose cell the file lacks is
+    named, in one line, exit 2, before any ngspice run (a stand-in ngspice
+    that marks each call is never called) and with nothing written; the pad
+    it defines is not named.  Issue 49: only the first pad's cell was
+    checked by the command itself."""
+    marker = tmp_path / "ngspice_was_called"
+    stub = tmp_path / "ngspice"
+    stub.write_text(f"#!/bin/sh\ntouch {marker}\nexit 1\n")
+    stub.chmod(0o755)
+    out = tmp_path / "out"
+    args = [a for pad in pads for a in ("--pad", pad)]
+    args += ["--corner", "typ"] + (["--iovdd", "1.8"])
+    env = dict(__import__("os").environ, TAMPAD_NGSPICE=str(stub),
+               TAMPAD_CACHE=str(tmp_path / "cache"))
+    p = subprocess.run([sys.executable, "-m", "tampad", command, *args, "--netlist",
+                        ONE_CELL, "-o", str(out)], capture_output=True, text=True,
+                       cwd=ROOT, env=env)
+    assert p.returncode == 2 and p.stdout == "", p.stdout + p.stderr
+    assert len(p.stderr.splitlines()) == 1, p.stderr
+    for pad in pads:
+        assert (f"no .subckt {pad}" in p.stderr) == (pad != "sg13g2_IOPadOut4mA"), \
+            (pad, p.stderr)
+    assert not marker.exists() and not out.exists()
+    assert not (tmp_path / "cache").exists() or not any((tmp_path / "cache").iterdir())
+
+
 @pytest.mark.proves("ci.nokit")
 def test_unknown_kit_is_named():
     with pytest.raises(kit.InputError, match="unknown kit 'nokit'"):

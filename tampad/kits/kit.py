@@ -162,24 +162,37 @@ _SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)((?:[ \t]+[^\s=]+(?=\s|$))*)",
 
 
 def check_netlist(path: str | Path, name: str) -> Path:
-    """A netlist given instead of the kit's (tampad ibis --netlist): readable,
-    and defining the pad's cell with the kit's pins in the kit's order (the
-    benches drive them by position)."""
+    """A netlist given instead of the kit's for one pad (see check_netlist_cells)."""
+    return check_netlist_cells(path, [name])
+
+
+def check_netlist_cells(path: str | Path, names: list[str]) -> Path:
+    """A netlist given instead of the kit's (tampad ibis/liberty --netlist):
+    readable, and defining every requested pad's cell with the kit's pins in
+    the kit's order (the benches drive them by position).  Every cell missing
+    or with other pins is named, all in one line, before any run: a cell found
+    missing only when ngspice fails on its deck would cost the runs before it."""
     p = Path(path)
     try:
         text = p.read_text(errors="replace")
     except OSError as e:
         raise InputError(f"netlist {p}: {e.strerror}") from None
-    want = pad(name)
     text = re.sub(r"\n[ \t]*\+", " ", text)   # continuation lines
     cells = {m.group(1).lower(): tuple(m.group(2).lower().split())
              for m in _SUBCKT.finditer(text)}
-    got = cells.get(want.name.lower())
-    if got is None:
-        raise InputError(f"netlist {p} defines no .subckt {want.name}")
-    if got != tuple(want.ports):
-        raise InputError(f"netlist {p}: .subckt {want.name} has the pins "
-                         f"'{' '.join(got)}'; the kit's are '{' '.join(want.ports)}'")
+    missing, pins = [], []
+    for name in dict.fromkeys(pad(n).name for n in names):
+        got = cells.get(name.lower())
+        if got is None:
+            missing.append(f"no .subckt {name}")
+        elif got != tuple(pad(name).ports):
+            pins.append(f".subckt {name} has the pins '{' '.join(got)}'; the kit's "
+                        f"are '{' '.join(pad(name).ports)}'")
+    if missing or pins:
+        raise InputError(f"netlist {p}"
+                         + (f" defines {', '.join(missing)}" if missing else "")
+                         + ("; " if missing and pins else (": " if pins else ""))
+                         + "; ".join(pins))
     if any(ch.isspace() for ch in str(p.resolve())):
         raise InputError(f"netlist '{p.resolve()}': the decks .include it by path, "
                          "and a path with a blank cannot be included")

@@ -117,3 +117,18 @@ def report(rows: list[PathRow], delays: list[path_bench.Delay],
         out.append(f"Not timed: the input path of {w.pad} (pad -> p2c -> a core "
                    f"flop) waits for its pad -> p2c arc. {w.why}")
     return out
+
+
+# The planted faults' table of reports/paths.md: a fault a row.
+FAULT_HEAD = ("| fault | rows that fail | worst |", "|---|---|---|")
+
+
+def fault_row(fault: str, rows: list[PathRow]) -> str:
+    """One planted fault's row: every row it makes fail (sorted by path,
+    corner, edge) and the row it moved most, by |error| (the fault's reach,
+    whichever sign)."""
+    bad = sorted(failing(rows))
+    worst = max(rows, key=lambda r: abs(r.error))
+    return (f"| {fault} | {', '.join(f'{p} {e} ({path_sta.KIND[c]})' for p, c, e in bad)} "
+            f"| {100 * worst.error:+.1f} % ({worst.path} {worst.edge}, "
+            f"{path_sta.KIND[worst.corner]}) |")

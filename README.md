@@ -92,8 +92,10 @@ characterises from a SPICE netlist given instead of the kit's
 tests double the length of the 16 mA pad's final pulldown this way). It must
 define the pad's cell with the kit's pins in the kit's order, since the
 benches drive them by position, and the nets the benches reach into
-(`ngate`/`pgate` of the Out pads, the receiver's `sub!`); a file that lacks
-the cell or has other pins is refused in one line. The decks include it by
+(`ngate`/`pgate` of the Out pads, the receiver's `sub!`). `tampad ibis` and
+`tampad liberty` check the cell of every pad asked for before any run: a
+file that lacks cells or has other pins is refused in one line that names
+each such pad, exit 2 (`tests/test_units.py`). The decks include it by
 its absolute path and the cache key covers its contents. `[Notes]` name it
 with the first 16 hex digits of its sha256 (`tampad.netlist`), and the merge
 refuses corners made from different netlists. `check` always plays against
@@ -1406,6 +1408,18 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   ibis` wrote at 1.8 and 3.3 V, all ten files came out the same to the
   byte). The C_comp bias and the c2p edge are held on the
   deck text, not yet read back from a run;
+- the reports read back (issue 49; `tests/report_numbers.py` reads a
+  report's Markdown tables and each number in a cell with its unit):
+  `tests/test_report_playback.py`, `tests/test_report_fit.py` and
+  `tests/test_report_liberty.py` render reports/playback.md, fit.md,
+  fit_matrix.md, liberty.md and paths.md from inputs built in the test,
+  every value unlike every other, read every number of every row back and
+  compare it with the value it came from, in its unit, to half a unit of its
+  last printed digit (a value printed twice over, from the wrong row or in
+  the wrong unit fails); each section's selection (the min and max
+  sections' rows beyond 80 % of their limit, every worst) on unequal inputs
+  just either side of it, in both orders. The session's own reports are the
+  same functions on the session's rows; no report is read back from a run;
 - the spec in one place (`tests/test_spec.py`): `tests/cases/spec.json`
   holds every value the issue texts and the specification's rows set, written from
   those texts (each with its issue and the phrase that sets it, and what
@@ -1458,9 +1472,11 @@ subprocesses, `CI_PYTHON_S`), must be at most 30 minutes
 issue 37 kept in the same hour for each row built since (`CI_PLAN_ROOM`):
 16 minutes for use case 2 (issue 29), whose CI sample's runs (ordinary
 characterisations at its design and held-out points, and their playback)
-count in the groups below. Each gate is held at its edges on planted
+count in the groups below, and half a minute for issue 49 (the reports read
+back, every pad's --netlist check and eight more mutants: no ngspice run,
+tests/test_mutants.py's 53 mutants took 31 s on 8 cores). Each gate is held at its edges on planted
 tallies and ledgers (one group one run past its count fails naming it alone;
-a plan one run past its 46 minutes fails), and a ledger without a group, with a
+a plan one run past its 46.5 minutes fails), and a ledger without a group, with a
 garbled count or CPU, or a test file without its Python time cannot be read
 and fails. The ledger replaces one count of fresh runs (11,000), which
 weighed a 0.09 s probe like a 2 s transistor run and planned nothing: it
@@ -1501,7 +1517,7 @@ fails CI until the ledger is measured again. The table is
 | layout | 0 | 0 | 0 |
 | all | 6637 | | 4223 |
 
-Planned: 4223 CPU s over 2 cores (2111 s) plus 612 s outside ngspice = 45.4 minutes of 46 (30 of issue 37 and 16 for use case 2): headroom 0.6 minutes.
+Planned: 4223 CPU s over 2 cores (2111 s) plus 633 s outside ngspice = 45.7 minutes of 46.5 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49)): headroom 0.8 minutes.
 
 **The 2-core run.** A clean clone of 5965760 (issue 29: use case 2's fits
 in CI) with ../shared beside it, an empty HOME, `CI=true`, `bash .ci/run`
