@@ -33,7 +33,7 @@ SOURCES := $(shell find tampad -name '*.py' -o -name '*.j2')
 SETTINGS := iovdd=$(IOVDD) vdd=$(VDD) temp=$(TEMP) tol=$(TOL) hot=$(TEMP_HOT) cold=$(TEMP_COLD) netlist=$(NETLIST)
 CONFIG  := $(OUT)/.settings
 
-.PHONY: setup ibis liberty iq test verify bench fit clean spec-rows FORCE
+.PHONY: setup ibis liberty iq test verify bench fit mc clean spec-rows FORCE
 # the single-corner files are products too: make must not delete them
 .SECONDARY:
 
@@ -121,6 +121,19 @@ fit: $(STAMP)
 	-$(MAKE) -k $(FITS)
 	$(PYTHON) studies/fit_report.py --fits $(FIT_OUT) --report reports/fit_matrix.md \
 	  --pads $(PADS) --corners $(FIT_CORNERS)
+
+# Use case 3 (issue 39): MC_SAMPLES Monte Carlo samples of each driver at
+# IOVDD's typ conditions (its merged file from `make ibis`), the split of each
+# table point, and the merged file widened by the random part into $(MC_OUT);
+# one rule a pad (make -j2 mc runs two side by side), then reports/mc.md.
+MC_OUT     ?= $(OUT)/mc
+MC_SAMPLES ?= 100
+MC_PADS    := $(filter-out sg13g2_iopadin,$(LPADS))
+$(MC_OUT)/%.ibs: $(OUT)/%.ibs | $(STAMP)
+	PYTHON=$(PYTHON) bin/tampad mc --ibis $< --samples $(MC_SAMPLES) -o $(MC_OUT)
+
+mc: $(MC_PADS:%=$(MC_OUT)/%.ibs)
+	$(PYTHON) studies/mc_report.py --mc $(MC_OUT) --report reports/mc.md
 
 # A benchmark, never a timed test: make -j3 ibis at IOVDD against its floor
 # (ngspice CPU / cores), and with SUITE_CACHE=<a test session's cache0 folder>

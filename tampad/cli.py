@@ -11,6 +11,7 @@
                [--netlist FILE] -o out/   (one library per corner)
   tampad fit   --pad PAD --corner typ|min|max -o DIR   (use case 2: the fit in (iovdd, T))
   tampad ibis  --pad PAD --iovdd V --temp C [--corner C] --from-fit DIR -o out/
+  tampad mc    --ibis out/PAD.ibs [--samples N] [--seed S] -o out/mc   (use case 3)
   tampad select-order --csv FILE   (columns vdd,temp,y: the order by AICc)
   tampad lint  FILE.ibs [...]
   tampad ibischk FILE.ibs [...]   (IBISCHK must be installed: `make iq`)
@@ -25,7 +26,8 @@ from pathlib import Path
 from .characterise import measure, ngspice
 from .kits import kit
 from .models import generate, ibis
-from .spec import FIT_GRID, FIT_INTERIOR, IOVDD_TYP, SUPPLY_TOL, TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP
+from .spec import (FIT_GRID, FIT_INTERIOR, IOVDD_TYP, MC_SAMPLES, MC_SEED, SUPPLY_TOL,
+                   TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP)
 from .verify import check
 
 
@@ -182,6 +184,85 @@ def _liberty(a) -> int:
     return 0
 
 
+def _mc(a) -> int:
+    """Use case 3: the samples, the split per table point, the widened file.
+    The file is written only when its [Pulldown] and [Pullup] hold the
+    samples' spread and it passes lint and the merge's checks (exit 1, and
+    the reason on stderr, when not)."""
+    import numpy as np
+    from .characterise import montecarlo
+    from .fit import split
+    from .models import merge, quality, widen
+    from . import spec
+    from .verify import mc_check
+    kit.check_name(a.kit)
+    out = Path(a.o)
+    if out.exists() and not out.is_dir():
+        raise kit.InputError(f"-o {out}: a file, not a folder")
+    if a.samples < 8:
+        raise kit.InputError(f"--samples {a.samples}: at least 8 (the normality test "
+                             "needs 8)")
+    f = ibis.read(a.ibis)
+    if not check.merged(f) or not f.model.drives:
+        raise kit.InputError(f"{a.ibis}: not a merged driver file (tampad merge): "
+                             "its min and max columns are what is widened")
+    if "netlist" in f.facts:
+        raise kit.InputError(f"{a.ibis} comes from the netlist {f.facts['netlist']}: "
+                             "the samples run the kit's own")
+    cond = check.conditions(f)
+    cond.validate()
+    s = montecarlo.run(cond, a.samples, a.seed)
+    pts = mc_check.table_points(f, s)
+    parts = {}
+    for state, (table, _) in montecarlo.STATES.items():
+        x, vout = pts[table]
+        parts[state] = split.split(s.regressors(state), mc_check.at_points(s, state, vout),
+                                   [f"[{table}] {v:g} V" for v in x])
+    means = mc_check.mean_rows(s)
+    corners = mc_check.corner_sigmas(s, f, parts)
+    # the random sigma between the rails, on each table's own axis
+    sigma = {}
+    for st, p in parts.items():
+        x = pts[montecarlo.STATES[st][0]][0]
+        keep = (x >= 0) & (x <= cond.iovdd)
+        sigma[montecarlo.STATES[st][0]] = (x[keep], p.sigma_random[keep])
+    record = mc_check.record(s, pts, parts, means, corners)
+    g = widen.widen(f, sigma, mc_check.notes(record))
+    misses = mc_check.band_misses(g, s)
+    text = quality.stated(ibis.write(g))
+    probs = [str(p) for p in quality.check(text, g.file_name)
+             if p.severity == quality.ERROR]
+    try:
+        merge._check_result(g)
+        unbounded = merge._unbounded(f, g.models)
+    except ibis.IbisError as e:
+        probs.append(str(e))
+        unbounded = set()
+    out.mkdir(parents=True, exist_ok=True)
+    mc_check.write_record(record, out)
+    mc_check.plots(record, parts, corners, out / "plots")
+    for line in mc_check.summary(record):
+        say(f"mc: {line}")
+    bad = ([f"mean against the typ run: {m.vout:g} V: {100 * m.rel:+.2f} %"
+            for m in means if not m.within] + misses + probs
+           + [f"{v} {e}: Ku/Kd leave their bounds" for v, e in sorted(unbounded)])
+    for b in bad:
+        say(f"tampad: mc: {f.component}: {b}", sys.stderr)
+    if bad:
+        say(f"tampad: mc: {f.component}: the widened file is not written", sys.stderr)
+        return 1
+    path = out / g.file_name
+    tmp = path.with_suffix(".ibs.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    say(f"wrote {path} ({s.n} samples from seed {s.seed}; {s.cpu_s:.0f} s of ngspice "
+        f"CPU; the random part's sigma between the rails at most "
+        f"{np.max(sigma['Pulldown'][1]) * 1e6:.3g} uA on [Pulldown] and "
+        f"{np.max(sigma['Pullup'][1]) * 1e6:.3g} uA on [Pullup], min and max widened "
+        f"by {spec.MC_WIDEN_SIGMA:g} times it)")
+    return 0
+
+
 def _merge(a) -> int:
     from .models import merge
     path = merge.merge_paths([Path(p) for p in a.files], Path(a.o) if a.o else None)
@@ -320,6 +401,18 @@ def parser() -> argparse.ArgumentParser:
                    help="the design's interior points (default %(default)s)")
     p.add_argument("-o", default="out/fit", help="output folder")
     p.set_defaults(func=_fit)
+    p = sub.add_parser("mc", help="use case 3: Monte Carlo samples of a driver at the "
+                       "typ conditions of a merged file, the split of each table point "
+                       "into a process and a random part, and the file widened by it")
+    p.add_argument("--ibis", required=True, help="the pad's merged file (tampad merge)")
+    p.add_argument("--samples", type=int, default=MC_SAMPLES,
+                   help="samples, one deck each (default %(default)s)")
+    p.add_argument("--seed", type=int, default=MC_SEED,
+                   help="the run's seed: sample k draws with seed + k (default "
+                        "%(default)s)")
+    p.add_argument("--kit", default=kit.KIT_NAME, help="process kit under $PDK_ROOT")
+    p.add_argument("-o", default="out/mc", help="output folder")
+    p.set_defaults(func=_mc)
     p = sub.add_parser("select-order", help="the order by AICc of one column: a CSV "
                        "file with columns vdd,temp,y")
     p.add_argument("--csv", required=True)

@@ -202,8 +202,13 @@ HELDOUT_REL, HELDOUT_ABS = 0.05, 50e-6
 R_PULLDOWN_LINE = 560.0
 # Models from layout-extracted netlists against the kit's tables (issue 22).
 EXTRACTED_MEDIAN_REL = 0.10
-# The brief: use case 3's Monte Carlo samples (uc3.mc).
+
+# --- use case 3 (issue 39; tampad.characterise.montecarlo, tampad.fit.split) ------------
+# The brief: 100 Monte Carlo samples with a fixed seed, one deck per sample
+# (uc3.mc).  The issue: the samples' mean pulldown current at three points
+# within 1 % of a typ-corner run of the same point.
 MC_SAMPLES = 100
+MC_MEAN_REL = 0.01
 
 # --- whole timed paths (issue 38; the brief's ci.worst) ---------------------------------
 # A padded design's timed paths (a kit flop -> c2p -> pad -> a load), OpenSTA
@@ -239,6 +244,24 @@ PATH_STDCELL_LIBERTIES = {
 # ========================================================================================
 # The project's own choices: measured here, set by no issue (not in spec.json)
 # ========================================================================================
+
+# Use case 3 (issue 39): sample k of a run with seed S draws with seed S + k;
+# CI plays MC_CI_SAMPLES of them on one pad (the whole 100 a pad: `make mc`).
+MC_SEED = 3900
+MC_CI_SAMPLES = 20
+# The process proxies each sample measures beside the pad: hv nmos and pmos of
+# the output stage's finger (w, l in m: sg13g2_Clamp_N8N8D's and _P8N8D's),
+# mismatch off; the threshold at this current a square, the linear current at
+# this |Vds| (|Vgs| = iovdd), the saturation current at |Vgs| = |Vds| = iovdd.
+MC_PROXY_NMOS = (4.4e-6, 0.6e-6)
+MC_PROXY_PMOS = (6.66e-6, 0.6e-6)
+MC_PROXY_VTH_DENSITY = 100e-9
+MC_PROXY_VDS_LIN = 0.1
+# The three points of the mean check: Vout as fractions of iovdd (driver low).
+MC_MEAN_POINTS = (0.25, 0.5, 0.75)
+# The min and max columns of [Pullup] and [Pulldown] widened outward by this
+# many sigma of the random part (the split's residual) at each point.
+MC_WIDEN_SIGMA = 3.0
 
 # --- the checks -------------------------------------------------------------------------
 # Vinl/Vinh against the independent fine DC run.  At 3.3 V typ they lie 10 mV
@@ -459,8 +482,10 @@ MAX_K_POINTS = 1000
 # raised by about 2 % (to a multiple of 5; the small fixed groups exactly) so
 # that a window doubled once more on another machine does not fail CI.  CPU a
 # run: that session's mean per group, rounded up to two digits (a busy
-# machine's: the 2-core run the README names took less a run).  Use case 2,
-# use case 3 and the layout have no decks yet: 0 until they land.  liberty:
+# machine's: the 2-core run the README names took less a run).  The layout
+# has no decks yet: 0 until it lands.  Use case 3 (issue 39): the 37 runs
+# tests/test_mc.py makes (test_cis_sample_fits_its_ledger_count counts them),
+# raised to 40, at 1.0 s a run (0.9 s measured at 1.8 V).  liberty:
 # issue 38 runs no grid of an arc left out; 613 fresh runs in a CI-mode
 # session of de3998c (a clean clone, 5 cores), raised to 625.  The whole
 # paths (issue 38): four paths in three corners, 12 runs, a fixed count (no
@@ -487,7 +512,7 @@ CI_LEDGER = {
     "liberty": (625, 0.68),
     "synthetic": (11, 0.022),
     "whole paths": (12, 2.5),
-    "use case 3": (0, 0.0),
+    "use case 3": (40, 1.0),
     "layout": (0, 0.0),
 }
 # Issue 37 planned the rows built by then within CI_PLAN_MINUTES and kept the
@@ -502,7 +527,14 @@ CI_LEDGER = {
 # more mutants): no ngspice run; tests/test_mutants.py 31 s with 53 mutants
 # on 8 cores (2026-12-20; 21 s with 45 before), tests/test_units.py's six
 # refused --netlist runs, the three report files about 1 s each: 0.5 minutes.
-CI_PLAN_ROOM = {"use case 2": 16.0, "reports read back (issue 49)": 0.5}
+# Use case 3 (issue 39): tests/test_mc.py's runs, `tampad mc` on one pad with
+# MC_CI_SAMPLES samples, its 3 typ .op and 4 corner sweeps, the
+# reproducibility's 6 and the planted bug's 4 (40 counted, about 0.9 s of CPU
+# a run at 1.8 V, 2026-12-20), its Python (the command's split, widening,
+# lint and plots, three refused requests, a patched copy) and
+# tests/test_mc_split.py's 100 synthetic splits: 1 minute.
+CI_PLAN_ROOM = {"use case 2": 16.0, "reports read back (issue 49)": 0.5,
+                "use case 3": 1.0}
 # Seconds of wall time each test file spends outside ngspice on 2 cores (Python:
 # tables, solves, merges, checks, subprocesses), the plan's second term:
 # measured on 21c6085 pinned to 2 cores (taskset) with a warm copy of a CI
@@ -529,7 +561,7 @@ CI_PYTHON_S = {
     "tests/test_gaps_held.py": 1.0,
     "tests/test_gate_ends.py": 12.0,
     "tests/test_gates.py": 1.0,
-    "tests/test_gates_bite.py": 48.0,
+    "tests/test_gates_bite.py": 60.0,
     "tests/test_ibis_format.py": 1.0,
     "tests/test_iq.py": 21.0,
     "tests/test_layout.py": 2.0,
@@ -538,6 +570,8 @@ CI_PYTHON_S = {
     "tests/test_liberty_steps.py": 1.0,
     "tests/test_liberty_writer.py": 1.0,
     "tests/test_lvs.py": 8.0,
+    "tests/test_mc.py": 15.0,
+    "tests/test_mc_split.py": 5.0,
     "tests/test_merge.py": 4.0,
     "tests/test_mutants.py": 36.0,
     "tests/test_negative_zero.py": 1.0,

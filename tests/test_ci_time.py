@@ -22,9 +22,9 @@ from conftest import REPORT, ROOT
 # time measured per test file) is at most 30 minutes", and "the rows still to
 # build need room in the same hour: use case 2 ...": use case 2 (issue 29)
 # takes 16 minutes of that room, issue 49 (the reports read back) half a
-# minute (the edges below are written from these numbers, not from
-# tampad.spec)
-PLAN_S, CORES = (30 + 16 + 0.5) * 60, 2
+# minute, use case 3 (issue 39) 1 minute (the edges below are written from
+# these numbers, not from tampad.spec)
+PLAN_S, CORES = (30 + 16 + 0.5 + 1) * 60, 2
 TEST_FILES = sorted(f"tests/{p.name}" for p in (ROOT / "tests").glob("test_*.py"))
 
 
@@ -66,6 +66,9 @@ NAMES = [
      f"a period: {TAG}", "whole paths"),
     ("RC step, tau 1 ns", "synthetic"),
     ("divider", "synthetic"),
+    (f"Monte Carlo sample 3 of 20, seed 3900: {TAG}", "use case 3"),
+    (f"Monte Carlo typ reference at 0.5 iovdd, driver low: {TAG}", "use case 3"),
+    (f"Monte Carlo corner low: {TAG}", "use case 3"),
     ("divider 3k", "synthetic"),
 ]
 
@@ -120,6 +123,14 @@ def test_the_tally_counts_a_caches_results_by_group(tmp_path):
     _result(res, "e.tmp", "divider", 0.01)
     assert ledger.tally(tmp_path) == {"waveforms": (2, 0.75), "synthetic": (1, 0.01),
                                       "unknown": (1, 1.0)}
+    # a cache inside the session's (a deck run again there) counts too; deeper not
+    inner = tmp_path / "again" / "results"
+    inner.mkdir(parents=True)
+    _result(inner, "f", "divider", 0.02)
+    deeper = tmp_path / "again" / "deeper" / "results"
+    deeper.mkdir(parents=True)
+    _result(deeper, "g", "divider", 0.04)
+    assert ledger.tally(tmp_path)["synthetic"] == (2, 0.03)
 
 
 def test_a_garbled_result_cannot_be_counted(tmp_path):

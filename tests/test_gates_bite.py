@@ -29,6 +29,7 @@ Q = "tests/test_quality.py::"
 I = "tests/test_iq.py::"
 P = "tests/test_paths.py::"
 F = "tests/test_fit.py::"
+M = "tests/test_mc.py::"
 SPEC = "tampad/spec.py"
 # (file, the gate's line as written, the line widened 10x, the test that holds it)
 MUTATIONS = [
@@ -322,12 +323,32 @@ MUTATIONS = [
     (SPEC, "FIT_INTERIOR = 12", "FIT_INTERIOR = 120", F + "test_the_design_by_count"),
     (SPEC, "(2.4, 85.0))", "(2.4, 25.0))", F + "test_the_held_out_points_are_in_no_design"),
     (SPEC, "FIT_CI_GRID = (5, 5)", "FIT_CI_GRID = (50, 5)", F + "test_the_design_by_count"),
+    # use case 3 (issue 39): each by a test of tests/test_mc.py that runs no ngspice
+    (SPEC, "MC_SAMPLES = 100", "MC_SAMPLES = 1000",
+     M + "test_the_brief_asks_100_samples_and_a_fixed_seed"),
+    (SPEC, "MC_SEED = 3900", "MC_SEED = 39000",
+     M + "test_the_brief_asks_100_samples_and_a_fixed_seed"),
+    (SPEC, "MC_MEAN_REL = 0.01", "MC_MEAN_REL = 0.1", M + "test_the_mean_gate_at_its_edge"),
+    (SPEC, "MC_CI_SAMPLES = 20", "MC_CI_SAMPLES = 200",
+     M + "test_cis_sample_fits_its_ledger_count"),
+    (SPEC, "MC_PROXY_NMOS = (4.4e-6, 0.6e-6)", "MC_PROXY_NMOS = (44e-6, 0.6e-6)",
+     M + "test_the_proxies_are_the_output_stages_fingers_at_the_stated_bias"),
+    (SPEC, "MC_PROXY_PMOS = (6.66e-6, 0.6e-6)", "MC_PROXY_PMOS = (6.66e-6, 6e-6)",
+     M + "test_the_proxies_are_the_output_stages_fingers_at_the_stated_bias"),
+    (SPEC, "MC_PROXY_VTH_DENSITY = 100e-9", "MC_PROXY_VTH_DENSITY = 1000e-9",
+     M + "test_the_proxies_are_the_output_stages_fingers_at_the_stated_bias"),
+    (SPEC, "MC_PROXY_VDS_LIN = 0.1", "MC_PROXY_VDS_LIN = 1.0",
+     M + "test_the_proxies_are_the_output_stages_fingers_at_the_stated_bias"),
+    (SPEC, "MC_MEAN_POINTS = (0.25, 0.5, 0.75)", "MC_MEAN_POINTS = (2.5, 0.5, 0.75)",
+     M + "test_the_mean_check_holds_the_pad_at_its_three_points"),
+    (SPEC, "MC_WIDEN_SIGMA = 3.0", "MC_WIDEN_SIGMA = 30.0",
+     M + "test_the_widening_moves_each_column_outward_on_its_own_side"),
 ]
 # Values of tampad/spec.py that no mutation widens, each with the reason.
 NOT_GATES = {
     **{n: "no code reads it until its issue lands (spec.json: 'not yet'); "
           "tests/test_spec.py holds it to the issue text"
-       for n in ("R_PULLDOWN_LINE", "EXTRACTED_MEDIAN_REL", "MC_SAMPLES")},
+       for n in ("R_PULLDOWN_LINE", "EXTRACTED_MEDIAN_REL")},
     "SYNTHETIC_HITS_AIM": "the aim reports/fit.md states beside the synthetic hits; it "
                           "gates nothing (SYNTHETIC_HITS does)",
     "FIT_SPEEDUP": "a benchmark's goal (make bench; KNOWN_GAPS 'bench fit'), never a "

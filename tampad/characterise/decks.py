@@ -133,12 +133,16 @@ def playback(model_text: str, subckt: str, c2p: str, ku: str, kd: str,
 
 def deck(template: str, name: str, *, pad: str, corner: str, iovdd: float,
          vdd: float, temp: float, driver: dict, outputs=(), measures=(), optional=(),
-         netlist: str | None = None, batch: bool = False, **ctx) -> Deck:
+         netlist: str | None = None, batch: bool = False, sections: dict | None = None,
+         **ctx) -> Deck:
     """A deck from its template.  batch=True: the template writes a circuit
     that its runs share and sets the run's own values in its control block
-    (ngspice.Batchable), so runs of one circuit may share an ngspice process."""
+    (ngspice.Batchable), so runs of one circuit may share an ngspice process.
+    sections: the kit's library sections when they are not the corner's own
+    (use case 3's Monte Carlo section, which names its run-time files)."""
     text = render(template, title=name, pad=pad, corner=corner,
-                  sections=kit.corner(corner), iovdd=iovdd, vdd=vdd, temp=temp,
+                  sections=sections or kit.corner(corner), iovdd=iovdd, vdd=vdd,
+                  temp=temp,
                   levels=levels(vdd), driver=_resolve(driver, pad, vdd),
                   netlist=netlist or kit.IO_NETLIST, **ctx)
     d = Deck(name=name, text=text, outputs=tuple(outputs), measures=tuple(measures),

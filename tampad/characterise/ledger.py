@@ -49,10 +49,11 @@ RULES: tuple[tuple[str, str], ...] = (
      "liberty"),
     (r"RC step, |divider\b", "synthetic"),
     (r"whole path ", "whole paths"),
+    (r"Monte Carlo (sample|typ reference|corner) ", "use case 3"),
 )
 # Groups whose decks have not landed: at 0 runs until they do.  (Use case 2's
 # decks are ordinary characterisations: they fall in the groups above.)
-FUTURE = ("use case 3", "layout")
+FUTURE = ("layout",)
 GROUPS: tuple[str, ...] = tuple(dict.fromkeys(g for _, g in RULES)) + FUTURE
 UNKNOWN = "unknown"
 
@@ -73,10 +74,15 @@ def group(name: str) -> str:
 
 
 def _result_names(cache: Path) -> list[tuple[str, float]]:
-    """(deck name, CPU s) of every result stored in a cache folder.  A file
-    np.savez is still writing ends in .tmp.npz (ngspice._store): not a result."""
+    """(deck name, CPU s) of every result stored in a cache folder, and in the
+    caches one level inside it (a test that must run a deck twice, use case
+    3's reproducibility, runs it again in a fresh cache there, so that the
+    ledger counts both runs).  A file np.savez is still writing ends in
+    .tmp.npz (ngspice._store): not a result."""
     out = []
-    for p in sorted((Path(cache) / "results").glob("*.npz")):
+    cache = Path(cache)
+    for p in sorted([*(cache / "results").glob("*.npz"),
+                     *cache.glob("*/results/*.npz")]):
         if p.name.endswith(".tmp.npz"):
             continue
         try:

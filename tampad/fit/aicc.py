@@ -1,4 +1,6 @@
-"""The order of a polynomial in (iovdd, T) by AICc.
+"""The order of a polynomial regression by AICc: use case 2's fits in
+(iovdd, T) (select, select_many) and use case 3's split of the Monte Carlo
+samples over their process proxies (select_regressors, tampad.fit.split).
 
 As "Determination of optimal polynomial regression function to decompose
 on-die systematic and random variations", section on AICc, eq. (4):
@@ -6,16 +8,26 @@ on-die systematic and random variations", section on AICc, eq. (4):
     AICc = log(SSR / n) + 1 + 2 (K + 1) / (n - K - 2)
 
 with K the number of coefficients of the full polynomial of total order p in
-two variables, K = (p + 1)(p + 2) / 2.  Orders FIT_ORDERS are tried; the best
-has the least AICc (the paper's next section says the optimal order
-"maximizes" it, but with eq. (4) as written the best model has the minimum, as
-its own sentence on a unique minimum in AICc says).  An order with
-n - K - 2 <= 0 is no candidate.  The minimum must be unique: strictly below
-every other candidate; a runner-up nearer than AICC_GAP is flagged.
+k variables, K = comb(p + k, k): (p + 1)(p + 2) / 2 in use case 2's two,
+(iovdd, T).  Orders FIT_ORDERS are tried; the best has the least AICc (the
+paper's next section says the optimal order "maximizes" it, but with eq. (4)
+as written the best model has the minimum, as its own sentence on a unique
+minimum in AICc says).  An order with n - K - 2 <= 0 is no candidate.  The
+minimum must be unique: strictly below every other candidate; a runner-up
+nearer than AICC_GAP is flagged.
+
+The variables are scaled before the powers are taken, so that the design
+matrix stays well conditioned up to order 6: (iovdd, T) onto -1..1 over the
+fit's range (scaled), use case 3's regressors standardised over the samples
+(standardised).  Either is an affine map of each variable, which leaves the
+space of full polynomials of order p, hence the SSR and the AICc, unchanged:
+the scaling changes the coefficients, never the order chosen.
 """
 from __future__ import annotations
 
+import itertools
 import math
+from collections.abc import Callable
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -38,6 +50,24 @@ def n_coefficients(order: int) -> int:
     return (order + 1) * (order + 2) // 2
 
 
+def exponents_nd(order: int, k: int) -> list[tuple[int, ...]]:
+    """Every multi-index (e_1 .. e_k) with e_1 + .. + e_k <= order, lowest
+    degree first; within a degree the greater leading exponent first, so that
+    exponents_nd(p, 2) is exponents(p)."""
+    if order < 0 or k < 1:
+        raise FitError(f"no polynomial of order {order} in {k} variables")
+    out = []
+    for d in range(order + 1):
+        out += sorted((e for e in itertools.product(range(d + 1), repeat=k)
+                       if sum(e) == d), reverse=True)
+    return out
+
+
+def n_terms(order: int, k: int) -> int:
+    """K of the full polynomial of total order `order` in k variables."""
+    return math.comb(order + k, k)
+
+
 def scaled(vdd: np.ndarray, temp: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """Both axes onto -1..1 over the fit's range (FIT_IOVDD, FIT_TEMP): the
     design matrix stays well conditioned up to order 6."""
@@ -49,6 +79,29 @@ def scaled(vdd: np.ndarray, temp: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
 def matrix(vdd, temp, order: int) -> np.ndarray:
     x, t = scaled(vdd, temp)
     return np.stack([x ** i * t ** j for i, j in exponents(order)], axis=-1)
+
+
+def standardised(x: np.ndarray) -> np.ndarray:
+    """Each column of x (n samples x k regressors) as (x - mean) / std over
+    the samples (numpy's std, ddof 0); FitError names a column whose samples
+    are all equal (no spread: no polynomial in it can be fitted)."""
+    x = np.asarray(x, float)
+    flat = np.ptp(x, axis=0) == 0
+    if flat.any():
+        j = int(np.argmax(flat))
+        raise FitError(f"regressor column {j}: zero spread (all {len(x)} samples "
+                       f"{x[0, j]:.6g})")
+    return (x - x.mean(axis=0)) / x.std(axis=0)
+
+
+def matrix_nd(z: np.ndarray, order: int) -> np.ndarray:
+    """The design matrix (n x n_terms(order, k)) of the full polynomial of
+    total order `order` in z's k columns (already scaled), its terms as
+    exponents_nd."""
+    z = np.asarray(z, float)
+    powers = [[z[:, m] ** d for d in range(order + 1)] for m in range(z.shape[1])]
+    return np.stack([np.prod([powers[m][d] for m, d in enumerate(e)], axis=0)
+                     for e in exponents_nd(order, z.shape[1])], axis=-1)
 
 
 def aicc(ssr, n: int, k: int):
@@ -103,7 +156,9 @@ def select(vdd, temp, y, orders: tuple[int, int] = FIT_ORDERS) -> Selection:
 
 @dataclass
 class Selections:
-    """select() over many columns at once (every entry of a pad's tables)."""
+    """select() over many columns at once: every entry of a pad's tables, over
+    the points of (iovdd, T) (select_many) or over the Monte Carlo samples
+    (select_regressors)."""
     order: np.ndarray           # (E,) chosen order
     coefficients: list          # E arrays, each of its order's K
     aicc: np.ndarray            # (E, orders) nan where no candidate
@@ -130,9 +185,35 @@ def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
                 orders: tuple[int, int] = FIT_ORDERS) -> Selections:
     """Every column of y (n points x E entries) as select() does it."""
     vdd, temp, y = np.asarray(vdd, float), np.asarray(temp, float), np.asarray(y, float)
-    n, e = y.shape
     if not (np.all(np.isfinite(vdd)) and np.all(np.isfinite(temp))):
         raise FitError("a point's vdd or temp is not a finite number")
+    # matrix(), not matrix_nd(): the committed fits of use case 2 hold
+    # coefficients on its (iovdd, T) scaling, which model.py evaluates
+    return _select_columns(lambda p: matrix(vdd, temp, p), 2, y, names, orders)
+
+
+def select_regressors(x, y, names: list[str] | None = None,
+                      orders: tuple[int, int] = FIT_ORDERS) -> Selections:
+    """Every column of y (n samples x E entries) on a full polynomial in the k
+    columns of x (n x k regressors), each standardised over the samples; the
+    coefficients are on that scaling."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.ndim != 2 or y.ndim != 2 or len(x) != len(y):
+        raise FitError(f"x {x.shape} and y {y.shape}: not (n, k) and (n, E) with "
+                       "the same n samples")
+    if not np.all(np.isfinite(x)):
+        j = int(np.argwhere(~np.isfinite(x))[0, 1])
+        raise FitError(f"regressor column {j}: a value is not a finite number")
+    z = standardised(x)
+    return _select_columns(lambda p: matrix_nd(z, p), x.shape[1], y, names, orders)
+
+
+def _select_columns(design: Callable[[int], np.ndarray], nvar: int, y: np.ndarray,
+                    names: list[str] | None, orders: tuple[int, int]) -> Selections:
+    """The loop both selectors share: every order of `orders` fitted to every
+    column of y by least squares on design(p) (n x n_terms(p, nvar)), each
+    column's least AICc chosen."""
+    n, e = y.shape
     if not np.all(np.isfinite(y)):
         j = int(np.argwhere(~np.isfinite(y))[0, 1])
         raise FitError(f"entry {names[j] if names else j}: a value is not a finite number")
@@ -140,12 +221,12 @@ def select_many(vdd, temp, y: np.ndarray, names: list[str] | None = None,
     scores = np.full((e, len(tried)), np.nan)
     coefs, resid, notes = {}, {}, []
     for k, p in enumerate(tried):
-        kk = n_coefficients(p)
+        kk = n_terms(p, nvar)
         if n - kk - 2 <= 0:
             notes.append(f"order {p}: no candidate ({kk} coefficients, n - K - 2 = "
                          f"{n - kk - 2} <= 0 with {n} points)")
             continue
-        a = matrix(vdd, temp, p)
+        a = design(p)
         c, *_ = np.linalg.lstsq(a, y, rcond=None)
         r = y - a @ c
         ssr = np.einsum("ij,ij->j", r, r)

@@ -319,10 +319,50 @@ def corner_dio_runtime() -> str:
     return out
 
 
+# Use case 3: the kit's statistics come as two separate sections of each MOS
+# corner file, mos_tt_stat (process: every varied parameter gauss(nominal,
+# sigma) once a deck) and mos_tt_mismatch (local: agauss on each device's w, l,
+# delvto and factuo, mm_ok=0 switching it off per device), and no section
+# combines them.  A run-time copy holds one that does: mos_tt_stat's
+# parameters and its statistics file, with the mismatch libraries in place of
+# the plain device libraries.  The kit itself is not changed.
+MC_SECTION = "mos_tt_mc"
+RUNTIME_MOS_MC = {"hv": "cornerMOShv_mc.lib", "lv": "cornerMOSlv_mc.lib"}
+_STAT_INCLUDE = re.compile(r"(\.include\s+)(sg13g2_(?:mos|svaricap)\w+?)_mod\.lib", re.I)
+
+
+@lru_cache(maxsize=None)
+def _mos_mc_text(kind: str, source: str, mtime_ns: int) -> str:
+    text = Path(source).read_text()
+    m = re.search(r"^\.LIB\s+mos_tt_stat\s*\n(.*?)^\.ENDL\s+mos_tt_stat", text,
+                  re.S | re.M | re.I)
+    if m is None:
+        raise KitError(f"{Path(source).name} has no section mos_tt_stat: the run-time "
+                       "Monte Carlo section cannot be made")
+    body, n = _STAT_INCLUDE.subn(
+        lambda g: (f"{g.group(1)}{g.group(2)}_mod_mismatch.lib" if "svaricap" in
+                   g.group(2).lower() else f"{g.group(1)}{g.group(2)}_mismatch.lib\n"
+                   f"  {g.group(1).strip()} {g.group(2)}_mod_mismatch.lib"), m.group(1))
+    if n == 0 or "_stat.lib" not in body:
+        raise KitError(f"{Path(source).name}: mos_tt_stat no longer includes its "
+                       "statistics and device libraries as tampad expects")
+    return (f"* tampad run-time copy: {Path(source).name}'s mos_tt_stat (process "
+            "statistics)\n* with its device libraries taken with mismatch (local "
+            f"statistics)\n.LIB {MC_SECTION}\n{body}.ENDL {MC_SECTION}\n")
+
+
+def mos_mc_runtime(kind: str) -> str:
+    """The run-time corner file holding MC_SECTION for the hv or lv MOS."""
+    src = models_dir() / f"cornerMOS{kind}.lib"
+    return _mos_mc_text(kind, str(src), src.stat().st_mtime_ns)
+
+
 def write_runtime_files(run_dir: Path) -> None:
     (run_dir / ".spiceinit").write_text(spiceinit_text())
     (run_dir / RUNTIME_DIODES).write_text(diodes_without_tt())
     (run_dir / RUNTIME_CORNER_DIO).write_text(corner_dio_runtime())
+    for kind, name in RUNTIME_MOS_MC.items():
+        (run_dir / name).write_text(mos_mc_runtime(kind))
 
 
 # --- fingerprint of the kit files a deck pulls in -----------------------------------
@@ -378,6 +418,10 @@ def included_files(deck_text: str) -> list[Path]:
         todo.append("cornerDIO.lib")
     if RUNTIME_DIODES in todo or RUNTIME_CORNER_DIO in todo:
         todo.append("diodes.lib")
+    for kind, name in RUNTIME_MOS_MC.items():
+        if name in todo:
+            todo += [f"cornerMOS{kind}.lib"] + [
+                m.group(1) for m in _INC.finditer(mos_mc_runtime(kind))]
     dirs = source_path()      # once a deck: thousands of decks a session
     while todo:
         name = todo.pop()

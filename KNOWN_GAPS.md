@@ -77,11 +77,6 @@ model's Ku/Kd tail held 5e-4 from its end moves the last hundredths.
 | uc1.clamps | [POWER Clamp] and [GND Clamp] from -VDD to 2 VDD, driver disabled | not built | each table against an independent run | the sweep range and the sum of the two clamps (the pad current) are proved; the split between them (the iovss current) is checked by nothing (issue 18) |
 | uc1.ramp | [Ramp] at 20-80 % | not built | against an independent run, a factor of 2, an edge swap and min for max failing | written from the waveforms' own tables; no test compares it with anything (issue 18) |
 | uc1.ccomp | C_comp | not built | against an independent run (another method), a factor of 2 and min for max failing | written from one AC deck; playback uses it, but no test would catch a factor of 2 (issue 18) |
-| uc3.mc | 100 Monte Carlo samples, fixed seed, one deck per sample | not built | 100 samples | use case 3: no open issue yet |
-| uc3.split | drive current split into a process part (AICc polynomial) and a random residual | not built | as the specification | use case 3: no open issue yet |
-| uc3.normality | the residual's normality reported | not built | reported | use case 3: no open issue yet |
-| uc3.widen | min and max columns widened by the measured spread | not built | as the specification | use case 3: no open issue yet |
-| uc3.histograms | an error histogram for every comparison | not built | every comparison | use case 3: no open issue yet (check --plots writes some today) |
 | ci.kit-median-extracted | median error against the kit's timing tables, extracted netlists | not built | at most 10 % | issue 22 |
 | ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | Built and held: the fit's points it never saw (use case 2, issue 29: every table at three held-out points within max(5 %, 50 uA) of fresh runs, and the fit's IBIS file played within max(5 %, 2 ps) of the fresh transistor pad, tests/test_fit.py); Liberty's off-grid points within max(5 %, 2 ps) of the independent bench (tests/test_liberty.py); the whole timed paths from a kit flop through c2p and each of the four drivers into lumped_4p, OpenSTA against one ngspice run of each path in typ, slow and fast at 1.8 V, within 10 % (tests/test_paths.py, issue 38: worst -1.96 %). Still missing: the paths from a pad through p2c into a core flop, which wait on the receivers' pad->p2c arc, left out of every library (rows 'liberty ... kit median', note (h)) |
 | layout.lvs | LVS of each pad against the kit's schematic view | not built | all five pads, every residue a proved kit cause | only InOut30mA runs, against the .spi (see (a)); issue 21 |

@@ -1138,6 +1138,116 @@ falling slew: +1.15 % against the transistor where the fresh file reads
 against a fresh characterisation at the first held-out point, CPU seconds in
 one run. The goal, 10 000 times, is not met: KNOWN_GAPS.md, `bench fit`.
 
+## Use case 3: Monte Carlo spread of the drive tables
+
+```
+bin/tampad mc --ibis out/sg13g2_iopadout16ma.ibs [--samples 100] [--seed 3900] -o out/mc
+make -j2 mc IOVDD=3.3       # every driver: its merged file, 100 samples, reports/mc.md
+```
+
+`tampad mc` takes a driver's merged file (`tampad merge`, as `make ibis`
+writes it), runs `--samples` Monte Carlo samples of the pad at the file's typ
+supplies and temperature, splits each point of its [Pulldown] and [Pullup]
+into a process part and a random part, and writes the merged file with its
+min and max columns widened by the random part (`-o`, under the same file
+name), the run's record (`<pad>_mc.json`: per table point the chosen order,
+the sigma of the samples, of the process part and of the random part, and
+the residual's D'Agostino–Pearson p-value; the proxies; the checks) and a
+histogram of every comparison (`plots/`). It prints a summary; `make mc`
+runs it on every driver and writes reports/mc.md from the records.
+
+**The samples** (`tampad.characterise.montecarlo`, `mc.cir.j2`). One deck a
+sample, holding all its sweeps: the pad current with the driver low, then
+(c2p altered) high, over the I-V tables' range in 10 mV steps, and the
+process proxies, so that every sweep sees one draw (ngspice draws a deck's
+statistics once, when it reads it: an `alter` does not draw again). The
+statistics are the kit's, for the typical corner alone: `mos_tt_stat` (each
+varied process parameter `gauss(nominal, sigma)` once a deck) and the device
+mismatch of `mos_tt_mismatch` (`agauss` on each device's w, l, delvto and
+factuo). The kit has no section with both; a run-time copy of each MOS
+corner file (`cornerMOShv_mc.lib`, `cornerMOSlv_mc.lib`, section
+`mos_tt_mc`; `tampad.kits.kit.mos_mc_runtime`, made like the run-time
+diodes copy, the kit untouched) holds `mos_tt_stat`'s parameters and
+statistics with the mismatch device libraries in place of the plain ones.
+Resistors and diodes stay at typ: the Out pads' driver path holds no
+resistor (the pads' rppd sit in the receiver's protection and the supply
+pads' clamps) and the pads' diodes have no statistics. Sample k of a run
+with seed S runs with `.options seed=S+k` written into its deck (the same
+deck without it drew other samples at each run here; the issue's study found
+`set rndseed` in .spiceinit no reproducible seed either); the deck's text is
+its cache key, so the same seed gives the same samples to the bit, and a
+run's seed is in its record and the widened file's `[Notes]`
+(`tampad.mc.seed`). A sample that fails is an error naming its deck; none
+is dropped.
+
+**The split** (`tampad.fit.split`, the selector of use case 2 generalised to
+k regressors: `tampad.fit.aicc.select_regressors`). The regressors are
+proxies measured in the same deck, not the kit's parameters: beside the pad
+stand an hv nmos and an hv pmos of the output stage's finger (4.4/0.6 µm
+and 6.66/0.6 µm, as `sg13g2_Clamp_N8N8D` and `_P8N8D` draw them) with their
+mismatch off (`mm_ok=0`), whose threshold (at 100 nA a square), linear
+(|Vds| 0.1 V) and saturation currents (|Vgs| = |Vds| = iovdd) follow the
+process draw alone. [Pulldown]'s points regress on the nmos's three,
+[Pullup]'s on the pmos's. Why not the kit's parameters: its
+`sg13g2_moshv_stat.lib` varies 12 hv pmos parameters that bear on a DC
+current (the junction capacitances aside; rsgo with a sigma of 0.43 on its
+nominal 1.11, dphiblw 1.01 on −0.17), so order 2 in them needs 91 terms and
+leaves 7 degrees of freedom at 100 samples, and the issue's study found
+order 1 in them leaving a non-normal residual; in three proxies every
+order 1 to 6 is a candidate at 100 samples (order 6: 84 terms, n − K − 2 =
+14), at CI's 20 orders 1 and 2. Each point's current is a full polynomial of
+total order 1 to 6 in the three proxies (each standardised over the
+samples), the order by AICc (eq. (4), the unique minimum required, as use
+case 2), the fitted values the process part, the residual the random part
+(its sigma sqrt(SSR / (n − K)), with a chi-square interval), and the
+residual's normality by D'Agostino–Pearson at 5 %. On the synthetic cases of
+`tests/cases/mc` (three N(0, 1) regressors, 100 samples, planted order 2,
+noise of sigma 0.05; `tests/cases/mc/synthetic.py` writes them) the planted
+order is found in 49 of 50 seeds with Gaussian noise and 49 of 50 with
+exponential noise, the true sigma lies inside the 95 % interval in 48 of
+50, and D'Agostino–Pearson flags the exponential noise in 50 of 50 and the
+Gaussian in 1 of 50 (`tests/test_mc_split.py`, this session).
+
+**The widening** (`tampad.models.widen`). The kit's slow and fast sections
+move every process parameter together: at the samples' own supplies and
+temperature they lie several process sigma outside the samples at every
+table point between the rails (`tampad mc` runs both and prints how many;
+see reports/mc.md), so the process part is already inside the min and max
+columns. What the corners do not hold is the random part, the device
+mismatch. The rule: the min and the max column of [Pulldown] and [Pullup]
+each move `MC_WIDEN_SIGMA` (3) times the random part's sigma farther from
+typ, on the side of typ the column lies (its median side between the
+rails, one side a column). The sigma of a point between the rails (0 to
+iovdd on the table's axis, where the driver works) is its own; beyond the
+rails the output transistors act as the clamps with diodes that have no
+statistics, and the sigma at the nearer rail is held. (A side a point, or
+each point's own sigma beyond the rails, left the 4 mA pad's widened
+[Pullup] min at 3.3 V with a flat stretch between two rises, an IQ 5.3.6
+error: the file was not written.) The widened file is written only when it
+passes lint without an error and the merge's own checks (the IBIS rules and
+Ku/Kd within their bounds in every column), and when at every point between
+the rails its min column is at least as weak as the samples' mean − 3 sigma
+and its max column at least as strong as mean + 3 sigma (the quantiles the
+widening claims to hold, the samples' whole spread). Lint warns (IQ 2.1,
+told, not gated) where a min column's waveforms now end a little off the
+widened I-V's load line: on the 4 mA pad at 1.8 V by up to 2.4 % of
+swings of 26 to 270 mV, the waveforms being the transistor pad's own.
+
+**The independent check.** The samples' mean pulldown current at 0.25, 0.5
+and 0.75 iovdd against one `.op` of the pad in `mos_tt` each (the drive
+table's own template, `drive_op.cir.j2`, which shares nothing with
+`mc.cir.j2`): within 1 % (`MC_MEAN_REL`), else `tampad mc` writes no file.
+
+**In CI** (`tests/test_mc.py`): `tampad mc` on the 4 mA pad's session file
+at 1.8 V with 20 samples (`MC_CI_SAMPLES`), as a user runs it; the samples
+again in two fresh caches (the same seed: the same bytes; another seed:
+other samples); a patched copy whose deck lacks the seed, which must not
+repeat; the widening rule on unequal columns in both orders, the band at
+its edges on each side and sign, the mean gate at its edges; bad requests
+(a single-corner file, fewer than 8 samples, a missing file) in one line,
+exit 2. Its 37 runs count in the ledger's group 'use case 3'; the room it
+takes is 1 minute (`CI_PLAN_ROOM`).
+
 ## Kit facts that shape the decks
 
 - **Diodes without transit time.** No pad transient runs with the kit's
@@ -1377,7 +1487,7 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   (relative and absolute floor, early and late, too weak and too strong),
   written from the issue texts' numbers, never from the code's constants.
   The gates live in one module, `tampad/spec.py`; `tests/test_gates_bite.py`
-  widens each of them 10× in a scratch copy of the package (109 mutations:
+  widens each of them 10× in a scratch copy of the package (160 mutations:
   every value of `tampad/spec.py` and the rule's thresholds; a value that
   gates nothing, such as a corner's sections or the fixture, is changed and
   the test of what it does must fail) and requires the test that holds it to
@@ -1476,7 +1586,7 @@ count in the groups below, and half a minute for issue 49 (the reports read
 back, every pad's --netlist check and eight more mutants: no ngspice run,
 tests/test_mutants.py's 53 mutants took 31 s on 8 cores). Each gate is held at its edges on planted
 tallies and ledgers (one group one run past its count fails naming it alone;
-a plan one run past its 46.5 minutes fails), and a ledger without a group, with a
+a plan one run past its 47.5 minutes fails), and a ledger without a group, with a
 garbled count or CPU, or a test file without its Python time cannot be read
 and fails. The ledger replaces one count of fresh runs (11,000), which
 weighed a 0.09 s probe like a 2 s transistor run and planned nothing: it
@@ -1513,11 +1623,11 @@ fails CI until the ledger is measured again. The table is
 | liberty | 625 | 0.68 | 425 |
 | synthetic | 11 | 0.022 | 0 |
 | whole paths | 12 | 2.5 | 30 |
-| use case 3 | 0 | 0 | 0 |
+| use case 3 | 40 | 1 | 40 |
 | layout | 0 | 0 | 0 |
-| all | 6637 | | 4223 |
+| all | 6677 | | 4263 |
 
-Planned: 4223 CPU s over 2 cores (2111 s) plus 633 s outside ngspice = 45.7 minutes of 46.5 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49)): headroom 0.8 minutes.
+Planned: 4263 CPU s over 2 cores (2131 s) plus 665 s outside ngspice = 46.6 minutes of 47.5 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49), 1 for use case 3): headroom 0.9 minutes.
 
 **The 2-core run.** A clean clone of 5965760 (issue 29: use case 2's fits
 in CI) with ../shared beside it, an empty HOME, `CI=true`, `bash .ci/run`
@@ -1720,6 +1830,11 @@ against them).
 | uc2.synthetic | tests/test_fit.py::test_the_planted_order_in_45_of_50_seeds | the planted orders 2 and 4 of tests/cases/fit found in at least 45 of 50 seeds each (each miss reported with its AICc gap); a selector taking the maximum fails (tests/test_fit.py::test_a_selector_taking_the_maximum_fails) |
 | uc2.heldout | tests/test_fit.py::test_every_table_at_every_held_out_point_within_its_limit, tests/test_fit.py::test_the_fits_ibis_plays_back_within_its_limit_at_each_held_out_point | every table of each CI fit at the three held-out points within max(5 %, 50 µA) of fresh ngspice runs there (waveforms 5 % of the swing at each phase, their crossings max(5 %, 2 ps)); the InOut fit's IBIS file played on FIT_LOADS beside the fresh transistor pad within max(5 %, 2 ps) of the fresh characterisation's own file |
 | uc2.extrapolation | tests/test_fit.py::test_ibis_from_the_fit_flags_extrapolation | `tampad ibis --from-fit` beyond −40–125 °C or the fitted supplies writes the file and flags each reason on stderr and in [Notes]; inside, no flag |
+| uc3.mc | tests/test_mc.py::test_tampad_mc_as_a_user_runs_it, tests/test_mc.py::test_every_sample_is_one_deck_with_its_seed_written_in, tests/test_mc.py::test_the_same_seed_gives_the_same_samples_to_the_bit_and_another_seed_others, tests/test_mc.py::test_the_samples_mean_against_an_independent_typ_run | `tampad mc` on CI's sample (MC_CI_SAMPLES of the 4 mA pad at 1.8 V; `make mc`: 100 a driver), one deck a sample holding both states' sweeps and the proxies, `.options seed=S+k` in each; the same seed twice in two fresh caches gives the same samples to the bit, another seed others, and a deck without its seed (tests/test_mc.py::test_a_deck_without_its_seed_fails_the_reproducibility_test, a patched copy) does not repeat; the samples' mean pulldown at three points within 1 % of one mos_tt .op each (drive_op.cir.j2) |
+| uc3.split | tests/test_mc_split.py::test_the_planted_order_in_45_of_50_seeds, tests/test_mc_split.py::test_the_true_sigma_in_the_95_percent_interval_in_45_of_50_seeds, tests/test_mc.py::test_the_split_of_the_real_samples_is_reported_per_point | on tests/cases/mc (3 regressors, 100 samples, planted order 2, Gaussian noise of sigma 0.05, 50 seeds) the planted order found and the true sigma inside the 95 % chi-square interval in at least 45 of 50 seeds; every table point of CI's samples split, its order, its sigmas and its residual's p-value recorded and printed |
+| uc3.normality | tests/test_mc_split.py::test_the_exponential_residual_flagged_and_the_gaussian_at_its_rate, tests/test_mc.py::test_the_split_of_the_real_samples_is_reported_per_point | D'Agostino–Pearson at 5 %: exponential planted noise flagged in at least 45 of 50 seeds, Gaussian in at most 5; the p-value of every table point's residual reported |
+| uc3.widen | tests/test_mc.py::test_tampad_mc_as_a_user_runs_it, tests/test_mc.py::test_the_kits_corners_hold_the_process_spread, tests/test_mc.py::test_the_widened_file_holds_the_samples_quantiles | min and max of [Pulldown] and [Pullup] moved outward by 3 sigma of the random part at every point, typ untouched, [Notes] naming the seed, lint without errors; the kit's slow and fast sections more than 3 process sigma outside the samples at every point (the process part is inside the corners); the widened columns hold the samples' mean ∓ 3 sigma; the rule on unequal columns in both orders and the band at its edges (tests/test_mc.py) |
+| uc3.histograms | tests/test_mc.py::test_every_comparison_gives_a_histogram | a PNG for every comparison of `tampad mc`: each table's residual over its sigma, each kit corner against the samples, the mean against the typ run |
 | ci.fresh | tests/test_spine.py::test_models_are_written_afresh | the cache is this session's, every result and file written after it began |
 | ci.playback | tests/test_spine.py::test_playback_within_tolerance | the IBIS models played back in ngspice beside the transistor netlist |
 | ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner, tests/test_liberty.py::test_every_arc_written_meets_the_kits_median | median \|model − kit Liberty\| ≤ 25 % per pad and corner; every table of every Liberty arc written, per corner, at the kit's own conditions (the arcs left out held to their KNOWN_GAPS figures) |
