@@ -63,23 +63,27 @@ $(OUT)/%.ibs: $(OUT)/%_typ.ibs $(OUT)/%_min.ibs $(OUT)/%_max.ibs
 ibis: $(MERGED)
 	PYTHON=$(PYTHON) bin/tampad lint $(MERGED)
 
-# Liberty: one library per corner, one rule each (make -j3 liberty runs the
-# three side by side), named as the kit names its own (tampad liberty
-# --name-only says the names); the five pads of PADS, at the settings above.
+# Liberty: one library per corner, named as the kit names its own (tampad
+# liberty --name-only says the names); the five pads of PADS, at the settings
+# above.  One rule makes the three (a grouped target): one tampad process
+# runs the three corners' decks in one pool of workers, so the cheapest
+# corner never runs alone at the end on one core (README, the benchmark).  It
+# takes one job slot of make -jN and the workers of three (at most every
+# core); an explicit TAMPAD_JOBS wins.
+LIB_CORNERS := typ min max
 LIBERTY_ARGS = --iovdd $(IOVDD) --vdd $(VDD) --temp $(TEMP) --supply-tol $(TOL) \
   --temp-hot $(TEMP_HOT) --temp-cold $(TEMP_COLD) $(PADS:%=--pad %) \
-  $(if $(NETLIST),--netlist $(abspath $(NETLIST)))
-define liberty_rule
-LIB_NAME := $$(shell PYTHON=$(PYTHON) bin/tampad liberty $(LIBERTY_ARGS) --corner $(1) --name-only 2>&1)
-$$(if $$(filter 0,$$(.SHELLSTATUS)),,$$(error $$(LIB_NAME)))
-LIB_$(1) := $(OUT)/$$(LIB_NAME)
-$$(LIB_$(1)): $(CONFIG) $(SOURCES) $(NETLIST) | $(STAMP)
-	PYTHON=$(PYTHON) bin/tampad liberty $(LIBERTY_ARGS) --corner $(1) -o $(OUT)
-endef
+  $(LIB_CORNERS:%=--corner %) $(if $(NETLIST),--netlist $(abspath $(NETLIST)))
+LIB_JOBS := $(if $(filter file,$(origin TAMPAD_JOBS)),$(shell \
+  n=$$(( 3 * $(TAMPAD_JOBS) )); echo $$(( n < $(NCORES) ? n : $(NCORES) ))),$(TAMPAD_JOBS))
 ifneq ($(filter liberty,$(MAKECMDGOALS)),)
-$(foreach c,typ min max,$(eval $(call liberty_rule,$(c))))
+LIB_NAMES := $(shell PYTHON=$(PYTHON) bin/tampad liberty $(LIBERTY_ARGS) --name-only 2>&1)
+$(if $(filter 0,$(.SHELLSTATUS)),,$(error $(LIB_NAMES)))
+LIBS := $(LIB_NAMES:%=$(OUT)/%)
+$(LIBS) &: $(CONFIG) $(SOURCES) $(NETLIST) | $(STAMP)
+	PYTHON=$(PYTHON) TAMPAD_JOBS=$(LIB_JOBS) bin/tampad liberty $(LIBERTY_ARGS) -o $(OUT)
 endif
-liberty: $(LIB_typ) $(LIB_min) $(LIB_max)
+liberty: $(LIBS)
 
 # IBISCHK (IQ 3.0 check 2.1) on every file of $(OUT), where it is installed
 # (ibischk7, ibischk6, ibischk5 or ibischk on PATH, or IBISCHK=program): each
@@ -136,11 +140,17 @@ mc: $(MC_PADS:%=$(MC_OUT)/%.ibs)
 	$(PYTHON) studies/mc_report.py --mc $(MC_OUT) --report reports/mc.md
 
 # A benchmark, never a timed test: make -j3 ibis at IOVDD against its floor
-# (ngspice CPU / cores), and with SUITE_CACHE=<a test session's cache0 folder>
-# the suite's ngspice CPU per group against reports/bench_baseline.json.
+# (ngspice CPU / cores), make -j2 liberty at IOVDD on the two cores
+# BENCH_CORES (taskset; default the first two make may use) against its floor,
+# TAMPAD_JOBS unset and then 2 as CI's make test exports it, and with
+# SUITE_CACHE=<a test session's cache0 folder> the suite's ngspice CPU per
+# group against reports/bench_baseline.json.
 SUITE_CACHE ?=
+BENCH_CORES ?=
 bench: $(STAMP)
-	$(PYTHON) studies/bench.py --ibis $(IOVDD) $(if $(SUITE_CACHE),--suite-cache $(SUITE_CACHE)) \
+	$(PYTHON) studies/bench.py --ibis $(IOVDD) --liberty $(IOVDD) \
+	  $(if $(BENCH_CORES),--cores $(BENCH_CORES)) \
+	  $(if $(SUITE_CACHE),--suite-cache $(SUITE_CACHE)) \
 	  $(if $(wildcard $(FIT_OUT)/*_fit.json),--fit $(FIT_OUT))
 
 # The specification's rows (../shared, beside the clone) into the tests' copy; .ci/run

@@ -1,10 +1,13 @@
 """The benchmark (issue 27; `make bench`): ngspice CPU per group of decks and
 the ratio to the recorded baseline, and the wall time of `make -j3 ibis`
-against its floor (the sum of ngspice CPU over the cores).  It reports; it
-gates nothing (limits are counts, never seconds).
+and of `make -jN liberty` on N cores against its floor (the sum of ngspice
+CPU over the cores).  It reports; it gates nothing (limits are counts, never
+seconds).
 
     python3 studies/bench.py --suite-cache DIR     # a test session's cache
     python3 studies/bench.py --ibis 2.5            # time make -j3 ibis at 2.5 V
+    python3 studies/bench.py --liberty 2.1 --cores 2,3   # make -j2 liberty on 2 cores
+                                                  # (TAMPAD_JOBS unset, then =2)
     python3 studies/bench.py --fit out/fit         # IBIS from a fit vs a fresh run
 
 A test session keeps its cache under pytest's --basetemp (cache0/); the
@@ -20,6 +23,8 @@ import sys
 import tempfile
 import time
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -73,6 +78,56 @@ def ibis_run(iovdd: str, out: Path | None = None) -> None:
     show(groups, None)
 
 
+def load() -> str:
+    """The machine's load averages (1, 5, 15 min): it is shared, and the
+    ratio is wall time against this run's own ngspice CPU."""
+    return " ".join(Path("/proc/loadavg").read_text().split()[:3])
+
+
+def ngspice_wall(cache: Path) -> float:
+    """The fresh runs' ngspice wall seconds (a batch's shared by its members);
+    on a loaded machine they exceed the runs' CPU by what other processes took
+    of the cores."""
+    total = 0.0
+    for path in (cache / "results").glob("*.npz"):
+        with np.load(path, allow_pickle=False) as z:
+            total += json.loads(str(z["__meta__"]))["wall_s"]
+    return total
+
+
+def liberty_run(iovdd: str, cores: list[int], jobs: int | None,
+                out: Path | None = None) -> None:
+    """make -jN liberty on N cores (taskset) in a fresh cache (and folder, or
+    out): wall time against the floor.  jobs: TAMPAD_JOBS, as CI's make test
+    exports it (N); None: unset, the Makefile's own share, as a user's make
+    runs it."""
+    n = len(cores)
+    with tempfile.TemporaryDirectory() as d:
+        env = dict(os.environ, TAMPAD_CACHE=str(Path(d) / "cache"))
+        env.pop("TAMPAD_JOBS", None)   # make bench exports its own
+        if jobs:
+            env["TAMPAD_JOBS"] = str(jobs)
+        # each run's files in a folder of their own
+        where = (out.resolve() if out else Path(d)) / f"liberty_jobs_{jobs or 'unset'}"
+        cmd = ["taskset", "-c", ",".join(map(str, cores)), "make", f"-j{n}", "liberty",
+               f"IOVDD={iovdd}", f"OUT={where}"]
+        before = load()
+        t0 = time.perf_counter()
+        subprocess.run(cmd, cwd=ROOT, env=env, check=True, stdout=subprocess.DEVNULL)
+        wall = time.perf_counter() - t0
+        groups = per_group(Path(d) / "cache")
+        busy = ngspice_wall(Path(d) / "cache")
+    cpu = sum(c for _, c in groups.values())
+    how = f"TAMPAD_JOBS={jobs}" if jobs else "TAMPAD_JOBS unset"
+    # the second ratio leaves out what other processes took of the cores: the
+    # time the schedule itself left a core without an ngspice run
+    print(f"{how}, {' '.join(cmd[:-1])}: wall {wall:.0f} s; ngspice CPU "
+          f"{cpu:.0f} s over {n} cores: floor {cpu / n:.0f} s; wall / floor "
+          f"{wall / (cpu / n):.2f}; the runs' own wall {busy:.0f} s ({busy / cpu:.2f} "
+          f"of their CPU), wall / (their wall / {n}) {wall / (busy / n):.2f} "
+          f"(load before {before}, after {load()})")
+
+
 def fit_run(fit_dir: Path) -> None:
     """Use case 2 (issue 29): at the first held-out point, each fit's IBIS
     file against a fresh characterisation there (tampad.fit.speed)."""
@@ -85,18 +140,34 @@ def fit_run(fit_dir: Path) -> None:
         print(speed.measure(model.read(path), p.iovdd, p.temp, path.name).text())
 
 
+def core_list(text: str) -> list[int]:
+    """--cores: distinct core numbers this process may use, comma-separated."""
+    try:
+        cores = [int(c) for c in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not core numbers A,B")
+    if len(set(cores)) != len(cores) or not set(cores) <= os.sched_getaffinity(0):
+        raise argparse.ArgumentTypeError(f"'{text}': distinct cores of "
+                                         f"{sorted(os.sched_getaffinity(0))}")
+    return cores
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--suite-cache", type=Path)
     ap.add_argument("--ibis", metavar="IOVDD")
-    ap.add_argument("--out", type=Path, help="keep make ibis's files here")
+    ap.add_argument("--liberty", metavar="IOVDD")
+    ap.add_argument("--cores", default=None, metavar="A,B", type=core_list,
+                    help="the cores make liberty runs on (default: the first two "
+                         "this process may use)")
+    ap.add_argument("--out", type=Path, help="keep make's files here")
     ap.add_argument("--fit", type=Path, metavar="DIR",
                     help="IBIS from each fit in DIR against a fresh characterisation")
     ap.add_argument("--write-baseline", action="store_true",
                     help="record --suite-cache as the baseline")
     a = ap.parse_args(argv)
-    if not a.suite_cache and not a.ibis and not a.fit:
-        ap.error("give --suite-cache DIR, --ibis IOVDD and/or --fit DIR")
+    if not a.suite_cache and not a.ibis and not a.liberty and not a.fit:
+        ap.error("give --suite-cache DIR, --ibis IOVDD, --liberty IOVDD and/or --fit DIR")
     if a.suite_cache:
         groups = per_group(a.suite_cache)
         if a.write_baseline:
@@ -109,6 +180,10 @@ def main(argv=None) -> int:
         show(groups, base)
     if a.ibis:
         ibis_run(a.ibis, a.out)
+    if a.liberty:
+        cores = a.cores or sorted(os.sched_getaffinity(0))[:2]
+        for jobs in (None, len(cores)):
+            liberty_run(a.liberty, cores, jobs, a.out)
     if a.fit:
         fit_run(a.fit)
     return 0

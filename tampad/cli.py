@@ -173,14 +173,17 @@ def _liberty(a) -> int:
             c = cond_of(corner)(pads[0])
             say(timing.LibraryRecord(corner, c.iovdd, c.vdd, c.temp, []).name + ".lib")
         return 0
-    for corner in corners:
-        before = (ngspice.STATS.runs, ngspice.STATS.cached, ngspice.STATS.cpu_s)
-        rec = arcs.characterise(pads, cond_of(corner), corner, netlist=netlist)
-        runs, cached, cpu = (x - y for x, y in zip(
-            (ngspice.STATS.runs, ngspice.STATS.cached, ngspice.STATS.cpu_s), before))
-        say(f"wrote {liberty.write(left_out.written(rec), out)} ({runs - cached} "
-            "fresh ngspice runs, "
-            f"{cpu:.0f} s of ngspice CPU; {cached} from the cache)")
+    before = (ngspice.STATS.runs, ngspice.STATS.cached, ngspice.STATS.cpu_s)
+    # the corners' decks go out together, round by round, to one pool of
+    # workers: no corner is left to run alone on one core at the end
+    recs = arcs.characterise_many([arcs.Request(pads, cond_of(c), c, netlist=netlist)
+                                   for c in corners])
+    for rec in recs:
+        say(f"wrote {liberty.write(left_out.written(rec), out)}")
+    runs, cached, cpu = (x - y for x, y in zip(
+        (ngspice.STATS.runs, ngspice.STATS.cached, ngspice.STATS.cpu_s), before))
+    say(f"the {' '.join(corners)} libraries together: {runs - cached} fresh ngspice "
+        f"runs, {cpu:.0f} s of ngspice CPU; {cached} from the cache")
     return 0
 
 

@@ -151,6 +151,18 @@ LIB_P2C_LOADS = (0.024e-12, 0.048e-12, 0.096e-12, 0.144e-12, 0.192e-12, 0.24e-12
 LIB_OFFGRID_POINTS = 5
 LIB_CAP_REL = 0.05
 
+# --- Liberty, part 3 (issue 47) ---------------------------------------------------------
+# The kit's fill: an entry of one of the kit's tables equal to the entry above
+# it (the previous input transition, the same load) plus this step, to the
+# digits printed, is fill its characteriser wrote to keep the table monotone,
+# not a measurement (1e-6 ns; tampad.verify.kit_reference.is_fill).
+KIT_FILL_STEP = 1e-15
+# The limits' gate edges (issues 38 and 47): a set_load or an input
+# transition this fraction inside a pin's limit (the largest load it is
+# proved at; its max_transition) flags nothing in OpenSTA's
+# report_check_types, this fraction past flags that pin alone.
+LIB_LIMIT_EDGE = 1e-3
+
 # --- CI (every issue's "Done when") -----------------------------------------------------
 # Green on a clean clone within 60 minutes on 2 cores.
 CI_MINUTES, CI_CORES = 60, 2
@@ -374,13 +386,29 @@ LIB_CHARGE_STEPS = 256
 LIB_OFFGRID = ((0, 0, 0.5, 0.5), (0, 0, 0.2, 0.7), (0, -1, 0.6, 0.4),
                (-1, 0, 0.4, 0.6), (-1, -1, 0.5, 0.5))
 # CI's fixed samples of each table's grid (positions into index_1, index_2):
-# at the kit's conditions, a 3 x 3 sample for the medians (on the full grids
-# of reports/liberty_kit.md every table's median lies on the same side of
-# MEDIAN_REL as on this sample); at the reduced supply, the grid points of the
-# four corner cells, which hold every off-grid point of LIB_OFFGRID, so
-# OpenSTA interpolates them between the same four points as on a full grid.
-LIB_KIT_SAMPLE = ((0, 3, 6), (0, 2, 5))
-LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, -2, -1))
+# at the kit's conditions, on the kit's own axes (arcs.Grid(kit=True): tampad's
+# extra loads and transitions are no kit points), the fastest and the slowest
+# input at every one of
+# the kit's six loads for the medians: the first row of a kit table has no
+# entry above it, so it is measured (never the kit's fill, KIT_FILL_STEP), and
+# every table's median stands on at least that row (at typ and fast the whole
+# of what the kit measured of its receivers' cell_rise).  On the full grids of
+# reports/liberty_kit.md every table's median over the kit's measured entries
+# lies on the same side of MEDIAN_REL as on this sample (issue 47, from that
+# report's grids: 0.76-10.76 % on the full grids, 2.05-10.38 % on this
+# sample, every table of every arc and corner).  At the reduced supply, on
+# tampad's axes (-2 and -1: the last interval of each, whatever its length), the
+# grid points of the four corner cells, which hold every off-grid point of
+# LIB_OFFGRID, so OpenSTA interpolates them between the same four points as on
+# a full grid.
+LIB_KIT_SAMPLE = ((0, 6), (0, 1, 2, 3, 4, 5))
+# A table's median against the kit stands on at least this many of the kit's
+# measured entries (not fill) at tampad's points, else the table cannot be
+# judged and fails: one row of the kit's load axis (6 loads), so that no median
+# rests on a corner of the table (the kit's receivers' cell_rise at typ and
+# fast holds no more: the rest of it is fill).
+KIT_MIN_MEASURED = 6
+LIB_CHECK_SAMPLE = ((0, 1, -2, -1), (0, 1, -2, -1))
 # The whole timed paths' runs (issue 38, tampad.verify.path_bench): each
 # runs one clock period a pad edge, its largest step the period over
 # PATH_STEPS, and refuses a pad edge (10-90 %) spanning fewer than
@@ -394,6 +422,21 @@ LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, -2, -1))
 # the bound, so a faster edge (a lighter load) is refused, not run coarse.
 PATH_STEPS = 1000
 PATH_EDGE_STEPS = 8
+# The input and clock paths' runs (issue 47, tampad.verify.path_bench): the
+# port rises, and falls PATH_RX_WINDOW later, each edge's window; the largest
+# step the window over PATH_RX_STEPS, the same floor of PATH_EDGE_STEPS on the
+# measured node's edges (D's, the clock pins').  A step study of this issue
+# (every input path and the clock path at 1.8 V, typ, min and max, against 4x
+# the count; 7176e66 and this working tree): every delay within
+# max(STEP_ABS, STEP_REL) of the finer run at 150, 300 and 600 steps a window
+# (0.62, 0.32 and 0.10 of the bound), the fastest edge (D rising in fast,
+# 21 ps) spanning 2.2, 4.3 and 8.5 steps.  600 is the least count that holds
+# the floor (4.9 s of CPU a run on average, 2.0 s at 150).  The window: the
+# clock pins' slowest edge (falling in min, 0.59 ns after the port's) stands
+# within 1.3e-5 of its swing of the rail at the window's end (SETTLED: 5e-4),
+# and the delays at 1.5 ns are those at 5 ns to the printed digit.
+PATH_RX_WINDOW = 1.5e-9
+PATH_RX_STEPS = 600
 # Issue 38: the largest lumped load the IBIS models are proved on
 # (tests/cases/loads/lumped_47p.cir, played on every driver in every corner).
 # Every pad's load axis goes on to it beyond the kit's last load, and an
@@ -402,6 +445,20 @@ PATH_EDGE_STEPS = 8
 # there.  At 1.62 V, 125 C the 4 mA pad's transition grows linearly with the
 # load (2.95 ns/pF from 1 to 10 pF), so one interval reaches it.
 LIB_PROVED_LOAD = 47e-12
+# Issue 47: the receivers' pad transitions among the kit's.  The receiver's
+# rising delay bends with its input's slope (it lingers near its threshold:
+# at 1.8 V fast about -32 ps/ns^2 where it crosses zero near 1.75 ns), and
+# near zero the gate is its 2 ps floor, so a straight line over the kit's
+# intervals misses the bench: at 1.8 V fast by 1.25 of the limit at 1.8 ns
+# (1.2-2.4 ns) and 1.06 at 2.95 ns (2.4-3.5 ns); a point at 1.8 ns alone left
+# 1.23 at 1.5 ns.  Steps of 0.3 ns from 0.6 ns on keep every interval within
+# the limit (studies/rx_interp.py checks the middle of each, every corner, at
+# 1.8 and 3.3 V: reports/rx_interp.md).  The axis ends where the kit's does
+# (3.5 ns): beyond it the receiver's runs fail in ngspice at 3.63 V, -40 C
+# (7 ns: timestep too small on vdd's source), so the InOut pad's pad, whose
+# max_transition is its receiver's as well, takes less than LIB_PROVED_LOAD
+# (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA pad max_capacitance').
+LIB_RX_TRANSITIONS = (0.9e-9, 1.5e-9, 1.8e-9, 2.1e-9, 2.7e-9, 3e-9)
 
 # --- batches by count (issue 27) --------------------------------------------------------
 # Waveform decks of one pad, corner and supplies (with the same fixture
@@ -487,10 +544,19 @@ MAX_K_POINTS = 1000
 # tests/test_mc.py makes (test_cis_sample_fits_its_ledger_count counts them),
 # raised to 40, at 1.0 s a run (0.9 s measured at 1.8 V).  liberty:
 # issue 38 runs no grid of an arc left out; 613 fresh runs in a CI-mode
-# session of de3998c (a clean clone, 5 cores), raised to 625.  The whole
+# session of de3998c (a clean clone, 5 cores), raised to 625.  Issue 47 writes
+# the receivers' pad -> p2c (its CI grid, 96 runs at 1.8 V, and its off-grid
+# bench, 30), judges the kit on the fastest and slowest input at all six
+# loads (54 more) and runs three benches at the InOut pad's smallest load:
+# 763 + 3 in a session of its tree on a busy machine (2026-12-21), raised to
+# 790.  The whole
 # paths (issue 38): four paths in three corners, 12 runs, a fixed count (no
 # run is lengthened or run again); CPU a run the mean of tests/test_paths.py's
-# session of 2026-12-18 (2.41 s, 3 cores), rounded up.  Use case 2 (issue 29):
+# session of 2026-12-18 (2.41 s, 3 cores), rounded up.  Issue 47 adds the two
+# input paths and the clock path in each corner, 21 runs: in one session on a
+# busy 8-core machine (2026-12-21, 3 workers) the 9 new runs cost 5.5 s a run
+# beside 6.0 s for the 12 output runs (2.41 s idle), so 2.5 s a run holds.
+# Use case 2 (issue 29):
 # tests/test_fit.py's own session of 2026-12-18 (a fresh cache, 4 workers on
 # a busy 8-core machine) made 1008 waveform runs (1067 CPU s), 171 I-V sweeps
 # (101 s), 115 C_comp (25 s), 130 receiver runs (146 s) and the playback's 18
@@ -509,9 +575,9 @@ CI_LEDGER = {
     "load check: step probe": (570, 0.078),
     "load figures": (575, 0.012),
     "I-V check": (200, 0.31),
-    "liberty": (625, 0.68),
+    "liberty": (790, 0.68),
     "synthetic": (11, 0.022),
-    "whole paths": (12, 2.5),
+    "whole paths": (21, 2.5),
     "use case 3": (40, 1.0),
     "layout": (0, 0.0),
 }
@@ -533,8 +599,13 @@ CI_LEDGER = {
 # a run at 1.8 V, 2026-12-20), its Python (the command's split, widening,
 # lint and plots, three refused requests, a patched copy) and
 # tests/test_mc_split.py's 100 synthetic splits: 1 minute.
+# Liberty part 3 (issue 47): 165 more liberty runs at 0.68 s (56 s over the
+# cores), 9 more whole-path runs at 2.5 s (11 s: the input paths and the
+# clock through an In pad, ci.worst's last part), tests/test_paths.py's 6 s
+# more outside ngspice (the padded design's Yosys map and OpenSTA checks, the
+# planted copies) and tests/test_liberty_limits.py's 14 s: 1.5 minutes.
 CI_PLAN_ROOM = {"use case 2": 16.0, "reports read back (issue 49)": 0.5,
-                "use case 3": 1.0}
+                "use case 3": 1.0, "Liberty part 3 (issue 47)": 1.5}
 # Seconds of wall time each test file spends outside ngspice on 2 cores (Python:
 # tables, solves, merges, checks, subprocesses), the plan's second term:
 # measured on 21c6085 pinned to 2 cores (taskset) with a warm copy of a CI
@@ -542,13 +613,19 @@ CI_PLAN_ROOM = {"use case 2": 16.0, "reports read back (issue 49)": 0.5,
 # --durations per file, rounded up to whole seconds and at least 1 s: 353 s
 # in all (5.9 minutes; 7 min 24 s for the whole matrix's files, before issue
 # 37).  tests/test_paths.py (issue 38): its tests' calls on 2 cores (1.1 s)
-# and its runs' decks and OpenSTA outside ngspice, 2026-12-18.
+# and its runs' decks and OpenSTA outside ngspice, 2026-12-18; issue 47 (the
+# padded design's Yosys map, eleven more OpenSTA runs, a patched copy): its
+# calls 6.0 s on a busy 8-core machine, 2026-12-21.
 # tests/test_fit.py (issue 29): its 40 command-line runs (about 1.2 s each,
 # a Python start and tampad's imports), the fits, files and playback of its
 # fixtures and the patched copies (70 s on a busy machine), and the time a
 # worker waits while the other ends a round of the fits' windows: the 2-core
 # run of 2dd7360 spent 612 s of its 2745 s outside ngspice's CPU over the
 # cores, 160 s more than the other files' times and the 70 s; both rounded up.
+# tests/test_liberty_limits.py (issue 47): its calls (about 200 OpenSTA runs
+# of the limits' edges, a patched copy writing three libraries) 12.1 s and
+# its three bench decks' Python, on a busy 8-core machine, 2026-12-21; its
+# characterisation is test_liberty.py's (the session's liberty_records).
 # Every tests/test_*.py file has an entry.
 CI_PYTHON_S = {
     "tests/test_arc_reference.py": 1.0,
@@ -566,6 +643,7 @@ CI_PYTHON_S = {
     "tests/test_iq.py": 21.0,
     "tests/test_layout.py": 2.0,
     "tests/test_liberty.py": 16.0,
+    "tests/test_liberty_limits.py": 14.0,
     "tests/test_liberty_read.py": 1.0,
     "tests/test_liberty_steps.py": 1.0,
     "tests/test_liberty_writer.py": 1.0,
@@ -576,7 +654,7 @@ CI_PYTHON_S = {
     "tests/test_mutants.py": 36.0,
     "tests/test_negative_zero.py": 1.0,
     "tests/test_ngspice.py": 1.0,
-    "tests/test_paths.py": 2.0,
+    "tests/test_paths.py": 8.0,
     "tests/test_quality.py": 5.0,
     "tests/test_receiver.py": 1.0,
     "tests/test_report_fit.py": 1.0,

@@ -294,7 +294,7 @@ def reduced_conditions(corner: str, netlist: str | None = None):
                                                  netlist=netlist)
 
 
-KIT_GRID = arcs.Grid(*spec.LIB_KIT_SAMPLE)
+KIT_GRID = arcs.Grid(*spec.LIB_KIT_SAMPLE, kit=True)
 CHECK_GRID = arcs.Grid(*spec.LIB_CHECK_SAMPLE)
 
 

@@ -14,10 +14,10 @@ from conftest import ROOT
 
 
 def copy_repo(dest: Path) -> Path:
-    """tampad/ and tests/, with the files the tests read beside them, as they
-    are now."""
+    """tampad/ and tests/, with the files the tests read beside them (the
+    reports some tests hold their figures to among them), as they are now."""
     ignore = shutil.ignore_patterns("__pycache__", "*.pyc")
-    for d in ("tampad", "tests"):
+    for d in ("tampad", "tests", "reports"):
         shutil.copytree(ROOT / d, dest / d, ignore=ignore)
     for f in ("pytest.ini", "KNOWN_GAPS.md", "README.md"):
         shutil.copy(ROOT / f, dest / f)

@@ -24,7 +24,7 @@ from conftest import REPORT, ROOT
 # takes 16 minutes of that room, issue 49 (the reports read back) half a
 # minute, use case 3 (issue 39) 1 minute (the edges below are written from
 # these numbers, not from tampad.spec)
-PLAN_S, CORES = (30 + 16 + 0.5 + 1) * 60, 2
+PLAN_S, CORES = (30 + 16 + 0.5 + 1 + 1.5) * 60, 2
 TEST_FILES = sorted(f"tests/{p.name}" for p in (ROOT / "tests").glob("test_*.py"))
 
 

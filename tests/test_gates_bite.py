@@ -100,7 +100,7 @@ MUTATIONS = [
     # smaller each change the plan README.md states
     (SPEC, "CI_PLAN_MINUTES = 30", "CI_PLAN_MINUTES = 300",
      "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
-    (SPEC, 'CI_PLAN_ROOM = {"use case 2": 16.0}', 'CI_PLAN_ROOM = {"use case 2": 160.0}',
+    (SPEC, 'CI_PLAN_ROOM = {"use case 2": 16.0,', 'CI_PLAN_ROOM = {"use case 2": 160.0,',
      "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
     (SPEC, '"load check: transistor": (480, 2.1)', '"load check: transistor": (4800, 2.1)',
      "tests/test_ci_time.py::test_cis_own_ledger_plans_within_its_limit"),
@@ -243,8 +243,24 @@ MUTATIONS = [
      "tests/test_liberty_writer.py::test_pins_as_liberty_spells_them"),
     (SPEC, "LIB_PROVED_LOAD = 47e-12", "LIB_PROVED_LOAD = 4.7e-12",
      "tests/test_liberty_writer.py::test_the_pad_loads_reach_the_largest_lumped_load_proved"),
-    (SPEC, "LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, -2, -1))",
-     "LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, 4, 5))",
+    # issue 47: the limits' edge, 10x wider, no longer sees the pad's own 0.249 pF
+    # (0.53 % of 47 pF) that a writer without it leaves off the axis
+    # issue 47: the fill rule, the least measured count, the kit's sample, the
+    # receivers' axis
+    (SPEC, "KIT_MIN_MEASURED = 6", "KIT_MIN_MEASURED = 60",
+     "tests/test_liberty_read.py::test_fewer_measured_entries_than_the_minimum_cannot_be_judged"),
+    (SPEC, "KIT_FILL_STEP = 1e-15", "KIT_FILL_STEP = 1e-14",
+     "tests/test_liberty_read.py::test_the_kits_receivers_hold_fill_where_issue_47_says"),
+    (SPEC, "LIB_KIT_SAMPLE = ((0, 6), (0, 1, 2, 3, 4, 5))", "LIB_KIT_SAMPLE = ((0, 6), (0, 2, 5))",
+     "tests/test_liberty_read.py::test_the_kit_sample_stands_on_a_measured_row_of_every_table"),
+    (SPEC, "PATH_RX_STEPS = 600", "PATH_RX_STEPS = 60",
+     "tests/test_paths.py::test_the_runs_step_by_count_and_hold_the_edge_floor"),
+    (SPEC, "PATH_RX_WINDOW = ", "PATH_RX_WINDOW = 10 * ",
+     "tests/test_paths.py::test_the_runs_step_by_count_and_hold_the_edge_floor"),
+    (SPEC, "LIB_LIMIT_EDGE = 1e-3", "LIB_LIMIT_EDGE = 1e-2",
+     "tests/test_liberty_limits.py::test_the_issues_case_is_caught_at_the_edge"),
+    (SPEC, "LIB_CHECK_SAMPLE = ((0, 1, -2, -1), (0, 1, -2, -1))",
+     "LIB_CHECK_SAMPLE = ((0, 1, -2, -1), (0, 1, 4, 5))",
      "tests/test_liberty.py::test_offgrid_points_are_off_the_grid_in_both_axes_and_reach_the_last_interval"),
     (SPEC, "LIB_CAP_REL = 0.05", "LIB_CAP_REL = 0.5",
      "tests/test_liberty.py::test_the_capacitance_gate_at_its_edge"),
@@ -252,8 +268,8 @@ MUTATIONS = [
      "tests/test_liberty.py::test_offgrid_points_are_off_the_grid_in_both_axes_and_reach_the_last_interval"),
     (SPEC, "(-1, 0, 0.4, 0.6), (-1, -1, 0.5, 0.5))", "(-1, 0, 0.4, 0.6), (0, 0, 0.5, 0.5))",
      "tests/test_liberty.py::test_offgrid_points_are_off_the_grid_in_both_axes_and_reach_the_last_interval"),
-    (SPEC, "LIB_CHECK_SAMPLE = ((0, 1, 5, 6), (0, 1, -2, -1))",
-     "LIB_CHECK_SAMPLE = ((0, 2, 5, 6), (0, 1, -2, -1))",
+    (SPEC, "LIB_CHECK_SAMPLE = ((0, 1, -2, -1), (0, 1, -2, -1))",
+     "LIB_CHECK_SAMPLE = ((0, 2, -2, -1), (0, 1, -2, -1))",
      "tests/test_liberty.py::test_offgrid_points_are_off_the_grid_in_both_axes_and_reach_the_last_interval"),
     (SPEC, "LIB_C2P_TRANSITIONS = (0.02e-9,", "LIB_C2P_TRANSITIONS = (0.2e-9,",
      "tests/test_liberty.py::test_the_axes_are_the_kits"),
@@ -357,10 +373,11 @@ NOT_GATES = {
                  "within max(5 %, 2 ps) by the playback test (with ngspice; no scratch "
                  "copy reruns it)",
     "IOVDD_NOMINAL": "no code reads it: the tests' supplies span it (tests/test_spec.py)",
-    "LIB_KIT_SAMPLE": "which grid points CI runs at the kit's conditions, not a gate: "
-                      "the kit-median test holds the arcs left out to their KNOWN_GAPS "
-                      "figures on it exactly, so a changed sample fails there (with "
-                      "ngspice; no scratch copy reruns it)",
+    "LIB_RX_TRANSITIONS": "shapes the receivers' grid among the kit's points, gates "
+                          "nothing: CI's off-grid test holds the first and the last "
+                          "cell of every table (with ngspice; no scratch copy reruns "
+                          "it), studies/rx_interp.py every interval (a study outside CI, "
+                          "reports/rx_interp.md)",
     "LIB_PROBE_STEP": "shapes the first window and step of a run, gates nothing: every "
                       "run is held to SETTLED and its step to the count "
                       "(tests/test_liberty_steps.py)",

@@ -89,18 +89,23 @@ def test_the_outline_gate_at_its_edges(drawn, core_pins, ok):
 
 # --- what the libraries get ------------------------------------------------------------------
 
-def test_footprint_names_say_the_boundary():
-    fp = Footprint("c", 80000, 180000)
-    assert (fp.name, fp.area, fp.width, fp.height) == ("pad_80x180", 14400.0, 80.0, 180.0)
-    assert Footprint("c", 80500, 180250).name == "pad_80p5x180p25"
+def test_footprint_names_say_the_function_and_the_boundary():
+    fp = Footprint("sg13g2_IOPadOut4mA", 80000, 180000)
+    assert (fp.name, fp.area, fp.width, fp.height) == ("pad_out_80x180", 14400.0, 80.0, 180.0)
+    assert Footprint("sg13g2_IOPadIn", 80500, 180250).name == "pad_in_80p5x180p25"
     with pytest.raises(ValueError, match="has no area"):
-        Footprint("c", 0, 180000)
+        Footprint("sg13g2_IOPadIn", 0, 180000)
+    # a cell tampad does not write has no function to name
+    with pytest.raises(ValueError, match="nokit_IOPadIn: not a pad cell tampad writes"):
+        Footprint("nokit_IOPadIn", 80000, 180000).name
 
 
-def test_cells_with_one_boundary_share_one_footprint():
+def test_cells_with_one_boundary_share_a_footprint_by_function():
+    """All ten are 80 x 180 um; the footprint groups them by function
+    (tests/test_liberty_limits.py holds who may replace whom)."""
     fps = layout.library_footprints(kit.CHARACTERISED)
     assert list(fps) == CELLS
-    assert {f.name for f in fps.values()} == {"pad_80x180"}
+    assert {f.name.rsplit("_", 1)[1] for f in fps.values()} == {"80x180"}
     assert all(f.cell == c and f.source.startswith(f"sg13g2_io.gds {c} prBoundary.boundary")
                for c, f in fps.items())
 

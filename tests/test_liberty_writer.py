@@ -93,9 +93,9 @@ def _one_row(rise, fall, loads=(1e-12, 2e-12, 4e-12)):
     return ArcTable(a, t, np.array(loads), vals)
 
 
-def test_max_capacitance_is_the_tables_last_load():
+def test_the_largest_load_is_the_tables_last_load():
     t = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.2e-9, 0.3e-9, 0.5e-9], (1e-12, 3e-12, 47e-12))
-    assert timing.max_capacitance(t) == approx(47e-12)
+    assert timing.largest_load(t) == approx(47e-12)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -175,9 +175,10 @@ def test_an_inout_pin_takes_the_least_of_its_input_and_output_limits(output_firs
     slow = ArcTable(Arc(cell, "c2p", "pad"), *_axes_of([0.4e-9, 0.8e-9, 9.6e-9]))
     ct.arcs = [slow, inp] if output_first else [inp, slow]
     assert liberty.pin_max_transition(ct, "pad") == approx(3.5e-9)     # the input's
-    # with pad -> p2c left out, the pad is an output alone; p2c has no limit
+    # with pad -> p2c left out the pad is still an input, on the axis its arc
+    # would read; p2c, driven by no written arc, has no limit
     ct.arcs = [slow]
-    assert liberty.pin_max_transition(ct, "pad") == approx(10.6e-9)
+    assert liberty.pin_max_transition(ct, "pad") == approx(3.5e-9)
     assert liberty.pin_max_transition(ct, "p2c") is None
     assert liberty.pin_max_capacitance(ct, "p2c") is None
 
@@ -187,11 +188,22 @@ def _axes_of(row):
     return t.index_1, t.index_2, t.values
 
 
-def test_an_input_of_no_written_arc_has_no_limit():
-    """The In pad with pad -> p2c left out: no table of the pad pin is in the
-    library, so no max_transition either."""
+def test_an_input_of_no_written_arc_keeps_its_axis_limit():
+    """An input no written arc reads (c2p_en: its three-state arcs are not
+    written; the In pad's pad were pad -> p2c left out) still carries the
+    last input transition of the axis its arcs take: every input's slew is
+    checked.  An output no written arc drives has none."""
     ct = CellTiming("sg13g2_IOPadIn", [], {"pad": PinCap(3e-12, 3e-12)}, {"pad": 3.5e-9})
-    assert liberty.pin_max_transition(ct, "pad") is None
+    assert liberty.pin_max_transition(ct, "pad") == approx(3.5e-9)
+    assert liberty.pin_max_transition(ct, "p2c") is None
+    assert liberty.pin_max_capacitance(ct, "p2c") is None
+
+
+def test_a_written_arc_whose_input_has_no_limit_is_refused():
+    a = _one_row([0.4e-9, 0.8e-9, 1.6e-9], [0.2e-9, 0.3e-9, 0.5e-9])
+    ct = CellTiming(a.arc.cell, [a], {"c2p": PinCap(3e-14, 3e-14)}, {})
+    with pytest.raises(ValueError, match="gives its input c2p no max_transition"):
+        liberty.pin_max_transition(ct, "pad")
 
 
 def test_the_pad_loads_reach_the_largest_lumped_load_proved():
@@ -230,7 +242,12 @@ def test_the_library_reads_back_as_the_record(written):
             for name in TABLES:
                 tab = t.tables[name]
                 assert tab.index_1 == approx(a.index_1, rel=1e-5)
-                assert tab.index_2 == approx(a.index_2, rel=1e-5)
+                # the external load plus the pin's own capacitance on the
+                # table's edge (none but on the InOut pad's pad)
+                own = timing.own_capacitance(c, a.arc.pin, timing.EDGE[name])
+                assert own == (0.0 if a.arc.pin not in c.caps else approx(
+                    getattr(c.caps[a.arc.pin], timing.EDGE[name])))
+                assert tab.index_2 == approx(a.index_2 + own, rel=1e-5)
                 assert tab.values == approx(a.values[name], rel=1e-5)
         for pin, cap in c.caps.items():
             p = got.pins[pin]
@@ -257,6 +274,8 @@ def test_pins_as_liberty_spells_them(written):
             if not p.receive:
                 assert pad.max_capacitance == approx(spec.LIB_PROVED_LOAD, rel=1e-5)
             assert pins["c2p"].max_transition == approx(spec.LIB_C2P_TRANSITIONS[-1])
+        if p.enable:    # no written arc reads it: the axis its arcs will take
+            assert pins["c2p_en"].max_transition == approx(spec.LIB_C2P_TRANSITIONS[-1])
         assert pad.three_state == ("c2p_en'" if p.enable else None)
         assert pad.max_transition == approx(liberty.pin_max_transition(c, "pad"), rel=1e-5)
         if p.receive:
@@ -297,19 +316,19 @@ def test_opensta_reads_the_tables_as_written(written):
 @pytest.mark.parametrize("cell", ["sg13g2_IOPadOut4mA", "sg13g2_IOPadInOut30mA"])
 @pytest.mark.parametrize("side", [-1, 1])
 def test_opensta_flags_a_pad_just_past_its_limits_and_not_just_inside(written, cell, side):
-    """OpenSTA's report_check_types on one pad: its load at max_capacitance
-    and its c2p's transition at max_transition, each 0.1 % inside (nothing
-    flagged) or past (each flagged, on its own pin, and nothing else).  The
-    pad's own slew stays within its max_transition while both are inside."""
+    """OpenSTA's report_check_types on one pad: a set_load at the pad's
+    largest load (liberty.pin_max_load, a chip's external load: OpenSTA adds
+    the InOut pad's own capacitance itself) and its c2p's transition at
+    max_transition, each 0.1 % inside (nothing flagged) or past (each flagged,
+    on its own pin, and nothing else).  (Until issue 47 this test took the
+    pin's capacitance off the set_load, and so missed that a chip's set_load
+    0.1 % inside 47 pF was flagged.)"""
     rec, path = written
     c = rec.cell(cell)
-    # OpenSTA adds an inout pin's own capacitance to the port's load, as the
-    # tables' total_output_net_capacitance holds it
-    own = c.caps["pad"].capacitance if "pad" in c.caps else 0.0
-    cap = liberty.pin_max_capacitance(c, "pad")
+    load = liberty.pin_max_load(c, "pad")
     tran = liberty.pin_max_transition(c, "c2p")
     k = 1 + side * 1e-3
-    got = sta.limit_violations(path, cell, "c2p", "pad", tran * k, cap * k - own)
+    got = sta.limit_violations(path, cell, {"c2p": tran * k}, {"pad": load * k})
     inst = sta.instance(cell)
     if side < 0:
         assert got == []
@@ -318,9 +337,9 @@ def test_opensta_flags_a_pad_just_past_its_limits_and_not_just_inside(written, c
             ("max_capacitance", f"{inst}/pad"), ("max_transition", f"{inst}/c2p")}
         assert all(v.value > v.limit for v in got)
     # each limit alone: only its own pin is flagged
-    only_cap = sta.limit_violations(path, cell, "c2p", "pad", tran * 0.5, cap * 1.001 - own)
+    only_cap = sta.limit_violations(path, cell, {"c2p": tran * 0.5}, {"pad": load * 1.001})
     assert [(v.limit_name, v.pin) for v in only_cap if v.limit_name == "max_capacitance"] == [
         ("max_capacitance", f"{inst}/pad")]
     assert not any(v.pin == f"{inst}/c2p" for v in only_cap)
-    only_tran = sta.limit_violations(path, cell, "c2p", "pad", tran * 1.001, cap * 0.5 - own)
+    only_tran = sta.limit_violations(path, cell, {"c2p": tran * 1.001}, {"pad": load * 0.5})
     assert [(v.limit_name, v.pin) for v in only_tran] == [("max_transition", f"{inst}/c2p")]

@@ -301,6 +301,58 @@ def test_a_program_that_exits_badly_or_reports_nothing_fails(monkeypatch, tmp_pa
         sta.interpolated(CLEAN, OUT, "c2p", "pad", [(0.4 * NS, 4 * PF)])
 
 
+# --- limit_violations: its requests and its report ------------------------------------------
+
+def test_limit_violations_refuses_a_pin_off_a_port_or_in_the_wrong_role():
+    with pytest.raises(KeyError, match="has no pin p2c on a port"):
+        sta.limit_violations(CLEAN, OUT, {}, {"p2c": 1 * PF})
+    with pytest.raises(ValueError, match="p2c is an output, driven by no port"):
+        sta.limit_violations(CLEAN, IN, {"p2c": 1 * NS}, {})
+    with pytest.raises(ValueError, match="c2p is an input, loaded by no port"):
+        sta.limit_violations(CLEAN, OUT, {}, {"c2p": 1 * PF})
+
+
+VIOLATORS = ("tampad-violators\nmax capacitance\n\nPin  Limit  Cap  Slack\n"
+             "----------\nu_x/pad  10.000000  10.010000  -0.010000 (VIOLATED)\n")
+WORST = ("tampad-worst\nmax slew\n\nPin  Limit  Slew  Slack\n----------\n"
+         "u_x/c2p  2.500000  2.400000  0.100000 (MET)\n\nmax capacitance\n\n"
+         "Pin  Limit  Cap  Slack\n----------\n"
+         "u_x/pad  10.000000  10.010000  -0.010000 (VIOLATED)\n")
+
+
+@pytest.mark.parametrize("log, want", [
+    (VIOLATORS + WORST + "tampad-end\n", [("max_capacitance", "u_x/pad")]),
+    # a violation too small for -violators' fuzzy zero: the worst pin's sign
+    ("tampad-violators\n" + WORST + "tampad-end\n", [("max_capacitance", "u_x/pad")]),
+    ("tampad-violators\n" + WORST.replace("-0.010000 (VIOLATED)", "0.000000 (MET)")
+     + "tampad-end\n", []),
+])
+def test_limit_violations_reads_both_reports(monkeypatch, tmp_path, log, want):
+    monkeypatch.setenv("TAMPAD_STA", fake(tmp_path, "limits", f"printf '{log}'\n"))
+    got = sta.limit_violations(CLEAN, OUT, {"c2p": 0.1 * NS}, {"pad": 1 * PF})
+    assert [(v.limit_name, v.pin) for v in got] == want
+    if want:
+        assert (got[0].limit, got[0].value) == (approx(10 * PF), approx(10.01 * PF))
+
+
+@pytest.mark.parametrize("log, says", [
+    (WORST + "tampad-end\n", "no 'tampad-violators' report"),
+    (VIOLATORS + "tampad-end\n", "no 'tampad-worst' report"),
+    (VIOLATORS.replace("(VIOLATED)", "(MET)") + WORST + "tampad-end\n",
+     "unparsed line of report_check_types"),
+    (VIOLATORS.replace("10.010000", "10.0.1") + WORST + "tampad-end\n",
+     "unparsed line of report_check_types"),
+    ("tampad-violators\nu_x/pad  10  10.01  -0.01 (VIOLATED)\n" + WORST + "tampad-end\n",
+     "unparsed line of report_check_types"),
+])
+def test_a_limit_report_that_does_not_parse_fails(monkeypatch, tmp_path, log, says):
+    """A section missing, a MET row among the violators, a garbled number, a
+    row under no check's heading: each a StaError, never fewer violations."""
+    monkeypatch.setenv("TAMPAD_STA", fake(tmp_path, "limits", f"printf '{log}'\n"))
+    with pytest.raises(sta.StaError, match=says):
+        sta.limit_violations(CLEAN, OUT, {"c2p": 0.1 * NS}, {"pad": 1 * PF})
+
+
 # --- OpenSTA's interpolation -----------------------------------------------------------------
 
 def grid(arc: dict) -> list[tuple[float, float]]:

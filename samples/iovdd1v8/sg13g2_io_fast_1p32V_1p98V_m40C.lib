@@ -2,16 +2,28 @@
  sg13g2_io_fast_1p32V_1p98V_m40C: IHP SG13G2 I/O pad cells, written by tampad
  from its own ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
  Corner max: vdd 1.32 V, iovdd 1.98 V, -40 C.
- sg13g2_IOPadInOut30mA pad->p2c: left out of every corner of this set (typ,
- slow and fast), so that the three libraries read as one set: it misses the
- kit's Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA
- pad->p2c max cell_rise kit median'; 'liberty sg13g2_IOPadInOut30mA pad->p2c
- typ cell_rise kit median').
- sg13g2_IOPadIn pad->p2c: left out of every corner of this set (typ, slow and
- fast), so that the three libraries read as one set: it misses the kit's
- Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadIn pad->p2c max
- cell_rise kit median'; 'liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit
- median').
+ Not written, and why:
+ - sg13g2_IOPadInOut30mA c2p_en -> pad (timing_type three_state_enable and
+   three_state_disable): not characterised yet (KNOWN_GAPS.md, row lib.pads).
+   The pad pin's three_state "c2p_en'" says when the pad floats; OpenSTA
+   times no path from c2p_en, whose max_transition is c2p's, 2.5 ns, the axis
+   those arcs will take.
+ - Power: no leakage_power, internal_power (rise_power, fall_power) or
+   power_lut_template group and no cell_leakage_power in any cell: tampad
+   measures no power yet (KNOWN_GAPS.md, row lib.pads).
+ - rise_capacitance_range, fall_capacitance_range: not written; each input
+   pin's capacitance is one figure an edge, the charge its source delivers
+   until settled (README, Pin capacitance).
+ - input_voltage, output_voltage (vil, vih, vol, voh): not written; OpenSTA
+   and Yosys read none, and tampad's IBIS models carry the pads' DC
+   behaviour.
+ - wire_load, wire_load_selection: not written; a pad's nets are the chip's,
+   timed from its extraction or set_load.
+ - sg13g2_IOPadVdd, sg13g2_IOPadVss, sg13g2_IOPadIOVdd, sg13g2_IOPadIOVss,
+   sg13g2_IOPadAnalog: no timing group and no pin capacitance; tampad
+   characterises none of them (README, Supply and analog pads). So no
+   sg13g2_IOPadAnalog pad -> pad arc (combinational, from the pin to itself,
+   which times no path) and no pad -> padres either.
 */
 
 library (sg13g2_io_fast_1p32V_1p98V_m40C) {
@@ -44,6 +56,12 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   slew_lower_threshold_pct_fall : 10;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
+  lu_table_template (delay_template_13x6) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+    index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -52,7 +70,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   }
   cell (sg13g2_IOPadOut4mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_out_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -150,7 +168,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   }
   cell (sg13g2_IOPadOut16mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_out_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -248,7 +266,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   }
   cell (sg13g2_IOPadOut30mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_out_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -346,7 +364,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   }
   cell (sg13g2_IOPadInOut30mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_inout_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -371,6 +389,89 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
       function : "pad";
       related_power_pin : vdd;
       related_ground_pin : vss;
+      max_capacitance : 0.24;
+      max_transition : 0.288415;
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.089022, 0.100817, 0.122288, 0.14302, 0.163537, 0.183973", \
+            "0.100423, 0.112936, 0.135131, 0.156371, 0.177144, 0.197625", \
+            "0.102658, 0.116222, 0.138879, 0.160058, 0.180877, 0.201608", \
+            "0.0987321, 0.112859, 0.135854, 0.157056, 0.177831, 0.198475", \
+            "0.0808077, 0.0963086, 0.120371, 0.141761, 0.162441, 0.183022", \
+            "0.0553624, 0.0721199, 0.0974106, 0.119119, 0.139868, 0.160335", \
+            "0.0249693, 0.0428389, 0.0694251, 0.0915884, 0.11242, 0.132843", \
+            "-0.0090323, 0.00982296, 0.0377039, 0.060412, 0.0813951, 0.101824", \
+            "-0.0458141, -0.0260842, 0.0030567, 0.0263841, 0.0475989, 0.068063", \
+            "-0.084836, -0.0643273, -0.0339821, -0.0099837, 0.0115079, 0.0320376", \
+            "-0.125715, -0.1045, -0.0730161, -0.04832, -0.0264968, -0.00584656", \
+            "-0.168166, -0.146313, -0.113756, -0.0883435, -0.0661481, -0.045366", \
+            "-0.241843, -0.21906, -0.184832, -0.158241, -0.135355, -0.114224" \
+          );
+        }
+        rise_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.0395291, 0.0600011, 0.102485, 0.145948, 0.189563, 0.233827", \
+            "0.0451892, 0.0651207, 0.106597, 0.149358, 0.192389, 0.23627", \
+            "0.0545317, 0.073175, 0.112621, 0.154542, 0.197033, 0.24067", \
+            "0.0588526, 0.077153, 0.115714, 0.156746, 0.19899, 0.241841", \
+            "0.0687496, 0.0867222, 0.123317, 0.162692, 0.203772, 0.245962", \
+            "0.0777168, 0.0958102, 0.130961, 0.169137, 0.209139, 0.250279", \
+            "0.0859823, 0.104315, 0.138698, 0.175545, 0.214487, 0.254781", \
+            "0.0936513, 0.112461, 0.146259, 0.182035, 0.220117, 0.259762", \
+            "0.100932, 0.120137, 0.153752, 0.188589, 0.225706, 0.264354", \
+            "0.107862, 0.127444, 0.16098, 0.195158, 0.231278, 0.269722", \
+            "0.114493, 0.134439, 0.168168, 0.201619, 0.237174, 0.274838", \
+            "0.120869, 0.141152, 0.175135, 0.208026, 0.242955, 0.280053", \
+            "0.131061, 0.151782, 0.186402, 0.218586, 0.252735, 0.288415" \
+          );
+        }
+        cell_fall (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.269367, 0.286862, 0.313538, 0.335568, 0.355561, 0.374419", \
+            "0.319428, 0.336907, 0.363585, 0.385634, 0.405653, 0.424579", \
+            "0.427869, 0.445329, 0.47197, 0.494022, 0.514047, 0.532988", \
+            "0.48324, 0.500689, 0.527318, 0.549366, 0.569387, 0.588341", \
+            "0.622498, 0.639864, 0.666422, 0.688446, 0.708456, 0.727406", \
+            "0.759351, 0.777089, 0.803934, 0.826024, 0.846052, 0.864984", \
+            "0.888942, 0.907826, 0.936289, 0.959186, 0.979536, 0.998604", \
+            "1.01318, 1.03292, 1.06265, 1.08639, 1.10741, 1.127", \
+            "1.13324, 1.15375, 1.18468, 1.20921, 1.2307, 1.25058", \
+            "1.24993, 1.27113, 1.3032, 1.32849, 1.35046, 1.37065", \
+            "1.36381, 1.38563, 1.41876, 1.44482, 1.46731, 1.48782", \
+            "1.47529, 1.49769, 1.53182, 1.55861, 1.58162, 1.60246", \
+            "1.65663, 1.67988, 1.71553, 1.74356, 1.76742, 1.78885" \
+          );
+        }
+        fall_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.079224, 0.0964352, 0.127309, 0.157645, 0.18836, 0.219442", \
+            "0.0790716, 0.0962727, 0.127265, 0.157506, 0.188015, 0.219192", \
+            "0.0789411, 0.0961464, 0.127183, 0.157497, 0.188134, 0.219415", \
+            "0.0789389, 0.0962004, 0.127193, 0.157576, 0.188148, 0.219171", \
+            "0.080125, 0.0973131, 0.128127, 0.158303, 0.188627, 0.219742", \
+            "0.0888562, 0.104824, 0.134018, 0.162979, 0.192343, 0.222755", \
+            "0.0998852, 0.115811, 0.144042, 0.171855, 0.200416, 0.230093", \
+            "0.110001, 0.126036, 0.154335, 0.18165, 0.209341, 0.238281", \
+            "0.119736, 0.135818, 0.163987, 0.190934, 0.218515, 0.246757", \
+            "0.129064, 0.145204, 0.173419, 0.199911, 0.226863, 0.254455", \
+            "0.138074, 0.15426, 0.182499, 0.208824, 0.23519, 0.262528", \
+            "0.146816, 0.163059, 0.191525, 0.217466, 0.243396, 0.270131", \
+            "0.160798, 0.177148, 0.205868, 0.231682, 0.257076, 0.28298" \
+          );
+        }
+      }
     }
     pin (c2p) {
       direction : input;
@@ -388,6 +489,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
       capacitance : 0.0284353;
       rise_capacitance : 0.0280365;
       fall_capacitance : 0.0288341;
+      max_transition : 2.5;
     }
     pin (pad) {
       direction : inout;
@@ -399,62 +501,62 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
       capacitance : 0.242129;
       rise_capacitance : 0.24214;
       fall_capacitance : 0.242118;
-      max_capacitance : 47;
-      max_transition : 7.96206;
+      max_capacitance : 19.4051;
+      max_transition : 3.5;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.24214, 2.24214, 3.24214, 4.24214, 7.24214, 10.2421, 47.2421");
           values ( \
-            "1.8928, 2.09759, 2.25046, 2.38015, 2.7083, 2.99796, 6.22112", \
-            "1.9032, 2.10806, 2.26072, 2.3905, 2.71861, 3.00831, 6.23146", \
-            "1.90904, 2.11386, 2.26677, 2.39668, 2.72498, 3.0145, 6.23815", \
-            "1.91872, 2.12323, 2.27601, 2.40576, 2.73392, 3.02337, 6.24652", \
-            "1.92986, 2.13458, 2.28726, 2.41691, 2.74494, 3.03454, 6.2577", \
-            "1.94412, 2.14891, 2.30129, 2.4307, 2.75862, 3.04785, 6.27105", \
-            "1.95444, 2.15896, 2.31218, 2.44164, 2.76955, 3.05805, 6.28294" \
+            "1.95063, 2.13768, 2.2835, 2.4094, 2.73254, 3.02045, 6.24208", \
+            "1.96103, 2.14814, 2.29371, 2.41975, 2.74287, 3.03079, 6.2524", \
+            "1.96698, 2.15402, 2.29986, 2.42585, 2.74922, 3.03699, 6.25898", \
+            "1.97642, 2.16331, 2.30902, 2.43488, 2.75821, 3.04592, 6.26748", \
+            "1.98785, 2.17467, 2.32015, 2.44603, 2.7692, 3.05703, 6.27851", \
+            "2.00193, 2.189, 2.33427, 2.45999, 2.78287, 3.07034, 6.2919", \
+            "2.01245, 2.19906, 2.34517, 2.47085, 2.79379, 3.08055, 6.30379" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.24214, 2.24214, 3.24214, 4.24214, 7.24214, 10.2421, 47.2421");
           values ( \
-            "0.533667, 0.731334, 0.899346, 1.058, 1.51839, 1.98133, 7.9605", \
-            "0.533124, 0.731139, 0.898828, 1.05747, 1.51769, 1.98087, 7.96101", \
-            "0.533998, 0.731308, 0.899368, 1.05776, 1.51867, 1.98125, 7.96206", \
-            "0.53358, 0.731079, 0.899687, 1.05694, 1.51889, 1.98018, 7.96023", \
-            "0.533463, 0.731101, 0.899362, 1.05692, 1.51774, 1.98125, 7.96127", \
-            "0.532723, 0.730696, 0.899635, 1.05796, 1.51864, 1.98077, 7.962", \
-            "0.533168, 0.731325, 0.899369, 1.05777, 1.51713, 1.98118, 7.96201" \
+            "0.585278, 0.772647, 0.937433, 1.09405, 1.55482, 2.01798, 8.00134", \
+            "0.585276, 0.773167, 0.937602, 1.09442, 1.55433, 2.01661, 8.00124", \
+            "0.586578, 0.772638, 0.937182, 1.09419, 1.55521, 2.0181, 8.0018", \
+            "0.585896, 0.772324, 0.938161, 1.09409, 1.55576, 2.01718, 8.00106", \
+            "0.585686, 0.773172, 0.937746, 1.09414, 1.55531, 2.01799, 8.0013", \
+            "0.585358, 0.773253, 0.938043, 1.09437, 1.55547, 2.01817, 8.00069", \
+            "0.585813, 0.772264, 0.937603, 1.09457, 1.55469, 2.01798, 8.00073" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.24212, 2.24212, 3.24212, 4.24212, 7.24212, 10.2421, 47.2421");
           values ( \
-            "1.25153, 1.35873, 1.45162, 1.53705, 1.76757, 1.97684, 4.33265", \
-            "1.27095, 1.37752, 1.47025, 1.55566, 1.7861, 1.99559, 4.3504", \
-            "1.28609, 1.39256, 1.48524, 1.57063, 1.80103, 2.01056, 4.36474", \
-            "1.31447, 1.4207, 1.51337, 1.59828, 1.82903, 2.03828, 4.39211", \
-            "1.35635, 1.46212, 1.55449, 1.63957, 1.87027, 2.0797, 4.43328", \
-            "1.42328, 1.52917, 1.62179, 1.70665, 1.9369, 2.14609, 4.50058", \
-            "1.53101, 1.63674, 1.72966, 1.81475, 2.04501, 2.25415, 4.61102" \
+            "1.27897, 1.38192, 1.47291, 1.55684, 1.78518, 1.99344, 4.34805", \
+            "1.29828, 1.40078, 1.49147, 1.57541, 1.80363, 2.01186, 4.36598", \
+            "1.31346, 1.41579, 1.50662, 1.59028, 1.81859, 2.02677, 4.38051", \
+            "1.3419, 1.44402, 1.53443, 1.61829, 1.84651, 2.05465, 4.40782", \
+            "1.38382, 1.48537, 1.57557, 1.65952, 1.8877, 2.09618, 4.4489", \
+            "1.45072, 1.55233, 1.64289, 1.72647, 1.95446, 2.16261, 4.51639", \
+            "1.55868, 1.66019, 1.75068, 1.83442, 2.06266, 2.27045, 4.62651" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.24212, 2.24212, 3.24212, 4.24212, 7.24212, 10.2421, 47.2421");
           values ( \
-            "0.862143, 0.936829, 1.0331, 1.13166, 1.42785, 1.73026, 6.08795", \
-            "0.867974, 0.941137, 1.03678, 1.13556, 1.43105, 1.73183, 6.08865", \
-            "0.871469, 0.943687, 1.03913, 1.13693, 1.43268, 1.73347, 6.08953", \
-            "0.874459, 0.945305, 1.03973, 1.13757, 1.43422, 1.73553, 6.08949", \
-            "0.875103, 0.945763, 1.04001, 1.13885, 1.4333, 1.73523, 6.09022", \
-            "0.870748, 0.94148, 1.03661, 1.13522, 1.43091, 1.73281, 6.08927", \
-            "0.86025, 0.932779, 1.02831, 1.12786, 1.42383, 1.72617, 6.08759" \
+            "0.875102, 0.959419, 1.05638, 1.15604, 1.45064, 1.7541, 6.11774", \
+            "0.880348, 0.963516, 1.05962, 1.15873, 1.45513, 1.75763, 6.11839", \
+            "0.883394, 0.966054, 1.06201, 1.16138, 1.45706, 1.75921, 6.11889", \
+            "0.88689, 0.966995, 1.0638, 1.16197, 1.45843, 1.76007, 6.11972", \
+            "0.887411, 0.967101, 1.06455, 1.16225, 1.4567, 1.75958, 6.12008", \
+            "0.883283, 0.964177, 1.06099, 1.15921, 1.45533, 1.75817, 6.11834", \
+            "0.872758, 0.954337, 1.05258, 1.15107, 1.44658, 1.75196, 6.11733" \
           );
         }
       }
@@ -462,7 +564,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   }
   cell (sg13g2_IOPadIn) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_in_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -487,6 +589,89 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
       function : "pad";
       related_power_pin : vdd;
       related_ground_pin : vss;
+      max_capacitance : 0.24;
+      max_transition : 0.288415;
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.089022, 0.100817, 0.122296, 0.14302, 0.163536, 0.183926", \
+            "0.100423, 0.112936, 0.135131, 0.156371, 0.177144, 0.197625", \
+            "0.102658, 0.116222, 0.138874, 0.160058, 0.180877, 0.201608", \
+            "0.0987321, 0.112859, 0.135862, 0.157056, 0.177831, 0.198475", \
+            "0.0808077, 0.0963086, 0.120371, 0.141761, 0.162441, 0.183022", \
+            "0.0553624, 0.0721199, 0.0974099, 0.119119, 0.139868, 0.160335", \
+            "0.0249694, 0.0428389, 0.0694259, 0.0915884, 0.11242, 0.132843", \
+            "-0.0090323, 0.009823, 0.0377101, 0.060412, 0.0813951, 0.101824", \
+            "-0.0458141, -0.0260841, 0.00305628, 0.0263841, 0.0475989, 0.068063", \
+            "-0.084836, -0.0643272, -0.0339803, -0.0099837, 0.0115079, 0.0320376", \
+            "-0.125715, -0.1045, -0.0730129, -0.04832, -0.0264968, -0.00584656", \
+            "-0.168166, -0.146313, -0.113751, -0.0883435, -0.0661481, -0.045366", \
+            "-0.241843, -0.21906, -0.184834, -0.158241, -0.135355, -0.114224" \
+          );
+        }
+        rise_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.0395291, 0.0600011, 0.102502, 0.145948, 0.189562, 0.233736", \
+            "0.0451892, 0.0651207, 0.106651, 0.149358, 0.192389, 0.23627", \
+            "0.0545317, 0.073175, 0.112702, 0.154542, 0.197033, 0.24067", \
+            "0.0588526, 0.077153, 0.115708, 0.156746, 0.19899, 0.241841", \
+            "0.0687496, 0.0867222, 0.123405, 0.162692, 0.203772, 0.245962", \
+            "0.0777168, 0.0958102, 0.131091, 0.169137, 0.209139, 0.250279", \
+            "0.0859822, 0.104315, 0.138689, 0.175545, 0.214487, 0.254781", \
+            "0.0936513, 0.112461, 0.14629, 0.182035, 0.220117, 0.259762", \
+            "0.100932, 0.120137, 0.153712, 0.188589, 0.225706, 0.264354", \
+            "0.107862, 0.127444, 0.161088, 0.195158, 0.231278, 0.269722", \
+            "0.114493, 0.134439, 0.168235, 0.201619, 0.237174, 0.274838", \
+            "0.120869, 0.141152, 0.175112, 0.208026, 0.242955, 0.280053", \
+            "0.131061, 0.151782, 0.186474, 0.218586, 0.252735, 0.288415" \
+          );
+        }
+        cell_fall (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.269367, 0.286862, 0.313534, 0.335567, 0.355561, 0.37441", \
+            "0.319428, 0.336907, 0.363578, 0.385634, 0.405653, 0.424579", \
+            "0.427869, 0.445329, 0.471974, 0.494022, 0.514047, 0.532988", \
+            "0.48324, 0.500689, 0.527316, 0.549366, 0.569387, 0.588341", \
+            "0.622498, 0.639864, 0.666421, 0.688446, 0.708456, 0.727406", \
+            "0.759351, 0.777089, 0.803927, 0.826024, 0.846052, 0.864984", \
+            "0.888942, 0.907826, 0.936284, 0.959186, 0.979536, 0.998604", \
+            "1.01318, 1.03292, 1.06264, 1.08639, 1.10741, 1.127", \
+            "1.13324, 1.15375, 1.18469, 1.20921, 1.2307, 1.25058", \
+            "1.24993, 1.27113, 1.3032, 1.32849, 1.35046, 1.37065", \
+            "1.36381, 1.38563, 1.41877, 1.44482, 1.46731, 1.48782", \
+            "1.47529, 1.49769, 1.53182, 1.55861, 1.58162, 1.60246", \
+            "1.65663, 1.67988, 1.71552, 1.74354, 1.76742, 1.78885" \
+          );
+        }
+        fall_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.079224, 0.0964352, 0.127349, 0.157645, 0.18836, 0.219438", \
+            "0.0790716, 0.0962727, 0.127159, 0.157506, 0.188015, 0.219192", \
+            "0.0789411, 0.0961464, 0.127208, 0.157497, 0.188134, 0.219415", \
+            "0.0789389, 0.0962004, 0.127283, 0.157576, 0.188148, 0.219171", \
+            "0.080125, 0.0973131, 0.128052, 0.158303, 0.188627, 0.219742", \
+            "0.0888562, 0.104824, 0.133991, 0.162979, 0.192343, 0.222755", \
+            "0.0998852, 0.115811, 0.144028, 0.171855, 0.200416, 0.230093", \
+            "0.110001, 0.126036, 0.154352, 0.18165, 0.209341, 0.238281", \
+            "0.119736, 0.135818, 0.164008, 0.19094, 0.218515, 0.246757", \
+            "0.129064, 0.145205, 0.173463, 0.199911, 0.226863, 0.254455", \
+            "0.138074, 0.15426, 0.182584, 0.208824, 0.23519, 0.262528", \
+            "0.146816, 0.163059, 0.191501, 0.217466, 0.243396, 0.270131", \
+            "0.160798, 0.177148, 0.20587, 0.23163, 0.257076, 0.28298" \
+          );
+        }
+      }
     }
     pin (pad) {
       direction : input;
@@ -496,11 +681,12 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
       capacitance : 0.11565;
       rise_capacitance : 0.11565;
       fall_capacitance : 0.11565;
+      max_transition : 3.5;
     }
   }
   cell (sg13g2_IOPadVdd) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_vdd_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -523,7 +709,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   }
   cell (sg13g2_IOPadVss) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_vss_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -546,7 +732,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   }
   cell (sg13g2_IOPadIOVdd) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_iovdd_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -569,7 +755,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   }
   cell (sg13g2_IOPadIOVss) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_iovss_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -592,7 +778,7 @@ library (sg13g2_io_fast_1p32V_1p98V_m40C) {
   }
   cell (sg13g2_IOPadAnalog) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_analog_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;

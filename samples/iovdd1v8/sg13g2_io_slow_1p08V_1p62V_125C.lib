@@ -2,16 +2,28 @@
  sg13g2_io_slow_1p08V_1p62V_125C: IHP SG13G2 I/O pad cells, written by tampad
  from its own ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
  Corner min: vdd 1.08 V, iovdd 1.62 V, 125 C.
- sg13g2_IOPadInOut30mA pad->p2c: left out of every corner of this set (typ,
- slow and fast), so that the three libraries read as one set: it misses the
- kit's Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA
- pad->p2c max cell_rise kit median'; 'liberty sg13g2_IOPadInOut30mA pad->p2c
- typ cell_rise kit median').
- sg13g2_IOPadIn pad->p2c: left out of every corner of this set (typ, slow and
- fast), so that the three libraries read as one set: it misses the kit's
- Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadIn pad->p2c max
- cell_rise kit median'; 'liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit
- median').
+ Not written, and why:
+ - sg13g2_IOPadInOut30mA c2p_en -> pad (timing_type three_state_enable and
+   three_state_disable): not characterised yet (KNOWN_GAPS.md, row lib.pads).
+   The pad pin's three_state "c2p_en'" says when the pad floats; OpenSTA
+   times no path from c2p_en, whose max_transition is c2p's, 2.5 ns, the axis
+   those arcs will take.
+ - Power: no leakage_power, internal_power (rise_power, fall_power) or
+   power_lut_template group and no cell_leakage_power in any cell: tampad
+   measures no power yet (KNOWN_GAPS.md, row lib.pads).
+ - rise_capacitance_range, fall_capacitance_range: not written; each input
+   pin's capacitance is one figure an edge, the charge its source delivers
+   until settled (README, Pin capacitance).
+ - input_voltage, output_voltage (vil, vih, vol, voh): not written; OpenSTA
+   and Yosys read none, and tampad's IBIS models carry the pads' DC
+   behaviour.
+ - wire_load, wire_load_selection: not written; a pad's nets are the chip's,
+   timed from its extraction or set_load.
+ - sg13g2_IOPadVdd, sg13g2_IOPadVss, sg13g2_IOPadIOVdd, sg13g2_IOPadIOVss,
+   sg13g2_IOPadAnalog: no timing group and no pin capacitance; tampad
+   characterises none of them (README, Supply and analog pads). So no
+   sg13g2_IOPadAnalog pad -> pad arc (combinational, from the pin to itself,
+   which times no path) and no pad -> padres either.
 */
 
 library (sg13g2_io_slow_1p08V_1p62V_125C) {
@@ -44,6 +56,12 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   slew_lower_threshold_pct_fall : 10;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
+  lu_table_template (delay_template_13x6) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+    index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -52,7 +70,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   }
   cell (sg13g2_IOPadOut4mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_out_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -150,7 +168,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   }
   cell (sg13g2_IOPadOut16mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_out_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -248,7 +266,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   }
   cell (sg13g2_IOPadOut30mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_out_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -346,7 +364,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   }
   cell (sg13g2_IOPadInOut30mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_inout_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -371,6 +389,89 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
       function : "pad";
       related_power_pin : vdd;
       related_ground_pin : vss;
+      max_capacitance : 0.24;
+      max_transition : 0.623061;
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.190252, 0.220131, 0.274283, 0.326461, 0.37799, 0.429207", \
+            "0.228632, 0.258441, 0.312688, 0.365067, 0.416751, 0.468378", \
+            "0.293903, 0.325051, 0.379732, 0.432123, 0.483961, 0.535368", \
+            "0.318488, 0.350361, 0.406402, 0.459024, 0.510834, 0.56239", \
+            "0.367223, 0.400572, 0.457642, 0.511405, 0.564226, 0.616356", \
+            "0.403918, 0.438762, 0.496858, 0.550746, 0.60355, 0.655943", \
+            "0.43251, 0.46887, 0.528053, 0.582164, 0.634929, 0.687248", \
+            "0.455109, 0.492984, 0.553337, 0.607774, 0.660546, 0.712784", \
+            "0.472998, 0.512387, 0.573968, 0.628777, 0.681612, 0.733776", \
+            "0.487033, 0.527936, 0.590799, 0.646002, 0.698921, 0.751099", \
+            "0.497839, 0.540225, 0.604422, 0.66006, 0.713116, 0.765272", \
+            "0.505867, 0.549732, 0.615297, 0.671415, 0.724653, 0.776777", \
+            "0.514024, 0.560263, 0.628191, 0.685208, 0.738723, 0.790954" \
+          );
+        }
+        rise_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.0945734, 0.145563, 0.249328, 0.354209, 0.459942, 0.566037", \
+            "0.0951696, 0.146019, 0.2495, 0.354272, 0.459794, 0.56647", \
+            "0.105151, 0.153547, 0.254373, 0.357959, 0.462499, 0.567935", \
+            "0.110536, 0.159023, 0.258632, 0.361177, 0.46574, 0.570361", \
+            "0.12301, 0.170333, 0.268752, 0.369957, 0.472774, 0.576828", \
+            "0.134897, 0.180865, 0.276847, 0.377518, 0.479882, 0.583163", \
+            "0.146499, 0.191265, 0.285156, 0.383983, 0.485676, 0.589097", \
+            "0.157742, 0.201823, 0.293459, 0.390616, 0.491414, 0.594", \
+            "0.168751, 0.212125, 0.301902, 0.39782, 0.496888, 0.598903", \
+            "0.179481, 0.222345, 0.310384, 0.404606, 0.503134, 0.603966", \
+            "0.189911, 0.232446, 0.319006, 0.411934, 0.509025, 0.608866", \
+            "0.200107, 0.242595, 0.327656, 0.419074, 0.51492, 0.613712", \
+            "0.216536, 0.259089, 0.341984, 0.43124, 0.525684, 0.623061" \
+          );
+        }
+        cell_fall (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.602572, 0.645682, 0.709874, 0.762647, 0.810526, 0.854996", \
+            "0.640613, 0.683697, 0.747889, 0.800745, 0.848698, 0.893948", \
+            "0.739309, 0.782417, 0.84663, 0.899567, 0.947616, 0.993061", \
+            "0.792502, 0.835601, 0.899845, 0.952777, 1.00085, 1.04635", \
+            "0.929446, 0.972549, 1.03677, 1.08973, 1.13783, 1.18337", \
+            "1.06899, 1.11208, 1.17629, 1.22925, 1.27735, 1.32293", \
+            "1.20973, 1.25279, 1.31698, 1.36991, 1.41803, 1.46363", \
+            "1.35106, 1.39411, 1.45827, 1.51121, 1.55931, 1.60491", \
+            "1.49265, 1.53566, 1.59977, 1.65269, 1.70081, 1.74642", \
+            "1.63404, 1.67701, 1.74114, 1.79404, 1.84215, 1.88775", \
+            "1.77453, 1.81763, 1.88185, 1.9348, 1.9829, 2.0285", \
+            "1.91312, 1.95685, 2.02144, 2.07447, 2.12261, 2.16819", \
+            "2.13697, 2.18336, 2.25015, 2.30381, 2.35211, 2.39775" \
+          );
+        }
+        fall_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.193719, 0.23168, 0.300376, 0.368306, 0.437303, 0.508207", \
+            "0.193735, 0.231651, 0.300292, 0.368297, 0.437428, 0.508538", \
+            "0.193575, 0.231518, 0.300296, 0.36831, 0.437721, 0.508515", \
+            "0.193562, 0.231562, 0.300291, 0.368312, 0.437735, 0.50856", \
+            "0.193592, 0.231482, 0.300131, 0.368402, 0.437299, 0.508438", \
+            "0.19358, 0.231554, 0.300181, 0.368392, 0.437246, 0.508855", \
+            "0.193728, 0.231766, 0.300671, 0.36859, 0.437641, 0.508828", \
+            "0.193888, 0.232007, 0.300647, 0.368796, 0.43777, 0.508879", \
+            "0.194689, 0.232715, 0.301546, 0.369437, 0.43821, 0.509184", \
+            "0.197575, 0.234967, 0.302945, 0.370535, 0.439221, 0.509973", \
+            "0.204586, 0.240461, 0.306514, 0.373216, 0.441363, 0.511988", \
+            "0.214239, 0.248811, 0.312962, 0.377938, 0.445175, 0.514637", \
+            "0.233274, 0.266606, 0.327959, 0.390611, 0.456322, 0.524136" \
+          );
+        }
+      }
     }
     pin (c2p) {
       direction : input;
@@ -388,6 +489,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
       capacitance : 0.0257979;
       rise_capacitance : 0.0253717;
       fall_capacitance : 0.026224;
+      max_transition : 2.5;
     }
     pin (pad) {
       direction : inout;
@@ -399,62 +501,62 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
       capacitance : 0.268311;
       rise_capacitance : 0.268301;
       fall_capacitance : 0.26832;
-      max_capacitance : 47;
-      max_transition : 18.969;
+      max_capacitance : 6.33595;
+      max_transition : 3.5;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.2683, 2.2683, 3.2683, 4.2683, 7.2683, 10.2683, 47.2683");
           values ( \
-            "5.07815, 5.59336, 5.97792, 6.30387, 7.12448, 7.84041, 15.6836", \
-            "5.09824, 5.61415, 5.9986, 6.32459, 7.14506, 7.86102, 15.7042", \
-            "5.11308, 5.62832, 6.01307, 6.33886, 7.15926, 7.87532, 15.7185", \
-            "5.14041, 5.65549, 6.04024, 6.366, 7.18642, 7.90243, 15.7455", \
-            "5.17982, 5.69162, 6.07643, 6.40344, 7.2252, 7.9411, 15.7843", \
-            "5.22434, 5.7389, 6.123, 6.45242, 7.26846, 7.98442, 15.8276", \
-            "5.27465, 5.78843, 6.17378, 6.49897, 7.3204, 8.03634, 15.8795" \
+            "5.23851, 5.70484, 6.06976, 6.38508, 7.19134, 7.90194, 15.7397", \
+            "5.25883, 5.7257, 6.09017, 6.40543, 7.2118, 7.92246, 15.7603", \
+            "5.27349, 5.73975, 6.10481, 6.41996, 7.2262, 7.93684, 15.7746", \
+            "5.30035, 5.76687, 6.13165, 6.44689, 7.25319, 7.96392, 15.8015", \
+            "5.33986, 5.80314, 6.16821, 6.48433, 7.29191, 8.00256, 15.8403", \
+            "5.38468, 5.85025, 6.2147, 6.5332, 7.33519, 8.04586, 15.8837", \
+            "5.4346, 5.89996, 6.26536, 6.57993, 7.38714, 8.09779, 15.9356" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.2683, 2.2683, 3.2683, 4.2683, 7.2683, 10.2683, 47.2683");
           values ( \
-            "1.34324, 1.82192, 2.23128, 2.6127, 3.71721, 4.81017, 18.9687", \
-            "1.342, 1.82042, 2.22901, 2.61192, 3.71448, 4.80679, 18.9687", \
-            "1.3419, 1.8216, 2.22824, 2.61286, 3.7174, 4.80779, 18.969", \
-            "1.34251, 1.8202, 2.22729, 2.61238, 3.71408, 4.80857, 18.9687", \
-            "1.34177, 1.82212, 2.22978, 2.61052, 3.71624, 4.80717, 18.9688", \
-            "1.343, 1.82083, 2.22805, 2.61178, 3.71425, 4.80701, 18.9686", \
-            "1.34229, 1.82192, 2.22763, 2.61237, 3.71518, 4.80658, 18.9688" \
+            "1.48421, 1.93292, 2.33327, 2.71062, 3.81227, 4.90824, 19.0731", \
+            "1.48288, 1.93327, 2.33412, 2.71138, 3.81208, 4.90735, 19.0727", \
+            "1.48336, 1.93302, 2.33443, 2.71071, 3.81319, 4.90836, 19.0738", \
+            "1.48432, 1.93417, 2.33408, 2.71219, 3.8128, 4.90811, 19.0728", \
+            "1.48439, 1.93339, 2.33137, 2.71134, 3.80991, 4.90506, 19.0729", \
+            "1.48406, 1.93563, 2.33426, 2.71396, 3.80841, 4.90748, 19.0729", \
+            "1.48419, 1.93474, 2.33335, 2.71425, 3.81182, 4.90533, 19.0727" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.26832, 2.26832, 3.26832, 4.26832, 7.26832, 10.2683, 47.2683");
           values ( \
-            "3.28737, 3.57982, 3.8322, 4.06334, 4.69332, 5.27563, 12.4166", \
-            "3.31168, 3.60356, 3.85538, 4.08697, 4.71672, 5.29974, 12.44", \
-            "3.33295, 3.62409, 3.87595, 4.10744, 4.73671, 5.31883, 12.4588", \
-            "3.37934, 3.66853, 3.91965, 4.15048, 4.78061, 5.36152, 12.4989", \
-            "3.45632, 3.74384, 3.99424, 4.22452, 4.85405, 5.43653, 12.5723", \
-            "3.57531, 3.8612, 4.1101, 4.34156, 4.96972, 5.55269, 12.6882", \
-            "3.74472, 4.02914, 4.27932, 4.50818, 5.13676, 5.71861, 12.8531" \
+            "3.36871, 3.64872, 3.89506, 4.12284, 4.74698, 5.32716, 12.4693", \
+            "3.3935, 3.6727, 3.91879, 4.14613, 4.77058, 5.3503, 12.4927", \
+            "3.41474, 3.69329, 3.93866, 4.16602, 4.79036, 5.37058, 12.5117", \
+            "3.4605, 3.73755, 3.98299, 4.20992, 4.83333, 5.4135, 12.5522", \
+            "3.53854, 3.81318, 4.05699, 4.28416, 4.90743, 5.48767, 12.6251", \
+            "3.65686, 3.93053, 4.17435, 4.4002, 5.02409, 5.60406, 12.7409", \
+            "3.82652, 4.09838, 4.34227, 4.56779, 5.19086, 5.77089, 12.906" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.26832, 2.26832, 3.26832, 4.26832, 7.26832, 10.2683, 47.2683");
           values ( \
-            "1.86693, 2.15852, 2.46342, 2.76513, 3.69268, 4.68728, 18.3385", \
-            "1.86949, 2.16137, 2.46426, 2.76554, 3.69211, 4.68949, 18.3391", \
-            "1.87498, 2.16352, 2.46759, 2.76894, 3.69589, 4.68967, 18.3394", \
-            "1.88582, 2.17178, 2.47369, 2.77396, 3.69851, 4.69295, 18.3399", \
-            "1.89441, 2.17781, 2.478, 2.77762, 3.70379, 4.69537, 18.3406", \
-            "1.90308, 2.18147, 2.47802, 2.77889, 3.70338, 4.69856, 18.3405", \
-            "1.8996, 2.17529, 2.47603, 2.77491, 3.70224, 4.69505, 18.3401" \
+            "1.93443, 2.23871, 2.54143, 2.84447, 3.77929, 4.78139, 18.4401", \
+            "1.93872, 2.2406, 2.54561, 2.84579, 3.77588, 4.78249, 18.4399", \
+            "1.94348, 2.24371, 2.54845, 2.849, 3.7806, 4.78425, 18.441", \
+            "1.9514, 2.24936, 2.55181, 2.85437, 3.78175, 4.78776, 18.4419", \
+            "1.96329, 2.25756, 2.55838, 2.85781, 3.78787, 4.79038, 18.4419", \
+            "1.96972, 2.26121, 2.55981, 2.85762, 3.78959, 4.78834, 18.4421", \
+            "1.96646, 2.25547, 2.55724, 2.85751, 3.78384, 4.7865, 18.4425" \
           );
         }
       }
@@ -462,7 +564,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   }
   cell (sg13g2_IOPadIn) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_in_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -487,6 +589,89 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
       function : "pad";
       related_power_pin : vdd;
       related_ground_pin : vss;
+      max_capacitance : 0.24;
+      max_transition : 0.623261;
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.190252, 0.220131, 0.274283, 0.326449, 0.378049, 0.429183", \
+            "0.228632, 0.258441, 0.312688, 0.365067, 0.416851, 0.468316", \
+            "0.293903, 0.325051, 0.379732, 0.432123, 0.483961, 0.535465", \
+            "0.318488, 0.350361, 0.406402, 0.459024, 0.510834, 0.562349", \
+            "0.367223, 0.400572, 0.457642, 0.511405, 0.564226, 0.616359", \
+            "0.403918, 0.438762, 0.496858, 0.550746, 0.60355, 0.655905", \
+            "0.43251, 0.46887, 0.528053, 0.582164, 0.634929, 0.687266", \
+            "0.455109, 0.492984, 0.553337, 0.607774, 0.660546, 0.712777", \
+            "0.472998, 0.512387, 0.573968, 0.628777, 0.681612, 0.733829", \
+            "0.487033, 0.527936, 0.590799, 0.646002, 0.698921, 0.751075", \
+            "0.497839, 0.540225, 0.604422, 0.66006, 0.713116, 0.765265", \
+            "0.505867, 0.549732, 0.615297, 0.671415, 0.724653, 0.776805", \
+            "0.514024, 0.560263, 0.628191, 0.685208, 0.738723, 0.790918" \
+          );
+        }
+        rise_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.0945734, 0.145563, 0.249309, 0.354198, 0.4602, 0.566256", \
+            "0.0951696, 0.146019, 0.2495, 0.354272, 0.460253, 0.566084", \
+            "0.105151, 0.153547, 0.254373, 0.357959, 0.462499, 0.567895", \
+            "0.110536, 0.159023, 0.258632, 0.361177, 0.46574, 0.570737", \
+            "0.12301, 0.170333, 0.268751, 0.369957, 0.472774, 0.576923", \
+            "0.134897, 0.180865, 0.276847, 0.377518, 0.479882, 0.583225", \
+            "0.146499, 0.191265, 0.285156, 0.383983, 0.485676, 0.588354", \
+            "0.157742, 0.201823, 0.293459, 0.390616, 0.491414, 0.594228", \
+            "0.168751, 0.212125, 0.301902, 0.39782, 0.496888, 0.59866", \
+            "0.179481, 0.222345, 0.310384, 0.404606, 0.503134, 0.603736", \
+            "0.189911, 0.232446, 0.319006, 0.411934, 0.509025, 0.608709", \
+            "0.200107, 0.242595, 0.327656, 0.419074, 0.51492, 0.613937", \
+            "0.216536, 0.259089, 0.341984, 0.43124, 0.525684, 0.623261" \
+          );
+        }
+        cell_fall (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.602572, 0.645682, 0.709872, 0.762658, 0.810475, 0.855599", \
+            "0.640613, 0.683697, 0.747889, 0.800745, 0.848698, 0.894056", \
+            "0.739309, 0.782417, 0.846634, 0.899567, 0.947616, 0.993078", \
+            "0.792502, 0.835601, 0.899845, 0.952777, 1.00085, 1.04637", \
+            "0.929444, 0.972549, 1.03677, 1.08973, 1.13783, 1.18339", \
+            "1.06899, 1.11208, 1.17629, 1.22925, 1.27735, 1.32292", \
+            "1.20973, 1.25279, 1.31698, 1.36991, 1.41803, 1.46363", \
+            "1.35106, 1.39411, 1.45827, 1.51121, 1.55931, 1.60492", \
+            "1.49265, 1.53566, 1.59977, 1.65269, 1.70081, 1.74641", \
+            "1.63404, 1.67701, 1.74114, 1.79404, 1.84215, 1.88776", \
+            "1.77453, 1.81763, 1.88185, 1.9348, 1.9829, 2.02849", \
+            "1.91312, 1.95685, 2.02144, 2.07447, 2.12261, 2.16818", \
+            "2.13697, 2.18336, 2.25015, 2.30381, 2.35211, 2.39775" \
+          );
+        }
+        fall_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.193719, 0.23168, 0.300376, 0.368306, 0.437246, 0.50852", \
+            "0.193735, 0.231651, 0.300292, 0.368297, 0.437428, 0.507871", \
+            "0.193575, 0.231518, 0.300296, 0.36831, 0.437721, 0.508551", \
+            "0.193562, 0.231562, 0.300291, 0.368312, 0.437735, 0.508235", \
+            "0.193545, 0.231482, 0.300131, 0.368402, 0.437299, 0.507957", \
+            "0.19358, 0.231554, 0.300181, 0.368392, 0.437246, 0.508644", \
+            "0.193728, 0.231766, 0.300671, 0.36859, 0.437641, 0.509042", \
+            "0.193888, 0.232007, 0.300647, 0.368796, 0.43777, 0.508413", \
+            "0.194689, 0.232715, 0.301546, 0.369437, 0.43821, 0.509331", \
+            "0.197575, 0.234967, 0.302945, 0.370535, 0.439221, 0.510274", \
+            "0.204586, 0.240461, 0.306514, 0.373216, 0.441363, 0.51181", \
+            "0.214239, 0.248811, 0.313083, 0.377938, 0.445175, 0.514451", \
+            "0.233274, 0.266606, 0.327959, 0.390611, 0.456322, 0.523837" \
+          );
+        }
+      }
     }
     pin (pad) {
       direction : input;
@@ -496,11 +681,12 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
       capacitance : 0.126273;
       rise_capacitance : 0.126274;
       fall_capacitance : 0.126271;
+      max_transition : 3.5;
     }
   }
   cell (sg13g2_IOPadVdd) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_vdd_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -523,7 +709,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   }
   cell (sg13g2_IOPadVss) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_vss_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -546,7 +732,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   }
   cell (sg13g2_IOPadIOVdd) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_iovdd_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -569,7 +755,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   }
   cell (sg13g2_IOPadIOVss) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_iovss_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -592,7 +778,7 @@ library (sg13g2_io_slow_1p08V_1p62V_125C) {
   }
   cell (sg13g2_IOPadAnalog) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_analog_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;

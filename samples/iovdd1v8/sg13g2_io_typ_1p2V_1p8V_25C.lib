@@ -2,16 +2,28 @@
  sg13g2_io_typ_1p2V_1p8V_25C: IHP SG13G2 I/O pad cells, written by tampad
  from its own ngspice runs of the kit's transistor netlist (sg13g2_io.spi).
  Corner typ: vdd 1.2 V, iovdd 1.8 V, 25 C.
- sg13g2_IOPadInOut30mA pad->p2c: left out of every corner of this set (typ,
- slow and fast), so that the three libraries read as one set: it misses the
- kit's Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadInOut30mA
- pad->p2c max cell_rise kit median'; 'liberty sg13g2_IOPadInOut30mA pad->p2c
- typ cell_rise kit median').
- sg13g2_IOPadIn pad->p2c: left out of every corner of this set (typ, slow and
- fast), so that the three libraries read as one set: it misses the kit's
- Liberty at fast and typ (KNOWN_GAPS.md, 'liberty sg13g2_IOPadIn pad->p2c max
- cell_rise kit median'; 'liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit
- median').
+ Not written, and why:
+ - sg13g2_IOPadInOut30mA c2p_en -> pad (timing_type three_state_enable and
+   three_state_disable): not characterised yet (KNOWN_GAPS.md, row lib.pads).
+   The pad pin's three_state "c2p_en'" says when the pad floats; OpenSTA
+   times no path from c2p_en, whose max_transition is c2p's, 2.5 ns, the axis
+   those arcs will take.
+ - Power: no leakage_power, internal_power (rise_power, fall_power) or
+   power_lut_template group and no cell_leakage_power in any cell: tampad
+   measures no power yet (KNOWN_GAPS.md, row lib.pads).
+ - rise_capacitance_range, fall_capacitance_range: not written; each input
+   pin's capacitance is one figure an edge, the charge its source delivers
+   until settled (README, Pin capacitance).
+ - input_voltage, output_voltage (vil, vih, vol, voh): not written; OpenSTA
+   and Yosys read none, and tampad's IBIS models carry the pads' DC
+   behaviour.
+ - wire_load, wire_load_selection: not written; a pad's nets are the chip's,
+   timed from its extraction or set_load.
+ - sg13g2_IOPadVdd, sg13g2_IOPadVss, sg13g2_IOPadIOVdd, sg13g2_IOPadIOVss,
+   sg13g2_IOPadAnalog: no timing group and no pin capacitance; tampad
+   characterises none of them (README, Supply and analog pads). So no
+   sg13g2_IOPadAnalog pad -> pad arc (combinational, from the pin to itself,
+   which times no path) and no pad -> padres either.
 */
 
 library (sg13g2_io_typ_1p2V_1p8V_25C) {
@@ -44,6 +56,12 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   slew_lower_threshold_pct_fall : 10;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
+  lu_table_template (delay_template_13x6) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+    index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+  }
   lu_table_template (delay_template_7x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -52,7 +70,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   }
   cell (sg13g2_IOPadOut4mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_out_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -150,7 +168,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   }
   cell (sg13g2_IOPadOut16mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_out_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -248,7 +266,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   }
   cell (sg13g2_IOPadOut30mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_out_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -346,7 +364,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   }
   cell (sg13g2_IOPadInOut30mA) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_inout_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -371,6 +389,89 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
       function : "pad";
       related_power_pin : vdd;
       related_ground_pin : vss;
+      max_capacitance : 0.24;
+      max_transition : 0.414975;
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.125912, 0.144273, 0.178016, 0.210692, 0.243053, 0.275258", \
+            "0.154395, 0.173288, 0.207191, 0.239913, 0.272276, 0.304586", \
+            "0.186157, 0.206237, 0.241364, 0.274844, 0.30787, 0.340428", \
+            "0.195955, 0.216556, 0.251931, 0.285414, 0.318352, 0.351178", \
+            "0.210483, 0.23245, 0.268666, 0.302177, 0.335092, 0.367746", \
+            "0.215634, 0.239004, 0.276199, 0.309901, 0.34277, 0.375291", \
+            "0.214502, 0.239273, 0.277571, 0.311536, 0.344371, 0.376917", \
+            "0.208744, 0.23487, 0.274375, 0.308683, 0.341592, 0.374028", \
+            "0.199366, 0.226799, 0.267569, 0.302293, 0.335282, 0.367674", \
+            "0.187051, 0.215724, 0.257807, 0.292998, 0.326102, 0.358507", \
+            "0.172279, 0.202126, 0.245545, 0.281261, 0.314502, 0.346959", \
+            "0.155409, 0.186369, 0.231134, 0.267422, 0.30089, 0.333331", \
+            "0.123356, 0.15603, 0.203024, 0.24037, 0.274241, 0.306775" \
+          );
+        }
+        rise_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.0582816, 0.0910306, 0.158045, 0.225795, 0.294108, 0.362477", \
+            "0.0630602, 0.0946358, 0.160236, 0.227249, 0.294978, 0.363385", \
+            "0.0729504, 0.103619, 0.167985, 0.233563, 0.300531, 0.36819", \
+            "0.0775425, 0.107544, 0.170815, 0.236519, 0.30285, 0.370226", \
+            "0.0884634, 0.117201, 0.178043, 0.241966, 0.308234, 0.375448", \
+            "0.0987675, 0.126753, 0.185368, 0.24804, 0.313018, 0.379281", \
+            "0.108561, 0.136074, 0.192953, 0.253899, 0.317916, 0.383112", \
+            "0.11786, 0.145311, 0.200757, 0.260306, 0.323111, 0.387518", \
+            "0.126773, 0.154303, 0.208483, 0.266861, 0.32835, 0.392252", \
+            "0.135307, 0.163068, 0.216216, 0.273161, 0.334111, 0.397077", \
+            "0.143577, 0.171611, 0.223989, 0.279912, 0.339629, 0.401519", \
+            "0.151535, 0.179932, 0.231676, 0.286604, 0.345316, 0.406585", \
+            "0.164302, 0.193543, 0.244585, 0.297736, 0.355292, 0.414975" \
+          );
+        }
+        cell_fall (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.404803, 0.43188, 0.472072, 0.504937, 0.534483, 0.562375", \
+            "0.450777, 0.477852, 0.518058, 0.550968, 0.580613, 0.608571", \
+            "0.557732, 0.584793, 0.625005, 0.657934, 0.687646, 0.715671", \
+            "0.613386, 0.640443, 0.68065, 0.713575, 0.743304, 0.771338", \
+            "0.754649, 0.781695, 0.821881, 0.8548, 0.884532, 0.912579", \
+            "0.897244, 0.924265, 0.964421, 0.997335, 1.02707, 1.05513", \
+            "1.04022, 1.06718, 1.10732, 1.1402, 1.16994, 1.198", \
+            "1.18248, 1.20948, 1.24965, 1.28256, 1.3123, 1.34035", \
+            "1.32193, 1.34974, 1.39039, 1.42342, 1.4532, 1.48125", \
+            "1.4569, 1.48608, 1.52835, 1.5619, 1.59184, 1.61998", \
+            "1.58849, 1.61875, 1.6625, 1.69712, 1.72764, 1.75602", \
+            "1.7172, 1.74847, 1.79355, 1.82895, 1.86009, 1.88902", \
+            "1.92628, 1.95911, 2.0064, 2.04308, 2.07498, 2.10442" \
+          );
+        }
+        fall_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.123045, 0.147126, 0.189808, 0.231576, 0.274608, 0.318191", \
+            "0.12293, 0.147029, 0.189889, 0.231733, 0.274611, 0.318139", \
+            "0.122797, 0.146939, 0.189824, 0.231833, 0.274596, 0.317835", \
+            "0.122783, 0.146909, 0.189629, 0.231856, 0.274342, 0.317833", \
+            "0.122778, 0.146948, 0.189912, 0.231895, 0.274455, 0.317917", \
+            "0.122935, 0.147142, 0.189941, 0.232024, 0.274639, 0.318191", \
+            "0.12394, 0.148063, 0.190876, 0.23257, 0.275189, 0.318533", \
+            "0.129346, 0.152269, 0.193588, 0.234703, 0.27694, 0.320072", \
+            "0.138671, 0.160717, 0.200389, 0.240076, 0.280997, 0.322978", \
+            "0.149397, 0.170963, 0.209322, 0.248073, 0.288016, 0.329676", \
+            "0.159412, 0.181536, 0.219371, 0.256875, 0.296207, 0.336908", \
+            "0.169144, 0.191464, 0.229564, 0.266362, 0.304525, 0.34463", \
+            "0.184869, 0.207575, 0.245403, 0.281701, 0.319178, 0.358199" \
+          );
+        }
+      }
     }
     pin (c2p) {
       direction : input;
@@ -388,6 +489,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
       capacitance : 0.0270746;
       rise_capacitance : 0.0266894;
       fall_capacitance : 0.0274598;
+      max_transition : 2.5;
     }
     pin (pad) {
       direction : inout;
@@ -399,62 +501,62 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
       capacitance : 0.253532;
       rise_capacitance : 0.253531;
       fall_capacitance : 0.253534;
-      max_capacitance : 47;
-      max_transition : 12.0638;
+      max_capacitance : 12.0906;
+      max_transition : 3.5;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.25353, 2.25353, 3.25353, 4.25353, 7.25353, 10.2535, 47.2535");
           values ( \
-            "2.95566, 3.26208, 3.49179, 3.68812, 4.18783, 4.63136, 9.58522", \
-            "2.97109, 3.27742, 3.5072, 3.7038, 4.20322, 4.64676, 9.6006", \
-            "2.98195, 3.28826, 3.51835, 3.71476, 4.21451, 4.65797, 9.61195", \
-            "3.00014, 3.30563, 3.5365, 3.73231, 4.23218, 4.67577, 9.62983", \
-            "3.02299, 3.32888, 3.55841, 3.75447, 4.25343, 4.6985, 9.65242", \
-            "3.04816, 3.35361, 3.58296, 3.77907, 4.27872, 4.72302, 9.67573", \
-            "3.07643, 3.38207, 3.61207, 3.80839, 4.30638, 4.74953, 9.70234" \
+            "3.04603, 3.32495, 3.54398, 3.73453, 4.22669, 4.66748, 9.61881", \
+            "3.06124, 3.34027, 3.55939, 3.74997, 4.24208, 4.6829, 9.6342", \
+            "3.07202, 3.35114, 3.57039, 3.76105, 4.25337, 4.69408, 9.64553", \
+            "3.09009, 3.36847, 3.58844, 3.77867, 4.27101, 4.71181, 9.66342", \
+            "3.11335, 3.39179, 3.61037, 3.80078, 4.29228, 4.7347, 9.68599", \
+            "3.13823, 3.41646, 3.63518, 3.82542, 4.31752, 4.75913, 9.70933", \
+            "3.16655, 3.445, 3.66404, 3.85467, 4.34524, 4.7856, 9.73588" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.25353, 2.25353, 3.25353, 4.25353, 7.25353, 10.2535, 47.2535");
           values ( \
-            "0.792497, 1.08642, 1.34185, 1.5836, 2.28442, 2.98662, 12.0635", \
-            "0.791655, 1.08723, 1.34185, 1.58293, 2.28438, 2.98619, 12.0638", \
-            "0.79209, 1.0865, 1.34262, 1.58287, 2.28385, 2.98954, 12.0635", \
-            "0.791805, 1.08774, 1.34258, 1.58244, 2.28526, 2.98964, 12.0636", \
-            "0.792409, 1.08663, 1.34255, 1.58269, 2.2848, 2.98737, 12.0637", \
-            "0.791944, 1.08646, 1.34265, 1.5825, 2.28439, 2.98791, 12.0629", \
-            "0.791974, 1.08576, 1.34251, 1.58271, 2.2854, 2.98968, 12.063" \
+            "0.873579, 1.15421, 1.40402, 1.64306, 2.34328, 3.0476, 12.1266", \
+            "0.873838, 1.15421, 1.40405, 1.64369, 2.3434, 3.04674, 12.1261", \
+            "0.874414, 1.15398, 1.40391, 1.64303, 2.34248, 3.04906, 12.1266", \
+            "0.873873, 1.15427, 1.40442, 1.64347, 2.3437, 3.04815, 12.127", \
+            "0.873421, 1.1537, 1.40448, 1.64352, 2.34276, 3.04608, 12.126", \
+            "0.874113, 1.15414, 1.40255, 1.6434, 2.34262, 3.04871, 12.1268", \
+            "0.874425, 1.15436, 1.40439, 1.64359, 2.34315, 3.04928, 12.1265" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.25353, 2.25353, 3.25353, 4.25353, 7.25353, 10.2535, 47.2535");
           values ( \
-            "1.94198, 2.11101, 2.25655, 2.39043, 2.7517, 3.08199, 6.94733", \
-            "1.964, 2.13274, 2.27849, 2.41157, 2.77298, 3.10313, 6.96867", \
-            "1.98261, 2.15074, 2.296, 2.42927, 2.79051, 3.12082, 6.98529", \
-            "2.02032, 2.18817, 2.33328, 2.46629, 2.82754, 3.1577, 7.02103", \
-            "2.07871, 2.24528, 2.39018, 2.52298, 2.8842, 3.21456, 7.07757", \
-            "2.16311, 2.32958, 2.47395, 2.60663, 2.96758, 3.29821, 7.16078", \
-            "2.29681, 2.46301, 2.60826, 2.74099, 3.10123, 3.43126, 7.29576" \
+            "1.98707, 2.14925, 2.29162, 2.42281, 2.78055, 3.10913, 6.97448", \
+            "2.00916, 2.17089, 2.31287, 2.44413, 2.80203, 3.13027, 6.99505", \
+            "2.02766, 2.18889, 2.33057, 2.46205, 2.81964, 3.14795, 7.01222", \
+            "2.06562, 2.22585, 2.36769, 2.49893, 2.85638, 3.18483, 7.04789", \
+            "2.12386, 2.2832, 2.42484, 2.55535, 2.91301, 3.24172, 7.10423", \
+            "2.20829, 2.36767, 2.50875, 2.63899, 2.99643, 3.32523, 7.18762", \
+            "2.34205, 2.50123, 2.64285, 2.77321, 3.13004, 3.4583, 7.32257" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5");
-          index_2 ("1, 2, 3, 4, 7, 10, 47");
+          index_2 ("1.25353, 2.25353, 3.25353, 4.25353, 7.25353, 10.2535, 47.2535");
           values ( \
-            "1.19978, 1.34417, 1.50807, 1.6733, 2.165, 2.68025, 9.95796", \
-            "1.20461, 1.34892, 1.51189, 1.67433, 2.16712, 2.6833, 9.95759", \
-            "1.20915, 1.35189, 1.51481, 1.67826, 2.16967, 2.68595, 9.95833", \
-            "1.21528, 1.35641, 1.51909, 1.68161, 2.17231, 2.68846, 9.95905", \
-            "1.21947, 1.35846, 1.51847, 1.68047, 2.17123, 2.68664, 9.95993", \
-            "1.21892, 1.35711, 1.51943, 1.68306, 2.17361, 2.68835, 9.95915", \
-            "1.21123, 1.35014, 1.51296, 1.67583, 2.16589, 2.68156, 9.95863" \
+            "1.22867, 1.38584, 1.549, 1.71345, 2.20641, 2.72361, 10.0093", \
+            "1.23405, 1.38921, 1.55225, 1.71603, 2.20918, 2.72577, 10.0097", \
+            "1.23868, 1.39226, 1.55461, 1.71886, 2.21078, 2.72908, 10.0105", \
+            "1.24467, 1.39627, 1.55875, 1.72259, 2.21336, 2.73164, 10.0114", \
+            "1.24804, 1.39735, 1.56114, 1.7234, 2.21358, 2.73145, 10.0108", \
+            "1.24772, 1.39714, 1.55967, 1.72345, 2.2133, 2.7311, 10.0119", \
+            "1.24028, 1.39054, 1.55289, 1.71506, 2.21048, 2.72712, 10.0089" \
           );
         }
       }
@@ -462,7 +564,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   }
   cell (sg13g2_IOPadIn) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_in_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -487,6 +589,89 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
       function : "pad";
       related_power_pin : vdd;
       related_ground_pin : vss;
+      max_capacitance : 0.24;
+      max_transition : 0.414975;
+      timing () {
+        related_pin : "pad";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.125917, 0.144273, 0.178016, 0.210692, 0.243053, 0.275258", \
+            "0.154395, 0.173288, 0.207191, 0.239913, 0.272276, 0.304586", \
+            "0.186157, 0.206237, 0.241364, 0.274844, 0.30787, 0.340428", \
+            "0.195956, 0.216556, 0.251931, 0.285414, 0.318352, 0.351178", \
+            "0.210484, 0.23245, 0.268666, 0.302177, 0.335092, 0.367746", \
+            "0.215631, 0.239004, 0.276199, 0.309901, 0.34277, 0.375291", \
+            "0.214502, 0.239273, 0.277571, 0.311536, 0.344371, 0.376917", \
+            "0.208744, 0.23487, 0.274375, 0.308683, 0.341592, 0.374028", \
+            "0.199368, 0.226799, 0.267569, 0.302293, 0.335282, 0.367674", \
+            "0.18705, 0.215724, 0.257807, 0.292998, 0.326102, 0.358507", \
+            "0.172276, 0.202126, 0.245545, 0.281261, 0.314502, 0.346959", \
+            "0.155407, 0.186369, 0.231134, 0.267422, 0.30089, 0.333331", \
+            "0.123356, 0.15603, 0.203024, 0.24037, 0.274241, 0.306775" \
+          );
+        }
+        rise_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.0582475, 0.0910306, 0.158045, 0.225795, 0.294108, 0.362477", \
+            "0.0631441, 0.0946358, 0.160236, 0.227249, 0.294978, 0.363385", \
+            "0.0729784, 0.103619, 0.167985, 0.233563, 0.300531, 0.36819", \
+            "0.0775069, 0.107544, 0.170815, 0.236519, 0.30285, 0.370226", \
+            "0.0884823, 0.117201, 0.178043, 0.241966, 0.308234, 0.375448", \
+            "0.0987309, 0.126753, 0.185368, 0.24804, 0.313018, 0.379281", \
+            "0.10852, 0.136074, 0.192953, 0.253899, 0.317916, 0.383112", \
+            "0.1179, 0.145311, 0.200757, 0.260306, 0.323111, 0.387518", \
+            "0.126785, 0.154303, 0.208483, 0.266861, 0.32835, 0.392252", \
+            "0.135364, 0.163068, 0.216216, 0.273161, 0.334111, 0.397077", \
+            "0.143561, 0.171611, 0.223989, 0.279912, 0.339629, 0.401519", \
+            "0.151558, 0.179932, 0.231676, 0.286604, 0.345316, 0.406585", \
+            "0.164317, 0.193543, 0.244585, 0.297736, 0.355292, 0.414975" \
+          );
+        }
+        cell_fall (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.404801, 0.43188, 0.472072, 0.504937, 0.534483, 0.562382", \
+            "0.45078, 0.477852, 0.518058, 0.550968, 0.580613, 0.608571", \
+            "0.557732, 0.584793, 0.625005, 0.657934, 0.687646, 0.715671", \
+            "0.613385, 0.640443, 0.68065, 0.713575, 0.743304, 0.771338", \
+            "0.754653, 0.781695, 0.821881, 0.8548, 0.884532, 0.912579", \
+            "0.897245, 0.924265, 0.964421, 0.997335, 1.02707, 1.05513", \
+            "1.04022, 1.06718, 1.10732, 1.1402, 1.16994, 1.198", \
+            "1.18247, 1.20948, 1.24965, 1.28256, 1.3123, 1.34035", \
+            "1.32193, 1.34974, 1.39039, 1.42342, 1.4532, 1.48125", \
+            "1.4569, 1.48608, 1.52835, 1.5619, 1.59184, 1.61998", \
+            "1.58849, 1.61875, 1.6625, 1.69712, 1.72764, 1.75602", \
+            "1.7172, 1.74847, 1.79355, 1.82895, 1.86009, 1.88902", \
+            "1.92627, 1.95911, 2.0064, 2.04308, 2.07498, 2.10442" \
+          );
+        }
+        fall_transition (delay_template_13x6) {
+          index_1 ("0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3, 3.5");
+          index_2 ("0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
+          values ( \
+            "0.123094, 0.147126, 0.189808, 0.231576, 0.274608, 0.318191", \
+            "0.122913, 0.147029, 0.189889, 0.231733, 0.274611, 0.318139", \
+            "0.122835, 0.146939, 0.189824, 0.231833, 0.274596, 0.317835", \
+            "0.12282, 0.146909, 0.189629, 0.231856, 0.274342, 0.317833", \
+            "0.122757, 0.146948, 0.189912, 0.231895, 0.274455, 0.317917", \
+            "0.122928, 0.147142, 0.189941, 0.232024, 0.274639, 0.318191", \
+            "0.123947, 0.148063, 0.190876, 0.23257, 0.275189, 0.318533", \
+            "0.129356, 0.152269, 0.193588, 0.234703, 0.27694, 0.320072", \
+            "0.138688, 0.160717, 0.200389, 0.240076, 0.280997, 0.322978", \
+            "0.149385, 0.170963, 0.209322, 0.248073, 0.288016, 0.329676", \
+            "0.159445, 0.181536, 0.219371, 0.256875, 0.296207, 0.336908", \
+            "0.169165, 0.191464, 0.229564, 0.266362, 0.304525, 0.34463", \
+            "0.184868, 0.207575, 0.245403, 0.281701, 0.319178, 0.358199" \
+          );
+        }
+      }
     }
     pin (pad) {
       direction : input;
@@ -496,11 +681,12 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
       capacitance : 0.120461;
       rise_capacitance : 0.120461;
       fall_capacitance : 0.12046;
+      max_transition : 3.5;
     }
   }
   cell (sg13g2_IOPadVdd) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_vdd_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -523,7 +709,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   }
   cell (sg13g2_IOPadVss) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_vss_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -546,7 +732,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   }
   cell (sg13g2_IOPadIOVdd) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_iovdd_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -569,7 +755,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   }
   cell (sg13g2_IOPadIOVss) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_iovss_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
@@ -592,7 +778,7 @@ library (sg13g2_io_typ_1p2V_1p8V_25C) {
   }
   cell (sg13g2_IOPadAnalog) {
     area : 14400;
-    cell_footprint : "pad_80x180";
+    cell_footprint : "pad_analog_80x180";
     pad_cell : true;
     dont_touch : true;
     dont_use : true;

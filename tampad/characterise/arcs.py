@@ -24,7 +24,8 @@ from ..kits import kit
 from ..models import left_out
 from ..models.timing import TABLES, Arc, ArcTable, CellTiming, LibraryRecord, PinCap
 from ..spec import (DELAY_LEVEL, LIB_C2P_TRANSITIONS, LIB_P2C_LOADS, LIB_PAD_LOADS,
-                    LIB_PAD_TRANSITIONS, LIB_CHARGE_STEPS, LIB_PROBE_STEP, LIB_PROVED_LOAD, LIB_SLEW_HIGH, LIB_SLEW_LOW,
+                    LIB_PAD_TRANSITIONS, LIB_CHARGE_STEPS, LIB_PROBE_STEP, LIB_PROVED_LOAD,
+                    LIB_RX_TRANSITIONS, LIB_SLEW_HIGH, LIB_SLEW_LOW,
                     LIB_STEP_POINTS, SETTLE_TAUS, SETTLED, WAVE_WINDOW_MIN)
 from . import decks, ngspice, steps, windows
 from .measure import Conditions
@@ -54,10 +55,15 @@ def arcs(cell: str) -> list[Arc]:
 def axes(arc: Arc) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """An arc's axes: input transitions (10-90 %), loads.  The kit's, and a
     pad's loads go on to LIB_PROVED_LOAD (issue 38: max_capacitance is the
-    axis' last load, and a chip may load a pad as the IBIS check did)."""
+    axis' last load, and a chip may load a pad as the IBIS check did); a
+    receiver's pad transitions take LIB_RX_TRANSITIONS among the kit's (issue
+    47: its delay bends with the input's slope, and no interval may be too
+    long for OpenSTA's straight line)."""
     tins, loads = kit_axes(arc)
     if arc.related_pin == "c2p":
         loads = loads + tuple(c for c in (LIB_PROVED_LOAD,) if c > loads[-1])
+    if arc.related_pin == "pad":
+        tins = tuple(sorted(set(tins) | set(LIB_RX_TRANSITIONS)))
     return tins, loads
 
 
@@ -209,20 +215,22 @@ def plan(probe: Probe, tin: float, c: float) -> tuple[float, float]:
 @dataclass(frozen=True)
 class Grid:
     """Which grid points of each arc's axes to run: positions into index_1 and
-    index_2 (None: all of them)."""
+    index_2 (None: all of them); kit: positions into the kit's own axes
+    (kit_axes) instead of tampad's, for the comparisons against the kit."""
     index_1: tuple[int, ...] | None = None
     index_2: tuple[int, ...] | None = None
+    kit: bool = False
 
     def of(self, arc: Arc) -> tuple[np.ndarray, np.ndarray]:
-        t, c = axes(arc)
+        t, c = kit_axes(arc) if self.kit else axes(arc)
         pick = (lambda ax, k: np.array(ax) if k is None else np.array([ax[i] for i in k]))
         return pick(t, self.index_1), pick(c, self.index_2)
 
 
 FULL = Grid()
-# The kit's own grid points of every arc: its 7 input transitions, its 6 loads
-# (the first six of a pad's axis), for the comparisons against the kit.
-KIT_POINTS = Grid(None, tuple(range(6)))
+# The kit's own grid points of every arc (its 7 input transitions, its 6
+# loads), for the comparisons against the kit.
+KIT_POINTS = Grid(kit=True)
 
 
 @dataclass
@@ -286,12 +294,14 @@ def characterise_many(requests: list[Request]) -> list[LibraryRecord]:
     for k, cond, a in arc_list:
         if a not in requests[k].timed(a.cell):
             continue
+        # c, the run's capacitor, is the external load (a chip's set_load);
+        # the writer adds an inout pin's own capacitance to index_2
+        # (tampad.models.timing.own_capacitance), not the run
         tins, loads = requests[k].grid.of(a)
-        own = own_load(a, caps[k, a.cell])
         for i, tin in enumerate(tins):
             for j, c in enumerate(loads):
                 half, step = plan(probes[k, a], tin, c)
-                jobs.append(_point_job(cond, a, tin, c - own, half, step))
+                jobs.append(_point_job(cond, a, tin, c, half, step))
                 where.append((k, a, i, j))
     outs = windows.settled(jobs)
     tables: dict[tuple[int, Arc], dict[str, np.ndarray]] = {}
@@ -340,16 +350,6 @@ def pin_caps(cells: list[tuple[int, str, Conditions]],
         caps[k, cell][pin] = pin_cap(o.results[0].measures, v, Timeline(tin, o.window),
                                      o.results[0].name)
     return caps
-
-
-def own_load(a: Arc, caps: dict[str, PinCap]) -> float:
-    """The part of a table's load (total_output_net_capacitance) that is the
-    output pin's own capacitance: OpenSTA adds an inout pin's capacitance to
-    the net's load, and the transistor pad holds it already, so the InOut
-    pad's c2p -> pad runs take index_2 less the pad pin's capacitance as
-    their capacitor.  0 for a pin with no capacitance of its own (an output)."""
-    cap = caps.get(a.pin)
-    return 0.0 if cap is None else cap.capacitance
 
 
 def _point_job(cond: Conditions, a: Arc, tin: float, c: float, half: float,

@@ -23,13 +23,19 @@ from dataclasses import replace
 from .timing import Arc, LibraryRecord
 
 # (cell, related_pin, pin, corner) -> the table that misses.  The figures are
-# KNOWN_GAPS.md's (gap_id): measured, never copied here.
-LEFT_OUT: dict[tuple[str, str, str, str], str] = {
-    ("sg13g2_IOPadIn", "pad", "p2c", "typ"): "cell_rise",
-    ("sg13g2_IOPadInOut30mA", "pad", "p2c", "typ"): "cell_rise",
-    ("sg13g2_IOPadIn", "pad", "p2c", "max"): "cell_rise",
-    ("sg13g2_IOPadInOut30mA", "pad", "p2c", "max"): "cell_rise",
-}
+# KNOWN_GAPS.md's (gap_id): measured, never copied here.  Empty since issue 47:
+# the receivers' pad -> p2c, left out while its cell_rise median was taken
+# over the kit's fill too, meets the kit's measured entries in every corner
+# (tests/test_liberty.py holds the mechanism on a planted entry).
+LEFT_OUT: dict[tuple[str, str, str, str], str] = {}
+
+
+def not_on(known) -> list[str]:
+    """The KNOWN_GAPS.md ids (gap_id) of the entries of LEFT_OUT that known
+    (the ids of KNOWN_GAPS.md's rows) lacks: an arc left out stands there."""
+    return [gap_id(Arc(cell, related, pin), corner, table)
+            for (cell, related, pin, corner), table in sorted(LEFT_OUT.items())
+            if gap_id(Arc(cell, related, pin), corner, table) not in known]
 
 
 def gap_id(arc: Arc, corner: str, table: str) -> str:

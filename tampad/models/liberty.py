@@ -18,8 +18,9 @@ import numpy as np
 
 from ..kits import kit
 from ..spec import DELAY_LEVEL, LIB_SLEW_HIGH, LIB_SLEW_LOW
-from .timing import (TABLES, ArcTable, CellTiming, LibraryRecord, load_at_transition,
-                     max_capacitance, slowest_transition)
+from .timing import (TABLES, ArcTable, CellTiming, LibraryRecord, largest_load,
+                     load_at_transition, on_total_load, own_capacitance,
+                     slowest_transition)
 
 # The library's units, and the factors from the record's SI values to them.
 TIME_UNIT, TIME_SCALE = "1ns", 1e9
@@ -80,13 +81,15 @@ def _indent(lines: list[str], n: int = 2) -> list[str]:
     return [" " * n + ln if ln else ln for ln in lines]
 
 
-def _timing(t: ArcTable) -> list[str]:
+def _timing(cell: CellTiming, t: ArcTable) -> list[str]:
     out = ["timing () {",
            f'  related_pin : "{t.arc.related_pin}";',
            f"  timing_sense : {t.arc.timing_sense};",
            f"  timing_type : {t.arc.timing_type};"]
     for name in TABLES:
-        out += _indent(table_lines(name, template_name(t), t))
+        # index_2 as OpenSTA looks it up: the external load plus an inout
+        # pin's own capacitance on the table's edge
+        out += _indent(table_lines(name, template_name(t), on_total_load(cell, t, name)))
     return out + ["}"]
 
 
@@ -109,31 +112,51 @@ def _related(pin: str) -> list[str]:
 
 
 def pin_max_transition(cell: CellTiming, pin: str) -> float | None:
-    """A pin's max_transition (README, "Liberty: the limits"), s: as the input
-    of a written arc, the last input transition of its axis (beyond it OpenSTA
-    would extrapolate the arc); as the output of written arcs, the slowest
-    transition their tables hold; a pin that is both (the InOut pad's pad, once
-    its pad -> p2c arc is written) the least of the two.  None for a pin no
-    written arc reads or drives: no table of it is in the library."""
-    limits = []
-    if any(a.arc.related_pin == pin for a in cell.arcs):
-        limits.append(cell.max_transition[pin])
+    """A pin's max_transition (README, "Liberty: the limits"), s: as an input
+    (every input pin of the record: c2p, c2p_en and the receivers' pad), the
+    last input transition of its axis (beyond it OpenSTA would extrapolate
+    the arcs that read it; c2p_en's three-state arcs, not written yet, take
+    c2p's axis); as the output of written arcs, the slowest transition their
+    tables hold; a pin that is both (the InOut pad's pad) the least of the
+    two.  None for a pin that is neither (an output no written arc drives):
+    no table of it is in the library.  A written arc whose input has no
+    max_transition in the record is refused."""
+    for a in cell.arcs:
+        if a.arc.related_pin not in cell.max_transition:
+            raise ValueError(f"{a.arc.name}: the record gives its input "
+                             f"{a.arc.related_pin} no max_transition")
+    limits = [cell.max_transition[pin]] if pin in cell.max_transition else []
     limits += [slowest_transition(a) for a in cell.arcs if a.arc.pin == pin]
     return min(limits) if limits else None
 
 
-def pin_max_capacitance(cell: CellTiming, pin: str) -> float | None:
-    """An output's max_capacitance, F: the least over the written arcs that
-    drive it (one today) of the table's last load and, where the pin's
-    max_transition is less than the table's slowest transition (an inout pin
-    whose input arc ends at 3.5 ns), the load at which the slower edge reaches
-    it (tampad.models.timing.load_at_transition): a pin within both its
-    limits is never flagged.  None for a pin no written arc drives."""
+def pin_max_load(cell: CellTiming, pin: str) -> float | None:
+    """The largest external load (a chip's set_load) an output may take, F:
+    the least over the written arcs that drive it (one today) of the table's
+    largest load and, where the pin's max_transition is less than the
+    table's slowest transition (the InOut pad's pad, where its pad -> p2c
+    axis ends before its own slowest edge), the load at which the slower edge reaches it (tampad.models.
+    timing.load_at_transition), both in the record's external loads.  None
+    for a pin no written arc drives."""
     limit = pin_max_transition(cell, pin)
-    caps = [min(max_capacitance(a), load_at_transition(a, limit))
-            if limit < slowest_transition(a) else max_capacitance(a)
-            for a in cell.arcs if a.arc.pin == pin]
-    return min(caps) if caps else None
+    loads = [min(largest_load(a), load_at_transition(a, limit))
+             if limit < slowest_transition(a) else largest_load(a)
+             for a in cell.arcs if a.arc.pin == pin]
+    return min(loads) if loads else None
+
+
+def pin_max_capacitance(cell: CellTiming, pin: str) -> float | None:
+    """An output's max_capacitance, F, in OpenSTA's terms: it checks the
+    total it computes on each edge, the set_load plus the pin's own
+    capacitance of that edge (own_capacitance), against one limit, and flags
+    the larger.  So the limit is pin_max_load plus the larger of the pin's
+    two: a set_load up to pin_max_load is never flagged (nor, by the tables'
+    axes, extrapolated or past max_transition), one past it always.  None for
+    a pin no written arc drives."""
+    load = pin_max_load(cell, pin)
+    if load is None:
+        return None
+    return load + max(own_capacitance(cell, pin, edge) for edge in ("rise", "fall"))
 
 
 def _limits(cell: CellTiming, pin: str) -> list[str]:
@@ -168,7 +191,7 @@ def _pin(cell: CellTiming, pin: str) -> list[str]:
         body += _caps(cell, pin)
     body += _limits(cell, pin)
     for a in drives:
-        body += _timing(a)
+        body += _timing(cell, a)
     return [f"pin ({pin}) {{"] + _indent(body) + ["}"]
 
 
@@ -223,16 +246,53 @@ def _supply_cell(pad: kit.SupplyPad, rec: LibraryRecord) -> list[str]:
     return [f"cell ({pad.name}) {{"] + _indent(body) + ["}"]
 
 
+def not_written(rec: LibraryRecord) -> list[str]:
+    """The header's list of the arcs and groups a library of tampad's does not
+    hold, each with its reason: a chip's timing engineer reads there what the
+    library leaves untimed.  (An arc left out for missing the kit's median
+    comes in the record's notes, tampad.models.left_out.)"""
+    out = []
+    for c in rec.cells:
+        if kit.pad(c.cell).enable:
+            out.append(
+                f"{c.cell} c2p_en -> pad (timing_type three_state_enable and "
+                "three_state_disable): not characterised yet (KNOWN_GAPS.md, row "
+                "lib.pads). The pad pin's three_state \"c2p_en'\" says when the pad "
+                "floats; OpenSTA times no path from c2p_en, whose max_transition is "
+                f"c2p's, {fmt(c.max_transition['c2p_en'] * TIME_SCALE)} ns, the axis "
+                "those arcs will take.")
+    out += ["Power: no leakage_power, internal_power (rise_power, fall_power) or "
+            "power_lut_template group and no cell_leakage_power in any cell: tampad "
+            "measures no power yet (KNOWN_GAPS.md, row lib.pads).",
+            "rise_capacitance_range, fall_capacitance_range: not written; each input "
+            "pin's capacitance is one figure an edge, the charge its source delivers "
+            "until settled (README, Pin capacitance).",
+            "input_voltage, output_voltage (vil, vih, vol, voh): not written; OpenSTA "
+            "and Yosys read none, and tampad's IBIS models carry the pads' DC "
+            "behaviour.",
+            "wire_load, wire_load_selection: not written; a pad's nets are the "
+            "chip's, timed from its extraction or set_load.",
+            f"{', '.join(kit.SUPPLY_PADS)}: no timing group and no pin capacitance; "
+            "tampad characterises none of them (README, Supply and analog pads). "
+            "So no sg13g2_IOPadAnalog pad -> pad arc (combinational, from the pin "
+            "to itself, which times no path) and no pad -> padres either."]
+    return out
+
+
 def text(rec: LibraryRecord) -> str:
     name = rec.name
     head = [f"{name}: IHP SG13G2 I/O pad cells, written by tampad from its own "
             "ngspice runs of the kit's transistor netlist"
             + (f" (netlist {rec.netlist})" if rec.netlist else " (sg13g2_io.spi)") + ".",
             f"Corner {rec.corner}: vdd {fmt(rec.vdd)} V, iovdd {fmt(rec.iovdd)} V, "
-            f"{fmt(rec.temp)} C.", *rec.notes]
+            f"{fmt(rec.temp)} C.", *rec.notes, "Not written, and why:",
+            *(f"- {w}" for w in not_written(rec))]
+    # a list item's lines indented under its dash
     lines = ["/*"] + [" " + w for h in head
                       for w in textwrap.wrap(h, 76, break_long_words=False,
-                                             break_on_hyphens=False)] + ["*/", ""]
+                                             break_on_hyphens=False,
+                                             subsequent_indent="  " * h.startswith("- "))
+                      ] + ["*/", ""]
     body = ["delay_model : table_lookup;",
             f'time_unit : "{TIME_UNIT}";',
             'voltage_unit : "1V";',

@@ -38,10 +38,13 @@ class Arc:
 @dataclass
 class ArcTable:
     """An arc's four tables on their axes: index_1 the input transition
-    (10-90 %), index_2 the output's load; values[table][i, j]."""
+    (10-90 %), index_2 the output's external load, the capacitor its runs put
+    on the output (a chip's set_load); values[table][i, j].  Liberty's
+    index_2, total_output_net_capacitance, adds an inout pin's own
+    capacitance to it: the writer does (on_total_load)."""
     arc: Arc
     index_1: np.ndarray            # s
-    index_2: np.ndarray            # F
+    index_2: np.ndarray            # F, external
     values: dict[str, np.ndarray]  # Liberty table name -> s, (len(index_1), len(index_2))
 
     def __post_init__(self) -> None:
@@ -79,8 +82,9 @@ class CellTiming:
     arcs: list[ArcTable]
     caps: dict[str, PinCap]
     # s: each input's max_transition, the last input transition of its axis
-    # (2.5 ns on c2p and c2p_en, 3.5 ns on the pad, as the kit writes them):
-    # beyond it OpenSTA would extrapolate the arc
+    # (2.5 ns on c2p and on c2p_en, whose three-state arcs take c2p's axis;
+    # 3.5 ns on the pad, as the kit writes them): beyond it OpenSTA would
+    # extrapolate the arc
     max_transition: dict[str, float] = field(default_factory=dict)
 
     def arc(self, related_pin: str, pin: str) -> ArcTable:
@@ -131,14 +135,40 @@ def celsius(t: float) -> str:
     return ("m" if t < 0 else "") + s + "C"
 
 
-def max_capacitance(table: ArcTable) -> float:
-    """An output pin's max_capacitance (issue 38): the last load of its table.
-    Up to it tampad has measured the arc and checked OpenSTA's reading of it
-    off the grid (the last interval among the points); beyond it OpenSTA
+def largest_load(table: ArcTable) -> float:
+    """The largest external load of an arc's table (issue 38), F: up to it
+    tampad has measured the arc and checked OpenSTA's reading of it off the
+    grid (the last interval among the points); beyond it OpenSTA
     extrapolates.  The pads' load axes reach spec.LIB_PROVED_LOAD, the largest
     lumped load the IBIS models are proved on, at every supply (tampad.
-    characterise.arcs.axes), so a chip may load a pad as the IBIS check did."""
+    characterise.arcs.axes), so a chip may load a pad as the IBIS check did.
+    (Liberty's max_capacitance adds the pin's own capacitance:
+    tampad.models.liberty.pin_max_capacitance.)"""
     return float(np.max(table.index_2))
+
+
+def own_capacitance(cell: CellTiming, pin: str, edge: str) -> float:
+    """F: what OpenSTA adds to a set_load on an output pin's net for the pin
+    itself on that output edge ('rise' or 'fall'): an inout pin's
+    rise_capacitance on a rising edge, its fall_capacitance on a falling one
+    (sta 3.1.0's report_dcalc, on a library with the two unequal, gives
+    total_output_net_capacitance = set_load + that edge's capacitance;
+    tests/test_liberty_limits.py holds it).  The InOut pad's pad has one,
+    measured as an input; 0 for a pin with none (an output alone)."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge '{edge}': 'rise' or 'fall'")
+    cap = cell.caps.get(pin)
+    return 0.0 if cap is None else float(getattr(cap, edge))
+
+
+def on_total_load(cell: CellTiming, table: ArcTable, name: str) -> ArcTable:
+    """The table as Liberty's table `name` is written: index_2 the total
+    output net capacitance OpenSTA looks it up at, the record's external load
+    plus the output pin's own capacitance on the table's edge (EDGE), so that
+    a set_load of C reads the transistor pad's figures into C, whose
+    capacitor the run had."""
+    own = own_capacitance(cell, table.arc.pin, EDGE[name])
+    return ArcTable(table.arc, table.index_1, table.index_2 + own, dict(table.values))
 
 
 def slowest_transition(table: ArcTable) -> float:

@@ -6,7 +6,9 @@
   within max(DELAY_REL, DELAY_ABS), every edge.
 - Pin capacitances: each input pin's, as written, against the bench's AC
   measurement, within LIB_CAP_REL.
-- Corners by value: slow > typ > fast at every point of every delay table.
+- Corners by value: slow > typ > fast at every point of every delay table,
+  signed (pad -> p2c's rising delay is negative at slow pad edges: there
+  slow is the least negative).
 The kit's own tables: tampad.verify.kit_reference.
 """
 from __future__ import annotations

@@ -14,7 +14,8 @@ library's own time_unit and capacitive_load_unit:
         rise_capacitance_range, fall_capacitance_range, max_capacitance,
         max_transition, is_pad, function, three_state, timings, line)
     Timing(related_pin, timing_sense, timing_type, tables, line)
-    Table(index_1 [s], index_2 [F], values [s], template, own_index, line)
+    Table(index_1 [s], index_2 [F], values [s], template, own_index, line,
+          printed [each entry as written], time_unit [s])
 
 Anything the reader cannot parse, or a part of a timing group it does not
 interpret, raises LibertyError naming the file and the line: a reference
@@ -304,6 +305,11 @@ class Table:
     template: str
     own_index: bool        # both axes given by the table itself, not its template
     line: int
+    # each entry of values as the file writes it, in the library's time unit
+    # (time_unit s): the digits it prints, which a float no longer shows (the
+    # kit's fill, tampad.verify.kit_reference.is_fill, is told by them)
+    printed: tuple[tuple[str, ...], ...] = ()
+    time_unit: float | None = None
 
 
 @dataclass
@@ -559,12 +565,14 @@ def _table(g: Group, lib: Library, templates: dict[str, Group]) -> Table:
     if len(rows) != len(axes[0]):
         raise g.error(f"values has {len(rows)} rows; index_1 has {len(axes[0])} points",
                       va.line)
-    vals = []
+    vals, printed = [], []
     for r, (row, line) in enumerate(zip(rows, va.arg_lines)):
         v = numbers(row, g, line, f"values row {r + 1}")
         if len(v) != len(axes[1]):
             raise g.error(f"values row {r + 1} has {len(v)} entries; index_2 has "
                           f"{len(axes[1])} points", line)
         vals.append(v)
+        printed.append(tuple(p.strip() for p in row.strip().split(",")))
     own = g.one("index_1") is not None and g.one("index_2") is not None
-    return Table(axes[0], axes[1], np.array(vals) * lib.time_unit, name, own, g.line)
+    return Table(axes[0], axes[1], np.array(vals) * lib.time_unit, name, own, g.line,
+                 tuple(printed), lib.time_unit)

@@ -1,20 +1,25 @@
-"""The padded design whose whole paths are timed (issue 38), and its SDC.
+"""The padded design whose whole paths are timed (issues 38 and 47), and its SDC.
 
-One structural Verilog module, TOP.  Each pad whose c2p -> pad arc the
+One structural Verilog module, TOP.  The chip's clock comes in on the port
+CLOCK through an In pad (CLOCK_PAD, u_pad_clk) whose p2c is the clock net
+of every flop (clk_core): the clock path.  Each pad whose c2p -> pad arc the
 libraries hold has an output path: a kit flop (FLOP, its reset on the port
-RESET, its data on the port DATA, clocked from the port CLOCK) drives the
-pad's c2p, and the pad's pad is a top-level port loaded by the SDC's load.
-The InOut pad drives with c2p_en high, from a kit tie cell (TIE_HIGH); its
-p2c stays unconnected.  The ngspice decks (tampad.verify.path_bench) build
-each path from the same description, so every pin OpenSTA loads is loaded in
-the run as well.
+RESET, its data on the port DATA) drives the pad's c2p, and the pad's pad is
+a top-level port loaded by the SDC's load.  The InOut pad drives with c2p_en
+high, from a kit tie cell (TIE_HIGH); its p2c, which the output path does
+not use, goes out on a port of its own (an output pin that drives nothing
+would be an endpoint that nothing constrains).  Each pad whose pad -> p2c arc
+the libraries hold has an input path: a board edge on a top-level port into
+the pad's pad -> p2c -> a kit flop's D; the InOut pad of an input path is an
+instance of its own with its driver off (c2p and c2p_en low, from TIE_LOW),
+and each input flop's Q goes out on a port.  The ngspice decks
+(tampad.verify.path_bench) build each path from the same description, so
+every pin OpenSTA loads is loaded in the run as well.
 
-Input paths (a pad's pad -> p2c -> a core flop) need the pad -> p2c arc,
-which every library leaves out today (tampad.models.left_out): each receiver
-stands in the design as a path waiting for that arc, with the reason.  When
-the arc is written (left_out.in_set), design() refuses to go on until the
-input paths' bench and OpenSTA report are built: an input path is then the
-next thing to add, and no check passes without it.
+A receiver whose pad -> p2c arc no library holds (tampad.models.left_out)
+stands in the design as an input path waiting for that arc, with the reason;
+the clock cannot wait: without the In pad's arc no flop is clocked, and the
+design refuses.
 """
 from __future__ import annotations
 
@@ -35,10 +40,14 @@ TOP = "tampad_paths"
 # known state (a latch's DC state is either).
 FLOP = "sg13g2_dfrbpq_1"
 FLOP_PINS = ("CLK", "D", "RESET_B", "Q")
-TIE_HIGH = "sg13g2_tiehi"
+TIE_HIGH, TIE_LOW = "sg13g2_tiehi", "sg13g2_tielo"
 TIE_PIN = "L_HI"
+TIE_LOW_PIN = "L_LO"
 CLOCK, DATA, RESET = "clk", "d", "rst_n"
 PREFIX = "sg13g2_IOPad"
+# The chip's clock comes in through an In pad to every flop's clock pin.
+CLOCK_PAD = "sg13g2_IOPadIn"
+CLOCK_NET = "clk_core"
 
 
 class PathError(RuntimeError):
@@ -46,14 +55,14 @@ class PathError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class OutputPath:
-    """A kit flop -> the pad's c2p -> pad -> the load on a top-level port."""
+class _PadPath:
+    """What an output and an input path name alike, from the path's name: its
+    flop, its pad's instance and the pad's top-level port."""
     pad: str
 
     @property
     def name(self) -> str:
-        """The pad's short name: Out4mA, InOut30mA."""
-        return self.pad[len(PREFIX):]
+        raise NotImplementedError
 
     @property
     def flop(self) -> str:
@@ -64,12 +73,22 @@ class OutputPath:
         return f"u_pad_{self.name}"
 
     @property
-    def q(self) -> str:
-        return f"q_{self.name}"
-
-    @property
     def port(self) -> str:
         return f"pad_{self.name}"
+
+
+@dataclass(frozen=True)
+class OutputPath(_PadPath):
+    """A kit flop -> the pad's c2p -> pad -> the load on a top-level port."""
+
+    @property
+    def name(self) -> str:
+        """The pad's short name: Out4mA, InOut30mA."""
+        return self.pad[len(PREFIX):]
+
+    @property
+    def q(self) -> str:
+        return f"q_{self.name}"
 
     @property
     def enable(self) -> bool:
@@ -80,6 +99,49 @@ class OutputPath:
     def direction(self) -> str:
         """The port's direction: the pad pin's own (the InOut pad's is inout)."""
         return "inout" if kit.pad(self.pad).receive else "output"
+
+    @property
+    def p2c_port(self) -> str | None:
+        """The port the pad's unused p2c goes out on (a receiving pad's), or None."""
+        return f"p2c_{self.name}" if kit.pad(self.pad).receive else None
+
+
+@dataclass(frozen=True)
+class InputPath(_PadPath):
+    """A board edge on a top-level port -> the pad's pad -> p2c -> a kit
+    flop's D (its Q out on a port of its own)."""
+
+    @property
+    def name(self) -> str:
+        """in_ and the pad's short name: in_In, in_InOut30mA."""
+        return "in_" + self.pad[len(PREFIX):]
+
+    @property
+    def p2c(self) -> str:
+        return f"p2c_{self.name}"
+
+    @property
+    def q_port(self) -> str:
+        return f"q_{self.name}"
+
+    @property
+    def drive_off(self) -> bool:
+        """The pad can drive: its c2p and c2p_en held low by the tie cell.  Its
+        port is then an input all the same (OpenSTA takes an inout port whose
+        driver is held off as an output no clock reaches: an unconstrained
+        endpoint)."""
+        return kit.pad(self.pad).drive
+
+
+@dataclass(frozen=True)
+class ClockPath:
+    """The chip's clock: the port CLOCK -> an In pad's pad -> p2c -> the
+    clock pin of every flop of the design."""
+    pad: str = CLOCK_PAD
+    name: str = "clock"
+    instance: str = "u_pad_clk"
+    port: str = CLOCK
+    net: str = CLOCK_NET
 
 
 @dataclass(frozen=True)
@@ -93,7 +155,9 @@ class WaitingPath:
 @dataclass(frozen=True)
 class Design:
     paths: tuple[OutputPath, ...]
-    waiting: tuple[WaitingPath, ...]
+    waiting: tuple[WaitingPath, ...] = ()
+    inputs: tuple[InputPath, ...] = ()
+    clock: ClockPath = ClockPath()
 
     def path(self, name: str) -> OutputPath:
         for p in self.paths:
@@ -101,13 +165,24 @@ class Design:
                 return p
         raise KeyError(f"no output path of {name} in the design")
 
+    @property
+    def flops(self) -> tuple[str, ...]:
+        """Every flop of the design, each clocked from the clock net: the
+        output paths' then the input paths'."""
+        return tuple(p.flop for p in self.paths) + tuple(p.flop for p in self.inputs)
+
 
 def design(written: Callable[[Arc], bool] = left_out.in_set) -> Design:
     """The paths of the pads tampad characterises: an output path for each
-    driver whose c2p -> pad arc is written, a waiting input path for each
-    receiver whose pad -> p2c arc is not.  written(arc): whether the set's
-    libraries hold the arc (tampad.models.left_out.in_set, the writer's rule)."""
-    outs, waiting = [], []
+    driver whose c2p -> pad arc is written, an input path for each receiver
+    whose pad -> p2c arc is written (a waiting path where it is not), and the
+    clock through an In pad.  written(arc): whether the set's libraries hold
+    the arc (tampad.models.left_out.in_set, the writer's rule)."""
+    clock = Arc(CLOCK_PAD, "pad", "p2c")
+    if not written(clock):
+        raise PathError(f"{clock.name} is not written: the chip's clock comes in "
+                        "through that pad, and no flop of the design is clocked")
+    outs, ins, waiting = [], [], []
     for pad in kit.CHARACTERISED:
         p = kit.pad(pad)
         if p.drive:
@@ -119,31 +194,51 @@ def design(written: Callable[[Arc], bool] = left_out.in_set) -> Design:
         if p.receive:
             arc = Arc(pad, "pad", "p2c")
             if written(arc):
-                raise PathError(
-                    f"{arc.name} is now written, and the input paths (pad -> p2c -> "
-                    "a core flop) are not built yet: build their bench and OpenSTA "
-                    "report in tampad.verify.paths before the check runs again")
-            waiting.append(WaitingPath(pad, arc, left_out.note(arc)))
-    return Design(tuple(outs), tuple(waiting))
+                ins.append(InputPath(pad))
+            else:
+                waiting.append(WaitingPath(pad, arc, left_out.note(arc)))
+    return Design(tuple(outs), tuple(waiting), tuple(ins))
 
 
 def verilog(d: Design) -> str:
     """The design as one structural Verilog module (no power pins)."""
-    ports = [CLOCK, DATA, RESET] + [p.port for p in d.paths]
-    lines = ["// tampad: the whole timed paths of issue 38, each a kit flop -> the",
-             "// pad's c2p -> pad -> a top-level port (tampad.verify.path_design)",
+    ports = [CLOCK, DATA, RESET] + [p.port for p in d.paths] + \
+        [p.p2c_port for p in d.paths if p.p2c_port] + \
+        [x for p in d.inputs for x in (p.port, p.q_port)]
+    lines = ["// tampad: the whole timed paths of issues 38 and 47: the clock through an",
+             "// In pad to every flop; each output path a kit flop -> the pad's c2p ->",
+             "// pad -> a top-level port; each input path a top-level port -> the pad's",
+             "// pad -> p2c -> a kit flop's D (tampad.verify.path_design)",
              f"module {TOP} (", ",\n".join(f"  {p}" for p in ports), ");",
              f"  input {CLOCK};", f"  input {DATA};", f"  input {RESET};"]
     lines += [f"  {p.direction} {p.port};" for p in d.paths]
+    lines += [f"  output {p.p2c_port};" for p in d.paths if p.p2c_port]
+    for p in d.inputs:
+        lines += [f"  input {p.port};", f"  output {p.q_port};"]
+    lines.append(f"  wire {d.clock.net};")
     lines += [f"  wire {p.q};" for p in d.paths]
+    lines += [f"  wire {p.p2c};" for p in d.inputs]
     if any(p.enable for p in d.paths):
         lines.append("  wire en_high;")
+    if any(p.drive_off for p in d.inputs):
+        lines.append("  wire en_low;")
+    lines.append(f"  {d.clock.pad} {d.clock.instance} (.p2c({d.clock.net}), "
+                 f".pad({d.clock.port}));")
+    if any(p.enable for p in d.paths):
         lines.append(f"  {TIE_HIGH} u_tie_high (.{TIE_PIN}(en_high));")
+    if any(p.drive_off for p in d.inputs):
+        lines.append(f"  {TIE_LOW} u_tie_low (.{TIE_LOW_PIN}(en_low));")
     for p in d.paths:
-        lines.append(f"  {FLOP} {p.flop} (.CLK({CLOCK}), .D({DATA}), .RESET_B({RESET}), "
-                     f".Q({p.q}));")
+        lines.append(f"  {FLOP} {p.flop} (.CLK({d.clock.net}), .D({DATA}), "
+                     f".RESET_B({RESET}), .Q({p.q}));")
         en = ", .c2p_en(en_high)" if p.enable else ""
-        lines.append(f"  {p.pad} {p.instance} (.c2p({p.q}){en}, .pad({p.port}));")
+        p2c = f", .p2c({p.p2c_port})" if p.p2c_port else ""
+        lines.append(f"  {p.pad} {p.instance} (.c2p({p.q}){en}{p2c}, .pad({p.port}));")
+    for p in d.inputs:
+        off = ".c2p(en_low), .c2p_en(en_low), " if p.drive_off else ""
+        lines.append(f"  {p.pad} {p.instance} ({off}.p2c({p.p2c}), .pad({p.port}));")
+        lines.append(f"  {FLOP} {p.flop} (.CLK({d.clock.net}), .D({p.p2c}), "
+                     f".RESET_B({RESET}), .Q({p.q_port}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -158,19 +253,32 @@ def _ns(s: float) -> str:
 def sdc(d: Design, load_c: float) -> str:
     """The SDC of the paths (tampad.spec's PATH_* values), in the units of the
     first library OpenSTA reads (the kit's standard cells: ns and pF)."""
-    pads = " ".join(p.port for p in d.paths)
-    inouts = " ".join(p.port for p in d.paths if p.direction == "inout")
-    ins = " ".join(x for x in (DATA, RESET, inouts) if x)
+    pads = [p.port for p in d.paths]
+    inouts = [p.port for p in d.paths if p.direction == "inout"]
+    ins = [DATA, RESET] + inouts + [p.port for p in d.inputs]
+    outs = pads + [p.p2c_port for p in d.paths if p.p2c_port] + [p.q_port for p in d.inputs]
+    return chip_sdc("the whole timed paths", CLOCK, ins, outs, pads, load_c)
+
+
+def chip_sdc(what: str, clock: str, ins: list[str], outs: list[str],
+             loaded: list[str], load_c: float) -> str:
+    """A chip's SDC whose clock comes in on the port clock through an In
+    pad: every other input (ins) and output (outs, an inout port in both)
+    constrained against it, load_c (F) on the pad ports in loaded."""
+    def ports(names: list[str]) -> str:
+        return "[get_ports {" + " ".join(names) + "}]"
     return "\n".join([
-        "# tampad: the SDC of the whole timed paths (tampad.spec, PATH_*)",
-        f"create_clock -name {CLOCK} -period {_ns(PATH_CLOCK_PERIOD)} [get_ports {CLOCK}]",
-        f"set_clock_transition {_ns(PATH_CLOCK_TRANSITION)} [get_clocks {CLOCK}]",
-        f"set_input_transition {_ns(PATH_INPUT_TRANSITION)} [get_ports {{{DATA} {RESET}}}]",
-        # an inout pad port is an input too: constrained, it starts no path
-        # (its pad -> p2c arc is not written)
-        f"set_input_delay {_ns(PATH_IO_DELAY)} -clock {CLOCK} [get_ports {{{ins}}}]",
-        f"set_output_delay {_ns(PATH_IO_DELAY)} -clock {CLOCK} [get_ports {{{pads}}}]",
-        f"set_load {load_c * 1e12:.6g} [get_ports {{{pads}}}]",
+        f"# tampad: the SDC of {what} (tampad.spec, PATH_*)",
+        f"create_clock -name {CLOCK} -period {_ns(PATH_CLOCK_PERIOD)} [get_ports {clock}]",
+        # the clock reaches the flops through its In pad: OpenSTA propagates
+        # it through the pad, and a propagated clock's port takes its slew
+        # from set_input_transition (set_clock_transition is an ideal clock's)
+        f"set_propagated_clock [get_clocks {CLOCK}]",
+        f"set_input_transition {_ns(PATH_CLOCK_TRANSITION)} [get_ports {clock}]",
+        f"set_input_transition {_ns(PATH_INPUT_TRANSITION)} {ports(ins)}",
+        f"set_input_delay {_ns(PATH_IO_DELAY)} -clock {CLOCK} {ports(ins)}",
+        f"set_output_delay {_ns(PATH_IO_DELAY)} -clock {CLOCK} {ports(outs)}",
+        f"set_load {load_c * 1e12:.6g} {ports(loaded)}",
         f"set_timing_derate -early {PATH_DERATE:g}",
         f"set_timing_derate -late {PATH_DERATE:g}",
     ]) + "\n"

@@ -1,18 +1,21 @@
-"""Whole timed paths (issue 38; the brief's ci.worst): OpenSTA against one
-ngspice run of the whole path.
+"""Whole timed paths (issues 38 and 47; the brief's ci.worst): OpenSTA against
+one ngspice run of the whole path.
 
-The design (tampad.verify.path_design): per pad that drives, a kit flop ->
-the pad's c2p -> pad -> the SDC's load on a top-level port.  OpenSTA
+The design (tampad.verify.path_design): the chip's clock through an In pad
+to every flop; per pad that drives, a kit flop -> the pad's c2p -> pad ->
+the SDC's load on a top-level port; per pad that receives, a board edge on a
+top-level port -> the pad's pad -> p2c -> a kit flop's D.  OpenSTA
 (tampad.verify.path_sta) reads the kit's standard-cell Liberty in place and
-tampad's pad libraries, one pair a corner (define_corners typ slow fast), and
-reports each path's data arrival time from the clock's edge, each edge of the
-pad.  ngspice (tampad.verify.path_bench) runs each whole path from the kit's
-transistor netlists at the same corner.  Per path, corner and edge:
-|OpenSTA / ngspice - 1| at most PATH_REL.
+tampad's pad libraries, one pair a corner (define_corners typ slow fast),
+and reports each path's delay, each edge: an output path's from its flop's
+clock pin to the pad port, an input path's from its port to its flop's D,
+the clock's latency from its port to the flops' clock pins.  ngspice
+(tampad.verify.path_bench) runs each whole path from the kit's transistor
+netlists at the same corner and measures the same span.  Per path, corner
+and edge: |OpenSTA / ngspice - 1| at most PATH_REL.
 
-Input paths (pad -> p2c -> a core flop) wait for the pad -> p2c arc, which
-no library holds today (tampad.models.left_out): the design lists them with
-the reason, and times none.
+An input path whose pad -> p2c arc no library holds (tampad.models.left_out)
+waits: the design lists it with the reason, and times none.
 """
 from __future__ import annotations
 
@@ -34,8 +37,9 @@ class PathRow:
     edge: str
     sta: float
     spice: float
-    sta_flop: float = float("nan")
-    spice_flop: float = float("nan")
+    sta_flop: float | None = None
+    spice_flop: float | None = None
+    kind: str = "output"        # output, input or clock (path_sta.Arrival's)
 
     @property
     def key(self) -> tuple[str, str, str]:
@@ -73,7 +77,7 @@ def compare(arrivals: list[path_sta.Arrival],
     if bad:
         raise PathError("the whole paths cannot be compared: " + "; ".join(bad))
     return [PathRow(a.path, a.corner, a.edge, a.arrival, runs[k].delay, a.flop,
-                    runs[k].flop) for a, k in zip(arrivals, keys)]
+                    runs[k].flop, a.kind) for a, k in zip(arrivals, keys)]
 
 
 def failing(rows: list[PathRow]) -> set[tuple[str, str, str]]:
@@ -97,11 +101,27 @@ def timed(d: path_design.Design, pads: dict[str, Path], conditions: dict[str, Co
 
 def report(rows: list[PathRow], delays: list[path_bench.Delay],
            d: path_design.Design) -> list[str]:
-    """The rows as a Markdown table, then the runs' CPU and the paths that
-    wait."""
-    out = ["| path | corner | edge | OpenSTA ns | ngspice ns | error | flop: OpenSTA / "
-           "ngspice ns |", "|---|---|---|---:|---:|---:|---:|"]
+    """The input and clock rows as a Markdown table (when there are any),
+    the output rows as another, then the worst row of all, the runs' CPU and
+    the paths that wait."""
+    out = []
+    rx = [r for r in rows if r.kind != "output"]
+    if rx:
+        out += ["An input path spans the board's edge at its port (50 % of iovdd) to "
+                "its flop's D (50 % of vdd); the clock, its edge at the port clk to the "
+                "flops' clock pins (OpenSTA's latency, the max column); an output path, "
+                "its flop's clock pin (50 % of vdd) to its pad port (50 % of iovdd).", "",
+                "| input or clock path | corner | edge | OpenSTA ns | ngspice ns | error |",
+                "|---|---|---|---:|---:|---:|"]
+        out += [f"| {r.path} | {path_sta.KIND[r.corner]} | {r.edge} | "
+                f"{r.sta * 1e9:.4f} | {r.spice * 1e9:.4f} | {100 * r.error:+.2f} %"
+                f"{'' if r.within else ' OUT'} |" for r in rx]
+        out.append("")
+    out += ["| path | corner | edge | OpenSTA ns | ngspice ns | error | flop: OpenSTA / "
+            "ngspice ns |", "|---|---|---|---:|---:|---:|---:|"]
     for r in rows:
+        if r.kind != "output":
+            continue
         out.append(f"| {r.path} | {path_sta.KIND[r.corner]} | {r.edge} | "
                    f"{r.sta * 1e9:.4f} | {r.spice * 1e9:.4f} | {100 * r.error:+.2f} %"
                    f"{'' if r.within else ' OUT'} | {r.sta_flop * 1e9:.3f} / "

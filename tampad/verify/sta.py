@@ -588,7 +588,9 @@ def read_set(libs: dict[str, Path], order: list[str] | None = None, cells=None) 
 # --- limits: what a chip's STA flags on a pad (issue 38) -----------------------------------
 
 LIMITS_TEMPLATE = "sta_limits.tcl.j2"
-_LIMIT_ROW = re.compile(r"^(\S+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+) \(VIOLATED\)\s*$")
+_NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+_LIMIT_ROW = re.compile(rf"^(\S+)\s+({_NUM})\s+({_NUM})\s+({_NUM}) "
+                        r"\((VIOLATED|MET)\)\s*$")
 _LIMIT_KINDS = {"max slew": "max_transition", "max capacitance": "max_capacitance"}
 
 
@@ -602,24 +604,53 @@ class Violation:
     value: float
 
 
-def limit_violations(lib_path, cell, related_pin: str, pin: str, transition: float,
-                     load: float) -> list[Violation]:
-    """The cell alone in a netlist, its related_pin's port driven with the
-    given input transition (s) and its pin's port loaded with load (F):
-    every max_transition and max_capacitance violation OpenSTA reports
-    (report_check_types -violators).  StaError for a line of a violation
-    section that does not parse."""
+def limit_violations(lib_path, cell, transitions: dict[str, float],
+                     loads: dict[str, float]) -> list[Violation]:
+    """The cell alone in a netlist (verilog()), each pin of transitions
+    driven through its port with that input transition (s; an input or an
+    inout), each pin of loads loaded on its port (F, a set_load; an output or
+    an inout): every max_transition and max_capacitance violation OpenSTA
+    reports (report_check_types -violators).  A pin not on a port of the
+    cell, or given in the wrong role, is refused (KeyError, ValueError);
+    StaError for a line of a violation section that does not parse."""
     spec = cell_spec(cell)
-    if (related_pin, pin) not in spec.arcs:
-        raise KeyError(f"{spec.name} has no arc {related_pin}->{pin} ({spec.arcs})")
+    for pin in [*transitions, *loads]:
+        if pin not in spec.wired:
+            raise KeyError(f"{spec.name} has no pin {pin} on a port ({spec.wired})")
+    for pins, role in ((transitions, "output"), (loads, "input")):
+        wrong = [p for p in pins if spec.direction(p) == role]
+        if wrong:
+            raise ValueError(f"{spec.name}: {', '.join(wrong)} is an {role}, "
+                             f"{'driven' if role == 'output' else 'loaded'} by no port")
     program("sta")
     t_unit, c_unit = library_units(_library(lib_path, "sta"))
     script = _render(LIMITS_TEMPLATE, lib=COPY, netlist="netlist.v", top=TOP,
                      period=PERIOD, digits=DIGITS,
-                     in_port=port(spec.name, related_pin), out_port=port(spec.name, pin),
-                     transition=f"{transition / t_unit:.12g}", load=f"{load / c_unit:.12g}")
+                     transitions=[(port(spec.name, p), f"{t / t_unit:.12g}")
+                                  for p, t in transitions.items()],
+                     loads=[(port(spec.name, p), f"{c / c_unit:.12g}")
+                            for p, c in loads.items()])
     log = _sta(lib_path, script, verilog([spec]))
-    body = log.split("tampad-limits", 1)[-1].split("tampad-end", 1)[0]
+    # -violators lists every pin whose slack is below zero by more than
+    # OpenSTA's fuzzy zero, 1e-15 (F or s): on p2c, limited at 0.24 pF, a load
+    # 0.1 % past is 0.24 fF over and is not listed; the report without it
+    # gives each check's worst pin with its slack's sign, VIOLATED there
+    out: list[Violation] = []
+    for section in ("tampad-violators", "tampad-worst"):
+        if section not in log:
+            raise StaError(f"sta on {lib_path}: no '{section}' report")
+        body = log.split(section, 1)[1].split("tampad-", 1)[0]
+        for v in _limit_rows(body, lib_path, t_unit, c_unit,
+                             violators=section == "tampad-violators"):
+            if (v.limit_name, v.pin) not in {(w.limit_name, w.pin) for w in out}:
+                out.append(v)
+    return out
+
+
+def _limit_rows(body: str, lib_path, t_unit: float, c_unit: float,
+                violators: bool) -> list[Violation]:
+    """The VIOLATED rows of one report_check_types report; a MET row in a
+    -violators report, or a line that does not parse, is a StaError."""
     out, kind = [], None
     for line in body.splitlines():
         s = line.strip()
@@ -629,9 +660,10 @@ def limit_violations(lib_path, cell, related_pin: str, pin: str, transition: flo
         if not s or s.startswith("Pin ") or set(s) == {"-"}:
             continue
         m = _LIMIT_ROW.match(s)
-        if kind is None or not m:
+        if kind is None or not m or (violators and m.group(5) == "MET"):
             raise StaError(f"sta on {lib_path}: unparsed line of report_check_types: '{s}'")
-        scale = t_unit if kind == "max_transition" else c_unit
-        out.append(Violation(kind, m.group(1), float(m.group(2)) * scale,
-                             float(m.group(3)) * scale))
+        if m.group(5) == "VIOLATED":
+            scale = t_unit if kind == "max_transition" else c_unit
+            out.append(Violation(kind, m.group(1), float(m.group(2)) * scale,
+                                 float(m.group(3)) * scale))
     return out

@@ -40,10 +40,7 @@ is tagged while a row remains.
 | `own-fixture sg13g2_IOPadOut4mA iovdd=2.5 pullup fixture_100R_2.5V pad slew rise 20-80` | 4 mA pad, typ (2.5 V, 25 C), pullup variant into its own fixture 100 Ohm to VDD: rising 20-80 % slew | +0.617 % | within 0.5 % | see (f); issue 27's converged runs |
 | `own-fixture sg13g2_IOPadOut4mA iovdd=2.8 pullup fixture_100R_2.8V pad slew rise 20-80` | 4 mA pad, typ (2.8 V, 25 C), pullup variant into its own fixture 100 Ohm to VDD: rising 20-80 % slew (found by issue 37, which replays the own fixtures of EXTRA's files too: the 2.8 V file was never replayed before) | +0.517 % | within 0.5 % | see (f) |
 | `step study sg13g2_IOPadOut16mA iovdd=1.8 min line65_1n_2p` | the step study's case of the 16 mA pad, min corner, into a 65 Ohm, 1 ns line with 2 pF: the worst figure's move between its step and 4x finer, in units of max(0.2 ps, 0.1 %); held by `make verify` (tests/test_steps.py on the session's own files: 2.95 at 8c8f95b, reports/verify.md; 3.01 by studies/step_study.py on the samples of issue 15) | 2.95 | at most 1 | see (g) |
-| `liberty sg13g2_IOPadIn pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.65 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38; the min corner's own median, 21.5 % on the full grid, meets the gate) | +61.56 % | at most 25 % | see (h) |
-| `liberty sg13g2_IOPadIn pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.34 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38) | +134.56 % | at most 25 % | see (h) |
-| `liberty sg13g2_IOPadInOut30mA pad->p2c typ cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's typ conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 67.70 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38; the min corner's own median, 21.5 % on the full grid, meets the gate) | +61.60 % | at most 25 % | see (h) |
-| `liberty sg13g2_IOPadInOut30mA pad->p2c max cell_rise kit median` | the pad->p2c arc's cell_rise at the kit's max conditions against the kit's Liberty: median of abs(ours / kit - 1) over CI's 3 x 3 sample (spec.LIB_KIT_SAMPLE; 149.17 % on the full grid, reports/liberty_kit.md); the arc is left out of every library tampad writes, every corner of the set (issue 38) | +134.47 % | at most 25 % | see (h) |
+| `liberty sg13g2_IOPadInOut30mA pad max_capacitance` | the InOut pad's pad pin at 1.8 V: spec.LIB_PROVED_LOAD (47 pF, the largest lumped load the IBIS models are proved on) less the largest set_load OpenSTA takes on it with no max_capacitance or max_transition flag, the least over typ, slow and fast (CI's libraries, tests/test_liberty.py); the pad is its receiver's input as well, so its max_transition is the lesser of its own slowest edge and the receiver's last input transition, 3.5 ns (README, Liberty: the limits); 5.92 pF at slow (typ 11.84, fast 19.16 pF) | 41.08 pF | 0 pF | the receiver is characterised to the kit's 3.5 ns: beyond it its runs fail in ngspice at 3.63 V, -40 C (a 7 ns edge: timestep too small on vdd's source, an exploratory run of issue 47), and its rising delay bends further with the slope (note (h)); issue 47 |
 | `ci ngspice CPU against b3c3808` | a CI session's ngspice CPU in all its processes against the session of b3c3808 run on the same machine (4132 s, 6 cores; reports/bench_baseline.json): the 2-core run of 5965760 (a clean clone, CI=true, an empty HOME, taskset to 2 cores on an idle machine; 3494 s, 6171 fresh runs, README "The 2-core run"; the run of 17b9c56 before use case 2: 2077 s, 0.503) | 0.85 | at most 0.5 | issue 37 cut the runs by a fixed sample (tests/ci_sample.py), but CI has since taken proofs b3c3808 did not have: issues 27, 28 and 16 (the step study's sample, the 2 ps bench, the receivers' fine sweep, the Liberty runs), issue 38's paths, and issue 29's fits (tests/test_fit.py's own session: about 1380 s on a busy machine); what CI may cost is the ledger's (README, "CI's ledger"); a benchmark, held by `make bench`, never by a timed test (issue 27) |
 | `fit receivers min sg13g2_IOPadIn failed decks` | use case 2 in the min corner: the In pad's design and held-out points (40) whose receiver-threshold deck fails in ngspice (`tampad fit --corner min` stops with the first, naming it); the InOut pad's min fit fails on the same receiver (one of its decks ran for minutes before failing; `make fit`, reports/fit_matrix.md). Neither pad's fit in the min corner is made | 18 | 0 | see (i); issue 29 |
 | `bench fit IBIS from the fit against a fresh characterisation` | CPU of a fresh characterisation at a held-out point over the CPU of the IBIS file from the fit there, in one run (`make bench` with a fit in out/fit: studies/bench.py --fit on one core, 2026-12-18; the InOut pad, typ, at 1.7 V, -25 C: 42.5 s against 1.107 s; the In pad 0.9 s against 0.009 s, 97) | 38 | at least 10000 | the fit's tables alone take 0.2 ms to evaluate and under 1 ms to become a characterisation (2290 times faster in that run, before the entries were evaluated an order at a time); the rest is the writer every file goes through, each variant's Ku/Kd bounds solved and the file written, read back and scored against IQ 3.0, about 1 s, which a fresh file pays too; a benchmark, held by `make bench`, never by a timed test (issue 29) |
@@ -78,12 +75,12 @@ model's Ku/Kd tail held 5e-4 from its end moves the last hundredths.
 | uc1.ramp | [Ramp] at 20-80 % | not built | against an independent run, a factor of 2, an edge swap and min for max failing | written from the waveforms' own tables; no test compares it with anything (issue 18) |
 | uc1.ccomp | C_comp | not built | against an independent run (another method), a factor of 2 and min for max failing | written from one AC deck; playback uses it, but no test would catch a factor of 2 (issue 18) |
 | ci.kit-median-extracted | median error against the kit's timing tables, extracted netlists | not built | at most 10 % | issue 22 |
-| ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | Built and held: the fit's points it never saw (use case 2, issue 29: every table at three held-out points within max(5 %, 50 uA) of fresh runs, and the fit's IBIS file played within max(5 %, 2 ps) of the fresh transistor pad, tests/test_fit.py); Liberty's off-grid points within max(5 %, 2 ps) of the independent bench (tests/test_liberty.py); the whole timed paths from a kit flop through c2p and each of the four drivers into lumped_4p, OpenSTA against one ngspice run of each path in typ, slow and fast at 1.8 V, within 10 % (tests/test_paths.py, issue 38: worst -1.96 %). Still missing: the paths from a pad through p2c into a core flop, which wait on the receivers' pad->p2c arc, left out of every library (rows 'liberty ... kit median', note (h)) |
+| ci.worst | worst error against direct transistor runs at points the fit never saw; whole timed paths | not built | max(5 %, 2 ps); paths within 10 % | Built and held: the fit's points it never saw (use case 2, issue 29: every table at three held-out points within max(5 %, 50 uA) of fresh runs, and the fit's IBIS file played within max(5 %, 2 ps) of the fresh transistor pad, tests/test_fit.py); Liberty's off-grid points within max(5 %, 2 ps) of the independent bench (tests/test_liberty.py); the whole timed paths, OpenSTA against one ngspice run of each path in typ, slow and fast at 1.8 V, within 10 % (tests/test_paths.py): from a kit flop through c2p and each of the four drivers into lumped_4p (issue 38; worst -2.41 % since issue 47, the clock through an In pad), from a board edge through each receiver's pad->p2c into a kit flop's D and the chip's clock through an In pad to the flops' clock pins (issue 47: worst +6.17 %, the InOut pad's input rising, slow), and tests/cases/paths/padded.v timed with no unclocked register pin and no unconstrained endpoint but the InOut pad's c2p_en, which waits for its three-state arc (row lib.pads). Short of the whole: the output runs drive their flop's clock pin with an ideal edge where the design has the clock pad's (20 ps, 0.3-0.5 %, on the 4 mA pad at 1.8 V typ; README, whole timed paths) |
 | layout.lvs | LVS of each pad against the kit's schematic view | not built | all five pads, every residue a proved kit cause | only InOut30mA runs, against the .spi (see (a)); issue 21 |
 | layout.extracted | models from layout-extracted netlists | not built | all five pads, three corners | issue 22 |
 | next.sky130-io | sky130_fd_io pads beside the SG13G2 ones | not built | as the specification | next release: no open issue yet |
 | next.composite-current | [Composite Current] for power-aware IBIS | not built | as the specification | next release: no open issue yet |
-| lib.pads | Liberty for the five pads at the chosen supply and corners, read by OpenSTA and Yosys | not built | as issue 16 | parts 1 and 2 are built (`tampad liberty`, `make liberty`: delay and transition arcs, pins, limits, area, the supply pads, one set a supply read with define_corners, whole timed paths; issues 16 and 38); still to build: the InOut pad's three-state arcs (c2p_en -> pad) and power (leakage and internal power); the pad->p2c arcs stand left out (the rows 'liberty ... kit median' above) |
+| lib.pads | Liberty for the five pads at the chosen supply and corners, read by OpenSTA and Yosys | not built | as issue 16 | parts 1 and 2 are built (`tampad liberty`, `make liberty`: delay and transition arcs, pins, limits, area, the supply pads, one set a supply read with define_corners, whole timed paths; issues 16 and 38); still to build: the InOut pad's three-state arcs (c2p_en -> pad) and power (leakage and internal power); the pad->p2c arcs are written since issue 47 (note (h)) |
 
 (a) The kit's LVS reads the .spi without making any device: every device there
 is an X line (`Xclamp_g0 ... sg13_hv_nmos`, `XR ... rppd`) and the kit's
@@ -208,24 +205,36 @@ the other 17 cases of the study hold. CI's tests/test_steps.py plays a fixed
 sample of four cases that does not include this one; `make verify` plays all
 18 and holds this row exactly (issue 37).
 
-(h) The receivers' rising delay against the kit's. The kit's pad->p2c
-cell_rise tables are flat in the input transition (0.0829 ns at 0.12 ns and
-0.0829 ns at 3.5 ns, typ), as if the receiver switched exactly as the pad
-crosses 50 %. The kit's schematic netlist, run in ngspice, switches p2c high
-as the pad passes about 1.0 V of 3.3 V (typ), so its rising delay falls as the
-pad's edge slows and turns negative beyond 0.48 ns (-0.79 ns at 3.5 ns,
-0.024 pF, typ; the independent bench, tampad.verify.arc_reference, a deck of
-its own, finds the same). OpenSTA's reading of tampad's table agreed with
-that bench within 2.3 % at 1.8 V typ (an exploratory run of issue 16, before
-the arc was left out), and agrees within 1.1 % at 1.8 V min in CI. The falling delay, which grows with the pad's edge, matches the
-kit's within 4.2 % at every point (typ), and so do both transitions (10.2 %),
-and at min (1.08/3.0 V, 125 C) cell_rise's median is 21.5 %. Under the brief's
-rule the arc is left out of the written libraries (tampad.models.left_out), at
-every supply, until a model of it meets the kit's median; and since a chip's
-STA reads one supply's three libraries as one set, where a cell must have the
-same arcs in every corner, it is left out of the min libraries too (issue
-38). Until then OpenSTA times no path through a receiver: the whole timed
-paths from a pad through p2c to a core flop wait on it (row ci.worst).
+(h) The receivers' rising delay: the kit's fill, negative delays, and the
+last interval at fast. The kit's pad->p2c cell_rise tables look flat in the
+input transition (0.0829273 ns at 0.12 ns, 0.0829333 ns at 3.5 ns, typ): below
+the first row (the first two at slow) every entry is the one above plus
+1e-6 ns, to the printed digits, fill the kit's characteriser wrote to keep
+the table monotone, not a measurement (36 of 42 entries at typ and fast, 30
+at slow; the same fill stands in many of the kit's transition tables, one
+printed digit where 1e-6 ns prints as less). The kit's schematic netlist, run
+in ngspice, switches p2c high as the pad passes about 1.0 V of 3.3 V (typ),
+so its rising delay falls as the pad's edge slows and turns negative between
+0.48 and 0.6 ns (-0.79 ns at 3.5 ns, 0.024 pF, typ). Since issue 47 every table
+is judged against the kit's measured entries alone
+(tampad.verify.kit_reference.is_fill, README "The checks"); on them the
+receivers' cell_rise lies within 5.0-8.6 % of the kit's (medians over CI's
+six measured entries a corner), and the arc is written in every corner, at
+every supply, negative delays as the netlist gives them (OpenSTA reads them
+as they are: README, Liberty). Before, the median was taken over the fill
+too (61.6 % typ, 134.5 % fast) and the arc was left out of every library.
+The delay bends with the pad's slope (at 1.8 V fast about -32 ps/ns^2 where
+it crosses zero near 1.75 ns), and near zero the gate is its 2 ps floor: on
+the kit's axis alone OpenSTA's straight line missed the bench at 1.8 V fast
+by 1.06 of the limit at 2.95 ns (2.4-3.5 ns) and 1.25 at 1.8 ns (1.2-2.4
+ns), with the table right at its grid points (within 0.05 ps of the bench).
+The receivers' axis takes points every 0.3 ns from 0.6 to 3 ns among the
+kit's (spec.LIB_RX_TRANSITIONS); the middle of every interval, at the first
+and the last load interval, in every corner at 1.8 and 3.3 V, now lies
+within 0.85 of the limit (studies/rx_interp.py, reports/rx_interp.md), and
+CI holds the first and the last cell of every table (tests/test_liberty.py).
+The axis ends where the kit's does, 3.5 ns (row 'liberty
+sg13g2_IOPadInOut30mA pad max_capacitance').
 
 (i) The receivers in the slow corner at cold points. The receiver-threshold
 deck (tampad.characterise.measure.vin_deck, issue 28) finds Vinl and Vinh

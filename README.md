@@ -106,7 +106,10 @@ workers, `TAMPAD_JOBS` of them. The Makefile reads make's own `-jN` and gives
 each process cores / N workers (at least one), so `make -j3` on 8 cores runs
 three processes of two workers each and the machine holds about one ngspice
 run per core. An explicit `TAMPAD_JOBS=n` wins. Plain `make -j` (no N) gives
-each process one worker. The processes share the cache; a result is written
+each process one worker. `make liberty` is one rule for its three libraries
+and one tampad process, whose three corners' decks share one pool of
+workers: it holds one of make's job slots and gets the workers of three (at
+most every core). The processes share the cache; a result is written
 atomically, so two processes that run the same deck both get a whole file.
 
 **`lint` and IBIS Quality.** `lint` checks each file against the IBIS rules
@@ -743,9 +746,9 @@ min; the 30 mA Out pad's at 3.3 V min by 2.9 ps): their 10 ps step at
 
 ## Liberty
 
-`tampad liberty --iovdd V` (and `make liberty IOVDD=V`, one rule per
-corner) writes one library per corner holding the five pads, named as the kit
-names its own: `sg13g2_io_typ_1p2V_2p5V_25C.lib`,
+`tampad liberty --iovdd V` (and `make liberty IOVDD=V`, one rule and one
+process for the three corners) writes one library per corner holding the
+five pads, named as the kit names its own: `sg13g2_io_typ_1p2V_2p5V_25C.lib`,
 `sg13g2_io_slow_1p08V_2p25V_125C.lib`, `sg13g2_io_fast_1p32V_2p75V_m40C.lib`
 at 2.5 V. The corners are IBIS's (the same kit sections, supplies and
 temperatures, and the same options), slow being min and fast max.
@@ -764,12 +767,18 @@ kit's do). Each cell is `pad_cell`, `dont_touch` and `dont_use`, with
 `pg_pin` groups for iovdd, iovss, vdd and vss.
 
 *Arcs*: c2p -> pad of the four drivers and pad -> p2c of the two
-receivers (left out today, below), combinational and positive_unate:
+receivers (negative delays and all, below), combinational and positive_unate:
 cell_rise, cell_fall, rise_transition and fall_transition on the kit's axes
 (7 input transitions 0.02-2.5 ns on c2p, 0.12-3.5 ns on the pad; each cell's
 6 loads, 0.024-0.24 pF on p2c; `tampad.spec`, held to the kit's own files by
 tests/test_liberty.py), each pad's loads going on to 47 pF (the limits,
-below). The InOut pad's three-state arcs and power are the next part: its
+below), and the receivers' pad transitions taking six more among the kit's,
+every 0.3 ns from 0.6 to 3 ns (`spec.LIB_RX_TRANSITIONS`, issue 47): the
+rising delay bends with the pad's slope and crosses zero, where the gate is
+its 2 ps floor, and on the kit's intervals OpenSTA's straight line missed
+the bench by up to 1.25 of the limit at 1.8 V fast; with them the middle of
+every interval lies within 0.85 of it in every corner at 1.8 and 3.3 V
+(`studies/rx_interp.py`, reports/rx_interp.md). The InOut pad's three-state arcs and power are the next part: its
 pad pin already carries `three_state : "c2p_en'"`, and c2p_en is a pin with
 its capacitance.
 
@@ -784,7 +793,8 @@ gave 0 pF on the 30 mA pads in slow at 2.5 V and 1.8 V: every load a
 violation, a limit that tells the user nothing. tampad's limits say instead
 where its tables end, so that OpenSTA flags exactly the loads and edges the
 library would extrapolate to, and a chip may load a pad with every lumped
-load the IBIS models are proved on:
+load the IBIS models are proved on (the InOut pad: up to the load at which
+its own receiver's input axis ends, below):
 - every pad's load axis goes on past the kit's last load to
   `spec.LIB_PROVED_LOAD`, 47 pF, the largest lumped test load
   (tests/cases/loads/lumped_47p.cir, played on every driver in every corner;
@@ -792,18 +802,39 @@ load the IBIS models are proved on:
   the load there (the 4 mA pad at 1.62 V, 125 C: 2.95 ns/pF from 1 to 10 pF,
   139 ns at 47 pF), and the off-grid check places points in that last
   interval;
-- `max_capacitance` on an output: its table's last load, 47 pF on every pad
-  (0.24 pF on p2c, when its arc is written); where the pin's own
-  max_transition is less than its table's slowest transition (an inout pad
-  once its pad -> p2c arc is written: that arc's axis ends at 3.5 ns), the
-  load at which the slower edge, at the slowest input row, reaches it;
-- `max_transition` on an input of a written arc: the last input transition
-  of its axis (2.5 ns on c2p, 3.5 ns on the pad), as the kit writes them; on
-  an output: the slowest transition its table holds (both edges, every row),
-  so a pad driven and loaded within its limits is never flagged; on an inout
-  pin the least of the two. A pin no written arc reads or drives gets none
-  (no table of it is in the library: c2p_en until the three-state arcs, the
-  receivers' pad and p2c while pad -> p2c is left out). No
+- `max_capacitance` on an output holds for the total OpenSTA computes (issue
+  47): OpenSTA adds an inout pin's own capacitance to a `set_load`, the
+  pin's rise_capacitance on a rising edge and its fall_capacitance on a
+  falling one, and checks the larger total against one limit (sta 3.1.0, on
+  a library with the two unequal in either order: tests/test_liberty_limits.py).
+  So the limit is the largest external load the pin is proved at
+  (`liberty.pin_max_load`) plus the larger of its two capacitances (0 on an
+  output alone). That load is the table's last load, 47 pF on every pad and
+  0.24 pF on p2c; where the pin's own max_transition is less than its
+  table's slowest transition (the InOut pad's pad, whose pad -> p2c arc
+  reads it up to 3.5 ns), the load at which the slower edge, at the slowest
+  input row, reaches it. A `set_load` up to that load is never flagged and
+  reads no table past its end; one past it is. The InOut pad is so held below
+  47 pF at 1.8 V: 11.84 pF (typ), 5.92 pF (slow), 19.16 pF (fast) of external
+  load, written 12.0907, 6.18988 and 19.4058 pF with its pad's own 0.254,
+  0.268 and 0.242 pF: driven harder, its slower pad edge passes 3.5 ns and
+  its own receiver's arc would be extrapolated (the 1.8 V records of CI's
+  sample, `python -m pytest tests/test_liberty_limits.py`, this working tree
+  on top of 7176e66). That falls short of 47 pF and stands on KNOWN_GAPS.md
+  ('liberty sg13g2_IOPadInOut30mA pad max_capacitance'): the receiver's axis
+  ends at the kit's 3.5 ns, since beyond it its runs fail in ngspice at 3.63
+  V, -40 C (a 7 ns edge, an exploratory run of issue 47);
+- `max_transition` on every input: the last input transition of its axis
+  (2.5 ns on c2p, 3.5 ns on the receivers' pad), as the kit writes them; on
+  c2p_en too, whose three-state arcs are not written yet: 2.5 ns, c2p's axis,
+  the one those arcs will take and on which its capacitance is measured. A
+  chip's sign-off checks the slew of every input pin, and one with no limit
+  goes unchecked (no `default_max_transition` is written), so the enable
+  gets the limit a netlist meeting today will still meet once its arcs are
+  written. On an output: the slowest transition its table holds (both edges,
+  every row), so a pad driven and loaded within its limits is never
+  flagged; on an inout pin the least of the two. An output no written arc
+  drives gets none (no table of it is in the library). No
   `default_max_transition` is written: every pin whose slew OpenSTA
   computes carries its own.
 
@@ -811,6 +842,15 @@ tests/test_liberty_writer.py holds the rule on unequal tables in both
 orders (the slower edge, the slowest row, the least of two arcs and of an
 inout's two roles) and OpenSTA's `report_check_types` on a pad 0.1 % inside
 its limits (nothing flagged) and 0.1 % past each (that pin alone flagged).
+tests/test_liberty_limits.py holds the same edges (`spec.LIB_LIMIT_EDGE`)
+on the libraries CI writes at 1.8 V, typ, slow and fast, for every
+transition and load a port of the InOut pad, the 4 mA Out pad and the In
+pad sets (the InOut pad's `set_load` the external load: its own
+capacitance is OpenSTA's to add), and the larger of the two capacitances on
+unequal ones in both orders. OpenSTA's `-violators` report treats a slack
+within 1e-15 (F or s) as zero, so 0.1 % past p2c's 0.24 pF (0.24 fF) shows
+only in the report without it, which names each check's worst pin:
+`tampad.verify.sta.limit_violations` reads both.
 
 *Pin capacitance* is the charge the pin's source delivers over an edge until
 everything has settled, over the swing: the rising edge's for
@@ -823,12 +863,25 @@ pad's c2p came out 52.5 / 40.6 fF, converged 42.7 / 42.7). The enable's run
 holds c2p low and the pad on 1 pF and 10 kOhm.
 
 *The InOut pad's loads.* OpenSTA adds an inout pin's own capacitance to the
-load of its net, and the transistor pad holds that capacitance already. So
-the InOut pad's c2p -> pad runs take index_2 less the pad pin's capacitance
-as their capacitor: index_2 is the total output net capacitance, as Liberty
-defines it, and a `set_load` of C gives the transistor pad's delay into C.
-Before this, OpenSTA's rise_transition missed the bench by +6.4 % at 1.5 pF
-(1.8 V typ); after, within 0.6 % (exploratory runs of this issue).
+load of its net (above), and the transistor pad holds that capacitance
+already. So the record's load axis is the external load, each run's
+capacitor, and the writer writes each table's index_2 as that load plus the
+pad pin's own capacitance on the table's edge (rise_capacitance under
+cell_rise and rise_transition, fall_capacitance under the fall tables:
+`tampad.models.timing.on_total_load`): index_2 is the total output net
+capacitance, as Liberty defines it, a `set_load` of C reads the transistor
+pad's figures into C, and the axis spans every `set_load` from the smallest
+load to the largest. The kit's tables are compared with the record at the
+kit's own index_2, as external loads. Until issue 47 the runs took index_2
+less the pin's capacitance and the axis ended at 47 pF of total, so a
+`set_load` 0.1 % inside 47 pF read 47.20 pF: past the axis, max_capacitance
+and max_transition. At a `set_load` of the smallest load, 1 pF, 0.1 ns at
+c2p, OpenSTA lies within 0.78 % of the bench (`tampad.verify.arc_reference`)
+on every table in typ, slow and fast at 1.8 V; a writer that adds no own
+capacitance (tests/cases/faults/liberty_own_capacitance_not_added.patch)
+misses it on rise_transition by +8.31, +8.24 and +7.66 % and is flagged
+0.1 % inside its largest load (tests/test_liberty_limits.py, this working
+tree on top of 7176e66).
 
 *Runs by count.* One deck a grid point (templates/arc.cir.j2, batchable: the
 load and the edges are each run's own, set by `alter`), a rising then a
@@ -846,25 +899,36 @@ libraries at 1.8 V cost 267, 269 and 295 s of ngspice CPU (typ, slow, fast;
 272-275 runs each, every one fresh: `make -j3 liberty IOVDD=1.8` of
 2026-12-18 on six cores of this machine, 3 min 5 s).
 
-*Arcs left out, and one set a supply.* The kit's pad -> p2c cell_rise is
-flat in the input transition; the netlist's receiver switches p2c high as
-the pad passes about 1.0 V of 3.3 V, so its rising delay falls with the
-pad's edge and turns negative (KNOWN_GAPS.md, note (h)). At the kit's typ
-and fast conditions that table's median misses 25 % (61.6 and 134.5 % on
-CI's sample); at slow it meets it (21.5 %). A chip's STA reads one supply's
-typ, slow and fast libraries together (`define_corners`, `read_liberty
--corner`), and a cell whose arcs differ between them makes OpenSTA warn
-(Warning 1111, "timing group ... not found") and either drop the corner's
-paths or time them with another corner's tables. So an arc that misses in
-one corner is left out of every corner of the set, at every supply
-(`tampad.models.left_out`): the pad -> p2c arcs of both receivers are in no
-library tampad writes today, each library's header names them and the
-KNOWN_GAPS.md rows of the corners where they miss, and they stand there
-until a model of them meets the kit. Nothing is copied from another corner.
-tests/test_liberty.py reads CI's 1.8 V set with `define_corners` in all six
-orders (no warning, a path through every arc in every corner), and a scratch
-copy with the 16 mA pad's arc taken out of one corner fails, read first and
-last.
+*Negative delays, and arcs left out.* The kit's pad -> p2c cell_rise looks
+flat in the input transition, but below its first row (two at slow) it is the
+kit's fill, not a measurement (the checks, below); the netlist's receiver
+switches p2c high as the pad passes about 1.0 V of 3.3 V, so its rising delay
+falls with the pad's edge and turns negative (KNOWN_GAPS.md, note (h)): at
+the kit's conditions from 0.48 ns at fast, 0.6 ns at typ and 1.2 ns at slow
+(reports/liberty_kit.md), at 1.8 V in the fast corner's slowest edges.
+tampad writes the table as the netlist gives it, negative entries and all.
+OpenSTA takes a negative cell_rise as it is: `report_dcalc` gives the table's
+interpolated value, and a path's arrival at p2c is the pad's arrival plus it,
+earlier than the pad's own 50 % crossing, in max and min paths alike; nothing
+is clamped to 0 (OpenSTA 3.1.0 on an exploratory 1.8 V fast library of
+issue 47: -0.1935 ns at 3.2 ns, 0.03 pF, an arrival of 0.8065 ns at p2c
+after a pad arriving at 1 ns). A chip's STA reads one supply's typ, slow and fast
+libraries together (`define_corners`, `read_liberty -corner`), and a cell
+whose arcs differ between them makes OpenSTA warn (Warning 1111, "timing
+group ... not found") and either drop the corner's paths or time them with
+another corner's tables. So an arc that misses the kit's median in one
+corner is left out of every corner of the set, at every supply
+(`tampad.models.left_out`; each library's header names it and the
+KNOWN_GAPS.md rows of the corners where it misses), until a model of it
+meets the kit. Nothing is copied from another corner. None is left out
+today: over the kit's measured entries the receivers' cell_rise lies within
+5.0-8.6 % of the kit's in every corner (issue 47; over the fill too it read
+61.6 and 134.5 % at typ and fast, and the arc was left out). tests/test_liberty.py
+holds the mechanism on a planted entry (every library of the set leaves the
+arc out and names it, a miss held to its KNOWN_GAPS figure, better or worse
+failing), reads CI's 1.8 V set with `define_corners` in all six orders (no
+warning, a path through every arc in every corner), and a scratch copy with
+the 16 mA pad's arc taken out of one corner fails, read first and last.
 
 *Area and footprint* (issue 38). Each cell's `area` (um^2, as the kit's
 libraries give it) and `cell_footprint` are its placement boundary measured
@@ -873,9 +937,17 @@ the cell's own rectangle on the layer the kit's `sg13g2.lyp` names
 `prBoundary.boundary` (189/4, where the kit's `sg13g2.map` puts DIEAREA).
 They reach the library through the record (`LibraryRecord.footprints`,
 filled as `characterise_many` ends); the writer refuses a cell without one.
-The footprint is `pad_<width>x<height>` in um of that boundary (a decimal
-point written `p`), so cells with one footprint have one outline and are
-interchangeable. tests/test_layout.py holds the boundary against two readings
+The footprint is `pad_<function>_<width>x<height>`, the width and height in
+um of that boundary (a decimal point written `p`), so that cells share one
+exactly when one may replace the other (issue 47: a resizer swaps cells of
+one footprint). The function (`tampad.models.footprint`): `out` for the three
+Out pads, drive strengths of one function; `inout`, `in`; and for the
+untimed pads the supply each brings in, `vdd`, `vss`, `iovdd`, `iovss`, and
+`analog`. tests/test_liberty_limits.py holds it on a written library: two
+cells share a footprint if and only if they have one outline and the same
+pins, directions, functions and arcs (the untimed pads, with no function in
+the library: the same circuit in the kit's .spi). (The kit's own libraries
+give the Out pads the InOut pads' `inout`.) tests/test_layout.py holds the boundary against two readings
 that share nothing with it: the kit's LEF abstract (the MACRO's ORIGIN and
 SIZE), equal to the nm; and the bounding box of the cell's drawn metal
 (Metal1 to TopMetal2 over its whole hierarchy), equal on every edge a rail or
@@ -884,6 +956,18 @@ inside it (at most `OPEN_EDGE_NM`, 2 um). All ten cells are 80 x 180 um,
 14400 um^2, as the kit's own Liberty says (reports/layout_area.md; the kit's
 file read in place and reported, not gated). A GDS that is missing or
 unreadable, or a cell not in it, is refused naming the file and the cell.
+
+*What is not written.* Each library's header lists, with its reason, every
+arc and group it does not hold (`liberty.not_written`): the InOut pad's
+three-state arcs c2p_en -> pad (three_state_enable, three_state_disable:
+not characterised yet; c2p_en's limit above), power (leakage_power,
+internal_power, power_lut_template, cell_leakage_power: tampad measures
+none), rise/fall_capacitance_range, input_voltage and output_voltage,
+wire_load groups, and the untimed pads' arcs and capacitances; before them
+stands any arc left out (below). tests/test_liberty_limits.py reads the kit's typ
+Liberty in place and fails for any group kind it has and ours lacks, or
+arc of one of our cells it has and ours lacks, that the header does not
+name (a header with one line taken out names exactly what it covered).
 
 *Supply and analog pads.* After the five characterised pads every library
 holds `sg13g2_IOPadVdd`, `sg13g2_IOPadVss`, `sg13g2_IOPadIOVdd`,
@@ -918,52 +1002,134 @@ times the kit's standard-cell areas and the record's pad areas. Any warning
 line, a non-zero exit, a cell type without an area, a port not on its pad,
 or a missing program or library fails the check.
 
-*Whole timed paths* (issue 38; `tampad.verify.paths`, tests/test_paths.py,
-reports/paths.md). The design, tests/cases/paths/design.v as
-`tampad.verify.path_design` writes it: for each driver a kit flop
-(`sg13g2_dfrbpq_1`, clocked from the port clk, its data and reset on ports)
-drives the pad's c2p, the InOut pad with c2p_en high from a `sg13g2_tiehi`,
-and the pad is a top-level port. The SDC (tests/cases/paths/paths.sdc, the
-`PATH_*` values of `tampad.spec`, held to tests/cases/spec.json): a 100 ns
-clock of 0.1 ns transition, 0.1 ns on the data and reset, input and output
-delays 0 (the pad ports are endpoints, the arrival is the path's delay from
-the clock's edge), `set_load` of lumped_4p's 4 pF on every pad port, derates
-1. OpenSTA reads the kit's standard-cell Liberty in place, one file a corner
+*Whole timed paths* (issues 38 and 47; `tampad.verify.paths`,
+tests/test_paths.py, reports/paths.md). The design, tests/cases/paths/design.v
+as `tampad.verify.path_design` writes it: the chip's clock comes in on the
+port clk through an In pad (`u_pad_clk`), whose p2c is the clock pin of all
+six flops (`sg13g2_dfrbpq_1`, reset and data of the output flops on ports);
+for each driver an *output path*, a flop driving the pad's c2p, the pad a
+top-level port (the InOut pad with c2p_en high from a `sg13g2_tiehi`, its
+unused p2c out on a port of its own); for each receiver an *input path*, a
+top-level port into the pad's pad, its p2c on a flop's D (the InOut pad an
+instance of its own with c2p and c2p_en low from a `sg13g2_tielo`, its port
+an input: OpenSTA takes an inout port whose driver is held off as an output
+no clock reaches; each input flop's Q out on a port). The SDC
+(tests/cases/paths/paths.sdc, the `PATH_*` values of `tampad.spec`, held to
+tests/cases/spec.json): a 100 ns clock, propagated through its In pad, 0.1 ns
+of transition on its port and on every other input (a propagated clock's
+port takes `set_input_transition`; sta 3.1.0 ignores `set_clock_transition`
+there), input and output delays 0 on every port, `set_load` of lumped_4p's
+4 pF on every driving pad port, derates 1. OpenSTA reads the kit's
+standard-cell Liberty in place, one file a corner
 (`sg13g2_stdcell_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`,
 `..._fast_1p32V_m40C.lib`; their nom_voltage and nom_temperature must be the
 corner's vdd and temperature, else the check fails naming the file), then
-tampad's pad library of that corner (`define_corners typ slow fast`), and
-reports each path from its flop's clock pin to its pad port, each edge. Each
-path is then run whole in ngspice at that corner (`tampad.verify.path_bench`,
-a template of its own): the kit's spice of the flop and tie cell, the pad's
-transistor netlist, the load file itself, ideal sources on the ports as
-OpenSTA takes them; the reset holds the pad low at the operating point, the
-clock rises twice a period apart, the data high for the first edge and low
-for the second; the delay from the clock's 50 % of vdd to the pad's 50 % of
-iovdd. The pad must stand within SETTLED of its rail before each edge and at
-the end, and each pad edge span at least `PATH_EDGE_STEPS` steps, else the run
-fails naming its deck. One run a path and corner (12 at a supply), not one a
-corner: the paths share nothing but ideal sources, and each runs on its own
-core. The step is the period over `PATH_STEPS`, 1000 (reports/path_steps.md:
-every delay within max(0.2 ps, 0.1 %) of 4x finer down to 250). The gate:
-|OpenSTA / ngspice - 1| at most `PATH_REL`, 10 %, per path, corner and edge;
-at 1.8 V the worst is 2.0 % (the InOut pad rising, slow), 28.9 s of ngspice
-CPU for the 12 runs. Planted faults on copies of the set: the 16 mA pad's
-c2p -> pad cell_rise written x 2 (tests/cases/faults/paths_c2p_table_doubled.patch
-on a copy of the writer) fails its rising path in typ, slow and fast and no
-other row; the slow and fast pad libraries exchanged fail every path in slow
-and fast, and typ passes. The input paths (pad -> p2c -> a core flop) wait
-for the pad -> p2c arc, which no library holds (above): the design lists them
-with the reason and times none, and refuses to run once the arc is written
-until their bench is built.
+tampad's pad library of that corner (`define_corners typ slow fast`). A
+top-level port's slew is read in the first library's thresholds (the
+standard cells' 20-80 %) and converted at each pin to its own library's: the
+0.1 ns on a pad port is 0.133 ns (10-90 %) at the pad pin, so every run's
+port ramp lasts 0.1 ns / 0.6. What is compared, each edge, each corner:
+- an output path from its flop's clock pin (50 % of vdd) to its pad port
+  (50 % of iovdd): OpenSTA's arrival at the port less the clock pin's time
+  in the same report;
+- an input path from the board's edge at its port (50 % of iovdd) to its
+  flop's D (50 % of vdd): OpenSTA's arrival at D less the port's (its input
+  delay, 0);
+- the clock, from its edge at the port clk to the flops' clock pins:
+  OpenSTA's `report_clock_latency`, the max column (the late analysis the
+  paths' reports are), which must equal the clock pin's time in every output
+  path's report.
+
+Each path is run whole in ngspice at that corner (`tampad.verify.path_bench`,
+a template of its own): the kit's spice of the flops and tie cells, the pads'
+transistor netlists, ideal sources on the ports as OpenSTA takes them. An
+output run is issue 38's: its load file, the reset holding the pad low at the
+operating point, the clock rising twice a period apart on the flop's clock
+pin, the data high for the first edge and low for the second, the step the
+period over `PATH_STEPS`, 1000 (reports/path_steps.md: every delay within
+max(0.2 ps, 0.1 %) of 4x finer down to 250). Its clock pin is driven by an
+ideal edge of the SDC's clock transition, while in the design it hangs on
+the clock pad's p2c: an exploratory run of the 4 mA pad's deck at 1.8 V typ
+with the clock pad and all six flops on its clock net read 6.0557 / 4.1474 ns
+(rise / fall) against 6.0756 / 4.1677 ns with the ideal edge, 20 ps (0.33 and
+0.49 %) less, at 8 times the CPU (20 s against 2.4 s), so CI keeps the ideal
+edge and the output rows carry that much (OpenSTA, which sees the pad's
+faster edge, reads its flop's clock -> Q 22-29 ps shorter than with issue
+38's ideal clock, each output row 0.0-1.8 % lower against its run). An input run drives the pad with the board's
+edge, rising and falling `PATH_RX_WINDOW` (1.5 ns) apart, the flop's clock
+held low as while data arrives before its edge; the clock run drives the
+clock pad, its p2c on the clock pins of six flops (D low, reset released);
+each steps the window over `PATH_RX_STEPS`, 600 (2.5 ps: tampad.spec gives
+the step study). The measured node (the pad, D, the clock pins) must stand
+within SETTLED of its rail before each edge and at the end, and each of its
+edges span at least `PATH_EDGE_STEPS` steps, else the run fails naming its
+deck. One run a path and corner (21 at a supply), not one a corner: the
+paths share nothing but ideal sources, and each runs on its own core. The
+gate: |OpenSTA / ngspice - 1| at most `PATH_REL`, 10 %, per path, corner and
+edge. At 1.8 V (`python -m pytest tests/test_paths.py`, this working tree on
+top of 7176e66, 2026-12-21): the input paths +3.1 to +6.2 % (the worst the
+InOut pad's rising, slow: OpenSTA reads p2c's table below its first load,
+D's 1.5 fF against 24 fF), the clock +1.3 to +2.6 %, the output paths -2.4 to
++0.6 %; 9 of the 21 runs are the input and clock runs, 49.9 s of ngspice
+CPU beside 72.3 s for the 12 output runs in one session on a busy machine
+(the 12 took 28.9 s on an idle one). Planted faults on copies of the set:
+the 16 mA pad's c2p -> pad cell_rise written x 2
+(tests/cases/faults/paths_c2p_table_doubled.patch on a copy of the writer)
+fails its rising path in typ, slow and fast and no other row; the receivers'
+pad -> p2c cell_fall written x 2 (paths_p2c_cell_fall_doubled.patch) fails
+the falling rows of both input paths and of the clock in every corner and no
+other; the slow and fast pad libraries exchanged fail every path, the clock
+too, in slow and fast, and typ passes. An input path whose pad -> p2c arc no
+library holds waits (the design lists it with the reason and times none);
+the clock cannot, and the design refuses without the In pad's arc.
+
+*A padded design timed* (issue 47). tests/cases/paths/padded.v (above) is
+mapped by Yosys with `tampad.verify.yosys_map`'s own script, its netlist
+written as Verilog (`path_sta.padded_netlist`), and read by OpenSTA as the
+paths' design is, with tests/cases/paths/padded.sdc (`path_design.chip_sdc`:
+the clock propagated through its In pad, every other port constrained, the
+4 pF on the pad outputs). The check (`path_sta.check_design`) fails on any
+line `check_setup -verbose` prints (unclocked register pins, unconstrained
+endpoints, a port missing its delay, each listed with its pins) and on any
+endpoint `report_checks -unconstrained` lists that is not a register's clock
+pin (OpenSTA lists those by its own rule; check_setup says whether they are
+clocked) unless the caller names it as waiting for an arc no library holds:
+the InOut pad's c2p_en, whose three-state arc is not written yet
+(`path_sta.waiting_enables` reads that from the library; a pin so named that
+OpenSTA times fails as stale). With the 1.8 V set: nothing printed, the five
+flops clocked through the In pad, c2p_en alone waiting. The paths' own
+design passes the same checks with nothing waiting. Planted: padded.sdc
+without q16's output delay (tests/cases/faults/paths_padded_output_delay_dropped.patch)
+fails naming q16; the libraries without the In pad's pad -> p2c fail with
+five unclocked register pins (the issue's starting point); nothing named
+waiting fails naming the enable.
 
 *The checks* (tests/test_liberty.py, on fixed samples of each table's grid:
 `spec.LIB_KIT_SAMPLE` at the kit's three conditions, `spec.LIB_CHECK_SAMPLE`
 at 1.8 V; reports/liberty.md is its session's report):
 - the kit's Liberty, read in place at its own conditions (typ 1.2/3.3 V 25 C,
   slow 1.08/3.0 V 125 C, fast 1.32/3.6 V -40 C): median |ours / kit - 1| at
-  most 25 % for every table of every arc written, per corner; on the full
-  grids (reports/liberty_kit.md, `studies/liberty_kit.py`) the c2p -> pad
+  most 25 % for every table of every arc written, per corner, over the
+  kit's measured entries alone (issue 47). Where a measurement would have
+  fallen below the entry above it, the kit's characteriser wrote that entry
+  plus 1e-6 ns (`spec.KIT_FILL_STEP`) to keep the table monotone: fill, not a
+  measurement of the kit's cell. One rule decides it
+  (`tampad.verify.kit_reference.is_fill`): an entry is fill when it equals
+  the entry above it (the previous input transition, the same load) plus the
+  step, the sum rounded up to the significant digits the table prints (six:
+  the most any entry prints, a printed value dropping its trailing zeros).
+  Up, as the kit's fill is: where 1e-6 ns is less than a printed digit
+  (entries of 1 ns and more) its fill is one printed digit; an entry one
+  printed digit away from fill is a measurement, and the first row always is.
+  A table's median stands on at least `spec.KIT_MIN_MEASURED` (6, one row of
+  the kit's loads) of the kit's measured entries at tampad's points, else it
+  cannot be judged, and fails; `spec.LIB_KIT_SAMPLE` runs the fastest and the
+  slowest input at each of the kit's six loads, so every table has its first
+  row (of the receivers' cell_rise at typ and fast the kit measured nothing
+  more: 36 of its 42 entries are fill, 30 at slow; many of the drivers'
+  transition entries are fill too). `kit_reference.render` gives each
+  table's count beside its median. On the full grids
+  (reports/liberty_kit.md, `studies/liberty_kit.py`) the c2p -> pad
   tables lie 2-10 % from the kit's, tampad faster (the schematic netlist has
   no layout parasitics), and the receivers' cell_fall and transitions within
   1-7 %;
@@ -975,7 +1141,9 @@ at 1.8 V; reports/liberty.md is its session's report):
   the grid in both axes, one in the last interval of both, against a bench
   of its own (`tampad.verify.arc_reference`: a PULSE input, a fixed count of
   steps an edge, its own template), OpenSTA's interpolated delay and slew
-  within max(5 %, 2 ps);
+  within max(5 %, 2 ps); the receivers' pad -> p2c among them, through its
+  negative delays at fast, where the point in the last interval of both axes
+  misses by 0.14 ps (KNOWN_GAPS.md, note (h), held exactly);
 - pin capacitances against the bench's AC measurement within 5 %, at 1.8 V
   in every corner and at the kit's typ conditions (`make verify`: its three;
   the session of issue 16: within 2.0 % everywhere). The bench integrates the pin's small-signal C(V) over its
@@ -992,7 +1160,10 @@ at 1.8 V; reports/liberty.md is its session's report):
   fall_transition written in ps under the 1 ns unit; timing_sense
   negative_unate on the c2p -> pad arcs; and the 16 mA pad characterised
   from a netlist with its final pulldown's fingers twice as long (cell_fall
-  and fall_transition fail, cell_rise passes).
+  and fall_transition fail, cell_rise passes); on the In pad's pad -> p2c,
+  in typ and fast (through its negative delays), cell_rise and cell_fall
+  exchanged, cell_rise written x 2 and timing_sense negative_unate, each
+  failing cell_rise (and cell_fall where it touches it) on that arc alone.
 
 `samples/iovdd1v8` holds the three libraries `make liberty IOVDD=1.8` writes;
 tests/test_liberty.py holds them to this code at its sample's points.
@@ -1586,7 +1757,7 @@ count in the groups below, and half a minute for issue 49 (the reports read
 back, every pad's --netlist check and eight more mutants: no ngspice run,
 tests/test_mutants.py's 53 mutants took 31 s on 8 cores). Each gate is held at its edges on planted
 tallies and ledgers (one group one run past its count fails naming it alone;
-a plan one run past its 47.5 minutes fails), and a ledger without a group, with a
+a plan one run past its 49 minutes fails), and a ledger without a group, with a
 garbled count or CPU, or a test file without its Python time cannot be read
 and fails. The ledger replaces one count of fresh runs (11,000), which
 weighed a 0.09 s probe like a 2 s transistor run and planned nothing: it
@@ -1602,7 +1773,8 @@ each test file's wall time outside ngspice, measured on 2 cores with a warm
 copy of a CI session's cache (21c6085, pytest's `--durations`). Issue 38's
 libraries run no grid of an arc they leave out: the liberty count is
 613 fresh runs of a CI-mode session of de3998c (a clean clone), raised to
-625. So the plan
+625; issue 47's receivers, kit sample and benches make it 766 in a session
+of its tree (a busy machine), raised to 790. So the plan
 is CI's own, with a little headroom, and a group that grows past its count
 fails CI until the ledger is measured again. The table is
 `ledger.table_markdown` of `tampad.spec` (a test holds it equal):
@@ -1620,14 +1792,14 @@ fails CI until the ledger is measured again. The table is
 | load check: step probe | 570 | 0.078 | 44 |
 | load figures | 575 | 0.012 | 7 |
 | I-V check | 200 | 0.31 | 62 |
-| liberty | 625 | 0.68 | 425 |
+| liberty | 790 | 0.68 | 537 |
 | synthetic | 11 | 0.022 | 0 |
-| whole paths | 12 | 2.5 | 30 |
+| whole paths | 21 | 2.5 | 52 |
 | use case 3 | 40 | 1 | 40 |
 | layout | 0 | 0 | 0 |
-| all | 6677 | | 4263 |
+| all | 6851 | | 4397 |
 
-Planned: 4263 CPU s over 2 cores (2131 s) plus 665 s outside ngspice = 46.6 minutes of 47.5 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49), 1 for use case 3): headroom 0.9 minutes.
+Planned: 4397 CPU s over 2 cores (2199 s) plus 685 s outside ngspice = 48.1 minutes of 49 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49), 1 for use case 3, 1.5 for Liberty part 3 (issue 47)): headroom 0.9 minutes.
 
 **The 2-core run.** A clean clone of 5965760 (issue 29: use case 2's fits
 in CI) with ../shared beside it, an empty HOME, `CI=true`, `bash .ci/run`
@@ -1720,6 +1892,39 @@ the session before: CPU seconds on this shared machine move with its load,
 so a ratio below 1.1 is within that noise. `make -j3 ibis` on 6 cores: 76 s
 against a floor of 54 s at 1.8 V (1.42; 98 s before batching), 77 s against
 53 s at 3.3 V (1.45; 86 s).
+
+`make bench` also times `make -j2 liberty` at `IOVDD` on two cores
+(`BENCH_CORES`, default the first two it may use; `taskset`), each time in a
+fresh cache, first with `TAMPAD_JOBS` unset (the Makefile's own share, as a
+user's make runs it) and then with `TAMPAD_JOBS=2` (as CI's `make test`
+exports it). It reports the wall time against the floor (the ngspice CPU over
+the 2 cores), and against the runs' own ngspice wall time over the 2 cores.
+The second ratio leaves out what other processes took of those cores, so it
+shows the time the schedule itself left a core idle. Issue 47 measured 1.34 at
+2.1 V with one process per corner. Under `make -j2` each process got one
+worker, so the fast corner ran alone at the end on one core. `make liberty` is
+now one process for the three corners, its decks in one pool. Runs of
+`python3 studies/bench.py --liberty 2.1 --cores 2,3` on this shared 8-core
+machine, 2026-12-21, in copies of commit 7176e66 (with this working tree's
+`studies/bench.py`) before and of 7176e66 with this working tree's
+`Makefile`, `tampad/cli.py` and `studies/bench.py` after. The load is the
+1-minute load average at the start and end of each run:
+
+| | TAMPAD_JOBS unset | TAMPAD_JOBS=2 |
+|---|---|---|
+| before | 1.34 (load 6.0 -> 15.3), 1.33 (8.5 -> 5.5; own wall 1.30), 1.28 (1.9 -> 5.3; own wall 1.27) | 1.06 (3.1 -> 8.0), 1.15 (15.3 -> 17.1), 1.06 (5.5 -> 7.5), 1.06 (5.3 -> 5.1) |
+| after | 1.13 (7.6 -> 14.0), 1.10 (9.5 -> 11.1; own wall 1.04), 1.07 (4.4 -> 4.2; 1.04), 1.07 (0.4 -> 4.7; 1.04) | 1.13 (14.0 -> 10.1), 1.10 (11.1 -> 9.6; 1.04), 1.06 (4.2 -> 5.4; 1.04), 1.05 (4.7 -> 2.0; 1.05) |
+
+Before, with `TAMPAD_JOBS=2`, each of the two processes ran two workers, so
+four ngspice runs shared the two cores (their wall time was 1.7 times their
+CPU). That already read 1.06, so the gain is in the unset case: a user's
+`make -j2 liberty` on two cores. After, the schedule leaves 4 % (the first
+runs before the pool fills, each round's last batch and the last one, the
+writing). The ratio of 1.1 is held at a load up to about 11. At a load of
+8-14 the ratio read 1.13 (the first run, before the bench reported its own
+wall). The floor moved between runs of the same decks, from 457 to 705 s of
+CPU, with the machine's state. All 15 runs wrote the same three libraries,
+byte for byte.
 
 The run writes `reports/playback.md`: the worst error per measure per pad and
 supply first, then the drive strengths, the Liberty comparison, the
@@ -1840,8 +2045,8 @@ against them).
 | ci.kit-median | tests/test_spine.py::test_kit_reference_delay, tests/test_corners.py::test_kit_reference_per_corner, tests/test_liberty.py::test_every_arc_written_meets_the_kits_median | median \|model − kit Liberty\| ≤ 25 % per pad and corner; every table of every Liberty arc written, per corner, at the kit's own conditions (the arcs left out held to their KNOWN_GAPS figures) |
 | ci.sta | tests/test_liberty.py::test_opensta_and_yosys_read_every_library_written | OpenSTA reads every Liberty library written (the session's at 1.8 V and at the kit's conditions, and `samples/`), links the five pads and reports a path through each arc, with no warning or error line (tampad writes no SPEF or SDF); Yosys reads each |
 | ci.yosys | tests/test_yosys_map.py::test_yosys_maps_the_padded_design_with_every_library_written | Yosys maps tests/cases/paths/padded.v (five flops behind the pads) with each library written (typ, slow and fast; synthetic records, the layout's footprints): the core onto the kit's standard cells, every port onto the pad the plan gives it (4 In, one of each Out pad, the InOut30mA both ways), the four supply pads placed by hand; no warning line; `stat -liberty`'s area equal to the standard cells' areas from the kit's library plus the pads' from the record |
-| ci.arc-faults | tests/test_liberty.py::test_planted_writer_faults, tests/test_liberty.py::test_length_doubled_on_the_final_pulldown | cell_rise and cell_fall exchanged, a table in ps under a 1 ns unit, and the final pulldown's fingers twice as long: each caught by OpenSTA's value against the bench on the arc it touches (the tables it touches fail, the others pass) |
-| fault.sense | tests/test_faults.py::test_polarity_inverting, tests/test_liberty.py::test_planted_writer_faults | IBIS Polarity Inverting fails every sense row by value; Liberty timing_sense negative_unate on c2p -> pad fails cell_rise and cell_fall by value |
+| ci.arc-faults | tests/test_liberty.py::test_planted_writer_faults, tests/test_liberty.py::test_planted_pad_p2c_faults, tests/test_liberty.py::test_length_doubled_on_the_final_pulldown | cell_rise and cell_fall exchanged, a table in ps under a 1 ns unit, and the final pulldown's fingers twice as long; on the In pad's pad -> p2c, cell_rise and cell_fall exchanged and cell_rise written x 2 (typ and fast, through its negative delays): each caught by OpenSTA's value against the bench on the arc it touches (the tables it touches fail, the others pass) |
+| fault.sense | tests/test_faults.py::test_polarity_inverting, tests/test_liberty.py::test_planted_writer_faults, tests/test_liberty.py::test_planted_pad_p2c_faults | IBIS Polarity Inverting fails every sense row by value; Liberty timing_sense negative_unate on c2p -> pad, and on the In pad's pad -> p2c, fails cell_rise and cell_fall by value |
 | ci.nokit | tests/test_units.py::test_bad_requests_exit_nonzero, tests/test_units.py::test_unknown_kit_is_named | an unknown kit, called nokit, is refused in one line with exit 2 |
 | ci.time | tests/test_ci_time.py::test_cis_own_ledger_plans_within_its_limit, tests/test_ci_time.py::test_the_whole_session_keeps_to_cis_ledger | CI's ledger plans its sample within issue 37's 30 minutes on 2 cores and the room it kept for the rows built since (16 minutes for use case 2) (counts by group, CPU a run measured, the Python time per file), and every session keeps to each group's count; the 2-core run named under "CI's ledger" ended inside the hour (38.0 minutes) |
 

@@ -9,13 +9,13 @@ Written by `python3 -m tampad.verify.layout_report` (tampad.kits.layout); tests/
 
 | cell | (a) boundary | area (a) | cell_footprint | (b) drawn metal | (c) LEF | kit's area | ours / kit - 1 |
 |---|---|---|---|---|---|---|---|
-| sg13g2_IOPadOut4mA | 80 x 180 | 14400 | pad_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
-| sg13g2_IOPadOut16mA | 80 x 180 | 14400 | pad_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
-| sg13g2_IOPadOut30mA | 80 x 180 | 14400 | pad_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
-| sg13g2_IOPadInOut30mA | 80 x 180 | 14400 | pad_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
-| sg13g2_IOPadIn | 80 x 180 | 14400 | pad_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
-| sg13g2_IOPadVdd | 80 x 180 | 14400 | pad_80x180 | 80 x 178 | 80 x 180 | 14400 | +0.00 % |
-| sg13g2_IOPadVss | 80 x 180 | 14400 | pad_80x180 | 80 x 178 | 80 x 180 | 14400 | +0.00 % |
-| sg13g2_IOPadIOVdd | 80 x 180 | 14400 | pad_80x180 | 80 x 178 | 80 x 180 | 14400 | +0.00 % |
-| sg13g2_IOPadIOVss | 80 x 180 | 14400 | pad_80x180 | 80 x 178 | 80 x 180 | 14400 | +0.00 % |
-| sg13g2_IOPadAnalog | 80 x 180 | 14400 | pad_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadOut4mA | 80 x 180 | 14400 | pad_out_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadOut16mA | 80 x 180 | 14400 | pad_out_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadOut30mA | 80 x 180 | 14400 | pad_out_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadInOut30mA | 80 x 180 | 14400 | pad_inout_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadIn | 80 x 180 | 14400 | pad_in_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadVdd | 80 x 180 | 14400 | pad_vdd_80x180 | 80 x 178 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadVss | 80 x 180 | 14400 | pad_vss_80x180 | 80 x 178 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadIOVdd | 80 x 180 | 14400 | pad_iovdd_80x180 | 80 x 178 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadIOVss | 80 x 180 | 14400 | pad_iovss_80x180 | 80 x 178 | 80 x 180 | 14400 | +0.00 % |
+| sg13g2_IOPadAnalog | 80 x 180 | 14400 | pad_analog_80x180 | 80 x 180 | 80 x 180 | 14400 | +0.00 % |
