@@ -1,91 +1,91 @@
 # tampad's Liberty tables at the kit's own conditions against the kit's
 
-Written by studies/liberty_kit.py on 2026-12-18: the five pads on the kit's full grids, from tampad's ngspice runs of the kit's schematic netlist (sg13g2_io.spi), at each kit library's conditions.
+Written by studies/liberty_kit.py on 86a8be6, 2026-12-21: the five pads on the kit's full grids, from tampad's ngspice runs of the kit's schematic netlist (sg13g2_io.spi), at each kit library's conditions.
 
-- typ: 271 ngspice runs (271 of them from the cache of earlier runs of the same decks)
-- min: 272 ngspice runs (272 of them from the cache of earlier runs of the same decks)
-- max: 271 ngspice runs (271 of them from the cache of earlier runs of the same decks)
+- typ: 271 ngspice runs (0 of them from the cache of earlier runs of the same decks)
+- min: 272 ngspice runs (0 of them from the cache of earlier runs of the same decks)
+- max: 271 ngspice runs (0 of them from the cache of earlier runs of the same decks)
 
 ## Liberty tables against the kit's Liberty
 
-ours / kit - 1 at each of our grid points (on the kit's grid); a table passes when its median |error| <= 25 %.
+ours / kit - 1 at each of our grid points (on the kit's grid); a table passes when its median |error| <= 25 %, taken over the kit's measured entries alone, and stands on at least 6 of them (else it cannot be judged, and fails).  An entry of the kit's equal to the one above it plus 1e-06 ns, to the digits printed, is the kit's fill, not a measurement.
 
-| corner | arc | table | points | median \|err\| | worst err | at (slew ns, load pF) | within |
-|---|---|---|---|---|---|---|---|
-| typ | sg13g2_IOPadOut4mA c2p->pad | cell_rise | 42 | 5.73 % | -11.27 % | (0.02, 1) | yes |
-| typ | sg13g2_IOPadOut4mA c2p->pad | rise_transition | 42 | 2.33 % | -6.08 % | (1.26, 1) | yes |
-| typ | sg13g2_IOPadOut4mA c2p->pad | cell_fall | 42 | 8.36 % | -14.70 % | (0.02, 1) | yes |
-| typ | sg13g2_IOPadOut4mA c2p->pad | fall_transition | 42 | 2.32 % | -6.11 % | (0.64, 1) | yes |
-| typ | sg13g2_IOPadOut16mA c2p->pad | cell_rise | 42 | 6.27 % | -10.64 % | (0.02, 1) | yes |
-| typ | sg13g2_IOPadOut16mA c2p->pad | rise_transition | 42 | 3.05 % | -8.03 % | (0.02, 1) | yes |
-| typ | sg13g2_IOPadOut16mA c2p->pad | cell_fall | 42 | 9.36 % | -13.35 % | (0.02, 1) | yes |
-| typ | sg13g2_IOPadOut16mA c2p->pad | fall_transition | 42 | 2.60 % | -4.96 % | (0.02, 1) | yes |
-| typ | sg13g2_IOPadOut30mA c2p->pad | cell_rise | 42 | 6.00 % | -9.34 % | (0.02, 2) | yes |
-| typ | sg13g2_IOPadOut30mA c2p->pad | rise_transition | 42 | 3.84 % | -5.85 % | (1.26, 2) | yes |
-| typ | sg13g2_IOPadOut30mA c2p->pad | cell_fall | 42 | 8.41 % | -11.50 % | (0.02, 2) | yes |
-| typ | sg13g2_IOPadOut30mA c2p->pad | fall_transition | 42 | 2.92 % | -3.98 % | (2.5, 6) | yes |
-| typ | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | 42 | 8.89 % | -11.91 % | (0.02, 1) | yes |
-| typ | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | 42 | 9.18 % | -17.85 % | (0.64, 1) | yes |
-| typ | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | 42 | 10.05 % | -12.23 % | (0.02, 1) | yes |
-| typ | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | 42 | 5.45 % | -7.00 % | (2.5, 3) | yes |
-| typ | sg13g2_IOPadInOut30mA pad->p2c | cell_rise | 42 | 67.70 % | -1048.89 % | (3.5, 0.024) | NO |
-| typ | sg13g2_IOPadInOut30mA pad->p2c | rise_transition | 42 | 4.47 % | -10.22 % | (0.24, 0.024) | yes |
-| typ | sg13g2_IOPadInOut30mA pad->p2c | cell_fall | 42 | 1.16 % | -4.55 % | (0.12, 0.024) | yes |
-| typ | sg13g2_IOPadInOut30mA pad->p2c | fall_transition | 42 | 5.98 % | -6.89 % | (1.2, 0.024) | yes |
-| typ | sg13g2_IOPadIn pad->p2c | cell_rise | 42 | 67.65 % | -1051.15 % | (3.5, 0.024) | NO |
-| typ | sg13g2_IOPadIn pad->p2c | rise_transition | 42 | 4.49 % | -10.23 % | (0.24, 0.024) | yes |
-| typ | sg13g2_IOPadIn pad->p2c | cell_fall | 42 | 1.49 % | -4.22 % | (0.12, 0.024) | yes |
-| typ | sg13g2_IOPadIn pad->p2c | fall_transition | 42 | 6.54 % | -8.78 % | (3.5, 0.024) | yes |
-| min | sg13g2_IOPadOut4mA c2p->pad | cell_rise | 42 | 6.68 % | -12.00 % | (0.02, 1) | yes |
-| min | sg13g2_IOPadOut4mA c2p->pad | rise_transition | 42 | 2.05 % | -5.72 % | (1.26, 1) | yes |
-| min | sg13g2_IOPadOut4mA c2p->pad | cell_fall | 42 | 8.89 % | -14.05 % | (0.02, 1) | yes |
-| min | sg13g2_IOPadOut4mA c2p->pad | fall_transition | 42 | 2.15 % | -5.80 % | (0.02, 1) | yes |
-| min | sg13g2_IOPadOut16mA c2p->pad | cell_rise | 42 | 7.22 % | -11.32 % | (0.02, 1) | yes |
-| min | sg13g2_IOPadOut16mA c2p->pad | rise_transition | 42 | 2.53 % | -8.08 % | (1.26, 1) | yes |
-| min | sg13g2_IOPadOut16mA c2p->pad | cell_fall | 42 | 9.35 % | -12.40 % | (0.02, 1) | yes |
-| min | sg13g2_IOPadOut16mA c2p->pad | fall_transition | 42 | 2.22 % | -4.32 % | (0.02, 1) | yes |
-| min | sg13g2_IOPadOut30mA c2p->pad | cell_rise | 42 | 6.77 % | -10.10 % | (0.1, 2) | yes |
-| min | sg13g2_IOPadOut30mA c2p->pad | rise_transition | 42 | 2.99 % | -6.09 % | (1.26, 2) | yes |
-| min | sg13g2_IOPadOut30mA c2p->pad | cell_fall | 42 | 8.31 % | -10.91 % | (0.02, 2) | yes |
-| min | sg13g2_IOPadOut30mA c2p->pad | fall_transition | 42 | 2.19 % | -3.23 % | (2.5, 6) | yes |
-| min | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | 42 | 9.37 % | -12.17 % | (0.02, 1) | yes |
-| min | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | 42 | 9.17 % | -18.03 % | (1.26, 1) | yes |
-| min | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | 42 | 9.48 % | -11.10 % | (0.02, 1) | yes |
-| min | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | 42 | 5.13 % | -5.90 % | (2.5, 3) | yes |
-| min | sg13g2_IOPadInOut30mA pad->p2c | cell_rise | 42 | 23.39 % | -518.66 % | (3.5, 0.024) | yes |
-| min | sg13g2_IOPadInOut30mA pad->p2c | rise_transition | 42 | 4.02 % | -9.47 % | (0.12, 0.024) | yes |
-| min | sg13g2_IOPadInOut30mA pad->p2c | cell_fall | 42 | 2.27 % | -4.74 % | (0.12, 0.024) | yes |
-| min | sg13g2_IOPadInOut30mA pad->p2c | fall_transition | 42 | 5.35 % | -6.83 % | (1.2, 0.024) | yes |
-| min | sg13g2_IOPadIn pad->p2c | cell_rise | 42 | 23.24 % | -519.94 % | (3.5, 0.024) | yes |
-| min | sg13g2_IOPadIn pad->p2c | rise_transition | 42 | 3.96 % | -9.33 % | (0.12, 0.024) | yes |
-| min | sg13g2_IOPadIn pad->p2c | cell_fall | 42 | 1.93 % | -4.68 % | (0.12, 0.024) | yes |
-| min | sg13g2_IOPadIn pad->p2c | fall_transition | 42 | 5.73 % | -7.43 % | (3.5, 0.024) | yes |
-| max | sg13g2_IOPadOut4mA c2p->pad | cell_rise | 42 | 5.66 % | -10.94 % | (0.02, 1) | yes |
-| max | sg13g2_IOPadOut4mA c2p->pad | rise_transition | 42 | 2.71 % | -6.64 % | (1.26, 1) | yes |
-| max | sg13g2_IOPadOut4mA c2p->pad | cell_fall | 42 | 8.00 % | -15.12 % | (0.02, 1) | yes |
-| max | sg13g2_IOPadOut4mA c2p->pad | fall_transition | 42 | 2.59 % | -6.53 % | (0.64, 1) | yes |
-| max | sg13g2_IOPadOut16mA c2p->pad | cell_rise | 42 | 6.18 % | -10.15 % | (0.02, 1) | yes |
-| max | sg13g2_IOPadOut16mA c2p->pad | rise_transition | 42 | 3.77 % | -7.90 % | (0.33, 1) | yes |
-| max | sg13g2_IOPadOut16mA c2p->pad | cell_fall | 42 | 9.40 % | -14.12 % | (0.02, 1) | yes |
-| max | sg13g2_IOPadOut16mA c2p->pad | fall_transition | 42 | 3.08 % | -6.17 % | (2.5, 1) | yes |
-| max | sg13g2_IOPadOut30mA c2p->pad | cell_rise | 42 | 5.98 % | -8.96 % | (0.02, 2) | yes |
-| max | sg13g2_IOPadOut30mA c2p->pad | rise_transition | 42 | 4.74 % | -5.55 % | (2.5, 6) | yes |
-| max | sg13g2_IOPadOut30mA c2p->pad | cell_fall | 42 | 8.56 % | -12.02 % | (0.02, 2) | yes |
-| max | sg13g2_IOPadOut30mA c2p->pad | fall_transition | 42 | 3.60 % | -5.04 % | (2.5, 6) | yes |
-| max | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | 42 | 8.87 % | -11.93 % | (0.02, 1) | yes |
-| max | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | 42 | 8.89 % | -17.90 % | (0.33, 1) | yes |
-| max | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | 42 | 10.75 % | -13.31 % | (0.02, 1) | yes |
-| max | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | 42 | 6.23 % | -9.06 % | (2.5, 3) | yes |
-| max | sg13g2_IOPadInOut30mA pad->p2c | cell_rise | 42 | 149.17 % | -2020.66 % | (3.5, 0.024) | NO |
-| max | sg13g2_IOPadInOut30mA pad->p2c | rise_transition | 42 | 5.30 % | -11.12 % | (0.12, 0.024) | yes |
-| max | sg13g2_IOPadInOut30mA pad->p2c | cell_fall | 42 | 0.76 % | -4.14 % | (0.12, 0.024) | yes |
-| max | sg13g2_IOPadInOut30mA pad->p2c | fall_transition | 42 | 6.29 % | -7.32 % | (1.2, 0.024) | yes |
-| max | sg13g2_IOPadIn pad->p2c | cell_rise | 42 | 149.34 % | -2028.12 % | (3.5, 0.024) | NO |
-| max | sg13g2_IOPadIn pad->p2c | rise_transition | 42 | 5.30 % | -11.12 % | (0.12, 0.024) | yes |
-| max | sg13g2_IOPadIn pad->p2c | cell_fall | 42 | 2.17 % | -4.38 % | (0.12, 0.24) | yes |
-| max | sg13g2_IOPadIn pad->p2c | fall_transition | 42 | 6.89 % | -7.51 % | (0.6, 0.024) | yes |
+| corner | arc | table | points | measured | median \|err\| | worst err | at (slew ns, load pF) | within |
+|---|---|---|---|---|---|---|---|---|
+| typ | sg13g2_IOPadOut4mA c2p->pad | cell_rise | 42 | 42 | 5.73 % | -11.27 % | (0.02, 1) | yes |
+| typ | sg13g2_IOPadOut4mA c2p->pad | rise_transition | 42 | 16 | 2.33 % | -6.08 % | (1.26, 1) | yes |
+| typ | sg13g2_IOPadOut4mA c2p->pad | cell_fall | 42 | 42 | 8.36 % | -14.70 % | (0.02, 1) | yes |
+| typ | sg13g2_IOPadOut4mA c2p->pad | fall_transition | 42 | 15 | 2.56 % | -6.08 % | (2.5, 1) | yes |
+| typ | sg13g2_IOPadOut16mA c2p->pad | cell_rise | 42 | 42 | 6.27 % | -10.64 % | (0.02, 1) | yes |
+| typ | sg13g2_IOPadOut16mA c2p->pad | rise_transition | 42 | 14 | 2.80 % | -8.03 % | (0.02, 1) | yes |
+| typ | sg13g2_IOPadOut16mA c2p->pad | cell_fall | 42 | 42 | 9.36 % | -13.35 % | (0.02, 1) | yes |
+| typ | sg13g2_IOPadOut16mA c2p->pad | fall_transition | 42 | 24 | 2.83 % | -4.96 % | (0.02, 1) | yes |
+| typ | sg13g2_IOPadOut30mA c2p->pad | cell_rise | 42 | 42 | 6.00 % | -9.34 % | (0.02, 2) | yes |
+| typ | sg13g2_IOPadOut30mA c2p->pad | rise_transition | 42 | 12 | 3.86 % | -5.79 % | (0.02, 2) | yes |
+| typ | sg13g2_IOPadOut30mA c2p->pad | cell_fall | 42 | 42 | 8.41 % | -11.50 % | (0.02, 2) | yes |
+| typ | sg13g2_IOPadOut30mA c2p->pad | fall_transition | 42 | 22 | 3.10 % | -3.98 % | (2.5, 6) | yes |
+| typ | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | 42 | 42 | 7.76 % | -9.46 % | (0.02, 1) | yes |
+| typ | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | 42 | 11 | 5.70 % | -8.14 % | (0.02, 1) | yes |
+| typ | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | 42 | 42 | 9.16 % | -10.90 % | (0.02, 1) | yes |
+| typ | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | 42 | 29 | 3.88 % | -4.29 % | (0.02, 3) | yes |
+| typ | sg13g2_IOPadInOut30mA pad->p2c | cell_rise | 42 | 6 | 6.48 % | -11.15 % | (0.12, 0.024) | yes |
+| typ | sg13g2_IOPadInOut30mA pad->p2c | rise_transition | 42 | 42 | 4.47 % | -10.22 % | (0.24, 0.024) | yes |
+| typ | sg13g2_IOPadInOut30mA pad->p2c | cell_fall | 42 | 42 | 1.16 % | -4.55 % | (0.12, 0.024) | yes |
+| typ | sg13g2_IOPadInOut30mA pad->p2c | fall_transition | 42 | 18 | 5.98 % | -6.80 % | (2.4, 0.024) | yes |
+| typ | sg13g2_IOPadIn pad->p2c | cell_rise | 42 | 6 | 6.39 % | -10.94 % | (0.12, 0.024) | yes |
+| typ | sg13g2_IOPadIn pad->p2c | rise_transition | 42 | 42 | 4.49 % | -10.23 % | (0.24, 0.024) | yes |
+| typ | sg13g2_IOPadIn pad->p2c | cell_fall | 42 | 42 | 1.49 % | -4.22 % | (0.12, 0.024) | yes |
+| typ | sg13g2_IOPadIn pad->p2c | fall_transition | 42 | 19 | 6.59 % | -8.78 % | (3.5, 0.024) | yes |
+| min | sg13g2_IOPadOut4mA c2p->pad | cell_rise | 42 | 42 | 6.68 % | -12.00 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadOut4mA c2p->pad | rise_transition | 42 | 9 | 2.26 % | -5.70 % | (0.33, 1) | yes |
+| min | sg13g2_IOPadOut4mA c2p->pad | cell_fall | 42 | 30 | 8.89 % | -14.05 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadOut4mA c2p->pad | fall_transition | 42 | 11 | 2.36 % | -5.80 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadOut16mA c2p->pad | cell_rise | 42 | 42 | 7.22 % | -11.32 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadOut16mA c2p->pad | rise_transition | 42 | 14 | 2.53 % | -8.01 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadOut16mA c2p->pad | cell_fall | 42 | 30 | 9.35 % | -12.40 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadOut16mA c2p->pad | fall_transition | 42 | 24 | 2.41 % | -4.32 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadOut30mA c2p->pad | cell_rise | 42 | 42 | 6.77 % | -10.10 % | (0.1, 2) | yes |
+| min | sg13g2_IOPadOut30mA c2p->pad | rise_transition | 42 | 12 | 3.02 % | -5.96 % | (0.1, 2) | yes |
+| min | sg13g2_IOPadOut30mA c2p->pad | cell_fall | 42 | 30 | 8.35 % | -10.91 % | (0.02, 2) | yes |
+| min | sg13g2_IOPadOut30mA c2p->pad | fall_transition | 42 | 21 | 2.32 % | -3.23 % | (2.5, 6) | yes |
+| min | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | 42 | 42 | 8.32 % | -9.90 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | 42 | 15 | 5.78 % | -8.53 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | 42 | 42 | 8.61 % | -9.96 % | (0.02, 1) | yes |
+| min | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | 42 | 26 | 3.53 % | -4.10 % | (0.02, 4) | yes |
+| min | sg13g2_IOPadInOut30mA pad->p2c | cell_rise | 42 | 12 | 5.20 % | -9.43 % | (0.24, 0.024) | yes |
+| min | sg13g2_IOPadInOut30mA pad->p2c | rise_transition | 42 | 42 | 4.02 % | -9.47 % | (0.12, 0.024) | yes |
+| min | sg13g2_IOPadInOut30mA pad->p2c | cell_fall | 42 | 42 | 2.27 % | -4.74 % | (0.12, 0.024) | yes |
+| min | sg13g2_IOPadInOut30mA pad->p2c | fall_transition | 42 | 14 | 5.70 % | -6.74 % | (0.24, 0.024) | yes |
+| min | sg13g2_IOPadIn pad->p2c | cell_rise | 42 | 12 | 5.06 % | -9.15 % | (0.24, 0.024) | yes |
+| min | sg13g2_IOPadIn pad->p2c | rise_transition | 42 | 42 | 3.96 % | -9.33 % | (0.12, 0.024) | yes |
+| min | sg13g2_IOPadIn pad->p2c | cell_fall | 42 | 42 | 1.93 % | -4.68 % | (0.12, 0.024) | yes |
+| min | sg13g2_IOPadIn pad->p2c | fall_transition | 42 | 18 | 5.52 % | -7.43 % | (3.5, 0.024) | yes |
+| max | sg13g2_IOPadOut4mA c2p->pad | cell_rise | 42 | 42 | 5.66 % | -10.94 % | (0.02, 1) | yes |
+| max | sg13g2_IOPadOut4mA c2p->pad | rise_transition | 42 | 14 | 2.73 % | -6.64 % | (1.26, 1) | yes |
+| max | sg13g2_IOPadOut4mA c2p->pad | cell_fall | 42 | 42 | 8.00 % | -15.12 % | (0.02, 1) | yes |
+| max | sg13g2_IOPadOut4mA c2p->pad | fall_transition | 42 | 18 | 2.38 % | -6.53 % | (0.64, 1) | yes |
+| max | sg13g2_IOPadOut16mA c2p->pad | cell_rise | 42 | 42 | 6.18 % | -10.15 % | (0.02, 1) | yes |
+| max | sg13g2_IOPadOut16mA c2p->pad | rise_transition | 42 | 14 | 3.47 % | -7.90 % | (0.33, 1) | yes |
+| max | sg13g2_IOPadOut16mA c2p->pad | cell_fall | 42 | 42 | 9.40 % | -14.12 % | (0.02, 1) | yes |
+| max | sg13g2_IOPadOut16mA c2p->pad | fall_transition | 42 | 20 | 3.33 % | -6.08 % | (0.17, 1) | yes |
+| max | sg13g2_IOPadOut30mA c2p->pad | cell_rise | 42 | 42 | 5.98 % | -8.96 % | (0.02, 2) | yes |
+| max | sg13g2_IOPadOut30mA c2p->pad | rise_transition | 42 | 14 | 4.47 % | -5.55 % | (2.5, 6) | yes |
+| max | sg13g2_IOPadOut30mA c2p->pad | cell_fall | 42 | 42 | 8.56 % | -12.02 % | (0.02, 2) | yes |
+| max | sg13g2_IOPadOut30mA c2p->pad | fall_transition | 42 | 23 | 3.84 % | -5.04 % | (0.33, 6) | yes |
+| max | sg13g2_IOPadInOut30mA c2p->pad | cell_rise | 42 | 42 | 7.74 % | -9.66 % | (2.5, 1) | yes |
+| max | sg13g2_IOPadInOut30mA c2p->pad | rise_transition | 42 | 15 | 5.71 % | -7.88 % | (0.02, 1) | yes |
+| max | sg13g2_IOPadInOut30mA c2p->pad | cell_fall | 42 | 42 | 9.83 % | -11.90 % | (0.02, 1) | yes |
+| max | sg13g2_IOPadInOut30mA c2p->pad | fall_transition | 42 | 23 | 4.75 % | -5.28 % | (0.02, 4) | yes |
+| max | sg13g2_IOPadInOut30mA pad->p2c | cell_rise | 42 | 6 | 8.56 % | -14.39 % | (0.12, 0.024) | yes |
+| max | sg13g2_IOPadInOut30mA pad->p2c | rise_transition | 42 | 42 | 5.30 % | -11.12 % | (0.12, 0.024) | yes |
+| max | sg13g2_IOPadInOut30mA pad->p2c | cell_fall | 42 | 42 | 0.76 % | -4.14 % | (0.12, 0.024) | yes |
+| max | sg13g2_IOPadInOut30mA pad->p2c | fall_transition | 42 | 28 | 6.10 % | -7.32 % | (1.2, 0.024) | yes |
+| max | sg13g2_IOPadIn pad->p2c | cell_rise | 42 | 6 | 8.30 % | -14.06 % | (0.12, 0.024) | yes |
+| max | sg13g2_IOPadIn pad->p2c | rise_transition | 42 | 42 | 5.30 % | -11.12 % | (0.12, 0.024) | yes |
+| max | sg13g2_IOPadIn pad->p2c | cell_fall | 42 | 42 | 2.17 % | -4.38 % | (0.12, 0.24) | yes |
+| max | sg13g2_IOPadIn pad->p2c | fall_transition | 42 | 22 | 6.71 % | -7.39 % | (1.2, 0.048) | yes |
 
-sg13g2_IOPadOut4mA c2p->pad cell_rise (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad cell_rise (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
@@ -97,19 +97,19 @@ sg13g2_IOPadOut4mA c2p->pad cell_rise (typ), ours / kit - 1 in %:
 | 1.26 ns | -7.42 | -6.34 | -5.72 | -4.90 | -3.58 | -2.88 |
 | 2.5 ns | -5.74 | -4.91 | -4.37 | -4.31 | -3.39 | -2.79 |
 
-sg13g2_IOPadOut4mA c2p->pad rise_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad rise_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -6.05 | -3.44 | -2.52 | -2.09 | -1.56 | -1.31 |
-| 0.1 ns | -6.08 | -3.44 | -2.52 | -2.13 | -1.56 | -1.32 |
-| 0.17 ns | -6.07 | -3.45 | -2.52 | -2.14 | -1.56 | -1.35 |
-| 0.33 ns | -6.07 | -3.44 | -2.52 | -2.14 | -1.56 | -1.35 |
-| 0.64 ns | -6.06 | -3.44 | -2.55 | -2.14 | -1.56 | -1.35 |
-| 1.26 ns | -6.08 | -3.44 | -2.55 | -2.14 | -1.56 | -1.35 |
-| 2.5 ns | -6.06 | -3.49 | -2.55 | -2.15 | -1.57 | -1.35 |
+| 0.1 ns | [-6.08] | [-3.44] | -2.52 | -2.13 | [-1.56] | -1.32 |
+| 0.17 ns | [-6.07] | -3.45 | [-2.52] | -2.14 | [-1.56] | -1.35 |
+| 0.33 ns | -6.07 | [-3.44] | [-2.52] | -2.14 | [-1.56] | [-1.35] |
+| 0.64 ns | [-6.06] | [-3.44] | -2.55 | [-2.14] | [-1.56] | [-1.35] |
+| 1.26 ns | -6.08 | [-3.44] | [-2.55] | [-2.14] | [-1.56] | [-1.35] |
+| 2.5 ns | [-6.06] | [-3.49] | [-2.55] | [-2.15] | [-1.57] | [-1.35] |
 
-sg13g2_IOPadOut4mA c2p->pad cell_fall (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad cell_fall (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
@@ -121,19 +121,19 @@ sg13g2_IOPadOut4mA c2p->pad cell_fall (typ), ours / kit - 1 in %:
 | 1.26 ns | -14.14 | -11.17 | -9.11 | -7.75 | -5.40 | -4.21 |
 | 2.5 ns | -13.73 | -10.84 | -8.99 | -7.63 | -5.38 | -4.21 |
 
-sg13g2_IOPadOut4mA c2p->pad fall_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad fall_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -6.03 | -3.50 | -2.60 | -2.09 | -1.55 | -1.29 |
-| 0.1 ns | -6.07 | -3.60 | -2.54 | -2.08 | -1.55 | -1.29 |
-| 0.17 ns | -6.03 | -3.51 | -2.54 | -2.10 | -1.59 | -1.29 |
-| 0.33 ns | -6.05 | -3.58 | -2.54 | -2.09 | -1.59 | -1.29 |
-| 0.64 ns | -6.11 | -3.51 | -2.63 | -2.11 | -1.59 | -1.30 |
-| 1.26 ns | -6.06 | -3.59 | -2.56 | -2.10 | -1.59 | -1.29 |
-| 2.5 ns | -6.08 | -3.53 | -2.55 | -2.11 | -1.58 | -1.30 |
+| 0.1 ns | [-6.07] | -3.60 | [-2.54] | [-2.08] | [-1.55] | -1.29 |
+| 0.17 ns | [-6.03] | [-3.51] | [-2.54] | -2.10 | -1.59 | [-1.29] |
+| 0.33 ns | [-6.05] | [-3.58] | [-2.54] | [-2.09] | [-1.59] | [-1.29] |
+| 0.64 ns | [-6.11] | [-3.51] | [-2.63] | [-2.11] | [-1.59] | [-1.30] |
+| 1.26 ns | -6.06 | -3.59 | -2.56 | [-2.10] | [-1.59] | [-1.29] |
+| 2.5 ns | -6.08 | [-3.53] | [-2.55] | -2.11 | [-1.58] | [-1.30] |
 
-sg13g2_IOPadOut16mA c2p->pad cell_rise (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad cell_rise (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
@@ -145,19 +145,19 @@ sg13g2_IOPadOut16mA c2p->pad cell_rise (typ), ours / kit - 1 in %:
 | 1.26 ns | -6.86 | -6.27 | -5.70 | -5.41 | -5.16 | -4.58 |
 | 2.5 ns | -5.25 | -4.91 | -4.54 | -4.49 | -4.07 | -4.02 |
 
-sg13g2_IOPadOut16mA c2p->pad rise_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad rise_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -8.03 | -5.57 | -3.30 | -2.80 | -2.26 | -1.92 |
-| 0.1 ns | -7.84 | -5.79 | -3.30 | -2.81 | -2.29 | -1.97 |
-| 0.17 ns | -7.85 | -5.79 | -3.35 | -2.75 | -2.26 | -1.96 |
-| 0.33 ns | -7.94 | -5.77 | -3.32 | -2.81 | -2.29 | -2.01 |
-| 0.64 ns | -7.90 | -5.80 | -3.35 | -2.78 | -2.26 | -1.99 |
-| 1.26 ns | -7.90 | -5.72 | -3.30 | -2.78 | -2.27 | -2.00 |
-| 2.5 ns | -7.86 | -5.77 | -3.36 | -2.77 | -2.28 | -1.99 |
+| 0.1 ns | -7.84 | -5.79 | [-3.30] | -2.81 | [-2.29] | -1.97 |
+| 0.17 ns | -7.85 | [-5.79] | [-3.35] | [-2.75] | [-2.26] | [-1.96] |
+| 0.33 ns | [-7.94] | [-5.77] | [-3.32] | [-2.81] | [-2.29] | [-2.01] |
+| 0.64 ns | [-7.90] | [-5.80] | [-3.35] | -2.78 | [-2.26] | [-1.99] |
+| 1.26 ns | [-7.90] | [-5.72] | [-3.30] | [-2.78] | -2.27 | [-2.00] |
+| 2.5 ns | [-7.86] | [-5.77] | [-3.36] | -2.77 | [-2.28] | [-1.99] |
 
-sg13g2_IOPadOut16mA c2p->pad cell_fall (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad cell_fall (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
@@ -169,19 +169,19 @@ sg13g2_IOPadOut16mA c2p->pad cell_fall (typ), ours / kit - 1 in %:
 | 1.26 ns | -12.96 | -11.40 | -9.87 | -9.16 | -8.18 | -7.44 |
 | 2.5 ns | -12.66 | -11.17 | -9.70 | -8.96 | -8.14 | -7.35 |
 
-sg13g2_IOPadOut16mA c2p->pad fall_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad fall_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -4.96 | -4.34 | -2.81 | -2.36 | -1.98 | -1.64 |
-| 0.1 ns | -4.91 | -4.50 | -2.79 | -2.36 | -1.97 | -1.64 |
-| 0.17 ns | -4.86 | -4.44 | -2.86 | -2.33 | -1.94 | -1.63 |
-| 0.33 ns | -4.80 | -4.65 | -2.84 | -2.34 | -1.97 | -1.63 |
-| 0.64 ns | -4.83 | -4.67 | -2.92 | -2.33 | -1.90 | -1.64 |
-| 1.26 ns | -4.90 | -4.56 | -2.86 | -2.36 | -2.00 | -1.64 |
-| 2.5 ns | -4.90 | -4.67 | -2.85 | -2.40 | -1.92 | -1.74 |
+| 0.1 ns | [-4.91] | -4.50 | [-2.79] | -2.36 | -1.97 | [-1.64] |
+| 0.17 ns | [-4.86] | -4.44 | -2.86 | [-2.33] | [-1.94] | [-1.63] |
+| 0.33 ns | [-4.80] | -4.65 | [-2.84] | [-2.34] | [-1.97] | [-1.63] |
+| 0.64 ns | -4.83 | -4.67 | [-2.92] | [-2.33] | -1.90 | -1.64 |
+| 1.26 ns | -4.90 | -4.56 | [-2.86] | -2.36 | -2.00 | [-1.64] |
+| 2.5 ns | -4.90 | [-4.67] | -2.85 | -2.40 | [-1.92] | -1.74 |
 
-sg13g2_IOPadOut30mA c2p->pad cell_rise (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad cell_rise (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
@@ -193,19 +193,19 @@ sg13g2_IOPadOut30mA c2p->pad cell_rise (typ), ours / kit - 1 in %:
 | 1.26 ns | -6.43 | -5.90 | -5.59 | -5.37 | -5.24 | -4.67 |
 | 2.5 ns | -5.12 | -4.76 | -4.64 | -4.63 | -4.49 | -4.37 |
 
-sg13g2_IOPadOut30mA c2p->pad rise_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad rise_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -5.79 | -5.32 | -4.20 | -3.58 | -3.03 | -2.76 |
-| 0.1 ns | -5.80 | -5.41 | -4.07 | -3.53 | -3.08 | -2.73 |
-| 0.17 ns | -5.80 | -5.43 | -4.12 | -3.60 | -3.09 | -2.69 |
-| 0.33 ns | -5.80 | -5.45 | -4.08 | -3.50 | -3.07 | -2.75 |
-| 0.64 ns | -5.72 | -5.43 | -4.11 | -3.50 | -3.08 | -2.69 |
-| 1.26 ns | -5.85 | -5.45 | -4.09 | -3.50 | -3.08 | -2.72 |
-| 2.5 ns | -5.84 | -5.47 | -4.10 | -3.59 | -3.09 | -2.70 |
+| 0.1 ns | [-5.80] | -5.41 | [-4.07] | [-3.53] | -3.08 | [-2.73] |
+| 0.17 ns | [-5.80] | -5.43 | -4.12 | -3.60 | [-3.09] | [-2.69] |
+| 0.33 ns | [-5.80] | [-5.45] | [-4.08] | [-3.50] | [-3.07] | [-2.75] |
+| 0.64 ns | [-5.72] | [-5.43] | [-4.11] | [-3.50] | [-3.08] | [-2.69] |
+| 1.26 ns | [-5.85] | [-5.45] | [-4.09] | [-3.50] | [-3.08] | [-2.72] |
+| 2.5 ns | [-5.84] | [-5.47] | [-4.10] | -3.59 | [-3.09] | [-2.70] |
 
-sg13g2_IOPadOut30mA c2p->pad cell_fall (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad cell_fall (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
@@ -217,79 +217,79 @@ sg13g2_IOPadOut30mA c2p->pad cell_fall (typ), ours / kit - 1 in %:
 | 1.26 ns | -11.22 | -10.06 | -8.77 | -8.31 | -7.64 | -7.00 |
 | 2.5 ns | -11.03 | -9.86 | -8.57 | -8.11 | -7.52 | -6.89 |
 
-sg13g2_IOPadOut30mA c2p->pad fall_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad fall_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -3.22 | -3.83 | -3.06 | -2.52 | -2.20 | -1.91 |
-| 0.1 ns | -3.16 | -3.83 | -3.08 | -2.72 | -2.21 | -2.03 |
-| 0.17 ns | -3.14 | -3.79 | -3.17 | -2.78 | -2.21 | -2.03 |
-| 0.33 ns | -3.20 | -3.79 | -3.22 | -2.65 | -2.23 | -1.97 |
-| 0.64 ns | -3.16 | -3.85 | -3.17 | -2.75 | -2.24 | -1.92 |
-| 1.26 ns | -3.21 | -3.82 | -3.17 | -2.64 | -2.30 | -1.90 |
-| 2.5 ns | -3.23 | -3.98 | -3.14 | -2.62 | -2.38 | -1.93 |
+| 0.1 ns | [-3.16] | [-3.83] | [-3.08] | -2.72 | -2.21 | [-2.03] |
+| 0.17 ns | [-3.14] | [-3.79] | -3.17 | [-2.78] | [-2.21] | [-2.03] |
+| 0.33 ns | -3.20 | -3.79 | [-3.22] | [-2.65] | -2.23 | -1.97 |
+| 0.64 ns | -3.16 | -3.85 | [-3.17] | [-2.75] | -2.24 | [-1.92] |
+| 1.26 ns | -3.21 | [-3.82] | [-3.17] | -2.64 | [-2.30] | [-1.90] |
+| 2.5 ns | -3.23 | -3.98 | -3.14 | [-2.62] | -2.38 | [-1.93] |
 
-sg13g2_IOPadInOut30mA c2p->pad cell_rise (typ), ours / kit - 1 in %:
-
-| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
-|---|---|---|---|---|---|---|
-| 0.02 ns | -11.91 | -10.15 | -9.28 | -8.74 | -7.82 | -7.29 |
-| 0.1 ns | -11.84 | -10.09 | -9.24 | -8.70 | -7.78 | -7.27 |
-| 0.17 ns | -11.76 | -10.02 | -9.18 | -8.65 | -7.74 | -7.24 |
-| 0.33 ns | -11.70 | -9.98 | -9.16 | -8.68 | -7.76 | -7.25 |
-| 0.64 ns | -11.50 | -9.85 | -9.03 | -8.53 | -7.66 | -7.18 |
-| 1.26 ns | -11.48 | -9.86 | -9.06 | -8.57 | -7.75 | -7.27 |
-| 2.5 ns | -11.55 | -9.93 | -9.13 | -8.62 | -7.80 | -7.34 |
-
-sg13g2_IOPadInOut30mA c2p->pad rise_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA c2p->pad cell_rise (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
-| 0.02 ns | -17.63 | -11.52 | -9.64 | -8.59 | -7.05 | -6.04 |
-| 0.1 ns | -17.70 | -11.65 | -9.63 | -8.64 | -7.02 | -6.13 |
-| 0.17 ns | -17.72 | -11.67 | -9.65 | -8.60 | -7.07 | -6.13 |
-| 0.33 ns | -17.72 | -11.70 | -9.65 | -8.63 | -7.06 | -6.02 |
-| 0.64 ns | -17.85 | -11.70 | -9.71 | -8.63 | -7.06 | -6.07 |
-| 1.26 ns | -17.78 | -11.71 | -9.66 | -8.64 | -6.99 | -6.15 |
-| 2.5 ns | -17.43 | -11.70 | -9.76 | -8.72 | -7.17 | -6.11 |
+| 0.02 ns | -9.46 | -8.52 | -8.02 | -7.69 | -7.07 | -6.68 |
+| 0.1 ns | -9.42 | -8.48 | -7.98 | -7.66 | -7.03 | -6.66 |
+| 0.17 ns | -9.36 | -8.42 | -7.94 | -7.61 | -7.00 | -6.63 |
+| 0.33 ns | -9.33 | -8.40 | -7.93 | -7.65 | -7.03 | -6.65 |
+| 0.64 ns | -9.18 | -8.29 | -7.82 | -7.52 | -6.94 | -6.58 |
+| 1.26 ns | -9.20 | -8.33 | -7.87 | -7.58 | -7.04 | -6.69 |
+| 2.5 ns | -9.31 | -8.43 | -7.95 | -7.64 | -7.10 | -6.76 |
 
-sg13g2_IOPadInOut30mA c2p->pad cell_fall (typ), ours / kit - 1 in %:
-
-| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
-|---|---|---|---|---|---|---|
-| 0.02 ns | -12.23 | -11.47 | -11.05 | -10.69 | -9.86 | -9.30 |
-| 0.1 ns | -12.02 | -11.32 | -10.87 | -10.53 | -9.70 | -9.21 |
-| 0.17 ns | -11.79 | -11.15 | -10.67 | -10.35 | -9.62 | -9.09 |
-| 0.33 ns | -11.45 | -10.84 | -10.45 | -10.11 | -9.38 | -8.94 |
-| 0.64 ns | -11.17 | -10.53 | -10.18 | -9.88 | -9.17 | -8.71 |
-| 1.26 ns | -10.74 | -10.16 | -9.85 | -9.56 | -8.92 | -8.55 |
-| 2.5 ns | -10.00 | -9.44 | -9.12 | -8.89 | -8.31 | -7.95 |
-
-sg13g2_IOPadInOut30mA c2p->pad fall_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA c2p->pad rise_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
-| 0.02 ns | -3.16 | -5.21 | -5.98 | -5.96 | -5.53 | -5.08 |
-| 0.1 ns | -3.00 | -5.22 | -5.67 | -5.76 | -5.50 | -5.15 |
-| 0.17 ns | -2.82 | -4.94 | -5.86 | -5.89 | -5.41 | -5.00 |
-| 0.33 ns | -2.80 | -4.80 | -5.49 | -5.94 | -5.45 | -5.07 |
-| 0.64 ns | -2.80 | -4.89 | -5.77 | -5.81 | -5.45 | -5.15 |
-| 1.26 ns | -3.16 | -5.21 | -6.08 | -6.00 | -5.72 | -5.35 |
-| 2.5 ns | -4.41 | -6.30 | -7.00 | -6.79 | -6.31 | -5.64 |
+| 0.02 ns | -8.14 | -6.37 | -5.83 | -5.61 | -4.96 | -4.47 |
+| 0.1 ns | [-8.27] | [-6.38] | [-5.82] | [-5.54] | [-5.06] | [-4.43] |
+| 0.17 ns | [-8.22] | [-6.40] | [-5.95] | [-5.55] | [-5.06] | [-4.57] |
+| 0.33 ns | [-8.39] | [-6.41] | [-5.95] | [-5.64] | [-5.10] | [-4.49] |
+| 0.64 ns | [-8.30] | [-6.47] | [-5.86] | [-5.57] | [-5.01] | [-4.51] |
+| 1.26 ns | [-8.32] | [-6.42] | [-5.85] | [-5.57] | [-5.04] | [-4.55] |
+| 2.5 ns | [-8.04] | -6.38 | -5.96 | -5.70 | -5.07 | -4.53 |
 
-sg13g2_IOPadInOut30mA pad->p2c cell_rise (typ), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA c2p->pad cell_fall (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
+
+| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
+|---|---|---|---|---|---|---|
+| 0.02 ns | -10.90 | -10.37 | -10.09 | -9.81 | -9.12 | -8.74 |
+| 0.1 ns | -10.71 | -10.24 | -9.92 | -9.68 | -9.01 | -8.62 |
+| 0.17 ns | -10.50 | -10.08 | -9.74 | -9.50 | -8.93 | -8.51 |
+| 0.33 ns | -10.19 | -9.79 | -9.54 | -9.26 | -8.72 | -8.37 |
+| 0.64 ns | -9.95 | -9.52 | -9.30 | -9.07 | -8.51 | -8.18 |
+| 1.26 ns | -9.58 | -9.20 | -8.98 | -8.76 | -8.27 | -7.98 |
+| 2.5 ns | -8.92 | -8.53 | -8.30 | -8.16 | -7.72 | -7.44 |
+
+sg13g2_IOPadInOut30mA c2p->pad fall_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
+
+| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
+|---|---|---|---|---|---|---|
+| 0.02 ns | -2.57 | -3.71 | -4.29 | -4.22 | -4.19 | -3.83 |
+| 0.1 ns | -2.42 | -3.75 | -3.96 | -4.07 | -4.17 | -3.82 |
+| 0.17 ns | -2.23 | -3.51 | -4.26 | -4.24 | -4.11 | -3.71 |
+| 0.33 ns | -2.26 | -3.39 | -3.92 | -4.28 | -4.13 | -3.78 |
+| 0.64 ns | -2.22 | -3.46 | -4.14 | [-4.14] | -4.15 | -3.88 |
+| 1.26 ns | [-2.59] | [-3.73] | [-4.34] | [-4.44] | [-4.24] | [-3.89] |
+| 2.5 ns | [-3.79] | [-4.87] | [-5.28] | [-5.22] | [-4.97] | [-4.43] |
+
+sg13g2_IOPadInOut30mA pad->p2c cell_rise (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -11.15 | -9.00 | -7.04 | -5.92 | -5.24 | -4.66 |
-| 0.24 ns | -26.01 | -21.08 | -15.01 | -11.34 | -9.27 | -8.15 |
-| 0.48 ns | -73.80 | -59.77 | -44.20 | -35.15 | -29.14 | -24.92 |
-| 0.6 ns | -102.57 | -83.00 | -61.60 | -49.20 | -40.99 | -35.15 |
-| 1.2 ns | -270.30 | -218.48 | -162.66 | -130.65 | -109.32 | -94.04 |
-| 2.4 ns | -660.79 | -534.05 | -397.64 | -319.58 | -267.64 | -230.40 |
-| 3.5 ns | -1048.89 | -847.97 | -631.16 | -507.17 | -424.75 | -365.63 |
+| 0.24 ns | [-26.01] | [-21.08] | [-15.01] | [-11.34] | [-9.27] | [-8.15] |
+| 0.48 ns | [-73.80] | [-59.77] | [-44.20] | [-35.15] | [-29.14] | [-24.92] |
+| 0.6 ns | [-102.57] | [-83.00] | [-61.60] | [-49.20] | [-40.99] | [-35.15] |
+| 1.2 ns | [-270.30] | [-218.48] | [-162.66] | [-130.65] | [-109.32] | [-94.04] |
+| 2.4 ns | [-660.79] | [-534.05] | [-397.64] | [-319.58] | [-267.64] | [-230.40] |
+| 3.5 ns | [-1048.89] | [-847.97] | [-631.16] | [-507.17] | [-424.75] | [-365.63] |
 
-sg13g2_IOPadInOut30mA pad->p2c rise_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA pad->p2c rise_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -301,7 +301,7 @@ sg13g2_IOPadInOut30mA pad->p2c rise_transition (typ), ours / kit - 1 in %:
 | 2.4 ns | -6.29 | -6.02 | -4.87 | -4.09 | -3.56 | -3.25 |
 | 3.5 ns | -6.22 | -5.53 | -5.20 | -4.38 | -3.82 | -3.51 |
 
-sg13g2_IOPadInOut30mA pad->p2c cell_fall (typ), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA pad->p2c cell_fall (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -313,31 +313,31 @@ sg13g2_IOPadInOut30mA pad->p2c cell_fall (typ), ours / kit - 1 in %:
 | 2.4 ns | -0.80 | -0.80 | -0.86 | -0.92 | -0.94 | -1.02 |
 | 3.5 ns | -0.55 | -0.53 | -0.58 | -0.61 | -0.66 | -0.69 |
 
-sg13g2_IOPadInOut30mA pad->p2c fall_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA pad->p2c fall_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -6.43 | -6.37 | -6.32 | -5.81 | -5.60 | -5.11 |
-| 0.24 ns | -6.66 | -6.67 | -6.28 | -5.85 | -5.56 | -5.24 |
-| 0.48 ns | -6.80 | -6.82 | -6.35 | -5.96 | -5.63 | -5.34 |
-| 0.6 ns | -6.83 | -6.80 | -6.46 | -5.88 | -5.65 | -5.24 |
-| 1.2 ns | -6.89 | -6.85 | -6.37 | -5.89 | -5.67 | -5.27 |
-| 2.4 ns | -6.80 | -6.60 | -6.14 | -5.94 | -5.54 | -5.25 |
+| 0.24 ns | -6.66 | -6.67 | [-6.28] | [-5.85] | [-5.56] | -5.24 |
+| 0.48 ns | [-6.80] | [-6.82] | [-6.35] | [-5.96] | [-5.63] | [-5.34] |
+| 0.6 ns | [-6.83] | [-6.80] | [-6.46] | [-5.88] | [-5.65] | [-5.24] |
+| 1.2 ns | [-6.89] | [-6.85] | [-6.37] | [-5.89] | [-5.67] | [-5.27] |
+| 2.4 ns | -6.80 | [-6.60] | [-6.14] | -5.94 | [-5.54] | -5.25 |
 | 3.5 ns | -5.97 | -6.57 | -6.30 | -5.99 | -5.97 | -5.48 |
 
-sg13g2_IOPadIn pad->p2c cell_rise (typ), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c cell_rise (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -10.94 | -8.82 | -6.94 | -5.84 | -5.12 | -4.56 |
-| 0.24 ns | -25.83 | -20.93 | -14.92 | -11.26 | -9.17 | -8.06 |
-| 0.48 ns | -73.74 | -59.69 | -44.15 | -35.09 | -29.07 | -24.85 |
-| 0.6 ns | -102.58 | -82.97 | -61.56 | -49.15 | -40.93 | -35.09 |
-| 1.2 ns | -270.71 | -218.71 | -162.72 | -130.68 | -109.33 | -94.04 |
-| 2.4 ns | -662.13 | -534.91 | -397.93 | -319.78 | -267.82 | -230.52 |
-| 3.5 ns | -1051.15 | -849.47 | -631.67 | -507.54 | -425.09 | -365.88 |
+| 0.24 ns | [-25.83] | [-20.93] | [-14.92] | [-11.26] | [-9.17] | [-8.06] |
+| 0.48 ns | [-73.74] | [-59.69] | [-44.15] | [-35.09] | [-29.07] | [-24.85] |
+| 0.6 ns | [-102.58] | [-82.97] | [-61.56] | [-49.15] | [-40.93] | [-35.09] |
+| 1.2 ns | [-270.71] | [-218.71] | [-162.72] | [-130.68] | [-109.33] | [-94.04] |
+| 2.4 ns | [-662.13] | [-534.91] | [-397.93] | [-319.78] | [-267.82] | [-230.52] |
+| 3.5 ns | [-1051.15] | [-849.47] | [-631.67] | [-507.54] | [-425.09] | [-365.88] |
 
-sg13g2_IOPadIn pad->p2c rise_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c rise_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -349,7 +349,7 @@ sg13g2_IOPadIn pad->p2c rise_transition (typ), ours / kit - 1 in %:
 | 2.4 ns | -6.80 | -6.37 | -5.32 | -4.52 | -3.71 | -3.01 |
 | 3.5 ns | -6.24 | -5.57 | -5.09 | -4.42 | -3.82 | -3.43 |
 
-sg13g2_IOPadIn pad->p2c cell_fall (typ), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c cell_fall (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -361,19 +361,19 @@ sg13g2_IOPadIn pad->p2c cell_fall (typ), ours / kit - 1 in %:
 | 2.4 ns | -0.10 | -0.13 | -0.21 | -0.27 | -0.37 | -0.46 |
 | 3.5 ns | +0.20 | +0.19 | +0.15 | +0.07 | +0.02 | -0.06 |
 
-sg13g2_IOPadIn pad->p2c fall_transition (typ), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c fall_transition (typ), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -6.70 | -6.60 | -6.37 | -6.07 | -5.98 | -5.77 |
-| 0.24 ns | -6.81 | -6.63 | -6.51 | -6.27 | -5.93 | -5.78 |
-| 0.48 ns | -6.96 | -6.78 | -6.58 | -6.38 | -5.99 | -5.87 |
-| 0.6 ns | -6.98 | -6.76 | -6.69 | -6.30 | -6.01 | -5.78 |
-| 1.2 ns | -7.04 | -6.81 | -6.59 | -6.31 | -6.03 | -5.80 |
-| 2.4 ns | -7.27 | -7.03 | -6.46 | -6.13 | -6.06 | -5.81 |
+| 0.24 ns | [-6.81] | [-6.63] | -6.51 | -6.27 | [-5.93] | [-5.78] |
+| 0.48 ns | [-6.96] | [-6.78] | [-6.58] | [-6.38] | [-5.99] | [-5.87] |
+| 0.6 ns | [-6.98] | [-6.76] | [-6.69] | [-6.30] | [-6.01] | [-5.78] |
+| 1.2 ns | [-7.04] | [-6.81] | [-6.59] | [-6.31] | [-6.03] | [-5.80] |
+| 2.4 ns | -7.27 | -7.03 | -6.46 | [-6.13] | -6.06 | -5.81 |
 | 3.5 ns | -8.78 | -8.11 | -7.85 | -7.35 | -6.82 | -6.59 |
 
-sg13g2_IOPadOut4mA c2p->pad cell_rise (min), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad cell_rise (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
@@ -385,43 +385,43 @@ sg13g2_IOPadOut4mA c2p->pad cell_rise (min), ours / kit - 1 in %:
 | 1.26 ns | -9.13 | -7.65 | -6.64 | -5.76 | -4.27 | -3.40 |
 | 2.5 ns | -7.00 | -5.95 | -5.39 | -4.81 | -3.66 | -2.97 |
 
-sg13g2_IOPadOut4mA c2p->pad rise_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad rise_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -5.62 | -3.19 | -2.26 | -1.84 | -1.31 | -1.07 |
-| 0.1 ns | -5.70 | -3.15 | -2.26 | -1.84 | -1.31 | -1.08 |
-| 0.17 ns | -5.62 | -3.19 | -2.29 | -1.84 | -1.31 | -1.07 |
-| 0.33 ns | -5.70 | -3.18 | -2.29 | -1.85 | -1.32 | -1.08 |
-| 0.64 ns | -5.63 | -3.17 | -2.28 | -1.85 | -1.32 | -1.08 |
-| 1.26 ns | -5.72 | -3.15 | -2.29 | -1.85 | -1.32 | -1.08 |
-| 2.5 ns | -5.62 | -3.19 | -2.26 | -1.85 | -1.32 | -1.08 |
+| 0.1 ns | [-5.70] | [-3.15] | -2.26 | [-1.84] | [-1.31] | [-1.08] |
+| 0.17 ns | [-5.62] | [-3.19] | -2.29 | [-1.84] | [-1.31] | [-1.07] |
+| 0.33 ns | -5.70 | [-3.18] | [-2.29] | [-1.85] | [-1.32] | [-1.08] |
+| 0.64 ns | [-5.63] | [-3.17] | [-2.28] | [-1.85] | [-1.32] | [-1.08] |
+| 1.26 ns | [-5.72] | [-3.15] | [-2.29] | [-1.85] | [-1.32] | [-1.08] |
+| 2.5 ns | [-5.62] | [-3.19] | [-2.26] | [-1.85] | [-1.32] | [-1.08] |
 
-sg13g2_IOPadOut4mA c2p->pad cell_fall (min), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad cell_fall (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -14.05 | -11.61 | -9.85 | -8.52 | -6.08 | -4.78 |
-| 0.1 ns | -13.59 | -11.26 | -9.56 | -8.26 | -5.91 | -4.64 |
-| 0.17 ns | -13.31 | -11.02 | -9.39 | -8.09 | -5.79 | -4.56 |
+| 0.1 ns | [-13.59] | [-11.26] | [-9.56] | [-8.26] | [-5.91] | [-4.64] |
+| 0.17 ns | [-13.31] | [-11.02] | [-9.39] | [-8.09] | [-5.79] | [-4.56] |
 | 0.33 ns | -13.19 | -10.89 | -9.27 | -7.99 | -5.73 | -4.50 |
 | 0.64 ns | -13.21 | -10.95 | -9.34 | -8.10 | -5.79 | -4.57 |
 | 1.26 ns | -13.50 | -11.07 | -9.35 | -8.11 | -5.83 | -4.65 |
 | 2.5 ns | -13.43 | -11.22 | -9.69 | -8.43 | -6.00 | -4.78 |
 
-sg13g2_IOPadOut4mA c2p->pad fall_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad fall_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -5.80 | -3.29 | -2.36 | -1.92 | -1.33 | -1.08 |
-| 0.1 ns | -5.80 | -3.29 | -2.35 | -1.93 | -1.34 | -1.08 |
-| 0.17 ns | -5.68 | -3.26 | -2.36 | -1.94 | -1.34 | -1.08 |
-| 0.33 ns | -5.79 | -3.37 | -2.36 | -1.93 | -1.33 | -1.08 |
-| 0.64 ns | -5.80 | -3.37 | -2.37 | -1.93 | -1.34 | -1.08 |
-| 1.26 ns | -5.80 | -3.27 | -2.40 | -1.95 | -1.34 | -1.08 |
-| 2.5 ns | -5.72 | -3.38 | -2.36 | -1.90 | -1.34 | -1.08 |
+| 0.1 ns | [-5.80] | -3.29 | [-2.35] | [-1.93] | [-1.34] | [-1.08] |
+| 0.17 ns | [-5.68] | [-3.26] | [-2.36] | [-1.94] | [-1.34] | [-1.08] |
+| 0.33 ns | [-5.79] | -3.37 | [-2.36] | -1.93 | [-1.33] | [-1.08] |
+| 0.64 ns | [-5.80] | [-3.37] | -2.37 | [-1.93] | [-1.34] | [-1.08] |
+| 1.26 ns | [-5.80] | [-3.27] | [-2.40] | -1.95 | [-1.34] | [-1.08] |
+| 2.5 ns | [-5.72] | [-3.38] | [-2.36] | [-1.90] | [-1.34] | [-1.08] |
 
-sg13g2_IOPadOut16mA c2p->pad cell_rise (min), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad cell_rise (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
@@ -433,43 +433,43 @@ sg13g2_IOPadOut16mA c2p->pad cell_rise (min), ours / kit - 1 in %:
 | 1.26 ns | -8.55 | -7.66 | -6.85 | -6.35 | -5.84 | -5.36 |
 | 2.5 ns | -6.52 | -6.04 | -5.44 | -5.22 | -4.86 | -4.52 |
 
-sg13g2_IOPadOut16mA c2p->pad rise_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad rise_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -8.01 | -4.98 | -2.85 | -2.24 | -1.82 | -1.50 |
-| 0.1 ns | -7.99 | -5.12 | -2.82 | -2.21 | -1.74 | -1.59 |
-| 0.17 ns | -8.01 | -5.13 | -2.85 | -2.25 | -1.80 | -1.55 |
-| 0.33 ns | -8.03 | -5.08 | -2.81 | -2.22 | -1.83 | -1.54 |
-| 0.64 ns | -8.00 | -5.01 | -2.82 | -2.23 | -1.77 | -1.55 |
-| 1.26 ns | -8.08 | -5.08 | -2.81 | -2.22 | -1.84 | -1.54 |
-| 2.5 ns | -8.02 | -5.00 | -2.88 | -2.23 | -1.83 | -1.53 |
+| 0.1 ns | [-7.99] | -5.12 | -2.82 | [-2.21] | [-1.74] | -1.59 |
+| 0.17 ns | [-8.01] | -5.13 | [-2.85] | -2.25 | -1.80 | [-1.55] |
+| 0.33 ns | [-8.03] | -5.08 | [-2.81] | -2.22 | [-1.83] | [-1.54] |
+| 0.64 ns | [-8.00] | [-5.01] | [-2.82] | [-2.23] | [-1.77] | [-1.55] |
+| 1.26 ns | [-8.08] | [-5.08] | [-2.81] | [-2.22] | [-1.84] | [-1.54] |
+| 2.5 ns | [-8.02] | [-5.00] | [-2.88] | [-2.23] | [-1.83] | [-1.53] |
 
-sg13g2_IOPadOut16mA c2p->pad cell_fall (min), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad cell_fall (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -12.40 | -11.29 | -9.96 | -9.43 | -8.64 | -7.86 |
-| 0.1 ns | -11.95 | -10.88 | -9.63 | -9.12 | -8.28 | -7.54 |
-| 0.17 ns | -11.67 | -10.62 | -9.41 | -8.92 | -8.12 | -7.39 |
+| 0.1 ns | [-11.95] | [-10.88] | [-9.63] | [-9.12] | [-8.28] | [-7.54] |
+| 0.17 ns | [-11.67] | [-10.62] | [-9.41] | [-8.92] | [-8.12] | [-7.39] |
 | 0.33 ns | -11.51 | -10.51 | -9.32 | -8.80 | -8.05 | -7.33 |
 | 0.64 ns | -11.58 | -10.66 | -9.37 | -8.90 | -8.05 | -7.42 |
 | 1.26 ns | -11.88 | -10.83 | -9.68 | -9.03 | -8.11 | -7.40 |
 | 2.5 ns | -11.96 | -10.87 | -9.63 | -9.28 | -8.48 | -7.74 |
 
-sg13g2_IOPadOut16mA c2p->pad fall_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad fall_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -4.32 | -4.17 | -2.41 | -2.05 | -1.64 | -1.44 |
-| 0.1 ns | -4.17 | -4.10 | -2.40 | -1.97 | -1.68 | -1.43 |
-| 0.17 ns | -4.28 | -4.10 | -2.38 | -2.00 | -1.65 | -1.41 |
-| 0.33 ns | -4.24 | -4.08 | -2.39 | -2.00 | -1.60 | -1.43 |
-| 0.64 ns | -4.14 | -4.07 | -2.41 | -1.99 | -1.65 | -1.47 |
-| 1.26 ns | -4.21 | -4.17 | -2.47 | -1.98 | -1.65 | -1.45 |
-| 2.5 ns | -4.29 | -4.15 | -2.51 | -1.98 | -1.63 | -1.44 |
+| 0.1 ns | [-4.17] | [-4.10] | [-2.40] | [-1.97] | [-1.68] | [-1.43] |
+| 0.17 ns | -4.28 | [-4.10] | [-2.38] | [-2.00] | [-1.65] | -1.41 |
+| 0.33 ns | -4.24 | [-4.08] | -2.39 | [-2.00] | [-1.60] | -1.43 |
+| 0.64 ns | [-4.14] | -4.07 | -2.41 | [-1.99] | [-1.65] | -1.47 |
+| 1.26 ns | -4.21 | -4.17 | -2.47 | -1.98 | -1.65 | [-1.45] |
+| 2.5 ns | -4.29 | -4.15 | -2.51 | -1.98 | -1.63 | [-1.44] |
 
-sg13g2_IOPadOut30mA c2p->pad cell_rise (min), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad cell_rise (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
@@ -481,103 +481,103 @@ sg13g2_IOPadOut30mA c2p->pad cell_rise (min), ours / kit - 1 in %:
 | 1.26 ns | -7.87 | -7.04 | -6.38 | -6.13 | -5.70 | -5.31 |
 | 2.5 ns | -6.18 | -5.67 | -5.31 | -5.16 | -4.85 | -4.56 |
 
-sg13g2_IOPadOut30mA c2p->pad rise_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad rise_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -5.90 | -4.63 | -3.27 | -2.73 | -2.40 | -2.07 |
-| 0.1 ns | -5.96 | -4.66 | -3.25 | -2.79 | -2.44 | -2.10 |
-| 0.17 ns | -5.96 | -4.64 | -3.21 | -2.79 | -2.39 | -2.09 |
-| 0.33 ns | -6.08 | -4.63 | -3.18 | -2.78 | -2.35 | -2.09 |
-| 0.64 ns | -6.06 | -4.66 | -3.22 | -2.79 | -2.39 | -2.09 |
-| 1.26 ns | -6.09 | -4.66 | -3.31 | -2.80 | -2.38 | -2.09 |
-| 2.5 ns | -6.01 | -4.66 | -3.22 | -2.80 | -2.41 | -2.09 |
+| 0.1 ns | -5.96 | -4.66 | -3.25 | -2.79 | -2.44 | [-2.10] |
+| 0.17 ns | [-5.96] | [-4.64] | [-3.21] | [-2.79] | [-2.39] | [-2.09] |
+| 0.33 ns | [-6.08] | [-4.63] | [-3.18] | -2.78 | [-2.35] | [-2.09] |
+| 0.64 ns | [-6.06] | [-4.66] | [-3.22] | [-2.79] | [-2.39] | [-2.09] |
+| 1.26 ns | [-6.09] | [-4.66] | [-3.31] | [-2.80] | [-2.38] | [-2.09] |
+| 2.5 ns | [-6.01] | [-4.66] | [-3.22] | [-2.80] | [-2.41] | [-2.09] |
 
-sg13g2_IOPadOut30mA c2p->pad cell_fall (min), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad cell_fall (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -10.91 | -9.91 | -8.78 | -8.46 | -7.89 | -7.30 |
-| 0.1 ns | -10.52 | -9.57 | -8.48 | -8.21 | -7.64 | -7.08 |
-| 0.17 ns | -10.26 | -9.35 | -8.29 | -8.03 | -7.49 | -6.93 |
+| 0.1 ns | [-10.52] | [-9.57] | [-8.48] | [-8.21] | [-7.64] | [-7.08] |
+| 0.17 ns | [-10.26] | [-9.35] | [-8.29] | [-8.03] | [-7.49] | [-6.93] |
 | 0.33 ns | -10.17 | -9.29 | -8.27 | -7.93 | -7.46 | -6.79 |
 | 0.64 ns | -10.27 | -9.46 | -8.32 | -8.01 | -7.50 | -6.91 |
 | 1.26 ns | -10.49 | -9.61 | -8.47 | -8.08 | -7.51 | -6.88 |
 | 2.5 ns | -10.61 | -9.68 | -8.63 | -8.39 | -7.85 | -7.15 |
 
-sg13g2_IOPadOut30mA c2p->pad fall_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad fall_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -2.47 | -3.23 | -2.42 | -2.06 | -1.74 | -1.60 |
-| 0.1 ns | -2.44 | -3.14 | -2.29 | -2.07 | -1.73 | -1.59 |
-| 0.17 ns | -2.40 | -3.19 | -2.43 | -2.09 | -1.74 | -1.57 |
-| 0.33 ns | -2.34 | -3.19 | -2.32 | -2.07 | -1.74 | -1.59 |
-| 0.64 ns | -2.32 | -3.19 | -2.31 | -2.08 | -1.75 | -1.59 |
-| 1.26 ns | -2.41 | -3.14 | -2.51 | -2.03 | -1.78 | -1.56 |
-| 2.5 ns | -2.44 | -3.23 | -2.37 | -2.04 | -1.79 | -1.55 |
+| 0.1 ns | [-2.44] | [-3.14] | [-2.29] | -2.07 | -1.73 | [-1.59] |
+| 0.17 ns | [-2.40] | -3.19 | [-2.43] | [-2.09] | -1.74 | [-1.57] |
+| 0.33 ns | [-2.34] | -3.19 | [-2.32] | [-2.07] | [-1.74] | [-1.59] |
+| 0.64 ns | -2.32 | -3.19 | -2.31 | [-2.08] | -1.75 | [-1.59] |
+| 1.26 ns | -2.41 | [-3.14] | -2.51 | [-2.03] | -1.78 | [-1.56] |
+| 2.5 ns | -2.44 | -3.23 | [-2.37] | [-2.04] | -1.79 | [-1.55] |
 
-sg13g2_IOPadInOut30mA c2p->pad cell_rise (min), ours / kit - 1 in %:
-
-| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
-|---|---|---|---|---|---|---|
-| 0.02 ns | -12.17 | -10.60 | -9.83 | -9.34 | -8.46 | -7.89 |
-| 0.1 ns | -12.07 | -10.51 | -9.75 | -9.27 | -8.39 | -7.83 |
-| 0.17 ns | -12.06 | -10.53 | -9.76 | -9.24 | -8.37 | -7.81 |
-| 0.33 ns | -11.96 | -10.48 | -9.72 | -9.23 | -8.39 | -7.83 |
-| 0.64 ns | -11.78 | -10.28 | -9.56 | -9.09 | -8.27 | -7.73 |
-| 1.26 ns | -11.68 | -10.21 | -9.49 | -9.03 | -8.24 | -7.72 |
-| 2.5 ns | -11.53 | -10.10 | -9.41 | -8.96 | -8.16 | -7.64 |
-
-sg13g2_IOPadInOut30mA c2p->pad rise_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA c2p->pad cell_rise (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
-| 0.02 ns | -17.82 | -12.02 | -9.74 | -8.52 | -6.69 | -5.58 |
-| 0.1 ns | -17.90 | -11.99 | -9.80 | -8.55 | -6.68 | -5.55 |
-| 0.17 ns | -17.93 | -11.94 | -9.79 | -8.57 | -6.61 | -5.51 |
-| 0.33 ns | -18.00 | -11.97 | -9.81 | -8.59 | -6.55 | -5.54 |
-| 0.64 ns | -17.94 | -11.92 | -9.74 | -8.55 | -6.59 | -5.51 |
-| 1.26 ns | -18.03 | -11.93 | -9.76 | -8.59 | -6.59 | -5.51 |
-| 2.5 ns | -17.86 | -12.08 | -9.81 | -8.59 | -6.81 | -5.54 |
+| 0.02 ns | -9.90 | -9.08 | -8.65 | -8.34 | -7.73 | -7.28 |
+| 0.1 ns | -9.81 | -9.00 | -8.57 | -8.27 | -7.66 | -7.23 |
+| 0.17 ns | -9.82 | -9.04 | -8.58 | -8.25 | -7.65 | -7.21 |
+| 0.33 ns | -9.74 | -9.00 | -8.55 | -8.25 | -7.68 | -7.24 |
+| 0.64 ns | -9.59 | -8.82 | -8.41 | -8.12 | -7.56 | -7.14 |
+| 1.26 ns | -9.53 | -8.77 | -8.36 | -8.08 | -7.54 | -7.14 |
+| 2.5 ns | -9.41 | -8.68 | -8.30 | -8.02 | -7.47 | -7.07 |
 
-sg13g2_IOPadInOut30mA c2p->pad cell_fall (min), ours / kit - 1 in %:
-
-| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
-|---|---|---|---|---|---|---|
-| 0.02 ns | -11.10 | -10.54 | -10.19 | -9.92 | -9.24 | -8.80 |
-| 0.1 ns | -10.98 | -10.44 | -10.08 | -9.79 | -9.15 | -8.71 |
-| 0.17 ns | -10.89 | -10.32 | -10.01 | -9.70 | -9.08 | -8.63 |
-| 0.33 ns | -10.65 | -10.12 | -9.82 | -9.53 | -8.93 | -8.48 |
-| 0.64 ns | -10.26 | -9.82 | -9.50 | -9.25 | -8.71 | -8.28 |
-| 1.26 ns | -9.93 | -9.46 | -9.17 | -8.96 | -8.39 | -8.02 |
-| 2.5 ns | -9.59 | -9.16 | -8.89 | -8.65 | -8.20 | -7.83 |
-
-sg13g2_IOPadInOut30mA c2p->pad fall_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA c2p->pad rise_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
-| 0.02 ns | -2.98 | -5.04 | -5.45 | -5.86 | -5.21 | -4.82 |
-| 0.1 ns | -2.94 | -5.20 | -5.62 | -5.76 | -5.15 | -4.81 |
-| 0.17 ns | -2.83 | -4.95 | -5.67 | -5.63 | -5.22 | -4.70 |
-| 0.33 ns | -2.67 | -4.71 | -5.46 | -5.53 | -5.17 | -4.59 |
-| 0.64 ns | -2.36 | -4.95 | -5.40 | -5.49 | -5.11 | -4.48 |
-| 1.26 ns | -2.41 | -4.74 | -5.20 | -5.60 | -5.03 | -4.80 |
-| 2.5 ns | -2.97 | -5.17 | -5.90 | -5.68 | -5.50 | -4.99 |
+| 0.02 ns | -8.53 | -6.56 | -5.78 | -5.39 | -4.39 | -3.88 |
+| 0.1 ns | [-8.47] | -6.61 | -5.78 | -5.42 | [-4.39] | [-3.81] |
+| 0.17 ns | [-8.49] | [-6.66] | [-5.82] | [-5.31] | [-4.39] | [-3.76] |
+| 0.33 ns | [-8.39] | [-6.70] | [-5.80] | [-5.46] | [-4.40] | [-3.78] |
+| 0.64 ns | [-8.41] | [-6.65] | [-5.89] | [-5.31] | -4.47 | [-3.77] |
+| 1.26 ns | [-8.47] | [-6.64] | [-5.88] | [-5.31] | [-4.45] | [-3.77] |
+| 2.5 ns | -8.36 | -6.66 | -5.84 | -5.35 | -4.53 | [-3.76] |
 
-sg13g2_IOPadInOut30mA pad->p2c cell_rise (min), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA c2p->pad cell_fall (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
+
+| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
+|---|---|---|---|---|---|---|
+| 0.02 ns | -9.96 | -9.59 | -9.36 | -9.16 | -8.62 | -8.27 |
+| 0.1 ns | -9.85 | -9.49 | -9.24 | -9.04 | -8.55 | -8.17 |
+| 0.17 ns | -9.75 | -9.39 | -9.19 | -8.95 | -8.48 | -8.10 |
+| 0.33 ns | -9.52 | -9.20 | -9.03 | -8.80 | -8.32 | -7.96 |
+| 0.64 ns | -9.17 | -8.90 | -8.70 | -8.53 | -8.11 | -7.77 |
+| 1.26 ns | -8.88 | -8.59 | -8.39 | -8.26 | -7.83 | -7.51 |
+| 2.5 ns | -8.59 | -8.32 | -8.15 | -7.98 | -7.65 | -7.37 |
+
+sg13g2_IOPadInOut30mA c2p->pad fall_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
+
+| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
+|---|---|---|---|---|---|---|
+| 0.02 ns | -2.06 | -3.26 | -3.59 | -4.10 | -3.72 | -3.42 |
+| 0.1 ns | -2.05 | -3.50 | -3.72 | [-3.92] | [-3.55] | -3.50 |
+| 0.17 ns | -1.97 | [-3.21] | -3.72 | -3.90 | -3.74 | [-3.40] |
+| 0.33 ns | -1.69 | -3.03 | -3.73 | -3.83 | -3.64 | [-3.19] |
+| 0.64 ns | -1.58 | -3.07 | -3.56 | -3.78 | -3.60 | -3.13 |
+| 1.26 ns | [-1.50] | [-2.98] | [-3.43] | [-3.73] | [-3.61] | -3.26 |
+| 2.5 ns | [-2.09] | [-3.46] | [-4.08] | [-3.96] | [-4.02] | [-3.62] |
+
+sg13g2_IOPadInOut30mA pad->p2c cell_rise (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -9.30 | -7.63 | -5.82 | -4.80 | -4.08 | -3.63 |
 | 0.24 ns | -9.43 | -7.67 | -5.60 | -4.67 | -4.13 | -3.69 |
-| 0.48 ns | -25.18 | -20.43 | -14.62 | -10.99 | -8.70 | -7.29 |
-| 0.6 ns | -36.79 | -29.70 | -21.59 | -16.68 | -13.52 | -11.29 |
-| 1.2 ns | -113.73 | -91.16 | -67.25 | -53.58 | -44.55 | -38.12 |
-| 2.4 ns | -312.13 | -250.00 | -184.80 | -148.07 | -123.74 | -106.36 |
-| 3.5 ns | -518.66 | -415.55 | -307.26 | -246.38 | -206.05 | -177.22 |
+| 0.48 ns | [-25.18] | [-20.43] | [-14.62] | [-10.99] | [-8.70] | [-7.29] |
+| 0.6 ns | [-36.79] | [-29.70] | [-21.59] | [-16.68] | [-13.52] | [-11.29] |
+| 1.2 ns | [-113.73] | [-91.16] | [-67.25] | [-53.58] | [-44.55] | [-38.12] |
+| 2.4 ns | [-312.13] | [-250.00] | [-184.80] | [-148.07] | [-123.74] | [-106.36] |
+| 3.5 ns | [-518.66] | [-415.55] | [-307.26] | [-246.38] | [-206.05] | [-177.22] |
 
-sg13g2_IOPadInOut30mA pad->p2c rise_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA pad->p2c rise_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -589,7 +589,7 @@ sg13g2_IOPadInOut30mA pad->p2c rise_transition (min), ours / kit - 1 in %:
 | 2.4 ns | -7.50 | -6.58 | -5.24 | -3.89 | -3.11 | -2.64 |
 | 3.5 ns | -7.43 | -6.60 | -5.29 | -4.22 | -3.51 | -2.80 |
 
-sg13g2_IOPadInOut30mA pad->p2c cell_fall (min), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA pad->p2c cell_fall (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -601,31 +601,31 @@ sg13g2_IOPadInOut30mA pad->p2c cell_fall (min), ours / kit - 1 in %:
 | 2.4 ns | -0.96 | -0.95 | -1.02 | -1.07 | -1.14 | -1.18 |
 | 3.5 ns | -0.70 | -0.68 | -0.73 | -0.80 | -0.85 | -0.90 |
 
-sg13g2_IOPadInOut30mA pad->p2c fall_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA pad->p2c fall_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -6.64 | -6.21 | -5.67 | -5.12 | -4.65 | -4.06 |
-| 0.24 ns | -6.74 | -6.26 | -5.68 | -5.12 | -4.75 | -4.11 |
-| 0.48 ns | -6.78 | -6.53 | -5.74 | -5.14 | -4.64 | -4.12 |
-| 0.6 ns | -6.80 | -6.53 | -5.74 | -5.13 | -4.70 | -4.30 |
-| 1.2 ns | -6.83 | -6.52 | -5.78 | -5.16 | -4.83 | -4.26 |
-| 2.4 ns | -6.81 | -6.48 | -5.67 | -5.06 | -4.70 | -4.23 |
-| 3.5 ns | -6.68 | -6.26 | -5.55 | -4.95 | -4.61 | -4.18 |
+| 0.24 ns | -6.74 | -6.26 | [-5.68] | [-5.12] | [-4.75] | -4.11 |
+| 0.48 ns | [-6.78] | -6.53 | -5.74 | [-5.14] | [-4.64] | [-4.12] |
+| 0.6 ns | [-6.80] | [-6.53] | [-5.74] | [-5.13] | [-4.70] | -4.30 |
+| 1.2 ns | [-6.83] | [-6.52] | [-5.78] | [-5.16] | -4.83 | [-4.26] |
+| 2.4 ns | [-6.81] | [-6.48] | [-5.67] | [-5.06] | [-4.70] | [-4.23] |
+| 3.5 ns | -6.68 | [-6.26] | [-5.55] | [-4.95] | [-4.61] | [-4.18] |
 
-sg13g2_IOPadIn pad->p2c cell_rise (min), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c cell_rise (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -8.80 | -7.25 | -5.53 | -4.56 | -3.91 | -3.49 |
 | 0.24 ns | -9.15 | -7.39 | -5.51 | -4.60 | -4.03 | -3.63 |
-| 0.48 ns | -24.96 | -20.19 | -14.55 | -10.92 | -8.62 | -7.22 |
-| 0.6 ns | -36.59 | -29.48 | -21.52 | -16.62 | -13.44 | -11.26 |
-| 1.2 ns | -113.77 | -91.14 | -67.22 | -53.54 | -44.50 | -38.09 |
-| 2.4 ns | -312.78 | -250.45 | -184.88 | -148.11 | -123.76 | -106.35 |
-| 3.5 ns | -519.94 | -416.50 | -307.45 | -246.49 | -206.14 | -177.25 |
+| 0.48 ns | [-24.96] | [-20.19] | [-14.55] | [-10.92] | [-8.62] | [-7.22] |
+| 0.6 ns | [-36.59] | [-29.48] | [-21.52] | [-16.62] | [-13.44] | [-11.26] |
+| 1.2 ns | [-113.77] | [-91.14] | [-67.22] | [-53.54] | [-44.50] | [-38.09] |
+| 2.4 ns | [-312.78] | [-250.45] | [-184.88] | [-148.11] | [-123.76] | [-106.35] |
+| 3.5 ns | [-519.94] | [-416.50] | [-307.45] | [-246.49] | [-206.14] | [-177.25] |
 
-sg13g2_IOPadIn pad->p2c rise_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c rise_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -637,7 +637,7 @@ sg13g2_IOPadIn pad->p2c rise_transition (min), ours / kit - 1 in %:
 | 2.4 ns | -7.41 | -7.22 | -4.99 | -3.82 | -2.98 | -2.67 |
 | 3.5 ns | -7.67 | -6.71 | -5.19 | -4.05 | -3.16 | -2.82 |
 
-sg13g2_IOPadIn pad->p2c cell_fall (min), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c cell_fall (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -649,19 +649,19 @@ sg13g2_IOPadIn pad->p2c cell_fall (min), ours / kit - 1 in %:
 | 2.4 ns | -0.94 | -0.94 | -0.98 | -1.07 | -1.15 | -1.19 |
 | 3.5 ns | +0.41 | +0.42 | +0.36 | +0.28 | +0.18 | +0.17 |
 
-sg13g2_IOPadIn pad->p2c fall_transition (min), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c fall_transition (min), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -6.74 | -6.58 | -5.80 | -5.31 | -4.86 | -4.39 |
-| 0.24 ns | -6.89 | -6.64 | -5.81 | -5.31 | -4.97 | -4.48 |
-| 0.48 ns | -6.94 | -6.68 | -5.83 | -5.33 | -4.87 | -4.49 |
-| 0.6 ns | -6.94 | -6.67 | -5.84 | -5.35 | -4.92 | -4.72 |
-| 1.2 ns | -6.96 | -6.66 | -5.87 | -5.37 | -4.97 | -4.55 |
-| 2.4 ns | -6.95 | -6.64 | -5.77 | -5.28 | -4.90 | -4.55 |
+| 0.24 ns | -6.89 | [-6.64] | [-5.81] | [-5.31] | [-4.97] | -4.48 |
+| 0.48 ns | [-6.94] | [-6.68] | -5.83 | [-5.33] | [-4.87] | [-4.49] |
+| 0.6 ns | [-6.94] | [-6.67] | [-5.84] | -5.35 | [-4.92] | -4.72 |
+| 1.2 ns | [-6.96] | [-6.66] | [-5.87] | [-5.37] | [-4.97] | [-4.55] |
+| 2.4 ns | [-6.95] | [-6.64] | [-5.77] | [-5.28] | -4.90 | [-4.55] |
 | 3.5 ns | -7.43 | -7.18 | -6.52 | -5.68 | -5.36 | -4.68 |
 
-sg13g2_IOPadOut4mA c2p->pad cell_rise (max), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad cell_rise (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
@@ -673,19 +673,19 @@ sg13g2_IOPadOut4mA c2p->pad cell_rise (max), ours / kit - 1 in %:
 | 1.26 ns | -7.50 | -6.45 | -5.75 | -5.22 | -3.63 | -3.00 |
 | 2.5 ns | -5.94 | -5.19 | -4.67 | -4.48 | -3.80 | -3.15 |
 
-sg13g2_IOPadOut4mA c2p->pad rise_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad rise_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -6.60 | -3.87 | -2.94 | -2.44 | -1.93 | -1.66 |
-| 0.1 ns | -6.60 | -3.87 | -2.91 | -2.49 | -1.89 | -1.67 |
-| 0.17 ns | -6.61 | -3.90 | -2.94 | -2.48 | -1.91 | -1.66 |
-| 0.33 ns | -6.63 | -3.88 | -2.92 | -2.48 | -1.88 | -1.64 |
-| 0.64 ns | -6.63 | -3.93 | -2.92 | -2.52 | -1.93 | -1.64 |
-| 1.26 ns | -6.64 | -3.91 | -2.91 | -2.48 | -1.88 | -1.65 |
-| 2.5 ns | -6.60 | -3.93 | -2.98 | -2.51 | -1.91 | -1.67 |
+| 0.1 ns | -6.60 | [-3.87] | [-2.91] | -2.49 | [-1.89] | [-1.67] |
+| 0.17 ns | [-6.61] | [-3.90] | [-2.94] | [-2.48] | [-1.91] | [-1.66] |
+| 0.33 ns | [-6.63] | -3.88 | [-2.92] | [-2.48] | [-1.88] | [-1.64] |
+| 0.64 ns | [-6.63] | [-3.93] | [-2.92] | -2.52 | [-1.93] | [-1.64] |
+| 1.26 ns | -6.64 | [-3.91] | [-2.91] | -2.48 | [-1.88] | [-1.65] |
+| 2.5 ns | -6.60 | [-3.93] | [-2.98] | -2.51 | [-1.91] | [-1.67] |
 
-sg13g2_IOPadOut4mA c2p->pad cell_fall (max), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad cell_fall (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
@@ -697,19 +697,19 @@ sg13g2_IOPadOut4mA c2p->pad cell_fall (max), ours / kit - 1 in %:
 | 1.26 ns | -14.36 | -10.85 | -8.74 | -7.32 | -5.04 | -3.86 |
 | 2.5 ns | -13.85 | -10.55 | -8.57 | -7.21 | -5.02 | -3.88 |
 
-sg13g2_IOPadOut4mA c2p->pad fall_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadOut4mA c2p->pad fall_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -6.42 | -3.81 | -2.78 | -2.32 | -1.75 | -1.49 |
-| 0.1 ns | -6.42 | -3.87 | -2.78 | -2.31 | -1.67 | -1.50 |
-| 0.17 ns | -6.42 | -3.79 | -2.79 | -2.33 | -1.71 | -1.51 |
-| 0.33 ns | -6.42 | -3.85 | -2.81 | -2.36 | -1.76 | -1.51 |
-| 0.64 ns | -6.53 | -3.83 | -2.80 | -2.40 | -1.69 | -1.51 |
-| 1.26 ns | -6.48 | -3.86 | -2.83 | -2.36 | -1.69 | -1.50 |
-| 2.5 ns | -6.47 | -3.83 | -2.82 | -2.35 | -1.78 | -1.49 |
+| 0.1 ns | [-6.42] | [-3.87] | [-2.78] | -2.31 | [-1.67] | [-1.50] |
+| 0.17 ns | [-6.42] | [-3.79] | [-2.79] | -2.33 | [-1.71] | [-1.51] |
+| 0.33 ns | [-6.42] | -3.85 | -2.81 | [-2.36] | -1.76 | [-1.51] |
+| 0.64 ns | -6.53 | [-3.83] | -2.80 | -2.40 | [-1.69] | -1.51 |
+| 1.26 ns | -6.48 | [-3.86] | [-2.83] | -2.36 | [-1.69] | [-1.50] |
+| 2.5 ns | [-6.47] | [-3.83] | [-2.82] | [-2.35] | -1.78 | [-1.49] |
 
-sg13g2_IOPadOut16mA c2p->pad cell_rise (max), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad cell_rise (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
@@ -721,19 +721,19 @@ sg13g2_IOPadOut16mA c2p->pad cell_rise (max), ours / kit - 1 in %:
 | 1.26 ns | -6.90 | -6.24 | -5.64 | -5.50 | -5.29 | -4.89 |
 | 2.5 ns | -5.38 | -5.01 | -4.81 | -4.71 | -4.45 | -4.39 |
 
-sg13g2_IOPadOut16mA c2p->pad rise_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad rise_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -7.53 | -6.15 | -4.11 | -3.48 | -2.88 | -2.56 |
-| 0.1 ns | -7.66 | -6.11 | -4.11 | -3.45 | -2.90 | -2.57 |
-| 0.17 ns | -7.71 | -6.13 | -4.11 | -3.45 | -2.97 | -2.61 |
-| 0.33 ns | -7.90 | -6.13 | -4.08 | -3.46 | -2.98 | -2.59 |
-| 0.64 ns | -7.79 | -6.13 | -4.09 | -3.49 | -2.97 | -2.57 |
-| 1.26 ns | -7.85 | -6.10 | -4.10 | -3.46 | -2.98 | -2.55 |
-| 2.5 ns | -7.87 | -6.14 | -4.05 | -3.50 | -2.97 | -2.55 |
+| 0.1 ns | -7.66 | [-6.11] | [-4.11] | [-3.45] | [-2.90] | [-2.57] |
+| 0.17 ns | [-7.71] | [-6.13] | [-4.11] | [-3.45] | -2.97 | [-2.61] |
+| 0.33 ns | -7.90 | [-6.13] | [-4.08] | -3.46 | [-2.98] | [-2.59] |
+| 0.64 ns | [-7.79] | [-6.13] | [-4.09] | [-3.49] | -2.97 | -2.57 |
+| 1.26 ns | [-7.85] | [-6.10] | [-4.10] | [-3.46] | -2.98 | [-2.55] |
+| 2.5 ns | [-7.87] | [-6.14] | [-4.05] | -3.50 | [-2.97] | [-2.55] |
 
-sg13g2_IOPadOut16mA c2p->pad cell_fall (max), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad cell_fall (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
@@ -745,19 +745,19 @@ sg13g2_IOPadOut16mA c2p->pad cell_fall (max), ours / kit - 1 in %:
 | 1.26 ns | -13.52 | -11.72 | -9.78 | -9.05 | -8.05 | -7.30 |
 | 2.5 ns | -13.08 | -11.37 | -9.59 | -8.87 | -7.95 | -7.20 |
 
-sg13g2_IOPadOut16mA c2p->pad fall_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadOut16mA c2p->pad fall_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 3 pF | 7 pF | 9 pF | 12 pF | 15 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -6.05 | -5.04 | -3.32 | -2.74 | -2.39 | -2.11 |
-| 0.1 ns | -6.02 | -5.25 | -3.34 | -2.72 | -2.39 | -2.14 |
-| 0.17 ns | -6.08 | -5.22 | -3.35 | -2.78 | -2.40 | -2.11 |
-| 0.33 ns | -5.98 | -5.27 | -3.35 | -2.79 | -2.33 | -2.13 |
-| 0.64 ns | -6.03 | -5.23 | -3.32 | -2.76 | -2.29 | -2.09 |
-| 1.26 ns | -6.03 | -5.36 | -3.39 | -2.75 | -2.35 | -2.16 |
-| 2.5 ns | -6.17 | -5.42 | -3.43 | -2.84 | -2.36 | -2.21 |
+| 0.1 ns | [-6.02] | -5.25 | -3.34 | [-2.72] | [-2.39] | [-2.14] |
+| 0.17 ns | -6.08 | [-5.22] | [-3.35] | [-2.78] | [-2.40] | -2.11 |
+| 0.33 ns | [-5.98] | -5.27 | [-3.35] | -2.79 | [-2.33] | [-2.13] |
+| 0.64 ns | -6.03 | -5.23 | [-3.32] | -2.76 | [-2.29] | [-2.09] |
+| 1.26 ns | [-6.03] | -5.36 | -3.39 | -2.75 | -2.35 | -2.16 |
+| 2.5 ns | [-6.17] | [-5.42] | [-3.43] | [-2.84] | [-2.36] | [-2.21] |
 
-sg13g2_IOPadOut30mA c2p->pad cell_rise (max), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad cell_rise (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
@@ -769,19 +769,19 @@ sg13g2_IOPadOut30mA c2p->pad cell_rise (max), ours / kit - 1 in %:
 | 1.26 ns | -6.60 | -5.85 | -5.60 | -5.34 | -5.31 | -4.94 |
 | 2.5 ns | -5.34 | -4.92 | -4.75 | -4.67 | -4.77 | -4.59 |
 
-sg13g2_IOPadOut30mA c2p->pad rise_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad rise_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -5.39 | -5.52 | -5.01 | -4.41 | -4.16 | -3.59 |
-| 0.1 ns | -5.43 | -5.52 | -5.03 | -4.46 | -4.03 | -3.58 |
-| 0.17 ns | -5.40 | -5.51 | -4.98 | -4.42 | -4.00 | -3.60 |
-| 0.33 ns | -5.49 | -5.54 | -5.03 | -4.49 | -4.09 | -3.60 |
-| 0.64 ns | -5.40 | -5.51 | -4.99 | -4.49 | -4.05 | -3.60 |
-| 1.26 ns | -5.47 | -5.53 | -5.05 | -4.45 | -4.15 | -3.63 |
-| 2.5 ns | -5.44 | -5.55 | -5.03 | -4.50 | -4.10 | -3.75 |
+| 0.1 ns | [-5.43] | [-5.52] | [-5.03] | -4.46 | [-4.03] | [-3.58] |
+| 0.17 ns | [-5.40] | [-5.51] | [-4.98] | -4.42 | [-4.00] | -3.60 |
+| 0.33 ns | [-5.49] | [-5.54] | [-5.03] | -4.49 | [-4.09] | -3.60 |
+| 0.64 ns | [-5.40] | -5.51 | [-4.99] | [-4.49] | [-4.05] | [-3.60] |
+| 1.26 ns | [-5.47] | [-5.53] | [-5.05] | [-4.45] | [-4.15] | [-3.63] |
+| 2.5 ns | [-5.44] | -5.55 | [-5.03] | -4.50 | [-4.10] | [-3.75] |
 
-sg13g2_IOPadOut30mA c2p->pad cell_fall (max), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad cell_fall (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
@@ -793,79 +793,79 @@ sg13g2_IOPadOut30mA c2p->pad cell_fall (max), ours / kit - 1 in %:
 | 1.26 ns | -11.64 | -10.29 | -8.84 | -8.31 | -7.67 | -7.01 |
 | 2.5 ns | -11.36 | -10.10 | -8.66 | -8.09 | -7.52 | -7.04 |
 
-sg13g2_IOPadOut30mA c2p->pad fall_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadOut30mA c2p->pad fall_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 2 pF | 6 pF | 14 pF | 18 pF | 24 pF | 30 pF |
 |---|---|---|---|---|---|---|
 | 0.02 ns | -4.56 | -4.71 | -3.86 | -3.34 | -2.82 | -2.50 |
-| 0.1 ns | -4.55 | -4.99 | -3.87 | -3.37 | -2.85 | -2.50 |
-| 0.17 ns | -4.53 | -4.94 | -3.84 | -3.22 | -2.79 | -2.55 |
-| 0.33 ns | -4.51 | -5.04 | -3.93 | -3.31 | -2.83 | -2.52 |
-| 0.64 ns | -4.50 | -5.02 | -3.89 | -3.26 | -2.80 | -2.44 |
-| 1.26 ns | -4.55 | -5.02 | -3.85 | -3.29 | -2.84 | -2.42 |
-| 2.5 ns | -4.60 | -5.04 | -3.93 | -3.30 | -2.86 | -2.52 |
+| 0.1 ns | -4.55 | -4.99 | [-3.87] | -3.37 | -2.85 | [-2.50] |
+| 0.17 ns | -4.53 | [-4.94] | -3.84 | -3.22 | [-2.79] | [-2.55] |
+| 0.33 ns | [-4.51] | -5.04 | -3.93 | -3.31 | -2.83 | [-2.52] |
+| 0.64 ns | -4.50 | [-5.02] | -3.89 | [-3.26] | [-2.80] | -2.44 |
+| 1.26 ns | -4.55 | [-5.02] | [-3.85] | -3.29 | -2.84 | [-2.42] |
+| 2.5 ns | [-4.60] | [-5.04] | [-3.93] | [-3.30] | [-2.86] | [-2.52] |
 
-sg13g2_IOPadInOut30mA c2p->pad cell_rise (max), ours / kit - 1 in %:
-
-| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
-|---|---|---|---|---|---|---|
-| 0.02 ns | -11.93 | -10.09 | -9.18 | -8.62 | -7.72 | -7.23 |
-| 0.1 ns | -11.65 | -9.84 | -8.95 | -8.41 | -7.55 | -7.08 |
-| 0.17 ns | -11.80 | -10.00 | -9.14 | -8.53 | -7.65 | -7.17 |
-| 0.33 ns | -11.66 | -9.90 | -9.03 | -8.49 | -7.64 | -7.16 |
-| 0.64 ns | -11.58 | -9.84 | -8.98 | -8.46 | -7.61 | -7.16 |
-| 1.26 ns | -11.69 | -9.93 | -9.10 | -8.58 | -7.74 | -7.29 |
-| 2.5 ns | -11.90 | -10.16 | -9.31 | -8.78 | -7.92 | -7.44 |
-
-sg13g2_IOPadInOut30mA c2p->pad rise_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA c2p->pad cell_rise (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
-| 0.02 ns | -17.46 | -11.23 | -9.32 | -8.42 | -7.15 | -6.62 |
-| 0.1 ns | -17.72 | -11.34 | -9.44 | -8.46 | -7.23 | -6.63 |
-| 0.17 ns | -17.77 | -11.41 | -9.46 | -8.51 | -7.20 | -6.65 |
-| 0.33 ns | -17.90 | -11.46 | -9.46 | -8.51 | -7.25 | -6.62 |
-| 0.64 ns | -17.82 | -11.54 | -9.57 | -8.56 | -7.28 | -6.63 |
-| 1.26 ns | -17.69 | -11.39 | -9.38 | -8.52 | -7.35 | -6.62 |
-| 2.5 ns | -17.19 | -11.34 | -9.22 | -8.39 | -7.23 | -6.59 |
+| 0.02 ns | -9.55 | -8.47 | -7.92 | -7.57 | -6.99 | -6.64 |
+| 0.1 ns | -9.30 | -8.25 | -7.71 | -7.38 | -6.82 | -6.50 |
+| 0.17 ns | -9.48 | -8.42 | -7.90 | -7.50 | -6.93 | -6.59 |
+| 0.33 ns | -9.36 | -8.34 | -7.81 | -7.48 | -6.93 | -6.58 |
+| 0.64 ns | -9.32 | -8.30 | -7.77 | -7.46 | -6.91 | -6.59 |
+| 1.26 ns | -9.45 | -8.41 | -7.91 | -7.59 | -7.04 | -6.72 |
+| 2.5 ns | -9.66 | -8.65 | -8.13 | -7.80 | -7.23 | -6.88 |
 
-sg13g2_IOPadInOut30mA c2p->pad cell_fall (max), ours / kit - 1 in %:
-
-| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
-|---|---|---|---|---|---|---|
-| 0.02 ns | -13.31 | -12.49 | -11.94 | -11.54 | -10.54 | -9.87 |
-| 0.1 ns | -12.98 | -12.21 | -11.70 | -11.21 | -10.36 | -9.71 |
-| 0.17 ns | -12.72 | -11.94 | -11.48 | -11.08 | -10.11 | -9.53 |
-| 0.33 ns | -12.41 | -11.75 | -11.28 | -10.81 | -10.01 | -9.44 |
-| 0.64 ns | -12.11 | -11.49 | -11.08 | -10.64 | -9.91 | -9.36 |
-| 1.26 ns | -11.46 | -10.86 | -10.45 | -10.13 | -9.39 | -8.92 |
-| 2.5 ns | -10.70 | -10.22 | -9.89 | -9.65 | -8.90 | -8.50 |
-
-sg13g2_IOPadInOut30mA c2p->pad fall_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA c2p->pad rise_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
 |---|---|---|---|---|---|---|
-| 0.02 ns | -4.36 | -6.00 | -6.53 | -6.84 | -6.20 | -5.84 |
-| 0.1 ns | -4.09 | -5.77 | -6.37 | -6.55 | -6.17 | -5.62 |
-| 0.17 ns | -3.93 | -5.67 | -6.43 | -6.61 | -6.06 | -5.50 |
-| 0.33 ns | -4.09 | -5.75 | -6.46 | -6.41 | -6.20 | -5.67 |
-| 0.64 ns | -4.22 | -5.93 | -6.56 | -6.65 | -6.25 | -5.77 |
-| 1.26 ns | -5.08 | -6.71 | -7.21 | -7.25 | -6.63 | -6.03 |
-| 2.5 ns | -7.62 | -8.90 | -9.06 | -8.91 | -7.87 | -7.14 |
+| 0.02 ns | -7.88 | -6.11 | -5.73 | -5.71 | -5.38 | -5.23 |
+| 0.1 ns | [-8.09] | [-6.24] | [-5.88] | [-5.78] | -5.38 | [-5.24] |
+| 0.17 ns | [-8.16] | [-6.21] | [-5.83] | [-5.75] | [-5.41] | [-5.22] |
+| 0.33 ns | [-8.27] | [-6.32] | [-5.98] | [-5.76] | -5.38 | [-5.15] |
+| 0.64 ns | [-8.36] | [-6.28] | [-5.99] | [-5.84] | [-5.42] | [-5.24] |
+| 1.26 ns | [-8.08] | -6.30 | [-5.83] | [-5.71] | -5.52 | [-5.15] |
+| 2.5 ns | -7.61 | -6.20 | -5.72 | -5.61 | -5.43 | [-5.14] |
 
-sg13g2_IOPadInOut30mA pad->p2c cell_rise (max), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA c2p->pad cell_fall (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
+
+| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
+|---|---|---|---|---|---|---|
+| 0.02 ns | -11.90 | -11.33 | -10.93 | -10.61 | -9.80 | -9.25 |
+| 0.1 ns | -11.60 | -11.07 | -10.69 | -10.31 | -9.64 | -9.12 |
+| 0.17 ns | -11.36 | -10.80 | -10.49 | -10.20 | -9.44 | -8.93 |
+| 0.33 ns | -11.09 | -10.65 | -10.34 | -9.94 | -9.32 | -8.87 |
+| 0.64 ns | -10.83 | -10.44 | -10.14 | -9.79 | -9.24 | -8.79 |
+| 1.26 ns | -10.25 | -9.86 | -9.58 | -9.33 | -8.75 | -8.38 |
+| 2.5 ns | -9.60 | -9.30 | -9.07 | -8.91 | -8.30 | -7.98 |
+
+sg13g2_IOPadInOut30mA c2p->pad fall_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
+
+| slew \ load | 1 pF | 2 pF | 3 pF | 4 pF | 7 pF | 10 pF |
+|---|---|---|---|---|---|---|
+| 0.02 ns | -3.91 | -4.75 | -5.10 | -5.28 | -4.91 | -4.51 |
+| 0.1 ns | -3.65 | -4.59 | -4.93 | -5.16 | -4.80 | -4.51 |
+| 0.17 ns | -3.52 | -4.47 | -5.06 | -5.18 | -4.69 | [-4.29] |
+| 0.33 ns | -3.67 | -4.64 | -5.05 | [-4.98] | -4.89 | -4.54 |
+| 0.64 ns | [-3.79] | [-4.76] | [-5.16] | -5.26 | [-4.97] | [-4.72] |
+| 1.26 ns | [-4.65] | [-5.48] | [-5.83] | [-5.79] | [-5.36] | [-4.95] |
+| 2.5 ns | [-7.14] | [-7.64] | [-7.65] | [-7.42] | [-6.64] | [-5.87] |
+
+sg13g2_IOPadInOut30mA pad->p2c cell_rise (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -14.39 | -11.90 | -9.25 | -7.87 | -6.89 | -6.24 |
-| 0.24 ns | -55.57 | -45.25 | -34.33 | -27.77 | -23.16 | -19.84 |
-| 0.48 ns | -163.88 | -132.29 | -98.54 | -79.44 | -66.71 | -57.52 |
-| 0.6 ns | -224.68 | -181.11 | -134.47 | -108.26 | -90.94 | -78.45 |
-| 1.2 ns | -560.27 | -450.57 | -332.28 | -266.80 | -224.10 | -193.36 |
-| 2.4 ns | -1302.50 | -1047.41 | -769.71 | -616.79 | -517.82 | -446.72 |
-| 3.5 ns | -2020.66 | -1626.00 | -1193.67 | -955.60 | -801.91 | -691.69 |
+| 0.24 ns | [-55.57] | [-45.25] | [-34.33] | [-27.77] | [-23.16] | [-19.84] |
+| 0.48 ns | [-163.88] | [-132.29] | [-98.54] | [-79.44] | [-66.71] | [-57.52] |
+| 0.6 ns | [-224.68] | [-181.11] | [-134.47] | [-108.26] | [-90.94] | [-78.45] |
+| 1.2 ns | [-560.27] | [-450.57] | [-332.28] | [-266.80] | [-224.10] | [-193.36] |
+| 2.4 ns | [-1302.50] | [-1047.41] | [-769.71] | [-616.79] | [-517.82] | [-446.72] |
+| 3.5 ns | [-2020.66] | [-1626.00] | [-1193.67] | [-955.60] | [-801.91] | [-691.69] |
 
-sg13g2_IOPadInOut30mA pad->p2c rise_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA pad->p2c rise_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -877,7 +877,7 @@ sg13g2_IOPadInOut30mA pad->p2c rise_transition (max), ours / kit - 1 in %:
 | 2.4 ns | -6.00 | -5.72 | -5.93 | -5.54 | -4.65 | -4.39 |
 | 3.5 ns | -5.97 | -5.36 | -5.23 | -4.87 | -4.54 | -4.50 |
 
-sg13g2_IOPadInOut30mA pad->p2c cell_fall (max), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA pad->p2c cell_fall (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -889,31 +889,31 @@ sg13g2_IOPadInOut30mA pad->p2c cell_fall (max), ours / kit - 1 in %:
 | 2.4 ns | -0.71 | -0.71 | -0.74 | -0.78 | -0.84 | -0.83 |
 | 3.5 ns | -0.56 | -0.55 | -0.57 | -0.60 | -0.63 | -0.66 |
 
-sg13g2_IOPadInOut30mA pad->p2c fall_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadInOut30mA pad->p2c fall_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -6.69 | -6.72 | -6.43 | -6.32 | -5.86 | -5.81 |
-| 0.24 ns | -6.97 | -6.96 | -6.53 | -6.43 | -6.04 | -6.06 |
-| 0.48 ns | -7.20 | -7.21 | -6.70 | -6.48 | -6.04 | -6.05 |
-| 0.6 ns | -7.30 | -7.18 | -6.70 | -6.52 | -6.19 | -6.06 |
+| 0.24 ns | [-6.97] | [-6.96] | [-6.53] | [-6.43] | -6.04 | -6.06 |
+| 0.48 ns | [-7.20] | [-7.21] | [-6.70] | [-6.48] | [-6.04] | -6.05 |
+| 0.6 ns | [-7.30] | [-7.18] | [-6.70] | [-6.52] | -6.19 | [-6.06] |
 | 1.2 ns | -7.32 | -7.21 | -6.92 | -6.71 | -6.43 | -6.27 |
 | 2.4 ns | -5.32 | -5.82 | -5.79 | -6.08 | -6.18 | -5.88 |
 | 3.5 ns | -4.86 | -5.38 | -6.12 | -6.16 | -5.95 | -5.94 |
 
-sg13g2_IOPadIn pad->p2c cell_rise (max), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c cell_rise (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -14.06 | -11.69 | -9.01 | -7.59 | -6.69 | -6.05 |
-| 0.24 ns | -55.40 | -45.13 | -34.15 | -27.57 | -22.99 | -19.65 |
-| 0.48 ns | -164.13 | -132.36 | -98.53 | -79.38 | -66.63 | -57.43 |
-| 0.6 ns | -225.16 | -181.29 | -134.56 | -108.28 | -90.92 | -78.40 |
-| 1.2 ns | -562.05 | -451.38 | -332.91 | -267.26 | -224.38 | -193.56 |
-| 2.4 ns | -1307.17 | -1049.58 | -771.51 | -618.24 | -518.77 | -447.45 |
-| 3.5 ns | -2028.12 | -1629.49 | -1196.62 | -957.99 | -803.50 | -692.92 |
+| 0.24 ns | [-55.40] | [-45.13] | [-34.15] | [-27.57] | [-22.99] | [-19.65] |
+| 0.48 ns | [-164.13] | [-132.36] | [-98.53] | [-79.38] | [-66.63] | [-57.43] |
+| 0.6 ns | [-225.16] | [-181.29] | [-134.56] | [-108.28] | [-90.92] | [-78.40] |
+| 1.2 ns | [-562.05] | [-451.38] | [-332.91] | [-267.26] | [-224.38] | [-193.56] |
+| 2.4 ns | [-1307.17] | [-1049.58] | [-771.51] | [-618.24] | [-518.77] | [-447.45] |
+| 3.5 ns | [-2028.12] | [-1629.49] | [-1196.62] | [-957.99] | [-803.50] | [-692.92] |
 
-sg13g2_IOPadIn pad->p2c rise_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c rise_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -925,7 +925,7 @@ sg13g2_IOPadIn pad->p2c rise_transition (max), ours / kit - 1 in %:
 | 2.4 ns | -6.04 | -5.55 | -5.62 | -5.55 | -5.12 | -4.38 |
 | 3.5 ns | -6.01 | -5.34 | -5.26 | -4.91 | -4.58 | -4.12 |
 
-sg13g2_IOPadIn pad->p2c cell_fall (max), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c cell_fall (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
@@ -937,15 +937,15 @@ sg13g2_IOPadIn pad->p2c cell_fall (max), ours / kit - 1 in %:
 | 2.4 ns | -0.68 | -0.69 | -0.73 | -0.79 | -0.86 | -0.86 |
 | 3.5 ns | -0.54 | -0.55 | -0.59 | -0.63 | -0.66 | -0.69 |
 
-sg13g2_IOPadIn pad->p2c fall_transition (max), ours / kit - 1 in %:
+sg13g2_IOPadIn pad->p2c fall_transition (max), ours / kit - 1 in % ([...]: against the kit's fill, not in the median):
 
 | slew \ load | 0.024 pF | 0.048 pF | 0.096 pF | 0.144 pF | 0.192 pF | 0.24 pF |
 |---|---|---|---|---|---|---|
 | 0.12 ns | -6.84 | -6.90 | -7.01 | -6.97 | -6.71 | -6.72 |
-| 0.24 ns | -7.17 | -7.13 | -7.11 | -7.08 | -6.82 | -6.86 |
-| 0.48 ns | -7.41 | -7.35 | -7.27 | -7.14 | -6.82 | -6.81 |
-| 0.6 ns | -7.51 | -7.33 | -7.28 | -7.18 | -6.91 | -6.82 |
-| 1.2 ns | -7.48 | -7.39 | -7.22 | -7.09 | -6.88 | -6.89 |
+| 0.24 ns | -7.17 | [-7.13] | [-7.11] | [-7.08] | [-6.82] | [-6.86] |
+| 0.48 ns | [-7.41] | [-7.35] | [-7.27] | [-7.14] | [-6.82] | [-6.81] |
+| 0.6 ns | [-7.51] | [-7.33] | [-7.28] | [-7.18] | -6.91 | [-6.82] |
+| 1.2 ns | [-7.48] | -7.39 | [-7.22] | [-7.09] | [-6.88] | -6.89 |
 | 2.4 ns | -5.51 | -6.12 | -6.22 | -6.60 | -6.85 | -6.64 |
 | 3.5 ns | -5.14 | -5.69 | -6.23 | -6.71 | -6.48 | -6.57 |
 

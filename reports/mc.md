@@ -1,10 +1,10 @@
 # Use case 3: Monte Carlo spread of the drive tables (`make mc`)
 
-Written by studies/mc_report.py from `make mc` on bd92d03, 2026-12-20: each driver's merged file from `make ibis`, its samples at the file's typ supplies and temperature (the kit's mos_tt_stat with device mismatch, a run-time section), each table point split into a process part (the AICc-chosen polynomial in three proxies) and a random residual, and the min and max columns widened by 3 sigma of the residual. Histograms of every comparison: the mc folder's plots/ (not committed).
+Written by studies/mc_report.py from `make mc` on 86a8be6, 2026-12-21: each driver's merged file from `make ibis`, its samples at the file's typ supplies and temperature (the kit's mos_tt_stat with device mismatch, a run-time section), each table point split into a process part (the AICc-chosen polynomial in three proxies) and a random residual, and the min and max columns widened by 3 sigma of the residual. Histograms of every comparison: the mc folder's plots/ (not committed).
 
 ## sg13g2_IOPadInOut30mA
 
-- sg13g2_IOPadInOut30mA at 3.3 V, vdd 1.2 V, 25 C: 100 samples, seed 3900, 350.8 s of ngspice CPU
+- sg13g2_IOPadInOut30mA at 3.3 V, vdd 1.2 V, 25 C: 100 samples, seed 3900, 548.6 s of ngspice CPU
 - [Pulldown] on n_vth, n_idlin, n_idsat: orders 1: 100 of 100 points; at 1.68 V sigma total 589.6 uA, process 588.6 uA, random 34.08 uA (order 1, D'Agostino-Pearson p 0.388); residual normal at 5 % in 99 of 100 points
 - [Pullup] on p_vth, p_idlin, p_idsat: orders 1: 62, 2: 35 of 97 points; at 1.67 V sigma total 903.9 uA, process 903.5 uA, random 28.28 uA (order 1, D'Agostino-Pearson p 0.0664); residual normal at 5 % in 96 of 97 points
 - mean pulldown at 0.825 V: 21.133 mA against the typ run's 21.041 mA, +0.438 % (limit 1 %)
@@ -17,7 +17,7 @@ Written by studies/mc_report.py from `make mc` on bd92d03, 2026-12-20: each driv
 
 ## sg13g2_IOPadOut16mA
 
-- sg13g2_IOPadOut16mA at 3.3 V, vdd 1.2 V, 25 C: 100 samples, seed 3900, 192.1 s of ngspice CPU
+- sg13g2_IOPadOut16mA at 3.3 V, vdd 1.2 V, 25 C: 100 samples, seed 3900, 293.1 s of ngspice CPU
 - [Pulldown] on n_vth, n_idlin, n_idsat: orders 1: 100 of 100 points; at 1.54 V sigma total 302.2 uA, process 301.3 uA, random 23.01 uA (order 1, D'Agostino-Pearson p 0.556); residual normal at 5 % in 99 of 100 points
 - [Pullup] on p_vth, p_idlin, p_idsat: orders 1: 69, 2: 31 of 100 points; at 1.66 V sigma total 483.3 uA, process 483 uA, random 18.57 uA (order 1, D'Agostino-Pearson p 0.437); residual normal at 5 % in 99 of 100 points
 - mean pulldown at 0.825 V: 11.271 mA against the typ run's 11.222 mA, +0.434 % (limit 1 %)
@@ -30,7 +30,7 @@ Written by studies/mc_report.py from `make mc` on bd92d03, 2026-12-20: each driv
 
 ## sg13g2_IOPadOut30mA
 
-- sg13g2_IOPadOut30mA at 3.3 V, vdd 1.2 V, 25 C: 100 samples, seed 3900, 277.8 s of ngspice CPU
+- sg13g2_IOPadOut30mA at 3.3 V, vdd 1.2 V, 25 C: 100 samples, seed 3900, 463.8 s of ngspice CPU
 - [Pulldown] on n_vth, n_idlin, n_idsat: orders 1: 100 of 100 points; at 1.68 V sigma total 589.6 uA, process 588.6 uA, random 34.08 uA (order 1, D'Agostino-Pearson p 0.388); residual normal at 5 % in 99 of 100 points
 - [Pullup] on p_vth, p_idlin, p_idsat: orders 1: 62, 2: 35 of 97 points; at 1.67 V sigma total 903.9 uA, process 903.5 uA, random 28.28 uA (order 1, D'Agostino-Pearson p 0.0664); residual normal at 5 % in 96 of 97 points
 - mean pulldown at 0.825 V: 21.134 mA against the typ run's 21.041 mA, +0.443 % (limit 1 %)
@@ -43,7 +43,7 @@ Written by studies/mc_report.py from `make mc` on bd92d03, 2026-12-20: each driv
 
 ## sg13g2_IOPadOut4mA
 
-- sg13g2_IOPadOut4mA at 3.3 V, vdd 1.2 V, 25 C: 100 samples, seed 3900, 115.6 s of ngspice CPU
+- sg13g2_IOPadOut4mA at 3.3 V, vdd 1.2 V, 25 C: 100 samples, seed 3900, 177.6 s of ngspice CPU
 - [Pulldown] on n_vth, n_idlin, n_idsat: orders 1: 100 of 100 points; at 1.62 V sigma total 79.25 uA, process 78.39 uA, random 11.78 uA (order 1, D'Agostino-Pearson p 0.788); residual normal at 5 % in 99 of 100 points
 - [Pullup] on p_vth, p_idlin, p_idsat: orders 1: 63, 2: 30 of 93 points; at 1.72 V sigma total 120.8 uA, process 120.4 uA, random 9.518 uA (order 1, D'Agostino-Pearson p 0.811); residual normal at 5 % in 92 of 93 points
 - mean pulldown at 0.825 V: 2.8165 mA against the typ run's 2.8054 mA, +0.395 % (limit 1 %)
@@ -54,4 +54,4 @@ Written by studies/mc_report.py from `make mc` on bd92d03, 2026-12-20: each driv
 - the kit's mos_ff at the same supplies and T, [Pulldown]: +4.00 to +5.19 process sigma from the samples' mean (median +5.02, 39 points)
 - the kit's mos_ff at the same supplies and T, [Pullup]: -4.67 to -3.11 process sigma from the samples' mean (median -3.77, 37 points)
 
-ngspice CPU of the samples: 936 s for 400 samples.
+ngspice CPU of the samples: 1483 s for 400 samples.
