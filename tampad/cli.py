@@ -5,7 +5,8 @@
                [--netlist FILE] -o out/
                (the defaults, from tampad.spec: `tampad ibis --help`)
   tampad merge out/PAD_typ.ibs out/PAD_min.ibs out/PAD_max.ibs [-o out/]
-  tampad check --ibis out/FILE.ibs [--corner min] [--load LOAD.cir ...] [--plots DIR]
+  tampad check --ibis out/FILE.ibs [--corner min] [--load LOAD.cir ...] [--load-temp C]
+               [--plots DIR]
   tampad liberty --iovdd V [--vdd V] [--corner typ|min|max ...] [--pad PAD ...]
                [--temp C] [--supply-tol TOL] [--temp-hot C] [--temp-cold C]
                [--netlist FILE] -o out/   (one library per corner)
@@ -26,8 +27,8 @@ from pathlib import Path
 from .characterise import measure, ngspice
 from .kits import kit
 from .models import generate, ibis
-from .spec import (FIT_GRID, FIT_INTERIOR, IOVDD_TYP, MC_SAMPLES, MC_SEED, SUPPLY_TOL,
-                   TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP)
+from .spec import (FIT_GRID, FIT_INTERIOR, IOVDD_TYP, LOAD_TEMP, MC_SAMPLES, MC_SEED,
+                   SUPPLY_TOL, TEMP_COLD, TEMP_HOT, TEMP_TYP, VDD_TYP)
 from .verify import check
 
 
@@ -278,9 +279,12 @@ OUT_OF_TOLERANCE, REFUSED = 1, 2
 
 
 def _check(a) -> int:
-    f, cond, lds = check.prepare(a.ibis, a.load, a.vdd, a.corner)
+    f, cond, lds = check.prepare(a.ibis, a.load, a.vdd, a.corner, a.load_temp)
     p = check.play(f, cond, lds, plots=Path(a.plots) if a.plots else None,
                    with_iv=not a.no_iv)
+    if lds:
+        print(f"# the pad at {cond.temp:g} C (its corner's); every load's elements at "
+              f"{a.load_temp:g} C on both sides (--load-temp)")
     print(check.table(p.rows, p.patterns))
     gated = [r for r in p.rows if r.gated]
     bad = [r for r in gated if not r.ok]
@@ -435,6 +439,10 @@ def parser() -> argparse.ArgumentParser:
                         "default typ); a single-corner file plays its own")
     p.add_argument("--vdd", type=float, default=None,
                    help="core supply, V, when the file's [Notes] do not state it")
+    p.add_argument("--load-temp", type=float, default=LOAD_TEMP,
+                   help="the board's temperature, C: every element of every load "
+                        "runs at it beside the transistor pad and beside the model "
+                        "(the pad at its corner's own; default %(default)s)")
     p.add_argument("--plots", default=None, help="folder for error histograms")
     p.add_argument("--no-iv", action="store_true", help="skip the DC I-V check")
     p.set_defaults(func=_check)

@@ -336,6 +336,32 @@ WAVE_MARGIN = 1.5
 # runs WAVE_MARGIN times past where its edge settled.)
 HALF_AFTER_WAVE = 3e-9
 LOAD_MARGIN = 1.5
+# A probe run that has not settled and rings (issue 40: a fork of unequal
+# stubs, an open stub) takes its half period from the ring's envelope
+# (tampad.characterise.windows.envelope): a line through ln|peak| of its last
+# RING_PEAKS peaks (three to six cycles of the ring: enough for a line
+# through them, few enough that the slowest mode, the one left late in the
+# window, sets it), and the time the envelope takes to fall to the settling
+# gate (SETTLED of the swing), LOAD_MARGIN times, as a settled probe's: at
+# most WINDOW_EXTENSIONS such probe rounds, and used only where they ask for
+# more than the doublings reach.  The windows' count (WINDOW_EXTENSIONS)
+# stays the hard stop after it.  A fitted time may reach at most RING_REACH
+# times the first probe's half period: past it the round doubles instead (a
+# ring that hardly decays is then refused by the count, as an unsettled load
+# is).  A count, like the doublings: the fork of
+# tests/cases/loads on the 30 mA pads at 3.3 V max needs about 80 times
+# their 6.7 ns first half period (probe runs of this change); 2**8 leaves
+# room for the issue's nets, whose rings decay in 60-80 ns.
+RING_PEAKS = 6
+RING_REACH = 256
+# The temperature of the board a load stands for, C (issue 40): every element
+# of a load runs here on both sides of a comparison (instance temp=, so the
+# pad's own devices stay at their corner's temperature).  A pad's corner
+# temperature is its die's (125 C at min, -40 C at max); the board beside it
+# sits near room temperature in every corner, so a load's diode or resistor
+# tempco plays the same load against each corner.  25 C: the room
+# temperature the kit states its typ corner at.  `tampad check --load-temp`.
+LOAD_TEMP = 25.0
 
 # --- time steps by count (issue 27) ------------------------------------------------------
 # A transient's largest time step is its fastest feature over STEP_POINTS
@@ -563,6 +589,22 @@ MAX_K_POINTS = 1000
 # transistor, 36 model, 18 probe and 18 figure runs; each is added to its
 # group's count (raised by about 2 %), and each group's CPU a run is the mean
 # of both sessions' runs, rounded up.
+# Issue 40 (the load's temperature): the indicator load on every driver in
+# every corner at 1.8 and 3.3 V (tests/ci_sample.py EVERYWHERE) made 24
+# transistor, 48 model, 24 probe and 24 figure runs in a session of
+# tests/test_load_temp.py (2026-12-21, 3 workers on a busy 8-core machine),
+# its planted fault 4 transistor runs more, and its ngspice test 5 synthetic
+# runs: each added to its group, raised by about 2 %.
+# Issue 40 (ringing nets): the two ringing loads in CI's sample (four cases,
+# tests/ci_sample.py) made 5 transistor runs (138 s of CPU: half periods of
+# 150-500 ns), 10 model, 11 probe (the envelope's rounds among them) and 4
+# figure runs on a fresh cache (2026-12-21, 3 workers); and the probe's
+# rounds on the other loads of CI's sample whose first probe run ends off its
+# level and peaks (lines: 65 more probe runs among CI's 138 load cases at 1.8
+# and 3.3 V, each a model's playback; by check.ring_estimate their answers
+# move no half period of those loads: none of the 19 loads before issue 40
+# moved, on any driver in any corner at 1.8 and 3.3 V, on the samples): each
+# added to its group, raised by about 2 %.
 CI_LEDGER = {
     "waveforms": (2580, 0.79),
     "waveform reference": (10, 8.7),
@@ -570,13 +612,13 @@ CI_LEDGER = {
     "C_comp": (170, 0.24),
     "receiver": (165, 1.4),
     "drive .op": (24, 0.28),
-    "load check: transistor": (480, 2.1),
-    "load check: model": (890, 0.046),
-    "load check: step probe": (570, 0.078),
-    "load figures": (575, 0.012),
+    "load check: transistor": (516, 2.1),
+    "load check: model": (950, 0.046),
+    "load check: step probe": (672, 0.078),
+    "load figures": (604, 0.012),
     "I-V check": (200, 0.31),
     "liberty": (790, 0.68),
-    "synthetic": (11, 0.022),
+    "synthetic": (16, 0.022),
     "whole paths": (21, 2.5),
     "use case 3": (40, 1.0),
     "layout": (0, 0.0),
@@ -604,8 +646,17 @@ CI_LEDGER = {
 # clock through an In pad, ci.worst's last part), tests/test_paths.py's 6 s
 # more outside ngspice (the padded design's Yosys map and OpenSTA checks, the
 # planted copies) and tests/test_liberty_limits.py's 14 s: 1.5 minutes.
+# The load's temperature (issue 40): the runs above (30 transistor runs at
+# 2.1 s, 50 model, 25 probe, 25 figure and 5 synthetic: 68 s over the cores,
+# 34 s) and tests/test_load_temp.py's 16 s outside ngspice: 1 minute.
+# The nets that ring (issue 40): CI's four new ringing cases, whose
+# transistor runs take about 27 s each where the ledger books 2.1 s a run
+# (their windows follow the ring for 60-80 ns; 154 s of ngspice CPU for the
+# cases' 30 runs on 3 workers), the 65 more probe rounds of the line loads,
+# and tests/test_ringing.py's 5 s: 1.5 minutes.
 CI_PLAN_ROOM = {"use case 2": 16.0, "reports read back (issue 49)": 0.5,
-                "use case 3": 1.0, "Liberty part 3 (issue 47)": 1.5}
+                "use case 3": 1.0, "Liberty part 3 (issue 47)": 1.5,
+                "load temperature (issue 40)": 1.0, "ringing loads (issue 40)": 1.5}
 # Seconds of wall time each test file spends outside ngspice on 2 cores (Python:
 # tables, solves, merges, checks, subprocesses), the plan's second term:
 # measured on 21c6085 pinned to 2 cores (taskset) with a warm copy of a CI
@@ -626,6 +677,13 @@ CI_PLAN_ROOM = {"use case 2": 16.0, "reports read back (issue 49)": 0.5,
 # of the limits' edges, a patched copy writing three libraries) 12.1 s and
 # its three bench decks' Python, on a busy 8-core machine, 2026-12-21; its
 # characterisation is test_liberty.py's (the session's liberty_records).
+# tests/test_load_temp.py (issue 40): its calls 13.6 s on a busy 8-core
+# machine (three refused `tampad check` runs, the merges, a patched copy that
+# plays four cases), 2026-12-21, rounded up.
+# tests/test_ringing.py (issue 40, ringing nets): its synthetic envelopes
+# 0.6 s, and the 3.8 s of Python its four CI cases add to the session's
+# playback (the decks, the envelopes' rounds, the rows; 2026-12-21, a busy
+# 8-core machine), rounded up.
 # Every tests/test_*.py file has an entry.
 CI_PYTHON_S = {
     "tests/test_arc_reference.py": 1.0,
@@ -647,6 +705,7 @@ CI_PYTHON_S = {
     "tests/test_liberty_read.py": 1.0,
     "tests/test_liberty_steps.py": 1.0,
     "tests/test_liberty_writer.py": 1.0,
+    "tests/test_load_temp.py": 16.0,
     "tests/test_lvs.py": 8.0,
     "tests/test_mc.py": 15.0,
     "tests/test_mc_split.py": 5.0,
@@ -657,6 +716,7 @@ CI_PYTHON_S = {
     "tests/test_paths.py": 8.0,
     "tests/test_quality.py": 5.0,
     "tests/test_receiver.py": 1.0,
+    "tests/test_ringing.py": 5.0,
     "tests/test_report_fit.py": 1.0,
     "tests/test_report_liberty.py": 1.0,
     "tests/test_report_playback.py": 1.0,

@@ -2,7 +2,7 @@
 `make verify` the whole matrix.
 
 CI's hour on 2 cores has no room for every test load on every driver in every
-corner at three supplies (216 checks a supply, each a transistor run and its
+corner at three supplies (252 checks a supply, each a transistor run and its
 model's: half the suite's ngspice time).  CI plays a fixed list, written here
 and never drawn by date, hash or count:
 
@@ -18,9 +18,16 @@ and never drawn by date, hash or count:
   4 mA pads), and the InOut pad at 3.3 V typ on the loads test_faults,
   test_variants and test_supplies play;
 - a load of each variant the rule gives any test load on that driver at that
-  supply (tests/test_supplies.py holds it).
-Each is a case: 58 at 1.8 V and 52 at 3.3 V, against 216 at each in the
-whole matrix.
+  supply (tests/test_supplies.py holds it);
+- EVERYWHERE's loads on every driver in every corner (issue 40);
+- the ringing nets of issue 40 (fork_stubs_2p_1p, line50_openstub_3p): at
+  1.8 V the fork's KNOWN_GAPS case (the 4 mA pad at max) and the open stub on
+  the 4 mA pad at typ, at 3.3 V both on the InOut pad at typ, where the check
+  refused both before their rings were followed (the open stub's two
+  KNOWN_GAPS cases, on the 30 mA pads at 1.8 V max, take three doublings of
+  a 180 ns half period at a 38 ps step: `make verify` holds them).
+Each is a case: 60 at 1.8 V and 54 at 3.3 V in CI_PLAYS, and EVERYWHERE's 12
+at each, against 252 at each in the whole matrix.
 Beyond them, conftest.EXTRA: the supplies and study loads where KNOWN_GAPS rows
 were measured (2.5 and 2.8 V on the 4 mA pad, the pull-down study load on the
 30 mA pads at 1.8 V); under `make verify` also EXTRA_VERIFY (the 30 mA Out
@@ -44,11 +51,12 @@ OUT4, OUT16, OUT30, INOUT30 = ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA",
 
 # (driver, nominal iovdd, corner) -> the test loads CI plays there
 CI_PLAYS: dict[tuple[str, float, str], tuple[str, ...]] = {
-    (OUT4, 1.8, "typ"): ("line50_2n_47p", "line50_split100", "line65_1n_2p",
-                         "lumped_15p", "pulldown680_10p", "pullup470_3p", "r50gnd_2p"),
+    (OUT4, 1.8, "typ"): ("line50_2n_47p", "line50_openstub_3p", "line50_split100",
+                         "line65_1n_2p", "lumped_15p", "pulldown680_10p", "pullup470_3p",
+                         "r50gnd_2p"),
     (OUT4, 1.8, "min"): ("line65_1n_2p", "pulldown220_3p", "split220_4p"),
-    (OUT4, 1.8, "max"): ("line50_5p", "line50_series22_5p", "line65_1n_2p",
-                         "lumped_47p", "series100_33p"),
+    (OUT4, 1.8, "max"): ("fork_stubs_2p_1p", "line50_5p", "line50_series22_5p",
+                         "line65_1n_2p", "lumped_47p", "series100_33p"),
     (OUT16, 1.8, "typ"): ("lumped_10p", "pulldown220_3p", "pulldown680_10p",
                           "pullup470_3p", "split220_4p", "thevenin_100"),
     (OUT16, 1.8, "min"): ("line50_split100", "lumped_4p", "series47_line50_1n_22p"),
@@ -80,7 +88,8 @@ CI_PLAYS: dict[tuple[str, float, str], tuple[str, ...]] = {
                           "split220_4p"),
     (OUT30, 3.3, "min"): ("lumped_15p",),
     (OUT30, 3.3, "max"): ("line50_series22_5p", "series100_33p"),
-    (INOUT30, 3.3, "typ"): ("line50_split100", "lumped_1p", "lumped_4p",
+    (INOUT30, 3.3, "typ"): ("fork_stubs_2p_1p", "line50_openstub_3p",
+                            "line50_split100", "lumped_1p", "lumped_4p",
                             "pulldown220_3p", "pullup470_3p", "r50gnd_2p",
                             "series47_line50_1n_22p", "split220_4p"),
     (INOUT30, 3.3, "min"): ("lumped_4p", "pulldown680_10p", "r50gnd_2p", "split220_4p"),
@@ -112,6 +121,11 @@ NEAR_LIMIT = (
 CORNERS = ("typ", "min", "max")
 DRIVER_PADS = (OUT4, OUT16, OUT30, INOUT30)
 
+# Loads CI plays on every driver in every corner at each of its supplies
+# (issue 40): an indicator's diode, whose rows tell whether both sides run the
+# load at one temperature (tests/test_load_temp.py).
+EVERYWHERE: tuple[str, ...] = ("diode330_3p",)
+
 if MATRIX == "ci":
     SUPPLIES = (1.8, 3.3)                # every pad, all three corners
 else:
@@ -122,6 +136,6 @@ def plays(pad: str, v: float, corner: str, all_loads: list[Path]) -> list[Path]:
     """The test loads a driver plays at nominal supply v in that corner."""
     if MATRIX == "verify":
         return list(all_loads)
-    names = CI_PLAYS.get((pad, v, corner), ())
+    names = CI_PLAYS.get((pad, v, corner), ()) + EVERYWHERE
     by_name = {p.stem: p for p in all_loads}
     return [by_name[n] for n in names]

@@ -22,9 +22,10 @@ from conftest import REPORT, ROOT
 # time measured per test file) is at most 30 minutes", and "the rows still to
 # build need room in the same hour: use case 2 ...": use case 2 (issue 29)
 # takes 16 minutes of that room, issue 49 (the reports read back) half a
-# minute, use case 3 (issue 39) 1 minute (the edges below are written from
-# these numbers, not from tampad.spec)
-PLAN_S, CORES = (30 + 16 + 0.5 + 1 + 1.5) * 60, 2
+# minute, use case 3 (issue 39) 1 minute, Liberty part 3 (issue 47) 1.5 and
+# the load's temperature (issue 40) 1 (the edges below are written from these
+# numbers, not from tampad.spec)
+PLAN_S, CORES = (30 + 16 + 0.5 + 1 + 1.5 + 1 + 1.5) * 60, 2
 TEST_FILES = sorted(f"tests/{p.name}" for p in (ROOT / "tests").glob("test_*.py"))
 
 

@@ -102,9 +102,9 @@ MUTATIONS = [
      "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
     (SPEC, 'CI_PLAN_ROOM = {"use case 2": 16.0,', 'CI_PLAN_ROOM = {"use case 2": 160.0,',
      "tests/test_ci_time.py::test_the_plan_gate_at_its_edge"),
-    (SPEC, '"load check: transistor": (480, 2.1)', '"load check: transistor": (4800, 2.1)',
+    (SPEC, '"load check: transistor": (510, 2.1)', '"load check: transistor": (5100, 2.1)',
      "tests/test_ci_time.py::test_cis_own_ledger_plans_within_its_limit"),
-    (SPEC, '"load check: transistor": (480, 2.1)', '"load check: transistor": (480, 0.21)',
+    (SPEC, '"load check: transistor": (510, 2.1)', '"load check: transistor": (510, 0.21)',
      "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
     (SPEC, '"tests/test_corners.py": 89.0', '"tests/test_corners.py": 8.9',
      "tests/test_ci_time.py::test_the_readme_shows_the_ledger"),
@@ -115,6 +115,8 @@ MUTATIONS = [
     (SPEC, "HALF_AFTER_WAVE = 3e-9", "HALF_AFTER_WAVE = 30e-9",
      G + "test_pattern_half_period_estimate"),
     (SPEC, "LOAD_MARGIN = 1.5", "LOAD_MARGIN = 15.0", G + "test_half_after_a_probe"),
+    (SPEC, "LOAD_TEMP = 25.0", "LOAD_TEMP = 250.0",
+     "tests/test_load_temp.py::test_every_element_of_the_load_carries_the_boards_temperature"),
     (SPEC, "STEP_POINTS = 64", "STEP_POINTS = 640", G + "test_step_rule"),
     (SPEC, "WAVE_STEP_MAX = 5e-12", "WAVE_STEP_MAX = 50e-12",
      G + "test_a_waveforms_step_stops_at_5_ps"),
@@ -373,6 +375,14 @@ NOT_GATES = {
                  "within max(5 %, 2 ps) by the playback test (with ngspice; no scratch "
                  "copy reruns it)",
     "IOVDD_NOMINAL": "no code reads it: the tests' supplies span it (tests/test_spec.py)",
+    "RING_PEAKS": "shapes the probe's window for a ringing net, gates nothing: the "
+                  "check's own runs are held to SETTLED with the doublings' count as "
+                  "before, and the ringing loads' session test holds the windows "
+                  "(with ngspice; no scratch copy reruns it)",
+    "RING_REACH": "a hard stop on the window a ring may ask for: past it the doublings' "
+                  "count judges, and refuses, as before (tests/test_ringing.py holds "
+                  "both sides of it on synthetic rings relative to the value); the "
+                  "ringing loads' session test holds the windows (with ngspice)",
     "LIB_RX_TRANSITIONS": "shapes the receivers' grid among the kit's points, gates "
                           "nothing: CI's off-grid test holds the first and the last "
                           "cell of every table (with ngspice; no scratch copy reruns "

@@ -6,7 +6,9 @@ floor).  Where it has not settled, the window is doubled and the run made
 again, at most spec.WINDOW_EXTENSIONS times; one still unsettled after the
 last is refused with an error naming its deck.  A failed run is refused at once:
 a longer window is never a retry of a run that failed.  Every limit is a count,
-never a time.
+never a time.  A net that rings settles along its ring's envelope
+(envelope(), issue 40): the check's probe follows it into a longer window
+(tampad.verify.check.load_steps).
 """
 from __future__ import annotations
 
@@ -15,7 +17,7 @@ from typing import Callable
 
 import numpy as np
 
-from ..spec import WINDOW_EXTENSIONS
+from ..spec import RING_PEAKS, WINDOW_EXTENSIONS
 from . import ngspice
 
 
@@ -30,6 +32,69 @@ def window(estimate: float, k: int) -> float:
 
 def last_window(estimate: float) -> float:
     return window(estimate, WINDOW_EXTENSIONS)
+
+
+# --- a ring's envelope (issue 40) ---------------------------------------------------
+#
+# A net that rings (a fork of unequal stubs, an open stub) settles along the
+# envelope of its ring, not along a time constant of the pad: its decay time
+# is the lines' and receivers', tens of ns, whatever the pad.  Doubling a
+# window from the pad's time constants does not reach it; the envelope
+# fitted from the ring's own peaks does.
+
+
+@dataclass
+class Envelope:
+    """|deviation| = exp(log_a - t / tau) over the ring's last peaks."""
+    tau: float          # s: the decay time
+    log_a: float        # ln of the envelope at t = 0
+    peaks: int          # how many peaks the fit took
+    t_last: float       # s: the last peak fitted
+
+    def at(self, t: float) -> float:
+        return float(np.exp(self.log_a - t / self.tau))
+
+    def reaches(self, gate: float) -> float:
+        """When the envelope falls to gate: the last peak plus the count of
+        decay times from its fitted level down to gate (never before it)."""
+        if not gate > 0:
+            raise ValueError(f"a settling gate of {gate!r} V is not a level")
+        return self.t_last + self.tau * max(0.0, np.log(self.at(self.t_last) / gate))
+
+
+def ring_peaks(t: np.ndarray, dev: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The ring's peaks: each local maximum of |dev| (a ring riding on an edge
+    still on its way to its level peaks without crossing it; an RC tail or a
+    staircase has none).  A repeated time point (ngspice lands twice on a
+    breakpoint) is one point."""
+    t, dev = np.asarray(t, float), np.asarray(dev, float)
+    if t.ndim != 1 or t.shape != dev.shape or len(t) < 3:
+        raise ValueError(f"a ring needs times and deviations of one length, "
+                         f"got {t.shape} and {dev.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(dev))):
+        raise ValueError("a ring's samples hold a NaN or an infinity")
+    step = np.diff(t)
+    if np.any(step < 0):
+        raise ValueError("a ring's times run backwards")
+    keep = np.concatenate(([True], step > 0))
+    t, a = t[keep], np.abs(dev[keep])
+    k = np.flatnonzero((a[1:-1] > a[:-2]) & (a[1:-1] >= a[2:])) + 1
+    return t[k], a[k]
+
+
+def envelope(t: np.ndarray, dev: np.ndarray) -> Envelope | None:
+    """The ring's envelope from its last RING_PEAKS peaks (the slowest mode is
+    the one left late in the window): a least-squares line through ln|peak|.
+    None where dev is no decaying ring: fewer peaks than that (an RC tail or a
+    staircase has none) or an envelope that does not fall (tau <= 0)."""
+    tp, ap = ring_peaks(t, dev)
+    if len(tp) < RING_PEAKS or np.any(ap <= 0):
+        return None
+    tp, ap = tp[-RING_PEAKS:], ap[-RING_PEAKS:]
+    slope, log_a = np.polyfit(tp, np.log(ap), 1)
+    if not slope < 0:
+        return None
+    return Envelope(float(-1.0 / slope), float(log_a), RING_PEAKS, float(tp[-1]))
 
 
 @dataclass

@@ -17,7 +17,6 @@ from pathlib import Path
 import numpy as np
 
 from .. import __version__
-from ..characterise import drive
 from ..kits import kit
 from . import ibis, playback, quality
 from .ibis import CORNERS, IbisError, IbisFile, Model, Table, Waveform
@@ -403,14 +402,26 @@ def _c_comp_text(files: dict[str, IbisFile]) -> str:
 def _drive_text(files: dict[str, IbisFile]) -> str | None:
     if "drive.source" not in files["typ"].facts:
         return None
-    pad = files["typ"].component
-    each = "; ".join(
-        f"{c}: " + drive.Drive(pad, kit.pad(pad).rating,
-                                       float(files[c].facts["drive.source"]),
-                                       float(files[c].facts["drive.sink"])).text()
-        for c in CORNERS)
+    each = "; ".join(f"{c}: {corner_drive(files[c])}" for c in CORNERS)
     return ("Drive at each corner, as the kit's doc/DriveStrengthSim defines it "
             f"(driver-on current at full drain-source voltage): {each}.")
+
+
+# A single-corner file's drive sentence in its [Notes] (tampad.models.generate)
+_DRIVE = re.compile(r"\(driver-on current at full drain-source voltage\): the pad "
+                    r"(sources .*? rating)\.")
+
+
+def corner_drive(f: IbisFile) -> str:
+    """The drive as the single-corner file states it, word for word: its
+    figures were rounded once, from the run.  Its tampad.drive facts hold four
+    digits, and rounding those again can move a figure's last digit (7.66485
+    mA, stored 7.665e-03, printed again as 7.67)."""
+    m = _DRIVE.search(" ".join(f.notes.split()))
+    if not m:
+        raise MergeError(f"{f.file_name}: [Notes] hold tampad.drive facts but no "
+                         "drive sentence ('the pad sources ... rating.')")
+    return m.group(1)
 
 
 def _windows_text(files: dict[str, IbisFile]) -> str | None:

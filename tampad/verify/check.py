@@ -15,7 +15,8 @@ import numpy as np
 from ..characterise import decks, measure, ngspice, steps, windows
 from ..models import ibis, playback, tables, variants
 from ..spec import (BENCH_ABS, BENCH_REL, DELAY_ABS, DELAY_REL, FIXTURE_REL,
-                    HALF_AFTER_WAVE, LOAD_MARGIN, PROBE_STEP, SETTLE_TAUS, SETTLED, VIN_ABS)
+                    HALF_AFTER_WAVE, LOAD_MARGIN, LOAD_TEMP, PROBE_STEP, RING_REACH,
+                    SETTLE_TAUS, SETTLED, VIN_ABS, WINDOW_EXTENSIONS)
 from . import loads
 
 T_RISE = 1e-9
@@ -216,7 +217,8 @@ def load_deck(cond: measure.Conditions, load: loads.Load, driver: dict, label: s
     early = 0.05 * (t_f - t_r)
     return decks.deck(
         "load.cir.j2", f"{label} into {load.name}: {cond.tag}", driver=driver,
-        load_name=load.name, load_text=load.deck_text, probes=load.probes, edges=edges,
+        load_name=load.name, load_text=load.deck_text, load_temp=decks.num(load.temp),
+        probes=load.probes, edges=edges,
         t_rise=decks.num(t_r), t_fall=decks.num(t_f), tstop=decks.num(t_stop),
         t_before_rise=decks.num(t_r - decks.C2P_RAMP),
         t_before_fall=decks.num(t_f - decks.C2P_RAMP),
@@ -396,14 +398,14 @@ def _wave_histogram(plots: Path, load: loads.Load, tr, mo, cond) -> None:
 
 
 def prepare(ibs: str | Path, load_files: list[str | Path], vdd: float | None = None,
-            corner: str | None = None
+            corner: str | None = None, load_temp: float = LOAD_TEMP
             ) -> tuple[ibis.IbisFile, measure.Conditions, list[loads.Load]]:
-    """The file, the conditions it states (or corner= picks) and the loads,
-    every input checked before anything runs."""
+    """The file, the conditions it states (or corner= picks) and the loads on
+    a board at load_temp C, every input checked before anything runs."""
     f = ibis.read(ibs)
     cond = conditions(f, vdd, corner)
     cond.validate()
-    lds = [loads.read(p) for p in load_files]
+    lds = [loads.read(p, load_temp) for p in load_files]
     if f.model.drives and not lds:
         raise ibis.IbisError(f"{f.file_name}: a driver is checked on loads; give "
                              "--load")
@@ -412,8 +414,8 @@ def prepare(ibs: str | Path, load_files: list[str | Path], vdd: float | None = N
 
 def run(ibs: str | Path, load_files: list[str | Path], plots: Path | None = None,
         vdd: float | None = None, with_iv: bool = True,
-        corner: str | None = None) -> list[Row]:
-    f, cond, lds = prepare(ibs, load_files, vdd, corner)
+        corner: str | None = None, load_temp: float = LOAD_TEMP) -> list[Row]:
+    f, cond, lds = prepare(ibs, load_files, vdd, corner, load_temp)
     return run_loaded(f, cond, lds, plots, with_iv)
 
 
@@ -559,8 +561,10 @@ class Probe:
         return windows.window(pattern_estimate(self.f, column(self.f, self.cond),
                                                self.c_load, self.edge_end()), 0)
 
-    def deck(self) -> ngspice.Deck:
-        m, half = self.models[0], self.half()
+    def deck(self, half: float | None = None) -> ngspice.Deck:
+        """The probe run, in its first half period or (a ring's, issue 40)
+        in half."""
+        m, half = self.models[0], half or self.half()
         return load_deck(self.cond, self.ld, self.drivers(m, half),
                          f"model {m.name}, step probe", half, PROBE_STEP, edges=False)
 
@@ -573,54 +577,150 @@ class LoadProbe:
     estimate: float
 
 
-def probe_settled(ld: loads.Load, r: ngspice.Result, half: float) -> float | None:
-    """How long after each c2p edge the probe run's probes took to come
-    within SETTLED of their swing from their DC levels (the gate's own
-    measure), the longer; None where one never did before the next edge."""
+def _halves(ld: loads.Load, r: ngspice.Result, half: float):
+    """Each probe's two halves of a probe run as the gate reads them: from
+    each c2p edge up to where the gate reads its level (c2p's next edge, the
+    end), with its times, voltages, DC level and the gate (SETTLED of the
+    probe's swing)."""
     d = r.data["load.txt"]
     t = d["time"]
     t_r, t_f, t_stop = times(half)
-    took = 0.0
     for p in ld.probes:
         v = d[f"v({p.node})".lower()]
         dh, dl = r.measures[f"{p.tag}_dh"], r.measures[f"{p.tag}_dl"]
         tol = SETTLED * abs(dh - dl)
-        # each half up to where the gate reads it (c2p's next edge, the end)
         for start, end, level in ((t_r, t_f - decks.C2P_RAMP, dh),
                                   (t_f, t_stop - END_EARLY, dl)):
             w = (t >= start) & (t <= end)
-            off = np.flatnonzero(np.abs(v[w] - level) > tol)
-            if not len(off):
-                continue
-            if off[-1] == np.count_nonzero(w) - 1:
-                return None
-            took = max(took, t[w][off[-1] + 1] - start)
+            yield start, t[w], v[w], level, tol
+
+
+def probe_settled(ld: loads.Load, r: ngspice.Result, half: float) -> float | None:
+    """How long after each c2p edge the probe run's probes took to come
+    within SETTLED of their swing from their DC levels (the gate's own
+    measure), the longer; None where one never did before the next edge."""
+    took = 0.0
+    for start, t, v, level, tol in _halves(ld, r, half):
+        off = np.flatnonzero(np.abs(v - level) > tol)
+        if not len(off):
+            continue
+        if off[-1] == len(t) - 1:
+            return None
+        took = max(took, t[off[-1] + 1] - start)
     return took
+
+
+def ring_settles(ld: loads.Load, r: ngspice.Result, half: float) -> float | None:
+    """For a probe run that has not settled (issue 40): how long after its
+    edge each half that ends off its level takes to fall to the gate along
+    its ring's envelope (tampad.characterise.windows.envelope), the longest;
+    None where one of them does not ring (an RC tail, a staircase: the
+    doublings alone judge it, as before)."""
+    need = 0.0
+    for start, t, v, level, tol in _halves(ld, r, half):
+        if abs(v[-1] - level) <= tol:
+            continue
+        env = windows.envelope(t - start, v - level)
+        if env is None:
+            return None
+        need = max(need, env.reaches(tol))
+    return need
+
+
+def ring_shows(ld: loads.Load, r: ngspice.Result, half: float) -> bool:
+    """Whether any half of a probe run that ends off its level peaks at all
+    (a ring, however small yet; an RC tail has no peak): only such a probe
+    runs again while its ring is too young to fit."""
+    return any(len(windows.ring_peaks(t - start, v - level)[0])
+               for start, t, v, level, tol in _halves(ld, r, half)
+               if abs(v[-1] - level) > tol)
+
+
+def ring_half(need: float | None, half: float, first: float) -> float | None:
+    """The next probe's half period from a ring that reaches the gate need
+    after its edge: LOAD_MARGIN x need, at least twice half (the run in half
+    did not settle); None where there is no ring to follow or it reaches
+    past RING_REACH times the first probe's half period (refused as a load
+    that never settles is, by the doublings' count)."""
+    if need is None:
+        return None
+    nxt = max(LOAD_MARGIN * need, 2 * half)
+    return nxt if nxt <= RING_REACH * first else None
 
 
 def load_steps(probes: list[Probe]) -> list[LoadProbe | ngspice.SimulationError]:
     """Each load's largest time step and half period from its model's own
-    playback (one batch).  The step: from the fastest feature of any probe of
-    the load (tampad.characterise.steps; at the load decks' reltol the delay
-    needs no term of its own).  The half period: LOAD_MARGIN times the time
-    the playback took to settle, at least settle_time and the played models'
-    edges, or twice the probe's where it did not settle.  A run that fails
-    stands in its place."""
-    out = []
-    for pr, r in zip(probes, ngspice.run_many([p.deck() for p in probes],
-                                              keep_going=True)):
-        if isinstance(r, ngspice.SimulationError):
-            out.append(r)
-            continue
-        d = r.data["load.txt"]
-        feature = min(steps.feature_time(d["time"], d[f"v({p.node})".lower()])
-                      for p in pr.ld.probes)
-        half = pr.half()
-        floor = max(settle_time(pr.f, column(pr.f, pr.cond), pr.c_load),
-                    pr.edge_end() + decks.C2P_RAMP)
-        out.append(LoadProbe(steps.step_of(feature),
-                             half_after(probe_settled(pr.ld, r, half), half, floor)))
+    playback (one batch a round).  The step: from the fastest feature of any
+    probe of the load in the first probe run (tampad.characterise.steps; at
+    the load decks' reltol the delay needs no term of its own).  The half
+    period: LOAD_MARGIN times the time the playback took to settle, at least
+    settle_time and the played models' edges, or twice the probe's where it
+    did not settle.
+
+    A ringing net (issue 40) outlasts that: a probe that has not settled runs
+    again, at most WINDOW_EXTENSIONS times (the count that stops the
+    doublings stops these rounds too), in the half period its ring's
+    envelope asks for (ring_half), or twice its half period while its ring
+    is too young to fit (on a strong pad the ring starts small, under the
+    edge's own tail) or asks past RING_REACH; a probe with no peak at all
+    (an RC tail: never_settles.cir) runs once, as before.  A load takes its half period
+    from these rounds only where its probe was seen to ring and the rounds'
+    answer lies beyond what the doublings reach from the first probe's
+    (ring_estimate): every other load, an RC, a staircase, a line the
+    doublings settle, runs as before issue 40.  A run that fails stands in
+    its place."""
+    out: list = [None] * len(probes)
+    first = [pr.half() for pr in probes]
+    halves = list(first)
+    step: dict[int, float] = {}
+    rang: set[int] = set()
+    before: dict[int, float] = {}
+    pending = list(range(len(probes)))
+    for k in range(WINDOW_EXTENSIONS + 1):
+        if not pending:
+            break
+        res = ngspice.run_many([probes[i].deck(halves[i]) for i in pending],
+                               keep_going=True)
+        still = []
+        for i, r in zip(pending, res):
+            pr, half = probes[i], halves[i]
+            if isinstance(r, ngspice.SimulationError):
+                out[i] = r
+                continue
+            if i not in step:
+                d = r.data["load.txt"]
+                step[i] = steps.step_of(min(
+                    steps.feature_time(d["time"], d[f"v({p.node})".lower()])
+                    for p in pr.ld.probes))
+            floor = max(settle_time(pr.f, column(pr.f, pr.cond), pr.c_load),
+                        pr.edge_end() + decks.C2P_RAMP)
+            took = probe_settled(pr.ld, r, half)
+            if k == 0:
+                before[i] = half_after(took, half, floor)
+            if took is None and k < WINDOW_EXTENSIONS and ring_shows(pr.ld, r, half):
+                need = ring_settles(pr.ld, r, half)
+                if need is not None:
+                    rang.add(i)
+                # a ring too young to fit, or one that asks past the reach (a
+                # fit on a beat of two modes may): twice the half, a doubling
+                halves[i] = windows.window(ring_half(need, half, first[i])
+                                           or 2 * half, 0)
+                still.append(i)
+                continue
+            out[i] = LoadProbe(step[i], ring_estimate(
+                before[i], half_after(took, half, floor) if i in rang else None))
+        pending = still
     return out
+
+
+def ring_estimate(before: float, ringing: float | None) -> float:
+    """The check's first half period: before (the first probe run's, by
+    half_after), unless the probe rang and the ring's rounds ask for more
+    than 2**WINDOW_EXTENSIONS times it (ringing), which the doublings could
+    not reach."""
+    if ringing is not None and ringing > 2 ** WINDOW_EXTENSIONS * before:
+        return ringing
+    return before
 
 
 def half_after(took: float | None, half: float, floor: float) -> float:

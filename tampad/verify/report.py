@@ -9,7 +9,7 @@ import numpy as np
 from ..spec import (BENCH_ABS, BENCH_REL, CI_CORES, CI_LEDGER, CI_MINUTES,
                     CI_PYTHON_S, CORNER_SECTIONS, DELAY_ABS,
                     DELAY_REL, FIXTURE_REL, IOVDD_TYP, IV_ABS, IV_REL, K_BOUNDS,
-                    LIBERTIES, MAX_IV_POINTS, MEDIAN_REL, MERGE_AIM, MERGE_LIMIT,
+                    LIBERTIES, LOAD_TEMP, MAX_IV_POINTS, MEDIAN_REL, MERGE_AIM, MERGE_LIMIT,
                     RATING_REL, SLEW_HIGH, SLEW_LOW, SUPPLY_TOL, TEMP_COLD,
                     STEP_ABS, STEP_FINER, STEP_MAX, STEP_MIN, STEP_POINTS, STEP_REL,
                     TEMP_HOT, TEMP_TYP, VDD_TYP, VIN_ABS, WINDOW_EXTENSIONS)
@@ -260,7 +260,10 @@ def render(data: dict) -> str:
          "each column of the merged file is played against the transistor pad "
          f"at its own corner: typ ({_mos('typ')}, nominal supplies, {TEMP_TYP:g} C), "
          f"min ({_mos('min')}, supplies x {1 - SUPPLY_TOL:g}, {TEMP_HOT:g} C), max "
-         f"({_mos('max')}, x {1 + SUPPLY_TOL:g}, {TEMP_COLD:g} C). Limits: delay and "
+         f"({_mos('max')}, x {1 + SUPPLY_TOL:g}, {TEMP_COLD:g} C); every load's "
+         f"elements on a board at {LOAD_TEMP:g} C in every corner, the same beside the "
+         "transistor pad and beside the model (temp= on each; the corner's temperature "
+         "is the pad's alone). Limits: delay and "
          f"{SLEW} slew {EDGE_LIMIT}; I-V {IV_LIMIT} half a step off every point "
          f"the tables were chosen from; thresholds {VIN_ABS * 1e3:g} mV against an "
          "independent DC run.", ""]

@@ -7,7 +7,9 @@
 * reached the level it settles to (a DC run with the driver held in that state)
 * before each edge.
 {% include "_driver.cir.j2" %}
-* --- load: {{ load_name }}
+* --- load: {{ load_name }}, on a board at {{ load_temp }} C: each of its elements
+* carries temp={{ load_temp }}, the same in the transistor pad's deck and the model's;
+* the deck's .temp (if any) is the pad's own corner's, for the pad's devices alone
 * (lossless lines carry rel=10: tampad.verify.loads.Load.deck_text says why)
 {{ load_text }}
 Xload pad iovdd load

@@ -5,7 +5,8 @@
 * {{ f_cap }} Hz, where a line of a few ns is still lumped (the check's first
 * pattern window is estimated from it).
 Viovdd iovdd 0 {{ iovdd }}
-* --- load: {{ load_name }}
+* --- load: {{ load_name }}, each of its elements at temp={{ load_temp }} (C), as the
+* load decks play it
 * (lossless lines carry rel=10: tampad.verify.loads.Load.deck_text says why)
 {{ load_text }}
 Xload pad iovdd load

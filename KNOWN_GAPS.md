@@ -26,6 +26,9 @@ is tagged while a row remains.
 | `playback sg13g2_IOPadOut4mA iovdd=2.8 max line50_series22_5p rx slew rise 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 22 Ohm series resistor and a 50 Ohm, 0.5 ns line with 5 pF, far end: rising 20-80 % slew | +6.45 % | within 5 % | see (b); issue 19 |
 | `playback sg13g2_IOPadOut4mA iovdd=2.8 max line65_1n_2p rx slew fall 20-80` | 4 mA pad, max corner (3.08 V, -40 C), into a 65 Ohm, 1 ns line with 2 pF, far end: falling 20-80 % slew | -16.70 % | within 5 % | see (d); issue 19 |
 | `playback sg13g2_IOPadOut4mA iovdd=1.8 max line50_5p rx delay rise` | 4 mA pad, max corner (1.98 V, -40 C), into a 50 Ohm, 0.5 ns line with 5 pF, far end: rising delay | +5.57 % | within 5 % | see (b); issue 19 |
+| `playback sg13g2_IOPadOut4mA iovdd=1.8 max fork_stubs_2p_1p rxa delay rise` | 4 mA pad, max corner (1.98 V, -40 C), into a 50 Ohm, 1 ns line forking into 0.2 ns to 2 pF and 0.3 ns to 1 pF, at the 2 pF receiver: rising delay | +9.11 % | within 5 % | see (j); issue 40 |
+| `playback sg13g2_IOPadOut30mA iovdd=1.8 max line50_openstub_3p rx delay rise` | 30 mA Out pad, max corner (1.98 V, -40 C), into a 50 Ohm, 1 ns line, 0.3 ns on to 3 pF and a 0.35 ns open stub at the tee, at the receiver: rising delay | +8.06 % | within 5 % | see (j); issue 40 |
+| `playback sg13g2_IOPadInOut30mA iovdd=1.8 max line50_openstub_3p rx delay rise` | 30 mA InOut pad, max corner (1.98 V, -40 C), the same load: rising delay | +8.16 % | within 5 % | see (j); issue 40 |
 | `playback sg13g2_IOPadInOut30mA iovdd=1.8 min pulldown1k_3p pad slew fall 20-80` | 30 mA InOut pad, min corner (1.62 V, 125 C), into 1 kOhm to ground with 3 pF (a study load, played in CI beside the matrix): falling slew, light variant | +5.91 % | within 5 % | see (e); issue 19 |
 | `playback sg13g2_IOPadOut30mA iovdd=1.8 pulldown1k_3p pad slew fall 20-80` | 30 mA Out pad, typ (1.8 V, 25 C), into 1 kOhm to ground with 3 pF (a study load, played in CI beside the matrix): falling slew, pulldown_weak variant | -5.30 % | within 5 % | see (e); issue 19 |
 | `playback sg13g2_IOPadOut30mA iovdd=1.8 min pulldown1k_3p pad delay fall` | 30 mA Out pad, min corner (1.62 V, 125 C), the same load: falling delay, light variant | +5.13 % | within 5 % | see (e); issue 19 |
@@ -253,3 +256,23 @@ the failing stretch, so a fine sweep that stops short of it on each side
 would measure them; that deck change touches every receiver's thresholds and
 waits for its own proof against the independent bench. The slow corner's own
 ordinary runs (125 C) are not touched.
+
+(j) A ringing net's first step on its 50 % level (issue 40). The fork of
+unequal stubs and the open stub (tests/cases/loads) climb to their level in
+steps with the stubs' ring on each; at 1.8 V max one step sits on the 50 %
+level. 30 mA pads into line50_openstub_3p: the transistor's step at about
+5.3 ns after the c2p edge peaks at 50.08 % of the swing (Out pad; InOut
+50.09 %) and crosses there; the model's peaks at 49.81 % and crosses on the
+next rise, 416 ps (InOut 423 ps) later. 4 mA pad into fork_stubs_2p_1p, the
+2 pF receiver: the transistor's lobe at 21.3 ns peaks at 50.10 %, the
+model's at 49.55 %, and it crosses 1.94 ns later. The falling delays and all
+slews of these cases lie within 2.1 %; every other case of the two loads on
+every driver in every corner at 1.8 and 3.3 V lies within its limit (worst
++4.03 %). Measured on the merged files of samples/iovdd1v8 (a fresh `make
+ibis` at dbde67a; the 30 mA Out pad's, written again by this working tree,
+differs from it in its [Date] alone) with this working tree on top of
+86a8be6 (check.play_many of the two loads on the four drivers in three
+corners, 3 workers). CI plays the first of these cases (tests/ci_sample.py),
+`make verify` all three, and each holds its row. Closing them needs the same
+as (b): a model whose pad impedance follows the
+transistor's during the steps, not a wider limit.

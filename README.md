@@ -320,6 +320,12 @@ its corner) and writes `out/<pad>.ibs` (lower case, equal to its
 of different pads, nominal supplies or variants, a corner given twice or
 missing, and fixtures that differ.
 
+Its `[Notes]` state each corner's drive word for word as that corner's own
+file does (issue 40): the single-corner file rounds the run's current once
+(`sources 7.66 mA` for 7.66485 mA), while its `tampad.drive.*` facts keep
+four digits (7.665e-03), which, rounded again, would say 7.67. A file with
+the facts and without the sentence is refused.
+
 - *I-V tables.* One voltage grid per table, picked from the points of the
   three files (only where all three are defined) wherever some corner's
   column, linearly interpolated, misses its own file's table most, until it
@@ -528,6 +534,35 @@ and never fail the check. Each load's rows are headed by the chosen variant
 and the figures that chose it, e.g.
 `# lumped_1p: variant light (R_th open, |Z| 322 Ohm around 425 MHz)`.
 
+The load is a board's, at one temperature on both sides (issue 40): every
+element of a load that has a temperature (R, C, L, D, Q, J, M, B) carries
+`temp=` at the board's temperature, `--load-temp C` (default 25 C,
+`LOAD_TEMP` in tampad/spec.py), in the transistor pad's deck, in the model's
+deck and in the deck that measures the load's figures alike. The transistor
+deck's `.temp` stays the corner's (125 C at min, -40 C at max) and reaches
+the pad's own devices alone: an element's `temp=` overrides `.temp` in
+ngspice 45, while `temp=` on a subcircuit instance is no parameter there
+(the run stops), so the load's own subcircuits carry it on their elements.
+Why the board's and not the corner's: the corner's temperature is the die's,
+and the board beside it is not at 125 C because the die is; a user's IBIS
+simulator plays the load at its own (the board's) temperature in every
+corner. A load must therefore bring every subcircuit and model it uses, and
+set no temperature of its own: `temp=`/`dtemp=` on an element, an `X` of a
+subcircuit the file does not define, or an element whose temperature ngspice
+cannot set per instance (XSPICE `A`, OSDI `N`, ...) is refused in one line.
+`check` prints the two temperatures above its rows, and reports/playback.md
+says them in its header. Before, the model's deck had no `.temp` (its load
+ran at ngspice's 27 C) and the transistor's load ran at the corner's: the
+indicator load tests/cases/loads/diode330_3p.cir (330 Ohm and a generic
+diode to ground, 3 pF) was off by up to +48.4 % (the 4 mA pad at 1.8 V, min,
+delay fall): 19 of its 96 delay and slew rows out of tolerance, in 9 of the
+24 driver-supply-corner cases at 1.8 and 3.3 V; with the load at 25 C on both
+sides every row is within max(5 %, 2 ps), the worst 0.76 of its limit (the
+16 mA pad at 1.8 V, max, slew rise -3.80 %) (`check.play_many` of that load
+on samples/iovdd1v8 and iovdd3v3's merged files, every driver and corner,
+with this working tree on top of commit 86a8be6 and with that commit's own
+code).
+
 It prints one row per measure, and each row names the IBIS keyword (or
 `[Model]` subparameter) of the table it tests, so a failure points at a
 table:
@@ -626,6 +661,36 @@ their DC values, and an RC edge started that far short of its level crosses
 and is played at 45.7 ns. Nothing moved beyond that: the ten KNOWN_GAPS
 playback figures, re-measured with the steps below, moved by at most 0.05
 points.
+*Nets that ring (issue 40).* A line that forks into two stubs of unequal
+length with a receiver on each, or carries an open stub, rings at the stubs'
+quarter wave (about 700 MHz) for tens to hundreds of ns after each edge: the
+lines' decay, not the pad's time constants, so the doublings from the pad's
+estimate did not reach it and such loads were refused. Now a probe run that
+has not settled runs again, at most 3 times (the same count as the
+doublings), in the half period its ring's envelope asks for: a line through
+ln|peak| of the probe's last 6 peaks (`RING_PEAKS`, the local maxima of its
+distance from its DC level) gives the decay time, and the count of decay
+times from the last peak down to the settling gate (0.05 % of the swing),
+1.5 times (`LOAD_MARGIN`), gives the half period; where the ring is too
+young to fit (it peaks, but not yet 6 times on a falling line), or the
+envelope asks for more than 256 first half periods (`RING_REACH`), the round
+doubles instead, and a probe with no peak at all (an RC tail) runs once, as
+before. A load takes its half period from these rounds
+only where its probe rang and they ask for more than the doublings reach
+from the first probe's (8 times it): every other load, an RC, a staircase, a
+line the doublings settle, runs exactly as before. The check's own runs are
+then judged by the same four-term settling gate and doubled at most 3 times,
+the hard stop; a load that never settles (`tests/cases/slow/never_settles.cir`,
+an RC with no peak) is refused with its own line as before. The two test
+loads (`fork_stubs_2p_1p`, `line50_openstub_3p`) on the four drivers in
+three corners: before this change the check refused 11 of the 48 cases (9 of
+24 at 3.3 V, on the 16 mA pad at max and the 30 mA pads at typ and max; the
+fork on the 30 mA pads at 1.8 V max); with it all 48 are judged, 45 within
+max(5 %, 2 ps) and three rising delays at 1.8 V max on KNOWN_GAPS (j), and
+the 37 cases judged before give the same rows (this working tree on top of
+86a8be6, `check.play_many` of the two loads on the merged files of
+`samples/iovdd1v8` and `samples/iovdd3v3`, 3 workers).
+
 The table that `check` prints starts with each load's half period, how often
 it was doubled and its time step.
 
@@ -1549,11 +1614,12 @@ missing (exit 2); no test stands aside, none is skipped or xfailed.
   column of the merged file against the transistor pad at that corner), each
   into the variant the rule picks, and the I-V check of every table of every
   pad in every corner at each supply (the In pad: its clamps, i.e. its DC
-  input current). The eighteen loads cover every variant: lumped 1, 4, 10,
+  input current). The test loads cover every variant: lumped 1, 4, 10,
   15 and 47 pF; lines with and without a series resistor, short and long,
   one into 47 pF; a series resistor into a line with 22 pF at its far end and
   one into 33 pF; three mid-rail terminations (one behind a line, one behind
-  1 nH); 50 Ω to ground; a pull-up; a strong and a weak pull-down. What plays
+  1 nH); 50 Ω to ground; a pull-up; a strong and a weak pull-down; a fork of
+  unequal stubs and an open stub that ring (issue 40). What plays
   where is CI's fixed sample (below, "What CI plays");
 - the four loads written for issue 15 (`line50_2n_47p`, `lumped_47p`,
   `series100_33p`, `series47_line50_1n_22p`): the check's pattern before
@@ -1757,7 +1823,7 @@ count in the groups below, and half a minute for issue 49 (the reports read
 back, every pad's --netlist check and eight more mutants: no ngspice run,
 tests/test_mutants.py's 53 mutants took 31 s on 8 cores). Each gate is held at its edges on planted
 tallies and ledgers (one group one run past its count fails naming it alone;
-a plan one run past its 49 minutes fails), and a ledger without a group, with a
+a plan one run past its 51.5 minutes fails), and a ledger without a group, with a
 garbled count or CPU, or a test file without its Python time cannot be read
 and fails. The ledger replaces one count of fresh runs (11,000), which
 weighed a 0.09 s probe like a 2 s transistor run and planned nothing: it
@@ -1787,19 +1853,19 @@ fails CI until the ledger is measured again. The table is
 | C_comp | 170 | 0.24 | 41 |
 | receiver | 165 | 1.4 | 231 |
 | drive .op | 24 | 0.28 | 7 |
-| load check: transistor | 480 | 2.1 | 1008 |
-| load check: model | 890 | 0.046 | 41 |
-| load check: step probe | 570 | 0.078 | 44 |
-| load figures | 575 | 0.012 | 7 |
+| load check: transistor | 516 | 2.1 | 1084 |
+| load check: model | 950 | 0.046 | 44 |
+| load check: step probe | 672 | 0.078 | 52 |
+| load figures | 604 | 0.012 | 7 |
 | I-V check | 200 | 0.31 | 62 |
 | liberty | 790 | 0.68 | 537 |
-| synthetic | 11 | 0.022 | 0 |
+| synthetic | 16 | 0.022 | 0 |
 | whole paths | 21 | 2.5 | 52 |
 | use case 3 | 40 | 1 | 40 |
 | layout | 0 | 0 | 0 |
-| all | 6851 | | 4397 |
+| all | 7083 | | 4484 |
 
-Planned: 4397 CPU s over 2 cores (2199 s) plus 685 s outside ngspice = 48.1 minutes of 49 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49), 1 for use case 3, 1.5 for Liberty part 3 (issue 47)): headroom 0.9 minutes.
+Planned: 4484 CPU s over 2 cores (2242 s) plus 706 s outside ngspice = 49.1 minutes of 51.5 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49), 1 for use case 3, 1.5 for Liberty part 3 (issue 47), 1 for load temperature (issue 40), 1.5 for ringing loads (issue 40)): headroom 2.4 minutes.
 
 **The 2-core run.** A clean clone of 5965760 (issue 29: use case 2's fits
 in CI) with ../shared beside it, an empty HOME, `CI=true`, `bash .ci/run`
