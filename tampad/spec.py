@@ -574,8 +574,9 @@ MAX_K_POINTS = 1000
 # the receivers' pad -> p2c (its CI grid, 96 runs at 1.8 V, and its off-grid
 # bench, 30), judges the kit on the fastest and slowest input at all six
 # loads (54 more) and runs three benches at the InOut pad's smallest load:
-# 763 + 3 in a session of its tree on a busy machine (2026-12-21), raised to
-# 790.  The whole
+# 763 + 3 in a session of its tree on a busy machine (2026-12-21); 796 in the
+# clean-clone 2-core CI run of 86a8be6 (its receivers' grid at 1.8 V among
+# them), raised to 810.  The whole
 # paths (issue 38): four paths in three corners, 12 runs, a fixed count (no
 # run is lengthened or run again); CPU a run the mean of tests/test_paths.py's
 # session of 2026-12-18 (2.41 s, 3 cores), rounded up.  Issue 47 adds the two
@@ -617,7 +618,7 @@ CI_LEDGER = {
     "load check: step probe": (672, 0.078),
     "load figures": (604, 0.012),
     "I-V check": (200, 0.31),
-    "liberty": (790, 0.68),
+    "liberty": (810, 0.68),
     "synthetic": (16, 0.022),
     "whole paths": (21, 2.5),
     "use case 3": (40, 1.0),
@@ -641,7 +642,7 @@ CI_LEDGER = {
 # a run at 1.8 V, 2026-12-20), its Python (the command's split, widening,
 # lint and plots, three refused requests, a patched copy) and
 # tests/test_mc_split.py's 100 synthetic splits: 1 minute.
-# Liberty part 3 (issue 47): 165 more liberty runs at 0.68 s (56 s over the
+# Liberty part 3 (issue 47): 185 more liberty runs at 0.68 s (63 s over the
 # cores), 9 more whole-path runs at 2.5 s (11 s: the input paths and the
 # clock through an In pad, ci.worst's last part), tests/test_paths.py's 6 s
 # more outside ngspice (the padded design's Yosys map and OpenSTA checks, the

@@ -1839,8 +1839,8 @@ each test file's wall time outside ngspice, measured on 2 cores with a warm
 copy of a CI session's cache (21c6085, pytest's `--durations`). Issue 38's
 libraries run no grid of an arc they leave out: the liberty count is
 613 fresh runs of a CI-mode session of de3998c (a clean clone), raised to
-625; issue 47's receivers, kit sample and benches make it 766 in a session
-of its tree (a busy machine), raised to 790. So the plan
+625; issue 47's receivers, kit sample and benches make it 796 in the
+clean-clone 2-core CI run of 86a8be6, raised to 810. So the plan
 is CI's own, with a little headroom, and a group that grows past its count
 fails CI until the ledger is measured again. The table is
 `ledger.table_markdown` of `tampad.spec` (a test holds it equal):
@@ -1858,14 +1858,14 @@ fails CI until the ledger is measured again. The table is
 | load check: step probe | 672 | 0.078 | 52 |
 | load figures | 604 | 0.012 | 7 |
 | I-V check | 200 | 0.31 | 62 |
-| liberty | 790 | 0.68 | 537 |
+| liberty | 810 | 0.68 | 551 |
 | synthetic | 16 | 0.022 | 0 |
 | whole paths | 21 | 2.5 | 52 |
 | use case 3 | 40 | 1 | 40 |
 | layout | 0 | 0 | 0 |
-| all | 7083 | | 4484 |
+| all | 7103 | | 4498 |
 
-Planned: 4484 CPU s over 2 cores (2242 s) plus 706 s outside ngspice = 49.1 minutes of 51.5 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49), 1 for use case 3, 1.5 for Liberty part 3 (issue 47), 1 for load temperature (issue 40), 1.5 for ringing loads (issue 40)): headroom 2.4 minutes.
+Planned: 4498 CPU s over 2 cores (2249 s) plus 706 s outside ngspice = 49.2 minutes of 51.5 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49), 1 for use case 3, 1.5 for Liberty part 3 (issue 47), 1 for load temperature (issue 40), 1.5 for ringing loads (issue 40)): headroom 2.3 minutes.
 
 **The 2-core run.** A clean clone of 5965760 (issue 29: use case 2's fits
 in CI) with ../shared beside it, an empty HOME, `CI=true`, `bash .ci/run`
