@@ -576,7 +576,8 @@ MAX_K_POINTS = 1000
 # loads (54 more) and runs three benches at the InOut pad's smallest load:
 # 763 + 3 in a session of its tree on a busy machine (2026-12-21); 796 in the
 # clean-clone 2-core CI run of 86a8be6 (its receivers' grid at 1.8 V among
-# them), raised to 810.  The whole
+# them), raised to 810.  Load figures: 620 in the clean-clone CI run of
+# 378a8b7 (issue 40's loads and probe rounds), raised to 635.  The whole
 # paths (issue 38): four paths in three corners, 12 runs, a fixed count (no
 # run is lengthened or run again); CPU a run the mean of tests/test_paths.py's
 # session of 2026-12-18 (2.41 s, 3 cores), rounded up.  Issue 47 adds the two
@@ -616,7 +617,7 @@ CI_LEDGER = {
     "load check: transistor": (516, 2.1),
     "load check: model": (950, 0.046),
     "load check: step probe": (672, 0.078),
-    "load figures": (604, 0.012),
+    "load figures": (635, 0.012),
     "I-V check": (200, 0.31),
     "liberty": (810, 0.68),
     "synthetic": (16, 0.022),

@@ -1856,16 +1856,16 @@ fails CI until the ledger is measured again. The table is
 | load check: transistor | 516 | 2.1 | 1084 |
 | load check: model | 950 | 0.046 | 44 |
 | load check: step probe | 672 | 0.078 | 52 |
-| load figures | 604 | 0.012 | 7 |
+| load figures | 635 | 0.012 | 8 |
 | I-V check | 200 | 0.31 | 62 |
 | liberty | 810 | 0.68 | 551 |
 | synthetic | 16 | 0.022 | 0 |
 | whole paths | 21 | 2.5 | 52 |
 | use case 3 | 40 | 1 | 40 |
 | layout | 0 | 0 | 0 |
-| all | 7103 | | 4498 |
+| all | 7134 | | 4498 |
 
-Planned: 4498 CPU s over 2 cores (2249 s) plus 706 s outside ngspice = 49.2 minutes of 51.5 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49), 1 for use case 3, 1.5 for Liberty part 3 (issue 47), 1 for load temperature (issue 40), 1.5 for ringing loads (issue 40)): headroom 2.3 minutes.
+Planned: 4498 CPU s over 2 cores (2249 s) plus 706 s outside ngspice = 49.3 minutes of 51.5 (30 of issue 37 and 16 for use case 2, 0.5 for reports read back (issue 49), 1 for use case 3, 1.5 for Liberty part 3 (issue 47), 1 for load temperature (issue 40), 1.5 for ringing loads (issue 40)): headroom 2.2 minutes.
 
 **The 2-core run.** A clean clone of 5965760 (issue 29: use case 2's fits
 in CI) with ../shared beside it, an empty HOME, `CI=true`, `bash .ci/run`
